@@ -8,9 +8,9 @@
 * Gate
 * ==========================================================================================
 * en low forces x high and so holds out low.
-Nna     x       in      mid     vss     nmos_lvt    nfin=4     $ series pair, input load about 1 fF
-Nnb     mid     en      vss     vss     nmos_lvt    nfin=4     $ matches the input device
-Npa     x       in      vdd     vdd     pmos_lvt    nfin=4     $ rise matched to the series fall
+Nna     x       in      mid     vss     nmos_lvt    nfin=5     $ series pair, one fin over the pmos centres the duty
+Nnb     mid     en      vss     vss     nmos_lvt    nfin=5     $ matches the input device
+Npa     x       in      vdd     vdd     pmos_lvt    nfin=4     $ input load 0.5 fF with the series nmos
 Npb     x       en      vdd     vdd     pmos_lvt    nfin=1     $ holds x only, carries no edge
 
 * ==========================================================================================

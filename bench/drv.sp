@@ -27,35 +27,51 @@ Cphy    out     0       20f
 .control
 tran 0.25p 4n
 let vd   = v(vdd)[0]
+let tend = time[length(time)-1]
 let v20  = 0.2*vd
 let v50  = 0.5*vd
 let v80  = 0.8*vd
-let tp   = 200p
 let rise_ps  = -1
 let fall_ps  = -1
 let duty_pct = -1
 let power_mw = -1
+
+* measures preset, so that a failed one is seen
+let tr  = 0
+let tf  = 0
+let tr1 = 0
+let tf1 = 0
+let tr2 = 0
+let iav = 1
 meas tran tr  trig v(out) val=$&v20 rise=12 targ v(out) val=$&v80 rise=12
 meas tran tf  trig v(out) val=$&v80 fall=12 targ v(out) val=$&v20 fall=12
 meas tran tr1 when v(out)=$&v50 rise=12
 meas tran tf1 when v(out)=$&v50 fall=12
 meas tran tr2 when v(out)=$&v50 rise=13
 meas tran iav avg i(vdrv) from=2n to=4n
-if tr > 0
-  let rise_ps = tr*1e12
-end
-if tf > 0
-  let fall_ps = tf*1e12
-end
-if tr2 > tr1
-  let per = tr2 - tr1
-  let hi  = tf1 - tr1
-  if hi < 0
-    let hi = hi + per
+if tend > 3.99n
+  if tr > 0
+    let rise_ps = tr*1e12
   end
-  let duty_pct = 100*hi/per
+  if tf > 0
+    let fall_ps = tf*1e12
+  end
+  if tr1 > 0
+    if tf1 > 0
+      if tr2 > tr1
+        let per = tr2 - tr1
+        let hi  = tf1 - tr1
+        if hi < 0
+          let hi = hi + per
+        end
+        let duty_pct = 100*hi/per
+      end
+    end
+  end
+  if iav < 0
+    let power_mw = -iav*vd*1e3
+  end
 end
-let power_mw = -iav*vd*1e3
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
 echo "duty_pct = $&duty_pct"

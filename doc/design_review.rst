@@ -32,14 +32,14 @@ The table below gives each case, its severity, the fix and the run that covers i
      - blocking
      - The ring takes ``vcal`` and ``cal``, and a switch pair feeds its starving gates from
        ``vcal`` during counts. The filter is precharged in parallel from the buffered ``vpre``.
-     - @R1RUN@
+     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.21 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The calibration sequence at ss/125 C and ff/-40 C with C1 at release: *waiting* (sequencer). Model bandwidth: *waiting* (model).
    * - R2
      - Nothing aligned the divider's restart to the reference, and an 8-tap precharge left
        +-21 mV, so relock took 1.2 to 1.5 us at ss.
      - blocking
      - The prescaler is held in reset and released just after a reference edge, and ``vpre``
        is a 5-bit tap (+-4.7 mV).
-     - The loop bench releases the prescaler just after a reference edge (@R2RUN@). The model
+     - The loop bench releases the prescaler just after a reference edge (``phase0_deg`` printed). The model
        rows ``relock`` and ``cold_lock`` with the start phase and tap error swept: *waiting*
        (model).
    * - R3
@@ -52,7 +52,7 @@ The table below gives each case, its severity, the fix and the run that covers i
      - serious
      - Low, mid and high counts give a parabola whose slope at the predicted lock voltage sets
        the trim. Geometric 3-bit trim over at least 2.2:1.
-     - Ring bench prints the local-to-chord slope ratio (@R4RING@). Model bandwidth at both ends
+     - Ring bench prints the local-to-chord slope ratio (``slope_ratio_min`` and ``slope_ratio_max``, 0.38 to 1.26 over the seven corner and temperature points). Model bandwidth at both ends
        of the window: *waiting* (model).
    * - R5
      - A 25 % band overlap left the lock point outside the pump's window.
@@ -60,7 +60,7 @@ The table below gives each case, its severity, the fix and the run that covers i
      - Bands span at least 10 % and lie at most 4 % apart. The search aims at the spread's
        centre, and moves one band when a predicted lock voltage lies outside 0.22 to 0.48 V.
        The specification's 25 % overlap row stands.
-     - Ring bench band step and overlap (@R5RING@). Model runs between bands, over a triangle,
+     - Ring bench band step and overlap (``overlap_min`` 0.35 to 0.63 meets the row. The band step is 4.2 to 8.9 %, not the plan's 4 %, because the ring's speed spreads 2.1 times over the corners, and stands in ``signoff/pending`` as ``band-step-4pct``). Model runs between bands, over a triangle,
        through integer changes and a temperature ramp: *waiting* (model).
    * - R6
      - Standby stopped the prescaler and tripped loss of lock, so relock became a cold lock.
@@ -74,19 +74,19 @@ The table below gives each case, its severity, the fix and the run that covers i
      - Sticky failure flag, nearest band held, filter parked, no retry before the next enable.
        The divide-by-2 must reach the ring's top band.
      - Logic bench cases "ring 2 % slow" and "band 15 overridden at ff": *waiting*. Prescaler
-       bench prints the divide-by-2's highest frequency (@R7PRESC@).
+       bench prints the divide-by-2's highest frequency (``div2_fmax_ghz`` reaches the 10 GHz top of its grid at five corner and temperature points, against a top band of at most 8.66 GHz at ff/-40 C).
    * - R8
      - Transistor loop runs could not meet a 10-minute cap.
      - serious
      - Settling runs use a 4 ps maximum step and print their step count and wall time. The
        two-run form replaces a run only beyond 30 minutes a corner.
-     - ``make loop CORNER=ss`` timed: @R8RUN@
+     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt, under the 30-minute line, so the transistor loop runs whole at each corner.
    * - C1
      - The prescaler's reset stopped ``cnt``, the clock that every calibration count uses.
      - blocking
      - ``presc`` has two controls. ``en`` runs the divide-by-2 and ``cnt``, and ``rst`` holds
        only the 4/5 stage and the divide-by-4.
-     - @C1RUN@
+     - The loop bench holds the prescaler's reset for four reference cycles with ``en`` high and prints ``cnt_in_reset_ghz`` (2.50 GHz at tt, 2.47 GHz at ss).
    * - C2
      - A restart that never reaches a clean window never declares loss of lock, so no new search
        starts after drift in standby.

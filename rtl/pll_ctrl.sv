@@ -188,13 +188,15 @@ module pll_ctrl (
   // ----------------------------------------------------------------------------------------
   // crossings into div_clk
   // ----------------------------------------------------------------------------------------
-  // The modulator restarts while the prescaler is held, even when div_clk has stopped, so
-  // its reset is asserted at once and released two div edges later.
+  // The modulator leaves reset straight from presc_rst, with no synchroniser. div_clk is
+  // stopped while the prescaler is held, and its first edge comes at least one ring cycle
+  // after release, which is the recovery path that timing must cover. Two synchroniser flops
+  // would hold mc low for two div cycles and step the phase by 267 ps at every restart.
   logic       mod_rst_n;
   logic       s_spread, s_int_mode, s_int_17;
   logic [9:0] s_step;
 
-  pll_rst_sync u_mod_rst (.clk(div_clk), .arst_n(rst_n & ~presc_rst), .srst_n(mod_rst_n));
+  assign mod_rst_n = rst_n & ~presc_rst;
 
   pll_sync #(.W(3), .INIT(3'b001)) u_mode_sync (
     .clk(div_clk), .rst_n(div_rst_n),

@@ -1,0 +1,275 @@
+presc bench
+* ------------------------------------------------------------------------------------------------
+* presc.sp : prescaler range, moduli, power and mc window
+* ------------------------------------------------------------------------------------------------
+* rshunt gives the operating point a path at -40 C, where the off devices leak too little for it
+.options method=trap klu rshunt=1e10
+.csparam vddc={vdd}
+.param fclk=5e9 per={1/fclk} trel={6*per}
+.param tmc1={trel+21*per} tmc2={trel+37*per} tmc3={trel+54*per}
+
+* supplies, the prescaler's own for its power
+Vsup    vdd     0       {vdd}
+Vpre    vddp    0       {vdd}
+
+* ring tap stand-in into the buffer, the driver's input as its other load
+Vclk    src     0       PULSE(0 {vdd} 0 15p 15p {per/2-15p} {per})
+Rsrc    src     in      100
+Cin     in      0       {cwire}
+Xbuf    in      clk     vdd     vdd     0       buf
+Cdrv    clk     0       1f
+
+* enable, reset release, and mc changed by the logic two to three cycles after each div edge
+Ven     en      0       PWL(0 0 {per} 0 {per+20p} {vdd})
+Vrst    rst     0       PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)
+Vmc     mc      0       PWL(0 {vdd} {tmc1} {vdd} {tmc1+20p} 0 {tmc2} 0 {tmc2+20p} {vdd}
++                           {tmc3} {vdd} {tmc3+20p} 0)
+
+* device under test, div into the phase detector and a logic input, cnt into the counter
+Xdut    clk     mc      en      rst     div     cnt     vddp    0       presc
+Cdiv    div     0       3f
+Ccnt    cnt     0       2f
+
+.control
+* Every figure lives in the const plot, a run's own vectors die with its plot. The maximum step
+* is kept off round fractions of the clock period, where ngspice met a time step too small at ff,
+* and a run that still stops short is repeated with a smaller step.
+let vh = 0.5*vddc
+compose fl values 5.0 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 4.0 3.5 3.0 2.5 2.0
+let nf = length(fl)
+let fmax_ghz = -1
+let fmin_ghz = -1
+let div2_fmax_ghz = -1
+let power_mw = -1
+let up45 = 1
+let up2 = 1
+let down45 = 1
+let top45 = 9.0
+let d1_5 = -1
+let d2_5 = -1
+let s1 = -1
+let s3 = -1
+let mc_window_lo_cycles = -1
+let mc_window_hi_cycles = -1
+let i = 0
+
+* ------------------------------------------------------------------------------------------------
+* frequency sweep, upwards from 5 GHz and then downwards, each side up to its first failure
+* ------------------------------------------------------------------------------------------------
+* mc is 1, 0, 1, 0 over four div cycles, so both moduli run in both loops of the 4/5 stage.
+* Above top45 only the divide-by-2 is checked.
+while i < nf
+  let fg = fl[i]
+  let up = fg gt 4.9
+  let run45 = up*up45 + (1-up)*down45
+  if fg gt top45
+    let run45 = 0
+  end
+  let run2 = up*up2
+  if run45 + run2 > 0
+    let f = fg*1e9
+    let per = 1/f
+    let tstop = 76*per
+    if run45 = 0
+      let tstop = 40*per
+    end
+    let tmax = per/41.3
+    if tmax > 4.87p
+      let tmax = 4.87p
+    end
+    alterparam fclk = $&f
+    reset
+    let tend = 0
+    let tries = 0
+    while tend < 0.999*tstop and tries < 3
+      tran 1p $&tstop 0 $&tmax
+      let tlast = time[length(time)-1]
+      set stl = "$&tlast"
+      set runplot = "$curplot"
+      setplot const
+      let tend = $stl
+      let tries = tries + 1
+      let tmax = 0.83*tmax
+    end
+    setplot $runplot
+    let ok45 = 0
+    let pw = -1
+    if run45 = 1
+      let d1 = -1
+      let d5 = -1
+      meas tran d1 when v(div)=$&vh rise=1
+      meas tran d2 when v(div)=$&vh rise=2
+      meas tran d3 when v(div)=$&vh rise=3
+      meas tran d4 when v(div)=$&vh rise=4
+      meas tran d5 when v(div)=$&vh rise=5
+      if d1 > 0 and d5 > 0
+        let n1 = (d2-d1)/per
+        let n2 = (d3-d2)/per
+        let n3 = (d4-d3)/per
+        let n4 = (d5-d4)/per
+        echo "  div periods in clk cycles $&n1 $&n2 $&n3 $&n4"
+        let e1 = abs(n1-17) + abs(n2-16) + abs(n3-17) + abs(n4-16)
+        if e1 < 0.8
+          let ok45 = 1
+          let tc1 = -1
+          let tc3 = -1
+          meas tran tc1 when v(xdut.c)=$&vh rise=1
+          meas tran tc3 when v(xdut.c)=$&vh rise=2
+          let sa = (tc1-d1)/per
+          let sb = (tc3-d3)/per
+          let iav = 1
+          meas tran iav avg i(vpre) from=$&d1 to=$&d5
+          if iav < 0
+            let pw = -iav*vddc*1e3
+          end
+        end
+      end
+    end
+    let c1 = -1
+    let c2 = -1
+    meas tran c1 when v(cnt)=$&vh rise=4
+    meas tran c2 when v(cnt)=$&vh rise=14
+    let ok2 = 0
+    if c1 > 0 and c2 > 0
+      if abs((c2-c1)/(20*per) - 1) < 0.01
+        let ok2 = 1
+      end
+    end
+    echo "f = $&fg GHz: 16 and 17 $&ok45 (run $&run45), divide-by-2 $&ok2 (run $&run2)"
+    set s45 = "$&ok45"
+    set s2 = "$&ok2"
+    set spw = "$&pw"
+    if fg = 5.0 and ok45 = 1
+      set sd1 = "$&d1"
+      set sd2 = "$&d2"
+      set ssa = "$&sa"
+      set ssb = "$&sb"
+    end
+    setplot const
+    if run45 = 1
+      if $s45 = 1
+        if up = 1
+          let fmax_ghz = fg
+        else
+          let fmin_ghz = fg
+        end
+        if fg = 5.0
+          let fmin_ghz = fg
+          let power_mw = $spw
+          let d1_5 = $sd1
+          let d2_5 = $sd2
+          let s1 = $ssa
+          let s3 = $ssb
+        end
+      else
+        let up45 = up45*(1-up)
+        let down45 = down45*up
+        if fg = 5.0
+          let down45 = 0
+        end
+      end
+    end
+    if run2 = 1
+      if $s2 = 1
+        let div2_fmax_ghz = fg
+      else
+        let up2 = 0
+      end
+    end
+    destroy all
+  end
+  let i = i + 1
+end
+
+* ------------------------------------------------------------------------------------------------
+* mc window at 5 GHz
+* ------------------------------------------------------------------------------------------------
+* The 4/5 stage samples mc on the h edge just before c rises. The window runs from one cycle
+* before the earlier of the two loops' c edges to the later one. A fall of mc at its start must
+* take effect in the cycle that div's edge began, and one at its end only in the next cycle,
+* for a cycle in each loop: the first after release and the one after a divide-by-17.
+if d1_5 > 0 and s1 > 0 and s3 > 0
+  let wlo = s1 - 1
+  let whi = s1
+  if s3 < s1
+    let wlo = s3 - 1
+  else
+    let whi = s3
+  end
+  let per = 200p
+  let wok = 1
+  let k = 0
+  while k < 4
+    let tw = wlo
+    if k = 1 or k = 3
+      let tw = whi
+    end
+    let t0 = d1_5
+    let nexp = 16
+    if k = 1
+      let nexp = 17
+    end
+    if k gt 1
+      let t0 = d2_5
+      let nexp = 16
+      if k = 3
+        let nexp = 17
+      end
+    end
+    let tm1 = t0 + tw*per
+    let tm2 = tm1 + 100n
+    let tm3 = tm1 + 200n
+    let tstop = t0 + 19*per
+    let tmax = 4.87p
+    alterparam fclk = 5e9
+    alterparam tmc1 = $&tm1
+    alterparam tmc2 = $&tm2
+    alterparam tmc3 = $&tm3
+    reset
+    let tend = 0
+    let tries = 0
+    while tend < 0.999*tstop and tries < 3
+      tran 1p $&tstop 0 $&tmax
+      let tlast = time[length(time)-1]
+      set stl = "$&tlast"
+      set runplot = "$curplot"
+      setplot const
+      let tend = $stl
+      let tries = tries + 1
+      let tmax = 0.83*tmax
+    end
+    setplot $runplot
+    let ta = -1
+    let tb = -1
+    let ka = 1 + (k gt 1)
+    let kb = ka + 1
+    meas tran ta when v(div)=$&vh rise=$&ka
+    meas tran tb when v(div)=$&vh rise=$&kb
+    let okw = 0
+    if ta > 0 and tb > 0
+      let nw = (tb-ta)/per
+      echo "  mc falls $&tw cycles after div: period $&nw, expected $&nexp"
+      if abs(nw - nexp) < 0.2
+        let okw = 1
+      end
+    end
+    set sokw = "$&okw"
+    setplot const
+    let wok = wok*$sokw
+    destroy all
+    let k = k + 1
+  end
+  if wok = 1
+    let mc_window_lo_cycles = wlo
+    let mc_window_hi_cycles = whi
+  end
+end
+
+echo "fmax_ghz = $&fmax_ghz"
+echo "fmin_ghz = $&fmin_ghz"
+echo "div2_fmax_ghz = $&div2_fmax_ghz"
+echo "power_mw = $&power_mw"
+echo "mc_window_lo_cycles = $&mc_window_lo_cycles"
+echo "mc_window_hi_cycles = $&mc_window_hi_cycles"
+.endc
+.end

@@ -7,3 +7,81 @@
 Each entry is a failure met while designing, with its cause and the fix. Runs are ngspice
 transients on the schematic netlists unless an entry says otherwise.
 
+## 1. Loop bring-up
+
+The loop was first closed with behavioural stand-ins (`bench/standin/`) for the ring, the divider,
+the detector and the pump, with the logic through d_cosim, and then the blocks were swapped for
+their transistors. The stand-in loop and the swap of the detector, pump, bias and driver locked at
+tt. The entries below are the swaps and bench changes that broke the loop.
+
+**Stand-in ring straight into the prescaler.** With only the ring and divider as stand-ins, the
+transient aborted with "timestep too small" at the prescaler's release. The stand-in drove the
+prescaler's clock from an ideal source with no buffer. That swap was not pursued, and the
+prescaler was swapped in together with the transistor ring and buffer, which run.
+
+**Restart stepped the phase by 1.3 ring cycles.** The first transistor loop at tt left 82 ppm
+after 150 cycles, with a phase error that fell to -205 ps one cycle after release and then decayed
+with the filter's zero (R C1, about 230 ns). The modulator's reset left through a two-flop
+synchroniser on div_clk, so mc stayed low for two div cycles and the first cycles divided by 16.
+The modulator now leaves reset straight from presc_rst, which is safe because div_clk is stopped
+until the prescaler is released.
+
+**Detector enabled with the release.** In an early sequence the detector and pump came on with
+the prescaler's release. The prescaler's first div edge comes about 1.3 ring cycles after release,
+so the detector saw div before the next reference edge and pumped down for 3 ns, pulling vctrl
+100 mV low. The detector and pump now come on one reference cycle before the release.
+
+**Unloaded cnt stopped the loop transient.** With every block on transistors, the first loop
+run aborted with "timestep too small" about 0.3 ns after the prescaler was enabled, and the
+same happened with the ring as a stand-in. The cnt output drove only the logic's bridge, which
+has no input capacitance, so its buffer switched in well under a picosecond and trap could not
+follow at a 4 ps maximum step. The bench now loads cnt with 2 fF and div with 1 fF, the logic's
+clock inputs and their routing (the next stage), and the run completes.
+
+**First write lost after reset.** The loop bench's first register write, placed on the second
+reference edge after reset, was dropped, because the register block leaves reset on the third
+edge (two-flop reset synchroniser). The pump and detector then came on before the prescaler was
+released. The writes now start on the third edge.
+
+**Preset band off by 11 %.** The loop was first preset to band 8 at vctrl 0.35 V, the planned
+centre of the bank. The ring bench showed band 8 at 4.47 GHz at tt, so the loop could not reach
+5 GHz within the control window. The bench now presets, at each corner, the band and lock voltage
+that the ring bench gives for 5 GHz.
+
+## 2. Blocks
+
+**Ring.** An ideal fixed load capacitor made the ring 2.8 times faster at ff/-40 C than at
+ss/125 C. The fixed load is now the gate capacitance of the wide inverter nfets, which tracks the
+drive and brings the spread to 2.1. An lvt starving device gave a flat curve at the bottom of the
+window (local slope 0.18 of the chord), so it is slvt. The ring bench first read frequencies 3 %
+high because a switched-off bank capacitor's floating plate settles over about 4 ns. The bench
+waits 4 ns after each band change.
+
+**Prescaler.** The published single-clock fo latches turned on before their dynamic input had
+evaluated and put glitches on the shared output, which the divide-by-4 counted. BLO1 and BLO2 are
+now clocked inverters, fed from nodes that hold through their phase and clocked by h and its
+complement. They still share one output node and float it in their holding phase. Charge sharing
+pushed three dynamic nodes the wrong way (the first output block, the first divide-by-4 stage,
+which counted twice, and BLB, which gave 18 instead of 17). The clocked devices were moved to the
+other end of their stacks, and BLB got one device that clears its series node while h is high.
+The 17-cycle periods of the two state-machine loops alternated by 11 ps until both output blocks
+were clocked from the same inverted h. At -40 C the operating point did not converge without
+`rshunt`.
+
+**Pump.** With a unity-gain follower on the idle branch, up and down currents matched only
+through output resistance, which changes 11 to 14 % from 0.2 to 0.5 V. The replica amplifier now
+compares the idle branch with vctrl and drives the up source's gate, so the up current equals the
+down current at the idle node. The amplifier first stuck at a false operating point at vctrl
+0.5 V (idle at 0.61 V), and its tail had 26 mV at vctrl 0.2 V. Both were fixed by resizing the
+tail and pair. Trim bit 2 first stepped 10.6 % because the diode voltage rises as the diode
+shrinks.
+
+**Bias.** With the tap string switched at the top, 10 to 20 uA flowed in the disabled amplifiers.
+The string is now switched at the bottom. The vpre amplifier was first 9 mV off at tt and 27 mV
+at ss, because its pfet pair had no headroom at 0.22 V. It now works around the 0.42 V tap with an
+nfet pair, and two resistors were centred over the corners (within 2 mV). The vpre buffer first
+settled in 154 ns at ss, and a larger output pair with 150 fF compensation brings it to 93 ns.
+Edges of en, csel and vsel made ngspice abort at steps above 10 ps until every driven net got
+1 fF.
+
+**Driver.** Edges were 38 ps at ss until the output stage grew to 18/24 fins.

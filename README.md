@@ -1,0 +1,62 @@
+<!-- ---------------------------------------------------------------------------------------------
+     README.md : kayspreadsynth overview, results and set-up
+     --------------------------------------------------------------------------------------------- -->
+
+# kayspreadsynth
+
+kayspreadsynth is a 5 GHz spread-spectrum clock generator for the transmit clock of a serial-link
+PHY, designed in ASAP7 FinFETs at 0.7 V ±5 % from −40 to 125 °C. It is a charge-pump PLL that
+multiplies a 300 MHz reference by 16 + 2/3, with a 0.5 % down-spread triangle at 31.25 kHz from
+a first-order accumulator. It is a pre-layout design on the kit's predictive models.
+
+Its feedback divider carries the Extended True Single Phase Clock (E-TSPC) dual-modulus prescaler
+of «A 4 GHz Dual Modulus Divider-by 32/33 Prescaler in 0.35 µm CMOS Technology» (sections 2 and 3),
+brought to this process as a 16/17 divider at 0.7 V. A TSPC divide-by-2 clocks a half-rate 4/5
+state machine whose n and p fo-data chains drive one shared output, followed by an asynchronous
+TSPC divide-by-4.
+
+```
+ ref 300 MHz ──► pfd ──up/dn──► cp ──► lpf ──vctrl──► vco (3-stage ring, 16 bands) ──► buf ──┬──► drv ──► clk_out
+                  ▲             ▲ trim   ▲ pchg, vpre      ▲ band, cal, vcal                │
+                  │ div         │ ibias  │                 │                                ▼
+                  └──────────── presc (÷2 TSPC, E-TSPC 4/5 at clk/2, async TSPC ÷4) ◄── mc ─┐
+                                  │ div ≈ 300 MHz        │ cnt = clk/2 ≈ 2.5 GHz             │
+                                  ▼                      ▼                                   │
+              bias (ibias, vpre, vcal) ◄── vsel, csel ── pll_ctrl (SystemVerilog) ────────────┘
+```
+
+## 1. Results
+
+The table below lists the figures measured so far. Each names the run that made it and whether
+it comes from the model, the schematic (transistors, pre-layout) or an extracted layout. Nothing
+is extracted, because nothing analog is drawn. The full list of open items is `signoff/pending`.
+
+@RESULTS@
+
+## 2. Set-up
+
+The project needs `signoff`, the sign-off command installed on this machine kind, besides
+ngspice 45 with OSDI, Verilator, a C++17 compiler and the ASAP7 kit under `$PDK_ROOT`. The last
+line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that every failure is on the pending list.
+
+On a fresh machine two commands do all set-up and runs:
+
+    make loop          # builds the logic and tools, then runs the transistor loop for 40 cycles (CORNER=tt|ss|ff)
+    make test          # builds everything, runs the own tests and the whole sign-off, prints the pending list
+
+`.ci/run` installs what is missing and calls `make test` with an empty `HOME`.
+
+## 3. Layout of the tree
+
+The folders are listed below.
+
+| folder | contents |
+|---|---|
+| `analog/` | one hand-written subcircuit a block, and `pll.sp`, which only connects them |
+| `rtl/` | `pll_ctrl` in SystemVerilog, and the wrapper for ngspice's d_cosim |
+| `bench/` | ngspice decks, the loop bench's register writes and its measurement program |
+| `bench/standin/` | behavioural stand-ins used only to bring the loop up, never in the IP |
+| `tests/` | own tests of the measurement program (`cases/`, `fixtures/`) |
+| `signoff/` | sign-off configuration, the locked limits copy and `pending` |
+| `doc/` | design review table and design failures |
