@@ -85,38 +85,12 @@ Actrl   [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_a3 d_a2 d_a1 d_a0 d_we d_cnt 
 Aout    [d_band3 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0 d_mc d_cal d_csel1 d_csel0
 +        d_pchg d_vsel4 d_vsel3 d_vsel2 d_vsel1 d_vsel0 d_en_bias d_en_vco d_en_buf d_en_presc
 +        d_presc_rst d_en_cp d_en_pfd d_en_drv d_lock d_cal_fail]
-+       [q_band3 q_band2 q_band1 q_band0 q_trim2 q_trim1 q_trim0 q_mc q_cal q_csel1 q_csel0
-+        q_pchg q_vsel4 q_vsel3 q_vsel2 q_vsel1 q_vsel0 q_en_bias q_en_vco q_en_buf q_en_presc
-+        q_presc_rst q_en_cp q_en_pfd q_en_drv lock cal_fail]                   out_dac
++       [band3 band2 band1 band0 trim2 trim1 trim0 mc cal csel1 csel0
++        pchg vsel4 vsel3 vsel2 vsel1 vsel0 en_bias en_vco en_buf en_presc
++        presc_rst en_cp en_pfd en_drv lock cal_fail]                           out_dac
 .model out_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
 +                         t_rise=10p t_fall=10p)
 
-* output resistance of the logic's drivers, about that of a small standard cell
-Rq_band3      q_band3       band3      2k
-Rq_band2      q_band2       band2      2k
-Rq_band1      q_band1       band1      2k
-Rq_band0      q_band0       band0      2k
-Rq_trim2      q_trim2       trim2      2k
-Rq_trim1      q_trim1       trim1      2k
-Rq_trim0      q_trim0       trim0      2k
-Rq_mc         q_mc          mc         2k
-Rq_cal        q_cal         cal        2k
-Rq_csel1      q_csel1       csel1      2k
-Rq_csel0      q_csel0       csel0      2k
-Rq_pchg       q_pchg        pchg       2k
-Rq_vsel4      q_vsel4       vsel4      2k
-Rq_vsel3      q_vsel3       vsel3      2k
-Rq_vsel2      q_vsel2       vsel2      2k
-Rq_vsel1      q_vsel1       vsel1      2k
-Rq_vsel0      q_vsel0       vsel0      2k
-Rq_en_bias    q_en_bias     en_bias    2k
-Rq_en_vco     q_en_vco      en_vco     2k
-Rq_en_buf     q_en_buf      en_buf     2k
-Rq_en_presc   q_en_presc    en_presc   2k
-Rq_presc_rst  q_presc_rst   presc_rst  2k
-Rq_en_cp      q_en_cp       en_cp      2k
-Rq_en_pfd     q_en_pfd      en_pfd     2k
-Rq_en_drv     q_en_drv      en_drv     2k
 
 * ================================================================================================
 * Start

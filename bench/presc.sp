@@ -32,8 +32,9 @@ Ccnt    cnt     0       2f
 
 .control
 * Every figure lives in the const plot, a run's own vectors die with its plot. The maximum step
-* is kept off round fractions of the clock period, where ngspice met a time step too small at ff,
-* and a run that still stops short is repeated with a smaller step.
+* is kept off round fractions of the clock period and near 60 steps a period, where ngspice met
+* a time step too small at ff and at tt/-40 C with coarser steps. A run that still stops short is
+* repeated with a smaller step, although the sign-off then voids the run for the abort.
 let vh = 0.5*vddc
 compose fl values 5.0 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 4.0 3.5 3.0 2.5 2.0
 let nf = length(fl)
@@ -73,9 +74,9 @@ while i < nf
     if run45 = 0
       let tstop = 40*per
     end
-    let tmax = per/41.3
-    if tmax > 4.87p
-      let tmax = 4.87p
+    let tmax = per/61.3
+    if tmax > 3.27p
+      let tmax = 3.27p
     end
     alterparam fclk = $&f
     reset
@@ -220,7 +221,7 @@ if d1_5 > 0 and s1 > 0 and s3 > 0
     let tm2 = tm1 + 100n
     let tm3 = tm1 + 200n
     let tstop = t0 + 19*per
-    let tmax = 4.87p
+    let tmax = 3.27p
     alterparam fclk = 5e9
     alterparam tmc1 = $&tm1
     alterparam tmc2 = $&tm2

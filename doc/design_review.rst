@@ -32,7 +32,7 @@ The table below gives each case, its severity, the fix and the run that covers i
      - blocking
      - The ring takes ``vcal`` and ``cal``, and a switch pair feeds its starving gates from
        ``vcal`` during counts. The filter is precharged in parallel from the buffered ``vpre``.
-     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.21 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The calibration sequence at ss/125 C and ff/-40 C with C1 at release: *waiting* (sequencer). Model bandwidth: *waiting* (model).
+     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.22 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The calibration sequence at ss/125 C and ff/-40 C with C1 at release: *waiting* (sequencer). Model bandwidth: *waiting* (model).
    * - R2
      - Nothing aligned the divider's restart to the reference, and an 8-tap precharge left
        +-21 mV, so relock took 1.2 to 1.5 us at ss.
@@ -80,7 +80,7 @@ The table below gives each case, its severity, the fix and the run that covers i
      - serious
      - Settling runs use a 4 ps maximum step and print their step count and wall time. The
        two-run form replaces a run only beyond 30 minutes a corner.
-     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt, under the 30-minute line, so the transistor loop runs whole at each corner.
+     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt alone, and 1,938 to 1,970 s at tt and ss when eight sign-off runs shared the machine, so it sits at the 30-minute line. The fast corner steps at 3 ps and takes longer. The two-run form is not built yet (``two-run-loop`` in ``signoff/pending``), and the transistor loop runs whole at each corner.
    * - C1
      - The prescaler's reset stopped ``cnt``, the clock that every calibration count uses.
      - blocking

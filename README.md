@@ -31,7 +31,33 @@ The table below lists the figures measured so far. Each names the run that made 
 it comes from the model, the schematic (transistors, pre-layout) or an extracted layout. Nothing
 is extracted, because nothing analog is drawn. The full list of open items is `signoff/pending`.
 
-@RESULTS@
+The ring and prescaler figures are from `signoff run` (benches `ring` and `presc`) at each
+corner and at both ends of the temperature range. The loop figures are from the `loop` bench
+in the same run, with every analog block on transistors and the logic through d_cosim. All of
+them are transistor simulations of the schematic.
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| ring lowest frequency, GHz | at most 4.6 | 2.85 to 3.25 | 2.06 to 2.29 | 3.81 to 4.42 | `ring`, −40 and 125 °C |
+| ring highest frequency, GHz | at least 5.4 | 6.44 to 7.68 | 5.62 to 6.54 | 7.17 to 8.66 | `ring`, −40 and 125 °C |
+| least band overlap | at least 0.25 | 0.49 | 0.35 | 0.63 | `ring`, −40 and 125 °C |
+| largest band step, % | plan: 4 | 6.6 | 8.8 | 4.6 | `ring`, −40 and 125 °C |
+| vco and buf power, mW | plan: 3 and 1.5 | 1.88 | 1.25 | 2.79 | `ring`, −40 °C |
+| prescaler highest input, GHz | at least 6.5 | 9 or more | 9 or more | 9 or more | `presc`, −40 and 125 °C |
+| prescaler lowest input, GHz | at most 3.5 | 2 or less | 2 or less | 2 or less | `presc`, −40 and 125 °C |
+| divide-by-2 highest input, GHz | the ring's top band | 10 or more | 10 or more | 10 or more | `presc`, −40 and 125 °C |
+| mc window, ring cycles after div rises | | 5.7 to 7.8 | 5.7 to 7.7 | 5.8 to 7.8 | `presc`, −40 and 125 °C |
+@LOOPROWS@
+
+The prescaler bench searches a grid from 2 to 9 GHz (10 GHz for the divide-by-2 alone), and every
+point divided right, so its figures are the ends of the grid. At ff and 125 °C a separate run of
+the same bench gave right divisions down to 0.75 GHz and wrong ones at 0.5 GHz, which is the
+dynamic-node leakage floor.
+
+The ring's gate follows each `vcal` tap within 0.22 mV four reference cycles after `csel`
+changes (`make cal`, tt). The pump's up/down mismatch before trim is 1.0 % at tt and 2.6 % at ss
+(code 7, vctrl 0.5 V) from `bench/pump.sp`, a bench that is not yet in the sign-off.
+
 
 ## 2. Set-up
 

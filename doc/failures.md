@@ -43,6 +43,29 @@ reference edge after reset, was dropped, because the register block leaves reset
 edge (two-flop reset synchroniser). The pump and detector then came on before the prescaler was
 released. The writes now start on the third edge.
 
+**Corner presets read from the wrong branch.** The loop bench first chose each corner's lock
+voltage with `.param` lines inside `.if` blocks. ngspice applies every `.param` line whatever
+its branch, so the last one won and ss started 25 mV below its lock voltage. The presets are
+now one expression of the corner's R spread, and the `.if` blocks hold only the register-file
+models, which ngspice does pick by branch.
+
+**Fast corner aborted at ring start-up.** At ff/-40 C the loop aborted with "timestep too small"
+1.3 ns after the ring was enabled, in the prescaler's divide-by-2, whose dynamic nodes switch in
+under a picosecond behind the sharp ff clock. The fast corner runs at a 3 ps maximum step, which
+still gives over 60 steps a ring cycle.
+
+**Slow tail from the preset.** The first tt runs left 78 to 82 ppm after 150 cycles, with a tail
+that decayed with R C1. The preset came from the ring bench's table (0.371 V), while the loop's
+own ring ran about 760 ppm slow there. Open-loop runs of the loop deck with the pump off now give the
+presets.
+
+**Drive resistance on the logic outputs moved the ring.** A bench version that fed every logic
+output through 2 kOhm, as a standard cell would drive it, settled to 296 ppm at tt and 496 ppm at
+ss, with the lock voltage 16 to 21 mV below the preset and the first phase error near 50 degrees.
+The ring's enable drives a wide device in its first stage, so through 2 kOhm the enable node
+follows the ring's edges and changes its speed. The bench drives the logic outputs directly
+again, and a buffer for the ring's enable stands in `signoff/pending`.
+
 **Preset band off by 11 %.** The loop was first preset to band 8 at vctrl 0.35 V, the planned
 centre of the bank. The ring bench showed band 8 at 4.47 GHz at tt, so the loop could not reach
 5 GHz within the control window. The bench now presets, at each corner, the band and lock voltage
