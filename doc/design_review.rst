@@ -80,13 +80,13 @@ The table below gives each case, its severity, the fix and the run that covers i
      - serious
      - Settling runs use a 4 ps maximum step and print their step count and wall time. The
        two-run form replaces a run only beyond 30 minutes a corner.
-     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt alone, and 1,938 to 1,970 s at tt and ss when eight sign-off runs shared the machine, so it sits at the 30-minute line. The fast corner steps at 3 ps and takes longer. The two-run form is not built yet (``two-run-loop`` in ``signoff/pending``), and the transistor loop runs whole at each corner.
+     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt alone, and 1,864 to 1,892 s at ss and tt with six other runs sharing the machine, so it sits at the 30-minute line. The fast corner steps at 3 ps and took 180,731 steps in 2,391 s. The two-run form is not built yet (``two-run-loop`` in ``signoff/pending``), and the transistor loop runs whole at each corner.
    * - C1
      - The prescaler's reset stopped ``cnt``, the clock that every calibration count uses.
      - blocking
      - ``presc`` has two controls. ``en`` runs the divide-by-2 and ``cnt``, and ``rst`` holds
        only the 4/5 stage and the divide-by-4.
-     - The loop bench holds the prescaler's reset for four reference cycles with ``en`` high and prints ``cnt_in_reset_ghz`` (2.50 GHz at tt, 2.47 GHz at ss).
+     - The loop bench holds the prescaler's reset for four reference cycles with ``en`` high and prints ``cnt_in_reset_ghz`` (2.50 GHz at tt and at ss).
    * - C2
      - A restart that never reaches a clean window never declares loss of lock, so no new search
        starts after drift in standby.

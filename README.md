@@ -47,7 +47,17 @@ them are transistor simulations of the schematic.
 | prescaler lowest input, GHz | at most 3.5 | 2 or less | 2 or less | 2 or less | `presc`, −40 and 125 °C |
 | divide-by-2 highest input, GHz | the ring's top band | 10 or more | 10 or more | 10 or more | `presc`, −40 and 125 °C |
 | mc window, ring cycles after div rises | | 5.7 to 7.8 | 5.7 to 7.7 | 5.8 to 7.8 | `presc`, −40 and 125 °C |
-@LOOPROWS@
+| loop frequency error after 150 cycles, ppm | at most 100 | 55 | 51 | 4.1 | `loop` |
+| loop supply power with spread on, mW | at most 20 at tt | 2.06 | 1.41 | 3.17 | `loop` |
+| phase error at the first comparison, degrees | | 14.5 | 18.8 | 21.4 | `loop` |
+| cnt while the prescaler's reset holds, GHz | | 2.50 | 2.50 | 2.50 | `loop` |
+
+The loop bench presets the band and vctrl for 5 GHz at each corner, releases the prescaler just
+after a reference edge with the detector and pump already on, and runs 150 reference cycles. The
+frequency error is the mean ring frequency over the last 12 reference cycles against the mean
+ratio times the reference. A run takes about 31 minutes at tt and ss and 40 minutes at ff (3 ps
+steps) with runs sharing the machine, at or over the 30-minute line of the specification. The power is that of the analog blocks only,
+because the logic runs in d_cosim.
 
 The prescaler bench searches a grid from 2 to 9 GHz (10 GHz for the divide-by-2 alone), and every
 point divided right, so its figures are the ends of the grid. At ff and 125 °C a separate run of
@@ -71,7 +81,9 @@ On a fresh machine two commands do all set-up and runs:
     make loop          # builds the logic and tools, then runs the transistor loop for 40 cycles (CORNER=tt|ss|ff)
     make test          # builds everything, runs the own tests and the whole sign-off, prints the pending list
 
-`.ci/run` installs what is missing and calls `make test` with an empty `HOME`.
+`make test` also runs `make cal`, the ring gate's settling against each `vcal` tap, which no row
+of the specification reads. `.ci/run` installs what is missing and calls `make test` with an empty
+`HOME`.
 
 ## 3. Layout of the tree
 

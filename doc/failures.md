@@ -56,8 +56,8 @@ still gives over 60 steps a ring cycle.
 
 **Slow tail from the preset.** The first tt runs left 78 to 82 ppm after 150 cycles, with a tail
 that decayed with R C1. The preset came from the ring bench's table (0.371 V), while the loop's
-own ring ran about 760 ppm slow there. Open-loop runs of the loop deck with the pump off now give the
-presets.
+own ring ran about 760 ppm slow there. Open-loop runs of the loop deck with the pump off now give
+the presets, and the loop settles to 55 ppm at tt and 51 ppm at ss in the same 150 cycles.
 
 **Drive resistance on the logic outputs moved the ring.** A bench version that fed every logic
 output through 2 kOhm, as a standard cell would drive it, settled to 296 ppm at tt and 496 ppm at
