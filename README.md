@@ -31,10 +31,11 @@ The table below lists the figures measured so far. Each names the run that made 
 it comes from the model, the schematic (transistors, pre-layout) or an extracted layout. Nothing
 is extracted, because nothing analog is drawn. The full list of open items is `signoff/pending`.
 
-The ring and prescaler figures are from `signoff run` (benches `ring` and `presc`) at each
-corner and at both ends of the temperature range. The loop figures are from the `loop` bench
-in the same run, with every analog block on transistors and the logic through d_cosim. All of
-them are transistor simulations of the schematic.
+The ring figures are from `signoff run` (bench `ring`) at each corner and at both ends of the
+temperature range, and the prescaler figures from `signoff sim` of bench `presc` at each corner,
+which runs both temperatures. The loop figures are from `signoff sim` of bench `loop` at each
+corner, with every analog block on transistors and the logic through d_cosim. All of them are
+transistor simulations of the schematic.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
