@@ -8,7 +8,7 @@
 * Enable
 * ==========================================================================================
 Nenn    enb     en      vss     vss     nmos_lvt    nfin=1              $ static logic, minimum
-Nenp    enb     en      vdd     vdd     pmos_lvt    nfin=1
+Nenp    enb     en      vdd     vdd     pmos_lvt    nfin=1              $ static logic, minimum
 Nfoot   vsse    en      vss     vss     nmos_lvt    nfin=32             $ 3 uA of taps, drop 0.5 mV
 Nhead   vdde    enb     vdd     vdd     pmos_lvt    nfin=16             $ 0.6 uA of ladder, drop 0.3 mV
 
@@ -32,7 +32,7 @@ Rbias   nb      nbs     {220k*rspread}
 Nbsw    nbs     en      vss     vss     nmos_lvt    nfin=2              $ switch, drop negligible
 Nbof    nb      en      vdd     vdd     pmos_lvt    nfin=1              $ parks the tails off
 Nbm     nbn     nb      vdd     vdd     pmos_lvt    nfin=1              $ copy for the nmos tail
-Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=40n
+Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=40n    $ long for a matched tail copy
 
 * ==========================================================================================
 * Unit current
@@ -41,9 +41,9 @@ Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=40n
 * filter resistor's spread.
 Nut     t1      nb      vdd     vdd     pmos_lvt    nfin=1              $ 2 uA tail
 Nui1    d1      r       t1      vdd     pmos_lvt    nfin=2     l=40n    $ long for gain at 0.3 V headroom
-Nui2    vg      kref    t1      vdd     pmos_lvt    nfin=2     l=40n
+Nui2    vg      kref    t1      vdd     pmos_lvt    nfin=2     l=40n    $ matched to Nui1
 Nul1    d1      d1      vss     vss     nmos_rvt    nfin=1     l=40n    $ d1 near vg, low offset
-Nul2    vg      d1      vss     vss     nmos_rvt    nfin=1     l=40n
+Nul2    vg      d1      vss     vss     nmos_rvt    nfin=1     l=40n    $ matched to Nul1
 Nref    r       vg      vdd     vdd     pmos_lvt    nfin=2              $ 10 uA, same drain voltage as the output
 Rb      r       vss     {30k*rspread}
 Nout    ibias   vg      vdd     vdd     pmos_lvt    nfin=2              $ 1 to 1 copy into the pump
@@ -58,15 +58,15 @@ Cvg     vg      vdd     {20f*cspread}
 * held at the ref tap, which maps code 0 to 31 onto 2/7 to 5/7 of VDD. At 0.42 V an nmos pair
 * keeps 0.14 V on its tail and 0.23 V on itself at ss.
 Nd4n    l4      vsel4   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd4p    l4      vsel4   vdde    vdd     pmos_lvt    nfin=2
-Nd3n    l3      vsel3   vss     vss     nmos_lvt    nfin=1
-Nd3p    l3      vsel3   vdde    vdd     pmos_lvt    nfin=2
-Nd2n    l2      vsel2   vss     vss     nmos_lvt    nfin=1
-Nd2p    l2      vsel2   vdde    vdd     pmos_lvt    nfin=2
-Nd1n    l1      vsel1   vss     vss     nmos_lvt    nfin=1
-Nd1p    l1      vsel1   vdde    vdd     pmos_lvt    nfin=2
-Nd0n    l0      vsel0   vss     vss     nmos_lvt    nfin=1
-Nd0p    l0      vsel0   vdde    vdd     pmos_lvt    nfin=2
+Nd4p    l4      vsel4   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd3n    l3      vsel3   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd3p    l3      vsel3   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd2n    l2      vsel2   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd2p    l2      vsel2   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd1n    l1      vsel1   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd1p    l1      vsel1   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd0n    l0      vsel0   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd0p    l0      vsel0   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
 Rl4     l4      sum     {2meg*rspread}
 Rl3     l3      n3      {2meg*rspread}
 Rl2     l2      n2      {2meg*rspread}
@@ -85,9 +85,9 @@ Rx      sum     vdde    {1164.0k*rspread}
 * buffer input stage
 Ntl     t2      nbn     vss     vss     nmos_lvt    nfin=10    l=40n    $ 20 uA tail
 Nia     da      sum     t2      vss     nmos_lvt    nfin=8     l=40n    $ subthreshold pair, gm for 100 MHz
-Nib     x       ref     t2      vss     nmos_lvt    nfin=8     l=40n
+Nib     x       ref     t2      vss     nmos_lvt    nfin=8     l=40n    $ matched to Nia
 Nla     da      da      vdd     vdd     pmos_slvt   nfin=2     l=40n    $ low threshold holds da near x, low offset
-Nlb     x       da      vdd     vdd     pmos_slvt   nfin=2     l=40n
+Nlb     x       da      vdd     vdd     pmos_slvt   nfin=2     l=40n    $ matched to Nla
 Nxof    x       en      vdd     vdd     pmos_lvt    nfin=1              $ pulls vpre low when disabled
 * Miller capacitor, sized for the fastest settle into 144 pF at ss
 Cc      x       vpre    {150f*cspread}
@@ -102,12 +102,12 @@ Nmn     vpre    x       vss     vss     nmos_rvt    nfin=60             $ 1 mA o
 * Calibration taps
 * ==========================================================================================
 Nc0n    c0b     csel0   vss     vss     nmos_lvt    nfin=1              $ static logic, minimum
-Nc0p    c0b     csel0   vdd     vdd     pmos_lvt    nfin=1
-Nc1n    c1b     csel1   vss     vss     nmos_lvt    nfin=1
-Nc1p    c1b     csel1   vdd     vdd     pmos_lvt    nfin=1
+Nc0p    c0b     csel0   vdd     vdd     pmos_lvt    nfin=1              $ static logic, minimum
+Nc1n    c1b     csel1   vss     vss     nmos_lvt    nfin=1              $ static logic, minimum
+Nc1p    c1b     csel1   vdd     vdd     pmos_lvt    nfin=1              $ static logic, minimum
 Nslo    m       c0b     lo      vss     nmos_lvt    nfin=2              $ nmos passes the low tap well
 Nsmid   m       c0b     mid     vdd     pmos_lvt    nfin=2              $ 0.35 V of drive, 55 k tap dominates
-Nsm     vcal    c1b     m       vss     nmos_lvt    nfin=2
+Nsm     vcal    c1b     m       vss     nmos_lvt    nfin=2              $ nmos passes the middle path at 0.35 V
 Nshi    vcal    c1b     hi      vdd     pmos_lvt    nfin=2              $ pmos passes the high tap well
 
 * ==========================================================================================

@@ -104,7 +104,7 @@ The string is now switched at the bottom. The vpre amplifier was first 9 mV off 
 at ss, because its pfet pair had no headroom at 0.22 V. It now works around the 0.42 V tap with an
 nfet pair, and two resistors were centred over the corners (within 2 mV). The vpre buffer first
 settled in 154 ns at ss, and a larger output pair with 150 fF compensation brings it to 93 ns.
-Edges of en, csel and vsel made ngspice abort at steps above 10 ps until every driven net got
+Edges of en, csel and vsel made ngspice abort in some runs at a 50 ps step until every driven net got
 1 fF.
 
 **Driver.** Edges were 38 ps at ss until the output stage grew to 18/24 fins.
