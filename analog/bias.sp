@@ -2,7 +2,7 @@
 * bias.sp : unit current, precharge tap buffer and calibration taps
 * ------------------------------------------------------------------------------------------
 
-.subckt bias en ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd vss
+.subckt bias en ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd vss
 
 * ==========================================================================================
 * Enable
@@ -57,16 +57,16 @@ Cvg     vg      vdd     {20f*cspread}
 * An R-2R ladder driven by the inverted code feeds the summing node of an inverting amplifier
 * held at the ref tap, which maps code 0 to 31 onto 2/7 to 5/7 of VDD. At 0.42 V an nmos pair
 * keeps 0.14 V on its tail and 0.23 V on itself at ss.
-Nd4n    l4      vsel4   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd4p    l4      vsel4   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd3n    l3      vsel3   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd3p    l3      vsel3   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd2n    l2      vsel2   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd2p    l2      vsel2   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd1n    l1      vsel1   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd1p    l1      vsel1   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd0n    l0      vsel0   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd0p    l0      vsel0   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd4n    l4      vsel6   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd4p    l4      vsel6   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd3n    l3      vsel5   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd3p    l3      vsel5   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd2n    l2      vsel4   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd2p    l2      vsel4   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd1n    l1      vsel3   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd1p    l1      vsel3   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd0n    l0      vsel2   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
+Nd0p    l0      vsel2   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
 Rl4     l4      sum     {2meg*rspread}
 Rl3     l3      n3      {2meg*rspread}
 Rl2     l2      n2      {2meg*rspread}

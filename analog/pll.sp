@@ -4,7 +4,7 @@
 
 .subckt pll ref clk_out div cnt vctrl
 + band3 band2 band1 band0 trim2 trim1 trim0 mc cal csel1 csel0 pchg
-+ vsel4 vsel3 vsel2 vsel1 vsel0
++ vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0
 + en_bias en_vco en_buf en_presc presc_rst en_cp en_pfd en_drv
 + vdd_pfd vdd_cp vdd_vco vdd_buf vdd_presc vdd_bias vdd_drv vss
 
@@ -21,7 +21,7 @@ xpresc  clk mc en_presc presc_rst div cnt vdd_presc vss                   presc
 * ================================================================================================
 * Bias and output
 * ================================================================================================
-xbias   en_bias ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd_bias vss   bias
+xbias   en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd_bias vss   bias
 xdrv    clk clk_out en_drv vdd_drv vss                                    drv
 
 * wire loads

@@ -23,7 +23,9 @@ Vs0     vsel0   0       PWL(0 0 200n 0 200.05n {vdd} 400n {vdd} 400.05n 0 600n 0
 * ==========================================================================================
 * Device under test and its loads
 * ==========================================================================================
-Xbias   en ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vddb 0   bias
+Vlsb1   vlsb1   0       0
+Vlsb0   vlsb0   0       0
+Xbias   en ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 vlsb1 vlsb0 csel1 csel0 vddb 0   bias
 
 * pump input diode
 Vim     ibias   ib      0

@@ -39,7 +39,9 @@ Vcs0    csel0  0  PWL(0 0 30n 0 {30n+tedge} {vdd} 50n {vdd} {50n+tedge} 0 70n 0 
 * ================================================================================================
 * Blocks
 * ================================================================================================
-Xbias   en ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0   bias
+Vlsb1   vlsb1   0       0
+Vlsb0   vlsb0   0       0
+Xbias   en ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 vlsb1 vlsb0 csel1 csel0 vdd 0   bias
 Xcp     up upb dn dnb trim2 trim1 trim0 ibias vctrl cpen vdd 0             cp
 Xlpf    vctrl vpre pchg vdd 0                                             lpf
 Xvco    vctrl vcal cal band3 band2 band1 band0 en ring vdd 0              vco
