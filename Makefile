@@ -13,7 +13,7 @@ COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 
-.PHONY: all loop cal test check signoff pending clean
+.PHONY: all loop cal test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS)
 
@@ -67,3 +67,17 @@ test: check signoff cal pending
 
 clean:
 	rm -rf build
+
+# ================================================================================================
+# Simulator check
+# ================================================================================================
+# d_cosim only warns when its library fails to load and the run goes on with zero outputs, so
+# the log is searched as well as the figures.
+tool-check: $(COSIM)
+	@mkdir -p build/toolcheck
+	sed 's|\$$ROOT|$(CURDIR)|g' tests/cases/tool_check.sp > build/toolcheck/tool_check.sp
+	cd build/toolcheck && ngspice -b tool_check.sp > tool_check.log 2>&1
+	@! grep -qiE 'failed to load|cannot open shared|error' build/toolcheck/tool_check.log
+	@awk '/^inverter_out_v =/ { ok += ($$3 > 0.65) } /^cosim_presc_rst_v =/ { ok += ($$3 > 0.65) } \
+	     END { if (ok != 2) { print "tool-check: OSDI or d_cosim did not work"; exit 1 } \
+	           print "tool-check: OSDI models and d_cosim load" }' build/toolcheck/tool_check.log
