@@ -1,44 +1,7 @@
 // ------------------------------------------------------------------------------------------
-// pll_ctrl.sv : registers, spread modulator and block controls
+// pll_ctrl.sv : registers, sequencer, calibration and lock detect
 // ------------------------------------------------------------------------------------------
 
-// ==========================================================================================
-// Reset synchroniser
-// ==========================================================================================
-module pll_rst_sync (
-  input  logic clk,
-  input  logic arst_n,
-  output logic srst_n
-);
-  logic meta;
-
-  always_ff @(posedge clk or negedge arst_n)
-    if (!arst_n) {srst_n, meta} <= 2'b00;
-    else         {srst_n, meta} <= {meta, 1'b1};
-endmodule
-
-// ==========================================================================================
-// Two-flop synchroniser
-// ==========================================================================================
-module pll_sync #(
-  parameter int          W    = 1,
-  parameter logic [W-1:0] INIT = '0
-) (
-  input  logic         clk,
-  input  logic         rst_n,
-  input  logic [W-1:0] d,
-  output logic [W-1:0] q
-);
-  logic [W-1:0] meta;
-
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) {q, meta} <= {INIT, INIT};
-    else        {q, meta} <= {meta, d};
-endmodule
-
-// ==========================================================================================
-// Controller top
-// ==========================================================================================
 module pll_ctrl (
   input  logic       ref_clk,
   input  logic       div_clk,
@@ -53,7 +16,7 @@ module pll_ctrl (
   output logic       cal,
   output logic [1:0] csel,
   output logic       pchg,
-  output logic [4:0] vsel,
+  output logic [6:0] vsel,
   output logic       en_bias,
   output logic       en_vco,
   output logic       en_buf,
@@ -66,191 +29,700 @@ module pll_ctrl (
   output logic       cal_fail
 );
 
-  // ----------------------------------------------------------------------------------------
+  // ========================================================================================
+  // Constants
+  // ========================================================================================
   // register addresses
-  // ----------------------------------------------------------------------------------------
-  localparam logic [3:0] A_CTRL    = 4'h0;
-  localparam logic [3:0] A_BAND    = 4'h1;
-  localparam logic [3:0] A_TRIM    = 4'h2;
-  localparam logic [3:0] A_STEP_LO = 4'h3;
-  localparam logic [3:0] A_STEP_HI = 4'h4;
-  localparam logic [3:0] A_CAL     = 4'h5;
-  localparam logic [3:0] A_VSEL    = 4'h6;
-  localparam logic [3:0] A_EN      = 4'h7;
+  localparam logic [3:0] ADDR_CTRL     = 4'h0;
+  localparam logic [3:0] ADDR_BAND     = 4'h1;
+  localparam logic [3:0] ADDR_TRIM     = 4'h2;
+  localparam logic [3:0] ADDR_STEP_LO  = 4'h3;
+  localparam logic [3:0] ADDR_STEP_HI  = 4'h4;
+  localparam logic [3:0] ADDR_VSEL     = 4'h5;
+  localparam logic [3:0] ADDR_TEST_EN  = 4'h6;
+  localparam logic [3:0] ADDR_TEST_CAL = 4'h7;
 
-  // ----------------------------------------------------------------------------------------
-  // modulator constants
-  // ----------------------------------------------------------------------------------------
-  // frac at the triangle's top is round(2/3 * 2^24), the default step round(2^24 / 57600)
-  localparam logic [23:0] FRAC_TOP  = 24'd11184811;
-  localparam logic [9:0]  STEP_DEF  = 10'd291;
-  localparam logic [12:0] HALF_LAST = 13'd4799;
+  // sequence lengths in reference cycles
+  localparam int START_CYCLES     = 20;
+  localparam int SEARCH_SETTLE    = 2;
+  localparam int SEARCH_COUNT     = 16;
+  localparam int SEARCH_READ      = 2;
+  localparam int CHORD_SETTLE     = 4;
+  localparam int CHORD_COUNT      = 100;
+  localparam int CHORD_READ       = 2;
+  localparam int DIVIDE_CYCLES    = 10;
+  localparam int PRECHARGE_CYCLES = 30;
+  localparam int WINDOW_CYCLES    = 32;
+  localparam int RESTART_TIMEOUT  = 300;
+  localparam int REFRESH_PERIOD   = 3000;
 
-  // ----------------------------------------------------------------------------------------
-  // reset release per clock
-  // ----------------------------------------------------------------------------------------
+  localparam int SEARCH_LAST = SEARCH_SETTLE + SEARCH_COUNT + SEARCH_READ - 1;
+  localparam int CHORD_LAST  = CHORD_SETTLE + CHORD_COUNT + CHORD_READ - 1;
+
+  // Search thresholds are 16-cycle counts of f / 2 at the mode's target (4.9875, 4.8 and
+  // 5.1 GHz give 133, 128 and 136) raised by half a band step (3 %), so that the search
+  // keeps the band nearest the target rather than the one below it.
+  localparam logic [10:0] SEARCH_LIMIT_SPREAD = 11'd137;
+  localparam logic [10:0] SEARCH_LIMIT_INT16  = 11'd132;
+  localparam logic [10:0] SEARCH_LIMIT_INT17  = 11'd140;
+
+  // four times the 100-cycle count at the mode's target, 831.25, 800 and 850
+  localparam logic [14:0] TARGET4_SPREAD = 15'd3325;
+  localparam logic [14:0] TARGET4_INT16  = 15'd3200;
+  localparam logic [14:0] TARGET4_INT17  = 15'd3400;
+
+  // window of the predicted tap, 0.22 to 0.48 V
+  localparam logic [8:0] TAP_MIN = 9'd8;
+  localparam logic [8:0] TAP_MAX = 9'd119;
+
+  // Trim thresholds on the chord D = N_high - N_low. The code is the number of thresholds
+  // that D does not exceed, which is round(ln(7600 / (I0 * D)) / ln r) clamped to 0..7 with
+  // I0 = 36 uA and r = 1.12. Threshold k is floor(7600 / (I0 * r^(k + 0.5))), held in bits
+  // 12k + 11 to 12k, so 199 is threshold 0 and 101 threshold 6.
+  localparam logic [83:0] TRIM_LIMITS = {12'd101, 12'd113, 12'd126, 12'd141,
+                                         12'd159, 12'd178, 12'd199};
+
+  // ========================================================================================
+  // Reset release
+  // ========================================================================================
   logic ref_rst_n;
-  logic div_rst_n;
 
   pll_rst_sync u_ref_rst (.clk(ref_clk), .arst_n(rst_n), .srst_n(ref_rst_n));
-  pll_rst_sync u_div_rst (.clk(div_clk), .arst_n(rst_n), .srst_n(div_rst_n));
 
-  // ----------------------------------------------------------------------------------------
-  // register block
-  // ----------------------------------------------------------------------------------------
-  logic       r_enable, r_spread, r_standby, r_int_mode, r_int_17;
-  logic       r_band_ovr, r_trim_ovr;
+  // ========================================================================================
+  // Register block
+  // ========================================================================================
+  logic       r_enable, r_spread, r_standby, r_int_mode, r_int_17, r_hold_bottom;
+  logic       r_band_ovr, r_trim_ovr, r_vsel_ovr, r_test_en_ovr, r_test_cal_ovr;
   logic [3:0] r_band;
   logic [2:0] r_trim;
   logic [9:0] r_step;
-  logic       r_cal, r_pchg;
-  logic [1:0] r_csel;
-  logic [4:0] r_vsel;
-  logic [7:0] r_en;
+  logic [6:0] r_vsel;
+  logic [6:0] r_test_en;
+  logic       r_test_presc_rst, r_test_cal, r_test_pchg;
+  logic [1:0] r_test_csel;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      r_enable   <= 1'b0;
-      r_spread   <= 1'b1;
-      r_standby  <= 1'b0;
-      r_int_mode <= 1'b0;
-      r_int_17   <= 1'b0;
-      r_band_ovr <= 1'b0;
-      r_band     <= 4'd8;
-      r_trim_ovr <= 1'b0;
-      r_trim     <= 3'd4;
-      r_step     <= STEP_DEF;
-      r_cal      <= 1'b0;
-      r_csel     <= 2'd1;
-      r_pchg     <= 1'b0;
-      r_vsel     <= 5'd16;
-      r_en       <= 8'hff;
+      r_enable         <= 1'b0;
+      r_spread         <= 1'b1;
+      r_standby        <= 1'b0;
+      r_int_mode       <= 1'b0;
+      r_int_17         <= 1'b0;
+      r_hold_bottom    <= 1'b0;
+      r_band_ovr       <= 1'b0;
+      r_band           <= 4'd8;
+      r_trim_ovr       <= 1'b0;
+      r_trim           <= 3'd4;
+      r_step           <= 10'd291;
+      r_vsel_ovr       <= 1'b0;
+      r_vsel           <= 7'd64;
+      r_test_en_ovr    <= 1'b0;
+      r_test_en        <= 7'd0;
+      r_test_cal_ovr   <= 1'b0;
+      r_test_presc_rst <= 1'b1;
+      r_test_cal       <= 1'b0;
+      r_test_csel      <= 2'd1;
+      r_test_pchg      <= 1'b0;
     end else if (reg_we) begin
       case (reg_addr)
-        A_CTRL:    {r_int_17, r_int_mode, r_standby, r_spread, r_enable} <= reg_wdata[4:0];
-        A_BAND:    {r_band_ovr, r_band} <= {reg_wdata[7], reg_wdata[3:0]};
-        A_TRIM:    {r_trim_ovr, r_trim} <= {reg_wdata[7], reg_wdata[2:0]};
-        A_STEP_LO: r_step[7:0] <= reg_wdata;
-        A_STEP_HI: r_step[9:8] <= reg_wdata[1:0];
-        A_CAL:     {r_pchg, r_csel, r_cal} <= reg_wdata[3:0];
-        A_VSEL:    r_vsel <= reg_wdata[4:0];
-        A_EN:      r_en <= reg_wdata;
-        default:   ;
+        ADDR_CTRL: begin
+          r_enable      <= reg_wdata[0];
+          r_spread      <= reg_wdata[1];
+          r_standby     <= reg_wdata[2];
+          r_int_mode    <= reg_wdata[3];
+          r_int_17      <= reg_wdata[4];
+          r_hold_bottom <= reg_wdata[5];
+        end
+        ADDR_BAND: begin
+          r_band     <= reg_wdata[3:0];
+          r_band_ovr <= reg_wdata[7];
+        end
+        ADDR_TRIM: begin
+          r_trim     <= reg_wdata[2:0];
+          r_trim_ovr <= reg_wdata[7];
+        end
+        ADDR_STEP_LO: r_step[7:0] <= reg_wdata;
+        ADDR_STEP_HI: r_step[9:8] <= reg_wdata[1:0];
+        ADDR_VSEL: begin
+          r_vsel     <= reg_wdata[6:0];
+          r_vsel_ovr <= reg_wdata[7];
+        end
+        ADDR_TEST_EN: begin
+          r_test_en     <= reg_wdata[6:0];
+          r_test_en_ovr <= reg_wdata[7];
+        end
+        ADDR_TEST_CAL: begin
+          r_test_presc_rst <= reg_wdata[0];
+          r_test_cal       <= reg_wdata[1];
+          r_test_csel      <= reg_wdata[3:2];
+          r_test_pchg      <= reg_wdata[4];
+          r_test_cal_ovr   <= reg_wdata[7];
+        end
+        default: ;
       endcase
     end
 
-  // ----------------------------------------------------------------------------------------
-  // block controls
-  // ----------------------------------------------------------------------------------------
-  // Outputs leave through flops so that no decode glitch reaches an analog switch. Standby
-  // keeps bias and pfd and precharges the filter while vco, buf, presc, drv and cp stop.
-  logic active;
+  // mode as the target it sets: 0 spread, 2 integer 16, 3 integer 17
+  logic [1:0] mode_reg;
 
-  assign active = r_enable & ~r_standby;
+  assign mode_reg = {r_int_mode, r_int_mode & r_int_17};
+
+  // ========================================================================================
+  // Counter on cnt_clk
+  // ========================================================================================
+  logic        count_gate, count_clear;
+  logic        phase_gate, phase_clear;
+  logic [10:0] count;
+  logic        phase_good, phase_bad;
+
+  pll_count #(.W(11), .PHASE_LIMIT(1)) u_count (
+    .cnt_clk(cnt_clk), .rst_n(rst_n), .ref_clk(ref_clk), .div_clk(div_clk),
+    .count_gate(count_gate), .count_clear(count_clear),
+    .phase_gate(phase_gate), .phase_clear(phase_clear),
+    .count(count), .phase_good(phase_good), .phase_bad(phase_bad)
+  );
+
+  // ========================================================================================
+  // Sequencer
+  // ========================================================================================
+  typedef enum logic [3:0] {
+    S_OFF, S_START, S_SEARCH, S_LOW, S_HIGH, S_DIVIDE, S_PRECHARGE, S_ARM, S_RUN,
+    S_STANDBY, S_FAIL
+  } state_t;
+
+  state_t      state, state_next;
+  logic [6:0]  tick, tick_next;
+  logic [1:0]  sar_step, sar_step_next;
+  logic [3:0]  band_code, band_code_next;
+  logic        exit_path, exit_path_next;
+  logic        refresh, refresh_next;
+  logic [1:0]  cal_mode, cal_mode_next;
+  logic [10:0] n_low, n_low_next;
+  logic [10:0] n_high, n_high_next;
+  logic [18:0] remainder, remainder_next;
+  logic [12:0] divisor, divisor_next;
+  logic [7:0]  quotient, quotient_next;
+  logic        tap_bad, tap_bad_next;
+  logic        tap_low, tap_low_next;
+  logic [2:0]  trim_calc, trim_calc_next;
+  logic [2:0]  trim_code, trim_code_next;
+  logic [6:0]  tap, tap_next;
+  logic        lock_next;
+  logic        cal_fail_next;
+  logic [8:0]  since_clean, since_clean_next;
+  logic [11:0] refresh_timer, refresh_timer_next;
+
+  // lock detect results, from the window logic below
+  logic        window_done;
+  logic        window_clean;
+
+  // ----------------------------------------------------------------------------------------
+  // mode targets
+  // ----------------------------------------------------------------------------------------
+  logic [10:0] search_limit;
+  logic [14:0] target4;
+
+  always_comb
+    case (cal_mode)
+      2'd2:    begin search_limit = SEARCH_LIMIT_INT16;  target4 = TARGET4_INT16;  end
+      2'd3:    begin search_limit = SEARCH_LIMIT_INT17;  target4 = TARGET4_INT17;  end
+      default: begin search_limit = SEARCH_LIMIT_SPREAD; target4 = TARGET4_SPREAD; end
+    endcase
+
+  // ----------------------------------------------------------------------------------------
+  // chord arithmetic
+  // ----------------------------------------------------------------------------------------
+  // tap = round(127 * (N_target - N_low) / D) by restoring division, one quotient bit a
+  // cycle: quotient = floor(127 * 4 (N_target - N_low) / (2 * 4 D)) carries one bit more
+  // than the tap, which rounds it.
+  logic signed [12:0] chord;
+  logic signed [15:0] offset4;
+  logic        [18:0] product;
+  logic        [20:0] divisor_top;
+  logic        [2:0]  trim_from_chord;
+  logic        [2:0]  div_bit;
+  logic        [19:0] divisor_shifted;
+  logic        [8:0]  tap_rounded;
+  logic        [11:0] chord_value;
+  logic        [18:0] divisor_low;
+  logic        [6:0]  tap_value;
+
+  assign chord       = $signed({2'b00, n_high}) - $signed({2'b00, n_low});
+  assign offset4     = $signed({1'b0, target4}) - $signed({3'b000, n_low, 2'b00});
+  assign product     = {offset4[11:0], 7'd0} - {7'd0, offset4[11:0]};
+  assign divisor_top = {chord[11:0], 1'b0, 8'd0};
+  assign div_bit     = 3'(8 - int'(tick));
+  assign divisor_shifted = {7'd0, divisor} << div_bit;
+  assign tap_rounded = ({1'b0, quotient} + 9'd1) >> 1;
+  assign chord_value = chord[11:0];
+  assign divisor_low = divisor_shifted[18:0];
+  assign tap_value   = tap_rounded[6:0];
+
+  always_comb begin
+    trim_from_chord = 3'd0;
+    for (int k = 0; k < 7; k++)
+      if ({1'b0, chord_value} <= {1'b0, TRIM_LIMITS[12*k +: 12]}) trim_from_chord = trim_from_chord + 3'd1;
+  end
+
+  // ----------------------------------------------------------------------------------------
+  // next state
+  // ----------------------------------------------------------------------------------------
+  always_comb begin
+    state_next         = state;
+    tick_next          = tick + 7'd1;
+    sar_step_next      = sar_step;
+    band_code_next     = band_code;
+    exit_path_next     = exit_path;
+    refresh_next       = refresh;
+    cal_mode_next      = cal_mode;
+    n_low_next         = n_low;
+    n_high_next        = n_high;
+    remainder_next     = remainder;
+    divisor_next       = divisor;
+    quotient_next      = quotient;
+    tap_bad_next       = tap_bad;
+    tap_low_next       = tap_low;
+    trim_calc_next     = trim_calc;
+    trim_code_next     = trim_code;
+    tap_next           = tap;
+    lock_next          = lock;
+    cal_fail_next      = cal_fail;
+    since_clean_next   = since_clean;
+    refresh_timer_next = refresh_timer;
+
+    case (state)
+      S_OFF: begin
+        lock_next     = 1'b0;
+        cal_fail_next = 1'b0;
+        tick_next     = '0;
+        if (r_enable) begin
+          state_next     = S_START;
+          exit_path_next = 1'b0;
+        end
+      end
+
+      // bias and ring start with the prescaler held
+      S_START:
+        if (int'(tick) == START_CYCLES - 1) begin
+          tick_next = '0;
+          if (exit_path) begin
+            state_next = S_ARM;
+          end else begin
+            cal_mode_next = mode_reg;
+            refresh_next  = 1'b0;
+            if (r_band_ovr) begin
+              state_next = S_LOW;
+            end else begin
+              state_next     = S_SEARCH;
+              sar_step_next  = '0;
+              band_code_next = 4'b1000;
+            end
+          end
+        end
+
+      // successive approximation, one band bit a count
+      S_SEARCH:
+        if (int'(tick) == SEARCH_LAST) begin
+          tick_next = '0;
+          if (count >= search_limit) band_code_next[3 - sar_step] = 1'b0;
+          if (sar_step == 2'd3) begin
+            state_next = S_LOW;
+          end else begin
+            band_code_next[2 - sar_step] = 1'b1;
+            sar_step_next                = sar_step + 2'd1;
+          end
+        end
+
+      // counts at vcal low and high
+      S_LOW:
+        if (refresh && !r_standby) begin
+          state_next = S_START;
+          tick_next  = '0;
+          exit_path_next = (mode_reg == cal_mode);
+        end else if (int'(tick) == CHORD_LAST) begin
+          tick_next  = '0;
+          n_low_next = count;
+          state_next = S_HIGH;
+        end
+
+      S_HIGH:
+        if (refresh && !r_standby) begin
+          state_next = S_START;
+          tick_next  = '0;
+          exit_path_next = (mode_reg == cal_mode);
+        end else if (int'(tick) == CHORD_LAST) begin
+          tick_next   = '0;
+          n_high_next = count;
+          state_next  = S_DIVIDE;
+        end
+
+      // predicted tap and trim
+      S_DIVIDE:
+        if (refresh && !r_standby) begin
+          state_next = S_START;
+          tick_next  = '0;
+          exit_path_next = (mode_reg == cal_mode);
+        end else if (tick == 7'd0) begin
+          remainder_next = product;
+          divisor_next   = {chord_value, 1'b0};
+          quotient_next  = '0;
+          trim_calc_next = trim_from_chord;
+          tap_low_next   = offset4 < 0;
+          tap_bad_next   = (chord <= 0) || (offset4 < 0) ||
+                           ({2'b00, product} >= divisor_top);
+        end else if (int'(tick) < DIVIDE_CYCLES - 1) begin
+          if ({1'b0, remainder} >= divisor_shifted) begin
+            remainder_next          = remainder - divisor_low;
+            quotient_next[div_bit]  = 1'b1;
+          end
+        end else begin
+          tick_next = '0;
+          if (refresh) begin
+            if (!tap_bad && tap_rounded <= 9'd127) tap_next = tap_value;
+            state_next         = S_STANDBY;
+          end else if (tap_bad || tap_rounded < TAP_MIN || tap_rounded > TAP_MAX) begin
+            if (tap_low)                            tap_next = 7'd0;
+            else if (tap_bad || tap_rounded > 9'd127) tap_next = 7'd127;
+            else                                    tap_next = tap_value;
+            cal_fail_next = 1'b1;
+            state_next    = S_FAIL;
+          end else begin
+            tap_next       = tap_value;
+            trim_code_next = trim_calc;
+            state_next     = S_PRECHARGE;
+          end
+        end
+
+      // filter precharged to the predicted tap
+      S_PRECHARGE:
+        if (int'(tick) == PRECHARGE_CYCLES - 1) begin
+          tick_next = '0;
+          if (r_standby) begin
+            state_next         = S_STANDBY;
+            refresh_timer_next = '0;
+          end else begin
+            state_next = S_ARM;
+          end
+        end
+
+      // detector and pump on one cycle before the prescaler's release
+      S_ARM: begin
+        state_next       = S_RUN;
+        lock_next        = 1'b0;
+        since_clean_next = '0;
+      end
+
+      S_RUN: begin
+        since_clean_next = since_clean + 9'd1;
+        if (window_done) begin
+          lock_next = window_clean;
+          if (window_clean) since_clean_next = '0;
+        end
+        if (r_standby) begin
+          state_next         = S_LOW;
+          refresh_next       = 1'b1;
+          refresh_timer_next = '0;
+          tick_next          = '0;
+          lock_next          = 1'b0;
+        end else if (mode_reg != cal_mode ||
+                     (int'(since_clean) == RESTART_TIMEOUT - 1 && !r_band_ovr)) begin
+          tick_next     = '0;
+          lock_next     = 1'b0;
+          cal_mode_next = mode_reg;
+          refresh_next  = 1'b0;
+          if (r_band_ovr) begin
+            state_next = S_LOW;
+          end else begin
+            state_next     = S_SEARCH;
+            sar_step_next  = '0;
+            band_code_next = 4'b1000;
+          end
+        end else if (int'(since_clean) == RESTART_TIMEOUT - 1) begin
+          cal_fail_next    = 1'b1;
+          since_clean_next = '0;
+        end
+      end
+
+      // codes kept, filter precharged, tap refreshed
+      S_STANDBY: begin
+        tick_next = '0;
+        if (!r_standby) begin
+          state_next     = S_START;
+          exit_path_next = (mode_reg == cal_mode);
+        end else if (int'(refresh_timer) == REFRESH_PERIOD - 1) begin
+          state_next         = S_LOW;
+          refresh_next       = 1'b1;
+          refresh_timer_next = '0;
+        end
+      end
+
+      // parked until the next enable
+      S_FAIL: tick_next = '0;
+
+      default: state_next = S_OFF;
+    endcase
+
+    if (refresh_next && (state_next == S_STANDBY || state_next == S_LOW ||
+                         state_next == S_HIGH || state_next == S_DIVIDE) &&
+        !(state == S_RUN || (state == S_STANDBY && state_next == S_LOW)))
+      refresh_timer_next = refresh_timer + 12'd1;
+
+    if (!r_enable) begin
+      state_next = S_OFF;
+      tick_next  = '0;
+    end
+  end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      band      <= 4'd8;
-      trim      <= 3'd4;
-      cal       <= 1'b0;
-      csel      <= 2'd1;
-      pchg      <= 1'b0;
-      vsel      <= 5'd16;
-      en_bias   <= 1'b0;
-      en_vco    <= 1'b0;
-      en_buf    <= 1'b0;
-      en_presc  <= 1'b0;
-      presc_rst <= 1'b1;
-      en_cp     <= 1'b0;
-      en_pfd    <= 1'b0;
-      en_drv    <= 1'b0;
+      state         <= S_OFF;
+      tick          <= '0;
+      sar_step      <= '0;
+      band_code     <= 4'd8;
+      exit_path     <= 1'b0;
+      refresh       <= 1'b0;
+      cal_mode      <= '0;
+      n_low         <= '0;
+      n_high        <= '0;
+      remainder     <= '0;
+      divisor       <= '0;
+      quotient      <= '0;
+      tap_bad       <= 1'b0;
+      tap_low       <= 1'b0;
+      trim_calc     <= 3'd4;
+      trim_code     <= 3'd4;
+      tap           <= 7'd64;
+      lock          <= 1'b0;
+      cal_fail      <= 1'b0;
+      since_clean   <= '0;
+      refresh_timer <= '0;
     end else begin
-      band      <= r_band;
-      trim      <= r_trim;
-      cal       <= r_cal;
-      csel      <= r_csel;
-      pchg      <= r_pchg | (r_enable & r_standby);
-      vsel      <= r_vsel;
-      en_bias   <= r_enable & r_en[0];
-      en_vco    <= active   & r_en[1];
-      en_buf    <= active   & r_en[2];
-      en_presc  <= active   & r_en[3];
-      presc_rst <= ~active  | r_en[4];
-      en_cp     <= active   & r_en[5];
-      en_pfd    <= r_enable & r_en[6];
-      en_drv    <= active   & r_en[7];
+      state         <= state_next;
+      tick          <= tick_next;
+      sar_step      <= sar_step_next;
+      band_code     <= band_code_next;
+      exit_path     <= exit_path_next;
+      refresh       <= refresh_next;
+      cal_mode      <= cal_mode_next;
+      n_low         <= n_low_next;
+      n_high        <= n_high_next;
+      remainder     <= remainder_next;
+      divisor       <= divisor_next;
+      quotient      <= quotient_next;
+      tap_bad       <= tap_bad_next;
+      tap_low       <= tap_low_next;
+      trim_calc     <= trim_calc_next;
+      trim_code     <= trim_code_next;
+      tap           <= tap_next;
+      lock          <= lock_next;
+      cal_fail      <= cal_fail_next;
+      since_clean   <= since_clean_next;
+      refresh_timer <= refresh_timer_next;
     end
 
-  // sequencer status
-  assign lock     = 1'b0;
-  assign cal_fail = 1'b0;
+  // ========================================================================================
+  // Lock detect windows
+  // ========================================================================================
+  // div edges counted in Gray code on div_clk are compared over 32 reference cycles, and
+  // the phase window runs for eight cycles near the window's end. Its flags are read three
+  // cycles after its gate closes.
+  logic [5:0] div_gray;
+  logic [5:0] div_gray_sync;
+  logic [5:0] div_seen;
+  logic [5:0] div_start;
+  logic [5:0] div_edges;
+  logic [4:0] window_tick;
+  logic       running;
 
-  // ----------------------------------------------------------------------------------------
-  // crossings into div_clk
-  // ----------------------------------------------------------------------------------------
-  // The modulator leaves reset straight from presc_rst, with no synchroniser. div_clk is
-  // stopped while the prescaler is held, and its first edge comes at least one ring cycle
-  // after release, which is the recovery path that timing must cover. Two synchroniser flops
-  // would hold mc low for two div cycles and step the phase by 267 ps at every restart.
-  logic       mod_rst_n;
-  logic       s_spread, s_int_mode, s_int_17;
-  logic [9:0] s_step;
-
-  assign mod_rst_n = rst_n & ~presc_rst;
-
-  pll_sync #(.W(3), .INIT(3'b001)) u_mode_sync (
-    .clk(div_clk), .rst_n(div_rst_n),
-    .d({r_int_17, r_int_mode, r_spread}), .q({s_int_17, s_int_mode, s_spread})
+  pll_sync #(.W(6)) u_div_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .d(div_gray), .q(div_gray_sync)
   );
 
-  pll_sync #(.W(10), .INIT(STEP_DEF)) u_step_sync (
-    .clk(div_clk), .rst_n(div_rst_n), .d(r_step), .q(s_step)
-  );
+  always_comb
+    for (int i = 0; i < 6; i++) div_seen[i] = ^(div_gray_sync >> i);
 
-  // ----------------------------------------------------------------------------------------
-  // triangle and accumulator
-  // ----------------------------------------------------------------------------------------
-  // The step is taken only at the triangle's top and held for the whole period, so a step
-  // written while spreading cannot leave the triangle off its top.
-  logic [23:0] frac;
-  logic [23:0] acc;
-  logic [12:0] half_cnt;
-  logic        going_up;
-  logic [9:0]  step_q;
-  logic        at_top;
-  logic [9:0]  step;
-  logic [24:0] acc_sum;
+  assign running      = (state == S_RUN) && (state_next == S_RUN);
+  assign div_edges    = div_seen - div_start;
+  assign window_done  = (state == S_RUN) && (int'(window_tick) == WINDOW_CYCLES - 1);
+  assign window_clean = (div_edges >= 6'd31) && (div_edges <= 6'd33) && phase_good && !phase_bad;
 
-  assign at_top  = (half_cnt == '0) & ~going_up;
-  assign step    = at_top ? s_step : step_q;
-  assign acc_sum = {1'b0, acc} + {1'b0, frac};
-
-  always_ff @(posedge div_clk or negedge mod_rst_n)
-    if (!mod_rst_n) begin
-      frac     <= FRAC_TOP;
-      acc      <= '0;
-      half_cnt <= '0;
-      going_up <= 1'b0;
-      step_q   <= STEP_DEF;
-      mc       <= 1'b0;
-    end else if (s_int_mode) begin
-      frac     <= FRAC_TOP;
-      acc      <= '0;
-      half_cnt <= '0;
-      going_up <= 1'b0;
-      mc       <= s_int_17;
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      window_tick <= '0;
+      div_start   <= '0;
+      phase_gate  <= 1'b0;
+      phase_clear <= 1'b0;
+    end else if (!running) begin
+      window_tick <= '0;
+      div_start   <= div_seen;
+      phase_gate  <= 1'b0;
+      phase_clear <= 1'b0;
     end else begin
-      {mc, acc} <= acc_sum;
-      step_q    <= step;
-      if (!s_spread) begin
-        frac     <= FRAC_TOP;
-        half_cnt <= '0;
-        going_up <= 1'b0;
-      end else begin
-        frac     <= going_up ? frac + {14'd0, step} : frac - {14'd0, step};
-        half_cnt <= (half_cnt == HALF_LAST) ? '0 : half_cnt + 13'd1;
-        if (half_cnt == HALF_LAST) going_up <= ~going_up;
+      window_tick <= window_tick + 5'd1;
+      if (window_done) div_start <= div_seen;
+      phase_clear <= (window_tick >= 5'd15) && (window_tick <= 5'd18);
+      phase_gate  <= (window_tick >= 5'd19) && (window_tick <= 5'd26);
+    end
+
+  // ========================================================================================
+  // Block controls
+  // ========================================================================================
+  // Each output is a flop loaded from the next state, so it moves with the sequencer.
+  logic [6:0] seq_en;
+  logic       seq_presc_rst, seq_cal, seq_pchg;
+  logic [1:0] seq_csel;
+  logic       seq_count_gate, seq_count_clear;
+  logic       presc_rst_next;
+
+  localparam logic [6:0] EN_NONE = 7'b0000000;
+  localparam logic [6:0] EN_BIAS = 7'b0000001;
+  localparam logic [6:0] EN_RING = 7'b0001111;
+  localparam logic [6:0] EN_PARK = 7'b0000111;
+  localparam logic [6:0] EN_ALL  = 7'b1111111;
+
+  // enables are {drv, pfd, cp, presc, buf, vco, bias}
+  always_comb begin
+    seq_en          = EN_NONE;
+    seq_presc_rst   = 1'b1;
+    seq_cal         = 1'b0;
+    seq_csel        = 2'd1;
+    seq_pchg        = 1'b0;
+    seq_count_gate  = 1'b0;
+    seq_count_clear = 1'b0;
+
+    case (state_next)
+      S_START: begin
+        seq_en   = EN_RING;
+        seq_cal  = 1'b1;
+        seq_pchg = exit_path_next;
       end
+      S_SEARCH: begin
+        seq_en          = EN_RING;
+        seq_cal         = 1'b1;
+        seq_count_clear = int'(tick_next) >= 1 && int'(tick_next) < SEARCH_SETTLE;
+        seq_count_gate  = int'(tick_next) >= SEARCH_SETTLE &&
+                          int'(tick_next) < SEARCH_SETTLE + SEARCH_COUNT;
+      end
+      S_LOW, S_HIGH: begin
+        seq_en          = EN_RING;
+        seq_cal         = 1'b1;
+        seq_csel        = (state_next == S_LOW) ? 2'd0 : 2'd2;
+        seq_pchg        = refresh_next;
+        seq_count_clear = int'(tick_next) >= 1 && int'(tick_next) < CHORD_SETTLE;
+        seq_count_gate  = int'(tick_next) >= CHORD_SETTLE &&
+                          int'(tick_next) < CHORD_SETTLE + CHORD_COUNT;
+      end
+      S_DIVIDE: begin
+        seq_en   = EN_RING;
+        seq_cal  = 1'b1;
+        seq_pchg = refresh_next;
+      end
+      S_PRECHARGE: begin
+        seq_en   = EN_RING;
+        seq_cal  = 1'b1;
+        seq_pchg = 1'b1;
+      end
+      S_ARM: seq_en = EN_ALL;
+      S_RUN: begin
+        seq_en        = EN_ALL;
+        seq_presc_rst = 1'b0;
+      end
+      S_STANDBY: begin
+        seq_en   = EN_BIAS;
+        seq_pchg = 1'b1;
+      end
+      S_FAIL: begin
+        seq_en   = EN_PARK;
+        seq_pchg = 1'b1;
+      end
+      default: ;
+    endcase
+  end
+
+  assign presc_rst_next = r_test_cal_ovr ? r_test_presc_rst : seq_presc_rst;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      band        <= 4'd8;
+      trim        <= 3'd4;
+      cal         <= 1'b0;
+      csel        <= 2'd1;
+      pchg        <= 1'b0;
+      vsel        <= 7'd64;
+      presc_rst   <= 1'b1;
+      {en_drv, en_pfd, en_cp, en_presc, en_buf, en_vco, en_bias} <= EN_NONE;
+      count_gate  <= 1'b0;
+      count_clear <= 1'b0;
+    end else begin
+      band        <= r_band_ovr ? r_band : band_code_next;
+      trim        <= r_trim_ovr ? r_trim : trim_code_next;
+      vsel        <= r_vsel_ovr ? r_vsel : tap_next;
+      cal         <= r_test_cal_ovr ? r_test_cal  : seq_cal;
+      csel        <= r_test_cal_ovr ? r_test_csel : seq_csel;
+      pchg        <= r_test_cal_ovr ? r_test_pchg : seq_pchg;
+      presc_rst   <= presc_rst_next;
+      {en_drv, en_pfd, en_cp, en_presc, en_buf, en_vco, en_bias} <=
+        r_test_en_ovr ? r_test_en : seq_en;
+      count_gate  <= seq_count_gate;
+      count_clear <= seq_count_clear;
     end
+
+  // ========================================================================================
+  // Crossings into div_clk
+  // ========================================================================================
+  // Mode and spread settings are copied while the prescaler is held and frozen one cycle
+  // before its release. Later spread, step and hold_bottom changes go through a toggle
+  // handshake once the prescaler has run for seven cycles. A mode change restarts the
+  // search, which holds the prescaler again.
+  logic       mode_int, mode_17;
+  logic       shadow_spread, shadow_hold;
+  logic [9:0] shadow_step;
+  logic       config_req, config_ack, config_ack_sync;
+  logic [2:0] run_age;
+  logic       config_changed;
+
+  assign config_changed = {shadow_spread, shadow_hold, shadow_step} !=
+                          {r_spread, r_hold_bottom, r_step};
+
+  pll_sync u_ack_sync (
+    .clk(ref_clk), .rst_n(ref_rst_n), .d(config_ack), .q(config_ack_sync)
+  );
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      mode_int      <= 1'b0;
+      mode_17       <= 1'b0;
+      shadow_spread <= 1'b1;
+      shadow_hold   <= 1'b0;
+      shadow_step   <= 10'd291;
+      config_req    <= 1'b0;
+      run_age       <= '0;
+    end else if (presc_rst && presc_rst_next) begin
+      mode_int      <= r_int_mode;
+      mode_17       <= r_int_17;
+      shadow_spread <= r_spread;
+      shadow_hold   <= r_hold_bottom;
+      shadow_step   <= r_step;
+      config_req    <= 1'b0;
+      run_age       <= '0;
+    end else if (presc_rst) begin
+      run_age <= '0;
+    end else if (run_age != 3'd7) begin
+      run_age <= run_age + 3'd1;
+    end else if (config_changed && config_req == config_ack_sync) begin
+      shadow_spread <= r_spread;
+      shadow_hold   <= r_hold_bottom;
+      shadow_step   <= r_step;
+      config_req    <= ~config_req;
+    end
+
+  pll_mod u_mod (
+    .div_clk(div_clk), .rst_n(rst_n), .presc_rst(presc_rst),
+    .int_mode(mode_int), .int_17(mode_17),
+    .spread(shadow_spread), .hold_bottom(shadow_hold), .step(shadow_step),
+    .config_req(config_req), .config_ack(config_ack),
+    .mc(mc), .div_gray(div_gray)
+  );
 
 endmodule

@@ -2,10 +2,12 @@
 // pll_ctrl_cosim.sv : pll_ctrl with one input and one output vector
 // ------------------------------------------------------------------------------------------
 // vlnggen reorders ports, so the co-simulation sees one packed vector each way. d_cosim hands
-// the first node of a vector to its most significant bit.
+// the first node of a vector to its most significant bit. Synthesis skips the wrapper, so that
+// pll_ctrl stays the top of rtl/*.sv.
+`ifndef SYNTHESIS
 module pll_ctrl_cosim (
   input  logic [16:0] pins_in,
-  output logic [26:0] pins_out
+  output logic [28:0] pins_out
 );
   logic [7:0] reg_wdata;
   logic [3:0] reg_addr;
@@ -15,7 +17,7 @@ module pll_ctrl_cosim (
   logic [2:0] trim;
   logic       mc, cal, pchg;
   logic [1:0] csel;
-  logic [4:0] vsel;
+  logic [6:0] vsel;
   logic       en_bias, en_vco, en_buf, en_presc, presc_rst, en_cp, en_pfd, en_drv;
   logic       lock, cal_fail;
 
@@ -29,3 +31,4 @@ module pll_ctrl_cosim (
 
   pll_ctrl u_ctrl (.*);
 endmodule
+`endif

@@ -1,0 +1,22 @@
+// ------------------------------------------------------------------------------------------
+// pll_sync.sv : two-flop synchroniser
+// ------------------------------------------------------------------------------------------
+
+// ==========================================================================================
+// Two-flop synchroniser
+// ==========================================================================================
+module pll_sync #(
+  parameter int           W    = 1,
+  parameter logic [W-1:0] INIT = '0
+) (
+  input  logic         clk,
+  input  logic         rst_n,
+  input  logic [W-1:0] d,
+  output logic [W-1:0] q
+);
+  logic [W-1:0] meta;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {q, meta} <= {INIT, INIT};
+    else        {q, meta} <= {meta, d};
+endmodule
