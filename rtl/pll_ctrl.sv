@@ -291,6 +291,10 @@ module pll_ctrl (
     since_clean_next   = since_clean;
     refresh_timer_next = refresh_timer;
 
+    if (state == S_STANDBY || (refresh && (state == S_LOW || state == S_HIGH ||
+                                           state == S_DIVIDE)))
+      refresh_timer_next = refresh_timer + 12'd1;
+
     case (state)
       S_OFF: begin
         lock_next     = 1'b0;
@@ -409,11 +413,13 @@ module pll_ctrl (
       // detector and pump on one cycle before the prescaler's release
       S_ARM: begin
         state_next       = S_RUN;
+        tick_next        = '0;
         lock_next        = 1'b0;
         since_clean_next = '0;
       end
 
       S_RUN: begin
+        tick_next        = '0;
         since_clean_next = since_clean + 9'd1;
         if (window_done) begin
           lock_next = window_clean;
@@ -462,11 +468,6 @@ module pll_ctrl (
 
       default: state_next = S_OFF;
     endcase
-
-    if (refresh_next && (state_next == S_STANDBY || state_next == S_LOW ||
-                         state_next == S_HIGH || state_next == S_DIVIDE) &&
-        !(state == S_RUN || (state == S_STANDBY && state_next == S_LOW)))
-      refresh_timer_next = refresh_timer + 12'd1;
 
     if (!r_enable) begin
       state_next = S_OFF;

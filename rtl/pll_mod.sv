@@ -129,16 +129,21 @@ module pll_mod (
   // ----------------------------------------------------------------------------------------
   // modulus control
   // ----------------------------------------------------------------------------------------
-  // mc is loaded with the mode's first value through reset, so integer 17 divides by 17
-  // from the first div edge. int_mode and int_17 only change while the prescaler is held.
+  // mc leaves reset at the mode's value, so integer 17 divides by 17 from the first div edge.
+  // The flop holds mc relative to mc_start, a copy of int_mode & int_17 that only changes
+  // while the prescaler is held. The gate after the flop has one static input while div_clk
+  // runs, so it cannot glitch, and unlike an asynchronous load it follows a mode written
+  // while held.
   logic mc_start;
+  logic mc_state;
 
   assign mc_start = int_mode & int_17;
+  assign mc       = mc_state ^ mc_start;
 
   always_ff @(posedge div_clk or negedge mod_rst_n)
-    if (!mod_rst_n)    mc <= mc_start;
-    else if (int_mode) mc <= int_17;
-    else               mc <= acc_sum[24];
+    if (!mod_rst_n)    mc_state <= 1'b0;
+    else if (int_mode) mc_state <= int_17 ^ mc_start;
+    else               mc_state <= acc_sum[24] ^ mc_start;
 
   // ========================================================================================
   // div edge count
