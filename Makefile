@@ -67,3 +67,47 @@ test: check signoff cal pending
 
 clean:
 	rm -rf build
+
+# ================================================================================================
+# Loop model
+# ================================================================================================
+# libpllmodel.a holds the model, its measurements, the Verilated logic and Verilator's runtime,
+# so a bench links it alone (with -lpthread) and includes model/pll_model.hpp.
+MODEL_DIR      := build/model
+MODEL_VOBJ     := $(MODEL_DIR)/vobj
+MODEL_LIB      := $(MODEL_DIR)/libpllmodel.a
+MODEL_BENCH    := $(MODEL_DIR)/model_bench
+MODEL_TEST     := $(MODEL_DIR)/model_test
+MODEL_SRC      := model/pll_model.cpp model/block_params.cpp model/loop_measure.cpp
+MODEL_OBJ      := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SRC))
+VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
+                  -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd
+
+.PHONY: model model-test
+
+model: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_TEST)
+
+$(MODEL_VOBJ)/Vpll_ctrl__ALL.a: $(RTL)
+	@mkdir -p $(MODEL_VOBJ)
+	verilator --cc --build -j 1 -O2 -Wno-fatal --no-timing --top-module pll_ctrl \
+	  -Mdir $(MODEL_VOBJ) -CFLAGS "-O2 -std=c++17" $(filter-out %_cosim.sv,$(RTL))
+
+$(MODEL_DIR)/%.o: model/%.cpp model/pll_model.hpp model/loop_measure.hpp $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
+	$(CXX) $(MODEL_CXXFLAGS) -c -o $@ $<
+
+$(MODEL_LIB): $(MODEL_OBJ) $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
+	rm -f $@
+	{ echo "create $@"; echo "addlib $(MODEL_VOBJ)/Vpll_ctrl__ALL.a"; \
+	  echo "addlib $(MODEL_VOBJ)/libverilated.a"; \
+	  for o in $(MODEL_OBJ); do echo "addmod $$o"; done; echo save; echo end; } | ar -M
+	ranlib $@
+
+$(MODEL_BENCH): model/model_bench.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+$(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+model-test: $(MODEL_TEST)
+	$(MODEL_TEST)

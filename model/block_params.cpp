@@ -1,0 +1,332 @@
+// ------------------------------------------------------------------------------------------
+// block_params.cpp : block parameters, ring interpolation and text form
+// ------------------------------------------------------------------------------------------
+#include "pll_model.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <map>
+#include <sstream>
+#include <stdexcept>
+
+namespace pll {
+
+namespace {
+
+// ==========================================================================================
+// Ring curve interpolation
+// ==========================================================================================
+// Cubic Hermite through the points, with each tangent taken from the parabola through the
+// point and its neighbours. Outside the points the curve goes on along the end tangent.
+double parabola_slope(double x0, double y0, double x1, double y1, double x2, double y2, double x)
+{
+  double d01 = (y1 - y0) / (x1 - x0);
+  double d12 = (y2 - y1) / (x2 - x1);
+  double a   = (d12 - d01) / (x2 - x0);
+  return d01 + a * (2 * x - x0 - x1);
+}
+
+double tangent(const RingCurve &c, size_t i)
+{
+  size_t n = c.vctrl.size();
+  if (n == 2) return (c.freq[1] - c.freq[0]) / (c.vctrl[1] - c.vctrl[0]);
+  size_t k = i == 0 ? 0 : (i == n - 1 ? n - 3 : i - 1);
+  return parabola_slope(c.vctrl[k], c.freq[k], c.vctrl[k + 1], c.freq[k + 1], c.vctrl[k + 2],
+                        c.freq[k + 2], c.vctrl[i]);
+}
+
+void curve_eval(const RingCurve &c, double v, double *f, double *slope)
+{
+  size_t n = c.vctrl.size();
+  if (n == 1) {
+    *f     = c.freq[0];
+    *slope = 0;
+    return;
+  }
+  if (v <= c.vctrl.front() || v >= c.vctrl.back()) {
+    size_t i = v <= c.vctrl.front() ? 0 : n - 1;
+    double m = tangent(c, i);
+    *f       = c.freq[i] + m * (v - c.vctrl[i]);
+    *slope   = m;
+    return;
+  }
+  size_t i = 0;
+  while (v > c.vctrl[i + 1]) ++i;
+  double h  = c.vctrl[i + 1] - c.vctrl[i];
+  double s  = (v - c.vctrl[i]) / h;
+  double m0 = tangent(c, i) * h;
+  double m1 = tangent(c, i + 1) * h;
+  double y0 = c.freq[i], y1 = c.freq[i + 1];
+  double h00 = 2 * s * s * s - 3 * s * s + 1, h10 = s * s * s - 2 * s * s + s;
+  double h01 = -2 * s * s * s + 3 * s * s,    h11 = s * s * s - s * s;
+  *f = h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1;
+  double d00 = 6 * s * s - 6 * s, d10 = 3 * s * s - 4 * s + 1;
+  double d01 = -6 * s * s + 6 * s, d11 = 3 * s * s - 2 * s;
+  *slope = (d00 * y0 + d10 * m0 + d01 * y1 + d11 * m1) / h;
+}
+
+// A band measured at one point borrows the shape of the nearest band measured at three or
+// more, scaled to its own point.
+int shape_band(const std::array<RingCurve, 16> &ring, int band)
+{
+  for (int d = 1; d < 16; ++d)
+    for (int b : {band - d, band + d})
+      if (b >= 0 && b < 16 && ring[b].vctrl.size() >= 3) return b;
+  return -1;
+}
+
+void ring_eval(const std::array<RingCurve, 16> &ring, int band, double v, double *f,
+               double *slope)
+{
+  if (band < 0 || band > 15) throw std::out_of_range("ring band out of range");
+  const RingCurve &c = ring[band];
+  if (c.vctrl.size() >= 2) {
+    curve_eval(c, v, f, slope);
+    return;
+  }
+  int s = shape_band(ring, band);
+  if (s < 0) throw std::runtime_error("no ring band has three or more points");
+  double fs, ms, f0, m0;
+  curve_eval(ring[s], v, &fs, &ms);
+  curve_eval(ring[s], c.vctrl[0], &f0, &m0);
+  double k = c.freq[0] / f0;
+  *f       = k * fs;
+  *slope   = k * ms;
+}
+
+// ==========================================================================================
+// Text form
+// ==========================================================================================
+double to_number(const std::string &text, const std::string &where)
+{
+  errno     = 0;
+  char  *end = nullptr;
+  double v   = std::strtod(text.c_str(), &end);
+  if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(v))
+    throw std::runtime_error(where + ": bad number '" + text + "'");
+  return v;
+}
+
+std::vector<double> to_numbers(const std::string &text, const std::string &where)
+{
+  std::istringstream in(text);
+  std::vector<double> out;
+  std::string word;
+  while (in >> word) out.push_back(to_number(word, where));
+  if (out.empty()) throw std::runtime_error(where + ": no value");
+  return out;
+}
+
+std::string trim_space(const std::string &s)
+{
+  size_t a = s.find_first_not_of(" \t\r");
+  if (a == std::string::npos) return "";
+  size_t b = s.find_last_not_of(" \t\r");
+  return s.substr(a, b - a + 1);
+}
+
+std::string key_name(const char *stem, int index, int width)
+{
+  char buf[32];
+  std::snprintf(buf, sizeof buf, "%s_%0*d", stem, width, index);
+  return buf;
+}
+
+}  // namespace
+
+// ==========================================================================================
+// Accessors
+// ==========================================================================================
+double BlockParams::ring_freq(int band, double v) const
+{
+  double f, m;
+  ring_eval(ring, band, v, &f, &m);
+  return f;
+}
+
+double BlockParams::ring_slope(int band, double v) const
+{
+  double f, m;
+  ring_eval(ring, band, v, &f, &m);
+  return m;
+}
+
+double BlockParams::vpre_lsb() const
+{
+  return (vpre.back() - vpre.front()) / static_cast<double>(vpre.size() - 1);
+}
+
+void BlockParams::check() const
+{
+  auto positive = [](double v, const char *name) {
+    if (!(v > 0) || !std::isfinite(v))
+      throw std::runtime_error(std::string("parameter ") + name + " must be positive");
+  };
+  positive(fref, "fref");
+  positive(vdd, "vdd");
+  positive(r_filter, "r_filter");
+  positive(c1, "c1");
+  positive(c2, "c2");
+  positive(r_pchg1, "r_pchg1");
+  positive(r_pchg2, "r_pchg2");
+  positive(pfd_reset_delay, "pfd_reset_delay");
+  positive(presc_latency, "presc_latency");
+  positive(mc_sample_cycles, "mc_sample_cycles");
+  if (presc_first < 1 || presc_first > 40)
+    throw std::runtime_error("parameter presc_first must be 1 to 40 ring edges");
+  if (mc_sample_cycles >= 15) throw std::runtime_error("mc_sample_cycles must be under 15");
+  for (int k = 0; k < 8; ++k) {
+    positive(i_up[k], "i_up");
+    positive(i_dn[k], "i_dn");
+  }
+  for (double v : vcal) positive(v, "vcal");
+  if (vpre.size() < 2) throw std::runtime_error("vpre needs two or more codes");
+  for (double v : vpre) positive(v, "vpre");
+  bool shaped = false;
+  for (int b = 0; b < 16; ++b) {
+    const RingCurve &c = ring[b];
+    if (c.vctrl.empty() || c.vctrl.size() != c.freq.size())
+      throw std::runtime_error("ring band " + std::to_string(b) + " has no points");
+    for (size_t i = 0; i < c.vctrl.size(); ++i) {
+      positive(c.freq[i], "ring frequency");
+      if (i > 0 && !(c.vctrl[i] > c.vctrl[i - 1]))
+        throw std::runtime_error("ring band " + std::to_string(b) + " voltages not ascending");
+    }
+    if (c.vctrl.size() >= 3) shaped = true;
+  }
+  if (!shaped) throw std::runtime_error("no ring band has three or more points");
+}
+
+// ==========================================================================================
+// Load and save
+// ==========================================================================================
+BlockParams BlockParams::parse(const std::string &text, const std::string &origin)
+{
+  std::map<std::string, std::string> entries;
+  std::istringstream in(text);
+  std::string line;
+  int number = 0;
+  while (std::getline(in, line)) {
+    ++number;
+    std::string where = origin + ":" + std::to_string(number);
+    size_t hash = line.find('#');
+    if (hash != std::string::npos) line = line.substr(0, hash);
+    line = trim_space(line);
+    if (line.empty()) continue;
+    size_t eq = line.find('=');
+    if (eq == std::string::npos) throw std::runtime_error(where + ": no '=' in line");
+    std::string key = trim_space(line.substr(0, eq));
+    std::string val = trim_space(line.substr(eq + 1));
+    if (key.empty() || val.empty()) throw std::runtime_error(where + ": empty name or value");
+    if (!entries.emplace(key, val).second)
+      throw std::runtime_error(where + ": '" + key + "' given twice");
+  }
+
+  BlockParams p;
+  auto take = [&](const std::string &key) -> std::string {
+    auto it = entries.find(key);
+    if (it == entries.end()) throw std::runtime_error(origin + ": missing '" + key + "'");
+    std::string v = it->second;
+    entries.erase(it);
+    return v;
+  };
+  auto scalar = [&](const std::string &key) { return to_number(take(key), origin + ": " + key); };
+
+  p.source           = take("source");
+  p.fref             = scalar("fref");
+  p.vdd              = scalar("vdd");
+  p.r_filter         = scalar("r_filter");
+  p.c1               = scalar("c1");
+  p.c2               = scalar("c2");
+  p.r_pchg1          = scalar("r_pchg1");
+  p.r_pchg2          = scalar("r_pchg2");
+  p.pfd_reset_delay  = scalar("pfd_reset_delay");
+  p.presc_latency    = scalar("presc_latency");
+  p.mc_sample_cycles = scalar("mc_sample_cycles");
+  double first       = scalar("presc_first");
+  if (first != std::floor(first)) throw std::runtime_error(origin + ": presc_first not whole");
+  p.presc_first = static_cast<int>(first);
+  p.vcal[0]     = scalar("vcal_low");
+  p.vcal[1]     = scalar("vcal_mid");
+  p.vcal[2]     = scalar("vcal_high");
+  for (int k = 0; k < 8; ++k) {
+    p.i_up[k] = scalar(key_name("i_up", k, 1));
+    p.i_dn[k] = scalar(key_name("i_dn", k, 1));
+  }
+  for (int b = 0; b < 16; ++b) {
+    std::string key = key_name("ring", b, 2);
+    std::vector<double> v = to_numbers(take(key), origin + ": " + key);
+    if (v.size() % 2 != 0) throw std::runtime_error(origin + ": " + key + " needs v f pairs");
+    for (size_t i = 0; i < v.size(); i += 2) {
+      p.ring[b].vctrl.push_back(v[i]);
+      p.ring[b].freq.push_back(v[i + 1]);
+    }
+  }
+  for (int k = 0;; ++k) {
+    std::string key = key_name("vpre", k, 3);
+    if (!entries.count(key)) break;
+    p.vpre.push_back(scalar(key));
+  }
+  if (!entries.empty())
+    throw std::runtime_error(origin + ": unknown entry '" + entries.begin()->first + "'");
+  p.check();
+  return p;
+}
+
+BlockParams BlockParams::load(const std::string &path)
+{
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return parse(text.str(), path);
+}
+
+std::string BlockParams::format() const
+{
+  std::ostringstream out;
+  out.precision(9);
+  auto line = [&](const std::string &key, double v) {
+    out << key;
+    for (size_t i = key.size(); i < 18; ++i) out << ' ';
+    out << "= " << v << "\n";
+  };
+  out << "source            = " << source << "\n";
+  line("fref", fref);
+  line("vdd", vdd);
+  line("r_filter", r_filter);
+  line("c1", c1);
+  line("c2", c2);
+  line("r_pchg1", r_pchg1);
+  line("r_pchg2", r_pchg2);
+  line("pfd_reset_delay", pfd_reset_delay);
+  line("presc_latency", presc_latency);
+  line("presc_first", presc_first);
+  line("mc_sample_cycles", mc_sample_cycles);
+  line("vcal_low", vcal[0]);
+  line("vcal_mid", vcal[1]);
+  line("vcal_high", vcal[2]);
+  for (int k = 0; k < 8; ++k) line(key_name("i_up", k, 1), i_up[k]);
+  for (int k = 0; k < 8; ++k) line(key_name("i_dn", k, 1), i_dn[k]);
+  for (int b = 0; b < 16; ++b) {
+    out << key_name("ring", b, 2) << "           =";
+    for (size_t i = 0; i < ring[b].vctrl.size(); ++i)
+      out << " " << ring[b].vctrl[i] << " " << ring[b].freq[i];
+    out << "\n";
+  }
+  for (size_t k = 0; k < vpre.size(); ++k) line(key_name("vpre", static_cast<int>(k), 3), vpre[k]);
+  return out.str();
+}
+
+void BlockParams::save(const std::string &path) const
+{
+  std::ofstream out(path);
+  if (!out) throw std::runtime_error("cannot write " + path);
+  out << format();
+  if (!out) throw std::runtime_error("write failed on " + path);
+}
+
+}  // namespace pll

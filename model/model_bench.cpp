@@ -1,0 +1,374 @@
+// ------------------------------------------------------------------------------------------
+// model_bench.cpp : loop figures over the worst cases at one corner
+// ------------------------------------------------------------------------------------------
+#include <sys/resource.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstring>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop_measure.hpp"
+#include "pll_model.hpp"
+
+using namespace pll;
+
+namespace {
+
+// ==========================================================================================
+// Settings
+// ==========================================================================================
+const double kFrefNominal = 300e6;
+const double kCentreRatio = 16.625;          // spread's centre, 4.9875 GHz at 300 MHz
+const double kTolPpm      = 100;
+const int    kHoldWindows = 48;              // windows that must stay inside after the exit
+const int    kSpreadSpan  = 9600;            // one whole triangle
+const int    kSpreadWin   = 96;
+
+const double kColdRun    = 3.5e-6;
+const double kStandbyRun = 3.0e-6;
+const double kRelockRun  = 2.5e-6;
+
+// Register writes of the contract's map
+const unsigned kCtrl       = 0x0;
+const unsigned kCtrlOn     = 0x03;           // enable, spread
+const unsigned kCtrlSleep  = 0x07;           // enable, spread, standby
+
+// The frequency error is averaged over kLockWindow reference cycles. See the note printed
+// with the figures.
+int g_lock_window = 1;
+
+double cpu_seconds()
+{
+  rusage u{};
+  getrusage(RUSAGE_SELF, &u);
+  return u.ru_utime.tv_sec + u.ru_utime.tv_usec * 1e-6 + u.ru_stime.tv_sec +
+         u.ru_stime.tv_usec * 1e-6;
+}
+
+// ==========================================================================================
+// One case
+// ==========================================================================================
+struct Case {
+  std::string target;
+  double      fref        = kFrefNominal;
+  double      count_phase = 0;
+  double      tap_error   = 0;
+  double      start_phase = 0;
+};
+
+struct Outcome {
+  double   cold_us   = NAN;
+  double   relock_us = NAN;
+  double   bw_mhz    = NAN;
+  double   pm_deg    = NAN;
+  double   vctrl     = NAN;
+  unsigned band      = 0;
+  unsigned trim      = 0;
+  bool     cal_fail  = false;
+  std::string note;
+};
+
+std::string describe(const Case &c)
+{
+  char buf[200];
+  std::snprintf(buf, sizeof buf,
+                "target %s (fref %.4f MHz), count phase %.3f ring cycles, tap error %+.2f LSB, "
+                "start phase %.4f ring cycles",
+                c.target.c_str(), c.fref / 1e6, c.count_phase, c.tap_error, c.start_phase);
+  return buf;
+}
+
+LoopPoint loop_point(const BlockParams &p, unsigned band, unsigned trim, double vctrl,
+                     double ratio)
+{
+  LoopPoint lp;
+  lp.icp   = p.pump_current(static_cast<int>(trim));
+  lp.kvco  = p.ring_slope(static_cast<int>(band), vctrl);
+  lp.r     = p.r_filter;
+  lp.c1    = p.c1;
+  lp.c2    = p.c2;
+  lp.ratio = ratio;
+  lp.delay = 0.5 / p.fref;
+  return lp;
+}
+
+double next_ref_edge(const PllModel &m) { return (m.ref_cycles() + 1) / m.params().fref; }
+
+double mean_vctrl(const std::vector<RefSample> &s, size_t from, size_t to)
+{
+  double sum = 0;
+  for (size_t k = from; k < to; ++k) sum += s[k].vctrl;
+  return sum / static_cast<double>(to - from);
+}
+
+Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
+{
+  BlockParams p = base;
+  p.fref        = c.fref;
+  PllModel m(p);
+  std::vector<RefSample> s;
+  m.set_ref_hook([&](const RefSample &r) { s.push_back(r); });
+  m.set_count_phase(c.count_phase);
+  m.set_tap_error(c.tap_error);
+  m.set_start_phase(c.start_phase);
+
+  Outcome o;
+  double t_on = next_ref_edge(m);
+  m.write_reg(kCtrl, kCtrlOn);
+  m.run_for(kColdRun);
+  LogicOutputs q = m.outputs();
+  o.band         = q.band;
+  o.trim         = q.trim;
+  o.cal_fail     = q.cal_fail;
+  try {
+    o.cold_us = lock_time(s, t_on, kTolPpm, g_lock_window, kHoldWindows) * 1e6;
+  } catch (const std::exception &e) {
+    o.note = std::string("cold lock: ") + e.what();
+  }
+  size_t n   = s.size();
+  o.vctrl    = mean_vctrl(s, n - 96, n);
+  double rat = s.back().ratio > 0 ? s.back().ratio : kCentreRatio;
+  LoopPoint lp = loop_point(p, o.band, o.trim, o.vctrl, rat);
+  try {
+    o.bw_mhz = closed_loop_bandwidth_hz(lp) / 1e6;
+    o.pm_deg = phase_margin_deg(lp);
+  } catch (const std::exception &e) {
+    o.note += std::string(" loop: ") + e.what();
+  }
+  if (!with_relock) return o;
+
+  m.write_reg(kCtrl, kCtrlSleep);
+  m.run_for(kStandbyRun);
+  double t_exit = next_ref_edge(m);
+  m.write_reg(kCtrl, kCtrlOn);
+  m.run_for(kRelockRun);
+  try {
+    o.relock_us = lock_time(s, t_exit, kTolPpm, g_lock_window, kHoldWindows) * 1e6;
+  } catch (const std::exception &e) {
+    o.note += std::string(" relock: ") + e.what();
+  }
+  LogicOutputs r = m.outputs();
+  if (r.band != o.band || r.trim != o.trim) o.note += " relock changed band or trim";
+  return o;
+}
+
+// ==========================================================================================
+// Spread over one triangle
+// ==========================================================================================
+struct SpreadOutcome {
+  double spread_pct = NAN;
+  double vmin = NAN, vmax = NAN;
+  double bw_lo = NAN, bw_hi = NAN, pm_lo = NAN, pm_hi = NAN;
+  std::string note;
+};
+
+SpreadOutcome run_spread(const BlockParams &base, const Case &c)
+{
+  BlockParams p = base;
+  p.fref        = c.fref;
+  PllModel m(p);
+  std::vector<RefSample> s;
+  m.set_ref_hook([&](const RefSample &r) { s.push_back(r); });
+  m.set_count_phase(c.count_phase);
+  m.set_tap_error(c.tap_error);
+  m.set_start_phase(c.start_phase);
+  m.write_reg(kCtrl, kCtrlOn);
+  m.run_for(kColdRun);
+  size_t from = s.size();
+  m.run_for((kSpreadSpan + 200) / p.fref);
+
+  SpreadOutcome o;
+  std::vector<RefSample> tail(s.begin() + static_cast<long>(from), s.end());
+  try {
+    o.spread_pct = peak_spread_pct(tail, kSpreadWin, kSpreadSpan);
+  } catch (const std::exception &e) {
+    o.note = std::string("spread: ") + e.what();
+    return o;
+  }
+
+  // filter's voltage at the triangle's ends, averaged over one window
+  o.vmin = 1e9;
+  o.vmax = -1e9;
+  for (size_t k = 0; k + kSpreadWin <= tail.size(); k += kSpreadWin) {
+    double v = mean_vctrl(tail, k, k + kSpreadWin);
+    o.vmin   = std::min(o.vmin, v);
+    o.vmax   = std::max(o.vmax, v);
+  }
+  LogicOutputs q = m.outputs();
+  try {
+    LoopPoint lo = loop_point(p, q.band, q.trim, o.vmin, 16.0 + 7.0 / 12.0);
+    LoopPoint hi = loop_point(p, q.band, q.trim, o.vmax, 16.0 + 2.0 / 3.0);
+    o.bw_lo      = closed_loop_bandwidth_hz(lo) / 1e6;
+    o.bw_hi      = closed_loop_bandwidth_hz(hi) / 1e6;
+    o.pm_lo      = phase_margin_deg(lo);
+    o.pm_hi      = phase_margin_deg(hi);
+  } catch (const std::exception &e) {
+    o.note = std::string("spread loop: ") + e.what();
+  }
+  return o;
+}
+
+// ==========================================================================================
+// Targets
+// ==========================================================================================
+// The midway target moves the reference so that the spread's centre falls halfway, in
+// ratio, between the mid-tap frequencies of the two bands around it.
+double midway_fref(const BlockParams &p)
+{
+  double fc = kCentreRatio * kFrefNominal;
+  for (int b = 0; b < 15; ++b) {
+    double lo = p.ring_freq(b, p.vcal[1]);
+    double hi = p.ring_freq(b + 1, p.vcal[1]);
+    if (lo <= fc && fc < hi) return kFrefNominal * std::sqrt(lo * hi) / fc;
+  }
+  throw std::runtime_error("the spread's centre lies outside the bands at the mid tap");
+}
+
+struct CaseSet {
+  std::vector<double> values;
+  std::vector<std::string> cases;
+  void add(double v, const std::string &c)
+  {
+    values.push_back(v);
+    cases.push_back(c);
+  }
+};
+
+void print_worst(const char *name, const char *fmt, const CaseSet &w, pll::Worst how,
+                 double centre, const char *missing)
+{
+  std::vector<double> finite;
+  std::vector<size_t> where;
+  size_t failed = 0;
+  for (size_t i = 0; i < w.values.size(); ++i) {
+    if (std::isfinite(w.values[i])) {
+      finite.push_back(w.values[i]);
+      where.push_back(i);
+    } else {
+      ++failed;
+    }
+  }
+  if (failed > 0) {
+    size_t i = 0;
+    while (std::isfinite(w.values[i])) ++i;
+    std::printf("%s not measured in %zu of %zu cases (%s), first: %s\n", name, failed,
+                w.values.size(), missing, w.cases[i].c_str());
+    return;
+  }
+  size_t k = where[worst_index(finite, how, centre)];
+  std::printf("%s = ", name);
+  std::printf(fmt, w.values[k]);
+  std::printf("\n  worst %s case: %s\n", name, w.cases[k].c_str());
+}
+
+}  // namespace
+
+// ==========================================================================================
+// Main
+// ==========================================================================================
+int main(int argc, char **argv)
+{
+  if (argc < 2) {
+    std::fprintf(stderr, "usage: model_bench PARAMS [--quick] [--lock-window N]\n");
+    return 2;
+  }
+  bool quick = false;
+  for (int i = 2; i < argc; ++i) {
+    if (!std::strcmp(argv[i], "--quick")) {
+      quick = true;
+    } else if (!std::strcmp(argv[i], "--lock-window") && i + 1 < argc) {
+      g_lock_window = std::atoi(argv[++i]);
+      if (g_lock_window < 1) {
+        std::fprintf(stderr, "model_bench: bad --lock-window\n");
+        return 2;
+      }
+    } else {
+      std::fprintf(stderr, "model_bench: unknown option %s\n", argv[i]);
+      return 2;
+    }
+  }
+
+  try {
+    BlockParams p = BlockParams::load(argv[1]);
+    double cpu0   = cpu_seconds();
+
+    std::vector<Case> targets(2);
+    targets[0].target = "nominal";
+    targets[1].target = "midway";
+    targets[1].fref   = midway_fref(p);
+
+    CaseSet bw, pm, cold, relock, spread;
+    auto record = [&](const Case &c, const Outcome &o) {
+      char extra[160];
+      std::snprintf(extra, sizeof extra, ", band %u trim %u, vctrl %.4f V%s%s", o.band, o.trim,
+                    o.vctrl, o.cal_fail ? ", cal_fail" : "", o.note.empty() ? "" : ", ");
+      std::string d = describe(c) + extra + o.note;
+      bw.add(o.bw_mhz, d);
+      pm.add(o.pm_deg, d);
+      cold.add(o.cold_us, d);
+      relock.add(o.relock_us, d);
+    };
+
+    // count gate phase over both targets
+    int phases = quick ? 2 : 8;
+    Case worst_case = targets[0];
+    double worst_cold = -1;
+    for (const Case &t : targets) {
+      for (int k = 0; k < phases; ++k) {
+        Case c        = t;
+        c.count_phase = 2.0 * k / phases;
+        Outcome o     = run_case(p, c, true);
+        record(c, o);
+        double key = std::isfinite(o.cold_us) ? o.cold_us : 1e9;
+        if (key > worst_cold) {
+          worst_cold = key;
+          worst_case = c;
+        }
+      }
+    }
+
+    // tap error and start phase at the slowest of those
+    int starts = quick ? 2 : 16;
+    for (double tap : {-0.5, 0.5}) {
+      for (int k = 0; k < starts; ++k) {
+        Case c        = worst_case;
+        c.tap_error   = tap;
+        c.start_phase = static_cast<double>(k) / starts;
+        record(c, run_case(p, c, true));
+      }
+    }
+
+    // one whole triangle for each target
+    for (const Case &t : targets) {
+      SpreadOutcome o = run_spread(p, t);
+      std::string d   = describe(t) + (o.note.empty() ? "" : ", " + o.note);
+      spread.add(o.spread_pct, d);
+      char ends[160];
+      std::snprintf(ends, sizeof ends, ", triangle end at vctrl %.4f V", o.vmin);
+      bw.add(o.bw_lo, d + ends);
+      pm.add(o.pm_lo, d + ends);
+      std::snprintf(ends, sizeof ends, ", triangle end at vctrl %.4f V", o.vmax);
+      bw.add(o.bw_hi, d + ends);
+      pm.add(o.pm_hi, d + ends);
+      std::printf("triangle %s: vctrl %.4f to %.4f V\n", t.target.c_str(), o.vmin, o.vmax);
+    }
+
+    std::printf("model block parameters: %s\n", p.source.c_str());
+    std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s)\n",
+                kTolPpm, g_lock_window);
+    print_worst("bw_mhz", "%.3f", bw, pll::Worst::kFarthestFrom, 4.0, "no loop point");
+    print_worst("pm_deg", "%.2f", pm, pll::Worst::kSmallest, 0, "no loop point");
+    print_worst("cold_lock_us", "%.3f", cold, pll::Worst::kLargest, 0, "no lock in the run");
+    print_worst("relock_us", "%.3f", relock, pll::Worst::kLargest, 0, "no relock in the run");
+    print_worst("spread_pct", "%.4f", spread, pll::Worst::kFarthestFrom, 0.5, "no triangle");
+    std::printf("model_cpu_s = %.3f\n", cpu_seconds() - cpu0);
+  } catch (const std::exception &e) {
+    std::fprintf(stderr, "model_bench: %s\n", e.what());
+    return 1;
+  }
+  return 0;
+}

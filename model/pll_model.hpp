@@ -1,0 +1,121 @@
+// ------------------------------------------------------------------------------------------
+// pll_model.hpp : event-driven loop model around the Verilated logic
+// ------------------------------------------------------------------------------------------
+#pragma once
+
+#include <array>
+#include <cstdint>
+#include <functional>
+#include <memory>
+#include <string>
+#include <vector>
+
+namespace pll {
+
+// ==========================================================================================
+// Block parameters
+// ==========================================================================================
+// Everything the block simulations measure at one corner and temperature. Voltages in V,
+// currents in A, times in s, frequencies in Hz.
+struct RingCurve {
+  std::vector<double> vctrl;
+  std::vector<double> freq;
+};
+
+struct BlockParams {
+  std::string source;                     // corner and temperature the figures came from
+
+  double fref = 0;
+  double vdd  = 0;
+
+  std::array<RingCurve, 16> ring;         // f(band, gate voltage), at least one point a band
+  std::array<double, 3>     vcal{};       // low, mid and high calibration taps
+  std::vector<double>       vpre;         // precharge tap voltage per vsel code
+  std::array<double, 8>     i_up{};       // pump up current per trim code
+  std::array<double, 8>     i_dn{};       // pump down current per trim code
+
+  double r_filter = 0;
+  double c1       = 0;
+  double c2       = 0;
+  double r_pchg1  = 0;                    // precharge path resistance onto C1
+  double r_pchg2  = 0;                    // precharge path resistance onto vctrl
+
+  double pfd_reset_delay   = 0;           // up and dn overlap at each comparison
+  double presc_latency     = 0;           // ring edge to div rising edge
+  int    presc_first       = 0;           // ring edges from release to the first div edge
+  double mc_sample_cycles  = 0;           // ring cycles after div rises at which mc is taken
+
+  double ring_freq(int band, double v) const;
+  double ring_slope(int band, double v) const;
+  double pump_current(int trim) const { return 0.5 * (i_up.at(trim) + i_dn.at(trim)); }
+  double vpre_lsb() const;
+
+  // Strict plain-text form: one "name = value" a line, '#' comments. load throws
+  // std::runtime_error on a missing, unknown, repeated or garbled entry.
+  static BlockParams load(const std::string &path);
+  static BlockParams parse(const std::string &text, const std::string &origin);
+  std::string        format() const;
+  void               save(const std::string &path) const;
+  void               check() const;
+};
+
+// ==========================================================================================
+// Logic outputs
+// ==========================================================================================
+struct LogicOutputs {
+  unsigned band = 0, trim = 0, csel = 0, vsel = 0;
+  bool mc = false, cal = false, pchg = false;
+  bool en_bias = false, en_vco = false, en_buf = false, en_presc = false;
+  bool presc_rst = true, en_cp = false, en_pfd = false, en_drv = false;
+  bool lock = false, cal_fail = false;
+};
+
+// One record at every reference rising edge.
+struct RefSample {
+  double   time        = 0;
+  double   ring_phase  = 0;     // ring cycles since start
+  double   vctrl       = 0;
+  double   ratio       = 0;     // programmed mean ratio of the div cycle in progress, 0 if held
+  uint64_t div_cycles  = 0;     // div edges since the modulator left reset
+  bool     released    = false; // divider running from a release
+};
+
+// ==========================================================================================
+// Loop model
+// ==========================================================================================
+class PllModel {
+public:
+  explicit PllModel(const BlockParams &params);
+  ~PllModel();
+  PllModel(const PllModel &)            = delete;
+  PllModel &operator=(const PllModel &) = delete;
+
+  // register write, taken on the next ref_clk rising edge (one write an edge, in order)
+  void write_reg(unsigned addr, unsigned data);
+  void run_for(double seconds);
+
+  double       time() const;
+  double       vctrl() const;
+  double       vc1() const;
+  double       f_ring() const;
+  double       ring_phase() const;
+  bool         up() const;
+  bool         dn() const;
+  LogicOutputs outputs() const;
+  uint64_t     ref_cycles() const;
+  const BlockParams &params() const;
+
+  // hooks for the logic bench
+  void set_ring_scale(double scale);            // 0.98 is a ring 2 % slow
+  void set_ring_drift(double scale_per_second); // scale moves linearly from now on
+  void set_count_phase(double ring_cycles);     // ring phase against ref, before the ring starts
+  void set_start_phase(double ring_cycles);     // ring phase added at each prescaler release
+  void set_tap_error(double lsb);               // precharge tap offset in vpre LSBs
+  void set_ref_hook(std::function<void(const RefSample &)> hook);
+
+private:
+  struct Impl;
+  std::unique_ptr<Impl> impl_;
+};
+
+}  // namespace pll
