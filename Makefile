@@ -111,3 +111,34 @@ $(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)
 
 model-test: $(MODEL_TEST)
 	$(MODEL_TEST)
+
+# ================================================================================================
+# Logic
+# ================================================================================================
+# The logic bench links the loop model. Its build log is kept out of the bench's output, which
+# prints only the cases and the figures.
+LOGIC_DIR   := build/logic
+LOGIC_BENCH := $(LOGIC_DIR)/logic_bench
+
+.PHONY: rtl lint reset-test logic-bench logic
+
+rtl: lint $(COSIM)
+
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(filter-out %_cosim.sv,$(RTL))
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim $(RTL)
+
+reset-test:
+	tests/reset_test.sh
+
+$(LOGIC_BENCH): tests/logic_bench.cpp $(MODEL_LIB)
+	@mkdir -p $(LOGIC_DIR)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	@$(MAKE) --no-print-directory $(LOGIC_BENCH) > $(LOGIC_DIR)/build.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/build.log; echo "error: the logic bench did not build"; exit 1; }
+	$(LOGIC_BENCH)
+
+logic: reset-test logic-bench

@@ -1,0 +1,818 @@
+// ------------------------------------------------------------------------------------------
+// logic_bench.cpp : pll_ctrl cases closed around the loop model
+// ------------------------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdarg>
+#include <cstdio>
+#include <exception>
+#include <fstream>
+#include <functional>
+#include <memory>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "pll_model.hpp"
+
+using namespace pll;
+
+namespace {
+
+// ==========================================================================================
+// Settings
+// ==========================================================================================
+const double kFref      = 300e6;
+const double kCentre    = 4.9875e9;          // spread's centre
+const double kFracTop   = 11184811.0;
+const double kFracScale = 16777216.0;
+
+const unsigned kCtrl    = 0x0;
+const unsigned kBand    = 0x1;
+const unsigned kTrim    = 0x2;
+const unsigned kStepLo  = 0x3;
+const unsigned kStepHi  = 0x4;
+const unsigned kTestCal = 0x7;
+
+const unsigned kOn      = 0x03;               // enable, spread
+const unsigned kSleep   = 0x07;               // enable, spread, standby
+
+const int kColdBudget   = 600;                // cycles from enable to lock
+const int kRelockBudget = 300;                // cycles from standby exit to lock
+const int kRestart      = 300;                // cycles without a clean window
+
+const std::string kCases = "tests/cases/";
+
+// ==========================================================================================
+// Known ring
+// ==========================================================================================
+// A linear ring for the cases that need an exact answer: bands 6 % apart, band 8 at the
+// spread's centre at mid vcal, and a chord of half the band's frequency a volt (2.49 GHz/V in
+// band 8, so the low and high counts lie 124.7 apart).
+double known_freq(int band, double v)
+{
+  return kCentre * std::pow(1.06, band - 8) * (1 + 0.5 * (v - 0.35));
+}
+
+BlockParams known_ring()
+{
+  std::ostringstream t;
+  t.precision(12);
+  t << "source = logic bench known ring\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\n"
+    << "c1 = 120e-12\nc2 = 6e-12\nr_pchg1 = 300\nr_pchg2 = 2000\npfd_reset_delay = 40e-12\n"
+    << "presc_latency = 60e-12\npresc_first = 2\nmc_sample_cycles = 6.5\n"
+    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\n";
+  for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
+  for (int k = 0; k < 8; ++k) t << "i_dn_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
+  for (int b = 0; b < 16; ++b) {
+    t << "ring_" << (b < 10 ? "0" : "") << b << " =";
+    for (double v : {0.2, 0.35, 0.5}) t << " " << v << " " << known_freq(b, v);
+    t << "\n";
+  }
+  for (int k = 0; k < 128; ++k)
+    t << "vpre_" << (k < 10 ? "00" : (k < 100 ? "0" : "")) << k << " = " << 0.2 + 0.3 * k / 127
+      << "\n";
+  return BlockParams::parse(t.str(), "known ring");
+}
+
+// tap that centres the known ring's band on a frequency, as a real number
+double known_tap(int band, double scale, double freq)
+{
+  double v = 0.35 + 2 * (freq / (scale * kCentre * std::pow(1.06, band - 8)) - 1);
+  return (v - 0.2) / 0.3 * 127;
+}
+
+// ==========================================================================================
+// Trace of one run
+// ==========================================================================================
+struct Sample {
+  double       t          = 0;
+  LogicOutputs o;
+  bool         up         = false;
+  bool         dn         = false;
+  double       vctrl      = 0;
+  double       ring_phase = 0;
+  double       ratio      = 0;
+  uint64_t     div_cycles = 0;
+};
+
+using Pred = std::function<bool(const Sample &)>;
+
+const size_t kNone = static_cast<size_t>(-1);
+
+class Run {
+public:
+  explicit Run(const BlockParams &p) : model(p)
+  {
+    model.set_ref_hook([this](const RefSample &r) {
+      Sample s;
+      s.t          = r.time;
+      s.o          = model.outputs();
+      s.up         = model.up();
+      s.dn         = model.dn();
+      s.vctrl      = r.vctrl;
+      s.ring_phase = r.ring_phase;
+      s.ratio      = r.ratio;
+      s.div_cycles = r.div_cycles;
+      trace.push_back(s);
+    });
+    // The reset synchroniser releases the registers on the third reference edge.
+    cycles(3);
+  }
+
+  // The write is taken on the next reference edge, which is sample now().
+  void   write(unsigned addr, unsigned data) { model.write_reg(addr, data); }
+  void   cycles(double n) { model.run_for(n / model.params().fref); }
+  size_t now() const { return trace.size(); }
+
+  // run one cycle at a time until pred holds or max cycles pass
+  size_t run_until(const Pred &pred, int max)
+  {
+    for (int i = 0; i < max; ++i) {
+      cycles(1);
+      if (!trace.empty() && pred(trace.back())) return trace.size() - 1;
+    }
+    return kNone;
+  }
+
+  size_t first(const Pred &pred, size_t from) const
+  {
+    for (size_t i = from; i < trace.size(); ++i)
+      if (pred(trace[i])) return i;
+    return kNone;
+  }
+
+  int rises(const Pred &pred, size_t from, size_t to = kNone) const
+  {
+    to = std::min(to, trace.size());
+    int n = 0;
+    for (size_t i = std::max<size_t>(from, 1); i < to; ++i)
+      if (pred(trace[i]) && !pred(trace[i - 1])) ++n;
+    return n;
+  }
+
+  bool always(const Pred &pred, size_t from, size_t to = kNone) const
+  {
+    to = std::min(to, trace.size());
+    for (size_t i = from; i < to; ++i)
+      if (!pred(trace[i])) return false;
+    return true;
+  }
+
+  // ring frequency against the programmed ratio over the last n cycles before index i
+  double freq_error_ppm(size_t i, size_t n) const
+  {
+    if (i >= trace.size() || i < n) return NAN;
+    double ratio = 0;
+    for (size_t k = i - n; k < i; ++k) ratio += trace[k].ratio;
+    ratio /= static_cast<double>(n);
+    double cycles_per_ref = (trace[i].ring_phase - trace[i - n].ring_phase) / n;
+    return ratio > 0 ? (cycles_per_ref / ratio - 1) * 1e6 : NAN;
+  }
+
+  PllModel            model;
+  std::vector<Sample> trace;
+};
+
+// events seen on the outputs
+bool cold_low(const Sample &s) { return s.o.cal && s.o.csel == 0 && !s.o.pchg; }
+bool refresh_low(const Sample &s) { return s.o.cal && s.o.csel == 0 && s.o.pchg; }
+bool released(const Sample &s) { return !s.o.presc_rst; }
+bool locked(const Sample &s) { return s.o.lock; }
+
+// ==========================================================================================
+// Results
+// ==========================================================================================
+struct Check {
+  std::vector<std::string> misses;
+  std::vector<std::string> notes;
+
+  void expect(bool ok, const std::string &why)
+  {
+    if (!ok) misses.push_back(why);
+  }
+  void note(const std::string &text) { notes.push_back(text); }
+};
+
+std::string fmt(const char *f, ...) __attribute__((format(printf, 1, 2)));
+
+std::string fmt(const char *f, ...)
+{
+  char    buf[512];
+  va_list ap;
+  va_start(ap, f);
+  std::vsnprintf(buf, sizeof buf, f, ap);
+  va_end(ap);
+  return buf;
+}
+
+int g_failures = 0;
+int g_cases    = 0;
+
+void run_case(const std::string &name, const std::function<void(Check &)> &body)
+{
+  Check c;
+  ++g_cases;
+  try {
+    body(c);
+  } catch (const std::exception &e) {
+    c.misses.push_back(std::string("could not run: ") + e.what());
+  }
+  std::string notes;
+  for (const auto &n : c.notes) notes += (notes.empty() ? "" : ", ") + n;
+  if (c.misses.empty()) {
+    std::printf("pass  %-26s %s\n", name.c_str(), notes.c_str());
+  } else {
+    ++g_failures;
+    std::string why;
+    for (const auto &m : c.misses) why += (why.empty() ? "" : "; ") + m;
+    std::printf("MISS  %-26s %s%s%s\n", name.c_str(), why.c_str(), notes.empty() ? "" : " | ",
+                notes.c_str());
+  }
+  std::fflush(stdout);
+}
+
+BlockParams corner_params(const std::string &corner)
+{
+  std::string path = kCases + "params_" + corner + ".txt";
+  std::ifstream probe(path);
+  if (!probe) throw std::runtime_error("no parameter file " + path);
+  return BlockParams::load(path);
+}
+
+// enable from reset and run until the first lock or the budget ends
+size_t cold_start(Run &r, unsigned ctrl, Check &c, size_t *enable_at = nullptr)
+{
+  r.cycles(2);
+  size_t at = r.now();
+  r.write(kCtrl, ctrl);
+  size_t lock_at = r.run_until(locked, kColdBudget + 1);
+  c.expect(lock_at != kNone && lock_at - at <= static_cast<size_t>(kColdBudget),
+           fmt("no lock within %d cycles of enable", kColdBudget));
+  if (enable_at) *enable_at = at;
+  return lock_at;
+}
+
+// ==========================================================================================
+// Cases
+// ==========================================================================================
+void case_cold_lock(Check &c, const std::string &corner)
+{
+  Run    r(corner_params(corner));
+  size_t at      = 0;
+  size_t lock_at = cold_start(r, kOn, c, &at);
+  r.cycles(3000);
+  if (lock_at != kNone) {
+    c.expect(r.always(locked, lock_at), "lock dropped after it was first set");
+    c.note(fmt("lock at cycle %zu", lock_at - at));
+  }
+  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone, "cal_fail set");
+  const LogicOutputs &o = r.trace.back().o;
+  c.note(fmt("band %u trim %u tap %u", o.band, o.trim, o.vsel));
+  c.note(fmt("error over cycles 504 to 600 %.0f ppm", r.freq_error_ppm(at + 600, 96)));
+}
+
+void case_ring_slow(Check &c)
+{
+  // band 15 at the top of the tap window (0.48 V) runs 2 % below the spread's centre
+  BlockParams p     = known_ring();
+  double      scale = 0.98 * kCentre / p.ring_freq(15, 0.48);
+  Run         r(p);
+  r.model.set_ring_scale(scale);
+  r.cycles(2);
+  size_t at = r.now();
+  r.write(kCtrl, kOn);
+  r.cycles(20e-6 * kFref);
+
+  size_t fail_at = r.first([](const Sample &s) { return s.o.cal_fail; }, at);
+  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  c.expect(fail_at != kNone, "cal_fail never set");
+  if (fail_at == kNone) return;
+  c.expect(r.always([](const Sample &s) { return s.o.cal_fail; }, fail_at), "cal_fail cleared");
+  c.expect(r.always([](const Sample &s) { return s.o.band == 15; }, r.first(cold_low, at)),
+           "band moved after the search");
+  c.expect(r.always([](const Sample &s) { return s.o.pchg && !s.o.en_cp && !s.o.en_pfd; },
+                    fail_at + 1),
+           "filter not parked after the failure");
+  c.expect(r.first(locked, at) == kNone, "lock set");
+  const Sample &e = r.trace.back();
+  double       vp = r.model.params().vpre.at(e.o.vsel);
+  c.expect(std::fabs(e.vctrl - vp) < 5e-3, fmt("vctrl %.3f V, parked tap %.3f V", e.vctrl, vp));
+  c.note(fmt("failed at cycle %zu, tap %u", fail_at - at, e.o.vsel));
+}
+
+void case_band15_override(Check &c)
+{
+  Run r(corner_params("ff"));
+  r.cycles(2);
+  size_t at = r.now();
+  r.write(kBand, 0x8f);
+  r.write(kCtrl, kOn);
+  r.cycles(20e-6 * kFref);
+
+  size_t fail_at = r.first([](const Sample &s) { return s.o.cal_fail; }, at);
+  c.expect(r.always([](const Sample &s) { return s.o.band == 15; }, at + 2),
+           "band left 15 under override");
+  c.expect(r.rises(cold_low, at) <= 1, fmt("%d calibrations, want at most 1",
+                                            r.rises(cold_low, at)));
+  c.expect(fail_at != kNone, "cal_fail never set");
+  if (fail_at != kNone) {
+    c.expect(r.always([](const Sample &s) { return s.o.cal_fail; }, fail_at), "cal_fail cleared");
+    c.note(fmt("cal_fail at cycle %zu", fail_at - at));
+  }
+}
+
+void case_standby_in_lock(Check &c)
+{
+  Run    r(known_ring());
+  size_t at = 0;
+  cold_start(r, kOn, c, &at);
+  r.cycles(300);
+  LogicOutputs before = r.trace.back().o;
+
+  size_t sleep_at = r.now();
+  r.write(kCtrl, kSleep);
+  r.cycles(4500);
+  size_t wake_at = r.now();
+  r.write(kCtrl, kOn);
+  size_t lock_at = r.run_until(locked, kRelockBudget + 1);
+  r.cycles(600);
+
+  auto same_codes = [&](const Sample &s) {
+    return s.o.band == before.band && s.o.trim == before.trim;
+  };
+  c.expect(r.always(same_codes, at + 400), "band or trim changed");
+  c.expect(r.rises(cold_low, sleep_at) == 0, "a search ran");
+  c.expect(r.rises(refresh_low, sleep_at, wake_at) == 2,
+           fmt("%d refreshes in 15 us, want 2", r.rises(refresh_low, sleep_at, wake_at)));
+  c.expect(r.always([](const Sample &s) { return !s.o.lock && s.o.pchg; }, sleep_at + 1,
+                    wake_at + 1),
+           "lock or precharge wrong in standby");
+  auto idle = [](const Sample &s) {
+    return s.o.en_bias && !s.o.en_vco && !s.o.en_buf && !s.o.en_presc && !s.o.en_cp &&
+           !s.o.en_pfd && !s.o.en_drv;
+  };
+  c.expect(r.first(idle, sleep_at) != kNone, "blocks never stopped in standby");
+  c.expect(lock_at != kNone, fmt("no lock within %d cycles of the exit", kRelockBudget));
+  if (lock_at != kNone) {
+    c.expect(r.always(locked, lock_at), "lock dropped after relock");
+    c.note(fmt("relock at cycle %zu", lock_at - wake_at));
+  }
+  c.note(fmt("error over cycles 204 to 300 after exit %.0f ppm",
+             r.freq_error_ppm(wake_at + 300, 96)));
+}
+
+void case_exit_mid_refresh(Check &c)
+{
+  // Twin runs: one leaves standby inside the 10 us refresh, the other lets it finish, which
+  // shows that the refresh would have moved the tap.
+  int    kept_tap = -1, finished_tap = -1;
+  size_t wake_at = 0, lock_at = kNone;
+  for (int twin = 0; twin < 2; ++twin) {
+    Run r(known_ring());
+    cold_start(r, kOn, c);
+    r.cycles(300);
+    r.write(kCtrl, kSleep);
+    r.cycles(400);
+    int tap = static_cast<int>(r.trace.back().o.vsel);
+    r.model.set_ring_scale(1.004);
+    size_t refresh_at = r.run_until(refresh_low, 3200);
+    c.expect(refresh_at != kNone, "no refresh 10 us after entry");
+    if (refresh_at == kNone) return;
+    r.cycles(150);
+    if (twin == 0) {
+      kept_tap = tap;
+      wake_at  = r.now();
+      r.write(kCtrl, kOn);
+      lock_at = r.run_until(locked, kRelockBudget + 1);
+      r.cycles(300);
+      c.expect(r.always([&](const Sample &s) { return static_cast<int>(s.o.vsel) == tap; },
+                        refresh_at),
+               "tap changed after the aborted refresh");
+      c.expect(r.trace.at(wake_at + 1).o.csel == 1 && r.trace.at(wake_at + 1).o.pchg,
+               "refresh not aborted at the exit edge");
+      c.expect(r.rises(cold_low, wake_at) == 0, "a search ran after the exit");
+      c.expect(lock_at != kNone, fmt("no lock within %d cycles of the exit", kRelockBudget));
+    } else {
+      r.cycles(200);
+      finished_tap = static_cast<int>(r.trace.back().o.vsel);
+    }
+  }
+  c.expect(finished_tap != kept_tap, "the finished refresh left the tap unchanged too");
+  c.note(fmt("tap kept %d, finished refresh %d", kept_tap, finished_tap));
+  if (lock_at != kNone) c.note(fmt("relock at cycle %zu", lock_at - wake_at));
+}
+
+void case_drift_in_standby(Check &c)
+{
+  // The ring slows by 1 % each 10 us while in standby, so each refresh must raise the tap.
+  Run r(known_ring());
+  cold_start(r, kOn, c);
+  r.cycles(300);
+  int    band     = static_cast<int>(r.trace.back().o.band);
+  size_t sleep_at = r.now();
+  double t0       = r.trace.back().t;
+  double rate     = -0.01 / 10e-6;
+  r.model.set_ring_drift(rate);
+  r.write(kCtrl, kSleep);
+  r.cycles(31e-6 * kFref);
+
+  // each refresh ends 222 cycles after its low count starts
+  int    refreshes = 0;
+  double worst     = 0;
+  int    last_tap  = -1;
+  bool   rising    = true;
+  for (size_t i = sleep_at + 1; i < r.trace.size(); ++i) {
+    if (!(refresh_low(r.trace[i]) && !refresh_low(r.trace[i - 1]))) continue;
+    size_t end = i + 230;
+    if (end >= r.trace.size()) break;
+    ++refreshes;
+    double mid   = r.trace[i + 110].t;
+    double scale = 1 + rate * (mid - t0);
+    double want  = known_tap(band, scale, kCentre);
+    int    got   = static_cast<int>(r.trace[end].o.vsel);
+    worst        = std::max(worst, std::fabs(got - want));
+    if (last_tap >= 0 && got <= last_tap) rising = false;
+    last_tap = got;
+  }
+  c.expect(refreshes == 4, fmt("%d refreshes in 31 us, want 4", refreshes));
+  c.expect(rising, "tap did not rise at each refresh");
+  c.expect(worst <= 2.5, fmt("tap %.2f codes from the drifted ring's", worst));
+  c.note(fmt("worst tap error %.2f codes, last tap %d", worst, last_tap));
+
+  size_t wake_at = r.now();
+  r.write(kCtrl, kOn);
+  size_t lock_at = r.run_until(locked, kRelockBudget + 1);
+  c.expect(lock_at != kNone, fmt("no lock within %d cycles of the exit", kRelockBudget));
+  c.expect(r.rises(cold_low, sleep_at) == 0, "a search ran");
+  if (lock_at != kNone) c.note(fmt("relock at cycle %zu", lock_at - wake_at));
+}
+
+void case_restart(Check &c)
+{
+  // The ring runs at half speed from the first release, so no window can be clean. It is
+  // restored when the prescaler is held again for the second search.
+  Run    r(known_ring());
+  r.cycles(2);
+  size_t at = r.now();
+  r.write(kCtrl, kOn);
+  size_t release_at = r.run_until(released, kColdBudget);
+  c.expect(release_at != kNone, "no release");
+  if (release_at == kNone) return;
+  r.model.set_ring_scale(0.5);
+  size_t held_at = r.run_until([](const Sample &s) { return s.o.presc_rst; }, 2 * kRestart);
+  r.model.set_ring_scale(1.0);
+  c.expect(held_at != kNone, "no search after the restart timeout");
+  if (held_at == kNone) return;
+  size_t wait = held_at - release_at;
+  c.expect(wait >= static_cast<size_t>(kRestart) && wait <= static_cast<size_t>(kRestart) + 2,
+           fmt("search again %zu cycles after release, want %d", wait, kRestart));
+  size_t lock_at = r.run_until(locked, kColdBudget);
+  r.cycles(300);
+  c.expect(r.rises(cold_low, at) == 2, fmt("%d calibrations, want 2", r.rises(cold_low, at)));
+  c.expect(lock_at != kNone, "no lock after the second search");
+  c.expect(r.first([](const Sample &s) { return s.o.lock; }, at) >= held_at,
+           "lock set before the restart");
+  c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone, "cal_fail set");
+  c.note(fmt("search again after %zu cycles", wait));
+}
+
+void case_count_phase(Check &c)
+{
+  // The count gate's phase against the ring is swept over one cnt cycle. The tap is held to
+  // +-1 count on each of the low and high counts, and the trim to the codes that D +-2 gives.
+  BlockParams p        = known_ring();
+  const int   band     = 8;
+  double      n_low    = known_freq(band, 0.2) * 100 / (2 * kFref);
+  double      n_high   = known_freq(band, 0.5) * 100 / (2 * kFref);
+  double      chord    = n_high - n_low;
+  double      x        = (831.25 - n_low) / chord;
+  double      tap_want = 127 * x;
+  double      tap_room = 127 / chord * (std::fabs(1 - x) + std::fabs(x)) * 1.0 + 0.5;
+  auto        trim_of  = [](double d) {
+    double k = std::round(std::log(7600 / (36 * d)) / std::log(1.12));
+    return static_cast<int>(std::min(7.0, std::max(0.0, k)));
+  };
+  int    trim_lo = trim_of(chord + 2), trim_hi = trim_of(chord - 2);
+  double kvco    = known_freq(band, 0.5) - known_freq(band, 0.2);
+  kvco /= 0.3;
+
+  double      worst_tap = 0, worst_trim = 0;
+  double      tap_phase = 0, trim_phase = 0;
+  int         worst_code = -1;
+  std::string outcomes;
+  for (int i = 0; i < 16; ++i) {
+    double phase = i / 8.0;
+    Run    r(p);
+    r.model.set_count_phase(phase);
+    r.cycles(2);
+    r.write(kCtrl, kOn);
+    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, kColdBudget);
+    c.expect(pre != kNone, fmt("no precharge at phase %.3f", phase));
+    if (pre == kNone) return;
+    const LogicOutputs &o = r.trace[pre].o;
+    c.expect(static_cast<int>(o.band) == band, fmt("band %u at phase %.3f", o.band, phase));
+    std::string outcome = fmt(" %u/%u", o.vsel, o.trim);
+    if (outcomes.find(outcome) == std::string::npos) outcomes += outcome;
+    double tap_error  = o.vsel - tap_want;
+    double icp        = p.pump_current(static_cast<int>(o.trim));
+    double trim_error = icp * kvco / 152e-6 / 1e9 - 1;
+    if (std::fabs(tap_error) > std::fabs(worst_tap)) {
+      worst_tap = tap_error;
+      tap_phase = phase;
+    }
+    if (std::fabs(trim_error) > std::fabs(worst_trim)) {
+      worst_trim = trim_error;
+      trim_phase = phase;
+      worst_code = static_cast<int>(o.trim);
+    }
+    c.expect(std::fabs(tap_error) <= tap_room,
+             fmt("tap %u at phase %.3f, want %.2f +- %.2f", o.vsel, phase, tap_want, tap_room));
+    c.expect(static_cast<int>(o.trim) >= trim_lo && static_cast<int>(o.trim) <= trim_hi,
+             fmt("trim %u at phase %.3f, want %d to %d", o.trim, phase, trim_lo, trim_hi));
+  }
+  c.note(fmt("D %.1f, tap/trim seen%s", chord, outcomes.c_str()));
+  c.note(fmt("worst tap error %+.2f codes at phase %.3f", worst_tap, tap_phase));
+  c.note(fmt("worst trim error %+.1f %% (code %d) at phase %.3f", 100 * worst_trim, worst_code,
+             trim_phase));
+}
+
+void case_count_errors(Check &c)
+{
+  // Count errors of +-3 are injected into the low and high counts in both orders by moving
+  // the ring's scale just before each gate. The ring runs 1 % fast, so the lock voltage sits
+  // off mid and the two orders move the tap and the chord differently.
+  BlockParams p     = known_ring();
+  const double base = 1.01;
+  const int    band = 8;
+  double n_low  = base * known_freq(band, 0.2) * 100 / (2 * kFref);
+  double n_high = base * known_freq(band, 0.5) * 100 / (2 * kFref);
+  auto trim_of = [](double d) {
+    double k = std::round(std::log(7600 / (36 * d)) / std::log(1.12));
+    return static_cast<int>(std::min(7.0, std::max(0.0, k)));
+  };
+  std::string seen;
+  for (int order = 0; order < 2; ++order) {
+    double e_low  = order ? -3 : 3;
+    double e_high = -e_low;
+    Run    r(p);
+    r.model.set_ring_scale(base);
+    r.write(kCtrl, kOn);
+    size_t low_at = r.run_until(cold_low, kColdBudget);
+    c.expect(low_at != kNone, "no low count");
+    if (low_at == kNone) return;
+    r.model.set_ring_scale(base * (1 + e_low / n_low));
+    r.run_until([](const Sample &s) { return s.o.csel == 2; }, 200);
+    r.model.set_ring_scale(base * (1 + e_high / n_high));
+    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, 200);
+    r.model.set_ring_scale(base);
+    c.expect(pre != kNone, "no precharge");
+    if (pre == kNone) return;
+    const LogicOutputs &o = r.trace[pre].o;
+
+    double nl = n_low + e_low, nh = n_high + e_high, d = nh - nl, x = (831.25 - nl) / d;
+    double want = 127 * x;
+    double room = 127 / d * (std::fabs(1 - x) + std::fabs(x)) + 0.5;
+    int    lo = trim_of(d + 2), hi = trim_of(d - 2);
+    c.expect(std::fabs(o.vsel - want) <= room,
+             fmt("order %d tap %u, want %.2f +- %.2f", order, o.vsel, want, room));
+    c.expect(static_cast<int>(o.trim) >= lo && static_cast<int>(o.trim) <= hi,
+             fmt("order %d trim %u, want %d to %d", order, o.trim, lo, hi));
+    seen += fmt("%slow %+.0f high %+.0f: tap %u (%.2f) trim %u", order ? ", " : "", e_low,
+                e_high, o.vsel, want, o.trim);
+  }
+  c.note(seen);
+}
+
+void case_integer_modes(Check &c)
+{
+  Run    r(known_ring());
+  size_t at = 0;
+  cold_start(r, kOn, c, &at);
+  r.cycles(200);
+
+  struct Step {
+    unsigned    ctrl;
+    int         band;
+    int         mc;
+    const char *name;
+  };
+  const Step steps[] = {{0x09, 7, 0, "integer 16"}, {0x19, 8, 1, "integer 17"},
+                        {kOn, 8, -1, "spread"}};
+  for (const Step &s : steps) {
+    int    before = r.rises(cold_low, at);
+    size_t w      = r.now();
+    r.write(kCtrl, s.ctrl);
+    r.run_until([](const Sample &x) { return !x.o.lock; }, 4);
+    size_t lock_at = r.run_until(locked, kColdBudget);
+    r.cycles(200);
+    c.expect(r.rises(cold_low, at) == before + 1, fmt("no search at %s", s.name));
+    c.expect(lock_at != kNone, fmt("no lock within %d cycles at %s", kColdBudget, s.name));
+    if (lock_at == kNone) continue;
+    const Sample &e = r.trace.back();
+    c.expect(static_cast<int>(e.o.band) == s.band,
+             fmt("band %u at %s, want %d", e.o.band, s.name, s.band));
+    if (s.mc >= 0)
+      c.expect(r.always([&](const Sample &x) { return static_cast<int>(x.o.mc) == s.mc; },
+                        lock_at),
+               fmt("mc moved at %s", s.name));
+    c.note(fmt("%s band %u, %.0f ppm, lock %zu cycles", s.name, e.o.band,
+               r.freq_error_ppm(r.now() - 1, 96), lock_at - w));
+  }
+}
+
+// mean of mc from the ring's mean ratio over the last n reference cycles, which in lock is
+// 16 plus the fraction the modulator runs
+double mc_mean(const Run &r, size_t n)
+{
+  size_t i = r.trace.size() - 1;
+  return (r.trace[i].ring_phase - r.trace[i - n].ring_phase) / static_cast<double>(n) - 16;
+}
+
+void case_spread_changes(Check &c)
+{
+  Run    r(known_ring());
+  size_t at = 0;
+  cold_start(r, kOn, c, &at);
+  r.cycles(300);
+
+  const double bottom326 = (kFracTop - 4800.0 * 326) / kFracScale;
+  struct Step {
+    unsigned    addr, data;
+    double      mean;
+    const char *name;
+  };
+  const Step steps[] = {{kCtrl, 0x01, 2.0 / 3, "spread off"},
+                        {kCtrl, kOn, -1, "spread on"},
+                        {kStepLo, 0x46, -1, "step low byte"},
+                        {kStepHi, 0x01, -1, "step high bits"},
+                        {kCtrl, 0x23, bottom326, "hold at bottom"},
+                        {kCtrl, kOn, -1, "released from bottom"}};
+  for (const Step &s : steps) {
+    r.write(s.addr, s.data);
+    r.cycles(600);
+    c.expect(r.trace.back().o.lock, fmt("not locked 600 cycles after %s", s.name));
+    if (s.mean >= 0) {
+      double m = mc_mean(r, 300);
+      c.expect(std::fabs(m - s.mean) <= 0.004,
+               fmt("mc mean %.4f after %s, want %.4f", m, s.name, s.mean));
+    }
+  }
+  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+}
+
+void case_mc_first_edge(Check &c)
+{
+  // integer 17 holds mc at 1 from the write on, the fractional mode starts its accumulator
+  // with the first div edge
+  for (int mode = 0; mode < 2; ++mode) {
+    Run r(known_ring());
+    r.cycles(2);
+    size_t at = r.now();
+    r.write(kCtrl, mode ? 0x19 : kOn);
+    size_t rel = r.run_until(released, kColdBudget);
+    c.expect(rel != kNone, "no release");
+    if (rel == kNone) return;
+    r.cycles(40);
+    std::vector<int> seen;
+    for (size_t i = rel; i < r.trace.size(); ++i) {
+      uint64_t d = r.trace[i].div_cycles, p = r.trace[i - 1].div_cycles;
+      if (i == rel) p = 0;
+      c.expect(d - p <= 1, fmt("two div edges in one reference cycle at %zu", i - rel));
+      if (d != p) seen.push_back(r.trace[i].o.mc);
+    }
+    std::vector<int> want;
+    if (mode) {
+      want.assign(seen.size(), 1);
+      c.expect(r.always([](const Sample &s) { return s.o.mc; }, at + 2),
+               "mc not 1 from the write of integer 17");
+    } else {
+      double   acc = 0;
+      for (size_t k = 0; k < seen.size(); ++k) {
+        acc += kFracTop - 291.0 * k;
+        want.push_back(acc >= kFracScale);
+        if (acc >= kFracScale) acc -= kFracScale;
+      }
+    }
+    std::string got_s, want_s;
+    for (size_t k = 0; k < std::min<size_t>(seen.size(), 12); ++k) {
+      got_s += static_cast<char>('0' + seen[k]);
+      want_s += static_cast<char>('0' + want[k]);
+    }
+    c.expect(seen.size() >= 30, fmt("only %zu div edges seen", seen.size()));
+    c.expect(seen == want, fmt("%s mc %s, want %s", mode ? "integer 17" : "spread",
+                               got_s.c_str(), want_s.c_str()));
+    c.note(fmt("%s mc from the first div edge %s", mode ? "integer 17" : "spread",
+               got_s.c_str()));
+  }
+}
+
+void case_no_pump_before_compare(Check &c)
+{
+  // Cold start, then a standby exit: the pump must stay off while the prescaler is held, and
+  // the detector and pump come on exactly one cycle before the release.
+  Run    r(known_ring());
+  size_t at = 0;
+  cold_start(r, kOn, c, &at);
+  r.cycles(200);
+  r.write(kCtrl, kSleep);
+  r.cycles(400);
+  r.write(kCtrl, kOn);
+  r.run_until(locked, kRelockBudget);
+  r.cycles(100);
+
+  c.expect(r.always([](const Sample &s) { return s.o.presc_rst ? !(s.up || s.dn) : true; }, at),
+           "pump active while the prescaler is held");
+  int releases = 0;
+  for (size_t i = at + 1; i < r.trace.size(); ++i) {
+    if (!(released(r.trace[i]) && !released(r.trace[i - 1]))) continue;
+    ++releases;
+    const Sample &arm = r.trace[i - 1], &before = r.trace[i - 2];
+    c.expect(arm.o.en_pfd && arm.o.en_cp && !(before.o.en_pfd || before.o.en_cp),
+             fmt("detector and pump not on exactly one cycle before release %d", releases));
+    c.expect(!arm.o.pchg && !arm.o.cal, fmt("precharge or cal still on at release %d", releases));
+    c.expect(r.trace[i].up, fmt("first comparison not at the release edge %d", releases));
+  }
+  c.expect(releases == 2, fmt("%d releases, want 2", releases));
+}
+
+void case_enable_alone(Check &c)
+{
+  for (unsigned ctrl : {0x01u, kOn}) {
+    Run    r(known_ring());
+    size_t at      = 0;
+    size_t lock_at = cold_start(r, ctrl, c, &at);
+    c.expect(r.rises(cold_low, at) == 1, fmt("CTRL 0x%02x gave %d calibrations", ctrl,
+                                              r.rises(cold_low, at)));
+    if (lock_at != kNone) c.note(fmt("CTRL 0x%02x lock at cycle %zu", ctrl, lock_at - at));
+  }
+}
+
+void case_bad_writes(Check &c)
+{
+  // Unused addresses and reserved bits against the same number of writes that change nothing.
+  const std::vector<std::pair<unsigned, unsigned>> bad = {
+      {0x8, 0xff}, {0x9, 0xff}, {0xa, 0xff}, {0xb, 0xff}, {0xc, 0xff}, {0xd, 0xff},
+      {0xe, 0xff}, {0xf, 0xff}, {kCtrl, 0xc2}, {kBand, 0x78}, {kTrim, 0x7c},
+      {kStepHi, 0xfd}, {kTestCal, 0x65}};
+  std::vector<Sample> traces[2];
+  for (int twin = 0; twin < 2; ++twin) {
+    Run r(known_ring());
+    r.cycles(2);
+    for (const auto &w : bad) r.write(twin ? w.first : kCtrl, twin ? w.second : 0x02);
+    r.write(kCtrl, twin ? 0xc3 : kOn);
+    r.cycles(1000);
+    traces[twin] = r.trace;
+  }
+  size_t n = std::min(traces[0].size(), traces[1].size()), diff = kNone;
+  for (size_t i = 0; i < n && diff == kNone; ++i) {
+    const LogicOutputs &a = traces[0][i].o, &b = traces[1][i].o;
+    if (a.band != b.band || a.trim != b.trim || a.csel != b.csel || a.vsel != b.vsel ||
+        a.mc != b.mc || a.cal != b.cal || a.pchg != b.pchg || a.en_bias != b.en_bias ||
+        a.en_vco != b.en_vco || a.en_buf != b.en_buf || a.en_presc != b.en_presc ||
+        a.presc_rst != b.presc_rst || a.en_cp != b.en_cp || a.en_pfd != b.en_pfd ||
+        a.en_drv != b.en_drv || a.lock != b.lock || a.cal_fail != b.cal_fail)
+      diff = i;
+  }
+  c.expect(n > 1000, "runs too short");
+  c.expect(diff == kNone, fmt("outputs differ from cycle %zu", diff));
+  c.expect(traces[1].back().o.lock, "no lock after the bad writes");
+}
+
+}  // namespace
+
+// ==========================================================================================
+// Main
+// ==========================================================================================
+int main()
+{
+  try {
+    known_ring();
+  } catch (const std::exception &e) {
+    std::printf("error: the bench's own parameters do not load: %s\n", e.what());
+    return 1;
+  }
+
+  for (const char *corner : {"tt", "ss", "ff"})
+    run_case(std::string("cold_lock_") + corner,
+             [&](Check &c) { case_cold_lock(c, corner); });
+  run_case("ring_2pct_slow", case_ring_slow);
+  run_case("band15_override_ff", case_band15_override);
+  run_case("standby_in_lock", case_standby_in_lock);
+  run_case("exit_mid_refresh", case_exit_mid_refresh);
+  run_case("drift_in_standby", case_drift_in_standby);
+  run_case("restart_no_clean_window", case_restart);
+  run_case("count_gate_phase", case_count_phase);
+  run_case("count_error_orders", case_count_errors);
+  run_case("integer_16_17_locked", case_integer_modes);
+  run_case("spread_depth_changes", case_spread_changes);
+  run_case("mc_first_div_edge", case_mc_first_edge);
+  run_case("no_pump_before_compare", case_no_pump_before_compare);
+  run_case("enable_alone", case_enable_alone);
+  run_case("bad_register_writes", case_bad_writes);
+
+  std::printf("cases run: %d\n", g_cases);
+  std::printf("failures = %d\n", g_failures);
+  return 0;
+}
