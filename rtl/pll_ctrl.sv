@@ -216,6 +216,7 @@ module pll_ctrl (
   // lock detect results, from the window logic below
   logic        window_done;
   logic        window_clean;
+  logic        timed_out;
 
   // ----------------------------------------------------------------------------------------
   // mode targets
@@ -234,8 +235,8 @@ module pll_ctrl (
   // chord arithmetic
   // ----------------------------------------------------------------------------------------
   // tap = round(127 * (N_target - N_low) / D) by restoring division, one quotient bit a
-  // cycle: quotient = floor(127 * 4 (N_target - N_low) / (2 * 4 D)) carries one bit more
-  // than the tap, which rounds it.
+  // cycle. The quotient floor(127 * 4 (N_target - N_low) / 2D) is twice the tap, and its
+  // last bit rounds it.
   logic signed [12:0] chord;
   logic signed [15:0] offset4;
   logic        [18:0] product;
@@ -248,21 +249,21 @@ module pll_ctrl (
   logic        [18:0] divisor_low;
   logic        [6:0]  tap_value;
 
-  assign chord       = $signed({2'b00, n_high}) - $signed({2'b00, n_low});
-  assign offset4     = $signed({1'b0, target4}) - $signed({3'b000, n_low, 2'b00});
-  assign product     = {offset4[11:0], 7'd0} - {7'd0, offset4[11:0]};
-  assign divisor_top = {chord[11:0], 1'b0, 8'd0};
-  assign div_bit     = 3'(8 - int'(tick));
+  assign chord           = $signed({2'b00, n_high}) - $signed({2'b00, n_low});
+  assign offset4         = $signed({1'b0, target4}) - $signed({3'b000, n_low, 2'b00});
+  assign chord_value     = chord[11:0];
+  assign product         = {offset4[11:0], 7'd0} - {7'd0, offset4[11:0]};
+  assign divisor_top     = {chord_value, 1'b0, 8'd0};
+  assign div_bit         = 3'(8 - int'(tick));
   assign divisor_shifted = {7'd0, divisor} << div_bit;
-  assign tap_rounded = ({1'b0, quotient} + 9'd1) >> 1;
-  assign chord_value = chord[11:0];
-  assign divisor_low = divisor_shifted[18:0];
-  assign tap_value   = tap_rounded[6:0];
+  assign divisor_low     = divisor_shifted[18:0];
+  assign tap_rounded     = ({1'b0, quotient} + 9'd1) >> 1;
+  assign tap_value       = tap_rounded[6:0];
 
   always_comb begin
     trim_from_chord = 3'd0;
     for (int k = 0; k < 7; k++)
-      if ({1'b0, chord_value} <= {1'b0, TRIM_LIMITS[12*k +: 12]}) trim_from_chord = trim_from_chord + 3'd1;
+      if (chord_value <= TRIM_LIMITS[12*k +: 12]) trim_from_chord = trim_from_chord + 3'd1;
   end
 
   // ----------------------------------------------------------------------------------------
@@ -290,6 +291,7 @@ module pll_ctrl (
     cal_fail_next      = cal_fail;
     since_clean_next   = since_clean;
     refresh_timer_next = refresh_timer;
+    timed_out          = 1'b0;
 
     if (state == S_STANDBY || (refresh && (state == S_LOW || state == S_HIGH ||
                                            state == S_DIVIDE)))
@@ -340,22 +342,14 @@ module pll_ctrl (
 
       // counts at vcal low and high
       S_LOW:
-        if (refresh && !r_standby) begin
-          state_next = S_START;
-          tick_next  = '0;
-          exit_path_next = (mode_reg == cal_mode);
-        end else if (int'(tick) == CHORD_LAST) begin
+        if (int'(tick) == CHORD_LAST) begin
           tick_next  = '0;
           n_low_next = count;
           state_next = S_HIGH;
         end
 
       S_HIGH:
-        if (refresh && !r_standby) begin
-          state_next = S_START;
-          tick_next  = '0;
-          exit_path_next = (mode_reg == cal_mode);
-        end else if (int'(tick) == CHORD_LAST) begin
+        if (int'(tick) == CHORD_LAST) begin
           tick_next   = '0;
           n_high_next = count;
           state_next  = S_DIVIDE;
@@ -363,11 +357,7 @@ module pll_ctrl (
 
       // predicted tap and trim
       S_DIVIDE:
-        if (refresh && !r_standby) begin
-          state_next = S_START;
-          tick_next  = '0;
-          exit_path_next = (mode_reg == cal_mode);
-        end else if (tick == 7'd0) begin
+        if (tick == 7'd0) begin
           remainder_next = product;
           divisor_next   = {chord_value, 1'b0};
           quotient_next  = '0;
@@ -421,6 +411,8 @@ module pll_ctrl (
       S_RUN: begin
         tick_next        = '0;
         since_clean_next = since_clean + 9'd1;
+        timed_out        = int'(since_clean) == RESTART_TIMEOUT - 1 &&
+                           !(window_done && window_clean);
         if (window_done) begin
           lock_next = window_clean;
           if (window_clean) since_clean_next = '0;
@@ -431,8 +423,7 @@ module pll_ctrl (
           refresh_timer_next = '0;
           tick_next          = '0;
           lock_next          = 1'b0;
-        end else if (mode_reg != cal_mode ||
-                     (int'(since_clean) == RESTART_TIMEOUT - 1 && !r_band_ovr)) begin
+        end else if (mode_reg != cal_mode || (timed_out && !r_band_ovr)) begin
           tick_next     = '0;
           lock_next     = 1'b0;
           cal_mode_next = mode_reg;
@@ -444,7 +435,7 @@ module pll_ctrl (
             sar_step_next  = '0;
             band_code_next = 4'b1000;
           end
-        end else if (int'(since_clean) == RESTART_TIMEOUT - 1) begin
+        end else if (timed_out) begin
           cal_fail_next    = 1'b1;
           since_clean_next = '0;
         end
@@ -455,7 +446,7 @@ module pll_ctrl (
         tick_next = '0;
         if (!r_standby) begin
           state_next     = S_START;
-          exit_path_next = (mode_reg == cal_mode);
+          exit_path_next = mode_reg == cal_mode;
         end else if (int'(refresh_timer) == REFRESH_PERIOD - 1) begin
           state_next         = S_LOW;
           refresh_next       = 1'b1;
@@ -468,6 +459,15 @@ module pll_ctrl (
 
       default: state_next = S_OFF;
     endcase
+
+    // A standby exit aborts a refresh at once and keeps the previous tap. A mode written in
+    // standby makes the exit a cold start.
+    if (refresh && !r_standby && (state == S_LOW || state == S_HIGH || state == S_DIVIDE)) begin
+      state_next     = S_START;
+      tick_next      = '0;
+      tap_next       = tap;
+      exit_path_next = (mode_reg == cal_mode);
+    end
 
     if (!r_enable) begin
       state_next = S_OFF;
