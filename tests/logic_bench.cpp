@@ -96,10 +96,69 @@ struct Sample {
   uint64_t     div_cycles = 0;
 };
 
-using Pred = std::function<bool(const Sample &)>;
+using Pred  = std::function<bool(const Sample &)>;
+using Trace = std::vector<Sample>;
 
 const size_t kNone = static_cast<size_t>(-1);
 
+// ------------------------------------------------------------------------------------------
+// trace measurements
+// ------------------------------------------------------------------------------------------
+size_t first_index(const Trace &s, const Pred &pred, size_t from)
+{
+  for (size_t i = from; i < s.size(); ++i)
+    if (pred(s[i])) return i;
+  return kNone;
+}
+
+int count_rises(const Trace &s, const Pred &pred, size_t from, size_t to = kNone)
+{
+  to    = std::min(to, s.size());
+  int n = 0;
+  for (size_t i = std::max<size_t>(from, 1); i < to; ++i)
+    if (pred(s[i]) && !pred(s[i - 1])) ++n;
+  return n;
+}
+
+bool holds_over(const Trace &s, const Pred &pred, size_t from, size_t to = kNone)
+{
+  to = std::min(to, s.size());
+  for (size_t i = from; i < to; ++i)
+    if (!pred(s[i])) return false;
+  return true;
+}
+
+// ring frequency against the programmed ratio over the n cycles before sample i
+double freq_error_ppm(const Trace &s, size_t i, size_t n)
+{
+  if (n == 0 || i >= s.size() || i < n) return NAN;
+  double ratio = 0;
+  for (size_t k = i - n; k < i; ++k) ratio += s[k].ratio;
+  ratio /= static_cast<double>(n);
+  double cycles_per_ref = (s[i].ring_phase - s[i - n].ring_phase) / static_cast<double>(n);
+  return ratio > 0 ? (cycles_per_ref / ratio - 1) * 1e6 : NAN;
+}
+
+// Mean of mc over the last n cycles from the ring's mean ratio, which in lock is 16 plus the
+// fraction that the modulator runs.
+double mc_mean(const Trace &s, size_t n)
+{
+  if (n == 0 || s.size() <= n) return NAN;
+  size_t i = s.size() - 1;
+  return (s[i].ring_phase - s[i - n].ring_phase) / static_cast<double>(n) - 16;
+}
+
+// keeps the value of larger magnitude, and the first of two equal ones
+bool keep_worst(double &worst, double value)
+{
+  if (std::fabs(value) <= std::fabs(worst)) return false;
+  worst = value;
+  return true;
+}
+
+// ------------------------------------------------------------------------------------------
+// one run of the model
+// ------------------------------------------------------------------------------------------
 class Run {
 public:
   explicit Run(const BlockParams &p) : model(p)
@@ -135,43 +194,19 @@ public:
     return kNone;
   }
 
-  size_t first(const Pred &pred, size_t from) const
+  size_t first(const Pred &pred, size_t from) const { return first_index(trace, pred, from); }
+  int    rises(const Pred &pred, size_t from, size_t to = kNone) const
   {
-    for (size_t i = from; i < trace.size(); ++i)
-      if (pred(trace[i])) return i;
-    return kNone;
+    return count_rises(trace, pred, from, to);
   }
-
-  int rises(const Pred &pred, size_t from, size_t to = kNone) const
-  {
-    to = std::min(to, trace.size());
-    int n = 0;
-    for (size_t i = std::max<size_t>(from, 1); i < to; ++i)
-      if (pred(trace[i]) && !pred(trace[i - 1])) ++n;
-    return n;
-  }
-
   bool always(const Pred &pred, size_t from, size_t to = kNone) const
   {
-    to = std::min(to, trace.size());
-    for (size_t i = from; i < to; ++i)
-      if (!pred(trace[i])) return false;
-    return true;
+    return holds_over(trace, pred, from, to);
   }
+  double freq_error_ppm(size_t i, size_t n) const { return ::freq_error_ppm(trace, i, n); }
 
-  // ring frequency against the programmed ratio over the last n cycles before index i
-  double freq_error_ppm(size_t i, size_t n) const
-  {
-    if (i >= trace.size() || i < n) return NAN;
-    double ratio = 0;
-    for (size_t k = i - n; k < i; ++k) ratio += trace[k].ratio;
-    ratio /= static_cast<double>(n);
-    double cycles_per_ref = (trace[i].ring_phase - trace[i - n].ring_phase) / n;
-    return ratio > 0 ? (cycles_per_ref / ratio - 1) * 1e6 : NAN;
-  }
-
-  PllModel            model;
-  std::vector<Sample> trace;
+  PllModel model;
+  Trace    trace;
 };
 
 // events seen on the outputs
@@ -518,12 +553,8 @@ void case_count_phase(Check &c)
     double tap_error  = o.vsel - tap_want;
     double icp        = p.pump_current(static_cast<int>(o.trim));
     double trim_error = icp * kvco / 152e-6 / 1e9 - 1;
-    if (std::fabs(tap_error) > std::fabs(worst_tap)) {
-      worst_tap = tap_error;
-      tap_phase = phase;
-    }
-    if (std::fabs(trim_error) > std::fabs(worst_trim)) {
-      worst_trim = trim_error;
+    if (keep_worst(worst_tap, tap_error)) tap_phase = phase;
+    if (keep_worst(worst_trim, trim_error)) {
       trim_phase = phase;
       worst_code = static_cast<int>(o.trim);
     }
@@ -622,14 +653,6 @@ void case_integer_modes(Check &c)
   }
 }
 
-// mean of mc from the ring's mean ratio over the last n reference cycles, which in lock is
-// 16 plus the fraction the modulator runs
-double mc_mean(const Run &r, size_t n)
-{
-  size_t i = r.trace.size() - 1;
-  return (r.trace[i].ring_phase - r.trace[i - n].ring_phase) / static_cast<double>(n) - 16;
-}
-
 void case_spread_changes(Check &c)
 {
   Run    r(known_ring());
@@ -654,7 +677,7 @@ void case_spread_changes(Check &c)
     r.cycles(600);
     c.expect(r.trace.back().o.lock, fmt("not locked 600 cycles after %s", s.name));
     if (s.mean >= 0) {
-      double m = mc_mean(r, 300);
+      double m = mc_mean(r.trace, 300);
       c.expect(std::fabs(m - s.mean) <= 0.004,
                fmt("mc mean %.4f after %s, want %.4f", m, s.name, s.mean));
     }
@@ -780,6 +803,67 @@ void case_bad_writes(Check &c)
   c.expect(traces[1].back().o.lock, "no lock after the bad writes");
 }
 
+// ==========================================================================================
+// Bench self-test
+// ==========================================================================================
+// Known answers for the trace measurements and the parameter loader. A failure here means
+// the bench cannot be trusted, so it stops before any case.
+bool self_test()
+{
+  bool ok   = true;
+  auto need = [&](bool good, const char *what) {
+    if (!good) std::printf("error: bench self-test: %s\n", what);
+    ok = ok && good;
+  };
+
+  // a ring 100 ppm fast at the spread's centre ratio, mc pattern 0 1 1 0 1
+  Trace s;
+  for (int i = 0; i < 400; ++i) {
+    Sample x;
+    x.ratio      = 16.625;
+    x.ring_phase = i * 16.625 * (1 + 100e-6);
+    x.o.mc       = (i % 5 == 1 || i % 5 == 2 || i % 5 == 4);
+    s.push_back(x);
+  }
+  need(std::fabs(freq_error_ppm(s, 399, 96) - 100) < 0.01, "frequency error of a 100 ppm ring");
+  need(std::isnan(freq_error_ppm(s, 50, 96)), "frequency error before its window");
+  need(std::fabs(mc_mean(s, 300) - (0.625 + 16.625e-4)) < 1e-9, "mean fraction of the ring");
+  auto mc = [](const Sample &x) { return x.o.mc; };
+  need(count_rises(s, mc, 0, 10) == 4, "rises of 0 1 1 0 1 0 1 1 0 1");
+  need(first_index(s, mc, 0) == 1 && first_index(s, mc, 3) == 4, "first index");
+  need(holds_over(s, mc, 1, 3) && !holds_over(s, mc, 1, 4), "holds over a span");
+
+  // the larger magnitude wins in either order and whatever its sign
+  double w1 = 0, w2 = 0;
+  keep_worst(w1, 0.3);
+  keep_worst(w1, -0.7);
+  keep_worst(w2, -0.7);
+  keep_worst(w2, 0.3);
+  need(w1 == -0.7 && w2 == -0.7, "worst of 0.3 and -0.7 in both orders");
+
+  // a missing or garbled parameter file must not load
+  bool missing = false, garbled = false;
+  try {
+    corner_params("nokit");
+  } catch (const std::exception &) {
+    missing = true;
+  }
+  try {
+    BlockParams::parse("fref = 3oo\n", "garbled");
+  } catch (const std::exception &) {
+    garbled = true;
+  }
+  need(missing, "a missing parameter file loads");
+  need(garbled, "a garbled parameter file loads");
+
+  try {
+    known_ring();
+  } catch (const std::exception &e) {
+    need(false, "the known ring does not load");
+  }
+  return ok;
+}
+
 }  // namespace
 
 // ==========================================================================================
@@ -787,12 +871,7 @@ void case_bad_writes(Check &c)
 // ==========================================================================================
 int main()
 {
-  try {
-    known_ring();
-  } catch (const std::exception &e) {
-    std::printf("error: the bench's own parameters do not load: %s\n", e.what());
-    return 1;
-  }
+  if (!self_test()) return 1;
 
   for (const char *corner : {"tt", "ss", "ff"})
     run_case(std::string("cold_lock_") + corner,
