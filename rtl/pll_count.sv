@@ -25,10 +25,10 @@ module pll_count #(
   // The clear comes from a ref_clk flop and acts asynchronously. It is only raised and
   // released while the gate is closed, when neither stage can change, so its release needs
   // no synchroniser.
-  logic       count_run;
-  logic       count_rst_n;
-  logic       toggle;
-  logic [W-2:0] ripple;
+  logic         count_run;
+  logic         count_rst_n;
+  logic         toggle;
+  logic [W-2:0] upper;
 
   assign count_rst_n = rst_n & ~count_clear;
 
@@ -43,10 +43,10 @@ module pll_count #(
 
   // upper stages at half rate
   always_ff @(negedge toggle or negedge count_rst_n)
-    if (!count_rst_n) ripple <= '0;
-    else              ripple <= ripple + 1'b1;
+    if (!count_rst_n) upper <= '0;
+    else              upper <= upper + 1'b1;
 
-  assign count = {ripple, toggle};
+  assign count = {upper, toggle};
 
   // ========================================================================================
   // Phase window

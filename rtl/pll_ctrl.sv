@@ -171,6 +171,9 @@ module pll_ctrl (
   // ========================================================================================
   // Counter on cnt_clk
   // ========================================================================================
+  // 100 cycles at the highest cnt_clk (4.4 GHz) count 1467, so 11 bits hold every count. A
+  // phase limit of one cnt_clk cycle passes every phase error under two ring cycles (43
+  // degrees in lock) and fails every one over four (86 degrees).
   logic        count_gate, count_clear;
   logic        phase_gate, phase_clear;
   logic [10:0] count;
