@@ -646,31 +646,36 @@ module pll_ctrl (
 
   assign presc_rst_next = r_test_cal_ovr ? r_test_presc_rst : seq_presc_rst;
 
+  // Outputs that reset high are held inverted, so every output flop resets to zero. A
+  // zero-initialised simulation (Verilator through d_cosim) then shows the reset values
+  // before any clock edge. The inversion costs nothing on the kit's QN-output flops.
+  localparam logic [25:0] OUT_RESET = {4'd8, 3'd4, 1'b0, 2'd1, 1'b0, 7'd64, 1'b1, EN_NONE};
+
+  logic [25:0] out_next;
+  logic [25:0] out_flops;
+
+  assign out_next = {r_band_ovr ? r_band : band_code_next,
+                     r_trim_ovr ? r_trim : trim_code_next,
+                     r_test_cal_ovr ? r_test_cal  : seq_cal,
+                     r_test_cal_ovr ? r_test_csel : seq_csel,
+                     r_test_cal_ovr ? r_test_pchg : seq_pchg,
+                     r_vsel_ovr ? r_vsel : tap_next,
+                     presc_rst_next,
+                     r_test_en_ovr ? r_test_en : seq_en};
+
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
-      band        <= 4'd8;
-      trim        <= 3'd4;
-      cal         <= 1'b0;
-      csel        <= 2'd1;
-      pchg        <= 1'b0;
-      vsel        <= 7'd64;
-      presc_rst   <= 1'b1;
-      {en_drv, en_pfd, en_cp, en_presc, en_buf, en_vco, en_bias} <= EN_NONE;
+      out_flops   <= '0;
       count_gate  <= 1'b0;
       count_clear <= 1'b0;
     end else begin
-      band        <= r_band_ovr ? r_band : band_code_next;
-      trim        <= r_trim_ovr ? r_trim : trim_code_next;
-      vsel        <= r_vsel_ovr ? r_vsel : tap_next;
-      cal         <= r_test_cal_ovr ? r_test_cal  : seq_cal;
-      csel        <= r_test_cal_ovr ? r_test_csel : seq_csel;
-      pchg        <= r_test_cal_ovr ? r_test_pchg : seq_pchg;
-      presc_rst   <= presc_rst_next;
-      {en_drv, en_pfd, en_cp, en_presc, en_buf, en_vco, en_bias} <=
-        r_test_en_ovr ? r_test_en : seq_en;
+      out_flops   <= out_next ^ OUT_RESET;
       count_gate  <= seq_count_gate;
       count_clear <= seq_count_clear;
     end
+
+  assign {band, trim, cal, csel, pchg, vsel, presc_rst,
+          en_drv, en_pfd, en_cp, en_presc, en_buf, en_vco, en_bias} = out_flops ^ OUT_RESET;
 
   // ========================================================================================
   // Crossings into div_clk
