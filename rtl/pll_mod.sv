@@ -20,9 +20,8 @@ module pll_mod (
   // ----------------------------------------------------------------------------------------
   // constants
   // ----------------------------------------------------------------------------------------
-  // frac at the triangle's top is round(2/3 * 2^24), the default step round(2^24 / 57600)
+  // frac at the triangle's top is round(2/3 * 2^24)
   localparam logic [23:0] FRAC_TOP  = 24'd11184811;
-  localparam logic [9:0]  STEP_DEF  = 10'd291;
   localparam logic [12:0] HALF_LAST = 13'd4799;
 
   // ========================================================================================
@@ -33,8 +32,12 @@ module pll_mod (
   // int_mode and int_17 only change while the prescaler is held and are read directly. The
   // first edge after release reads spread, hold_bottom and step directly too, because they
   // are also frozen then. Later changes come through a toggle handshake.
+  //
+  // Every flop of this domain resets to zero and takes its first values from the inputs at
+  // the first edge. The reset can be held from power-up without a falling edge, and a
+  // zero-initialised simulation then starts in the reset state.
   logic        mod_rst_n;
-  logic        first;
+  logic        started;
   logic        req_seen;
   logic        req_sync;
   logic        spread_work, hold_work;
@@ -49,16 +52,16 @@ module pll_mod (
   );
 
   always_ff @(posedge div_clk or negedge mod_rst_n)
-    if (!mod_rst_n) first <= 1'b1;
-    else            first <= 1'b0;
+    if (!mod_rst_n) started <= 1'b0;
+    else            started <= 1'b1;
 
   always_ff @(posedge div_clk or negedge mod_rst_n)
     if (!mod_rst_n) begin
-      spread_work <= 1'b1;
+      spread_work <= 1'b0;
       hold_work   <= 1'b0;
-      step_work   <= STEP_DEF;
+      step_work   <= '0;
       req_seen    <= 1'b0;
-    end else if (first || req_sync != req_seen) begin
+    end else if (!started || req_sync != req_seen) begin
       spread_work <= spread;
       hold_work   <= hold_bottom;
       step_work   <= step;
@@ -66,9 +69,9 @@ module pll_mod (
     end
 
   assign config_ack = req_seen;
-  assign spread_now = first ? spread      : spread_work;
-  assign hold_now   = first ? hold_bottom : hold_work;
-  assign step_now   = first ? step        : step_work;
+  assign spread_now = started ? spread_work : spread;
+  assign hold_now   = started ? hold_work   : hold_bottom;
+  assign step_now   = started ? step_work   : step;
 
   // ========================================================================================
   // Triangle and accumulator
@@ -77,6 +80,7 @@ module pll_mod (
   // written while spreading cannot leave the triangle off its top. The bottom is
   // top - 4800 * step, with 4800 = 4096 + 512 + 128 + 64.
   logic [23:0] frac;
+  logic [23:0] frac_held;
   logic [23:0] frac_now;
   logic [23:0] frac_bottom;
   logic [23:0] acc;
@@ -89,18 +93,19 @@ module pll_mod (
 
   assign frac_bottom = FRAC_TOP - ({14'd0, step_now} << 12) - ({14'd0, step_now} << 9)
                                 - ({14'd0, step_now} << 7)  - ({14'd0, step_now} << 6);
-  assign frac_now    = hold_now ? frac_bottom : (spread_now ? frac : FRAC_TOP);
+  assign frac_held   = started ? frac : FRAC_TOP;
+  assign frac_now    = hold_now ? frac_bottom : (spread_now ? frac_held : FRAC_TOP);
   assign acc_sum     = {1'b0, acc} + {1'b0, frac_now};
   assign at_top      = (half_count == '0) & ~going_up;
   assign step_use    = at_top ? step_now : step_held;
 
   always_ff @(posedge div_clk or negedge mod_rst_n)
     if (!mod_rst_n) begin
-      frac       <= FRAC_TOP;
+      frac       <= '0;
       acc        <= '0;
       half_count <= '0;
       going_up   <= 1'b0;
-      step_held  <= STEP_DEF;
+      step_held  <= '0;
     end else if (int_mode) begin
       frac       <= FRAC_TOP;
       acc        <= '0;
@@ -119,7 +124,7 @@ module pll_mod (
         going_up   <= 1'b0;
         step_held  <= step_now;
       end else begin
-        frac       <= going_up ? frac + {14'd0, step_use} : frac - {14'd0, step_use};
+        frac       <= going_up ? frac_held + {14'd0, step_use} : frac_held - {14'd0, step_use};
         half_count <= (half_count == HALF_LAST) ? '0 : half_count + 13'd1;
         step_held  <= step_use;
         if (half_count == HALF_LAST) going_up <= ~going_up;
