@@ -32,6 +32,8 @@ const unsigned kBand    = 0x1;
 const unsigned kTrim    = 0x2;
 const unsigned kStepLo  = 0x3;
 const unsigned kStepHi  = 0x4;
+const unsigned kVsel    = 0x5;
+const unsigned kTestEn  = 0x6;
 const unsigned kTestCal = 0x7;
 
 const unsigned kOn      = 0x03;               // enable, spread
@@ -772,6 +774,54 @@ void case_enable_alone(Check &c)
   }
 }
 
+void case_code_overrides(Check &c)
+{
+  // band, trim and tap written before the enable hold through the calibration and the lock
+  Run r(known_ring());
+  r.write(kBand, 0x88);
+  r.write(kTrim, 0x83);
+  r.write(kVsel, 0xc0);
+  r.cycles(2);
+  size_t at      = 0;
+  size_t lock_at = cold_start(r, kOn, c, &at);
+  r.cycles(300);
+  auto held = [](const Sample &s) { return s.o.band == 8 && s.o.trim == 3 && s.o.vsel == 64; };
+  c.expect(r.always(held, at), "band, trim or tap left its override");
+  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone, "cal_fail set");
+  if (lock_at != kNone) c.note(fmt("lock at cycle %zu", lock_at - at));
+}
+
+void case_test_overrides(Check &c)
+{
+  // A test write reaches the outputs one edge after the edge that takes it.
+  Run    r(known_ring());
+  size_t w1 = r.now();
+  r.write(kTestEn, 0xff);
+  size_t w2 = r.now() + 1;
+  r.write(kTestCal, 0x9e);
+  r.cycles(4);
+  auto all_on = [](const Sample &s) {
+    return s.o.en_bias && s.o.en_vco && s.o.en_buf && s.o.en_presc && s.o.en_cp && s.o.en_pfd &&
+           s.o.en_drv;
+  };
+  auto forced = [](const Sample &s) {
+    return !s.o.presc_rst && s.o.cal && s.o.csel == 3 && s.o.pchg;
+  };
+  c.expect(!all_on(r.trace.at(w1)) && all_on(r.trace.at(w1 + 1)),
+           "TEST_EN not on the outputs one edge after its write");
+  c.expect(!forced(r.trace.at(w2)) && forced(r.trace.at(w2 + 1)),
+           "TEST_CAL not on the outputs one edge after its write");
+  c.expect(r.trace.back().div_cycles > 0, "the forced release left div stopped");
+
+  size_t w3 = r.now();
+  r.write(kTestEn, 0x00);
+  r.write(kTestCal, 0x05);
+  r.cycles(4);
+  c.expect(!all_on(r.trace.at(w3 + 1)) && r.trace.at(w3 + 2).o.presc_rst,
+           "outputs not back with the sequencer after the overrides");
+}
+
 void case_bad_writes(Check &c)
 {
   // Unused addresses and reserved bits against the same number of writes that change nothing.
@@ -889,6 +939,8 @@ int main()
   run_case("mc_first_div_edge", case_mc_first_edge);
   run_case("no_pump_before_compare", case_no_pump_before_compare);
   run_case("enable_alone", case_enable_alone);
+  run_case("code_overrides", case_code_overrides);
+  run_case("test_overrides", case_test_overrides);
   run_case("bad_register_writes", case_bad_writes);
 
   std::printf("cases run: %d\n", g_cases);
