@@ -2,7 +2,8 @@
 # ------------------------------------------------------------------------------------------
 # reset_test.sh : reset test of pll_ctrl in Icarus, with its planted check
 # ------------------------------------------------------------------------------------------
-set -euo pipefail
+set -Eeuo pipefail
+trap 'echo "error: the reset test stopped at line $LINENO" >&2' ERR
 cd "$(dirname "$0")/.."
 
 build=build/reset
