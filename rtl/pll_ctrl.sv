@@ -92,6 +92,27 @@ module pll_ctrl (
   // ========================================================================================
   // Register block
   // ========================================================================================
+  // The registers are held XORed with their reset values, so every flop resets to zero, and
+  // they leave reset straight from rst_n. A write on the first reference edge after reset is
+  // then taken, even by a zero-initialised simulation that never saw a reset edge. With no
+  // write in flight each flop's input equals its reset value, so the unsynchronised release
+  // cannot upset it.
+  typedef struct packed {
+    logic [5:0] ctrl;      // hold_bottom, int_17, int_mode, standby, spread, enable
+    logic [4:0] band;      // ovr, band
+    logic [3:0] trim;      // ovr, trim
+    logic [1:0] step_hi;
+    logic [7:0] step_lo;
+    logic [7:0] vsel;      // ovr, tap
+    logic [7:0] test_en;   // ovr, drv, pfd, cp, presc, buf, vco, bias
+    logic [5:0] test_cal;  // ovr, pchg, csel, cal, presc_rst
+  } regs_t;
+
+  localparam regs_t REG_RESET = {6'b000010, 5'h08, 4'h4, 2'h1, 8'h23, 8'h40, 8'h00, 6'b000101};
+
+  regs_t      regs, regs_next, reg_flops;
+  logic       write_ctrl, write_band, write_trim, write_step_lo, write_step_hi;
+  logic       write_vsel, write_test_en, write_test_cal;
   logic       r_enable, r_spread, r_standby, r_int_mode, r_int_17, r_hold_bottom;
   logic       r_band_ovr, r_trim_ovr, r_vsel_ovr, r_test_en_ovr, r_test_cal_ovr;
   logic [3:0] r_band;
@@ -102,66 +123,35 @@ module pll_ctrl (
   logic       r_test_presc_rst, r_test_cal, r_test_pchg;
   logic [1:0] r_test_csel;
 
-  always_ff @(posedge ref_clk or negedge ref_rst_n)
-    if (!ref_rst_n) begin
-      r_enable         <= 1'b0;
-      r_spread         <= 1'b1;
-      r_standby        <= 1'b0;
-      r_int_mode       <= 1'b0;
-      r_int_17         <= 1'b0;
-      r_hold_bottom    <= 1'b0;
-      r_band_ovr       <= 1'b0;
-      r_band           <= 4'd8;
-      r_trim_ovr       <= 1'b0;
-      r_trim           <= 3'd4;
-      r_step           <= 10'd291;
-      r_vsel_ovr       <= 1'b0;
-      r_vsel           <= 7'd64;
-      r_test_en_ovr    <= 1'b0;
-      r_test_en        <= 7'd0;
-      r_test_cal_ovr   <= 1'b0;
-      r_test_presc_rst <= 1'b1;
-      r_test_cal       <= 1'b0;
-      r_test_csel      <= 2'd1;
-      r_test_pchg      <= 1'b0;
-    end else if (reg_we) begin
-      case (reg_addr)
-        ADDR_CTRL: begin
-          r_enable      <= reg_wdata[0];
-          r_spread      <= reg_wdata[1];
-          r_standby     <= reg_wdata[2];
-          r_int_mode    <= reg_wdata[3];
-          r_int_17      <= reg_wdata[4];
-          r_hold_bottom <= reg_wdata[5];
-        end
-        ADDR_BAND: begin
-          r_band     <= reg_wdata[3:0];
-          r_band_ovr <= reg_wdata[7];
-        end
-        ADDR_TRIM: begin
-          r_trim     <= reg_wdata[2:0];
-          r_trim_ovr <= reg_wdata[7];
-        end
-        ADDR_STEP_LO: r_step[7:0] <= reg_wdata;
-        ADDR_STEP_HI: r_step[9:8] <= reg_wdata[1:0];
-        ADDR_VSEL: begin
-          r_vsel     <= reg_wdata[6:0];
-          r_vsel_ovr <= reg_wdata[7];
-        end
-        ADDR_TEST_EN: begin
-          r_test_en     <= reg_wdata[6:0];
-          r_test_en_ovr <= reg_wdata[7];
-        end
-        ADDR_TEST_CAL: begin
-          r_test_presc_rst <= reg_wdata[0];
-          r_test_cal       <= reg_wdata[1];
-          r_test_csel      <= reg_wdata[3:2];
-          r_test_pchg      <= reg_wdata[4];
-          r_test_cal_ovr   <= reg_wdata[7];
-        end
-        default: ;
-      endcase
-    end
+  // write strobes, none for the unused addresses
+  assign write_ctrl     = reg_we && reg_addr == ADDR_CTRL;
+  assign write_band     = reg_we && reg_addr == ADDR_BAND;
+  assign write_trim     = reg_we && reg_addr == ADDR_TRIM;
+  assign write_step_lo  = reg_we && reg_addr == ADDR_STEP_LO;
+  assign write_step_hi  = reg_we && reg_addr == ADDR_STEP_HI;
+  assign write_vsel     = reg_we && reg_addr == ADDR_VSEL;
+  assign write_test_en  = reg_we && reg_addr == ADDR_TEST_EN;
+  assign write_test_cal = reg_we && reg_addr == ADDR_TEST_CAL;
+
+  // reserved bits are not stored
+  assign regs_next = {write_ctrl     ? reg_wdata[5:0]                : regs.ctrl,
+                      write_band     ? {reg_wdata[7], reg_wdata[3:0]} : regs.band,
+                      write_trim     ? {reg_wdata[7], reg_wdata[2:0]} : regs.trim,
+                      write_step_hi  ? reg_wdata[1:0]                : regs.step_hi,
+                      write_step_lo  ? reg_wdata                     : regs.step_lo,
+                      write_vsel     ? reg_wdata                     : regs.vsel,
+                      write_test_en  ? reg_wdata                     : regs.test_en,
+                      write_test_cal ? {reg_wdata[7], reg_wdata[4:0]} : regs.test_cal};
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reg_flops <= '0;
+    else        reg_flops <= regs_next ^ REG_RESET;
+
+  assign regs = reg_flops ^ REG_RESET;
+  assign {r_hold_bottom, r_int_17, r_int_mode, r_standby, r_spread, r_enable,
+          r_band_ovr, r_band, r_trim_ovr, r_trim, r_step, r_vsel_ovr, r_vsel,
+          r_test_en_ovr, r_test_en,
+          r_test_cal_ovr, r_test_pchg, r_test_csel, r_test_cal, r_test_presc_rst} = regs;
 
   // mode as the target it sets: 0 spread, 2 integer 16, 3 integer 17
   logic [1:0] mode_reg;

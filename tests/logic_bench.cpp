@@ -177,8 +177,6 @@ public:
       s.div_cycles = r.div_cycles;
       trace.push_back(s);
     });
-    // The reset synchroniser releases the registers on the third reference edge.
-    cycles(3);
   }
 
   // The write is taken on the next reference edge, which is sample now().
@@ -794,8 +792,10 @@ void case_code_overrides(Check &c)
 
 void case_test_overrides(Check &c)
 {
-  // A test write reaches the outputs one edge after the edge that takes it.
-  Run    r(known_ring());
+  // A test write reaches the outputs one edge after the edge that takes it, once the
+  // output flops have left reset.
+  Run r(known_ring());
+  r.cycles(4);
   size_t w1 = r.now();
   r.write(kTestEn, 0xff);
   size_t w2 = r.now() + 1;
