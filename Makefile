@@ -70,6 +70,7 @@ clean:
 
 # ================================================================================================
 # Simulator check
+# =========================================================================================
 # ================================================================================================
 # d_cosim only warns when its library fails to load and the run goes on with zero outputs, so
 # the log is searched as well as the figures.
@@ -81,3 +82,77 @@ tool-check: $(COSIM)
 	@awk '/^inverter_out_v =/ { ok += ($$3 > 0.65) } /^cosim_presc_rst_v =/ { ok += ($$3 > 0.65) } \
 	     END { if (ok != 2) { print "tool-check: OSDI or d_cosim did not work"; exit 1 } \
 	           print "tool-check: OSDI models and d_cosim load" }' build/toolcheck/tool_check.log
+=======
+# Loop model
+# ================================================================================================
+# libpllmodel.a holds the model, its measurements, the Verilated logic and Verilator's runtime,
+# so a bench links it alone (with -lpthread) and includes model/pll_model.hpp.
+MODEL_DIR      := build/model
+MODEL_VOBJ     := $(MODEL_DIR)/vobj
+MODEL_LIB      := $(MODEL_DIR)/libpllmodel.a
+MODEL_BENCH    := $(MODEL_DIR)/model_bench
+MODEL_TEST     := $(MODEL_DIR)/model_test
+MODEL_SRC      := model/pll_model.cpp model/block_params.cpp model/loop_measure.cpp
+MODEL_OBJ      := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SRC))
+VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
+MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
+                  -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd
+
+.PHONY: model model-test
+
+model: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_TEST)
+
+$(MODEL_VOBJ)/Vpll_ctrl__ALL.a: $(RTL)
+	@mkdir -p $(MODEL_VOBJ)
+	verilator --cc --build -j 1 -O2 -Wno-fatal --no-timing --top-module pll_ctrl \
+	  -Mdir $(MODEL_VOBJ) -CFLAGS "-O2 -std=c++17" $(filter-out %_cosim.sv,$(RTL))
+
+$(MODEL_DIR)/%.o: model/%.cpp model/pll_model.hpp model/loop_measure.hpp $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
+	$(CXX) $(MODEL_CXXFLAGS) -c -o $@ $<
+
+$(MODEL_LIB): $(MODEL_OBJ) $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
+	rm -f $@
+	{ echo "create $@"; echo "addlib $(MODEL_VOBJ)/Vpll_ctrl__ALL.a"; \
+	  echo "addlib $(MODEL_VOBJ)/libverilated.a"; \
+	  for o in $(MODEL_OBJ); do echo "addmod $$o"; done; echo save; echo end; } | ar -M
+	ranlib $@
+
+$(MODEL_BENCH): model/model_bench.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+$(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+model-test: $(MODEL_TEST)
+	$(MODEL_TEST)
+
+# ================================================================================================
+# Logic
+# ================================================================================================
+# The logic bench links the loop model. Its build log is kept out of the bench's output, which
+# prints only the cases and the figures.
+LOGIC_DIR   := build/logic
+LOGIC_BENCH := $(LOGIC_DIR)/logic_bench
+
+.PHONY: rtl lint reset-test logic-bench logic
+
+rtl: lint $(COSIM)
+
+lint:
+	verilator --lint-only -Wall --top-module pll_ctrl $(filter-out %_cosim.sv,$(RTL))
+	verilator --lint-only -Wall --top-module pll_ctrl_cosim $(RTL)
+
+reset-test:
+	tests/reset_test.sh
+
+$(LOGIC_BENCH): tests/logic_bench.cpp $(MODEL_LIB)
+	@mkdir -p $(LOGIC_DIR)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+logic-bench:
+	@mkdir -p $(LOGIC_DIR)
+	@$(MAKE) --no-print-directory $(LOGIC_BENCH) > $(LOGIC_DIR)/build.log 2>&1 || \
+	  { cat $(LOGIC_DIR)/build.log; echo "error: the logic bench did not build"; exit 1; }
+	$(LOGIC_BENCH)
+
+logic: reset-test logic-bench
