@@ -70,7 +70,6 @@ clean:
 
 # ================================================================================================
 # Simulator check
-# =========================================================================================
 # ================================================================================================
 # d_cosim only warns when its library fails to load and the run goes on with zero outputs, so
 # the log is searched as well as the figures.
@@ -82,7 +81,8 @@ tool-check: $(COSIM)
 	@awk '/^inverter_out_v =/ { ok += ($$3 > 0.65) } /^cosim_presc_rst_v =/ { ok += ($$3 > 0.65) } \
 	     END { if (ok != 2) { print "tool-check: OSDI or d_cosim did not work"; exit 1 } \
 	           print "tool-check: OSDI models and d_cosim load" }' build/toolcheck/tool_check.log
-=======
+
+# ================================================================================================
 # Loop model
 # ================================================================================================
 # libpllmodel.a holds the model, its measurements, the Verilated logic and Verilator's runtime,
