@@ -78,22 +78,24 @@ MODEL_VOBJ     := $(MODEL_DIR)/vobj
 MODEL_LIB      := $(MODEL_DIR)/libpllmodel.a
 MODEL_BENCH    := $(MODEL_DIR)/model_bench
 MODEL_TEST     := $(MODEL_DIR)/model_test
-MODEL_SRC      := model/pll_model.cpp model/block_params.cpp model/loop_measure.cpp
+MODEL_PARAMS   := $(MODEL_DIR)/model_params
+MODEL_SRC      := model/pll_model.cpp model/block_params.cpp model/loop_measure.cpp \
+                  model/params_builder.cpp
 MODEL_OBJ      := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SRC))
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
-                  -I$(VERILATOR_ROOT)/include -I$(VERILATOR_ROOT)/include/vltstd
+                  -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
 .PHONY: model model-test
 
-model: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_TEST)
+model: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
 
 $(MODEL_VOBJ)/Vpll_ctrl__ALL.a: $(RTL)
 	@mkdir -p $(MODEL_VOBJ)
 	verilator --cc --build -j 1 -O2 -Wno-fatal --no-timing --top-module pll_ctrl \
 	  -Mdir $(MODEL_VOBJ) -CFLAGS "-O2 -std=c++17" $(filter-out %_cosim.sv,$(RTL))
 
-$(MODEL_DIR)/%.o: model/%.cpp model/pll_model.hpp model/loop_measure.hpp $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
+$(MODEL_DIR)/%.o: model/%.cpp $(wildcard model/*.hpp) $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
 	$(CXX) $(MODEL_CXXFLAGS) -c -o $@ $<
 
 $(MODEL_LIB): $(MODEL_OBJ) $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
@@ -104,6 +106,9 @@ $(MODEL_LIB): $(MODEL_OBJ) $(MODEL_VOBJ)/Vpll_ctrl__ALL.a
 	ranlib $@
 
 $(MODEL_BENCH): model/model_bench.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+$(MODEL_PARAMS): model/model_params.cpp $(MODEL_LIB)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
 
 $(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)

@@ -228,8 +228,7 @@ struct PllModel::Impl {
 
   void cancel_divider()
   {
-    timed.erase(std::remove_if(timed.begin(), timed.end(), [](const Timed &e) { return true; }),
-                timed.end());
+    timed.clear();
     div_running = false;
     if (div_level) {
       div_level    = false;

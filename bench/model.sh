@@ -1,0 +1,483 @@
+#!/bin/bash
+# ------------------------------------------------------------------------------------------
+# model.sh : block simulations for the loop model, then the model
+# ------------------------------------------------------------------------------------------
+set -euo pipefail
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
+corner=${SIGNOFF_CORNER:-unknown}
+temp=${SIGNOFF_TEMP:-unknown}
+bench=${MODEL_BENCH_BIN:-$root/build/model/model_bench}
+builder=${MODEL_PARAMS_BIN:-$root/build/model/model_params}
+
+fail() {
+  echo "model.sh: $*" >&2
+  exit 1
+}
+
+[ -x "$bench" ] || fail "missing $bench (make model)"
+[ -x "$builder" ] || fail "missing $builder (make model)"
+[ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
+
+cd "$dir"
+cat > .spiceinit <<EOF
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+EOF
+
+# ==========================================================================================
+# Deck helpers
+# ==========================================================================================
+# Every logic output reaches its block through 2 kohm and 2 fF, a standard cell's output.
+logic_pin() {
+  local name=$1 level=$2
+  echo "V$name ${name}_s 0 $level"
+  echo "R$name ${name}_s $name 2k"
+  echo "C$name $name 0 2f"
+}
+
+# PWL through 2 kohm, from "time level" pairs on stdin, 20 ps edges
+logic_pwl() {
+  local name=$1
+  awk -v n="$name" -v vdd="$vdd" '
+    { t[NR] = $1; v[NR] = $2 * vdd }
+    END {
+      line = "V" n " " n "_s 0 PWL(0 " v[1]
+      for (i = 2; i <= NR; i++) line = line " " t[i] " " v[i-1] " " t[i] + 20e-12 " " v[i]
+      print line ")"
+      print "R" n " " n "_s " n " 2k"
+      print "C" n " " n " 0 2f"
+    }'
+}
+
+deck_head() {
+  echo "$1"
+  echo ".include $header"
+  echo ".include $netlist"
+  echo ".options method=trap"
+  echo "Vdd vdd 0 {vdd}"
+}
+
+# ngspice returns 0 after some aborts, so a deck counts only with its end marker and with
+# no error line in its log.
+run_deck() {
+  local name=$1
+  local TIMEFORMAT="deck $name cpu %U s"
+  { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>> decks_cpu.txt ||
+    fail "ngspice failed on $name (see $dir/$name.log)"
+  grep -q "^deck_done" "$name.log" || fail "$name did not finish (see $dir/$name.log)"
+  if grep -qiE "^(error|.*fatal)|simulation interrupted|timestep too small|short_run" "$name.log"; then
+    fail "$name reported an error (see $dir/$name.log)"
+  fi
+}
+
+
+# ==========================================================================================
+# Bias taps and filter
+# ==========================================================================================
+# DC runs of the bias block feeding the idle pump, with the filter precharging to vpre. A source
+# decodes into the vsel or trim pins, each through its 2 kohm. vpre is run at code 0 and at
+# each single bit, and at 63 and 127 to check that the bits add. Every csel code gives vcal,
+# which loads only gates, and 1 uA drawn from vcal gives the tap's resistance. A small-signal run of the filter alone gives R, C1
+# and C2 with its switches' loads.
+code_pin() {
+  local name=$1 source=$2 bit=$3
+  echo "B$name ${name}_s 0 V = {vdd} * (floor(v($source)/$((1 << bit)) + 0.001) - 2*floor(v($source)/$((2 << bit)) + 0.001))"
+  echo "R$name ${name}_s $name 2k"
+  echo "C$name $name 0 2f"
+}
+
+bias_deck() {
+  {
+    deck_head "bias taps, pump currents and filter values for the loop model"
+    echo ".csparam vddc={vdd}"
+    echo "Vcode vcode 0 64"
+    logic_pin en_bias "{vdd}"
+    for b in 6 5 4 3 2 1 0; do code_pin vsel$b vcode $b; done
+    logic_pin trim2 "{vdd}"
+    logic_pin trim1 0
+    logic_pin trim0 0
+    logic_pin csel1 0
+    logic_pin csel0 "{vdd}"
+    logic_pin pchg "{vdd}"
+    logic_pin en_cp "{vdd}"
+    logic_pin up 0
+    logic_pin upb "{vdd}"
+    logic_pin dn 0
+    logic_pin dnb "{vdd}"
+    echo "Itest vcal 0 0"
+    echo "Xbias en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0 bias"
+    echo "Xcp up upb dn dnb trim2 trim1 trim0 ibias vctrl en_cp vdd 0 cp"
+    echo "Xlpf vctrl vpre pchg vdd 0 lpf"
+    echo "Cvcal vcal 0 2f"
+    echo "* filter alone for its small-signal values"
+    logic_pin apchg 0
+    echo "Iac 0 avctrl dc 0 ac 1"
+    echo "Rac avctrl 0 1e12"
+    echo "Vapre avpre 0 0.35"
+    echo "Xalpf avctrl avpre apchg vdd 0 lpf"
+    echo ".options rshunt=1e10"
+    echo ".control"
+    echo "let keep = vector(8)"
+    echo "compose codes values 0 1 2 4 8 16 32 64 63 127"
+    echo "let k = 0"
+    echo "while k < length(codes)"
+    echo "  let c = codes[k]"
+    echo "  alter vcode dc = \$&c"
+    echo "  op"
+    echo "  let vp = v(vpre)"
+    echo "  echo \"meas: vpre_code \$&c \$&vp\""
+    echo "  destroy all"
+    echo "  let k = k + 1"
+    echo "end"
+    echo "alter vcode dc = 64"
+    echo "let k = 0"
+    echo "while k < 3"
+    echo "  let c1 = floor(k/2)"
+    echo "  let c0 = k - 2*c1"
+    echo "  let l1 = c1*vddc"
+    echo "  let l0 = c0*vddc"
+    echo "  alter vcsel1 dc = \$&l1"
+    echo "  alter vcsel0 dc = \$&l0"
+    echo "  op"
+    echo "  let vc = v(vcal)"
+    echo "  echo \"meas: vcal \$&k \$&vc\""
+    echo "  let keep[k] = vc"
+    echo "  destroy all"
+    echo "  let k = k + 1"
+    echo "end"
+    echo "alter vcsel1 dc = 0"
+    echo "alter vcsel0 dc = \$&vddc"
+    echo "alter itest dc = 1e-6"
+    echo "op"
+    echo "let rv = (keep[1] - v(vcal))/1e-6"
+    echo "echo \"meas: vcal_res \$&rv\""
+    echo "destroy all"
+    echo "ac lin 1 1e3 1e3"
+    echo "let keep[3] = real(v(avctrl))"
+    echo "let keep[4] = imag(v(avctrl))"
+    echo "destroy all"
+    echo "ac lin 1 1e10 1e10"
+    echo "let yr = real(1/v(avctrl))"
+    echo "let yi = imag(1/v(avctrl))"
+    echo "let rf = 1/yr"
+    echo "let cf2 = yi/(2*pi*1e10)"
+    echo "let ctot = -1/(2*pi*1e3*keep[4])"
+    echo "echo \"meas: filter \$&rf \$&ctot \$&cf2\""
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > bias.sp
+}
+
+# ==========================================================================================
+# Detector and pump
+# ==========================================================================================
+# The detector drives the pump, fed by the bias block, into the filter, whose precharge at
+# code 64 holds vctrl. Vam reads the pump's output charge in each 1 ns cycle. The detector
+# is held off until 0.5 ns, because its operating point has up and dn both high. Each trim
+# code gets five cycles from 1 ns + 5 ns * code: two to settle with ref and div together,
+# then ref 300 ps ahead, div 300 ps ahead, and both together. The charge and the widths of
+# up and dn in the last three give the code's up and down currents and a fixed charge.
+pump_deck() {
+  local edges
+  edges=$(awk 'BEGIN {
+    for (c = 0; c < 8; c++)
+      for (j = 0; j < 5; j++) {
+        t = (1 + 5 * c + j) * 1e-9
+        r = (j == 3) ? 0.3e-9 : 0
+        d = (j == 2) ? 0.3e-9 : 0
+        printf "%d %d %.6g %.6g %.6g\n", c, j, t, t + 0.1e-9 + r, t + 0.1e-9 + d
+      }
+  }')
+  {
+    deck_head "detector and pump for the loop model"
+    echo ".csparam vh={vdd/2}"
+    logic_pin en_bias "{vdd}"
+    for b in 6 5 4 3 2 1 0; do
+      [ $b = 6 ] && logic_pin vsel$b "{vdd}" || logic_pin vsel$b 0
+    done
+    logic_pin csel1 0
+    logic_pin csel0 "{vdd}"
+    logic_pin pchg "{vdd}"
+    logic_pin en_cp "{vdd}"
+    printf "0 0\n0.5e-9 1\n" | logic_pwl en_pfd
+    { echo "0 0"; echo "$edges" | awk '{ print $4, 1; print $3 + 0.6e-9, 0 }'; } | logic_pwl ref
+    { echo "0 0"; echo "$edges" | awk '{ print $5, 1; print $3 + 0.6e-9, 0 }'; } | logic_pwl div
+    for bit in 2 1 0; do
+      { echo "0 0"; echo "$edges" | awk -v b=$bit '$2 == 0 && $1 > 0 { print $3, int($1 / 2 ^ b) % 2 }'; } |
+        logic_pwl trim$bit
+    done
+    echo "Xbias en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0 bias"
+    echo "Xpfd ref div up upb dn dnb en_pfd vdd 0 pfd"
+    echo "Xcp up upb dn dnb trim2 trim1 trim0 ibias cpo en_cp vdd 0 cp"
+    echo "Vam cpo vctrl 0"
+    echo "Xlpf vctrl vpre pchg vdd 0 lpf"
+    echo "Cvcal vcal 0 2f"
+    echo ".control"
+    echo "tran 1p 41e-9 0 5p"
+    echo "if time[length(time)-1] lt 40.99e-9"
+    echo "  echo short_run"
+    echo "end"
+    echo "$edges" | awk '$2 >= 2 {
+      t = $3
+      print "let q = 0"
+      print "let wu = -1"
+      print "let wd = -1"
+      printf "meas tran q integ i(vam) from=%.6g to=%.6g\n", t, t + 1e-9
+      printf "meas tran wu trig v(up) val=vh rise=1 td=%.6g targ v(up) val=vh fall=1 td=%.6g\n", t, t
+      printf "meas tran wd trig v(dn) val=vh rise=1 td=%.6g targ v(dn) val=vh fall=1 td=%.6g\n", t, t
+      printf "if wu le 0 or wd le 0 or wu gt 0.8e-9 or wd gt 0.8e-9\n  echo short_run pulse widths\nend\n"
+      printf "echo \"meas: pulse %d %d $&q $&wu $&wd\"\n", $1, $2
+    }'
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > pump.sp
+}
+
+# The filter starts at 0 V and precharges to tap 64 from 0.5 ns, with the pump idle on it.
+# The residual 10, 20 and 40 ns after that gives the precharge's time constant.
+pchg_deck() {
+  {
+    deck_head "precharge of the filter for the loop model"
+    logic_pin en_bias "{vdd}"
+    for b in 6 5 4 3 2 1 0; do
+      [ $b = 6 ] && logic_pin vsel$b "{vdd}" || logic_pin vsel$b 0
+    done
+    logic_pin csel1 0
+    logic_pin csel0 "{vdd}"
+    printf "0 0\n0.5e-9 1\n" | logic_pwl pchg
+    logic_pin en_cp 0
+    logic_pin up 0
+    logic_pin upb "{vdd}"
+    logic_pin dn 0
+    logic_pin dnb "{vdd}"
+    logic_pin trim2 "{vdd}"
+    logic_pin trim1 0
+    logic_pin trim0 0
+    echo "Xbias en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0 bias"
+    echo "Xcp up upb dn dnb trim2 trim1 trim0 ibias vctrl en_cp vdd 0 cp"
+    echo "Xlpf vctrl vpre pchg vdd 0 lpf"
+    echo "Cvcal vcal 0 2f"
+    echo ".ic v(vctrl)=0"
+    echo ".control"
+    echo "tran 1p 40.5e-9 0 50p"
+    echo "if time[length(time)-1] lt 40.49e-9"
+    echo "  echo short_run"
+    echo "end"
+    echo "meas tran vfin find v(vpre) at=40.5e-9"
+    for t in 10 20 40; do
+      echo "meas tran vr$t find v(vctrl) at=$(awk -v t=$t 'BEGIN { print (t + 0.5) * 1e-9 }')"
+      echo "echo \"meas: pchg_residual ${t}e-9 \$&vr$t \$&vfin\""
+    done
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > pchg.sp
+}
+
+# ==========================================================================================
+# Prescaler
+# ==========================================================================================
+# A 5 GHz source with the ring's output impedance and edges drives the buffer into the
+# prescaler, the driver's input as its other load. The first run holds mc low and gives
+# the release count and latency, the second raises mc 1.5 ring cycles after the first div
+# edge and lowers it 1.5 cycles after the second, which must give 17 and then 16.
+presc_deck() {
+  {
+    deck_head "prescaler release and latency for the loop model"
+    echo ".csparam vh={vdd/2}"
+    echo ".param per=200p trel=2.1n tm1=20n tm2=21n"
+    echo "Vclk src 0 PULSE(0 {vdd} 0 15p 15p {per/2-15p} {per})"
+    echo "Rsrc src in 100"
+    echo "Cin in 0 {cwire}"
+    echo "Xbuf in clk en vdd 0 buf"
+    logic_pin en "{vdd}"
+    echo "Vrst rst_s 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)"
+    echo "Rrst rst_s rst 2k"
+    echo "Vmc mc_s 0 PWL(0 0 {tm1} 0 {tm1+20p} {vdd} {tm2} {vdd} {tm2+20p} 0)"
+    echo "Rmc mc_s mc 2k"
+    echo "Xpresc clk mc en rst div cnt vdd 0 presc"
+    echo "Xdrv clk clk_out en vdd 0 drv"
+    echo "Cout clk_out 0 20f"
+    echo "Cdiv div 0 3f"
+    echo "Ccnt cnt 0 2f"
+    echo ".control"
+    echo "let keep = vector(4)"
+    echo "tran 1p 9.5n 0 5p"
+    echo "if time[length(time)-1] lt 9.49n"
+    echo "  echo short_run"
+    echo "end"
+    echo "let c0 = -1"
+    echo "let c1 = -1"
+    echo "let d1 = -1"
+    echo "let d2 = -1"
+    echo "meas tran c0 when v(clk)=vh rise=1 td=2.1n"
+    echo "meas tran c1 when v(clk)=vh rise=21 td=2.1n"
+    echo "meas tran d1 when v(div)=vh rise=1 td=2.1n"
+    echo "meas tran d2 when v(div)=vh rise=2 td=2.1n"
+    echo "if c0 lt 0 or c1 lt 0 or d1 lt 0 or d2 lt 0"
+    echo "  echo short_run prescaler first run"
+    echo "end"
+    echo "let tper = (c1 - c0)/20"
+    echo "echo \"meas: presc_run1 2.1e-9 \$&c0 \$&tper \$&d1 \$&d2\""
+    echo "let keep[0] = d1 + 1.5*tper"
+    echo "let keep[1] = d1 + 18.5*tper"
+    echo "let keep[2] = d1 + 36*tper"
+    echo "let m1 = keep[0]"
+    echo "let m2 = keep[1]"
+    echo "let tstop = keep[2]"
+    echo "alterparam tm1 = \$&m1"
+    echo "alterparam tm2 = \$&m2"
+    echo "destroy all"
+    echo "reset"
+    echo "let tstop = keep[2]"
+    echo "tran 1p \$&tstop 0 5p"
+    echo "if time[length(time)-1] lt keep[2]*0.9999"
+    echo "  echo short_run"
+    echo "end"
+    echo "let e1 = -1"
+    echo "let e2 = -1"
+    echo "let e3 = -1"
+    echo "meas tran e1 when v(div)=vh rise=1 td=2.1n"
+    echo "meas tran e2 when v(div)=vh rise=2 td=2.1n"
+    echo "meas tran e3 when v(div)=vh rise=3 td=2.1n"
+    echo "if e1 lt 0 or e2 lt 0 or e3 lt 0"
+    echo "  echo short_run prescaler second run"
+    echo "end"
+    echo "echo \"meas: presc_run2 1.5 \$&e1 \$&e2 \$&e3\""
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > presc.sp
+}
+
+# ==========================================================================================
+# Ring decks
+# ==========================================================================================
+# Segments on stdin as "band cal vctrl settle window periods", figures printed under the
+# label. The ring drives its buffer
+# and a load of the prescaler's and driver's inputs. vcal comes from a source at the bias
+# block's measured mid tap through the tap's measured resistance, vctrl from a source through
+# the filter's R.
+ring_deck() {
+  local name=$1 label=$2 vcal=$3 rvcal=$4
+  local segs
+  segs=$(cat)
+  {
+    deck_head "ring segments for the loop model"
+    echo ".csparam vh={vdd/2}"
+    logic_pin en "{vdd}"
+    echo "Vvcal vcal_s 0 $vcal"
+    echo "Rvcal vcal_s vcal $rvcal"
+    echo "$segs" | awk '{ print t + 0, $1 % 2; t += $4 + $5 }' | logic_pwl band0
+    echo "$segs" | awk '{ print t + 0, int($1 / 2) % 2; t += $4 + $5 }' | logic_pwl band1
+    echo "$segs" | awk '{ print t + 0, int($1 / 4) % 2; t += $4 + $5 }' | logic_pwl band2
+    echo "$segs" | awk '{ print t + 0, int($1 / 8) % 2; t += $4 + $5 }' | logic_pwl band3
+    echo "$segs" | awk '{ print t + 0, $2; t += $4 + $5 }' | logic_pwl cal
+    echo "$segs" | awk '
+      { t[NR] = s; v[NR] = $3; s += $4 + $5 }
+      END {
+        line = "Vvc vc_s 0 PWL(0 " v[1]
+        for (i = 2; i <= NR; i++) line = line " " t[i] " " v[i-1] " " t[i] + 20e-12 " " v[i]
+        print line ")"
+      }'
+    echo "Rvc vc_s vctrl {1.9k*rspread}"
+    echo "Xvco vctrl vcal cal band3 band2 band1 band0 en ring vdd 0 vco"
+    echo "Xbuf ring clk en vdd 0 buf"
+    echo "* prescaler and driver inputs"
+    echo "Cload clk 0 3f"
+    echo ".control"
+    local tstop
+    tstop=$(echo "$segs" | awk '{ s += $4 + $5 } END { printf "%.6g", s }')
+    echo "tran 1p $tstop 0 6p"
+    echo "if time[length(time)-1] lt $tstop*0.9999"
+    echo "  echo short_run"
+    echo "end"
+    echo "$segs" | awk -v label="$label" '
+      {
+        ts = s + $4; te = s + $4 + $5; p = $6
+        print "let t1 = -1"
+        print "let t2 = -1"
+        print "meas tran t1 when v(clk)=vh rise=1 td=" ts
+        print "meas tran t2 when v(clk)=vh rise=" 1 + p " td=" ts
+        print "if t1 lt 0 or t2 gt " te " or t2 le t1"
+        print "  echo short_run band " $1
+        print "end"
+        print "let fq = " p "/(t2 - t1)"
+        if ($2 == 1) print "meas tran vg avg v(vcal) from=" ts " to=" te
+        else         print "meas tran vg avg v(vctrl) from=" ts " to=" te
+        print "echo \"meas: " label " " $1 " $&vg $&fq\""
+        s += $4 + $5
+      }'
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+}
+
+# ==========================================================================================
+# Runs
+# ==========================================================================================
+# Two ngspice processes at a time. The ring decks need the bias block's vcal.
+bias_deck
+pump_deck
+pchg_deck
+presc_deck
+run_deck bias &
+p1=$!
+{ run_deck pump && run_deck pchg && run_deck presc; } &
+p2=$!
+wait $p1 || fail "bias deck failed"
+
+vcal_mid=$(awk '$1 == "meas:" && $2 == "vcal" && $3 == 1 { print $4 }' bias.log)
+rvcal=$(awk '$1 == "meas:" && $2 == "vcal_res" { print $3 }' bias.log)
+[ -n "$vcal_mid" ] && [ -n "$rvcal" ] || fail "bias deck gave no vcal"
+
+# Bands in ascending order, each window long enough for 4 periods down to 1.8 GHz. A band
+# change floats a plate of the bank, which takes 2 ns to settle, and the ring's start 3 ns.
+for b in $(seq 0 15); do
+  echo "$b 1 $vcal_mid $([ $b = 0 ] && echo 3e-9 || echo 2e-9) $(awk -v b=$b 'BEGIN { print (b < 4 ? 3.0e-9 : (b < 10 ? 2.4e-9 : 1.6e-9)) }') 4"
+done | ring_deck ring_search ring "$vcal_mid" "$rvcal"
+run_deck ring_search || fail "ring search deck failed"
+wait $p2 || fail "pump, precharge or prescaler deck failed"
+
+# Curves of the band nearest the spread's centre and its two neighbours, 7 points from 0.20
+# to 0.50 V, each window long enough for 6 periods at 85 % of the band's mid frequency.
+centre=$(awk '$1 == "meas:" && $2 == "ring" { d = $5 / 4.9875e9; d = d > 1 ? d : 1 / d; if (best == "" || d < best) { best = d; b = $3 } } END { print b }' ring_search.log)
+[ -n "$centre" ] || fail "ring search deck gave no bands"
+curve_segments() {
+  local b=$1
+  local f
+  f=$(awk -v b=$b '$1 == "meas:" && $2 == "ring" && $3 == b { print $5 }' ring_search.log)
+  for v in 0.20 0.25 0.30 0.35 0.40 0.45 0.50; do
+    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.5e-9 %.4g 6\n", b, v, 7.5 / (0.85 * f) }'
+  done | awk 'NR == 1 { $4 = "1.5e-9" } { print }'
+}
+lo=$((centre > 0 ? centre - 1 : centre))
+hi=$((centre < 15 ? centre + 1 : centre))
+{ curve_segments $lo; [ $hi != $centre ] && curve_segments $hi; true; } | ring_deck ring_curve_a curve "$vcal_mid" "$rvcal"
+curve_segments $centre | ring_deck ring_curve_b curve "$vcal_mid" "$rvcal"
+run_deck ring_curve_a &
+p5=$!
+run_deck ring_curve_b &
+p6=$!
+wait $p5 || fail "ring curve deck failed"
+wait $p6 || fail "ring curve deck failed"
+
+# ==========================================================================================
+# Parameters and the model
+# ==========================================================================================
+cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve_a.log ring_curve_b.log |
+  sed -n 's/^meas: //p' > measured.txt
+"$builder" measured.txt --source "$corner ${temp}C $(basename "$netlist")" --fref 300e6 \
+  --vdd "$vdd" > params.txt || fail "could not build the block parameters"
+"$bench" params.txt

@@ -1,0 +1,241 @@
+// ------------------------------------------------------------------------------------------
+// params_builder.cpp : block parameters from the block decks' figures
+// ------------------------------------------------------------------------------------------
+#include "params_builder.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <vector>
+
+namespace pll {
+
+namespace {
+
+// Residuals of the precharge below this share of the step are the solver's, not the circuit's
+const double kResidualFloor = 2e-3;
+
+// vpre taps, and the largest miss of the bits' sum at the checked codes in LSBs
+const int    kVselCodes = 128;
+const double kTapCheck  = 0.5;
+
+// The second prescaler run must give 17 and then 16 periods, within this many periods
+const double kModulusSlack = 0.2;
+
+double number(const std::string &word, const std::string &where)
+{
+  errno      = 0;
+  char  *end = nullptr;
+  double v   = std::strtod(word.c_str(), &end);
+  if (word.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(v))
+    throw std::runtime_error(where + ": bad number '" + word + "'");
+  return v;
+}
+
+int code(double v, int lo, int hi, const std::string &where)
+{
+  if (v != std::floor(v) || v < lo || v > hi) throw std::runtime_error(where + ": bad code");
+  return static_cast<int>(v);
+}
+
+}  // namespace
+
+double precharge_tau(double step, double residual, double time)
+{
+  double left = std::fabs(residual);
+  if (!(std::fabs(step) > 0) || !(left > 0) || !(left < std::fabs(step)) || !(time > 0))
+    throw std::runtime_error("precharge residual outside its step");
+  return time / std::log(std::fabs(step) / left);
+}
+
+PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3])
+{
+  // q = i_up wu - i_dn wd + q0, three cycles, Cramer's rule
+  double a[3][3], det = 0;
+  for (int i = 0; i < 3; ++i) {
+    a[i][0] = wu[i];
+    a[i][1] = -wd[i];
+    a[i][2] = 1;
+  }
+  auto det3 = [](double m[3][3]) {
+    return m[0][0] * (m[1][1] * m[2][2] - m[1][2] * m[2][1]) -
+           m[0][1] * (m[1][0] * m[2][2] - m[1][2] * m[2][0]) +
+           m[0][2] * (m[1][0] * m[2][1] - m[1][1] * m[2][0]);
+  };
+  det = det3(a);
+  double scale = std::fabs(wu[0] * wd[1]) + std::fabs(wu[1] * wd[0]);
+  if (!std::isfinite(det) || std::fabs(det) < 1e-3 * scale * 1e-10)
+    throw std::runtime_error("pump pulse widths do not separate up from down");
+  double x[3];
+  for (int c = 0; c < 3; ++c) {
+    double m[3][3];
+    for (int i = 0; i < 3; ++i)
+      for (int j = 0; j < 3; ++j) m[i][j] = j == c ? q[i] : a[i][j];
+    x[c] = det3(m) / det;
+  }
+  PumpFit fit;
+  fit.i_up   = x[0];
+  fit.i_dn   = x[1];
+  fit.charge = x[2];
+  if (!(fit.i_up > 0) || !(fit.i_dn > 0))
+    throw std::runtime_error("pump fit gave a current that is not positive");
+  return fit;
+}
+
+PrescalerFit prescaler_fit(double first_clk, double period, double d1, double d2)
+{
+  if (!(period > 0) || !(d1 > first_clk) || !(d2 > d1))
+    throw std::runtime_error("prescaler edges out of order");
+  double cycle = (d2 - d1) / period;
+  if (std::fabs(cycle - 16) > kModulusSlack)
+    throw std::runtime_error("prescaler divided by " + std::to_string(cycle) + " with mc low");
+  PrescalerFit fit;
+  int n       = static_cast<int>(std::floor((d1 - first_clk) / period));
+  fit.first   = n + 1;
+  fit.latency = d1 - (first_clk + n * period);
+  return fit;
+}
+
+// ==========================================================================================
+// Builder
+// ==========================================================================================
+BlockParams build_params(const std::string &text, const std::string &source, double fref,
+                         double vdd)
+{
+  std::map<std::string, std::vector<std::vector<double>>> rows;
+  std::istringstream in(text);
+  std::string line;
+  int n = 0;
+  while (std::getline(in, line)) {
+    ++n;
+    std::istringstream words(line);
+    std::string key, w;
+    if (!(words >> key)) continue;
+    std::vector<double> vals;
+    while (words >> w) vals.push_back(number(w, "line " + std::to_string(n)));
+    rows[key].push_back(vals);
+  }
+  auto table = [&](const std::string &key, size_t width) -> std::vector<std::vector<double>> & {
+    auto it = rows.find(key);
+    if (it == rows.end()) throw std::runtime_error("no '" + key + "' figures");
+    for (const auto &r : it->second)
+      if (r.size() != width) throw std::runtime_error("'" + key + "' row of the wrong length");
+    return it->second;
+  };
+  auto single = [&](const std::string &key, size_t width) -> std::vector<double> {
+    auto &t = table(key, width);
+    if (t.size() != 1) throw std::runtime_error("'" + key + "' given more than once");
+    return t[0];
+  };
+
+  BlockParams p;
+  p.source = source;
+  p.fref   = fref;
+  p.vdd    = vdd;
+
+  // precharge taps from code 0 and the single bits, checked at the codes with most bits
+  std::map<int, double> tap;
+  for (const auto &r : table("vpre_code", 2)) {
+    int k = code(r[0], 0, kVselCodes - 1, "vpre_code");
+    if (!tap.emplace(k, r[1]).second) throw std::runtime_error("vpre code given twice");
+  }
+  for (int k : {0, 1, 2, 4, 8, 16, 32, 64, 63, 127})
+    if (!tap.count(k)) throw std::runtime_error("vpre code " + std::to_string(k) + " missing");
+  p.vpre.assign(kVselCodes, tap[0]);
+  for (int k = 0; k < kVselCodes; ++k)
+    for (int bit = 0; bit < 7; ++bit)
+      if (k & (1 << bit)) p.vpre[k] += tap[1 << bit] - tap[0];
+  double lsb = (tap[127] - tap[0]) / 127;
+  for (int k : {63, 127})
+    if (!(std::fabs(p.vpre[k] - tap[k]) <= kTapCheck * std::fabs(lsb)))
+      throw std::runtime_error("vpre bits do not add at code " + std::to_string(k));
+  std::set<int> seen;
+  auto &vcal = table("vcal", 2);
+  if (vcal.size() != 3) throw std::runtime_error("vcal needs the low, mid and high taps");
+  for (const auto &r : vcal) {
+    int k = code(r[0], 0, 2, "vcal");
+    if (!seen.insert(k).second) throw std::runtime_error("vcal tap given twice");
+    p.vcal[k] = r[1];
+  }
+  single("vcal_res", 1);
+
+  // filter and precharge
+  std::vector<double> f = single("filter", 3);
+  p.r_filter = f[0];
+  p.c2       = f[2];
+  p.c1       = f[1] - f[2];
+  // the latest residual still well above the solver's tolerance sets the time constant
+  double tau = 0;
+  for (const auto &r : table("pchg_residual", 3)) {
+    double left = r[2] - r[1];
+    if (std::fabs(left) > kResidualFloor * std::fabs(r[2]) && r[0] > 0)
+      tau = std::max(tau, precharge_tau(r[2], left, r[0]));
+  }
+  if (!(tau > 0)) throw std::runtime_error("precharge residuals all below the floor");
+  p.r_pchg1  = tau / p.c1;
+  p.r_pchg2  = tau / p.c2;
+
+  // detector and pump
+  std::map<int, std::vector<std::vector<double>>> pulses;
+  for (const auto &r : table("pulse", 5)) pulses[code(r[0], 0, 7, "pulse")].push_back(r);
+  double width = 0;
+  int    equal = 0;
+  for (int k = 0; k < 8; ++k) {
+    if (pulses[k].size() != 3) throw std::runtime_error("pump code needs three pulse cycles");
+    double q[3], wu[3], wd[3];
+    for (int i = 0; i < 3; ++i) {
+      q[i]  = pulses[k][i][2];
+      wu[i] = pulses[k][i][3];
+      wd[i] = pulses[k][i][4];
+    }
+    PumpFit fit = pump_fit(q, wu, wd);
+    p.i_up[k]   = fit.i_up;
+    p.i_dn[k]   = fit.i_dn;
+    for (int i = 0; i < 3; ++i)
+      if (std::fabs(wu[i] - wd[i]) < 0.1 * (wu[i] + wd[i])) {
+        width += 0.5 * (wu[i] + wd[i]);
+        ++equal;
+      }
+  }
+  if (equal == 0) throw std::runtime_error("no pulse cycle with ref and div together");
+  p.pfd_reset_delay = width / equal;
+
+  // prescaler
+  std::vector<double> r1 = single("presc_run1", 5);
+  PrescalerFit fit       = prescaler_fit(r1[1], r1[2], r1[3], r1[4]);
+  p.presc_first          = fit.first;
+  p.presc_latency        = fit.latency;
+  std::vector<double> r2 = single("presc_run2", 4);
+  double c1 = (r2[2] - r2[1]) / r1[2], c2 = (r2[3] - r2[2]) / r1[2];
+  if (std::fabs(c1 - 17) > kModulusSlack || std::fabs(c2 - 16) > kModulusSlack)
+    throw std::runtime_error("prescaler gave " + std::to_string(c1) + " and " +
+                             std::to_string(c2) + " periods, not 17 and 16, for mc high then low");
+  p.mc_sample_cycles = r2[0];
+
+  // ring: a band with a curve keeps its curve only
+  std::map<int, std::vector<std::pair<double, double>>> mid, curve;
+  for (const auto &r : table("ring", 3)) mid[code(r[0], 0, 15, "ring")].push_back({r[1], r[2]});
+  if (rows.count("curve"))
+    for (const auto &r : table("curve", 3))
+      curve[code(r[0], 0, 15, "curve")].push_back({r[1], r[2]});
+  for (int b = 0; b < 16; ++b) {
+    std::vector<std::pair<double, double>> v = curve.count(b) ? curve[b] : mid[b];
+    if (v.empty()) throw std::runtime_error("ring band " + std::to_string(b) + " missing");
+    if (!curve.count(b) && v.size() != 1)
+      throw std::runtime_error("ring band " + std::to_string(b) + " given twice");
+    std::sort(v.begin(), v.end());
+    for (const auto &x : v) {
+      p.ring[b].vctrl.push_back(x.first);
+      p.ring[b].freq.push_back(x.second);
+    }
+  }
+  p.check();
+  return p;
+}
+
+}  // namespace pll

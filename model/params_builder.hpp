@@ -1,0 +1,39 @@
+// ------------------------------------------------------------------------------------------
+// params_builder.hpp : block parameters from the block decks' figures
+// ------------------------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include "pll_model.hpp"
+
+namespace pll {
+
+// Precharge time constant that leaves `residual` of a step `step` after `time`.
+double precharge_tau(double step, double residual, double time);
+
+// Pump currents from three cycles of charge q and up and dn widths, with a fixed charge
+// q0 a cycle: q = i_up wu - i_dn wd + q0. Throws when the widths cannot separate them.
+struct PumpFit {
+  double i_up   = 0;
+  double i_dn   = 0;
+  double charge = 0;
+};
+PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3]);
+
+// Prescaler numbers from the first div edges after a release. Throws unless the cycle
+// between d1 and d2 is 16 ring periods.
+struct PrescalerFit {
+  int    first   = 0;    // ring edges from release to the edge that gives d1
+  double latency = 0;    // d1 after that edge
+};
+PrescalerFit prescaler_fit(double first_clk, double period, double d1, double d2);
+
+// Lines "vpre_code K V" (codes 0, each single bit, 63 and 127), "vcal K V", "vcal_res R", "filter R CTOT C2", "pchg_residual T V VFIN",
+// "pulse CODE CYCLE Q WU WD" (three cycles a code), "presc_run1 TREL C0 T D1 D2",
+// "presc_run2 CYCLES E1 E2 E3", "ring BAND V F" (mid tap) and "curve BAND V F". Throws on a missing, repeated or
+// garbled figure, or on a prescaler that does not divide by 16 and 17 as driven.
+BlockParams build_params(const std::string &text, const std::string &source, double fref,
+                         double vdd);
+
+}  // namespace pll
