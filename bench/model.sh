@@ -19,8 +19,9 @@ fail() {
   exit 1
 }
 
-[ -x "$bench" ] || fail "missing $bench (make model)"
-[ -x "$builder" ] || fail "missing $builder (make model)"
+if [ ! -x "$bench" ] || [ ! -x "$builder" ]; then
+  make -s -C "$root" model > /dev/null || fail "could not build the model (make model)"
+fi
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 
 cd "$dir"
@@ -61,7 +62,7 @@ deck_head() {
   echo "$1"
   echo ".include $header"
   echo ".include $netlist"
-  echo ".options method=trap"
+  echo ".options method=trap rshunt=1e10"
   echo "Vdd vdd 0 {vdd}"
 }
 
@@ -123,7 +124,6 @@ bias_deck() {
     echo "Rac avctrl 0 1e12"
     echo "Vapre avpre 0 0.35"
     echo "Xalpf avctrl avpre apchg vdd 0 lpf"
-    echo ".options rshunt=1e10"
     echo ".control"
     echo "let keep = vector(8)"
     echo "compose codes values 0 1 2 4 8 16 32 64 63 127"
@@ -181,17 +181,18 @@ bias_deck() {
 # Detector and pump
 # ==========================================================================================
 # The detector drives the pump, fed by the bias block, into the filter, whose precharge at
-# code 64 holds vctrl. Vam reads the pump's output charge in each 1 ns cycle. The detector
+# code 64 holds vctrl. Vam reads the pump's output charge in each 0.8 ns cycle. The detector
 # is held off until 0.5 ns, because its operating point has up and dn both high. Each trim
-# code gets five cycles from 1 ns + 5 ns * code: two to settle with ref and div together,
-# then ref 300 ps ahead, div 300 ps ahead, and both together. The charge and the widths of
+# code gets four cycles from 1 ns + 3.2 ns * code: one to settle with ref and div together,
+# then ref 300 ps ahead, div 300 ps ahead, and both together. The solver needs a step of
+# 5 ps or less at the bias block's enable. The charge and the widths of
 # up and dn in the last three give the code's up and down currents and a fixed charge.
 pump_deck() {
   local edges
   edges=$(awk 'BEGIN {
     for (c = 0; c < 8; c++)
-      for (j = 0; j < 5; j++) {
-        t = (1 + 5 * c + j) * 1e-9
+      for (j = 1; j < 5; j++) {
+        t = 1e-9 + (4 * c + j - 1) * 0.8e-9
         r = (j == 3) ? 0.3e-9 : 0
         d = (j == 2) ? 0.3e-9 : 0
         printf "%d %d %.6g %.6g %.6g\n", c, j, t, t + 0.1e-9 + r, t + 0.1e-9 + d
@@ -209,10 +210,10 @@ pump_deck() {
     logic_pin pchg "{vdd}"
     logic_pin en_cp "{vdd}"
     printf "0 0\n0.5e-9 1\n" | logic_pwl en_pfd
-    { echo "0 0"; echo "$edges" | awk '{ print $4, 1; print $3 + 0.6e-9, 0 }'; } | logic_pwl ref
-    { echo "0 0"; echo "$edges" | awk '{ print $5, 1; print $3 + 0.6e-9, 0 }'; } | logic_pwl div
+    { echo "0 0"; echo "$edges" | awk '{ print $4, 1; print $3 + 0.55e-9, 0 }'; } | logic_pwl ref
+    { echo "0 0"; echo "$edges" | awk '{ print $5, 1; print $3 + 0.55e-9, 0 }'; } | logic_pwl div
     for bit in 2 1 0; do
-      { echo "0 0"; echo "$edges" | awk -v b=$bit '$2 == 0 && $1 > 0 { print $3, int($1 / 2 ^ b) % 2 }'; } |
+      { echo "0 0"; echo "$edges" | awk -v b=$bit '$2 == 1 && $1 > 0 { print $3, int($1 / 2 ^ b) % 2 }'; } |
         logic_pwl trim$bit
     done
     echo "Xbias en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0 bias"
@@ -222,8 +223,8 @@ pump_deck() {
     echo "Xlpf vctrl vpre pchg vdd 0 lpf"
     echo "Cvcal vcal 0 2f"
     echo ".control"
-    echo "tran 1p 41e-9 0 5p"
-    echo "if time[length(time)-1] lt 40.99e-9"
+    echo "tran 1p 26.7e-9 0 5p"
+    echo "if time[length(time)-1] lt 26.69e-9"
     echo "  echo short_run"
     echo "end"
     echo "$edges" | awk '$2 >= 2 {
@@ -231,7 +232,7 @@ pump_deck() {
       print "let q = 0"
       print "let wu = -1"
       print "let wd = -1"
-      printf "meas tran q integ i(vam) from=%.6g to=%.6g\n", t, t + 1e-9
+      printf "meas tran q integ i(vam) from=%.6g to=%.6g\n", t, t + 0.8e-9
       printf "meas tran wu trig v(up) val=vh rise=1 td=%.6g targ v(up) val=vh fall=1 td=%.6g\n", t, t
       printf "meas tran wd trig v(dn) val=vh rise=1 td=%.6g targ v(dn) val=vh fall=1 td=%.6g\n", t, t
       printf "if wu le 0 or wd le 0 or wu gt 0.8e-9 or wd gt 0.8e-9\n  echo short_run pulse widths\nend\n"
@@ -312,8 +313,8 @@ presc_deck() {
     echo "Ccnt cnt 0 2f"
     echo ".control"
     echo "let keep = vector(4)"
-    echo "tran 1p 9.5n 0 5p"
-    echo "if time[length(time)-1] lt 9.49n"
+    echo "tran 1p 6n 0 5p"
+    echo "if time[length(time)-1] lt 5.99n"
     echo "  echo short_run"
     echo "end"
     echo "let c0 = -1"

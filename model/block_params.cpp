@@ -38,63 +38,12 @@ double tangent(const RingCurve &c, size_t i)
                         c.freq[k + 2], c.vctrl[i]);
 }
 
-void curve_eval(const RingCurve &c, double v, double *f, double *slope)
-{
-  size_t n = c.vctrl.size();
-  if (n == 1) {
-    *f     = c.freq[0];
-    *slope = 0;
-    return;
-  }
-  if (v <= c.vctrl.front() || v >= c.vctrl.back()) {
-    size_t i = v <= c.vctrl.front() ? 0 : n - 1;
-    double m = tangent(c, i);
-    *f       = c.freq[i] + m * (v - c.vctrl[i]);
-    *slope   = m;
-    return;
-  }
-  size_t i = 0;
-  while (v > c.vctrl[i + 1]) ++i;
-  double h  = c.vctrl[i + 1] - c.vctrl[i];
-  double s  = (v - c.vctrl[i]) / h;
-  double m0 = tangent(c, i) * h;
-  double m1 = tangent(c, i + 1) * h;
-  double y0 = c.freq[i], y1 = c.freq[i + 1];
-  double h00 = 2 * s * s * s - 3 * s * s + 1, h10 = s * s * s - 2 * s * s + s;
-  double h01 = -2 * s * s * s + 3 * s * s,    h11 = s * s * s - s * s;
-  *f = h00 * y0 + h10 * m0 + h01 * y1 + h11 * m1;
-  double d00 = 6 * s * s - 6 * s, d10 = 3 * s * s - 4 * s + 1;
-  double d01 = -6 * s * s + 6 * s, d11 = 3 * s * s - 2 * s;
-  *slope = (d00 * y0 + d10 * m0 + d01 * y1 + d11 * m1) / h;
-}
-
-// A band measured at one point borrows the shape of the nearest band measured at three or
-// more, scaled to its own point.
 int shape_band(const std::array<RingCurve, 16> &ring, int band)
 {
   for (int d = 1; d < 16; ++d)
     for (int b : {band - d, band + d})
       if (b >= 0 && b < 16 && ring[b].vctrl.size() >= 3) return b;
   return -1;
-}
-
-void ring_eval(const std::array<RingCurve, 16> &ring, int band, double v, double *f,
-               double *slope)
-{
-  if (band < 0 || band > 15) throw std::out_of_range("ring band out of range");
-  const RingCurve &c = ring[band];
-  if (c.vctrl.size() >= 2) {
-    curve_eval(c, v, f, slope);
-    return;
-  }
-  int s = shape_band(ring, band);
-  if (s < 0) throw std::runtime_error("no ring band has three or more points");
-  double fs, ms, f0, m0;
-  curve_eval(ring[s], v, &fs, &ms);
-  curve_eval(ring[s], c.vctrl[0], &f0, &m0);
-  double k = c.freq[0] / f0;
-  *f       = k * fs;
-  *slope   = k * ms;
 }
 
 // ==========================================================================================
@@ -138,19 +87,83 @@ std::string key_name(const char *stem, int index, int width)
 }  // namespace
 
 // ==========================================================================================
+// Ring table
+// ==========================================================================================
+RingTable::RingTable(const std::array<RingCurve, 16> &ring)
+{
+  for (int b = 0; b < 16; ++b) {
+    const RingCurve *c = &ring[b];
+    double k = 1;
+    RingCurve scaled;
+    if (c->vctrl.size() == 1) {
+      int s = shape_band(ring, b);
+      if (s < 0) throw std::runtime_error("no ring band has three or more points");
+      RingTable shape_only(ring, s);
+      double f0, m0;
+      shape_only.eval(s, c->vctrl[0], &f0, &m0);
+      k      = c->freq[0] / f0;
+      scaled = ring[s];
+      c      = &scaled;
+    }
+    Curve &out = curves_[b];
+    for (size_t i = 0; i < c->vctrl.size(); ++i) {
+      out.v.push_back(c->vctrl[i]);
+      out.f.push_back(k * c->freq[i]);
+      out.m.push_back(k * tangent(*c, i));
+    }
+  }
+}
+
+RingTable::RingTable(const std::array<RingCurve, 16> &ring, int band)
+{
+  const RingCurve &c = ring[band];
+  Curve &out         = curves_[band];
+  for (size_t i = 0; i < c.vctrl.size(); ++i) {
+    out.v.push_back(c.vctrl[i]);
+    out.f.push_back(c.freq[i]);
+    out.m.push_back(tangent(c, i));
+  }
+}
+
+void RingTable::eval(int band, double v, double *f, double *slope) const
+{
+  if (band < 0 || band > 15) throw std::out_of_range("ring band out of range");
+  const Curve &c = curves_[band];
+  size_t n       = c.v.size();
+  if (n == 0) throw std::runtime_error("ring band without points");
+  if (v <= c.v.front() || v >= c.v.back()) {
+    size_t i = v <= c.v.front() ? 0 : n - 1;
+    *f       = c.f[i] + c.m[i] * (v - c.v[i]);
+    *slope   = c.m[i];
+    return;
+  }
+  size_t i = 0;
+  while (v > c.v[i + 1]) ++i;
+  double h  = c.v[i + 1] - c.v[i];
+  double s  = (v - c.v[i]) / h;
+  double m0 = c.m[i] * h, m1 = c.m[i + 1] * h;
+  double y0 = c.f[i], y1 = c.f[i + 1];
+  double s2 = s * s, s3 = s2 * s;
+  *f = (2 * s3 - 3 * s2 + 1) * y0 + (s3 - 2 * s2 + s) * m0 + (-2 * s3 + 3 * s2) * y1 +
+       (s3 - s2) * m1;
+  *slope = ((6 * s2 - 6 * s) * y0 + (3 * s2 - 4 * s + 1) * m0 + (-6 * s2 + 6 * s) * y1 +
+            (3 * s2 - 2 * s) * m1) / h;
+}
+
+// ==========================================================================================
 // Accessors
 // ==========================================================================================
 double BlockParams::ring_freq(int band, double v) const
 {
   double f, m;
-  ring_eval(ring, band, v, &f, &m);
+  RingTable(ring).eval(band, v, &f, &m);
   return f;
 }
 
 double BlockParams::ring_slope(int band, double v) const
 {
   double f, m;
-  ring_eval(ring, band, v, &f, &m);
+  RingTable(ring).eval(band, v, &f, &m);
   return m;
 }
 

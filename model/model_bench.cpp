@@ -115,6 +115,7 @@ Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
   m.set_count_phase(c.count_phase);
   m.set_tap_error(c.tap_error);
   m.set_start_phase(c.start_phase);
+  m.set_ideal_divider(true);
 
   Outcome o;
   double t_on = next_ref_edge(m);
@@ -153,6 +154,10 @@ Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
   }
   LogicOutputs r = m.outputs();
   if (r.band != o.band || r.trim != o.trim) o.note += " relock changed band or trim";
+  if (m.modulator_error()) {
+    o.note += " mc strays from the programmed fraction";
+    o.cold_us = o.relock_us = NAN;
+  }
   return o;
 }
 
@@ -161,6 +166,7 @@ Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
 // ==========================================================================================
 struct SpreadOutcome {
   double spread_pct = NAN;
+  double wander_ppm = NAN;
   double vmin = NAN, vmax = NAN;
   double bw_lo = NAN, bw_hi = NAN, pm_lo = NAN, pm_hi = NAN;
   std::string note;
@@ -189,6 +195,15 @@ SpreadOutcome run_spread(const BlockParams &base, const Case &c)
     o.note = std::string("spread: ") + e.what();
     return o;
   }
+
+  // one-cycle frequency error with the real divider, which carries the modulator's
+  // quantisation
+  o.wander_ppm = 0;
+  for (size_t k = 0; k + 1 < tail.size() && k < static_cast<size_t>(kSpreadSpan); ++k) {
+    double e = (tail[k + 1].ring_phase - tail[k].ring_phase) / tail[k].ratio - 1;
+    o.wander_ppm = std::max(o.wander_ppm, std::fabs(e) * 1e6);
+  }
+  if (m.modulator_error()) o.note = "mc strays from the programmed fraction";
 
   // filter's voltage at the triangle's ends, averaged over one window
   o.vmin = 1e9;
@@ -354,11 +369,14 @@ int main(int argc, char **argv)
       std::snprintf(ends, sizeof ends, ", triangle end at vctrl %.4f V", o.vmax);
       bw.add(o.bw_hi, d + ends);
       pm.add(o.pm_hi, d + ends);
-      std::printf("triangle %s: vctrl %.4f to %.4f V\n", t.target.c_str(), o.vmin, o.vmax);
+      std::printf("triangle %s: vctrl %.4f to %.4f V, one-cycle frequency error up to %.0f ppm "
+                  "with the real divider\n",
+                  t.target.c_str(), o.vmin, o.vmax, o.wander_ppm);
     }
 
     std::printf("model block parameters: %s\n", p.source.c_str());
-    std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s)\n",
+    std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s), "
+                "divider ending each cycle at the programmed mean ratio\n",
                 kTolPpm, g_lock_window);
     print_worst("bw_mhz", "%.3f", bw, pll::Worst::kFarthestFrom, 4.0, "no loop point");
     print_worst("pm_deg", "%.2f", pm, pll::Worst::kSmallest, 0, "no loop point");

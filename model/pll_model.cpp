@@ -45,6 +45,7 @@ struct Timed {
 // ==========================================================================================
 struct PllModel::Impl {
   BlockParams p;
+  std::unique_ptr<RingTable> table;
   std::unique_ptr<VerilatedContext> ctx;
   std::unique_ptr<Vpll_ctrl>        dut;
   LogicOutputs out;
@@ -85,6 +86,11 @@ struct PllModel::Impl {
   bool    div_level   = false;
   int64_t next_div    = 0;
   int64_t div_start   = 0;
+  bool    ideal_div   = false;
+  double  ideal_next  = 0;
+  double  mc_sum      = 0;
+  double  frac_sum    = 0;
+  bool    mod_error   = false;
   std::vector<Timed> timed;
 
   // register writes and the programmed ratio
@@ -139,19 +145,21 @@ struct PllModel::Impl {
   {
     if (!ring_on) return 0;
     double v = gate_cal ? gate_vcal : v2_at(tau);
-    return scale_at(t + tau) * p.ring_freq(static_cast<int>(out.band), v);
+    double f, m;
+    table->eval(static_cast<int>(out.band), v, &f, &m);
+    return scale_at(t + tau) * f;
   }
 
   double phase_gain(double dt) const
   {
     if (!ring_on || dt <= 0) return 0;
-    static const double xg[3] = {-0.7745966692414834, 0.0, 0.7745966692414834};
-    static const double wg[3] = {5.0 / 9.0, 8.0 / 9.0, 5.0 / 9.0};
+    if (gate_cal && drift == 0) return dt * freq_at(0);
+    static const double xg = 0.5773502691896258;
     int    n = std::max(1, static_cast<int>(std::ceil(dt / kGaussSpan)));
     double h = dt / n, sum = 0;
     for (int i = 0; i < n; ++i) {
       double mid = (i + 0.5) * h;
-      for (int k = 0; k < 3; ++k) sum += wg[k] * freq_at(mid + 0.5 * h * xg[k]);
+      sum += freq_at(mid - 0.5 * h * xg) + freq_at(mid + 0.5 * h * xg);
     }
     return 0.5 * h * sum;
   }
@@ -165,19 +173,20 @@ struct PllModel::Impl {
     double dt = need / f0;
     for (int it = 0; it < 12; ++it) {
       double err = need - phase_gain(dt);
-      double f   = freq_at(dt);
+      if (std::fabs(err) < 1e-8) break;
+      double f = freq_at(dt);
       if (f <= 0) return kNever;
       dt += err / f;
-      if (std::fabs(err) < 1e-10) break;
     }
     return std::max(dt, 0.0);
   }
 
-  void advance(double t_new)
+  // known_phase skips the integral when the event time was solved for that phase
+  void advance(double t_new, double known_phase = NAN)
   {
     double dt = t_new - t;
     if (dt > 0) {
-      phase += phase_gain(dt);
+      phase = std::isnan(known_phase) ? phase + phase_gain(dt) : known_phase;
       double n2 = v2_at(dt), n1 = v1_at(dt);
       x2 = n2;
       x1 = n1;
@@ -277,9 +286,11 @@ struct PllModel::Impl {
       phase      += start_phase;
       last_edge   = static_cast<int64_t>(std::floor(phase));
       next_div    = last_edge + p.presc_first;
+      ideal_next  = static_cast<double>(next_div);
       div_running = true;
       div_cycles  = 0;
       released    = true;
+      mc_sum = frac_sum = 0;
     } else if (!run && div_running) {
       cancel_divider();
       released = false;
@@ -360,16 +371,31 @@ struct PllModel::Impl {
     phase     = static_cast<double>(last_edge + 1);
     last_edge = last_edge + 1;
     double f  = std::max(freq_at(0), 1e6);
-    if (div_running && last_edge == next_div) {
+    if (div_running && !ideal_div && last_edge == next_div) {
       div_start = last_edge;
       next_div  = last_edge + 16;
-      timed.push_back({t + p.presc_latency, kDivRise});
-      timed.push_back({t + p.presc_latency + p.mc_sample_cycles / f, kMcSample});
-      timed.push_back({t + p.presc_latency + 8 / f, kDivFall});
+      schedule_div(f);
     }
     cnt_level    = !cnt_level;
     dut->cnt_clk = cnt_level;
     eval_logic();
+  }
+
+  void schedule_div(double f)
+  {
+    timed.push_back({t + p.presc_latency, kDivRise});
+    timed.push_back({t + p.presc_latency + p.mc_sample_cycles / f, kMcSample});
+    timed.push_back({t + p.presc_latency + 8 / f, kDivFall});
+  }
+
+  // The ideal divider ends each cycle at the programmed mean ratio, with no quantisation.
+  // The logic's mc must still add up to the programmed fraction.
+  void ideal_div_edge()
+  {
+    phase = ideal_next;
+    double f = std::max(freq_at(0), 1e6);
+    ideal_next += programmed_ratio(div_cycles);
+    schedule_div(f);
   }
 
   void timed_event(TimedKind kind)
@@ -387,14 +413,17 @@ struct PllModel::Impl {
       eval_logic();
     } else {
       next_div = div_start + 16 + (out.mc ? 1 : 0);
+      mc_sum += out.mc ? 1 : 0;
+      frac_sum += programmed_ratio(div_cycles - 1) - 16;
+      if (std::fabs(mc_sum - frac_sum) > 2) mod_error = true;
     }
   }
 
   void run_until(double t_end)
   {
-    enum { kEnd, kRef, kReset, kTimed, kRing } kind;
+    enum { kEnd, kRef, kReset, kTimed, kRing, kIdealDiv } kind;
     for (;;) {
-      double tn = t_end;
+      double tn = t_end, target = NAN;
       kind      = kEnd;
       if (t_ref_next < tn) { tn = t_ref_next; kind = kRef; }
       if (t_pfd_reset < tn) { tn = t_pfd_reset; kind = kReset; }
@@ -404,9 +433,21 @@ struct PllModel::Impl {
       }
       if (clocking && ring_on) {
         double te = t + time_to_phase(static_cast<double>(last_edge + 1));
-        if (te < tn) { tn = te; kind = kRing; }
+        if (te < tn) {
+          tn     = te;
+          kind   = kRing;
+          target = static_cast<double>(last_edge + 1);
+        }
+        if (ideal_div && div_running) {
+          double td = t + time_to_phase(ideal_next);
+          if (td < tn) {
+            tn     = td;
+            kind   = kIdealDiv;
+            target = ideal_next;
+          }
+        }
       }
-      advance(tn);
+      advance(tn, target);
       switch (kind) {
         case kEnd:   return;
         case kRef:   ref_edge(); break;
@@ -422,6 +463,7 @@ struct PllModel::Impl {
           break;
         }
         case kRing:  ring_edge(); break;
+        case kIdealDiv: ideal_div_edge(); break;
       }
     }
   }
@@ -435,6 +477,7 @@ PllModel::PllModel(const BlockParams &params) : impl_(new Impl)
   params.check();
   Impl &m = *impl_;
   m.p     = params;
+  m.table.reset(new RingTable(m.p.ring));
   m.ctx.reset(new VerilatedContext);
   m.dut.reset(new Vpll_ctrl(m.ctx.get()));
 
@@ -490,6 +533,9 @@ void PllModel::set_ring_drift(double scale_per_second)
 
 void PllModel::set_count_phase(double ring_cycles) { impl_->count_phase = ring_cycles; }
 void PllModel::set_start_phase(double ring_cycles) { impl_->start_phase = ring_cycles; }
+
+void PllModel::set_ideal_divider(bool on) { impl_->ideal_div = on; }
+bool PllModel::modulator_error() const { return impl_->mod_error; }
 
 void PllModel::set_tap_error(double lsb)
 {

@@ -22,6 +22,23 @@ struct RingCurve {
   std::vector<double> freq;
 };
 
+// Cubic Hermite curves through each band's points, tangents from the parabola through each
+// point and its neighbours, straight on past the ends. A band measured at one point takes
+// the shape of the nearest band measured at three or more, scaled through its point.
+class RingTable {
+public:
+  explicit RingTable(const std::array<RingCurve, 16> &ring);
+  void eval(int band, double v, double *freq, double *slope) const;
+
+private:
+  RingTable(const std::array<RingCurve, 16> &ring, int band);
+
+  struct Curve {
+    std::vector<double> v, f, m;
+  };
+  std::array<Curve, 16> curves_;
+};
+
 struct BlockParams {
   std::string source;                     // corner and temperature the figures came from
 
@@ -112,6 +129,12 @@ public:
   void set_start_phase(double ring_cycles);     // ring phase added at each prescaler release
   void set_tap_error(double lsb);               // precharge tap offset in vpre LSBs
   void set_ref_hook(std::function<void(const RefSample &)> hook);
+
+  // Divider ending every cycle at the programmed mean ratio, for settling figures free of
+  // the modulator's quantisation. modulator_error() reports an mc stream that strays more
+  // than two ring cycles from the programmed fraction, in either divider.
+  void set_ideal_divider(bool on);
+  bool modulator_error() const;
 
 private:
   struct Impl;
