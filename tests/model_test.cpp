@@ -10,6 +10,7 @@
 #include <vector>
 
 #include "loop_measure.hpp"
+#include "params_builder.hpp"
 #include "pll_model.hpp"
 
 using namespace pll;
@@ -363,6 +364,111 @@ void test_model_idle()
   expect(m.ref_cycles() == 60, "reference edges in 201 ns", std::to_string(m.ref_cycles()));
 }
 
+// ==========================================================================================
+// Parameters from the block decks
+// ==========================================================================================
+void test_fits()
+{
+  expect_near(precharge_tau(0.35, 0.35 * std::exp(-2.0), 20e-9), 10e-9, 1e-9, "precharge tau");
+  expect_near(precharge_tau(-0.2, -0.2 * std::exp(-4.0), 20e-9), 5e-9, 1e-9,
+              "precharge tau falling");
+  expect_throw([] { precharge_tau(0.35, 0.4, 20e-9); }, "residual past the step fails");
+  expect_throw([] { precharge_tau(0.35, 0, 20e-9); }, "zero residual fails");
+
+  // up 60 uA and down 50 uA, or the other way round, with a fixed charge
+  for (bool swap : {false, true}) {
+    double iu = swap ? 50e-6 : 60e-6, id = swap ? 60e-6 : 50e-6, q0 = 2e-16;
+    double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12}, q[3];
+    for (int i = 0; i < 3; ++i) q[i] = iu * wu[i] - id * wd[i] + q0;
+    PumpFit fit = pump_fit(q, wu, wd);
+    std::string tag = swap ? " down larger" : " up larger";
+    expect_near(fit.i_up, iu, 1e-6, "pump up" + tag);
+    expect_near(fit.i_dn, id, 1e-6, "pump down" + tag);
+    expect_near(fit.charge, q0, 1e-6, "pump fixed charge" + tag);
+  }
+  double same[3] = {60e-12, 60e-12, 60e-12}, q[3] = {1e-16, 1e-16, 1e-16};
+  expect_throw([&] { pump_fit(q, same, same); }, "equal widths fail");
+  double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12}, qn[3];
+  for (int i = 0; i < 3; ++i) qn[i] = -60e-6 * wu[i] - 50e-6 * wd[i];
+  expect_throw([&] { pump_fit(qn, wu, wd); }, "negative pump current fails");
+
+  PrescalerFit pf = prescaler_fit(1.0e-9, 0.2e-9, 1.49e-9, 1.49e-9 + 3.2e-9);
+  expect(pf.first == 3, "prescaler first edge", std::to_string(pf.first));
+  expect_near(pf.latency, 0.09e-9, 1e-6, "prescaler latency");
+  expect_throw([] { prescaler_fit(1.0e-9, 0.2e-9, 1.49e-9, 1.49e-9 + 3.4e-9); },
+               "prescaler dividing by 17 with mc low fails");
+  expect_throw([] { prescaler_fit(1.0e-9, 0.2e-9, 0.9e-9, 4.1e-9); },
+               "div edge before the release fails");
+}
+
+// Figures as the decks print them, for a block set with known values
+std::string measured_text()
+{
+  std::ostringstream t;
+  t.precision(10);
+  const int codes[] = {0, 1, 2, 4, 8, 16, 32, 64, 63, 127};
+  for (int c : codes) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
+  t << "vcal 0 0.2\nvcal 1 0.35\nvcal 2 0.5\nvcal_res 55000\n";
+  t << "filter 1900 1.26e-10 6e-12\n";
+  t << "pchg_residual 10e-9 " << 0.35 - 0.35 * std::exp(-1.0) << " 0.35\n";
+  t << "pchg_residual 20e-9 " << 0.35 - 0.35 * std::exp(-2.0) << " 0.35\n";
+  t << "pchg_residual 40e-9 0.35 0.35\n";
+  for (int k = 0; k < 8; ++k) {
+    double iu = 40e-6 * std::pow(1.12, k), id = 0.98 * iu;
+    double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12};
+    for (int j = 0; j < 3; ++j)
+      t << "pulse " << k << " " << j + 2 << " " << iu * wu[j] - id * wd[j] << " " << wu[j] << " "
+        << wd[j] << "\n";
+  }
+  t << "presc_run1 2.1e-9 2.2e-9 2e-10 2.29e-9 5.49e-9\n";
+  t << "presc_run2 1.5 2.29e-9 5.69e-9 8.89e-9\n";
+  for (int b = 0; b < 16; ++b) t << "ring " << b << " 0.35 " << 3.6e9 * std::pow(1.06, b) << "\n";
+  for (int i = 0; i < 7; ++i) {
+    double v = 0.2 + 0.05 * i;
+    t << "curve 9 " << v << " " << 3.6e9 * std::pow(1.06, 9) * (1 + 0.5 * (v - 0.35)) << "\n";
+  }
+  return t.str();
+}
+
+void test_build()
+{
+  BlockParams p = build_params(measured_text(), "test", 300e6, 0.7);
+  expect_near(p.vpre[5], 0.2 + 0.3 * 5 / 127.0, 1e-9, "vpre from its bits");
+  expect_near(p.vpre[100], 0.2 + 0.3 * 100 / 127.0, 1e-9, "vpre high code");
+  expect_near(p.c1, 120e-12, 1e-9, "C1 from the total");
+  expect_near(p.r_pchg1 * p.c1, 10e-9, 1e-6, "precharge time constant");
+  expect_near(p.i_up[7], 40e-6 * std::pow(1.12, 7), 1e-6, "pump up from pulses");
+  expect_near(p.i_dn[0], 0.98 * 40e-6, 1e-6, "pump down from pulses");
+  expect_near(p.pfd_reset_delay, 0.5 * (61e-12 + 68e-12), 1e-9, "reset delay");
+  expect(p.presc_first == 1, "prescaler release count");
+  expect(p.ring[9].vctrl.size() == 7 && p.ring[8].vctrl.size() == 1, "curve replaces mid point");
+  expect_near(p.ring_slope(9, 0.35), 3.6e9 * std::pow(1.06, 9) * 0.5, 1e-6, "curve slope");
+
+  std::string good = measured_text();
+  auto drop = [&](const std::string &head) {
+    std::string t = good;
+    size_t a      = t.find(head);
+    return t.erase(a, t.find('\n', a) - a + 1);
+  };
+  expect_throw([&] { build_params(drop("pulse 3 3"), "t", 300e6, 0.7); }, "missing pulse fails");
+  expect_throw([&] { build_params(drop("vpre_code 127"), "t", 300e6, 0.7); },
+               "missing vpre code fails");
+  expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
+  expect_throw([&] { build_params(drop("ring 12"), "t", 300e6, 0.7); }, "missing band fails");
+  std::string garbled = good;
+  garbled.replace(garbled.find("vcal_res 55000"), 14, "vcal_res 55k");
+  expect_throw([&] { build_params(garbled, "t", 300e6, 0.7); }, "garbled figure fails");
+  std::string bent = good;
+  size_t at        = bent.find("vpre_code 63 ");
+  bent.replace(at, bent.find('\n', at) - at, "vpre_code 63 0.40");
+  expect_throw([&] { build_params(bent, "t", 300e6, 0.7); }, "vpre bits not adding fails");
+  std::string sixteen = good;
+  sixteen.replace(sixteen.find("presc_run2 1.5 2.29e-9 5.69e-9"), 30, "presc_run2 1.5 2.29e-9 5.49e-9");
+  expect_throw([&] { build_params(sixteen, "t", 300e6, 0.7); }, "mc high ignored fails");
+  expect_throw([&] { build_params(good + "filter 1900 1.26e-10 6e-12\n", "t", 300e6, 0.7); },
+               "repeated filter fails");
+}
+
 }  // namespace
 
 int main()
@@ -372,6 +478,7 @@ int main()
       {"loop errors", test_loop_errors},   {"lock time", test_lock_time},
       {"spread", test_spread},             {"worst", test_worst},
       {"params", test_params},             {"model idle", test_model_idle},
+      {"fits", test_fits},                 {"build", test_build},
   };
   for (const auto &g : groups) {
     try {
