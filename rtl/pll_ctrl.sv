@@ -519,7 +519,7 @@ module pll_ctrl (
   // Lock detect windows
   // ========================================================================================
   // div edges counted in Gray code on div_clk are compared over 32 reference cycles, and
-  // the phase window runs for eight cycles near the window's end. Its flags are read three
+  // the phase window runs for eight cycles near the window's end. Its flags are read four
   // cycles after its gate closes.
   logic [5:0] div_gray;
   logic [5:0] div_gray_sync;
