@@ -83,9 +83,9 @@ run_deck() {
 # ==========================================================================================
 # Bias taps and filter
 # ==========================================================================================
-# DC runs of the bias block feeding the idle pump, with the filter precharging to vpre. A source
-# decodes into the vsel or trim pins, each through its 2 kohm. vpre is run at code 0 and at
-# each single bit, and at 63 and 127 to check that the bits add. Every csel code gives vcal,
+# DC runs of the bias block feeding the idle pump, with the filter precharging to vpre. A swept
+# source decodes into the vsel pins, each through its 2 kohm, so that each code starts from
+# the last one's solution. Every csel code gives vcal,
 # which loads only gates, and 1 uA drawn from vcal gives the tap's resistance. A small-signal run of the filter alone gives R, C1
 # and C2 with its switches' loads.
 code_pin() {
@@ -126,17 +126,14 @@ bias_deck() {
     echo "Xalpf avctrl avpre apchg vdd 0 lpf"
     echo ".control"
     echo "let keep = vector(8)"
-    echo "compose codes values 0 1 2 4 8 16 32 64 63 127"
+    echo "dc vcode 0 127 1"
     echo "let k = 0"
-    echo "while k < length(codes)"
-    echo "  let c = codes[k]"
-    echo "  alter vcode dc = \$&c"
-    echo "  op"
-    echo "  let vp = v(vpre)"
-    echo "  echo \"meas: vpre_code \$&c \$&vp\""
-    echo "  destroy all"
+    echo "while k < 128"
+    echo "  let vp = v(vpre)[k]"
+    echo "  echo \"meas: vpre_code \$&k \$&vp\""
     echo "  let k = k + 1"
     echo "end"
+    echo "destroy all"
     echo "alter vcode dc = 64"
     echo "let k = 0"
     echo "while k < 3"
@@ -297,6 +294,8 @@ presc_deck() {
     deck_head "prescaler release and latency for the loop model"
     echo ".csparam vh={vdd/2}"
     echo ".param per=200p trel=2.1n tm1=20n tm2=21n"
+    echo "* the ring's output stage, the source's own load"
+    echo "Cring in 0 5f"
     echo "Vclk src 0 PULSE(0 {vdd} 0 15p 15p {per/2-15p} {per})"
     echo "Rsrc src in 100"
     echo "Cin in 0 {cwire}"
@@ -313,8 +312,8 @@ presc_deck() {
     echo "Ccnt cnt 0 2f"
     echo ".control"
     echo "let keep = vector(4)"
-    echo "tran 1p 9.5n 0 5p"
-    echo "if time[length(time)-1] lt 9.49n"
+    echo "tran 1p 6.5n 0 3.27p"
+    echo "if time[length(time)-1] lt 6.49n"
     echo "  echo short_run"
     echo "end"
     echo "let c0 = -1"
@@ -332,7 +331,7 @@ presc_deck() {
     echo "echo \"meas: presc_run1 2.1e-9 \$&c0 \$&tper \$&d1 \$&d2\""
     echo "let keep[0] = d1 + 1.5*tper"
     echo "let keep[1] = d1 + 18.5*tper"
-    echo "let keep[2] = d1 + 36*tper"
+    echo "let keep[2] = d1 + 33.6*tper"
     echo "let m1 = keep[0]"
     echo "let m2 = keep[1]"
     echo "let tstop = keep[2]"
@@ -341,7 +340,7 @@ presc_deck() {
     echo "destroy all"
     echo "reset"
     echo "let tstop = keep[2]"
-    echo "tran 1p \$&tstop 0 5p"
+    echo "tran 1p \$&tstop 0 3.27p"
     echo "if time[length(time)-1] lt keep[2]*0.9999"
     echo "  echo short_run"
     echo "end"
