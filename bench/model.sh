@@ -364,10 +364,11 @@ presc_deck() {
 # Ring decks
 # ==========================================================================================
 # Segments on stdin as "band cal vctrl settle window periods", figures printed under the
-# label. The ring drives its buffer
-# and a load of the prescaler's and driver's inputs. vcal comes from a source at the bias
-# block's measured mid tap through the tap's measured resistance, vctrl from a source through
-# the filter's R.
+# label. The ring drives its buffer and a load of the prescaler's and driver's inputs. vcal
+# comes from a source at the bias block's measured mid tap through the tap's measured
+# resistance, vctrl from a source through the filter's R. The count starts at the second
+# rising edge in the window, because ngspice can misplace a crossing that falls within a
+# step of the window's start.
 ring_deck() {
   local name=$1 label=$2 vcal=$3 rvcal=$4
   local segs
@@ -407,8 +408,8 @@ ring_deck() {
         ts = s + $4; te = s + $4 + $5; p = $6
         print "let t1 = -1"
         print "let t2 = -1"
-        print "meas tran t1 when v(clk)=vh rise=1 td=" ts
-        print "meas tran t2 when v(clk)=vh rise=" 1 + p " td=" ts
+        print "meas tran t1 when v(clk)=vh rise=2 td=" ts
+        print "meas tran t2 when v(clk)=vh rise=" 2 + p " td=" ts
         print "if t1 lt 0 or t2 gt " te " or t2 le t1"
         print "  echo short_run band " $1
         print "end"
@@ -442,16 +443,16 @@ vcal_mid=$(awk '$1 == "meas:" && $2 == "vcal" && $3 == 1 { print $4 }' bias.log)
 rvcal=$(awk '$1 == "meas:" && $2 == "vcal_res" { print $3 }' bias.log)
 [ -n "$vcal_mid" ] && [ -n "$rvcal" ] || fail "bias deck gave no vcal"
 
-# Bands in ascending order, each window long enough for 4 periods down to 1.8 GHz. A band
+# Bands in ascending order, each window long enough for 6.5 periods down to 1.9 GHz. A band
 # change floats a plate of the bank, which takes 2 ns to settle, and the ring's start 3 ns.
 for b in $(seq 0 15); do
-  echo "$b 1 $vcal_mid $([ $b = 0 ] && echo 3e-9 || echo 2e-9) $(awk -v b=$b 'BEGIN { print (b < 4 ? 3.0e-9 : (b < 10 ? 2.4e-9 : 1.6e-9)) }') 4"
+  echo "$b 1 $vcal_mid $([ $b = 0 ] && echo 3e-9 || echo 2e-9) $(awk -v b=$b 'BEGIN { print (b < 4 ? 3.4e-9 : (b < 10 ? 2.6e-9 : 1.8e-9)) }') 4"
 done | ring_deck ring_search ring "$vcal_mid" "$rvcal"
 run_deck ring_search || fail "ring search deck failed"
 wait $p2 || fail "pump, precharge or prescaler deck failed"
 
 # Curves of the band nearest the spread's centre and its two neighbours, 7 points from 0.20
-# to 0.50 V, each window long enough for 6 periods at 85 % of the band's mid frequency.
+# to 0.50 V, each window long enough for 8.5 periods at 85 % of the band's mid frequency.
 centre=$(awk '$1 == "meas:" && $2 == "ring" { d = $5 / 4.9875e9; d = d > 1 ? d : 1 / d; if (best == "" || d < best) { best = d; b = $3 } } END { print b }' ring_search.log)
 [ -n "$centre" ] || fail "ring search deck gave no bands"
 curve_segments() {
@@ -459,7 +460,7 @@ curve_segments() {
   local f
   f=$(awk -v b=$b '$1 == "meas:" && $2 == "ring" && $3 == b { print $5 }' ring_search.log)
   for v in 0.20 0.25 0.30 0.35 0.40 0.45 0.50; do
-    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.5e-9 %.4g 6\n", b, v, 7.5 / (0.85 * f) }'
+    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.5e-9 %.4g 6\n", b, v, 8.5 / (0.85 * f) }'
   done | awk 'NR == 1 { $4 = "1.5e-9" } { print }'
 }
 lo=$((centre > 0 ? centre - 1 : centre))

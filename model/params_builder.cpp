@@ -222,6 +222,9 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
     if (!curve.count(b) && v.size() != 1)
       throw std::runtime_error("ring band " + std::to_string(b) + " given twice");
     std::sort(v.begin(), v.end());
+    for (size_t i = 1; i < v.size(); ++i)
+      if (!(v[i].second > v[i - 1].second))
+        throw std::runtime_error("ring band " + std::to_string(b) + " does not rise with vctrl");
     for (const auto &x : v) {
       p.ring[b].vctrl.push_back(x.first);
       p.ring[b].freq.push_back(x.second);

@@ -454,6 +454,10 @@ void test_build()
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
   expect_throw([&] { build_params(drop("ring 12"), "t", 300e6, 0.7); }, "missing band fails");
+  std::string dip = good;
+  size_t at       = dip.find("curve 9 0.35");
+  dip.replace(at, dip.find('\n', at) - at, "curve 9 0.35 4.0e9");
+  expect_throw([&] { build_params(dip, "t", 300e6, 0.7); }, "curve that dips fails");
   std::string garbled = good;
   garbled.replace(garbled.find("vcal_res 55000"), 14, "vcal_res 55k");
   expect_throw([&] { build_params(garbled, "t", 300e6, 0.7); }, "garbled figure fails");
