@@ -9,20 +9,20 @@
 * ==========================================================================================
 Nenn    enb     en      vss     vss     nmos_lvt    nfin=1              $ static logic, minimum
 Nenp    enb     en      vdd     vdd     pmos_lvt    nfin=1              $ static logic, minimum
-Nfoot   vsse    en      vss     vss     nmos_lvt    nfin=32             $ 3 uA of taps, drop 0.5 mV
-Nhead   vdde    enb     vdd     vdd     pmos_lvt    nfin=16             $ 0.6 uA of ladder, drop 0.3 mV
+Nfoot   vsse    en      vss     vss     nmos_lvt    nfin=64             $ 3 uA of taps, drop 0.2 mV
+Nhead   vdde    enb     vdd     vdd     pmos_lvt    nfin=32             $ 0.6 uA of ladder, drop 0.1 mV
 
 * ==========================================================================================
 * Tap string
 * ==========================================================================================
-* Taps at 22, 30, 35, 42 and 48 seventieths of the supply. The 245 k total keeps vcal's
-* source near 55 k, so the ring's gates settle in a few nanoseconds.
-Rs5     vdd     hi      {77k*rspread}
-Rs4     hi      ref     {21k*rspread}
+* Taps at 20, 30, 35, 42 and 50 seventieths of the supply. The 245 k total keeps vcal's
+* source near 61 k, so the ring's gates settle in a few nanoseconds.
+Rs5     vdd     hi      {70k*rspread}
+Rs4     hi      ref     {28k*rspread}
 Rs3     ref     mid     {24.5k*rspread}
 Rs2     mid     kref    {17.5k*rspread}
-Rs1     kref    lo      {28k*rspread}
-Rs0     lo      vsse    {77k*rspread}
+Rs1     kref    lo      {35k*rspread}
+Rs0     lo      vsse    {70k*rspread}
 
 * ==========================================================================================
 * Amplifier bias
@@ -32,7 +32,7 @@ Rbias   nb      nbs     {220k*rspread}
 Nbsw    nbs     en      vss     vss     nmos_lvt    nfin=2              $ switch, drop negligible
 Nbof    nb      en      vdd     vdd     pmos_lvt    nfin=1              $ parks the tails off
 Nbm     nbn     nb      vdd     vdd     pmos_lvt    nfin=1              $ copy for the nmos tail
-Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=40n    $ long for a matched tail copy
+Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=160n   $ long for matched tail copies
 
 * ==========================================================================================
 * Unit current
@@ -40,63 +40,75 @@ Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=40n    $ long f
 * The amplifier holds r at kref, so the unit current is 3/7 of VDD over Rb and follows the
 * filter resistor's spread.
 Nut     t1      nb      vdd     vdd     pmos_lvt    nfin=1              $ 2 uA tail
-Nui1    d1      r       t1      vdd     pmos_lvt    nfin=2     l=40n    $ long for gain at 0.3 V headroom
-Nui2    vg      kref    t1      vdd     pmos_lvt    nfin=2     l=40n    $ matched to Nui1
-Nul1    d1      d1      vss     vss     nmos_rvt    nfin=1     l=40n    $ d1 near vg, low offset
-Nul2    vg      d1      vss     vss     nmos_rvt    nfin=1     l=40n    $ matched to Nul1
-Nref    r       vg      vdd     vdd     pmos_lvt    nfin=2              $ 10 uA, same drain voltage as the output
-Rb      r       vss     {30k*rspread}
-Nout    ibias   vg      vdd     vdd     pmos_lvt    nfin=2              $ 1 to 1 copy into the pump
+Nui1    d1      r       t1      vdd     pmos_slvt   nfin=4     l=160n   $ low threshold leaves the tail 0.2 V
+Nui2    vg      kref    t1      vdd     pmos_slvt   nfin=4     l=160n   $ matched to Nui1
+Nul1    d1      d1      vss     vss     nmos_lvt    nfin=2     l=160n   $ long for gain, d1 near vg
+Nul2    vg      d1      vss     vss     nmos_lvt    nfin=2     l=160n   $ matched to Nul1
+Nref    r       vg      vdd     vdd     pmos_rvt    nfin=4     l=40n    $ 3 uA a fin, moderate inversion, vg low
+Rb      r       vss     {25.4k*rspread}
+Nout    ibias   vg      vdd     vdd     pmos_rvt    nfin=4     l=40n    $ 1 to 1 copy into the pump
 Ngof    vg      en      vdd     vdd     pmos_lvt    nfin=1              $ ibias off when disabled
 * dominant pole of the unit loop
 Cvg     vg      vdd     {20f*cspread}
 
 * ==========================================================================================
-* Precharge tap
+* Precharge tap ladder
 * ==========================================================================================
 * An R-2R ladder driven by the inverted code feeds the summing node of an inverting amplifier
-* held at the ref tap, which maps code 0 to 31 onto 2/7 to 5/7 of VDD. At 0.42 V an nmos pair
-* keeps 0.14 V on its tail and 0.23 V on itself at ss.
-Nd4n    l4      vsel6   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd4p    l4      vsel6   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd3n    l3      vsel5   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd3p    l3      vsel5   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd2n    l2      vsel4   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd2p    l2      vsel4   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd1n    l1      vsel3   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd1p    l1      vsel3   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Nd0n    l0      vsel2   vss     vss     nmos_lvt    nfin=1              $ on-resistance 0.3 % of 2R
-Nd0p    l0      vsel2   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
-Rl4     l4      sum     {2meg*rspread}
+* held at the ref tap, which maps code 0 to 127 onto 2/7 to 5/7 of VDD.
+Nd6n    l6      vsel6   vss     vss     nmos_lvt    nfin=2              $ on-resistance 0.2 % of 2R
+Nd6p    l6      vsel6   vdde    vdd     pmos_lvt    nfin=4              $ twice the nfet, equal edges
+Nd5n    l5      vsel5   vss     vss     nmos_lvt    nfin=2              $ on-resistance 0.2 % of 2R
+Nd5p    l5      vsel5   vdde    vdd     pmos_lvt    nfin=4              $ twice the nfet, equal edges
+Nd4n    l4      vsel4   vss     vss     nmos_lvt    nfin=1              $ lower bits weigh less
+Nd4p    l4      vsel4   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd3n    l3      vsel3   vss     vss     nmos_lvt    nfin=1              $ lower bits weigh less
+Nd3p    l3      vsel3   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd2n    l2      vsel2   vss     vss     nmos_lvt    nfin=1              $ lower bits weigh less
+Nd2p    l2      vsel2   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd1n    l1      vsel1   vss     vss     nmos_lvt    nfin=1              $ lower bits weigh less
+Nd1p    l1      vsel1   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Nd0n    l0      vsel0   vss     vss     nmos_lvt    nfin=1              $ lower bits weigh less
+Nd0p    l0      vsel0   vdde    vdd     pmos_lvt    nfin=2              $ twice the nfet, equal edges
+Ntm     lt      vdd     vss     vss     nmos_lvt    nfin=1              $ matches a leg's low switch
+Rl6     l6      sum     {2meg*rspread}
+Rl5     l5      n5      {2meg*rspread}
+Rl4     l4      n4      {2meg*rspread}
 Rl3     l3      n3      {2meg*rspread}
 Rl2     l2      n2      {2meg*rspread}
 Rl1     l1      n1      {2meg*rspread}
 Rl0     l0      n0      {2meg*rspread}
-Rt0     n0      vss     {2meg*rspread}
+Rt0     lt      n0      {2meg*rspread}
 Rr0     n0      n1      {1meg*rspread}
 Rr1     n1      n2      {1meg*rspread}
 Rr2     n2      n3      {1meg*rspread}
-Rr3     n3      sum     {1meg*rspread}
-* Rf is 0.4450 of the ladder's R and 0.3823 of Rx. The exact map needs 0.4424 and 0.3779, and
-* the difference centres the amplifier's offset to within 2 mV over the corners.
-Rf      vpre    sum     {445.0k*rspread}
-Rx      sum     vdde    {1164.0k*rspread}
+Rr3     n3      n4      {1meg*rspread}
+Rr4     n4      n5      {1meg*rspread}
+Rr5     n5      sum     {1meg*rspread}
+* The exact map needs Rf at 3/7 * 128/127 of the ladder's R and 0.3622 of Rx. Rf sits 0.4 %
+* higher and Rx 0.5 % higher, which centres the buffer's finite gain error over the corners.
+Rf      vpre    sum     {433.6k*rspread}
+Rx      sum     vdde    {1199.0k*rspread}
 
-* buffer input stage
-Ntl     t2      nbn     vss     vss     nmos_lvt    nfin=10    l=40n    $ 20 uA tail
-Nia     da      sum     t2      vss     nmos_lvt    nfin=8     l=40n    $ subthreshold pair, gm for 100 MHz
-Nib     x       ref     t2      vss     nmos_lvt    nfin=8     l=40n    $ matched to Nia
-Nla     da      da      vdd     vdd     pmos_slvt   nfin=2     l=40n    $ low threshold holds da near x, low offset
-Nlb     x       da      vdd     vdd     pmos_slvt   nfin=2     l=40n    $ matched to Nla
-Nxof    x       en      vdd     vdd     pmos_lvt    nfin=1              $ pulls vpre low when disabled
-* Miller capacitor, sized for the fastest settle into 144 pF at ss
-Cc      x       vpre    {150f*cspread}
+* ==========================================================================================
+* Precharge tap buffer
+* ==========================================================================================
+* input stage
+Ntl     t2      nbn     vss     vss     nmos_lvt    nfin=15    l=160n   $ 27 uA tail
+Nia     da      sum     t2      vss     nmos_slvt   nfin=24    l=160n   $ long for gain, low threshold for the tail
+Nib     x       ref     t2      vss     nmos_slvt   nfin=24    l=160n   $ matched to Nia
+Nla     da      da      vdd     vdd     pmos_lvt    nfin=48    l=160n   $ long for gain, same density as the pull-up
+Nlb     x       da      vdd     vdd     pmos_lvt    nfin=48    l=160n   $ matched to Nla
+* Miller capacitor
+Cc      x       vpre    {225f*cspread}
 
-* class AB output stage
-* Both gates on x. High-threshold devices idle near 1.5 uA a fin at mid-rail and pass ten
-* times that fully driven, so C1 slews at about a milliampere on 0.19 mA of idle current.
-Nmp     vpre    x       vdd     vdd     pmos_rvt    nfin=120            $ 1 mA into 0.5 V at ss
-Nmn     vpre    x       vss     vss     nmos_rvt    nfin=60             $ 1 mA out of 0.2 V at ss
+* output stage
+* The pull-up is a scaled copy of the load, so x sits at da when idle and the pair carries no
+* systematic offset. The pull-down is a class A copy of the tail bias, because a pull-down
+* coupled from x kept a charge that moved vpre by millivolts for a microsecond after each step.
+Nmp     vpre    x       vdd     vdd     pmos_lvt    nfin=528   l=80n    $ 22 times the load current, 300 uA idle
+Nmn     vpre    nbn     vss     vss     nmos_lvt    nfin=165   l=160n   $ 300 uA slews C1 0.3 V in 130 ns
+Nxof    x       en      vdd     vdd     pmos_lvt    nfin=1              $ pull-up off when disabled
 
 * ==========================================================================================
 * Calibration taps
@@ -106,7 +118,7 @@ Nc0p    c0b     csel0   vdd     vdd     pmos_lvt    nfin=1              $ static
 Nc1n    c1b     csel1   vss     vss     nmos_lvt    nfin=1              $ static logic, minimum
 Nc1p    c1b     csel1   vdd     vdd     pmos_lvt    nfin=1              $ static logic, minimum
 Nslo    m       c0b     lo      vss     nmos_lvt    nfin=2              $ nmos passes the low tap well
-Nsmid   m       c0b     mid     vdd     pmos_lvt    nfin=2              $ 0.35 V of drive, 55 k tap dominates
+Nsmid   m       c0b     mid     vdd     pmos_lvt    nfin=2              $ 0.35 V of drive, 61 k tap dominates
 Nsm     vcal    c1b     m       vss     nmos_lvt    nfin=2              $ nmos passes the middle path at 0.35 V
 Nshi    vcal    c1b     hi      vdd     pmos_lvt    nfin=2              $ pmos passes the high tap well
 
@@ -124,11 +136,14 @@ Canbn   nbn     vss     1f
 Cat1    t1      vss     1f
 Cad1    d1      vss     1f
 Car     r       vss     1f
+Cal6    l6      vss     1f
+Cal5    l5      vss     1f
 Cal4    l4      vss     1f
 Cal3    l3      vss     1f
 Cal2    l2      vss     1f
 Cal1    l1      vss     1f
 Cal0    l0      vss     1f
+Calt    lt      vss     1f
 Cat2    t2      vss     1f
 Cada    da      vss     1f
 Cac0b   c0b     vss     1f
@@ -151,11 +166,16 @@ Ct1     t1      vss     {cwire}
 Cd1     d1      vss     {cwire}
 Cvgw    vg      vss     {cwire}
 Cr      r       vss     {cwire}
+Cl6     l6      vss     {cwire}
+Cl5     l5      vss     {cwire}
 Cl4     l4      vss     {cwire}
 Cl3     l3      vss     {cwire}
 Cl2     l2      vss     {cwire}
 Cl1     l1      vss     {cwire}
 Cl0     l0      vss     {cwire}
+Clt     lt      vss     {cwire}
+Cn5     n5      vss     {cwire}
+Cn4     n4      vss     {cwire}
 Cn3     n3      vss     {cwire}
 Cn2     n2      vss     {cwire}
 Cn1     n1      vss     {cwire}
@@ -168,4 +188,3 @@ Cc0b    c0b     vss     {cwire}
 Cc1b    c1b     vss     {cwire}
 Cm      m       vss     {cwire}
 .ends bias
-

@@ -16,7 +16,9 @@ Vb3     band3  0  {vdd}
 Vb2     band2  0  0
 Vb1     band1  0  0
 Vb0     band0  0  0
-Vvs4    vsel4  0  {vdd}
+Vvs6    vsel6  0  {vdd}
+Vvs5    vsel5  0  0
+Vvs4    vsel4  0  0
 Vvs3    vsel3  0  0
 Vvs2    vsel2  0  0
 Vvs1    vsel1  0  0
@@ -39,9 +41,7 @@ Vcs0    csel0  0  PWL(0 0 30n 0 {30n+tedge} {vdd} 50n {vdd} {50n+tedge} 0 70n 0 
 * ================================================================================================
 * Blocks
 * ================================================================================================
-Vlsb1   vlsb1   0       0
-Vlsb0   vlsb0   0       0
-Xbias   en ibias vpre vcal vsel4 vsel3 vsel2 vsel1 vsel0 vlsb1 vlsb0 csel1 csel0 vdd 0   bias
+Xbias   en ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0   bias
 Xcp     up upb dn dnb trim2 trim1 trim0 ibias vctrl cpen vdd 0             cp
 Xlpf    vctrl vpre pchg vdd 0                                             lpf
 Xvco    vctrl vcal cal band3 band2 band1 band0 en ring vdd 0              vco
