@@ -12,8 +12,8 @@ bias bench
 * Both copies are enabled from the start. The settling copy steps csel low, high, low, mid at
 * 0, 30, 60 and 90 ns, and the code 0, 127, 0, 63, 64 at 0, 100, 400, 700 and 1000 ns.
 Vsup    vdd     0       {vdd}
-Vir     ir      0       {3*vdd/7}
-Rir     ir      0       {25.4k*rspread}
+Vir     nir     0       {3*vdd/7}
+Rir     nir     0       {25.4k*rspread}
 Vsups   vdds    0       {vdd}
 Vcp     vddc    0       {vdd}
 Ven     en      0       {vdd}
@@ -106,7 +106,7 @@ set pl = $curplot
 setplot const
 let vd = {$pl}.vdop
 let ib = {$pl}.ibop
-let ir = {$pl}.irop
+let iideal = {$pl}.irop
 let vcl = {$pl}.vlop
 destroy $pl
 let ok = 1
@@ -259,7 +259,7 @@ if tend > 1299n
   end
   if ib > 0
     let iunit_ua = ib*1e6
-    let iunit_err_pct = (-ib/ir - 1)*100
+    let iunit_err_pct = (-ib/iideal - 1)*100
   end
   if isup < 0
     let power_mw = -isup*vd*1e3
