@@ -83,9 +83,11 @@ run_deck() {
 # ==========================================================================================
 # Bias taps and filter
 # ==========================================================================================
-# DC runs of the bias block feeding the idle pump, with the filter precharging to vpre. A swept
-# source decodes into the vsel pins, each through its 2 kohm, so that each code starts from
-# the last one's solution. Every csel code gives vcal,
+# DC runs of the bias block feeding the idle pump, with the filter precharging to vpre. A
+# source decodes into the vsel pins, each through its 2 kohm. vpre is run at code 0, at each
+# single bit, and at 63 and 127 to check that the bits add, each from a fresh operating
+# point: a sweep or a run from the last code's solution can stall at some codes (87 at tt).
+# Every csel code gives vcal,
 # which loads only gates, and 1 uA drawn from vcal gives the tap's resistance. A small-signal run of the filter alone gives R, C1
 # and C2 with its switches' loads.
 code_pin() {
@@ -99,7 +101,8 @@ bias_deck() {
   {
     deck_head "bias taps, pump currents and filter values for the loop model"
     echo ".csparam vddc={vdd}"
-    echo "Vcode vcode 0 64"
+    echo ".param code=64"
+    echo "Vcode vcode 0 {code}"
     logic_pin en_bias "{vdd}"
     for b in 6 5 4 3 2 1 0; do code_pin vsel$b vcode $b; done
     logic_pin trim2 "{vdd}"
@@ -126,15 +129,20 @@ bias_deck() {
     echo "Xalpf avctrl avpre apchg vdd 0 lpf"
     echo ".control"
     echo "let keep = vector(8)"
-    echo "dc vcode 0 127 1"
+    echo "compose codes values 0 1 2 4 8 16 32 64 63 127"
     echo "let k = 0"
-    echo "while k < 128"
-    echo "  let vp = v(vpre)[k]"
-    echo "  echo \"meas: vpre_code \$&k \$&vp\""
+    echo "while k < length(codes)"
+    echo "  let c = codes[k]"
+    echo "  alterparam code = \$&c"
+    echo "  reset"
+    echo "  op"
+    echo "  let vp = v(vpre)"
+    echo "  echo \"meas: vpre_code \$&c \$&vp\""
+    echo "  destroy all"
     echo "  let k = k + 1"
     echo "end"
-    echo "destroy all"
-    echo "alter vcode dc = 64"
+    echo "alterparam code = 64"
+    echo "reset"
     echo "let k = 0"
     echo "while k < 3"
     echo "  let c1 = floor(k/2)"

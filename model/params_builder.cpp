@@ -20,8 +20,9 @@ namespace {
 // Residuals of the precharge below this share of the step are the solver's, not the circuit's
 const double kResidualFloor = 2e-3;
 
-// vpre taps
-const int kVselCodes = 128;
+// vpre taps, and the largest miss of the bits' sum at the checked codes in LSBs
+const int    kVselCodes = 128;
+const double kTapCheck  = 0.5;
 
 // The second prescaler run must give 17 and then 16 periods, within this many periods
 const double kModulusSlack = 0.2;
@@ -137,16 +138,22 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
   p.fref   = fref;
   p.vdd    = vdd;
 
-  // precharge taps
-  p.vpre.assign(kVselCodes, NAN);
-  std::set<int> taps;
+  // precharge taps from code 0 and the single bits, checked at the codes with most bits
+  std::map<int, double> tap;
   for (const auto &r : table("vpre_code", 2)) {
     int k = code(r[0], 0, kVselCodes - 1, "vpre_code");
-    if (!taps.insert(k).second) throw std::runtime_error("vpre code given twice");
-    p.vpre[k] = r[1];
+    if (!tap.emplace(k, r[1]).second) throw std::runtime_error("vpre code given twice");
   }
-  if (static_cast<int>(taps.size()) != kVselCodes)
-    throw std::runtime_error("vpre needs all " + std::to_string(kVselCodes) + " codes");
+  for (int k : {0, 1, 2, 4, 8, 16, 32, 64, 63, 127})
+    if (!tap.count(k)) throw std::runtime_error("vpre code " + std::to_string(k) + " missing");
+  p.vpre.assign(kVselCodes, tap[0]);
+  for (int k = 0; k < kVselCodes; ++k)
+    for (int bit = 0; bit < 7; ++bit)
+      if (k & (1 << bit)) p.vpre[k] += tap[1 << bit] - tap[0];
+  double lsb = (tap[127] - tap[0]) / 127;
+  for (int k : {63, 127})
+    if (!(std::fabs(p.vpre[k] - tap[k]) <= kTapCheck * std::fabs(lsb)))
+      throw std::runtime_error("vpre bits do not add at code " + std::to_string(k));
   std::set<int> seen;
   auto &vcal = table("vcal", 2);
   if (vcal.size() != 3) throw std::runtime_error("vcal needs the low, mid and high taps");

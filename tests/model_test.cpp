@@ -406,7 +406,8 @@ std::string measured_text()
 {
   std::ostringstream t;
   t.precision(10);
-  for (int c = 0; c < 128; ++c) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
+  const int codes[] = {0, 1, 2, 4, 8, 16, 32, 64, 63, 127};
+  for (int c : codes) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
   t << "vcal 0 0.2\nvcal 1 0.35\nvcal 2 0.5\nvcal_res 55000\n";
   t << "filter 1900 1.26e-10 6e-12\n";
   t << "pchg_residual 10e-9 " << 0.35 - 0.35 * std::exp(-1.0) << " 0.35\n";
@@ -432,7 +433,7 @@ std::string measured_text()
 void test_build()
 {
   BlockParams p = build_params(measured_text(), "test", 300e6, 0.7);
-  expect_near(p.vpre[5], 0.2 + 0.3 * 5 / 127.0, 1e-9, "vpre low code");
+  expect_near(p.vpre[5], 0.2 + 0.3 * 5 / 127.0, 1e-9, "vpre from its bits");
   expect_near(p.vpre[100], 0.2 + 0.3 * 100 / 127.0, 1e-9, "vpre high code");
   expect_near(p.c1, 120e-12, 1e-9, "C1 from the total");
   expect_near(p.r_pchg1 * p.c1, 10e-9, 1e-6, "precharge time constant");
@@ -463,6 +464,10 @@ void test_build()
   expect_throw([&] { build_params(garbled, "t", 300e6, 0.7); }, "garbled figure fails");
   expect_throw([&] { build_params(good + "vpre_code 63 0.35\n", "t", 300e6, 0.7); },
                "repeated vpre code fails");
+  std::string bent = good;
+  size_t bend      = bent.find("vpre_code 63 ");
+  bent.replace(bend, bent.find('\n', bend) - bend, "vpre_code 63 0.40");
+  expect_throw([&] { build_params(bent, "t", 300e6, 0.7); }, "vpre bits not adding fails");
   std::string sixteen = good;
   sixteen.replace(sixteen.find("presc_run2 1.5 2.29e-9 5.69e-9"), 30, "presc_run2 1.5 2.29e-9 5.49e-9");
   expect_throw([&] { build_params(sixteen, "t", 300e6, 0.7); }, "mc high ignored fails");
