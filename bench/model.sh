@@ -487,6 +487,8 @@ wait $p6 || fail "ring curve deck failed"
 # ==========================================================================================
 cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve_a.log ring_curve_b.log |
   sed -n 's/^meas: //p' > measured.txt
-"$builder" measured.txt --source "$corner ${temp}C $(basename "$netlist")" --fref 300e6 \
+blocks=$(git -C "$root" log -1 --format=%h -- analog 2> /dev/null || true)
+[ -n "$(git -C "$root" status --porcelain -- analog 2> /dev/null)" ] && blocks="$blocks with local changes"
+"$builder" measured.txt --source "$corner ${temp}C, analog/ at ${blocks:-an unknown version}" --fref 300e6 \
   --vdd "$vdd" > params.txt || fail "could not build the block parameters"
 "$bench" params.txt

@@ -330,13 +330,16 @@ int main(int argc, char **argv)
 
     // count gate phase over both targets
     int phases = quick ? 2 : 8;
+    double one_case_cpu = -1;
     Case worst_case = targets[0];
     double worst_cold = -1;
     for (const Case &t : targets) {
       for (int k = 0; k < phases; ++k) {
         Case c        = t;
         c.count_phase = 2.0 * k / phases;
+        double c0     = cpu_seconds();
         Outcome o     = run_case(p, c, true);
+        if (one_case_cpu < 0) one_case_cpu = cpu_seconds() - c0;
         record(c, o);
         double key = std::isfinite(o.cold_us) ? o.cold_us : 1e9;
         if (key > worst_cold) {
@@ -375,6 +378,8 @@ int main(int argc, char **argv)
     }
 
     std::printf("model block parameters: %s\n", p.source.c_str());
+    std::printf("one case (cold lock, standby and relock, %.1f us): %.3f s of CPU\n",
+                (kColdRun + kStandbyRun + kRelockRun) * 1e6, one_case_cpu);
     std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s), "
                 "divider ending each cycle at the programmed mean ratio\n",
                 kTolPpm, g_lock_window);
