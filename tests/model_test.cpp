@@ -282,7 +282,7 @@ std::string params_text(int first_band_points)
   std::ostringstream t;
   t.precision(10);
   t << "source = test\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\nc1 = 120e-12\nc2 = 6e-12\n"
-    << "r_pchg1 = 300\nr_pchg2 = 2000\npfd_reset_delay = 40e-12\npresc_latency = 60e-12\n"
+    << "r_pchg1 = 300\nr_pchg2 = 6000\npfd_reset_delay = 40e-12\npresc_latency = 60e-12\n"
     << "presc_first = 17\nmc_sample_cycles = 6.5\nvcal_low = 0.2\nvcal_mid = 0.35\n"
     << "vcal_high = 0.5\n";
   for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
@@ -475,6 +475,56 @@ void test_build()
                "repeated filter fails");
 }
 
+// Test overrides: bias on, precharge to code 100 with no pump. Both nodes share one time
+// constant in the model, so vctrl follows vpre (1 - exp(-t / tau)) from 0 V.
+double first_time(PllModel &m, const std::function<bool(const LogicOutputs &)> &when)
+{
+  for (int i = 0; i < 200000; ++i) {
+    if (when(m.outputs())) return m.time();
+    m.run_for(1e-12);
+  }
+  throw std::runtime_error("output never changed");
+}
+
+void test_model_precharge()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  PllModel m(p);
+  m.write_reg(0x5, 0x80 | 100);
+  m.write_reg(0x6, 0x81);
+  m.write_reg(0x7, 0x80 | 0x10 | 0x01);
+  double t0  = first_time(m, [](const LogicOutputs &o) { return o.pchg && o.en_bias; });
+  double tau = p.r_pchg1 * p.c1;
+  m.run_for(tau - (m.time() - t0));
+  expect_near(m.vctrl(), p.vpre[100] * (1 - std::exp(-1.0)), 2e-3, "precharge after tau");
+  m.run_for(20 * tau);
+  expect_near(m.vctrl(), p.vpre[100], 1e-6, "precharge settled");
+  expect_near(m.vc1(), p.vpre[100], 1e-6, "precharge of C1");
+}
+
+// Test overrides: bias, pump and detector on, prescaler off, so the first reference edge
+// leaves up high for good. With I into vctrl from rest, vctrl = I t / Ct +
+// I R (C1 / Ct)^2 (1 - exp(-t / tau)), tau = R C1 C2 / Ct.
+void test_model_pump()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  PllModel m(p);
+  m.write_reg(0x2, 0x80 | 5);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x10 | 0x20);
+  first_time(m, [&](const LogicOutputs &o) { return o.en_cp && o.en_pfd; });
+  // up rises on a reference edge, found here within a step of 1 ps
+  double tu   = first_time(m, [&](const LogicOutputs &) { return m.up(); });
+  double edge = std::floor(tu * p.fref) / p.fref;
+  double span = 20e-9;
+  m.run_for(span - (m.time() - edge));
+  double i   = p.i_up[5];
+  double ct  = p.c1 + p.c2;
+  double tau = p.r_filter * p.c1 * p.c2 / ct;
+  double want = i * span / ct + i * p.r_filter * std::pow(p.c1 / ct, 2) * (1 - std::exp(-span / tau));
+  expect(m.up() && !m.dn(), "up alone while the prescaler is off");
+  expect_near(m.vctrl(), want, 2e-3, "pump ramp into the filter");
+}
+
 }  // namespace
 
 int main()
@@ -485,6 +535,7 @@ int main()
       {"spread", test_spread},             {"worst", test_worst},
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
+      {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
   };
   for (const auto &g : groups) {
     try {
