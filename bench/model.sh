@@ -85,8 +85,9 @@ run_deck() {
 # ==========================================================================================
 # DC runs of the bias block feeding the idle pump, with the filter precharging to vpre. A
 # source decodes into the vsel pins, each through its 2 kohm. vpre is run at code 0, at each
-# single bit, and at 63 and 127 to check that the bits add, each from a fresh operating
-# point: a sweep or a run from the last code's solution can stall at some codes (87 at tt).
+# single bit, and at 3 and 96 to check that the bits add, each from a fresh operating point
+# near the tap's nominal voltage. The bias block's operating point does not converge at some
+# codes with many bits set (87 at tt and 25 C, 127 at tt and 125 C), nor in a sweep.
 # Every csel code gives vcal,
 # which loads only gates, and 1 uA drawn from vcal gives the tap's resistance. A small-signal run of the filter alone gives R, C1
 # and C2 with its switches' loads.
@@ -103,6 +104,7 @@ bias_deck() {
     echo ".csparam vddc={vdd}"
     echo ".param code=64"
     echo "Vcode vcode 0 {code}"
+    echo ".nodeset v(vpre)={vdd*(2 + 3*code/127)/7}"
     logic_pin en_bias "{vdd}"
     for b in 6 5 4 3 2 1 0; do code_pin vsel$b vcode $b; done
     logic_pin trim2 "{vdd}"
@@ -129,7 +131,7 @@ bias_deck() {
     echo "Xalpf avctrl avpre apchg vdd 0 lpf"
     echo ".control"
     echo "let keep = vector(8)"
-    echo "compose codes values 0 1 2 4 8 16 32 64 63 127"
+    echo "compose codes values 0 1 2 4 8 16 32 64 3 96"
     echo "let k = 0"
     echo "while k < length(codes)"
     echo "  let c = codes[k]"
@@ -434,35 +436,10 @@ ring_deck() {
 }
 
 # ==========================================================================================
-# Runs
+# Ring curves
 # ==========================================================================================
-# Two ngspice processes at a time. The ring decks need the bias block's vcal.
-bias_deck
-pump_deck
-pchg_deck
-presc_deck
-run_deck bias &
-p1=$!
-{ run_deck pump && run_deck pchg && run_deck presc; } &
-p2=$!
-wait $p1 || fail "bias deck failed"
-
-vcal_mid=$(awk '$1 == "meas:" && $2 == "vcal" && $3 == 1 { print $4 }' bias.log)
-rvcal=$(awk '$1 == "meas:" && $2 == "vcal_res" { print $3 }' bias.log)
-[ -n "$vcal_mid" ] && [ -n "$rvcal" ] || fail "bias deck gave no vcal"
-
-# Bands in ascending order, each window long enough for 6.5 periods down to 1.9 GHz. A band
-# change floats a plate of the bank, which takes 2 ns to settle, and the ring's start 3 ns.
-for b in $(seq 0 15); do
-  echo "$b 1 $vcal_mid $([ $b = 0 ] && echo 3e-9 || echo 2e-9) $(awk -v b=$b 'BEGIN { print (b < 4 ? 3.4e-9 : (b < 10 ? 2.6e-9 : 1.8e-9)) }') 4"
-done | ring_deck ring_search ring "$vcal_mid" "$rvcal"
-run_deck ring_search || fail "ring search deck failed"
-wait $p2 || fail "pump, precharge or prescaler deck failed"
-
-# Curves of the band nearest the spread's centre and its two neighbours, 7 points from 0.20
-# to 0.50 V, each window long enough for 8.5 periods at 85 % of the band's mid frequency.
-centre=$(awk '$1 == "meas:" && $2 == "ring" { d = $5 / 4.9875e9; d = d > 1 ? d : 1 / d; if (best == "" || d < best) { best = d; b = $3 } } END { print b }' ring_search.log)
-[ -n "$centre" ] || fail "ring search deck gave no bands"
+# Curve of one band, 7 points from 0.20 to 0.50 V, each window long enough for 8.5 periods
+# at 85 % of the band's mid frequency from the search table.
 curve_segments() {
   local b=$1
   local f
@@ -471,24 +448,66 @@ curve_segments() {
     awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.5e-9 %.4g 6\n", b, v, 8.5 / (0.85 * f) }'
   done | awk 'NR == 1 { $4 = "1.5e-9" } { print }'
 }
-lo=$((centre > 0 ? centre - 1 : centre))
-hi=$((centre < 15 ? centre + 1 : centre))
-{ curve_segments $lo; [ $hi != $centre ] && curve_segments $hi; true; } | ring_deck ring_curve_a curve "$vcal_mid" "$rvcal"
-curve_segments $centre | ring_deck ring_curve_b curve "$vcal_mid" "$rvcal"
-run_deck ring_curve_a &
-p5=$!
-run_deck ring_curve_b &
-p6=$!
-wait $p5 || fail "ring curve deck failed"
-wait $p6 || fail "ring curve deck failed"
 
 # ==========================================================================================
-# Parameters and the model
+# Runs
 # ==========================================================================================
-cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve_a.log ring_curve_b.log |
-  sed -n 's/^meas: //p' > measured.txt
-blocks=$(git -C "$root" log -1 --format=%h -- analog 2> /dev/null || true)
-[ -n "$(git -C "$root" status --porcelain -- analog 2> /dev/null)" ] && blocks="$blocks with local changes"
-"$builder" measured.txt --source "$corner ${temp}C, analog/ at ${blocks:-an unknown version}" --fref 300e6 \
-  --vdd "$vdd" > params.txt || fail "could not build the block parameters"
-"$bench" params.txt
+# The run is one function, read whole before it starts, so that an edit of this file cannot
+# reach a run in progress. Two ngspice processes at a time, and the ring decks need the bias
+# block's vcal.
+main() {
+  bias_deck
+  pump_deck
+  pchg_deck
+  presc_deck
+  run_deck bias &
+  local p1=$!
+  { run_deck pump && run_deck pchg && run_deck presc; } &
+  local p2=$!
+  wait $p1 || fail "bias deck failed"
+
+  local vcal_mid rvcal
+  vcal_mid=$(awk '$1 == "meas:" && $2 == "vcal" && $3 == 1 { print $4 }' bias.log)
+  rvcal=$(awk '$1 == "meas:" && $2 == "vcal_res" { print $3 }' bias.log)
+  [ -n "$vcal_mid" ] && [ -n "$rvcal" ] || fail "bias deck gave no vcal"
+
+  # search table, bands in ascending order
+  # Each window is long enough for 6.5 periods down to 1.9 GHz. A band change floats a plate
+  # of the bank, which takes 2 ns to settle, and the ring's start 3 ns.
+  for b in $(seq 0 15); do
+    echo "$b 1 $vcal_mid $([ $b = 0 ] && echo 3e-9 || echo 2e-9) $(awk -v b=$b 'BEGIN { print (b < 4 ? 3.4e-9 : (b < 10 ? 2.6e-9 : 1.8e-9)) }') 4"
+  done | ring_deck ring_search ring "$vcal_mid" "$rvcal"
+  run_deck ring_search || fail "ring search deck failed"
+  wait $p2 || fail "pump, precharge or prescaler deck failed"
+
+  # curves of the band nearest the spread's centre and its two neighbours
+  local centre lo hi
+  centre=$(awk '$1 == "meas:" && $2 == "ring" { d = $5 / 4.9875e9; d = d > 1 ? d : 1 / d; if (best == "" || d < best) { best = d; b = $3 } } END { print b }' ring_search.log)
+  [ -n "$centre" ] || fail "ring search deck gave no bands"
+  lo=$((centre > 0 ? centre - 1 : centre))
+  hi=$((centre < 15 ? centre + 1 : centre))
+  { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi; true; } |
+    ring_deck ring_curve_a curve "$vcal_mid" "$rvcal"
+  curve_segments $centre | ring_deck ring_curve_b curve "$vcal_mid" "$rvcal"
+  run_deck ring_curve_a &
+  local p5=$!
+  run_deck ring_curve_b &
+  local p6=$!
+  wait $p5 || fail "ring curve deck failed"
+  wait $p6 || fail "ring curve deck failed"
+
+  # block parameters and the model
+  local blocks
+  cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve_a.log ring_curve_b.log |
+    sed -n 's/^meas: //p' > measured.txt
+  blocks=$(git -C "$root" log -1 --format=%h -- analog 2> /dev/null || true)
+  if [ -n "$(git -C "$root" status --porcelain -- analog 2> /dev/null)" ]; then
+    blocks="$blocks with local changes"
+  fi
+  "$builder" measured.txt --source "$corner ${temp}C, analog/ at ${blocks:-an unknown version}" \
+    --fref 300e6 --vdd "$vdd" > params.txt || fail "could not build the block parameters"
+  "$bench" params.txt
+}
+
+main
+exit

@@ -138,20 +138,20 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
   p.fref   = fref;
   p.vdd    = vdd;
 
-  // precharge taps from code 0 and the single bits, checked at the codes with most bits
+  // precharge taps from code 0 and the single bits, checked at two codes of two bits each
   std::map<int, double> tap;
   for (const auto &r : table("vpre_code", 2)) {
     int k = code(r[0], 0, kVselCodes - 1, "vpre_code");
     if (!tap.emplace(k, r[1]).second) throw std::runtime_error("vpre code given twice");
   }
-  for (int k : {0, 1, 2, 4, 8, 16, 32, 64, 63, 127})
+  for (int k : {0, 1, 2, 4, 8, 16, 32, 64, 3, 96})
     if (!tap.count(k)) throw std::runtime_error("vpre code " + std::to_string(k) + " missing");
   p.vpre.assign(kVselCodes, tap[0]);
   for (int k = 0; k < kVselCodes; ++k)
     for (int bit = 0; bit < 7; ++bit)
       if (k & (1 << bit)) p.vpre[k] += tap[1 << bit] - tap[0];
-  double lsb = (tap[127] - tap[0]) / 127;
-  for (int k : {63, 127})
+  double lsb = (p.vpre[127] - tap[0]) / 127;
+  for (int k : {3, 96})
     if (!(std::fabs(p.vpre[k] - tap[k]) <= kTapCheck * std::fabs(lsb)))
       throw std::runtime_error("vpre bits do not add at code " + std::to_string(k));
   std::set<int> seen;

@@ -29,7 +29,7 @@ struct PrescalerFit {
 };
 PrescalerFit prescaler_fit(double first_clk, double period, double d1, double d2);
 
-// Lines "vpre_code K V" (codes 0, each single bit, 63 and 127), "vcal K V", "vcal_res R", "filter R CTOT C2", "pchg_residual T V VFIN",
+// Lines "vpre_code K V" (codes 0, each single bit, 3 and 96), "vcal K V", "vcal_res R", "filter R CTOT C2", "pchg_residual T V VFIN",
 // "pulse CODE CYCLE Q WU WD" (three cycles a code), "presc_run1 TREL C0 T D1 D2",
 // "presc_run2 CYCLES E1 E2 E3", "ring BAND V F" (mid tap) and "curve BAND V F". Throws on a missing, repeated or
 // garbled figure, or on a prescaler that does not divide by 16 and 17 as driven.

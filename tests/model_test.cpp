@@ -406,7 +406,7 @@ std::string measured_text()
 {
   std::ostringstream t;
   t.precision(10);
-  const int codes[] = {0, 1, 2, 4, 8, 16, 32, 64, 63, 127};
+  const int codes[] = {0, 1, 2, 4, 8, 16, 32, 64, 3, 96};
   for (int c : codes) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
   t << "vcal 0 0.2\nvcal 1 0.35\nvcal 2 0.5\nvcal_res 55000\n";
   t << "filter 1900 1.26e-10 6e-12\n";
@@ -451,7 +451,7 @@ void test_build()
     return t.erase(a, t.find('\n', a) - a + 1);
   };
   expect_throw([&] { build_params(drop("pulse 3 3"), "t", 300e6, 0.7); }, "missing pulse fails");
-  expect_throw([&] { build_params(drop("vpre_code 127"), "t", 300e6, 0.7); },
+  expect_throw([&] { build_params(drop("vpre_code 96"), "t", 300e6, 0.7); },
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
   expect_throw([&] { build_params(drop("ring 12"), "t", 300e6, 0.7); }, "missing band fails");
@@ -462,11 +462,11 @@ void test_build()
   std::string garbled = good;
   garbled.replace(garbled.find("vcal_res 55000"), 14, "vcal_res 55k");
   expect_throw([&] { build_params(garbled, "t", 300e6, 0.7); }, "garbled figure fails");
-  expect_throw([&] { build_params(good + "vpre_code 63 0.35\n", "t", 300e6, 0.7); },
+  expect_throw([&] { build_params(good + "vpre_code 96 0.35\n", "t", 300e6, 0.7); },
                "repeated vpre code fails");
   std::string bent = good;
-  size_t bend      = bent.find("vpre_code 63 ");
-  bent.replace(bend, bent.find('\n', bend) - bend, "vpre_code 63 0.40");
+  size_t bend      = bent.find("vpre_code 96 ");
+  bent.replace(bend, bent.find('\n', bend) - bend, "vpre_code 96 0.40");
   expect_throw([&] { build_params(bent, "t", 300e6, 0.7); }, "vpre bits not adding fails");
   std::string sixteen = good;
   sixteen.replace(sixteen.find("presc_run2 1.5 2.29e-9 5.69e-9"), 30, "presc_run2 1.5 2.29e-9 5.49e-9");
