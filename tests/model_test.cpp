@@ -500,6 +500,37 @@ void test_model_precharge()
   m.run_for(20 * tau);
   expect_near(m.vctrl(), p.vpre[100], 1e-6, "precharge settled");
   expect_near(m.vc1(), p.vpre[100], 1e-6, "precharge of C1");
+
+  // half an LSB of tap error, one way and the other
+  for (double lsb : {0.5, -0.5}) {
+    m.set_tap_error(lsb);
+    m.run_for(30 * tau);
+    expect_near(m.vctrl(), p.vpre[100] + lsb * p.vpre_lsb(), 1e-6,
+                lsb > 0 ? "tap error high" : "tap error low");
+  }
+}
+
+// Test overrides: bias and ring on with the ring's gate on the high tap, so the ring runs at
+// the band's frequency at vcal high, times the scale, and the scale drifts as set.
+void test_model_ring()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  PllModel m(p);
+  m.write_reg(0x1, 0x80 | 6);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x02);
+  m.write_reg(0x7, 0x80 | 0x02 | (2 << 2) | 0x01);
+  first_time(m, [](const LogicOutputs &o) { return o.en_vco && o.cal && o.csel == 2; });
+  m.run_for(10e-9);
+  double f = p.ring_freq(6, p.vcal[2]);
+  expect_near(m.f_ring(), f, 1e-9, "ring at the high tap");
+  m.set_ring_scale(0.98);
+  expect_near(m.f_ring(), 0.98 * f, 1e-9, "ring 2 % slow");
+  double ph = m.ring_phase();
+  m.run_for(100e-9);
+  expect_near(m.ring_phase() - ph, 0.98 * f * 100e-9, 1e-6, "ring phase over 100 ns");
+  m.set_ring_drift(0.01 / 1e-6);
+  m.run_for(1e-6);
+  expect_near(m.f_ring(), 0.99 * f, 1e-6, "ring drift over 1 us");
 }
 
 // Test overrides: bias, pump and detector on, prescaler off, so the first reference edge
@@ -536,6 +567,7 @@ int main()
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
       {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
+      {"model ring", test_model_ring},
   };
   for (const auto &g : groups) {
     try {
