@@ -37,9 +37,13 @@ const unsigned kCtrl       = 0x0;
 const unsigned kCtrlOn     = 0x03;           // enable, spread
 const unsigned kCtrlSleep  = 0x07;           // enable, spread, standby
 
-// The frequency error is averaged over kLockWindow reference cycles. See the note printed
-// with the figures.
+// reference cycles in the frequency error's average
 int g_lock_window = 1;
+
+// Settling figures come from runs whose divider ends each cycle at the programmed mean ratio,
+// because the first-order modulator alone moves the one-cycle frequency by several hundred
+// ppm. --real-divider keeps the quantised divider for comparison.
+bool g_ideal_divider = true;
 
 double cpu_seconds()
 {
@@ -115,7 +119,7 @@ Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
   m.set_count_phase(c.count_phase);
   m.set_tap_error(c.tap_error);
   m.set_start_phase(c.start_phase);
-  m.set_ideal_divider(true);
+  m.set_ideal_divider(g_ideal_divider);
 
   Outcome o;
   double t_on = next_ref_edge(m);
@@ -288,13 +292,15 @@ void print_worst(const char *name, const char *fmt, const CaseSet &w, pll::Worst
 int main(int argc, char **argv)
 {
   if (argc < 2) {
-    std::fprintf(stderr, "usage: model_bench PARAMS [--quick] [--lock-window N]\n");
+    std::fprintf(stderr, "usage: model_bench PARAMS [--quick] [--lock-window N] [--real-divider]\n");
     return 2;
   }
   bool quick = false;
   for (int i = 2; i < argc; ++i) {
     if (!std::strcmp(argv[i], "--quick")) {
       quick = true;
+    } else if (!std::strcmp(argv[i], "--real-divider")) {
+      g_ideal_divider = false;
     } else if (!std::strcmp(argv[i], "--lock-window") && i + 1 < argc) {
       g_lock_window = std::atoi(argv[++i]);
       if (g_lock_window < 1) {
@@ -380,9 +386,10 @@ int main(int argc, char **argv)
     std::printf("model block parameters: %s\n", p.source.c_str());
     std::printf("one case (cold lock, standby and relock, %.1f us): %.3f s of CPU\n",
                 (kColdRun + kStandbyRun + kRelockRun) * 1e6, one_case_cpu);
-    std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s), "
-                "divider ending each cycle at the programmed mean ratio\n",
-                kTolPpm, g_lock_window);
+    std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s), %s\n",
+                kTolPpm, g_lock_window,
+                g_ideal_divider ? "divider ending each cycle at the programmed mean ratio"
+                                : "divider counting the logic's mc");
     print_worst("bw_mhz", "%.3f", bw, pll::Worst::kFarthestFrom, 4.0, "no loop point");
     print_worst("pm_deg", "%.2f", pm, pll::Worst::kSmallest, 0, "no loop point");
     print_worst("cold_lock_us", "%.3f", cold, pll::Worst::kLargest, 0, "no lock in the run");

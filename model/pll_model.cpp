@@ -438,7 +438,7 @@ struct PllModel::Impl {
           kind   = kRing;
           target = static_cast<double>(last_edge + 1);
         }
-        if (ideal_div && div_running) {
+        if (ideal_div && div_running && ideal_next < static_cast<double>(last_edge + 2)) {
           double td = t + time_to_phase(ideal_next);
           if (td < tn) {
             tn     = td;
