@@ -38,15 +38,18 @@ Nbn     nbn     nbn     vss     vss     nmos_lvt    nfin=1     l=160n   $ long f
 * Unit current
 * ==========================================================================================
 * The amplifier holds r at kref, so the unit current is 3/7 of VDD over Rb and follows the
-* filter resistor's spread.
-Nut     t1      nb      vdd     vdd     pmos_lvt    nfin=1              $ 2 uA tail
-Nui1    d1      r       t1      vdd     pmos_slvt   nfin=4     l=160n   $ low threshold leaves the tail 0.2 V
-Nui2    vg      kref    t1      vdd     pmos_slvt   nfin=4     l=160n   $ matched to Nui1
-Nul1    d1      d1      vss     vss     nmos_lvt    nfin=2     l=160n   $ long for gain, d1 near vg
-Nul2    vg      d1      vss     vss     nmos_lvt    nfin=2     l=160n   $ matched to Nul1
-Nref    r       vg      vdd     vdd     pmos_rvt    nfin=4     l=40n    $ 3 uA a fin, moderate inversion, vg low
-Rb      r       vss     {25.4k*rspread}
-Nout    ibias   vg      vdd     vdd     pmos_rvt    nfin=4     l=40n    $ 1 to 1 copy into the pump
+* filter resistor's spread. Its loads run at the density of Nref, so vg sits near d1 and the
+* amplifier's systematic offset stays below 3 mV. Rd lifts Nref's drain to the pump diode's
+* voltage, so Nout copies at the same drain voltage.
+Nut     t1      nbn     vss     vss     nmos_lvt    nfin=4     l=160n   $ 7 uA tail
+Nui1    d1      r       t1      vss     nmos_slvt   nfin=16    l=80n    $ low threshold leaves the tail 0.13 V
+Nui2    vg      kref    t1      vss     nmos_slvt   nfin=16    l=80n    $ matched to Nui1
+Nul1    d1      d1      vdd     vdd     pmos_rvt    nfin=2     l=40n    $ density of Nref
+Nul2    vg      d1      vdd     vdd     pmos_rvt    nfin=2     l=40n    $ matched to Nul1
+Nref    rd      vg      vdd     vdd     pmos_rvt    nfin=8     l=40n    $ 2 uA a fin, moderate inversion
+Rd      rd      r       {1.5k*rspread}
+Rb      r       vss     {19.2k*rspread}
+Nout    ibias   vg      vdd     vdd     pmos_rvt    nfin=8     l=40n    $ 1 to 1 copy into the pump
 Ngof    vg      en      vdd     vdd     pmos_lvt    nfin=1              $ ibias off when disabled
 * dominant pole of the unit loop
 Cvg     vg      vdd     {20f*cspread}
@@ -136,6 +139,7 @@ Canbn   nbn     vss     1f
 Cat1    t1      vss     1f
 Cad1    d1      vss     1f
 Car     r       vss     1f
+Card    rd      vss     1f
 Cal6    l6      vss     1f
 Cal5    l5      vss     1f
 Cal4    l4      vss     1f
@@ -166,6 +170,7 @@ Ct1     t1      vss     {cwire}
 Cd1     d1      vss     {cwire}
 Cvgw    vg      vss     {cwire}
 Cr      r       vss     {cwire}
+Crd     rd      vss     {cwire}
 Cl6     l6      vss     {cwire}
 Cl5     l5      vss     {cwire}
 Cl4     l4      vss     {cwire}

@@ -7,47 +7,65 @@
 * ==========================================================================================
 * Enable
 * ==========================================================================================
-* en low opens the unit current, grounds vbn and lifts vbp, so both currents stop.
-Nens    ibias   en      vbn     vss     nmos_lvt    nfin=4     $ 10 uA with a few mV drop
+* en low grounds ibias and lifts vbp, so both currents stop. The unit current then flows to
+* ground through Nenn, since a series switch in the diode lifted ibias by up to 0.2 V and
+* pushed the bias block's output into triode.
 Nenin   enb     en      vss     vss     nmos_lvt    nfin=1     $ static inverter
 Nenip   enb     en      vdd     vdd     pmos_lvt    nfin=1     $ static inverter
-Nenn    vbn     enb     vss     vss     nmos_lvt    nfin=1     $ discharges the bias gates
+Nenn    ibias   enb     vss     vss     nmos_lvt    nfin=4     $ takes the unit current at 10 mV
 Nenp    vbp     en      vdd     vdd     pmos_lvt    nfin=1     $ turns the up source off
+
+* ==========================================================================================
+* Trim decode
+* ==========================================================================================
+* q2, q1 and q0 follow the trim bits and qb2, qb1 and qb0 are their complements. Every trim
+* switch below takes its gate from these six nets only.
+Nqb2n   qb2     trim2   vss     vss     nmos_lvt    nfin=1     $ static inverter
+Nqb2p   qb2     trim2   vdd     vdd     pmos_lvt    nfin=1     $ static inverter
+Nq2n    q2      qb2     vss     vss     nmos_lvt    nfin=1     $ static inverter
+Nq2p    q2      qb2     vdd     vdd     pmos_lvt    nfin=1     $ static inverter
+Nqb1n   qb1     trim1   vss     vss     nmos_lvt    nfin=1     $ static inverter
+Nqb1p   qb1     trim1   vdd     vdd     pmos_lvt    nfin=1     $ static inverter
+Nq1n    q1      qb1     vss     vss     nmos_lvt    nfin=1     $ static inverter
+Nq1p    q1      qb1     vdd     vdd     pmos_lvt    nfin=1     $ static inverter
+Nqb0n   qb0     trim0   vss     vss     nmos_lvt    nfin=1     $ static inverter
+Nqb0p   qb0     trim0   vdd     vdd     pmos_lvt    nfin=1     $ static inverter
+Nq0n    q0      qb0     vss     vss     nmos_lvt    nfin=1     $ static inverter
+Nq0p    q0      qb0     vdd     vdd     pmos_lvt    nfin=1     $ static inverter
 
 * ==========================================================================================
 * Unit current and trim bit 2
 * ==========================================================================================
-* The diode is 19 fins with trim2 low and 12 with it high. The fin ratio 1.583 sits above the
-* wanted 1.571 because vbn rises with the smaller diode, which costs about 1 % of output current.
-Nbd0    vbn     vbn     vss     vss     nmos_lvt    nfin=12    l=40n  $ long channel as the outputs
-Nbd1    vbn     gd      vss     vss     nmos_lvt    nfin=7     l=40n  $ 19/12, a 1.571 current step
-* A pmos pass gated by trim2 itself passes vbn fully, as the gate node draws no current.
-Nbdp    gd      trim2   vbn     vdd     pmos_lvt    nfin=1     $ no dc current, size free
-Nbdn    gd      trim2   vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
+* The diode is 29 fins with q2 low and 18 with it high. The fin ratio 1.611 sits above the
+* wanted 1.12^4 = 1.574 because ibias rises with the smaller diode, which costs 2 % of output
+* current. All mirror devices are 240 nm long, so they run at 0.4 to 1 uA a fin in moderate
+* inversion and still leave the down sink saturated at vctrl 0.2 V.
+Nbd0    ibias   ibias   vss     vss     nmos_lvt    nfin=18    l=240n $ same length as the sink
+Nbd1    ibias   gd      vss     vss     nmos_lvt    nfin=11    l=240n $ 29/18 with q2 low
+* A pmos pass gated by q2 passes ibias fully, as the gate node draws no current.
+Nbdp    gd      q2      ibias   vdd     pmos_lvt    nfin=1     $ no dc current, size free
+Nbdn    gd      q2      vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
 
 * ==========================================================================================
 * Trim bits 1 and 0
 * ==========================================================================================
-* The down sink is 134, 150, 168 or 188 fins. A pass pair sets each segment's gate to vbn or vss.
-Nt0n    t0b     trim0   vss     vss     nmos_lvt    nfin=1     $ static inverter
-Nt0p    t0b     trim0   vdd     vdd     pmos_lvt    nfin=1     $ static inverter
-Nt1n    t1b     trim1   vss     vss     nmos_lvt    nfin=1     $ static inverter
-Nt1p    t1b     trim1   vdd     vdd     pmos_lvt    nfin=1     $ static inverter
-Nga     vbn     trim0   ga      vss     nmos_lvt    nfin=1     $ no dc current, size free
-Ngaz    ga      t0b     vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
-Ngb     vbn     trim1   gb      vss     nmos_lvt    nfin=1     $ no dc current, size free
-Ngbz    gb      t1b     vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
-* The segment on gc is on only for trim1 and trim0 both high.
-Ngc     ga      trim1   gc      vss     nmos_lvt    nfin=1     $ no dc current, size free
-Ngcz    gc      t1b     vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
+* The down sink is 67, 75, 84 or 94 fins, steps of 1.119, 1.120 and 1.119. A pass pair sets
+* each segment's gate to ibias or vss.
+Nga     ibias   q0      ga      vss     nmos_lvt    nfin=1     $ no dc current, size free
+Ngaz    ga      qb0     vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
+Ngb     ibias   q1      gb      vss     nmos_lvt    nfin=1     $ no dc current, size free
+Ngbz    gb      qb1     vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
+* The segment on gc is on only for q1 and q0 both high.
+Ngc     ga      q1      gc      vss     nmos_lvt    nfin=1     $ no dc current, size free
+Ngcz    gc      qb1     vss     vss     nmos_lvt    nfin=1     $ no dc current, size free
 
 * ==========================================================================================
 * Down sink
 * ==========================================================================================
-Ndn0    nb      vbn     vss     vss     nmos_lvt    nfin=134   l=40n  $ 74 to 162 uA over trim at tt
-Ndna    nb      ga      vss     vss     nmos_lvt    nfin=16    l=40n  $ 150/134 = 1.119 step
-Ndnb    nb      gb      vss     vss     nmos_lvt    nfin=34    l=40n  $ 168/150 = 1.120 step
-Ndnc    nb      gc      vss     vss     nmos_lvt    nfin=4     l=40n  $ 188/168 = 1.119 step
+Ndn0    nb      ibias   vss     vss     nmos_lvt    nfin=67    l=240n $ 36 to 80 uA over trim at tt
+Ndna    nb      ga      vss     vss     nmos_lvt    nfin=8     l=240n $ 75/67 = 1.119 step
+Ndnb    nb      gb      vss     vss     nmos_lvt    nfin=17    l=240n $ 84/75 = 1.120 step
+Ndnc    nb      gc      vss     vss     nmos_lvt    nfin=2     l=240n $ 94/84 = 1.119 step
 
 * ==========================================================================================
 * Replica amplifier
@@ -57,34 +75,40 @@ Ndnc    nb      gc      vss     vss     nmos_lvt    nfin=4     l=40n  $ 188/168 
 * load keeps vbp fast, so the loop starts in a few ns after en rises.
 * Its loop runs through the up source rather than a follower on idle, because the up and down
 * currents then match by Kirchhoff's law at idle, whatever the sources' output resistance.
-Npra    xa      idle    ns      vss     nmos_slvt   nfin=32    $ low vgs leaves the tail headroom
-Nprb    vbp     vctrl   ns      vss     nmos_slvt   nfin=32    $ low vgs leaves the tail headroom
-Npla    xa      xa      vdd     vdd     pmos_slvt   nfin=16    l=40n  $ matches the vbp diode
-Nplb    vbp     vbp     vdd     vdd     pmos_slvt   nfin=16    l=40n  $ up source is 32 of it
-* The tail follows the down sink's trim segments at a sixteenth of its size.
-Ntl0    ns      vbn     vss     vss     nmos_lvt    nfin=8     l=40n  $ twice the vbp diode current
-Ntla    ns      ga      vss     vss     nmos_lvt    nfin=1     l=40n  $ tracks trim bit 0
-Ntlb    ns      gb      vss     vss     nmos_lvt    nfin=2     l=40n  $ tracks trim bit 1
+Npra    xa      idle    ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
+Nprb    vbp     vctrl   ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
+Npla    xa      xa      vdd     vdd     pmos_slvt   nfin=32    l=80n  $ matches the vbp diode
+Nplb    vbp     vbp     vdd     vdd     pmos_slvt   nfin=32    l=80n  $ up source is 8.375 of it
+* The tail follows the down sink's trim segments at a quarter of its size.
+Ntl0    ns      ibias   vss     vss     nmos_lvt    nfin=16    l=240n $ twice the vbp diode current
+Ntla    ns      ga      vss     vss     nmos_lvt    nfin=2     l=240n $ tracks trim bit 0
+Ntlb    ns      gb      vss     vss     nmos_lvt    nfin=4     l=240n $ tracks trim bit 1
 
 * ==========================================================================================
 * Up source and steering
 * ==========================================================================================
-Nup0    na      vbp     vdd     vdd     pmos_slvt   nfin=512   l=40n  $ weak inversion, 0.12 V headroom at ss
-Nsu1    na      upb     vctrl   vdd     pmos_slvt   nfin=32    $ 50 mV drop at vctrl 0.5 V and ss
+* The up source and the vbp diode are 80 nm long. At 40 nm the source's drain-induced barrier
+* lowering made it deliver a quarter more than the diode at vctrl 0.2 V, which left idle 12 mV
+* above vctrl and the currents 3 % apart at ss.
+Nup0    na      vbp     vdd     vdd     pmos_slvt   nfin=268   l=80n  $ weak inversion, 0.14 V headroom at ss
+Nsu1    na      upb     vctrl   vdd     pmos_slvt   nfin=32    $ 25 mV drop at vctrl 0.5 V and ss
 Nsu2    na      up      idle    vdd     pmos_slvt   nfin=32    $ matches the vctrl switch
-Nsd1    vctrl   dn      nb      vss     nmos_slvt   nfin=48    $ small drop at vctrl 0.5 V keeps trim steps
+Nsd1    vctrl   dn      nb      vss     nmos_slvt   nfin=48    $ small drop at vctrl 0.2 V keeps the sink saturated
 Nsd2    idle    dnb     nb      vss     nmos_slvt   nfin=48    $ matches the vctrl switch
 * idle capacitor
 * It is the amplifier loop's dominant pole and holds idle through one-sided pulses.
 Cidle   idle    vss     {2p*cspread}
 
 * wire loads
-Cvbn    vbn     vss     {cwire}
 Cvbp    vbp     vss     {cwire}
 Cenb    enb     vss     {cwire}
 Cgd     gd      vss     {cwire}
-Ct0b    t0b     vss     {cwire}
-Ct1b    t1b     vss     {cwire}
+Cqb2    qb2     vss     {cwire}
+Cq2     q2      vss     {cwire}
+Cqb1    qb1     vss     {cwire}
+Cq1     q1      vss     {cwire}
+Cqb0    qb0     vss     {cwire}
+Cq0     q0      vss     {cwire}
 Cga     ga      vss     {cwire}
 Cgb     gb      vss     {cwire}
 Cgc     gc      vss     {cwire}
