@@ -406,7 +406,7 @@ std::string measured_text()
 {
   std::ostringstream t;
   t.precision(10);
-  const int codes[] = {0, 1, 2, 4, 8, 16, 32, 64, 63, 127};
+  const int codes[] = {0, 1, 2, 4, 8, 16, 32, 64, 3, 96};
   for (int c : codes) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
   t << "vcal 0 0.2\nvcal 1 0.35\nvcal 2 0.5\nvcal_res 55000\n";
   t << "filter 1900 1.26e-10 6e-12\n";
@@ -451,7 +451,7 @@ void test_build()
     return t.erase(a, t.find('\n', a) - a + 1);
   };
   expect_throw([&] { build_params(drop("pulse 3 3"), "t", 300e6, 0.7); }, "missing pulse fails");
-  expect_throw([&] { build_params(drop("vpre_code 127"), "t", 300e6, 0.7); },
+  expect_throw([&] { build_params(drop("vpre_code 96"), "t", 300e6, 0.7); },
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
   expect_throw([&] { build_params(drop("ring 12"), "t", 300e6, 0.7); }, "missing band fails");
@@ -462,11 +462,11 @@ void test_build()
   std::string garbled = good;
   garbled.replace(garbled.find("vcal_res 55000"), 14, "vcal_res 55k");
   expect_throw([&] { build_params(garbled, "t", 300e6, 0.7); }, "garbled figure fails");
-  expect_throw([&] { build_params(good + "vpre_code 63 0.35\n", "t", 300e6, 0.7); },
+  expect_throw([&] { build_params(good + "vpre_code 96 0.35\n", "t", 300e6, 0.7); },
                "repeated vpre code fails");
   std::string bent = good;
-  size_t bend      = bent.find("vpre_code 63 ");
-  bent.replace(bend, bent.find('\n', bend) - bend, "vpre_code 63 0.40");
+  size_t bend      = bent.find("vpre_code 96 ");
+  bent.replace(bend, bent.find('\n', bend) - bend, "vpre_code 96 0.40");
   expect_throw([&] { build_params(bent, "t", 300e6, 0.7); }, "vpre bits not adding fails");
   std::string sixteen = good;
   sixteen.replace(sixteen.find("presc_run2 1.5 2.29e-9 5.69e-9"), 30, "presc_run2 1.5 2.29e-9 5.49e-9");
@@ -500,6 +500,37 @@ void test_model_precharge()
   m.run_for(20 * tau);
   expect_near(m.vctrl(), p.vpre[100], 1e-6, "precharge settled");
   expect_near(m.vc1(), p.vpre[100], 1e-6, "precharge of C1");
+
+  // half an LSB of tap error, one way and the other
+  for (double lsb : {0.5, -0.5}) {
+    m.set_tap_error(lsb);
+    m.run_for(30 * tau);
+    expect_near(m.vctrl(), p.vpre[100] + lsb * p.vpre_lsb(), 1e-6,
+                lsb > 0 ? "tap error high" : "tap error low");
+  }
+}
+
+// Test overrides: bias and ring on with the ring's gate on the high tap, so the ring runs at
+// the band's frequency at vcal high, times the scale, and the scale drifts as set.
+void test_model_ring()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  PllModel m(p);
+  m.write_reg(0x1, 0x80 | 6);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x02);
+  m.write_reg(0x7, 0x80 | 0x02 | (2 << 2) | 0x01);
+  first_time(m, [](const LogicOutputs &o) { return o.en_vco && o.cal && o.csel == 2; });
+  m.run_for(10e-9);
+  double f = p.ring_freq(6, p.vcal[2]);
+  expect_near(m.f_ring(), f, 1e-9, "ring at the high tap");
+  m.set_ring_scale(0.98);
+  expect_near(m.f_ring(), 0.98 * f, 1e-9, "ring 2 % slow");
+  double ph = m.ring_phase();
+  m.run_for(100e-9);
+  expect_near(m.ring_phase() - ph, 0.98 * f * 100e-9, 1e-6, "ring phase over 100 ns");
+  m.set_ring_drift(0.01 / 1e-6);
+  m.run_for(1e-6);
+  expect_near(m.f_ring(), 0.99 * f, 1e-6, "ring drift over 1 us");
 }
 
 // Test overrides: bias, pump and detector on, prescaler off, so the first reference edge
@@ -536,6 +567,7 @@ int main()
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
       {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
+      {"model ring", test_model_ring},
   };
   for (const auto &g : groups) {
     try {
