@@ -36,12 +36,12 @@ Nq0p    q0      qb0     vdd     vdd     pmos_lvt    nfin=1     $ static inverter
 * ==========================================================================================
 * Unit current and trim bit 2
 * ==========================================================================================
-* The diode is 29 fins with q2 low and 18 with it high. The fin ratio 1.611 sits above the
-* wanted 1.12^4 = 1.574 because ibias rises with the smaller diode, which costs 2 % of output
+* The diode is 24 fins with q2 low and 15 with it high. The fin ratio 1.600 sits above the
+* wanted 1.12^4 = 1.574 because ibias rises with the smaller diode, which costs 1.6 % of output
 * current. All mirror devices are 240 nm long, so they run at 0.4 to 1 uA a fin in moderate
 * inversion and still leave the down sink saturated at vctrl 0.2 V.
-Nbd0    ibias   ibias   vss     vss     nmos_lvt    nfin=18    l=240n $ same length as the sink
-Nbd1    ibias   gd      vss     vss     nmos_lvt    nfin=11    l=240n $ 29/18 with q2 low
+Nbd0    ibias   ibias   vss     vss     nmos_lvt    nfin=15    l=240n $ same length as the sink
+Nbd1    ibias   gd      vss     vss     nmos_lvt    nfin=9     l=240n $ 24/15 with q2 low
 * A pmos pass gated by q2 passes ibias fully, as the gate node draws no current.
 Nbdp    gd      q2      ibias   vdd     pmos_lvt    nfin=1     $ no dc current, size free
 Nbdn    gd      q2      vss     vss     nmos_lvt    nfin=1     $ no dc current, size free

@@ -13,7 +13,7 @@ bias bench
 * 0, 30, 60 and 90 ns, and the code 0, 127, 0, 63, 64 at 0, 100, 400, 700 and 1000 ns.
 Vsup    vdd     0       {vdd}
 Vir     nir     0       {3*vdd/7}
-Rir     nir     0       {19.2k*rspread}
+Rir     nir     0       {23.2k*rspread}
 Vsups   vdds    0       {vdd}
 Vcp     vddc    0       {vdd}
 Ven     en      0       {vdd}
