@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------------------------
 
 CORNER   ?= tt
-CYCLES   ?= 40
 CONFIG   := signoff/kayspreadsynth.toml
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
@@ -13,7 +12,7 @@ COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 
-.PHONY: all loop cal test check signoff pending clean
+.PHONY: all loop inlock loop-settle cal test check signoff pending clean
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS)
 
@@ -41,12 +40,6 @@ $(TESTS): tests/loopmeas_test.cpp
 # Runs
 # ================================================================================================
 
-# The short run does not settle, so its rows print as unmet. The target fails only when the run
-# gave no frequency error.
-loop: all
-	signoff sim $(CONFIG) loop --corner $(CORNER) --at cycles=$(CYCLES) | tee build/loop_$(CORNER).log || true
-	@grep -q 'ferr_ppm=' build/loop_$(CORNER).log
-
 # Ring gate against each vcal tap during calibration counts. No row of the specification reads
 # this figure, so the sign-off run leaves the bench out.
 cal: all
@@ -67,3 +60,19 @@ test: check signoff cal pending
 
 clean:
 	rm -rf build
+
+# ================================================================================================
+# Closed-loop runs
+# ================================================================================================
+
+# Settling run with the behavioural ring, and ten transistor cycles in lock
+loop: all
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+inlock: all
+	signoff sim $(CONFIG) inlock --corner $(CORNER)
+
+# The whole loop on transistors settling from 10 mV off lock, 31 to 40 minutes a corner. It runs
+# outside the sign-off, in build/full/$(CORNER).
+loop-settle: all
+	python3 bench/loop_run.py full --corner $(CORNER) | tee build/loop_settle_$(CORNER).log

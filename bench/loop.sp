@@ -1,128 +1,140 @@
-kayspreadsynth closed loop on transistors
 * ------------------------------------------------------------------------------------------------
-* loop.sp : closed loop from preset codes with a phase error
+* loop.sp : settling run, behavioural ring and dividers around transistor pump
 * ------------------------------------------------------------------------------------------------
-
-.include $ROOT/analog/pll.sp
-
-* ================================================================================================
-* Run length and presets
-* ================================================================================================
-* The prescaler is released on reference edge 9 (trel), with the detector and pump already on,
-* and the loop runs for cycles reference periods after it. The prescaler's first div edge comes
-* about 1.3 ring cycles after release, which sets the phase error of the first comparison.
-.param tref    = {10n/3}
-.param tedge   = 25p
-.param trel    = {9.5*tref}
-.param cycles  = 150
-.param ncycle  = {cycles}
-.csparam tstop = {trel + (ncycle + 1)*tref}
-.csparam vmid  = {vdd/2}
-.csparam tvend = {trel + (ncycle - 11)*tref}
-
-* Lock voltage of the preset band at each corner, from open-loop runs of this deck with the
-* pump off. The corners differ in their R and C spread, which picks the preset. The fast corner
-* steps at 3 ps, because its sharper clock edges stop trap at 4 ps when the ring starts.
-.param vlock   = {rspread > 1.1 ? 0.3976 : (rspread < 0.9 ? 0.3736 : 0.3725)}
-.csparam tmax  = {rspread < 0.9 ? 3p : 4p}
+* Included by bench/loop_run.py after the corner, the cells, the fit's parameters (fa0 to fa3 in
+* GHz about 0.35 V, vstart, cfirst, kappa), pll_core and the logic with its output cells.
 
 * ================================================================================================
 * Supplies
 * ================================================================================================
 Vpfd    vdd_pfd    0  {vdd}
 Vcp     vdd_cp     0  {vdd}
-Vvco    vdd_vco    0  {vdd}
-Vbuf    vdd_buf    0  {vdd}
-Vpresc  vdd_presc  0  {vdd}
 Vbias   vdd_bias   0  {vdd}
-Vdrv    vdd_drv    0  {vdd}
 Vlogic  vdd_logic  0  {vdd}
 
 * ================================================================================================
 * Reference
 * ================================================================================================
 * 25 ps edges through 200 ohm, the output impedance of a clock buffer
-Vref    ref_src    0  PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
+.param tedge = 25p
+.csparam vhalf = {vdd/2}
+Vref    ref_src    0  PULSE(0 {vdd} {tref/2 - tedge/2} {tedge} {tedge} {tref/2 - tedge} {tref})
 Rref    ref_src    ref  200
 
 * ================================================================================================
-* PLL and its load
+* Detector, pump, filter and bias on transistors
 * ================================================================================================
 Xpll    ref clk_out div cnt vctrl
 +       band3 band2 band1 band0 trim2 trim1 trim0 mc cal csel1 csel0 pchg
-+       vsel4 vsel3 vsel2 vsel1 vsel0
++       vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0
 +       en_bias en_vco en_buf en_presc presc_rst en_cp en_pfd en_drv
-+       vdd_pfd vdd_cp vdd_vco vdd_buf vdd_presc vdd_bias vdd_drv 0    pll
-Cphy    clk_out    0  20f
++       vdd_pfd vdd_cp vdd_vco vdd_buf vdd_presc vdd_bias vdd_drv 0    pll_core
 
-* logic inputs and their routing
-Cdivin  div        0  1f
-Ccntin  cnt        0  2f
+* gate loads of the behavioural blocks' controls, and of the cells' inputs against bridge edges
+Cband3  band3      0  0.5f
+Cband2  band2      0  0.5f
+Cband1  band1      0  0.5f
+Cband0  band0      0  0.5f
+Ccal    cal        0  0.5f
+Cenvco  en_vco     0  0.5f
+Cenbuf  en_buf     0  0.5f
+Cenpre  en_presc   0  0.5f
+Cendrv  en_drv     0  0.5f
+Cmc     mc         0  0.2f
+Crst    presc_rst  0  0.5f
+Cvctrl  vctrl      0  2f
 
 * ================================================================================================
-* Logic through d_cosim
+* Behavioural ring and prescaler
 * ================================================================================================
-Aclk    [ref div cnt] [d_ref d_div d_cnt]                               clk_adc
-.model clk_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* The ring's phase since the prescaler's release, in thousands of cycles, integrates the fitted
+* f(vctrl) and is held at zero while presc_rst is high.
+Cph     ph         0  1n
+Bph     0          ph I = 1e-12*1e9*({fa0} + {fa1}*(v(vctrl) - 0.35) + {fa2}*(v(vctrl) - 0.35)^2
++                         + {fa3}*(v(vctrl) - 0.35)^3)*v(run) - 10*v(ph)*(1 - v(run))
+* run follows presc_rst's cell output smoothly, as a clipped one would stop Newton on its corners
+Brun    run        0  V = 0.5*(1 - tanh(20*(v(presc_rst)/{vdd} - 0.5)))
 
-Awr     [d_rst_n d_we d_a3 d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]  wr_src
-.if (rspread > 1.1)
-.model wr_src d_source(input_file="$ROOT/bench/loop_regs_ss.txt")
-.elseif (rspread < 0.9)
-.model wr_src d_source(input_file="$ROOT/bench/loop_regs_ff.txt")
-.else
-.model wr_src d_source(input_file="$ROOT/bench/loop_regs_tt.txt")
-.endif
+* The next div edge falls when the phase reaches thr, cfirst plus the moduli taken so far, as
+* 16 for each cycle and 1 for each mc taken high. smp rises six cycles after div, in the middle
+* of the real prescaler's mc window, and the counts then move thr on by the modulus, which ends
+* div's high phase. The counters ripple, so thr falls before it rises and div falls only once.
+Bthr    thr        0  V = {cfirst} + 16*(v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4)
++                         + 32*v(k5) + 64*v(k6) + 128*v(k7) + 256*v(k8)) + v(n0) + 2*v(n1)
++                         + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6) + 128*v(n7)
++                         + 256*v(n8)
+Bdiv    div_src    0  V = {vdd}*0.5*(1 + tanh({kappa}*(1000*v(ph) - v(thr))))
+Bsmp    smp        0  V = 0.5*(1 + tanh({kappa}*(1000*v(ph) - v(thr) - 6)))
+* the prescaler's output stage into the detector and the logic
+Rdiv    div_src    div  1k
+Cdiv    div        0  1f
 
-* The first node of each vector is its most significant bit.
-Actrl   [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_a3 d_a2 d_a1 d_a0 d_we d_cnt d_div d_ref
-+        d_rst_n]
-+       [d_band3 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0 d_mc d_cal d_csel1 d_csel0
-+        d_pchg d_vsel4 d_vsel3 d_vsel2 d_vsel1 d_vsel0 d_en_bias d_en_vco d_en_buf d_en_presc
-+        d_presc_rst d_en_cp d_en_pfd d_en_drv d_lock d_cal_fail]                ctrl_cosim
-.model ctrl_cosim d_cosim(simulation="$ROOT/build/rtl/pll_ctrl_cosim.so" delay=20p)
-
-Aout    [d_band3 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0 d_mc d_cal d_csel1 d_csel0
-+        d_pchg d_vsel4 d_vsel3 d_vsel2 d_vsel1 d_vsel0 d_en_bias d_en_vco d_en_buf d_en_presc
-+        d_presc_rst d_en_cp d_en_pfd d_en_drv d_lock d_cal_fail]
-+       [band3 band2 band1 band0 trim2 trim1 trim0 mc cal csel1 csel0
-+        pchg vsel4 vsel3 vsel2 vsel1 vsel0 en_bias en_vco en_buf en_presc
-+        presc_rst en_cp en_pfd en_drv lock cal_fail]                           out_dac
-.model out_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+                         t_rise=10p t_fall=10p)
-
+Adiv_in [presc_rst mc smp vdd_logic] [d_prst d_mcs d_smp d_one]  div_adc
+.model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+Asmp17  [d_smp d_mcs] d_smp17  smp_and
+.model smp_and d_and(rise_delay=1p fall_delay=1p input_load=1f)
+Ak0     d_one d_smp   NULL d_prst d_k0 d_kb0  count_tff
+Ak1     d_one d_kb0   NULL d_prst d_k1 d_kb1  count_tff
+Ak2     d_one d_kb1   NULL d_prst d_k2 d_kb2  count_tff
+Ak3     d_one d_kb2   NULL d_prst d_k3 d_kb3  count_tff
+Ak4     d_one d_kb3   NULL d_prst d_k4 d_kb4  count_tff
+Ak5     d_one d_kb4   NULL d_prst d_k5 d_kb5  count_tff
+Ak6     d_one d_kb5   NULL d_prst d_k6 d_kb6  count_tff
+Ak7     d_one d_kb6   NULL d_prst d_k7 d_kb7  count_tff
+Ak8     d_one d_kb7   NULL d_prst d_k8 d_kb8  count_tff
+An0     d_one d_smp17 NULL d_prst d_n0 d_nb0  count_tff
+An1     d_one d_nb0   NULL d_prst d_n1 d_nb1  count_tff
+An2     d_one d_nb1   NULL d_prst d_n2 d_nb2  count_tff
+An3     d_one d_nb2   NULL d_prst d_n3 d_nb3  count_tff
+An4     d_one d_nb3   NULL d_prst d_n4 d_nb4  count_tff
+An5     d_one d_nb4   NULL d_prst d_n5 d_nb5  count_tff
+An6     d_one d_nb5   NULL d_prst d_n6 d_nb6  count_tff
+An7     d_one d_nb6   NULL d_prst d_n7 d_nb7  count_tff
+An8     d_one d_nb7   NULL d_prst d_n8 d_nb8  count_tff
+.model count_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+Acount  [d_k0 d_k1 d_k2 d_k3 d_k4 d_k5 d_k6 d_k7 d_k8 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8]
++       [k0 k1 k2 k3 k4 k5 k6 k7 k8 n0 n1 n2 n3 n4 n5 n6 n7 n8]  count_dac
+.model count_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=5p t_fall=5p)
 
 * ================================================================================================
 * Start
 * ================================================================================================
-.ic v(vctrl)={vlock} v(xpll.xlpf.c1t)={vlock}
-
-* rshunt gives the operating point a path at -40 C, where off devices leak too little
-.options method=trap rshunt=1e10
+.ic v(vctrl)={vstart} v(xpll.xlpf.c1t)={vstart} v(ph)=0
+.options method=trap
 .control
 tran $&tmax $&tstop 0 $&tmax
-let steps = length(time)
+let tran_end = time[length(time) - 1]
+let steps    = length(time)
+echo "tran_end = $&tran_end"
 echo "steps = $&steps"
+
+* block controls just before the release
+let vh   = vhalf
+let tchk = trel - 10p
+let control_errors = 0
+meas tran vrel find v(vctrl) at=$&tchk
+echo "vctrl_release = $&vrel"
+meas tran c_b3  find v(band3)  at=$&tchk
+meas tran c_b2  find v(band2)  at=$&tchk
+meas tran c_b1  find v(band1)  at=$&tchk
+meas tran c_b0  find v(band0)  at=$&tchk
+meas tran c_cal find v(cal)    at=$&tchk
+meas tran c_pc  find v(pchg)   at=$&tchk
+meas tran c_cp  find v(en_cp)  at=$&tchk
+meas tran c_pfd find v(en_pfd) at=$&tchk
+meas tran c_bs  find v(en_bias) at=$&tchk
+let bandv = 8*(c_b3 gt vh) + 4*(c_b2 gt vh) + 2*(c_b1 gt vh) + (c_b0 gt vh)
+if bandv <> band
+  echo "control band is $&bandv, the fit's band is $&band"
+  let control_errors = control_errors + 1
+end
+if c_cal gt vh or c_pc gt vh or c_pfd lt vh or c_bs lt vh
+  echo "control cal, pchg, en_pfd or en_bias wrong at the release"
+  let control_errors = control_errors + 1
+end
+echo "control_errors = $&control_errors"
+echo "en_cp_release = $&c_cp"
+
+wrdata loop.dat v(ref) v(div) v(ph)
 rusage time
-
-* first comparison, reference edge 9 against the first div edge
-let tref   = 10n/3
-let trel   = 9.5*tref
-meas tran tdiv1 when v(div)=$&vmid rise=1 from=$&trel
-meas tran tref1 when v(ref)=$&vmid rise=10
-let phase0_deg = (tdiv1 - tref1)*360/tref
-echo "phase0_deg = $&phase0_deg"
-
-* cnt runs while the prescaler's reset holds its 4/5 stage and divide-by-4
-meas tran tcnt1 when v(cnt)=$&vmid rise=2  from=22n
-meas tran tcnt2 when v(cnt)=$&vmid rise=12 from=22n
-let cnt_in_reset_ghz = 10/(tcnt2 - tcnt1)/1e9
-echo "cnt_in_reset_ghz = $&cnt_in_reset_ghz"
-
-* supply power of the analog blocks
-let ptot = -(v(vdd_pfd)*i(vpfd) + v(vdd_cp)*i(vcp) + v(vdd_vco)*i(vvco) + v(vdd_buf)*i(vbuf) + v(vdd_presc)*i(vpresc) + v(vdd_bias)*i(vbias) + v(vdd_drv)*i(vdrv))
-wrdata loop.dat v(ref) v(div) v(xpll.clk) ptot
-meas tran vctrl_end avg v(vctrl) from=$&tvend to=$&tstop
-echo "vctrl_end_v = $&vctrl_end"
 .endc
-.end

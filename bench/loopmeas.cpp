@@ -1,6 +1,7 @@
 // ------------------------------------------------------------------------------------------
-// loopmeas.cpp : frequency error and power of a settled loop run
+// loopmeas.cpp : lock figures of the settling and in-lock loop runs
 // ------------------------------------------------------------------------------------------
+#include <algorithm>
 #include <cerrno>
 #include <cmath>
 #include <cstdio>
@@ -15,33 +16,40 @@
 namespace {
 
 const char *const usage_text =
-    "usage: loopmeas [--cycles N] [--fref HZ] [--vdd V] [--supply p|vi] FILE\n"
+    "usage: loopmeas settle|inlock [options] FILE\n"
     "\n"
-    "FILE is the output of ngspice's wrdata with the vectors in this order:\n"
-    "  --supply p  (default)  v(ref) v(div) v(vco) p      p in watts\n"
-    "  --supply vi            v(ref) v(div) v(vco) v i    power is v * i\n"
-    "Each vector is a pair of columns, time then value (8 or 10 columns), or with\n"
-    "wr_singlescale one time column then the values (5 or 6 columns). A first line\n"
-    "starting with 'time' (wr_vecnames) is skipped.\n"
+    "FILE is ngspice's wrdata output, each vector a pair of columns (time, value), or with\n"
+    "wr_singlescale one time column and the values. A first line starting with 'time' is\n"
+    "skipped. The vectors are\n"
+    "  settle  v(ref) v(div) ring      ring is the ring's clock, or with --phase-scale S its\n"
+    "                                  phase since the release in units of S cycles\n"
+    "  inlock  v(ref) v(div) v(clk) v(mc) v(vctrl) v(c1) p      p is the supply power in W\n"
     "\n"
-    "  --cycles N  reference cycles in the window at the end of the run, and the\n"
-    "              div cycles counted for the mean ratio from the div edge nearest\n"
-    "              the window start (default 12); while those div cycles run past\n"
-    "              the end of the file, the window moves back one reference period\n"
-    "  --fref HZ   nominal reference frequency; the measured one must lie within\n"
-    "              10 % of it (default 300e6)\n"
-    "  --vdd V     clock threshold V/2 (default: the middle of each clock's range)\n";
+    "common options\n"
+    "  --release T    time of the prescaler's release; the first div edge after it is the\n"
+    "                 modulator's first cycle (required)\n"
+    "  --until T      stop time of the run; a file that ends before it fails (required)\n"
+    "  --fref HZ      nominal reference frequency (default 300e6)\n"
+    "  --vdd V        clock threshold V/2 (required)\n"
+    "  --top N        triangle top in 2^-24 (default 11184811)\n"
+    "  --step N       triangle step a div cycle (default 291)\n"
+    "  --half N       div cycles of each triangle slope (default 4800)\n"
+    "settle\n"
+    "  --window N     reference cycles of the frequency window at the end (default 96)\n"
+    "  --phase-scale S\n"
+    "inlock\n"
+    "  --c1 F --c2 F  filter capacitors, whose charge gives the pump's net correction (required)\n"
+    "  --mc-sample N  ring cycles after div's edge at which the prescaler takes mc (default 6)\n"
+    "  --sign-min D   least phase error in degrees whose correction sign is checked (default 3)\n";
 
 struct Options {
-  int         cycles = 12;
-  double      fref   = 300e6;
-  double      vdd    = 0.0;
-  bool        vi     = false;
+  std::string mode;
   std::string file;
-};
-
-struct Trace {
-  std::vector<double> t, ref, div, vco, p;
+  double      fref = 300e6, vdd = 0, release = NAN, until = NAN;
+  double      top = 11184811, step = 291, half = 4800;
+  int         window = 96;
+  double      phase_scale = 0;
+  double      c1 = 0, c2 = 0, mc_sample = 6, sign_min = 3;
 };
 
 // A failure of the input or the measurement, reported on stderr with no figure printed.
@@ -52,44 +60,49 @@ struct MeasError : std::runtime_error {
 // ==========================================================================================
 // Command line
 // ==========================================================================================
-double parse_number(const std::string &text, const char *what)
+double parse_number(const std::string &text, const std::string &what)
 {
   errno = 0;
   char  *end   = nullptr;
   double value = std::strtod(text.c_str(), &end);
   if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-    throw MeasError(std::string("bad value '") + text + "' for " + what);
+    throw MeasError("bad value '" + text + "' for " + what);
   return value;
 }
 
 Options parse_options(int argc, char **argv)
 {
   Options opt;
-  for (int i = 1; i < argc; ++i) {
-    std::string arg = argv[i];
-    auto next = [&](const char *name) -> std::string {
-      if (i + 1 >= argc) throw MeasError(std::string(name) + " needs a value");
-      return argv[++i];
+  if (argc < 2) throw MeasError("no mode");
+  opt.mode = argv[1];
+  if (opt.mode == "-h" || opt.mode == "--help") {
+    std::fputs(usage_text, stdout);
+    std::exit(0);
+  }
+  if (opt.mode != "settle" && opt.mode != "inlock") throw MeasError("unknown mode " + opt.mode);
+  for (int i = 2; i < argc; ++i) {
+    const std::string arg = argv[i];
+    auto value = [&]() {
+      if (i + 1 >= argc) throw MeasError(arg + " needs a value");
+      return parse_number(argv[++i], arg);
     };
-    if (arg == "--cycles") {
-      double n = parse_number(next("--cycles"), "--cycles");
-      if (n < 1 || n > 100000 || n != std::floor(n))
-        throw MeasError("--cycles must be a whole number from 1 to 100000");
-      opt.cycles = static_cast<int>(n);
-    } else if (arg == "--fref") {
-      opt.fref = parse_number(next("--fref"), "--fref");
-      if (opt.fref <= 0) throw MeasError("--fref must be positive");
-    } else if (arg == "--vdd") {
-      opt.vdd = parse_number(next("--vdd"), "--vdd");
-      if (opt.vdd <= 0) throw MeasError("--vdd must be positive");
-    } else if (arg == "--supply") {
-      std::string mode = next("--supply");
-      if (mode == "p")       opt.vi = false;
-      else if (mode == "vi") opt.vi = true;
-      else throw MeasError("--supply takes p or vi, not '" + mode + "'");
-    } else if (arg == "-h" || arg == "--help") {
-      std::fputs(usage_text, stdout);
-      std::exit(0);
+    if (arg == "--fref")             opt.fref        = value();
+    else if (arg == "--vdd")         opt.vdd         = value();
+    else if (arg == "--release")     opt.release     = value();
+    else if (arg == "--until")       opt.until       = value();
+    else if (arg == "--top")         opt.top         = value();
+    else if (arg == "--step")        opt.step        = value();
+    else if (arg == "--half")        opt.half        = value();
+    else if (arg == "--phase-scale") opt.phase_scale = value();
+    else if (arg == "--c1")          opt.c1          = value();
+    else if (arg == "--c2")          opt.c2          = value();
+    else if (arg == "--mc-sample")   opt.mc_sample   = value();
+    else if (arg == "--sign-min")    opt.sign_min    = value();
+    else if (arg == "--window") {
+      const double n = value();
+      if (n < 3 || n > 100000 || n != std::floor(n))
+        throw MeasError("--window must be a whole number from 3 to 100000");
+      opt.window = static_cast<int>(n);
     } else if (arg.size() > 1 && arg[0] == '-') {
       throw MeasError("unknown option " + arg);
     } else if (opt.file.empty()) {
@@ -99,29 +112,42 @@ Options parse_options(int argc, char **argv)
     }
   }
   if (opt.file.empty()) throw MeasError("no input file");
+  if (std::isnan(opt.release)) throw MeasError("--release is required");
+  if (std::isnan(opt.until)) throw MeasError("--until is required");
+  if (opt.vdd <= 0) throw MeasError("--vdd is required and positive");
+  if (opt.fref <= 0) throw MeasError("--fref must be positive");
+  if (opt.half < 1 || opt.step < 0) throw MeasError("bad triangle");
+  if (opt.phase_scale < 0) throw MeasError("--phase-scale must be positive");
+  if (opt.mode == "inlock" && (opt.c1 <= 0 || opt.c2 <= 0))
+    throw MeasError("inlock needs --c1 and --c2");
   return opt;
 }
 
 // ==========================================================================================
 // Reading the wrdata file
 // ==========================================================================================
-Trace read_trace(const Options &opt)
-{
-  std::ifstream in(opt.file);
-  if (!in) throw MeasError("cannot open " + opt.file + ": " + std::strerror(errno));
+struct Trace {
+  std::vector<double>              t;
+  std::vector<std::vector<double>> v;  // one row a vector
+};
 
-  const size_t vectors = opt.vi ? 5 : 4;
+Trace read_trace(const std::string &file, size_t vectors)
+{
+  std::ifstream in(file);
+  if (!in) throw MeasError("cannot open " + file + ": " + std::strerror(errno));
+
   const size_t paired  = 2 * vectors;
   const size_t single  = 1 + vectors;
   size_t       columns = 0;
   Trace        tr;
+  tr.v.resize(vectors);
   std::string  line;
   long         lineno = 0;
 
   while (std::getline(in, line)) {
     ++lineno;
-    const std::string where = opt.file + ":" + std::to_string(lineno);
-    std::istringstream  words(line);
+    const std::string        where = file + ":" + std::to_string(lineno);
+    std::istringstream       words(line);
     std::vector<std::string> tok;
     for (std::string w; words >> w;) tok.push_back(w);
     if (tok.empty()) continue;
@@ -129,18 +155,14 @@ Trace read_trace(const Options &opt)
     // header of wr_vecnames
     if (lineno == 1 && (tok[0] == "time" || tok[0] == "TIME")) {
       if (tok.size() != paired && tok.size() != single)
-        throw MeasError(where + ": header has " + std::to_string(tok.size()) +
-                        " columns, expected " + std::to_string(paired) + " or " +
-                        std::to_string(single));
+        throw MeasError(where + ": header has " + std::to_string(tok.size()) + " columns");
       columns = tok.size();
       continue;
     }
-
     if (columns == 0) {
       if (tok.size() != paired && tok.size() != single)
         throw MeasError(where + ": " + std::to_string(tok.size()) + " columns, expected " +
-                        std::to_string(paired) + " or " + std::to_string(single) +
-                        " for --supply " + (opt.vi ? "vi" : "p"));
+                        std::to_string(paired) + " or " + std::to_string(single));
       columns = tok.size();
     } else if (tok.size() != columns) {
       throw MeasError(where + ": " + std::to_string(tok.size()) + " columns, expected " +
@@ -149,172 +171,275 @@ Trace read_trace(const Options &opt)
 
     std::vector<double> val(columns);
     for (size_t c = 0; c < columns; ++c) {
-      errno = 0;
       char *end = nullptr;
-      val[c] = std::strtod(tok[c].c_str(), &end);
+      val[c]    = std::strtod(tok[c].c_str(), &end);
       if (*end != '\0' || end == tok[c].c_str())
         throw MeasError(where + ": column " + std::to_string(c + 1) + " is not a number: '" +
                         tok[c] + "'");
       if (!std::isfinite(val[c]))
         throw MeasError(where + ": column " + std::to_string(c + 1) + " is " + tok[c]);
     }
-
-    // value of vector k, and the time columns of a paired file must agree
-    std::vector<double> v(vectors);
     const double t = val[0];
+    if (!tr.t.empty() && t < tr.t.back()) throw MeasError(where + ": time goes backwards");
     for (size_t k = 0; k < vectors; ++k) {
       if (columns == paired) {
-        const double tk = val[2 * k];
-        if (std::fabs(tk - t) > 1e-6 * std::fabs(t) + 1e-18)
+        if (std::fabs(val[2 * k] - t) > 1e-6 * std::fabs(t) + 1e-18)
           throw MeasError(where + ": time columns disagree");
-        v[k] = val[2 * k + 1];
+        tr.v[k].push_back(val[2 * k + 1]);
       } else {
-        v[k] = val[k + 1];
+        tr.v[k].push_back(val[k + 1]);
       }
     }
-    if (!tr.t.empty() && t < tr.t.back())
-      throw MeasError(where + ": time goes backwards");
-
     tr.t.push_back(t);
-    tr.ref.push_back(v[0]);
-    tr.div.push_back(v[1]);
-    tr.vco.push_back(v[2]);
-    tr.p.push_back(opt.vi ? v[3] * v[4] : v[3]);
   }
-  if (in.bad()) throw MeasError("read error on " + opt.file);
-  if (tr.t.size() < 2) throw MeasError(opt.file + ": fewer than two samples");
+  if (in.bad()) throw MeasError("read error on " + file);
+  if (tr.t.size() < 2) throw MeasError(file + ": fewer than two samples");
   return tr;
 }
 
 // ==========================================================================================
-// Edges
+// Waveform helpers
 // ==========================================================================================
-// Rising crossings of the threshold, linearly interpolated. An edge counts only after the
-// signal has been a tenth of its swing below the threshold, so ringing near the threshold
-// does not add edges.
-std::vector<double> rising_edges(const std::vector<double> &t, const std::vector<double> &v,
-                                 double vdd)
+// Rising crossings of vdd/2, linearly interpolated. An edge counts only after the signal has
+// been a tenth of the supply below the threshold, so ringing does not add edges.
+std::vector<double> rising_edges(const Trace &tr, size_t k, double vdd)
 {
-  double lo = v[0], hi = v[0];
-  for (double x : v) {
-    lo = std::fmin(lo, x);
-    hi = std::fmax(hi, x);
-  }
-  const double th    = vdd > 0 ? vdd / 2 : (lo + hi) / 2;
-  const double swing = vdd > 0 ? vdd : hi - lo;
+  const auto         &v     = tr.v[k];
+  const double        th    = vdd / 2;
+  const double        rearm = th - 0.1 * vdd;
   std::vector<double> edges;
-  if (swing <= 0) return edges;
-
-  const double rearm = th - 0.1 * swing;
-  bool         armed = v[0] < rearm;
+  bool                armed = v[0] < rearm;
   for (size_t i = 1; i < v.size(); ++i) {
     if (v[i] < rearm) armed = true;
     if (armed && v[i - 1] < th && v[i] >= th) {
       const double frac = (th - v[i - 1]) / (v[i] - v[i - 1]);
-      edges.push_back(t[i - 1] + frac * (t[i] - t[i - 1]));
+      edges.push_back(tr.t[i - 1] + frac * (tr.t[i] - tr.t[i - 1]));
       armed = false;
     }
   }
   return edges;
 }
 
-// ==========================================================================================
-// Mean power over a window
-// ==========================================================================================
-double interp(const Trace &tr, size_t i, double t)
+double value_at(const Trace &tr, size_t k, double t)
 {
-  const double dt = tr.t[i + 1] - tr.t[i];
-  if (dt <= 0) return tr.p[i];
-  return tr.p[i] + (tr.p[i + 1] - tr.p[i]) * (t - tr.t[i]) / dt;
+  if (t < tr.t.front() || t > tr.t.back()) throw MeasError("a sample time lies outside the file");
+  size_t i = std::upper_bound(tr.t.begin(), tr.t.end(), t) - tr.t.begin();
+  if (i >= tr.t.size()) return tr.v[k].back();
+  if (i == 0) return tr.v[k].front();
+  const double a = tr.t[i - 1], b = tr.t[i];
+  if (b <= a) return tr.v[k][i];
+  return tr.v[k][i - 1] + (tr.v[k][i] - tr.v[k][i - 1]) * (t - a) / (b - a);
 }
 
-double mean_power(const Trace &tr, double t0, double t1)
+// mean of vector k over [t0, t1], by the trapezoid rule on the samples
+double mean_value(const Trace &tr, size_t k, double t0, double t1)
 {
   double area = 0;
   for (size_t i = 0; i + 1 < tr.t.size(); ++i) {
     const double a = std::fmax(tr.t[i], t0);
     const double b = std::fmin(tr.t[i + 1], t1);
     if (b <= a) continue;
-    area += 0.5 * (interp(tr, i, a) + interp(tr, i, b)) * (b - a);
+    area += 0.5 * (value_at(tr, k, a) + value_at(tr, k, b)) * (b - a);
   }
   return area / (t1 - t0);
 }
 
-// ==========================================================================================
-// Measurement
-// ==========================================================================================
 void print(const char *name, double value)
 {
+  if (!std::isfinite(value)) throw MeasError(std::string(name) + " is not finite");
   std::printf("%s = %.9g\n", name, value);
 }
 
-int measure(const Options &opt)
-{
-  const Trace tr = read_trace(opt);
-  const auto  ref = rising_edges(tr.t, tr.ref, opt.vdd);
-  const auto  div = rising_edges(tr.t, tr.div, opt.vdd);
-  const auto  vco = rising_edges(tr.t, tr.vco, opt.vdd);
-  const int   n   = opt.cycles;
+// phase of each div edge against the nearest reference edge, in degrees, div late positive
+struct Comparison {
+  double ref, div, deg;
+};
 
-  // window of the last full reference periods, moved back a period at a time while the
-  // div cycles counted from its start run past the end of the file
-  if (ref.size() < static_cast<size_t>(n) + 1)
-    throw MeasError("only " + std::to_string(ref.size()) + " reference edges, need " +
-                    std::to_string(n + 1));
-  if (div.empty()) throw MeasError("no div edge in the file");
-  size_t last = ref.size() - 1;
-  size_t j    = 0;
-  for (;; --last) {
-    const double start = ref[last - n];
-    j = 0;
-    for (size_t k = 1; k < div.size(); ++k)
-      if (std::fabs(div[k] - start) < std::fabs(div[j] - start)) j = k;
-    if (j + n < div.size()) break;
-    if (last == static_cast<size_t>(n))
-      throw MeasError("fewer than " + std::to_string(n) + " div cycles after any window start");
+std::vector<Comparison> comparisons(const std::vector<double> &ref, const std::vector<double> &div,
+                                    double from, double tref)
+{
+  std::vector<Comparison> out;
+  for (double d : div) {
+    if (d < from) continue;
+    auto   it   = std::lower_bound(ref.begin(), ref.end(), d);
+    double best = NAN;
+    if (it != ref.end()) best = *it;
+    if (it != ref.begin() && (std::isnan(best) || d - *(it - 1) < best - d)) best = *(it - 1);
+    if (std::isnan(best) || std::fabs(d - best) > 0.5 * tref) continue;
+    out.push_back({best, d, (d - best) * 360 / tref});
   }
-  const double ws   = ref[last - n];
-  const double we   = ref[last];
-  const double fref = n / (we - ws);
-  if (std::fabs(fref / opt.fref - 1) > 0.1) {
-    char text[128];
-    std::snprintf(text, sizeof text, "reference frequency %.6g Hz is not within 10 %% of %.6g",
-                  fref, opt.fref);
+  return out;
+}
+
+// ==========================================================================================
+// Programmed ratio
+// ==========================================================================================
+// frac of div cycle k, the triangle starting at its top and falling first
+double frac_of(const Options &opt, long k)
+{
+  const long   period = static_cast<long>(2 * opt.half);
+  const long   m      = k % period;
+  const double down   = m < opt.half ? m : period - m;
+  return opt.top - opt.step * down;
+}
+
+// programmed ring phase in cycles after x div cycles from the modulator's first edge
+double programmed_phase(const Options &opt, double x)
+{
+  double     sum = 0;
+  const long n   = static_cast<long>(std::floor(x));
+  for (long k = 0; k < n; ++k) sum += 16 + frac_of(opt, k) / 16777216.0;
+  return sum + (x - n) * (16 + frac_of(opt, n) / 16777216.0);
+}
+
+// ==========================================================================================
+// Settling run
+// ==========================================================================================
+int settle(const Options &opt)
+{
+  const Trace  tr   = read_trace(opt.file, 3);
+  const double tref = 1 / opt.fref;
+  if (tr.t.back() < opt.until - 1e-12) {
+    char text[160];
+    std::snprintf(text, sizeof text, "the run ended at %.6g s, before %.6g s", tr.t.back(), opt.until);
     throw MeasError(text);
   }
+  const auto ref = rising_edges(tr, 0, opt.vdd);
+  const auto div = rising_edges(tr, 1, opt.vdd);
+  auto       it  = std::lower_bound(div.begin(), div.end(), opt.release);
+  if (it == div.end()) throw MeasError("no div edge after the release");
+  const double d0 = *it;
 
-  bool div_inside = false;
-  for (double d : div) div_inside = div_inside || (d >= ws && d <= we);
-  if (!div_inside) throw MeasError("no div edge in the window");
+  // ring phase in cycles at time t
+  std::vector<double> ring;
+  if (opt.phase_scale <= 0) ring = rising_edges(tr, 2, opt.vdd);
+  auto phase = [&](double t) {
+    if (opt.phase_scale > 0) return value_at(tr, 2, t) * opt.phase_scale;
+    auto up = std::upper_bound(ring.begin(), ring.end(), t);
+    if (up == ring.begin() || up == ring.end()) throw MeasError("no ring edge around a window edge");
+    const double a = *(up - 1), b = *up;
+    return (up - ring.begin() - 1) + (t - a) / (b - a);
+  };
 
-  // VCO frequency from its first and last edges in the window
-  size_t v0 = 0;
-  while (v0 < vco.size() && vco[v0] < ws) ++v0;
-  size_t v1 = v0;
-  while (v1 < vco.size() && vco[v1] <= we) ++v1;
-  if (v1 - v0 < 2) throw MeasError("fewer than two VCO edges in the window");
-  const double fvco = (v1 - v0 - 1) / (vco[v1 - 1] - vco[v0]);
+  // window of the last reference edges, all well after the first div edge
+  const int n = opt.window;
+  if (ref.size() < static_cast<size_t>(n) + 1) throw MeasError("too few reference edges");
+  const size_t last  = ref.size() - 1;
+  const size_t first = last - n;
+  if (ref[first] < d0 + 2 * tref) throw MeasError("the window starts before the loop has run");
+  const double fmeas = n / (ref[last] - ref[first]);
+  if (std::fabs(fmeas / opt.fref - 1) > 1e-3) throw MeasError("reference frequency is off --fref");
 
-  // mean ratio over div cycles from the div edge nearest the window start
-  size_t count = 0;
-  for (double e : vco) count += (e >= div[j] && e < div[j + n]) ? 1 : 0;
-  if (count == 0) throw MeasError("no VCO edge between the div edges");
-  const double nmean = static_cast<double>(count) / n;
+  // least-squares slope of the ring's phase less the programmed phase, in cycles a period
+  double sx = 0, sy = 0, sxx = 0, sxy = 0;
+  for (size_t i = first; i <= last; ++i) {
+    const double x = static_cast<double>(i - first);
+    const double y = phase(ref[i]) - programmed_phase(opt, (ref[i] - d0) / tref);
+    sx += x;
+    sy += y;
+    sxx += x * x;
+    sxy += x * y;
+  }
+  const double m     = n + 1;
+  const double slope = (m * sxy - sx * sy) / (m * sxx - sx * sx);
+  const double nprog = (programmed_phase(opt, (ref[last] - d0) / tref) -
+                        programmed_phase(opt, (ref[first] - d0) / tref)) / n;
+  const double ferr  = slope / nprog * 1e6;
 
-  const double ferr  = (fvco / (nmean * fref) - 1) * 1e6;
-  const double power = std::fabs(mean_power(tr, ws, we)) * 1e3;
-
-  const double figures[] = {ferr, nmean, fvco, power, fref};
-  for (double f : figures)
-    if (!std::isfinite(f)) throw MeasError("a figure is not finite");
+  const auto comp = comparisons(ref, div, opt.release, tref);
+  if (comp.empty()) throw MeasError("no comparison after the release");
+  std::vector<double> end_deg;
+  for (const auto &c : comp)
+    if (c.div >= ref[first]) end_deg.push_back(c.deg);
+  if (end_deg.size() < 12) throw MeasError("fewer than 12 comparisons in the window");
+  double mean = 0;
+  for (size_t i = end_deg.size() - 12; i < end_deg.size(); ++i) mean += end_deg[i] / 12;
 
   print("ferr_ppm", std::fabs(ferr));
   print("ferr_signed_ppm", ferr);
-  print("nmean", nmean);
-  print("fvco_ghz", fvco * 1e-9);
-  print("fref_mhz", fref * 1e-6);
+  print("nprog", nprog);
+  print("fvco_ghz", (nprog + slope) * opt.fref * 1e-9);
+  print("window_cycles", n);
+  print("phase0_deg", comp.front().deg);
+  print("phase_end_deg", mean);
+  return 0;
+}
+
+// ==========================================================================================
+// In-lock run
+// ==========================================================================================
+int inlock(const Options &opt)
+{
+  enum { REF, DIV, CLK, MC, VCTRL, C1, POWER };
+  const Trace  tr   = read_trace(opt.file, 7);
+  const double tref = 1 / opt.fref;
+  if (tr.t.back() < opt.until - 1e-12) {
+    char text[160];
+    std::snprintf(text, sizeof text, "the run ended at %.6g s, before %.6g s", tr.t.back(), opt.until);
+    throw MeasError(text);
+  }
+  const auto ref = rising_edges(tr, REF, opt.vdd);
+  const auto clk = rising_edges(tr, CLK, opt.vdd);
+  auto       div = rising_edges(tr, DIV, opt.vdd);
+  div.erase(div.begin(), std::lower_bound(div.begin(), div.end(), opt.release));
+  if (div.size() < 11) throw MeasError("fewer than ten div cycles after the release");
+  if (clk.size() < 2) throw MeasError("no ring clock");
+
+  // Count boundaries sit half a ring period before the ring edge that each div edge follows,
+  // taking the first div edge's latency for all, so no boundary falls on a ring edge.
+  std::vector<double> periods;
+  for (size_t i = 1; i < clk.size(); ++i)
+    if (clk[i] > div.front()) periods.push_back(clk[i] - clk[i - 1]);
+  if (periods.size() < 16) throw MeasError("too few ring edges after the release");
+  std::nth_element(periods.begin(), periods.begin() + periods.size() / 2, periods.end());
+  const double tclk = periods[periods.size() / 2];
+  auto         prev = std::upper_bound(clk.begin(), clk.end(), div.front());
+  if (prev == clk.begin()) throw MeasError("no ring edge before the first div edge");
+  const double latency = div.front() - *(prev - 1);
+
+  int count_errors = 0, cycles = 0;
+  for (size_t j = 0; j + 1 < div.size(); ++j) {
+    const double b0    = div[j] - latency - tclk / 2;
+    const double b1    = div[j + 1] - latency - tclk / 2;
+    const long   count = std::lower_bound(clk.begin(), clk.end(), b1) -
+                         std::lower_bound(clk.begin(), clk.end(), b0);
+    const double tmc   = div[j] + opt.mc_sample * tclk;
+    const int    mc    = value_at(tr, MC, tmc) > opt.vdd / 2 ? 1 : 0;
+    if (count != 16 + mc) ++count_errors;
+    ++cycles;
+  }
+
+  // net pump charge of each comparison from the filter's two capacitors
+  const auto comp = comparisons(ref, div, opt.release, tref);
+  int        sign_errors = 0, signed_count = 0;
+  for (const auto &c : comp) {
+    if (std::fabs(c.deg) < opt.sign_min) continue;
+    const double t0 = std::fmin(c.ref, c.div) - tref / 4;
+    const double t1 = std::fmax(c.ref, c.div) + tref / 4;
+    if (t1 > tr.t.back()) continue;
+    const double q = opt.c1 * (value_at(tr, C1, t1) - value_at(tr, C1, t0)) +
+                     opt.c2 * (value_at(tr, VCTRL, t1) - value_at(tr, VCTRL, t0));
+    ++signed_count;
+    if (q * c.deg <= 0) ++sign_errors;
+  }
+  if (signed_count == 0) throw MeasError("no comparison with a phase error to check the sign of");
+
+  // power over whole div cycles
+  const double power = mean_value(tr, POWER, div.front(), div.back()) * 1e3;
+  if (power < 0) throw MeasError("the supply power is negative: its sign is wrong");
+
+  double end_mean = 0;
+  const size_t tail = std::min<size_t>(comp.size(), 9);
+  for (size_t i = comp.size() - tail; i < comp.size(); ++i) end_mean += comp[i].deg / tail;
+
+  print("count_errors", count_errors);
+  print("div_cycles", cycles);
+  print("sign_errors", sign_errors);
+  print("signed_comparisons", signed_count);
   print("power_mw", power);
-  print("cycles", static_cast<double>(ref.size() - 1));
+  print("phase0_deg", comp.front().deg);
+  print("phase_end_deg", end_mean);
+  print("fring_ghz", 1e-9 / tclk);
   return 0;
 }
 
@@ -330,10 +455,7 @@ int main(int argc, char **argv)
     return 2;
   }
   try {
-    return measure(opt);
-  } catch (const MeasError &e) {
-    std::fprintf(stderr, "loopmeas: %s\n", e.what());
-    return 1;
+    return opt.mode == "settle" ? settle(opt) : inlock(opt);
   } catch (const std::exception &e) {
     std::fprintf(stderr, "loopmeas: %s\n", e.what());
     return 1;

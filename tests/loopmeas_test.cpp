@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------------------
-// loopmeas_test.cpp : synthetic waveforms with known answers for loopmeas
+// loopmeas_test.cpp : synthetic loop runs with known answers for loopmeas
 // ------------------------------------------------------------------------------------------
 #include <sys/wait.h>
 #include <unistd.h>
@@ -17,11 +17,12 @@
 
 namespace {
 
-const double kVdd   = 0.7;
-const double kFref  = 300e6;
-const double kTref  = 1 / kFref;
-const double kNfrac = 50.0 / 3.0;
-const int    kWin   = 12;
+const double kVdd  = 0.7;
+const double kFref = 300e6;
+const double kTref = 1 / kFref;
+const double kTop  = 11184811;
+const double kStep = 291;
+const double kRel  = 9.5 * kTref;  // release, just after reference edge 9
 
 std::string g_prog;
 std::string g_dir;
@@ -29,19 +30,17 @@ int         g_passed = 0;
 int         g_failed = 0;
 
 // ==========================================================================================
-// Piecewise-linear clocks
+// Waveforms
 // ==========================================================================================
-// A clock is a list of corners. Every corner of every clock is a sample of the file, so the
-// linear interpolation in loopmeas is exact and the crossings are known in closed form.
+// A clock is a list of corners, each a sample of the file, so loopmeas's linear interpolation
+// is exact and every crossing is known in closed form.
 struct Clock {
   std::vector<double> t, v;
-  std::vector<double> cross;  // rising crossings of vdd/2
 
   void pulse(double start, double edge, double high)
   {
     t.insert(t.end(), {start, start + edge, start + high, start + high + edge});
     v.insert(v.end(), {0, kVdd, kVdd, 0});
-    cross.push_back(start + edge / 2);
   }
   double at(double x) const
   {
@@ -53,148 +52,80 @@ struct Clock {
   }
 };
 
-struct Wave {
-  double                        tend = 0;
-  Clock                         ref, div, vco;
-  std::vector<double>           extra;  // more sample times
-  std::function<double(double)> p;      // supply power in watts
-  std::function<double(double)> vsup;   // supply voltage, --supply vi
-  std::function<double(double)> isup;   // supply current, --supply vi
+// a clock whose rising crossings of vdd/2 fall at the given times
+Clock clock_at(const std::vector<double> &cross, double edge, double duty_time)
+{
+  Clock c;
+  for (double x : cross) c.pulse(x - edge / 2, edge, duty_time);
+  return c;
+}
+
+// reference edges at (k + 0.5) tref, 30 % duty, 25 ps edges
+Clock reference(int cycles)
+{
+  std::vector<double> cross;
+  for (int k = 0; k <= cycles; ++k) cross.push_back((k + 0.5) * kTref);
+  return clock_at(cross, 25e-12, 0.3 * kTref);
+}
+
+// A vector is either a clock or a function sampled on the file's time grid.
+struct Vec {
+  const Clock                  *clock = nullptr;
+  std::function<double(double)> f;
+  double at(double t) const { return clock ? clock->at(t) : f(t); }
 };
 
-// moduli of a first-order accumulator at 2/3, starting from zero
-std::vector<int> frac_moduli(int count)
+std::string write_file(const std::string &name, const std::vector<Vec> &vecs, double tend,
+                       std::vector<double> grid)
 {
-  std::vector<int> m;
-  long acc = 0;
-  for (int k = 0; k < count; ++k) {
-    acc += 2;
-    m.push_back(acc >= 3 ? 17 : 16);
-    acc %= 3;
-  }
-  return m;
-}
-
-// Ref has the given first crossing, vco runs at fvco and div counts vco edges by the moduli.
-// The file ends tail reference periods after the last ref crossing, and a pulse cut by the
-// end keeps its crossing only when that lies inside the file.
-Wave make_wave(double fvco, double ref_first, int nref, const std::vector<int> &moduli,
-               double tail = 0.6)
-{
-  Wave w;
-  const double tr_ref = 20e-12;
-  w.tend = ref_first + (nref - 1 + tail) * kTref;
-  for (int k = 0; k < nref; ++k) w.ref.pulse(ref_first - tr_ref / 2 + k * kTref, tr_ref, kTref / 2);
-
-  const double tv = 1 / fvco;
-  for (double s = 0.1e-9; s + 0.05 * tv < w.tend; s += tv) w.vco.pulse(s, 0.1 * tv, 0.5 * tv);
-
-  // div rises 30 ps after a vco crossing and stays high for eight vco periods
-  size_t idx = 0;
-  for (size_t k = 0; idx < w.vco.cross.size(); ++k) {
-    const double s = w.vco.cross[idx] + 30e-12;
-    if (s + 10e-12 >= w.tend) break;
-    w.div.pulse(s, 20e-12, 8 * tv);
-    idx += moduli[k % moduli.size()];
-  }
-  w.p = [](double) { return 10e-3; };
-  return w;
-}
-
-// ==========================================================================================
-// Expected figures, from the exact crossings
-// ==========================================================================================
-struct Expect {
-  double ws, we, fref, fvco, nmean, ferr, power;
-  int    cycles;
-};
-
-Expect expect(const Wave &w, double fvco)
-{
-  Expect e{};
-  const auto &r = w.ref.cross;
-  const auto &d = w.div.cross;
-  e.cycles = static_cast<int>(r.size()) - 1;
-  size_t last = r.size() - 1, j = 0;
-  for (;; --last) {
-    e.ws = r[last - kWin];
-    j    = 0;
-    for (size_t k = 1; k < d.size(); ++k)
-      if (std::fabs(d[k] - e.ws) < std::fabs(d[j] - e.ws)) j = k;
-    if (j + kWin < d.size()) break;
-    if (last == static_cast<size_t>(kWin)) {
-      std::fprintf(stderr, "test construction: no window fits\n");
-      std::exit(2);
-    }
-  }
-  e.we   = r[last];
-  e.fref = kWin / (e.we - e.ws);
-  e.fvco = fvco;
-  int count = 0;
-  for (double c : w.vco.cross) count += (c >= d[j] && c < d[j + kWin]) ? 1 : 0;
-  e.nmean = count / double(kWin);
-  e.ferr  = (e.fvco / (e.nmean * e.fref) - 1) * 1e6;
-
-  // power by a fine midpoint sum of the exact function
-  const int    steps = 200000;
-  const double h     = (e.we - e.ws) / steps;
-  double       sum   = 0;
-  for (int k = 0; k < steps; ++k) {
-    const double x = e.ws + (k + 0.5) * h;
-    sum += w.vsup ? w.vsup(x) * w.isup(x) : w.p(x);
-  }
-  e.power = std::fabs(sum / steps) * 1e3;
-  return e;
-}
-
-// ==========================================================================================
-// Files and runs
-// ==========================================================================================
-enum class Layout { paired, single, header };
-
-std::vector<double> sample_times(const Wave &w)
-{
-  std::vector<double> t = {0.0, w.tend};
-  for (const Clock *c : {&w.ref, &w.div, &w.vco})
-    for (double x : c->t)
-      if (x >= 0 && x <= w.tend) t.push_back(x);
-  for (double x : w.extra) t.push_back(x);
-  std::sort(t.begin(), t.end());
-  t.erase(std::unique(t.begin(), t.end()), t.end());
-  return t;
-}
-
-std::string write_wave(const std::string &name, const Wave &w, Layout layout = Layout::paired)
-{
+  for (const auto &v : vecs)
+    if (v.clock)
+      for (double x : v.clock->t)
+        if (x >= 0 && x <= tend) grid.push_back(x);
+  grid.push_back(0);
+  grid.push_back(tend);
+  std::sort(grid.begin(), grid.end());
+  grid.erase(std::unique(grid.begin(), grid.end()), grid.end());
   const std::string path = g_dir + "/" + name + ".txt";
   std::FILE        *f    = std::fopen(path.c_str(), "w");
-  const bool        vi   = static_cast<bool>(w.vsup);
-  if (layout == Layout::header)
-    std::fprintf(f, " time v(ref) time v(div) time v(vco) time %s\n", vi ? "v(vdd) time i(vsup)" : "p");
-  for (double t : sample_times(w)) {
-    std::vector<double> v = {w.ref.at(t), w.div.at(t), w.vco.at(t)};
-    if (vi) {
-      v.push_back(w.vsup(t));
-      v.push_back(w.isup(t));
-    } else {
-      v.push_back(w.p(t));
-    }
-    if (layout == Layout::single) std::fprintf(f, " %.17g", t);
-    for (double x : v) {
-      if (layout != Layout::single) std::fprintf(f, " %.17g", t);
-      std::fprintf(f, " %.17g", x);
-    }
+  for (double t : grid) {
+    if (t < 0 || t > tend) continue;
+    for (const auto &v : vecs) std::fprintf(f, " %.17g %.17g", t, v.at(t));
     std::fprintf(f, "\n");
   }
   std::fclose(f);
   return path;
 }
 
+std::vector<double> uniform_grid(double tend, double dt)
+{
+  std::vector<double> g;
+  for (double t = 0; t < tend; t += dt) g.push_back(t);
+  return g;
+}
+
+// ==========================================================================================
+// Programmed ratio, written out again for the test's own construction
+// ==========================================================================================
+double ratio_of(long k) { return 16 + (kTop - kStep * k) / 16777216.0; }
+
+// programmed ring phase after x div cycles
+double programmed(double x)
+{
+  double     sum = 0;
+  const long n   = static_cast<long>(std::floor(x));
+  for (long k = 0; k < n; ++k) sum += ratio_of(k);
+  return sum + (x - n) * ratio_of(n);
+}
+
+// ==========================================================================================
+// Running loopmeas
+// ==========================================================================================
 struct Run {
   int                           status = -1;
   std::map<std::string, double> fig;
-  int                           lines = 0;  // lines of the form name = number
-  std::string                   message;    // first line on stderr
+  int                           lines = 0;
+  std::string                   message;
 };
 
 Run run(const std::string &args)
@@ -220,16 +151,17 @@ Run run(const std::string &args)
   return r;
 }
 
-// ==========================================================================================
-// Checks
-// ==========================================================================================
 struct Case {
   std::string name;
-  bool        ok = true;
+  bool        ok  = true;
   std::string why = "";
 
   void near(const Run &r, const char *fig, double want, double tol)
   {
+    if (r.status != 0) {
+      fail("exit status " + std::to_string(r.status) + ": " + r.message);
+      return;
+    }
     auto it = r.fig.find(fig);
     if (it == r.fig.end()) {
       fail(std::string(fig) + " missing");
@@ -254,18 +186,6 @@ struct Case {
   }
 };
 
-// every figure against the exact answer
-void check_figures(Case &c, const Run &r, const Expect &e)
-{
-  if (r.status != 0) c.fail("exit status " + std::to_string(r.status) + ": " + r.message);
-  c.near(r, "ferr_signed_ppm", e.ferr, 1e-3);
-  c.near(r, "ferr_ppm", std::fabs(e.ferr), 1e-3);
-  c.near(r, "nmean", e.nmean, 1e-7);
-  c.near(r, "fvco_ghz", e.fvco * 1e-9, 1e-6 * e.fvco * 1e-9);
-  c.near(r, "power_mw", e.power, 1e-3 * e.power);
-  c.near(r, "cycles", e.cycles, 0);
-}
-
 void check_rejected(const std::string &name, const std::string &args)
 {
   Case c{name};
@@ -278,229 +198,376 @@ void check_rejected(const std::string &name, const std::string &args)
   (c.ok ? g_passed : g_failed)++;
 }
 
+std::string common(double until)
+{
+  char text[200];
+  std::snprintf(text, sizeof text, "--fref 300e6 --vdd 0.7 --release %.17g --until %.17g", kRel, until);
+  return text;
+}
+
 // ==========================================================================================
-// Cases
+// Settling runs
 // ==========================================================================================
-void frequency_cases()
-{
-  const auto moduli = frac_moduli(3);
-  const double fnom = kNfrac * kFref;
+// The first div edge comes 30 degrees after reference edge 9, and the ring phase in cycles is
+// scale times the programmed phase from that edge. The div edges end 5 degrees early.
+struct Settle {
+  int    cycles = 140;
+  double scale  = 1;
+  double d0     = 9.5 * kTref + kTref / 12;
+  double tend   = 0;
+  Clock  ref, div;
 
+  Settle(int n, double s) : cycles(n), scale(s)
   {
-    Case   c{"vco 50 ppm fast"};
-    double f = fnom * (1 + 50e-6);
-    Wave   w = make_wave(f, 1.3e-9, 20, moduli);
-    Expect e = expect(w, f);
-    Run    r = run("'" + write_wave("fast50", w) + "'");
-    check_figures(c, r, e);
-    c.near(r, "ferr_signed_ppm", 50, 1);
-    c.near(r, "nmean", kNfrac, 1e-6);
-    c.near(r, "fvco_ghz", 5.00025, 1e-6);
+    tend = (cycles + 0.75) * kTref;
+    ref  = reference(cycles);
+    std::vector<double> d;
+    for (int k = 0; 9.5 * kTref + k * kTref < tend - 0.2 * kTref; ++k)
+      d.push_back(9.5 * kTref + k * kTref + (k < cycles - 30 ? kTref / 12 : -kTref / 72));
+    div = clock_at(d, 20e-12, kTref / 2);
+  }
+  double phase(double t) const { return t < d0 ? 0 : scale * programmed((t - d0) / kTref); }
+
+  std::string file(const std::string &name, double tcut = 0) const
+  {
+    Vec         r{&ref, {}}, dv{&div, {}};
+    Vec         ph{nullptr, [this](double t) { return phase(t); }};
+    std::vector<double> grid;
+    for (int k = 0; k <= cycles + 1; ++k) grid.push_back(d0 + k * kTref);
+    return write_file(name, {r, dv, ph}, tcut > 0 ? tcut : tend, grid);
+  }
+};
+
+void settle_cases()
+{
+  const double tend = (140 + 0.75) * kTref;
+  const std::string opts = "settle " + common(tend) + " --phase-scale 1 --window 96";
+
+  // The window spans reference edges 44 to 140, that is div cycles 34 - 1/12 to 130 - 1/12
+  // from the first div edge. The mean ratio is 16 + (11184811 - 291 * 81.917) / 2^24
+  // = 16.666667 - 0.00142085 = 16.665246.
+  {
+    Case   c{"settled on the programmed ratio"};
+    Settle s(140, 1);
+    Run    r = run(opts + " '" + s.file("settled") + "'");
+    c.near(r, "ferr_signed_ppm", 0, 0.2);
+    c.near(r, "ferr_ppm", 0, 0.2);
+    c.near(r, "nprog", 16.665246, 2e-6);
+    c.near(r, "fvco_ghz", 4.9995737, 1e-6);
+    c.near(r, "window_cycles", 96, 0);
+    c.near(r, "phase0_deg", 30, 1e-6);
+    c.near(r, "phase_end_deg", -5, 1e-6);
     c.done();
   }
   {
-    Case   c{"vco 50 ppm slow, signed value negative"};
-    double f = fnom * (1 - 50e-6);
-    Wave   w = make_wave(f, 1.3e-9, 20, moduli);
-    Expect e = expect(w, f);
-    Run    r = run("'" + write_wave("slow50", w) + "'");
-    check_figures(c, r, e);
-    c.near(r, "ferr_signed_ppm", -50, 1);
-    c.near(r, "ferr_ppm", 50, 1);
+    Case   c{"ring 50 ppm fast"};
+    Settle s(140, 1 + 50e-6);
+    Run    r = run(opts + " '" + s.file("fast50") + "'");
+    c.near(r, "ferr_signed_ppm", 50, 0.2);
     c.done();
   }
   {
-    Case   c{"vco at twice the rate, +1e6 ppm"};
-    double f = 2 * fnom;
-    Wave   w = make_wave(f, 1.3e-9, 20, moduli);
-    Expect e = expect(w, f);
-    Run    r = run("'" + write_wave("double", w) + "'");
-    check_figures(c, r, e);
-    c.near(r, "ferr_signed_ppm", 1e6, 1);
-    c.near(r, "nmean", kNfrac, 1e-6);
-    c.near(r, "fvco_ghz", 10.0, 1e-5);
+    Case   c{"ring 120 ppm slow, signed figure negative"};
+    Settle s(140, 1 - 120e-6);
+    Run    r = run(opts + " '" + s.file("slow120") + "'");
+    c.near(r, "ferr_signed_ppm", -120, 0.2);
+    c.near(r, "ferr_ppm", 120, 0.2);
     c.done();
   }
   {
-    Case   c{"vco at half the rate, -5e5 ppm"};
-    double f = 0.5 * fnom;
-    Wave   w = make_wave(f, 1.3e-9, 40, moduli);
-    Expect e = expect(w, f);
-    Run    r = run("'" + write_wave("half", w) + "'");
-    check_figures(c, r, e);
-    c.near(r, "ferr_signed_ppm", -5e5, 1);
-    c.near(r, "fvco_ghz", 2.5, 1e-5);
+    // a ring held at 16 + 2/3 reads the triangle's ramp, 291 * 81.917 / 2^24 / 16.665246
+    // = 85.26 ppm fast
+    Case   c{"ring on 16 + 2/3 while the triangle falls"};
+    Settle s(140, 1);
+    Vec    r0{&s.ref, {}}, d0{&s.div, {}};
+    Vec    ph{nullptr, [&](double t) { return t < s.d0 ? 0 : 50.0 / 3 * (t - s.d0) / kTref; }};
+    Run    r = run(opts + " '" + write_file("flat", {r0, d0, ph}, s.tend, uniform_grid(s.tend, 50e-12)) + "'");
+    c.near(r, "ferr_signed_ppm", 85.26, 0.1);
     c.done();
   }
   {
-    Case   c{"single time column and header line"};
-    double f = fnom * (1 + 20e-6);
-    Wave   w = make_wave(f, 2.1e-9, 16, moduli);
-    Expect e = expect(w, f);
-    Run    a = run("'" + write_wave("single", w, Layout::single) + "'");
-    Run    b = run("'" + write_wave("header", w, Layout::header) + "'");
-    check_figures(c, a, e);
-    check_figures(c, b, e);
+    // every 17 divided by 16: ratio 16 against 16.665246, -39918 ppm
+    Case   c{"divider dividing by 16 instead of 17 fails the limit"};
+    Settle s(140, 1);
+    Vec    r0{&s.ref, {}}, d0{&s.div, {}};
+    Vec    ph{nullptr, [&](double t) { return t < s.d0 ? 0 : 16.0 * (t - s.d0) / kTref; }};
+    Run    r = run(opts + " '" + write_file("by16", {r0, d0, ph}, s.tend, uniform_grid(s.tend, 50e-12)) + "'");
+    c.near(r, "ferr_signed_ppm", -39918, 2);
+    c.near(r, "ferr_ppm", 39918, 2);
     c.done();
+  }
+  {
+    // every 17 divided by 18: ratio 16 + 2 * 0.665246 = 17.330492, +39918 ppm
+    Case   c{"divider dividing by 18 instead of 17 fails the limit"};
+    Settle s(140, 1);
+    Vec    r0{&s.ref, {}}, d0{&s.div, {}};
+    Vec    ph{nullptr, [&](double t) {
+      if (t < s.d0) return 0.0;
+      const double x = (t - s.d0) / kTref;
+      return 2 * programmed(x) - 16 * x;
+    }};
+    std::vector<double> grid;
+    for (int k = 0; k <= 142; ++k) grid.push_back(s.d0 + k * kTref);
+    Run r = run(opts + " '" + write_file("by18", {r0, d0, ph}, s.tend, grid) + "'");
+    c.near(r, "ferr_signed_ppm", 39918, 2);
+    c.done();
+  }
+  {
+    // The ring's own clock, 40 % duty, 30 ppm fast: its edges fall where the phase is whole.
+    Case   c{"ring clock of unequal duty, 30 ppm fast"};
+    Settle s(140, 1 + 30e-6);
+    std::vector<double> edges;
+    double              lo = s.d0, hi;
+    for (int n = 1; s.phase(lo) < s.scale * programmed(130.5); ++n) {
+      hi = lo + 1e-9;
+      while (s.phase(hi) < n) hi += 1e-9;
+      double a = lo, b = hi;
+      for (int i = 0; i < 60; ++i) {
+        const double m = (a + b) / 2;
+        (s.phase(m) < n ? a : b) = m;
+      }
+      edges.push_back((a + b) / 2);
+      lo = edges.back();
+    }
+    Clock ring = clock_at(edges, 12e-12, 0.4 / 5e9);
+    Vec   r0{&s.ref, {}}, d0{&s.div, {}}, rg{&ring, {}};
+    Run   r = run("settle " + common(tend) + " --window 96 '" + write_file("ringclock", {r0, d0, rg}, s.tend, {}) + "'");
+    c.near(r, "ferr_signed_ppm", 30, 0.5);
+    c.done();
+  }
+
+  Settle good(140, 1);
+  const std::string path = good.file("good");
+  check_rejected("run that ended early", opts + " '" + good.file("short", tend - 3 * kTref) + "'");
+  check_rejected("window before the release", "settle " + common(tend) + " --phase-scale 1 --window 138 '" + path + "'");
+  check_rejected("missing --until", "settle --fref 300e6 --vdd 0.7 --release 3e-8 '" + path + "'");
+  check_rejected("reference off --fref", "settle --fref 290e6 --vdd 0.7 --release 3.1e-8 --until 4.69e-7 --phase-scale 1 '" + path + "'");
+  check_rejected("missing file", opts + " '" + g_dir + "/missing.txt'");
+  check_rejected("inlock layout read as settle", "inlock " + common(tend) + " --c1 1e-10 --c2 1e-11 '" + path + "'");
+  {
+    std::ifstream            in(path);
+    std::vector<std::string> lines;
+    for (std::string l; std::getline(in, l);) lines.push_back(l);
+    const size_t mid = lines.size() / 2;
+    auto write = [&](const std::string &name, const std::vector<std::string> &l) {
+      std::ofstream out(g_dir + "/" + name + ".txt");
+      for (const auto &x : l) out << x << "\n";
+      return g_dir + "/" + name + ".txt";
+    };
+    auto garbled = lines;
+    garbled[mid] += "x";
+    check_rejected("garbled value", opts + " '" + write("garbled", garbled) + "'");
+    auto cols = lines;
+    cols[mid] = cols[mid].substr(0, cols[mid].rfind(' '));
+    check_rejected("line with five columns", opts + " '" + write("cols5", cols) + "'");
+    auto back = lines;
+    back.insert(back.begin() + mid - 3, lines[mid]);
+    check_rejected("time going backwards", opts + " '" + write("backwards", back) + "'");
+    check_rejected("empty file", opts + " '" + write("empty", {}) + "'");
   }
 }
 
-// The count of 17s over twelve div cycles changes with each start edge, so only the div edge
-// nearest the window start gives the expected ratio, whether it lies before or after.
-void nearest_div_cases()
-{
-  const double fvco = kNfrac * kFref;
-  const int    nref = 20;
-  for (int order = 0; order < 2; ++order) {
-    Wave probe = make_wave(fvco, 3.0e-9, nref, frac_moduli(3));
-    // div edges with a step from 16 to 17 six cycles after the edge j chosen below
-    const double ws0 = probe.ref.cross[nref - 1 - kWin];
-    std::vector<int> m(200, 16);
-    Wave   w0 = make_wave(fvco, 3.0e-9, nref, m);
-    size_t j  = 0;
-    for (size_t k = 1; k < w0.div.cross.size(); ++k)
-      if (std::fabs(w0.div.cross[k] - ws0) < std::fabs(w0.div.cross[j] - ws0)) j = k;
-    for (size_t k = j + 6; k < m.size(); ++k) m[k] = 17;
-    Wave         w1    = make_wave(fvco, 3.0e-9, nref, m);
-    const double tdiv  = w1.div.cross[j + 1] - w1.div.cross[j];
-    const double shift = w1.div.cross[j] + (order == 0 ? 0.3 : -0.3) * tdiv - ws0;
-    Wave         w     = make_wave(fvco, 3.0e-9 + shift, nref, m, 0.9);
-    Expect       e     = expect(w, fvco);
+// ==========================================================================================
+// In-lock runs
+// ==========================================================================================
+// A 5 GHz ring clock, div edges 60 ps after every 16 + mc ring edges, mc set 40 ps after each
+// div edge for the cycle it starts, and the filter charge stepping after each comparison.
+struct Inlock {
+  double              tend = (20 + 0.75) * kTref;
+  Clock               ref, clk, div, mc;
+  std::vector<int>    moduli;   // counted by the divider
+  std::vector<int>    mcs;      // the modulator's mc for the same cycle
+  std::vector<double> dedges;
+  std::vector<double> charge_t, charge_q;  // steps of C1 * v(c1) + C2 * v(vctrl)
+  std::function<double(double)> power = [](double) { return 5e-3; };
 
-    Case c{order == 0 ? "nearest div edge before the window start"
-                      : "nearest div edge after the window start"};
-    const double d_near = w.div.cross[j];
-    if ((order == 0) != (d_near < e.ws)) c.fail("construction: edge on the wrong side");
-    if (std::fabs(e.ws - (ws0 + shift)) > 1e-15) c.fail("construction: window moved");
-    // the neighbour on the other side would give another ratio
-    const size_t other = order == 0 ? j + 1 : j - 1;
-    if (other + kWin >= w.div.cross.size()) c.fail("construction: file too short");
-    int          count = 0;
-    for (double x : w.vco.cross)
-      count += (x >= w.div.cross[other] && x < w.div.cross[other + kWin]) ? 1 : 0;
-    if (std::fabs(count / double(kWin) - e.nmean) < 0.05) c.fail("construction: neighbours agree");
-    Run r = run("'" + write_wave(order == 0 ? "near_before" : "near_after", w) + "'");
-    check_figures(c, r, e);
-    c.done();
-  }
-}
-
-void power_cases()
-{
-  const double fvco   = kNfrac * kFref * (1 + 10e-6);
-  const auto   moduli = frac_moduli(3);
+  Inlock(std::vector<int> m, std::vector<int> mcv) : moduli(m), mcs(mcv)
   {
-    Case c{"power constant 12.345 mW"};
-    Wave w = make_wave(fvco, 1.3e-9, 20, moduli);
-    w.p    = [](double) { return 12.345e-3; };
-    Run r  = run("'" + write_wave("pconst", w) + "'");
-    check_figures(c, r, expect(w, fvco));
-    c.near(r, "power_mw", 12.345, 12.345e-3);
-    c.done();
+    ref = reference(21);
+    const double tclk = 0.2e-9;
+    std::vector<double> edges;
+    for (double t = 1e-9; t < tend; t += tclk) edges.push_back(t);
+    clk = clock_at(edges, 12e-12, 0.45 * tclk);
+    // first div edge 60 ps after the first ring edge past the release
+    size_t i = std::upper_bound(edges.begin(), edges.end(), kRel) - edges.begin();
+    for (size_t j = 0; j < moduli.size() && i < edges.size(); ++j) {
+      dedges.push_back(edges[i] + 60e-12);
+      i += moduli[j];
+    }
+    div = clock_at(dedges, 20e-12, 1.2e-9);
+    for (size_t j = 0; j < dedges.size(); ++j) {
+      const int    now  = j < mcs.size() ? mcs[j] : 0;
+      const int    prev = j == 0 ? 0 : mcs[j - 1];
+      const double t    = dedges[j] + 40e-12;
+      if (now != prev) {
+        mc.t.insert(mc.t.end(), {t, t + 10e-12});
+        mc.v.insert(mc.v.end(), {prev * kVdd, now * kVdd});
+      }
+    }
+    if (mc.t.empty()) {
+      mc.t = {0};
+      mc.v = {0};
+    }
   }
+  std::string file(const std::string &name, double tcut = 0) const
   {
-    // dense samples in the window's first quarter: a plain mean of samples reads low
-    Case   c{"power ramp with uneven samples"};
-    Wave   w = make_wave(fvco, 1.3e-9, 20, moduli);
-    w.p      = [](double t) { return 2e-3 + 2e5 * t; };
-    Expect e = expect(w, fvco);
-    for (double t = e.ws; t < e.ws + (e.we - e.ws) / 4; t += 2e-12) w.extra.push_back(t);
-    Run r = run("'" + write_wave("pramp", w) + "'");
-    check_figures(c, r, e);
-    c.near(r, "power_mw", (2e-3 + 2e5 * (e.ws + e.we) / 2) * 1e3, 1e-3 * e.power);
-    c.done();
+    // the charge lives on C1 = 100 pF alone, vctrl stays flat
+    auto q = [this](double t) {
+      double sum = 0;
+      for (size_t k = 0; k < charge_t.size(); ++k)
+        if (t >= charge_t[k]) sum += charge_q[k];
+      return 0.35 + sum / 100e-12;
+    };
+    Vec r{&ref, {}}, d{&div, {}}, c{&clk, {}}, m{&mc, {}};
+    Vec vc{nullptr, [](double) { return 0.35; }}, c1{nullptr, q}, p{nullptr, power};
+    std::vector<double> grid = charge_t;
+    for (double t : charge_t) grid.push_back(t + 1e-12);
+    for (double t = 0; t < tend; t += 0.1e-9) grid.push_back(t);
+    return write_file(name, {r, d, c, m, vc, c1, p}, tcut > 0 ? tcut : tend, grid);
   }
-  for (int sign = -1; sign <= 1; sign += 2) {
-    Case c{sign < 0 ? "supply v and i, current negative" : "supply v and i, current positive"};
-    Wave w = make_wave(fvco, 1.3e-9, 20, moduli);
-    w.vsup = [](double t) { return 0.7 + 1e6 * t; };
-    w.isup = [sign](double) { return sign * 10e-3; };
-    Expect e = expect(w, fvco);
-    Run    r = run("--supply vi '" + write_wave(sign < 0 ? "vi_neg" : "vi_pos", w) + "'");
-    check_figures(c, r, e);
-    c.near(r, "power_mw", (0.7 + 1e6 * (e.ws + e.we) / 2) * 10, 1e-3 * e.power);
-    c.done();
-  }
+};
+
+std::vector<int> pattern(int n)  // 0 1 1 0 1 1 ...
+{
+  std::vector<int> m;
+  for (int k = 0; k < n; ++k) m.push_back(k % 3 != 0);
+  return m;
 }
 
-void write_text(const std::string &path, const std::string &text)
+std::vector<int> plus16(const std::vector<int> &m)
 {
-  std::ofstream(path) << text;
-}
-
-// a line with token k replaced, or dropped when the replacement is empty
-std::string set_token(const std::string &line, size_t k, const std::string &token)
-{
-  std::istringstream       in(line);
-  std::vector<std::string> tok;
-  for (std::string w; in >> w;) tok.push_back(w);
-  if (token.empty()) tok.erase(tok.begin() + k);
-  else tok[k] = token;
-  std::string out;
-  for (const auto &w : tok) out += " " + w;
+  std::vector<int> out;
+  for (int x : m) out.push_back(16 + x);
   return out;
 }
 
-void rejection_cases()
+void inlock_cases()
 {
-  const double fvco   = kNfrac * kFref;
-  const auto   moduli = frac_moduli(3);
-  Wave         good   = make_wave(fvco, 1.3e-9, 20, moduli);
-  const std::string good_path = write_wave("good", good);
-  std::vector<std::string> lines;
-  {
-    std::ifstream in(good_path);
-    for (std::string l; std::getline(in, l);) lines.push_back(l);
-  }
-  auto with_line = [&](const std::string &name, size_t at, const std::string &line, bool replace) {
-    std::vector<std::string> l = lines;
-    if (replace) l[at] = line;
-    else l.insert(l.begin() + at, line);
-    std::string text;
-    for (const auto &x : l) text += x + "\n";
-    const std::string path = g_dir + "/" + name + ".txt";
-    write_text(path, text);
-    return path;
-  };
-  const size_t mid = lines.size() / 2;
+  const double      tend = (20 + 0.75) * kTref;
+  const std::string opts = "inlock " + common(tend) + " --c1 100e-12 --c2 1e-12";
 
-  check_rejected("missing file", "'" + g_dir + "/missing.txt'");
-  check_rejected("garbled value",
-                 "'" + with_line("garbled", mid, set_token(lines[mid], 3, "7.0e-01x"), true) + "'");
-  check_rejected("NaN value", "'" + with_line("nan", mid, set_token(lines[mid], 5, "nan"), true) + "'");
-  check_rejected("line with seven columns",
-                 "'" + with_line("cols7", mid, set_token(lines[mid], 7, ""), true) + "'");
-  check_rejected("pair layout under --supply vi", "--supply vi '" + good_path + "'");
+  // 13 div edges fit before the end, so 12 whole div cycles are counted.
   {
-    std::string l = lines[mid];
-    check_rejected("time going backwards", "'" + with_line("backwards", mid - 3, l, false) + "'");
-  }
-  check_rejected("too few reference edges",
-                 "'" + write_wave("few_ref", make_wave(fvco, 1.3e-9, kWin, moduli)) + "'");
-  {
-    Wave w = good;
-    w.vco  = Clock();
-    check_rejected("no vco edges", "'" + write_wave("no_vco", w) + "'");
+    Case   c{"moduli as the modulator sets them"};
+    Inlock s(plus16(pattern(20)), pattern(20));
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    Run r = run(opts + " '" + s.file("counts") + "'");
+    c.near(r, "count_errors", 0, 0);
+    c.near(r, "div_cycles", 12, 0);
+    c.near(r, "fring_ghz", 5, 1e-6);
+    c.done();
   }
   {
-    Wave w = good;
-    w.div  = Clock();
-    check_rejected("no div edges", "'" + write_wave("no_div", w) + "'");
+    // cycle 3 has mc = 0 and divides by 17
+    Case             c{"one cycle by 17 where mc is 0"};
+    std::vector<int> m = plus16(pattern(20));
+    m[3]               = 17;
+    Inlock s(m, pattern(20));
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    Run r = run(opts + " '" + s.file("one17") + "'");
+    c.near(r, "count_errors", 1, 0);
+    c.done();
   }
   {
-    // div stops well before the window
-    Wave w = good;
-    Clock d;
-    for (size_t k = 0; k < 4; ++k) {
-      d.pulse(good.div.t[4 * k], 20e-12, good.div.t[4 * k + 2] - good.div.t[4 * k]);
+    // Of cycles 0 to 11, eight have mc = 1 (all but 0, 3, 6, 9), and each divides by 16.
+    Case   c{"divider dividing by 16 instead of 17"};
+    Inlock s(std::vector<int>(20, 16), pattern(20));
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    Run r = run(opts + " '" + s.file("by16i") + "'");
+    c.near(r, "count_errors", 8, 0);
+    c.done();
+  }
+  {
+    Case   c{"divider dividing by 18 instead of 17"};
+    std::vector<int> m;
+    for (int x : pattern(20)) m.push_back(x ? 18 : 16);
+    Inlock s(m, pattern(20));
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    Run r = run(opts + " '" + s.file("by18i") + "'");
+    c.near(r, "count_errors", 8, 0);
+    c.done();
+  }
+
+  // Phase errors against the reference edges follow from the div edges' place on the ring grid.
+  // The charge of each comparison is set with the sign of its phase error, or against it.
+  auto signed_case = [&](const std::string &name, int flip, double flip_min, int want_errors,
+                         int want_signed) {
+    Case   c{name};
+    Inlock s(plus16(pattern(20)), pattern(20));
+    int    counted = 0;
+    for (double d : s.dedges) {
+      const double r   = std::round((d - 0.5 * kTref) / kTref) * kTref + 0.5 * kTref;
+      const double deg = (d - r) * 360 / kTref;
+      const double t   = std::max(r, d) + 0.1e-9;
+      if (t + kTref / 4 > tend) continue;
+      double q = deg > 0 ? 2e-15 : -2e-15;
+      if (std::fabs(deg) >= 3) ++counted;
+      if (flip > 0 && std::fabs(deg) >= flip_min) {
+        q = -q;
+        --flip;
+      }
+      s.charge_t.push_back(t);
+      s.charge_q.push_back(q);
     }
-    w.div = d;
-    check_rejected("div edges only before the window", "'" + write_wave("div_early", w) + "'");
+    Run r = run(opts + " '" + s.file("sign") + "'");
+    c.near(r, "sign_errors", want_errors, 0);
+    c.near(r, "signed_comparisons", want_signed < 0 ? counted : want_signed, 0);
+    c.done();
+  };
+  signed_case("corrections with the phase's sign", 0, 0, 0, -1);
+  signed_case("two corrections against the phase's sign", 2, 3, 2, -1);
+
+  {
+    // div edges exactly on the reference edges: no comparison to judge a sign by
+    Inlock s(plus16(pattern(20)), pattern(20));
+    std::vector<double> d;
+    for (int k = 9; k <= 20; ++k) d.push_back((k + 0.5) * kTref + 1e-12);
+    s.div = clock_at(d, 20e-12, 1.2e-9);
+    check_rejected("no phase error to check a sign by", opts + " '" + s.file("zero") + "'");
   }
-  write_text(g_dir + "/empty.txt", "");
-  check_rejected("empty file", "'" + g_dir + "/empty.txt'");
-  check_rejected("reference far from --fref", "--fref 100e6 '" + good_path + "'");
-  check_rejected("bad --cycles", "--cycles 0 '" + good_path + "'");
+
+  // power over whole div cycles, here from div edge 0 to div edge 12
+  {
+    Case   c{"power ramp over whole div cycles"};
+    Inlock s(plus16(pattern(20)), pattern(20));
+    s.power    = [](double t) { return 4e-3 + 1e5 * t; };
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    const double mid = (s.dedges[0] + s.dedges[12]) / 2;
+    Run          r   = run(opts + " '" + s.file("pramp") + "'");
+    c.near(r, "power_mw", (4e-3 + 1e5 * mid) * 1e3, 1e-6);
+    c.done();
+  }
+  {
+    Case   c{"power constant 12.345 mW"};
+    Inlock s(plus16(pattern(20)), pattern(20));
+    s.power    = [](double) { return 12.345e-3; };
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    Run r = run(opts + " '" + s.file("pconst") + "'");
+    c.near(r, "power_mw", 12.345, 1e-6);
+    c.done();
+  }
+  {
+    Inlock s(plus16(pattern(20)), pattern(20));
+    s.power    = [](double) { return -12.345e-3; };
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    check_rejected("supply power with the wrong sign", opts + " '" + s.file("pneg") + "'");
+  }
+  {
+    Inlock s(plus16(pattern(20)), pattern(20));
+    s.charge_t = {s.dedges[0] + 0.5e-9};
+    s.charge_q = {1e-15};
+    check_rejected("in-lock run that ended early", opts + " '" + s.file("ishort", tend - 2 * kTref) + "'");
+    check_rejected("fewer than ten div cycles",
+                   "inlock " + common(11 * kTref) + " --c1 100e-12 --c2 1e-12 '" + s.file("ifew", 11 * kTref) + "'");
+    check_rejected("inlock without --c1", "inlock " + common(tend) + " '" + s.file("ic1") + "'");
+  }
 }
 
 }  // namespace
@@ -512,7 +579,7 @@ int main(int argc, char **argv)
     return 2;
   }
   g_prog = argv[1];
-  const char *tmp = std::getenv("TMPDIR");
+  const char *tmp  = std::getenv("TMPDIR");
   std::string tmpl = std::string(tmp && *tmp ? tmp : "/tmp") + "/loopmeas_test.XXXXXX";
   std::vector<char> buf(tmpl.begin(), tmpl.end());
   buf.push_back('\0');
@@ -522,10 +589,8 @@ int main(int argc, char **argv)
   }
   g_dir = buf.data();
 
-  frequency_cases();
-  nearest_div_cases();
-  power_cases();
-  rejection_cases();
+  settle_cases();
+  inlock_cases();
 
   const std::string clean = "rm -rf '" + g_dir + "'";
   if (std::system(clean.c_str()) != 0) std::fprintf(stderr, "could not remove %s\n", g_dir.c_str());
