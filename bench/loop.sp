@@ -55,16 +55,21 @@ Bph     0          ph I = 1e-12*1e9*({fa0} + {fa1}*(v(vctrl) - 0.35) + {fa2}*(v(
 * run follows presc_rst's cell output smoothly, as a clipped one would stop Newton on its corners
 Brun    run        0  V = 0.5*(1 - tanh(20*(v(presc_rst)/{vdd} - 0.5)))
 
-* The next div edge falls when the phase reaches thr, cfirst plus the moduli taken so far, as
-* 16 for each cycle and 1 for each mc taken high. smp rises six cycles after div, in the middle
-* of the real prescaler's mc window, and the counts then move thr on by the modulus, which ends
-* div's high phase. The counters ripple, so thr falls before it rises and div falls only once.
-Bthr    thr        0  V = {cfirst} + 16*(v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4)
+* div rises when the phase reaches rise, cfirst plus the moduli taken so far (16 for each cycle
+* and 1 for each mc taken high), and falls a cycle later at fall. smp rises six cycles after
+* div, in the middle of the real prescaler's mc window, and the counts then move rise on by the
+* modulus. fall follows 20 ps later, so neither step crosses the phase while div could be high.
+Brise   rise       0  V = {cfirst} + 16*(v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4)
 +                         + 32*v(k5) + 64*v(k6) + 128*v(k7) + 256*v(k8)) + v(n0) + 2*v(n1)
 +                         + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6) + 128*v(n7)
 +                         + 256*v(n8)
-Bdiv    div_src    0  V = {vdd}*0.5*(1 + tanh({kappa}*(1000*v(ph) - v(thr))))
-Bsmp    smp        0  V = 0.5*(1 + tanh({kappa}*(1000*v(ph) - v(thr) - 6)))
+Bfall   fall       0  V = {cfirst} + 1 + 16*(v(kd0) + 2*v(kd1) + 4*v(kd2) + 8*v(kd3)
++                         + 16*v(kd4) + 32*v(kd5) + 64*v(kd6) + 128*v(kd7) + 256*v(kd8))
++                         + v(nd0) + 2*v(nd1) + 4*v(nd2) + 8*v(nd3) + 16*v(nd4) + 32*v(nd5)
++                         + 64*v(nd6) + 128*v(nd7) + 256*v(nd8)
+Bdiv    div_src    0  V = {vdd}*0.25*(1 + tanh({kappa}*(1000*v(ph) - v(rise))))
++                         *(1 + tanh({kappa}*(v(fall) - 1000*v(ph))))
+Bsmp    smp        0  V = 0.5*(1 + tanh({kappa}*(1000*v(ph) - v(rise) - 6)))
 * the prescaler's output stage into the detector and the logic
 Rdiv    div_src    div  1k
 Cdiv    div        0  1f
@@ -94,6 +99,28 @@ An8     d_one d_nb7   NULL d_prst d_n8 d_nb8  count_tff
 .model count_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 Acount  [d_k0 d_k1 d_k2 d_k3 d_k4 d_k5 d_k6 d_k7 d_k8 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8]
 +       [k0 k1 k2 k3 k4 k5 k6 k7 k8 n0 n1 n2 n3 n4 n5 n6 n7 n8]  count_dac
+Alag_k0  d_k0  d_kd0  count_lag
+Alag_k1  d_k1  d_kd1  count_lag
+Alag_k2  d_k2  d_kd2  count_lag
+Alag_k3  d_k3  d_kd3  count_lag
+Alag_k4  d_k4  d_kd4  count_lag
+Alag_k5  d_k5  d_kd5  count_lag
+Alag_k6  d_k6  d_kd6  count_lag
+Alag_k7  d_k7  d_kd7  count_lag
+Alag_k8  d_k8  d_kd8  count_lag
+Alag_n0  d_n0  d_nd0  count_lag
+Alag_n1  d_n1  d_nd1  count_lag
+Alag_n2  d_n2  d_nd2  count_lag
+Alag_n3  d_n3  d_nd3  count_lag
+Alag_n4  d_n4  d_nd4  count_lag
+Alag_n5  d_n5  d_nd5  count_lag
+Alag_n6  d_n6  d_nd6  count_lag
+Alag_n7  d_n7  d_nd7  count_lag
+Alag_n8  d_n8  d_nd8  count_lag
+.model count_lag d_buffer(rise_delay=20p fall_delay=20p input_load=1f)
+Acountd [d_kd0 d_kd1 d_kd2 d_kd3 d_kd4 d_kd5 d_kd6 d_kd7 d_kd8 d_nd0 d_nd1 d_nd2 d_nd3 d_nd4
++        d_nd5 d_nd6 d_nd7 d_nd8]
++       [kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8]  count_dac
 .model count_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=5p t_fall=5p)
 
 * ================================================================================================
