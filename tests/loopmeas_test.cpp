@@ -243,17 +243,17 @@ void settle_cases()
   const double tend = (140 + 0.75) * kTref;
   const std::string opts = "settle " + common(tend) + " --phase-scale 1 --window 96";
 
-  // The window spans reference edges 44 to 140, that is div cycles 34 - 1/12 to 130 - 1/12
-  // from the first div edge. The mean ratio is 16 + (11184811 - 291 * 81.917) / 2^24
-  // = 16.666667 - 0.00142085 = 16.665246.
+  // The window spans reference edges 44 to 140, 35 - 1/12 to 131 - 1/12 div cycles after the
+  // first div edge. Div cycle k runs at 16 + (11184811 - 291 k) / 2^24, so the window's mean is
+  // that at k = 83 - 1/12 - 1/2: 16.6666669 - 291 * 82.4167 / 2^24 = 16.6652372.
   {
     Case   c{"settled on the programmed ratio"};
     Settle s(140, 1);
     Run    r = run(opts + " '" + s.file("settled") + "'");
     c.near(r, "ferr_signed_ppm", 0, 0.2);
     c.near(r, "ferr_ppm", 0, 0.2);
-    c.near(r, "nprog", 16.665246, 2e-6);
-    c.near(r, "fvco_ghz", 4.9995737, 1e-6);
+    c.near(r, "nprog", 16.6652372, 2e-6);
+    c.near(r, "fvco_ghz", 4.9995712, 1e-6);
     c.near(r, "window_cycles", 96, 0);
     c.near(r, "phase0_deg", 30, 1e-6);
     c.near(r, "phase_end_deg", -5, 1e-6);
@@ -275,29 +275,29 @@ void settle_cases()
     c.done();
   }
   {
-    // a ring held at 16 + 2/3 reads the triangle's ramp, 291 * 81.917 / 2^24 / 16.665246
-    // = 85.26 ppm fast
+    // a ring held at 16 + 2/3 reads the triangle's ramp, (16.6666667 - 16.6652372) / 16.6652372
+    // = 85.78 ppm fast
     Case   c{"ring on 16 + 2/3 while the triangle falls"};
     Settle s(140, 1);
     Vec    r0{&s.ref, {}}, d0{&s.div, {}};
     Vec    ph{nullptr, [&](double t) { return t < s.d0 ? 0 : 50.0 / 3 * (t - s.d0) / kTref; }};
     Run    r = run(opts + " '" + write_file("flat", {r0, d0, ph}, s.tend, uniform_grid(s.tend, 50e-12)) + "'");
-    c.near(r, "ferr_signed_ppm", 85.26, 0.1);
+    c.near(r, "ferr_signed_ppm", 85.78, 0.1);
     c.done();
   }
   {
-    // every 17 divided by 16: ratio 16 against 16.665246, -39918 ppm
+    // every 17 divided by 16: ratio 16 against 16.6652372, -39917.7 ppm
     Case   c{"divider dividing by 16 instead of 17 fails the limit"};
     Settle s(140, 1);
     Vec    r0{&s.ref, {}}, d0{&s.div, {}};
     Vec    ph{nullptr, [&](double t) { return t < s.d0 ? 0 : 16.0 * (t - s.d0) / kTref; }};
     Run    r = run(opts + " '" + write_file("by16", {r0, d0, ph}, s.tend, uniform_grid(s.tend, 50e-12)) + "'");
-    c.near(r, "ferr_signed_ppm", -39918, 2);
-    c.near(r, "ferr_ppm", 39918, 2);
+    c.near(r, "ferr_signed_ppm", -39917.7, 1);
+    c.near(r, "ferr_ppm", 39917.7, 1);
     c.done();
   }
   {
-    // every 17 divided by 18: ratio 16 + 2 * 0.665246 = 17.330492, +39918 ppm
+    // every 17 divided by 18: ratio 16 + 2 * 0.6652372 = 17.3304744, +39917.7 ppm
     Case   c{"divider dividing by 18 instead of 17 fails the limit"};
     Settle s(140, 1);
     Vec    r0{&s.ref, {}}, d0{&s.div, {}};
@@ -309,7 +309,7 @@ void settle_cases()
     std::vector<double> grid;
     for (int k = 0; k <= 142; ++k) grid.push_back(s.d0 + k * kTref);
     Run r = run(opts + " '" + write_file("by18", {r0, d0, ph}, s.tend, grid) + "'");
-    c.near(r, "ferr_signed_ppm", 39918, 2);
+    c.near(r, "ferr_signed_ppm", 39917.7, 1);
     c.done();
   }
   {
@@ -318,7 +318,7 @@ void settle_cases()
     Settle s(140, 1 + 30e-6);
     std::vector<double> edges;
     double              lo = s.d0, hi;
-    for (int n = 1; s.phase(lo) < s.scale * programmed(130.5); ++n) {
+    for (int n = 1; s.phase(lo) < s.scale * programmed(131.1); ++n) {
       hi = lo + 1e-9;
       while (s.phase(hi) < n) hi += 1e-9;
       double a = lo, b = hi;
@@ -343,7 +343,7 @@ void settle_cases()
   check_rejected("missing --until", "settle --fref 300e6 --vdd 0.7 --release 3e-8 '" + path + "'");
   check_rejected("reference off --fref", "settle --fref 290e6 --vdd 0.7 --release 3.1e-8 --until 4.69e-7 --phase-scale 1 '" + path + "'");
   check_rejected("missing file", opts + " '" + g_dir + "/missing.txt'");
-  check_rejected("inlock layout read as settle", "inlock " + common(tend) + " --c1 1e-10 --c2 1e-11 '" + path + "'");
+  check_rejected("settling file read as in-lock", "inlock " + common(tend) + " --c1 1e-10 --c2 1e-11 '" + path + "'");
   {
     std::ifstream            in(path);
     std::vector<std::string> lines;
@@ -446,7 +446,7 @@ void inlock_cases()
   const double      tend = (20 + 0.75) * kTref;
   const std::string opts = "inlock " + common(tend) + " --c1 100e-12 --c2 1e-12";
 
-  // 13 div edges fit before the end, so 12 whole div cycles are counted.
+  // 12 div edges fit before the end, so 11 whole div cycles are counted.
   {
     Case   c{"moduli as the modulator sets them"};
     Inlock s(plus16(pattern(20)), pattern(20));
@@ -454,7 +454,7 @@ void inlock_cases()
     s.charge_q = {1e-15};
     Run r = run(opts + " '" + s.file("counts") + "'");
     c.near(r, "count_errors", 0, 0);
-    c.near(r, "div_cycles", 12, 0);
+    c.near(r, "div_cycles", 11, 0);
     c.near(r, "fring_ghz", 5, 1e-6);
     c.done();
   }
@@ -471,16 +471,18 @@ void inlock_cases()
     c.done();
   }
   {
-    // Of cycles 0 to 11, eight have mc = 1 (all but 0, 3, 6, 9), and each divides by 16.
+    // Of cycles 0 to 10, seven have mc = 1 (all but 0, 3, 6, 9), and each divides by 16.
     Case   c{"divider dividing by 16 instead of 17"};
     Inlock s(std::vector<int>(20, 16), pattern(20));
     s.charge_t = {s.dedges[0] + 0.5e-9};
     s.charge_q = {1e-15};
     Run r = run(opts + " '" + s.file("by16i") + "'");
-    c.near(r, "count_errors", 8, 0);
+    c.near(r, "count_errors", 7, 0);
     c.done();
   }
   {
+    // The longer cycles leave room for ten whole cycles (16 * 4 + 18 * 6 = 172 of the 187 ring
+    // edges after the first div edge), and six of cycles 0 to 9 have mc = 1.
     Case   c{"divider dividing by 18 instead of 17"};
     std::vector<int> m;
     for (int x : pattern(20)) m.push_back(x ? 18 : 16);
@@ -488,38 +490,36 @@ void inlock_cases()
     s.charge_t = {s.dedges[0] + 0.5e-9};
     s.charge_q = {1e-15};
     Run r = run(opts + " '" + s.file("by18i") + "'");
-    c.near(r, "count_errors", 8, 0);
+    c.near(r, "count_errors", 6, 0);
+    c.near(r, "div_cycles", 10, 0);
     c.done();
   }
 
-  // Phase errors against the reference edges follow from the div edges' place on the ring grid.
-  // The charge of each comparison is set with the sign of its phase error, or against it.
-  auto signed_case = [&](const std::string &name, int flip, double flip_min, int want_errors,
-                         int want_signed) {
+  // Div edges at set phase errors from reference edges 9 to 20; the charge of each comparison
+  // steps with the sign of its phase error, or against it. Ten of the twelve exceed 3 degrees.
+  const std::vector<double> degrees = {20, -12, 8, -6, 1, -15, 9, -4, 25, -7, 11, -2};
+  auto signed_case = [&](const std::string &name, const std::vector<int> &against, int want) {
     Case   c{name};
     Inlock s(plus16(pattern(20)), pattern(20));
-    int    counted = 0;
-    for (double d : s.dedges) {
-      const double r   = std::round((d - 0.5 * kTref) / kTref) * kTref + 0.5 * kTref;
-      const double deg = (d - r) * 360 / kTref;
-      const double t   = std::max(r, d) + 0.1e-9;
-      if (t + kTref / 4 > tend) continue;
-      double q = deg > 0 ? 2e-15 : -2e-15;
-      if (std::fabs(deg) >= 3) ++counted;
-      if (flip > 0 && std::fabs(deg) >= flip_min) {
-        q = -q;
-        --flip;
-      }
-      s.charge_t.push_back(t);
-      s.charge_q.push_back(q);
+    std::vector<double> d;
+    for (size_t j = 0; j < degrees.size(); ++j) {
+      const double r  = (9 + j + 0.5) * kTref;
+      const double dv = r + degrees[j] / 360 * kTref;
+      d.push_back(dv);
+      const bool flip = std::find(against.begin(), against.end(), static_cast<int>(j)) != against.end();
+      s.charge_t.push_back(std::max(r, dv) + 0.1e-9);
+      s.charge_q.push_back((degrees[j] > 0) != flip ? 2e-15 : -2e-15);
     }
+    s.div = clock_at(d, 20e-12, 1.2e-9);
     Run r = run(opts + " '" + s.file("sign") + "'");
-    c.near(r, "sign_errors", want_errors, 0);
-    c.near(r, "signed_comparisons", want_signed < 0 ? counted : want_signed, 0);
+    c.near(r, "sign_errors", want, 0);
+    c.near(r, "signed_comparisons", 10, 0);
+    c.near(r, "phase0_deg", 20, 1e-6);
     c.done();
   };
-  signed_case("corrections with the phase's sign", 0, 0, 0, -1);
-  signed_case("two corrections against the phase's sign", 2, 3, 2, -1);
+  signed_case("corrections with the phase's sign", {}, 0);
+  // comparison 1 is late, 3 early, and 4 (1 degree) and 11 (-2 degrees) are too small to judge
+  signed_case("corrections against the phase's sign, both ways", {1, 2, 4, 11}, 2);
 
   {
     // div edges exactly on the reference edges: no comparison to judge a sign by
@@ -530,14 +530,14 @@ void inlock_cases()
     check_rejected("no phase error to check a sign by", opts + " '" + s.file("zero") + "'");
   }
 
-  // power over whole div cycles, here from div edge 0 to div edge 12
+  // power over whole div cycles, here from div edge 0 to div edge 11
   {
     Case   c{"power ramp over whole div cycles"};
     Inlock s(plus16(pattern(20)), pattern(20));
     s.power    = [](double t) { return 4e-3 + 1e5 * t; };
     s.charge_t = {s.dedges[0] + 0.5e-9};
     s.charge_q = {1e-15};
-    const double mid = (s.dedges[0] + s.dedges[12]) / 2;
+    const double mid = (s.dedges[0] + s.dedges.back()) / 2;
     Run          r   = run(opts + " '" + s.file("pramp") + "'");
     c.near(r, "power_mw", (4e-3 + 1e5 * mid) * 1e3, 1e-6);
     c.done();
