@@ -1,9 +1,8 @@
 * ------------------------------------------------------------------------------------------------
 * inlock.sp : whole loop on transistors from a preset filter voltage
 * ------------------------------------------------------------------------------------------------
-* Included by bench/loop_run.py after the corner, the cells, analog/pll.sp, the logic with its
-* output cells and the parameters vstart, trel, tstop and tmax. The in-lock run starts at the
-* fitted lock voltage, the whole-loop settling run 10 mV below it.
+* bench/loop_run.py writes the fit's parameters and the logic ahead of this deck. The in-lock
+* run starts at the fitted lock voltage, the whole-loop settling run 10 mV below it.
 
 * ================================================================================================
 * Supplies

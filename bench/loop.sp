@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * loop.sp : settling run, behavioural ring and dividers around transistor pump
 * ------------------------------------------------------------------------------------------------
-* Included by bench/loop_run.py after the corner, the cells, the fit's parameters (fa0 to fa3 in
-* GHz about 0.35 V, vstart, cfirst, kappa), pll_core and the logic with its output cells.
+* bench/loop_run.py writes the fit's parameters, pll_core and the logic ahead of this deck.
 
 * ================================================================================================
 * Supplies
@@ -77,7 +76,7 @@ Cdiv    div        0  1f
 Adiv_in [presc_rst mc smp vdd_logic] [d_prst d_mcs d_smp d_one]  div_adc
 .model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 Asmp17  [d_smp d_mcs] d_smp17  smp_and
-.model smp_and d_and(rise_delay=1p fall_delay=1p input_load=1f)
+.model smp_and d_and(rise_delay=0.73p fall_delay=0.73p input_load=1f)
 Ak0     d_one d_smp   NULL d_prst d_k0 d_kb0  count_tff
 Ak1     d_one d_kb0   NULL d_prst d_k1 d_kb1  count_tff
 Ak2     d_one d_kb1   NULL d_prst d_k2 d_kb2  count_tff
@@ -87,16 +86,20 @@ Ak5     d_one d_kb4   NULL d_prst d_k5 d_kb5  count_tff
 Ak6     d_one d_kb5   NULL d_prst d_k6 d_kb6  count_tff
 Ak7     d_one d_kb6   NULL d_prst d_k7 d_kb7  count_tff
 Ak8     d_one d_kb7   NULL d_prst d_k8 d_kb8  count_tff
-An0     d_one d_smp17 NULL d_prst d_n0 d_nb0  count_tff
-An1     d_one d_nb0   NULL d_prst d_n1 d_nb1  count_tff
-An2     d_one d_nb1   NULL d_prst d_n2 d_nb2  count_tff
-An3     d_one d_nb2   NULL d_prst d_n3 d_nb3  count_tff
-An4     d_one d_nb3   NULL d_prst d_n4 d_nb4  count_tff
-An5     d_one d_nb4   NULL d_prst d_n5 d_nb5  count_tff
-An6     d_one d_nb5   NULL d_prst d_n6 d_nb6  count_tff
-An7     d_one d_nb6   NULL d_prst d_n7 d_nb7  count_tff
-An8     d_one d_nb7   NULL d_prst d_n8 d_nb8  count_tff
+An0     d_one d_smp17 NULL d_prst d_n0 d_nb0  count17_tff
+An1     d_one d_nb0   NULL d_prst d_n1 d_nb1  count17_tff
+An2     d_one d_nb1   NULL d_prst d_n2 d_nb2  count17_tff
+An3     d_one d_nb2   NULL d_prst d_n3 d_nb3  count17_tff
+An4     d_one d_nb3   NULL d_prst d_n4 d_nb4  count17_tff
+An5     d_one d_nb4   NULL d_prst d_n5 d_nb5  count17_tff
+An6     d_one d_nb5   NULL d_prst d_n6 d_nb6  count17_tff
+An7     d_one d_nb6   NULL d_prst d_n7 d_nb7  count17_tff
+An8     d_one d_nb7   NULL d_prst d_n8 d_nb8  count17_tff
+* Bridge ramps that start or end a rounding error apart stop ngspice (timestep too small), so
+* the two counters, the lag and the ramps take delays that never add up to the same time.
 .model count_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model count17_tff d_tff(clk_delay=1.37p set_delay=1p reset_delay=1p rise_delay=1.37p
++                        fall_delay=1.37p ic=0)
 Acount  [d_k0 d_k1 d_k2 d_k3 d_k4 d_k5 d_k6 d_k7 d_k8 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8]
 +       [k0 k1 k2 k3 k4 k5 k6 k7 k8 n0 n1 n2 n3 n4 n5 n6 n7 n8]  count_dac
 Alag_k0  d_k0  d_kd0  count_lag
@@ -117,11 +120,12 @@ Alag_n5  d_n5  d_nd5  count_lag
 Alag_n6  d_n6  d_nd6  count_lag
 Alag_n7  d_n7  d_nd7  count_lag
 Alag_n8  d_n8  d_nd8  count_lag
-.model count_lag d_buffer(rise_delay=20p fall_delay=20p input_load=1f)
+.model count_lag d_buffer(rise_delay=20.31p fall_delay=20.31p input_load=1f)
 Acountd [d_kd0 d_kd1 d_kd2 d_kd3 d_kd4 d_kd5 d_kd6 d_kd7 d_kd8 d_nd0 d_nd1 d_nd2 d_nd3 d_nd4
 +        d_nd5 d_nd6 d_nd7 d_nd8]
 +       [kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8]  count_dac
-.model count_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=5p t_fall=5p)
+.model count_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=5.11p
++                          t_fall=5.11p)
 
 * ================================================================================================
 * Start

@@ -1,8 +1,7 @@
 * ------------------------------------------------------------------------------------------------
 * loop_fit.sp : open-loop ring frequency for the loop benches' fit
 * ------------------------------------------------------------------------------------------------
-* Included by bench/loop_run.py after the corner's header, the cells and these parameters:
-* band_fixed (-1 searches), ftarget and tmax_fit.
+* bench/loop_run.py writes band_fixed (-1 searches), ftarget and tmax_fit ahead of this deck.
 
 * ================================================================================================
 * Band and vctrl steps
@@ -73,7 +72,9 @@ Cphy    clk_out    0  20f
 Cdivin  div        0  1f
 Ccntin  cnt        0  2f
 
-.options method=trap
+* rshunt gives the operating point a path at the temperature ends, where off devices leak
+* too little or too much for it
+.options method=trap rshunt=1e10
 .control
 let vh     = vhalf
 let failed = 0
@@ -100,13 +101,13 @@ if band < 0
     alterparam b0 = $&tb0
     alterparam tstep = 0.5n
     reset
-    tran $&tmax_fit 4.4n 0 $&tmax_fit
+    tran $&tmax_fit 5n 0 $&tmax_fit
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(clk)=$&vh rise=2 td=2.4n
-    meas tran t2 when v(clk)=$&vh rise=8 td=2.4n
+    meas tran t2 when v(clk)=$&vh rise=6 td=2.4n
     if t1 > 0 and t2 > t1
-      let ftab[trial] = 6/(t2 - t1)
+      let ftab[trial] = 4/(t2 - t1)
       let ftry = ftab[trial]
       echo "fit_band_try $&trial $&ftry"
       if ftab[trial] <= ftarget
@@ -130,13 +131,13 @@ if band < 0
       alterparam b1 = $&tb1
       alterparam b0 = $&tb0
       reset
-      tran $&tmax_fit 4.4n 0 $&tmax_fit
+      tran $&tmax_fit 5n 0 $&tmax_fit
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(clk)=$&vh rise=2 td=2.4n
-      meas tran t2 when v(clk)=$&vh rise=8 td=2.4n
+      meas tran t2 when v(clk)=$&vh rise=6 td=2.4n
       if t1 > 0 and t2 > t1
-        let ftab[above] = 6/(t2 - t1)
+        let ftab[above] = 4/(t2 - t1)
         let ftry = ftab[above]
         echo "fit_band_try $&above $&ftry"
       else
