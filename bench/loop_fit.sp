@@ -72,9 +72,9 @@ Cphy    clk_out    0  20f
 Cdivin  div        0  1f
 Ccntin  cnt        0  2f
 
-* rshunt gives the operating point a path at the temperature ends, where off devices leak
-* too little or too much for it
-.options method=trap rshunt=1e10
+* Each run starts from zero with uic, as the held ring's operating point fails to converge at
+* some corners and bands, with and without rshunt.
+.options method=trap
 .control
 let vh     = vhalf
 let failed = 0
@@ -101,7 +101,7 @@ if band < 0
     alterparam b0 = $&tb0
     alterparam tstep = 0.5n
     reset
-    tran $&tmax_fit 5n 0 $&tmax_fit
+    tran $&tmax_fit 5n 0 $&tmax_fit uic
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(clk)=$&vh rise=2 td=2.4n
@@ -131,7 +131,7 @@ if band < 0
       alterparam b1 = $&tb1
       alterparam b0 = $&tb0
       reset
-      tran $&tmax_fit 5n 0 $&tmax_fit
+      tran $&tmax_fit 5n 0 $&tmax_fit uic
       let t1 = -1
       let t2 = -1
       meas tran t1 when v(clk)=$&vh rise=2 td=2.4n
@@ -171,7 +171,7 @@ alterparam vstep4 = 0.40
 alterparam vstep5 = 0.45
 alterparam vstep6 = 0.50
 reset
-tran $&tmax_fit 18.5n 0 $&tmax_fit
+tran $&tmax_fit 18.5n 0 $&tmax_fit uic
 echo "fit_band = $&band"
 let k = 0
 while k < 7
