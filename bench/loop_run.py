@@ -31,8 +31,8 @@ FTOP   = NFRAC * FREF
 FSEL   = 4.9875e9
 VSTART = 0.010
 
-# register addresses and test override bits
-CTRL, BAND, TRIM, VSEL, TEST_EN, TEST_CAL = 0x0, 0x1, 0x2, 0x5, 0x6, 0x7
+# TEST_CAL's address and the enable bits of TEST_EN
+TEST_CAL = 0x7
 EN_BIAS, EN_VCO, EN_BUF, EN_PRESC, EN_CP, EN_PFD, EN_DRV = 1, 2, 4, 8, 16, 32, 64
 
 LOGIC_OUT = ["band3", "band2", "band1", "band0", "trim2", "trim1", "trim0", "mc", "cal", "csel1",
