@@ -75,9 +75,17 @@ Cdiv    div        0  1f
 
 Adiv_in [presc_rst mc smp vdd_logic] [d_prst d_mcs d_smp d_one]  div_adc
 .model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-Asmp17  [d_smp d_mcs] d_smp17  smp_and
+* The counts ripple, and a later stage's dip can take rise back under the phase and lift smp
+* again, so each div edge arms the count for one smp edge only.
+Aarm    d_div d_countd d_one NULL NULL d_arm d_narm  arm_latch
+.model arm_latch d_srlatch(sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p
++                          rise_delay=1p fall_delay=1p ic=0)
+Acount1 [d_smp d_arm] d_count  smp_and
+Acntend d_count d_countd  count_end
+.model count_end d_buffer(rise_delay=3p fall_delay=3p input_load=1f)
+Asmp17  [d_count d_mcs] d_smp17  smp_and
 .model smp_and d_and(rise_delay=0.73p fall_delay=0.73p input_load=1f)
-Ak0     d_one d_smp   NULL d_prst d_k0 d_kb0  count_tff
+Ak0     d_one d_count NULL d_prst d_k0 d_kb0  count_tff
 Ak1     d_one d_kb0   NULL d_prst d_k1 d_kb1  count_tff
 Ak2     d_one d_kb1   NULL d_prst d_k2 d_kb2  count_tff
 Ak3     d_one d_kb2   NULL d_prst d_k3 d_kb3  count_tff
