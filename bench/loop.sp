@@ -75,8 +75,8 @@ Cdiv    div        0  1f
 
 Adiv_in [presc_rst mc smp vdd_logic] [d_prst d_mcs d_smp d_one]  div_adc
 .model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
-* The counts ripple, and a later stage's dip can take rise back under the phase and lift smp
-* again, so each div edge arms the count for one smp edge only.
+* Each div edge arms the count for one smp edge only. The counters are synchronous, so rise and
+* fall move on in one monotonic step each and never cross the phase twice.
 Aarm    d_div d_countd d_one NULL NULL d_arm d_narm  arm_latch
 .model arm_latch d_srlatch(sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p
 +                          rise_delay=1p fall_delay=1p ic=0)
@@ -85,24 +85,39 @@ Acntend d_count d_countd  count_end
 .model count_end d_buffer(rise_delay=3p fall_delay=3p input_load=1f)
 Asmp17  [d_count d_mcs] d_smp17  smp_and
 .model smp_and d_and(rise_delay=0.73p fall_delay=0.73p input_load=1f)
-Ak0     d_one d_count NULL d_prst d_k0 d_kb0  count_tff
-Ak1     d_one d_kb0   NULL d_prst d_k1 d_kb1  count_tff
-Ak2     d_one d_kb1   NULL d_prst d_k2 d_kb2  count_tff
-Ak3     d_one d_kb2   NULL d_prst d_k3 d_kb3  count_tff
-Ak4     d_one d_kb3   NULL d_prst d_k4 d_kb4  count_tff
-Ak5     d_one d_kb4   NULL d_prst d_k5 d_kb5  count_tff
-Ak6     d_one d_kb5   NULL d_prst d_k6 d_kb6  count_tff
-Ak7     d_one d_kb6   NULL d_prst d_k7 d_kb7  count_tff
-Ak8     d_one d_kb7   NULL d_prst d_k8 d_kb8  count_tff
-An0     d_one d_smp17 NULL d_prst d_n0 d_nb0  count17_tff
-An1     d_one d_nb0   NULL d_prst d_n1 d_nb1  count17_tff
-An2     d_one d_nb1   NULL d_prst d_n2 d_nb2  count17_tff
-An3     d_one d_nb2   NULL d_prst d_n3 d_nb3  count17_tff
-An4     d_one d_nb3   NULL d_prst d_n4 d_nb4  count17_tff
-An5     d_one d_nb4   NULL d_prst d_n5 d_nb5  count17_tff
-An6     d_one d_nb5   NULL d_prst d_n6 d_nb6  count17_tff
-An7     d_one d_nb6   NULL d_prst d_n7 d_nb7  count17_tff
-An8     d_one d_nb7   NULL d_prst d_n8 d_nb8  count17_tff
+Ak0     d_one  d_count NULL d_prst d_k0 d_kb0  count_tff
+Ak1     d_k0 d_count NULL d_prst d_k1 d_kb1  count_tff
+Akt2    [d_k0 d_k1] d_kt2  carry_and
+Ak2     d_kt2 d_count NULL d_prst d_k2 d_kb2  count_tff
+Akt3    [d_kt2 d_k2] d_kt3  carry_and
+Ak3     d_kt3 d_count NULL d_prst d_k3 d_kb3  count_tff
+Akt4    [d_kt3 d_k3] d_kt4  carry_and
+Ak4     d_kt4 d_count NULL d_prst d_k4 d_kb4  count_tff
+Akt5    [d_kt4 d_k4] d_kt5  carry_and
+Ak5     d_kt5 d_count NULL d_prst d_k5 d_kb5  count_tff
+Akt6    [d_kt5 d_k5] d_kt6  carry_and
+Ak6     d_kt6 d_count NULL d_prst d_k6 d_kb6  count_tff
+Akt7    [d_kt6 d_k6] d_kt7  carry_and
+Ak7     d_kt7 d_count NULL d_prst d_k7 d_kb7  count_tff
+Akt8    [d_kt7 d_k7] d_kt8  carry_and
+Ak8     d_kt8 d_count NULL d_prst d_k8 d_kb8  count_tff
+An0     d_one  d_smp17 NULL d_prst d_n0 d_nb0  count17_tff
+An1     d_n0 d_smp17 NULL d_prst d_n1 d_nb1  count17_tff
+Ant2    [d_n0 d_n1] d_nt2  carry_and
+An2     d_nt2 d_smp17 NULL d_prst d_n2 d_nb2  count17_tff
+Ant3    [d_nt2 d_n2] d_nt3  carry_and
+An3     d_nt3 d_smp17 NULL d_prst d_n3 d_nb3  count17_tff
+Ant4    [d_nt3 d_n3] d_nt4  carry_and
+An4     d_nt4 d_smp17 NULL d_prst d_n4 d_nb4  count17_tff
+Ant5    [d_nt4 d_n4] d_nt5  carry_and
+An5     d_nt5 d_smp17 NULL d_prst d_n5 d_nb5  count17_tff
+Ant6    [d_nt5 d_n5] d_nt6  carry_and
+An6     d_nt6 d_smp17 NULL d_prst d_n6 d_nb6  count17_tff
+Ant7    [d_nt6 d_n6] d_nt7  carry_and
+An7     d_nt7 d_smp17 NULL d_prst d_n7 d_nb7  count17_tff
+Ant8    [d_nt7 d_n7] d_nt8  carry_and
+An8     d_nt8 d_smp17 NULL d_prst d_n8 d_nb8  count17_tff
+.model carry_and d_and(rise_delay=0.5p fall_delay=0.5p input_load=1f)
 * Bridge ramps that start or end a rounding error apart stop ngspice (timestep too small), so
 * the two counters, the lag and the ramps take delays that never add up to the same time.
 .model count_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
