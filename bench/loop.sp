@@ -1,128 +1,194 @@
-kayspreadsynth closed loop on transistors
 * ------------------------------------------------------------------------------------------------
-* loop.sp : closed loop from preset codes with a phase error
+* loop.sp : settling run, behavioural ring and dividers around transistor pump
 * ------------------------------------------------------------------------------------------------
-
-.include $ROOT/analog/pll.sp
-
-* ================================================================================================
-* Run length and presets
-* ================================================================================================
-* The prescaler is released on reference edge 9 (trel), with the detector and pump already on,
-* and the loop runs for cycles reference periods after it. The prescaler's first div edge comes
-* about 1.3 ring cycles after release, which sets the phase error of the first comparison.
-.param tref    = {10n/3}
-.param tedge   = 25p
-.param trel    = {9.5*tref}
-.param cycles  = 150
-.param ncycle  = {cycles}
-.csparam tstop = {trel + (ncycle + 1)*tref}
-.csparam vmid  = {vdd/2}
-.csparam tvend = {trel + (ncycle - 11)*tref}
-
-* Lock voltage of the preset band at each corner, from open-loop runs of this deck with the
-* pump off. The corners differ in their R and C spread, which picks the preset. The fast corner
-* steps at 3 ps, because its sharper clock edges stop trap at 4 ps when the ring starts.
-.param vlock   = {rspread > 1.1 ? 0.3976 : (rspread < 0.9 ? 0.3736 : 0.3725)}
-.csparam tmax  = {rspread < 0.9 ? 3p : 4p}
+* bench/loop_run.py writes the fit's parameters, pll_core and the logic ahead of this deck.
 
 * ================================================================================================
 * Supplies
 * ================================================================================================
 Vpfd    vdd_pfd    0  {vdd}
 Vcp     vdd_cp     0  {vdd}
-Vvco    vdd_vco    0  {vdd}
-Vbuf    vdd_buf    0  {vdd}
-Vpresc  vdd_presc  0  {vdd}
 Vbias   vdd_bias   0  {vdd}
-Vdrv    vdd_drv    0  {vdd}
 Vlogic  vdd_logic  0  {vdd}
 
 * ================================================================================================
 * Reference
 * ================================================================================================
 * 25 ps edges through 200 ohm, the output impedance of a clock buffer
-Vref    ref_src    0  PULSE(0 {vdd} {tref/2} {tedge} {tedge} {tref/2-tedge} {tref})
+.param tedge = 25p
+.csparam vhalf = {vdd/2}
+Vref    ref_src    0  PULSE(0 {vdd} {tref/2 - tedge/2} {tedge} {tedge} {tref/2 - tedge} {tref})
 Rref    ref_src    ref  200
 
 * ================================================================================================
-* PLL and its load
+* Detector, pump, filter and bias on transistors
 * ================================================================================================
 Xpll    ref clk_out div cnt vctrl
 +       band3 band2 band1 band0 trim2 trim1 trim0 mc cal csel1 csel0 pchg
-+       vsel4 vsel3 vsel2 vsel1 vsel0
++       vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0
 +       en_bias en_vco en_buf en_presc presc_rst en_cp en_pfd en_drv
-+       vdd_pfd vdd_cp vdd_vco vdd_buf vdd_presc vdd_bias vdd_drv 0    pll
-Cphy    clk_out    0  20f
++       vdd_pfd vdd_cp vdd_vco vdd_buf vdd_presc vdd_bias vdd_drv 0    pll_core
 
-* logic inputs and their routing
-Cdivin  div        0  1f
-Ccntin  cnt        0  2f
+* gate loads of the behavioural blocks' controls, and of the cells' inputs against bridge edges
+Cband3  band3      0  0.5f
+Cband2  band2      0  0.5f
+Cband1  band1      0  0.5f
+Cband0  band0      0  0.5f
+Ccal    cal        0  0.5f
+Cenvco  en_vco     0  0.5f
+Cenbuf  en_buf     0  0.5f
+Cenpre  en_presc   0  0.5f
+Cendrv  en_drv     0  0.5f
+Cmc     mc         0  0.2f
+Crst    presc_rst  0  0.5f
+Cvctrl  vctrl      0  2f
 
 * ================================================================================================
-* Logic through d_cosim
+* Behavioural ring and prescaler
 * ================================================================================================
-Aclk    [ref div cnt] [d_ref d_div d_cnt]                               clk_adc
-.model clk_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* The ring's phase since the prescaler's release, in thousands of cycles, integrates the fitted
+* f(vctrl) and is held at zero while presc_rst is high.
+Cph     ph         0  1n
+Bph     0          ph I = 1e-12*1e9*({fa0} + {fa1}*(v(vctrl) - 0.35) + {fa2}*(v(vctrl) - 0.35)^2
++                         + {fa3}*(v(vctrl) - 0.35)^3)*v(run) - 10*v(ph)*(1 - v(run))
+* run follows presc_rst's cell output smoothly, as a clipped one would stop Newton on its corners
+Brun    run        0  V = 0.5*(1 - tanh(20*(v(presc_rst)/{vdd} - 0.5)))
 
-Awr     [d_rst_n d_we d_a3 d_a2 d_a1 d_a0 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0]  wr_src
-.if (rspread > 1.1)
-.model wr_src d_source(input_file="$ROOT/bench/loop_regs_ss.txt")
-.elseif (rspread < 0.9)
-.model wr_src d_source(input_file="$ROOT/bench/loop_regs_ff.txt")
-.else
-.model wr_src d_source(input_file="$ROOT/bench/loop_regs_tt.txt")
-.endif
+* div rises when the phase reaches rise, cfirst plus the moduli taken so far (16 for each cycle
+* and 1 for each mc taken high), and falls a cycle later at fall. smp rises six cycles after
+* div, in the middle of the real prescaler's mc window, and the counts then move rise on by the
+* modulus. fall follows 20 ps later, so neither step crosses the phase while div could be high.
+Brise   rise       0  V = {cfirst} + 16*(v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4)
++                         + 32*v(k5) + 64*v(k6) + 128*v(k7) + 256*v(k8)) + v(n0) + 2*v(n1)
++                         + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6) + 128*v(n7)
++                         + 256*v(n8)
+Bfall   fall       0  V = {cfirst} + 1 + 16*(v(kd0) + 2*v(kd1) + 4*v(kd2) + 8*v(kd3)
++                         + 16*v(kd4) + 32*v(kd5) + 64*v(kd6) + 128*v(kd7) + 256*v(kd8))
++                         + v(nd0) + 2*v(nd1) + 4*v(nd2) + 8*v(nd3) + 16*v(nd4) + 32*v(nd5)
++                         + 64*v(nd6) + 128*v(nd7) + 256*v(nd8)
+Bdiv    div_src    0  V = {vdd}*0.25*(1 + tanh({kappa}*(1000*v(ph) - v(rise))))
++                         *(1 + tanh({kappa}*(v(fall) - 1000*v(ph))))
+Bsmp    smp        0  V = 0.5*(1 + tanh({kappa}*(1000*v(ph) - v(rise) - 6)))
+* the prescaler's output stage into the detector and the logic
+Rdiv    div_src    div  1k
+Cdiv    div        0  1f
 
-* The first node of each vector is its most significant bit.
-Actrl   [d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_a3 d_a2 d_a1 d_a0 d_we d_cnt d_div d_ref
-+        d_rst_n]
-+       [d_band3 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0 d_mc d_cal d_csel1 d_csel0
-+        d_pchg d_vsel4 d_vsel3 d_vsel2 d_vsel1 d_vsel0 d_en_bias d_en_vco d_en_buf d_en_presc
-+        d_presc_rst d_en_cp d_en_pfd d_en_drv d_lock d_cal_fail]                ctrl_cosim
-.model ctrl_cosim d_cosim(simulation="$ROOT/build/rtl/pll_ctrl_cosim.so" delay=20p)
-
-Aout    [d_band3 d_band2 d_band1 d_band0 d_trim2 d_trim1 d_trim0 d_mc d_cal d_csel1 d_csel0
-+        d_pchg d_vsel4 d_vsel3 d_vsel2 d_vsel1 d_vsel0 d_en_bias d_en_vco d_en_buf d_en_presc
-+        d_presc_rst d_en_cp d_en_pfd d_en_drv d_lock d_cal_fail]
-+       [band3 band2 band1 band0 trim2 trim1 trim0 mc cal csel1 csel0
-+        pchg vsel4 vsel3 vsel2 vsel1 vsel0 en_bias en_vco en_buf en_presc
-+        presc_rst en_cp en_pfd en_drv lock cal_fail]                           out_dac
-.model out_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1f
-+                         t_rise=10p t_fall=10p)
-
+Adiv_in [presc_rst mc smp vdd_logic] [d_prst d_mcs d_smp d_one]  div_adc
+.model div_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+* Each div edge arms the count for one smp edge only. The counters are synchronous, so rise and
+* fall move on in one monotonic step each and never cross the phase twice.
+Aarm    d_div d_countd d_one NULL NULL d_arm d_narm  arm_latch
+.model arm_latch d_srlatch(sr_delay=1p enable_delay=1p set_delay=1p reset_delay=1p
++                          rise_delay=1p fall_delay=1p ic=0)
+Acount1 [d_smp d_arm] d_count  smp_and
+Acntend d_count d_countd  count_end
+.model count_end d_buffer(rise_delay=3p fall_delay=3p input_load=1f)
+Asmp17  [d_count d_mcs] d_smp17  smp_and
+.model smp_and d_and(rise_delay=0.73p fall_delay=0.73p input_load=1f)
+Ak0     d_one  d_count NULL d_prst d_k0 d_kb0  count_tff
+Ak1     d_k0 d_count NULL d_prst d_k1 d_kb1  count_tff
+Akt2    [d_k0 d_k1] d_kt2  carry_and
+Ak2     d_kt2 d_count NULL d_prst d_k2 d_kb2  count_tff
+Akt3    [d_kt2 d_k2] d_kt3  carry_and
+Ak3     d_kt3 d_count NULL d_prst d_k3 d_kb3  count_tff
+Akt4    [d_kt3 d_k3] d_kt4  carry_and
+Ak4     d_kt4 d_count NULL d_prst d_k4 d_kb4  count_tff
+Akt5    [d_kt4 d_k4] d_kt5  carry_and
+Ak5     d_kt5 d_count NULL d_prst d_k5 d_kb5  count_tff
+Akt6    [d_kt5 d_k5] d_kt6  carry_and
+Ak6     d_kt6 d_count NULL d_prst d_k6 d_kb6  count_tff
+Akt7    [d_kt6 d_k6] d_kt7  carry_and
+Ak7     d_kt7 d_count NULL d_prst d_k7 d_kb7  count_tff
+Akt8    [d_kt7 d_k7] d_kt8  carry_and
+Ak8     d_kt8 d_count NULL d_prst d_k8 d_kb8  count_tff
+An0     d_one  d_smp17 NULL d_prst d_n0 d_nb0  count17_tff
+An1     d_n0 d_smp17 NULL d_prst d_n1 d_nb1  count17_tff
+Ant2    [d_n0 d_n1] d_nt2  carry_and
+An2     d_nt2 d_smp17 NULL d_prst d_n2 d_nb2  count17_tff
+Ant3    [d_nt2 d_n2] d_nt3  carry_and
+An3     d_nt3 d_smp17 NULL d_prst d_n3 d_nb3  count17_tff
+Ant4    [d_nt3 d_n3] d_nt4  carry_and
+An4     d_nt4 d_smp17 NULL d_prst d_n4 d_nb4  count17_tff
+Ant5    [d_nt4 d_n4] d_nt5  carry_and
+An5     d_nt5 d_smp17 NULL d_prst d_n5 d_nb5  count17_tff
+Ant6    [d_nt5 d_n5] d_nt6  carry_and
+An6     d_nt6 d_smp17 NULL d_prst d_n6 d_nb6  count17_tff
+Ant7    [d_nt6 d_n6] d_nt7  carry_and
+An7     d_nt7 d_smp17 NULL d_prst d_n7 d_nb7  count17_tff
+Ant8    [d_nt7 d_n7] d_nt8  carry_and
+An8     d_nt8 d_smp17 NULL d_prst d_n8 d_nb8  count17_tff
+.model carry_and d_and(rise_delay=0.5p fall_delay=0.5p input_load=1f)
+* Bridge ramps that start or end a rounding error apart stop ngspice (timestep too small), so
+* the two counters, the lag and the ramps take delays that never add up to the same time.
+.model count_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
+.model count17_tff d_tff(clk_delay=1.37p set_delay=1p reset_delay=1p rise_delay=1.37p
++                        fall_delay=1.37p ic=0)
+Acount  [d_k0 d_k1 d_k2 d_k3 d_k4 d_k5 d_k6 d_k7 d_k8 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8]
++       [k0 k1 k2 k3 k4 k5 k6 k7 k8 n0 n1 n2 n3 n4 n5 n6 n7 n8]  count_dac
+Alag_k0  d_k0  d_kd0  count_lag
+Alag_k1  d_k1  d_kd1  count_lag
+Alag_k2  d_k2  d_kd2  count_lag
+Alag_k3  d_k3  d_kd3  count_lag
+Alag_k4  d_k4  d_kd4  count_lag
+Alag_k5  d_k5  d_kd5  count_lag
+Alag_k6  d_k6  d_kd6  count_lag
+Alag_k7  d_k7  d_kd7  count_lag
+Alag_k8  d_k8  d_kd8  count_lag
+Alag_n0  d_n0  d_nd0  count_lag
+Alag_n1  d_n1  d_nd1  count_lag
+Alag_n2  d_n2  d_nd2  count_lag
+Alag_n3  d_n3  d_nd3  count_lag
+Alag_n4  d_n4  d_nd4  count_lag
+Alag_n5  d_n5  d_nd5  count_lag
+Alag_n6  d_n6  d_nd6  count_lag
+Alag_n7  d_n7  d_nd7  count_lag
+Alag_n8  d_n8  d_nd8  count_lag
+.model count_lag d_buffer(rise_delay=20.31p fall_delay=20.31p input_load=1f)
+Acountd [d_kd0 d_kd1 d_kd2 d_kd3 d_kd4 d_kd5 d_kd6 d_kd7 d_kd8 d_nd0 d_nd1 d_nd2 d_nd3 d_nd4
++        d_nd5 d_nd6 d_nd7 d_nd8]
++       [kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8]  count_dac
+.model count_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=5.11p
++                          t_fall=5.11p)
 
 * ================================================================================================
 * Start
 * ================================================================================================
-.ic v(vctrl)={vlock} v(xpll.xlpf.c1t)={vlock}
-
-* rshunt gives the operating point a path at -40 C, where off devices leak too little
-.options method=trap rshunt=1e10
+.ic v(vctrl)={vstart} v(xpll.xlpf.c1t)={vstart} v(ph)=0
+.options method=trap
 .control
 tran $&tmax $&tstop 0 $&tmax
-let steps = length(time)
+let tran_end = time[length(time) - 1]
+let steps    = length(time)
+echo "tran_end = $&tran_end"
 echo "steps = $&steps"
+
+* block controls just before the release
+let vh   = vhalf
+let tchk = trel - 10p
+let control_errors = 0
+meas tran vrel find v(vctrl) at=$&tchk
+echo "vctrl_release = $&vrel"
+meas tran c_b3  find v(band3)  at=$&tchk
+meas tran c_b2  find v(band2)  at=$&tchk
+meas tran c_b1  find v(band1)  at=$&tchk
+meas tran c_b0  find v(band0)  at=$&tchk
+meas tran c_cal find v(cal)    at=$&tchk
+meas tran c_pc  find v(pchg)   at=$&tchk
+meas tran c_cp  find v(en_cp)  at=$&tchk
+meas tran c_pfd find v(en_pfd) at=$&tchk
+meas tran c_bs  find v(en_bias) at=$&tchk
+let bandv = 8*(c_b3 gt vh) + 4*(c_b2 gt vh) + 2*(c_b1 gt vh) + (c_b0 gt vh)
+if bandv <> band
+  echo "control band is $&bandv, the fit's band is $&band"
+  let control_errors = control_errors + 1
+end
+if c_cal gt vh or c_pc gt vh or c_pfd lt vh or c_bs lt vh
+  echo "control cal, pchg, en_pfd or en_bias wrong at the release"
+  let control_errors = control_errors + 1
+end
+echo "control_errors = $&control_errors"
+echo "en_cp_release = $&c_cp"
+
+wrdata loop.dat v(ref) v(div) v(ph)
 rusage time
-
-* first comparison, reference edge 9 against the first div edge
-let tref   = 10n/3
-let trel   = 9.5*tref
-meas tran tdiv1 when v(div)=$&vmid rise=1 from=$&trel
-meas tran tref1 when v(ref)=$&vmid rise=10
-let phase0_deg = (tdiv1 - tref1)*360/tref
-echo "phase0_deg = $&phase0_deg"
-
-* cnt runs while the prescaler's reset holds its 4/5 stage and divide-by-4
-meas tran tcnt1 when v(cnt)=$&vmid rise=2  from=22n
-meas tran tcnt2 when v(cnt)=$&vmid rise=12 from=22n
-let cnt_in_reset_ghz = 10/(tcnt2 - tcnt1)/1e9
-echo "cnt_in_reset_ghz = $&cnt_in_reset_ghz"
-
-* supply power of the analog blocks
-let ptot = -(v(vdd_pfd)*i(vpfd) + v(vdd_cp)*i(vcp) + v(vdd_vco)*i(vvco) + v(vdd_buf)*i(vbuf) + v(vdd_presc)*i(vpresc) + v(vdd_bias)*i(vbias) + v(vdd_drv)*i(vdrv))
-wrdata loop.dat v(ref) v(div) v(xpll.clk) ptot
-meas tran vctrl_end avg v(vctrl) from=$&tvend to=$&tstop
-echo "vctrl_end_v = $&vctrl_end"
 .endc
-.end
