@@ -32,7 +32,7 @@ const double kColdRun    = 3.5e-6;
 const double kStandbyRun = 3.0e-6;
 const double kRelockRun  = 2.5e-6;
 
-// Register writes of the contract's map
+// CTRL register writes
 const unsigned kCtrl       = 0x0;
 const unsigned kCtrlOn     = 0x03;           // enable, spread
 const unsigned kCtrlSleep  = 0x07;           // enable, spread, standby
