@@ -159,7 +159,7 @@ while k < 8
   alter vq2 dc = floor(k/4)*vd
   alter vq1 dc = (floor(k/2) - 2*floor(k/4))*vd
   alter vq0 dc = (k - 2*floor(k/2))*vd
-  tran 5p 5n 0 5p
+  tran 1p 5n 0 2p
   let te = time[length(time)-1]
   let n0 = 0
   let n1 = 0
@@ -218,7 +218,7 @@ end
 * The table copies' pumps are disabled at the largest code with their bias blocks on, and
 * both switches still close onto vctrl.
 alter venc dc = 0
-tran 5p 5n 0 5p
+tran 1p 5n 0 2p
 let teo = time[length(time)-1]
 let no = 1
 let dof = 1
