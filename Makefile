@@ -12,9 +12,9 @@ COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 
-.PHONY: all loop inlock loop-settle cal test check signoff pending clean tool-check
+.PHONY: all loop inlock loop-settle cal pump bias test check signoff pending clean tool-check
 
-all: $(COSIM) $(LOOPMEAS) $(TESTS)
+all: $(COSIM) $(LOOPMEAS) $(TESTS) model
 
 # ================================================================================================
 # Builds
@@ -40,12 +40,18 @@ $(TESTS): tests/loopmeas_test.cpp
 # Runs
 # ================================================================================================
 
-# Ring gate against each vcal tap during calibration counts. No row of the specification reads
-# this figure, so the sign-off run leaves the bench out.
+# Design benches whose figures no row of the specification reads. They run from their own
+# configuration, outside the sign-off.
 cal: all
-	signoff sim $(CONFIG) cal --corner $(CORNER)
+	signoff sim bench/blocks.toml cal --corner $(CORNER)
 
-check: all
+pump: all
+	signoff sim bench/blocks.toml pump --corner $(CORNER)
+
+bias: all
+	signoff sim bench/blocks.toml bias --corner $(CORNER)
+
+check: all lint model-test
 	$(TESTS) $(LOOPMEAS)
 
 signoff: all
@@ -56,7 +62,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-test: check signoff cal pending
+test: check signoff pending
 
 clean:
 	rm -rf build

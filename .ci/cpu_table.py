@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# cpu_table.py : CPU-minutes of each bench from its run folders
+# ------------------------------------------------------------------------------------------------
+# A run folder is one that holds run.log or command.log. Its CPU time is the cpu_s figure it
+# printed, else the sum of decks_cpu.txt, else the span of its files' times, which equals the
+# CPU time of one single-threaded ngspice run.
+import os
+import re
+import sys
+from collections import defaultdict
+
+top = sys.argv[1] if len(sys.argv) > 1 else "build/signoff/kayspreadsynth"
+if not os.path.isdir(top):
+    sys.exit(f"cpu_table: no run folder {top}")
+
+figure = re.compile(r"^\s*cpu_s\s*=\s*([0-9.eE+-]+)")
+deck = re.compile(r"cpu\s+([0-9.]+)\s*s")
+totals = defaultdict(float)
+runs = defaultdict(int)
+
+for folder, _, files in os.walk(top):
+    logs = [f for f in ("command.log", "run.log") if f in files]
+    if not logs:
+        continue
+    seconds = None
+    for name in logs:
+        with open(os.path.join(folder, name), errors="replace") as text:
+            for line in text:
+                match = figure.match(line)
+                if match:
+                    seconds = float(match.group(1))
+    if seconds is None and "decks_cpu.txt" in files:
+        with open(os.path.join(folder, "decks_cpu.txt")) as text:
+            seconds = sum(float(m.group(1)) for m in map(deck.search, text) if m)
+    if seconds is None:
+        times = [os.path.getmtime(os.path.join(folder, f)) for f in files]
+        seconds = max(times) - min(times)
+    parts = os.path.relpath(folder, top).split(os.sep)
+    label = "/".join(parts[1:2]) if parts[0] == "spec" and len(parts) > 1 else parts[0]
+    if "fault" in folder.lower():
+        label = "fault " + "/".join(p for p in parts[:2])
+    totals[label] += seconds
+    runs[label] += 1
+
+print(f"  {'bench':<34} {'runs':>5} {'CPU-min':>8}")
+for label in sorted(totals):
+    print(f"  {label:<34} {runs[label]:>5} {totals[label] / 60:>8.1f}")
+print(f"  {'total':<34} {sum(runs.values()):>5} {sum(totals.values()) / 60:>8.1f}")
