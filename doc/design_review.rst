@@ -12,10 +12,14 @@ kayspreadsynth design review
 The plan was reviewed before design work by readers who had only the requirements and the plan.
 They worked concrete cases through it by hand and reported the faults below. No circuit was
 simulated in that review. Each fault was fixed in the plan without easing a limit. A second
-reading of the plan later gave five more cases (C1 to C5).
+reading of the plan later gave five more cases (C1 to C5). Sections 2 and 3 hold the reviews of
+the first loop and of the plan's revision 2.
 
 The table below gives each case, its severity, the fix and the run that covers it. A run marked
-*waiting* belongs to a part that is not built yet and stands in ``signoff/pending``.
+*waiting* belongs to a part that is not built yet and stands in ``signoff/pending``. Model figures
+come from the C++ loop model with parameters from transistor block runs at the same corner and
+temperature (``model`` bench). Logic-bench cases run the RTL, Verilated, inside that model with
+the parameter files in ``tests/cases/``.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +36,7 @@ The table below gives each case, its severity, the fix and the run that covers i
      - blocking
      - The ring takes ``vcal`` and ``cal``, and a switch pair feeds its starving gates from
        ``vcal`` during counts. The filter is precharged in parallel from the buffered ``vpre``.
-     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.22 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The calibration sequence at ss/125 C and ff/-40 C with C1 at release: *waiting* (sequencer). Model bandwidth: *waiting* (model).
+     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.22 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The ring's gate follows ``vcal`` through the new ring's own switch pair. The calibration sequence on transistors at ss/125 C and ff/-40 C with C1 at release: *waiting* (it runs in the model only). Model bandwidth after trim, 3.87 to 4.61 MHz at every corner and temperature (``model``).
    * - R2
      - Nothing aligned the divider's restart to the reference, and an 8-tap precharge left
        +-21 mV, so relock took 1.2 to 1.5 us at ss.
@@ -40,47 +44,55 @@ The table below gives each case, its severity, the fix and the run that covers i
      - The prescaler is held in reset and released just after a reference edge, and ``vpre``
        is a 5-bit tap (+-4.7 mV).
      - The loop bench releases the prescaler just after a reference edge (``phase0_deg`` printed). The model
-       rows ``relock`` and ``cold_lock`` with the start phase and tap error swept: *waiting*
-       (model).
+       rows ``cold_lock`` (1.60 to 1.90 us) and ``relock`` (0.48 to 0.75 us) sweep 16 start
+       phases, the count gate phase and the tap error over +-1/2 LSB, with a target midway
+       between two bands (``model``, every corner and temperature).
    * - R3
      - 48-cycle counts over a 5.3 % band gave +-9.4 % slope error.
      - serious
      - Bands span 10 % and trim counts last 80 cycles (about 58 counts apart).
-     - Logic bench case with a known ring gain and swept gate phase: *waiting* (logic bench).
+     - Logic-bench cases ``count_gate_phase`` and ``count_error_orders`` (known ring gain, gate
+       phase swept, count errors of both signs in both orders). The plan later replaced the
+       80-cycle counts with 100-cycle counts at least 100 counts apart (F4).
    * - R4
      - The two-point chord missed the local ring gain by 0.29 to 1.42x.
      - serious
      - Low, mid and high counts give a parabola whose slope at the predicted lock voltage sets
        the trim. Geometric 3-bit trim over at least 2.2:1.
-     - Ring bench prints the local-to-chord slope ratio (``slope_ratio_min`` and ``slope_ratio_max``, 0.38 to 1.26 over the seven corner and temperature points). Model bandwidth at both ends
-       of the window: *waiting* (model).
+     - Ring bench prints the local-to-chord slope ratio (``slope_ratio_min`` and ``slope_ratio_max``, 0.38 to 1.26 over the seven corner and temperature points). The three-point fit was
+       replaced by a near-linear ring and a two-point chord (F4, F5, G1). Model bandwidth at
+       every corner and temperature with the target midway between two bands (``model``).
    * - R5
      - A 25 % band overlap left the lock point outside the pump's window.
      - blocking
      - Bands span at least 10 % and lie at most 4 % apart. The search aims at the spread's
        centre, and moves one band when a predicted lock voltage lies outside 0.22 to 0.48 V.
        The specification's 25 % overlap row stands.
-     - Ring bench band step and overlap (``overlap_min`` 0.35 to 0.63 meets the row. The band step is 4.2 to 8.9 %, not the plan's 4 %, because the ring's speed spreads 2.1 times over the corners, and stands in ``signoff/pending`` as ``band-step-4pct``). Model runs between bands, over a triangle,
-       through integer changes and a temperature ramp: *waiting* (model).
+     - Ring bench band step and overlap (``overlap_min`` 0.35 to 0.63 meets the row. The band step is 4.2 to 8.9 %, not the plan's 4 %, because the ring's speed spreads 2.1 times over the corners, and stands in ``signoff/pending`` as ``band-step-4pct``). The model runs
+       a whole triangle with the target midway between two bands (``spread_pct`` 0.498 to
+       0.503 %). A switch to integer 16 and 17 while locked runs in the logic bench
+       (``integer_16_17_locked``). The -40 to 125 C ramp after lock: *waiting* (model case).
    * - R6
      - Standby stopped the prescaler and tripped loss of lock, so relock became a cold lock.
      - serious
      - Lock detect is cleared in standby and re-armed after the first clean window. A search
        restarts only after 300 cycles without lock.
-     - Logic bench standby case and model relock: *waiting* (logic bench, model).
+     - Logic-bench case ``standby_in_lock`` (codes kept, no search) and the model's ``relock``
+       row through standby at every corner and temperature. The planted fault
+       ``lock_armed_in_standby`` fails the logic bench.
    * - R7
      - A failed calibration or a band override looped forever.
      - serious
      - Sticky failure flag, nearest band held, filter parked, no retry before the next enable.
        The divide-by-2 must reach the ring's top band.
-     - Logic bench cases "ring 2 % slow" and "band 15 overridden at ff": *waiting*. Prescaler
+     - Logic-bench cases ``ring_2pct_slow`` and ``band15_override_ff`` (20 us each). Prescaler
        bench prints the divide-by-2's highest frequency (``div2_fmax_ghz`` reaches the 10 GHz top of its grid at five corner and temperature points, against a top band of at most 8.66 GHz at ff/-40 C).
    * - R8
      - Transistor loop runs could not meet a 10-minute cap.
      - serious
      - Settling runs use a 4 ps maximum step and print their step count and wall time. The
        two-run form replaces a run only beyond 30 minutes a corner.
-     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt alone, and 1,864 to 1,892 s at ss and tt with six other runs sharing the machine, so it sits at the 30-minute line. The fast corner steps at 3 ps and took 180,731 steps in 2,391 s. The two-run form is not built yet (``two-run-loop`` in ``signoff/pending``), and the transistor loop runs whole at each corner.
+     - ``make loop CORNER=ss`` timed: 40 reference cycles at ss took 42,754 steps in 565 s of wall time, 13.2 ms a step, before the last change to the logic. The settling run (150 cycles after release) took 136,036 steps and 1,645 s at tt alone, and 1,864 to 1,892 s at ss and tt with six other runs sharing the machine, so it sits at the 30-minute line. The fast corner steps at 3 ps and took 180,731 steps in 2,391 s. These runs led to the two-run form of F13.
    * - C1
      - The prescaler's reset stopped ``cnt``, the clock that every calibration count uses.
      - blocking
@@ -93,21 +105,22 @@ The table below gives each case, its severity, the fix and the run that covers i
      - serious
      - A timeout starts at every restart. Without a clean window within 300 cycles of release
        the band search runs again (under band override the flag is set).
-     - Logic bench case with the kept band out of reach: *waiting* (sequencer, logic bench).
+     - Logic-bench case ``restart_no_clean_window``.
    * - C3
      - The ``vpre`` tap chosen at calibration is stale after drift, so relock starts up to
        30,000 ppm off and misses 1 us at ss.
      - serious
      - At standby entry, and periodically in standby, the ring and divide-by-2 run briefly,
        the counts at the ``vcal`` taps are taken again and the kept tap is updated.
-     - Model relock case with drift after calibration: *waiting* (sequencer, model).
+     - Logic-bench cases ``drift_in_standby`` and ``exit_mid_refresh``.
    * - C4
      - The mid-point of the slope fit came from a 16-cycle search count (0.75 %), which moves
        the fitted slope by up to 15 %.
      - serious
      - The mid point is counted again for 80 cycles in the chosen band, inside the cold-lock
        margin.
-     - Logic bench case with the count phase swept: *waiting* (trim logic, logic bench).
+     - Superseded by F5: a two-point chord from 100-cycle counts replaces the three-point fit.
+       Logic-bench case ``count_gate_phase``.
    * - C5
      - The counter clock was to be timed at 2.5 GHz, while the ring can run at 5.8 GHz during a
        search (345 ps on ``cnt_clk``).
@@ -115,3 +128,163 @@ The table below gives each case, its severity, the fix and the run that covers i
      - ``cnt_clk`` is constrained at each timing corner to half the ring's highest measured
        top-band frequency at ``vcal`` high.
      - Flow slack rows: *waiting* (flow).
+
+2. Review of the first loop
+===========================
+
+The first loop was built and locked on transistors at tt, ss and ff. A second reading of its
+netlists, benches, logic and figures gave the findings below. The plan was fixed for each without
+easing a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - F1
+     - The lock rows started on frequency with a 14.5 to 21 degree phase error, so a weak, slow
+       or wrongly phased loop passed.
+     - serious
+     - The settling run starts at least 10 mV from the lock voltage with a 30 degree phase error
+       and prints the final phase error.
+     - ``loop`` prints ``vstart_off_mv``, ``phase0_deg`` (29.0 to 29.6) and ``phase_end_deg``.
+       The settling deck at tt with the pump disabled (``tests/cases/loop_regs_pump_off.txt``,
+       60 cycles) ended at 2,991 ppm and fails ``lock``. The planted fault ``updn_swapped`` gives
+       ``sign_errors`` 11 of 11 in ``inlock``.
+   * - F2
+     - The frequency error was taken against the counted ratio, so a wrong modulus read 0 ppm.
+     - serious
+     - ``loopmeas`` fits ring phase against the programmed phase (16 + 2/3 less the triangle's
+       ramp) and fails a wrong modulus.
+     - ``tests/loopmeas_test.cpp``: dividers by 16 and by 18 in place of 17 read -39,918 and
+       +39,918 ppm and fail.
+   * - F3
+     - The ring's enable sat in series in stage 1, so a 2 kOhm driver moved the lock voltage 16
+       to 21 mV.
+     - serious
+     - The enable acts on the voltage-to-current stage and holds a node, outside the signal path.
+       Every logic output in the loop benches passes through a kit standard cell.
+     - Ring bench ``en_ripple_ppm`` (en through 2 kOhm with 20 mV of ripple). ``loop`` and
+       ``inlock`` drive every logic output through a kit INVx1 cell.
+   * - F4
+     - Band steps of 4.2 to 8.9 % and a local slope of 0.38 to 1.26 of the chord broke the trim
+       budget.
+     - blocking
+     - A linear voltage-to-current ring with a thermometer-decoded bank, a chord from two
+       100-cycle counts, and a trim centred on the measured gain spread.
+     - Ring bench (``slope_ratio_min``, ``slope_ratio_max``, ``band_step_max_pct``). The model's
+       ``bandwidth`` row with the count phase swept: 3.87 to 4.61 MHz at every corner and
+       temperature.
+   * - F5
+     - The cold-lock sequence with a mid recount took 596 of 600 cycles, 854 with a band move.
+     - serious
+     - Two-point chord, an 80-cycle search, no band move, and the failure flag outside 0.22 to
+       0.48 V. The tap division takes 10 cycles of the margin (58 left).
+     - Model ``cold_lock`` 1.60 to 1.90 us at every corner and temperature with the target
+       midway between two bands. The logic bench's ``cold_lock_*`` cases.
+   * - F6
+     - A 5-bit tap left a 670 ppm tail that needed up to 211 cycles at ss.
+     - serious
+     - A 7-bit tap (``vsel[6:0]``).
+     - Model ``cold_lock`` and ``relock`` with the tap error at +-1/2 LSB. The bias block's tap
+       error is at most 0.56 mV over five corner points (``make bias``).
+   * - F7
+     - An exit during a standby refresh waited for its counts (1.56 us).
+     - serious
+     - An exit aborts the refresh and keeps the previous tap.
+     - Logic-bench case ``exit_mid_refresh``. Model ``relock``.
+   * - F8
+     - The pump's mirrors ran in weak inversion (0.24 to 0.66 uA a fin), so a 20 mV offset moved
+       the current by +57 / -36 %.
+     - serious
+     - Mirrors 240 nm long at about 0.5 uA a fin.
+     - Pump currents of every code at tt, ss and ss/-40 C (``make pump``). The seeded 20 mV offset
+       runs: *waiting* (pump bench in the sign-off).
+   * - F9
+     - The precharge buffer was never loaded with the real filter.
+     - serious
+     - The bias bench steps the tap into the real filter and an idling pump.
+     - ``make bias``: rising steps settle in 27 to 93 ns, falling full-scale steps in 98 to
+       257 ns against the 100 ns target. *waiting* for a faster pull-down (``bias-settle`` in
+       ``signoff/pending``).
+   * - F10
+     - The prescaler's output stage was not the published fo pair.
+     - serious
+     - Single-clock fo latches fed from nodes that hold through their phase, or the two-phase
+       stage kept with its failing bench recorded.
+     - *waiting* (prescaler work).
+   * - F11
+     - Benches missed their real neighbours and both temperatures.
+     - serious
+     - Each bench drives and loads its block with its neighbours.
+     - The ring bench loads the ring with the buffer, prescaler and driver. Pump, bias and drv
+       benches in the sign-off at both temperatures: *waiting* (CPU budget, ``pump-bench`` in
+       ``signoff/pending``).
+   * - F12
+     - The first div cycles after a release used a stale mode, standby exit released the
+       prescaler with the pump on, and enable alone pumped vctrl to the rail.
+     - serious
+     - Mode and step reach the div domain as static values, mc leaves reset at the mode's value,
+       standby exit repeats the start sequence, every register resets to a working value.
+     - Logic-bench cases ``mc_first_div_edge``, ``no_pump_before_compare`` and ``enable_alone``.
+   * - F13
+     - The transistor loop took 31 to 40 minutes a corner.
+     - serious
+     - The two-run form: ``loop`` (pfd, cp, lpf and bias on transistors, ring and dividers
+       behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
+       in lock). The whole loop stays as ``make loop-settle``.
+     - CI's wall time and CPU-minutes, printed by ``.ci/run``.
+   * - F14
+     - The trim range sat about 1.6 times too high.
+     - blocking
+     - Eight geometric levels of 36 to 80 uA at tt.
+     - Pump currents of every code (``make pump``). Model ``bandwidth`` at every corner and
+       temperature. The planted fault ``trim_reversed`` moves the model's bandwidth to 2.43 MHz.
+
+3. Review of revision 2
+=======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - G1
+     - A +-10 % local slope broke the bandwidth (5.16 MHz at ff) and acquisition budgets.
+     - serious
+     - Local slope within +-6 % of the chord, the curve within 1.5 mV of the chord at the lock
+       points, a 7-bit tap, a +-0.3 % start error budget.
+     - Ring bench slope ratio and bow. Model ``cold_lock`` and ``relock`` at ss/125 C (1.90 and
+       0.75 us) with the tap and count errors at their worst.
+   * - G2
+     - At 1.6 GHz/V the bands could not cover the corners.
+     - serious
+     - A chord of at least 2.0 GHz/V, band steps of 5.8 to 6 %, the trim centred on the measured
+       spread.
+     - Ring bench chord, steps and coverage at every corner and temperature.
+   * - G3
+     - A ring-driven prescaler bench cannot reach 6.5 GHz at ss or 3.5 GHz at ff.
+     - serious
+     - The buffer is driven from a source with the ring's output impedance, swept 3.0 to
+       7.0 GHz, with one point from the ring.
+     - ``presc`` drives the buffer through 100 Ohm with 15 ps edges over 2 to 9 GHz. The
+       ring-driven point: *waiting* (prescaler work).
+   * - G4
+     - Power was printed by the settling run, whose ring is behavioural.
+     - serious
+     - ``inlock`` prints ``power_mw`` with every block on transistors.
+     - ``inlock`` at tt: 2.11 mW.
+   * - G5
+     - The compare runs alone could take half the CI budget.
+     - serious
+     - Each transistor run stops just past its response's peak, and ``.ci/run`` prints a CPU
+       table.
+     - The compare bench: *waiting*. ``.ci/run`` prints each bench's CPU-minutes.

@@ -108,3 +108,104 @@ Edges of en, csel and vsel made ngspice abort in some runs at a 50 ps step until
 1 fF.
 
 **Driver.** Edges were 38 ps at ss until the output stage grew to 18/24 fins.
+
+## 3. Logic
+
+**Flop with both asynchronous set and clear.** Yosys's `read_slang` rejected the mc flop, which
+took the mode's value through an asynchronous set and clear. It became an asynchronous load.
+The reset test (`tests/reset_test.sh`) then found two unknown outputs, because an asynchronous
+load copies its value only on the reset edge, so a mode that settled during reset never reached
+mc. The mc flop now resets to zero and mc is that flop XORed with the mode's first value, which
+cannot change while the prescaler is held.
+
+**Icarus and array parameters.** Icarus 13 accepts neither unpacked nor packed array parameters,
+so the trim thresholds are one flat vector.
+
+**Outputs low under d_cosim in reset.** With reset held and no clock, the simulator check read
+presc_rst low, because Verilator starts every flop at zero and d_cosim gives it no reset edge.
+Outputs that reset high are now stored inverted, so every output flop resets to zero. That removed
+the presc_rst edge that had reset the div domain in the model, and the logic bench caught mc out of
+order (`mc_first_div_edge`: 011011011011 against 010110110110). Every div-domain flop now resets to
+zero and takes its first values at the first div edge.
+
+**Writes lost after reset.** Writes on the first two reference edges after reset were lost in the
+reset synchroniser. The registers now reset straight from rst_n, stored XORed with their reset
+values, so a write on the first edge is taken. That release is safe because each flop's input
+equals its reset value while no write is in flight.
+
+## 4. Model and its block decks
+
+**Measure near a window start.** An ngspice `meas` crossing within one step of `td` was misplaced,
+and one point of band 1 at ff/-40 C read 4.47 GHz instead of 4.82 GHz. Periods are now counted
+from the second edge, and the parameter builder rejects a ring curve that does not rise.
+
+**Bias operating points.** The seven-bit bias block failed its operating point at code 87 (tt) and
+127 (tt at 125 C), and a DC sweep stalled. The model bench takes vpre from fresh operating points
+at code 0 and each single bit, and checks the sum at codes 3 and 96.
+
+**Pump current by operating point.** The replica's idle node collapses in a DC solution, which gave
+up currents of 141 to 286 uA against 73 to 157 uA down on the first pump. The currents come from a
+three-cycle pulse fit.
+
+**One-cycle lock window with the first-order modulator.** With the real divider, the one-cycle
+frequency error of a settled model wanders by 950 to 2,700 ppm, because the accumulator's pattern
+near 2/3 drifts at rates near the loop bandwidth, and even 48-cycle averages stay near 100 to
+135 ppm. The lock-time figures come from runs whose divider ends each cycle at the programmed
+mean ratio, while the logic's mc is still checked against the programmed fraction. The wander with
+the real divider is printed beside them.
+
+**First pump and first ring in the model.** The first model runs gave 10.9 to 14.6 MHz, because
+the first pump ran 74 to 178 uA. With the recentred pump and the first ring, the bandwidth was
+4.74 to 5.82 MHz and cold lock 2.07 to 2.33 us at ss, because the first ring's local slope at the
+lock point (2.55 GHz/V) was 21 % over its chord (2.11 GHz/V). The linear ring brought every model
+row inside its limit.
+
+## 5. Pump and bias
+
+**Coupled pull-down in the vpre buffer.** A capacitively coupled pull-down kept charge and left
+vpre 3 mV off for about 1 us after a step. The output stage is class A.
+
+**Tap error at 125 C.** The buffer's gain left -2.6 mV at ss/125 C. Longer input devices, a
+matched-density output device and centred Rf and Rx bring the worst error to 0.56 mV.
+
+**Unit-current loop offset at 125 C.** Up to 24 mV, fixed with an nfet-input amplifier,
+density-matched pfet loads, rvt mirrors and a resistor that matches the reference device's drain
+to the pump diode.
+
+**Series enable in the pump diode.** It lifted ibias by up to 0.2 V (-20 % unit current at
+ss/-40 C) and was removed. With en low the unit current goes to ground.
+
+**Trim steps read from one transient.** Stepping the codes in one transient read about 2 % of false
+mismatch from the amplifier's settling. Each code starts from its own operating point.
+
+**Short up source.** At 40 nm drain-induced barrier lowering left idle 12 mV above vctrl, 3.2 %
+mismatch at ss. The up source and its diode are 80 nm.
+
+**Trim bit 2 step.** 9.7 % with a 22/14 diode, 13.1 % with 29/18, 12.35 % with 24/15.
+
+**Pump bench at ff.** One trim run at ff/-40 C stopped on "timestep too small" and ff/125 C failed
+its operating point, so the pump has no bench figure at ff.
+
+## 6. Loop benches
+
+**A 12-cycle window cannot judge 100 ppm with spread on.** A settled loop reads 300 to 600 ppm
+against the programmed ratio over 12 cycles, because the modulator's pattern drifts slowly from
+exactly 2/3. `loopmeas` fits the slope of ring phase against programmed phase over the last 90
+cycles of a 270-cycle run.
+
+**Detector steps.** The transistor detector and the kit cells stopped ngspice above about 5 ps
+steps while switching. A bench source adds step corners every 10 ps (6 ps at ff) from 300 ps
+before to 500 ps after each reference edge, with 50 ps elsewhere.
+
+**Two d_cosim models in one run.** A second d_cosim instance, Verilator or Icarus, crashed ngspice.
+The behavioural prescaler is built from XSPICE flops and gates.
+
+**Rows of d_source at one time.** d_source dropped a write when two rows shared a time, so
+back-to-back writes lost their clearing row.
+
+**Behavioural prescaler glitches.** A ripple counter counted twice at cycles 50 and 192. The
+counters are synchronous, the thresholds have separate rise and fall levels, and a latch counts
+each div edge once.
+
+**Fit deck operating point.** It failed at ss without `rshunt` and at tt with it, so the fit runs
+start from zero.
