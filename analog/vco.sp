@@ -34,18 +34,16 @@ Ncalp2 vg    calb  vcal  vdd  pmos_lvt        nfin=2    $ same as the vctrl gate
 * ==========================================================================================
 * The loop forces x to vg, so the current in rv is linear in the control voltage. The matched
 * pair compares currents with grounded sources, since no tail fits below 0.20 V at 0.665 V.
-Nvia   z     vg    sa    vss  nmos_slvt l=100n nfin=4  $ long against drain-voltage error, settles in 0.6 ns
-Nvib   d     x     sb    vss  nmos_slvt l=100n nfin=4  $ matches the input device
-Nvsa   sa    enp   vss   vss  nmos_lvt        nfin=24   $ 12 mV at full current, same in both halves
-Nvsb   sb    enp   vss   vss  nmos_lvt        nfin=24   $ 12 mV at full current, same in both halves
+Nvia   z     vg    vss   vss  nmos_slvt l=100n nfin=4  $ long against drain-voltage error, settles in 0.6 ns
+Nvib   d     x     vss   vss  nmos_slvt l=100n nfin=4  $ matches the input device
 Nvpd   d     d     vdd   vdd  pmos_slvt l=40n nfin=24  $ keeps the feedback device saturated
 Nvpm   z     d     vdd   vdd  pmos_slvt l=40n nfin=24  $ matches the load diode
 Nvdr   x     z     vdd   vdd  pmos_slvt l=200n nfin=48 $ long and strongly inverted, so the copy tracks
 Rv     x     vss   {5k*rspread}
 Nvmo   dn    z     vdd   vdd  pmos_slvt l=200n nfin=48 $ copies the resistor current
 Nvnd   dn    dn    vss   vss  nmos_slvt l=40n nfin=8   $ tail mirror reference
-* held off while en is low
-Nvoffz z     enp   vdd   vdd  pmos_lvt        nfin=1    $ off while running
+* held off while en is low, the input device then drawing at most 40 uA through the pull-up
+Nvoffz z     enp   vdd   vdd  pmos_lvt        nfin=8    $ holds z within 60 mV of vdd, off while running
 Nvoffn dn    enb   vss   vss  nmos_lvt        nfin=1    $ off while running
 
 * ==========================================================================================
@@ -255,8 +253,6 @@ Cwz      z     vss  {cwire}
 Cwd      d     vss  {cwire}
 Cwx      x     vss  {cwire}
 Cwdn     dn    vss  {cwire}
-Cwsa     sa    vss  {cwire}
-Cwsb     sb    vss  {cwire}
 Cwt1     t1    vss  {cwire}
 Cwt2     t2    vss  {cwire}
 Cwt3     t3    vss  {cwire}

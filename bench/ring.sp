@@ -28,8 +28,8 @@ Vcal   vcal   0  0.35
 Vcalen cal    0  0
 
 * en through a standard cell's 2 kohm into 5 fF of pin and wire, with a 20 mV dip for the
-* ripple check
-Ven    ensrc  0  PWL(0 {vdd} {tr} {vdd} {tr+20p} {vdd-dvr} {tr+3.5n} {vdd-dvr} {tr+3.5n+20p} {vdd})
+* ripple check. Its 100 ps edges keep trap from stopping at -40 C.
+Ven    ensrc  0  PWL(0 {vdd} {tr} {vdd} {tr+100p} {vdd-dvr} {tr+3.5n} {vdd-dvr} {tr+3.6n} {vdd})
 Ren    ensrc  en 2k
 Cen    en     0  5f
 * band bits count up once a slot while sw is 1
@@ -83,7 +83,7 @@ let f0 = 0
 let tw0 = 0.5e-9 + 3/2e9
 let tstop = tw0 + 2.2/2e9
 reset
-tran 4p $&tstop 0 4p
+tran 3p $&tstop 0 3p
 let vm = v(vddb)[0]/2
 let t1 = -1
 let t2 = -1
@@ -154,7 +154,7 @@ destroy all
 * Curve of the band nearest 5 GHz, pushing, power and enable ripple
 * ------------------------------------------------------------------------------------------
 * Seven points 50 mV apart, then vctrl back at 0.35 V for supply steps of +-10 mV, at a 3 ps
-* step, since 4 ps stops trap at ff and -40 C with the time step too small. A second
+* step, since 4 ps can stop trap at ff and -40 C with the time step too small. A second
 * run at 0.35 V with a 1 ps step times whole periods over 3 ns before, during and after a
 * 3.5 ns, 20 mV dip of en through 2 kohm, since a 2 ps step leaves about 30 ppm of timing
 * noise in windows that short. The ring drifts by tens of ppm for some nanoseconds after it
