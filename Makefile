@@ -53,6 +53,10 @@ bias: all
 
 check: all lint model-test
 	$(TESTS) $(LOOPMEAS)
+	cd tests/cases && ngspice -b ring_figures.sp > ../../build/ring_figures.log 2>&1
+	@grep -q '^ring_figures failures = 0$$' build/ring_figures.log || \
+	  { tail -n 20 build/ring_figures.log; echo "error: the ring bench's figure tests failed"; exit 1; }
+	@echo "ring_figures: 0 failures"
 
 signoff: all
 	signoff run $(CONFIG) | tee build/signoff.log
