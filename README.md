@@ -27,66 +27,143 @@ TSPC divide-by-4.
 
 ## 1. Results
 
-The table below lists the figures measured so far. Each names the run that made it and whether
-it comes from the model, the schematic (transistors, pre-layout) or an extracted layout. Nothing
-is extracted, because nothing analog is drawn. The full list of open items is `signoff/pending`.
+The figures below are the latest of each, from `signoff sim` runs of single benches on the
+schematic (transistors, pre-layout, nothing is drawn) or from the C++ model with parameters that
+its bench measures on transistors at the same corner and temperature. Each names its bench, and
+the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
-The ring figures are from `signoff run` (bench `ring`) at each corner and at both ends of the
-temperature range, and the prescaler figures from `signoff sim` of bench `presc` at each corner,
-which runs both temperatures. The loop figures are from `signoff sim` of bench `loop` at each
-corner, with every analog block on transistors and the logic through d_cosim. All of them are
-transistor simulations of the schematic.
+Ring and prescaler rows, transistors (`ring` and `presc` benches, both at −40 and 125 °C):
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| ring lowest frequency, GHz | at most 4.6 | 2.85 to 3.25 | 2.06 to 2.29 | 3.81 to 4.42 | `ring`, −40 and 125 °C |
-| ring highest frequency, GHz | at least 5.4 | 6.44 to 7.68 | 5.62 to 6.54 | 7.17 to 8.66 | `ring`, −40 and 125 °C |
-| least band overlap | at least 0.25 | 0.49 | 0.35 | 0.63 | `ring`, −40 and 125 °C |
-| largest band step, % | plan: 4 | 6.6 | 8.8 | 4.6 | `ring`, −40 and 125 °C |
-| vco and buf power, mW | plan: 3 and 1.5 | 1.88 | 1.25 | 2.79 | `ring`, −40 °C |
-| prescaler highest input, GHz | at least 6.5 | 9 or more | 9 or more | 9 or more | `presc`, −40 and 125 °C |
-| prescaler lowest input, GHz | at most 3.5 | 2 or less | 2 or less | 2 or less | `presc`, −40 and 125 °C |
-| divide-by-2 highest input, GHz | the ring's top band | 10 or more | 10 or more | 10 or more | `presc`, −40 and 125 °C |
-| mc window, ring cycles after div rises | | 5.7 to 7.8 | 5.7 to 7.7 | 5.8 to 7.8 | `presc`, −40 and 125 °C |
-| loop frequency error after 150 cycles, ppm | at most 100 | 55 | 51 | 4.1 | `loop` |
-| loop supply power with spread on, mW | at most 20 at tt | 2.06 | 1.41 | 3.17 | `loop` |
-| phase error at the first comparison, degrees | | 14.5 | 18.8 | 21.4 | `loop` |
-| cnt while the prescaler's reset holds, GHz | | 2.50 | 2.50 | 2.50 | `loop` |
+| ring lowest frequency, GHz | at most 4.6 | 2.60 to 2.96 | 2.51 to 2.85 | 2.59 to 2.92 | `ring` |
+| ring highest frequency, GHz | at least 5.4 | 7.03 to 8.12 | 6.09 to 6.92 | 7.88 to 9.24 | `ring` |
+| least band overlap | at least 0.25 | 0.52 | 0.60 | 0.36 | `ring` |
+| band steps, % | plan: 5.8 to 6 | 4.67 to 7.22 | 4.51 to 5.84 | 6.19 to 7.85 | `ring` |
+| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.32 to 2.34 | 2.31 to 2.42 | `ring` |
+| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.943 to 1.122 | 0.848 to 1.129 | 0.963 to 1.090 | `ring` |
+| curve off its chord at the lock points, mV | plan: 1.5 | 1.7 to 7.4 | 0.95 to 12.7 | 0.43 to 5.2 | `ring` |
+| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.55 to 1.25 | 6.1 to 14.6 | 42 to 45 | `ring` |
+| vco power, mW | plan: 3 | 2.34 to 2.47 | 1.57 to 1.67 | 3.47 to 3.68 | `ring` |
+| prescaler highest input, GHz | at least 6.5 | 9 or more | 9 or more | 9 or more | `presc` |
+| prescaler lowest input, GHz | at most 3.5 | 2 or less | 2 or less | 2 or less | `presc` |
 
-The loop bench presets the band and vctrl for 5 GHz at each corner, releases the prescaler just
-after a reference edge with the detector and pump already on, and runs 150 reference cycles. The
-frequency error is the mean ring frequency over the last 12 reference cycles against the mean
-ratio times the reference. A run takes about 31 minutes at tt and ss and 40 minutes at ff (3 ps
-steps) with runs sharing the machine, at or over the 30-minute line of the specification. The power is that of the analog blocks only,
-because the logic runs in d_cosim.
+The ring figures come from the ring of commit 5c345d7 at tt/−40 °C and ff/−40 °C, and from the
+same core with a slightly different voltage-to-current stage at the other points (commit 0240f60
+at ff/125 °C and an earlier netlist at ss), as recorded in `doc/failures.md`. The prescaler
+figures are those of the first loop's runs, whose bench and block have not changed.
 
-The prescaler bench searches a grid from 2 to 9 GHz (10 GHz for the divide-by-2 alone), and every
-point divided right, so its figures are the ends of the grid. At ff and 125 °C a separate run of
-the same bench gave right divisions down to 0.75 GHz and wrong ones at 0.5 GHz, which is the
-dynamic-node leakage floor.
+Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, ring of commit
+0240f60), with the worst case of each row over the target midway between two bands, the count
+gate's phase, the tap error at ±½ LSB and 16 start phases:
 
-The ring's gate follows each `vcal` tap within 0.22 mV four reference cycles after `csel`
-changes (`make cal`, tt). The pump's up/down mismatch before trim is 1.0 % at tt and 2.6 % at ss
-(code 7, vctrl 0.5 V) from `bench/pump.sp`, a bench that is not yet in the sign-off.
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.87 to 4.21 | 4.37 to 4.56 | 4.55 to 4.61 |
+| phase margin, degrees | at least 55 | 63.3 to 63.4 | 62.9 to 63.2 | 60.3 to 60.5 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.60 to 1.73 | 1.74 to 1.90 | 1.62 to 1.69 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.48 to 0.61 | 0.52 to 0.75 | 0.51 to 0.55 |
+| peak down-spread, % | 0.45 to 0.55 | 0.498 | 0.499 to 0.503 | 0.498 |
 
+The lock times are taken with a divider that ends each cycle at the programmed mean ratio. With
+the real first-order divider the frequency error of one reference cycle wanders by 950 to
+2,700 ppm once settled, because the accumulator's pattern near 2/3 drifts at rates near the loop
+bandwidth, so a one-cycle 100 ppm window is never reached. That difference is open in
+`signoff/pending` (`model-lock-divider`).
 
-## 2. Set-up
+Closed-loop rows in the two-run form. `loop` is the settling run: detector, pump, filter and bias
+on transistors, the ring and the dividers behavioural and fitted to a transistor ring run at the
+same corner, the logic through d_cosim with every output through a kit standard cell, started at
+least 10 mV (about 4,000 ppm) from its lock voltage with a 30° phase error and spread on.
+`inlock` has every block on transistors for ten reference cycles started in lock.
+
+| figure | limit | tt | ss | ff | run |
+|---|---|---|---|---|---|
+| frequency error against the programmed ratio, ppm | at most 100 | 14.6 | 3.2 | 18.8 | `loop` |
+| phase error at the first comparison, degrees | | 29.2 | 29.6 | 29.0 | `loop` |
+| phase error at the end, degrees | | 1.07 | 1.23 | 0.85 | `loop` |
+| div cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `inlock` |
+| comparisons corrected with the wrong sign | 0 | 0 | 0 | 0 | `inlock` |
+| analog power with spread on, mW | at most 20 at tt | 2.11 | 1.46 | 3.26 | `inlock` |
+
+The `loop` and `inlock` figures were taken on the ring of commit 0240f60 or earlier and the
+pump before its last trim change. The settling deck with the pump disabled ends at 2,991 ppm at tt
+(60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
+bench/loop_run.py loop --corner tt --cycles 60`), so an open loop fails the row.
+
+Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
+states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
+runs 19 cases with `failures = 0` (`make logic`). Yosys maps `pll_ctrl` to 2,361 cells with
+379 flops and no latch.
+
+The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
+in steps of 11.4 to 12.4 %, and its up/down mismatch is at most 0.78 % at tt and 1.41 % at ss/125 °C
+over 0.20 to 0.50 V (`make pump`, transistors). The seven-bit precharge tap lies within 0.56 mV of
+its line at five corner points (`make bias`). Neither bench is in the sign-off yet.
+
+## 2. Registers
+
+The logic takes register writes on the rising edge of `ref_clk` with `reg_we`, from the first
+edge after `rst_n` rises. Writes to unused addresses or reserved bits change nothing. Writing
+CTRL = 0x03 alone starts a cold lock with 0.5 % spread. The registers are listed below.
+
+| addr | register | bits | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x0 | CTRL | 0 | enable | 0 | 0→1 starts a cold lock, 1→0 stops every block and clears cal_fail |
+| | | 1 | spread | 1 | triangle on; 0 holds the ratio at its top, 16 + 2/3 |
+| | | 2 | standby | 0 | keeps band, trim and tap, stops the loop, precharges the filter, refreshes the tap every 10 µs |
+| | | 3 | int_mode | 0 | integer mode with mc held; a change searches again |
+| | | 4 | int_17 | 0 | in integer mode, 1 = ÷17 (5.1 GHz), 0 = ÷16 (4.8 GHz) |
+| | | 5 | hold_bottom | 0 | ratio held at the bottom, 16 + 2/3 − 4800·step/2²⁴ |
+| | | 7:6 | | 0 | reserved |
+| 0x1 | BAND | 3:0 | band | 8 | band used under override |
+| | | 7 | ovr | 0 | skips the search; a loss of lock then sets cal_fail instead of searching |
+| 0x2 | TRIM | 2:0 | trim | 4 | trim used under override |
+| | | 7 | ovr | 0 | use [2:0] instead of the trim from the chord |
+| 0x3 | STEP_LO | 7:0 | step[7:0] | 0x23 | triangle step, taken at the triangle's top |
+| 0x4 | STEP_HI | 1:0 | step[9:8] | 1 | step 291 gives 0.500 % |
+| 0x5 | VSEL | 6:0 | tap | 64 | precharge tap under override |
+| | | 7 | ovr | 0 | use [6:0] instead of the predicted tap |
+| 0x6 | TEST_EN | 6:0 | drv, pfd, cp, presc, buf, vco, bias | 0 | forced enables |
+| | | 7 | ovr | 0 | enables come from [6:0], for test only |
+| 0x7 | TEST_CAL | 0 | presc_rst | 1 | forced prescaler reset |
+| | | 1 | cal | 0 | forced cal |
+| | | 3:2 | csel | 1 | forced vcal tap |
+| | | 4 | pchg | 0 | forced precharge |
+| | | 7 | ovr | 0 | these four come from this register, for test only |
+| 0x8 to 0xF | | | | | unused |
+
+A cold lock runs for 20 reference cycles of start, 80 of band search, 106 each of the low and high
+counts, 10 of tap division and 30 of precharge, then turns the detector and pump on one cycle
+before the prescaler is released just after a reference edge.
+
+## 3. Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine kind, besides
-ngspice 45 with OSDI, Verilator, a C++17 compiler and the ASAP7 kit under `$PDK_ROOT`. The last
-line of `signoff run` is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that every failure is on the pending list.
+ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3.11
+and the ASAP7 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 On a fresh machine two commands do all set-up and runs:
 
-    make loop          # builds the logic and tools, then runs the transistor loop for 40 cycles (CORNER=tt|ss|ff)
-    make test          # builds everything, runs the own tests and the whole sign-off, prints the pending list
+    make loop CORNER=ss   # builds the logic and tools, then runs the transistor loop for 40 cycles
+    make test             # builds everything, runs the own tests and the whole sign-off, prints the pending list
 
-`make test` also runs `make cal`, the ring gate's settling against each `vcal` tap, which no row
-of the specification reads. `.ci/run` installs what is missing and calls `make test` with an empty
-`HOME`.
+`.ci/run` installs what is missing, checks that ngspice loads the kit's OSDI models and the logic
+through d_cosim (`make tool-check`), calls `make test` with an empty `HOME`, and prints each
+bench's CPU-minutes and the wall time. Other targets are listed below.
 
-## 3. Layout of the tree
+| target | what it runs |
+|---|---|
+| `make model CORNER=c` | the loop model bench at one corner, every temperature |
+| `make settle CORNER=c` | the settling run with the behavioural ring (`loop` bench) |
+| `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
+| `make loop-settle CORNER=c` | the whole loop on transistors settling from 10 mV off lock, about 50 minutes |
+| `make logic` | the reset test and the logic bench |
+| `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make check` | the own tests of loopmeas, the model's measurements and the ring bench's figures |
+
+## 4. Layout of the tree
 
 The folders are listed below.
 
@@ -94,8 +171,9 @@ The folders are listed below.
 |---|---|
 | `analog/` | one hand-written subcircuit a block, and `pll.sp`, which only connects them |
 | `rtl/` | `pll_ctrl` in SystemVerilog, and the wrapper for ngspice's d_cosim |
-| `bench/` | ngspice decks, the loop bench's register writes and its measurement program |
-| `bench/standin/` | behavioural stand-ins used only to bring the loop up, never in the IP |
-| `tests/` | own tests of the measurement program (`cases/`, `fixtures/`) |
+| `model/` | the event-driven C++ loop model around the Verilated logic, and its measurements |
+| `bench/` | ngspice decks, their scripts, the loop runner and `loopmeas` |
+| `bench/standin/` | behavioural stand-ins used only to bring the first loop up, never in the IP |
+| `tests/` | own tests, the logic bench and reset test, planted faults (`cases/`, `faults/`) |
 | `signoff/` | sign-off configuration, the locked limits copy and `pending` |
 | `doc/` | design review table and design failures |
