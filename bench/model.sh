@@ -297,8 +297,10 @@ pchg_deck() {
 # ==========================================================================================
 # A 5 GHz source with the ring's output impedance and edges drives the buffer into the
 # prescaler, the driver's input as its other load. The first run holds mc low and gives
-# the release count and latency, the second raises mc 1.5 ring cycles after the first div
-# edge and lowers it 1.5 cycles after the second, which must give 17 and then 16.
+# the release count and latency from the first div edge, the second raises mc 1.5 ring
+# cycles after that edge and lowers it 1.5 cycles after the second, which must give 17 and
+# then 16. The first run ends 11 periods after the release, and the first div edge comes
+# within two at tt.
 presc_deck() {
   {
     deck_head "prescaler release and latency for the loop model"
@@ -322,23 +324,21 @@ presc_deck() {
     echo "Ccnt cnt 0 2f"
     echo ".control"
     echo "let keep = vector(4)"
-    echo "tran 1p 6.5n 0 3.27p"
-    echo "if time[length(time)-1] lt 6.49n"
+    echo "tran 1p 4.3n 0 3.27p"
+    echo "if time[length(time)-1] lt 4.29n"
     echo "  echo short_run"
     echo "end"
     echo "let c0 = -1"
     echo "let c1 = -1"
     echo "let d1 = -1"
-    echo "let d2 = -1"
     echo "meas tran c0 when v(clk)=vh rise=1 td=2.1n"
-    echo "meas tran c1 when v(clk)=vh rise=21 td=2.1n"
+    echo "meas tran c1 when v(clk)=vh rise=11 td=2.1n"
     echo "meas tran d1 when v(div)=vh rise=1 td=2.1n"
-    echo "meas tran d2 when v(div)=vh rise=2 td=2.1n"
-    echo "if c0 lt 0 or c1 lt 0 or d1 lt 0 or d2 lt 0"
+    echo "if c0 lt 0 or c1 lt 0 or d1 lt 0"
     echo "  echo short_run prescaler first run"
     echo "end"
-    echo "let tper = (c1 - c0)/20"
-    echo "echo \"meas: presc_run1 2.1e-9 \$&c0 \$&tper \$&d1 \$&d2\""
+    echo "let tper = (c1 - c0)/10"
+    echo "echo \"meas: presc_run1 2.1e-9 \$&c0 \$&tper \$&d1\""
     echo "let keep[0] = d1 + 1.5*tper"
     echo "let keep[1] = d1 + 18.5*tper"
     echo "let keep[2] = d1 + 33.6*tper"
@@ -438,23 +438,25 @@ ring_deck() {
 # ==========================================================================================
 # Ring curves
 # ==========================================================================================
-# Curve of one band, 7 points from 0.20 to 0.50 V, each window long enough for 8.5 periods
-# at 85 % of the band's mid frequency from the search table.
+# Curve of one band, 5 points from 0.20 to 0.50 V, each window long enough for 6.5 periods
+# at 85 % of the band's mid frequency from the search table, 4 periods counted. Points
+# 75 mV apart keep the fit smooth on a curve this close to a line. The first point waits
+# 1.5 ns for the ring to start, or 0.5 ns after another band.
 curve_segments() {
-  local b=$1
+  local b=$1 first=${2:-1.5e-9}
   local f
   f=$(awk -v b=$b '$1 == "meas:" && $2 == "ring" && $3 == b { print $5 }' ring_search.log)
-  for v in 0.20 0.25 0.30 0.35 0.40 0.45 0.50; do
-    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.5e-9 %.4g 6\n", b, v, 8.5 / (0.85 * f) }'
-  done | awk 'NR == 1 { $4 = "1.5e-9" } { print }'
+  for v in 0.20 0.275 0.35 0.425 0.50; do
+    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.25e-9 %.4g 4\n", b, v, 6.5 / (0.85 * f) }'
+  done | awk -v first=$first 'NR == 1 { $4 = first } { print }'
 }
 
 # ==========================================================================================
 # Runs
 # ==========================================================================================
-# The run is one function, read whole before it starts, so that an edit of this file cannot
-# reach a run in progress. Two ngspice processes at a time, and the ring decks need the bias
-# block's vcal.
+# The run is one function, read whole before it starts, and its call and the exit share one
+# line, so that an edit of this file cannot reach a run in progress. Two ngspice processes
+# at a time, and the ring decks need the bias block's vcal.
 main() {
   bias_deck
   pump_deck
@@ -472,10 +474,14 @@ main() {
   [ -n "$vcal_mid" ] && [ -n "$rvcal" ] || fail "bias deck gave no vcal"
 
   # search table, bands in ascending order
-  # Each window is long enough for 6.5 periods down to 1.9 GHz. A band change floats a plate
-  # of the bank, which takes 2 ns to settle, and the ring's start 3 ns.
+  # Each band counts one period from its second rising edge, enough for the search, whose
+  # 16-cycle counts resolve 0.75 %, and for the bands outside the curves. Each window holds
+  # 3.3 periods at 2.3 GHz in band 0, 5 % more in each band above, 3.9 periods at ss and
+  # 125 C. The bank settles within a period of a band change and the ring starts within 1.5 ns.
   for b in $(seq 0 15); do
-    echo "$b 1 $vcal_mid $([ $b = 0 ] && echo 3e-9 || echo 2e-9) $(awk -v b=$b 'BEGIN { print (b < 4 ? 3.4e-9 : (b < 10 ? 2.6e-9 : 1.8e-9)) }') 4"
+    awk -v b=$b -v v="$vcal_mid" 'BEGIN {
+      printf "%d 1 %s %s %.4g 1\n", b, v, b == 0 ? "1.5e-9" : "0.25e-9", 3.3 / (2.3e9 * 1.05 ^ b)
+    }'
   done | ring_deck ring_search ring "$vcal_mid" "$rvcal"
   run_deck ring_search || fail "ring search deck failed"
   wait $p2 || fail "pump, precharge or prescaler deck failed"
@@ -486,7 +492,7 @@ main() {
   [ -n "$centre" ] || fail "ring search deck gave no bands"
   lo=$((centre > 0 ? centre - 1 : centre))
   hi=$((centre < 15 ? centre + 1 : centre))
-  { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi; true; } |
+  { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.5e-9; true; } |
     ring_deck ring_curve_a curve "$vcal_mid" "$rvcal"
   curve_segments $centre | ring_deck ring_curve_b curve "$vcal_mid" "$rvcal"
   run_deck ring_curve_a &
@@ -509,5 +515,4 @@ main() {
   "$bench" params.txt
 }
 
-main
-exit
+main; exit

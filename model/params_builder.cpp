@@ -27,6 +27,9 @@ const double kTapCheck  = 0.5;
 // The second prescaler run must give 17 and then 16 periods, within this many periods
 const double kModulusSlack = 0.2;
 
+// Both prescaler runs must put the first div edge within this many periods of each other
+const double kEdgeSlack = 0.05;
+
 double number(const std::string &word, const std::string &where)
 {
   errno      = 0;
@@ -87,13 +90,10 @@ PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3])
   return fit;
 }
 
-PrescalerFit prescaler_fit(double first_clk, double period, double d1, double d2)
+PrescalerFit prescaler_fit(double first_clk, double period, double d1)
 {
-  if (!(period > 0) || !(d1 > first_clk) || !(d2 > d1))
+  if (!(period > 0) || !(d1 > first_clk))
     throw std::runtime_error("prescaler edges out of order");
-  double cycle = (d2 - d1) / period;
-  if (std::fabs(cycle - 16) > kModulusSlack)
-    throw std::runtime_error("prescaler divided by " + std::to_string(cycle) + " with mc low");
   PrescalerFit fit;
   int n       = static_cast<int>(std::floor((d1 - first_clk) / period));
   fit.first   = n + 1;
@@ -206,11 +206,15 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
   p.pfd_reset_delay = width / equal;
 
   // prescaler
-  std::vector<double> r1 = single("presc_run1", 5);
-  PrescalerFit fit       = prescaler_fit(r1[1], r1[2], r1[3], r1[4]);
+  std::vector<double> r1 = single("presc_run1", 4);
+  PrescalerFit fit       = prescaler_fit(r1[1], r1[2], r1[3]);
   p.presc_first          = fit.first;
   p.presc_latency        = fit.latency;
   std::vector<double> r2 = single("presc_run2", 4);
+
+  // The second run repeats the first until mc rises, so its first div edge is the first's.
+  if (std::fabs(r2[1] - r1[3]) > kEdgeSlack * r1[2])
+    throw std::runtime_error("prescaler runs disagree on the first div edge");
   double c1 = (r2[2] - r2[1]) / r1[2], c2 = (r2[3] - r2[2]) / r1[2];
   if (std::fabs(c1 - 17) > kModulusSlack || std::fabs(c2 - 16) > kModulusSlack)
     throw std::runtime_error("prescaler gave " + std::to_string(c1) + " and " +

@@ -21,13 +21,12 @@ struct PumpFit {
 };
 PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3]);
 
-// Prescaler numbers from the first div edges after a release. Throws unless the cycle
-// between d1 and d2 is 16 ring periods.
+// Prescaler numbers from the first div edge after a release
 struct PrescalerFit {
   int    first   = 0;    // ring edges from release to the edge that gives d1
   double latency = 0;    // d1 after that edge
 };
-PrescalerFit prescaler_fit(double first_clk, double period, double d1, double d2);
+PrescalerFit prescaler_fit(double first_clk, double period, double d1);
 
 // Lines "vpre_code K V" (codes 0, each single bit, 3 and 96), "vcal K V", "vcal_res R", "filter R CTOT C2", "pchg_residual T V VFIN",
 // "pulse CODE CYCLE Q WU WD" (three cycles a code), "presc_run1 TREL C0 T D1 D2",

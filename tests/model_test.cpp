@@ -392,12 +392,10 @@ void test_fits()
   for (int i = 0; i < 3; ++i) qn[i] = -60e-6 * wu[i] - 50e-6 * wd[i];
   expect_throw([&] { pump_fit(qn, wu, wd); }, "negative pump current fails");
 
-  PrescalerFit pf = prescaler_fit(1.0e-9, 0.2e-9, 1.49e-9, 1.49e-9 + 3.2e-9);
+  PrescalerFit pf = prescaler_fit(1.0e-9, 0.2e-9, 1.49e-9);
   expect(pf.first == 3, "prescaler first edge", std::to_string(pf.first));
   expect_near(pf.latency, 0.09e-9, 1e-6, "prescaler latency");
-  expect_throw([] { prescaler_fit(1.0e-9, 0.2e-9, 1.49e-9, 1.49e-9 + 3.4e-9); },
-               "prescaler dividing by 17 with mc low fails");
-  expect_throw([] { prescaler_fit(1.0e-9, 0.2e-9, 0.9e-9, 4.1e-9); },
+  expect_throw([] { prescaler_fit(1.0e-9, 0.2e-9, 0.9e-9); },
                "div edge before the release fails");
 }
 
@@ -420,7 +418,7 @@ std::string measured_text()
       t << "pulse " << k << " " << j + 2 << " " << iu * wu[j] - id * wd[j] << " " << wu[j] << " "
         << wd[j] << "\n";
   }
-  t << "presc_run1 2.1e-9 2.2e-9 2e-10 2.29e-9 5.49e-9\n";
+  t << "presc_run1 2.1e-9 2.2e-9 2e-10 2.29e-9\n";
   t << "presc_run2 1.5 2.29e-9 5.69e-9 8.89e-9\n";
   for (int b = 0; b < 16; ++b) t << "ring " << b << " 0.35 " << 3.6e9 * std::pow(1.06, b) << "\n";
   for (int i = 0; i < 7; ++i) {
@@ -471,6 +469,14 @@ void test_build()
   std::string sixteen = good;
   sixteen.replace(sixteen.find("presc_run2 1.5 2.29e-9 5.69e-9"), 30, "presc_run2 1.5 2.29e-9 5.49e-9");
   expect_throw([&] { build_params(sixteen, "t", 300e6, 0.7); }, "mc high ignored fails");
+  std::string seventeen = good;
+  seventeen.replace(seventeen.find("5.69e-9 8.89e-9"), 15, "5.69e-9 9.09e-9");
+  expect_throw([&] { build_params(seventeen, "t", 300e6, 0.7); },
+               "prescaler dividing by 17 with mc low fails");
+  std::string moved = good;
+  moved.replace(moved.find("presc_run2 1.5 2.29e-9"), 22, "presc_run2 1.5 2.31e-9");
+  expect_throw([&] { build_params(moved, "t", 300e6, 0.7); },
+               "prescaler runs disagreeing on the first edge fail");
   expect_throw([&] { build_params(good + "filter 1900 1.26e-10 6e-12\n", "t", 300e6, 0.7); },
                "repeated filter fails");
 }
