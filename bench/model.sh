@@ -299,13 +299,13 @@ pchg_deck() {
 # prescaler, the driver's input as its other load. The first run holds mc low and gives
 # the release count and latency from the first div edge, the second raises mc 1.5 ring
 # cycles after that edge and lowers it 1.5 cycles after the second, which must give 17 and
-# then 16. The first run ends 11 periods after the release, and the first div edge comes
-# within two at tt.
+# then 16. The release at 1 ns gives the same first div edge, to 0.1 ps at tt, as one at
+# 2.1 ns. The first run ends 11 periods after the release, and that edge comes within two.
 presc_deck() {
   {
     deck_head "prescaler release and latency for the loop model"
     echo ".csparam vh={vdd/2}"
-    echo ".param per=200p trel=2.1n tm1=20n tm2=21n"
+    echo ".param per=200p trel=1.0n tm1=20n tm2=21n"
     echo "* the ring's output stage, the source's own load"
     echo "Cring in 0 5f"
     echo "Vclk src 0 PULSE(0 {vdd} 0 15p 15p {per/2-15p} {per})"
@@ -324,21 +324,21 @@ presc_deck() {
     echo "Ccnt cnt 0 2f"
     echo ".control"
     echo "let keep = vector(4)"
-    echo "tran 1p 4.3n 0 3.27p"
-    echo "if time[length(time)-1] lt 4.29n"
+    echo "tran 1p 3.2n 0 3.27p"
+    echo "if time[length(time)-1] lt 3.19n"
     echo "  echo short_run"
     echo "end"
     echo "let c0 = -1"
     echo "let c1 = -1"
     echo "let d1 = -1"
-    echo "meas tran c0 when v(clk)=vh rise=1 td=2.1n"
-    echo "meas tran c1 when v(clk)=vh rise=11 td=2.1n"
-    echo "meas tran d1 when v(div)=vh rise=1 td=2.1n"
+    echo "meas tran c0 when v(clk)=vh rise=1 td=1.0n"
+    echo "meas tran c1 when v(clk)=vh rise=11 td=1.0n"
+    echo "meas tran d1 when v(div)=vh rise=1 td=1.0n"
     echo "if c0 lt 0 or c1 lt 0 or d1 lt 0"
     echo "  echo short_run prescaler first run"
     echo "end"
     echo "let tper = (c1 - c0)/10"
-    echo "echo \"meas: presc_run1 2.1e-9 \$&c0 \$&tper \$&d1\""
+    echo "echo \"meas: presc_run1 1.0e-9 \$&c0 \$&tper \$&d1\""
     echo "let keep[0] = d1 + 1.5*tper"
     echo "let keep[1] = d1 + 18.5*tper"
     echo "let keep[2] = d1 + 33.6*tper"
@@ -357,9 +357,9 @@ presc_deck() {
     echo "let e1 = -1"
     echo "let e2 = -1"
     echo "let e3 = -1"
-    echo "meas tran e1 when v(div)=vh rise=1 td=2.1n"
-    echo "meas tran e2 when v(div)=vh rise=2 td=2.1n"
-    echo "meas tran e3 when v(div)=vh rise=3 td=2.1n"
+    echo "meas tran e1 when v(div)=vh rise=1 td=1.0n"
+    echo "meas tran e2 when v(div)=vh rise=2 td=1.0n"
+    echo "meas tran e3 when v(div)=vh rise=3 td=1.0n"
     echo "if e1 lt 0 or e2 lt 0 or e3 lt 0"
     echo "  echo short_run prescaler second run"
     echo "end"
