@@ -12,9 +12,9 @@ COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 
-.PHONY: all loop inlock loop-settle cal pump bias test check signoff pending clean tool-check
+.PHONY: all loop settle inlock loop-settle cal pump bias test check signoff pending clean tool-check
 
-all: $(COSIM) $(LOOPMEAS) $(TESTS) model
+all: $(COSIM) $(LOOPMEAS) $(TESTS) model-lib
 
 # ================================================================================================
 # Builds
@@ -103,9 +103,13 @@ VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
                   -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: model model-test
+.PHONY: model model-lib model-test
 
-model: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
+model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
+
+# the model bench at one corner and every temperature
+model: all
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 $(MODEL_VOBJ)/Vpll_ctrl__ALL.a: $(RTL)
 	@mkdir -p $(MODEL_VOBJ)
@@ -169,8 +173,13 @@ logic: reset-test logic-bench
 # Closed-loop runs
 # ================================================================================================
 
-# Settling run with the behavioural ring, and ten transistor cycles in lock
+# The transistor loop for 40 reference cycles from near lock, in build/full/$(CORNER)
 loop: all
+	python3 bench/loop_run.py full --corner $(CORNER) --cycles 40 > build/loop_$(CORNER).log 2>&1; \
+	  status=$$?; cat build/loop_$(CORNER).log; exit $$status
+
+# Settling run with the behavioural ring, and ten transistor cycles in lock
+settle: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
 inlock: all
@@ -179,4 +188,5 @@ inlock: all
 # The whole loop on transistors settling from 10 mV off lock, 31 to 40 minutes a corner. It runs
 # outside the sign-off, in build/full/$(CORNER).
 loop-settle: all
-	python3 bench/loop_run.py full --corner $(CORNER) | tee build/loop_settle_$(CORNER).log
+	python3 bench/loop_run.py full --corner $(CORNER) > build/loop_settle_$(CORNER).log 2>&1; \
+	  status=$$?; cat build/loop_settle_$(CORNER).log; exit $$status

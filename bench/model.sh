@@ -20,7 +20,7 @@ fail() {
 }
 
 if [ ! -x "$bench" ] || [ ! -x "$builder" ]; then
-  make -s -C "$root" model > /dev/null || fail "could not build the model (make model)"
+  make -s -C "$root" model-lib > /dev/null || fail "could not build the model (make model-lib)"
 fi
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
 
