@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------------------------
 # cpu_table.py : CPU-minutes of each bench from its run folders
 # ------------------------------------------------------------------------------------------------
-# A run folder is one that holds run.log or command.log. Its CPU time is the cpu_s figure it
+# A run folder is the deepest one that holds run.log or command.log. Its CPU time is the cpu_s figure it
 # printed, else the sum of decks_cpu.txt, else the span of its files' times, which equals the
 # CPU time of one single-threaded ngspice run.
 import os
@@ -19,10 +19,18 @@ deck = re.compile(r"cpu\s+([0-9.]+)\s*s")
 totals = defaultdict(float)
 runs = defaultdict(int)
 
+candidates = {}
 for folder, _, files in os.walk(top):
     logs = [f for f in ("command.log", "run.log") if f in files]
-    if not logs:
-        continue
+    if logs:
+        candidates[folder] = (files, logs)
+
+# A fault's folder holds the log of its whole nested run above the run folders inside it.
+leaves = [f for f in candidates
+          if not any(other != f and other.startswith(f + os.sep) for other in candidates)]
+
+for folder in leaves:
+    files, logs = candidates[folder]
     seconds = None
     for name in logs:
         with open(os.path.join(folder, name), errors="replace") as text:
@@ -37,9 +45,12 @@ for folder, _, files in os.walk(top):
         times = [os.path.getmtime(os.path.join(folder, f)) for f in files]
         seconds = max(times) - min(times)
     parts = os.path.relpath(folder, top).split(os.sep)
-    label = "/".join(parts[1:2]) if parts[0] == "spec" and len(parts) > 1 else parts[0]
-    if "fault" in folder.lower():
-        label = "fault " + "/".join(p for p in parts[:2])
+    if parts[0] == "faults" and "spec" in parts:
+        label = f"fault {parts[1]}: {parts[parts.index('spec') + 1]}"
+    elif "spec" in parts and parts.index("spec") + 1 < len(parts):
+        label = parts[parts.index("spec") + 1]
+    else:
+        label = "/".join(parts[:2])
     totals[label] += seconds
     runs[label] += 1
 
