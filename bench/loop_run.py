@@ -6,7 +6,7 @@
 
   loop    pfd, cp, lpf and bias on transistors, ring and dividers behavioural (bench/loop.sp)
   inlock  every block on transistors, ten reference cycles started in lock (bench/inlock.sp)
-  full    every block on transistors, settling from 10 mV off lock (bench/inlock.sp)
+  full    every block on transistors, settling from 11 mV off lock (bench/inlock.sp)
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -29,7 +29,10 @@ TREF   = 1 / FREF
 NFRAC  = 50 / 3
 FTOP   = NFRAC * FREF
 FSEL   = 4.9875e9
-VSTART = 0.010
+
+# The filter drifts up to 0.5 mV towards lock before the release (9.57 mV left of 10 mV at ss),
+# so the run starts 11 mV off to keep at least 10 mV at the release.
+VSTART = 0.011
 
 # TEST_CAL's address and the enable bits of TEST_EN
 TEST_CAL = 0x7
@@ -177,16 +180,20 @@ def register_file(path, values, folder, last_edge):
     return out, writes
 
 
-def step_windows(folder, edges, spacing):
+def step_windows(folder, edges, spacing, settled):
     """A dummy source whose corners keep the step short around each reference edge."""
     # The transistor detector fails to converge at steps of 10 ps or more while it switches, so
-    # a corner every spacing from 300 ps before each reference edge to 500 ps after it holds the
-    # step under half the spacing there, and the step grows to tmax between the windows.
+    # a corner every spacing from 250 ps before each reference edge to 800 ps after it holds the
+    # step under half the spacing there, and the step grows to tmax between the windows. The
+    # loop pulls div in from up to 320 ps late over its first cycles, and from edge settled on
+    # the window ends 500 ps after the edge. A loop still outside that range fails with a short
+    # time step rather than passing.
     points = []
     for k in range(edges + 1):
-        edge = (k + 0.5) * TREF
-        t = edge - 300e-12
-        while t < edge + 500e-12:
+        edge  = (k + 0.5) * TREF
+        after = 800e-12 if k < settled else 500e-12
+        t = edge - 250e-12
+        while t < edge + after:
             points.append(t)
             t += spacing
     words = ["0 0"] + [f"{t:.6e} {i % 2}" for i, t in enumerate(points)]
@@ -403,7 +410,7 @@ def main():
         else:
             # The fast corner's sharper edges stop trap at 4 ps steps, so its corners lie closer.
             spacing = 6e-12 if rspread < 0.9 else 10e-12
-            extra.append(f".include {step_windows(folder, rel + cycles + 1, spacing)}")
+            extra.append(f".include {step_windows(folder, rel + cycles + 1, spacing, rel + 60)}")
     else:
         deck, data = "inlock.sp", ("inlock.dat" if args.mode == "inlock" else "settle.dat")
         extra = [f".include {ROOT}/analog/pll.sp"]
