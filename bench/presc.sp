@@ -36,7 +36,9 @@ Ccnt    cnt     0       2f
 * a time step too small at ff and at tt/-40 C with coarser steps. A run that still stops short is
 * repeated with a smaller step, although the sign-off then voids the run for the abort.
 let vh = 0.5*vddc
-compose fl values 5.0 6.0 6.5 7.0 7.5 8.0 8.5 9.0 9.5 10.0 4.0 3.5 3.0 2.5 2.0
+* The grid holds the rows' own points (3.5 and 6.5 GHz) and the divide-by-2's 10 GHz, and no
+* more, for CI time.
+compose fl values 5.0 6.5 7.5 9.0 10.0 3.5 2.5
 let nf = length(fl)
 let fmax_ghz = -1
 let fmin_ghz = -1

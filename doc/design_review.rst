@@ -151,10 +151,12 @@ easing a limit.
      - serious
      - The settling run starts at least 10 mV from the lock voltage with a 30 degree phase error
        and prints the final phase error.
-     - ``loop`` prints ``vstart_off_mv``, ``phase0_deg`` (29.0 to 29.6) and ``phase_end_deg``.
+     - ``loop`` prints ``vstart_off_mv`` (10.4 to 11.0), ``phase0_deg`` (29.0 to 29.6) and
+       ``phase_end_deg``.
        The settling deck at tt with the pump disabled (``tests/cases/loop_regs_pump_off.txt``,
-       60 cycles) ended at 2,991 ppm and fails ``lock``. The planted fault ``updn_swapped`` gives
-       ``sign_errors`` 11 of 11 in ``inlock``.
+       60 cycles) ended at 3,638 ppm and fails ``lock``. The planted fault ``updn_swapped``, run by
+       hand at tt, gives ``sign_errors`` 11 of 11 in ``inlock``. It is not a sign-off fault entry
+       yet, for CI's CPU budget (``fault-updn-in-ci`` in ``signoff/pending``).
    * - F2
      - The frequency error was taken against the counted ratio, so a wrong modulus read 0 ppm.
      - serious
@@ -237,7 +239,9 @@ easing a limit.
      - The two-run form: ``loop`` (pfd, cp, lpf and bias on transistors, ring and dividers
        behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
        in lock). The whole loop stays as ``make loop-settle``.
-     - CI's wall time and CPU-minutes, printed by ``.ci/run``.
+     - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run costs 19 to 21
+       CPU-minutes at tt and ss and about 30 at ff, not the few minutes planned, because each
+       forced step corner around a reference edge costs about five steps (463 steps a cycle).
    * - F14
      - The trim range sat about 1.6 times too high.
      - blocking

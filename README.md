@@ -79,15 +79,19 @@ least 10 mV (about 4,000 ppm) from its lock voltage with a 30° phase error and 
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 14.6 | 3.2 | 18.8 | `loop` |
-| phase error at the first comparison, degrees | | 29.2 | 29.6 | 29.0 | `loop` |
-| phase error at the end, degrees | | 1.07 | 1.23 | 0.85 | `loop` |
+| frequency error against the programmed ratio, ppm | at most 100 | 65.2 | 1.6 | 18.8 | `loop` |
+| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 10.0 | `loop` |
+| phase error at the first comparison, degrees | | 29.3 | 29.6 | 29.0 | `loop` |
+| phase error at the end, degrees | | 1.73 | 2.67 | 0.85 | `loop` |
 | div cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `inlock` |
 | comparisons corrected with the wrong sign | 0 | 0 | 0 | 0 | `inlock` |
 | analog power with spread on, mW | at most 20 at tt | 2.11 | 1.46 | 3.26 | `inlock` |
 
-The `loop` and `inlock` figures were taken on the ring of commit 0240f60 or earlier and the
-pump before its last trim change. The settling deck with the pump disabled ends at 2,991 ppm at tt
+The `loop` figures at tt and ss were taken on the merged ring, pump and bias with an 11 mV start
+(commit 073f0d9, 128,000 steps and 19 to 21 CPU-minutes a corner). The ff figures are those of
+the earlier ring and a 10 mV start (commit 1da0ee5, 192,910 steps, 30 CPU-minutes). The `inlock`
+figures were taken on the ring of commit 0240f60 or earlier and the pump before its last trim
+change. The settling deck with the pump disabled ends at 3,638 ppm at tt
 (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
 bench/loop_run.py loop --corner tt --cycles 60`), so an open loop fails the row.
 
