@@ -36,7 +36,7 @@ the parameter files in ``tests/cases/``.
      - blocking
      - The ring takes ``vcal`` and ``cal``, and a switch pair feeds its starving gates from
        ``vcal`` during counts. The filter is precharged in parallel from the buffered ``vpre``.
-     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.22 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The ring's gate follows ``vcal`` through the new ring's own switch pair. The calibration sequence on transistors at ss/125 C and ff/-40 C with C1 at release: *waiting* (it runs in the model only). Model bandwidth after trim, 3.87 to 4.61 MHz at every corner and temperature (``model``).
+     - ``bench/cal.sp`` (bias, pump, filter, ring and buffer on transistors). ``signoff sim ... cal --corner tt`` gives the gate within 0.22 mV of each tap 4 reference cycles after ``csel`` changes (``gate_err_mv``). The ring's gate follows ``vcal`` through the new ring's own switch pair. The calibration sequence on transistors at ss/125 C and ff/-40 C with C1 at release: *waiting* (it runs in the model only). Model bandwidth after trim, 3.86 to 4.60 MHz at every corner and temperature (``model``).
    * - R2
      - Nothing aligned the divider's restart to the reference, and an 8-tap precharge left
        +-21 mV, so relock took 1.2 to 1.5 us at ss.
@@ -44,7 +44,7 @@ the parameter files in ``tests/cases/``.
      - The prescaler is held in reset and released just after a reference edge, and ``vpre``
        is a 5-bit tap (+-4.7 mV).
      - The loop bench releases the prescaler just after a reference edge (``phase0_deg`` printed). The model
-       rows ``cold_lock`` (1.60 to 1.90 us) and ``relock`` (0.48 to 0.75 us) sweep 16 start
+       rows ``cold_lock`` (1.63 to 1.93 us) and ``relock`` (0.48 to 0.82 us) sweep 16 start
        phases, the count gate phase and the tap error over +-1/2 LSB, with a target midway
        between two bands (``model``, every corner and temperature).
    * - R3
@@ -179,14 +179,14 @@ easing a limit.
      - A linear voltage-to-current ring with a thermometer-decoded bank, a chord from two
        100-cycle counts, and a trim centred on the measured gain spread.
      - Ring bench (``slope_ratio_min``, ``slope_ratio_max``, ``band_step_max_pct``). The model's
-       ``bandwidth`` row with the count phase swept: 3.87 to 4.61 MHz at every corner and
+       ``bandwidth`` row with the count phase swept: 3.86 to 4.60 MHz at every corner and
        temperature.
    * - F5
      - The cold-lock sequence with a mid recount took 596 of 600 cycles, 854 with a band move.
      - serious
      - Two-point chord, an 80-cycle search, no band move, and the failure flag outside 0.22 to
        0.48 V. The tap division takes 10 cycles of the margin (58 left).
-     - Model ``cold_lock`` 1.60 to 1.90 us at every corner and temperature with the target
+     - Model ``cold_lock`` 1.63 to 1.93 us at every corner and temperature with the target
        midway between two bands. The logic bench's ``cold_lock_*`` cases.
    * - F6
      - A 5-bit tap left a 670 ppm tail that needed up to 211 cycles at ss.
@@ -266,8 +266,9 @@ easing a limit.
      - serious
      - Local slope within +-6 % of the chord, the curve within 1.5 mV of the chord at the lock
        points, a 7-bit tap, a +-0.3 % start error budget.
-     - Ring bench slope ratio and bow. Model ``cold_lock`` and ``relock`` at ss/125 C (1.90 and
-       0.75 us) with the tap and count errors at their worst.
+     - Ring bench slope ratio and bow: 0.72 to 1.22 and up to 16.4 mV at ss/125 C, within
+       0.95 to 1.06 and 1.7 mV only at -40 C, so the ring misses this budget hot. Model ``cold_lock`` and ``relock`` at ss/125 C (1.93 and
+       0.82 us) with the tap and count errors at their worst.
    * - G2
      - At 1.6 GHz/V the bands could not cover the corners.
      - serious
@@ -285,7 +286,7 @@ easing a limit.
      - Power was printed by the settling run, whose ring is behavioural.
      - serious
      - ``inlock`` prints ``power_mw`` with every block on transistors.
-     - ``inlock`` at tt: 2.11 mW.
+     - ``inlock`` at tt: 2.71 mW (CI's run of commit 62da420).
    * - G5
      - The compare runs alone could take half the CI budget.
      - serious

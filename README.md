@@ -32,38 +32,42 @@ schematic (transistors, pre-layout, nothing is drawn) or from the C++ model with
 its bench measures on transistors at the same corner and temperature. Each names its bench, and
 the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
-Ring and prescaler rows, transistors (`ring` and `presc` benches, both at −40 and 125 °C):
+Ring and prescaler rows, transistors (`ring` and `presc` benches at −40 and 125 °C, from the CI
+sign-off run of commit 62da420):
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| ring lowest frequency, GHz | at most 4.6 | 2.60 to 2.96 | 2.51 to 2.85 | 2.59 to 2.92 | `ring` |
-| ring highest frequency, GHz | at least 5.4 | 7.03 to 8.12 | 6.09 to 6.92 | 7.88 to 9.24 | `ring` |
-| least band overlap | at least 0.25 | 0.52 | 0.60 | 0.36 | `ring` |
-| band steps, % | plan: 5.8 to 6 | 4.67 to 7.22 | 4.51 to 5.84 | 6.19 to 7.85 | `ring` |
-| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.32 to 2.34 | 2.31 to 2.42 | `ring` |
-| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.943 to 1.122 | 0.848 to 1.129 | 0.963 to 1.090 | `ring` |
-| curve off its chord at the lock points, mV | plan: 1.5 | 1.7 to 7.4 | 0.95 to 12.7 | 0.43 to 5.2 | `ring` |
-| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.55 to 1.25 | 6.1 to 14.6 | 42 to 45 | `ring` |
-| vco power, mW | plan: 3 | 2.34 to 2.47 | 1.57 to 1.67 | 3.47 to 3.68 | `ring` |
-| prescaler highest input, GHz | at least 6.5 | 9 or more | 9 or more | 9 or more | `presc` |
-| prescaler lowest input, GHz | at most 3.5 | 2 or less | 2 or less | 2 or less | `presc` |
+| ring lowest frequency, GHz | at most 4.6 | 2.60 to 2.96 | 2.51 to 2.85 | 2.58 to 2.92 | `ring` |
+| ring highest frequency, GHz | at least 5.4 | 7.03 to 8.12 | 6.09 to 6.93 | 7.89 to 9.24 | `ring` |
+| least band overlap | at least 0.25 | 0.52 | 0.61 | 0.36 | `ring` |
+| band steps, % | plan: 5.8 to 6 | 4.67 to 7.08 | 4.42 to 5.85 | 6.24 to 7.85 | `ring` |
+| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.29 to 2.31 | 2.31 to 2.43 | `ring` |
+| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.945 to 1.119 | 0.718 to 1.223 | 0.957 to 1.094 | `ring` |
+| curve off its chord at the lock points, mV | plan: 1.5 | 1.7 to 7.0 | 0.66 to 16.4 | 0.43 to 5.5 | `ring` |
+| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.55 to 1.25 | 1.4 to 78 | 45 to 47 | `ring` |
+| vco power, mW | plan: 3 | 2.34 to 2.47 | 1.57 to 1.66 | 3.47 to 3.68 | `ring` |
+| prescaler highest input for 16 and 17, GHz | at least 6.5 | 9 (grid top) | 9 (grid top) | 9 (grid top) | `presc` |
+| prescaler lowest input for 16 and 17, GHz | at most 3.5 | 2.5 (grid end) | 2.5 (grid end) | 2.5 (grid end) | `presc` |
+| divide-by-2 highest input, GHz | the ring's top band | 10 (grid top) | 10 (grid top) | 10 (grid top) | `presc` |
 
-The ring figures come from the ring of commit 5c345d7 at tt/−40 °C and ff/−40 °C, and from the
-same core with a slightly different voltage-to-current stage at the other points (commit 0240f60
-at ff/125 °C and an earlier netlist at ss), as recorded in `doc/failures.md`. The prescaler
-figures are those of the first loop's runs, whose bench and block have not changed.
+The ring meets its rows with margin, but several of the plan's budgets are missed: the local slope
+and the bow at 125 °C, where the ring's own frequency against current bends (the voltage-to-current
+stage alone stays within 0.97 to 1.02), the band steps across corners (the bank's steps are even
+within a corner), and the enable ripple at ss/−40 °C and ff, where a slow drift of the ring with no
+ripple applied dominates the reading. The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and
+9.0 GHz for both moduli and 10 GHz for the divide-by-2, and every point divided right.
 
-Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, ring of commit
-0240f60), with the worst case of each row over the target midway between two bands, the count
+Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from the same CI
+sign-off run), with the worst case of each row over the target midway between two bands, the count
 gate's phase, the tap error at ±½ LSB and 16 start phases:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.87 to 4.21 | 4.37 to 4.56 | 4.55 to 4.61 |
-| phase margin, degrees | at least 55 | 63.3 to 63.4 | 62.9 to 63.2 | 60.3 to 60.5 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.60 to 1.73 | 1.74 to 1.90 | 1.62 to 1.69 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.48 to 0.61 | 0.52 to 0.75 | 0.51 to 0.55 |
-| peak down-spread, % | 0.45 to 0.55 | 0.498 | 0.499 to 0.503 | 0.498 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.86 to 4.47 | 4.31 to 4.59 | 4.55 to 4.60 |
+| phase margin, degrees | at least 55 | 63.3 to 63.4 | 62.9 to 63.2 | 60.3 to 60.6 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.63 to 1.75 | 1.77 to 1.93 | 1.63 to 1.70 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.48 to 0.59 | 0.64 to 0.82 | 0.53 to 0.55 |
+| peak down-spread, % | 0.45 to 0.55 | 0.498 to 0.499 | 0.499 to 0.503 | 0.498 to 0.499 |
 
 The lock times are taken with a divider that ends each cycle at the programmed mean ratio. With
 the real first-order divider the frequency error of one reference cycle wanders by 950 to
@@ -79,19 +83,21 @@ least 10 mV (about 4,000 ppm) from its lock voltage with a 30° phase error and 
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 65.2 | 1.6 | 18.8 | `loop` |
+| frequency error against the programmed ratio, ppm | at most 100 | 65.2 | 8.0 | 18.8 | `loop` |
 | start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 10.0 | `loop` |
 | phase error at the first comparison, degrees | | 29.3 | 29.6 | 29.0 | `loop` |
-| phase error at the end, degrees | | 1.73 | 2.67 | 0.85 | `loop` |
-| div cycles with a wrong VCO count | 0 | 0 | 0 | 0 | `inlock` |
-| comparisons corrected with the wrong sign | 0 | 0 | 0 | 0 | `inlock` |
-| analog power with spread on, mW | at most 20 at tt | 2.11 | 1.46 | 3.26 | `inlock` |
+| phase error at the end, degrees | | 1.73 | 2.85 | 0.85 | `loop` |
+| div cycles with a wrong VCO count | 0 | 0 | 1 | 0 | `inlock` |
+| comparisons corrected with the wrong sign | 0 | 1 | 1 | 0 | `inlock` |
+| analog power with spread on, mW | at most 20 at tt | 2.71 | 1.88 | 4.19 | `inlock` |
 
-The `loop` figures at tt and ss were taken on the merged ring, pump and bias with an 11 mV start
-(commit 073f0d9, 128,000 steps and 19 to 21 CPU-minutes a corner). The ff figures are those of
-the earlier ring and a 10 mV start (commit 1da0ee5, 192,910 steps, 30 CPU-minutes). The `inlock`
-figures were taken on the ring of commit 0240f60 or earlier and the pump before its last trim
-change. The settling deck with the pump disabled ends at 3,638 ppm at tt
+The `loop` figures at tt and ss are from the CI sign-off run of commit 62da420 (11 mV start,
+128,000 steps and 20 to 21 CPU-minutes a corner). The ff figures are those of the first ring and a
+10 mV start (commit 1da0ee5, 192,910 steps, 30 CPU-minutes). The `inlock`
+figures are from the CI sign-off run of commit 62da420. There the ring ran 2,100 ppm (tt), −4,100 ppm
+(ss) and −1,100 ppm (ff) from 5 GHz over the ten cycles, so the preset lock voltage did not start
+the run in lock, and both rows are missed and open in `signoff/pending`. On the first ring
+(commit 1da0ee5) the same bench gave no error at any corner. The settling deck with the pump disabled ends at 3,638 ppm at tt
 (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
 bench/loop_run.py loop --corner tt --cycles 60`), so an open loop fails the row.
 

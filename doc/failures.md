@@ -209,3 +209,38 @@ each div edge once.
 
 **Fit deck operating point.** It failed at ss without `rshunt` and at tt with it, so the fit runs
 start from zero.
+
+## 7. Linear ring
+
+**First linear ring too slow hot.** The voltage-to-current tails with the first bank reached only
+5.39 GHz at ss/125 C, under the ring_high row. The bank became 15 thermometer-decoded gate-capacitor
+elements sized for equal frequency ratios.
+
+**Floating bank plates.** Switched-off capacitor plates drifted the ring by 200 to 600 ppm. Every
+bank element now sits on a driven line.
+
+**Slow control loop.** The voltage-to-current loop settled in 2.3 ns after a step. A pair four
+times larger settles in 0.6 ns.
+
+**Top band read low in the sweep.** Band 15 read 6.16 GHz instead of 7.0 GHz because the element
+lines' pull-ups were too weak. They are 12 to 24 fins.
+
+**Source switches on the input pair.** Switches added so that the control loop draws no current
+while disabled made the operating point hang at tt/-40 C. They were removed, and an 8-fin pull-up
+holds the loop off.
+
+**Pre-bent current.** A pfet share meant to bend the current against the ring's own curve made the
+slope worse at ss/125 C (1.28 down to 0.74 of the chord) and was dropped. The bend hot comes from
+the ring's frequency against current, since the control path alone stays within 0.97 to 1.02.
+
+**Solver stops.** ngspice stopped with "timestep too small" at ff/-40 C and once at tt/-40 C. The
+ring bench steps at 3 ps or less, with 20 ps stimulus edges, 5 fF on the enable rails and 100 ps
+edges on the enable dip.
+
+## 8. In-lock run on the linear ring
+
+**Not in lock at release.** CI's sign-off run of commit 62da420 gave one miscounted div cycle at ss
+and one wrong-sign comparison at tt and at ss. The ring ran 2,100 ppm (tt), -4,100 ppm (ss) and
+-1,100 ppm (ff) from 5 GHz over the ten cycles, and the phase error at ss went from 12.7 to -38
+degrees. The preset lock voltage comes from a short open-loop fit whose residual was 211 to
+5,509 ppm on this ring. No fix is in yet, and both rows stand in `signoff/pending`.
