@@ -3,8 +3,8 @@
 # cpu_table.py : CPU-minutes of each bench from its run folders
 # ------------------------------------------------------------------------------------------------
 # A run folder is the deepest one that holds run.log or command.log. Its CPU time is the cpu_s figure it
-# printed, else the sum of decks_cpu.txt, else the span of its files' times, which equals the
-# CPU time of one single-threaded ngspice run.
+# printed, else ngspice's last "Total analysis time" in its log, else the sum of decks_cpu.txt, else
+# the span of its files' times. The span is wall time, which overstates the CPU on a busy machine.
 import os
 import re
 import sys
@@ -15,6 +15,7 @@ if not os.path.isdir(top):
     sys.exit(f"cpu_table: no run folder {top}")
 
 figure = re.compile(r"^\s*cpu_s\s*=\s*([0-9.eE+-]+)")
+analysis = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 deck = re.compile(r"cpu\s+([0-9.]+)\s*s")
 totals = defaultdict(float)
 runs = defaultdict(int)
@@ -32,12 +33,18 @@ leaves = [f for f in candidates
 for folder in leaves:
     files, logs = candidates[folder]
     seconds = None
+    spent = None
     for name in logs:
         with open(os.path.join(folder, name), errors="replace") as text:
             for line in text:
                 match = figure.match(line)
                 if match:
                     seconds = float(match.group(1))
+                match = analysis.match(line)
+                if match:
+                    spent = float(match.group(1))
+    if seconds is None and spent is not None:
+        seconds = spent
     if seconds is None and "decks_cpu.txt" in files:
         with open(os.path.join(folder, "decks_cpu.txt")) as text:
             seconds = sum(float(m.group(1)) for m in map(deck.search, text) if m)
