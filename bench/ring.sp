@@ -9,7 +9,7 @@ ring : band curves of vco loaded by buf, presc and drv
 .param b0=0 b1=0 b2=0 b3=0 sw=0 td0=1n ts=2n
 .param va=0.2 vb=0.2
 .param dv=0 t0=1n tw=1n
-.param tp=1 dvp=0.01 tr=1 dvr=0.02
+.param tp=1 dvp=0.01 tr=1 dvr=0.02 twr=3.5n
 
 * vco supply, stepped up and down for pushing
 Vdd    vdd    0  PWL(0 {vdd} {tp} {vdd} {tp+10p} {vdd+dvp} {tp+1.8n} {vdd+dvp}
@@ -29,7 +29,7 @@ Vcalen cal    0  0
 
 * en through a standard cell's 2 kohm into 5 fF of pin and wire, with a 20 mV dip for the
 * ripple check. Its 100 ps edges keep trap from stopping at -40 C.
-Ven    ensrc  0  PWL(0 {vdd} {tr} {vdd} {tr+100p} {vdd-dvr} {tr+3.5n} {vdd-dvr} {tr+3.6n} {vdd})
+Ven    ensrc  0  PWL(0 {vdd} {tr} {vdd} {tr+100p} {vdd-dvr} {tr+twr} {vdd-dvr} {tr+twr+100p} {vdd})
 Ren    ensrc  en 2k
 Cen    en     0  5f
 * band bits count up once a slot while sw is 1
@@ -155,10 +155,11 @@ destroy all
 * ------------------------------------------------------------------------------------------
 * Seven points 50 mV apart, then vctrl back at 0.35 V for supply steps of +-10 mV, at a 3 ps
 * step, since 4 ps can stop trap at ff and -40 C with the time step too small. A second
-* run at 0.35 V with a 1 ps step times whole periods over 3 ns before, during and after a
-* 3.5 ns, 20 mV dip of en through 2 kohm, since a 2 ps step leaves about 30 ppm of timing
-* noise in windows that short. The ring drifts by tens of ppm for some nanoseconds after it
-* starts, so the first window opens at 5 ns.
+* run at 0.35 V with a 1 ps step times whole periods over 1.5 ns before, during and after a
+* 1.9 ns, 20 mV dip of en through 2 kohm, since a 2 ps step leaves about 30 ppm of timing
+* noise in 3 ns windows. The ring drifts by tens of ppm for some nanoseconds after it
+* starts, so the first window opens at 5 ns. The powers are averaged over whole periods of
+* the first window.
 let nv    = 7
 let fcur  = vector(7)
 let fpush = vector(2)
@@ -230,21 +231,24 @@ end
 destroy all
 
 * enable ripple and power
-let nper = floor(2.8e-9*fcur[3])
-let trv  = 8.2e-9
-let tstop = trv + 7e-9
-alterparam va = 0.35
-alterparam vb = 0.35
-alterparam dv = 0
-alterparam tp = 1
-alterparam tr = $&trv
+let nper = floor(1.25e-9*fcur[3])
+let trv  = 6.6e-9
+let tstop = trv + 3.8e-9
+alterparam va  = 0.35
+alterparam vb  = 0.35
+alterparam dv  = 0
+alterparam tp  = 1
+alterparam tr  = $&trv
+alterparam twr = 1.9e-9
 reset
 tran 1p $&tstop 0 1p
 let vm = v(vddb)[0]/2
+let tp0 = -1
+let tp1 = -1
 let k = 0
 while k < 3
-  let tstart = trv - 3.2e-9 + k*3.5e-9
-  let tend = tstart + 3.1e-9
+  let tstart = trv - 1.6e-9 + k*1.9e-9
+  let tend = tstart + 1.55e-9
   let t1 = -1
   let t2 = -1
   let n2 = nper + 1
@@ -252,15 +256,19 @@ while k < 3
   meas tran t2 when v(clk)=vm rise=$&n2 td=$&tstart
   if t1 > 0 and t2 > t1 and t2 < tend
     let fen[k] = nper/(t2 - t1)
+    if k = 0
+      let tp0 = t1
+      let tp1 = t2
+    end
   else
     let bad = bad + 1
   end
   let k = k + 1
 end
-let tp0 = trv - 3.2e-9
-let tp1 = trv - 0.1e-9
-meas tran ivco avg i(Vdd) from=$&tp0 to=$&tp1
-meas tran ibuf avg i(Vddb) from=$&tp0 to=$&tp1
+if tp0 > 0
+  meas tran ivco avg i(Vdd) from=$&tp0 to=$&tp1
+  meas tran ibuf avg i(Vddb) from=$&tp0 to=$&tp1
+end
 let vddv = v(vddb)[0]
 
 .endc
