@@ -32,8 +32,9 @@ Ccnt    cnt     0       2f
 
 .control
 * Every figure lives in the const plot, a run's own vectors die with its plot. The maximum step
-* is kept off round fractions of the clock period and near 60 steps a period, where ngspice met
-* a time step too small at ff and at tt/-40 C with coarser steps. A run that still stops short is
+* is the largest under 3.27 ps that is kept 0.3 steps off a whole fraction of the clock
+* period, where ngspice met a time step too small. The buffer's edges are the same at every
+* frequency, so the step is not scaled with the period. A run that still stops short is
 * repeated with a smaller step, although the sign-off then voids the run for the abort.
 let vh = 0.5*vddc
 * The grid holds the rows' own points (3.5 and 6.5 GHz) and the divide-by-2's 10 GHz, and no
@@ -72,15 +73,13 @@ while i < nf
   if run45 + run2 > 0
     let f = fg*1e9
     let per = 1/f
-    let tstop = 76*per
+    let tstop = 74*per
     if run45 = 0
-      let tstop = 40*per
+      let tstop = 31*per
     end
-    let tmax = per/61.3
-    if tmax > 3.27p
-      let tmax = 3.27p
-    end
+    let tmax = per/(ceil(per/3.27p - 0.3) + 0.3)
     alterparam fclk = $&f
+    rusage time
     reset
     let tend = 0
     let tries = 0
@@ -222,12 +221,13 @@ if d1_5 > 0 and s1 > 0 and s3 > 0
     let tm1 = t0 + tw*per
     let tm2 = tm1 + 100n
     let tm3 = tm1 + 200n
-    let tstop = t0 + 19*per
+    let tstop = t0 + 18*per
     let tmax = 3.27p
     alterparam fclk = 5e9
     alterparam tmc1 = $&tm1
     alterparam tmc2 = $&tm2
     alterparam tmc3 = $&tm3
+    rusage time
     reset
     let tend = 0
     let tries = 0
@@ -274,5 +274,8 @@ echo "div2_fmax_ghz = $&div2_fmax_ghz"
 echo "power_mw = $&power_mw"
 echo "mc_window_lo_cycles = $&mc_window_lo_cycles"
 echo "mc_window_hi_cycles = $&mc_window_hi_cycles"
+
+* Each reset clears the analysis time, so the log gives one line for each run.
+rusage time
 .endc
 .end
