@@ -300,7 +300,8 @@ pchg_deck() {
 # the release count and latency from the first div edge, the second raises mc 1.5 ring
 # cycles after that edge and lowers it 1.5 cycles after the second, which must give 17 and
 # then 16. The release at 1 ns gives the same first div edge, to 0.1 ps at tt, as one at
-# 2.1 ns. The first run ends 11 periods after the release, and that edge comes within two.
+# 2.1 ns. The first run ends 4 periods after the release, and that edge comes within two.
+# The source's period is exact, so three periods give the ring period to the solver's limit.
 presc_deck() {
   {
     deck_head "prescaler release and latency for the loop model"
@@ -324,20 +325,20 @@ presc_deck() {
     echo "Ccnt cnt 0 2f"
     echo ".control"
     echo "let keep = vector(4)"
-    echo "tran 1p 3.2n 0 3.27p"
-    echo "if time[length(time)-1] lt 3.19n"
+    echo "tran 1p 1.8n 0 3.27p"
+    echo "if time[length(time)-1] lt 1.79n"
     echo "  echo short_run"
     echo "end"
     echo "let c0 = -1"
     echo "let c1 = -1"
     echo "let d1 = -1"
     echo "meas tran c0 when v(clk)=vh rise=1 td=1.0n"
-    echo "meas tran c1 when v(clk)=vh rise=11 td=1.0n"
+    echo "meas tran c1 when v(clk)=vh rise=4 td=1.0n"
     echo "meas tran d1 when v(div)=vh rise=1 td=1.0n"
     echo "if c0 lt 0 or c1 lt 0 or d1 lt 0"
     echo "  echo short_run prescaler first run"
     echo "end"
-    echo "let tper = (c1 - c0)/10"
+    echo "let tper = (c1 - c0)/3"
     echo "echo \"meas: presc_run1 1.0e-9 \$&c0 \$&tper \$&d1\""
     echo "let keep[0] = d1 + 1.5*tper"
     echo "let keep[1] = d1 + 18.5*tper"
@@ -377,10 +378,13 @@ presc_deck() {
 # label. The ring drives its buffer and a load of the prescaler's and driver's inputs. vcal
 # comes from a source at the bias block's measured mid tap through the tap's measured
 # resistance, vctrl from a source through the filter's R. The count starts at the second
-# rising edge in the window, because ngspice can misplace a crossing that falls within a
-# step of the window's start.
+# rising edge of clk in the window, because ngspice can misplace a crossing that falls within
+# a step of the window's start. With "ring" as the fifth argument it starts at the second
+# crossing of the ring's own output instead, whose slower edges leave about a tenth of the
+# timing error of clk at the same step, and a trig and targ measure keeps the seven digits
+# of a measured time for the count's length.
 ring_deck() {
-  local name=$1 label=$2 vcal=$3 rvcal=$4
+  local name=$1 label=$2 vcal=$3 rvcal=$4 node=${5:-clk}
   local segs
   segs=$(cat)
   {
@@ -413,17 +417,28 @@ ring_deck() {
     echo "if time[length(time)-1] lt $tstop*0.9999"
     echo "  echo short_run"
     echo "end"
-    echo "$segs" | awk -v label="$label" '
+    echo "$segs" | awk -v label="$label" -v node="$node" '
       {
         ts = s + $4; te = s + $4 + $5; p = $6
-        print "let t1 = -1"
-        print "let t2 = -1"
-        print "meas tran t1 when v(clk)=vh rise=2 td=" ts
-        print "meas tran t2 when v(clk)=vh rise=" 2 + p " td=" ts
-        print "if t1 lt 0 or t2 gt " te " or t2 le t1"
-        print "  echo short_run band " $1
-        print "end"
-        print "let fq = " p "/(t2 - t1)"
+        if (node == "ring") {
+          print "let t2 = -1"
+          print "let dt = -1"
+          print "meas tran t2 when v(ring)=vh cross=" 2 + 2 * p " td=" ts
+          print "meas tran dt trig v(ring) val=vh cross=2 td=" ts " targ v(ring) val=vh cross=" 2 + 2 * p " td=" ts
+          print "if dt le 0 or t2 lt 0 or t2 gt " te
+          print "  echo short_run band " $1
+          print "end"
+          print "let fq = " p "/dt"
+        } else {
+          print "let t1 = -1"
+          print "let t2 = -1"
+          print "meas tran t1 when v(clk)=vh rise=2 td=" ts
+          print "meas tran t2 when v(clk)=vh rise=" 2 + p " td=" ts
+          print "if t1 lt 0 or t2 gt " te " or t2 le t1"
+          print "  echo short_run band " $1
+          print "end"
+          print "let fq = " p "/(t2 - t1)"
+        }
         if ($2 == 1) print "meas tran vg avg v(vcal) from=" ts " to=" te
         else         print "meas tran vg avg v(vctrl) from=" ts " to=" te
         print "echo \"meas: " label " " $1 " $&vg $&fq\""
@@ -438,16 +453,19 @@ ring_deck() {
 # ==========================================================================================
 # Ring curves
 # ==========================================================================================
-# Curve of one band, 5 points from 0.20 to 0.50 V, each window long enough for 6.5 periods
-# at 85 % of the band's mid frequency from the search table, 4 periods counted. Points
-# 75 mV apart keep the fit smooth on a curve this close to a line. The first point waits
-# 1.5 ns for the ring to start, or 0.5 ns after another band.
+# Curve of one band, 5 points from 0.20 to 0.50 V, each timing two periods of the ring's
+# output in a window long enough for 3.5 periods at 85 % of the band's mid frequency from
+# the search table. Points 75 mV apart keep the fit smooth on a curve this close to a line.
+# A point waits 0.5 ns for the voltage-to-current loop, which settles within 0.6 ns, and its
+# count then runs to about 1 ns after the step. The first point waits 1.5 ns for the ring to
+# start, or 0.7 ns after another band, as a band change leaves the ring 0.2 % off after
+# 0.45 ns.
 curve_segments() {
   local b=$1 first=${2:-1.5e-9}
   local f
   f=$(awk -v b=$b '$1 == "meas:" && $2 == "ring" && $3 == b { print $5 }' ring_search.log)
   for v in 0.20 0.275 0.35 0.425 0.50; do
-    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.25e-9 %.4g 4\n", b, v, 6.5 / (0.85 * f) }'
+    awk -v b=$b -v v=$v -v f=$f 'BEGIN { printf "%d 0 %s 0.5e-9 %.4g 2\n", b, v, 3.5 / (0.85 * f) }'
   done | awk -v first=$first 'NR == 1 { $4 = first } { print }'
 }
 
@@ -484,7 +502,6 @@ main() {
     }'
   done | ring_deck ring_search ring "$vcal_mid" "$rvcal"
   run_deck ring_search || fail "ring search deck failed"
-  wait $p2 || fail "pump, precharge or prescaler deck failed"
 
   # curves of the band nearest the spread's centre and its two neighbours
   local centre lo hi
@@ -492,19 +509,18 @@ main() {
   [ -n "$centre" ] || fail "ring search deck gave no bands"
   lo=$((centre > 0 ? centre - 1 : centre))
   hi=$((centre < 15 ? centre + 1 : centre))
-  { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.5e-9; true; } |
-    ring_deck ring_curve_a curve "$vcal_mid" "$rvcal"
-  curve_segments $centre | ring_deck ring_curve_b curve "$vcal_mid" "$rvcal"
-  run_deck ring_curve_a &
+  # One deck for the three curves saves an operating point and a start of the ring.
+  { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.7e-9
+    [ $centre != $lo ] && curve_segments $centre 0.7e-9; true; } |
+    ring_deck ring_curve curve "$vcal_mid" "$rvcal" ring
+  run_deck ring_curve &
   local p5=$!
-  run_deck ring_curve_b &
-  local p6=$!
+  wait $p2 || fail "pump, precharge or prescaler deck failed"
   wait $p5 || fail "ring curve deck failed"
-  wait $p6 || fail "ring curve deck failed"
 
   # block parameters and the model
   local blocks
-  cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve_a.log ring_curve_b.log |
+  cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve.log |
     sed -n 's/^meas: //p' > measured.txt
   blocks=$(git -C "$root" log -1 --format=%h -- analog 2> /dev/null || true)
   if [ -n "$(git -C "$root" status --porcelain -- analog 2> /dev/null)" ]; then
