@@ -241,9 +241,9 @@ destroy all
 * Seven points 50 mV apart, then vctrl back at 0.35 V for supply steps of +-10 mV, at a 3 ps
 * step, since 4 ps can stop trap at ff and -40 C with the time step too small. Each point
 * waits 0.6 ns for the voltage-to-current loop and times two periods. A second run at 0.35 V
-* with a 1.5 ps step times whole periods over 1.5 ns before, during and after a 1.9 ns, 20 mV
-* dip of en through 2 kohm, since a 2 ps step leaves about 6 ppm of timing noise in the
-* ripple against 1 ppm at 1.5 ps. The ring starts 0.1 % slow and drifts by tens of ppm for some
+* with a 1 ps step times whole periods over 1.5 ns before, during and after a 1.9 ns, 20 mV
+* dip of en through 2 kohm, since a 1.5 ps step leaves about 9 ppm of timing noise in the
+* ripple at ss and -40 C, and a 2 ps step about 6 ppm at tt. The ring starts 0.1 % slow and drifts by tens of ppm for some
 * nanoseconds, so the first point waits 2 ns and the first enable window opens at 5 ns. The
 * powers are averaged over whole periods of the first enable window.
 * Every period is timed at the ring's own output, whose slower edges leave about a tenth of
@@ -331,7 +331,7 @@ alterparam tr  = $&trv
 alterparam twr = 1.9e-9
 rusage time
 reset
-tran 1.5p $&tstop 0 1.5p
+tran 1p $&tstop 0 1p
 let vm = v(vddb)[0]/2
 let tp0 = -1
 let tp1 = -1
