@@ -243,9 +243,10 @@ destroy all
 * waits 0.6 ns for the voltage-to-current loop and times two periods. A second run at 0.35 V
 * with a 1 ps step times whole periods over 1.5 ns before, during and after a 1.9 ns, 20 mV
 * dip of en through 2 kohm, since a 1.5 ps step leaves about 9 ppm of timing noise in the
-* ripple at ss and -40 C, and a 2 ps step about 6 ppm at tt. The ring starts 0.1 % slow and drifts by tens of ppm for some
-* nanoseconds, so the first point waits 2 ns and the first enable window opens at 5 ns. The
-* powers are averaged over whole periods of the first enable window.
+* ripple at ss and -40 C, and a 2 ps step about 6 ppm at tt. The ring starts 0.1 % slow and
+* drifts by tens of ppm for some nanoseconds, so the first point waits 2 ns and the first
+* enable window opens at 5 ns. The powers are averaged over whole periods of the first
+* enable window.
 * Every period is timed at the ring's own output, whose slower edges leave about a tenth of
 * the timing noise of clk at the same step, and from a trig and targ measure, since a
 * measured time keeps seven digits.
