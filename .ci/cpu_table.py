@@ -3,7 +3,8 @@
 # cpu_table.py : CPU-minutes of each bench from its run folders
 # ------------------------------------------------------------------------------------------------
 # A run folder is the deepest one that holds run.log or command.log. Its CPU time is the cpu_s figure it
-# printed, else ngspice's last "Total analysis time" in its log, else the sum of decks_cpu.txt, else
+# printed, else the sum of ngspice's "Total analysis time" lines in its log (a deck prints one
+# before each reset, which zeroes it), else the sum of decks_cpu.txt, else
 # the span of its files' times. The span is wall time, which overstates the CPU on a busy machine.
 import os
 import re
@@ -42,7 +43,7 @@ for folder in leaves:
                     seconds = float(match.group(1))
                 match = analysis.match(line)
                 if match:
-                    spent = float(match.group(1))
+                    spent = (spent or 0) + float(match.group(1))
     if seconds is None and spent is not None:
         seconds = spent
     if seconds is None and "decks_cpu.txt" in files:
