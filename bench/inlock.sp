@@ -2,7 +2,7 @@
 * inlock.sp : whole loop on transistors from a preset filter voltage
 * ------------------------------------------------------------------------------------------------
 * bench/loop_run.py writes the fit's parameters and the logic ahead of this deck. The in-lock
-* run starts at the fitted lock voltage, the whole-loop settling run 10 mV below it.
+* run starts at the fitted lock voltage, the whole-loop settling run 11 mV below it.
 
 * ================================================================================================
 * Supplies
@@ -79,9 +79,22 @@ if c_cal gt vh or c_pc gt vh or c_pfd lt vh or c_bs lt vh or c_vco lt vh or c_pr
 end
 echo "control_errors = $&control_errors"
 
+* ring frequency over the last reference cycle before the release, at the preset voltage
+let tpre  = trel - tref + 50p
+let tpa   = -1
+let tpb   = -1
+meas tran tpa when v(xpll.clk)=$&vh rise=1 td=$&tpre
+meas tran tpb when v(xpll.clk)=$&vh rise=16 td=$&tpre
+let fpreset = -1
+if tpa > 0 and tpb > tpa and tpb < trel
+  let fpreset = 15/(tpb - tpa)
+end
+echo "fpreset = $&fpreset"
+
 * supply power of the analog blocks
 let ptot = -(v(vdd_pfd)*i(vpfd) + v(vdd_cp)*i(vcp) + v(vdd_vco)*i(vvco) + v(vdd_buf)*i(vbuf) + v(vdd_presc)*i(vpresc) + v(vdd_bias)*i(vbias) + v(vdd_drv)*i(vdrv))
 wrdata inlock.dat v(ref) v(div) v(xpll.clk) v(mc) v(vctrl) v(xpll.xlpf.c1t) ptot
 wrdata settle.dat v(ref) v(div) v(xpll.clk)
+wrdata release.dat v(presc_rst) v(xpll.up) v(xpll.dn) v(xpll.xpresc.h) v(xpll.xcp.vbp) v(xpll.ibias)
 rusage time
 .endc

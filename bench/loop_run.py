@@ -376,7 +376,7 @@ def main():
     # Register writes, the prescaler released just after edge rel
     # ------------------------------------------------------------------------------------------
     cycles = args.cycles or {"loop": 270, "inlock": 11, "full": 250}[args.mode]
-    rel    = 10
+    rel    = 9 if args.mode == "inlock" else 10
     vstart = fit["vlock"] - (0 if args.mode == "inlock" else VSTART)
     tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
     regs_default = "bench/inlock_regs.txt" if args.mode == "inlock" else "bench/loop_regs.txt"
@@ -435,6 +435,12 @@ def main():
     if args.mode == "inlock":
         out = loopmeas(["inlock"] + common + ["--c1", filt["C1"] * cspread, "--c2", filt["C2"] * cspread,
                                               folder / data])
+        # ring frequency at the preset voltage, measured in this run before the release
+        fpre = values(text, "fpreset")
+        if fpre <= 0:
+            raise RunError(f"no ring frequency before the release, see {folder}/{args.mode}.log")
+        figure("fpreset_ppm", (fpre / FTOP - 1) * 1e6)
+        figure("fring_ppm", (values(out, "fring_ghz") * 1e9 / FTOP - 1) * 1e6)
     else:
         scale = 1000 if args.mode == "loop" else 0
         out = loopmeas(["settle"] + common + (["--phase-scale", scale] if scale else []) +
