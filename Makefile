@@ -57,6 +57,10 @@ check: all lint model-test
 	@grep -q '^ring_figures failures = 0$$' build/ring_figures.log || \
 	  { tail -n 20 build/ring_figures.log; echo "error: the ring bench's figure tests failed"; exit 1; }
 	@echo "ring_figures: 0 failures"
+	cd tests/cases && ngspice -b inlock_preset.sp > ../../build/inlock_preset.log 2>&1
+	@grep -q '^inlock_preset failures = 0$$' build/inlock_preset.log || \
+	  { tail -n 20 build/inlock_preset.log; echo "error: the in-lock preset figure's tests failed"; exit 1; }
+	@echo "inlock_preset: 0 failures"
 
 signoff: all
 	signoff run $(CONFIG) | tee build/signoff.log

@@ -79,17 +79,11 @@ if c_cal gt vh or c_pc gt vh or c_pfd lt vh or c_bs lt vh or c_vco lt vh or c_pr
 end
 echo "control_errors = $&control_errors"
 
-* ring frequency over the last reference cycle before the release, at the preset voltage
-let tpre  = trel - tref + 50p
-let tpa   = -1
-let tpb   = -1
-meas tran tpa when v(xpll.clk)=$&vh rise=1 td=$&tpre
-meas tran tpb when v(xpll.clk)=$&vh rise=16 td=$&tpre
-let fpreset = -1
-if tpa > 0 and tpb > tpa and tpb < trel
-  let fpreset = 15/(tpb - tpa)
-end
-echo "fpreset = $&fpreset"
+.endc
+
+.include $ROOT/bench/inlock_preset.inc
+
+.control
 
 * supply power of the analog blocks
 let ptot = -(v(vdd_pfd)*i(vpfd) + v(vdd_cp)*i(vcp) + v(vdd_vco)*i(vvco) + v(vdd_buf)*i(vbuf) + v(vdd_presc)*i(vpresc) + v(vdd_bias)*i(vbias) + v(vdd_drv)*i(vdrv))
