@@ -9,7 +9,7 @@
 .param b0 = 0  b1 = 0  b2 = 0  b3 = 1
 .param vstep0 = 0.35  vstep1 = 0.35  vstep2 = 0.35  vstep3 = 0.35
 .param vstep4 = 0.35  vstep5 = 0.35  vstep6 = 0.35
-.param tstart = 3n  tstep = 2.2n  tedge = 5p
+.param tstart = 8n  tstep = 2.2n  tedge = 5p
 .csparam vhalf = {vdd/2}
 .csparam tmax_fit = {tmax_fit}
 
@@ -50,7 +50,9 @@ Xcdrv   0 vdd_logic nhi en_drv     INVx1_ASAP7_75t_R
 Vcal    vcal_src   0  {vdd/2}
 Rcal    vcal_src   vcal  {55k*rspread}
 
-* vctrl steps, each held tstep after a start of tstart
+* vctrl steps, each held tstep after a start of tstart. The ring starts from zero, and at ff
+* and -40 C it still ran 3 % slow at 0.20 V 3 ns after its enable, so the first step is read
+* after 8 ns.
 Vctrl   vctrl      0  PWL(0 {vstep0} {tstart + tstep} {vstep0}
 +                     {tstart + tstep + tedge} {vstep1} {tstart + 2*tstep} {vstep1}
 +                     {tstart + 2*tstep + tedge} {vstep2} {tstart + 3*tstep} {vstep2}
@@ -171,12 +173,12 @@ alterparam vstep4 = 0.40
 alterparam vstep5 = 0.45
 alterparam vstep6 = 0.50
 reset
-tran $&tmax_fit 18.5n 0 $&tmax_fit uic
+tran $&tmax_fit 23.5n 0 $&tmax_fit uic
 echo "fit_band = $&band"
 let k = 0
 while k < 7
   let vk = 0.20 + 0.05*k
-  let tdk = 3n + 2.2n*k + 0.3n
+  let tdk = 8n + 2.2n*k + 0.3n
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(clk)=$&vh rise=1 td=$&tdk
