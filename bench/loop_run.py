@@ -376,7 +376,7 @@ def main():
     # Register writes, the prescaler released just after edge rel
     # ------------------------------------------------------------------------------------------
     cycles = args.cycles or {"loop": 270, "inlock": 11, "full": 250}[args.mode]
-    rel    = 9 if args.mode == "inlock" else 10
+    rel    = 11 if args.mode == "inlock" else 10
     vstart = fit["vlock"] - (0 if args.mode == "inlock" else VSTART)
     tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
     regs_default = "bench/inlock_regs.txt" if args.mode == "inlock" else "bench/loop_regs.txt"
