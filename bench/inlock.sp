@@ -42,9 +42,10 @@ Ccntin  cnt        0  2f
 * ================================================================================================
 * Start
 * ================================================================================================
-* rshunt gives the operating point a path at -40 C, where off devices leak too little
+* rshunt gives the operating point a path at -40 C, where off devices leak too little. At
+* 1e10 the operating point failed at ff with the filter preset to 0.3535 V.
 .ic v(vctrl)={vstart} v(xpll.xlpf.c1t)={vstart}
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e9
 .control
 tran $&tmax $&tstop 0 $&tmax
 let tran_end = time[length(time) - 1]
