@@ -2,7 +2,7 @@
 * inlock.sp : whole loop on transistors from a preset filter voltage
 * ------------------------------------------------------------------------------------------------
 * bench/loop_run.py writes the fit's parameters and the logic ahead of this deck. The in-lock
-* run starts at the fitted lock voltage, the whole-loop settling run 10 mV below it.
+* run starts at the fitted lock voltage, the whole-loop settling run 11 mV below it.
 
 * ================================================================================================
 * Supplies
@@ -42,9 +42,10 @@ Ccntin  cnt        0  2f
 * ================================================================================================
 * Start
 * ================================================================================================
-* rshunt gives the operating point a path at -40 C, where off devices leak too little
+* rshunt gives the operating point a path at -40 C, where off devices leak too little. At
+* 1e10 the operating point failed at ff with the filter preset to 0.3535 V.
 .ic v(vctrl)={vstart} v(xpll.xlpf.c1t)={vstart}
-.options method=trap rshunt=1e10
+.options method=trap rshunt=1e9
 .control
 tran $&tmax $&tstop 0 $&tmax
 let tran_end = time[length(time) - 1]
@@ -79,9 +80,16 @@ if c_cal gt vh or c_pc gt vh or c_pfd lt vh or c_bs lt vh or c_vco lt vh or c_pr
 end
 echo "control_errors = $&control_errors"
 
+.endc
+
+.include $ROOT/bench/inlock_preset.inc
+
+.control
+
 * supply power of the analog blocks
 let ptot = -(v(vdd_pfd)*i(vpfd) + v(vdd_cp)*i(vcp) + v(vdd_vco)*i(vvco) + v(vdd_buf)*i(vbuf) + v(vdd_presc)*i(vpresc) + v(vdd_bias)*i(vbias) + v(vdd_drv)*i(vdrv))
 wrdata inlock.dat v(ref) v(div) v(xpll.clk) v(mc) v(vctrl) v(xpll.xlpf.c1t) ptot
 wrdata settle.dat v(ref) v(div) v(xpll.clk)
+wrdata release.dat v(presc_rst) v(xpll.up) v(xpll.dn) v(xpll.xpresc.h) v(xpll.xcp.vbp) v(xpll.ibias)
 rusage time
 .endc
