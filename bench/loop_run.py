@@ -183,16 +183,18 @@ def register_file(path, values, folder, last_edge):
 def step_windows(folder, edges, spacing, settled):
     """A dummy source whose corners keep the step short around each reference edge."""
     # The transistor detector fails to converge at steps of 10 ps or more while it switches, so
-    # a corner every spacing from 250 ps before each reference edge to 800 ps after it holds the
-    # step under half the spacing there, and the step grows to tmax between the windows. The
-    # loop pulls div in from up to 320 ps late over its first cycles, and from edge settled on
-    # the window ends 500 ps after the edge. A loop still outside that range fails with a short
-    # time step rather than passing.
+    # a corner every spacing around each reference edge holds the step under half the spacing
+    # there, and the step grows to tmax between the windows. The loop pulls div in from up to
+    # 320 ps late over its first cycles, so up to edge settled each window runs from 250 ps
+    # before the edge to 800 ps after it. From edge settled on it runs from 200 ps before to
+    # 450 ps after, which holds a div edge up to 200 ps early or 220 ps late and its fall a ring
+    # cycle later. A loop still outside that range fails with a short time step rather than
+    # passing.
     points = []
     for k in range(edges + 1):
-        edge  = (k + 0.5) * TREF
-        after = 800e-12 if k < settled else 500e-12
-        t = edge - 250e-12
+        edge = (k + 0.5) * TREF
+        before, after = (250e-12, 800e-12) if k < settled else (200e-12, 450e-12)
+        t = edge - before
         while t < edge + after:
             points.append(t)
             t += spacing
@@ -375,7 +377,7 @@ def main():
     # ------------------------------------------------------------------------------------------
     # Register writes, the prescaler released just after edge rel
     # ------------------------------------------------------------------------------------------
-    cycles = args.cycles or {"loop": 270, "inlock": 11, "full": 250}[args.mode]
+    cycles = args.cycles or {"loop": 390, "inlock": 11, "full": 250}[args.mode]
     rel    = 10
     vstart = fit["vlock"] - (0 if args.mode == "inlock" else VSTART)
     tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
@@ -408,9 +410,7 @@ def main():
         if "LOOP_STEP" in os.environ:
             params["tmax"] = float(os.environ["LOOP_STEP"])
         else:
-            # The fast corner's sharper edges stop trap at 4 ps steps, so its corners lie closer.
-            spacing = 6e-12 if rspread < 0.9 else 10e-12
-            extra.append(f".include {step_windows(folder, rel + cycles + 1, spacing, rel + 60)}")
+            extra.append(f".include {step_windows(folder, rel + cycles + 1, 10e-12, rel + 100)}")
     else:
         deck, data = "inlock.sp", ("inlock.dat" if args.mode == "inlock" else "settle.dat")
         extra = [f".include {ROOT}/analog/pll.sp"]
@@ -437,8 +437,11 @@ def main():
                                               folder / data])
     else:
         scale = 1000 if args.mode == "loop" else 0
+        # The settling run's window is its last 150 cycles, long enough to average out the
+        # first-order modulator's slow beat against the falling triangle (up to 50 ppm over 90).
+        window = min(150, cycles // 2) if args.mode == "loop" else min(96, cycles // 3)
         out = loopmeas(["settle"] + common + (["--phase-scale", scale] if scale else []) +
-                       ["--window", min(96, cycles // 3), folder / data])
+                       ["--window", window, folder / data])
         vrel = values(text, "vctrl_release")
         figure("vstart_off_mv", (vrel - fit["vlock"]) * 1e3)
         figure("fstart_ppm", (fit["fit"](vrel) / FTOP - 1) * 1e6)
