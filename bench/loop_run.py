@@ -401,7 +401,8 @@ def main():
         # edge, counted from the release cell's output about 45 ps after that edge.
         fstart = fit["fit"](vstart)
         params.update(fa0=fit["coef"][0], fa1=fit["coef"][1], fa2=fit["coef"][2], fa3=fit["coef"][3],
-                      cfirst=fstart * (TREF / 12 - 45e-12), kappa=44.0, tmax=50e-12)
+                      cfirst=fstart * (TREF / 12 - 45e-12), kappa=44.0, kfall=15.0,
+                      tmax=50e-12)
         deck, data = "loop.sp", "loop.dat"
         extra = [f".include {folder}/core.sp"]
         # The step windows expect div within about 30 degrees of ref. A loop that runs open,

@@ -154,9 +154,9 @@ easing a limit.
      - ``loop`` prints ``vstart_off_mv`` (10.4 to 11.0), ``phase0_deg`` (29.0 to 29.6) and
        ``phase_end_deg``.
        The settling deck at tt with the pump disabled (``tests/cases/loop_regs_pump_off.txt``,
-       60 cycles) ended at 3,638 ppm and fails ``lock``. The planted fault ``updn_swapped``, run by
-       hand at tt, gives ``sign_errors`` 11 of 11 in ``inlock``. It is not a sign-off fault entry
-       yet, for CI's CPU budget (``fault-updn-in-ci`` in ``signoff/pending``).
+       60 cycles) ended at 3,638 ppm, and at 3,656 ppm with the 390-cycle bench, and fails
+       ``lock``. The planted fault ``updn_swapped`` is a sign-off fault entry on ``inlock_sign``;
+       run by hand at tt in a patched copy it gave ``sign_errors`` 8 of 8.
    * - F2
      - The frequency error was taken against the counted ratio, so a wrong modulus read 0 ppm.
      - serious
@@ -239,9 +239,12 @@ easing a limit.
      - The two-run form: ``loop`` (pfd, cp, lpf and bias on transistors, ring and dividers
        behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
        in lock). The whole loop stays as ``make loop-settle``.
-     - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run costs 19 to 21
-       CPU-minutes at tt and ss and about 30 at ff, not the few minutes planned, because each
-       forced step corner around a reference edge costs about five steps (463 steps a cycle).
+     - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run (390 cycles)
+       costs about 26 CPU-minutes at tt, 25 at ss and 52 at ff, not the few minutes planned,
+       because each forced step corner around a reference edge costs about four steps (about 440
+       steps a cycle), and every way found of taking larger steps through the transistor detector
+       stopped ngspice. CI's total stays over its 200 CPU-minute cap (``ci-cpu-budget`` in
+       ``signoff/pending``).
    * - F14
      - The trim range sat about 1.6 times too high.
      - blocking

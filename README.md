@@ -171,7 +171,7 @@ bench's CPU-minutes and the wall time. Other targets are listed below.
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from 10 mV off lock, about 50 minutes |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
-| `make check` | the own tests of loopmeas, the model's measurements and the ring bench's figures |
+| `make check` | the own tests of loopmeas, the model's measurements, the ring bench's figures and the in-lock preset figure |
 
 ## 4. Layout of the tree
 

@@ -190,12 +190,12 @@ its operating point, so the pump has no bench figure at ff.
 
 **A 12-cycle window cannot judge 100 ppm with spread on.** A settled loop reads 300 to 600 ppm
 against the programmed ratio over 12 cycles, because the modulator's pattern drifts slowly from
-exactly 2/3. `loopmeas` fits the slope of ring phase against programmed phase over the last 90
-cycles of a 270-cycle run.
+exactly 2/3. `loopmeas` fits the slope of ring phase against programmed phase over the last 150
+cycles of a 390-cycle run (section 9).
 
 **Detector steps.** The transistor detector and the kit cells stopped ngspice above about 5 ps
-steps while switching. A bench source adds step corners every 10 ps (6 ps at ff) from 300 ps
-before to 500 ps after each reference edge, with 50 ps elsewhere.
+steps while switching. A bench source adds step corners every 10 ps from 250 ps before to 800 ps
+after each reference edge (-200 to +450 ps once settled), with 50 ps elsewhere.
 
 **Two d_cosim models in one run.** A second d_cosim instance, Verilator or Icarus, crashed ngspice.
 The behavioural prescaler is built from XSPICE flops and gates.
@@ -241,6 +241,52 @@ edges on the enable dip.
 
 **Not in lock at release.** CI's sign-off run of commit 62da420 gave one miscounted div cycle at ss
 and one wrong-sign comparison at tt and at ss. The ring ran 2,100 ppm (tt), -4,100 ppm (ss) and
--1,100 ppm (ff) from 5 GHz over the ten cycles, and the phase error at ss went from 12.7 to -38
-degrees. The preset lock voltage comes from a short open-loop fit whose residual was 211 to
-5,509 ppm on this ring. No fix is in yet, and both rows stand in `signoff/pending`.
+-1,100 ppm (ff) from 5 GHz over the ten cycles. Reruns of that commit showed the preset itself
+within -271 to +223 ppm of the ratio before the release, and four other causes:
+
+- The pump's up-source bias sits at the supply while the pump is off, and settles 8 ns (ff) to
+  20 ns (ss) after the bias current appears, so the first comparisons got charge of the wrong
+  sign (-0.63 fC at +36 degrees at tt, -1.44 fC at +12.7 degrees at ss). The bias and pump now
+  start after reference edge 4 and the release comes after edge 11.
+- The release puts the first div edge 13 to 42 degrees after the reference edge, and the loop
+  pulls that in by running the ring fast. That was most of the 2,100 ppm at tt.
+- Once, at ss, the first prescaler cycle after the release counted 14 ring cycles instead of 16,
+  so the next div edge came 45 degrees early. It depends on the ring's phase at the release and
+  was not seen again. No fix is in the prescaler.
+- The fit read its 0.20 V point 3 ns after the ring started from zero, while the ring at ff/-40 C
+  still ran 3 % slow, so the cubic's residual was 5,509 ppm. The first point is read after 8 ns
+  (230 ppm).
+
+The in-lock deck also needed `rshunt` at 1e9 instead of 1e10 for its operating point at ff with
+the new preset, and it prints the ring's frequency over the cycle before the release
+(`fpreset_ppm`, tests in `tests/cases/inlock_preset.sp`). A 5 ps step stopped with "timestep too
+small" at tt, and a release after edge 9 left two wrong-sign comparisons at ss.
+
+## 9. Settling run and bench cost
+
+**Fast corner missed `lock`.** CI's run of commit 62da420 gave 163.8 ppm at ff. The run with new
+step windows gives the same figure when cut to the old 270 cycles and 90-cycle window, so it was
+not a step artefact. The first-order modulator's three-cycle mean jumps by a third of a ring cycle
+as the triangle falls (div cycles 194, 277, 339, 392 and 436), and the jump at cycle 194 swung the
+ring by about -700 ppm inside the old window. ff responds worst, with the filter's R at 0.8 times
+and the fit's trim code 3. At tt and ss the old figures came from a settling tail and the same
+transient partly cancelling. The run is 390 cycles and the error is taken over its last 150, which
+span whole modulator periods.
+
+**Larger steps through the detector.** Step corners 20 ps apart, no corners with a 50 ps step,
+windows narrowed to -150/+450 ps, gear integration, `xtrtol=7`, a capacitor-based step limiter and
+a softer div fall each stopped with "timestep too small" at a div edge. The corners are 10 ps apart
+at every corner now (the fast corner's 6 ps was not needed), and the windows narrow to -200/+450 ps
+after 100 cycles. The run still costs about 440 steps a cycle.
+
+**Ring sweep settling.** The old band sweep read band 3 at 0.20 V 1.1 % slow, which widened the
+printed band steps to 4.7 to 7.1 % at tt. A wait of 0.25 ns after a band change left bands up to
+3.4 % off, 0.45 ns left 0.2 %. The sweep steps down through the bands with 0.7 ns after each
+change, and the band steps read 5.5 to 6.2 % at tt.
+
+**Enable ripple reading.** A 1.5 ps step left 9.8 ppm of numerical noise at ss/-40 C against
+1.2 ppm at 1 ps, and `meas` keeps seven digits, which quantised the intervals. The enable run steps
+at 1 ps and takes its intervals from trig/targ pairs.
+
+**Prescaler bench step.** Without a 3.27 ps cap the runs at 2.5 and 3.5 GHz stopped with
+"timestep too small" at ff/-40 C and tt/-40 C.
