@@ -66,10 +66,8 @@ Bfall   fall       0  V = {cfirst} + 1 + 16*(v(kd0) + 2*v(kd1) + 4*v(kd2) + 8*v(
 +                         + 16*v(kd4) + 32*v(kd5) + 64*v(kd6) + 128*v(kd7) + 256*v(kd8))
 +                         + v(nd0) + 2*v(nd1) + 4*v(nd2) + 8*v(nd3) + 16*v(nd4) + 32*v(nd5)
 +                         + 64*v(nd6) + 128*v(nd7) + 256*v(nd8)
-* The detector uses only div's rise. Its fall takes about 30 ps, like the prescaler's output,
-* because a fall as sharp as the rise stopped ngspice (timestep too small) at ff.
 Bdiv    div_src    0  V = {vdd}*0.25*(1 + tanh({kappa}*(1000*v(ph) - v(rise))))
-+                         *(1 + tanh({kfall}*(v(fall) - 1000*v(ph))))
++                         *(1 + tanh({kappa}*(v(fall) - 1000*v(ph))))
 Bsmp    smp        0  V = 0.5*(1 + tanh({kappa}*(1000*v(ph) - v(rise) - 6)))
 * the prescaler's output stage into the detector and the logic
 Rdiv    div_src    div  1k

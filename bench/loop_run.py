@@ -401,8 +401,7 @@ def main():
         # edge, counted from the release cell's output about 45 ps after that edge.
         fstart = fit["fit"](vstart)
         params.update(fa0=fit["coef"][0], fa1=fit["coef"][1], fa2=fit["coef"][2], fa3=fit["coef"][3],
-                      cfirst=fstart * (TREF / 12 - 45e-12), kappa=44.0, kfall=15.0,
-                      tmax=50e-12)
+                      cfirst=fstart * (TREF / 12 - 45e-12), kappa=44.0, tmax=50e-12)
         deck, data = "loop.sp", "loop.dat"
         extra = [f".include {folder}/core.sp"]
         # The step windows expect div within about 30 degrees of ref. A loop that runs open,
@@ -411,7 +410,10 @@ def main():
         if "LOOP_STEP" in os.environ:
             params["tmax"] = float(os.environ["LOOP_STEP"])
         else:
-            extra.append(f".include {step_windows(folder, rel + cycles + 1, 10e-12, rel + 100)}")
+            # The fast corner's corners lie 6 ps apart, as at 10 ps its run stopped on a time
+            # step 285 ps after a reference edge, whatever the windows' width or div's fall.
+            spacing = 6e-12 if rspread < 0.9 else 10e-12
+            extra.append(f".include {step_windows(folder, rel + cycles + 1, spacing, rel + 100)}")
     else:
         deck, data = "inlock.sp", ("inlock.dat" if args.mode == "inlock" else "settle.dat")
         extra = [f".include {ROOT}/analog/pll.sp"]

@@ -154,8 +154,8 @@ easing a limit.
      - ``loop`` prints ``vstart_off_mv`` (10.4 to 11.0), ``phase0_deg`` (29.0 to 29.6) and
        ``phase_end_deg``.
        The settling deck at tt with the pump disabled (``tests/cases/loop_regs_pump_off.txt``,
-       60 cycles) ended at 3,638 ppm, and at 3,656 ppm with the 390-cycle bench, and fails
-       ``lock``. The planted fault ``updn_swapped`` is a sign-off fault entry on ``inlock_sign``;
+       60 cycles) ends at 3,660 ppm with the deck of commit 4ec7fd3 (3,638 ppm on the first
+       ring), and fails ``lock``. The planted fault ``updn_swapped`` is a sign-off fault entry on ``inlock_sign``;
        run by hand at tt in a patched copy it gave ``sign_errors`` 8 of 8.
    * - F2
      - The frequency error was taken against the counted ratio, so a wrong modulus read 0 ppm.
@@ -240,7 +240,7 @@ easing a limit.
        behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
        in lock). The whole loop stays as ``make loop-settle``.
      - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run (390 cycles)
-       costs about 26 CPU-minutes at tt, 25 at ss and 52 at ff, not the few minutes planned,
+       costs about 27 CPU-minutes at tt and ss and 44 at ff, not the few minutes planned,
        because each forced step corner around a reference edge costs about four steps (about 440
        steps a cycle), and every way found of taking larger steps through the transistor detector
        stopped ngspice. CI's total stays over its 200 CPU-minute cap (``ci-cpu-budget`` in

@@ -33,29 +33,32 @@ its bench measures on transistors at the same corner and temperature. Each names
 the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
 Ring and prescaler rows, transistors (`ring` and `presc` benches at −40 and 125 °C, from the CI
-sign-off run of commit 62da420):
+sign-off run of commit 4ec7fd3):
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| ring lowest frequency, GHz | at most 4.6 | 2.60 to 2.96 | 2.51 to 2.85 | 2.58 to 2.92 | `ring` |
-| ring highest frequency, GHz | at least 5.4 | 7.03 to 8.12 | 6.09 to 6.93 | 7.89 to 9.24 | `ring` |
-| least band overlap | at least 0.25 | 0.52 | 0.61 | 0.36 | `ring` |
-| band steps, % | plan: 5.8 to 6 | 4.67 to 7.08 | 4.42 to 5.85 | 6.24 to 7.85 | `ring` |
-| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.29 to 2.31 | 2.31 to 2.43 | `ring` |
-| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.945 to 1.119 | 0.718 to 1.223 | 0.957 to 1.094 | `ring` |
-| curve off its chord at the lock points, mV | plan: 1.5 | 1.7 to 7.0 | 0.66 to 16.4 | 0.43 to 5.5 | `ring` |
-| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.55 to 1.25 | 1.4 to 78 | 45 to 47 | `ring` |
-| vco power, mW | plan: 3 | 2.34 to 2.47 | 1.57 to 1.66 | 3.47 to 3.68 | `ring` |
+| ring lowest frequency, GHz | at most 4.6 | 2.60 to 2.96 | 2.51 to 2.85 | 2.59 to 2.92 | `ring` |
+| ring highest frequency, GHz | at least 5.4 | 7.02 to 8.11 | 6.09 to 6.92 | 7.89 to 9.24 | `ring` |
+| least band overlap | at least 0.25 | 0.51 | 0.63 | 0.36 | `ring` |
+| band steps, % | plan: 5.8 to 6 | 5.47 to 6.15 | 4.54 to 5.52 | 6.14 to 7.82 | `ring` |
+| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.31 to 2.34 | 2.31 to 2.43 | `ring` |
+| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.940 to 1.126 | 0.847 to 1.185 | 0.961 to 1.096 | `ring` |
+| curve off its chord at the lock points, mV | plan: 1.5 | 1.5 to 7.4 | 1.0 to 12.7 | 0.61 to 5.4 | `ring` |
+| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.42 to 2.56 | 0.42 to 0.82 | 0.83 to 1.66 | `ring` |
+| vco power, mW | plan: 3 | 2.34 to 2.48 | 1.57 to 1.66 | 3.47 to 3.68 | `ring` |
 | prescaler highest input for 16 and 17, GHz | at least 6.5 | 9 (grid top) | 9 (grid top) | 9 (grid top) | `presc` |
 | prescaler lowest input for 16 and 17, GHz | at most 3.5 | 2.5 (grid end) | 2.5 (grid end) | 2.5 (grid end) | `presc` |
 | divide-by-2 highest input, GHz | the ring's top band | 10 (grid top) | 10 (grid top) | 10 (grid top) | `presc` |
 
-The ring meets its rows with margin, but several of the plan's budgets are missed: the local slope
+The ring meets its rows with margin, but some of the plan's budgets are missed: the local slope
 and the bow at 125 °C, where the ring's own frequency against current bends (the voltage-to-current
-stage alone stays within 0.97 to 1.02), the band steps across corners (the bank's steps are even
-within a corner), and the enable ripple at ss/−40 °C and ff, where a slow drift of the ring with no
-ripple applied dominates the reading. The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and
-9.0 GHz for both moduli and 10 GHz for the divide-by-2, and every point divided right.
+stage alone stays within 0.97 to 1.02), and the band steps across corners (the bank's steps are
+even within a corner). The enable ripple now reads 0.4 to 2.6 ppm, near the reading's noise floor
+of about 3 ppm (1 ps steps). The earlier 45 to 78 ppm at ff and ss/−40 °C came from 3 ns timing
+windows. The ring bench times its bands stepping down with 0.7 ns after each band change, and the
+old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/failures.md`,
+section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
+and 10 GHz for the divide-by-2, and every point divided right.
 
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from the same CI
 sign-off run), with the worst case of each row over the target midway between two bands, the count
@@ -63,10 +66,10 @@ gate's phase, the tap error at ±½ LSB and 16 start phases:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.86 to 4.47 | 4.31 to 4.59 | 4.55 to 4.60 |
-| phase margin, degrees | at least 55 | 63.3 to 63.4 | 62.9 to 63.2 | 60.3 to 60.6 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.63 to 1.75 | 1.77 to 1.93 | 1.63 to 1.70 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.48 to 0.59 | 0.64 to 0.82 | 0.53 to 0.55 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.85 to 4.38 | 4.24 to 4.54 | 4.56 to 4.62 |
+| phase margin, degrees | at least 55 | 63.3 to 63.4 | 63.0 to 63.3 | 60.4 to 60.6 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.62 to 1.73 | 1.75 to 1.86 | 1.66 to 1.70 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.51 to 0.62 | 0.51 to 0.76 | 0.49 to 0.55 |
 | peak down-spread, % | 0.45 to 0.55 | 0.498 to 0.499 | 0.499 to 0.503 | 0.498 to 0.499 |
 
 The lock times are taken with a divider that ends each cycle at the programmed mean ratio. With
@@ -78,28 +81,37 @@ bandwidth, so a one-cycle 100 ppm window is never reached. That difference is op
 Closed-loop rows in the two-run form. `loop` is the settling run: detector, pump, filter and bias
 on transistors, the ring and the dividers behavioural and fitted to a transistor ring run at the
 same corner, the logic through d_cosim with every output through a kit standard cell, started at
-least 10 mV (about 4,000 ppm) from its lock voltage with a 30° phase error and spread on.
-`inlock` has every block on transistors for ten reference cycles started in lock.
+least 10 mV (about 4,000 ppm) from its lock voltage with a 30° phase error and spread on, for 390
+reference cycles, with the error taken over the last 150. `inlock` has every block on transistors
+for ten reference cycles started in lock, after the bias and pump have run for 23 ns.
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 65.2 | 8.0 | 18.8 | `loop` |
-| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 10.0 | `loop` |
+| frequency error against the programmed ratio, ppm | at most 100 | 1.33 | 25.7 | 1.44 | `loop` |
+| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.1 | `loop` |
 | phase error at the first comparison, degrees | | 29.3 | 29.6 | 29.0 | `loop` |
-| phase error at the end, degrees | | 1.73 | 2.85 | 0.85 | `loop` |
-| div cycles with a wrong VCO count | 0 | 0 | 1 | 0 | `inlock` |
-| comparisons corrected with the wrong sign | 0 | 1 | 1 | 0 | `inlock` |
-| analog power with spread on, mW | at most 20 at tt | 2.71 | 1.88 | 4.19 | `inlock` |
+| phase error at the end, degrees | | 2.09 | 2.14 | 2.12 | `loop` |
+| div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 | `inlock` |
+| comparisons corrected with the wrong sign | 0 | 0 of 8 | 0 of 12 | 0 of 12 | `inlock` |
+| ring frequency over the cycle before the release, ppm | | −144 | +16 | −86 | `inlock` |
+| phase error at the first comparison, degrees | | 13.2 | 32.0 | 39.9 | `inlock` |
+| analog power with spread on, mW | at most 20 at tt | 2.71 | 1.90 | 4.23 | `inlock` |
 
-The `loop` figures at tt and ss are from the CI sign-off run of commit 62da420 (11 mV start,
-128,000 steps and 20 to 21 CPU-minutes a corner). The ff figures are those of the first ring and a
-10 mV start (commit 1da0ee5, 192,910 steps, 30 CPU-minutes). The `inlock`
-figures are from the CI sign-off run of commit 62da420. There the ring ran 2,100 ppm (tt), −4,100 ppm
-(ss) and −1,100 ppm (ff) from 5 GHz over the ten cycles, so the preset lock voltage did not start
-the run in lock, and both rows are missed and open in `signoff/pending`. On the first ring
-(commit 1da0ee5) the same bench gave no error at any corner. The settling deck with the pump disabled ends at 3,638 ppm at tt
-(60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
-bench/loop_run.py loop --corner tt --cycles 60`), so an open loop fails the row.
+The tt and ss figures and every `inlock` figure are from the CI sign-off run of commit 4ec7fd3
+(`loop`: 171,500 steps and 25 to 27 CPU-minutes a corner; `inlock`: 20,000 to 27,000 steps and 10
+to 15 CPU-minutes). The ff `loop` figures come from `signoff sim signoff/kayspreadsynth.toml loop
+--corner ff` in a copy of commit 4ec7fd3 with the deck now committed (261,429 steps, 44
+CPU-minutes), because in CI's run of 4ec7fd3 the ff run stopped on a time step at cycle 226; the
+stop and its fix (step corners 6 ps apart at ff) are in `doc/failures.md`, section 9. CI's run of
+4ec7fd3 took 3,796 s of wall time on 8 cores and 251 CPU-minutes by `.ci/run`'s table with the ff
+run stopped early; a whole ff run adds about 30, so CI sits near 280 CPU-minutes, over the 150 aim
+and the 200 cap (`ci-cpu-budget` in `signoff/pending`). The in-lock runs start at the lock
+frequency; at ss and ff the release's first div edge comes 32 and 40 degrees after the reference
+edge, and the loop pulls that in with the right sign in every cycle. The settling deck with the
+pump disabled ends at 3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt
+LOOP_STEP=4e-12 python3 bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an
+open loop fails the row. In the same CI run each planted fault was caught: `trim_reversed` by
+`bandwidth`, `lock_armed_in_standby` by `logic_bench` and `updn_swapped` by `inlock_sign`.
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,

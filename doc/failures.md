@@ -194,8 +194,8 @@ exactly 2/3. `loopmeas` fits the slope of ring phase against programmed phase ov
 cycles of a 390-cycle run (section 9).
 
 **Detector steps.** The transistor detector and the kit cells stopped ngspice above about 5 ps
-steps while switching. A bench source adds step corners every 10 ps from 250 ps before to 800 ps
-after each reference edge (-200 to +450 ps once settled), with 50 ps elsewhere.
+steps while switching. A bench source adds step corners every 10 ps (6 ps at ff) from 250 ps
+before to 800 ps after each reference edge (-200 to +450 ps once settled), with 50 ps elsewhere.
 
 **Two d_cosim models in one run.** A second d_cosim instance, Verilator or Icarus, crashed ngspice.
 The behavioural prescaler is built from XSPICE flops and gates.
@@ -273,11 +273,22 @@ and the fit's trim code 3. At tt and ss the old figures came from a settling tai
 transient partly cancelling. The run is 390 cycles and the error is taken over its last 150, which
 span whole modulator periods.
 
+**Fast corner stopped on a time step.** With the fit's first point read after 8 ns, the fast
+corner's trim code became 5 (3 before), and the 390-cycle run stopped with "timestep too small,
+cause unrecorded" 285 ps after a reference edge, 8 to 17 ps after div's fall, at cycle 229 in CI's
+run of commit 8d89d25. A div fall softened from about 5 ps to 30 ps moved the stop to cycle 226 at
+the same point of the cycle (CI's run of commit 4ec7fd3), wide windows all the way stopped at the
+same points with either fall, and gear integration stopped at 52 ns. The tt and ss runs were
+unaffected. With step corners 6 ps apart at ff, as on the first ring, and the sharp fall, the run
+went through: 1.44 ppm, 261,429 steps, 2,628 CPU-seconds (`signoff sim signoff/kayspreadsynth.toml
+loop --corner ff` in a copy of commit 4ec7fd3 with the fall's rate set back to the rise's and the
+corners 6 ps apart at ff, which is the deck now committed).
+
 **Larger steps through the detector.** Step corners 20 ps apart, no corners with a 50 ps step,
 windows narrowed to -150/+450 ps, gear integration, `xtrtol=7`, a capacitor-based step limiter and
 a softer div fall each stopped with "timestep too small" at a div edge. The corners are 10 ps apart
-at every corner now (the fast corner's 6 ps was not needed), and the windows narrow to -200/+450 ps
-after 100 cycles. The run still costs about 440 steps a cycle.
+at tt and ss and 6 ps at ff, and the windows narrow to -200/+450 ps after 100 cycles. The run
+still costs about 440 steps a cycle at tt and ss.
 
 **Ring sweep settling.** The old band sweep read band 3 at 0.20 V 1.1 % slow, which widened the
 printed band steps to 4.7 to 7.1 % at tt. A wait of 0.25 ns after a band change left bands up to
