@@ -170,7 +170,8 @@ easing a limit.
      - serious
      - The enable acts on the voltage-to-current stage and holds a node, outside the signal path.
        Every logic output in the loop benches passes through a kit standard cell.
-     - Ring bench ``en_ripple_ppm`` (en through 2 kOhm with 20 mV of ripple). ``loop`` and
+     - Ring bench ``en_ripple_ppm`` (en through 2 kOhm with 20 mV of ripple): 0.42 to 2.56 ppm
+       at every corner and temperature, transistors (CI's run of commit 4ec7fd3). ``loop`` and
        ``inlock`` drive every logic output through a kit INVx1 cell.
    * - F4
      - Band steps of 4.2 to 8.9 % and a local slope of 0.38 to 1.26 of the chord broke the trim
@@ -179,8 +180,8 @@ easing a limit.
      - A linear voltage-to-current ring with a thermometer-decoded bank, a chord from two
        100-cycle counts, and a trim centred on the measured gain spread.
      - Ring bench (``slope_ratio_min``, ``slope_ratio_max``, ``band_step_max_pct``). The model's
-       ``bandwidth`` row with the count phase swept: 3.86 to 4.60 MHz at every corner and
-       temperature.
+       ``bandwidth`` row with the count phase swept: 3.85 to 4.62 MHz at every corner and
+       temperature (model, CI's run of commit 4ec7fd3).
    * - F5
      - The cold-lock sequence with a mid recount took 596 of 600 cycles, 854 with a band move.
      - serious
@@ -269,9 +270,10 @@ easing a limit.
      - serious
      - Local slope within +-6 % of the chord, the curve within 1.5 mV of the chord at the lock
        points, a 7-bit tap, a +-0.3 % start error budget.
-     - Ring bench slope ratio and bow: 0.72 to 1.22 and up to 16.4 mV at ss/125 C, within
-       0.95 to 1.06 and 1.7 mV only at -40 C, so the ring misses this budget hot. Model ``cold_lock`` and ``relock`` at ss/125 C (1.93 and
-       0.82 us) with the tap and count errors at their worst.
+     - Ring bench slope ratio and bow (transistors, CI's run of commit 4ec7fd3): 0.85 to 1.18
+       and up to 12.7 mV at ss/125 C, within 0.96 to 1.06 and 1.5 mV only at -40 C, so the ring
+       misses this budget hot (``ring-linearity-hot``). Model ``cold_lock`` and ``relock`` at
+       ss/125 C (1.86 and 0.76 us, same run) with the tap and count errors at their worst.
    * - G2
      - At 1.6 GHz/V the bands could not cover the corners.
      - serious
@@ -289,7 +291,7 @@ easing a limit.
      - Power was printed by the settling run, whose ring is behavioural.
      - serious
      - ``inlock`` prints ``power_mw`` with every block on transistors.
-     - ``inlock`` at tt: 2.71 mW (CI's run of commit 62da420).
+     - ``inlock`` at tt: 2.71 mW, every block on transistors (CI's run of commit 4ec7fd3).
    * - G5
      - The compare runs alone could take half the CI budget.
      - serious
