@@ -12,7 +12,7 @@ COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 
-.PHONY: all loop settle inlock loop-settle cal pump bias test check signoff pending clean tool-check
+.PHONY: all loop settle inlock loop-settle cal pump bias ring-detail test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) model-lib
 
@@ -50,6 +50,14 @@ pump: all
 
 bias: all
 	signoff sim bench/blocks.toml bias --corner $(CORNER)
+
+# every corner at both ends of the temperature range, each point in its own folder
+ring-detail: all
+	@failed=0; for c in tt ss ff; do for t in -40 125; do \
+	  signoff sim bench/blocks.toml ring_detail --corner $$c --at temp=$$t \
+	    --out build/ring_detail/$${c}_$$t > build/ring_detail_$${c}_$$t.log 2>&1 || failed=1; \
+	  grep -h -E '^ring_detail|^row' build/ring_detail_$${c}_$$t.log; \
+	done; done; exit $$failed
 
 check: all lint model-test
 	$(TESTS) $(LOOPMEAS)
