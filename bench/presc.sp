@@ -5,7 +5,8 @@ presc bench
 * rshunt gives the operating point a path at -40 C, where the off devices leak too little for it
 .options method=trap klu rshunt=1e10
 .csparam vddc={vdd}
-.param fclk=5e9 per={1/fclk} trel={6*per}
+* Release four cycles in, after three of the divide-by-2, the same parity as any longer settle
+.param fclk=5e9 per={1/fclk} trel={4*per}
 .param tmc1={trel+21*per} tmc2={trel+37*per} tmc3={trel+54*per}
 
 * supplies, the prescaler's own for its power
@@ -73,7 +74,8 @@ while i < nf
   if run45 + run2 > 0
     let f = fg*1e9
     let per = 1/f
-    let tstop = 74*per
+    * d5 comes 70.5 cycles in
+    let tstop = 72*per
     if run45 = 0
       let tstop = 31*per
     end
@@ -190,6 +192,10 @@ end
 * before the earlier of the two loops' c edges to the later one. A fall of mc at its start must
 * take effect in the cycle that div's edge began, and one at its end only in the next cycle,
 * for a cycle in each loop: the first after release and the one after a divide-by-17.
+* Two runs hold the four cases. Run 0 falls at the start in the first cycle (16), rises 2.5
+* cycles into the second (17) and falls at the end in the third, which follows a divide-by-17.
+* Run 1 falls at the end in the first cycle (17), rises 2.5 cycles into the second and falls at
+* its start. The third cycle of run 0 is placed from the first run's periods, within 2 ps.
 if d1_5 > 0 and s1 > 0 and s3 > 0
   let wlo = s1 - 1
   let whi = s1
@@ -199,31 +205,29 @@ if d1_5 > 0 and s1 > 0 and s3 > 0
     let whi = s3
   end
   let per = 200p
-  let wok = 1
+  * run 1's rise at 2.5 cycles must come before its fall at the window's start
+  let wok = 0
+  if wlo > 3
+    let wok = 1
+  end
+  let twk = vector(4)
+  let nwk = vector(4)
+  let nek = vector(4)
   let k = 0
-  while k < 4
-    let tw = wlo
-    if k = 1 or k = 3
-      let tw = whi
-    end
-    let t0 = d1_5
-    let nexp = 16
-    if k = 1
-      let nexp = 17
-    end
-    if k gt 1
-      let t0 = d2_5
-      let nexp = 16
-      if k = 3
-        let nexp = 17
-      end
-    end
-    let tm1 = t0 + tw*per
-    let tm2 = tm1 + 100n
-    let tm3 = tm1 + 200n
-    let tstop = t0 + 18*per
-    let tmax = 3.27p
+  while k < 2
     alterparam fclk = 5e9
+    if k = 0
+      let tm1 = d1_5 + wlo*per
+      let tm2 = d1_5 + 18.5*per
+      let tm3 = d1_5 + 16*per + (d2_5 - d1_5) + whi*per
+      let tstop = tm3 - whi*per + 18*per
+    else
+      let tm1 = d1_5 + whi*per
+      let tm2 = d2_5 + 2.5*per
+      let tm3 = d2_5 + wlo*per
+      let tstop = d2_5 + 18*per
+    end
+    let tmax = 3.27p
     alterparam tmc1 = $&tm1
     alterparam tmc2 = $&tm2
     alterparam tmc3 = $&tm3
@@ -244,22 +248,63 @@ if d1_5 > 0 and s1 > 0 and s3 > 0
     setplot $runplot
     let ta = -1
     let tb = -1
-    let ka = 1 + (k gt 1)
-    let kb = ka + 1
-    meas tran ta when v(div)=$&vh rise=$&ka
-    meas tran tb when v(div)=$&vh rise=$&kb
-    let okw = 0
-    if ta > 0 and tb > 0
-      let nw = (tb-ta)/per
-      echo "  mc falls $&tw cycles after div: period $&nw, expected $&nexp"
-      if abs(nw - nexp) < 0.2
-        let okw = 1
+    let tc = -1
+    let td = -1
+    meas tran ta when v(div)=$&vh rise=1
+    meas tran tb when v(div)=$&vh rise=2
+    meas tran tc when v(div)=$&vh rise=3
+    let pa = -1
+    let pb = -1
+    let pc = -1
+    if k = 0
+      meas tran td when v(div)=$&vh rise=4
+      if ta > 0 and tb > 0 and tc > 0 and td > 0
+        let pa = (tb-ta)/per
+        let pb = (tc-tb)/per
+        let pc = (td-tc)/per
+      end
+    else
+      if ta > 0 and tb > 0 and tc > 0
+        let pa = (tb-ta)/per
+        let pc = (tc-tb)/per
       end
     end
-    set sokw = "$&okw"
+    set spa = "$&pa"
+    set spb = "$&pb"
+    set spc = "$&pc"
     setplot const
-    let wok = wok*$sokw
+    if k = 0
+      let nwk[0] = $spa
+      let nwk[3] = $spc
+      if abs($spb - 17) > 0.2
+        let wok = 0
+      end
+    else
+      let nwk[1] = $spa
+      let nwk[2] = $spc
+    end
     destroy all
+    let k = k + 1
+  end
+  let twk[0] = wlo
+  let twk[1] = whi
+  let twk[2] = wlo
+  let twk[3] = whi
+  let nek[0] = 16
+  let nek[1] = 17
+  let nek[2] = 16
+  let nek[3] = 17
+  let k = 0
+  while k < 4
+    let tw = twk[k]
+    let nw = nwk[k]
+    let nexp = nek[k]
+    if nw > 0
+      echo "  mc falls $&tw cycles after div: period $&nw, expected $&nexp"
+    end
+    if abs(nw - nexp) > 0.2
+      let wok = 0
+    end
     let k = k + 1
   end
   if wok = 1
