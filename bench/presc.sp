@@ -32,11 +32,16 @@ Cdiv    div     0       3f
 Ccnt    cnt     0       2f
 
 .control
-* Every figure lives in the const plot, a run's own vectors die with its plot. The maximum step
-* is the largest under 3.27 ps that is kept 0.3 steps off a whole fraction of the clock
-* period, where ngspice met a time step too small. The buffer's edges are the same at every
-* frequency, so the step is not scaled with the period. A run that still stops short is
+* Every figure lives in the const plot, a run's own vectors die with its plot. From 5 GHz up the
+* maximum step is the largest under 3.27 ps that is kept 0.3 steps off a whole fraction of the
+* clock period, where ngspice met a time step too small. The buffer's edges are the same at
+* every frequency, so the step is not scaled with the period. A run that still stops short is
 * repeated with a smaller step, although the sign-off then voids the run for the abort.
+* Below 5 GHz chgtol drops from its default 10 fC to 0.1 fC, near one wire load's charge, so
+* that the truncation error sets the step on the small dynamic nodes, and the cap of 20.3 steps
+* a period only bounds the long flat halves of the clock. With the default chgtol a 6.5 ps cap
+* stopped on a time step too small at 2.5 GHz, ff/-40 C. The faster runs keep the default, as
+* 0.1 fC costs them more steps than the 3.27 ps cap.
 let vh = 0.5*vddc
 * The grid holds the rows' own points (3.5 and 6.5 GHz) and the divide-by-2's 10 GHz, and no
 * more, for CI time.
@@ -80,9 +85,15 @@ while i < nf
       let tstop = 31*per
     end
     let tmax = per/(ceil(per/3.27p - 0.3) + 0.3)
+    set chg = 1e-14
+    if fg < 4.9
+      let tmax = per/20.3
+      set chg = 1e-16
+    end
     alterparam fclk = $&f
     rusage time
     reset
+    option chgtol=$chg
     let tend = 0
     let tries = 0
     while tend < 0.999*tstop and tries < 3
@@ -195,7 +206,7 @@ end
 * Two runs hold the four cases. Run 0 falls at the start in the first cycle (16), rises 2.5
 * cycles into the second (17) and falls at the end in the third, which follows a divide-by-17.
 * Run 1 falls at the end in the first cycle (17), rises 2.5 cycles into the second and falls at
-* its start. The third cycle of run 0 is placed from the first run's periods, within 2 ps.
+* its start. The third cycle of run 0 is placed from the 5 GHz sweep run's periods, within 2 ps.
 if d1_5 > 0 and s1 > 0 and s3 > 0
   let wlo = s1 - 1
   let whi = s1
@@ -233,6 +244,7 @@ if d1_5 > 0 and s1 > 0 and s3 > 0
     alterparam tmc3 = $&tm3
     rusage time
     reset
+    option chgtol=1e-14
     let tend = 0
     let tries = 0
     while tend < 0.999*tstop and tries < 3
