@@ -59,7 +59,7 @@ the parameter files in ``tests/cases/``.
      - serious
      - Low, mid and high counts give a parabola whose slope at the predicted lock voltage sets
        the trim. Geometric 3-bit trim over at least 2.2:1.
-     - Ring bench prints the local-to-chord slope ratio (``slope_ratio_min`` and ``slope_ratio_max``, 0.38 to 1.26 over the seven corner and temperature points). The three-point fit was
+     - Ring detail bench prints the local-to-chord slope ratio (``slope_ratio_min`` and ``slope_ratio_max``, 0.38 to 1.26 over the seven corner and temperature points). The three-point fit was
        replaced by a near-linear ring and a two-point chord (F4, F5, G1). Model bandwidth at
        every corner and temperature with the target midway between two bands (``model``).
    * - R5
@@ -170,8 +170,9 @@ easing a limit.
      - serious
      - The enable acts on the voltage-to-current stage and holds a node, outside the signal path.
        Every logic output in the loop benches passes through a kit standard cell.
-     - Ring bench ``en_ripple_ppm`` (en through 2 kOhm with 20 mV of ripple): 0.42 to 2.56 ppm
-       at every corner and temperature, transistors (CI's run of commit 4ec7fd3). ``loop`` and
+     - Ring detail bench ``en_ripple_ppm`` (en through 2 kOhm with 20 mV of ripple): 0.42 to
+       2.56 ppm at every corner and temperature, transistors (CI's run of commit 4ec7fd3, and
+       ``make ring-detail`` at commit d1b6ec4 with the same figures). ``loop`` and
        ``inlock`` drive every logic output through a kit INVx1 cell.
    * - F4
      - Band steps of 4.2 to 8.9 % and a local slope of 0.38 to 1.26 of the chord broke the trim
@@ -179,7 +180,8 @@ easing a limit.
      - blocking
      - A linear voltage-to-current ring with a thermometer-decoded bank, a chord from two
        100-cycle counts, and a trim centred on the measured gain spread.
-     - Ring bench (``slope_ratio_min``, ``slope_ratio_max``, ``band_step_max_pct``). The model's
+     - Ring detail bench (``slope_ratio_min``, ``slope_ratio_max``) and ring bench
+       (``band_step_max_pct``). The model's
        ``bandwidth`` row with the count phase swept: 3.85 to 4.62 MHz at every corner and
        temperature (model, CI's run of commit 4ec7fd3).
    * - F5
@@ -270,7 +272,7 @@ easing a limit.
      - serious
      - Local slope within +-6 % of the chord, the curve within 1.5 mV of the chord at the lock
        points, a 7-bit tap, a +-0.3 % start error budget.
-     - Ring bench slope ratio and bow (transistors, CI's run of commit 4ec7fd3): 0.85 to 1.18
+     - Ring detail bench slope ratio and bow (transistors, CI's run of commit 4ec7fd3): 0.85 to 1.18
        and up to 12.7 mV at ss/125 C, within 0.96 to 1.06 and 1.5 mV only at -40 C, so the ring
        misses this budget hot (``ring-linearity-hot``). Model ``cold_lock`` and ``relock`` at
        ss/125 C (1.86 and 0.76 us, same run) with the tap and count errors at their worst.
@@ -279,7 +281,8 @@ easing a limit.
      - serious
      - A chord of at least 2.0 GHz/V, band steps of 5.8 to 6 %, the trim centred on the measured
        spread.
-     - Ring bench chord, steps and coverage at every corner and temperature.
+     - Ring detail bench chord (``make ring-detail``) and ring bench steps and coverage at every
+       corner and temperature.
    * - G3
      - A ring-driven prescaler bench cannot reach 6.5 GHz at ss or 3.5 GHz at ff.
      - serious

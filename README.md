@@ -33,7 +33,10 @@ its bench measures on transistors at the same corner and temperature. Each names
 the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
 Ring and prescaler rows, transistors (`ring` and `presc` benches at −40 and 125 °C, from the CI
-sign-off run of commit 4ec7fd3):
+sign-off run of commit 4ec7fd3). The curve, ripple and power figures came from the same run's ring
+bench, whose runs for them now form `bench/ring_detail.sp` (`make ring-detail`, outside CI); that
+deck gave the same figures at all six points (`signoff sim bench/blocks.toml ring_detail` at each
+point, as `make ring-detail` runs it, at commit d1b6ec4):
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -41,11 +44,11 @@ sign-off run of commit 4ec7fd3):
 | ring highest frequency, GHz | at least 5.4 | 7.02 to 8.11 | 6.09 to 6.92 | 7.89 to 9.24 | `ring` |
 | least band overlap | at least 0.25 | 0.51 | 0.63 | 0.36 | `ring` |
 | band steps, % | plan: 5.8 to 6 | 5.47 to 6.15 | 4.54 to 5.52 | 6.14 to 7.82 | `ring` |
-| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.31 to 2.34 | 2.31 to 2.43 | `ring` |
-| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.940 to 1.126 | 0.847 to 1.185 | 0.961 to 1.096 | `ring` |
-| curve off its chord at the lock points, mV | plan: 1.5 | 1.5 to 7.4 | 1.0 to 12.7 | 0.61 to 5.4 | `ring` |
-| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.42 to 2.56 | 0.42 to 0.82 | 0.83 to 1.66 | `ring` |
-| vco power, mW | plan: 3 | 2.34 to 2.48 | 1.57 to 1.66 | 3.47 to 3.68 | `ring` |
+| chord between the vcal taps near 5 GHz, GHz/V | plan: at least 2.0 | 2.36 to 2.43 | 2.31 to 2.34 | 2.31 to 2.43 | `ring_detail` |
+| local slope against the chord, 0.22 to 0.48 V | plan: 0.94 to 1.06 | 0.940 to 1.126 | 0.847 to 1.185 | 0.961 to 1.096 | `ring_detail` |
+| curve off its chord at the lock points, mV | plan: 1.5 | 1.5 to 7.4 | 1.0 to 12.7 | 0.61 to 5.4 | `ring_detail` |
+| frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.42 to 2.56 | 0.42 to 0.82 | 0.83 to 1.66 | `ring_detail` |
+| vco power, mW | plan: 3 | 2.34 to 2.48 | 1.57 to 1.66 | 3.47 to 3.68 | `ring_detail` |
 | prescaler highest input for 16 and 17, GHz | at least 6.5 | 9 (grid top) | 9 (grid top) | 9 (grid top) | `presc` |
 | prescaler lowest input for 16 and 17, GHz | at most 3.5 | 2.5 (grid end) | 2.5 (grid end) | 2.5 (grid end) | `presc` |
 | divide-by-2 highest input, GHz | the ring's top band | 10 (grid top) | 10 (grid top) | 10 (grid top) | `presc` |
@@ -183,6 +186,7 @@ bench's CPU-minutes and the wall time. Other targets are listed below.
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from 10 mV off lock, about 50 minutes |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make check` | the own tests of loopmeas, the model's measurements, the ring bench's figures and the in-lock preset figure |
 
 ## 4. Layout of the tree

@@ -301,3 +301,52 @@ at 1 ps and takes its intervals from trig/targ pairs.
 
 **Prescaler bench step.** Without a 3.27 ps cap the runs at 2.5 and 3.5 GHz stopped with
 "timestep too small" at ff/-40 C and tt/-40 C.
+
+## 10. Bench cost, second pass
+
+Runs are `signoff sim` at one corner on a machine loaded with four to eight other runs, so CPU
+seconds are compared as time steps where loads differed.
+
+**Longer in-lock step.** A 6 ps step in the in-lock run stopped on "timestep too small" at tt
+15.05 ns, as the block enables left their cells. At ss it ran with 13,930 steps against 19,679 but
+took the same CPU (626 s against 623 s), and the ring's preset frequency moved by 1,300 ppm. The
+run keeps 4 ps (3 ps at ff).
+
+**Later ring start in the in-lock run.** Starting the ring after edge 7 instead of edge 4 left the
+steps (20,151) and CPU (724 s at tt) where they were, since a step costs the same with the ring
+stopped. Reverted.
+
+**Earlier in-lock release.** Writes from edge 1 and the release after edge 9 took 8 % fewer
+steps, but at ss the first div cycle after the release counted 14 ring cycles instead of 16
+(`count_errors = 1`, the ring then 4,429 ppm off after ten cycles). The prescaler's first cycle
+after its release had come up short once before at ss. Reverted to the release after edge 11,
+and the short first cycle stands in `signoff/pending` as `presc-first-cycle`.
+
+**Settling run's step corners.** At ff, corners 10 ps apart and offset by 5 ps stopped with
+"timestep too small" at 31.7 ns, before the release. Corners 8 ps apart ran through: 1.07 ppm with
+204,873 steps against 261,429 at 6 ps. Between the windows the step now grows to 200 ps instead of
+50 ps: tt 1.31 ppm and ss 25.6 ppm, 7.7 % fewer steps.
+
+**Truncation control instead of step corners.** With `chgtol` at 0.1 fC, so that the truncation
+error sees the detector's small nodes, and no corners, a 50 ps maximum step stopped on
+"timestep too small" at the first div edge after the release. A 20 ps maximum ran through at tt
+(1.27 ppm, 124,785 steps) but took the same CPU (1,579 s against 1,600 s), as each step took more
+Newton iterations. KLU stopped the settling deck at 55.75 ns ("trouble with node div").
+
+**Ring bench.** A fixed 4 ps step in the band sweep stopped at ff/-40 C (node en, 1.06 ns), a step
+of a hundredth of band 0's period read the top bands up to 0.14 % slow, and the ripple run at 2 ps
+with cubic interpolation read 4.7 ppm of ripple against 2.6 ppm at 1 ps. None was kept. The sign-off
+bench now runs only the band ends and the sweep that its rows read, and the curve, pushing, power
+and ripple runs moved to `bench/ring_detail.sp` (`make ring-detail`). The split deck gave the same
+figures as the whole one at tt/-40 C, with 231 s of analysis time against 450 s.
+
+**Prescaler bench step.** At 5 GHz and tt/-40 C a 9.85 ps cap stopped at 0.44 ns, and gear,
+`minbreak=0.1p`, looser tolerances or `rshunt=1e8` did not help. With the default `chgtol` of
+10 fC, about a hundred times the charge on a wire load, the truncation error is blind to the small
+dynamic nodes. Below 5 GHz `chgtol` is 0.1 fC and the cap 20.3 steps a period, the release comes
+after four cycles and the mc window's four cases run in two transients, about 17 % less CPU a
+point with every figure within 0.002 cycles.
+
+**CPU count.** ngspice's "Total analysis time", which `.ci/cpu_table.py` sums for the ring and
+prescaler decks, is elapsed time (35.9 s against 28.4 s of user time in one loaded run), so
+`.ci/run` now also prints the user and system time of every process of the test.
