@@ -20,6 +20,7 @@ analysis = re.compile(r"^Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)")
 deck = re.compile(r"cpu\s+([0-9.]+)\s*s")
 totals = defaultdict(float)
 runs = defaultdict(int)
+kinds = defaultdict(set)
 
 candidates = {}
 for folder, _, files in os.walk(top):
@@ -44,14 +45,15 @@ for folder in leaves:
                 match = analysis.match(line)
                 if match:
                     spent = (spent or 0) + float(match.group(1))
+    kind = "cpu"
     if seconds is None and spent is not None:
-        seconds = spent
+        seconds, kind = spent, "elapsed"
     if seconds is None and "decks_cpu.txt" in files:
         with open(os.path.join(folder, "decks_cpu.txt")) as text:
             seconds = sum(float(m.group(1)) for m in map(deck.search, text) if m)
     if seconds is None:
         times = [os.path.getmtime(os.path.join(folder, f)) for f in files]
-        seconds = max(times) - min(times)
+        seconds, kind = max(times) - min(times), "elapsed"
     parts = os.path.relpath(folder, top).split(os.sep)
     if parts[0] == "faults" and "spec" in parts:
         label = f"fault {parts[1]}: {parts[parts.index('spec') + 1]}"
@@ -61,8 +63,12 @@ for folder in leaves:
         label = "/".join(parts[:2])
     totals[label] += seconds
     runs[label] += 1
+    kinds[label].add(kind)
 
-print(f"  {'bench':<34} {'runs':>5} {'CPU-min':>8}")
+# ngspice's analysis time is elapsed time, which a machine running more processes than it has
+# cores stretches, so those rows overstate their CPU.
+print(f"  {'bench':<34} {'runs':>5} {'CPU-min':>8}  counted from")
 for label in sorted(totals):
-    print(f"  {label:<34} {runs[label]:>5} {totals[label] / 60:>8.1f}")
+    source = " and ".join(sorted(kinds[label])).replace("cpu", "CPU time").replace("elapsed", "elapsed time")
+    print(f"  {label:<34} {runs[label]:>5} {totals[label] / 60:>8.1f}  {source}")
 print(f"  {'total':<34} {sum(runs.values()):>5} {sum(totals.values()) / 60:>8.1f}")

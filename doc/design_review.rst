@@ -243,11 +243,11 @@ easing a limit.
        behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
        in lock). The whole loop stays as ``make loop-settle``.
      - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run (390 cycles)
-       costs about 27 CPU-minutes at tt and ss and 44 at ff, not the few minutes planned,
-       because each forced step corner around a reference edge costs about four steps (about 440
-       steps a cycle), and every way found of taking larger steps through the transistor detector
-       stopped ngspice. CI's total stays over its 200 CPU-minute cap (``ci-cpu-budget`` in
-       ``signoff/pending``).
+       costs 27 to 29 CPU-minutes at tt and ss and 36 at ff (CI's run of commit d3a352c), not the
+       few minutes planned, because each forced step corner around a reference edge costs about
+       four steps (about 400 steps a cycle), and every way found of taking larger steps through
+       the transistor detector stopped ngspice or cost as much. CI's total, 256.9 CPU-minutes in
+       that run, stays over its 200 CPU-minute cap (``ci-cpu-budget`` in ``signoff/pending``).
    * - F14
      - The trim range sat about 1.6 times too high.
      - blocking

@@ -33,10 +33,11 @@ its bench measures on transistors at the same corner and temperature. Each names
 the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
 Ring and prescaler rows, transistors (`ring` and `presc` benches at −40 and 125 °C, from the CI
-sign-off run of commit 4ec7fd3). The curve, ripple and power figures came from the same run's ring
-bench, whose runs for them now form `bench/ring_detail.sp` (`make ring-detail`, outside CI); that
-deck gave the same figures at all six points (`signoff sim bench/blocks.toml ring_detail` at each
-point, as `make ring-detail` runs it, at commit d1b6ec4):
+sign-off run of commit d3a352c on a clean clone, which repeated CI's figures of commit 4ec7fd3). The
+curve, ripple and power figures came from the ring bench of CI's run of 4ec7fd3, whose runs for them
+now form `bench/ring_detail.sp` (`make ring-detail`, outside CI); that deck gave the same figures at
+all six points (`signoff sim bench/blocks.toml ring_detail` at each point, as `make ring-detail`
+runs it, at commit d1b6ec4):
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -63,9 +64,9 @@ old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/fai
 section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
 and 10 GHz for the divide-by-2, and every point divided right.
 
-Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from the same CI
-sign-off run), with the worst case of each row over the target midway between two bands, the count
-gate's phase, the tap error at ±½ LSB and 16 start phases:
+Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
+d3a352c, which repeated those of 4ec7fd3), with the worst case of each row over the target midway
+between two bands, the count gate's phase, the tap error at ±½ LSB and 16 start phases:
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -90,31 +91,32 @@ for ten reference cycles started in lock, after the bias and pump have run for 2
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 1.33 | 25.7 | 1.44 | `loop` |
+| frequency error against the programmed ratio, ppm | at most 100 | 1.31 | 25.6 | 1.04 | `loop` |
 | start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.1 | `loop` |
-| phase error at the first comparison, degrees | | 29.3 | 29.6 | 29.0 | `loop` |
-| phase error at the end, degrees | | 2.09 | 2.14 | 2.12 | `loop` |
+| phase error at the first comparison, degrees | | 29.3 | 29.6 | 29.2 | `loop` |
+| phase error at the end, degrees | | 2.09 | 2.14 | 2.13 | `loop` |
 | div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 | `inlock` |
 | comparisons corrected with the wrong sign | 0 | 0 of 8 | 0 of 12 | 0 of 12 | `inlock` |
 | ring frequency over the cycle before the release, ppm | | −144 | +16 | −86 | `inlock` |
 | phase error at the first comparison, degrees | | 13.2 | 32.0 | 39.9 | `inlock` |
 | analog power with spread on, mW | at most 20 at tt | 2.71 | 1.90 | 4.23 | `inlock` |
 
-The tt and ss figures and every `inlock` figure are from the CI sign-off run of commit 4ec7fd3
-(`loop`: 171,500 steps and 25 to 27 CPU-minutes a corner; `inlock`: 20,000 to 27,000 steps and 10
-to 15 CPU-minutes). The ff `loop` figures come from `signoff sim signoff/kayspreadsynth.toml loop
---corner ff` in a copy of commit 4ec7fd3 with the deck now committed (261,429 steps, 44
-CPU-minutes), because in CI's run of 4ec7fd3 the ff run stopped on a time step at cycle 226; the
-stop and its fix (step corners 6 ps apart at ff) are in `doc/failures.md`, section 9. CI's run of
-4ec7fd3 took 3,796 s of wall time on 8 cores and 251 CPU-minutes by `.ci/run`'s table with the ff
-run stopped early; a whole ff run adds about 30, so CI sits near 280 CPU-minutes, over the 150 aim
-and the 200 cap (`ci-cpu-budget` in `signoff/pending`). The in-lock runs start at the lock
-frequency; at ss and ff the release's first div edge comes 32 and 40 degrees after the reference
-edge, and the loop pulls that in with the right sign in every cycle. The settling deck with the
-pump disabled ends at 3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt
-LOOP_STEP=4e-12 python3 bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an
-open loop fails the row. In the same CI run each planted fault was caught: `trim_reversed` by
-`bandwidth`, `lock_armed_in_standby` by `logic_bench` and `updn_swapped` by `inlock_sign`.
+Every `loop` and `inlock` figure is from the CI sign-off run of commit d3a352c on a clean clone
+(`loop`: 158,339 and 158,235 steps and 29 and 27 CPU-minutes at tt and ss, 191,803 steps and 36
+CPU-minutes at ff; `inlock`: 19,679 to 27,075 steps and 12 to 17 CPU-minutes). The settling run
+steps at up to 200 ps between its step windows, and its corners are 8 ps apart at ff (10 ps at tt
+and ss); `doc/failures.md`, sections 9 and 10, give the runs behind both. The `inlock` figures equal
+those of CI's run of 4ec7fd3, as its deck did not change. CI's run of d3a352c took 4,468 s of wall
+time on 8 cores; the test's processes used 256.9 CPU-minutes of user and system time, and
+`.ci/run`'s table of bench figures summed 277.9, since the ring and prescaler decks count elapsed
+time and other runs shared the machine for its first 40 minutes. That is over the 150 aim and the
+200 cap (`ci-cpu-budget` in `signoff/pending`). The in-lock runs start at the lock frequency; at ss
+and ff the release's first div edge comes 32 and 40 degrees after the reference edge, and the loop
+pulls that in with the right sign in every cycle. The settling deck with the pump disabled ends at
+3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
+bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. In
+the same CI run each planted fault was caught: `trim_reversed` by `bandwidth`,
+`lock_armed_in_standby` by `logic_bench` and `updn_swapped` by `inlock_sign`.
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,

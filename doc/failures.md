@@ -349,4 +349,6 @@ point with every figure within 0.002 cycles.
 
 **CPU count.** ngspice's "Total analysis time", which `.ci/cpu_table.py` sums for the ring and
 prescaler decks, is elapsed time (35.9 s against 28.4 s of user time in one loaded run), so
-`.ci/run` now also prints the user and system time of every process of the test.
+`.ci/run` now also prints the user and system time of every process of the test. CPU time itself
+rose with the load: CI's in-lock run at tt took 780 s for the same 20,219 steps that took 691 s in
+CI's run of 4ec7fd3.
