@@ -338,14 +338,15 @@ of a hundredth of band 0's period read the top bands up to 0.14 % slow, and the 
 with cubic interpolation read 4.7 ppm of ripple against 2.6 ppm at 1 ps. None was kept. The sign-off
 bench now runs only the band ends and the sweep that its rows read, and the curve, pushing, power
 and ripple runs moved to `bench/ring_detail.sp` (`make ring-detail`). The split deck gave the same
-figures as the whole one at tt/-40 C, with 231 s of analysis time against 450 s.
+figures as the whole one at tt/-40 C, with 231 s of analysis time against 451 s in CI's run of
+4ec7fd3.
 
 **Prescaler bench step.** At 5 GHz and tt/-40 C a 9.85 ps cap stopped at 0.44 ns, and gear,
 `minbreak=0.1p`, looser tolerances or `rshunt=1e8` did not help. With the default `chgtol` of
 10 fC, about a hundred times the charge on a wire load, the truncation error is blind to the small
 dynamic nodes. Below 5 GHz `chgtol` is 0.1 fC and the cap 20.3 steps a period, the release comes
 after four cycles and the mc window's four cases run in two transients, about 17 % less CPU a
-point with every figure within 0.002 cycles.
+point with the row figures unchanged and every printed period within 0.0021 cycles.
 
 **CPU count.** ngspice's "Total analysis time", which `.ci/cpu_table.py` sums for the ring and
 prescaler decks, is elapsed time (35.9 s against 28.4 s of user time in one loaded run), so
