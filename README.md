@@ -178,7 +178,9 @@ On a fresh machine two commands do all set-up and runs:
 
 `.ci/run` installs what is missing, checks that ngspice loads the kit's OSDI models and the logic
 through d_cosim (`make tool-check`), calls `make test` with an empty `HOME`, and prints each
-bench's CPU-minutes and the wall time. Other targets are listed below.
+bench's CPU-minutes with the source of each figure (CPU time, or ngspice's elapsed analysis time),
+the user and system time of every process of the test, and the wall time. Other targets are
+listed below.
 
 | target | what it runs |
 |---|---|
