@@ -11,10 +11,11 @@ RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
+GUARD    := build/va/step_guard.osdi
 
 .PHONY: all loop settle inlock loop-settle cal pump bias ring-detail test check signoff pending clean tool-check
 
-all: $(COSIM) $(LOOPMEAS) $(TESTS) model-lib
+all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
 # ================================================================================================
 # Builds
@@ -31,6 +32,10 @@ $(COSIM): $(RTL)
 $(LOOPMEAS): bench/loopmeas.cpp
 	@mkdir -p build/bin
 	$(CXX) $(CXXFLAGS) -o $@ $<
+
+$(GUARD): bench/step_guard.va
+	@mkdir -p build/va
+	openvaf $< -o $@
 
 $(TESTS): tests/loopmeas_test.cpp
 	@mkdir -p build/bin

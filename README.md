@@ -167,7 +167,7 @@ before the prescaler is released just after a reference edge.
 ## 3. Set-up
 
 The project needs `signoff`, the sign-off command installed on this machine kind, besides
-ngspice 45 with OSDI and d_cosim, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3.11
+ngspice 45 with OSDI and d_cosim, OpenVAF, Verilator, Icarus Verilog, Yosys, a C++17 compiler, Python 3.11
 and the ASAP7 kit under `$PDK_ROOT`. The last line of `signoff run` is its verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
