@@ -180,7 +180,7 @@ def register_file(path, values, folder, last_edge):
     return out, writes
 
 
-def step_bound(folder, hfine, hfar, edges=0, settled=0, tfine=1.0):
+def step_bound(folder, hfine, hfar, edges=0, settled=0, tstart=0.0, tfine=1.0):
     """bench/step_guard.va's bound, with a breakpoint where each fine stretch opens."""
     # The transistor detector fails to converge at steps of 10 ps or more while it switches. In
     # the settling run the step is bound to hfine in a window around each of the first edges
@@ -189,7 +189,7 @@ def step_bound(folder, hfine, hfar, edges=0, settled=0, tfine=1.0):
     # before the edge to 800 ps after it. From edge settled on it runs from 200 ps before to
     # 450 ps after, which holds a div edge up to 200 ps early or 220 ps late and its fall a ring
     # cycle later. A loop still outside that range fails with a short time step rather than
-    # passing. From tfine on the step is hfine throughout.
+    # passing. Before tstart and from tfine on the step is hfine throughout.
     guard = ROOT / "build/va/step_guard.osdi"
     if not guard.exists():
         raise RunError(f"{guard} is missing (make all)")
@@ -205,7 +205,7 @@ def step_bound(folder, hfine, hfar, edges=0, settled=0, tfine=1.0):
               "Nguard step step_bound",
               f".model step_bound step_guard tref={TREF:.12g} hfine={hfine:.6g} hfar={hfar:.6g}",
               f"+ before1={near[0]:.6g} after1={near[1]:.6g} before2={near[2]:.6g} after2={near[3]:.6g}",
-              f"+ settled={settled} tfine={tfine:.6e}"]
+              f"+ settled={settled} tstart={tstart:.6e} tfine={tfine:.6e}"]
     path = folder / "steps.sp"
     path.write_text("\n".join(lines) + "\n")
     return [f".control\npre_osdi {guard}\n.endc"], path
@@ -423,10 +423,11 @@ def main():
     else:
         deck, data = "inlock.sp", ("inlock.dat" if args.mode == "inlock" else "settle.dat")
         extra = [f".include {ROOT}/analog/pll.sp"]
-        # Until the first write reaches the blocks only the logic and its cells move, so the
-        # step stays free up to 100 ps before that edge.
+        # Between the logic's reset, with its outputs settling from 1 ns on, and 100 ps before
+        # the first write reaches the blocks only the logic moves, so the step is free there.
+        # Free steps through the enables' edges stopped the run at tt.
         tfine = (min(writes) + 1.5) * TREF - 100e-12
-        osdi, steps = step_bound(folder, tmax, 50e-12, tfine=tfine)
+        osdi, steps = step_bound(folder, tmax, 50e-12, tstart=1.5e-9, tfine=tfine)
         params["tmax"] = 50e-12
         extra.append(f".include {steps}")
     body = prelude(f"kayspreadsynth {args.mode} run", header, netlist, cells, params)

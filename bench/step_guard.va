@@ -5,7 +5,8 @@
 // bound holds the step at hfine inside each window around a reference edge and frees it to hfar
 // between windows, without the breakpoints and first-order restarts of a source's corners. The
 // window opens 0.5 ps after its start, so the step that lands on the start's breakpoint is kept.
-// From tfine on the step is hfine throughout, for runs whose ring is on transistors.
+// Before tstart and from tfine on the step is hfine throughout, for runs whose ring is on
+// transistors.
 `include "disciplines.vams"
 
 module step_guard(anchor);
@@ -20,6 +21,7 @@ module step_guard(anchor);
     parameter real    before2 = 200e-12;
     parameter real    after2  = 450e-12;
     parameter integer settled = 110;
+    parameter real    tstart  = 0;
     parameter real    tfine   = 1;
 
     real t, k, last, next, step;
@@ -31,7 +33,7 @@ module step_guard(anchor);
         next = last + tref;
         step = hfar;
 
-        if (t > tfine + 0.5e-12)
+        if (t < tstart || t > tfine + 0.5e-12)
             step = hfine;
 
         // edge k at (k + 0.5) tref
