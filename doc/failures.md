@@ -353,3 +353,37 @@ prescaler decks, is elapsed time (35.9 s against 28.4 s of user time in one load
 `.ci/run` now also prints the user and system time of every process of the test. CPU time itself
 rose with the load: CI's in-lock run at tt took 780 s for the same 20,219 steps that took 691 s in
 CI's run of 4ec7fd3.
+
+## 11. Bench cost, third pass
+
+**Step corners restart the integration.** At every breakpoint ngspice cuts the next step to a
+tenth of the smaller of the last step and the gap to the next breakpoint, and drops to first
+order. Corners 10 ps apart therefore gave steps of 1, 2, 4 and 3 ps, 2.2 ps on average inside the
+windows, about 320 of the 400 steps a cycle. `bench/step_guard.va`, compiled by OpenVAF, bounds
+the step with `$bound_step` instead: 5 ps inside each window (4 ps at ff) and 200 ps outside,
+with one breakpoint where each window opens. Over 40 cycles at tt the steps fell from 26,572 to
+13,124 and the analysis time from 251 s to 133 s (`python3 bench/loop_run.py loop --corner tt
+--cycles 40`, both decks run side by side). The 390-cycle runs (`signoff sim
+signoff/kayspreadsynth.toml loop --corner C` at commit 800ba9e, other runs sharing the machine)
+took 81,434, 81,397 and 97,198 steps against 158,339, 158,235 and 191,803 in CI's run of d3a352c,
+and 988, 930 and 1,105 CPU-seconds against 1,757, 1,638 and 2,167. The frequency errors read
+0.46, 25.8 and 1.63 ppm against 1.31, 25.6 and 1.04, and the final phase errors 2.19, 2.13 and
+2.06 degrees against 2.09, 2.14 and 2.13. A 7 ps bound at tt took 10,019 steps over 40 cycles but
+only 13 % less analysis time than 5 ps, as each step took more Newton iterations, and was not
+kept.
+
+**Free steps before the in-lock run's enables.** The in-lock run now steps at up to 50 ps from
+1.5 ns, after the logic's reset, until 100 ps before its first write reaches the blocks, and at
+4 ps (3 ps at ff) elsewhere. With free steps from time zero the fast corner stopped on
+"timestep too small" at 0.17 ns. With the ring's start moved from edge 4 to edge 8 and free steps
+up to it, tt stopped at 15.05 ns as the other enables left their cells, and ss ran but released
+the prescaler with the ring 106 ppm off and 48 degrees of phase error against 16 ppm and 32
+degrees. The kept version took 17,158, 16,615 and 22,905 steps at tt, ss and ff against 20,219,
+19,679 and 27,075 in CI's run of d3a352c, with the same counts, signs, power and final phase
+errors; the ring's preset frequency at ff read −100 ppm against −86 (`signoff sim
+signoff/kayspreadsynth.toml inlock --corner C` at commit 6e8e81e).
+
+**Shorter ring fit.** Reading the seven vctrl steps downwards from 0.50 V, 1.5 ns apart after a
+3 ns start, in place of upwards, 2.2 ns apart after 8 ns, took 42 % fewer steps, but the point at
+0.20 V read 1,330 ppm fast at tt (not settled 0.3 ns after its step), and the lock voltage moved by
+0.57 mV, about 270 ppm of ring frequency. The fit keeps its order and timing.
