@@ -387,3 +387,10 @@ signoff/kayspreadsynth.toml inlock --corner C` at commit 6e8e81e).
 3 ns start, in place of upwards, 2.2 ns apart after 8 ns, took 42 % fewer steps, but the point at
 0.20 V read 1,330 ppm fast at tt (not settled 0.3 ns after its step), and the lock voltage moved by
 0.57 mV, about 270 ppm of ring frequency. The fit keeps its order and timing.
+
+**Ring sweep step by band.** A step bound of 50 points a period of each slot's band, from a
+Verilog-A bound that followed a stepped source, in place of 50 points a period of the top band
+throughout, took 15,111 and 14,391 steps at tt/−40 C and ss/125 C against 17,623 and 15,943 in
+CI's run of d3a352c, as the truncation error already held most steps under the bound, and ff/−40 C
+stopped on "timestep too small" at node en at 39.07 ns. The figures moved by at most 0.06 %.
+Not kept.
