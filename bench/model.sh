@@ -58,24 +58,35 @@ logic_pwl() {
     }'
 }
 
+# The bias block's operating point fails plain Newton and needs gmin stepping. Going there
+# at once, gmin falling by 2 a step, halves the iterations and prints the same figures. The
+# ring decks keep the default, whose gmin stepping fails over to source stepping, with
+# "ring" as the second argument: another path to the same operating point starts the ring
+# at another phase, which moved the one-period band counts by up to 0.3 %.
 deck_head() {
   echo "$1"
   echo ".include $header"
   echo ".include $netlist"
   echo ".options method=trap rshunt=1e10"
+  [ "${2:-}" = ring ] || echo ".options noopiter gminfactor=2"
   echo "Vdd vdd 0 {vdd}"
 }
 
 # ngspice returns 0 after some aborts, so a deck counts only with its end marker and with
-# no error line in its log.
+# no error line in its log. A deck that pauses its transient with stop names the number of
+# pauses, and each must be one of its own stop conditions.
 run_deck() {
-  local name=$1
+  local name=$1 pauses=${2:-0}
   local TIMEFORMAT="deck $name cpu %U s"
   { time ngspice -b "$name.sp" > "$name.log" 2>&1; } 2>> decks_cpu.txt ||
     fail "ngspice failed on $name (see $dir/$name.log)"
   grep -q "^deck_done" "$name.log" || fail "$name did not finish (see $dir/$name.log)"
-  if grep -qiE "^(error|.*fatal)|simulation interrupted|timestep too small|short_run" "$name.log"; then
+  if grep -qiE "^(error|.*fatal)|timestep too small|short_run" "$name.log"; then
     fail "$name reported an error (see $dir/$name.log)"
+  fi
+  if [ "$(grep -ci "simulation interrupted" "$name.log")" != "$pauses" ] ||
+     [ "$(grep -c "condition met: stop" "$name.log")" != "$pauses" ]; then
+    fail "$name was interrupted other than by its $pauses pauses (see $dir/$name.log)"
   fi
 }
 
@@ -88,9 +99,10 @@ run_deck() {
 # single bit, and at 3 and 96 to check that the bits add, each from a fresh operating point
 # near the tap's nominal voltage. The bias block's operating point does not converge at some
 # codes with many bits set (87 at tt and 25 C, 127 at tt and 125 C), nor in a sweep.
-# Every csel code gives vcal,
-# which loads only gates, and 1 uA drawn from vcal gives the tap's resistance. A small-signal run of the filter alone gives R, C1
-# and C2 with its switches' loads.
+# Every csel code gives vcal, which loads only gates, and 1 uA drawn from vcal gives the
+# tap's resistance. Code 64 runs last with the mid tap selected, so its operating point
+# gives vcal at that tap as well. A small-signal run of the filter alone gives R, C1 and C2
+# with its switches' loads.
 code_pin() {
   local name=$1 source=$2 bit=$3
   echo "B$name ${name}_s 0 V = {vdd} * (floor(v($source)/$((1 << bit)) + 0.001) - 2*floor(v($source)/$((2 << bit)) + 0.001))"
@@ -131,7 +143,7 @@ bias_deck() {
     echo "Xalpf avctrl avpre apchg vdd 0 lpf"
     echo ".control"
     echo "let keep = vector(8)"
-    echo "compose codes values 0 1 2 4 8 16 32 64 3 96"
+    echo "compose codes values 0 1 2 4 8 16 32 3 96 64"
     echo "let k = 0"
     echo "while k < length(codes)"
     echo "  let c = codes[k]"
@@ -139,14 +151,17 @@ bias_deck() {
     echo "  reset"
     echo "  op"
     echo "  let vp = v(vpre)"
+    echo "  let keep[1] = v(vcal)"
     echo "  echo \"meas: vpre_code \$&c \$&vp\""
     echo "  destroy all"
     echo "  let k = k + 1"
     echo "end"
-    echo "alterparam code = 64"
-    echo "reset"
-    echo "let k = 0"
-    echo "while k < 3"
+    echo "let vc = keep[1]"
+    echo "echo \"meas: vcal 1 \$&vc\""
+    echo "compose taps values 0 2"
+    echo "let j = 0"
+    echo "while j < 2"
+    echo "  let k = taps[j]"
     echo "  let c1 = floor(k/2)"
     echo "  let c0 = k - 2*c1"
     echo "  let l1 = c1*vddc"
@@ -158,7 +173,7 @@ bias_deck() {
     echo "  echo \"meas: vcal \$&k \$&vc\""
     echo "  let keep[k] = vc"
     echo "  destroy all"
-    echo "  let k = k + 1"
+    echo "  let j = j + 1"
     echo "end"
     echo "alter vcsel1 dc = 0"
     echo "alter vcsel0 dc = \$&vddc"
@@ -252,7 +267,8 @@ pump_deck() {
 }
 
 # The filter starts at 0 V and precharges to tap 64 from 0.5 ns, with the pump idle on it.
-# The residual 10, 20 and 40 ns after that gives the precharge's time constant.
+# The residual 10, 20 and 40 ns after that gives the precharge's time constant. Steps of up
+# to 200 ps give the time constant within 0.03 % of 50 ps steps at every corner.
 pchg_deck() {
   {
     deck_head "precharge of the filter for the loop model"
@@ -277,7 +293,7 @@ pchg_deck() {
     echo "Cvcal vcal 0 2f"
     echo ".ic v(vctrl)=0"
     echo ".control"
-    echo "tran 1p 40.5e-9 0 50p"
+    echo "tran 1p 40.5e-9 0 200p"
     echo "if time[length(time)-1] lt 40.49e-9"
     echo "  echo short_run"
     echo "end"
@@ -296,17 +312,26 @@ pchg_deck() {
 # Prescaler
 # ==========================================================================================
 # A 5 GHz source with the ring's output impedance and edges drives the buffer into the
-# prescaler, the driver's input as its other load. The first run holds mc low and gives
-# the release count and latency from the first div edge, the second raises mc 1.5 ring
-# cycles after that edge and lowers it 1.5 cycles after the second, which must give 17 and
-# then 16. The release at 1 ns gives the same first div edge, to 0.1 ps at tt, as one at
-# 2.1 ns. The first run ends 4 periods after the release, and that edge comes within two.
-# The source's period is exact, so three periods give the ring period to the solver's limit.
+# prescaler, the driver's input as its other load. One transient holds mc low up to the
+# first div edge, which gives the release count and latency, then raises mc 1.5 ring cycles
+# after that edge and lowers it 1.5 cycles after the second, which must give 17 and then
+# 16. The release at 1 ns gives the same first div edge, to 0.1 ps at tt, as one at 2.1 ns,
+# and that edge comes within two periods of the release. The source's period is exact, so
+# three periods give the ring period to the solver's limit.
+# The run pauses at the first step past the first div edge, takes the edge's time by the
+# interpolation that meas uses, sets mc's waveform and resumes, which leaves every edge
+# before mc rises as a run to that edge alone gives it. A meas during the pause spoils a
+# later one in ngspice 45 (a third rising edge read as the second), so all wait for the end.
+# ngspice logs a stale "Too many iterations without convergence" at the first pause.
 presc_deck() {
+  local vh
+  vh=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
   {
     deck_head "prescaler release and latency for the loop model"
+    echo ".param per=200p trel=1.0n"
     echo ".csparam vh={vdd/2}"
-    echo ".param per=200p trel=1.0n tm1=20n tm2=21n"
+    echo ".csparam vddc={vdd}"
+    echo ".csparam period={per}"
     echo "* the ring's output stage, the source's own load"
     echo "Cring in 0 5f"
     echo "Vclk src 0 PULSE(0 {vdd} 0 15p 15p {per/2-15p} {per})"
@@ -316,7 +341,7 @@ presc_deck() {
     logic_pin en "{vdd}"
     echo "Vrst rst_s 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)"
     echo "Rrst rst_s rst 2k"
-    echo "Vmc mc_s 0 PWL(0 0 {tm1} 0 {tm1+20p} {vdd} {tm2} {vdd} {tm2+20p} 0)"
+    echo "Vmc mc_s 0 PWL(0 0 20n 0 20.02n {vdd} 21n {vdd} 21.02n 0)"
     echo "Rmc mc_s mc 2k"
     echo "Xpresc clk mc en rst div cnt vdd 0 presc"
     echo "Xdrv clk clk_out en vdd 0 drv"
@@ -324,9 +349,31 @@ presc_deck() {
     echo "Cdiv div 0 3f"
     echo "Ccnt cnt 0 2f"
     echo ".control"
-    echo "let keep = vector(4)"
-    echo "tran 1p 1.8n 0 3.27p"
-    echo "if time[length(time)-1] lt 1.79n"
+    echo "stop when v(div) > $vh"
+    echo "tran 1p 20n 0 3.27p"
+    echo "let n = length(time)"
+    echo "if n lt 2 or time[n-1] lt 1.0n or time[n-1] gt 2.0n"
+    echo "  echo short_run no first div edge"
+    echo "  quit"
+    echo "end"
+    echo "let ta = time[n-2]"
+    echo "let tb = time[n-1]"
+    echo "let va = v(div)[n-2]"
+    echo "let vb = v(div)[n-1]"
+    echo "if va ge vh or vb lt vh"
+    echo "  echo short_run first div edge not bracketed"
+    echo "end"
+    echo "let tdiv = ta + (vh - va)*(tb - ta)/(vb - va)"
+    echo "let m1 = tdiv + 1.5*period"
+    echo "let m1e = m1 + 20p"
+    echo "let m2 = tdiv + 18.5*period"
+    echo "let m2e = m2 + 20p"
+    echo "let tstop = tdiv + 33.6*period"
+    echo "alter @vmc[pwl] = [ 0 0 \$&m1 0 \$&m1e \$&vddc \$&m2 \$&vddc \$&m2e 0 ]"
+    echo "delete all"
+    echo "stop when time > \$&tstop"
+    echo "resume"
+    echo "if time[length(time)-1] lt tstop"
     echo "  echo short_run"
     echo "end"
     echo "let c0 = -1"
@@ -336,25 +383,10 @@ presc_deck() {
     echo "meas tran c1 when v(clk)=vh rise=4 td=1.0n"
     echo "meas tran d1 when v(div)=vh rise=1 td=1.0n"
     echo "if c0 lt 0 or c1 lt 0 or d1 lt 0"
-    echo "  echo short_run prescaler first run"
+    echo "  echo short_run prescaler release"
     echo "end"
     echo "let tper = (c1 - c0)/3"
     echo "echo \"meas: presc_run1 1.0e-9 \$&c0 \$&tper \$&d1\""
-    echo "let keep[0] = d1 + 1.5*tper"
-    echo "let keep[1] = d1 + 18.5*tper"
-    echo "let keep[2] = d1 + 33.6*tper"
-    echo "let m1 = keep[0]"
-    echo "let m2 = keep[1]"
-    echo "let tstop = keep[2]"
-    echo "alterparam tm1 = \$&m1"
-    echo "alterparam tm2 = \$&m2"
-    echo "destroy all"
-    echo "reset"
-    echo "let tstop = keep[2]"
-    echo "tran 1p \$&tstop 0 3.27p"
-    echo "if time[length(time)-1] lt keep[2]*0.9999"
-    echo "  echo short_run"
-    echo "end"
     echo "let e1 = -1"
     echo "let e2 = -1"
     echo "let e3 = -1"
@@ -362,7 +394,7 @@ presc_deck() {
     echo "meas tran e2 when v(div)=vh rise=2 td=1.0n"
     echo "meas tran e3 when v(div)=vh rise=3 td=1.0n"
     echo "if e1 lt 0 or e2 lt 0 or e3 lt 0"
-    echo "  echo short_run prescaler second run"
+    echo "  echo short_run prescaler modulus"
     echo "end"
     echo "echo \"meas: presc_run2 1.5 \$&e1 \$&e2 \$&e3\""
     echo "echo deck_done"
@@ -388,7 +420,7 @@ ring_deck() {
   local segs
   segs=$(cat)
   {
-    deck_head "ring segments for the loop model"
+    deck_head "ring segments for the loop model" ring
     echo ".csparam vh={vdd/2}"
     logic_pin en "{vdd}"
     echo "Vvcal vcal_s 0 $vcal"
@@ -482,7 +514,7 @@ main() {
   presc_deck
   run_deck bias &
   local p1=$!
-  { run_deck pump && run_deck pchg && run_deck presc; } &
+  { run_deck pump && run_deck pchg && run_deck presc 2; } &
   local p2=$!
   wait $p1 || fail "bias deck failed"
 
