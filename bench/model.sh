@@ -61,9 +61,9 @@ logic_pwl() {
 # The bias block's operating point fails plain Newton and needs gmin stepping. Going there
 # at once, gmin falling by 2 a step, takes about half the iterations and gave the same
 # printed taps at every corner and temperature. The ring decks, with "ring" as the second
-# argument, keep the default, whose gmin stepping fails over to source stepping: another
-# path to the same operating point starts the ring at another phase, which moved the
-# one-period band counts by up to 0.3 %.
+# argument, keep the default path, whose gmin stepping fails over to source stepping.
+# Another path to the same operating point starts the ring at another phase, which moved
+# the one-period band counts by up to 0.3 % and relock_us by up to 21 %.
 deck_head() {
   echo "$1"
   echo ".include $header"
