@@ -394,3 +394,18 @@ throughout, took 15,111 and 14,391 steps at tt/−40 C and ss/125 C against 17,6
 CI's run of d3a352c, as the truncation error already held most steps under the bound, and ff/−40 C
 stopped on "timestep too small" at node en at 39.07 ns. The figures moved by at most 0.06 %.
 Not kept.
+
+**Model bench decks.** The bias, pump, precharge and prescaler decks now go straight to gmin
+stepping, the bias deck reads vcal at the mid tap from its code-64 run, the precharge deck steps
+at up to 200 ps, and the prescaler deck takes the release and the modulus in one transient that
+pauses after the first div edge. At the nine points (`signoff sim signoff/kayspreadsynth.toml
+model --corner C --at temp=T` at commit d3eec63) every printed figure equals CI's run of
+d3a352c, and the four changed decks took 365 CPU-seconds against 436 when run side by side with
+main's, about 9 s of the 110 to 145 s a point. Cuts to the ring and pump decks were dropped:
+source stepping first in the ring decks moved band counts by up to 0.3 % and relock_us by 21 % at
+ss/−40 C, a 0.6 ns pump settle moved the up current by up to 1.3 %, and a 2.5 ps pump step moved
+it by 0.3 to 0.7 %. With `params.txt` perturbed and the model alone rerun, 0.001 % of random
+error on the ring curves changed the worst case in 4 or 5 of 12 draws at tt/−40 C, ss/−40 C and
+ss/25 C, 0.01 % on all curves moved cold_lock_us by 4.3 % at tt/−40 C, and +1 ps of prescaler
+delay moved relock_us by 2.6 %. The lock times are worst cases over swept start conditions, so a
+harmless deck edit can move them by 5 to 20 %.
