@@ -246,11 +246,13 @@ easing a limit.
        behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
        in lock). The whole loop stays as ``make loop-settle``.
      - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run (390 cycles)
-       costs 27 to 29 CPU-minutes at tt and ss and 36 at ff (CI's run of commit d3a352c), not the
-       few minutes planned, because each forced step corner around a reference edge costs about
-       four steps (about 400 steps a cycle), and every way found of taking larger steps through
-       the transistor detector stopped ngspice or cost as much. CI's total, 256.9 CPU-minutes in
-       that run, stays over its 200 CPU-minute cap (``ci-cpu-budget`` in ``signoff/pending``).
+       costs 16 to 17 CPU-minutes at tt and ss and 19.5 at ff (CI's run of commit 63e0ff1), not
+       the few minutes planned: a Verilog-A step bound (``bench/step_guard.va``) holds the step
+       at 5 ps (4 ps at ff) around each reference edge, which halved the steps of the step
+       corners it replaced, and every way found of taking larger steps through the transistor
+       detector stopped ngspice or cost as much. CI's total, 208.5 CPU-minutes in that run with
+       other runs sharing the machine, stays over its 200 CPU-minute cap (``ci-cpu-budget`` in
+       ``signoff/pending``).
    * - F14
      - The trim range sat about 1.6 times too high.
      - blocking

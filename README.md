@@ -33,7 +33,8 @@ its bench measures on transistors at the same corner and temperature. Each names
 the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
 Ring and prescaler rows, transistors (`ring` and `presc` benches at −40 and 125 °C, from the CI
-sign-off run of commit d3a352c on a clean clone, which repeated CI's figures of commit 4ec7fd3). The
+sign-off run of commit 63e0ff1 on a clean clone, which repeated CI's figures of commits d3a352c and
+4ec7fd3). The
 curve, ripple and power figures came from the ring bench of CI's run of 4ec7fd3, whose runs for them
 now form `bench/ring_detail.sp` (`make ring-detail`, outside CI); that deck gave the same figures at
 all six points (`signoff sim bench/blocks.toml ring_detail` at each point, as `make ring-detail`
@@ -65,7 +66,7 @@ section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz
 and 10 GHz for the divide-by-2, and every point divided right.
 
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
-d3a352c, which repeated those of 4ec7fd3), with the worst case of each row over the target midway
+63e0ff1, which repeated those of d3a352c and 4ec7fd3), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 16 start phases:
 
 | figure | limit | tt | ss | ff |
@@ -91,26 +92,31 @@ for ten reference cycles started in lock, after the bias and pump have run for 2
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 1.31 | 25.6 | 1.04 | `loop` |
+| frequency error against the programmed ratio, ppm | at most 100 | 0.46 | 25.8 | 1.63 | `loop` |
 | start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.1 | `loop` |
-| phase error at the first comparison, degrees | | 29.3 | 29.6 | 29.2 | `loop` |
-| phase error at the end, degrees | | 2.09 | 2.14 | 2.13 | `loop` |
+| phase error at the first comparison, degrees | | 29.8 | 30.1 | 29.1 | `loop` |
+| phase error at the end, degrees | | 2.19 | 2.13 | 2.06 | `loop` |
 | div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 | `inlock` |
 | comparisons corrected with the wrong sign | 0 | 0 of 8 | 0 of 12 | 0 of 12 | `inlock` |
-| ring frequency over the cycle before the release, ppm | | −144 | +16 | −86 | `inlock` |
+| ring frequency over the cycle before the release, ppm | | −144 | +16 | −100 | `inlock` |
 | phase error at the first comparison, degrees | | 13.2 | 32.0 | 39.9 | `inlock` |
 | analog power with spread on, mW | at most 20 at tt | 2.71 | 1.90 | 4.23 | `inlock` |
 
-Every `loop` and `inlock` figure is from the CI sign-off run of commit d3a352c on a clean clone
-(`loop`: 158,339 and 158,235 steps and 29 and 27 CPU-minutes at tt and ss, 191,803 steps and 36
-CPU-minutes at ff; `inlock`: 19,679 to 27,075 steps and 12 to 17 CPU-minutes). The settling run
-steps at up to 200 ps between its step windows, and its corners are 8 ps apart at ff (10 ps at tt
-and ss); `doc/failures.md`, sections 9 and 10, give the runs behind both. The `inlock` figures equal
-those of CI's run of 4ec7fd3, as its deck did not change. CI's run of d3a352c took 4,468 s of wall
-time on 8 cores; the test's processes used 256.9 CPU-minutes of user and system time, and
-`.ci/run`'s table of bench figures summed 277.9, since the ring and prescaler decks count elapsed
-time and other runs shared the machine for its first 40 minutes. That is over the 150 aim and the
-200 cap (`ci-cpu-budget` in `signoff/pending`). The in-lock runs start at the lock frequency; at ss
+Every `loop` and `inlock` figure is from the CI sign-off run of commit 63e0ff1 on a clean clone
+(`loop`: 81,434, 81,397 and 97,198 steps and 17.0, 16.2 and 19.5 CPU-minutes at tt, ss and ff;
+`inlock`: 17,158, 16,615 and 22,905 steps and 11.9, 11.5 and 15.8 CPU-minutes). Both runs bound
+their time step with `bench/step_guard.va`, a Verilog-A module that OpenVAF compiles and ngspice
+loads through OSDI. The settling run steps at 5 ps (4 ps at ff) from 250 ps before to 800 ps after
+each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps between; the in-lock run
+steps at up to 50 ps between the logic's reset and its first write, and at 4 ps (3 ps at ff)
+elsewhere. `doc/failures.md`, sections 9 to 11, give the runs behind both. CI's run of 63e0ff1 took
+3,969 s of wall time on 8 cores; the test's processes used 208.5 CPU-minutes of user and system
+time, and `.ci/run`'s table of bench figures summed 243.8, since the ring and prescaler decks count
+elapsed time. Up to four design runs outside CI shared the machine for most of that run, and CPU
+time rises with the load: the in-lock runs at tt, ss and ff took 716, 689 and 948 CPU-seconds
+there, against 536, 505 and 658 in `signoff sim` runs of commit 6e8e81e with about four other runs
+beside them. That is over the 150 aim and the 200 cap (`ci-cpu-budget` in `signoff/pending`).
+The in-lock runs start at the lock frequency; at ss
 and ff the release's first div edge comes 32 and 40 degrees after the reference edge, and the loop
 pulls that in with the right sign in every cycle. The settling deck with the pump disabled ends at
 3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3

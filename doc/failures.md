@@ -409,3 +409,10 @@ error on the ring curves changed the worst case in 4 or 5 of 12 draws at tt/−4
 ss/25 C, 0.01 % on all curves moved cold_lock_us by 4.3 % at tt/−40 C, and +1 ps of prescaler
 delay moved relock_us by 2.6 %. The lock times are worst cases over swept start conditions, so a
 harmless deck edit can move them by 5 to 20 %.
+
+**CI's CPU count after the step bound.** CI's run of commit 63e0ff1 on a clean clone used 208.5
+CPU-minutes over every process of the test, against 256.9 for d3a352c, in 3,969 s of wall time,
+with every figure of the ring, prescaler and model benches unchanged. Up to four design runs
+shared the machine for most of it, and the in-lock runs there took 716, 689 and 948 CPU-seconds
+at tt, ss and ff against 536, 505 and 658 in `signoff sim` runs of commit 6e8e81e with about four
+other runs beside them, so the count is still over the 200 cap.
