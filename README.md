@@ -208,7 +208,7 @@ The folders are listed below.
 | `analog/` | one hand-written subcircuit a block, and `pll.sp`, which only connects them |
 | `rtl/` | `pll_ctrl` in SystemVerilog, and the wrapper for ngspice's d_cosim |
 | `model/` | the event-driven C++ loop model around the Verilated logic, and its measurements |
-| `bench/` | ngspice decks, their scripts, the loop runner and `loopmeas` |
+| `bench/` | ngspice decks, their scripts, the loop runner, `loopmeas` and the step bound `step_guard.va` |
 | `bench/standin/` | behavioural stand-ins used only to bring the first loop up, never in the IP |
 | `tests/` | own tests, the logic bench and reset test, planted faults (`cases/`, `faults/`) |
 | `signoff/` | sign-off configuration, the locked limits copy and `pending` |
