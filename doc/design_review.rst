@@ -151,8 +151,8 @@ easing a limit.
      - serious
      - The settling run starts at least 10 mV from the lock voltage with a 30 degree phase error
        and prints the final phase error.
-     - ``loop`` prints ``vstart_off_mv`` (10.4 to 11.0), ``phase0_deg`` (29.0 to 29.6) and
-       ``phase_end_deg``.
+     - ``loop`` prints ``vstart_off_mv`` (10.4 to 11.1), ``phase0_deg`` (29.1 to 30.1) and
+       ``phase_end_deg`` (2.06 to 2.19), transistors, CI's run of commit 63e0ff1.
        The settling deck at tt with the pump disabled (``tests/cases/loop_regs_pump_off.txt``,
        60 cycles) ends at 3,660 ppm with the deck of commit 4ec7fd3 (3,638 ppm on the first
        ring), and fails ``lock``. The planted fault ``updn_swapped`` is a sign-off fault entry on ``inlock_sign``;
