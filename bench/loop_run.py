@@ -353,6 +353,11 @@ def main():
     parser.add_argument("mode", choices=["loop", "inlock", "full"])
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--cycles", type=int, help="reference cycles after the release")
+    parser.add_argument("--release-edge", type=int,
+                        help="reference edge after which the sequencer itself releases the prescaler, "
+                             "for register files that start it through CTRL rather than TEST_CAL")
+    parser.add_argument("--show", type=int, default=0,
+                        help="in-lock runs: print the phase error, charge and sign of the first N comparisons")
     args = parser.parse_args()
 
     if args.corner:
@@ -381,7 +386,7 @@ def main():
     # Register writes, the prescaler released just after edge rel
     # ------------------------------------------------------------------------------------------
     cycles = args.cycles or {"loop": 390, "inlock": 11, "full": 250}[args.mode]
-    rel    = 11 if args.mode == "inlock" else 10
+    rel    = args.release_edge or (11 if args.mode == "inlock" else 10)
     vstart = fit["vlock"] - (0 if args.mode == "inlock" else VSTART)
     tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
     regs_default = "bench/inlock_regs.txt" if args.mode == "inlock" else "bench/loop_regs.txt"
@@ -390,7 +395,10 @@ def main():
                                                  EN_BIAS=EN_BIAS, EN_VCO=EN_VCO, EN_BUF=EN_BUF,
                                                  EN_PRESC=EN_PRESC, EN_CP=EN_CP, EN_PFD=EN_PFD,
                                                  EN_DRV=EN_DRV), folder, rel + cycles)
-    if writes.get(rel - 1, (None,))[0] != TEST_CAL:
+    if args.release_edge:
+        if any(addr == TEST_CAL for addr, _ in writes.values()) or max(writes) >= rel:
+            raise RunError(f"{regs_path} must leave the release after edge {rel} to the sequencer")
+    elif writes.get(rel - 1, (None,))[0] != TEST_CAL:
         raise RunError(f"{regs_path} does not release the prescaler after edge {rel}")
     logic = logic_netlist(folder, regs)
     trel  = (rel + 0.5) * TREF
@@ -451,7 +459,7 @@ def main():
     common = ["--fref", FREF, "--vdd", vdd, "--release", trel, "--until", tstop]
     if args.mode == "inlock":
         out = loopmeas(["inlock"] + common + ["--c1", filt["C1"] * cspread, "--c2", filt["C2"] * cspread,
-                                              folder / data])
+                                              "--show", args.show, folder / data])
         # ring frequency at the preset voltage, measured in this run before the release
         fpre = values(text, "fpreset")
         if fpre <= 0:

@@ -40,7 +40,8 @@ const char *const usage_text =
     "inlock\n"
     "  --c1 F --c2 F  filter capacitors, whose charge gives the pump's net correction (required)\n"
     "  --mc-sample N  ring cycles after div's edge at which the prescaler takes mc (default 6)\n"
-    "  --sign-min D   least phase error in degrees whose correction sign is checked (default 3)\n";
+    "  --sign-min D   least phase error in degrees whose correction sign is checked (default 3)\n"
+    "  --show N       print the phase error, net pump charge and sign of the first N comparisons\n";
 
 struct Options {
   std::string mode;
@@ -50,6 +51,7 @@ struct Options {
   int         window = 96;
   double      phase_scale = 0;
   double      c1 = 0, c2 = 0, mc_sample = 6, sign_min = 3;
+  int         show = 0;
 };
 
 // A failure of the input or the measurement, reported on stderr with no figure printed.
@@ -98,7 +100,11 @@ Options parse_options(int argc, char **argv)
     else if (arg == "--c2")          opt.c2          = value();
     else if (arg == "--mc-sample")   opt.mc_sample   = value();
     else if (arg == "--sign-min")    opt.sign_min    = value();
-    else if (arg == "--window") {
+    else if (arg == "--show") {
+      const double n = value();
+      if (n < 0 || n > 100 || n != std::floor(n)) throw MeasError("--show must be a whole number from 0 to 100");
+      opt.show = static_cast<int>(n);
+    } else if (arg == "--window") {
       const double n = value();
       if (n < 3 || n > 100000 || n != std::floor(n))
         throw MeasError("--window must be a whole number from 3 to 100000");
@@ -244,10 +250,10 @@ double mean_value(const Trace &tr, size_t k, double t0, double t1)
   return area / (t1 - t0);
 }
 
-void print(const char *name, double value)
+void print(const std::string &name, double value)
 {
-  if (!std::isfinite(value)) throw MeasError(std::string(name) + " is not finite");
-  std::printf("%s = %.9g\n", name, value);
+  if (!std::isfinite(value)) throw MeasError(name + " is not finite");
+  std::printf("%s = %.9g\n", name.c_str(), value);
 }
 
 // phase of each div edge against the nearest reference edge, in degrees, div late positive
@@ -410,19 +416,34 @@ int inlock(const Options &opt)
   }
 
   // net pump charge of each comparison from the filter's two capacitors
-  const auto comp = comparisons(ref, div, opt.release, tref);
-  int        sign_errors = 0, signed_count = 0;
-  for (const auto &c : comp) {
-    if (std::fabs(c.deg) < opt.sign_min) continue;
+  const auto comp   = comparisons(ref, div, opt.release, tref);
+  auto       charge = [&](const Comparison &c) -> double {
     const double t0 = std::fmin(c.ref, c.div) - tref / 4;
     const double t1 = std::fmax(c.ref, c.div) + tref / 4;
-    if (t1 > tr.t.back()) continue;
-    const double q = opt.c1 * (value_at(tr, C1, t1) - value_at(tr, C1, t0)) +
-                     opt.c2 * (value_at(tr, VCTRL, t1) - value_at(tr, VCTRL, t0));
+    if (t1 > tr.t.back()) return NAN;
+    return opt.c1 * (value_at(tr, C1, t1) - value_at(tr, C1, t0)) +
+           opt.c2 * (value_at(tr, VCTRL, t1) - value_at(tr, VCTRL, t0));
+  };
+  int sign_errors = 0, signed_count = 0;
+  for (const auto &c : comp) {
+    if (std::fabs(c.deg) < opt.sign_min) continue;
+    const double q = charge(c);
+    if (std::isnan(q)) continue;
     ++signed_count;
     if (q * c.deg <= 0) ++sign_errors;
   }
   if (signed_count == 0) throw MeasError("no comparison with a phase error to check the sign of");
+
+  // first comparisons one by one; sign 1 is a correction toward lock, 0 below --sign-min
+  if (static_cast<size_t>(opt.show) > comp.size()) throw MeasError("fewer comparisons than --show asks for");
+  for (int k = 0; k < opt.show; ++k) {
+    const double q = charge(comp[k]);
+    if (std::isnan(q)) throw MeasError("a shown comparison runs past the end of the file");
+    const std::string name = "comparison" + std::to_string(k + 1);
+    print(name + "_deg", comp[k].deg);
+    print(name + "_fc", q * 1e15);
+    print(name + "_sign", std::fabs(comp[k].deg) < opt.sign_min ? 0 : (q * comp[k].deg > 0 ? 1 : -1));
+  }
 
   // power over whole div cycles
   const double power = mean_value(tr, POWER, div.front(), div.back()) * 1e3;

@@ -521,6 +521,42 @@ void inlock_cases()
   // comparison 1 is late, 3 early, and 4 (1 degree) and 11 (-2 degrees) are too small to judge
   signed_case("corrections against the phase's sign, both ways", {1, 2, 4, 11}, 2);
 
+  // the first five comparisons one by one, with 1 and 2 against the phase's sign
+  {
+    Case   c{"first comparisons shown with charge and sign"};
+    Inlock s(plus16(pattern(20)), pattern(20));
+    std::vector<double> d;
+    for (size_t j = 0; j < degrees.size(); ++j) {
+      const double r  = (9 + j + 0.5) * kTref;
+      const double dv = r + degrees[j] / 360 * kTref;
+      d.push_back(dv);
+      const bool flip = j == 1 || j == 2;
+      s.charge_t.push_back(std::max(r, dv) + 0.1e-9);
+      const double q  = (j + 1.0) * 1e-15;
+      s.charge_q.push_back((degrees[j] > 0) != flip ? q : -q);
+    }
+    s.div = clock_at(d, 20e-12, 1.2e-9);
+    const std::string file = s.file("show");
+    Run r = run(opts + " --show 5 '" + file + "'");
+    c.near(r, "comparison1_deg", 20, 1e-6);
+    c.near(r, "comparison1_fc", 1, 1e-6);
+    c.near(r, "comparison1_sign", 1, 0);
+    c.near(r, "comparison2_deg", -12, 1e-6);
+    c.near(r, "comparison2_fc", 2, 1e-6);
+    c.near(r, "comparison2_sign", -1, 0);
+    c.near(r, "comparison3_fc", -3, 1e-6);
+    c.near(r, "comparison3_sign", -1, 0);
+    c.near(r, "comparison4_deg", -6, 1e-6);
+    c.near(r, "comparison4_fc", -4, 1e-6);
+    c.near(r, "comparison4_sign", 1, 0);
+    c.near(r, "comparison5_deg", 1, 1e-6);
+    c.near(r, "comparison5_sign", 0, 0);
+    c.near(r, "sign_errors", 2, 0);
+    c.done();
+    check_rejected("more comparisons shown than the run holds", opts + " --show 13 '" + file + "'");
+    check_rejected("a garbled --show", opts + " --show 2.5 '" + file + "'");
+  }
+
   {
     // div edges exactly on the reference edges: no comparison to judge a sign by
     Inlock s(plus16(pattern(20)), pattern(20));
