@@ -267,6 +267,95 @@ pump_deck() {
   } > pump.sp
 }
 
+# Output limits of the pump at trim code 7, whose largest current needs the most headroom.
+# The detector drives the pump, fed by the bias block, into the filter, whose vctrl a source
+# holds at a series of levels. Each measured level ends with three 0.8 ns cycles, ref 300 ps
+# ahead, div 300 ps ahead and both together, which give the up and down currents at that
+# vctrl as in the pump deck; the cycles before them have ref and div together. Each of the two
+# decks starts at 0.35 V, its operating point's level, for the mid-window currents, then
+# steps 25 mV at a time, the up deck to the supply and the down deck to 0 V. After a step
+# the replica amplifier takes about 15 ns to settle at mid-window, but near the up source's
+# limit it is saturated and settles within two cycles. A step from the supply straight to
+# 0.15 V upset the down currents by 10 %, hence the two decks.
+limit_segments() {
+  awk -v vdd="$vdd" -v side=$1 'BEGIN {
+    print "0.350 1 1"
+    if (side == "up") {
+      print "0.450 3 0"
+      for (k = 5; k >= 0; k--) printf "%.4f 2 1\n", vdd - 0.025 * k
+    } else {
+      print "0.250 3 0"
+      print "0.150 3 1"
+      for (v = 0.125; v > -0.001; v -= 0.025) printf "%.4f 1 1\n", v
+    }
+  }'
+}
+
+limit_deck() {
+  local side=$1 edges
+  edges=$(limit_segments $side | awk '{
+    n = $2 + 3 * $3
+    for (j = 1; j <= n; j++) {
+      t = 1e-9 + c * 0.8e-9
+      c++
+      k = j - $2
+      r = ($3 && k == 2) ? 0.3e-9 : 0
+      d = ($3 && k == 1) ? 0.3e-9 : 0
+      printf "%s %d %.6g %.6g %.6g %d\n", $1, $3 ? k + 1 : 0, t, t + 0.1e-9 + r, t + 0.1e-9 + d, j == 1
+    }
+  }')
+  {
+    deck_head "pump output limits for the loop model"
+    echo ".csparam vh={vdd/2}"
+    logic_pin en_bias "{vdd}"
+    for b in 6 5 4 3 2 1 0; do
+      [ $b = 6 ] && logic_pin vsel$b "{vdd}" || logic_pin vsel$b 0
+    done
+    logic_pin csel1 0
+    logic_pin csel0 "{vdd}"
+    logic_pin pchg 0
+    logic_pin en_cp "{vdd}"
+    for bit in 2 1 0; do logic_pin trim$bit "{vdd}"; done
+    printf "0 0\n0.5e-9 1\n" | logic_pwl en_pfd
+    { echo "0 0"; echo "$edges" | awk '{ print $4, 1; print $3 + 0.55e-9, 0 }'; } | logic_pwl ref
+    { echo "0 0"; echo "$edges" | awk '{ print $5, 1; print $3 + 0.55e-9, 0 }'; } | logic_pwl div
+    echo "$edges" | awk '
+      $6 == 1 { n++; t[n] = $3; v[n] = $1 }
+      END {
+        line = "Vfc vctrl 0 PWL(0 " v[1]
+        for (i = 2; i <= n; i++) line = line " " t[i] " " v[i-1] " " t[i] + 20e-12 " " v[i]
+        print line ")"
+      }'
+    echo "Xbias en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0 bias"
+    echo "Xpfd ref div up upb dn dnb en_pfd vdd 0 pfd"
+    echo "Xcp up upb dn dnb trim2 trim1 trim0 ibias cpo en_cp vdd 0 cp"
+    echo "Vam cpo vctrl 0"
+    echo "Xlpf vctrl vpre pchg vdd 0 lpf"
+    echo "Cvcal vcal 0 2f"
+    local tstop
+    tstop=$(echo "$edges" | awk 'END { printf "%.6g", $3 + 0.8e-9 }')
+    echo ".control"
+    echo "tran 1p $tstop 0 5p"
+    echo "if time[length(time)-1] lt $tstop*0.9999"
+    echo "  echo short_run"
+    echo "end"
+    echo "$edges" | awk -v side=$side '$2 >= 2 {
+      t = $3
+      print "let q = 0"
+      print "let wu = -1"
+      print "let wd = -1"
+      printf "meas tran q integ i(vam) from=%.6g to=%.6g\n", t, t + 0.8e-9
+      printf "meas tran wu trig v(up) val=vh rise=1 td=%.6g targ v(up) val=vh fall=1 td=%.6g\n", t, t
+      printf "meas tran wd trig v(dn) val=vh rise=1 td=%.6g targ v(dn) val=vh fall=1 td=%.6g\n", t, t
+      printf "if wu le 0 or wd le 0 or wu gt 0.8e-9 or wd gt 0.8e-9\n  echo short_run pulse widths\nend\n"
+      printf "echo \"meas: limit_%s %s %d $&q $&wu $&wd\"\n", side, $1, $2
+    }'
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > limit_$side.sp
+}
+
 # The filter starts at 0 V and precharges to tap 64 from 0.5 ns, with the pump idle on it.
 # The residual 10, 20 and 40 ns after that gives the precharge's time constant. Steps of up
 # to 200 ps give the time constant within 0.03 % of 50 ps steps at every corner.
@@ -513,9 +602,12 @@ main() {
   pump_deck
   pchg_deck
   presc_deck
+  limit_deck up
+  limit_deck down
   run_deck bias &
   local p1=$!
-  { run_deck pump && run_deck pchg && run_deck presc 2; } &
+  { run_deck pump && run_deck pchg && run_deck presc 2 && run_deck limit_up &&
+    run_deck limit_down; } &
   local p2=$!
   wait $p1 || fail "bias deck failed"
 
@@ -548,12 +640,13 @@ main() {
     ring_deck ring_curve curve "$vcal_mid" "$rvcal" ring
   run_deck ring_curve &
   local p5=$!
-  wait $p2 || fail "pump, precharge or prescaler deck failed"
+  wait $p2 || fail "pump, precharge, prescaler or pump limit deck failed"
   wait $p5 || fail "ring curve deck failed"
 
   # block parameters and the model
   local blocks
-  cat bias.log pump.log pchg.log presc.log ring_search.log ring_curve.log |
+  cat bias.log pump.log pchg.log presc.log limit_up.log limit_down.log ring_search.log \
+    ring_curve.log |
     sed -n 's/^meas: //p' > measured.txt
   blocks=$(git -C "$root" log -1 --format=%h -- analog 2> /dev/null || true)
   if [ -n "$(git -C "$root" status --porcelain -- analog 2> /dev/null)" ]; then

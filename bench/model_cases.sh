@@ -2,8 +2,9 @@
 # ------------------------------------------------------------------------------------------
 # model_cases.sh : block parameter files for the logic bench
 # ------------------------------------------------------------------------------------------
-# Runs the model bench at each corner's own temperature, one run at a time, and keeps the
-# block parameters it measured as tests/cases/params_CORNER.txt.
+# Runs the model bench at each corner's own temperature, one run at a time, each in its own
+# folder build/model_cases/CORNER, and keeps the block parameters it measured as
+# tests/cases/params_CORNER.txt.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -14,11 +15,14 @@ for run in "tt 25" "ss 125" "ff -40"; do
   log=build/model_cases_$corner.log
   mkdir -p build
   stamp=build/model_cases_$corner.stamp
+  out=build/model_cases/$corner
   touch "$stamp"
-  signoff sim signoff/kayspreadsynth.toml model --corner "$corner" --at temp="$temp" > "$log" 2>&1 || true
+  rm -rf "$out"
+  signoff sim signoff/kayspreadsynth.toml model --corner "$corner" --at temp="$temp" \
+    --out "$out" > "$log" 2>&1 || true
   found=
   for name in "${corner}_temp_${temp}" "${corner}_temp_${temp}.0"; do
-    candidate=build/signoff/kayspreadsynth.sim.model/spec/model/$name/params.txt
+    candidate=$out/spec/model/$name/params.txt
     if [ -s "$candidate" ] && [ "$candidate" -nt "$stamp" ]; then
       found=$candidate
     fi

@@ -185,6 +185,9 @@ void BlockParams::check() const
   positive(c2, "c2");
   positive(r_pchg1, "r_pchg1");
   positive(r_pchg2, "r_pchg2");
+  if (!std::isfinite(vctrl_min) || !std::isfinite(vctrl_max) || vctrl_min < 0 ||
+      !(vctrl_max > vctrl_min) || vctrl_max > vdd)
+    throw std::runtime_error("parameters vctrl_min and vctrl_max must lie in order within 0 to vdd");
   positive(pfd_reset_delay, "pfd_reset_delay");
   positive(presc_latency, "presc_latency");
   positive(mc_sample_cycles, "mc_sample_cycles");
@@ -256,6 +259,8 @@ BlockParams BlockParams::parse(const std::string &text, const std::string &origi
   p.c2               = scalar("c2");
   p.r_pchg1          = scalar("r_pchg1");
   p.r_pchg2          = scalar("r_pchg2");
+  p.vctrl_min        = scalar("vctrl_min");
+  p.vctrl_max        = scalar("vctrl_max");
   p.pfd_reset_delay  = scalar("pfd_reset_delay");
   p.presc_latency    = scalar("presc_latency");
   p.mc_sample_cycles = scalar("mc_sample_cycles");
@@ -315,6 +320,8 @@ std::string BlockParams::format() const
   line("c2", c2);
   line("r_pchg1", r_pchg1);
   line("r_pchg2", r_pchg2);
+  line("vctrl_min", vctrl_min);
+  line("vctrl_max", vctrl_max);
   line("pfd_reset_delay", pfd_reset_delay);
   line("presc_latency", presc_latency);
   line("presc_first", presc_first);

@@ -27,6 +27,9 @@ const double kTapCheck  = 0.5;
 // The second prescaler run must give 17 and then 16 periods, within this many periods
 const double kModulusSlack = 0.2;
 
+// The limit decks' mid-window level
+const double kLimitMid = 0.35;
+
 // Both prescaler runs must put the first div edge within this many periods of each other
 const double kEdgeSlack = 0.05;
 
@@ -58,6 +61,14 @@ double precharge_tau(double step, double residual, double time)
 
 PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3])
 {
+  PumpFit fit = pump_solve(q, wu, wd);
+  if (!(fit.i_up > 0) || !(fit.i_dn > 0))
+    throw std::runtime_error("pump fit gave a current that is not positive");
+  return fit;
+}
+
+PumpFit pump_solve(const double q[3], const double wu[3], const double wd[3])
+{
   // q = i_up wu - i_dn wd + q0, three cycles, Cramer's rule
   double a[3][3], det = 0;
   for (int i = 0; i < 3; ++i) {
@@ -85,9 +96,27 @@ PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3])
   fit.i_up   = x[0];
   fit.i_dn   = x[1];
   fit.charge = x[2];
-  if (!(fit.i_up > 0) || !(fit.i_dn > 0))
-    throw std::runtime_error("pump fit gave a current that is not positive");
   return fit;
+}
+
+double pump_limit(const std::vector<double> &v, const std::vector<double> &i, double mid, bool up)
+{
+  if (v.size() != i.size() || v.size() < 2) throw std::runtime_error("pump limit needs levels");
+  size_t m = v.size();
+  for (size_t k = 0; k < v.size(); ++k) {
+    if (k > 0 && !(v[k] > v[k - 1])) throw std::runtime_error("pump limit levels not ascending");
+    if (v[k] == mid) m = k;
+  }
+  if (m == v.size()) throw std::runtime_error("pump limit levels lack the mid-window level");
+  if (!(i[m] > 0)) throw std::runtime_error("pump current at mid-window not positive");
+  double half = 0.5 * i[m];
+  int    step = up ? 1 : -1;
+  for (long k = static_cast<long>(m) + step; k >= 0 && k < static_cast<long>(v.size()); k += step) {
+    size_t a = static_cast<size_t>(k - step), b = static_cast<size_t>(k);
+    if (i[b] < half) return v[a] + (v[b] - v[a]) * (i[a] - half) / (i[a] - i[b]);
+  }
+  throw std::runtime_error(std::string("pump current never falls to half ") +
+                           (up ? "above" : "below") + " mid-window");
 }
 
 PrescalerFit prescaler_fit(double first_clk, double period, double d1)
@@ -204,6 +233,29 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
   }
   if (equal == 0) throw std::runtime_error("no pulse cycle with ref and div together");
   p.pfd_reset_delay = width / equal;
+
+  // output limits, up current from the up deck and down current from the down deck
+  for (bool up : {true, false}) {
+    std::map<double, std::vector<std::vector<double>>> levels;
+    for (const auto &r : table(up ? "limit_up" : "limit_down", 5)) levels[r[0]].push_back(r);
+    std::vector<double> v, i;
+    for (auto &l : levels) {
+      std::sort(l.second.begin(), l.second.end(),
+                [](const std::vector<double> &a, const std::vector<double> &b) { return a[1] < b[1]; });
+      if (l.second.size() != 3 || l.second[0][1] != 2 || l.second[1][1] != 3 || l.second[2][1] != 4)
+        throw std::runtime_error("pump limit level needs cycles 2, 3 and 4 once each");
+      double q[3], wu[3], wd[3];
+      for (int k = 0; k < 3; ++k) {
+        q[k]  = l.second[k][2];
+        wu[k] = l.second[k][3];
+        wd[k] = l.second[k][4];
+      }
+      PumpFit fit = pump_solve(q, wu, wd);
+      v.push_back(l.first);
+      i.push_back(up ? fit.i_up : fit.i_dn);
+    }
+    (up ? p.vctrl_max : p.vctrl_min) = pump_limit(v, i, kLimitMid, up);
+  }
 
   // prescaler
   std::vector<double> r1 = single("presc_run1", 4);

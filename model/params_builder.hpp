@@ -4,6 +4,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "pll_model.hpp"
 
@@ -21,6 +22,14 @@ struct PumpFit {
 };
 PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3]);
 
+// The same fit with no sign check, for a pump driven past its limits
+PumpFit pump_solve(const double q[3], const double wu[3], const double wd[3]);
+
+// Output limit from currents at ascending vctrl levels: the level, linear between two
+// levels, where the current has fallen to half its value at `mid`, searching up from mid
+// (up = true) or down. Throws when the levels never reach half or lack mid.
+double pump_limit(const std::vector<double> &v, const std::vector<double> &i, double mid, bool up);
+
 // Prescaler numbers from the first div edge after a release
 struct PrescalerFit {
   int    first   = 0;    // ring edges from release to the edge that gives d1
@@ -29,7 +38,8 @@ struct PrescalerFit {
 PrescalerFit prescaler_fit(double first_clk, double period, double d1);
 
 // Lines "vpre_code K V" (codes 0, each single bit, 3 and 96), "vcal K V", "vcal_res R", "filter R CTOT C2", "pchg_residual T V VFIN",
-// "pulse CODE CYCLE Q WU WD" (three cycles a code), "presc_run1 TREL C0 T D1 D2",
+// "pulse CODE CYCLE Q WU WD" (three cycles a code), "limit_up V CYCLE Q WU WD" and
+// "limit_down V CYCLE Q WU WD" (three cycles a level), "presc_run1 TREL C0 T D1 D2",
 // "presc_run2 CYCLES E1 E2 E3", "ring BAND V F" (mid tap) and "curve BAND V F". Throws on a missing, repeated or
 // garbled figure, or on a prescaler that does not divide by 16 and 17 as driven.
 BlockParams build_params(const std::string &text, const std::string &source, double fref,

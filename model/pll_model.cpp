@@ -21,6 +21,9 @@ const double kNever = std::numeric_limits<double>::infinity();
 // Longest span of one Gauss-Legendre rule in the phase integral
 const double kGaussSpan = 0.25e-9;
 
+// vctrl this close to a pump limit counts as at it, V
+const double kClampTol = 1e-9;
+
 // Modulator constants of the register map
 const double   kFracTop   = 11184811.0;
 const double   kFracScale = 16777216.0;
@@ -58,6 +61,14 @@ struct PllModel::Impl {
   bool   pchg_on = false;
   double lam1 = 0, lam2 = 0;
   double p1y2 = 0, p1y1 = 0, p2y2 = 0, p2y1 = 0;
+
+  // pump at an output limit: vctrl held at vlim, C1 relaxing to x1_end, the pump giving
+  // the current that holds vctrl while that stays within its own
+  int    clamp    = 0;                 // +1 at the upper limit, -1 at the lower, 0 free
+  bool   unclamp  = false;             // next anchor leaves the limit
+  double vlim     = 0;
+  double x1_end   = 0, tau_c = 0;
+  double hold_a   = 0;                 // holding current is hold_a - x1 / R
 
   // ring
   double  phase       = 0;
@@ -124,16 +135,72 @@ struct PllModel::Impl {
     p1y1 = (a21 * y2 + (a22 - lam2) * y1) / (lam1 - lam2);
     p2y2 = y2 - p1y2;
     p2y1 = y1 - p1y1;
+
+    // The pump holds vctrl at a limit while the current that takes is within its own,
+    // which is y2 >= 0 at the upper limit and y2 <= 0 at the lower.
+    int side = pump_i > 0 ? 1 : (pump_i < 0 ? -1 : 0);
+    double lim = side > 0 ? p.vctrl_max : p.vctrl_min;
+    clamp = 0;
+    if (side != 0 && !unclamp && side * (x2 - lim) >= -kClampTol && side * y2 >= 0) {
+      if (std::fabs(x2 - lim) <= kClampTol) x2 = lim;
+      clamp  = side;
+      vlim   = x2;
+      tau_c  = c1 / (1 / r + g1);
+      x1_end = (vlim / r + g1 * pchg_v) * tau_c / c1;
+      hold_a = vlim / r + g2 * (vlim - pchg_v);
+    }
+    unclamp = false;
   }
 
   double v2_at(double tau) const
   {
+    if (clamp) return vlim;
     return x2 + tau * (phi1(lam1 * tau) * p1y2 + phi1(lam2 * tau) * p2y2);
   }
 
   double v1_at(double tau) const
   {
+    if (clamp) return x1_end + (x1 - x1_end) * std::exp(-tau / tau_c);
     return x1 + tau * (phi1(lam1 * tau) * p1y1 + phi1(lam2 * tau) * p2y1);
+  }
+
+  // Time within (0, horizon] at which the free vctrl reaches the limit the pump drives it
+  // to, or at which the pump can no longer hold it there; kNever if neither comes.
+  double limit_event(double horizon) const
+  {
+    if (horizon <= 0) return kNever;
+    if (clamp) {
+      // holding current, monotonic as C1 relaxes, reaching the pump's own
+      double x1_at = (hold_a - pump_i) * p.r_filter;
+      double from = x1 - x1_end, to = x1_at - x1_end;
+      if (from == 0 || to / from <= 0 || to / from >= 1) return kNever;
+      double tau = -tau_c * std::log(to / from);
+      return tau <= horizon ? tau : kNever;
+    }
+    int side = pump_i > 0 ? 1 : (pump_i < 0 ? -1 : 0);
+    if (side == 0) return kNever;
+    double lim = side > 0 ? p.vctrl_max : p.vctrl_min;
+    auto gap = [&](double tau) { return side * (v2_at(tau) - lim); };
+    // vctrl is a constant and two exponentials, so it turns at most once
+    std::vector<double> ends{0};
+    if (p1y2 != 0 && lam1 != lam2) {
+      double ratio = -p2y2 / p1y2;
+      if (ratio > 0) {
+        double tau = std::log(ratio) / (lam1 - lam2);
+        if (tau > 0 && tau < horizon) ends.push_back(tau);
+      }
+    }
+    ends.push_back(horizon);
+    for (size_t k = 0; k + 1 < ends.size(); ++k) {
+      double a = ends[k], b = ends[k + 1];
+      if (!(gap(a) < 0) || gap(b) < 0) continue;
+      for (int it = 0; it < 60 && b - a > 1e-16; ++it) {
+        double c = 0.5 * (a + b);
+        (gap(c) < 0 ? a : b) = c;
+      }
+      return b;
+    }
+    return kNever;
   }
 
   // ----------------------------------------------------------------------------------------
@@ -421,7 +488,7 @@ struct PllModel::Impl {
 
   void run_until(double t_end)
   {
-    enum { kEnd, kRef, kReset, kTimed, kRing, kIdealDiv } kind;
+    enum { kEnd, kRef, kReset, kTimed, kRing, kIdealDiv, kLimit } kind;
     for (;;) {
       double tn = t_end, target = NAN;
       kind      = kEnd;
@@ -447,9 +514,22 @@ struct PllModel::Impl {
           }
         }
       }
+      double tl = limit_event(tn - t);
+      if (tl != kNever && t + tl < tn) {
+        tn     = t + tl;
+        kind   = kLimit;
+        target = NAN;
+      }
+      int held = clamp;
       advance(tn, target);
       switch (kind) {
         case kEnd:   return;
+        case kLimit:
+          if (held) {
+            unclamp = true;
+            anchor();
+          }
+          break;
         case kRef:   ref_edge(); break;
         case kReset:
           up = dn     = false;

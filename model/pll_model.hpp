@@ -51,11 +51,13 @@ struct BlockParams {
   std::array<double, 8>     i_up{};       // pump up current per trim code
   std::array<double, 8>     i_dn{};       // pump down current per trim code
 
-  double r_filter = 0;
-  double c1       = 0;
-  double c2       = 0;
-  double r_pchg1  = 0;                    // precharge path resistance onto C1
-  double r_pchg2  = 0;                    // precharge path resistance onto vctrl
+  double r_filter  = 0;
+  double c1        = 0;
+  double c2        = 0;
+  double r_pchg1   = 0;                   // precharge path resistance onto C1
+  double r_pchg2   = 0;                   // precharge path resistance onto vctrl
+  double vctrl_min = 0;                   // pump's output limits, where its current has
+  double vctrl_max = 0;                   // fallen to half the mid-window value
 
   double pfd_reset_delay   = 0;           // up and dn overlap at each comparison
   double presc_latency     = 0;           // ring edge to div rising edge

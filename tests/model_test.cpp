@@ -282,7 +282,8 @@ std::string params_text(int first_band_points)
   std::ostringstream t;
   t.precision(10);
   t << "source = test\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\nc1 = 120e-12\nc2 = 6e-12\n"
-    << "r_pchg1 = 300\nr_pchg2 = 6000\npfd_reset_delay = 40e-12\npresc_latency = 60e-12\n"
+    << "r_pchg1 = 300\nr_pchg2 = 6000\nvctrl_min = 0.06\nvctrl_max = 0.62\n"
+    << "pfd_reset_delay = 40e-12\npresc_latency = 60e-12\n"
     << "presc_first = 17\nmc_sample_cycles = 6.5\nvcal_low = 0.2\nvcal_mid = 0.35\n"
     << "vcal_high = 0.5\n";
   for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
@@ -330,6 +331,11 @@ void test_params()
     return t.erase(a, b - a + 1);
   };
   expect_throw([&] { BlockParams::parse(without("c2"), "t"); }, "missing C2 fails");
+  expect_throw([&] { BlockParams::parse(without("vctrl_max"), "t"); }, "missing limit fails");
+  expect_near(back.vctrl_max, 0.62, 1e-12, "round trip limit");
+  std::string crossed = good;
+  crossed.replace(crossed.find("vctrl_min = 0.06"), 16, "vctrl_min = 0.70");
+  expect_throw([&] { BlockParams::parse(crossed, "t"); }, "limits out of order fail");
   expect_throw([&] { BlockParams::parse(without("i_up_5"), "t"); }, "missing pump code fails");
   expect_throw([&] { BlockParams::parse(without("ring_09"), "t"); }, "missing band fails");
   std::string garbled = good;
@@ -392,6 +398,16 @@ void test_fits()
   for (int i = 0; i < 3; ++i) qn[i] = -60e-6 * wu[i] - 50e-6 * wd[i];
   expect_throw([&] { pump_fit(qn, wu, wd); }, "negative pump current fails");
 
+  // limits: half of 60 uA lies a quarter of the way from 0.60 to 0.625 V, and from 0.075
+  // down to 0.05 V
+  std::vector<double> lv{0.025, 0.05, 0.075, 0.35, 0.575, 0.6, 0.625, 0.65};
+  std::vector<double> li{10e-6, 20e-6, 40e-6, 60e-6, 59e-6, 34e-6, 10e-6, 2e-6};
+  expect_near(pump_limit(lv, li, 0.35, true), 0.60 + 0.025 * 4.0 / 24.0, 1e-9, "pump upper limit");
+  expect_near(pump_limit(lv, li, 0.35, false), 0.075 - 0.025 * 0.5, 1e-9, "pump lower limit");
+  std::vector<double> flat(lv.size(), 60e-6);
+  expect_throw([&] { pump_limit(lv, flat, 0.35, true); }, "limit never reached fails");
+  expect_throw([&] { pump_limit(lv, li, 0.30, true); }, "limit without mid level fails");
+
   PrescalerFit pf = prescaler_fit(1.0e-9, 0.2e-9, 1.49e-9);
   expect(pf.first == 3, "prescaler first edge", std::to_string(pf.first));
   expect_near(pf.latency, 0.09e-9, 1e-6, "prescaler latency");
@@ -418,6 +434,21 @@ std::string measured_text()
       t << "pulse " << k << " " << j + 2 << " " << iu * wu[j] - id * wd[j] << " " << wu[j] << " "
         << wd[j] << "\n";
   }
+  // limit levels: up current 60 uA falling past 0.6 V, down current 58 uA below 0.1 V
+  auto limit_rows = [&](const char *side, double v, double iu, double id) {
+    double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12};
+    for (int j = 0; j < 3; ++j)
+      t << side << " " << v << " " << j + 2 << " " << iu * wu[j] - id * wd[j] + 1e-16 << " "
+        << wu[j] << " " << wd[j] << "\n";
+  };
+  for (double v : {0.35, 0.575, 0.6, 0.625, 0.65}) {
+    double iu = v < 0.59 ? 60e-6 : (v < 0.61 ? 40e-6 : (v < 0.63 ? 20e-6 : 0.0));
+    limit_rows("limit_up", v, iu, 58e-6);
+  }
+  for (double v : {0.35, 0.1, 0.075, 0.05, 0.0}) {
+    double id = v > 0.09 ? 58e-6 : (v > 0.06 ? 38e-6 : (v > 0.01 ? 20e-6 : 0.0));
+    limit_rows("limit_down", v, 60e-6, id);
+  }
   t << "presc_run1 2.1e-9 2.2e-9 2e-10 2.29e-9\n";
   t << "presc_run2 1.5 2.29e-9 5.69e-9 8.89e-9\n";
   for (int b = 0; b < 16; ++b) t << "ring " << b << " 0.35 " << 3.6e9 * std::pow(1.06, b) << "\n";
@@ -439,6 +470,8 @@ void test_build()
   expect_near(p.i_dn[0], 0.98 * 40e-6, 1e-6, "pump down from pulses");
   expect_near(p.pfd_reset_delay, 0.5 * (61e-12 + 68e-12), 1e-9, "reset delay");
   expect(p.presc_first == 1, "prescaler release count");
+  expect_near(p.vctrl_max, 0.6 + 0.025 * 10.0 / 20.0, 1e-6, "upper limit from its deck");
+  expect_near(p.vctrl_min, 0.05 + 0.025 * 9.0 / 18.0, 1e-6, "lower limit from its deck");
   expect(p.ring[9].vctrl.size() == 7 && p.ring[8].vctrl.size() == 1, "curve replaces mid point");
   expect_near(p.ring_slope(9, 0.35), 3.6e9 * std::pow(1.06, 9) * 0.5, 1e-6, "curve slope");
 
@@ -452,6 +485,10 @@ void test_build()
   expect_throw([&] { build_params(drop("vpre_code 96"), "t", 300e6, 0.7); },
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
+  expect_throw([&] { build_params(drop("limit_up 0.6 3"), "t", 300e6, 0.7); },
+               "missing limit cycle fails");
+  expect_throw([&] { build_params(drop("limit_down 0.35 2"), "t", 300e6, 0.7); },
+               "missing limit mid level fails");
   expect_throw([&] { build_params(drop("ring 12"), "t", 300e6, 0.7); }, "missing band fails");
   std::string dip = good;
   size_t at       = dip.find("curve 9 0.35");
@@ -562,6 +599,42 @@ void test_model_pump()
   expect_near(m.vctrl(), want, 2e-3, "pump ramp into the filter");
 }
 
+// Test overrides as above, with the upper limit at 80 mV. vctrl follows the free ramp
+// until it reaches the limit at t*, then stays there while C1, which then holds
+// (I t* - C2 vmax) / C1, relaxes to the limit through R.
+void test_model_clamp()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  p.vctrl_max   = 0.08;
+  PllModel m(p);
+  m.write_reg(0x2, 0x80 | 5);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x10 | 0x20);
+  first_time(m, [&](const LogicOutputs &o) { return o.en_cp && o.en_pfd; });
+  double tu   = first_time(m, [&](const LogicOutputs &) { return m.up(); });
+  double edge = std::floor(tu * p.fref) / p.fref;
+  double i    = p.i_up[5];
+  double ct   = p.c1 + p.c2;
+  double tau  = p.r_filter * p.c1 * p.c2 / ct;
+  auto free_v = [&](double s) {
+    return i * s / ct + i * p.r_filter * std::pow(p.c1 / ct, 2) * (1 - std::exp(-s / tau));
+  };
+  double lo = 0, hi = 100e-9;
+  for (int k = 0; k < 100; ++k) (free_v(0.5 * (lo + hi)) < p.vctrl_max ? lo : hi) = 0.5 * (lo + hi);
+  double reach = edge + hi;
+
+  double at = first_time(m, [&](const LogicOutputs &) { return m.vctrl() >= p.vctrl_max - 1e-9; });
+  expect(std::fabs(at - reach) < 1.5e-12, "limit reached at the computed time",
+         std::to_string((at - reach) * 1e12) + " ps off");
+  m.run_for(reach + 30e-9 - m.time());
+  double c1_reach = (i * (reach - edge) - p.c2 * p.vctrl_max) / p.c1;
+  double c1_want  = p.vctrl_max + (c1_reach - p.vctrl_max) * std::exp(-30e-9 / (p.r_filter * p.c1));
+  expect(m.up() && m.vctrl() == p.vctrl_max, "vctrl held at the limit");
+  expect_near(m.vc1(), c1_want, 1e-6, "C1 relaxing to the limit");
+  m.run_for(6e-6);
+  expect(m.vctrl() == p.vctrl_max, "vctrl still at the limit after 6 us");
+  expect_near(m.vc1(), p.vctrl_max, 1e-6, "C1 at the limit");
+}
+
 }  // namespace
 
 int main()
@@ -573,7 +646,7 @@ int main()
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
       {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
-      {"model ring", test_model_ring},
+      {"model ring", test_model_ring},     {"model clamp", test_model_clamp},
   };
   for (const auto &g : groups) {
     try {
