@@ -356,6 +356,77 @@ limit_deck() {
   } > limit_$side.sp
 }
 
+# Recovery of the pump after its enable, as in the product's precharge: the bias block runs
+# from the start and precharges the filter to tap 64, and en_cp rises at 1 ns. From then the
+# detector drives the pump with pairs of 1.6 ns cycles, ref 300 ps ahead and then div 300 ps
+# ahead, whose charges give the up and down currents of each pair against the time since
+# the enable, with the fixed charge of the settled pump. Three cycles at the end, ref ahead,
+# div ahead and both together, give the settled currents and fixed charge. The detector is
+# on from 0.5 ns, with ref and div low until the first pair. Trim codes 0 and 7 run, as the
+# recovery lasts about twice as long at the smallest current (22 and 45 ns to 95 % at
+# ss/125 C, the slowest point, where code 0 is within 0.3 % at the last of 20 pairs). Steps of up to 10 ps gave the currents of 5 ps steps within 1 % at ss/125 C but
+# stopped on a time step too small at tt/25 C, as 20 ps did at ss/125 C.
+recovery_deck() {
+  local trim=$1 pairs=20 cycle=1.6e-9 edges
+  edges=$(awk -v n=$pairs -v p=$cycle 'BEGIN {
+    for (c = 0; c < 2 * n + 3; c++) {
+      t = 1e-9 + c * p
+      k = c < 2 * n ? c % 2 : c - 2 * n
+      r = (k == 1) ? 0.3e-9 : 0
+      d = (k == 0) ? 0.3e-9 : 0
+      printf "%s %d %.6g %.6g %.6g\n", c < 2 * n ? "pair" : "settled", k + 2, t, t + 0.1e-9 + r, t + 0.1e-9 + d
+    }
+  }')
+  {
+    deck_head "pump recovery after its enable for the loop model"
+    echo ".csparam vh={vdd/2}"
+    logic_pin en_bias "{vdd}"
+    for b in 6 5 4 3 2 1 0; do
+      [ $b = 6 ] && logic_pin vsel$b "{vdd}" || logic_pin vsel$b 0
+    done
+    logic_pin csel1 0
+    logic_pin csel0 "{vdd}"
+    logic_pin pchg "{vdd}"
+    for bit in 2 1 0; do
+      [ $(( (trim >> bit) & 1 )) = 1 ] && logic_pin trim$bit "{vdd}" || logic_pin trim$bit 0
+    done
+    printf "0 0\n1e-9 1\n" | logic_pwl en_cp
+    printf "0 0\n0.5e-9 1\n" | logic_pwl en_pfd
+    { echo "0 0"; echo "$edges" | awk '{ print $4, 1; print $3 + 0.55e-9, 0 }'; } | logic_pwl ref
+    { echo "0 0"; echo "$edges" | awk '{ print $5, 1; print $3 + 0.55e-9, 0 }'; } | logic_pwl div
+    echo "Xbias en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 vdd 0 bias"
+    echo "Xpfd ref div up upb dn dnb en_pfd vdd 0 pfd"
+    echo "Xcp up upb dn dnb trim2 trim1 trim0 ibias cpo en_cp vdd 0 cp"
+    echo "Vam cpo vctrl 0"
+    echo "Xlpf vctrl vpre pchg vdd 0 lpf"
+    echo "Cvcal vcal 0 2f"
+    local tstop
+    tstop=$(echo "$edges" | awk -v p=$cycle 'END { printf "%.6g", $3 + p }')
+    echo ".control"
+    echo "tran 1p $tstop 0 5p"
+    echo "if time[length(time)-1] lt $tstop*0.9999"
+    echo "  echo short_run"
+    echo "end"
+    echo "$edges" | awk -v code=$trim -v p=$cycle '{
+      t = $3
+      print "let q = 0"
+      print "let wu = -1"
+      print "let wd = -1"
+      printf "meas tran q integ i(vam) from=%.6g to=%.6g\n", t, t + p
+      printf "meas tran wu trig v(up) val=vh rise=1 td=%.6g targ v(up) val=vh fall=1 td=%.6g\n", t, t
+      printf "meas tran wd trig v(dn) val=vh rise=1 td=%.6g targ v(dn) val=vh fall=1 td=%.6g\n", t, t
+      printf "if wu le 0 or wd le 0 or wu gt 0.8e-9 or wd gt 0.8e-9\n  echo short_run pulse widths\nend\n"
+      if ($1 == "pair")
+        printf "echo \"meas: recovery_pair %d %.6g %d $&q $&wu $&wd\"\n", code, t - 1e-9, $2
+      else
+        printf "echo \"meas: recovery_settled %d %d $&q $&wu $&wd\"\n", code, $2
+    }'
+    echo "echo deck_done"
+    echo ".endc"
+    echo ".end"
+  } > recovery$trim.sp
+}
+
 # The filter starts at 0 V and precharges to tap 64 from 0.5 ns, with the pump idle on it.
 # The residual 10, 20 and 40 ns after that gives the precharge's time constant. Steps of up
 # to 200 ps give the time constant within 0.03 % of 50 ps steps at every corner.
@@ -604,10 +675,12 @@ main() {
   presc_deck
   limit_deck up
   limit_deck down
+  recovery_deck 0
+  recovery_deck 7
   run_deck bias &
   local p1=$!
   { run_deck pump && run_deck pchg && run_deck presc 2 && run_deck limit_up &&
-    run_deck limit_down; } &
+    run_deck limit_down && run_deck recovery7; } &
   local p2=$!
   wait $p1 || fail "bias deck failed"
 
@@ -638,15 +711,15 @@ main() {
   { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.7e-9
     [ $centre != $lo ] && curve_segments $centre 0.7e-9; true; } |
     ring_deck ring_curve curve "$vcal_mid" "$rvcal" ring
-  run_deck ring_curve &
+  { run_deck ring_curve && run_deck recovery0; } &
   local p5=$!
-  wait $p2 || fail "pump, precharge, prescaler or pump limit deck failed"
-  wait $p5 || fail "ring curve deck failed"
+  wait $p2 || fail "pump, precharge, prescaler, pump limit or recovery deck failed"
+  wait $p5 || fail "ring curve or pump recovery deck failed"
 
   # block parameters and the model
   local blocks
-  cat bias.log pump.log pchg.log presc.log limit_up.log limit_down.log ring_search.log \
-    ring_curve.log |
+  cat bias.log pump.log pchg.log presc.log limit_up.log limit_down.log recovery0.log \
+    recovery7.log ring_search.log ring_curve.log |
     sed -n 's/^meas: //p' > measured.txt
   blocks=$(git -C "$root" log -1 --format=%h -- analog 2> /dev/null || true)
   if [ -n "$(git -C "$root" status --porcelain -- analog 2> /dev/null)" ]; then

@@ -172,6 +172,13 @@ double BlockParams::vpre_lsb() const
   return (vpre.back() - vpre.front()) / static_cast<double>(vpre.size() - 1);
 }
 
+double BlockParams::recovery_share(bool up, int trim, size_t segment) const
+{
+  const auto &table = up ? recovery_up : recovery_dn;
+  double w = trim / 7.0;
+  return (1 - w) * table[0].at(segment) + w * table[1].at(segment);
+}
+
 void BlockParams::check() const
 {
   auto positive = [](double v, const char *name) {
@@ -199,6 +206,20 @@ void BlockParams::check() const
     positive(i_dn[k], "i_dn");
   }
   for (double v : vcal) positive(v, "vcal");
+  size_t n = recovery_time.size();
+  if (n < 2 || recovery_time[0] != 0)
+    throw std::runtime_error("pump recovery needs two or more segments from 0");
+  for (size_t k = 1; k < n; ++k)
+    if (!(recovery_time[k] > recovery_time[k - 1]) || !std::isfinite(recovery_time[k]))
+      throw std::runtime_error("pump recovery times not ascending");
+  for (const auto *table : {&recovery_up, &recovery_dn})
+    for (const auto &shares : *table) {
+      if (shares.size() != n) throw std::runtime_error("pump recovery shares and times differ in number");
+      for (double v : shares)
+        if (!std::isfinite(v) || v < -1 || v > 2)
+          throw std::runtime_error("pump recovery share outside -1 to 2");
+      if (shares.back() != 1) throw std::runtime_error("pump recovery does not end settled");
+    }
   if (vpre.size() < 2) throw std::runtime_error("vpre needs two or more codes");
   for (double v : vpre) positive(v, "vpre");
   bool shaped = false;
@@ -274,6 +295,12 @@ BlockParams BlockParams::parse(const std::string &text, const std::string &origi
     p.i_up[k] = scalar(key_name("i_up", k, 1));
     p.i_dn[k] = scalar(key_name("i_dn", k, 1));
   }
+  p.recovery_time = to_numbers(take("recovery_time"), origin + ": recovery_time");
+  for (int c = 0; c < 2; ++c) {
+    std::string up = key_name("recovery_up", 7 * c, 1), dn = key_name("recovery_dn", 7 * c, 1);
+    p.recovery_up[c] = to_numbers(take(up), origin + ": " + up);
+    p.recovery_dn[c] = to_numbers(take(dn), origin + ": " + dn);
+  }
   for (int b = 0; b < 16; ++b) {
     std::string key = key_name("ring", b, 2);
     std::vector<double> v = to_numbers(take(key), origin + ": " + key);
@@ -331,6 +358,18 @@ std::string BlockParams::format() const
   line("vcal_high", vcal[2]);
   for (int k = 0; k < 8; ++k) line(key_name("i_up", k, 1), i_up[k]);
   for (int k = 0; k < 8; ++k) line(key_name("i_dn", k, 1), i_dn[k]);
+  auto list = [&](const std::string &key, const std::vector<double> &v) {
+    out << key;
+    for (size_t i = key.size(); i < 18; ++i) out << ' ';
+    out << "=";
+    for (double x : v) out << " " << x;
+    out << "\n";
+  };
+  list("recovery_time", recovery_time);
+  for (int c = 0; c < 2; ++c) {
+    list(key_name("recovery_up", 7 * c, 1), recovery_up[c]);
+    list(key_name("recovery_dn", 7 * c, 1), recovery_dn[c]);
+  }
   for (int b = 0; b < 16; ++b) {
     out << key_name("ring", b, 2) << "           =";
     for (size_t i = 0; i < ring[b].vctrl.size(); ++i)

@@ -27,6 +27,9 @@ const double kTapCheck  = 0.5;
 // The second prescaler run must give 17 and then 16 periods, within this many periods
 const double kModulusSlack = 0.2;
 
+// The pump's last recovery pair must lie this near its settled currents
+const double kRecoveredSlack = 0.03;
+
 // The limit decks' mid-window level
 const double kLimitMid = 0.35;
 
@@ -233,6 +236,59 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
   }
   if (equal == 0) throw std::runtime_error("no pulse cycle with ref and div together");
   p.pfd_reset_delay = width / equal;
+
+  // Recovery after the enable: each pair's up and down currents, with the settled fixed
+  // charge, as shares of the settled currents, a segment a pair from halfway to the
+  // previous pair's centre. The pump must have recovered by the last pair.
+  std::vector<double> centres[2];
+  for (int c = 0; c < 2; ++c) {
+    int code_c = 7 * c;
+    std::vector<std::vector<double>> settled;
+    for (const auto &r : table("recovery_settled", 5))
+      if (r[0] == code_c) settled.push_back(r);
+    std::sort(settled.begin(), settled.end(),
+              [](const std::vector<double> &a, const std::vector<double> &b) { return a[1] < b[1]; });
+    if (settled.size() != 3 || settled[0][1] != 2 || settled[1][1] != 3 || settled[2][1] != 4)
+      throw std::runtime_error("pump recovery needs settled cycles 2, 3 and 4 once each");
+    double q[3], wu[3], wd[3];
+    for (int k = 0; k < 3; ++k) {
+      q[k]  = settled[k][2];
+      wu[k] = settled[k][3];
+      wd[k] = settled[k][4];
+    }
+    PumpFit s = pump_fit(q, wu, wd);
+    std::vector<std::vector<double>> pairs;
+    for (const auto &r : table("recovery_pair", 6))
+      if (r[0] == code_c) pairs.push_back(r);
+    std::sort(pairs.begin(), pairs.end());
+    if (pairs.size() < 4 || pairs.size() % 2 != 0)
+      throw std::runtime_error("pump recovery needs whole pairs of cycles");
+    p.recovery_up[c].clear();
+    p.recovery_dn[c].clear();
+    for (size_t k = 0; k < pairs.size(); k += 2) {
+      const auto &a = pairs[k], &b = pairs[k + 1];
+      if (a[2] != 2 || b[2] != 3 || !(b[1] > a[1]))
+        throw std::runtime_error("pump recovery pair out of order");
+      double det = -a[4] * b[5] + b[4] * a[5];
+      if (!(std::fabs(det) > 0)) throw std::runtime_error("pump recovery pair widths degenerate");
+      double qa = a[3] - s.charge, qb = b[3] - s.charge;
+      double iu = (-qa * b[5] + qb * a[5]) / det;
+      double id = (a[4] * qb - b[4] * qa) / det;
+      p.recovery_up[c].push_back(iu / s.i_up);
+      p.recovery_dn[c].push_back(id / s.i_dn);
+      centres[c].push_back(b[1]);
+    }
+    if (std::fabs(p.recovery_up[c].back() - 1) > kRecoveredSlack ||
+        std::fabs(p.recovery_dn[c].back() - 1) > kRecoveredSlack)
+      throw std::runtime_error("pump not recovered by the last pair of its recovery deck");
+    p.recovery_up[c].push_back(1);
+    p.recovery_dn[c].push_back(1);
+  }
+  if (centres[0] != centres[1]) throw std::runtime_error("pump recovery decks' pairs differ");
+  p.recovery_time.assign(1, 0.0);
+  for (size_t k = 1; k < centres[0].size(); ++k)
+    p.recovery_time.push_back(0.5 * (centres[0][k - 1] + centres[0][k]));
+  p.recovery_time.push_back(centres[0].back() + (centres[0].back() - p.recovery_time.back()));
 
   // output limits, up current from the up deck and down current from the down deck
   for (bool up : {true, false}) {

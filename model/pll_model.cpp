@@ -83,6 +83,11 @@ struct PllModel::Impl {
   double  start_phase = 0;
   double  tap_error   = 0;
 
+  // pump recovery after its enable
+  bool   cp_on       = false;
+  double cp_on_time  = 0;
+  size_t cp_segment  = 0;
+
   // reference and detector
   double   t_ref_next = 0;
   bool     ref_level  = false;
@@ -368,11 +373,18 @@ struct PllModel::Impl {
       t_pfd_reset = kNever;
     }
 
-    // filter sources
+    // filter sources, the pump's currents ramping over its recovery from the enable
+    bool pump_on = o.en_cp && o.en_bias;
+    if (pump_on && !cp_on) {
+      cp_on_time = t;
+      cp_segment = 0;
+    }
+    cp_on = pump_on;
     double i = 0;
-    if (o.en_cp && o.en_bias) {
-      if (up) i += p.i_up.at(o.trim);
-      if (dn) i -= p.i_dn.at(o.trim);
+    if (pump_on) {
+      int k = static_cast<int>(o.trim);
+      if (up) i += p.i_up.at(o.trim) * p.recovery_share(true, k, cp_segment);
+      if (dn) i -= p.i_dn.at(o.trim) * p.recovery_share(false, k, cp_segment);
     }
     pump_i  = i;
     pchg_on = o.pchg;
@@ -488,7 +500,7 @@ struct PllModel::Impl {
 
   void run_until(double t_end)
   {
-    enum { kEnd, kRef, kReset, kTimed, kRing, kIdealDiv, kLimit } kind;
+    enum { kEnd, kRef, kReset, kTimed, kRing, kIdealDiv, kRecovery, kLimit } kind;
     for (;;) {
       double tn = t_end, target = NAN;
       kind      = kEnd;
@@ -512,6 +524,14 @@ struct PllModel::Impl {
             kind   = kIdealDiv;
             target = ideal_next;
           }
+        }
+      }
+      if (cp_on && cp_segment + 1 < p.recovery_time.size()) {
+        double tr = cp_on_time + p.recovery_time[cp_segment + 1];
+        if (tr < tn) {
+          tn     = std::max(tr, t);
+          kind   = kRecovery;
+          target = NAN;
         }
       }
       double tl = limit_event(tn - t);
@@ -543,6 +563,10 @@ struct PllModel::Impl {
           break;
         }
         case kRing:  ring_edge(); break;
+        case kRecovery:
+          ++cp_segment;
+          apply_outputs();
+          break;
         case kIdealDiv: ideal_div_edge(); break;
       }
     }

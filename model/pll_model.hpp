@@ -59,6 +59,13 @@ struct BlockParams {
   double vctrl_min = 0;                   // pump's output limits, where its current has
   double vctrl_max = 0;                   // fallen to half the mid-window value
 
+  // Pump recovery after en_cp rises: segment starts since the enable, and the up and down
+  // currents in each segment as shares of the settled ones, at trim codes 0 and 7. Codes
+  // between take the shares linearly in code. The last segment's shares are 1.
+  std::vector<double>                recovery_time;
+  std::array<std::vector<double>, 2> recovery_up;
+  std::array<std::vector<double>, 2> recovery_dn;
+
   double pfd_reset_delay   = 0;           // up and dn overlap at each comparison
   double presc_latency     = 0;           // ring edge to div rising edge
   int    presc_first       = 0;           // ring edges from release to the first div edge
@@ -68,6 +75,7 @@ struct BlockParams {
   double ring_slope(int band, double v) const;
   double pump_current(int trim) const { return 0.5 * (i_up.at(trim) + i_dn.at(trim)); }
   double vpre_lsb() const;
+  double recovery_share(bool up, int trim, size_t segment) const;
 
   // Strict plain-text form: one "name = value" a line, '#' comments. load throws
   // std::runtime_error on a missing, unknown, repeated or garbled entry.

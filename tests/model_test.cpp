@@ -284,6 +284,8 @@ std::string params_text(int first_band_points)
   t << "source = test\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\nc1 = 120e-12\nc2 = 6e-12\n"
     << "r_pchg1 = 300\nr_pchg2 = 6000\nvctrl_min = 0.06\nvctrl_max = 0.62\n"
     << "pfd_reset_delay = 40e-12\npresc_latency = 60e-12\n"
+    << "recovery_time = 0 1e-9\nrecovery_up_0 = 1 1\nrecovery_dn_0 = 1 1\n"
+    << "recovery_up_7 = 1 1\nrecovery_dn_7 = 1 1\n"
     << "presc_first = 17\nmc_sample_cycles = 6.5\nvcal_low = 0.2\nvcal_mid = 0.35\n"
     << "vcal_high = 0.5\n";
   for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
@@ -333,6 +335,14 @@ void test_params()
   expect_throw([&] { BlockParams::parse(without("c2"), "t"); }, "missing C2 fails");
   expect_throw([&] { BlockParams::parse(without("vctrl_max"), "t"); }, "missing limit fails");
   expect_near(back.vctrl_max, 0.62, 1e-12, "round trip limit");
+  expect_throw([&] { BlockParams::parse(without("recovery_dn_7"), "t"); },
+               "missing recovery fails");
+  std::string unsettled = good;
+  unsettled.replace(unsettled.find("recovery_up_0 = 1 1"), 19, "recovery_up_0 = 1 0.9");
+  expect_throw([&] { BlockParams::parse(unsettled, "t"); }, "recovery ending unsettled fails");
+  std::string short_row = good;
+  short_row.replace(short_row.find("recovery_dn_0 = 1 1"), 19, "recovery_dn_0 = 1");
+  expect_throw([&] { BlockParams::parse(short_row, "t"); }, "recovery row of the wrong length fails");
   std::string crossed = good;
   crossed.replace(crossed.find("vctrl_min = 0.06"), 16, "vctrl_min = 0.70");
   expect_throw([&] { BlockParams::parse(crossed, "t"); }, "limits out of order fail");
@@ -449,6 +459,21 @@ std::string measured_text()
     double id = v > 0.09 ? 58e-6 : (v > 0.06 ? 38e-6 : (v > 0.01 ? 20e-6 : 0.0));
     limit_rows("limit_down", v, 60e-6, id);
   }
+  // recovery pairs 1.6 ns cycles apart: up shares 0.5 then 1, down shares 0.8 then 1, with
+  // a fixed charge of 0.1 fC and settled currents 60 and 58 uA times 1 (code 0) or 2 (code 7)
+  for (int c : {0, 7}) {
+    double iu = (c ? 2 : 1) * 60e-6, id = (c ? 2 : 1) * 58e-6, q0 = 1e-16;
+    double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12};
+    for (int k = 0; k < 4; ++k) {
+      double su = k < 2 ? 0.5 : 1.0, sd = k < 2 ? 0.8 : 1.0;
+      for (int j = 0; j < 2; ++j)
+        t << "recovery_pair " << c << " " << (2 * k + j) * 1.6e-9 << " " << j + 2 << " "
+          << su * iu * wu[j] - sd * id * wd[j] + q0 << " " << wu[j] << " " << wd[j] << "\n";
+    }
+    for (int j = 0; j < 3; ++j)
+      t << "recovery_settled " << c << " " << j + 2 << " " << iu * wu[j] - id * wd[j] + q0 << " "
+        << wu[j] << " " << wd[j] << "\n";
+  }
   t << "presc_run1 2.1e-9 2.2e-9 2e-10 2.29e-9\n";
   t << "presc_run2 1.5 2.29e-9 5.69e-9 8.89e-9\n";
   for (int b = 0; b < 16; ++b) t << "ring " << b << " 0.35 " << 3.6e9 * std::pow(1.06, b) << "\n";
@@ -470,6 +495,12 @@ void test_build()
   expect_near(p.i_dn[0], 0.98 * 40e-6, 1e-6, "pump down from pulses");
   expect_near(p.pfd_reset_delay, 0.5 * (61e-12 + 68e-12), 1e-9, "reset delay");
   expect(p.presc_first == 1, "prescaler release count");
+  expect(p.recovery_time.size() == 5, "recovery segments", std::to_string(p.recovery_time.size()));
+  expect_near(p.recovery_time[1], 3.2e-9, 1e-9, "recovery segment from halfway between pairs");
+  expect_near(p.recovery_time[4], 12.8e-9, 1e-9, "recovery settled after the last pair");
+  expect_near(p.recovery_up[1][0], 0.5, 1e-6, "recovery up share");
+  expect_near(p.recovery_dn[0][1], 0.8, 1e-6, "recovery down share");
+  expect(p.recovery_up[0][4] == 1 && p.recovery_dn[1][4] == 1, "recovery ends settled");
   expect_near(p.vctrl_max, 0.6 + 0.025 * 10.0 / 20.0, 1e-6, "upper limit from its deck");
   expect_near(p.vctrl_min, 0.05 + 0.025 * 9.0 / 18.0, 1e-6, "lower limit from its deck");
   expect(p.ring[9].vctrl.size() == 7 && p.ring[8].vctrl.size() == 1, "curve replaces mid point");
@@ -485,6 +516,14 @@ void test_build()
   expect_throw([&] { build_params(drop("vpre_code 96"), "t", 300e6, 0.7); },
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
+  expect_throw([&] { build_params(drop("recovery_settled 7 4"), "t", 300e6, 0.7); },
+               "missing settled recovery cycle fails");
+  expect_throw([&] { build_params(drop("recovery_pair 0 1.6e-09"), "t", 300e6, 0.7); },
+               "missing recovery cycle fails");
+  std::string slow = good;
+  size_t last = slow.find("recovery_pair 0 1.12e-08 3 ");
+  slow.replace(last, slow.find('\n', last) - last, "recovery_pair 0 1.12e-08 3 -5e-15 6.2e-11 3.68e-10");
+  expect_throw([&] { build_params(slow, "t", 300e6, 0.7); }, "pump not recovered fails");
   expect_throw([&] { build_params(drop("limit_up 0.6 3"), "t", 300e6, 0.7); },
                "missing limit cycle fails");
   expect_throw([&] { build_params(drop("limit_down 0.35 2"), "t", 300e6, 0.7); },
@@ -635,6 +674,37 @@ void test_model_clamp()
   expect_near(m.vc1(), p.vctrl_max, 1e-6, "C1 at the limit");
 }
 
+// Test overrides as in the pump test, with a recovery table of 10 ns segments. The pump
+// turns on at a reference edge and up rises at the next, so vctrl is the sum of the filter's
+// ramps for each step of current: h(s) = s / Ct + R (C1 / Ct)^2 (1 - exp(-s / tau)).
+void test_model_recovery()
+{
+  BlockParams p   = BlockParams::parse(params_text(1), "test");
+  p.recovery_time = {0, 10e-9, 20e-9};
+  p.recovery_up   = {std::vector<double>{0.2, 0.6, 1}, std::vector<double>{0.4, 0.8, 1}};
+  p.recovery_dn   = {std::vector<double>{0.5, 0.5, 1}, std::vector<double>{0.5, 0.5, 1}};
+  PllModel m(p);
+  m.write_reg(0x2, 0x80 | 5);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x10 | 0x20);
+  double seen = first_time(m, [&](const LogicOutputs &o) { return o.en_cp && o.en_pfd; });
+  double on   = std::floor(seen * p.fref + 1e-6) / p.fref;
+  double up   = on + 1 / p.fref;
+  double i    = p.i_up[5];
+  double ct   = p.c1 + p.c2;
+  double tau  = p.r_filter * p.c1 * p.c2 / ct;
+  auto h = [&](double s) {
+    return s <= 0 ? 0.0 : s / ct + p.r_filter * std::pow(p.c1 / ct, 2) * (1 - std::exp(-s / tau));
+  };
+  double w = 5.0 / 7.0, s0 = 0.2 + 0.2 * w, s1 = 0.6 + 0.2 * w;
+  expect_near(p.recovery_share(true, 5, 1), s1, 1e-12, "recovery share between codes");
+  for (double at : {8e-9, 15e-9, 30e-9}) {
+    m.run_for(on + at - m.time());
+    double want = i * (s0 * h(on + at - up) + (s1 - s0) * h(at - 10e-9) + (1 - s1) * h(at - 20e-9));
+    expect_near(m.vctrl(), want, 1e-6, "pump recovery ramp at " + std::to_string(at * 1e9) + " ns");
+  }
+  expect(m.up() && !m.dn(), "up alone through the recovery");
+}
+
 }  // namespace
 
 int main()
@@ -647,6 +717,7 @@ int main()
       {"fits", test_fits},                 {"build", test_build},
       {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
       {"model ring", test_model_ring},     {"model clamp", test_model_clamp},
+      {"model recovery", test_model_recovery},
   };
   for (const auto &g : groups) {
     try {
