@@ -32,6 +32,14 @@ const double kColdRun    = 3.5e-6;
 const double kStandbyRun = 3.0e-6;
 const double kRelockRun  = 2.5e-6;
 
+// Relock with drift: the ring scaled after the entry's refresh, and the exit after the next
+// refresh, which comes 10 us after the entry, has ended. A relock that fails in the usual
+// run gets this long to show how far it misses.
+const double kDriftScales[]  = {0.90, 1.10};
+const double kRefreshWait    = 20e-6;
+const double kRefreshPoll    = 50e-9;
+const double kDriftRelockRun = 6.0e-6;
+
 // CTRL register writes
 const unsigned kCtrl       = 0x0;
 const unsigned kCtrlOn     = 0x03;           // enable, spread
@@ -66,7 +74,8 @@ struct Case {
 
 struct Outcome {
   double   cold_us   = NAN;
-  double   relock_us = NAN;
+  double   relock_us = NAN;                     // worst of the three relocks
+  double   relock_run_us[3] = {NAN, NAN, NAN};  // no drift, ring 0.90 and 1.10
   double   bw_mhz    = NAN;
   double   pm_deg    = NAN;
   double   vctrl     = NAN;
@@ -109,7 +118,9 @@ double mean_vctrl(const std::vector<RefSample> &s, size_t from, size_t to)
   return sum / static_cast<double>(to - from);
 }
 
-Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
+// A cold lock, then with `scale` > 0 a standby and a relock. With scale other than 1 the ring
+// is scaled once the entry's refresh has ended, and the exit waits for the next refresh.
+Outcome run_case(const BlockParams &base, const Case &c, double scale)
 {
   BlockParams p = base;
   p.fref        = c.fref;
@@ -144,23 +155,61 @@ Outcome run_case(const BlockParams &base, const Case &c, bool with_relock)
   } catch (const std::exception &e) {
     o.note += std::string(" loop: ") + e.what();
   }
-  if (!with_relock) return o;
+  if (!(scale > 0)) return o;
 
+  // standby, and with drift the next refresh
   m.write_reg(kCtrl, kCtrlSleep);
   m.run_for(kStandbyRun);
+  char tag[40];
+  std::snprintf(tag, sizeof tag, " relock, ring %.2f: ", scale);
+  bool drift = scale != 1;
+  if (drift) {
+    m.set_ring_scale(scale);
+    bool ran = false, done = false;
+    for (double waited = 0; waited < kRefreshWait && !done; waited += kRefreshPoll) {
+      m.run_for(kRefreshPoll);
+      bool on = m.outputs().en_vco;
+      ran     = ran || on;
+      done    = ran && !on;
+    }
+    if (!done) {
+      o.note += std::string(tag) + "no refresh ended in standby";
+      return o;
+    }
+  }
+
   double t_exit = next_ref_edge(m);
   m.write_reg(kCtrl, kCtrlOn);
-  m.run_for(kRelockRun);
+  m.run_for(drift ? kDriftRelockRun : kRelockRun);
   try {
     o.relock_us = lock_time(s, t_exit, kTolPpm, g_lock_window, kHoldWindows) * 1e6;
   } catch (const std::exception &e) {
-    o.note += std::string(" relock: ") + e.what();
+    o.note += std::string(tag) + e.what();
   }
   LogicOutputs r = m.outputs();
-  if (r.band != o.band || r.trim != o.trim) o.note += " relock changed band or trim";
+  if (!drift && (r.band != o.band || r.trim != o.trim)) o.note += " relock changed band or trim";
+  if (r.cal_fail) o.note += std::string(tag) + "cal_fail set";
   if (m.modulator_error()) {
     o.note += " mc strays from the programmed fraction";
     o.cold_us = o.relock_us = NAN;
+  }
+  return o;
+}
+
+// The cold lock and relock of one case, and the relocks with the ring drifted in standby,
+// each from its own cold lock. relock_us is the worst of the three, and not measured when
+// any is not.
+Outcome run_relocks(const BlockParams &p, const Case &c)
+{
+  Outcome o          = run_case(p, c, 1.0);
+  o.relock_run_us[0] = o.relock_us;
+  for (int k = 0; k < 2; ++k) {
+    Outcome d              = run_case(p, c, kDriftScales[k]);
+    o.relock_run_us[k + 1] = d.relock_us;
+    if (!d.note.empty()) o.note += d.note;
+    o.relock_us = std::isfinite(o.relock_us) && std::isfinite(d.relock_us)
+                      ? std::max(o.relock_us, d.relock_us)
+                      : NAN;
   }
   return o;
 }
@@ -324,9 +373,12 @@ int main(int argc, char **argv)
 
     CaseSet bw, pm, cold, relock, spread;
     auto record = [&](const Case &c, const Outcome &o) {
-      char extra[160];
-      std::snprintf(extra, sizeof extra, ", band %u trim %u, vctrl %.4f V%s%s", o.band, o.trim,
-                    o.vctrl, o.cal_fail ? ", cal_fail" : "", o.note.empty() ? "" : ", ");
+      char extra[256];
+      std::snprintf(extra, sizeof extra,
+                    ", band %u trim %u, vctrl %.4f V, relock %.3f, %.3f and %.3f us with the "
+                    "ring 1.00, 0.90 and 1.10%s%s",
+                    o.band, o.trim, o.vctrl, o.relock_run_us[0], o.relock_run_us[1],
+                    o.relock_run_us[2], o.cal_fail ? ", cal_fail" : "", o.note.empty() ? "" : ", ");
       std::string d = describe(c) + extra + o.note;
       bw.add(o.bw_mhz, d);
       pm.add(o.pm_deg, d);
@@ -344,7 +396,7 @@ int main(int argc, char **argv)
         Case c        = t;
         c.count_phase = 2.0 * k / phases;
         double c0     = cpu_seconds();
-        Outcome o     = run_case(p, c, true);
+        Outcome o     = run_relocks(p, c);
         if (one_case_cpu < 0) one_case_cpu = cpu_seconds() - c0;
         record(c, o);
         double key = std::isfinite(o.cold_us) ? o.cold_us : 1e9;
@@ -362,7 +414,7 @@ int main(int argc, char **argv)
         Case c        = worst_case;
         c.tap_error   = tap;
         c.start_phase = static_cast<double>(k) / starts;
-        record(c, run_case(p, c, true));
+        record(c, run_relocks(p, c));
       }
     }
 
@@ -384,8 +436,9 @@ int main(int argc, char **argv)
     }
 
     std::printf("model block parameters: %s\n", p.source.c_str());
-    std::printf("one case (cold lock, standby and relock, %.1f us): %.3f s of CPU\n",
-                (kColdRun + kStandbyRun + kRelockRun) * 1e6, one_case_cpu);
+    std::printf("one case (three cold locks, standbys and relocks, two with the ring drifted "
+                "through a refresh): %.3f s of CPU\n",
+                one_case_cpu);
     std::printf("lock band: +-%.0f ppm, frequency averaged over %d reference cycle(s), %s\n",
                 kTolPpm, g_lock_window,
                 g_ideal_divider ? "divider ending each cycle at the programmed mean ratio"
