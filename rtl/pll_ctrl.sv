@@ -53,6 +53,7 @@ module pll_ctrl (
   localparam int DIVIDE_CYCLES    = 10;
   localparam int PRECHARGE_CYCLES = 30;
   localparam int WINDOW_CYCLES    = 32;
+  localparam int CLEAN_WINDOWS    = 3;
   localparam int RESTART_TIMEOUT  = 300;
   localparam int REFRESH_PERIOD   = 3000;
 
@@ -66,10 +67,17 @@ module pll_ctrl (
   localparam logic [10:0] SEARCH_LIMIT_INT16  = 11'd132;
   localparam logic [10:0] SEARCH_LIMIT_INT17  = 11'd140;
 
-  // four times the 100-cycle count at the mode's target, 831.25, 800 and 850
-  localparam logic [14:0] TARGET4_SPREAD = 15'd3325;
-  localparam logic [14:0] TARGET4_INT16  = 15'd3200;
-  localparam logic [14:0] TARGET4_INT17  = 15'd3400;
+  // The precharge aims at the ratio the modulator starts from, four times its 100-cycle
+  // count of f / 2. The spread restarts at its top, 16 + 2/3 (5.000 GHz, 833.33, so 3333),
+  // and integer mode divides by 16 or 17 (4.8 and 5.1 GHz, 800 and 850, so 3200 and 3400).
+  // Held at the bottom, the spread starts 4800 * step / 2^24 lower, which takes
+  // 15000 * step / 2^18 off the target (16.65 for step 291, so 3317). TARGET4_TOP_Q18 is
+  // (3333.33 + 0.5) * 2^18, so the shift rounds that difference.
+  localparam logic [14:0] TARGET4_TOP     = 15'd3333;
+  localparam logic [14:0] TARGET4_INT16   = 15'd3200;
+  localparam logic [14:0] TARGET4_INT17   = 15'd3400;
+  localparam logic [29:0] TARGET4_TOP_Q18 = 30'd873944406;
+  localparam logic [13:0] BOTTOM_SLOPE    = 14'd15000;
 
   // window of the predicted tap, 0.22 to 0.48 V
   localparam logic [8:0] TAP_MIN = 9'd8;
@@ -165,9 +173,9 @@ module pll_ctrl (
   // phase limit of one cnt_clk cycle passes every phase error under two ring cycles (43
   // degrees in lock) and fails every one over four (86 degrees).
   logic        count_gate, count_clear;
-  logic        phase_gate, phase_clear;
+  logic [1:0]  phase_gate, phase_clear;
   logic [10:0] count;
-  logic        phase_good, phase_bad;
+  logic [1:0]  phase_good, phase_bad;
 
   pll_count #(.W(11), .PHASE_LIMIT(1)) u_count (
     .cnt_clk(cnt_clk), .rst_n(rst_n), .ref_clk(ref_clk), .div_clk(div_clk),
@@ -188,8 +196,10 @@ module pll_ctrl (
   logic [6:0]  tick, tick_next;
   logic [1:0]  sar_step, sar_step_next;
   logic [3:0]  band_code, band_code_next;
-  logic        exit_path, exit_path_next;
   logic        refresh, refresh_next;
+  logic [3:0]  refresh_band, refresh_band_next;
+  logic        band_stepped, band_stepped_next;
+  logic        step_up, step_up_next;
   logic [1:0]  cal_mode, cal_mode_next;
   logic [10:0] n_low, n_low_next;
   logic [10:0] n_high, n_high_next;
@@ -198,17 +208,21 @@ module pll_ctrl (
   logic [7:0]  quotient, quotient_next;
   logic        tap_bad, tap_bad_next;
   logic        tap_low, tap_low_next;
+  logic        chord_bad, chord_bad_next;
   logic [2:0]  trim_calc, trim_calc_next;
   logic [2:0]  trim_code, trim_code_next;
   logic [6:0]  tap, tap_next;
   logic        lock_next;
   logic        cal_fail_next;
   logic [8:0]  since_clean, since_clean_next;
+  logic [1:0]  clean_count, clean_count_next;
   logic [11:0] refresh_timer, refresh_timer_next;
 
   // lock detect results, from the window logic below
   logic        window_done;
+  logic        window_result;
   logic        window_clean;
+  logic        locking;
   logic        timed_out;
 
   // ----------------------------------------------------------------------------------------
@@ -216,13 +230,41 @@ module pll_ctrl (
   // ----------------------------------------------------------------------------------------
   logic [10:0] search_limit;
   logic [14:0] target4;
+  logic [29:0] bottom_q18;
+  logic [14:0] target4_bottom;
+
+  assign bottom_q18     = TARGET4_TOP_Q18 - {20'd0, r_step} * {16'd0, BOTTOM_SLOPE};
+  assign target4_bottom = 15'(bottom_q18 >> 18);
 
   always_comb
     case (cal_mode)
       2'd2:    begin search_limit = SEARCH_LIMIT_INT16;  target4 = TARGET4_INT16;  end
       2'd3:    begin search_limit = SEARCH_LIMIT_INT17;  target4 = TARGET4_INT17;  end
-      default: begin search_limit = SEARCH_LIMIT_SPREAD; target4 = TARGET4_SPREAD; end
+      default: begin
+        search_limit = SEARCH_LIMIT_SPREAD;
+        target4      = r_hold_bottom ? target4_bottom : TARGET4_TOP;
+      end
     endcase
+
+  // Nothing is left to calibrate when band, trim and tap are all overridden, so the start
+  // goes straight to the precharge.
+  logic   codes_fixed;
+  state_t calibrate_state;
+
+  assign codes_fixed = r_band_ovr && r_trim_ovr && r_vsel_ovr;
+
+  always_comb
+    if (codes_fixed)     calibrate_state = S_PRECHARGE;
+    else if (r_band_ovr) calibrate_state = S_LOW;
+    else                 calibrate_state = S_SEARCH;
+
+  // A standby exit goes straight to the precharge unless a mode was written in standby,
+  // which makes it a cold start.
+  state_t exit_state;
+
+  always_comb
+    if (mode_reg == cal_mode) exit_state = S_PRECHARGE;
+    else                      exit_state = S_START;
 
   // ----------------------------------------------------------------------------------------
   // chord arithmetic
@@ -260,6 +302,22 @@ module pll_ctrl (
   end
 
   // ----------------------------------------------------------------------------------------
+  // refresh steering
+  // ----------------------------------------------------------------------------------------
+  // A prediction outside the usable taps moves the kept band one step toward the target and
+  // counts again, until the tap fits, the bank ends or the steps would turn back. Under band
+  // override the band is the user's, so only the tap is clamped.
+  logic tap_usable;
+  logic step_toward_down;
+  logic band_can_step;
+
+  assign tap_usable       = !tap_bad && tap_rounded >= TAP_MIN && tap_rounded <= TAP_MAX;
+  assign step_toward_down = tap_low || (!tap_bad && tap_rounded < TAP_MIN);
+  assign band_can_step    = !r_band_ovr &&
+                            !(band_stepped && step_up == step_toward_down) &&
+                            (step_toward_down ? band_code != 4'd0 : band_code != 4'd15);
+
+  // ----------------------------------------------------------------------------------------
   // next state
   // ----------------------------------------------------------------------------------------
   always_comb begin
@@ -267,8 +325,10 @@ module pll_ctrl (
     tick_next          = tick + 7'd1;
     sar_step_next      = sar_step;
     band_code_next     = band_code;
-    exit_path_next     = exit_path;
     refresh_next       = refresh;
+    refresh_band_next  = refresh_band;
+    band_stepped_next  = band_stepped;
+    step_up_next       = step_up;
     cal_mode_next      = cal_mode;
     n_low_next         = n_low;
     n_high_next        = n_high;
@@ -277,12 +337,14 @@ module pll_ctrl (
     quotient_next      = quotient;
     tap_bad_next       = tap_bad;
     tap_low_next       = tap_low;
+    chord_bad_next     = chord_bad;
     trim_calc_next     = trim_calc;
     trim_code_next     = trim_code;
     tap_next           = tap;
     lock_next          = lock;
     cal_fail_next      = cal_fail;
     since_clean_next   = since_clean;
+    clean_count_next   = clean_count;
     refresh_timer_next = refresh_timer;
     timed_out          = 1'b0;
 
@@ -295,29 +357,18 @@ module pll_ctrl (
         lock_next     = 1'b0;
         cal_fail_next = 1'b0;
         tick_next     = '0;
-        if (r_enable) begin
-          state_next     = S_START;
-          exit_path_next = 1'b0;
-        end
+        if (r_enable) state_next = S_START;
       end
 
       // bias and ring start with the prescaler held
       S_START:
         if (int'(tick) == START_CYCLES - 1) begin
-          tick_next = '0;
-          if (exit_path) begin
-            state_next = S_ARM;
-          end else begin
-            cal_mode_next = mode_reg;
-            refresh_next  = 1'b0;
-            if (r_band_ovr) begin
-              state_next = S_LOW;
-            end else begin
-              state_next     = S_SEARCH;
-              sar_step_next  = '0;
-              band_code_next = 4'b1000;
-            end
-          end
+          tick_next      = '0;
+          cal_mode_next  = mode_reg;
+          refresh_next   = 1'b0;
+          state_next     = calibrate_state;
+          sar_step_next  = '0;
+          band_code_next = 4'b1000;
         end
 
       // successive approximation, one band bit a count
@@ -355,6 +406,7 @@ module pll_ctrl (
           divisor_next   = {chord_value, 1'b0};
           quotient_next  = '0;
           trim_calc_next = trim_from_chord;
+          chord_bad_next = chord <= 0;
           tap_low_next   = offset4 < 0;
           tap_bad_next   = (chord <= 0) || (offset4 < 0) ||
                            ({2'b00, product} >= divisor_top);
@@ -366,9 +418,20 @@ module pll_ctrl (
         end else begin
           tick_next = '0;
           if (refresh) begin
-            if (!tap_bad && tap_rounded <= 9'd127) tap_next = tap_value;
-            state_next         = S_STANDBY;
-          end else if (tap_bad || tap_rounded < TAP_MIN || tap_rounded > TAP_MAX) begin
+            state_next = S_STANDBY;
+            if (tap_usable) begin
+              tap_next = tap_value;
+            end else if (chord_bad) begin
+              // no slope to steer by, so the kept codes stay
+            end else if (band_can_step) begin
+              band_code_next    = step_toward_down ? band_code - 4'd1 : band_code + 4'd1;
+              band_stepped_next = 1'b1;
+              step_up_next      = !step_toward_down;
+              state_next        = S_LOW;
+            end else begin
+              tap_next = step_toward_down ? TAP_MIN[6:0] : TAP_MAX[6:0];
+            end
+          end else if (!tap_usable) begin
             if (tap_low)                            tap_next = 7'd0;
             else if (tap_bad || tap_rounded > 9'd127) tap_next = 7'd127;
             else                                    tap_next = tap_value;
@@ -381,7 +444,7 @@ module pll_ctrl (
           end
         end
 
-      // filter precharged to the predicted tap
+      // filter precharged to the predicted tap, pump on with the detector off
       S_PRECHARGE:
         if (int'(tick) == PRECHARGE_CYCLES - 1) begin
           tick_next = '0;
@@ -393,41 +456,41 @@ module pll_ctrl (
           end
         end
 
-      // detector and pump on one cycle before the prescaler's release
+      // detector on one cycle before the prescaler's release
       S_ARM: begin
         state_next       = S_RUN;
         tick_next        = '0;
         lock_next        = 1'b0;
         since_clean_next = '0;
+        clean_count_next = '0;
       end
 
       S_RUN: begin
         tick_next        = '0;
         since_clean_next = since_clean + 9'd1;
-        timed_out        = int'(since_clean) == RESTART_TIMEOUT - 1 &&
-                           !(window_done && window_clean);
-        if (window_done) begin
-          lock_next = window_clean;
-          if (window_clean) since_clean_next = '0;
+        timed_out        = int'(since_clean) == RESTART_TIMEOUT - 1 && !locking;
+        if (window_result) begin
+          lock_next        = locking;
+          clean_count_next = !window_clean ? 2'd0 :
+                             (clean_count == 2'd3 ? 2'd3 : clean_count + 2'd1);
+          if (locking) since_clean_next = '0;
         end
         if (r_standby) begin
           state_next         = S_LOW;
           refresh_next       = 1'b1;
+          refresh_band_next  = band_code;
+          band_stepped_next  = 1'b0;
           refresh_timer_next = '0;
           tick_next          = '0;
           lock_next          = 1'b0;
         end else if (mode_reg != cal_mode || (timed_out && !r_band_ovr)) begin
-          tick_next     = '0;
-          lock_next     = 1'b0;
-          cal_mode_next = mode_reg;
-          refresh_next  = 1'b0;
-          if (r_band_ovr) begin
-            state_next = S_LOW;
-          end else begin
-            state_next     = S_SEARCH;
-            sar_step_next  = '0;
-            band_code_next = 4'b1000;
-          end
+          tick_next      = '0;
+          lock_next      = 1'b0;
+          cal_mode_next  = mode_reg;
+          refresh_next   = 1'b0;
+          state_next     = calibrate_state;
+          sar_step_next  = '0;
+          band_code_next = 4'b1000;
         end else if (timed_out) begin
           cal_fail_next    = 1'b1;
           since_clean_next = '0;
@@ -438,11 +501,12 @@ module pll_ctrl (
       S_STANDBY: begin
         tick_next = '0;
         if (!r_standby) begin
-          state_next     = S_START;
-          exit_path_next = mode_reg == cal_mode;
-        end else if (int'(refresh_timer) == REFRESH_PERIOD - 1) begin
+          state_next = exit_state;
+        end else if (int'(refresh_timer) >= REFRESH_PERIOD - 1) begin
           state_next         = S_LOW;
           refresh_next       = 1'b1;
+          refresh_band_next  = band_code;
+          band_stepped_next  = 1'b0;
           refresh_timer_next = '0;
         end
       end
@@ -453,13 +517,13 @@ module pll_ctrl (
       default: state_next = S_OFF;
     endcase
 
-    // A standby exit aborts a refresh at once and keeps the previous tap. A mode written in
-    // standby makes the exit a cold start.
+    // A standby exit aborts a refresh at once and keeps the band and tap from before it.
     if (refresh && !r_standby && (state == S_LOW || state == S_HIGH || state == S_DIVIDE)) begin
-      state_next     = S_START;
+      state_next     = exit_state;
       tick_next      = '0;
       tap_next       = tap;
-      exit_path_next = (mode_reg == cal_mode);
+      band_code_next = refresh_band;
+      refresh_next   = 1'b0;
     end
 
     if (!r_enable) begin
@@ -474,8 +538,10 @@ module pll_ctrl (
       tick          <= '0;
       sar_step      <= '0;
       band_code     <= 4'd8;
-      exit_path     <= 1'b0;
       refresh       <= 1'b0;
+      refresh_band  <= 4'd8;
+      band_stepped  <= 1'b0;
+      step_up       <= 1'b0;
       cal_mode      <= '0;
       n_low         <= '0;
       n_high        <= '0;
@@ -484,20 +550,24 @@ module pll_ctrl (
       quotient      <= '0;
       tap_bad       <= 1'b0;
       tap_low       <= 1'b0;
+      chord_bad     <= 1'b0;
       trim_calc     <= 3'd4;
       trim_code     <= 3'd4;
       tap           <= 7'd64;
       lock          <= 1'b0;
       cal_fail      <= 1'b0;
       since_clean   <= '0;
+      clean_count   <= '0;
       refresh_timer <= '0;
     end else begin
       state         <= state_next;
       tick          <= tick_next;
       sar_step      <= sar_step_next;
       band_code     <= band_code_next;
-      exit_path     <= exit_path_next;
       refresh       <= refresh_next;
+      refresh_band  <= refresh_band_next;
+      band_stepped  <= band_stepped_next;
+      step_up       <= step_up_next;
       cal_mode      <= cal_mode_next;
       n_low         <= n_low_next;
       n_high        <= n_high_next;
@@ -506,27 +576,39 @@ module pll_ctrl (
       quotient      <= quotient_next;
       tap_bad       <= tap_bad_next;
       tap_low       <= tap_low_next;
+      chord_bad     <= chord_bad_next;
       trim_calc     <= trim_calc_next;
       trim_code     <= trim_code_next;
       tap           <= tap_next;
       lock          <= lock_next;
       cal_fail      <= cal_fail_next;
       since_clean   <= since_clean_next;
+      clean_count   <= clean_count_next;
       refresh_timer <= refresh_timer_next;
     end
 
   // ========================================================================================
   // Lock detect windows
   // ========================================================================================
-  // div edges counted in Gray code on div_clk are compared over 32 reference cycles, and
-  // the phase window runs for eight cycles near the window's end. Its flags are read four
-  // cycles after its gate closes.
+  // div edges counted in Gray code on div_clk are compared over 32 reference cycles. Two
+  // phase lanes take turns, each gated from the last cycle before its window to the window's
+  // end, so every reference edge of a window is checked. A window's flags are read four
+  // cycles after its gate closes and then cleared. Lock needs three clean windows in a row.
+  localparam int RESULT_TICK = 3;
+  localparam int CLEAR_FIRST = 4;
+  localparam int CLEAR_LAST  = 7;
+
   logic [5:0] div_gray;
   logic [5:0] div_gray_sync;
   logic [5:0] div_seen;
   logic [5:0] div_start;
   logic [5:0] div_edges;
   logic [4:0] window_tick;
+  logic [4:0] window_tick_next;
+  logic       lane;
+  logic       lane_next;
+  logic       window_seen;
+  logic       count_ok;
   logic       running;
 
   pll_sync #(.W(6)) u_div_sync (
@@ -536,27 +618,46 @@ module pll_ctrl (
   always_comb
     for (int i = 0; i < 6; i++) div_seen[i] = ^(div_gray_sync >> i);
 
-  assign running      = (state == S_RUN) && (state_next == S_RUN);
-  assign div_edges    = div_seen - div_start;
-  assign window_done  = (state == S_RUN) && (int'(window_tick) == WINDOW_CYCLES - 1);
-  assign window_clean = (div_edges >= 6'd31) && (div_edges <= 6'd33) && phase_good && !phase_bad;
+  assign running          = (state == S_RUN) && (state_next == S_RUN);
+  assign div_edges        = div_seen - div_start;
+  assign window_done      = (state == S_RUN) && (int'(window_tick) == WINDOW_CYCLES - 1);
+  assign window_result    = (state == S_RUN) && window_seen && (int'(window_tick) == RESULT_TICK);
+  assign window_clean     = count_ok && phase_good[~lane] && !phase_bad[~lane];
+  assign locking          = window_result && window_clean &&
+                            int'(clean_count) >= CLEAN_WINDOWS - 1;
+  assign window_tick_next = window_tick + 5'd1;
+  assign lane_next        = window_done ? ~lane : lane;
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       window_tick <= '0;
       div_start   <= '0;
-      phase_gate  <= 1'b0;
-      phase_clear <= 1'b0;
+      lane        <= 1'b0;
+      window_seen <= 1'b0;
+      count_ok    <= 1'b0;
+      phase_gate  <= '0;
+      phase_clear <= '0;
     end else if (!running) begin
       window_tick <= '0;
       div_start   <= div_seen;
-      phase_gate  <= 1'b0;
-      phase_clear <= 1'b0;
+      lane        <= 1'b0;
+      window_seen <= 1'b0;
+      count_ok    <= 1'b0;
+      phase_gate  <= '0;
+      phase_clear <= '1;
     end else begin
-      window_tick <= window_tick + 5'd1;
-      if (window_done) div_start <= div_seen;
-      phase_clear <= (window_tick >= 5'd15) && (window_tick <= 5'd18);
-      phase_gate  <= (window_tick >= 5'd19) && (window_tick <= 5'd26);
+      window_tick <= window_tick_next;
+      lane        <= lane_next;
+      if (window_done) begin
+        div_start   <= div_seen;
+        window_seen <= 1'b1;
+        count_ok    <= (div_edges >= 6'd31) && (div_edges <= 6'd33);
+      end
+      for (int i = 0; i < 2; i++) begin
+        phase_gate[i]  <= (1'(i) == lane_next) || (int'(window_tick_next) == WINDOW_CYCLES - 1);
+        phase_clear[i] <= (1'(i) != lane_next) && int'(window_tick_next) >= CLEAR_FIRST &&
+                          int'(window_tick_next) <= CLEAR_LAST;
+      end
     end
 
   // ========================================================================================
@@ -572,6 +673,7 @@ module pll_ctrl (
   localparam logic [6:0] EN_NONE = 7'b0000000;
   localparam logic [6:0] EN_BIAS = 7'b0000001;
   localparam logic [6:0] EN_RING = 7'b0001111;
+  localparam logic [6:0] EN_PUMP = 7'b0011111;
   localparam logic [6:0] EN_PARK = 7'b0000111;
   localparam logic [6:0] EN_ALL  = 7'b1111111;
 
@@ -587,9 +689,8 @@ module pll_ctrl (
 
     case (state_next)
       S_START: begin
-        seq_en   = EN_RING;
-        seq_cal  = 1'b1;
-        seq_pchg = exit_path_next;
+        seq_en  = EN_RING;
+        seq_cal = 1'b1;
       end
       S_SEARCH: begin
         seq_en          = EN_RING;
@@ -613,7 +714,7 @@ module pll_ctrl (
         seq_pchg = refresh_next;
       end
       S_PRECHARGE: begin
-        seq_en   = EN_RING;
+        seq_en   = EN_PUMP;
         seq_cal  = 1'b1;
         seq_pchg = 1'b1;
       end

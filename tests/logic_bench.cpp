@@ -10,9 +10,11 @@
 #include <functional>
 #include <memory>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "loop_measure.hpp"
 #include "pll_model.hpp"
 
 using namespace pll;
@@ -26,6 +28,9 @@ const double kFref      = 300e6;
 const double kCentre    = 4.9875e9;          // spread's centre
 const double kFracTop   = 11184811.0;
 const double kFracScale = 16777216.0;
+const double kTopRatio  = 16 + kFracTop / kFracScale;
+const double kTop       = kFref * kTopRatio;  // spread's top, where every release starts
+const double kTopCount  = 50 * kTopRatio;     // 100-cycle count of f / 2 at the top
 
 const unsigned kCtrl    = 0x0;
 const unsigned kBand    = 0x1;
@@ -41,7 +46,13 @@ const unsigned kSleep   = 0x07;               // enable, spread, standby
 
 const int kColdBudget   = 600;                // cycles from enable to lock
 const int kRelockBudget = 300;                // cycles from standby exit to lock
-const int kRestart      = 300;                // cycles without a clean window
+const int kRestart      = 300;                // cycles without three clean windows
+const int kPumpLead     = 30;                 // cycles of pump before the release, at least
+const int kStartCycles  = 20;
+const int kPrecharge    = 30;
+
+const double kLockPpm  = 100;
+const int    kLockHold = 48;                  // cycles that must stay inside, as the model bench
 
 const std::string kCases = "tests/cases/";
 
@@ -96,6 +107,7 @@ struct Sample {
   double       ring_phase = 0;
   double       ratio      = 0;
   uint64_t     div_cycles = 0;
+  bool         released   = false;
 };
 
 using Pred  = std::function<bool(const Sample &)>;
@@ -141,6 +153,26 @@ double freq_error_ppm(const Trace &s, size_t i, size_t n)
   return ratio > 0 ? (cycles_per_ref / ratio - 1) * 1e6 : NAN;
 }
 
+// First cycle from which the one-cycle frequency holds kLockPpm to the end of the trace, by
+// the model bench's measure, counted from sample from. Throws when it never holds.
+size_t settle_cycle(const Trace &s, size_t from)
+{
+  std::vector<RefSample> r;
+  for (const Sample &x : s) {
+    RefSample k;
+    k.time       = x.t;
+    k.ring_phase = x.ring_phase;
+    k.vctrl      = x.vctrl;
+    k.ratio      = x.ratio;
+    k.div_cycles = x.div_cycles;
+    k.released   = x.released;
+    r.push_back(k);
+  }
+  if (from >= s.size()) throw std::runtime_error("settle start beyond the trace");
+  double t = lock_time(r, s[from].t, kLockPpm, 1, kLockHold);
+  return static_cast<size_t>(std::lround(t * kFref));
+}
+
 // Mean of mc over the last n cycles from the ring's mean ratio, which in lock is 16 plus the
 // fraction that the modulator runs.
 double mc_mean(const Trace &s, size_t n)
@@ -175,6 +207,7 @@ public:
       s.ring_phase = r.ring_phase;
       s.ratio      = r.ratio;
       s.div_cycles = r.div_cycles;
+      s.released   = r.released;
       trace.push_back(s);
     });
   }
@@ -288,6 +321,38 @@ size_t cold_start(Run &r, unsigned ctrl, Check &c, size_t *enable_at = nullptr)
   return lock_at;
 }
 
+// Every release in [from, to): the pump on for at least kPumpLead cycles before presc_rst
+// falls, the detector off until the cycle before, and no pump charge while the prescaler is
+// held. Returns the number of releases.
+int check_pump_order(Check &c, const Run &r, const std::string &path, size_t from, size_t to)
+{
+  to = std::min(to, r.trace.size());
+  c.expect(r.always([](const Sample &s) { return s.o.presc_rst ? !(s.up || s.dn) : true; },
+                    from, to),
+           path + ": pump active while the prescaler is held");
+  int releases = 0;
+  for (size_t i = std::max<size_t>(from, 2); i < to; ++i) {
+    if (!(released(r.trace[i]) && !released(r.trace[i - 1]))) continue;
+    ++releases;
+    size_t pump_on = i;
+    while (pump_on > 0 && r.trace[pump_on - 1].o.en_cp) --pump_on;
+    size_t        lead = i - pump_on;
+    const Sample &arm  = r.trace[i - 1];
+    bool detector_off  = lead >= 2 &&
+                        r.always([](const Sample &s) { return !s.o.en_pfd; }, pump_on, i - 1);
+    c.expect(lead >= static_cast<size_t>(kPumpLead),
+             fmt("%s: pump on %zu cycles before the release, want %d", path.c_str(), lead,
+                 kPumpLead));
+    c.expect(detector_off && arm.o.en_pfd,
+             fmt("%s: detector not on exactly one cycle before the release", path.c_str()));
+    c.expect(!arm.o.pchg && !arm.o.cal,
+             fmt("%s: precharge or cal still on at the release", path.c_str()));
+    c.expect(r.trace[i].up, fmt("%s: first comparison not at the release edge", path.c_str()));
+    c.note(fmt("%s pump on %zu cycles before the release", path.c_str(), lead));
+  }
+  return releases;
+}
+
 // ==========================================================================================
 // Cases
 // ==========================================================================================
@@ -306,6 +371,17 @@ void case_cold_lock(Check &c, const std::string &corner)
   const LogicOutputs &o = r.trace.back().o;
   c.note(fmt("band %u trim %u tap %u", o.band, o.trim, o.vsel));
   c.note(fmt("error over cycles 504 to 600 %.0f ppm", r.freq_error_ppm(at + 600, 96)));
+
+  // The same start with the divider ending each cycle at the programmed mean ratio, whose
+  // one-cycle frequency can settle inside 100 ppm, shows where lock rises against it.
+  Run    ideal(corner_params(corner));
+  size_t ideal_at = 0;
+  ideal.model.set_ideal_divider(true);
+  size_t ideal_lock = cold_start(ideal, kOn, c, &ideal_at);
+  ideal.cycles(1000);
+  if (ideal_lock != kNone)
+    c.note(fmt("ideal divider: lock at cycle %zu, 100 ppm held from cycle %zu",
+               ideal_lock - ideal_at, settle_cycle(ideal.trace, ideal_at)));
 }
 
 void case_ring_slow(Check &c)
@@ -465,7 +541,7 @@ void case_drift_in_standby(Check &c)
     ++refreshes;
     double mid   = r.trace[i + 110].t;
     double scale = 1 + rate * (mid - t0);
-    double want  = known_tap(band, scale, kCentre);
+    double want  = known_tap(band, scale, kTop);
     int    got   = static_cast<int>(r.trace[end].o.vsel);
     worst        = std::max(worst, std::fabs(got - want));
     if (last_tap >= 0 && got <= last_tap) rising = false;
@@ -522,7 +598,7 @@ void case_count_phase(Check &c)
   double      n_low    = known_freq(band, 0.2) * 100 / (2 * kFref);
   double      n_high   = known_freq(band, 0.5) * 100 / (2 * kFref);
   double      chord    = n_high - n_low;
-  double      x        = (831.25 - n_low) / chord;
+  double      x        = (kTopCount - n_low) / chord;
   double      tap_want = 127 * x;
   double      tap_room = 127 / chord * (std::fabs(1 - x) + std::fabs(x)) * 1.0 + 0.5;
   auto        trim_of  = [](double d) {
@@ -602,7 +678,7 @@ void case_count_errors(Check &c)
     if (pre == kNone) return;
     const LogicOutputs &o = r.trace[pre].o;
 
-    double nl = n_low + e_low, nh = n_high + e_high, d = nh - nl, x = (831.25 - nl) / d;
+    double nl = n_low + e_low, nh = n_high + e_high, d = nh - nl, x = (kTopCount - nl) / d;
     double want = 127 * x;
     double room = 127 / d * (std::fabs(1 - x) + std::fabs(x)) + 0.5;
     int    lo = trim_of(d + 2), hi = trim_of(d - 2);
@@ -733,31 +809,24 @@ void case_mc_first_edge(Check &c)
 
 void case_no_pump_before_compare(Check &c)
 {
-  // Cold start, then a standby exit: the pump must stay off while the prescaler is held, and
-  // the detector and pump come on exactly one cycle before the release.
+  // Cold start, then a standby exit. Each path turns the pump on with the precharge, at
+  // least 30 cycles ahead of the release, and the detector one cycle before it, so no charge
+  // reaches the filter before the first comparison.
   Run    r(known_ring());
   size_t at = 0;
   cold_start(r, kOn, c, &at);
   r.cycles(200);
+  size_t sleep_at = r.now();
   r.write(kCtrl, kSleep);
   r.cycles(400);
+  size_t wake_at = r.now();
   r.write(kCtrl, kOn);
   r.run_until(locked, kRelockBudget);
   r.cycles(100);
 
-  c.expect(r.always([](const Sample &s) { return s.o.presc_rst ? !(s.up || s.dn) : true; }, at),
-           "pump active while the prescaler is held");
-  int releases = 0;
-  for (size_t i = at + 1; i < r.trace.size(); ++i) {
-    if (!(released(r.trace[i]) && !released(r.trace[i - 1]))) continue;
-    ++releases;
-    const Sample &arm = r.trace[i - 1], &before = r.trace[i - 2];
-    c.expect(arm.o.en_pfd && arm.o.en_cp && !(before.o.en_pfd || before.o.en_cp),
-             fmt("detector and pump not on exactly one cycle before release %d", releases));
-    c.expect(!arm.o.pchg && !arm.o.cal, fmt("precharge or cal still on at release %d", releases));
-    c.expect(r.trace[i].up, fmt("first comparison not at the release edge %d", releases));
-  }
-  c.expect(releases == 2, fmt("%d releases, want 2", releases));
+  int cold   = check_pump_order(c, r, "cold lock", at, sleep_at);
+  int relock = check_pump_order(c, r, "relock", wake_at, r.now());
+  c.expect(cold == 1 && relock == 1, fmt("%d and %d releases, want 1 and 1", cold, relock));
 }
 
 void case_enable_alone(Check &c)
@@ -774,20 +843,69 @@ void case_enable_alone(Check &c)
 
 void case_code_overrides(Check &c)
 {
-  // band, trim and tap written before the enable hold through the calibration and the lock
+  // Band, trim and tap written before the enable hold through the lock. With all three set
+  // nothing is left to count, and with any two the calibration runs once and leaves the
+  // written codes alone.
+  struct Set {
+    bool        band, trim, vsel;
+    int         calibrations;
+    const char *name;
+  };
+  const Set sets[] = {{true, true, true, 0, "band, trim and tap"},
+                      {true, true, false, 1, "band and trim"},
+                      {true, false, true, 1, "band and tap"},
+                      {false, true, true, 1, "trim and tap"}};
+  for (const Set &set : sets) {
+    Run r(known_ring());
+    if (set.band) r.write(kBand, 0x88);
+    if (set.trim) r.write(kTrim, 0x83);
+    if (set.vsel) r.write(kVsel, 0xc0);
+    r.cycles(2);
+    size_t at      = 0;
+    size_t lock_at = cold_start(r, kOn, c, &at);
+    r.cycles(300);
+    auto held = [&](const Sample &s) {
+      return (!set.band || s.o.band == 8) && (!set.trim || s.o.trim == 3) &&
+             (!set.vsel || s.o.vsel == 64);
+    };
+    int calibrations = r.rises(cold_low, at);
+    c.expect(r.always(held, at), fmt("%s: a code left its override", set.name));
+    c.expect(calibrations == set.calibrations,
+             fmt("%s: %d calibrations, want %d", set.name, calibrations, set.calibrations));
+    c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone,
+             fmt("%s: cal_fail set", set.name));
+    if (lock_at != kNone) c.note(fmt("%s lock at cycle %zu", set.name, lock_at - at));
+  }
+}
+
+void case_override_short_path(Check &c)
+{
+  // With band, trim and tap overridden, CTRL alone runs the start, the precharge and the
+  // release, and nothing is counted. Band 8 of the known ring meets 5.000 GHz at tap 66.
   Run r(known_ring());
   r.write(kBand, 0x88);
-  r.write(kTrim, 0x83);
-  r.write(kVsel, 0xc0);
+  r.write(kTrim, 0x85);
+  r.write(kVsel, 0x80 | 66);
   r.cycles(2);
   size_t at      = 0;
   size_t lock_at = cold_start(r, kOn, c, &at);
-  r.cycles(300);
-  auto held = [](const Sample &s) { return s.o.band == 8 && s.o.trim == 3 && s.o.vsel == 64; };
-  c.expect(r.always(held, at), "band, trim or tap left its override");
-  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  r.cycles(600);
+
+  size_t release_at = r.first(released, at);
+  size_t want       = at + kStartCycles + kPrecharge + 2;
+  c.expect(release_at == want, release_at == kNone ? std::string("no release") :
+           fmt("release %zu cycles after the write, want %zu", release_at - at, want - at));
+  c.expect(r.always([](const Sample &s) { return s.o.csel == 1; }, at),
+           "vcal left its mid tap, so a count ran");
+  check_pump_order(c, r, "short path", at, r.now());
+  auto held = [](const Sample &s) { return s.o.band == 8 && s.o.trim == 5 && s.o.vsel == 66; };
+  c.expect(r.always(held, at), "a code left its override");
   c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone, "cal_fail set");
-  if (lock_at != kNone) c.note(fmt("lock at cycle %zu", lock_at - at));
+  if (lock_at != kNone) {
+    c.expect(r.always(locked, lock_at), "lock dropped after it was first set");
+    c.note(fmt("release at cycle %zu, lock at cycle %zu", release_at - at, lock_at - at));
+  }
+  c.note(fmt("error over cycles 504 to 600 %.0f ppm", r.freq_error_ppm(at + 600, 96)));
 }
 
 void case_test_overrides(Check &c)
@@ -940,6 +1058,7 @@ int main()
   run_case("no_pump_before_compare", case_no_pump_before_compare);
   run_case("enable_alone", case_enable_alone);
   run_case("code_overrides", case_code_overrides);
+  run_case("override_short_path", case_override_short_path);
   run_case("test_overrides", case_test_overrides);
   run_case("bad_register_writes", case_bad_writes);
 
