@@ -560,6 +560,139 @@ void case_drift_in_standby(Check &c)
   if (lock_at != kNone) c.note(fmt("relock at cycle %zu", lock_at - wake_at));
 }
 
+// ------------------------------------------------------------------------------------------
+// ring moved in standby
+// ------------------------------------------------------------------------------------------
+// Locked, then in standby with the ring scaled once the entry refresh has finished, held past
+// the next refresh and woken. The refresh must step the kept band toward the target, so the
+// exit relocks within the relock row and runs no search. A twin run with the divider ending
+// each cycle at the programmed mean ratio gives the cycle from which 100 ppm holds, as the
+// model bench's relock row measures it. band_step is the known step, or 0 where only its
+// direction is known.
+void standby_ring_scale(Check &c, const BlockParams &p, const std::string &name, double scale,
+                        int band_step)
+{
+  size_t       lock_at = kNone, settle = kNone, wake_at = 0, sleep_at = 0;
+  LogicOutputs before, kept;
+  double       error = NAN;
+  int          counts = 0;
+  for (int twin = 0; twin < 2; ++twin) {
+    Run r(p);
+    r.model.set_ideal_divider(twin == 1);
+    cold_start(r, kOn, c);
+    r.cycles(300);
+    before   = r.trace.back().o;
+    sleep_at = r.now();
+    r.write(kCtrl, kSleep);
+    r.cycles(400);
+    r.model.set_ring_scale(scale);
+    r.cycles(3800);
+    kept    = r.trace.back().o;
+    wake_at = r.now();
+    r.write(kCtrl, kOn);
+    size_t lock = r.run_until(locked, kRelockBudget + 1);
+    r.cycles(600);
+    if (twin == 1) {
+      settle = settle_cycle(r.trace, wake_at);
+      continue;
+    }
+    lock_at = lock;
+    counts  = r.rises(refresh_low, sleep_at, wake_at);
+    error   = r.freq_error_ppm(wake_at + kRelockBudget, 96);
+    c.expect(r.rises(cold_low, sleep_at) == 0, fmt("%s: a search ran", name.c_str()));
+    c.expect(lock_at != kNone,
+             fmt("%s: no lock within %d cycles of the exit", name.c_str(), kRelockBudget));
+    if (lock_at != kNone)
+      c.expect(r.always(locked, lock_at), fmt("%s: lock dropped after relock", name.c_str()));
+  }
+
+  int  moved = static_cast<int>(kept.band) - static_cast<int>(before.band);
+  bool right = band_step != 0 ? moved == band_step : (scale < 1 ? moved > 0 : moved < 0);
+  c.expect(right, fmt("%s: band %u to %u, want a step %s", name.c_str(), before.band, kept.band,
+                      band_step != 0 ? fmt("of %+d", band_step).c_str()
+                                     : (scale < 1 ? "up" : "down")));
+  c.expect(kept.vsel >= 8 && kept.vsel <= 119,
+           fmt("%s: kept tap %u outside the usable range", name.c_str(), kept.vsel));
+  c.expect(settle <= static_cast<size_t>(kRelockBudget),
+           fmt("%s: 100 ppm held only from cycle %zu after the exit", name.c_str(), settle));
+  c.note(fmt("%s band %u to %u tap %u to %u in %d counts, lock at cycle %zu, 100 ppm from "
+             "cycle %zu, error over cycles 204 to 300 %.0f ppm",
+             name.c_str(), before.band, kept.band, before.vsel, kept.vsel, counts,
+             lock_at == kNone ? 0 : lock_at - wake_at, settle, error));
+}
+
+void case_standby_ring_slow(Check &c)
+{
+  standby_ring_scale(c, known_ring(), "known ring", 0.90, 1);
+  standby_ring_scale(c, corner_params("ss"), "ss", 0.90, 0);
+}
+
+void case_standby_ring_fast(Check &c)
+{
+  standby_ring_scale(c, known_ring(), "known ring", 1.10, -1);
+  standby_ring_scale(c, corner_params("ss"), "ss", 1.10, 0);
+}
+
+void case_exit_mid_band_step(Check &c)
+{
+  // The ring slows by 10 % in standby and the exit comes just after the refresh has stepped
+  // the band. The exit must bring back the band and tap from before that refresh.
+  Run r(known_ring());
+  cold_start(r, kOn, c);
+  r.cycles(300);
+  size_t sleep_at = r.now();
+  r.write(kCtrl, kSleep);
+  r.cycles(400);
+  LogicOutputs kept = r.trace.back().o;
+  r.model.set_ring_scale(0.90);
+  size_t step_at = r.run_until([&](const Sample &s) { return s.o.band != kept.band; }, 3800);
+  c.expect(step_at != kNone, "the refresh never stepped the band");
+  if (step_at == kNone) return;
+  r.cycles(20);
+  size_t wake_at = r.now();
+  r.write(kCtrl, kOn);
+  r.cycles(40);
+
+  const LogicOutputs &o = r.trace.at(wake_at + 1).o;
+  c.expect(r.trace.at(wake_at).o.csel == 0 && r.trace.at(wake_at).o.cal,
+           "the exit did not come inside the count after the step");
+  c.expect(o.band == kept.band && o.vsel == kept.vsel,
+           fmt("band %u tap %u after the exit, want %u and %u", o.band, o.vsel, kept.band,
+               kept.vsel));
+  c.expect(o.csel == 1 && o.pchg && o.en_cp && !o.en_pfd,
+           "refresh not aborted into the precharge at the exit edge");
+  c.expect(r.rises(cold_low, sleep_at) == 0, "a search ran");
+  c.note(fmt("band %u stepped to %u at cycle %zu of standby, back to %u tap %u at the exit",
+             kept.band, r.trace[step_at].o.band, step_at - sleep_at, o.band, o.vsel));
+}
+
+void case_refresh_bank_end(Check &c)
+{
+  // The ring halved or doubled in standby runs the refresh to the end of the bank, where the
+  // tap is clamped to the nearer end of the usable range, 8 or 119.
+  struct End {
+    double scale;
+    unsigned band, tap;
+  };
+  for (const End &e : {End{0.5, 15, 119}, End{2.0, 0, 8}}) {
+    Run r(known_ring());
+    cold_start(r, kOn, c);
+    r.cycles(300);
+    size_t sleep_at = r.now();
+    r.write(kCtrl, kSleep);
+    r.cycles(400);
+    r.model.set_ring_scale(e.scale);
+    r.cycles(5400);
+    const LogicOutputs &o = r.trace.back().o;
+    int counts            = r.rises(refresh_low, sleep_at);
+    c.expect(o.band == e.band && o.vsel == e.tap,
+             fmt("ring x%.1f: band %u tap %u, want %u and %u", e.scale, o.band, o.vsel, e.band,
+                 e.tap));
+    c.expect(r.rises(cold_low, sleep_at) == 0, fmt("ring x%.1f: a search ran", e.scale));
+    c.note(fmt("ring x%.1f band %u tap %u after %d counts", e.scale, o.band, o.vsel, counts));
+  }
+}
+
 void case_restart(Check &c)
 {
   // The ring runs at half speed from the first release, so no window can be clean. It is
@@ -688,6 +821,50 @@ void case_count_errors(Check &c)
              fmt("order %d trim %u, want %d to %d", order, o.trim, lo, hi));
     seen += fmt("%slow %+.0f high %+.0f: tap %u (%.2f) trim %u", order ? ", " : "", e_low,
                 e_high, o.vsel, want, o.trim);
+  }
+  c.note(seen);
+}
+
+void case_precharge_aim(Check &c)
+{
+  // The predicted tap aims at the ratio the modulator starts from: the spread's top, its
+  // bottom when held there (at two depths), or the integer ratio. The known ring's tap for
+  // that frequency is allowed one count of error on each of the low and high counts.
+  struct Aim {
+    unsigned    ctrl, step;
+    double      ratio;
+    const char *name;
+  };
+  auto bottom = [](unsigned step) { return 16 + (kFracTop - 4800.0 * step) / kFracScale; };
+  const Aim aims[] = {{kOn, 291, kTopRatio, "spread top"},
+                      {0x23, 291, bottom(291), "held at the bottom"},
+                      {0x23, 326, bottom(326), "held at the bottom, step 326"},
+                      {0x09, 291, 16.0, "integer 16"},
+                      {0x19, 291, 17.0, "integer 17"}};
+  std::string seen;
+  for (const Aim &a : aims) {
+    Run r(known_ring());
+    if (a.step != 291) {
+      r.write(kStepLo, a.step & 0xff);
+      r.write(kStepHi, a.step >> 8);
+    }
+    r.cycles(2);
+    r.write(kCtrl, a.ctrl);
+    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, kColdBudget);
+    c.expect(pre != kNone, fmt("%s: no precharge", a.name));
+    if (pre == kNone) continue;
+    const LogicOutputs &o = r.trace[pre].o;
+    int    band   = static_cast<int>(o.band);
+    double freq   = a.ratio * kFref;
+    double n_low  = known_freq(band, 0.2) * 100 / (2 * kFref);
+    double n_high = known_freq(band, 0.5) * 100 / (2 * kFref);
+    double x      = (50 * a.ratio - n_low) / (n_high - n_low);
+    double room   = 127 / (n_high - n_low) * (std::fabs(1 - x) + std::fabs(x)) + 0.5;
+    double want   = known_tap(band, 1, freq);
+    c.expect(std::fabs(o.vsel - want) <= room,
+             fmt("%s: tap %u in band %d, want %.2f +- %.2f", a.name, o.vsel, band, want, room));
+    seen += fmt("%s%s band %d tap %u (%.2f)", seen.empty() ? "" : ", ", a.name, band, o.vsel,
+                want);
   }
   c.note(seen);
 }
@@ -1049,9 +1226,14 @@ int main()
   run_case("standby_in_lock", case_standby_in_lock);
   run_case("exit_mid_refresh", case_exit_mid_refresh);
   run_case("drift_in_standby", case_drift_in_standby);
+  run_case("ring_0.90_in_standby", case_standby_ring_slow);
+  run_case("ring_1.10_in_standby", case_standby_ring_fast);
+  run_case("exit_mid_band_step", case_exit_mid_band_step);
+  run_case("refresh_bank_end", case_refresh_bank_end);
   run_case("restart_no_clean_window", case_restart);
   run_case("count_gate_phase", case_count_phase);
   run_case("count_error_orders", case_count_errors);
+  run_case("precharge_aim", case_precharge_aim);
   run_case("integer_16_17_locked", case_integer_modes);
   run_case("spread_depth_changes", case_spread_changes);
   run_case("mc_first_div_edge", case_mc_first_edge);
