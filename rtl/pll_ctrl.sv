@@ -71,13 +71,14 @@ module pll_ctrl (
   // count of f / 2. The spread restarts at its top, 16 + 2/3 (5.000 GHz, 833.33, so 3333),
   // and integer mode divides by 16 or 17 (4.8 and 5.1 GHz, 800 and 850, so 3200 and 3400).
   // Held at the bottom, the spread starts 4800 * step / 2^24 lower, which takes
-  // 15000 * step / 2^18 off the target (16.65 for step 291, so 3317). TARGET4_TOP_Q18 is
-  // (3333.33 + 0.5) * 2^18, so the shift rounds that difference.
+  // 0.05722 * step off the target (16.65 for step 291, so 3317). In 2^-11 units the target
+  // is (3333.33 + 0.5) * 2^11, so that the shift rounds, and the slope is 117, which stays
+  // within 0.1 of the exact figure over every step.
   localparam logic [14:0] TARGET4_TOP     = 15'd3333;
   localparam logic [14:0] TARGET4_INT16   = 15'd3200;
   localparam logic [14:0] TARGET4_INT17   = 15'd3400;
-  localparam logic [29:0] TARGET4_TOP_Q18 = 30'd873944406;
-  localparam logic [13:0] BOTTOM_SLOPE    = 14'd15000;
+  localparam logic [22:0] TARGET4_TOP_Q11 = 23'd6827691;
+  localparam logic [6:0]  BOTTOM_SLOPE    = 7'd117;
 
   // window of the predicted tap, 0.22 to 0.48 V
   localparam logic [8:0] TAP_MIN = 9'd8;
@@ -230,11 +231,11 @@ module pll_ctrl (
   // ----------------------------------------------------------------------------------------
   logic [10:0] search_limit;
   logic [14:0] target4;
-  logic [29:0] bottom_q18;
+  logic [22:0] bottom_q11;
   logic [14:0] target4_bottom;
 
-  assign bottom_q18     = TARGET4_TOP_Q18 - {20'd0, r_step} * {16'd0, BOTTOM_SLOPE};
-  assign target4_bottom = 15'(bottom_q18 >> 18);
+  assign bottom_q11     = TARGET4_TOP_Q11 - {13'd0, r_step} * {16'd0, BOTTOM_SLOPE};
+  assign target4_bottom = 15'(bottom_q11 >> 11);
 
   always_comb
     case (cal_mode)
