@@ -150,7 +150,7 @@ CTRL = 0x03 alone starts a cold lock with 0.5 % spread. The registers are listed
 | | | 5 | hold_bottom | 0 | ratio held at the bottom, 16 + 2/3 − 4800·step/2²⁴ |
 | | | 7:6 | | 0 | reserved |
 | 0x1 | BAND | 3:0 | band | 8 | band used under override |
-| | | 7 | ovr | 0 | skips the search; a loss of lock then sets cal_fail instead of searching |
+| | | 7 | ovr | 0 | skips the search; a loss of lock then sets cal_fail instead of searching; with the TRIM and VSEL overrides it also skips the counts |
 | 0x2 | TRIM | 2:0 | trim | 4 | trim used under override |
 | | | 7 | ovr | 0 | use [2:0] instead of the trim from the chord |
 | 0x3 | STEP_LO | 7:0 | step[7:0] | 0x23 | triangle step, taken at the triangle's top |
@@ -166,9 +166,42 @@ CTRL = 0x03 alone starts a cold lock with 0.5 % spread. The registers are listed
 | | | 7 | ovr | 0 | these four come from this register, for test only |
 | 0x8 to 0xF | | | | | unused |
 
-A cold lock runs for 20 reference cycles of start, 80 of band search, 106 each of the low and high
-counts, 10 of tap division and 30 of precharge, then turns the detector and pump on one cycle
-before the prescaler is released just after a reference edge.
+A cold lock follows the steps below, counted in reference cycles from the edge that takes the
+CTRL write. The prescaler is released just after a reference edge, 354 cycles after the write.
+
+| step | cycles | blocks on | what it does |
+|---|---|---|---|
+| start | 20 | bias, ring, buffer, prescaler held | ring starts on the mid vcal tap |
+| band search | 80 | same | four 16-cycle counts pick the band nearest the spread's centre |
+| low and high counts | 212 | same | 100-cycle counts at the low and high vcal taps |
+| tap division | 10 | same | tap and trim from the chord |
+| precharge | 30 | same and the pump | filter driven to the tap, detector off |
+| arm | 1 | every block | detector on, prescaler still held |
+
+The pump is turned on at the start of the precharge, so that its up source has recovered before
+the first comparison, and no charge reaches the filter while the detector is off. The predicted
+tap aims at the ratio the modulator starts from: 16 + 2/3 (5.000 GHz) in spread mode, since the
+triangle restarts at its top, the bottom ratio with hold_bottom, and 16 or 17 in integer mode.
+
+With the band, trim and tap all overridden (bit 7 of BAND, TRIM and VSEL), nothing is left to
+calibrate. A CTRL write with enable set then runs only the start, the precharge and the arm step,
+and releases the prescaler 52 cycles after the write, with the pump on for the last 31 of them.
+TEST_EN and TEST_CAL are not needed on that path. With any two of the three overrides the counts
+still run and the overridden codes are kept.
+
+Lock is set after three clean 32-cycle windows in a row. A window is clean when it holds 31 to 33
+div edges and every reference edge in it has a div edge within one cnt_clk cycle. Lock clears on
+the first window that is not clean. If three clean windows in a row do not come within 300 cycles
+of the release, or of the last clean triple, the search runs again, and under band override
+cal_fail is set instead.
+
+In standby the band, trim and tap are kept, the filter is precharged to the tap, and the low and
+high counts refresh the tap at entry and every 10 µs. A refresh whose tap falls outside codes 8
+to 119 (0.22 to 0.48 V) moves the band one step toward the target and counts again, until the tap
+fits. At either end of the bank, under band override, or where a step would turn back, the tap is
+clamped to 8 or 119 instead. A standby exit aborts a refresh at once and keeps the band and tap
+from before it. The exit runs the 30-cycle precharge with the pump on and releases the prescaler
+32 cycles after the write, unless a mode written in standby makes it a cold lock.
 
 ## 3. Set-up
 
