@@ -74,7 +74,7 @@ BlockParams known_ring()
   t << "source = logic bench known ring\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\n"
     << "c1 = 120e-12\nc2 = 6e-12\nr_pchg1 = 300\nr_pchg2 = 2000\npfd_reset_delay = 40e-12\n"
     << "presc_latency = 60e-12\npresc_first = 2\nmc_sample_cycles = 6.5\n"
-    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\n";
+    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\nvctrl_min = 0.05\nvctrl_max = 0.65\n";
   for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int k = 0; k < 8; ++k) t << "i_dn_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int b = 0; b < 16; ++b) {
@@ -722,6 +722,47 @@ void case_restart(Check &c)
   c.note(fmt("search again after %zu cycles", wait));
 }
 
+void case_ring_short(Check &c)
+{
+  // Band 9 at tt is overridden and spread is off. Once the prescaler is released the ring is
+  // scaled so that it runs 0.5 % short of 5.000 GHz with vctrl held at the pump's upper limit,
+  // so the loop slips a reference cycle about every 200 cycles. No three windows in a row can
+  // be clean, so lock never rises and the restart timer sets cal_fail.
+  BlockParams p    = corner_params("tt");
+  const int   band = 9;
+  double      scale = 0.995 * kTop / p.ring_freq(band, p.vctrl_max);
+  Run         r(p);
+  r.write(kBand, 0x80 | band);
+  r.cycles(2);
+  size_t at = r.now();
+  r.write(kCtrl, 0x01);
+  size_t release_at = r.run_until(released, kColdBudget);
+  c.expect(release_at != kNone, "no release");
+  if (release_at == kNone) return;
+  r.model.set_ring_scale(scale);
+  r.cycles(3000);
+
+  size_t fail_at = r.first([](const Sample &s) { return s.o.cal_fail; }, at);
+  c.expect(fail_at != kNone && fail_at - release_at <= 330,
+           fail_at == kNone ? std::string("cal_fail never set")
+                            : fmt("cal_fail %zu cycles after the release, want 330 at most",
+                                  fail_at - release_at));
+  c.expect(r.first(locked, at) == kNone, "lock set");
+  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  c.expect(r.always([&](const Sample &s) { return static_cast<int>(s.o.band) == band; }, at + 2),
+           "band left its override");
+
+  // slips seen as the ring's phase falling behind the reference
+  const Sample &first = r.trace[release_at + 40], &last = r.trace.back();
+  double slips = (last.t - first.t) * kFref - (last.ring_phase - first.ring_phase) / kTopRatio;
+  double vmax  = 0;
+  for (size_t i = release_at; i < r.trace.size(); ++i) vmax = std::max(vmax, r.trace[i].vctrl);
+  c.expect(slips >= 5, fmt("only %.1f reference cycles slipped, the ring is not short", slips));
+  if (fail_at != kNone) c.note(fmt("cal_fail %zu cycles after the release", fail_at - release_at));
+  c.note(fmt("ring x%.4f, vctrl up to %.3f V (limit %.3f V), %.1f cycles slipped in %zu", scale,
+             vmax, p.vctrl_max, slips, r.trace.size() - release_at - 40));
+}
+
 void case_count_phase(Check &c)
 {
   // The count gate's phase against the ring is swept over one cnt cycle. The tap is held to
@@ -1231,6 +1272,7 @@ int main()
   run_case("exit_mid_band_step", case_exit_mid_band_step);
   run_case("refresh_bank_end", case_refresh_bank_end);
   run_case("restart_no_clean_window", case_restart);
+  run_case("ring_0.5pct_short", case_ring_short);
   run_case("count_gate_phase", case_count_phase);
   run_case("count_error_orders", case_count_errors);
   run_case("precharge_aim", case_precharge_aim);
