@@ -306,3 +306,79 @@ easing a limit.
      - Each transistor run stops just past its response's peak, and ``.ci/run`` prints a CPU
        table.
      - The compare bench: *waiting*. ``.ci/run`` prints each bench's CPU-minutes.
+
+4. Review of the logic and model
+================================
+
+The landed logic, model and loop benches were read against revision 2.1, and each case was
+worked by hand from the netlists, the logic and the model. The plan was fixed for each finding
+(revision 2.2) and no limit was eased. Logic-bench figures below come from ``make logic`` at
+commit d4a8fb2, which runs the RTL, Verilated, inside the C++ model with the parameter files in
+``tests/cases/`` (model parameters from transistor block runs). Model figures come from
+``signoff sim signoff/kayspreadsynth.toml model --corner ss --at temp=125`` at commit d4a8fb2,
+and the figures marked *before* from the same tree with the logic of commit fc6e633.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+   * - H2
+     - A refresh in standby updated the tap only when its prediction was good and never moved
+       the band, so a standby cooled from 125 C to -40 C exited about 15 % fast and relocked
+       through the timeout and a full search (about 2.9 us).
+     - blocking
+     - A refresh whose tap falls outside codes 8 to 119 (0.22 to 0.48 V) steps the kept band
+       one step toward the target and counts again, until the tap fits. At the bank's ends,
+       under band override, or where a step would turn back, the tap is clamped to 8 or 119. A
+       standby exit aborts a refresh at once and restores the band and tap from before it.
+     - Logic-bench cases ``ring_0.90_in_standby`` and ``ring_1.10_in_standby`` (ring scaled
+       after the entry refresh, exit after the next refresh, on the known ring and on the
+       ss/125 C parameters): band steps of +1 and +2, and -1 and -1, no search, lock 132 to 164
+       cycles after the exit, and 100 ppm held from cycle 163 to 267 of the 300-cycle row with
+       the divider ending each cycle at the programmed mean ratio. ``exit_mid_band_step`` (band
+       and tap restored at the exit edge) and ``refresh_bank_end`` (band 15 and tap 119, band 0
+       and tap 8). The same scale steps in the model's relock run: *waiting* (model bench).
+   * - H3
+     - The pump and detector came on together 3.3 ns before the prescaler's release, while the
+       pump's up source needs 8 to 20 ns to recover, so the first corrections were lost or
+       reversed.
+     - serious
+     - The pump is turned on at the start of the 30-cycle precharge with the detector off, and
+       the detector one cycle before the release. The standby exit runs that precharge in
+       place of the 20-cycle start, so relock releases 32 cycles after the exit instead of 22.
+     - Logic-bench cases ``no_pump_before_compare`` (pump on 31 cycles before the release on
+       the cold and relock paths, detector one cycle before, no pump charge while the
+       prescaler is held) and ``override_short_path``. The in-lock deck at ss/125 C with the
+       sequencer's own enables: *waiting*.
+   * - H4
+     - The precharge aimed at the spread's centre, while every release restarts the triangle
+       at its top, 0.23 to 0.25 % above the aim through acquisition.
+     - serious
+     - The tap aims at the ratio the modulator starts from: 16 + 2/3 in spread mode, 16 or 17
+       in integer mode, and the triangle's bottom with hold_bottom. The band search stays
+       aimed at the spread's centre.
+     - Logic-bench case ``precharge_aim``: taps 65, 61, 61, 81 and 82 against 65.6, 61.4, 60.9,
+       80.6 and 82.6 for the top, the bottom at steps 291 and 326, and integer 16 and 17.
+       Model at ss/125 C: ``cold_lock`` 2.017 us (before 1.863 us), which misses the
+       specification's 2 us, and ``relock`` 0.900 us (before 0.757 us). The ring's curve lies
+       about 10 mV above its chord there, so the aim at the top starts the ring 0.45 % fast
+       where the aim at the centre started it 0.21 % fast (``doc/failures.md``, section 12).
+   * - H5
+     - One clean window with an 8-cycle phase gate set lock and cleared the restart timer, so a
+       ring pinned 0.5 % short slipped a cycle about every 200 reference cycles, showed lock,
+       and never restarted or set cal_fail.
+     - serious
+     - Two phase lanes take turns, so every reference edge of each 32-cycle window is checked.
+       Lock is set, and the restart timer cleared, only after three clean windows in a row.
+       The 300-cycle timeout stays.
+     - Logic-bench case ``ring_0.5pct_short`` (tt parameters, band 9 overridden, spread off,
+       the ring scaled after the release to run 0.5 % short of 5.000 GHz at the pump's upper
+       limit): cal_fail 300 cycles after the release and no lock in 3,000 cycles. The lock
+       detect of commit fc6e633 sets lock in that case and never cal_fail. The cold-lock cases
+       print lock at cycle 454 of the enable at tt, ss and ff, beside 100 ppm held from cycles
+       523, 576 and 496 with the divider ending each cycle at the programmed mean ratio.
