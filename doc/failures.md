@@ -416,3 +416,41 @@ with every figure of the ring, prescaler and model benches unchanged. Up to four
 shared the machine for most of it, and the in-lock runs there took 716, 689 and 948 CPU-seconds
 at tt, ss and ff against 536, 505 and 658 in `signoff sim` runs of commit 6e8e81e with about four
 other runs beside them, so the count is still over the 200 cap.
+
+## 12. Sequencer repairs
+
+**Aim at the start ratio against the ring's bow.** With the precharge aimed at 16 + 2/3, where
+every release starts, the model's cold lock at ss/125 C rose from 1.863 to 2.017 µs, over the
+specification's 2 µs, and its relock from 0.757 to 0.900 µs (`signoff sim
+signoff/kayspreadsynth.toml model --corner ss --at temp=125`, commit d4a8fb2, against the same
+tree with the logic of fc6e633). The same logic with the centre's target (3325) gave 1.863 and
+0.790 µs, so the aim accounts for the rise and the longer exit for 0.033 µs. `model_bench` on the
+parameter files of `tests/cases/` moved cold lock from 1.677 to 1.783 µs at tt/25 C and from
+1.699 to 1.710 µs at ff/−40 C. In band 12 at ss/125 C the ring's curve lies 10.1 mV above its
+chord at 5.000 GHz, so the chord's tap starts the ring 0.45 % fast, where the centre's aim started
+it 0.21 % fast and the bow cancelled part of the aim's error. The release also lets the first
+comparisons pump up, since div follows the reference edge, so a fast start costs more than a slow
+one of the same size (at tt the start error fell from −0.14 to +0.11 % and the lock time still
+rose). The aim follows the plan. The miss stays open until the ring meets its 1.5 mV bow budget
+or the sequence gains the cycles back.
+
+**Relock from the low end of a band at ss.** With the ss/125 C ring 10 % fast in standby, the
+refresh stepped band 12 to 11 and kept tap 35 (0.268 V), 11.5 mV above the lock voltage of
+0.257 V, for the same bow. The exit held 100 ppm from cycle 267 of 300 with the divider ending
+each cycle at the programmed mean ratio, and the real divider's mean error over cycles 204 to
+300 read −122 ppm (`ring_1.10_in_standby`, `make logic`, commit d4a8fb2). The refresh stops at
+the first band whose tap fits, as planned, and the case holds the row.
+
+**Lock detect that passed a slipping loop.** The new case `ring_0.5pct_short`, run against the
+lock detect of commit fc6e633, set lock and never cal_fail, because one clean 8-cycle gate a
+window was enough. Two phase lanes now check every reference edge of each window, and lock needs
+three clean windows in a row, so the case sets cal_fail 300 cycles after the release and never
+lock.
+
+**Enum choice in Icarus.** A conditional operator between two state values, which Verilator
+accepted, failed in Icarus 13 with "This assignment requires an explicit cast". The start state
+of a calibration and of a standby exit are now chosen in `always_comb` with `if`.
+
+**Cost of the bottom's target.** The hold_bottom target from the exact product 15000 · step / 2^18
+added 414 cells to `pll_ctrl` in Yosys. A slope of 117 in 2^-11 units stays within 0.1 quarter
+count of it for every step and added 274 cells.
