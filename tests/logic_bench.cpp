@@ -10,9 +10,11 @@
 #include <functional>
 #include <memory>
 #include <sstream>
+#include <stdexcept>
 #include <string>
 #include <vector>
 
+#include "loop_measure.hpp"
 #include "pll_model.hpp"
 
 using namespace pll;
@@ -26,6 +28,9 @@ const double kFref      = 300e6;
 const double kCentre    = 4.9875e9;          // spread's centre
 const double kFracTop   = 11184811.0;
 const double kFracScale = 16777216.0;
+const double kTopRatio  = 16 + kFracTop / kFracScale;
+const double kTop       = kFref * kTopRatio;  // spread's top, where every release starts
+const double kTopCount  = 50 * kTopRatio;     // 100-cycle count of f / 2 at the top
 
 const unsigned kCtrl    = 0x0;
 const unsigned kBand    = 0x1;
@@ -41,7 +46,13 @@ const unsigned kSleep   = 0x07;               // enable, spread, standby
 
 const int kColdBudget   = 600;                // cycles from enable to lock
 const int kRelockBudget = 300;                // cycles from standby exit to lock
-const int kRestart      = 300;                // cycles without a clean window
+const int kRestart      = 300;                // cycles without three clean windows
+const int kPumpLead     = 30;                 // cycles of pump before the release, at least
+const int kStartCycles  = 20;
+const int kPrecharge    = 30;
+
+const double kLockPpm  = 100;
+const int    kLockHold = 48;                  // cycles that must stay inside, as the model bench
 
 const std::string kCases = "tests/cases/";
 
@@ -63,7 +74,7 @@ BlockParams known_ring()
   t << "source = logic bench known ring\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\n"
     << "c1 = 120e-12\nc2 = 6e-12\nr_pchg1 = 300\nr_pchg2 = 2000\npfd_reset_delay = 40e-12\n"
     << "presc_latency = 60e-12\npresc_first = 2\nmc_sample_cycles = 6.5\n"
-    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\n";
+    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\nvctrl_min = 0.05\nvctrl_max = 0.65\n";
   for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int k = 0; k < 8; ++k) t << "i_dn_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int b = 0; b < 16; ++b) {
@@ -96,6 +107,7 @@ struct Sample {
   double       ring_phase = 0;
   double       ratio      = 0;
   uint64_t     div_cycles = 0;
+  bool         released   = false;
 };
 
 using Pred  = std::function<bool(const Sample &)>;
@@ -141,6 +153,26 @@ double freq_error_ppm(const Trace &s, size_t i, size_t n)
   return ratio > 0 ? (cycles_per_ref / ratio - 1) * 1e6 : NAN;
 }
 
+// First cycle from which the one-cycle frequency holds kLockPpm to the end of the trace, by
+// the model bench's measure, counted from sample from. Throws when it never holds.
+size_t settle_cycle(const Trace &s, size_t from)
+{
+  std::vector<RefSample> r;
+  for (const Sample &x : s) {
+    RefSample k;
+    k.time       = x.t;
+    k.ring_phase = x.ring_phase;
+    k.vctrl      = x.vctrl;
+    k.ratio      = x.ratio;
+    k.div_cycles = x.div_cycles;
+    k.released   = x.released;
+    r.push_back(k);
+  }
+  if (from >= s.size()) throw std::runtime_error("settle start beyond the trace");
+  double t = lock_time(r, s[from].t, kLockPpm, 1, kLockHold);
+  return static_cast<size_t>(std::lround(t * kFref));
+}
+
 // Mean of mc over the last n cycles from the ring's mean ratio, which in lock is 16 plus the
 // fraction that the modulator runs.
 double mc_mean(const Trace &s, size_t n)
@@ -175,6 +207,7 @@ public:
       s.ring_phase = r.ring_phase;
       s.ratio      = r.ratio;
       s.div_cycles = r.div_cycles;
+      s.released   = r.released;
       trace.push_back(s);
     });
   }
@@ -288,6 +321,38 @@ size_t cold_start(Run &r, unsigned ctrl, Check &c, size_t *enable_at = nullptr)
   return lock_at;
 }
 
+// Every release in [from, to): the pump on for at least kPumpLead cycles before presc_rst
+// falls, the detector off until the cycle before, and no pump charge while the prescaler is
+// held. Returns the number of releases.
+int check_pump_order(Check &c, const Run &r, const std::string &path, size_t from, size_t to)
+{
+  to = std::min(to, r.trace.size());
+  c.expect(r.always([](const Sample &s) { return s.o.presc_rst ? !(s.up || s.dn) : true; },
+                    from, to),
+           path + ": pump active while the prescaler is held");
+  int releases = 0;
+  for (size_t i = std::max<size_t>(from, 2); i < to; ++i) {
+    if (!(released(r.trace[i]) && !released(r.trace[i - 1]))) continue;
+    ++releases;
+    size_t pump_on = i;
+    while (pump_on > 0 && r.trace[pump_on - 1].o.en_cp) --pump_on;
+    size_t        lead = i - pump_on;
+    const Sample &arm  = r.trace[i - 1];
+    bool detector_off  = lead >= 2 &&
+                        r.always([](const Sample &s) { return !s.o.en_pfd; }, pump_on, i - 1);
+    c.expect(lead >= static_cast<size_t>(kPumpLead),
+             fmt("%s: pump on %zu cycles before the release, want %d", path.c_str(), lead,
+                 kPumpLead));
+    c.expect(detector_off && arm.o.en_pfd,
+             fmt("%s: detector not on exactly one cycle before the release", path.c_str()));
+    c.expect(!arm.o.pchg && !arm.o.cal,
+             fmt("%s: precharge or cal still on at the release", path.c_str()));
+    c.expect(r.trace[i].up, fmt("%s: first comparison not at the release edge", path.c_str()));
+    c.note(fmt("%s pump on %zu cycles before the release", path.c_str(), lead));
+  }
+  return releases;
+}
+
 // ==========================================================================================
 // Cases
 // ==========================================================================================
@@ -306,6 +371,17 @@ void case_cold_lock(Check &c, const std::string &corner)
   const LogicOutputs &o = r.trace.back().o;
   c.note(fmt("band %u trim %u tap %u", o.band, o.trim, o.vsel));
   c.note(fmt("error over cycles 504 to 600 %.0f ppm", r.freq_error_ppm(at + 600, 96)));
+
+  // The same start with the divider ending each cycle at the programmed mean ratio, whose
+  // one-cycle frequency can settle inside 100 ppm, shows where lock rises against it.
+  Run    ideal(corner_params(corner));
+  size_t ideal_at = 0;
+  ideal.model.set_ideal_divider(true);
+  size_t ideal_lock = cold_start(ideal, kOn, c, &ideal_at);
+  ideal.cycles(1000);
+  if (ideal_lock != kNone)
+    c.note(fmt("ideal divider: lock at cycle %zu, 100 ppm held from cycle %zu",
+               ideal_lock - ideal_at, settle_cycle(ideal.trace, ideal_at)));
 }
 
 void case_ring_slow(Check &c)
@@ -465,7 +541,7 @@ void case_drift_in_standby(Check &c)
     ++refreshes;
     double mid   = r.trace[i + 110].t;
     double scale = 1 + rate * (mid - t0);
-    double want  = known_tap(band, scale, kCentre);
+    double want  = known_tap(band, scale, kTop);
     int    got   = static_cast<int>(r.trace[end].o.vsel);
     worst        = std::max(worst, std::fabs(got - want));
     if (last_tap >= 0 && got <= last_tap) rising = false;
@@ -482,6 +558,139 @@ void case_drift_in_standby(Check &c)
   c.expect(lock_at != kNone, fmt("no lock within %d cycles of the exit", kRelockBudget));
   c.expect(r.rises(cold_low, sleep_at) == 0, "a search ran");
   if (lock_at != kNone) c.note(fmt("relock at cycle %zu", lock_at - wake_at));
+}
+
+// ------------------------------------------------------------------------------------------
+// ring moved in standby
+// ------------------------------------------------------------------------------------------
+// Locked, then in standby with the ring scaled once the entry refresh has finished, held past
+// the next refresh and woken. The refresh must step the kept band toward the target, so the
+// exit relocks within the relock row and runs no search. A twin run with the divider ending
+// each cycle at the programmed mean ratio gives the cycle from which 100 ppm holds, as the
+// model bench's relock row measures it. band_step is the known step, or 0 where only its
+// direction is known.
+void standby_ring_scale(Check &c, const BlockParams &p, const std::string &name, double scale,
+                        int band_step)
+{
+  size_t       lock_at = kNone, settle = kNone, wake_at = 0, sleep_at = 0;
+  LogicOutputs before, kept;
+  double       error = NAN;
+  int          counts = 0;
+  for (int twin = 0; twin < 2; ++twin) {
+    Run r(p);
+    r.model.set_ideal_divider(twin == 1);
+    cold_start(r, kOn, c);
+    r.cycles(300);
+    before   = r.trace.back().o;
+    sleep_at = r.now();
+    r.write(kCtrl, kSleep);
+    r.cycles(400);
+    r.model.set_ring_scale(scale);
+    r.cycles(3800);
+    kept    = r.trace.back().o;
+    wake_at = r.now();
+    r.write(kCtrl, kOn);
+    size_t lock = r.run_until(locked, kRelockBudget + 1);
+    r.cycles(600);
+    if (twin == 1) {
+      settle = settle_cycle(r.trace, wake_at);
+      continue;
+    }
+    lock_at = lock;
+    counts  = r.rises(refresh_low, sleep_at, wake_at);
+    error   = r.freq_error_ppm(wake_at + kRelockBudget, 96);
+    c.expect(r.rises(cold_low, sleep_at) == 0, fmt("%s: a search ran", name.c_str()));
+    c.expect(lock_at != kNone,
+             fmt("%s: no lock within %d cycles of the exit", name.c_str(), kRelockBudget));
+    if (lock_at != kNone)
+      c.expect(r.always(locked, lock_at), fmt("%s: lock dropped after relock", name.c_str()));
+  }
+
+  int  moved = static_cast<int>(kept.band) - static_cast<int>(before.band);
+  bool right = band_step != 0 ? moved == band_step : (scale < 1 ? moved > 0 : moved < 0);
+  c.expect(right, fmt("%s: band %u to %u, want a step %s", name.c_str(), before.band, kept.band,
+                      band_step != 0 ? fmt("of %+d", band_step).c_str()
+                                     : (scale < 1 ? "up" : "down")));
+  c.expect(kept.vsel >= 8 && kept.vsel <= 119,
+           fmt("%s: kept tap %u outside the usable range", name.c_str(), kept.vsel));
+  c.expect(settle <= static_cast<size_t>(kRelockBudget),
+           fmt("%s: 100 ppm held only from cycle %zu after the exit", name.c_str(), settle));
+  c.note(fmt("%s band %u to %u tap %u to %u in %d counts, lock at cycle %zu, 100 ppm from "
+             "cycle %zu, error over cycles 204 to 300 %.0f ppm",
+             name.c_str(), before.band, kept.band, before.vsel, kept.vsel, counts,
+             lock_at == kNone ? 0 : lock_at - wake_at, settle, error));
+}
+
+void case_standby_ring_slow(Check &c)
+{
+  standby_ring_scale(c, known_ring(), "known ring", 0.90, 1);
+  standby_ring_scale(c, corner_params("ss"), "ss", 0.90, 0);
+}
+
+void case_standby_ring_fast(Check &c)
+{
+  standby_ring_scale(c, known_ring(), "known ring", 1.10, -1);
+  standby_ring_scale(c, corner_params("ss"), "ss", 1.10, 0);
+}
+
+void case_exit_mid_band_step(Check &c)
+{
+  // The ring slows by 10 % in standby and the exit comes just after the refresh has stepped
+  // the band. The exit must bring back the band and tap from before that refresh.
+  Run r(known_ring());
+  cold_start(r, kOn, c);
+  r.cycles(300);
+  size_t sleep_at = r.now();
+  r.write(kCtrl, kSleep);
+  r.cycles(400);
+  LogicOutputs kept = r.trace.back().o;
+  r.model.set_ring_scale(0.90);
+  size_t step_at = r.run_until([&](const Sample &s) { return s.o.band != kept.band; }, 3800);
+  c.expect(step_at != kNone, "the refresh never stepped the band");
+  if (step_at == kNone) return;
+  r.cycles(20);
+  size_t wake_at = r.now();
+  r.write(kCtrl, kOn);
+  r.cycles(40);
+
+  const LogicOutputs &o = r.trace.at(wake_at + 1).o;
+  c.expect(r.trace.at(wake_at).o.csel == 0 && r.trace.at(wake_at).o.cal,
+           "the exit did not come inside the count after the step");
+  c.expect(o.band == kept.band && o.vsel == kept.vsel,
+           fmt("band %u tap %u after the exit, want %u and %u", o.band, o.vsel, kept.band,
+               kept.vsel));
+  c.expect(o.csel == 1 && o.pchg && o.en_cp && !o.en_pfd,
+           "refresh not aborted into the precharge at the exit edge");
+  c.expect(r.rises(cold_low, sleep_at) == 0, "a search ran");
+  c.note(fmt("band %u stepped to %u at cycle %zu of standby, back to %u tap %u at the exit",
+             kept.band, r.trace[step_at].o.band, step_at - sleep_at, o.band, o.vsel));
+}
+
+void case_refresh_bank_end(Check &c)
+{
+  // The ring halved or doubled in standby runs the refresh to the end of the bank, where the
+  // tap is clamped to the nearer end of the usable range, 8 or 119.
+  struct End {
+    double scale;
+    unsigned band, tap;
+  };
+  for (const End &e : {End{0.5, 15, 119}, End{2.0, 0, 8}}) {
+    Run r(known_ring());
+    cold_start(r, kOn, c);
+    r.cycles(300);
+    size_t sleep_at = r.now();
+    r.write(kCtrl, kSleep);
+    r.cycles(400);
+    r.model.set_ring_scale(e.scale);
+    r.cycles(5400);
+    const LogicOutputs &o = r.trace.back().o;
+    int counts            = r.rises(refresh_low, sleep_at);
+    c.expect(o.band == e.band && o.vsel == e.tap,
+             fmt("ring x%.1f: band %u tap %u, want %u and %u", e.scale, o.band, o.vsel, e.band,
+                 e.tap));
+    c.expect(r.rises(cold_low, sleep_at) == 0, fmt("ring x%.1f: a search ran", e.scale));
+    c.note(fmt("ring x%.1f band %u tap %u after %d counts", e.scale, o.band, o.vsel, counts));
+  }
 }
 
 void case_restart(Check &c)
@@ -513,6 +722,47 @@ void case_restart(Check &c)
   c.note(fmt("search again after %zu cycles", wait));
 }
 
+void case_ring_short(Check &c)
+{
+  // Band 9 at tt is overridden and spread is off. Once the prescaler is released the ring is
+  // scaled so that it runs 0.5 % short of 5.000 GHz with vctrl held at the pump's upper limit,
+  // so the loop slips a reference cycle about every 200 cycles. No three windows in a row can
+  // be clean, so lock never rises and the restart timer sets cal_fail.
+  BlockParams p    = corner_params("tt");
+  const int   band = 9;
+  double      scale = 0.995 * kTop / p.ring_freq(band, p.vctrl_max);
+  Run         r(p);
+  r.write(kBand, 0x80 | band);
+  r.cycles(2);
+  size_t at = r.now();
+  r.write(kCtrl, 0x01);
+  size_t release_at = r.run_until(released, kColdBudget);
+  c.expect(release_at != kNone, "no release");
+  if (release_at == kNone) return;
+  r.model.set_ring_scale(scale);
+  r.cycles(3000);
+
+  size_t fail_at = r.first([](const Sample &s) { return s.o.cal_fail; }, at);
+  c.expect(fail_at != kNone && fail_at - release_at <= 330,
+           fail_at == kNone ? std::string("cal_fail never set")
+                            : fmt("cal_fail %zu cycles after the release, want 330 at most",
+                                  fail_at - release_at));
+  c.expect(r.first(locked, at) == kNone, "lock set");
+  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  c.expect(r.always([&](const Sample &s) { return static_cast<int>(s.o.band) == band; }, at + 2),
+           "band left its override");
+
+  // slips seen as the ring's phase falling behind the reference
+  const Sample &first = r.trace[release_at + 40], &last = r.trace.back();
+  double slips = (last.t - first.t) * kFref - (last.ring_phase - first.ring_phase) / kTopRatio;
+  double vmax  = 0;
+  for (size_t i = release_at; i < r.trace.size(); ++i) vmax = std::max(vmax, r.trace[i].vctrl);
+  c.expect(slips >= 5, fmt("only %.1f reference cycles slipped, the ring is not short", slips));
+  if (fail_at != kNone) c.note(fmt("cal_fail %zu cycles after the release", fail_at - release_at));
+  c.note(fmt("ring x%.4f, vctrl up to %.3f V (limit %.3f V), %.1f cycles slipped in %zu", scale,
+             vmax, p.vctrl_max, slips, r.trace.size() - release_at - 40));
+}
+
 void case_count_phase(Check &c)
 {
   // The count gate's phase against the ring is swept over one cnt cycle. The tap is held to
@@ -522,7 +772,7 @@ void case_count_phase(Check &c)
   double      n_low    = known_freq(band, 0.2) * 100 / (2 * kFref);
   double      n_high   = known_freq(band, 0.5) * 100 / (2 * kFref);
   double      chord    = n_high - n_low;
-  double      x        = (831.25 - n_low) / chord;
+  double      x        = (kTopCount - n_low) / chord;
   double      tap_want = 127 * x;
   double      tap_room = 127 / chord * (std::fabs(1 - x) + std::fabs(x)) * 1.0 + 0.5;
   auto        trim_of  = [](double d) {
@@ -602,7 +852,7 @@ void case_count_errors(Check &c)
     if (pre == kNone) return;
     const LogicOutputs &o = r.trace[pre].o;
 
-    double nl = n_low + e_low, nh = n_high + e_high, d = nh - nl, x = (831.25 - nl) / d;
+    double nl = n_low + e_low, nh = n_high + e_high, d = nh - nl, x = (kTopCount - nl) / d;
     double want = 127 * x;
     double room = 127 / d * (std::fabs(1 - x) + std::fabs(x)) + 0.5;
     int    lo = trim_of(d + 2), hi = trim_of(d - 2);
@@ -612,6 +862,50 @@ void case_count_errors(Check &c)
              fmt("order %d trim %u, want %d to %d", order, o.trim, lo, hi));
     seen += fmt("%slow %+.0f high %+.0f: tap %u (%.2f) trim %u", order ? ", " : "", e_low,
                 e_high, o.vsel, want, o.trim);
+  }
+  c.note(seen);
+}
+
+void case_precharge_aim(Check &c)
+{
+  // The predicted tap aims at the ratio the modulator starts from: the spread's top, its
+  // bottom when held there (at two depths), or the integer ratio. The known ring's tap for
+  // that frequency is allowed one count of error on each of the low and high counts.
+  struct Aim {
+    unsigned    ctrl, step;
+    double      ratio;
+    const char *name;
+  };
+  auto bottom = [](unsigned step) { return 16 + (kFracTop - 4800.0 * step) / kFracScale; };
+  const Aim aims[] = {{kOn, 291, kTopRatio, "spread top"},
+                      {0x23, 291, bottom(291), "held at the bottom"},
+                      {0x23, 326, bottom(326), "held at the bottom, step 326"},
+                      {0x09, 291, 16.0, "integer 16"},
+                      {0x19, 291, 17.0, "integer 17"}};
+  std::string seen;
+  for (const Aim &a : aims) {
+    Run r(known_ring());
+    if (a.step != 291) {
+      r.write(kStepLo, a.step & 0xff);
+      r.write(kStepHi, a.step >> 8);
+    }
+    r.cycles(2);
+    r.write(kCtrl, a.ctrl);
+    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, kColdBudget);
+    c.expect(pre != kNone, fmt("%s: no precharge", a.name));
+    if (pre == kNone) continue;
+    const LogicOutputs &o = r.trace[pre].o;
+    int    band   = static_cast<int>(o.band);
+    double freq   = a.ratio * kFref;
+    double n_low  = known_freq(band, 0.2) * 100 / (2 * kFref);
+    double n_high = known_freq(band, 0.5) * 100 / (2 * kFref);
+    double x      = (50 * a.ratio - n_low) / (n_high - n_low);
+    double room   = 127 / (n_high - n_low) * (std::fabs(1 - x) + std::fabs(x)) + 0.5;
+    double want   = known_tap(band, 1, freq);
+    c.expect(std::fabs(o.vsel - want) <= room,
+             fmt("%s: tap %u in band %d, want %.2f +- %.2f", a.name, o.vsel, band, want, room));
+    seen += fmt("%s%s band %d tap %u (%.2f)", seen.empty() ? "" : ", ", a.name, band, o.vsel,
+                want);
   }
   c.note(seen);
 }
@@ -733,31 +1027,24 @@ void case_mc_first_edge(Check &c)
 
 void case_no_pump_before_compare(Check &c)
 {
-  // Cold start, then a standby exit: the pump must stay off while the prescaler is held, and
-  // the detector and pump come on exactly one cycle before the release.
+  // Cold start, then a standby exit. Each path turns the pump on with the precharge, at
+  // least 30 cycles ahead of the release, and the detector one cycle before it, so no charge
+  // reaches the filter before the first comparison.
   Run    r(known_ring());
   size_t at = 0;
   cold_start(r, kOn, c, &at);
   r.cycles(200);
+  size_t sleep_at = r.now();
   r.write(kCtrl, kSleep);
   r.cycles(400);
+  size_t wake_at = r.now();
   r.write(kCtrl, kOn);
   r.run_until(locked, kRelockBudget);
   r.cycles(100);
 
-  c.expect(r.always([](const Sample &s) { return s.o.presc_rst ? !(s.up || s.dn) : true; }, at),
-           "pump active while the prescaler is held");
-  int releases = 0;
-  for (size_t i = at + 1; i < r.trace.size(); ++i) {
-    if (!(released(r.trace[i]) && !released(r.trace[i - 1]))) continue;
-    ++releases;
-    const Sample &arm = r.trace[i - 1], &before = r.trace[i - 2];
-    c.expect(arm.o.en_pfd && arm.o.en_cp && !(before.o.en_pfd || before.o.en_cp),
-             fmt("detector and pump not on exactly one cycle before release %d", releases));
-    c.expect(!arm.o.pchg && !arm.o.cal, fmt("precharge or cal still on at release %d", releases));
-    c.expect(r.trace[i].up, fmt("first comparison not at the release edge %d", releases));
-  }
-  c.expect(releases == 2, fmt("%d releases, want 2", releases));
+  int cold   = check_pump_order(c, r, "cold lock", at, sleep_at);
+  int relock = check_pump_order(c, r, "relock", wake_at, r.now());
+  c.expect(cold == 1 && relock == 1, fmt("%d and %d releases, want 1 and 1", cold, relock));
 }
 
 void case_enable_alone(Check &c)
@@ -774,20 +1061,69 @@ void case_enable_alone(Check &c)
 
 void case_code_overrides(Check &c)
 {
-  // band, trim and tap written before the enable hold through the calibration and the lock
+  // Band, trim and tap written before the enable hold through the lock. With all three set
+  // nothing is left to count, and with any two the calibration runs once and leaves the
+  // written codes alone.
+  struct Set {
+    bool        band, trim, vsel;
+    int         calibrations;
+    const char *name;
+  };
+  const Set sets[] = {{true, true, true, 0, "band, trim and tap"},
+                      {true, true, false, 1, "band and trim"},
+                      {true, false, true, 1, "band and tap"},
+                      {false, true, true, 1, "trim and tap"}};
+  for (const Set &set : sets) {
+    Run r(known_ring());
+    if (set.band) r.write(kBand, 0x88);
+    if (set.trim) r.write(kTrim, 0x83);
+    if (set.vsel) r.write(kVsel, 0xc0);
+    r.cycles(2);
+    size_t at      = 0;
+    size_t lock_at = cold_start(r, kOn, c, &at);
+    r.cycles(300);
+    auto held = [&](const Sample &s) {
+      return (!set.band || s.o.band == 8) && (!set.trim || s.o.trim == 3) &&
+             (!set.vsel || s.o.vsel == 64);
+    };
+    int calibrations = r.rises(cold_low, at);
+    c.expect(r.always(held, at), fmt("%s: a code left its override", set.name));
+    c.expect(calibrations == set.calibrations,
+             fmt("%s: %d calibrations, want %d", set.name, calibrations, set.calibrations));
+    c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone,
+             fmt("%s: cal_fail set", set.name));
+    if (lock_at != kNone) c.note(fmt("%s lock at cycle %zu", set.name, lock_at - at));
+  }
+}
+
+void case_override_short_path(Check &c)
+{
+  // With band, trim and tap overridden, CTRL alone runs the start, the precharge and the
+  // release, and nothing is counted. Band 8 of the known ring meets 5.000 GHz at tap 66.
   Run r(known_ring());
   r.write(kBand, 0x88);
-  r.write(kTrim, 0x83);
-  r.write(kVsel, 0xc0);
+  r.write(kTrim, 0x85);
+  r.write(kVsel, 0x80 | 66);
   r.cycles(2);
   size_t at      = 0;
   size_t lock_at = cold_start(r, kOn, c, &at);
-  r.cycles(300);
-  auto held = [](const Sample &s) { return s.o.band == 8 && s.o.trim == 3 && s.o.vsel == 64; };
-  c.expect(r.always(held, at), "band, trim or tap left its override");
-  c.expect(r.rises(cold_low, at) == 1, fmt("%d calibrations, want 1", r.rises(cold_low, at)));
+  r.cycles(600);
+
+  size_t release_at = r.first(released, at);
+  size_t want       = at + kStartCycles + kPrecharge + 2;
+  c.expect(release_at == want, release_at == kNone ? std::string("no release") :
+           fmt("release %zu cycles after the write, want %zu", release_at - at, want - at));
+  c.expect(r.always([](const Sample &s) { return s.o.csel == 1; }, at),
+           "vcal left its mid tap, so a count ran");
+  check_pump_order(c, r, "short path", at, r.now());
+  auto held = [](const Sample &s) { return s.o.band == 8 && s.o.trim == 5 && s.o.vsel == 66; };
+  c.expect(r.always(held, at), "a code left its override");
   c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone, "cal_fail set");
-  if (lock_at != kNone) c.note(fmt("lock at cycle %zu", lock_at - at));
+  if (lock_at != kNone) {
+    c.expect(r.always(locked, lock_at), "lock dropped after it was first set");
+    c.note(fmt("release at cycle %zu, lock at cycle %zu", release_at - at, lock_at - at));
+  }
+  c.note(fmt("error over cycles 504 to 600 %.0f ppm", r.freq_error_ppm(at + 600, 96)));
 }
 
 void case_test_overrides(Check &c)
@@ -931,15 +1267,22 @@ int main()
   run_case("standby_in_lock", case_standby_in_lock);
   run_case("exit_mid_refresh", case_exit_mid_refresh);
   run_case("drift_in_standby", case_drift_in_standby);
+  run_case("ring_0.90_in_standby", case_standby_ring_slow);
+  run_case("ring_1.10_in_standby", case_standby_ring_fast);
+  run_case("exit_mid_band_step", case_exit_mid_band_step);
+  run_case("refresh_bank_end", case_refresh_bank_end);
   run_case("restart_no_clean_window", case_restart);
+  run_case("ring_0.5pct_short", case_ring_short);
   run_case("count_gate_phase", case_count_phase);
   run_case("count_error_orders", case_count_errors);
+  run_case("precharge_aim", case_precharge_aim);
   run_case("integer_16_17_locked", case_integer_modes);
   run_case("spread_depth_changes", case_spread_changes);
   run_case("mc_first_div_edge", case_mc_first_edge);
   run_case("no_pump_before_compare", case_no_pump_before_compare);
   run_case("enable_alone", case_enable_alone);
   run_case("code_overrides", case_code_overrides);
+  run_case("override_short_path", case_override_short_path);
   run_case("test_overrides", case_test_overrides);
   run_case("bad_register_writes", case_bad_writes);
 
