@@ -74,7 +74,10 @@ BlockParams known_ring()
   t << "source = logic bench known ring\nfref = 300e6\nvdd = 0.7\nr_filter = 1900\n"
     << "c1 = 120e-12\nc2 = 6e-12\nr_pchg1 = 300\nr_pchg2 = 2000\npfd_reset_delay = 40e-12\n"
     << "presc_latency = 60e-12\npresc_first = 2\nmc_sample_cycles = 6.5\n"
-    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\nvctrl_min = 0.05\nvctrl_max = 0.65\n";
+    << "vcal_low = 0.2\nvcal_mid = 0.35\nvcal_high = 0.5\nvctrl_min = 0.05\nvctrl_max = 0.65\n"
+    << "recovery_time = 0 1e-9\n";
+  for (const char *share : {"recovery_up_0", "recovery_dn_0", "recovery_up_7", "recovery_dn_7"})
+    t << share << " = 1 1\n";
   for (int k = 0; k < 8; ++k) t << "i_up_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int k = 0; k < 8; ++k) t << "i_dn_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int b = 0; b < 16; ++b) {
