@@ -45,27 +45,31 @@ module pll_ctrl (
   // sequence lengths in reference cycles
   localparam int START_CYCLES     = 20;
   localparam int SEARCH_SETTLE    = 2;
-  localparam int SEARCH_COUNT     = 16;
+  localparam int SEARCH_COUNT     = 12;
   localparam int SEARCH_READ      = 2;
   localparam int CHORD_SETTLE     = 4;
   localparam int CHORD_COUNT      = 100;
   localparam int CHORD_READ       = 2;
-  localparam int DIVIDE_CYCLES    = 10;
+  localparam int DIVIDE_CYCLES    = 5;
   localparam int PRECHARGE_CYCLES = 30;
+  localparam int WAKE_CYCLES      = 12;
   localparam int WINDOW_CYCLES    = 32;
   localparam int CLEAN_WINDOWS    = 3;
   localparam int RESTART_TIMEOUT  = 300;
   localparam int REFRESH_PERIOD   = 3000;
 
   localparam int SEARCH_LAST = SEARCH_SETTLE + SEARCH_COUNT + SEARCH_READ - 1;
-  localparam int CHORD_LAST  = CHORD_SETTLE + CHORD_COUNT + CHORD_READ - 1;
+  localparam int LOW_LAST    = CHORD_SETTLE + CHORD_COUNT - 1;
+  localparam int HIGH_LAST   = CHORD_SETTLE + CHORD_COUNT + CHORD_READ - 1;
 
-  // Search thresholds are 16-cycle counts of f / 2 at the mode's target (4.9875, 4.8 and
-  // 5.1 GHz give 133, 128 and 136) raised by half a band step (3 %), so that the search
-  // keeps the band nearest the target rather than the one below it.
-  localparam logic [10:0] SEARCH_LIMIT_SPREAD = 11'd137;
-  localparam logic [10:0] SEARCH_LIMIT_INT16  = 11'd132;
-  localparam logic [10:0] SEARCH_LIMIT_INT17  = 11'd140;
+  // Search thresholds are 12-cycle counts of f / 2 at the mode's target (4.9875, 4.8 and
+  // 5.1 GHz give 99.75, 96 and 102) raised by half a band step (3 %), so that the search
+  // keeps the band nearest the target rather than the one below it. A count decides over
+  // one count below its limit, so 103, 99 and 105 put that span at +2.3 to +3.3 %, +2.1 to
+  // +3.1 % and +2.0 to +2.9 %.
+  localparam logic [10:0] SEARCH_LIMIT_SPREAD = 11'd103;
+  localparam logic [10:0] SEARCH_LIMIT_INT16  = 11'd99;
+  localparam logic [10:0] SEARCH_LIMIT_INT17  = 11'd105;
 
   // The precharge aims at the ratio the modulator starts from, four times its 100-cycle
   // count of f / 2. The spread restarts at its top, 16 + 2/3 (5.000 GHz, 833.33, so 3333),
@@ -80,9 +84,10 @@ module pll_ctrl (
   localparam logic [22:0] TARGET4_TOP_Q11 = 23'd6827691;
   localparam logic [6:0]  BOTTOM_SLOPE    = 7'd117;
 
-  // window of the predicted tap, 0.22 to 0.48 V
+  // window of the predicted tap, 0.22 to 0.48 V, and the mid tap
   localparam logic [8:0] TAP_MIN = 9'd8;
   localparam logic [8:0] TAP_MAX = 9'd119;
+  localparam logic [6:0] TAP_MID = 7'd64;
 
   // Trim thresholds on the chord D = N_high - N_low. The code is the number of thresholds
   // that D does not exceed, which is round(ln(7600 / (I0 * D)) / ln r) clamped to 0..7 with
@@ -189,7 +194,7 @@ module pll_ctrl (
   // Sequencer
   // ========================================================================================
   typedef enum logic [3:0] {
-    S_OFF, S_START, S_SEARCH, S_LOW, S_HIGH, S_DIVIDE, S_PRECHARGE, S_ARM, S_RUN,
+    S_OFF, S_START, S_SEARCH, S_LOW, S_HIGH, S_DIVIDE, S_PRECHARGE, S_WAKE, S_ARM, S_RUN,
     S_STANDBY, S_FAIL
   } state_t;
 
@@ -205,7 +210,6 @@ module pll_ctrl (
   logic [10:0] n_low, n_low_next;
   logic [10:0] n_high, n_high_next;
   logic [18:0] remainder, remainder_next;
-  logic [12:0] divisor, divisor_next;
   logic [7:0]  quotient, quotient_next;
   logic        tap_bad, tap_bad_next;
   logic        tap_low, tap_low_next;
@@ -259,42 +263,53 @@ module pll_ctrl (
     else if (r_band_ovr) calibrate_state = S_LOW;
     else                 calibrate_state = S_SEARCH;
 
-  // A standby exit goes straight to the precharge unless a mode was written in standby,
+  // A standby exit goes straight to the wake step unless a mode was written in standby,
   // which makes it a cold start.
   state_t exit_state;
 
   always_comb
-    if (mode_reg == cal_mode) exit_state = S_PRECHARGE;
+    if (mode_reg == cal_mode) exit_state = S_WAKE;
     else                      exit_state = S_START;
 
   // ----------------------------------------------------------------------------------------
   // chord arithmetic
   // ----------------------------------------------------------------------------------------
-  // tap = round(127 * (N_target - N_low) / D) by restoring division, one quotient bit a
-  // cycle. The quotient floor(127 * 4 (N_target - N_low) / 2D) is twice the tap, and its
-  // last bit rounds it.
+  // tap = round(127 * (N_target - N_low) / D) by restoring division, two quotient bits a
+  // cycle from the cycle after the high count. The quotient
+  // floor(127 * 4 (N_target - N_low) / 2D) is twice the tap, and its last bit rounds it.
   logic signed [12:0] chord;
   logic signed [15:0] offset4;
   logic        [18:0] product;
   logic        [20:0] divisor_top;
   logic        [2:0]  trim_from_chord;
-  logic        [2:0]  div_bit;
-  logic        [19:0] divisor_shifted;
-  logic        [8:0]  tap_rounded;
   logic        [11:0] chord_value;
-  logic        [18:0] divisor_low;
+  logic        [12:0] divisor;
+  logic        [2:0]  bit_high, bit_low;
+  logic        [19:0] divisor_high, divisor_low;
+  logic               quotient_high, quotient_low;
+  logic        [18:0] remainder_mid, remainder_end;
+  logic        [8:0]  tap_rounded;
   logic        [6:0]  tap_value;
 
-  assign chord           = $signed({2'b00, n_high}) - $signed({2'b00, n_low});
-  assign offset4         = $signed({1'b0, target4}) - $signed({3'b000, n_low, 2'b00});
-  assign chord_value     = chord[11:0];
-  assign product         = {offset4[11:0], 7'd0} - {7'd0, offset4[11:0]};
-  assign divisor_top     = {chord_value, 1'b0, 8'd0};
-  assign div_bit         = 3'(8 - int'(tick));
-  assign divisor_shifted = {7'd0, divisor} << div_bit;
-  assign divisor_low     = divisor_shifted[18:0];
-  assign tap_rounded     = ({1'b0, quotient} + 9'd1) >> 1;
-  assign tap_value       = tap_rounded[6:0];
+  assign chord         = $signed({2'b00, n_high}) - $signed({2'b00, n_low});
+  assign offset4       = $signed({1'b0, target4}) - $signed({3'b000, n_low, 2'b00});
+  assign chord_value   = chord[11:0];
+  assign product       = {offset4[11:0], 7'd0} - {7'd0, offset4[11:0]};
+  assign divisor_top   = {chord_value, 1'b0, 8'd0};
+  assign divisor       = {chord_value, 1'b0};
+
+  // quotient bits 7 and 6 at tick 0, down to 1 and 0 at tick 3
+  assign bit_high      = {~tick[1:0], 1'b1};
+  assign bit_low       = {~tick[1:0], 1'b0};
+  assign divisor_high  = {7'd0, divisor} << bit_high;
+  assign divisor_low   = {7'd0, divisor} << bit_low;
+  assign quotient_high = {1'b0, remainder} >= divisor_high;
+  assign remainder_mid = quotient_high ? remainder - divisor_high[18:0] : remainder;
+  assign quotient_low  = {1'b0, remainder_mid} >= divisor_low;
+  assign remainder_end = quotient_low ? remainder_mid - divisor_low[18:0] : remainder_mid;
+
+  assign tap_rounded   = ({1'b0, quotient} + 9'd1) >> 1;
+  assign tap_value     = tap_rounded[6:0];
 
   always_comb begin
     trim_from_chord = 3'd0;
@@ -334,7 +349,6 @@ module pll_ctrl (
     n_low_next         = n_low;
     n_high_next        = n_high;
     remainder_next     = remainder;
-    divisor_next       = divisor;
     quotient_next      = quotient;
     tap_bad_next       = tap_bad;
     tap_low_next       = tap_low;
@@ -358,7 +372,10 @@ module pll_ctrl (
         lock_next     = 1'b0;
         cal_fail_next = 1'b0;
         tick_next     = '0;
-        if (r_enable) state_next = S_START;
+        if (r_enable) begin
+          state_next = S_START;
+          tap_next   = TAP_MID;
+        end
       end
 
       // bias and ring start with the prescaler held
@@ -387,34 +404,35 @@ module pll_ctrl (
 
       // counts at vcal low and high
       S_LOW:
-        if (int'(tick) == CHORD_LAST) begin
+        if (int'(tick) == LOW_LAST) begin
           tick_next  = '0;
-          n_low_next = count;
           state_next = S_HIGH;
         end
 
+      // The low count is read while vcal moves to the high tap.
       S_HIGH:
-        if (int'(tick) == CHORD_LAST) begin
-          tick_next   = '0;
-          n_high_next = count;
-          state_next  = S_DIVIDE;
+        if (int'(tick) == CHORD_READ - 1) begin
+          n_low_next = count;
+        end else if (int'(tick) == HIGH_LAST) begin
+          tick_next      = '0;
+          n_high_next    = count;
+          remainder_next = product;
+          quotient_next  = '0;
+          tap_low_next   = offset4 < 0;
+          state_next     = S_DIVIDE;
         end
 
       // predicted tap and trim
       S_DIVIDE:
-        if (tick == 7'd0) begin
-          remainder_next = product;
-          divisor_next   = {chord_value, 1'b0};
-          quotient_next  = '0;
-          trim_calc_next = trim_from_chord;
-          chord_bad_next = chord <= 0;
-          tap_low_next   = offset4 < 0;
-          tap_bad_next   = (chord <= 0) || (offset4 < 0) ||
-                           ({2'b00, product} >= divisor_top);
-        end else if (int'(tick) < DIVIDE_CYCLES - 1) begin
-          if ({1'b0, remainder} >= divisor_shifted) begin
-            remainder_next          = remainder - divisor_low;
-            quotient_next[div_bit]  = 1'b1;
+        if (int'(tick) < DIVIDE_CYCLES - 1) begin
+          remainder_next          = remainder_end;
+          quotient_next[bit_high] = quotient_high;
+          quotient_next[bit_low]  = quotient_low;
+          if (tick == 7'd0) begin
+            trim_calc_next = trim_from_chord;
+            chord_bad_next = chord <= 0;
+            tap_bad_next   = (chord <= 0) || (offset4 < 0) ||
+                             ({2'b00, product} >= divisor_top);
           end
         end else begin
           tick_next = '0;
@@ -448,6 +466,18 @@ module pll_ctrl (
       // filter precharged to the predicted tap, pump on with the detector off
       S_PRECHARGE:
         if (int'(tick) == PRECHARGE_CYCLES - 1) begin
+          tick_next = '0;
+          if (r_standby) begin
+            state_next         = S_STANDBY;
+            refresh_timer_next = '0;
+          end else begin
+            state_next = S_ARM;
+          end
+        end
+
+      // standby exit, pump on with the detector off while the ring starts
+      S_WAKE:
+        if (int'(tick) == WAKE_CYCLES - 1) begin
           tick_next = '0;
           if (r_standby) begin
             state_next         = S_STANDBY;
@@ -492,6 +522,7 @@ module pll_ctrl (
           state_next     = calibrate_state;
           sar_step_next  = '0;
           band_code_next = 4'b1000;
+          tap_next       = TAP_MID;
         end else if (timed_out) begin
           cal_fail_next    = 1'b1;
           since_clean_next = '0;
@@ -547,7 +578,6 @@ module pll_ctrl (
       n_low         <= '0;
       n_high        <= '0;
       remainder     <= '0;
-      divisor       <= '0;
       quotient      <= '0;
       tap_bad       <= 1'b0;
       tap_low       <= 1'b0;
@@ -573,7 +603,6 @@ module pll_ctrl (
       n_low         <= n_low_next;
       n_high        <= n_high_next;
       remainder     <= remainder_next;
-      divisor       <= divisor_next;
       quotient      <= quotient_next;
       tap_bad       <= tap_bad_next;
       tap_low       <= tap_low_next;
@@ -690,12 +719,14 @@ module pll_ctrl (
 
     case (state_next)
       S_START: begin
-        seq_en  = EN_RING;
-        seq_cal = 1'b1;
+        seq_en   = EN_RING;
+        seq_cal  = 1'b1;
+        seq_pchg = 1'b1;
       end
       S_SEARCH: begin
         seq_en          = EN_RING;
         seq_cal         = 1'b1;
+        seq_pchg        = 1'b1;
         seq_count_clear = int'(tick_next) >= 1 && int'(tick_next) < SEARCH_SETTLE;
         seq_count_gate  = int'(tick_next) >= SEARCH_SETTLE &&
                           int'(tick_next) < SEARCH_SETTLE + SEARCH_COUNT;
@@ -704,17 +735,18 @@ module pll_ctrl (
         seq_en          = EN_RING;
         seq_cal         = 1'b1;
         seq_csel        = (state_next == S_LOW) ? 2'd0 : 2'd2;
-        seq_pchg        = refresh_next;
-        seq_count_clear = int'(tick_next) >= 1 && int'(tick_next) < CHORD_SETTLE;
+        seq_pchg        = 1'b1;
+        seq_count_clear = int'(tick_next) >= (state_next == S_LOW ? 1 : CHORD_READ + 1) &&
+                          int'(tick_next) < CHORD_SETTLE;
         seq_count_gate  = int'(tick_next) >= CHORD_SETTLE &&
                           int'(tick_next) < CHORD_SETTLE + CHORD_COUNT;
       end
       S_DIVIDE: begin
         seq_en   = EN_RING;
         seq_cal  = 1'b1;
-        seq_pchg = refresh_next;
+        seq_pchg = 1'b1;
       end
-      S_PRECHARGE: begin
+      S_PRECHARGE, S_WAKE: begin
         seq_en   = EN_PUMP;
         seq_cal  = 1'b1;
         seq_pchg = 1'b1;
