@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdarg>
 #include <cstdio>
+#include <deque>
 #include <exception>
 #include <fstream>
 #include <functional>
@@ -47,9 +48,10 @@ const unsigned kSleep   = 0x07;               // enable, spread, standby
 const int kColdBudget   = 600;                // cycles from enable to lock
 const int kRelockBudget = 300;                // cycles from standby exit to lock
 const int kRestart      = 300;                // cycles without three clean windows
-const int kPumpLead     = 30;                 // cycles of pump before the release, at least
 const int kStartCycles  = 20;
-const int kPrecharge    = 30;
+const int kPrecharge    = 30;                 // cold paths, pump on with the detector off
+const int kWake         = 12;                 // standby exit, pump on with the detector off
+const int kPumpLeadMin  = 6;                  // 20 ns, the least pump lead on any path
 
 const double kLockPpm  = 100;
 const int    kLockHold = 48;                  // cycles that must stay inside, as the model bench
@@ -62,12 +64,12 @@ const std::string kCases = "tests/cases/";
 // A linear ring for the cases that need an exact answer: bands 6 % apart, band 8 at the
 // spread's centre at mid vcal, and a chord of half the band's frequency a volt (2.49 GHz/V in
 // band 8, so the low and high counts lie 124.7 apart).
-double known_freq(int band, double v)
+double known_freq(int band, double v, double step = 1.06)
 {
-  return kCentre * std::pow(1.06, band - 8) * (1 + 0.5 * (v - 0.35));
+  return kCentre * std::pow(step, band - 8) * (1 + 0.5 * (v - 0.35));
 }
 
-BlockParams known_ring()
+BlockParams known_ring(double step = 1.06)
 {
   std::ostringstream t;
   t.precision(12);
@@ -82,7 +84,7 @@ BlockParams known_ring()
   for (int k = 0; k < 8; ++k) t << "i_dn_" << k << " = " << 36e-6 * std::pow(1.12, k) << "\n";
   for (int b = 0; b < 16; ++b) {
     t << "ring_" << (b < 10 ? "0" : "") << b << " =";
-    for (double v : {0.2, 0.35, 0.5}) t << " " << v << " " << known_freq(b, v);
+    for (double v : {0.2, 0.35, 0.5}) t << " " << v << " " << known_freq(b, v, step);
     t << "\n";
   }
   for (int k = 0; k < 128; ++k)
@@ -111,6 +113,7 @@ struct Sample {
   double       ratio      = 0;
   uint64_t     div_cycles = 0;
   bool         released   = false;
+  bool         standby    = false;  // CTRL's standby bit as the sequencer saw it at this edge
 };
 
 using Pred  = std::function<bool(const Sample &)>;
@@ -201,6 +204,7 @@ public:
   explicit Run(const BlockParams &p) : model(p)
   {
     model.set_ref_hook([this](const RefSample &r) {
+      // the write taken at this edge reaches the sequencer's choice at the next one
       Sample s;
       s.t          = r.time;
       s.o          = model.outputs();
@@ -211,12 +215,22 @@ public:
       s.ratio      = r.ratio;
       s.div_cycles = r.div_cycles;
       s.released   = r.released;
+      s.standby    = standby;
+      if (!writes.empty()) {
+        if (writes.front().first == kCtrl) standby = writes.front().second & 0x4u;
+        writes.pop_front();
+      }
       trace.push_back(s);
     });
   }
 
   // The write is taken on the next reference edge, which is sample now().
-  void   write(unsigned addr, unsigned data) { model.write_reg(addr, data); }
+  void write(unsigned addr, unsigned data)
+  {
+    model.write_reg(addr, data);
+    writes.emplace_back(addr, data);
+  }
+
   void   cycles(double n) { model.run_for(n / model.params().fref); }
   size_t now() const { return trace.size(); }
 
@@ -243,11 +257,16 @@ public:
 
   PllModel model;
   Trace    trace;
+
+private:
+  std::deque<std::pair<unsigned, unsigned>> writes;
+  bool                                      standby = false;
 };
 
-// events seen on the outputs
-bool cold_low(const Sample &s) { return s.o.cal && s.o.csel == 0 && !s.o.pchg; }
-bool refresh_low(const Sample &s) { return s.o.cal && s.o.csel == 0 && s.o.pchg; }
+// events seen on the outputs, a low count telling a calibration from a refresh by standby
+bool cold_low(const Sample &s) { return s.o.cal && s.o.csel == 0 && !s.standby; }
+bool refresh_low(const Sample &s) { return s.o.cal && s.o.csel == 0 && s.standby; }
+bool precharge(const Sample &s) { return s.o.pchg && s.o.cal && s.o.en_cp; }
 bool released(const Sample &s) { return !s.o.presc_rst; }
 bool locked(const Sample &s) { return s.o.lock; }
 
@@ -324,10 +343,11 @@ size_t cold_start(Run &r, unsigned ctrl, Check &c, size_t *enable_at = nullptr)
   return lock_at;
 }
 
-// Every release in [from, to): the pump on for at least kPumpLead cycles before presc_rst
-// falls, the detector off until the cycle before, and no pump charge while the prescaler is
-// held. Returns the number of releases.
-int check_pump_order(Check &c, const Run &r, const std::string &path, size_t from, size_t to)
+// Every release in [from, to): the pump on for exactly lead cycles before presc_rst falls,
+// never fewer than 20 ns, the detector off until the cycle before, and no pump charge while
+// the prescaler is held. Returns the number of releases.
+int check_pump_order(Check &c, const Run &r, const std::string &path, size_t from, size_t to,
+                     int want_lead)
 {
   to = std::min(to, r.trace.size());
   c.expect(r.always([](const Sample &s) { return s.o.presc_rst ? !(s.up || s.dn) : true; },
@@ -343,9 +363,9 @@ int check_pump_order(Check &c, const Run &r, const std::string &path, size_t fro
     const Sample &arm  = r.trace[i - 1];
     bool detector_off  = lead >= 2 &&
                         r.always([](const Sample &s) { return !s.o.en_pfd; }, pump_on, i - 1);
-    c.expect(lead >= static_cast<size_t>(kPumpLead),
+    c.expect(lead == static_cast<size_t>(want_lead) && lead >= static_cast<size_t>(kPumpLeadMin),
              fmt("%s: pump on %zu cycles before the release, want %d", path.c_str(), lead,
-                 kPumpLead));
+                 want_lead));
     c.expect(detector_off && arm.o.en_pfd,
              fmt("%s: detector not on exactly one cycle before the release", path.c_str()));
     c.expect(!arm.o.pchg && !arm.o.cal,
@@ -663,7 +683,7 @@ void case_exit_mid_band_step(Check &c)
            fmt("band %u tap %u after the exit, want %u and %u", o.band, o.vsel, kept.band,
                kept.vsel));
   c.expect(o.csel == 1 && o.pchg && o.en_cp && !o.en_pfd,
-           "refresh not aborted into the precharge at the exit edge");
+           "refresh not aborted into the wake step at the exit edge");
   c.expect(r.rises(cold_low, sleep_at) == 0, "a search ran");
   c.note(fmt("band %u stepped to %u at cycle %zu of standby, back to %u tap %u at the exit",
              kept.band, r.trace[step_at].o.band, step_at - sleep_at, o.band, o.vsel));
@@ -766,6 +786,44 @@ void case_ring_short(Check &c)
              vmax, p.vctrl_max, slips, r.trace.size() - release_at - 40));
 }
 
+// ------------------------------------------------------------------------------------------
+// band search
+// ------------------------------------------------------------------------------------------
+// The spread's centre is placed at fraction x of the step from band 8 to band 9 of a known
+// ring with bands `step` apart, and the ring is moved by `error` counts of the 12-cycle
+// search count, over eight gate phases across two ring cycles. The search must choose band
+// 8 or 9, and the nearer one unless the target lies within 1 + |error| counts of the
+// midpoint between them. Returns the worst distance of the chosen band from the target in %.
+const double kSearchCount = 12 * kCentre / (2 * kFref);   // 99.75
+
+double search_choice(Check &c, double step, double error)
+{
+  double worst = 0;
+  for (double x : {0.1, 0.25, 0.4, 0.5, 0.6, 0.75, 0.9}) {
+    double slack   = (1 + std::fabs(error)) / kSearchCount;
+    bool   either  = std::fabs((x - 0.5) * std::log(step)) <= slack;
+    int    nearest = x < 0.5 ? 8 : 9;
+    for (int k = 0; k < 8; ++k) {
+      double phase = k / 4.0;
+      Run    r(known_ring(step));
+      r.model.set_ring_scale(std::pow(step, -x) * (1 + error / kSearchCount));
+      r.model.set_count_phase(phase);
+      r.cycles(2);
+      r.write(kCtrl, kOn);
+      size_t low_at = r.run_until(cold_low, kColdBudget);
+      c.expect(low_at != kNone, fmt("step %.3f x %.2f: no low count", step, x));
+      if (low_at == kNone) return NAN;
+      int band = static_cast<int>(r.trace[low_at].o.band);
+      c.expect(either ? (band == 8 || band == 9) : band == nearest,
+               fmt("step %.3f x %.2f error %+.0f phase %.2f: band %d, want %s", step, x, error,
+                   phase, band, either ? "8 or 9" : (nearest == 8 ? "8" : "9")));
+      double off = std::fabs(((band == 9) ? 1 - x : -x) * std::log(step)) * 100;
+      worst      = std::max(worst, off);
+    }
+  }
+  return worst;
+}
+
 void case_count_phase(Check &c)
 {
   // The count gate's phase against the ring is swept over one cnt cycle. The tap is held to
@@ -796,7 +854,7 @@ void case_count_phase(Check &c)
     r.model.set_count_phase(phase);
     r.cycles(2);
     r.write(kCtrl, kOn);
-    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, kColdBudget);
+    size_t pre = r.run_until(precharge, kColdBudget);
     c.expect(pre != kNone, fmt("no precharge at phase %.3f", phase));
     if (pre == kNone) return;
     const LogicOutputs &o = r.trace[pre].o;
@@ -820,6 +878,11 @@ void case_count_phase(Check &c)
   c.note(fmt("worst tap error %+.2f codes at phase %.3f", worst_tap, tap_phase));
   c.note(fmt("worst trim error %+.1f %% (code %d) at phase %.3f", 100 * worst_trim, worst_code,
              trim_phase));
+
+  // band search at the count's own resolution
+  for (double step : {1.058, 1.06})
+    c.note(fmt("search with bands %.1f %% apart: chosen band within %.2f %% of the target",
+               100 * (step - 1), search_choice(c, step, 0)));
 }
 
 void case_count_errors(Check &c)
@@ -849,7 +912,7 @@ void case_count_errors(Check &c)
     r.model.set_ring_scale(base * (1 + e_low / n_low));
     r.run_until([](const Sample &s) { return s.o.csel == 2; }, 200);
     r.model.set_ring_scale(base * (1 + e_high / n_high));
-    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, 200);
+    size_t pre = r.run_until(precharge, 200);
     r.model.set_ring_scale(base);
     c.expect(pre != kNone, "no precharge");
     if (pre == kNone) return;
@@ -867,6 +930,12 @@ void case_count_errors(Check &c)
                 e_high, o.vsel, want, o.trim);
   }
   c.note(seen);
+
+  // band search with one count of error either way
+  for (double step : {1.058, 1.06})
+    for (double error : {1.0, -1.0})
+      c.note(fmt("search with bands %.1f %% apart, %+.0f count: chosen band within %.2f %% of "
+                 "the target", 100 * (step - 1), error, search_choice(c, step, error)));
 }
 
 void case_precharge_aim(Check &c)
@@ -894,7 +963,7 @@ void case_precharge_aim(Check &c)
     }
     r.cycles(2);
     r.write(kCtrl, a.ctrl);
-    size_t pre = r.run_until([](const Sample &s) { return s.o.pchg && s.o.cal; }, kColdBudget);
+    size_t pre = r.run_until(precharge, kColdBudget);
     c.expect(pre != kNone, fmt("%s: no precharge", a.name));
     if (pre == kNone) continue;
     const LogicOutputs &o = r.trace[pre].o;
@@ -985,7 +1054,9 @@ void case_spread_changes(Check &c)
 void case_mc_first_edge(Check &c)
 {
   // integer 17 holds mc at 1 from the write on, the fractional mode starts its accumulator
-  // with the first div edge
+  // with the first div edge. mc is read at each reference edge against the value it must
+  // hold after the div edges counted so far, since in lock two div edges can fall between
+  // two reference edges.
   for (int mode = 0; mode < 2; ++mode) {
     Run r(known_ring());
     r.cycles(2);
@@ -995,44 +1066,53 @@ void case_mc_first_edge(Check &c)
     c.expect(rel != kNone, "no release");
     if (rel == kNone) return;
     r.cycles(40);
-    std::vector<int> seen;
+    std::vector<std::pair<uint64_t, int>> seen;
+    int doubled = 0;
     for (size_t i = rel; i < r.trace.size(); ++i) {
       uint64_t d = r.trace[i].div_cycles, p = r.trace[i - 1].div_cycles;
       if (i == rel) p = 0;
-      c.expect(d - p <= 1, fmt("two div edges in one reference cycle at %zu", i - rel));
-      if (d != p) seen.push_back(r.trace[i].o.mc);
+      if (d > p + 1) ++doubled;
+      if (d != p) seen.emplace_back(d, r.trace[i].o.mc);
     }
+    uint64_t edges = seen.empty() ? 0 : seen.back().first;
     std::vector<int> want;
     if (mode) {
-      want.assign(seen.size(), 1);
+      want.assign(edges, 1);
       c.expect(r.always([](const Sample &s) { return s.o.mc; }, at + 2),
                "mc not 1 from the write of integer 17");
     } else {
-      double   acc = 0;
-      for (size_t k = 0; k < seen.size(); ++k) {
-        acc += kFracTop - 291.0 * k;
+      double acc = 0;
+      for (uint64_t k = 0; k < edges; ++k) {
+        acc += kFracTop - 291.0 * static_cast<double>(k);
         want.push_back(acc >= kFracScale);
         if (acc >= kFracScale) acc -= kFracScale;
       }
     }
     std::string got_s, want_s;
-    for (size_t k = 0; k < std::min<size_t>(seen.size(), 12); ++k) {
-      got_s += static_cast<char>('0' + seen[k]);
-      want_s += static_cast<char>('0' + want[k]);
+    int         wrong = 0;
+    for (const auto &e : seen) {
+      int w = want[e.first - 1];
+      if (e.second != w) ++wrong;
+      if (got_s.size() < 12) {
+        got_s += static_cast<char>('0' + e.second);
+        want_s += static_cast<char>('0' + w);
+      }
     }
-    c.expect(seen.size() >= 30, fmt("only %zu div edges seen", seen.size()));
-    c.expect(seen == want, fmt("%s mc %s, want %s", mode ? "integer 17" : "spread",
-                               got_s.c_str(), want_s.c_str()));
-    c.note(fmt("%s mc from the first div edge %s", mode ? "integer 17" : "spread",
-               got_s.c_str()));
+    c.expect(seen.size() >= 30, fmt("only %zu reference edges with a new div edge", seen.size()));
+    c.expect(seen.empty() || seen.front().first == 1, "the first div edge was not seen alone");
+    c.expect(wrong == 0, fmt("%s mc wrong at %d of %zu edges, first %s, want %s",
+                             mode ? "integer 17" : "spread", wrong, seen.size(), got_s.c_str(),
+                             want_s.c_str()));
+    c.note(fmt("%s mc from the first div edge %s, %d reference cycles with two div edges",
+               mode ? "integer 17" : "spread", got_s.c_str(), doubled));
   }
 }
 
 void case_no_pump_before_compare(Check &c)
 {
-  // Cold start, then a standby exit. Each path turns the pump on with the precharge, at
-  // least 30 cycles ahead of the release, and the detector one cycle before it, so no charge
-  // reaches the filter before the first comparison.
+  // Cold start, then a standby exit. The cold path turns the pump on with the 30-cycle
+  // precharge and the exit with its 12-cycle wake step, and the detector comes on one cycle
+  // before the release, so no charge reaches the filter before the first comparison.
   Run    r(known_ring());
   size_t at = 0;
   cold_start(r, kOn, c, &at);
@@ -1045,8 +1125,8 @@ void case_no_pump_before_compare(Check &c)
   r.run_until(locked, kRelockBudget);
   r.cycles(100);
 
-  int cold   = check_pump_order(c, r, "cold lock", at, sleep_at);
-  int relock = check_pump_order(c, r, "relock", wake_at, r.now());
+  int cold   = check_pump_order(c, r, "cold lock", at, sleep_at, kPrecharge + 1);
+  int relock = check_pump_order(c, r, "relock", wake_at, r.now(), kWake + 1);
   c.expect(cold == 1 && relock == 1, fmt("%d and %d releases, want 1 and 1", cold, relock));
 }
 
@@ -1118,7 +1198,7 @@ void case_override_short_path(Check &c)
            fmt("release %zu cycles after the write, want %zu", release_at - at, want - at));
   c.expect(r.always([](const Sample &s) { return s.o.csel == 1; }, at),
            "vcal left its mid tap, so a count ran");
-  check_pump_order(c, r, "short path", at, r.now());
+  check_pump_order(c, r, "short path", at, r.now(), kPrecharge + 1);
   auto held = [](const Sample &s) { return s.o.band == 8 && s.o.trim == 5 && s.o.vsel == 66; };
   c.expect(r.always(held, at), "a code left its override");
   c.expect(r.first([](const Sample &s) { return s.o.cal_fail; }, at) == kNone, "cal_fail set");
