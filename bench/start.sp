@@ -108,23 +108,38 @@ if t_first < 0
   echo "error: the ring never started"
   let failed = failed + 1
 end
+* A window is timed only while its last rise lies two periods of the last window before the
+* ring's last rise, so that no measure runs past the end of the run.
+let t_end_rise = -1
+meas tran t_end_rise when v(ring)=$&vm rise=LAST
 let nwin  = 1000
 let tw    = vector(1000)
 let fw    = vector(1000)
 let nw    = 0
 let k     = 1
+let ta    = t_first
+let fprev = 2e9
 let going = 1
+if t_first < 0 or t_end_rise < t_first
+  let going = 0
+end
 while going > 0
-  let ta = -1
-  let tb = -1
-  let kb = k + 10
-  meas tran ta when v(ring)=$&vm rise=$&k
-  meas tran tb when v(ring)=$&vm rise=$&kb
-  if ta > 0 and tb > ta and tb < tend - 0.3e-9 and nw < nwin
-    let tw[nw] = ta
-    let fw[nw] = 10/(tb - ta)
-    let nw = nw + 1
-    let k = kb
+  if ta + 12/fprev < t_end_rise and nw < nwin
+    let tb = -1
+    let kb = k + 10
+    meas tran tb when v(ring)=$&vm rise=$&kb
+    if tb > ta
+      let tw[nw] = ta
+      let fw[nw] = 10/(tb - ta)
+      let fprev = fw[nw]
+      let nw = nw + 1
+      let k = kb
+      let ta = tb
+    else
+      echo "error: a ring window did not close"
+      let failed = failed + 1
+      let going = 0
+    end
   else
     let going = 0
   end
@@ -170,33 +185,17 @@ end
 * ------------------------------------------------------------------------------------------
 * Settling of the taps and the filter
 * ------------------------------------------------------------------------------------------
-* Each time is the last crossing of a band around the final value, so a node that leaves
-* the band again later counts from its return.
-let vcal_hi1 = vcal_fin + 1e-3
-let vcal_lo1 = vcal_fin - 1e-3
-let vg_hi1   = vg_fin + 1e-3
-let vg_lo1   = vg_fin - 1e-3
-let tc_a = -1
-let tc_b = -1
-let tg_a = -1
-let tg_b = -1
-meas tran tc_a when v(vcal)=$&vcal_hi1 cross=LAST
-meas tran tc_b when v(vcal)=$&vcal_lo1 cross=LAST
-meas tran tg_a when v(xvco.vg)=$&vg_hi1 cross=LAST
-meas tran tg_b when v(xvco.vg)=$&vg_lo1 cross=LAST
-if tc_a < 0 and tc_b < 0 or tg_a < 0 and tg_b < 0
-  echo "error: a tap never crossed into its band"
+* Each time is the last crossing of 1 mV from the final value, so a node that leaves that
+* band again later counts from its return.
+let dcal = abs(v(vcal) - vcal_fin)
+let dg   = abs(v(xvco.vg) - vg_fin)
+let vcal_ready = -1
+let vg_ready   = -1
+meas tran vcal_ready when dcal=1e-3 cross=LAST
+meas tran vg_ready   when dg=1e-3 cross=LAST
+if vcal_ready < 0 or vg_ready < 0
+  echo "error: a tap never settled into its band"
   let failed = failed + 1
-end
-if tc_b > tc_a
-  let vcal_ready = tc_b
-else
-  let vcal_ready = tc_a
-end
-if tg_b > tg_a
-  let vg_ready = tg_b
-else
-  let vg_ready = tg_a
 end
 
 * deviation of the ring's gate after 10 ns, while the filter is precharged from 0 V
