@@ -42,8 +42,11 @@ module pll_ctrl (
   localparam logic [3:0] ADDR_TEST_EN  = 4'h6;
   localparam logic [3:0] ADDR_TEST_CAL = 4'h7;
 
-  // sequence lengths in reference cycles
-  localparam int START_CYCLES     = 20;
+  // Sequence lengths in reference cycles. The first search count opens 40 ns after the
+  // enables, over twice the 17 ns that vcal and the ring take to settle at the slowest
+  // corner. The wake step turns the pump on 43 ns before the first comparison, which its
+  // up source needs at the trim codes the chord gives.
+  localparam int START_CYCLES     = 10;
   localparam int SEARCH_SETTLE    = 2;
   localparam int SEARCH_COUNT     = 12;
   localparam int SEARCH_READ      = 2;

@@ -167,16 +167,32 @@ CTRL = 0x03 alone starts a cold lock with 0.5 % spread. The registers are listed
 | 0x8 to 0xF | | | | | unused |
 
 A cold lock follows the steps below, counted in reference cycles from the edge that takes the
-CTRL write. The prescaler is released just after a reference edge, 354 cycles after the write.
+CTRL write. The prescaler is released just after a reference edge, 321 cycles after the write.
 
 | step | cycles | blocks on | what it does |
 |---|---|---|---|
-| start | 20 | bias, ring, buffer, prescaler held | ring starts on the mid vcal tap |
-| band search | 80 | same | four 16-cycle counts pick the band nearest the spread's centre |
-| low and high counts | 212 | same | 100-cycle counts at the low and high vcal taps |
-| tap division | 10 | same | tap and trim from the chord |
-| precharge | 30 | same and the pump | filter driven to the tap, detector off |
+| start | 10 | bias, ring, buffer, prescaler held | ring starts on the mid vcal tap |
+| band search | 64 | same | four 12-cycle counts pick the band nearest the spread's centre |
+| low and high counts | 210 | same | 100-cycle counts at the low and high vcal taps |
+| tap division | 5 | same | tap and trim from the chord, two quotient bits a cycle |
+| precharge | 30 | same and the pump | filter driven to the predicted tap, detector off |
 | arm | 1 | every block | detector on, prescaler still held |
+
+Each search step settles for 2 cycles, counts for 12 and reads for 2. Each chord count settles
+for 4 cycles and counts for 100, and the low count is read in the first 2 cycles of the high
+tap's settling, since the high tap does not depend on it. From the start to the end of the
+division the filter is held at the mid tap (code 64), where the ring does not follow it, so the
+precharge starts within about 0.1 V of the predicted tap. The first search count opens 40 ns
+after the enables, and the start bench (transistors, `signoff sim bench/blocks.toml start`) gives
+vcal within 1 mV of its final value 11.7 to 16.4 ns after them and the ring within 0.1 % of its
+final frequency after 6.1 to 8.9 ns, at tt/25 °C, ss/125 °C and ff/−40 °C.
+
+A 12-cycle count of f / 2 reads 99.75 at the spread's centre, so one count is 1 %. The thresholds
+of 103, 99 and 105 (spread, integer 16 and integer 17) put the decision half a band step above
+the target, and the search keeps the nearer band unless the target lies within one count of the
+midpoint between two bands. The logic bench checks that choice for bands 5.8 and 6 % apart over
+eight gate phases and with one count of error either way (`count_gate_phase` and
+`count_error_orders`).
 
 The pump is turned on at the start of the precharge, so that its up source has recovered before
 the first comparison, and no charge reaches the filter while the detector is off. The predicted
@@ -185,7 +201,7 @@ triangle restarts at its top, the bottom ratio with hold_bottom, and 16 or 17 in
 
 With the band, trim and tap all overridden (bit 7 of BAND, TRIM and VSEL), nothing is left to
 calibrate. A CTRL write with enable set then runs only the start, the precharge and the arm step,
-and releases the prescaler 52 cycles after the write, with the pump on for the last 31 of them.
+and releases the prescaler 42 cycles after the write, with the pump on for the last 31 of them.
 TEST_EN and TEST_CAL are not needed on that path. With any two of the three overrides the counts
 still run and the overridden codes are kept.
 
@@ -200,8 +216,13 @@ high counts refresh the tap at entry and every 10 µs. A refresh whose tap falls
 to 119 (0.22 to 0.48 V) moves the band one step toward the target and counts again, until the tap
 fits. At either end of the bank, under band override, or where a step would turn back, the tap is
 clamped to 8 or 119 instead. A standby exit aborts a refresh at once and keeps the band and tap
-from before it. The exit runs the 30-cycle precharge with the pump on and releases the prescaler
-32 cycles after the write, unless a mode written in standby makes it a cold lock.
+from before it. The filter is already at the kept tap, so the exit runs a 12-cycle wake step,
+with the ring on the mid vcal tap and the pump on with the detector off, then the arm step, and
+releases the prescaler 14 cycles after the write, unless a mode written in standby makes it a
+cold lock. The wake step turns the pump on 43 ns before the first comparison. The model's
+recovery tables give the up current within 1 % of its settled value by then at the trim code the
+chord gives at each point of `tests/cases/` (5 at tt/25 °C and ff/−40 °C, 6 at ss/125 °C), and
+within 6 % at code 0 at ss/125 °C.
 
 ## 3. Set-up
 
