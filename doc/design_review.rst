@@ -349,12 +349,16 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        reversed.
      - serious
      - The pump is turned on at the start of the 30-cycle precharge with the detector off, and
-       the detector one cycle before the release. The standby exit runs that precharge in
-       place of the 20-cycle start, so relock releases 32 cycles after the exit instead of 22.
+       the detector one cycle before the release. The standby exit, whose filter is already at
+       the kept tap, runs a 12-cycle wake step with the pump on and the detector off and
+       releases 14 cycles after the exit, so the pump has run 43 ns at the first comparison.
+       The model's recovery tables give 0.992 of the settled up current there at code 6 at
+       ss/125 C and 0.940 at code 0.
      - Logic-bench cases ``no_pump_before_compare`` (pump on 31 cycles before the release on
-       the cold and relock paths, detector one cycle before, no pump charge while the
-       prescaler is held) and ``override_short_path``. The in-lock deck at ss/125 C with the
-       sequencer's own enables: *waiting*.
+       the cold path and 13 on the relock path, never under 20 ns, detector one cycle before,
+       no pump charge while the prescaler is held) and ``override_short_path``, ``make logic``
+       at commit 74e8079. The in-lock deck at ss/125 C with the sequencer's own enables:
+       *waiting*.
    * - H4
      - The precharge aimed at the spread's centre, while every release restarts the triangle
        at its top, 0.23 to 0.25 % above the aim through acquisition.
@@ -364,10 +368,13 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        aimed at the spread's centre.
      - Logic-bench case ``precharge_aim``: taps 65, 61, 61, 81 and 82 against 65.6, 61.4, 60.9,
        80.6 and 82.6 for the top, the bottom at steps 291 and 326, and integer 16 and 17.
-       Model at ss/125 C: ``cold_lock`` 2.017 us (before 1.863 us), which misses the
+       Model at ss/125 C: ``cold_lock`` 2.017 us (before 1.863 us), which missed the
        specification's 2 us, and ``relock`` 0.900 us (before 0.757 us). The ring's curve lies
        about 10 mV above its chord there, so the aim at the top starts the ring 0.45 % fast
        where the aim at the centre started it 0.21 % fast (``doc/failures.md``, section 12).
+       The sequence of commit 74e8079 releases 33 cycles sooner on a cold lock and 18 on a
+       relock, and gives ``cold_lock`` 1.867 us and ``relock`` 0.857 us there (``signoff sim
+       signoff/kayspreadsynth.toml model --corner ss --at temp=125``, model).
    * - H5
      - One clean window with an 8-cycle phase gate set lock and cleared the restart timer, so a
        ring pinned 0.5 % short slipped a cycle about every 200 reference cycles, showed lock,

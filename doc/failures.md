@@ -454,3 +454,37 @@ of a calibration and of a standby exit are now chosen in `always_comb` with `if`
 **Cost of the bottom's target.** The hold_bottom target from the exact product 15000 · step / 2^18
 added 414 cells to `pll_ctrl` in Yosys. A slope of 117 in 2^-11 units stays within 0.1 quarter
 count of it for every step and added 274 cells.
+
+## 13. Sequence margin
+
+**Wake step against the pump's recovery.** The standby exit's step was cut from 31 cycles to a
+wake step of 8, 10, 12, 14 and 16 cycles on the tree of commit 8a1acdd, and `model_bench
+tests/cases/params_ss.txt` gave relock at ss/125 °C of 0.860, 0.853, 0.857, 0.856 and
+0.859 µs, while tt/25 °C and ff/−40 °C fell by 3.3 ns a cycle. The worst relock at ss is the
+ring scaled by 1.10 in standby. Its refresh steps to band 11 and keeps tap 35, 16 mV above the
+lock voltage for the ring's bow, so the loop starts 0.88 % fast and the tail through C1 sets the
+time. A shorter step also leaves the up current short at the first comparisons (0.977 of its
+settled value at code 6 after 10 cycles, 0.946 after 8), which deepened the undershoot from −833
+to −983 ppm with 8 cycles against 16. The step is 12 cycles, where the recovery table gives
+0.992 at code 6, and the relock margin at ss stays with the ring's bow.
+
+**mc check that assumed one div edge a reference cycle.** With the filter held at the mid tap
+during the counts, the known ring's slow precharge path no longer left C1 about 22 mV short at
+the release. The ring then started on frequency, its div edges fell within 0.13 ns of the
+reference edges, and `mc_first_div_edge` saw two div edges in one reference cycle six times and
+missed. The case read mc once a reference cycle. It now compares mc at each reference edge with
+the value the modulator must hold after the div edges counted so far.
+
+**Planted reset hidden by the mid tap.** Setting the tap to the mid code in every cycle of the
+off state hid the reset test's planted missing reset of the kept tap, and `make logic` stopped
+with "the reset test does not count the planted unknown". The tap is now set to the mid code
+only on the enable and on a new search.
+
+**Calibration counts told by pchg.** The logic bench told a calibration's low count from a
+standby refresh by pchg, which is now high during both, so 15 cases missed their count of
+calibrations. The bench now tells them apart by the standby bit that it wrote.
+
+**Start bench's last window.** The first start bench closed its ring windows with a measure past
+the last rise, and `signoff sim` voids a run on any measure that finds nothing. The windows now
+stop two periods before the last rise, and the settling times come from the last crossing of a
+1 mV band around the final value.
