@@ -284,11 +284,17 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
     p.recovery_up[c].push_back(1);
     p.recovery_dn[c].push_back(1);
   }
-  if (centres[0] != centres[1]) throw std::runtime_error("pump recovery decks' pairs differ");
+  // The shorter deck's pairs must be the first of the longer's, and it is settled past them.
+  int longer = centres[1].size() > centres[0].size() ? 1 : 0;
+  const std::vector<double> &grid = centres[longer];
+  if (!std::equal(centres[1 - longer].begin(), centres[1 - longer].end(), grid.begin()))
+    throw std::runtime_error("pump recovery decks' pairs differ");
+  for (auto *shares : {&p.recovery_up[1 - longer], &p.recovery_dn[1 - longer]})
+    shares->resize(grid.size() + 1, 1.0);
   p.recovery_time.assign(1, 0.0);
-  for (size_t k = 1; k < centres[0].size(); ++k)
-    p.recovery_time.push_back(0.5 * (centres[0][k - 1] + centres[0][k]));
-  p.recovery_time.push_back(centres[0].back() + (centres[0].back() - p.recovery_time.back()));
+  for (size_t k = 1; k < grid.size(); ++k)
+    p.recovery_time.push_back(0.5 * (grid[k - 1] + grid[k]));
+  p.recovery_time.push_back(grid.back() + (grid.back() - p.recovery_time.back()));
 
   // output limits, up current from the up deck and down current from the down deck
   for (bool up : {true, false}) {

@@ -459,12 +459,13 @@ std::string measured_text()
     double id = v > 0.09 ? 58e-6 : (v > 0.06 ? 38e-6 : (v > 0.01 ? 20e-6 : 0.0));
     limit_rows("limit_down", v, 60e-6, id);
   }
-  // recovery pairs 1.6 ns cycles apart: up shares 0.5 then 1, down shares 0.8 then 1, with
-  // a fixed charge of 0.1 fC and settled currents 60 and 58 uA times 1 (code 0) or 2 (code 7)
+  // recovery pairs 1.6 ns cycles apart, four at code 0 and three at code 7: up shares 0.5
+  // then 1, down shares 0.8 then 1, with a fixed charge of 0.1 fC and settled currents 60
+  // and 58 uA times 1 (code 0) or 2 (code 7)
   for (int c : {0, 7}) {
     double iu = (c ? 2 : 1) * 60e-6, id = (c ? 2 : 1) * 58e-6, q0 = 1e-16;
     double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12};
-    for (int k = 0; k < 4; ++k) {
+    for (int k = 0; k < (c ? 3 : 4); ++k) {
       double su = k < 2 ? 0.5 : 1.0, sd = k < 2 ? 0.8 : 1.0;
       for (int j = 0; j < 2; ++j)
         t << "recovery_pair " << c << " " << (2 * k + j) * 1.6e-9 << " " << j + 2 << " "
@@ -501,6 +502,8 @@ void test_build()
   expect_near(p.recovery_up[1][0], 0.5, 1e-6, "recovery up share");
   expect_near(p.recovery_dn[0][1], 0.8, 1e-6, "recovery down share");
   expect(p.recovery_up[0][4] == 1 && p.recovery_dn[1][4] == 1, "recovery ends settled");
+  expect(p.recovery_up[1].size() == 5 && p.recovery_up[1][3] == 1,
+         "shorter recovery deck settled past its pairs");
   expect_near(p.vctrl_max, 0.6 + 0.025 * 10.0 / 20.0, 1e-6, "upper limit from its deck");
   expect_near(p.vctrl_min, 0.05 + 0.025 * 9.0 / 18.0, 1e-6, "lower limit from its deck");
   expect(p.ring[9].vctrl.size() == 7 && p.ring[8].vctrl.size() == 1, "curve replaces mid point");
