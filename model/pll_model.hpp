@@ -61,7 +61,9 @@ struct BlockParams {
 
   // Pump recovery after en_cp rises: segment starts since the enable, and the up and down
   // currents in each segment as shares of the settled ones, at trim codes 0 and 7. Codes
-  // between take the shares linearly in code. The last segment's shares are 1.
+  // between take the shares linearly in code. The last segment's shares are 1. A table, not
+  // a time constant, because the up current first falls and then rises; constant shares
+  // within a segment keep the filter's exact solution between events.
   std::vector<double>                recovery_time;
   std::array<std::vector<double>, 2> recovery_up;
   std::array<std::vector<double>, 2> recovery_dn;

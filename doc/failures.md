@@ -454,3 +454,64 @@ of a calibration and of a standby exit are now chosen in `always_comb` with `if`
 **Cost of the bottom's target.** The hold_bottom target from the exact product 15000 · step / 2^18
 added 414 cells to `pll_ctrl` in Yosys. A slope of 117 in 2^-11 units stays within 0.1 quarter
 count of it for every step and added 274 cells.
+
+## 13. Model repairs: pump limits, recovery and relock with drift
+
+The model now holds vctrl at the pump's measured output limits, ramps the pump's currents over
+its measured recovery after en_cp rises, and takes `relock_us` as the worst of three relocks:
+one with no drift, and two with the ring scaled by 0.90 and 1.10 in standby, each through the
+next refresh. The limits and the recovery come from four new transistor decks in
+`bench/model.sh`. The figures below are from the model with those parameters, or from the decks
+themselves where stated.
+
+**Pump limits from one stepped deck.** The first limit deck stepped vctrl through every level
+in one transient, with three 0.8 ns cycles of settling before the three measured cycles of each
+level. At ss/125 C and trim code 7 it read the up current at 0.35 V as 117 µA, against 64 µA in
+the pump deck. The replica amplifier needs about 15 ns to settle after a step, and 20 settling
+cycles gave 67 µA. A second form stepped from the supply straight to 0.15 V for the down side
+and read the down currents 10 % low. Each side now runs its own deck from an operating point at
+0.35 V, in 25 mV steps near its limit, where the up source is saturated and settles within two
+cycles. The limits lie within 6 mV of those from 20 settling cycles a level. These were
+ngspice runs of decks written by `limit_deck` before commit 9aa2706, with the ss/125 C header of
+a model run of commit fc6e633. The two decks now take 9 to 11 CPU-seconds each.
+
+**Recovery deck too short for the smallest current.** The first recovery deck ran 0.8 ns cycles
+for 40 ns. At ss/125 C code 0 had not recovered by its end: its closing cycles read 23.6 µA up
+against 28.5 µA down. The deck now runs pairs of 1.6 ns cycles, 20 pairs at code 0 and 10 at
+code 7, and the parameter builder fails when a deck's last pair lies more than 3 % from its
+settled currents. A 10 ps step bound stopped on "timestep too small" at tt/25 C, and 20 ps did
+the same at ss/125 C, so the deck keeps 5 ps. The two decks take 34 CPU-seconds at ss/125 C.
+
+**Recovery longer than the plan's 8 to 20 ns.** The up current first falls, to 0.02 to 0.31 of its
+settled value, and then rises. With the deck's pulse train it stays within 5 % of the settled value
+from the times below. The model takes the shares as a table, with no time constant, because of that
+fall and rise. With the sequencer's pump order (en_cp at the start of the precharge, 100 ns before
+the release) every point has recovered by the release. With the logic of commit fc6e633, which
+enables the pump one cycle before the release, the table moved cold_lock_us at ss/125 C from 1.863
+to 1.867 µs (commits 38fb072 and 5c83262).
+
+| point | vctrl_min, V | vctrl_max, V | up within 5 %, code 0, ns | up within 5 %, code 7, ns | down within 5 %, code 0, ns |
+|---|---|---|---|---|---|
+| tt/−40 C | 0.039 | 0.671 | 22.4 | 12.8 | 16.0 |
+| tt/25 C | 0.045 | 0.666 | 28.8 | 12.8 | 19.2 |
+| tt/125 C | 0.056 | 0.661 | 28.8 | 16.0 | 12.8 |
+| ss/−40 C | 0.041 | 0.638 | 35.2 | 16.0 | 22.4 |
+| ss/25 C | 0.047 | 0.634 | 41.6 | 19.2 | 25.6 |
+| ss/125 C | 0.058 | 0.627 | 44.8 | 22.4 | 22.4 |
+| ff/−40 C | 0.040 | 0.703 | 16.0 | 6.4 | 9.6 |
+| ff/25 C | 0.045 | 0.699 | 19.2 | 9.6 | 12.8 |
+| ff/125 C | 0.056 | 0.694 | 19.2 | 9.6 | 12.8 |
+
+The table comes from the `params.txt` of `signoff sim signoff/kayspreadsynth.toml model --corner C
+--at temp=T --out DIR` at commit cfd8d6b (ss/125 C at 5200071, whose model and decks are the
+same), on transistors. Times are segment starts, 3.2 ns apart.
+
+**Relock with drift before the refresh steps the band.** With the logic of commit fc6e633,
+relock_us at ss/125 C went from 0.757 to 3.673 µs with the ring at 0.90 in standby, and to
+2.867 µs at 1.10. The exit kept a band and tap that no longer held the lock point, so the loop
+ran to the 300-cycle restart and a new search. This is `signoff sim
+signoff/kayspreadsynth.toml model --corner ss --at temp=125` at commit e6e1640. With the
+sequencer's band-stepping refresh merged (commit 12e5381 and later), relock_us, the worst of
+the three relocks, reads 0.596 to 0.912 µs at the nine points. The three relocks and the longer standby raise the model's
+own CPU time from about 1.05 to 4.0 to 4.8 s a point. The whole model bench now takes 87 to
+101 CPU-seconds a point in its decks and model, against about 36 before the new decks.
