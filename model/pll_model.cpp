@@ -64,11 +64,12 @@ struct PllModel::Impl {
 
   // pump at an output limit: vctrl held at vlim, C1 relaxing to x1_end, the pump giving
   // the current that holds vctrl while that stays within its own
-  int    clamp    = 0;                 // +1 at the upper limit, -1 at the lower, 0 free
-  bool   unclamp  = false;             // next anchor leaves the limit
-  double vlim     = 0;
-  double x1_end   = 0, tau_c = 0;
-  double hold_a   = 0;                 // holding current is hold_a - x1 / R
+  int    clamp       = 0;              // +1 at the upper limit, -1 at the lower, 0 free
+  bool   unclamp     = false;          // next anchor leaves the limit
+  double vlim        = 0;
+  double x1_end      = 0;              // C1's voltage and time constant while held
+  double tau_held    = 0;
+  double hold_offset = 0;              // holding current is hold_offset - x1 / R
 
   // ring
   double  phase       = 0;
@@ -148,11 +149,11 @@ struct PllModel::Impl {
     clamp = 0;
     if (side != 0 && !unclamp && side * (x2 - lim) >= -kClampTol && side * y2 >= 0) {
       if (std::fabs(x2 - lim) <= kClampTol) x2 = lim;
-      clamp  = side;
-      vlim   = x2;
-      tau_c  = c1 / (1 / r + g1);
-      x1_end = (vlim / r + g1 * pchg_v) * tau_c / c1;
-      hold_a = vlim / r + g2 * (vlim - pchg_v);
+      clamp       = side;
+      vlim        = x2;
+      tau_held    = c1 / (1 / r + g1);
+      x1_end      = (vlim / r + g1 * pchg_v) * tau_held / c1;
+      hold_offset = vlim / r + g2 * (vlim - pchg_v);
     }
     unclamp = false;
   }
@@ -165,7 +166,7 @@ struct PllModel::Impl {
 
   double v1_at(double tau) const
   {
-    if (clamp) return x1_end + (x1 - x1_end) * std::exp(-tau / tau_c);
+    if (clamp) return x1_end + (x1 - x1_end) * std::exp(-tau / tau_held);
     return x1 + tau * (phi1(lam1 * tau) * p1y1 + phi1(lam2 * tau) * p2y1);
   }
 
@@ -176,10 +177,10 @@ struct PllModel::Impl {
     if (horizon <= 0) return kNever;
     if (clamp) {
       // holding current, monotonic as C1 relaxes, reaching the pump's own
-      double x1_at = (hold_a - pump_i) * p.r_filter;
-      double from = x1 - x1_end, to = x1_at - x1_end;
+      double x1_at = (hold_offset - pump_i) * p.r_filter;
+      double from  = x1 - x1_end, to = x1_at - x1_end;
       if (from == 0 || to / from <= 0 || to / from >= 1) return kNever;
-      double tau = -tau_c * std::log(to / from);
+      double tau = -tau_held * std::log(to / from);
       return tau <= horizon ? tau : kNever;
     }
     int side = pump_i > 0 ? 1 : (pump_i < 0 ? -1 : 0);
