@@ -541,11 +541,12 @@ The table comes from the `params.txt` of `signoff sim signoff/kayspreadsynth.tom
 same), on transistors. Times are segment starts, 3.2 ns apart.
 
 **Relock with drift before the refresh steps the band.** With the logic of commit fc6e633,
-relock_us at ss/125 C went from 0.757 to 3.673 µs with the ring at 0.90 in standby, and to
-2.867 µs at 1.10. The exit kept a band and tap that no longer held the lock point, so the loop
-ran to the 300-cycle restart and a new search. This is `signoff sim
-signoff/kayspreadsynth.toml model --corner ss --at temp=125` at commit e6e1640. With the
-sequencer's band-stepping refresh merged (commit 12e5381 and later), relock_us, the worst of
-the three relocks, reads 0.596 to 0.912 µs at the nine points. The three relocks and the longer standby raise the model's
-own CPU time from about 1.05 to 4.0 to 4.8 s a point. The whole model bench now takes 87 to
-101 CPU-seconds a point in its decks and model, against about 36 before the new decks.
+relock_us at ss/125 C went from 0.757 to 3.673 µs with the ring at 0.90 in standby, and to 2.867 µs
+at 1.10. The exit kept a band and tap that no longer held the lock point, so the loop ran to the
+300-cycle restart and a new search. This is `signoff sim signoff/kayspreadsynth.toml model
+--corner ss --at temp=125` at commit e6e1640. With the sequencer's band-stepping refresh and
+12-cycle wake step merged (commit b4f0da8), relock_us, the worst of the three relocks, reads 0.531
+to 0.857 µs at the nine points, and the relocks with drift 0.469 to 0.857 µs in the worst cases
+printed. The three relocks and the longer standby raise the model's own CPU time from about 1.05 to
+4.1 to 4.7 s a point. The whole model bench now takes 86 to 97 CPU-seconds a point in its decks and
+model, against about 36 before the new decks.
