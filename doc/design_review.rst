@@ -12,8 +12,8 @@ kayspreadsynth design review
 The plan was reviewed before design work by readers who had only the requirements and the plan.
 They worked concrete cases through it by hand and reported the faults below. No circuit was
 simulated in that review. Each fault was fixed in the plan without easing a limit. A second
-reading of the plan later gave five more cases (C1 to C5). Sections 2 and 3 hold the reviews of
-the first loop and of the plan's revision 2.
+reading of the plan later gave five more cases (C1 to C5). Sections 2 to 4 hold the reviews of
+the first loop, of the plan's revision 2 and of the logic and model.
 
 The table below gives each case, its severity, the fix and the run that covers it. A run marked
 *waiting* belongs to a part that is not built yet and stands in ``signoff/pending``. Model figures
@@ -342,7 +342,10 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        cycles after the exit, and 100 ppm held from cycle 163 to 267 of the 300-cycle row with
        the divider ending each cycle at the programmed mean ratio. ``exit_mid_band_step`` (band
        and tap restored at the exit edge) and ``refresh_bank_end`` (band 15 and tap 119, band 0
-       and tap 8). The same scale steps in the model's relock run: *waiting* (model bench).
+       and tap 8). The model bench's ``relock_us`` is the worst of relocks with no drift and with
+       the ring scaled by 0.90 and 1.10 after the entry refresh: 0.531 to 0.857 us at every
+       corner and temperature (model, commit b4f0da8). With the refresh of commit fc6e633 the
+       same runs gave 3.673 us (0.90) and 2.867 us (1.10) at ss/125 C.
    * - H3
      - The pump and detector came on together 3.3 ns before the prescaler's release, while the
        pump's up source needs 8 to 20 ns to recover, so the first corrections were lost or
@@ -357,8 +360,11 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - Logic-bench cases ``no_pump_before_compare`` (pump on 31 cycles before the release on
        the cold path and 13 on the relock path, never under 20 ns, detector one cycle before,
        no pump charge while the prescaler is held) and ``override_short_path``, ``make logic``
-       at commit 74e8079. The in-lock deck at ss/125 C with the sequencer's own enables:
-       *waiting*.
+       at commit 74e8079. The in-lock deck at ss/125 C with the sequencer's own enables (band,
+       trim and tap overrides and a CTRL write, every block on transistors, commit 11d89ef):
+       the first six comparisons, 29.8 to 54.5 degrees late, each pumped 18.0 to 30.8 fC up,
+       and all twelve comparisons past 3 degrees had the right sign (``doc/failures.md``,
+       section 12).
    * - H4
      - The precharge aimed at the spread's centre, while every release restarts the triangle
        at its top, 0.23 to 0.25 % above the aim through acquisition.
@@ -387,5 +393,47 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        the ring scaled after the release to run 0.5 % short of 5.000 GHz at the pump's upper
        limit): cal_fail 300 cycles after the release and no lock in 3,000 cycles. The lock
        detect of commit fc6e633 sets lock in that case and never cal_fail. The cold-lock cases
-       print lock at cycle 454 of the enable at tt, ss and ff, beside 100 ppm held from cycles
-       523, 576 and 496 with the divider ending each cycle at the programmed mean ratio.
+       print lock at cycle 421 of the enable at tt, ss and ff, beside 100 ppm held from cycles
+       478, 551 and 460 with the divider ending each cycle at the programmed mean ratio
+       (``make logic``, commit 25bab11).
+   * - H1
+     - The model fitted the precharge's time constant on vctrl, which sees about 0.4 of C1's
+       residual, so it left 0.3 mV where C1 is 3 to 4 mV short after the 30-cycle precharge.
+     - blocking
+     - The characterisation reads C1's own node as well as vctrl and the model takes both time
+       constants from it. The sequencer now holds the filter at the mid tap through the counts,
+       so the final precharge starts within about 0.1 V of its tap.
+     - ``cold_lock`` and ``relock`` at ss/125 C with the two-node fit: *waiting* (model
+       characterisation).
+   * - K1
+     - The stretch row ``frac_jitter`` had no temperatures, so the model bench also ran at each
+       corner's own temperature, twelve runs instead of nine.
+     - minor
+     - The locked limits give the row -40, 25 and 125 C, as the other model rows.
+     - The sign-off run's model bench at nine points: *waiting* (CI's run of the submitted
+       commit).
+   * - K2
+     - The swapped up/down fault reran the whole in-lock run, 22.5 CPU-minutes.
+     - serious
+     - The pump bench joins the sign-off with the row ``pump_sign``, which the fault targets.
+     - *waiting* (pump bench in the sign-off, ``pump_sign`` in ``signoff/pending``).
+   * - K3
+     - A release 19 to 29 ps after a clk rise counts a first div cycle of 14 (15 with mc high).
+     - serious
+     - The prescaler retimes its release to the ring inside the block, its latency is modelled,
+       and the cold-lock margin is won back in the sequence.
+     - The release sweep (``make presc-release``) and ``cold_lock`` at every point: *waiting*
+       (``presc-first-cycle`` in ``signoff/pending``).
+   * - K4
+     - A first-order modulator's one-cycle error never holds a 100 ppm window.
+     - decision
+     - The lock rows keep the divider that ends each cycle at the programmed mean ratio, and the
+       model prints the real divider's settled wander beside them.
+     - ``wander_ppm`` at every model point: *waiting* (``model-lock-divider``).
+   * - K5
+     - The model's pump deck read the up and down pulse currents up to 20 % apart at ff/-40 C
+       against 0.8 to 1.4 % in DC.
+     - serious
+     - Each trim code is measured once the replica has settled, and the pump is mended if its
+       pulses, not the deck, are at fault.
+     - The pump bench's pulse mismatch at every corner and temperature: *waiting* (pump bench).

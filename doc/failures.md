@@ -455,6 +455,27 @@ of a calibration and of a standby exit are now chosen in `always_comb` with `if`
 added 414 cells to `pll_ctrl` in Yosys. A slope of 117 in 2^-11 units stays within 0.1 quarter
 count of it for every step and added 274 cells.
 
+**Pump start on transistors with the sequencer's own enables.** The in-lock run had given the
+pump a 23 ns head start through TEST_EN, which the product's sequence did not. With the pump now
+turned on at the start of the precharge, the in-lock deck was run once at ss/125 C with band, trim
+and tap overrides and a CTRL write alone, so the sequencer's own start, precharge and release drove
+every block (`LOOP_REGS=tests/cases/inlock_regs_sequencer.txt python3 bench/loop_run.py inlock
+--corner ss --release-edge 48 --cycles 11 --show 6`, commit 11d89ef, every block on transistors,
+56 k steps, 475 CPU-s). The first six comparisons are given below.
+
+| comparison | 1 | 2 | 3 | 4 | 5 | 6 |
+|---|---|---|---|---|---|---|
+| phase error, degrees (div late) | 54.5 | 39.7 | 45.5 | 29.8 | 35.7 | 40.9 |
+| net pump charge, fC | 30.8 | 23.9 | 27.6 | 18.0 | 21.1 | 24.2 |
+| sign | right | right | right | right | right | right |
+
+All twelve comparisons past 3 degrees were corrected with the right sign, the eleven div cycles
+counted right, and the ring read −134 ppm before the release. The same run with the 20-cycle
+start of commit a950e6d (release after edge 58) gave 27.7, 13.1, 19.5, 4.6, 11.6 and 17.8 degrees
+with 15.1, 7.5, 11.0, 2.7, 6.4 and 9.8 fC, every one of the right sign. The first comparison's
+54.5 degrees is wider than the 30 degrees the release was planned to give. It is set by the
+prescaler's latency at ss and the ring's phase at the release, which the model sweeps.
+
 ## 13. Sequence margin
 
 **Wake step against the pump's recovery.** The standby exit's step was cut from 31 cycles to a
