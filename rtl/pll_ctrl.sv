@@ -178,9 +178,10 @@ module pll_ctrl (
   // ========================================================================================
   // Counter on cnt_clk
   // ========================================================================================
-  // 100 cycles at the highest cnt_clk (4.4 GHz) count 1467, so 11 bits hold every count. A
-  // phase limit of one cnt_clk cycle passes every phase error under two ring cycles (43
-  // degrees in lock) and fails every one over four (86 degrees).
+  // The ring's top band reaches 9.24 GHz at ff/-40 C, so cnt_clk runs up to 4.62 GHz and 100
+  // cycles count up to 1540, which 11 bits hold. A phase limit of one cnt_clk cycle passes
+  // every phase error under two ring cycles (43 degrees in lock) and fails every one over four
+  // (86 degrees).
   logic        count_gate, count_clear;
   logic [1:0]  phase_gate, phase_clear;
   logic [10:0] count;
