@@ -17,8 +17,8 @@ namespace pll {
 
 namespace {
 
-// Residuals of the precharge below this share of the step are the solver's, not the circuit's
-const double kResidualFloor = 2e-3;
+// Precharge residuals below this are the solver's and the pump's leakage, not the switches', V
+const double kResidualFloor = 1e-3;
 
 // vpre taps, and the largest miss of the bits' sum at the checked codes in LSBs
 const int    kVselCodes = 128;
@@ -60,6 +60,34 @@ double precharge_tau(double step, double residual, double time)
   if (!(std::fabs(step) > 0) || !(left > 0) || !(left < std::fabs(step)) || !(time > 0))
     throw std::runtime_error("precharge residual outside its step");
   return time / std::log(std::fabs(step) / left);
+}
+
+PrechargeFit precharge_fit(const std::vector<std::vector<double>> &rows, double r, double c1,
+                           double c2, double floor)
+{
+  std::vector<std::vector<double>> kept;
+  for (const auto &row : rows) {
+    if (row.size() != 3) throw std::runtime_error("precharge row of the wrong length");
+    if (std::fabs(row[1]) > floor && std::fabs(row[2]) > floor) kept.push_back(row);
+  }
+  if (kept.size() < 2) throw std::runtime_error("fewer than two precharge residuals above the floor");
+  std::sort(kept.begin(), kept.end());
+  const auto &a = kept.front(), &b = kept.back();
+  for (const auto &row : kept)
+    if (row[1] * a[2] <= 0 || row[2] * a[2] <= 0)
+      throw std::runtime_error("precharge residuals change sign");
+  if (!(b[0] > a[0])) throw std::runtime_error("precharge residuals at one time only");
+
+  PrechargeFit fit;
+  fit.tau   = precharge_tau(a[2], b[2], b[0] - a[0]);
+  fit.share = b[1] / b[2];
+  double g1 = c1 / fit.tau - (1 - fit.share) / r;
+  double g2 = (1 - fit.share) / (r * fit.share) + c2 / fit.tau;
+  if (!(g1 > 0) || !(g2 > 0) || !std::isfinite(g1) || !std::isfinite(g2))
+    throw std::runtime_error("precharge fit gave a switch that is not positive");
+  fit.r_pchg1 = 1 / g1;
+  fit.r_pchg2 = 1 / g2;
+  return fit;
 }
 
 PumpFit pump_fit(const double q[3], const double wu[3], const double wd[3])
@@ -201,16 +229,10 @@ BlockParams build_params(const std::string &text, const std::string &source, dou
   p.r_filter = f[0];
   p.c2       = f[2];
   p.c1       = f[1] - f[2];
-  // the latest residual still well above the solver's tolerance sets the time constant
-  double tau = 0;
-  for (const auto &r : table("pchg_residual", 3)) {
-    double left = r[2] - r[1];
-    if (std::fabs(left) > kResidualFloor * std::fabs(r[2]) && r[0] > 0)
-      tau = std::max(tau, precharge_tau(r[2], left, r[0]));
-  }
-  if (!(tau > 0)) throw std::runtime_error("precharge residuals all below the floor");
-  p.r_pchg1  = tau / p.c1;
-  p.r_pchg2  = tau / p.c2;
+  PrechargeFit pre = precharge_fit(table("pchg_residual", 3), p.r_filter, p.c1, p.c2,
+                                   kResidualFloor);
+  p.r_pchg1 = pre.r_pchg1;
+  p.r_pchg2 = pre.r_pchg2;
 
   // detector and pump
   std::map<int, std::vector<std::vector<double>>> pulses;

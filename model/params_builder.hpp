@@ -13,6 +13,22 @@ namespace pll {
 // Precharge time constant that leaves `residual` of a step `step` after `time`.
 double precharge_tau(double step, double residual, double time);
 
+// Precharge switches from the filter's slow mode. Rows are "time vctrl_residual
+// c1_residual" once the fast mode has gone: C1's residual between the first and last rows
+// above `floor` gives the time constant tau, and the ratio k of the two residuals at the
+// last gives the mode's shape. With the residuals relative to vpre,
+//   g1 = C1 / tau - (1 - k) / R  onto C1,   g2 = (1 - k) / (R k) + C2 / tau  onto vctrl.
+// Throws when fewer than two rows lie above the floor, the residuals change sign, or a
+// conductance comes out not positive.
+struct PrechargeFit {
+  double tau     = 0;
+  double share   = 0;    // k, vctrl's residual over C1's
+  double r_pchg1 = 0;
+  double r_pchg2 = 0;
+};
+PrechargeFit precharge_fit(const std::vector<std::vector<double>> &rows, double r, double c1,
+                           double c2, double floor);
+
 // Pump currents from three cycles of charge q and up and dn widths, with a fixed charge
 // q0 a cycle: q = i_up wu - i_dn wd + q0. Throws when the widths cannot separate them.
 struct PumpFit {
@@ -37,7 +53,8 @@ struct PrescalerFit {
 };
 PrescalerFit prescaler_fit(double first_clk, double period, double d1);
 
-// Lines "vpre_code K V" (codes 0, each single bit, 3 and 96), "vcal K V", "vcal_res R", "filter R CTOT C2", "pchg_residual T V VFIN",
+// Lines "vpre_code K V" (codes 0, each single bit, 3 and 96), "vcal K V", "vcal_res R", "filter R CTOT C2",
+// "pchg_residual T VCTRL C1" (vctrl and C1 less vpre),
 // "pulse CODE CYCLE Q WU WD" (three cycles a code), "limit_up V CYCLE Q WU WD" and
 // "limit_down V CYCLE Q WU WD" (three cycles a level), "presc_run1 TREL C0 T D1 D2",
 // "presc_run2 CYCLES E1 E2 E3", "ring BAND V F" (mid tap) and "curve BAND V F". Throws on a missing, repeated or

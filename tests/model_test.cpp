@@ -54,6 +54,40 @@ void expect_throw(const std::function<void()> &fn, const std::string &name)
 }
 
 // ==========================================================================================
+// Two-pole precharge
+// ==========================================================================================
+// Switches chosen so that the filter's slow mode has a 21 ns time constant with vctrl's
+// residual 0.4 of C1's: g1 = C1 / tau - 0.6 / R and g2 = 0.6 / (0.4 R) + C2 / tau.
+const double kPreR   = 1900;
+const double kPreC1  = 120e-12;
+const double kPreC2  = 6e-12;
+const double kPreTau = 21e-9;
+const double kPreG1  = kPreC1 / kPreTau - 0.6 / kPreR;
+const double kPreG2  = 0.6 / (0.4 * kPreR) + kPreC2 / kPreTau;
+
+// Residuals (vctrl, C1) against the tap after `time`, both nodes starting at `start`, by
+// fourth-order Runge-Kutta in 1 ps steps.
+std::pair<double, double> precharge_residuals(double start, double time)
+{
+  auto slope = [](double e2, double e1, double *d2, double *d1) {
+    *d2 = ((e1 - e2) / kPreR - kPreG2 * e2) / kPreC2;
+    *d1 = ((e2 - e1) / kPreR - kPreG1 * e1) / kPreC1;
+  };
+  double e2 = start, e1 = start, h = 1e-12;
+  long   n  = std::lround(time / h);
+  for (long i = 0; i < n; ++i) {
+    double a2, a1, b2, b1, c2, c1, d2, d1;
+    slope(e2, e1, &a2, &a1);
+    slope(e2 + 0.5 * h * a2, e1 + 0.5 * h * a1, &b2, &b1);
+    slope(e2 + 0.5 * h * b2, e1 + 0.5 * h * b1, &c2, &c1);
+    slope(e2 + h * c2, e1 + h * c1, &d2, &d1);
+    e2 += h * (a2 + 2 * b2 + 2 * c2 + d2) / 6;
+    e1 += h * (a1 + 2 * b1 + 2 * c1 + d1) / 6;
+  }
+  return {e2, e1};
+}
+
+// ==========================================================================================
 // Linearised loop
 // ==========================================================================================
 // With C2 = 0 and no delay the loop is the classic second-order type II, whose -3 dB point
@@ -391,6 +425,38 @@ void test_fits()
   expect_throw([] { precharge_tau(0.35, 0.4, 20e-9); }, "residual past the step fails");
   expect_throw([] { precharge_tau(0.35, 0, 20e-9); }, "zero residual fails");
 
+  // two-pole precharge, rows in either order, and one row drowned in the floor
+  std::vector<std::vector<double>> rows;
+  for (double at : {40e-9, 20e-9, 30e-9, 120e-9}) {
+    auto e = precharge_residuals(-0.1, at);
+    rows.push_back({at, e.first, e.second});
+  }
+  PrechargeFit fit = precharge_fit(rows, kPreR, kPreC1, kPreC2, 1e-3);
+  expect_near(fit.tau, kPreTau, 1e-3, "precharge slow mode");
+  expect_near(fit.share, 0.4, 1e-3, "vctrl sees 0.4 of C1's residual");
+  expect_near(fit.r_pchg1, 1 / kPreG1, 1e-3, "precharge switch onto C1 fitted");
+  expect_near(fit.r_pchg2, 1 / kPreG2, 1e-3, "precharge switch onto vctrl fitted");
+  expect(std::fabs(rows[3][2]) < 1e-3, "late residual below the floor");
+  std::vector<std::vector<double>> falling = rows;
+  for (auto &r : falling) r[1] = -r[1], r[2] = -r[2];
+  expect_near(precharge_fit(falling, kPreR, kPreC1, kPreC2, 1e-3).r_pchg2, 1 / kPreG2, 1e-3,
+              "precharge from above the tap");
+  std::vector<std::vector<double>> one(rows.begin(), rows.begin() + 1);
+  expect_throw([&] { precharge_fit(one, kPreR, kPreC1, kPreC2, 1e-3); },
+               "one precharge residual fails");
+  std::vector<std::vector<double>> flipped = rows;
+  flipped[2][1] = -flipped[2][1];
+  expect_throw([&] { precharge_fit(flipped, kPreR, kPreC1, kPreC2, 1e-3); },
+               "precharge residual changing sign fails");
+  std::vector<std::vector<double>> wide = rows;
+  wide[0].push_back(0.35);
+  expect_throw([&] { precharge_fit(wide, kPreR, kPreC1, kPreC2, 1e-3); },
+               "precharge row of four figures fails");
+  std::vector<std::vector<double>> slow = rows;
+  for (auto &r : slow) r[2] *= std::exp(r[0] / 10e-9);
+  expect_throw([&] { precharge_fit(slow, kPreR, kPreC1, kPreC2, 1e-3); },
+               "residual growing fails");
+
   // up 60 uA and down 50 uA, or the other way round, with a fixed charge
   for (bool swap : {false, true}) {
     double iu = swap ? 50e-6 : 60e-6, id = swap ? 60e-6 : 50e-6, q0 = 2e-16;
@@ -434,9 +500,10 @@ std::string measured_text()
   for (int c : codes) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
   t << "vcal 0 0.2\nvcal 1 0.35\nvcal 2 0.5\nvcal_res 55000\n";
   t << "filter 1900 1.26e-10 6e-12\n";
-  t << "pchg_residual 10e-9 " << 0.35 - 0.35 * std::exp(-1.0) << " 0.35\n";
-  t << "pchg_residual 20e-9 " << 0.35 - 0.35 * std::exp(-2.0) << " 0.35\n";
-  t << "pchg_residual 40e-9 0.35 0.35\n";
+  for (double at : {20e-9, 30e-9, 40e-9}) {
+    auto e = precharge_residuals(-0.1, at);
+    t << "pchg_residual " << at << " " << e.first << " " << e.second << "\n";
+  }
   for (int k = 0; k < 8; ++k) {
     double iu = 40e-6 * std::pow(1.12, k), id = 0.98 * iu;
     double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12};
@@ -491,7 +558,8 @@ void test_build()
   expect_near(p.vpre[5], 0.2 + 0.3 * 5 / 127.0, 1e-9, "vpre from its bits");
   expect_near(p.vpre[100], 0.2 + 0.3 * 100 / 127.0, 1e-9, "vpre high code");
   expect_near(p.c1, 120e-12, 1e-9, "C1 from the total");
-  expect_near(p.r_pchg1 * p.c1, 10e-9, 1e-6, "precharge time constant");
+  expect_near(p.r_pchg1, 1 / kPreG1, 1e-3, "precharge switch onto C1");
+  expect_near(p.r_pchg2, 1 / kPreG2, 1e-3, "precharge switch onto vctrl");
   expect_near(p.i_up[7], 40e-6 * std::pow(1.12, 7), 1e-6, "pump up from pulses");
   expect_near(p.i_dn[0], 0.98 * 40e-6, 1e-6, "pump down from pulses");
   expect_near(p.pfd_reset_delay, 0.5 * (61e-12 + 68e-12), 1e-9, "reset delay");
@@ -519,6 +587,10 @@ void test_build()
   expect_throw([&] { build_params(drop("vpre_code 96"), "t", 300e6, 0.7); },
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
+  std::string lone = drop("pchg_residual 4e-08");
+  size_t cut       = lone.find("pchg_residual 3e-08");
+  lone.erase(cut, lone.find('\n', cut) - cut + 1);
+  expect_throw([&] { build_params(lone, "t", 300e6, 0.7); }, "one precharge residual fails");
   expect_throw([&] { build_params(drop("recovery_settled 7 4"), "t", 300e6, 0.7); },
                "missing settled recovery cycle fails");
   expect_throw([&] { build_params(drop("recovery_pair 0 1.6e-09"), "t", 300e6, 0.7); },
@@ -561,7 +633,7 @@ void test_build()
 }
 
 // Test overrides: bias on, precharge to code 100 with no pump. Both nodes share one time
-// constant in the model, so vctrl follows vpre (1 - exp(-t / tau)) from 0 V.
+// constant in these parameters, so vctrl follows vpre (1 - exp(-t / tau)) from 0 V.
 double first_time(PllModel &m, const std::function<bool(const LogicOutputs &)> &when)
 {
   for (int i = 0; i < 200000; ++i) {
@@ -592,6 +664,35 @@ void test_model_precharge()
     m.run_for(30 * tau);
     expect_near(m.vctrl(), p.vpre[100] + lsb * p.vpre_lsb(), 1e-6,
                 lsb > 0 ? "tap error high" : "tap error low");
+  }
+}
+
+// Test overrides as above with the two-pole switches, whose slow mode leaves vctrl 0.4 of
+// C1's residual. The filter starts at 0 V, so its residuals follow the Runge-Kutta solution
+// from a step of -vpre.
+void test_model_precharge_two_pole()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  p.r_filter    = kPreR;
+  p.c1          = kPreC1;
+  p.c2          = kPreC2;
+  p.r_pchg1     = 1 / kPreG1;
+  p.r_pchg2     = 1 / kPreG2;
+  PllModel m(p);
+  m.write_reg(0x5, 0x80 | 100);
+  m.write_reg(0x6, 0x81);
+  m.write_reg(0x7, 0x80 | 0x10 | 0x01);
+  double seen = first_time(m, [](const LogicOutputs &o) { return o.pchg && o.en_bias; });
+  double on   = std::floor(seen * p.fref + 1e-6) / p.fref;
+  double tap  = p.vpre[100];
+  for (double at : {5e-9, 40e-9, 60e-9, 100e-9}) {
+    m.run_for(on + at - m.time());
+    auto e = precharge_residuals(-tap, at);
+    std::string when = " at " + std::to_string(static_cast<int>(at * 1e9)) + " ns";
+    expect_near(m.vctrl() - tap, e.first, 1e-6, "two-pole precharge of vctrl" + when);
+    expect_near(m.vc1() - tap, e.second, 1e-6, "two-pole precharge of C1" + when);
+    if (at == 60e-9)
+      expect_near((m.vctrl() - tap) / (m.vc1() - tap), 0.4, 2e-3, "vctrl at 0.4 of C1's residual");
   }
 }
 
@@ -718,7 +819,9 @@ int main()
       {"spread", test_spread},             {"worst", test_worst},
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
-      {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
+      {"model precharge", test_model_precharge},
+      {"model two-pole precharge", test_model_precharge_two_pole},
+      {"model pump", test_model_pump},
       {"model ring", test_model_ring},     {"model clamp", test_model_clamp},
       {"model recovery", test_model_recovery},
   };
