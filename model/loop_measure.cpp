@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------------------
 #include "loop_measure.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <stdexcept>
 
@@ -177,6 +178,27 @@ double peak_spread_pct(const std::vector<RefSample> &samples, int window, int sp
   }
   if (!(fmax > 0)) throw std::runtime_error("ring stopped during the spread");
   return (fmax - fmin) / fmax * 100;
+}
+
+// ==========================================================================================
+// One-cycle frequency error
+// ==========================================================================================
+double one_cycle_error_ppm(const std::vector<RefSample> &samples, int span)
+{
+  check_samples(samples);
+  if (span < 1) throw std::runtime_error("one-cycle error needs a span");
+  size_t first = 0;
+  while (first < samples.size() && !samples[first].released) ++first;
+  if (first + static_cast<size_t>(span) >= samples.size())
+    throw std::runtime_error("run shorter than the one-cycle error's span");
+  double worst = 0;
+  for (size_t k = first; k < first + static_cast<size_t>(span); ++k) {
+    if (!samples[k].released || !samples[k + 1].released)
+      throw std::runtime_error("divider held during the one-cycle error's span");
+    double e = (samples[k + 1].ring_phase - samples[k].ring_phase) / samples[k].ratio - 1;
+    worst    = std::max(worst, std::fabs(e) * 1e6);
+  }
+  return worst;
 }
 
 // ==========================================================================================

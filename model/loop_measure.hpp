@@ -47,6 +47,11 @@ double lock_time(const std::vector<RefSample> &samples, double t_start, double t
 // at least `span` cycles.
 double peak_spread_pct(const std::vector<RefSample> &samples, int window, int span);
 
+// Worst one-cycle frequency error in ppm, each reference cycle's ring cycles against the
+// programmed ratio of its div cycle, over `span` cycles from the first released sample.
+// Throws on missing or garbled samples, or a divider held within the span.
+double one_cycle_error_ppm(const std::vector<RefSample> &samples, int span);
+
 // ==========================================================================================
 // Worst case
 // ==========================================================================================

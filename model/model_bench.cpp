@@ -251,10 +251,10 @@ SpreadOutcome run_spread(const BlockParams &base, const Case &c)
 
   // one-cycle frequency error with the real divider, which carries the modulator's
   // quantisation
-  o.wander_ppm = 0;
-  for (size_t k = 0; k + 1 < tail.size() && k < static_cast<size_t>(kSpreadSpan); ++k) {
-    double e = (tail[k + 1].ring_phase - tail[k].ring_phase) / tail[k].ratio - 1;
-    o.wander_ppm = std::max(o.wander_ppm, std::fabs(e) * 1e6);
+  try {
+    o.wander_ppm = one_cycle_error_ppm(tail, kSpreadSpan);
+  } catch (const std::exception &e) {
+    o.note = std::string("one-cycle error: ") + e.what();
   }
   if (m.modulator_error()) o.note = "mc strays from the programmed fraction";
 
@@ -371,7 +371,7 @@ int main(int argc, char **argv)
     targets[1].target = "midway";
     targets[1].fref   = midway_fref(p);
 
-    CaseSet bw, pm, cold, relock, spread;
+    CaseSet bw, pm, cold, relock, spread, wander;
     auto record = [&](const Case &c, const Outcome &o) {
       char extra[256];
       std::snprintf(extra, sizeof extra,
@@ -423,6 +423,7 @@ int main(int argc, char **argv)
       SpreadOutcome o = run_spread(p, t);
       std::string d   = describe(t) + (o.note.empty() ? "" : ", " + o.note);
       spread.add(o.spread_pct, d);
+      wander.add(o.wander_ppm, d);
       char ends[160];
       std::snprintf(ends, sizeof ends, ", triangle end at vctrl %.4f V", o.vmin);
       bw.add(o.bw_lo, d + ends);
@@ -448,6 +449,7 @@ int main(int argc, char **argv)
     print_worst("cold_lock_us", "%.3f", cold, pll::Worst::kLargest, 0, "no lock in the run");
     print_worst("relock_us", "%.3f", relock, pll::Worst::kLargest, 0, "no relock in the run");
     print_worst("spread_pct", "%.4f", spread, pll::Worst::kFarthestFrom, 0.5, "no triangle");
+    print_worst("wander_ppm", "%.0f", wander, pll::Worst::kLargest, 0, "no settled triangle");
     std::printf("model_cpu_s = %.3f\n", cpu_seconds() - cpu0);
   } catch (const std::exception &e) {
     std::fprintf(stderr, "model_bench: %s\n", e.what());

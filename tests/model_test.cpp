@@ -292,6 +292,55 @@ void test_spread()
 }
 
 // ==========================================================================================
+// One-cycle frequency error
+// ==========================================================================================
+// Ten held samples, then released ones whose ratio steps between 16 and 17 and whose ring
+// gains ratio (1 + e) a cycle, e set at chosen cycles and 0 elsewhere.
+std::vector<RefSample> one_cycle_run(const std::vector<std::pair<int, double>> &errors, int n)
+{
+  std::vector<RefSample> s;
+  double phase = 0;
+  for (int k = 0; k < 10 + n; ++k) {
+    RefSample r;
+    r.time       = k * kTref;
+    r.ring_phase = phase;
+    r.released   = k >= 10;
+    r.ratio      = r.released ? (k % 3 == 0 ? 17.0 : 16.0) : 0;
+    double e     = 0;
+    for (const auto &at : errors)
+      if (k - 10 == at.first) e = at.second;
+    phase += r.released ? r.ratio * (1 + e) : 16.5;
+    s.push_back(r);
+  }
+  return s;
+}
+
+void test_one_cycle_error()
+{
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, 300e-6}, {120, -700e-6}}, 300), 200), 700,
+              1e-6, "one-cycle error, larger negative second");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, -700e-6}, {120, 300e-6}}, 300), 200), 700,
+              1e-6, "one-cycle error, larger negative first");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, 900e-6}, {120, -400e-6}}, 300), 200), 900,
+              1e-6, "one-cycle error, larger positive first");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, -400e-6}, {120, 900e-6}}, 300), 200), 900,
+              1e-6, "one-cycle error, larger positive second");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, 250e-6}, {250, 2000e-6}}, 300), 200), 250,
+              1e-6, "one-cycle error past the span ignored");
+  expect(one_cycle_error_ppm(one_cycle_run({}, 300), 200) < 1e-6, "one-cycle error none");
+  expect_throw([] { one_cycle_error_ppm({}, 200); }, "one-cycle error, no samples fails");
+  expect_throw([] { one_cycle_error_ppm(one_cycle_run({}, 150), 200); },
+               "one-cycle error, run too short fails");
+  std::vector<RefSample> garbled = one_cycle_run({{50, 300e-6}}, 300);
+  garbled[80].ring_phase = NAN;
+  expect_throw([&] { one_cycle_error_ppm(garbled, 200); }, "one-cycle error, garbled sample fails");
+  std::vector<RefSample> held = one_cycle_run({}, 300);
+  held[100].released = false;
+  held[100].ratio    = 0;
+  expect_throw([&] { one_cycle_error_ppm(held, 200); }, "one-cycle error, divider held fails");
+}
+
+// ==========================================================================================
 // Worst pick
 // ==========================================================================================
 void test_worst()
@@ -816,7 +865,8 @@ int main()
   const std::pair<const char *, std::function<void()>> groups[] = {
       {"second order", test_second_order}, {"third order", test_third_order},
       {"loop errors", test_loop_errors},   {"lock time", test_lock_time},
-      {"spread", test_spread},             {"worst", test_worst},
+      {"spread", test_spread},             {"one-cycle error", test_one_cycle_error},
+      {"worst", test_worst},
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
       {"model precharge", test_model_precharge},
