@@ -120,7 +120,7 @@ VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
                   -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
-.PHONY: model model-lib model-test
+.PHONY: model model-lib model-test model-r5
 
 model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
 
@@ -154,6 +154,12 @@ $(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)
 
 model-test: $(MODEL_TEST)
 	$(MODEL_TEST)
+
+# Mode switches and a -40 to 125 C ramp at $(CORNER), from the model bench at both ends of
+# the range, in build/model_r5/$(CORNER). About four minutes a corner, outside the sign-off.
+model-r5: all
+	$(CXX) $(MODEL_CXXFLAGS) -o $(MODEL_DIR)/model_r5 model/model_r5.cpp $(MODEL_LIB) -lpthread
+	model/model_r5.sh $(CORNER)
 
 # ================================================================================================
 # Logic

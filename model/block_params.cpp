@@ -388,4 +388,50 @@ void BlockParams::save(const std::string &path) const
   if (!out) throw std::runtime_error("write failed on " + path);
 }
 
+// ==========================================================================================
+// Blend between two points
+// ==========================================================================================
+BlockParams BlockParams::blend(const BlockParams &a, const BlockParams &b, double w)
+{
+  if (a.vpre.size() != b.vpre.size() || a.presc_first != b.presc_first)
+    throw std::runtime_error("blended parameters differ in vpre codes or prescaler release");
+  auto mix = [w](double x, double y) { return x + w * (y - x); };
+  BlockParams p = a;
+  p.source      = a.source + " to " + b.source;
+  for (size_t k = 0; k < p.vcal.size(); ++k) p.vcal[k] = mix(a.vcal[k], b.vcal[k]);
+  for (size_t k = 0; k < p.vpre.size(); ++k) p.vpre[k] = mix(a.vpre[k], b.vpre[k]);
+  for (size_t k = 0; k < p.i_up.size(); ++k) {
+    p.i_up[k] = mix(a.i_up[k], b.i_up[k]);
+    p.i_dn[k] = mix(a.i_dn[k], b.i_dn[k]);
+  }
+  p.r_filter         = mix(a.r_filter, b.r_filter);
+  p.c1               = mix(a.c1, b.c1);
+  p.c2               = mix(a.c2, b.c2);
+  p.r_pchg1          = mix(a.r_pchg1, b.r_pchg1);
+  p.r_pchg2          = mix(a.r_pchg2, b.r_pchg2);
+  p.vctrl_min        = mix(a.vctrl_min, b.vctrl_min);
+  p.vctrl_max        = mix(a.vctrl_max, b.vctrl_max);
+  p.pfd_reset_delay  = mix(a.pfd_reset_delay, b.pfd_reset_delay);
+  p.presc_latency    = mix(a.presc_latency, b.presc_latency);
+  p.mc_sample_cycles = mix(a.mc_sample_cycles, b.mc_sample_cycles);
+  bool same = a.recovery_time.size() == b.recovery_time.size();
+  for (int c = 0; c < 2; ++c)
+    same = same && a.recovery_up[c].size() == b.recovery_up[c].size() &&
+           a.recovery_dn[c].size() == b.recovery_dn[c].size();
+  if (same) {
+    for (size_t k = 0; k < p.recovery_time.size(); ++k)
+      p.recovery_time[k] = mix(a.recovery_time[k], b.recovery_time[k]);
+    for (int c = 0; c < 2; ++c)
+      for (size_t k = 0; k < p.recovery_up[c].size(); ++k) {
+        p.recovery_up[c][k] = mix(a.recovery_up[c][k], b.recovery_up[c][k]);
+        p.recovery_dn[c][k] = mix(a.recovery_dn[c][k], b.recovery_dn[c][k]);
+      }
+  } else if (w >= 0.5) {
+    p.recovery_time = b.recovery_time;
+    p.recovery_up   = b.recovery_up;
+    p.recovery_dn   = b.recovery_dn;
+  }
+  return p;
+}
+
 }  // namespace pll

@@ -84,6 +84,13 @@ struct PllModel::Impl {
   double  start_phase = 0;
   double  tap_error   = 0;
 
+  // temperature ramp: parameters from ramp_from to ramp_to over [ramp_t0, ramp_t0 + ramp_len]
+  bool        ramp_on  = false;
+  BlockParams ramp_from, ramp_to;
+  std::unique_ptr<RingTable> ramp_table;
+  double      ramp_t0  = 0;
+  double      ramp_len = 1;
+
   // pump recovery after its enable
   bool   cp_on       = false;
   double cp_on_time  = 0;
@@ -214,19 +221,31 @@ struct PllModel::Impl {
   // ----------------------------------------------------------------------------------------
   double scale_at(double time) const { return scale0 + drift * (time - drift_t0); }
 
+  double ramp_weight(double time) const
+  {
+    return std::min(1.0, std::max(0.0, (time - ramp_t0) / ramp_len));
+  }
+
   double freq_at(double tau) const
   {
     if (!ring_on) return 0;
     double v = gate_cal ? gate_vcal : v2_at(tau);
     double f, m;
     table->eval(static_cast<int>(out.band), v, &f, &m);
+    if (ramp_on) {
+      double w = ramp_weight(t + tau), to;
+      if (w > 0) {
+        ramp_table->eval(static_cast<int>(out.band), v, &to, &m);
+        f += w * (to - f);
+      }
+    }
     return scale_at(t + tau) * f;
   }
 
   double phase_gain(double dt) const
   {
     if (!ring_on || dt <= 0) return 0;
-    if (gate_cal && drift == 0) return dt * freq_at(0);
+    if (gate_cal && drift == 0 && !ramp_on) return dt * freq_at(0);
     static const double xg = 0.5773502691896258;
     int    n = std::max(1, static_cast<int>(std::ceil(dt / kGaussSpan)));
     double h = dt / n, sum = 0;
@@ -413,6 +432,11 @@ struct PllModel::Impl {
   {
     ref_level = !ref_level;
     if (ref_level) {
+      if (ramp_on) {
+        double fref = p.fref;
+        p           = BlockParams::blend(ramp_from, ramp_to, ramp_weight(t));
+        p.fref      = fref;
+      }
       bool pfd_was = out.en_pfd;
       if (!writes.empty()) {
         dut->reg_we    = 1;
@@ -634,6 +658,21 @@ void PllModel::set_ring_drift(double scale_per_second)
   impl_->scale0   = impl_->scale_at(impl_->t);
   impl_->drift_t0 = impl_->t;
   impl_->drift    = scale_per_second;
+}
+
+void PllModel::set_temperature_ramp(const BlockParams &to, double seconds)
+{
+  to.check();
+  if (!(seconds > 0)) throw std::invalid_argument("a temperature ramp needs a positive time");
+  Impl &m = *impl_;
+  if (m.ramp_on) throw std::logic_error("one temperature ramp a model");
+  m.ramp_from = m.p;
+  m.ramp_to   = to;
+  m.ramp_table.reset(new RingTable(to.ring));
+  m.ramp_t0   = m.t;
+  m.ramp_len  = seconds;
+  m.ramp_on   = true;
+  BlockParams::blend(m.ramp_from, m.ramp_to, 0);
 }
 
 void PllModel::set_count_phase(double ring_cycles) { impl_->count_phase = ring_cycles; }

@@ -86,6 +86,10 @@ struct BlockParams {
   std::string        format() const;
   void               save(const std::string &path) const;
   void               check() const;
+
+  // Every measured parameter except the ring's curves at weight w from a (0) to b (1), fref
+  // and vdd from a. Recovery tables of unequal lengths take the nearer end's.
+  static BlockParams blend(const BlockParams &a, const BlockParams &b, double w);
 };
 
 // ==========================================================================================
@@ -140,6 +144,11 @@ public:
   void set_count_phase(double ring_cycles);     // ring phase against ref, before the ring starts
   void set_start_phase(double ring_cycles);     // ring phase added at each prescaler release
   void set_tap_error(double lsb);               // precharge tap offset in vpre LSBs
+
+  // From now the block parameters move linearly to `to` over `seconds`, as a temperature
+  // ramp between two characterised points: the ring's curves continuously, everything else
+  // at each reference edge. They stay at `to` after the ramp, and a model takes one ramp.
+  void set_temperature_ramp(const BlockParams &to, double seconds);
   void set_ref_hook(std::function<void(const RefSample &)> hook);
 
   // Divider ending every cycle at the programmed mean ratio, for settling figures free of

@@ -768,6 +768,41 @@ void test_model_ring()
   expect_near(m.f_ring(), 0.99 * f, 1e-6, "ring drift over 1 us");
 }
 
+// Test overrides as above, then a 1 us ramp to a ring 10 % faster with 20 % more pump
+// current. The ring gains f (1 + 0.1 w) with w rising linearly, so 1.05 f over the ramp,
+// and the pump current is the mean of both halfway.
+void test_model_ramp()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  BlockParams hot = p;
+  for (auto &curve : hot.ring)
+    for (double &f : curve.freq) f *= 1.1;
+  for (double &i : hot.i_up) i *= 1.2;
+  PllModel m(p);
+  m.write_reg(0x1, 0x80 | 6);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x02);
+  m.write_reg(0x7, 0x80 | 0x02 | (2 << 2) | 0x01);
+  first_time(m, [](const LogicOutputs &o) { return o.en_vco && o.cal && o.csel == 2; });
+  m.run_for(10e-9);
+  double f  = p.ring_freq(6, p.vcal[2]);
+  double ph = m.ring_phase();
+  m.set_temperature_ramp(hot, 1e-6);
+  m.run_for(0.5e-6);
+  expect_near(m.f_ring(), 1.05 * f, 1e-9, "ring halfway through the ramp");
+  double edge = m.ref_cycles() / p.fref;
+  double w    = (edge - (m.time() - 0.5e-6)) / 1e-6;
+  expect_near(m.params().i_up[5], p.i_up[5] * (1 + 0.2 * w), 1e-9, "pump current blended");
+  m.run_for(0.5e-6);
+  expect_near(m.ring_phase() - ph, 1.05 * f * 1e-6, 1e-6, "ring phase over the ramp");
+  m.run_for(0.2e-6);
+  expect_near(m.f_ring(), 1.1 * f, 1e-9, "ring after the ramp");
+  expect_throw([&] { m.set_temperature_ramp(p, 1e-6); }, "second ramp fails");
+  BlockParams odd = p;
+  odd.vpre.pop_back();
+  PllModel other(p);
+  expect_throw([&] { other.set_temperature_ramp(odd, 1e-6); }, "ramp to other vpre codes fails");
+}
+
 // Test overrides: bias, pump and detector on, prescaler off, so the first reference edge
 // leaves up high for good. With I into vctrl from rest, vctrl = I t / Ct +
 // I R (C1 / Ct)^2 (1 - exp(-t / tau)), tau = R C1 C2 / Ct.
@@ -872,7 +907,7 @@ int main()
       {"model precharge", test_model_precharge},
       {"model two-pole precharge", test_model_precharge_two_pole},
       {"model pump", test_model_pump},
-      {"model ring", test_model_ring},     {"model clamp", test_model_clamp},
+      {"model ring", test_model_ring},     {"model ramp", test_model_ramp},     {"model clamp", test_model_clamp},
       {"model recovery", test_model_recovery},
   };
   for (const auto &g : groups) {
