@@ -430,14 +430,14 @@ recovery_deck() {
 }
 
 # The sequencer holds the filter at the mid tap until the last 30-cycle precharge, which so
-# starts within about 0.1 V of its tap. Both filter nodes start 0.1 V below tap 64, and the
-# precharge runs from 0.5 ns with the pump idle. vctrl sees only about 0.4 of C1's residual
-# through R, so both nodes are read: their residuals against vpre at 20 to 40 ns give both
-# switches. vpre itself sags and rings for about 80 ns as the switches draw on it, and the
-# idle pump's leakage leaves vctrl a few tenths of a mV off vpre, so each residual is taken
-# against vpre at the same time, less the node's own offset at 200 ns. The nodes' distance
-# from the settled tap after 100 ns, the 30-cycle precharge, is printed as well. Steps of up
-# to 200 ps give the time constant within 0.03 % of 50 ps steps at every corner.
+# starts within about 0.1 V of its tap. Two filters start 0.1 V below tap 64 and precharge
+# from 0.5 ns. vctrl sees only about 0.4 of C1's residual through R, so both nodes are read.
+# The first filter, with the idle pump on vctrl, hangs on the bias block, whose tap sags and
+# rings for about 80 ns as the switches draw on it. It gives both nodes' distance from the
+# settled tap after 100 ns, the 30-cycle precharge. The second hangs on a source set to the
+# tap's operating point, as in the model, and its residuals every 5 ns give both switches.
+# Its residuals are taken less each node's own offset at 200 ns. Steps of up to 200 ps give
+# the time constant within 0.03 % of 50 ps steps at every corner.
 pchg_deck() {
   {
     deck_head "precharge of the filter for the loop model"
@@ -460,28 +460,35 @@ pchg_deck() {
     echo "Xcp up upb dn dnb trim2 trim1 trim0 ibias vctrl en_cp vdd 0 cp"
     echo "Xlpf vctrl vpre pchg vdd 0 lpf"
     echo "Cvcal vcal 0 2f"
+    echo "Vtap tap 0 0"
+    echo "Xlpft tvctrl tap pchg vdd 0 lpf"
     echo ".param vstart={vdd*(2 + 3*64/127)/7 - 0.1}"
-    echo ".ic v(vctrl)={vstart} v(xlpf.c1t)={vstart}"
+    echo ".ic v(vctrl)={vstart} v(xlpf.c1t)={vstart} v(tvctrl)={vstart} v(xlpft.c1t)={vstart}"
     echo ".control"
+    echo "op"
+    echo "let vt = v(vpre)"
+    echo "alter vtap dc = \$&vt"
+    echo "destroy all"
     echo "tran 1p 200.5e-9 0 200p"
     echo "if time[length(time)-1] lt 200.49e-9"
     echo "  echo short_run"
     echo "end"
-    echo "let e2 = v(vctrl) - v(vpre)"
-    echo "let e1 = v(xlpf.c1t) - v(vpre)"
-    echo "meas tran vfin find v(vpre) at=200.5e-9"
+    echo "let e2 = v(tvctrl) - v(tap)"
+    echo "let e1 = v(xlpft.c1t) - v(tap)"
     echo "meas tran o2 find e2 at=200.5e-9"
     echo "meas tran o1 find e1 at=200.5e-9"
-    echo "meas tran v0 find v(vctrl) at=0"
-    echo "let step = v0 - vfin"
+    echo "meas tran v0 find v(tvctrl) at=0"
+    echo "meas tran vt0 find v(tap) at=0"
+    echo "let step = v0 - vt0"
     echo "echo \"meas: pchg_step \$&step\""
-    for t in 20 30 40; do
+    for t in 5 10 15 20 25 30 35 40; do
       echo "meas tran r2_$t find e2 at=${t}.5e-9"
       echo "meas tran r1_$t find e1 at=${t}.5e-9"
       echo "let d2 = r2_$t - o2"
       echo "let d1 = r1_$t - o1"
       echo "echo \"meas: pchg_residual ${t}e-9 \$&d2 \$&d1\""
     done
+    echo "meas tran vfin find v(vpre) at=200.5e-9"
     echo "meas tran n2 find v(vctrl) at=100.5e-9"
     echo "meas tran n1 find v(xlpf.c1t) at=100.5e-9"
     echo "let d2 = n2 - vfin"

@@ -17,8 +17,8 @@ namespace pll {
 
 namespace {
 
-// Precharge residuals below this are the solver's and the pump's leakage, not the switches', V
-const double kResidualFloor = 1e-3;
+// Precharge residuals below this are the solver's, not the switches', V
+const double kResidualFloor = 0.5e-3;
 
 // vpre taps, and the largest miss of the bits' sum at the checked codes in LSBs
 const int    kVselCodes = 128;
@@ -72,7 +72,7 @@ PrechargeFit precharge_fit(const std::vector<std::vector<double>> &rows, double 
   }
   if (kept.size() < 2) throw std::runtime_error("fewer than two precharge residuals above the floor");
   std::sort(kept.begin(), kept.end());
-  const auto &a = kept.front(), &b = kept.back();
+  const auto &a = kept[kept.size() - 2], &b = kept.back();
   for (const auto &row : kept)
     if (row[1] * a[2] <= 0 || row[2] * a[2] <= 0)
       throw std::runtime_error("precharge residuals change sign");

@@ -14,9 +14,9 @@ namespace pll {
 double precharge_tau(double step, double residual, double time);
 
 // Precharge switches from the filter's slow mode. Rows are "time vctrl_residual
-// c1_residual" once the fast mode has gone: C1's residual between the first and last rows
-// above `floor` gives the time constant tau, and the ratio k of the two residuals at the
-// last gives the mode's shape. With the residuals relative to vpre,
+// c1_residual": C1's residual between the last two rows with both above `floor` gives the
+// time constant tau, and the ratio k of the two residuals at the last gives the mode's
+// shape. The fast mode must have gone by then. With the residuals relative to vpre,
 //   g1 = C1 / tau - (1 - k) / R  onto C1,   g2 = (1 - k) / (R k) + C2 / tau  onto vctrl.
 // Throws when fewer than two rows lie above the floor, the residuals change sign, or a
 // conductance comes out not positive.
