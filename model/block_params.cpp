@@ -393,8 +393,8 @@ void BlockParams::save(const std::string &path) const
 // ==========================================================================================
 BlockParams BlockParams::blend(const BlockParams &a, const BlockParams &b, double w)
 {
-  if (a.vpre.size() != b.vpre.size() || a.presc_first != b.presc_first)
-    throw std::runtime_error("blended parameters differ in vpre codes or prescaler release");
+  if (a.vpre.size() != b.vpre.size())
+    throw std::runtime_error("blended parameters differ in vpre codes");
   auto mix = [w](double x, double y) { return x + w * (y - x); };
   BlockParams p = a;
   p.source      = a.source + " to " + b.source;
@@ -414,6 +414,7 @@ BlockParams BlockParams::blend(const BlockParams &a, const BlockParams &b, doubl
   p.pfd_reset_delay  = mix(a.pfd_reset_delay, b.pfd_reset_delay);
   p.presc_latency    = mix(a.presc_latency, b.presc_latency);
   p.mc_sample_cycles = mix(a.mc_sample_cycles, b.mc_sample_cycles);
+  p.presc_first      = w < 0.5 ? a.presc_first : b.presc_first;
   bool same = a.recovery_time.size() == b.recovery_time.size();
   for (int c = 0; c < 2; ++c)
     same = same && a.recovery_up[c].size() == b.recovery_up[c].size() &&

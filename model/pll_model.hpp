@@ -88,7 +88,8 @@ struct BlockParams {
   void               check() const;
 
   // Every measured parameter except the ring's curves at weight w from a (0) to b (1), fref
-  // and vdd from a. Recovery tables of unequal lengths take the nearer end's.
+  // and vdd from a. The prescaler's release count, a whole number of ring edges, and
+  // recovery tables of unequal lengths take the nearer end's.
   static BlockParams blend(const BlockParams &a, const BlockParams &b, double w);
 };
 
