@@ -116,6 +116,8 @@ struct RampOutcome {
   uint64_t lock_low     = 0;      // reference cycles with lock low
   uint64_t held         = 0;      // reference cycles with the divider held by a search
   double   vctrl_start  = NAN, vctrl_end = NAN;
+  double   vctrl_low    = INFINITY, vctrl_high = -INFINITY;
+  double   bw_mhz       = NAN, pm_deg = NAN;   // loop at the ramp's end
   unsigned band_start   = 0, band_end = 0;
   bool     locked_end   = false;
   std::string note;
@@ -134,6 +136,8 @@ RampOutcome run_ramp(const BlockParams &from, const BlockParams &to, double ramp
   m.set_ref_hook([&](const RefSample &r) {
     if (!ramping) return;
     if (!r.released) ++o.held;
+    o.vctrl_low  = std::min(o.vctrl_low, r.vctrl);
+    o.vctrl_high = std::max(o.vctrl_high, r.vctrl);
     if (!m.outputs().lock) ++o.lock_low;
     if (have_last && last.released && r.released) {
       double e = std::fabs((r.ring_phase - last.ring_phase) / last.ratio - 1) * 1e6;
@@ -167,6 +171,22 @@ RampOutcome run_ramp(const BlockParams &from, const BlockParams &to, double ramp
   o.vctrl_end  = m.vctrl();
   o.band_end   = m.outputs().band;
   o.locked_end = m.outputs().lock;
+
+  // linearised loop at the end, as the model bench takes it after a cold lock
+  LoopPoint lp;
+  lp.icp   = to.pump_current(static_cast<int>(m.outputs().trim));
+  lp.kvco  = to.ring_slope(static_cast<int>(o.band_end), o.vctrl_end);
+  lp.r     = to.r_filter;
+  lp.c1    = to.c1;
+  lp.c2    = to.c2;
+  lp.ratio = kCentreRatio;
+  lp.delay = 0.5 / to.fref;
+  try {
+    o.bw_mhz = closed_loop_bandwidth_hz(lp) / 1e6;
+    o.pm_deg = phase_margin_deg(lp);
+  } catch (const std::exception &e) {
+    o.note += std::string(" loop at the end: ") + e.what();
+  }
   if (m.modulator_error()) o.note += " mc strays from the programmed fraction";
   return o;
 }
@@ -263,10 +283,13 @@ int main(int argc, char **argv)
     auto report = [&](const char *name, const RampOutcome &o, const BlockParams &a,
                       const BlockParams &b) {
       std::printf("%s = %.0f\n  %s to %s over %.0f us: largest at %.1f us into the ramp, vctrl "
-                  "%.4f to %.4f V, band %u to %u, lock low in %llu reference cycles, divider "
-                  "held by a search in %llu, lock %s at the end%s%s\n",
+                  "%.4f to %.4f V (%.4f to %.4f V during the ramp, pump limits %.3f and %.3f V "
+                  "at the end), band %u to %u, loop at the end %.3f MHz and %.2f deg, lock low "
+                  "in %llu reference cycles, divider held by a search in %llu, lock %s at the "
+                  "end%s%s\n",
                   name, o.error_ppm, a.source.c_str(), b.source.c_str(), ramp * 1e6,
-                  o.error_at_us, o.vctrl_start, o.vctrl_end, o.band_start, o.band_end,
+                  o.error_at_us, o.vctrl_start, o.vctrl_end, o.vctrl_low, o.vctrl_high,
+                  b.vctrl_min, b.vctrl_max, o.band_start, o.band_end, o.bw_mhz, o.pm_deg,
                   static_cast<unsigned long long>(o.lock_low),
                   static_cast<unsigned long long>(o.held), o.locked_end ? "high" : "low",
                   o.note.empty() ? "" : ", ", o.note.c_str());

@@ -550,3 +550,52 @@ to 0.857 µs at the nine points, and the relocks with drift 0.469 to 0.857 µs i
 printed. The three relocks and the longer standby raise the model's own CPU time from about 1.05 to
 4.1 to 4.7 s a point. The whole model bench now takes 86 to 97 CPU-seconds a point in its decks and
 model, against about 36 before the new decks.
+
+## 15. Model repairs: precharge from both filter nodes, wander and the R5 runs
+
+The precharge deck now reads C1's own node as well as vctrl, and the model's two precharge
+conductances, onto C1 and onto vctrl, come from the filter's slow mode. The model bench prints
+`wander_ppm`, the real divider's worst one-cycle frequency error over a settled triangle, and
+`make model-r5 CORNER=c` runs mode switches and a −40 to 125 C ramp on the model.
+
+**Precharge residual read against a moving tap.** A first two-node deck started both nodes at
+0 V and read their residuals against the tap's settled value. At ss/125 C, C1's residual fell
+by e^0.48 to e^0.81 per 10 ns between 20 and 60 ns rather than at one rate, and vctrl's share of
+it fell from 0.40 to 0.12. The tap itself, the bias block's output, sagged to 21 mV below its
+settled value at 20 ns, overshot by 5 mV at 50 ns and settled near 100 ns, and the idle pump's
+leakage left vctrl 0.28 mV above the tap at 200 ns. A second form started both nodes 0.1 V below
+the tap, as the sequencer leaves them, and read them at 20, 30 and 40 ns. At tt/25 C the
+residuals crossed zero before 40 ns on the tap's overshoot, and the parameter builder stopped
+with "fewer than two precharge residuals above the floor". The model's tap is an ideal source, so
+the deck now fits the switches on a second filter hung on a source set to the tap's operating
+point, every 5 ns from 5 to 40 ns, with each node's offset at 200 ns removed. There vctrl's share
+settles within 1.5 % from 25 ns on, and C1's residual falls at one rate. The first filter, on the
+bias block, gives each node's distance from the settled tap at the end of the 30-cycle
+precharge. These were ngspice runs of `pchg_deck` with the headers of model runs of commit
+b0b4d06.
+
+The table gives the fit at each corner's own temperature, from `bench/model_cases.sh` at commit
+b0b4d06, on transistors. The single time constant is the earlier fit on vctrl alone.
+
+| point | single τ, ns | slow τ, ns | vctrl share | r_pchg1, Ω | r_pchg2, Ω | C1 after 100 ns, mV | vctrl after 100 ns, mV |
+|---|---|---|---|---|---|---|---|
+| tt/25 C | 5.94 | 8.09 | 0.270 | 69.1 | 461.6 | +0.001 | +0.009 |
+| ss/125 C | 12.53 | 14.20 | 0.313 | 101.3 | 679.0 | +0.139 | +0.296 |
+| ff/−40 C | 4.17 | 4.39 | 0.238 | 46.9 | 314.5 | 0.000 | 0.000 |
+
+The last two columns start 0.1 V below the tap. From 0 V, the same deck gives C1 +0.51 mV at
+ss/125 C, −0.001 mV at tt/25 C and 0.000 mV at ff/−40 C after 100 ns. The 3 to 4 mV shortfall on
+C1 that a 21 ns time constant would leave was not seen, and the residuals lie within the ±0.5 LSB
+(±1.2 mV) tap error over which the model bench already runs. With the new fit, cold_lock_us at
+ss/125 C stays 1.867 µs and relock_us moves from 0.857 to 0.870 µs (`signoff sim
+signoff/kayspreadsynth.toml model --corner ss --at temp=125` at commits 25bab11 and b0b4d06).
+
+**Mode switches that varied nothing.** The first R5 switches varied the count gate's phase, which
+acts only when the ring starts, so the four cases of each point gave one answer. The write now
+comes 0 to 3 quarter triangles after the cold run, which spread the time from the write to
+100 ppm by up to 0.05 µs.
+
+**Ramp between points with different release counts.** The ramp blends every parameter linearly
+between the −40 and 125 C points, and the first blend stopped at tt because the prescaler's
+release count, a whole number of ring edges, differed between them. That count now comes from the
+nearer end of the ramp.
