@@ -599,3 +599,22 @@ comes 0 to 3 quarter triangles after the cold run, which spread the time from th
 between the −40 and 125 C points, and the first blend stopped at tt because the prescaler's
 release count, a whole number of ring edges, differed between them. That count now comes from the
 nearer end of the ramp.
+
+**Temperature drift after lock leaves the bandwidth row.** Once locked, the logic keeps its band
+through any drift that the pump can follow, and it searches again only on a mode change or a
+lost lock. Over a 1 ms ramp the lock held at every corner with no search, and the worst one-cycle
+error stayed within 27 to 40 ppm, but vctrl ended well outside the 0.22 to 0.48 V window that
+the search aims at. Linearised at the end of each ramp, the loop reads as in the table, which
+comes from the model at commit 1c71ac3 (`make model-r5 CORNER=c`, with the −40 and 125 C points
+characterised on transistors in the same run). A lock at 125 C at ff that cools to −40 C gives
+5.144 MHz, past the specification's 5.0 MHz. A window check on vctrl while locked, with a band
+step, would need a change of the logic.
+
+| corner | ramp | vctrl at the end, V | pump limit nearby, V | bandwidth, MHz | margin, deg |
+|---|---|---|---|---|---|
+| tt | −40 to 125 C | 0.591 | 0.661 | 3.609 | 63.07 |
+| tt | 125 to −40 C | 0.063 | 0.039 | 4.649 | 63.53 |
+| ss | −40 to 125 C | 0.582 | 0.627 | 3.185 | 64.09 |
+| ss | 125 to −40 C | 0.074 | 0.041 | 4.585 | 62.88 |
+| ff | −40 to 125 C | 0.637 | 0.693 | 4.096 | 59.86 |
+| ff | 125 to −40 C | 0.070 | 0.040 | 5.144 | 61.76 |
