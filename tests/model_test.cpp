@@ -54,6 +54,40 @@ void expect_throw(const std::function<void()> &fn, const std::string &name)
 }
 
 // ==========================================================================================
+// Two-pole precharge
+// ==========================================================================================
+// Switches chosen so that the filter's slow mode has a 21 ns time constant with vctrl's
+// residual 0.4 of C1's: g1 = C1 / tau - 0.6 / R and g2 = 0.6 / (0.4 R) + C2 / tau.
+const double kPreR   = 1900;
+const double kPreC1  = 120e-12;
+const double kPreC2  = 6e-12;
+const double kPreTau = 21e-9;
+const double kPreG1  = kPreC1 / kPreTau - 0.6 / kPreR;
+const double kPreG2  = 0.6 / (0.4 * kPreR) + kPreC2 / kPreTau;
+
+// Residuals (vctrl, C1) against the tap after `time`, both nodes starting at `start`, by
+// fourth-order Runge-Kutta in 1 ps steps.
+std::pair<double, double> precharge_residuals(double start, double time)
+{
+  auto slope = [](double e2, double e1, double *d2, double *d1) {
+    *d2 = ((e1 - e2) / kPreR - kPreG2 * e2) / kPreC2;
+    *d1 = ((e2 - e1) / kPreR - kPreG1 * e1) / kPreC1;
+  };
+  double e2 = start, e1 = start, h = 1e-12;
+  long   n  = std::lround(time / h);
+  for (long i = 0; i < n; ++i) {
+    double a2, a1, b2, b1, c2, c1, d2, d1;
+    slope(e2, e1, &a2, &a1);
+    slope(e2 + 0.5 * h * a2, e1 + 0.5 * h * a1, &b2, &b1);
+    slope(e2 + 0.5 * h * b2, e1 + 0.5 * h * b1, &c2, &c1);
+    slope(e2 + h * c2, e1 + h * c1, &d2, &d1);
+    e2 += h * (a2 + 2 * b2 + 2 * c2 + d2) / 6;
+    e1 += h * (a1 + 2 * b1 + 2 * c1 + d1) / 6;
+  }
+  return {e2, e1};
+}
+
+// ==========================================================================================
 // Linearised loop
 // ==========================================================================================
 // With C2 = 0 and no delay the loop is the classic second-order type II, whose -3 dB point
@@ -258,6 +292,55 @@ void test_spread()
 }
 
 // ==========================================================================================
+// One-cycle frequency error
+// ==========================================================================================
+// Ten held samples, then released ones whose ratio steps between 16 and 17 and whose ring
+// gains ratio (1 + e) a cycle, e set at chosen cycles and 0 elsewhere.
+std::vector<RefSample> one_cycle_run(const std::vector<std::pair<int, double>> &errors, int n)
+{
+  std::vector<RefSample> s;
+  double phase = 0;
+  for (int k = 0; k < 10 + n; ++k) {
+    RefSample r;
+    r.time       = k * kTref;
+    r.ring_phase = phase;
+    r.released   = k >= 10;
+    r.ratio      = r.released ? (k % 3 == 0 ? 17.0 : 16.0) : 0;
+    double e     = 0;
+    for (const auto &at : errors)
+      if (k - 10 == at.first) e = at.second;
+    phase += r.released ? r.ratio * (1 + e) : 16.5;
+    s.push_back(r);
+  }
+  return s;
+}
+
+void test_one_cycle_error()
+{
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, 300e-6}, {120, -700e-6}}, 300), 200), 700,
+              1e-6, "one-cycle error, larger negative second");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, -700e-6}, {120, 300e-6}}, 300), 200), 700,
+              1e-6, "one-cycle error, larger negative first");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, 900e-6}, {120, -400e-6}}, 300), 200), 900,
+              1e-6, "one-cycle error, larger positive first");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, -400e-6}, {120, 900e-6}}, 300), 200), 900,
+              1e-6, "one-cycle error, larger positive second");
+  expect_near(one_cycle_error_ppm(one_cycle_run({{50, 250e-6}, {250, 2000e-6}}, 300), 200), 250,
+              1e-6, "one-cycle error past the span ignored");
+  expect(one_cycle_error_ppm(one_cycle_run({}, 300), 200) < 1e-6, "one-cycle error none");
+  expect_throw([] { one_cycle_error_ppm({}, 200); }, "one-cycle error, no samples fails");
+  expect_throw([] { one_cycle_error_ppm(one_cycle_run({}, 150), 200); },
+               "one-cycle error, run too short fails");
+  std::vector<RefSample> garbled = one_cycle_run({{50, 300e-6}}, 300);
+  garbled[80].ring_phase = NAN;
+  expect_throw([&] { one_cycle_error_ppm(garbled, 200); }, "one-cycle error, garbled sample fails");
+  std::vector<RefSample> held = one_cycle_run({}, 300);
+  held[100].released = false;
+  held[100].ratio    = 0;
+  expect_throw([&] { one_cycle_error_ppm(held, 200); }, "one-cycle error, divider held fails");
+}
+
+// ==========================================================================================
 // Worst pick
 // ==========================================================================================
 void test_worst()
@@ -391,6 +474,38 @@ void test_fits()
   expect_throw([] { precharge_tau(0.35, 0.4, 20e-9); }, "residual past the step fails");
   expect_throw([] { precharge_tau(0.35, 0, 20e-9); }, "zero residual fails");
 
+  // two-pole precharge, rows in either order, and one row drowned in the floor
+  std::vector<std::vector<double>> rows;
+  for (double at : {40e-9, 20e-9, 30e-9, 120e-9}) {
+    auto e = precharge_residuals(-0.1, at);
+    rows.push_back({at, e.first, e.second});
+  }
+  PrechargeFit fit = precharge_fit(rows, kPreR, kPreC1, kPreC2, 1e-3);
+  expect_near(fit.tau, kPreTau, 1e-3, "precharge slow mode");
+  expect_near(fit.share, 0.4, 1e-3, "vctrl sees 0.4 of C1's residual");
+  expect_near(fit.r_pchg1, 1 / kPreG1, 1e-3, "precharge switch onto C1 fitted");
+  expect_near(fit.r_pchg2, 1 / kPreG2, 1e-3, "precharge switch onto vctrl fitted");
+  expect(std::fabs(rows[3][2]) < 1e-3, "late residual below the floor");
+  std::vector<std::vector<double>> falling = rows;
+  for (auto &r : falling) r[1] = -r[1], r[2] = -r[2];
+  expect_near(precharge_fit(falling, kPreR, kPreC1, kPreC2, 1e-3).r_pchg2, 1 / kPreG2, 1e-3,
+              "precharge from above the tap");
+  std::vector<std::vector<double>> one(rows.begin(), rows.begin() + 1);
+  expect_throw([&] { precharge_fit(one, kPreR, kPreC1, kPreC2, 1e-3); },
+               "one precharge residual fails");
+  std::vector<std::vector<double>> flipped = rows;
+  flipped[2][1] = -flipped[2][1];
+  expect_throw([&] { precharge_fit(flipped, kPreR, kPreC1, kPreC2, 1e-3); },
+               "precharge residual changing sign fails");
+  std::vector<std::vector<double>> wide = rows;
+  wide[0].push_back(0.35);
+  expect_throw([&] { precharge_fit(wide, kPreR, kPreC1, kPreC2, 1e-3); },
+               "precharge row of four figures fails");
+  std::vector<std::vector<double>> slow = rows;
+  for (auto &r : slow) r[2] *= std::exp(r[0] / 10e-9);
+  expect_throw([&] { precharge_fit(slow, kPreR, kPreC1, kPreC2, 1e-3); },
+               "residual growing fails");
+
   // up 60 uA and down 50 uA, or the other way round, with a fixed charge
   for (bool swap : {false, true}) {
     double iu = swap ? 50e-6 : 60e-6, id = swap ? 60e-6 : 50e-6, q0 = 2e-16;
@@ -434,9 +549,10 @@ std::string measured_text()
   for (int c : codes) t << "vpre_code " << c << " " << 0.2 + 0.3 * c / 127.0 << "\n";
   t << "vcal 0 0.2\nvcal 1 0.35\nvcal 2 0.5\nvcal_res 55000\n";
   t << "filter 1900 1.26e-10 6e-12\n";
-  t << "pchg_residual 10e-9 " << 0.35 - 0.35 * std::exp(-1.0) << " 0.35\n";
-  t << "pchg_residual 20e-9 " << 0.35 - 0.35 * std::exp(-2.0) << " 0.35\n";
-  t << "pchg_residual 40e-9 0.35 0.35\n";
+  for (double at : {20e-9, 30e-9, 40e-9}) {
+    auto e = precharge_residuals(-0.1, at);
+    t << "pchg_residual " << at << " " << e.first << " " << e.second << "\n";
+  }
   for (int k = 0; k < 8; ++k) {
     double iu = 40e-6 * std::pow(1.12, k), id = 0.98 * iu;
     double wu[3] = {360e-12, 62e-12, 61e-12}, wd[3] = {66e-12, 368e-12, 68e-12};
@@ -491,7 +607,8 @@ void test_build()
   expect_near(p.vpre[5], 0.2 + 0.3 * 5 / 127.0, 1e-9, "vpre from its bits");
   expect_near(p.vpre[100], 0.2 + 0.3 * 100 / 127.0, 1e-9, "vpre high code");
   expect_near(p.c1, 120e-12, 1e-9, "C1 from the total");
-  expect_near(p.r_pchg1 * p.c1, 10e-9, 1e-6, "precharge time constant");
+  expect_near(p.r_pchg1, 1 / kPreG1, 1e-3, "precharge switch onto C1");
+  expect_near(p.r_pchg2, 1 / kPreG2, 1e-3, "precharge switch onto vctrl");
   expect_near(p.i_up[7], 40e-6 * std::pow(1.12, 7), 1e-6, "pump up from pulses");
   expect_near(p.i_dn[0], 0.98 * 40e-6, 1e-6, "pump down from pulses");
   expect_near(p.pfd_reset_delay, 0.5 * (61e-12 + 68e-12), 1e-9, "reset delay");
@@ -519,6 +636,10 @@ void test_build()
   expect_throw([&] { build_params(drop("vpre_code 96"), "t", 300e6, 0.7); },
                "missing vpre code fails");
   expect_throw([&] { build_params(drop("filter"), "t", 300e6, 0.7); }, "missing filter fails");
+  std::string lone = drop("pchg_residual 4e-08");
+  size_t cut       = lone.find("pchg_residual 3e-08");
+  lone.erase(cut, lone.find('\n', cut) - cut + 1);
+  expect_throw([&] { build_params(lone, "t", 300e6, 0.7); }, "one precharge residual fails");
   expect_throw([&] { build_params(drop("recovery_settled 7 4"), "t", 300e6, 0.7); },
                "missing settled recovery cycle fails");
   expect_throw([&] { build_params(drop("recovery_pair 0 1.6e-09"), "t", 300e6, 0.7); },
@@ -561,7 +682,7 @@ void test_build()
 }
 
 // Test overrides: bias on, precharge to code 100 with no pump. Both nodes share one time
-// constant in the model, so vctrl follows vpre (1 - exp(-t / tau)) from 0 V.
+// constant in these parameters, so vctrl follows vpre (1 - exp(-t / tau)) from 0 V.
 double first_time(PllModel &m, const std::function<bool(const LogicOutputs &)> &when)
 {
   for (int i = 0; i < 200000; ++i) {
@@ -595,6 +716,35 @@ void test_model_precharge()
   }
 }
 
+// Test overrides as above with the two-pole switches, whose slow mode leaves vctrl 0.4 of
+// C1's residual. The filter starts at 0 V, so its residuals follow the Runge-Kutta solution
+// from a step of -vpre.
+void test_model_precharge_two_pole()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  p.r_filter    = kPreR;
+  p.c1          = kPreC1;
+  p.c2          = kPreC2;
+  p.r_pchg1     = 1 / kPreG1;
+  p.r_pchg2     = 1 / kPreG2;
+  PllModel m(p);
+  m.write_reg(0x5, 0x80 | 100);
+  m.write_reg(0x6, 0x81);
+  m.write_reg(0x7, 0x80 | 0x10 | 0x01);
+  double seen = first_time(m, [](const LogicOutputs &o) { return o.pchg && o.en_bias; });
+  double on   = std::floor(seen * p.fref + 1e-6) / p.fref;
+  double tap  = p.vpre[100];
+  for (double at : {5e-9, 40e-9, 60e-9, 100e-9}) {
+    m.run_for(on + at - m.time());
+    auto e = precharge_residuals(-tap, at);
+    std::string when = " at " + std::to_string(static_cast<int>(at * 1e9)) + " ns";
+    expect_near(m.vctrl() - tap, e.first, 1e-6, "two-pole precharge of vctrl" + when);
+    expect_near(m.vc1() - tap, e.second, 1e-6, "two-pole precharge of C1" + when);
+    if (at == 60e-9)
+      expect_near((m.vctrl() - tap) / (m.vc1() - tap), 0.4, 2e-3, "vctrl at 0.4 of C1's residual");
+  }
+}
+
 // Test overrides: bias and ring on with the ring's gate on the high tap, so the ring runs at
 // the band's frequency at vcal high, times the scale, and the scale drifts as set.
 void test_model_ring()
@@ -616,6 +766,41 @@ void test_model_ring()
   m.set_ring_drift(0.01 / 1e-6);
   m.run_for(1e-6);
   expect_near(m.f_ring(), 0.99 * f, 1e-6, "ring drift over 1 us");
+}
+
+// Test overrides as above, then a 1 us ramp to a ring 10 % faster with 20 % more pump
+// current. The ring gains f (1 + 0.1 w) with w rising linearly, so 1.05 f over the ramp,
+// and the pump current is the mean of both halfway.
+void test_model_ramp()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  BlockParams hot = p;
+  for (auto &curve : hot.ring)
+    for (double &f : curve.freq) f *= 1.1;
+  for (double &i : hot.i_up) i *= 1.2;
+  PllModel m(p);
+  m.write_reg(0x1, 0x80 | 6);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x02);
+  m.write_reg(0x7, 0x80 | 0x02 | (2 << 2) | 0x01);
+  first_time(m, [](const LogicOutputs &o) { return o.en_vco && o.cal && o.csel == 2; });
+  m.run_for(10e-9);
+  double f  = p.ring_freq(6, p.vcal[2]);
+  double ph = m.ring_phase();
+  m.set_temperature_ramp(hot, 1e-6);
+  m.run_for(0.5e-6);
+  expect_near(m.f_ring(), 1.05 * f, 1e-9, "ring halfway through the ramp");
+  double edge = m.ref_cycles() / p.fref;
+  double w    = (edge - (m.time() - 0.5e-6)) / 1e-6;
+  expect_near(m.params().i_up[5], p.i_up[5] * (1 + 0.2 * w), 1e-9, "pump current blended");
+  m.run_for(0.5e-6);
+  expect_near(m.ring_phase() - ph, 1.05 * f * 1e-6, 1e-6, "ring phase over the ramp");
+  m.run_for(0.2e-6);
+  expect_near(m.f_ring(), 1.1 * f, 1e-9, "ring after the ramp");
+  expect_throw([&] { m.set_temperature_ramp(p, 1e-6); }, "second ramp fails");
+  BlockParams odd = p;
+  odd.vpre.pop_back();
+  PllModel other(p);
+  expect_throw([&] { other.set_temperature_ramp(odd, 1e-6); }, "ramp to other vpre codes fails");
 }
 
 // Test overrides: bias, pump and detector on, prescaler off, so the first reference edge
@@ -715,11 +900,14 @@ int main()
   const std::pair<const char *, std::function<void()>> groups[] = {
       {"second order", test_second_order}, {"third order", test_third_order},
       {"loop errors", test_loop_errors},   {"lock time", test_lock_time},
-      {"spread", test_spread},             {"worst", test_worst},
+      {"spread", test_spread},             {"one-cycle error", test_one_cycle_error},
+      {"worst", test_worst},
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
-      {"model precharge", test_model_precharge}, {"model pump", test_model_pump},
-      {"model ring", test_model_ring},     {"model clamp", test_model_clamp},
+      {"model precharge", test_model_precharge},
+      {"model two-pole precharge", test_model_precharge_two_pole},
+      {"model pump", test_model_pump},
+      {"model ring", test_model_ring},     {"model ramp", test_model_ramp},     {"model clamp", test_model_clamp},
       {"model recovery", test_model_recovery},
   };
   for (const auto &g : groups) {
