@@ -65,6 +65,24 @@ old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/fai
 section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
 and 10 GHz for the divide-by-2, and every point divided right.
 
+The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
+16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
+one h period (48 phases for each level of mc, every boundary bisected to 0.5 ps) at every corner
+at −40 and 125 °C. The table below gives its figures on transistors, after the retime (commit
+c0dda8f) and before it (the prescaler of commit 42da832, whose first cycle counted 14, or 15 with mc
+high, in a window 10 to 38 ps after a clk rise).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| phases whose first div cycle counts wrong, retimed | 0 | 0 | 0 |
+| phases whose first div cycle counts wrong, before the retime | 2 | 2 to 3 | 1 |
+| release to the first div edge, retimed, ps | 274.8 to 682.0 | 290.0 to 701.8 | 258.5 to 662.4 |
+| least time from the internal release to the nearer rise of h, retimed, ps | 176.0 | 165.8 | 176.8 |
+| prescaler power at 5 GHz, retimed, mW | 0.0133 to 0.0142 | 0.0112 to 0.0119 | 0.0160 to 0.0171 |
+
+The retime costs about 4.5 % of the prescaler's power and puts the first div edge up to one h
+period (about 400 ps) later, depending on the release's phase.
+
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
 63e0ff1, which repeated those of d3a352c and 4ec7fd3), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 16 start phases:
@@ -77,18 +95,36 @@ between two bands, the count gate's phase, the tap error at ±½ LSB and 16 star
 | relock from standby to 100 ppm, µs | at most 1 | 0.51 to 0.62 | 0.51 to 0.76 | 0.49 to 0.55 |
 | peak down-spread, % | 0.45 to 0.55 | 0.498 to 0.499 | 0.499 to 0.503 | 0.498 to 0.499 |
 
-The lock times are taken with a divider that ends each cycle at the programmed mean ratio. With
-the real first-order divider the frequency error of one reference cycle wanders by 950 to
-2,700 ppm once settled, because the accumulator's pattern near 2/3 drifts at rates near the loop
-bandwidth, so a one-cycle 100 ppm window is never reached. That difference is open in
-`signoff/pending` (`model-lock-divider`).
+The cold-lock and relock rows are taken with a divider that ends each cycle at the programmed
+mean ratio, which gives the loop's settling free of the modulator's quantisation. With the real
+first-order divider the frequency error of one reference cycle wanders once settled, because the
+accumulator's pattern near 2/3 beats at rates inside the loop bandwidth, so a one-cycle 100 ppm
+window is never held. The model bench prints that wander as `wander_ppm`, the worst one-cycle
+error over a triangle period with the real divider: 882 to 1,203 ppm over the nine points (model,
+commit 79e34fc). The second-order modulator must bring it down (`mash-15-18` in
+`signoff/pending`). Relock is the worst of three relocks, with no drift and with the ring scaled
+by 0.90 and by 1.10 after standby entry and held past the next refresh.
+
+`make model-r5 CORNER=c` characterises a corner at −40 and 125 °C and runs the model through a
+switch to integer 16 and to integer 17 while locked and through a 1 ms temperature ramp after
+lock, with the ring's curves and the other parameters blended in temperature (model, commit
+1c71ac3). Every switch searched again and reached 100 ppm 1.556 to 1.840 µs after the write. The
+ramps kept lock with at most 40 ppm of frequency error and no search, but drove vctrl to 0.58 to
+0.64 V going up and 0.063 to 0.074 V going down, and the loop's bandwidth at the end of the ramp
+was 3.185 MHz (ss, going up) and 5.144 MHz (ff, going down). That drift is open as
+`drift-after-lock`.
 
 Closed-loop rows in the two-run form. `loop` is the settling run: detector, pump, filter and bias
 on transistors, the ring and the dividers behavioural and fitted to a transistor ring run at the
-same corner, the logic through d_cosim with every output through a kit standard cell, started at
-least 10 mV (about 4,000 ppm) from its lock voltage with a 30° phase error and spread on, for 390
-reference cycles, with the error taken over the last 150. `inlock` has every block on transistors
-for ten reference cycles started in lock, after the bias and pump have run for 23 ns.
+same corner, the logic through d_cosim with every output through a kit standard cell, preset 11 mV
+below its lock voltage so that at least 10 mV (about 4,000 ppm) remains at the release, with a 30°
+phase error and spread on, for 390 reference cycles, with the error taken over the last 150.
+`inlock` has every block on transistors for ten reference cycles started in lock. Both runs start
+the blocks through the TEST_EN and TEST_CAL registers, which give the pump 23 ns before the
+release. The product's own sequence gives it 31 reference cycles (103 ns), and that path was run
+once on transistors at ss/125 °C through a CTRL write with the code overrides: the first six
+comparisons, 29.8 to 54.5° late, each pumped 18 to 31 fC up, and every comparison past 3° had the
+right sign (`doc/failures.md`, section 12, commit 11d89ef).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -126,13 +162,20 @@ the same CI run each planted fault was caught: `trim_reversed` by `bandwidth`,
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
-runs 19 cases with `failures = 0` (`make logic`). Yosys maps `pll_ctrl` to 2,361 cells with
-379 flops and no latch.
+runs 26 cases with `failures = 0` (`make logic`, commit 25bab11). Yosys maps `pll_ctrl` to 2,948
+cells with 390 flops and no latch (commit 74e8079).
 
 The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
-in steps of 11.4 to 12.4 %, and its up/down mismatch is at most 0.78 % at tt and 1.41 % at ss/125 °C
-over 0.20 to 0.50 V (`make pump`, transistors). The seven-bit precharge tap lies within 0.56 mV of
-its line at five corner points (`make bias`). Neither bench is in the sign-off yet.
+in steps of 11.4 to 12.4 % (`make pump`, transistors). Its up/down mismatch is at most 0.78 % at
+tt/25 °C and 1.41 % at ss/125 °C over 0.20 to 0.50 V, but at −40 °C and vctrl 0.20 V it reaches
+3.2 % (tt) and 10 % (ss) at code 7, and it is within 2 % from 0.24 V up (`pump-bench` in
+`signoff/pending`). After its enable the pump's up current comes within 5 % of its settled value
+in 6.4 to 22.4 ns at code 7 and 16 to 44.8 ns at code 0, the slowest at ss/125 °C (the model
+bench's recovery decks, transistors, commit cfd8d6b). The seven-bit precharge tap lies within
+0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
+C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so a precharge from within
+0.1 V of its tap leaves C1 0.14 mV off at ss/125 °C after 30 cycles (commit b0b4d06). The pump
+and bias benches are not in the sign-off yet.
 
 ## 2. Registers
 
@@ -252,6 +295,8 @@ listed below.
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
+| `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
+| `make model-r5 CORNER=c` | the model through mode switches while locked and a 1 ms temperature ramp, from block runs at −40 and 125 °C |
 | `make check` | the own tests of loopmeas, the model's measurements, the ring bench's figures and the in-lock preset figure |
 
 ## 4. Layout of the tree
