@@ -13,7 +13,7 @@ LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 GUARD    := build/va/step_guard.osdi
 
-.PHONY: all loop settle inlock loop-settle cal pump bias ring-detail test check signoff pending clean tool-check
+.PHONY: all loop settle inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
@@ -63,6 +63,39 @@ ring-detail: all
 	    --out build/ring_detail/$${c}_$$t > build/ring_detail_$${c}_$$t.log 2>&1 || failed=1; \
 	  grep -h -E '^ring_detail|^row' build/ring_detail_$${c}_$$t.log; \
 	done; done; exit $$failed
+
+# The prescaler's first div cycle over the release's phase at every corner at both ends of the
+# temperature range, one point at a time. A line every 30 s shows the releases measured so far.
+presc-release:
+	@mkdir -p build/presc_release; failed=0; summary=""; \
+	for c in tt ss ff; do for t in -40 125; do \
+	  out=build/presc_release/$${c}_$$t; log=build/presc_release_$${c}_$$t.log; rm -rf $$out; \
+	  start=$$(date +%s); tick=0; \
+	  signoff sim bench/blocks.toml presc_release --corner $$c --at temp=$$t --out $$out > $$log 2>&1 & \
+	  pid=$$!; \
+	  while kill -0 $$pid 2> /dev/null; do \
+	    sleep 5; tick=$$((tick + 1)); \
+	    if [ $$((tick % 6)) = 0 ]; then \
+	      n=$$(cat $$out/spec/presc_release/*/run.log 2> /dev/null | grep -c '^trl '); \
+	      echo "presc_release $$c $$t C: $$n releases measured in $$(($$(date +%s) - start)) s"; \
+	    fi; \
+	  done; \
+	  wait $$pid || failed=1; \
+	  run=$$(ls $$out/spec/presc_release/*/run.log 2> /dev/null | head -n 1); \
+	  figures=$$(grep -hE '^(wrong_phases|unmeasured_phases|short_runs|latency_m|margin_min)[a-z_]* = ' \
+	    $$run 2> /dev/null | tr '\n' ' '); \
+	  echo "presc_release $$c $$t C done in $$(($$(date +%s) - start)) s"; \
+	  echo "$$figures" | grep -qE 'wrong_phases = 0 unmeasured_phases = 0 short_runs = 0' || failed=1; \
+	  summary="$$summary$$c $$t C: $${figures:-no figures}\n"; \
+	done; done; \
+	for c in tt ss ff; do for t in -40 125; do \
+	  grep -hE '^(phase|boundary)' build/presc_release/$${c}_$$t/spec/presc_release/*/run.log \
+	    2> /dev/null | sed "s/^/$$c $$t C, /"; \
+	done; done; \
+	printf "$$summary"; \
+	echo "presc_release at commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- analog bench \
+	  | grep -q . && echo ' with local changes')"; \
+	exit $$failed
 
 check: all lint model-test
 	$(TESTS) $(LOOPMEAS)
