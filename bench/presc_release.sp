@@ -193,9 +193,9 @@ while step < 5
           let cls = 1000*wrong + floor((d1 - tfirst - j*slot)/per + 0.5)
           let lat = d1 - trl
           let hp = hn - span
-          let mar = hn - tr
-          if tr - hp < mar
-            let mar = tr - hp
+          let mar = abs(hn - tr)
+          if abs(tr - hp) < mar
+            let mar = abs(tr - hp)
           end
         end
         set sph = "$&ph"
@@ -342,7 +342,7 @@ while j < nph
     if l > latency_max
       let latency_max = l
     end
-    if g >= 0 and g < margin_min
+    if l > 0 and g < margin_min
       let margin_min = g
     end
     let k = k + 1
@@ -350,18 +350,21 @@ while j < nph
   let j = j + 1
 end
 
+* boundaries in the measured phase, from the offset of the sweep's first release
 let m = 0
 while m < 2
+  let offset = sweep_phase[m*nph]
   let b = 0
   while b < nb[m]
     let i = m*maxb + b
-    let lo = blo[i]*1e12
-    let hi = bhi[i]*1e12
+    let lo = blo[i] + offset
+    let lo = (lo - span*floor(lo/span))*1e12
+    let hi = lo + (bhi[i] - blo[i])*1e12
     let nlo = bcountlo[i]
     let nhi = bcounthi[i]
     let elo = bclo[i] - 1000*floor(bclo[i]/1000)
     let ehi = bchi[i] - 1000*floor(bchi[i]/1000)
-    echo "boundary, mc $&m: release $&lo to $&hi ps after the sweep's start, first cycle $&nlo to $&nhi, first div edge $&elo to $&ehi clk periods into the slot"
+    echo "boundary, mc $&m: phase $&lo to $&hi ps, first cycle $&nlo to $&nhi, first div edge $&elo to $&ehi clk periods into the slot"
     let b = b + 1
   end
   let m = m + 1
