@@ -5,17 +5,44 @@
 .subckt presc clk mc en rst div cnt vdd vss
 
 * ================================================================================================
-* Enable and reset
+* Enable and reset request
 * ================================================================================================
-* r and rb hold the 4/5 stage and the divide-by-4, enb holds the divide-by-2 as well
+* run is high while rst is low and en is high, enb holds the divide-by-2 as well
 Nenbn   enb     en      vss     vss     nmos_lvt    nfin=1     $ static control, minimum
 Nenbp   enb     en      vdd     vdd     pmos_lvt    nfin=1     $ static control, minimum
-Nrbn1   rb      rst     vss     vss     nmos_lvt    nfin=1     $ static control, minimum
-Nrbn2   rb      enb     vss     vss     nmos_lvt    nfin=1     $ static control, minimum
-Nrbp1   rbm     rst     vdd     vdd     pmos_lvt    nfin=1     $ static control, minimum
-Nrbp2   rb      enb     rbm     vdd     pmos_lvt    nfin=1     $ static control, minimum
-Nrn     r       rb      vss     vss     nmos_lvt    nfin=1     $ drives three gates, minimum
-Nrp     r       rb      vdd     vdd     pmos_lvt    nfin=1     $ drives three gates, minimum
+Nrunn1  run     rst     vss     vss     nmos_lvt    nfin=1     $ static control, minimum
+Nrunn2  run     enb     vss     vss     nmos_lvt    nfin=1     $ static control, minimum
+Nrunp1  runm    rst     vdd     vdd     pmos_lvt    nfin=1     $ static control, minimum
+Nrunp2  run     enb     runm    vdd     pmos_lvt    nfin=1     $ static control, minimum
+
+* ================================================================================================
+* Release retimed to a fall of h
+* ================================================================================================
+* r and rb hold the 4/5 stage and the divide-by-4. A release just after a rise of h, while the
+* 4/5 stage evaluates, leaves it in a wrong state, so r and rb follow the request at once but
+* clear only on a rise of cnt (the complement of h), and the stage starts from a whole low half
+* of h. The flop is clocked from cnt to leave h's load unchanged, and late lags cnt by one
+* inverter, so the slave holds before the master clears at each rise of h.
+Nlaten  late    cnt     vss     vss     nmos_lvt    nfin=1     $ two gate loads, a half period to settle
+Nlatep  late    cnt     vdd     vdd     pmos_lvt    nfin=1     $ two gate loads, a half period to settle
+* master, hold = not(run.(holdb + late)): set by the request, cleared while late is high
+Nholdn1 hold    run     holdm1  vss     nmos_lvt    nfin=1     $ static latch, minimum
+Nholdn2 holdm1  holdb   vss     vss     nmos_lvt    nfin=1     $ static latch, minimum
+Nholdn3 holdm1  late    vss     vss     nmos_lvt    nfin=1     $ static latch, minimum
+Nholdp1 hold    run     vdd     vdd     pmos_lvt    nfin=1     $ static latch, minimum
+Nholdp2 holdm2  holdb   vdd     vdd     pmos_lvt    nfin=1     $ static latch, minimum
+Nholdp3 hold    late    holdm2  vdd     pmos_lvt    nfin=1     $ static latch, minimum
+Nholdbn holdb   hold    vss     vss     nmos_lvt    nfin=1     $ static latch, minimum
+Nholdbp holdb   hold    vdd     vdd     pmos_lvt    nfin=1     $ static latch, minimum
+* slave, r = not(holdb.(rb + cnt)): set while hold is high, follows it while cnt is high
+Nrn1    r       holdb   rm1     vss     nmos_lvt    nfin=1     $ minimum, the release has a half period to settle
+Nrn2    rm1     rb      vss     vss     nmos_lvt    nfin=1     $ static latch, minimum
+Nrn3    rm1     cnt     vss     vss     nmos_lvt    nfin=1     $ minimum, the release has a half period to settle
+Nrp1    r       holdb   vdd     vdd     pmos_lvt    nfin=1     $ minimum, sets r with the request
+Nrp2    rm2     rb      vdd     vdd     pmos_lvt    nfin=1     $ static latch, minimum
+Nrp3    r       cnt     rm2     vdd     pmos_lvt    nfin=1     $ static latch, minimum
+Nrbn    rb      r       vss     vss     nmos_lvt    nfin=1     $ drives five gates, minimum
+Nrbp    rb      r       vdd     vdd     pmos_lvt    nfin=1     $ drives five gates, minimum
 
 * ================================================================================================
 * Divide-by-2 at the full clock rate
@@ -177,8 +204,16 @@ Ndivp   div     q2b     vdd     vdd     pmos_lvt    nfin=2     $ 3 fF load, edge
 
 * wire loads
 Cenb    enb     vss     {cwire}
+Crun    run     vss     {cwire}
+Crunm   runm    vss     {cwire}
+Clate   late    vss     {cwire}
+Chold   hold    vss     {cwire}
+Choldb  holdb   vss     {cwire}
+Choldm1 holdm1  vss     {cwire}
+Choldm2 holdm2  vss     {cwire}
+Crm1    rm1     vss     {cwire}
+Crm2    rm2     vss     {cwire}
 Crb     rb      vss     {cwire}
-Crbm    rbm     vss     {cwire}
 Cr      r       vss     {cwire}
 Ct2a    t2a     vss     {cwire}
 Ct2b    t2b     vss     {cwire}

@@ -79,8 +79,8 @@ while i < nf
   if run45 + run2 > 0
     let f = fg*1e9
     let per = 1/f
-    * d5 comes 70.5 cycles in
-    let tstop = 72*per
+    * d5 comes 72.5 cycles in, as the release waits for a fall of h
+    let tstop = 75*per
     if run45 = 0
       let tstop = 31*per
     end
