@@ -169,9 +169,12 @@ while step < 5
         meas tran d1 when v(div)=$&vh rise=1 td=$&trl
         meas tran d2 when v(div)=$&vh rise=2 td=$&trl
         meas tran tr when v(xdut.r)=$&vh fall=1 td=$&tj
-        meas tran hn when v(xdut.h)=$&vh rise=1 td=$&tr
+        * The rise of h is searched from one clk period before r's fall, since a meas from r's
+        * own fall can place a rise within a picosecond of it before the start.
+        let hs = tr - per
+        meas tran hn when v(xdut.h)=$&vh rise=1 td=$&hs
         let ok = 1
-        if c0 < 0 or hr < 0 or trl < tj or d1 < trl or d2 < d1 or tr < tj or hn < tr
+        if c0 < 0 or hr < 0 or trl < tj or d1 < trl or d2 < d1 or tr < tj or hn < hs
           let ok = 0
         end
         if d2 > tj + tlow
@@ -192,10 +195,9 @@ while step < 5
           * first div edge in clk periods from the slot's start, a whole number between slots
           let cls = 1000*wrong + floor((d1 - tfirst - j*slot)/per + 0.5)
           let lat = d1 - trl
-          let hp = hn - span
           let mar = abs(hn - tr)
-          if abs(tr - hp) < mar
-            let mar = abs(tr - hp)
+          if span - mar < mar
+            let mar = span - mar
           end
         end
         set sph = "$&ph"
