@@ -174,7 +174,7 @@ while step < 5
         let hs = tr - per
         meas tran hn when v(xdut.h)=$&vh rise=1 td=$&hs
         let ok = 1
-        if c0 < 0 or hr < 0 or trl < tj or d1 < trl or d2 < d1 or tr < tj or hn < hs
+        if c0 < 0 or hr < 0 or trl < tj or d1 < trl or d2 < d1 or tr < tj or hn < 0
           let ok = 0
         end
         if d2 > tj + tlow

@@ -416,3 +416,26 @@ with every figure of the ring, prescaler and model benches unchanged. Up to four
 shared the machine for most of it, and the in-lock runs there took 716, 689 and 948 CPU-seconds
 at tt, ss and ff against 536, 505 and 658 in `signoff sim` runs of commit 6e8e81e with about four
 other runs beside them, so the count is still over the 200 cap.
+
+## 12. Retimed prescaler release
+
+The prescaler took `rst` without the clock. A release sweep over one period of h at 5 GHz
+(`make presc-release`, 48 phases and a bisection of each boundary, schematic) counted a first div
+cycle of 14 instead of 16 (15 instead of 17 with mc high) for releases about 11 to 38 ps after
+the clk rise that starts a rise of h, at every corner point, with 18 (19) and a runt div pulse at
+the edges of that window. There the release reached the 4/5 stage while it evaluated. `rst` now
+sets r and rb at once and clears them only on a rise of cnt, through a static flop, so the stage
+leaves reset while h is low. The entries below are the failures met on the way.
+
+**Bench too short for the later first edge.** The prescaler bench's 5 GHz point lost its fifth
+div edge, and with it both moduli and the power. At its release phase the first div edge came one
+h period later (1.317 ns against 0.917 ns at tt/125 C), past the stop at 72 clk periods. The run
+now stops at 75 periods.
+
+**Odd sweep slots.** The first release sweep gave each release a slot of 29 clk periods, which
+flipped the phase of h from one slot to the next, so the phases ran out of order and the first
+div edge changed class at every slot. The slots are now an even 28 periods.
+
+**Signed margin.** The margin from r's fall to the nearer rise of h read −1.1 ps where r fell just
+after a rise of h that the measure placed before it, and the summary dropped it. The margin is now
+a distance, and only unmeasured releases are left out.
