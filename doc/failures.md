@@ -421,11 +421,13 @@ other runs beside them, so the count is still over the 200 cap.
 
 The prescaler took `rst` without the clock. A release sweep over one period of h at 5 GHz
 (`make presc-release`, 48 phases and a bisection of each boundary, schematic) counted a first div
-cycle of 14 instead of 16 (15 instead of 17 with mc high) for releases about 11 to 38 ps after
-the clk rise that starts a rise of h, at every corner point, with 18 (19) and a runt div pulse at
-the edges of that window. There the release reached the 4/5 stage while it evaluated. `rst` now
-sets r and rb at once and clears them only on a rise of cnt, through a static flop, so the stage
-leaves reset while h is low. The entries below are the failures met on the way.
+cycle of 14 instead of 16 (15 instead of 17 with mc high) at all six corner points, for releases
+that reached the `rst` pin 10 to 39 ps after the clk rise that starts a rise of h. At ss/-40 C a
+release at the window's lower edge counted 18 (19), and at tt/125 C and at ss a release at the
+upper edge put the first two div edges 0.7 to 1.7 clk periods apart. Such a release reaches the
+4/5 stage while it evaluates. `rst` now sets r and rb at once and clears them only on a rise of cnt, through a static
+set-release flop, so the stage always leaves reset while h is low. The entries below are the
+failures met on the way.
 
 **Bench too short for the later first edge.** The prescaler bench's 5 GHz point lost its fifth
 div edge, and with it both moduli and the power. At its release phase the first div edge came one
@@ -436,6 +438,8 @@ now stops at 75 periods.
 flipped the phase of h from one slot to the next, so the phases ran out of order and the first
 div edge changed class at every slot. The slots are now an even 28 periods.
 
-**Signed margin.** The margin from r's fall to the nearer rise of h read −1.1 ps where r fell just
-after a rise of h that the measure placed before it, and the summary dropped it. The margin is now
-a distance, and only unmeasured releases are left out.
+**Margin read before its start.** The margin from r's fall to the nearer rise of h is measured
+from a rise of h searched after r's fall. Where r fell within a picosecond of a rise of h, ngspice
+placed that rise just before the search start, so the margin read -1.1 ps at tt/-40 C and two
+releases at ff/125 C were reported as not measured, although both counted right. The search now
+starts one clk period before r's fall, and the margin is a distance.
