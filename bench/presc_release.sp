@@ -38,9 +38,9 @@ Ccnt    cnt     0       2f
 .control
 * Each run releases the prescaler once in every slot of 28 clk periods and asserts rst again 22.5
 * periods after the release, which leaves at least 3.5 periods of reset before the next release.
-* The divide-by-2 runs throughout, so the release phases span one period of h (two clk
-* periods), both clk periods that an h period holds. The phase is read from the release's own
-* crossing at the rst pin, against the clk rise that starts a rise of h.
+* The divide-by-2 runs throughout, so the phases span one period of h, which holds two clk
+* periods. The phase is read from the release's own crossing at the rst pin, against the clk
+* rise that starts a rise of h. The step bound is the prescaler bench's at 5 GHz.
 * Run 0 and 1 sweep 48 phases with mc low and high. Every boundary between neighbouring phases
 * whose count or first div edge differs is then bisected four times, all boundaries of one mc
 * level in one run a step, to a sixteenth of the sweep's step.
