@@ -507,9 +507,12 @@ pchg_deck() {
 # prescaler, the driver's input as its other load. One transient holds mc low up to the
 # first div edge, which gives the release count and latency, then raises mc 1.5 ring cycles
 # after that edge and lowers it 1.5 cycles after the second, which must give 17 and then
-# 16. The release at 1 ns gives the same first div edge, to 0.1 ps at tt, as one at 2.1 ns,
-# and that edge comes within two periods of the release. The source's period is exact, so
-# three periods give the ring period to the solver's limit.
+# 16. The source's period is exact, so three periods give the ring period to the solver's
+# limit.
+# The prescaler leaves reset on a fall of h, so the first div edge comes a whole h period
+# later when the release misses one. The count and latency are taken from the clk rise that
+# gives the fall of h releasing r, which makes them the same for either case. The loop model
+# adds the wait for that fall from its own ring phase.
 # The run pauses at the first step past the first div edge, takes the edge's time by the
 # interpolation that meas uses, sets mc's waveform and resumes, which leaves every edge
 # before mc rises as a run to that edge alone gives it. A meas during the pause spoils a
@@ -568,16 +571,29 @@ presc_deck() {
     echo "if time[length(time)-1] lt tstop"
     echo "  echo short_run"
     echo "end"
-    echo "let c0 = -1"
-    echo "let c1 = -1"
+    echo "let p0 = -1"
+    echo "let p3 = -1"
     echo "let d1 = -1"
-    echo "meas tran c0 when v(clk)=vh rise=1 td=1.0n"
-    echo "meas tran c1 when v(clk)=vh rise=4 td=1.0n"
+    echo "let tr = -1"
+    echo "let hf = -1"
+    echo "let c0 = -1"
+    echo "meas tran p0 when v(clk)=vh rise=1 td=1.0n"
+    echo "meas tran p3 when v(clk)=vh rise=4 td=1.0n"
     echo "meas tran d1 when v(div)=vh rise=1 td=1.0n"
-    echo "if c0 lt 0 or c1 lt 0 or d1 lt 0"
+    echo "meas tran tr when v(xpresc.r)=vh fall=1 td=1.0n"
+    echo "if p0 lt 0 or p3 lt 0 or d1 lt 0 or tr lt 0"
     echo "  echo short_run prescaler release"
+    echo "  quit"
     echo "end"
-    echo "let tper = (c1 - c0)/3"
+    echo "let tper = (p3 - p0)/3"
+    echo "* releasing fall of h, within a period before r's fall, and the clk rise before it"
+    echo "let hs = tr - tper"
+    echo "meas tran hf when v(xpresc.h)=vh fall=1 td=\$&hs"
+    echo "let cs = hf - tper"
+    echo "meas tran c0 when v(clk)=vh rise=1 td=\$&cs"
+    echo "if hf lt 0 or hf gt tr or c0 lt 0 or c0 gt hf or d1 lt tr"
+    echo "  echo short_run prescaler release not from a fall of h"
+    echo "end"
     echo "echo \"meas: presc_run1 1.0e-9 \$&c0 \$&tper \$&d1\""
     echo "let e1 = -1"
     echo "let e2 = -1"

@@ -408,12 +408,16 @@ int main(int argc, char **argv)
     }
 
     // tap error and start phase at the slowest of those
-    int starts = quick ? 2 : 16;
+    // The model follows h from its own ring edges, but its ring phase at a release is not the
+    // circuit's to within a cycle, so the start phase spans a whole h period (two ring cycles)
+    // in steps of 1/16 cycle. That covers both the release on the next fall of h and the one
+    // that waits a period for it.
+    int starts = quick ? 2 : 32;
     for (double tap : {-0.5, 0.5}) {
       for (int k = 0; k < starts; ++k) {
         Case c        = worst_case;
         c.tap_error   = tap;
-        c.start_phase = static_cast<double>(k) / starts;
+        c.start_phase = 2.0 * k / starts;
         record(c, run_relocks(p, c));
       }
     }

@@ -43,6 +43,16 @@ struct Timed {
 
 }  // namespace
 
+// h rests high while the divide-by-2 is disabled and falls at its first ring edge, so h
+// falls at every odd edge counted from the start. The release waits for the next of those.
+int64_t first_div_edge(int64_t last_edge, int64_t clock_edge, int first)
+{
+  if (last_edge < clock_edge) throw std::runtime_error("prescaler released before its clock");
+  int64_t fall = last_edge + 1;
+  if ((fall - clock_edge) % 2 == 0) ++fall;
+  return fall + first - 1;
+}
+
 // ==========================================================================================
 // State
 // ==========================================================================================
@@ -105,6 +115,7 @@ struct PllModel::Impl {
 
   // prescaler
   bool    clocking    = false;
+  int64_t clock_edge  = 0;              // last ring edge before the divide-by-2 started
   bool    div_running = false;
   bool    cnt_level   = false;
   bool    div_level   = false;
@@ -371,13 +382,16 @@ struct PllModel::Impl {
 
     // prescaler clock and release
     bool clock_now = o.en_vco && o.en_buf && o.en_presc;
-    if (clock_now && !clocking) last_edge = static_cast<int64_t>(std::floor(phase));
+    if (clock_now && !clocking) {
+      last_edge  = static_cast<int64_t>(std::floor(phase));
+      clock_edge = last_edge;
+    }
     clocking  = clock_now;
     bool run  = clocking && !o.presc_rst;
     if (run && !div_running) {
       phase      += start_phase;
       last_edge   = static_cast<int64_t>(std::floor(phase));
-      next_div    = last_edge + p.presc_first;
+      next_div    = first_div_edge(last_edge, clock_edge, p.presc_first);
       ideal_next  = static_cast<double>(next_div);
       div_running = true;
       div_cycles  = 0;

@@ -70,7 +70,7 @@ struct BlockParams {
 
   double pfd_reset_delay   = 0;           // up and dn overlap at each comparison
   double presc_latency     = 0;           // ring edge to div rising edge
-  int    presc_first       = 0;           // ring edges from release to the first div edge
+  int    presc_first       = 0;           // ring edges from the releasing h fall to the first div edge
   double mc_sample_cycles  = 0;           // ring cycles after div rises at which mc is taken
 
   double ring_freq(int band, double v) const;
@@ -92,6 +92,14 @@ struct BlockParams {
   // recovery tables of unequal lengths take the nearer end's.
   static BlockParams blend(const BlockParams &a, const BlockParams &b, double w);
 };
+
+// ==========================================================================================
+// Prescaler release
+// ==========================================================================================
+// Ring edge that gives the first div edge after a release between ring edges last_edge and
+// last_edge + 1, with the divide-by-2 started after ring edge clock_edge. The prescaler
+// leaves reset only on a fall of h, and presc_first counts that fall's edge as the first.
+int64_t first_div_edge(int64_t last_edge, int64_t clock_edge, int first);
 
 // ==========================================================================================
 // Logic outputs

@@ -540,6 +540,19 @@ void test_fits()
                "div edge before the release fails");
 }
 
+// Divide-by-2 started after edge 10, so h falls at edges 11, 13, 15 and so on
+void test_release()
+{
+  expect(first_div_edge(10, 10, 1) == 11, "release at the start, first h fall");
+  expect(first_div_edge(11, 10, 1) == 13, "release after an h fall waits for the next");
+  expect(first_div_edge(12, 10, 1) == 13, "release before an h fall takes it");
+  expect(first_div_edge(12, 10, 3) == 15, "count from the releasing fall");
+  expect(first_div_edge(13, 10, 2) == 16, "count after a wait");
+  expect(first_div_edge(19, 11, 2) == 21, "odd start edge");
+  expect(first_div_edge(20, 11, 2) == 23, "odd start edge, wait");
+  expect_throw([] { first_div_edge(9, 10, 1); }, "release before the clock fails");
+}
+
 // Figures as the decks print them, for a block set with known values
 std::string measured_text()
 {
@@ -904,6 +917,7 @@ int main()
       {"worst", test_worst},
       {"params", test_params},             {"model idle", test_model_idle},
       {"fits", test_fits},                 {"build", test_build},
+      {"release", test_release},
       {"model precharge", test_model_precharge},
       {"model two-pole precharge", test_model_precharge_two_pole},
       {"model pump", test_model_pump},
