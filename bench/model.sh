@@ -429,12 +429,12 @@ recovery_deck() {
   } > recovery$trim.sp
 }
 
-# The sequencer holds the filter at the mid tap until the last 30-cycle precharge, which so
+# The sequencer holds the filter at the mid tap until the last 22-cycle precharge, which so
 # starts within about 0.1 V of its tap. Two filters start 0.1 V below tap 64 and precharge
 # from 0.5 ns. vctrl sees only about 0.4 of C1's residual through R, so both nodes are read.
 # The first filter, with the idle pump on vctrl, hangs on the bias block, whose tap sags and
 # rings for about 80 ns as the switches draw on it. It gives both nodes' distance from the
-# settled tap after 100 ns, the 30-cycle precharge. The second hangs on a source set to the
+# settled tap after 73.3 ns, the 22-cycle precharge, which must stay within half a tap LSB. The second hangs on a source set to the
 # tap's operating point, as in the model, and its residuals every 5 ns give both switches.
 # Its residuals are taken less each node's own offset at 200 ns. Steps of up to 200 ps give
 # the time constant within 0.03 % of 50 ps steps at every corner.
@@ -489,11 +489,11 @@ pchg_deck() {
       echo "echo \"meas: pchg_residual ${t}e-9 \$&d2 \$&d1\""
     done
     echo "meas tran vfin find v(vpre) at=200.5e-9"
-    echo "meas tran n2 find v(vctrl) at=100.5e-9"
-    echo "meas tran n1 find v(xlpf.c1t) at=100.5e-9"
+    echo "meas tran n2 find v(vctrl) at=73.83e-9"
+    echo "meas tran n1 find v(xlpf.c1t) at=73.83e-9"
     echo "let d2 = n2 - vfin"
     echo "let d1 = n1 - vfin"
-    echo "echo \"meas: pchg_end 100e-9 \$&d2 \$&d1\""
+    echo "echo \"meas: pchg_end 73.33e-9 \$&d2 \$&d1\""
     echo "echo deck_done"
     echo ".endc"
     echo ".end"

@@ -45,7 +45,10 @@ module pll_ctrl (
   // Sequence lengths in reference cycles. The first search count opens 40 ns after the
   // enables, over twice the 17 ns that vcal and the ring take to settle at the slowest
   // corner. The wake step turns the pump on 43 ns before the first comparison, which its
-  // up source needs at the trim codes the chord gives.
+  // up source needs at the trim codes the chord gives. The filter is held at the mid tap
+  // through the counts, so the precharge starts within 0.1 V of its tap. 22 cycles leave C1
+  // within half a tap LSB of it at the slowest time constant (14.2 ns, ss and 125 C) and
+  // give the pump 77 ns before the release.
   localparam int START_CYCLES     = 10;
   localparam int SEARCH_SETTLE    = 2;
   localparam int SEARCH_COUNT     = 12;
@@ -54,7 +57,7 @@ module pll_ctrl (
   localparam int CHORD_COUNT      = 100;
   localparam int CHORD_READ       = 2;
   localparam int DIVIDE_CYCLES    = 5;
-  localparam int PRECHARGE_CYCLES = 30;
+  localparam int PRECHARGE_CYCLES = 22;
   localparam int WAKE_CYCLES      = 12;
   localparam int WINDOW_CYCLES    = 32;
   localparam int CLEAN_WINDOWS    = 3;

@@ -49,7 +49,7 @@ const int kColdBudget   = 600;                // cycles from enable to lock
 const int kRelockBudget = 300;                // cycles from standby exit to lock
 const int kRestart      = 300;                // cycles without three clean windows
 const int kStartCycles  = 10;
-const int kPrecharge    = 30;                 // cold paths, pump on with the detector off
+const int kPrecharge    = 22;                 // cold paths, pump on with the detector off
 const int kWake         = 12;                 // standby exit, pump on with the detector off
 const int kPumpLeadMin  = 6;                  // 20 ns, the least pump lead on any path
 
@@ -1110,7 +1110,7 @@ void case_mc_first_edge(Check &c)
 
 void case_no_pump_before_compare(Check &c)
 {
-  // Cold start, then a standby exit. The cold path turns the pump on with the 30-cycle
+  // Cold start, then a standby exit. The cold path turns the pump on with the 22-cycle
   // precharge and the exit with its 12-cycle wake step, and the detector comes on one cycle
   // before the release, so no charge reaches the filter before the first comparison.
   Run    r(known_ring());

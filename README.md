@@ -167,7 +167,7 @@ CTRL = 0x03 alone starts a cold lock with 0.5 % spread. The registers are listed
 | 0x8 to 0xF | | | | | unused |
 
 A cold lock follows the steps below, counted in reference cycles from the edge that takes the
-CTRL write. The prescaler is released just after a reference edge, 321 cycles after the write.
+CTRL write. The prescaler is released just after a reference edge, 313 cycles after the write.
 
 | step | cycles | blocks on | what it does |
 |---|---|---|---|
@@ -175,7 +175,7 @@ CTRL write. The prescaler is released just after a reference edge, 321 cycles af
 | band search | 64 | same | four 12-cycle counts pick the band nearest the spread's centre |
 | low and high counts | 210 | same | 100-cycle counts at the low and high vcal taps |
 | tap division | 5 | same | tap and trim from the chord, two quotient bits a cycle |
-| precharge | 30 | same and the pump | filter driven to the predicted tap, detector off |
+| precharge | 22 | same and the pump | filter driven to the predicted tap, detector off |
 | arm | 1 | every block | detector on, prescaler still held |
 
 Each search step settles for 2 cycles, counts for 12 and reads for 2. Each chord count settles
@@ -202,7 +202,7 @@ triangle restarts at its top, the bottom ratio with hold_bottom, and 16 or 17 in
 
 With the band, trim and tap all overridden (bit 7 of BAND, TRIM and VSEL), nothing is left to
 calibrate. A CTRL write with enable set then runs only the start, the precharge and the arm step,
-and releases the prescaler 42 cycles after the write, with the pump on for the last 31 of them.
+and releases the prescaler 34 cycles after the write, with the pump on for the last 23 of them.
 TEST_EN and TEST_CAL are not needed on that path. With any two of the three overrides the counts
 still run and the overridden codes are kept.
 
