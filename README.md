@@ -182,11 +182,13 @@ Each search step settles for 2 cycles, counts for 12 and reads for 2. Each chord
 for 4 cycles and counts for 100, and the low count is read in the first 2 cycles of the high
 tap's settling, since the high tap does not depend on it. From the start to the end of the
 division the filter is held at the mid tap (code 64), where the ring does not follow it, so the
-precharge starts within about 0.1 V of the predicted tap. The first search count opens 40 ns
-after the enables. The start bench on transistors (`signoff sim bench/blocks.toml start --corner
-C --at temp=T`, commit 420eb20) gives vcal within 1 mV of its final value 11.7 to 16.4 ns after
-them and the ring within 0.1 % of its final frequency after 6.1 to 8.9 ns, at tt/25 °C,
-ss/125 °C and ff/−40 °C, with the filter precharged from 0 V at the same time.
+precharge starts within about 0.1 V of the predicted tap. At the end of the 22-cycle precharge
+the bias block leaves C1 0.66 mV and vctrl 0.94 mV from the tap at ss/125 °C, within half a tap
+LSB (precharge deck of the `model` bench, commit 0cead96, transistors). The first search count
+opens 40 ns after the enables. The start bench on transistors (`signoff sim bench/blocks.toml
+start --corner C --at temp=T`, commit 420eb20) gives vcal within 1 mV of its final value 11.7 to
+16.4 ns after them and the ring within 0.1 % of its final frequency after 6.1 to 8.9 ns, at
+tt/25 °C, ss/125 °C and ff/−40 °C, with the filter precharged from 0 V at the same time.
 
 A 12-cycle count of f / 2 reads 99.75 at the spread's centre, so one count is 1 %. The thresholds
 of 103, 99 and 105 (spread, integer 16 and integer 17) put the decision half a band step above

@@ -666,3 +666,34 @@ from a rise of h searched after r's fall. Where r fell within a picosecond of a 
 placed that rise just before the search start, so the margin read -1.1 ps at tt/-40 C and two
 releases at ff/125 C were reported as not measured, although both counted right. The search now
 starts one clk period before r's fall, and the margin is a distance.
+
+## 17. Model of the retimed prescaler release
+
+The loop model now releases its prescaler as the retimed block does. The release waits for the
+next fall of h, which comes at every second ring edge counted from the start of the divide-by-2,
+and the first div edge follows a fixed count of ring edges after that fall. The model bench
+sweeps the start phase over a whole h period (two ring cycles) in steps of 1/16 cycle, since the
+model's ring phase at a release is not the circuit's to within a cycle. The entries below are
+the failures met on the way.
+
+**Release count taken at one phase.** The prescaler deck of `bench/model.sh` released at one time
+and counted ring edges from the first clk rise after it. With the release retimed to a fall of h,
+that count included the wait for the fall in some runs and not in others. For a release at 1.0
+ns, the releasing fall of h came from the clk rise at 1.017 to 1.019 ns at −40 and 25 °C and from
+the one a ring cycle later, at 1.217 to 1.220 ns, at 125 °C (prescaler deck of the model bench,
+commit 5649a57, transistors). The model's sweep of 16 start phases over one ring cycle covered
+only half of an h period, so neither case was bounded. The deck now finds r's fall and counts
+from the clk rise that gives the fall of h before it. That count (`presc_first`) is 2 at all nine
+points, with latencies of 69 to 125 ps (model bench, commit 5649a57, transistors). A known-answer
+test of the wait is in `tests/model_test.cpp`.
+
+**Relock margin at ss and 125 °C.** With the wait for h modelled, the worst relock at ss/125 °C
+rose to 0.923 µs and the worst cold lock to 1.930 µs (model, commit 5649a57), against the
+1 and 2 µs limits. The wait adds up to one h period (about 400 ps) to the phase error at the
+first comparison. The final precharge was shortened from 30 to 22 cycles, which still leaves
+C1 within half a tap LSB of its tap at ss/125 °C (0.66 mV on C1 and 0.94 mV on vctrl from the
+bias block, precharge deck of commit 0cead96, transistors), and the worst cold lock there fell
+to 1.900 µs (model, commit 0cead96). The precharge is not on the relock path, whose 12-cycle
+wake step is what the pump's up source needs to recover. The worst relock there read 0.933 µs at
+commit 0cead96, since the sweep samples other release phases once the cold lock ends earlier,
+and it remains the closest row to its limit.
