@@ -210,7 +210,7 @@ CTRL = 0x03 alone starts a cold lock with 0.5 % spread. The registers are listed
 | 0x8 to 0xF | | | | | unused |
 
 A cold lock follows the steps below, counted in reference cycles from the edge that takes the
-CTRL write. The prescaler is released just after a reference edge, 321 cycles after the write.
+CTRL write. The prescaler is released just after a reference edge, 313 cycles after the write.
 
 | step | cycles | blocks on | what it does |
 |---|---|---|---|
@@ -218,18 +218,20 @@ CTRL write. The prescaler is released just after a reference edge, 321 cycles af
 | band search | 64 | same | four 12-cycle counts pick the band nearest the spread's centre |
 | low and high counts | 210 | same | 100-cycle counts at the low and high vcal taps |
 | tap division | 5 | same | tap and trim from the chord, two quotient bits a cycle |
-| precharge | 30 | same and the pump | filter driven to the predicted tap, detector off |
+| precharge | 22 | same and the pump | filter driven to the predicted tap, detector off |
 | arm | 1 | every block | detector on, prescaler still held |
 
 Each search step settles for 2 cycles, counts for 12 and reads for 2. Each chord count settles
 for 4 cycles and counts for 100, and the low count is read in the first 2 cycles of the high
 tap's settling, since the high tap does not depend on it. From the start to the end of the
 division the filter is held at the mid tap (code 64), where the ring does not follow it, so the
-precharge starts within about 0.1 V of the predicted tap. The first search count opens 40 ns
-after the enables. The start bench on transistors (`signoff sim bench/blocks.toml start --corner
-C --at temp=T`, commit 420eb20) gives vcal within 1 mV of its final value 11.7 to 16.4 ns after
-them and the ring within 0.1 % of its final frequency after 6.1 to 8.9 ns, at tt/25 °C,
-ss/125 °C and ff/−40 °C, with the filter precharged from 0 V at the same time.
+precharge starts within about 0.1 V of the predicted tap. At the end of the 22-cycle precharge
+the bias block leaves C1 0.66 mV and vctrl 0.94 mV from the tap at ss/125 °C, within half a tap
+LSB (precharge deck of the `model` bench, commit 0cead96, transistors). The first search count
+opens 40 ns after the enables. The start bench on transistors (`signoff sim bench/blocks.toml
+start --corner C --at temp=T`, commit 420eb20) gives vcal within 1 mV of its final value 11.7 to
+16.4 ns after them and the ring within 0.1 % of its final frequency after 6.1 to 8.9 ns, at
+tt/25 °C, ss/125 °C and ff/−40 °C, with the filter precharged from 0 V at the same time.
 
 A 12-cycle count of f / 2 reads 99.75 at the spread's centre, so one count is 1 %. The thresholds
 of 103, 99 and 105 (spread, integer 16 and integer 17) put the decision half a band step above
@@ -245,7 +247,7 @@ triangle restarts at its top, the bottom ratio with hold_bottom, and 16 or 17 in
 
 With the band, trim and tap all overridden (bit 7 of BAND, TRIM and VSEL), nothing is left to
 calibrate. A CTRL write with enable set then runs only the start, the precharge and the arm step,
-and releases the prescaler 42 cycles after the write, with the pump on for the last 31 of them.
+and releases the prescaler 34 cycles after the write, with the pump on for the last 23 of them.
 TEST_EN and TEST_CAL are not needed on that path. With any two of the three overrides the counts
 still run and the overridden codes are kept.
 

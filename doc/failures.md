@@ -639,3 +639,61 @@ step, would need a change of the logic.
 | ss | 125 to −40 C | 0.074 | 0.041 | 4.585 | 62.88 |
 | ff | −40 to 125 C | 0.637 | 0.693 | 4.096 | 59.86 |
 | ff | 125 to −40 C | 0.070 | 0.040 | 5.144 | 61.76 |
+
+## 16. Retimed prescaler release
+
+The prescaler took `rst` without the clock. A release sweep over one period of h at 5 GHz
+(`make presc-release`, 48 phases and a bisection of each boundary, schematic) counted a first div
+cycle of 14 instead of 16 (15 instead of 17 with mc high) at all six corner points, for releases
+that reached the `rst` pin 10 to 39 ps after the clk rise that starts a rise of h. At ss/-40 C a
+release at the window's lower edge counted 18 (19), and at tt/125 C and at ss a release at the
+upper edge put the first two div edges 0.7 to 1.7 clk periods apart. Such a release reaches the
+4/5 stage while it evaluates. `rst` now sets r and rb at once and clears them only on a rise of cnt, through a static
+set-release flop, so the stage always leaves reset while h is low. The entries below are the
+failures met on the way.
+
+**Bench too short for the later first edge.** The prescaler bench's 5 GHz point lost its fifth
+div edge, and with it both moduli and the power. At its release phase the first div edge came one
+h period later (1.317 ns against 0.917 ns at tt/125 C), past the stop at 72 clk periods. The run
+now stops at 75 periods.
+
+**Odd sweep slots.** The first release sweep gave each release a slot of 29 clk periods, which
+flipped the phase of h from one slot to the next, so the phases ran out of order and the first
+div edge changed class at every slot. The slots are now an even 28 periods.
+
+**Margin read before its start.** The margin from r's fall to the nearer rise of h is measured
+from a rise of h searched after r's fall. Where r fell within a picosecond of a rise of h, ngspice
+placed that rise just before the search start, so the margin read -1.1 ps at tt/-40 C and two
+releases at ff/125 C were reported as not measured, although both counted right. The search now
+starts one clk period before r's fall, and the margin is a distance.
+
+## 17. Model of the retimed prescaler release
+
+The loop model now releases its prescaler as the retimed block does. The release waits for the
+next fall of h, which comes at every second ring edge counted from the start of the divide-by-2,
+and the first div edge follows a fixed count of ring edges after that fall. The model bench
+sweeps the start phase over a whole h period (two ring cycles) in steps of 1/16 cycle, since the
+model's ring phase at a release is not the circuit's to within a cycle. The entries below are
+the failures met on the way.
+
+**Release count taken at one phase.** The prescaler deck of `bench/model.sh` released at one time
+and counted ring edges from the first clk rise after it. With the release retimed to a fall of h,
+that count included the wait for the fall in some runs and not in others. For a release at 1.0
+ns, the releasing fall of h came from the clk rise at 1.017 to 1.019 ns at −40 and 25 °C and from
+the one a ring cycle later, at 1.217 to 1.220 ns, at 125 °C (prescaler deck of the model bench,
+commit 5649a57, transistors). The model's sweep of 16 start phases over one ring cycle covered
+only half of an h period, so neither case was bounded. The deck now finds r's fall and counts
+from the clk rise that gives the fall of h before it. That count (`presc_first`) is 2 at all nine
+points, with latencies of 69 to 125 ps (model bench, commit 5649a57, transistors). A known-answer
+test of the wait is in `tests/model_test.cpp`.
+
+**Relock margin at ss and 125 °C.** With the wait for h modelled, the worst relock at ss/125 °C
+rose to 0.923 µs and the worst cold lock to 1.930 µs (model, commit 5649a57), against the
+1 and 2 µs limits. The wait adds up to one h period (about 400 ps) to the phase error at the
+first comparison. The final precharge was shortened from 30 to 22 cycles, which still leaves
+C1 within half a tap LSB of its tap at ss/125 °C (0.66 mV on C1 and 0.94 mV on vctrl from the
+bias block, precharge deck of commit 0cead96, transistors), and the worst cold lock there fell
+to 1.900 µs (model, commit 0cead96). The precharge is not on the relock path, whose 12-cycle
+wake step is what the pump's up source needs to recover. The worst relock there read 0.933 µs at
+commit 0cead96, since the sweep samples other release phases once the cold lock ends earlier,
+and it remains the closest row to its limit.
