@@ -343,26 +343,26 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        the divider ending each cycle at the programmed mean ratio. ``exit_mid_band_step`` (band
        and tap restored at the exit edge) and ``refresh_bank_end`` (band 15 and tap 119, band 0
        and tap 8). The model bench's ``relock_us`` is the worst of relocks with no drift and with
-       the ring scaled by 0.90 and 1.10 after the entry refresh: 0.531 to 0.857 us at every
-       corner and temperature (model, commit b4f0da8). With the refresh of commit fc6e633 the
+       the ring scaled by 0.90 and 1.10 after the entry refresh: 0.570 to 0.933 us at every
+       corner and temperature (model, commit 0cead96). With the refresh of commit fc6e633 the
        same runs gave 3.673 us (0.90) and 2.867 us (1.10) at ss/125 C.
    * - H3
      - The pump and detector came on together 3.3 ns before the prescaler's release, while the
        pump's up source needs 8 to 20 ns to recover, so the first corrections were lost or
        reversed.
      - serious
-     - The pump is turned on at the start of the 30-cycle precharge with the detector off, and
+     - The pump is turned on at the start of the 22-cycle precharge with the detector off, and
        the detector one cycle before the release. The standby exit, whose filter is already at
        the kept tap, runs a 12-cycle wake step with the pump on and the detector off and
        releases 14 cycles after the exit, so the pump has run 43 ns at the first comparison.
        The model's recovery tables give 0.992 of the settled up current there at code 6 at
        ss/125 C and 0.940 at code 0.
-     - Logic-bench cases ``no_pump_before_compare`` (pump on 31 cycles before the release on
+     - Logic-bench cases ``no_pump_before_compare`` (pump on 23 cycles before the release on
        the cold path and 13 on the relock path, never under 20 ns, detector one cycle before,
        no pump charge while the prescaler is held) and ``override_short_path``, ``make logic``
-       at commit 74e8079. The in-lock deck at ss/125 C with the sequencer's own enables (band,
-       trim and tap overrides and a CTRL write, every block on transistors, commit 11d89ef):
-       the first six comparisons, 29.8 to 54.5 degrees late, each pumped 18.0 to 30.8 fC up,
+       at commit 0cead96. The in-lock deck at ss/125 C with the sequencer's own enables (band,
+       trim and tap overrides and a CTRL write, every block on transistors, commit 0b818e5):
+       the first six comparisons, 33.5 to 58.7 degrees late, each pumped 20.6 to 33.3 fC up,
        and all twelve comparisons past 3 degrees had the right sign (``doc/failures.md``,
        section 12).
    * - H4
@@ -380,7 +380,9 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        where the aim at the centre started it 0.21 % fast (``doc/failures.md``, section 12).
        The sequence of commit 74e8079 releases 33 cycles sooner on a cold lock and 18 on a
        relock, and gives ``cold_lock`` 1.867 us and ``relock`` 0.857 us there (``signoff sim
-       signoff/kayspreadsynth.toml model --corner ss --at temp=125``, model).
+       signoff/kayspreadsynth.toml model --corner ss --at temp=125``, model). With the retimed
+       prescaler release (K3) and a 22-cycle precharge, commit 0cead96 gives 1.900 us and
+       0.933 us there, the worst of the nine points.
    * - H5
      - One clean window with an 8-cycle phase gate set lock and cleared the restart timer, so a
        ring pinned 0.5 % short slipped a cycle about every 200 reference cycles, showed lock,
@@ -403,8 +405,14 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - The characterisation reads C1's own node as well as vctrl and the model takes both time
        constants from it. The sequencer now holds the filter at the mid tap through the counts,
        so the final precharge starts within about 0.1 V of its tap.
-     - ``cold_lock`` and ``relock`` at ss/125 C with the two-node fit: *waiting* (model
-       characterisation).
+     - The model bench's precharge deck (transistors, commit b0b4d06) gives C1's slow time
+       constant as 4.4 ns (ff/-40 C) to 14.2 ns (ss/125 C), with vctrl at 0.24 to 0.31 of C1's
+       residual. From 0 V, 30 cycles left C1 0.51 mV short at ss/125 C, not the 3 to 4 mV
+       worked by hand. With the filter held at the mid tap through the counts, the 22-cycle
+       precharge of commit 0cead96 leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 C, within
+       the half-LSB tap error the model bench sweeps. ``cold_lock`` and ``relock`` at ss/125 C
+       with the two-node fit: 1.867 and 0.870 us (commit b0b4d06), 1.900 and 0.933 us with the
+       retimed release and the 22-cycle precharge (commit 0cead96), model.
    * - K1
      - The stretch row ``frac_jitter`` had no temperatures, so the model bench also ran at each
        corner's own temperature, twelve runs instead of nine.
@@ -422,14 +430,20 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - serious
      - The prescaler retimes its release to the ring inside the block, its latency is modelled,
        and the cold-lock margin is won back in the sequence.
-     - The release sweep (``make presc-release``) and ``cold_lock`` at every point: *waiting*
-       (``presc-first-cycle`` in ``signoff/pending``).
+     - ``make presc-release`` (transistors, commit c0dda8f): no phase counts wrong at any of
+       the six corner points, where the prescaler of commit 42da832 counted 1 to 3 phases
+       wrong in a window 10 to 38 ps after a clk rise. The model's release waits for h's next
+       fall from the ring's own edges, the characterisation counts from the releasing fall, and
+       the start phase is swept over a whole h period. ``cold_lock`` 1.580 to 1.900 us and
+       ``relock`` 0.570 to 0.933 us at every corner and temperature (model, commit 0cead96);
+       the precharge was cut from 30 to 22 cycles to win back 30 ns at ss/125 C.
    * - K4
      - A first-order modulator's one-cycle error never holds a 100 ppm window.
      - decision
      - The lock rows keep the divider that ends each cycle at the programmed mean ratio, and the
        model prints the real divider's settled wander beside them.
-     - ``wander_ppm`` at every model point: *waiting* (``model-lock-divider``).
+     - ``wander_ppm`` at every model point: 882 to 1,203 ppm (model, commit 79e34fc, the same at
+       commit 0cead96). The second-order modulator stays open (``mash-15-18``).
    * - K5
      - The model's pump deck read the up and down pulse currents up to 20 % apart at ff/-40 C
        against 0.8 to 1.4 % in DC.

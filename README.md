@@ -85,7 +85,8 @@ period (about 400 ps) later, depending on the release's phase.
 
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
 63e0ff1, which repeated those of d3a352c and 4ec7fd3), with the worst case of each row over the target midway
-between two bands, the count gate's phase, the tap error at ±½ LSB and 16 start phases:
+between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
+period of the prescaler's half-rate clock h (two ring cycles):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -121,10 +122,10 @@ below its lock voltage so that at least 10 mV (about 4,000 ppm) remains at the r
 phase error and spread on, for 390 reference cycles, with the error taken over the last 150.
 `inlock` has every block on transistors for ten reference cycles started in lock. Both runs start
 the blocks through the TEST_EN and TEST_CAL registers, which give the pump 23 ns before the
-release. The product's own sequence gives it 31 reference cycles (103 ns), and that path was run
-once on transistors at ss/125 °C through a CTRL write with the code overrides: the first six
-comparisons, 29.8 to 54.5° late, each pumped 18 to 31 fC up, and every comparison past 3° had the
-right sign (`doc/failures.md`, section 12, commit 11d89ef).
+release. The product's own sequence gives it 23 reference cycles (77 ns), and that path was run
+on transistors at ss/125 °C through a CTRL write with the code overrides: the first six
+comparisons, 33.5 to 58.7° late, each pumped 21 to 33 fC up, and every comparison past 3° had the
+right sign (`doc/failures.md`, section 12, commit 0b818e5).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
@@ -173,8 +174,9 @@ tt/25 °C and 1.41 % at ss/125 °C over 0.20 to 0.50 V, but at −40 °C and vct
 in 6.4 to 22.4 ns at code 7 and 16 to 44.8 ns at code 0, the slowest at ss/125 °C (the model
 bench's recovery decks, transistors, commit cfd8d6b). The seven-bit precharge tap lies within
 0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
-C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so a precharge from within
-0.1 V of its tap leaves C1 0.14 mV off at ss/125 °C after 30 cycles (commit b0b4d06). The pump
+C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
+from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
+0cead96), within half a tap LSB. The pump
 and bias benches are not in the sign-off yet.
 
 ## 2. Registers

@@ -457,24 +457,28 @@ count of it for every step and added 274 cells.
 
 **Pump start on transistors with the sequencer's own enables.** The in-lock run had given the
 pump a 23 ns head start through TEST_EN, which the product's sequence did not. With the pump now
-turned on at the start of the precharge, the in-lock deck was run once at ss/125 C with band, trim
-and tap overrides and a CTRL write alone, so the sequencer's own start, precharge and release drove
+turned on at the start of the precharge, the in-lock deck was run at ss/125 C with band, trim and
+tap overrides and a CTRL write alone, so the sequencer's own start, precharge and release drove
 every block (`LOOP_REGS=tests/cases/inlock_regs_sequencer.txt python3 bench/loop_run.py inlock
---corner ss --release-edge 48 --cycles 11 --show 6`, commit 11d89ef, every block on transistors,
-56 k steps, 475 CPU-s). The first six comparisons are given below.
+--corner ss --release-edge 40 --cycles 11 --show 6`, every block on transistors). On commit
+0b818e5, with the 22-cycle precharge and the retimed prescaler release, the pump ran 23 cycles
+(77 ns) before the release and the run took 41 k steps and 415 CPU-s. The first six comparisons
+are given below.
 
 | comparison | 1 | 2 | 3 | 4 | 5 | 6 |
 |---|---|---|---|---|---|---|
-| phase error, degrees (div late) | 54.5 | 39.7 | 45.5 | 29.8 | 35.7 | 40.9 |
-| net pump charge, fC | 30.8 | 23.9 | 27.6 | 18.0 | 21.1 | 24.2 |
+| phase error, degrees (div late) | 58.7 | 43.7 | 49.5 | 33.5 | 39.3 | 44.3 |
+| net pump charge, fC | 33.3 | 26.7 | 30.5 | 20.6 | 23.6 | 26.6 |
 | sign | right | right | right | right | right | right |
 
 All twelve comparisons past 3 degrees were corrected with the right sign, the eleven div cycles
-counted right, and the ring read −134 ppm before the release. The same run with the 20-cycle
+counted right, and the ring read 0 ppm before the release. Two earlier runs of the same deck gave
+the same signs: the 30-cycle precharge of commit 11d89ef (release after edge 48) gave 54.5, 39.7,
+45.5, 29.8, 35.7 and 40.9 degrees with 30.8, 23.9, 27.6, 18.0, 21.1 and 24.2 fC, and the 20-cycle
 start of commit a950e6d (release after edge 58) gave 27.7, 13.1, 19.5, 4.6, 11.6 and 17.8 degrees
-with 15.1, 7.5, 11.0, 2.7, 6.4 and 9.8 fC, every one of the right sign. The first comparison's
-54.5 degrees is wider than the 30 degrees the release was planned to give. It is set by the
-prescaler's latency at ss and the ring's phase at the release, which the model sweeps.
+with 15.1, 7.5, 11.0, 2.7, 6.4 and 9.8 fC. A first comparison of 55 to 59 degrees is wider than the
+30 degrees the release was planned to give. It is set by the prescaler's latency at ss, now with
+the wait for a fall of h, and by the ring's phase at the release, which the model sweeps.
 
 ## 13. Sequence margin
 
