@@ -154,7 +154,9 @@ Acountd [d_kd0 d_kd1 d_kd2 d_kd3 d_kd4 d_kd5 d_kd6 d_kd7 d_kd8 d_nd0 d_nd1 d_nd2
 * Start
 * ================================================================================================
 .ic v(vctrl)={vstart} v(xpll.xlpf.c1t)={vstart} v(ph)=0
-.options method=trap
+* rshunt gives the operating point a path at -40 C, where off devices leak too little. Without
+* it the fast corner's operating point failed on a 3 uV change of the preset voltage.
+.options method=trap rshunt=1e9
 .control
 tran $&tmax $&tstop 0 $&tmax
 let tran_end = time[length(time) - 1]

@@ -364,9 +364,9 @@ limit_deck() {
 # div ahead and both together, give the settled currents and fixed charge. The detector is
 # on from 0.5 ns, with ref and div low until the first pair. Trim codes 0 and 7 run, as the
 # recovery lasts about twice as long at the smallest current (22 and 45 ns to 95 % at
-# ss/125 C, the slowest point, where code 0 is within 0.3 % at the last of its 20 pairs and
-# code 7 within 0.1 % at the last of its 10). The model takes the shorter table as settled
-# past its end. Steps of up to 10 ps gave the currents of 5 ps steps within 1 % at ss/125 C but
+# ss/125 C, the slowest point, where code 0 is within 0.3 % at the last of its 20 pairs). Both
+# codes run 20 pairs, so that a pump whose top code recovers as slowly as its bottom one is
+# still measured to the end rather than stopping the characterisation. Steps of up to 10 ps gave the currents of 5 ps steps within 1 % at ss/125 C but
 # stopped on a time step too small at tt/25 C, as 20 ps did at ss/125 C.
 recovery_deck() {
   local trim=$1 pairs=$2 cycle=1.6e-9 edges
@@ -723,7 +723,7 @@ main() {
   limit_deck up
   limit_deck down
   recovery_deck 0 20
-  recovery_deck 7 10
+  recovery_deck 7 20
   run_deck bias &
   local p1=$!
   { run_deck pump && run_deck pchg && run_deck presc 2 && run_deck limit_up &&
