@@ -245,20 +245,20 @@ easing a limit.
      - The two-run form: ``loop`` (pfd, cp, lpf and bias on transistors, ring and dividers
        behavioural, fitted at the corner) and ``inlock`` (every block on transistors, ten cycles
        in lock). The whole loop stays as ``make loop-settle``.
-     - CI's wall time and CPU-minutes, printed by ``.ci/run``. The settling run (390 cycles)
-       costs 16 to 17 CPU-minutes at tt and ss and 19.5 at ff (CI's run of commit 63e0ff1), not
-       the few minutes planned: a Verilog-A step bound (``bench/step_guard.va``) holds the step
-       at 5 ps (4 ps at ff) around each reference edge, which halved the steps of the step
-       corners it replaced, and every way found of taking larger steps through the transistor
-       detector stopped ngspice or cost as much. CI's total, 208.5 CPU-minutes in that run with
-       other runs sharing the machine, stays over its 200 CPU-minute cap (``ci-cpu-budget`` in
-       ``signoff/pending``).
+     - CI's wall time and CPU-minutes, printed by ``.ci/run``. A Verilog-A step bound
+       (``bench/step_guard.va``) holds the step at 5 ps (4 ps at ff) around each reference edge
+       and lets it grow between them. CI's run of commit 784329d on a clean clone, alone on the
+       8-core machine, took 1,110 s of wall time and 85.5 CPU-minutes over every process of the
+       test, with the settling run at 4.3 to 5.1 CPU-minutes a corner and the in-lock run at
+       3.4 to 4.9. The 208.5 CPU-minutes of CI's run of commit 63e0ff1 came with up to four
+       design runs sharing the machine.
    * - F14
      - The trim range sat about 1.6 times too high.
      - blocking
      - Eight geometric levels of 36 to 80 uA at tt.
      - Pump currents of every code (``make pump``). Model ``bandwidth`` at every corner and
-       temperature. The planted fault ``trim_reversed`` moves the model's bandwidth to 2.43 MHz.
+       temperature. The planted fault ``trim_reversed`` moves the model's bandwidth to 2.18 to
+       2.78 MHz at tt and ss (CI's run of commit 784329d).
 
 3. Review of revision 2
 =======================
@@ -418,8 +418,8 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        corner's own temperature, twelve runs instead of nine.
      - minor
      - The locked limits give the row -40, 25 and 125 C, as the other model rows.
-     - The sign-off run's model bench at nine points: *waiting* (CI's run of the submitted
-       commit).
+     - CI's run of commit 784329d lists nine model runs (every corner at -40, 25 and 125 C) and
+       nine for the planted fault ``trim_reversed``, 14.9 and 14.2 CPU-minutes.
    * - K2
      - The swapped up/down fault reran the whole in-lock run, 22.5 CPU-minutes.
      - serious

@@ -33,8 +33,8 @@ its bench measures on transistors at the same corner and temperature. Each names
 the sign-off run in CI prints them all again. The open items are listed in `signoff/pending`.
 
 Ring and prescaler rows, transistors (`ring` and `presc` benches at −40 and 125 °C, from the CI
-sign-off run of commit 63e0ff1 on a clean clone, which repeated CI's figures of commits d3a352c and
-4ec7fd3). The
+sign-off run of commit 784329d on a clean clone, which repeated CI's figures of commits 63e0ff1,
+d3a352c and 4ec7fd3). The
 curve, ripple and power figures came from the ring bench of CI's run of 4ec7fd3, whose runs for them
 now form `bench/ring_detail.sp` (`make ring-detail`, outside CI); that deck gave the same figures at
 all six points (`signoff sim bench/blocks.toml ring_detail` at each point, as `make ring-detail`
@@ -84,25 +84,25 @@ The retime costs about 4.5 % of the prescaler's power and puts the first div edg
 period (about 400 ps) later, depending on the release's phase.
 
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
-63e0ff1, which repeated those of d3a352c and 4ec7fd3), with the worst case of each row over the target midway
+784329d), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
 period of the prescaler's half-rate clock h (two ring cycles):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.85 to 4.38 | 4.24 to 4.54 | 4.56 to 4.62 |
-| phase margin, degrees | at least 55 | 63.3 to 63.4 | 63.0 to 63.3 | 60.4 to 60.6 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.62 to 1.73 | 1.75 to 1.86 | 1.66 to 1.70 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.51 to 0.62 | 0.51 to 0.76 | 0.49 to 0.55 |
-| peak down-spread, % | 0.45 to 0.55 | 0.498 to 0.499 | 0.499 to 0.503 | 0.498 to 0.499 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 4.16 to 4.38 | 4.25 to 4.54 | 4.56 to 4.62 |
+| phase margin, degrees | at least 55 | 63.3 | 63.0 to 63.3 | 60.4 to 60.6 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.69 to 1.75 | 1.70 to 1.90 | 1.58 to 1.60 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.73 | 0.81 to 0.93 | 0.57 |
+| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.502 to 0.504 | 0.503 to 0.504 |
+| one-cycle wander with the real divider, ppm | | 966 to 980 | 882 to 905 | 1,168 to 1,203 |
 
 The cold-lock and relock rows are taken with a divider that ends each cycle at the programmed
 mean ratio, which gives the loop's settling free of the modulator's quantisation. With the real
 first-order divider the frequency error of one reference cycle wanders once settled, because the
 accumulator's pattern near 2/3 beats at rates inside the loop bandwidth, so a one-cycle 100 ppm
 window is never held. The model bench prints that wander as `wander_ppm`, the worst one-cycle
-error over a triangle period with the real divider: 882 to 1,203 ppm over the nine points (model,
-commit 79e34fc). The second-order modulator must bring it down (`mash-15-18` in
+error over a triangle period with the real divider (last row of the table). The second-order modulator must bring it down (`mash-15-18` in
 `signoff/pending`). Relock is the worst of three relocks, with no drift and with the ring scaled
 by 0.90 and by 1.10 after standby entry and held past the next refresh.
 
@@ -129,41 +129,57 @@ right sign (`doc/failures.md`, section 12, commit 0b818e5).
 
 | figure | limit | tt | ss | ff | run |
 |---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 0.46 | 25.8 | 1.63 | `loop` |
-| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.1 | `loop` |
+| frequency error against the programmed ratio, ppm | at most 100 | 0.42 | 25.8 | 1.12 | `loop` |
+| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.0 | `loop` |
 | phase error at the first comparison, degrees | | 29.8 | 30.1 | 29.1 | `loop` |
-| phase error at the end, degrees | | 2.19 | 2.13 | 2.06 | `loop` |
+| phase error at the end, degrees | | 2.22 | 2.17 | 2.06 | `loop` |
 | div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 | `inlock` |
-| comparisons corrected with the wrong sign | 0 | 0 of 8 | 0 of 12 | 0 of 12 | `inlock` |
-| ring frequency over the cycle before the release, ppm | | −144 | +16 | −100 | `inlock` |
-| phase error at the first comparison, degrees | | 13.2 | 32.0 | 39.9 | `inlock` |
-| analog power with spread on, mW | at most 20 at tt | 2.71 | 1.90 | 4.23 | `inlock` |
+| comparisons corrected with the wrong sign | 0 | 0 of 12 | 0 of 12 | 0 of 12 | `inlock` |
+| ring frequency over the cycle before the release, ppm | | −140 | +16 | −86 | `inlock` |
+| phase error at the first comparison, degrees | | 56.4 | 75.1 | 39.9 | `inlock` |
+| analog power with spread on, mW | at most 20 at tt | 2.73 | 1.92 | 4.24 | `inlock` |
 
-Every `loop` and `inlock` figure is from the CI sign-off run of commit 63e0ff1 on a clean clone
-(`loop`: 81,434, 81,397 and 97,198 steps and 17.0, 16.2 and 19.5 CPU-minutes at tt, ss and ff;
-`inlock`: 17,158, 16,615 and 22,905 steps and 11.9, 11.5 and 15.8 CPU-minutes). Both runs bound
+Every `loop` and `inlock` figure is from the CI sign-off run of commit 784329d on a clean clone
+(`loop`: 81,317, 81,421 and 97,219 steps and 4.3, 4.4 and 5.1 CPU-minutes at tt, ss and ff;
+`inlock`: 17,132, 16,615 and 22,905 steps and 3.7, 3.4 and 4.9 CPU-minutes). Both runs bound
 their time step with `bench/step_guard.va`, a Verilog-A module that OpenVAF compiles and ngspice
 loads through OSDI. The settling run steps at 5 ps (4 ps at ff) from 250 ps before to 800 ps after
-each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps between; the in-lock run
+each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps between. The in-lock run
 steps at up to 50 ps between the logic's reset and its first write, and at 4 ps (3 ps at ff)
-elsewhere. `doc/failures.md`, sections 9 to 11, give the runs behind both. CI's run of 63e0ff1 took
-3,969 s of wall time on 8 cores; the test's processes used 208.5 CPU-minutes of user and system
-time, and `.ci/run`'s table of bench figures summed 243.8, since the ring and prescaler decks count
-elapsed time. Up to four design runs outside CI shared the machine for most of that run, and CPU
-time rises with the load: the in-lock runs at tt, ss and ff took 716, 689 and 948 CPU-seconds
-there, against 536, 505 and 658 in `signoff sim` runs of commit 6e8e81e with about four other runs
-beside them. That is over the 150 aim and the 200 cap (`ci-cpu-budget` in `signoff/pending`).
-The in-lock runs start at the lock frequency; at ss
-and ff the release's first div edge comes 32 and 40 degrees after the reference edge, and the loop
-pulls that in with the right sign in every cycle. The settling deck with the pump disabled ends at
+elsewhere. `doc/failures.md`, sections 9 to 11 and 18, give the runs behind both. The in-lock runs
+start at the lock frequency. The retimed prescaler waits for a fall of h, so the release's first
+div edge comes 56, 75 and 40 degrees after the reference edge at tt, ss and ff, and the loop pulls
+that in with the right sign in every cycle. The settling deck with the pump disabled ends at
 3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
 bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. In
-the same CI run each planted fault was caught: `trim_reversed` by `bandwidth`,
-`lock_armed_in_standby` by `logic_bench` and `updn_swapped` by `inlock_sign`.
+the same CI run each planted fault was caught: `trim_reversed` by `bandwidth` (2.18 to 2.78 MHz at
+tt and ss), `lock_armed_in_standby` by `logic_bench` (7 failures) and `updn_swapped` by
+`inlock_sign` (12 wrong signs of 12 at each corner).
+
+CI's run of commit 784329d on a clean clone, alone on the 8-core machine, took 1,110 s of wall
+time, and the test's processes used 85.5 CPU-minutes of user and system time. `.ci/run`'s table of
+bench figures is given below. The ring and prescaler rows count ngspice's elapsed analysis time,
+which is close to CPU time on a quiet machine.
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| ring | 6 | 7.9 |
+| presc | 6 | 9.1 |
+| model | 9 | 14.9 |
+| loop (settling run) | 3 | 13.8 |
+| inlock | 3 | 11.9 |
+| logic | 1 | 0.1 |
+| planted fault `trim_reversed` (model) | 9 | 14.2 |
+| planted fault `updn_swapped` (inlock) | 3 | 12.3 |
+| planted fault `lock_armed_in_standby` (logic) | 1 | 0.3 |
+| total | 41 | 84.5 |
+
+The 208.5 CPU-minutes of CI's run of commit 63e0ff1 were measured with up to four design runs
+sharing the machine.
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
-runs 26 cases with `failures = 0` (`make logic`, commit 25bab11). Yosys maps `pll_ctrl` to 2,948
+runs 26 cases with `failures = 0` (`make logic`, CI's run of commit 784329d). Yosys maps `pll_ctrl` to 2,948
 cells with 390 flops and no latch (commit 74e8079).
 
 The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,

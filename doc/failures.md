@@ -701,3 +701,25 @@ to 1.900 µs (model, commit 0cead96). The precharge is not on the relock path, w
 wake step is what the pump's up source needs to recover. The worst relock there read 0.933 µs at
 commit 0cead96, since the sweep samples other release phases once the cold lock ends earlier,
 and it remains the closest row to its limit.
+
+## 18. Clean-clone checks of the repairs
+
+**Fast corner's operating point in the settling run.** CI's run of commit ee38d42 on a clean
+clone stopped the settling run at ff before its first step: dynamic and true gmin stepping,
+source stepping and the transient operating point all failed at −40 °C. The ring fit, now loaded
+by the retimed prescaler, had moved the preset voltage by 3.5 µV and the fitted curve's higher
+terms slightly. The same deck with the logic or the prescaler netlist of commit 469aa20 still
+failed, and the whole run of commit 469aa20 converged, so the operating point itself was on an
+edge. The in-lock deck had met the same failure at ff and carries a 1 GΩ rshunt, and the settling
+deck now does too. It leaks 0.35 nA from a 0.35 V filter, against pump currents of tens of µA.
+`signoff sim signoff/kayspreadsynth.toml loop --corner ff` at the fix gave 1.12 ppm and 2.06° at
+the end in 97,219 steps (transistor detector, pump, filter and bias, 305 CPU-s).
+
+**Reversed-trim fault that stopped the characterisation.** In the same CI run the planted fault
+`trim_reversed` was not caught. Its model bench failed to build the block parameters at three of
+nine points, because the recovery deck of trim code 7 ran 10 pulse pairs and, with the decode
+reversed, code 7 is the smallest current, whose up source had not recovered by the last pair.
+The bandwidth row then had no value at those points, which is not a miss. Both codes now run 20
+pairs, so a top code that recovers as slowly as the bottom one is measured. The patched copy then
+gave 2.24 MHz at ss/−40 °C (`signoff sim ... model --corner ss --at temp=-40`, commit 784329d
+with the patch), outside 3.0 to 5.0 MHz.
