@@ -338,9 +338,10 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        standby exit aborts a refresh at once and restores the band and tap from before it.
      - Logic-bench cases ``ring_0.90_in_standby`` and ``ring_1.10_in_standby`` (ring scaled
        after the entry refresh, exit after the next refresh, on the known ring and on the
-       ss/125 C parameters): band steps of +1 and +2, and -1 and -1, no search, lock 132 to 164
-       cycles after the exit, and 100 ppm held from cycle 163 to 267 of the 300-cycle row with
-       the divider ending each cycle at the programmed mean ratio. ``exit_mid_band_step`` (band
+       ss/125 C parameters): band steps of +1 and +2, and -1 and -1, no search, lock 114 cycles
+       after the exit, and 100 ppm held from cycle 78 to 255 of the 300-cycle row with the
+       divider ending each cycle at the programmed mean ratio (``make logic`` in CI's run of
+       commit 784329d). ``exit_mid_band_step`` (band
        and tap restored at the exit edge) and ``refresh_bank_end`` (band 15 and tap 119, band 0
        and tap 8). The model bench's ``relock_us`` is the worst of relocks with no drift and with
        the ring scaled by 0.90 and 1.10 after the entry refresh: 0.570 to 0.933 us at every
@@ -372,8 +373,9 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - The tap aims at the ratio the modulator starts from: 16 + 2/3 in spread mode, 16 or 17
        in integer mode, and the triangle's bottom with hold_bottom. The band search stays
        aimed at the spread's centre.
-     - Logic-bench case ``precharge_aim``: taps 65, 61, 61, 81 and 82 against 65.6, 61.4, 60.9,
-       80.6 and 82.6 for the top, the bottom at steps 291 and 326, and integer 16 and 17.
+     - Logic-bench case ``precharge_aim``: taps 66, 62, 61, 80 and 83 against 65.6, 61.4, 60.9,
+       80.6 and 82.6 for the top, the bottom at steps 291 and 326, and integer 16 and 17 (CI's
+       run of commit 784329d).
        Model at ss/125 C: ``cold_lock`` 2.017 us (before 1.863 us), which missed the
        specification's 2 us, and ``relock`` 0.900 us (before 0.757 us). The ring's curve lies
        about 10 mV above its chord there, so the aim at the top starts the ring 0.45 % fast
@@ -395,9 +397,9 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        the ring scaled after the release to run 0.5 % short of 5.000 GHz at the pump's upper
        limit): cal_fail 300 cycles after the release and no lock in 3,000 cycles. The lock
        detect of commit fc6e633 sets lock in that case and never cal_fail. The cold-lock cases
-       print lock at cycle 421 of the enable at tt, ss and ff, beside 100 ppm held from cycles
-       478, 551 and 460 with the divider ending each cycle at the programmed mean ratio
-       (``make logic``, commit 25bab11).
+       print lock at cycles 413, 445 and 413 of the enable at tt, ss and ff, beside 100 ppm held
+       from cycles 481, 563 and 452 with the divider ending each cycle at the programmed mean
+       ratio (``make logic`` in CI's run of commit 784329d).
    * - H1
      - The model fitted the precharge's time constant on vctrl, which sees about 0.4 of C1's
        residual, so it left 0.3 mV where C1 is 3 to 4 mV short after the 30-cycle precharge.
