@@ -1,0 +1,242 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# pump_run.py : sign of the pump's correction on transistors
+# ------------------------------------------------------------------------------------------------
+"""Runs the detector, pump, filter and bias of analog/pll.sp at one corner, with the reference
+leading and lagging div, and counts comparisons whose net charge has the wrong sign.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
+$SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
+"""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_run import ROOT, TREF, RunError, figure, lpf_values, ngspice, pll_core, standalone  # noqa: E402
+
+# ================================================================================================
+# Sequence
+# ================================================================================================
+VCTRL     = [0.22, 0.35, 0.48]
+OFFSETS   = [200e-12, -200e-12, 20e-12, -20e-12]   # div edge after ref edge, so > 0 is ref leading
+PRECHARGE = 3                                      # reference cycles with pchg high
+CYCLES    = 4                                      # reference cycles at each offset
+IGNORED   = 2                                      # first cycles after each change
+TRIM      = 4
+TEDGE     = 25e-12
+SENTINEL  = 1e9
+
+
+def tap_code(vctrl, vdd):
+    """Precharge tap nearest vctrl, 2/7 to 5/7 of the supply in 127 steps."""
+    return min(127, max(0, round((vctrl / vdd - 2 / 7) / (3 / 7) * 127)))
+
+
+def tap_voltage(code, vdd):
+    return vdd * (2 / 7 + 3 / 7 * code / 127)
+
+
+def comparisons():
+    """(offset, measured) of each reference edge after the release, in order."""
+    out = []
+    for offset in OFFSETS:
+        for k in range(CYCLES):
+            out.append((offset, k >= IGNORED))
+    return out
+
+
+def edge_times():
+    """Reference and div rising edges, the precharge's edges first."""
+    ref, div = [], []
+    plan = [0.0] * PRECHARGE + [offset for offset, _ in comparisons()]
+    for k, offset in enumerate(plan):
+        ref.append((k + 0.5) * TREF)
+        div.append((k + 0.5) * TREF + offset)
+    return ref, div
+
+
+def windows():
+    """Start and end of each measured comparison, a quarter period either side of its edges."""
+    ref, div = edge_times()
+    out = []
+    for i, (offset, measured) in enumerate(comparisons()):
+        k = PRECHARGE + i
+        if measured:
+            out.append((offset, min(ref[k], div[k]) - TREF / 4, max(ref[k], div[k]) + TREF / 4))
+    return out
+
+
+# ================================================================================================
+# Deck
+# ================================================================================================
+def clock_pwl(edges, vdd, tstop):
+    """A 50 % clock with 25 ps edges that rises at each given time."""
+    points = [(0.0, 0.0)]
+    for t in edges:
+        points += [(t - TEDGE / 2, 0.0), (t + TEDGE / 2, vdd),
+                   (t + TREF / 2 - TEDGE / 2, vdd), (t + TREF / 2 + TEDGE / 2, 0.0)]
+    points.append((tstop, 0.0))
+    words = [f"{t:.6e} {v:.6g}" for t, v in points]
+    lines = ["+ " + " ".join(words[i:i + 4]) for i in range(0, len(words), 4)]
+    return "PWL(\n" + "\n".join(lines) + ")"
+
+
+def static_level(name, level, vdd):
+    """A logic input held through a cell's 2 kohm output and 2 fF of input and route."""
+    value = vdd if level else 0
+    return (f"Vl_{name}  l_{name}  0  {value:.6g}\n"
+            f"Rl_{name}  l_{name}  {name}  2k\n"
+            f"Cl_{name}  {name}  0  2f\n")
+
+
+def deck(vdd, tap, tmax):
+    ref, div = edge_times()
+    tstop    = (PRECHARGE + len(comparisons()) + 0.5) * TREF
+    tpchg    = PRECHARGE * TREF
+    vstart   = tap_voltage(tap, vdd)
+    lines    = [(ROOT / "bench/pump_sign.sp").read_text()]
+
+    # static controls
+    levels = {"en_bias": 1, "en_cp": 1, "en_pfd": 1, "csel1": 0, "csel0": 0,
+              "trim2": TRIM >> 2 & 1, "trim1": TRIM >> 1 & 1, "trim0": TRIM & 1}
+    levels.update({f"vsel{b}": tap >> b & 1 for b in range(7)})
+    lines += [static_level(name, level, vdd) for name, level in levels.items()]
+
+    # precharge, released half a period before the first measured offset's edge
+    lines += [f"Vl_pchg  l_pchg  0  PWL(0 {vdd:.6g} {tpchg - TEDGE / 2:.6e} {vdd:.6g} "
+              f"{tpchg + TEDGE / 2:.6e} 0)",
+              "Rl_pchg  l_pchg  pchg  2k", "Cl_pchg  pchg  0  2f"]
+
+    # ref and div through 200 ohm
+    lines += [f"Vref  ref_src  0  {clock_pwl(ref, vdd, tstop)}", "Rref  ref_src  ref  200",
+              f"Vdiv  div_src  0  {clock_pwl(div, vdd, tstop)}", "Rdiv  div_src  div  200",
+              "Cdivin  div  0  1f"]
+
+    # start from the tap and step
+    lines += [f".ic v(vctrl)={vstart:.6g} v(xcore.xlpf.c1t)={vstart:.6g}",
+              ".control",
+              f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
+              "let tran_end = time[length(time) - 1]",
+              "echo \"tran_end = $&tran_end\""]
+
+    # filter voltages at each window's ends, cleared first since a failed meas keeps its value
+    probes = [("c1", "v(xcore.xlpf.c1t)"), ("c2", "v(vctrl)")]
+    for t, label in [(tpchg - TREF / 4, "release")] + [(t, f"w{i}{end}") for i, w in enumerate(windows())
+                                                       for t, end in ((w[1], "a"), (w[2], "b"))]:
+        for short, probe in probes:
+            name = f"{short}_{label}"
+            lines += [f"let m_{name} = {SENTINEL:g}",
+                      f"meas tran m_{name} find {probe} at={t:.6e}",
+                      f"echo \"{name} = $&m_{name}\""]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines) + "\n", tstop
+
+
+# ================================================================================================
+# Figures
+# ================================================================================================
+def read_value(text, name, low, high):
+    """One printed value, which must appear exactly once and lie within [low, high]."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise RunError(f"{name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RunError(f"{name} is not a number: {found[0]}")
+    if not low <= value <= high:
+        raise RunError(f"{name} = {value:g} lies outside {low:g} to {high:g}, so its meas failed")
+    return value
+
+
+def net_charge(c1, c2, c1_start, c1_end, c2_start, c2_end):
+    """Charge delivered to the filter, from the rise of C1's node and of vctrl on C2."""
+    return c1 * (c1_end - c1_start) + c2 * (c2_end - c2_start)
+
+
+def wrong_signs(results):
+    """Count of (offset, charge) pairs whose charge does not share the sign of the offset."""
+    count = 0
+    for offset, charge in results:
+        if offset == 0:
+            raise RunError("a comparison with no phase error has no sign to check")
+        if charge * offset <= 0:
+            count += 1
+    return count
+
+
+def label(vctrl, offset):
+    side = "lead" if offset > 0 else "lag"
+    return f"v{round(vctrl * 100):03d}_{side}{round(abs(offset) * 1e12)}"
+
+
+def run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl):
+    tap          = tap_code(vctrl, vdd)
+    body, tstop  = deck(vdd, tap, tmax)
+    name         = f"pump_v{round(vctrl * 100):03d}"
+    title        = f"kayspreadsynth pump sign run, vctrl {vctrl} V\n"
+    text, _, cpu = ngspice(folder, name, title + f".include {header}\n.include {netlist}\n"
+                           f".include {folder}/core.sp\n" + body + ".end\n")
+    tend = read_value(text, "tran_end", 0, 1)
+    if tend < tstop - 1e-3 * TREF:
+        raise RunError(f"the run ended at {tend:.4e} s, before {tstop:.4e} s")
+
+    low, high = -0.1, vdd + 0.1
+    figure(f"vctrl_release_{round(vctrl * 100):03d}", read_value(text, "c2_release", low, high))
+    results, shown = [], {}
+    for i, (offset, _, _) in enumerate(windows()):
+        q = net_charge(c1, c2, *(read_value(text, f"{s}_w{i}{e}", low, high)
+                                 for s, e in (("c1", "a"), ("c1", "b"), ("c2", "a"), ("c2", "b"))))
+        results.append((offset, q))
+        key = label(vctrl, offset)
+        shown[key] = shown.get(key, 0) + 1
+        figure(f"charge_{key}_{shown[key]}_fc", q * 1e15)
+    return results, cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    args = parser.parse_args()
+
+    if args.corner:
+        folder = ROOT / f"build/pump_sign/{args.corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = standalone(args.corner, folder)
+    else:
+        try:
+            folder  = Path(os.environ["SIGNOFF_DIR"])
+            header  = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as error:
+            raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
+    vdd     = float(os.environ["SIGNOFF_VDD"])
+    cspread = float(os.environ["SIGNOFF_CSPREAD"])
+    rspread = float(os.environ["SIGNOFF_RSPREAD"])
+    filt    = lpf_values()
+    (folder / "core.sp").write_text(pll_core())
+
+    # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
+    tmax = 3e-12 if rspread < 0.9 else 4e-12
+    results, cpu = [], 0.0
+    for vctrl in VCTRL:
+        point, point_cpu = run_point(folder, header, netlist, vdd, filt["C1"] * cspread,
+                                     filt["C2"] * cspread, tmax, vctrl)
+        results += point
+        cpu     += point_cpu
+
+    figure("sign_errors", wrong_signs(results))
+    figure("signed_comparisons", len(results))
+    figure("cpu_s", cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        print(f"pump_run: {error}", file=sys.stderr)
+        sys.exit(1)
