@@ -107,6 +107,7 @@ check: all lint model-test
 	@grep -q '^inlock_preset failures = 0$$' build/inlock_preset.log || \
 	  { tail -n 20 build/inlock_preset.log; echo "error: the in-lock preset figure's tests failed"; exit 1; }
 	@echo "inlock_preset: 0 failures"
+	python3 tests/pump_run_test.py
 
 signoff: all
 	signoff run $(CONFIG) | tee build/signoff.log

@@ -123,7 +123,7 @@ def deck(vdd, tap, tmax):
               "let tran_end = time[length(time) - 1]",
               "echo \"tran_end = $&tran_end\""]
 
-    # filter voltages at each window's ends, cleared first since a failed meas keeps its value
+    # Filter voltages at each window's ends, cleared first since a failed meas keeps its value
     probes = [("c1", "v(xcore.xlpf.c1t)"), ("c2", "v(vctrl)")]
     for t, label in [(tpchg - TREF / 4, "release")] + [(t, f"w{i}{end}") for i, w in enumerate(windows())
                                                        for t, end in ((w[1], "a"), (w[2], "b"))]:
@@ -132,6 +132,13 @@ def deck(vdd, tap, tmax):
             lines += [f"let m_{name} = {SENTINEL:g}",
                       f"meas tran m_{name} find {probe} at={t:.6e}",
                       f"echo \"{name} = $&m_{name}\""]
+
+    # Each rise is printed in uV, because echo keeps six digits and 1 uV on C1 is 0.12 fC
+    # against about 1 fC from 20 ps.
+    for i in range(len(windows())):
+        for short, _ in probes:
+            lines += [f"let m_rise = (m_{short}_w{i}b - m_{short}_w{i}a) * 1e6",
+                      f"echo \"{short}_w{i}_uv = $&m_rise\""]
     lines += ["rusage time", ".endc"]
     return "\n".join(lines) + "\n", tstop
 
@@ -153,9 +160,9 @@ def read_value(text, name, low, high):
     return value
 
 
-def net_charge(c1, c2, c1_start, c1_end, c2_start, c2_end):
+def net_charge(c1, c2, c1_rise, c2_rise):
     """Charge delivered to the filter, from the rise of C1's node and of vctrl on C2."""
-    return c1 * (c1_end - c1_start) + c2 * (c2_end - c2_start)
+    return c1 * c1_rise + c2 * c2_rise
 
 
 def wrong_signs(results):
@@ -189,8 +196,10 @@ def run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl):
     figure(f"vctrl_release_{round(vctrl * 100):03d}", read_value(text, "c2_release", low, high))
     results, shown = [], {}
     for i, (offset, _, _) in enumerate(windows()):
-        q = net_charge(c1, c2, *(read_value(text, f"{s}_w{i}{e}", low, high)
-                                 for s, e in (("c1", "a"), ("c1", "b"), ("c2", "a"), ("c2", "b"))))
+        for name in (f"c1_w{i}a", f"c1_w{i}b", f"c2_w{i}a", f"c2_w{i}b"):
+            read_value(text, name, low, high)
+        q = net_charge(c1, c2, read_value(text, f"c1_w{i}_uv", -1e6, 1e6) * 1e-6,
+                       read_value(text, f"c2_w{i}_uv", -1e6, 1e6) * 1e-6)
         results.append((offset, q))
         key = label(vctrl, offset)
         shown[key] = shown.get(key, 0) + 1
