@@ -723,3 +723,16 @@ The bandwidth row then had no value at those points, which is not a miss. Both c
 pairs, so a top code that recovers as slowly as the bottom one is measured. The patched copy then
 gave 2.24 MHz at ss/−40 °C (`signoff sim ... model --corner ss --at temp=-40`, commit 784329d
 with the patch), outside 3.0 to 5.0 MHz.
+
+## 19. Pump sign bench
+
+**Figures printed twice.** The first run of `bench/pump_run.py` stopped with `c2_release printed
+2 times`. A `meas` prints its own `name = value` line, and the deck then echoed the same name.
+The measures now go into vectors named `m_...`, and only the echo carries the figure's name.
+
+**Charge read to six digits.** `echo` prints six significant digits, so a filter node near
+0.22 V was read to 1 µV, which is 0.14 fC on C1 at ss against about 1 fC from a 20 ps lead. The
+smallest comparison at ss/−40 °C read 0.367 fC in steps of that size (commit 1af65dc,
+transistors). The rise of each node over its window is now taken in ngspice and printed in µV,
+and the same comparison reads 0.456 fC (`signoff sim ... pump --corner ss --at temp=-40` with the
+bench added to a scratch copy of the configuration, commit d6b73fc, transistors).
