@@ -426,7 +426,13 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - The swapped up/down fault reran the whole in-lock run, 22.5 CPU-minutes.
      - serious
      - The pump bench joins the sign-off with the row ``pump_sign``, which the fault targets.
-     - *waiting* (pump bench in the sign-off, ``pump_sign`` in ``signoff/pending``).
+     - The ``pump`` bench (``bench/pump_run.py``: bias, detector, pump and filter on
+       transistors, wired as ``analog/pll.sp`` wires them, the reference 20 and 200 ps ahead
+       and behind at vctrl 0.22, 0.35 and 0.48 V) gives ``sign_errors`` 0 of 24 at every corner
+       at -40 and 125 C, with the smallest correction 0.46 fC (20 ps ahead, 0.22 V, ss/-40 C),
+       at about 1 to 1.4 CPU-minutes a point (``signoff sim ... pump``, commit d6b73fc,
+       transistors). The fault ``updn_swapped`` now targets ``pump_sign`` and gave 24 wrong
+       signs of 24 at tt/-40 C. The pulse mismatch of K5 is not measured yet.
    * - K3
      - A release 19 to 29 ps after a clk rise counts a first div cycle of 14 (15 with mc high).
      - serious

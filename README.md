@@ -182,6 +182,13 @@ states, and the logic bench, closed around the model with the parameter files in
 runs 26 cases with `failures = 0` (`make logic`, CI's run of commit 784329d). Yosys maps `pll_ctrl` to 2,948
 cells with 390 flops and no latch (commit 74e8079).
 
+The pump bench of the sign-off (`bench/pump_run.py`) drives the bias, detector, pump and filter,
+wired as `analog/pll.sp` wires them, with the reference 20 and 200 ps ahead of div and behind it
+at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
+capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons, with 0.46 to
+2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps (`signoff sim ... pump`, commit
+d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`.
+
 The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
 in steps of 11.4 to 12.4 % (`make pump`, transistors). Its up/down mismatch is at most 0.78 % at
 tt/25 °C and 1.41 % at ss/125 °C over 0.20 to 0.50 V, but at −40 °C and vctrl 0.20 V it reaches
