@@ -247,10 +247,10 @@ easing a limit.
        in lock). The whole loop stays as ``make loop-settle``.
      - CI's wall time and CPU-minutes, printed by ``.ci/run``. A Verilog-A step bound
        (``bench/step_guard.va``) holds the step at 5 ps (4 ps at ff) around each reference edge
-       and lets it grow between them. CI's run of commit 784329d on a clean clone, alone on the
-       8-core machine, took 1,110 s of wall time and 85.5 CPU-minutes over every process of the
+       and lets it grow between them. CI's run of commit 5283944 on a clean clone, alone on the
+       8-core machine, took 1,021 s of wall time and 92.9 CPU-minutes over every process of the
        test, with the settling run at 4.3 to 5.1 CPU-minutes a corner and the in-lock run at
-       3.4 to 4.9. The 208.5 CPU-minutes of CI's run of commit 63e0ff1 came with up to four
+       3.4 to 4.9 (commit 784329d: 1,110 s and 85.5 CPU-minutes). The 208.5 CPU-minutes of CI's run of commit 63e0ff1 came with up to four
        design runs sharing the machine.
    * - F14
      - The trim range sat about 1.6 times too high.
@@ -432,7 +432,8 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        at -40 and 125 C, with the smallest correction 0.46 fC (20 ps ahead, 0.22 V, ss/-40 C),
        at about 1 to 1.4 CPU-minutes a point (``signoff sim ... pump``, commit d6b73fc,
        transistors). The fault ``updn_swapped`` now targets ``pump_sign`` and gave 24 wrong
-       signs of 24 at tt/-40 C. The pulse mismatch of K5 is not measured yet.
+       signs of 24 at every point, 7.2 CPU-minutes against 12.3 on the in-lock run (CI's runs
+       of commits 5283944 and 784329d). The pulse mismatch of K5 is not measured yet.
    * - K3
      - A release 19 to 29 ps after a clk rise counts a first div cycle of 14 (15 with mc high).
      - serious

@@ -153,26 +153,29 @@ that in with the right sign in every cycle. The settling deck with the pump disa
 3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
 bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. In
 the same CI run each planted fault was caught: `trim_reversed` by `bandwidth` (2.18 to 2.78 MHz at
-tt and ss), `lock_armed_in_standby` by `logic_bench` (7 failures) and `updn_swapped` by
-`inlock_sign` (12 wrong signs of 12 at each corner).
+tt and ss) and `lock_armed_in_standby` by `logic_bench` (7 failures). `updn_swapped` gave 12 wrong
+signs of 12 on `inlock_sign` at each corner there. It now targets the pump bench's `pump_sign`, and
+CI's run of commit 5283944 gave 24 wrong signs of 24 at every corner at −40 and 125 °C.
 
-CI's run of commit 784329d on a clean clone, alone on the 8-core machine, took 1,110 s of wall
-time, and the test's processes used 85.5 CPU-minutes of user and system time. `.ci/run`'s table of
-bench figures is given below. The ring and prescaler rows count ngspice's elapsed analysis time,
-which is close to CPU time on a quiet machine.
+CI's run of commit 5283944 on a clean clone, alone on the 8-core machine, took 1,021 s of wall
+time, and the test's processes used 92.9 CPU-minutes of user and system time (85.5 in 1,110 s for
+commit 784329d, before the pump bench). `.ci/run`'s table of bench figures is given below. The
+ring and prescaler rows count ngspice's elapsed analysis time, which is close to CPU time on a
+quiet machine. Every figure of the rows above repeated in that run.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| ring | 6 | 7.9 |
-| presc | 6 | 9.1 |
-| model | 9 | 14.9 |
-| loop (settling run) | 3 | 13.8 |
-| inlock | 3 | 11.9 |
+| ring | 6 | 8.1 |
+| presc | 6 | 9.0 |
+| pump | 6 | 7.3 |
+| model | 9 | 15.7 |
+| loop (settling run) | 3 | 14.7 |
+| inlock | 3 | 13.2 |
 | logic | 1 | 0.1 |
-| planted fault `trim_reversed` (model) | 9 | 14.2 |
-| planted fault `updn_swapped` (inlock) | 3 | 12.3 |
-| planted fault `lock_armed_in_standby` (logic) | 1 | 0.3 |
-| total | 41 | 84.5 |
+| planted fault `trim_reversed` (model) | 9 | 15.7 |
+| planted fault `updn_swapped` (pump) | 6 | 7.2 |
+| planted fault `lock_armed_in_standby` (logic) | 1 | 0.4 |
+| total | 50 | 91.4 |
 
 The 208.5 CPU-minutes of CI's run of commit 63e0ff1 were measured with up to four design runs
 sharing the machine.
@@ -185,9 +188,9 @@ cells with 390 flops and no latch (commit 74e8079).
 The pump bench of the sign-off (`bench/pump_run.py`) drives the bias, detector, pump and filter,
 wired as `analog/pll.sp` wires them, with the reference 20 and 200 ps ahead of div and behind it
 at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
-capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons, with 0.46 to
-2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps (`signoff sim ... pump`, commit
-d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`.
+capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons (CI's run of
+commit 5283944), with 0.46 to 2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps
+(`signoff sim ... pump`, commit d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`.
 
 The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
 in steps of 11.4 to 12.4 % (`make pump`, transistors). Its up/down mismatch is at most 0.78 % at
