@@ -221,10 +221,9 @@ easing a limit.
      - serious
      - Single-clock fo latches fed from nodes that hold through their phase, or the two-phase
        stage kept with its failing bench recorded.
-     - *waiting* (prescaler work). The in-lock run (transistors, ss, released after edge 9 in a
-       trial run) found a first div cycle of 14 ring cycles when presc_rst fell 36 ps after a
-       clk rise, as the release is not retimed to clk (``presc-first-cycle`` in
-       ``signoff/pending``, ``doc/failures.md`` section 10).
+     - *waiting* (``presc-fo-latches`` in ``signoff/pending``). The short first div cycle that
+       a trial in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after a clk
+       rise, ``doc/failures.md`` section 10) is mended by the retimed release of K3.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious
