@@ -47,7 +47,24 @@ Ccntin  cnt        0  2f
 .ic v(vctrl)={vstart} v(xpll.xlpf.c1t)={vstart}
 .options method=trap rshunt=1e9
 .control
+* pauses every tprogress of simulated time, each noted in progress.txt for the runner
+if tprogress > 0
+  let tnext = tprogress
+  stop when time > $&tnext
+end
 tran $&tmax $&tstop 0 $&tmax
+if tprogress > 0
+  while tnext < tstop
+    let tnow = time[length(time) - 1]
+    echo $&tnow >> progress.txt
+    delete all
+    let tnext = tnext + tprogress
+    if tnext < tstop
+      stop when time > $&tnext
+    end
+    resume
+  end
+end
 let tran_end = time[length(time) - 1]
 let steps    = length(time)
 echo "tran_end = $&tran_end"

@@ -253,14 +253,28 @@ ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)(?!: measure )|erro
                    r"^Too (few|many) parameters for subcircuit", re.M)
 
 
-def ngspice(folder, name, text):
+def ngspice(folder, name, text, tstop=0.0):
+    """Runs a deck. With tstop, a line a minute gives the simulated time the deck has noted in
+    progress.txt (bench/inlock.sp with tprogress set)."""
     deck = folder / f"{name}.sp"
     log  = folder / f"{name}.log"
     deck.write_text(text)
+    progress = folder / "progress.txt"
+    progress.unlink(missing_ok=True)
     start = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        proc = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        shown = start
+        while proc.poll() is None:
+            time.sleep(1)
+            if tstop and time.time() - shown >= 60:
+                shown = time.time()
+                noted = progress.read_text().split() if progress.exists() else []
+                done_s = float(noted[-1]) if noted else 0.0
+                print(f"{name}: {done_s * 1e9:.1f} of {tstop * 1e9:.1f} ns simulated in "
+                      f"{shown - start:.0f} s", flush=True)
+        done = proc
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu   = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text  = log.read_text(errors="replace")
@@ -404,8 +418,9 @@ def main():
     trel  = (rel + 0.5) * TREF
     tstop = trel + (cycles + 0.75) * TREF
 
+    # The whole-loop run notes its simulated time every two reference cycles.
     params = dict(tref=TREF, trel=trel, tstop=tstop, tmax=tmax, vstart=vstart, vlock=fit["vlock"],
-                  band=fit["band"], trim=fit["trim"])
+                  band=fit["band"], trim=fit["trim"], tprogress=2 * TREF if args.mode == "full" else 0)
     osdi = []
     if args.mode == "loop":
         (folder / "core.sp").write_text(pll_core())
@@ -443,7 +458,7 @@ def main():
     # $ROOT names the project in the deck's d_cosim paths
     body += "\n".join(extra) + f"\n.include {logic}\n"
     body += (ROOT / "bench" / deck).read_text().replace("$ROOT", str(ROOT)) + ".end\n"
-    text, wall, run_cpu = ngspice(folder, args.mode, body)
+    text, wall, run_cpu = ngspice(folder, args.mode, body, tstop if args.mode == "full" else 0.0)
     cpu += run_cpu
 
     tend = values(text, "tran_end")
