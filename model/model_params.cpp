@@ -42,7 +42,7 @@ int main(int argc, char **argv)
     std::stringstream text;
     text << in.rdbuf();
     pll::BlockParams p = pll::build_params(text.str(), source, fref, vdd);
-    std::printf("# Written by model_params from the block decks of bench/model.sh.\n%s",
+    std::printf("# Written by model_params from the block decks of bench/characterise.sh.\n%s",
                 p.format().c_str());
   } catch (const std::exception &e) {
     std::fprintf(stderr, "model_params: %s\n", e.what());
