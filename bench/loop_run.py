@@ -286,18 +286,39 @@ def prelude(title, header, netlist, cells, params):
     return "\n".join(lines) + "\n"
 
 
-def fit_ring(folder, header, netlist, cells, vdd, tmax):
-    """Band nearest the spread's centre and a cubic f(vctrl) in it, from a transistor run."""
-    text, wall, cpu = ngspice(folder, "fit", prelude("ring fit for the loop benches", header, netlist, cells,
-                                                     {"band_fixed": -1, "ftarget": FSEL,
-                                                      "tmax_fit": tmax}) +
-                              f".include {ROOT}/bench/loop_fit.sp\n.end\n")
-    if values(text, "fit_failed") != 0:
-        raise RunError(f"the ring fit missed a frequency, see {folder}/fit.log")
-    band   = int(values(text, "fit_band"))
-    points = [tuple(map(float, m)) for m in re.findall(r"(?m)^fit_point\s+(\S+)\s+(\S+)", text)]
-    if len(points) != 7:
-        raise RunError("the ring fit printed the wrong number of points")
+def characterise(folder, header, netlist, cells, vdd, subset):
+    """Block decks at the corner, and a cubic f(vctrl) of the band nearest the spread's centre.
+
+    subset "all" runs every deck of bench/characterise.sh and returns its params.txt for the
+    model, "ring" only the bias deck and the ring decks. The decks drive their blocks from
+    sources, so the run's cell netlist (cells) is not read.
+    """
+    env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+               SIGNOFF_VDD=f"{vdd:.12g}")
+    log    = folder / "characterise.log"
+    start  = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as out:
+        done = subprocess.run(["bash", str(ROOT / "bench/characterise.sh"), str(folder), subset],
+                              cwd=ROOT, env=env, stdout=out, stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu   = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    wall  = time.time() - start
+    if done.returncode != 0:
+        raise RunError(f"the characterisation failed (exit {done.returncode}), see {log}")
+
+    # band nearest the spread's centre in the search at the mid tap, and its curve
+    rows = [line.split() for line in (folder / "measured.txt").read_text().splitlines()]
+    search = [(int(r[1]), float(r[3])) for r in rows if r and r[0] == "ring"]
+    if len(search) != 16:
+        raise RunError(f"the ring search printed {len(search)} bands, see {folder}/ring_search.log")
+    band = min(search, key=lambda s: s[1] / FSEL if s[1] > FSEL else 1 / (s[1] / FSEL))[0]
+    points = [(float(r[2]), float(r[3])) for r in rows if r and r[0] == "curve" and int(r[1]) == band]
+    if len(points) != 5:
+        raise RunError(f"the ring curve printed {len(points)} points of band {band}, see {folder}/ring_curve.log")
+    params = folder / "params.txt" if subset == "all" else None
+    if params is not None and not params.exists():
+        raise RunError(f"{params} is missing")
 
     # least squares cubic in x = vctrl - 0.35, in GHz
     xs = [p[0] - 0.35 for p in points]
@@ -335,7 +356,8 @@ def fit_ring(folder, header, netlist, cells, vdd, tmax):
     figure("kvco_ghz_per_v", kvco / 1e9)
     figure("fit_residual_ppm", resid * 1e6)
     figure("trim_code", trim)
-    return dict(band=band, coef=coef, vlock=vlock, kvco=kvco, trim=trim, fit=fit, cpu=cpu, wall=wall)
+    return dict(band=band, coef=coef, vlock=vlock, kvco=kvco, trim=trim, fit=fit, cpu=cpu, wall=wall,
+                params=params)
 
 
 def loopmeas(args):
@@ -379,7 +401,7 @@ def main():
 
     # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
     tmax = 3e-12 if rspread < 0.9 else 4e-12
-    fit  = fit_ring(folder, header, netlist, cells, vdd, tmax)
+    fit  = characterise(folder, header, netlist, cells, vdd, "all" if args.mode == "loop" else "ring")
     cpu = fit["cpu"]
 
     # ------------------------------------------------------------------------------------------
