@@ -736,3 +736,41 @@ smallest comparison at ss/−40 °C read 0.367 fC in steps of that size (commit 
 transistors). The rise of each node over its window is now taken in ngspice and printed in µV,
 and the same comparison reads 0.456 fC (`signoff sim ... pump --corner ss --at temp=-40` with the
 bench added to a scratch copy of the configuration, commit d6b73fc, transistors).
+
+## 20. One characterisation script
+
+The block decks that `bench/model.sh` wrote by `echo` are now plain decks in `bench/`
+(`char_*.sp`), which `bench/characterise.sh` runs at a corner for the model, loop and in-lock
+benches. The aim was a `measured.txt` unchanged from the old script's. The entries below are
+the failures met on the way.
+
+**Same value, other spelling.** A first copy of the ring search deck with the logic levels
+written as `{vdd}` instead of the script's `0.7` moved the one-period band counts by up to 0.4 %
+at tt/25 °C, and a copy with the same lines in another order moved them by up to 0.1 %. ngspice
+reads a value that numparam substitutes (`7.000000000000000e-01`) one unit in the last place away
+from `0.7`, and the ring, started from its operating point, takes another phase from either
+change. The ring decks therefore read their sources from `ring_segments.inc`, which the script
+writes in its old form into the run folder, at the old place between `Ren` and `Rvc`. The other
+decks write their levels as `{vdd}`. That gave the same figures to the sixth digit in every deck
+but one: the precharge deck's residual at 40 ns reads −0.000196517 V instead of −0.000196516 V
+(tt/25 °C), which leaves `params.txt` unchanged.
+
+**Table vector hidden by a node.** The ring deck's first table named its cal column `cal`. After
+the transient, `cal[k]` read the node voltage of the transient's vector `cal`, so every search
+band averaged vctrl instead of vcal (0.350087 V, the source, against 0.350062 V) while the
+frequencies stayed the same. The table's vectors are now named `seg_...`.
+
+**Labels in ngspice's number format.** The limit and recovery decks now loop over their cycles
+in the control section, so their labels print as ngspice prints numbers (`0.575` for `0.5750`,
+`1.6E-09` for `1.6e-09`). Every field of `measured.txt` is the same number as before.
+
+**In-lock preset further from lock.** The loop benches now fit their cubic to the model's curve
+deck, where the ring drives 3 fF for the prescaler and driver and its controls come from sources
+through 2 kohm, rather than to a run of their own with the kit's inverters on the controls and
+the prescaler and driver as the load. The lock voltage moved from 0.31122 to 0.31406 V at tt and
+from 0.35059 to 0.35345 V at ss, and the in-lock run's ring now starts +1,224 ppm from the lock
+frequency before the release at tt, against −140 ppm with the old fit (`signoff sim
+signoff/kayspreadsynth.toml inlock --corner tt`, commits 04c0de8 and 34646de, transistors). Both
+in-lock rows still met with no error. The settling run's behavioural ring is the fitted curve
+itself, so its start offset stays at −11.03 mV at tt and −10.38 mV at ss (`loop` bench, same
+commits, transistor detector, pump, filter and bias).
