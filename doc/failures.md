@@ -765,9 +765,10 @@ in the control section, so their labels print as ngspice prints numbers (`0.575`
 `1.6E-09` for `1.6e-09`). Every field of `measured.txt` is the same number as before.
 
 **In-lock preset further from lock.** The loop benches now fit their cubic to the model's curve
-deck, where the ring drives 3 fF for the prescaler and driver and its controls come from sources
-through 2 kohm, rather than to a run of their own with the kit's inverters on the controls and
-the prescaler and driver as the load. The lock voltage moved from 0.31122 to 0.31406 V at tt and
+deck rather than to a run of their own. The two differ in the ring's surroundings: in the curve
+deck the buffer drives 3 fF in place of the prescaler and driver, the controls come from sources
+through 2 kohm rather than the kit's inverters, vcal comes from the measured mid tap and vctrl
+through the filter's R. Which of these moves the ring was not separated. The lock voltage moved from 0.31122 to 0.31406 V at tt and
 from 0.35059 to 0.35345 V at ss, and the in-lock run's ring now starts +1,224 ppm from the lock
 frequency before the release at tt, against −140 ppm with the old fit (`signoff sim
 signoff/kayspreadsynth.toml inlock --corner tt`, commits 04c0de8 and 34646de, transistors). Both
