@@ -742,7 +742,10 @@ bench added to a scratch copy of the configuration, commit d6b73fc, transistors)
 The block decks that `bench/model.sh` wrote by `echo` are now plain decks in `bench/`
 (`char_*.sp`), which `bench/characterise.sh` runs at a corner for the model, loop and in-lock
 benches. The aim was a `measured.txt` unchanged from the old script's. The entries below are
-the failures met on the way.
+the failures met on the way. With them repaired, the model bench printed the same figures as
+before at tt/25 °C and ss/125 °C, and `params.txt` differs only in its first comment line
+(`signoff sim signoff/kayspreadsynth.toml model --corner tt --at temp=25` and `--corner ss --at
+temp=125`, commits 04c0de8 and b38473d, model from transistor decks).
 
 **Same value, other spelling.** A first copy of the ring search deck with the logic levels
 written as `{vdd}` instead of the script's `0.7` moved the one-period band counts by up to 0.4 %
@@ -768,10 +771,10 @@ in the control section, so their labels print as ngspice prints numbers (`0.575`
 deck rather than to a run of their own. The two differ in the ring's surroundings: in the curve
 deck the buffer drives 3 fF in place of the prescaler and driver, the controls come from sources
 through 2 kohm rather than the kit's inverters, vcal comes from the measured mid tap and vctrl
-through the filter's R. Which of these moves the ring was not separated. The lock voltage moved from 0.31122 to 0.31406 V at tt and
-from 0.35059 to 0.35345 V at ss, and the in-lock run's ring now starts +1,224 ppm from the lock
-frequency before the release at tt, against −140 ppm with the old fit (`signoff sim
-signoff/kayspreadsynth.toml inlock --corner tt`, commits 04c0de8 and 34646de, transistors). Both
-in-lock rows still met with no error. The settling run's behavioural ring is the fitted curve
-itself, so its start offset stays at −11.03 mV at tt and −10.38 mV at ss (`loop` bench, same
-commits, transistor detector, pump, filter and bias).
+through the filter's R. Which of these moves the ring was not separated. The lock voltage moved
+from 0.31122 to 0.31406 V at tt and from 0.35059 to 0.35345 V at ss, and the in-lock run's ring
+now starts +1,224 ppm from the lock frequency before the release at tt, against −140 ppm with the
+old fit (`signoff sim signoff/kayspreadsynth.toml inlock --corner tt`, commits 04c0de8 and
+34646de, transistors). Both in-lock rows still met with no error. The settling run's behavioural
+ring is the fitted curve itself, so its start offset stays at −11.03 mV at tt and −10.38 mV at ss
+(`loop` bench, same commits, transistor detector, pump, filter and bias).
