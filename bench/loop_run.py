@@ -294,7 +294,7 @@ def characterise(folder, header, netlist, cells, vdd, subset):
     sources, so the run's cell netlist (cells) is not read.
     """
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
-               SIGNOFF_VDD=f"{vdd:.12g}")
+               SIGNOFF_VDD=f"{vdd:.12g}", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     log    = folder / "characterise.log"
     start  = time.time()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
