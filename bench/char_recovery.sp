@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* char_recovery.sp : pump recovery after its enable at one trim code
+* char_recovery.sp : pump recovery after its enable
 * ------------------------------------------------------------------------------------------------
 * bench/characterise.sh runs this deck after the corner's header and cell netlist.
 

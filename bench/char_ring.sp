@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------------------------
-* char_ring.sp : ring frequency over a table of bands and control voltages
+* char_ring.sp : ring frequency over a table of segments
 * ------------------------------------------------------------------------------------------------
 * bench/characterise.sh runs this deck after the corner's header and cell netlist, with the run's
 * segments in ring_segments.inc in the run folder.
