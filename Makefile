@@ -232,15 +232,16 @@ logic: reset-test logic-bench
 # Closed-loop runs
 # ================================================================================================
 
-# Commit of the run's figures, with a note when analog/, bench/ or rtl/ had local changes
-COMMIT_LINE = echo "commit $$(git rev-parse --short HEAD)$$(git status --porcelain -- analog bench rtl \
+# Commit of the run's figures, taken as the run starts, with a note when analog/, bench/ or rtl/
+# had local changes
+COMMIT_NOW = commit="$$(git rev-parse --short HEAD)$$(git status --porcelain -- analog bench rtl \
   | grep -q . && echo ' with local changes')"
 
 # The transistor loop for 40 reference cycles from near lock, in build/full/$(CORNER). Both
 # whole-loop runs print their simulated time once a minute.
 loop: all
-	@set -o pipefail; python3 bench/loop_run.py full --corner $(CORNER) --cycles 40 2>&1 | \
-	  tee build/loop_$(CORNER).log; status=$$?; $(COMMIT_LINE); exit $$status
+	@$(COMMIT_NOW); set -o pipefail; python3 bench/loop_run.py full --corner $(CORNER) --cycles 40 2>&1 | \
+	  tee build/loop_$(CORNER).log; status=$$?; echo "commit $$commit"; exit $$status
 
 # Settling run with the behavioural ring, and ten transistor cycles in lock
 settle: all
@@ -252,5 +253,5 @@ inlock: all
 # The whole loop on transistors settling from 10 mV off lock, 31 to 40 minutes a corner. It runs
 # outside the sign-off, in build/full/$(CORNER).
 loop-settle: all
-	@set -o pipefail; python3 bench/loop_run.py full --corner $(CORNER) 2>&1 | \
-	  tee build/loop_settle_$(CORNER).log; status=$$?; $(COMMIT_LINE); exit $$status
+	@$(COMMIT_NOW); set -o pipefail; python3 bench/loop_run.py full --corner $(CORNER) 2>&1 | \
+	  tee build/loop_settle_$(CORNER).log; status=$$?; echo "commit $$commit"; exit $$status
