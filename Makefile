@@ -13,6 +13,8 @@ COSIM    := build/rtl/pll_ctrl_cosim.so
 LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 GUARD    := build/va/step_guard.osdi
+# a run of more than a minute, with its progress once a minute: $(call WATCH,label,folder)
+WATCH     = rm -rf $(2) && bench/watch.sh $(1) $(2)
 
 .PHONY: all loop settle inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
 
@@ -49,19 +51,24 @@ $(TESTS): tests/loopmeas_test.cpp
 # Design benches whose figures no row of the specification reads. They run from their own
 # configuration, outside the sign-off.
 cal: all
-	signoff sim bench/blocks.toml cal --corner $(CORNER)
+	@$(call WATCH,cal,build/cal/$(CORNER)) signoff sim bench/blocks.toml cal --corner $(CORNER) \
+	  --out build/cal/$(CORNER)
 
 pump: all
-	signoff sim bench/blocks.toml pump --corner $(CORNER)
+	@$(call WATCH,pump,build/pump/$(CORNER)) signoff sim bench/blocks.toml pump --corner $(CORNER) \
+	  --out build/pump/$(CORNER)
 
 bias: all
-	signoff sim bench/blocks.toml bias --corner $(CORNER)
+	@$(call WATCH,bias,build/bias/$(CORNER)) signoff sim bench/blocks.toml bias --corner $(CORNER) \
+	  --out build/bias/$(CORNER)
 
 # every corner at both ends of the temperature range, each point in its own folder
 ring-detail: all
 	@failed=0; for c in tt ss ff; do for t in -40 125; do \
-	  signoff sim bench/blocks.toml ring_detail --corner $$c --at temp=$$t \
-	    --out build/ring_detail/$${c}_$$t > build/ring_detail_$${c}_$$t.log 2>&1 || failed=1; \
+	  rm -rf build/ring_detail/$${c}_$$t; \
+	  bench/watch.sh "ring_detail $$c $$t C" build/ring_detail/$${c}_$$t sh -c \
+	    "signoff sim bench/blocks.toml ring_detail --corner $$c --at temp=$$t \
+	    --out build/ring_detail/$${c}_$$t > build/ring_detail_$${c}_$$t.log 2>&1" || failed=1; \
 	  grep -h -E '^ring_detail|^row' build/ring_detail_$${c}_$$t.log; \
 	done; done; exit $$failed
 
@@ -112,7 +119,7 @@ check: all lint model-test
 	bash tests/characterise_test.sh
 
 signoff: all
-	signoff run $(CONFIG) | tee build/signoff.log
+	@set -o pipefail; bench/watch.sh signoff build/signoff signoff run $(CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -qE '^SIGNOFF (PASS|OPEN)'
 
 pending:
@@ -162,7 +169,8 @@ model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
 
 # the model bench at one corner and every temperature
 model: all
-	signoff sim $(CONFIG) model --corner $(CORNER)
+	@$(call WATCH,model,build/model/$(CORNER)) signoff sim $(CONFIG) model --corner $(CORNER) \
+	  --out build/model/$(CORNER)
 
 $(MODEL_VOBJ)/Vpll_ctrl__ALL.a: $(RTL)
 	@mkdir -p $(MODEL_VOBJ)
@@ -245,10 +253,12 @@ loop: all
 
 # Settling run with the behavioural ring, and ten transistor cycles in lock
 settle: all
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	@$(call WATCH,settle,build/settle/$(CORNER)) signoff sim $(CONFIG) loop --corner $(CORNER) \
+	  --out build/settle/$(CORNER)
 
 inlock: all
-	signoff sim $(CONFIG) inlock --corner $(CORNER)
+	@$(call WATCH,inlock,build/inlock/$(CORNER)) signoff sim $(CONFIG) inlock --corner $(CORNER) \
+	  --out build/inlock/$(CORNER)
 
 # The whole loop on transistors settling from 10 mV off lock, 31 to 40 minutes a corner. It runs
 # outside the sign-off, in build/full/$(CORNER).

@@ -273,7 +273,7 @@ def ngspice(folder, name, text, tstop=0.0):
                 noted = progress.read_text().split() if progress.exists() else []
                 done_s = float(noted[-1]) if noted else 0.0
                 print(f"{name}: {done_s * 1e9:.1f} of {tstop * 1e9:.1f} ns simulated in "
-                      f"{shown - start:.0f} s", flush=True)
+                      f"{shown - start:.0f} s", file=sys.stderr, flush=True)
         done = proc
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu   = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
