@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# pump_run.py : sign of the pump's correction on transistors
+# pump_run.py : sign and pulse charges of the pump on transistors
 # ------------------------------------------------------------------------------------------------
 """Runs the detector, pump, filter and bias of analog/pll.sp at one corner, with the reference
-leading and lagging div, and counts comparisons whose net charge has the wrong sign.
+leading and lagging div, and counts comparisons whose net charge has the wrong sign. A second
+run takes 300 ps up and down pulses at each trim code, once the pump has settled after the trim
+change, and prints their charges and mismatch.
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -16,7 +18,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import ROOT, TREF, RunError, figure, lpf_values, ngspice, pll_core, standalone  # noqa: E402
+from loop_run import ROOT, TREF, RunError, figure, lpf_values, ngspice, pll_core, standalone, step_bound  # noqa: E402
 
 # ================================================================================================
 # Sequence
@@ -144,6 +146,113 @@ def deck(vdd, tap, tmax):
 
 
 # ================================================================================================
+# Pulse charges over trim
+# ================================================================================================
+PULSE_WIDTH   = 300e-12
+PULSE_VCTRL   = 0.35
+SETTLE        = 2                                  # cycles of ref and div together after a trim change
+PULSES        = 3                                  # up pulses, then as many down pulses, at each code
+CODES         = range(8)
+TRIM_LEAD     = 150e-12                            # trim change before the cycle's first edge
+READ_AT       = 0.2                                # filter read this far into each period
+RELEASE_AFTER = 500e-12                            # precharge release after the last precharge edge
+PULSE_HFAR    = 100e-12                            # step bound between the edge windows
+
+
+def pulse_plan():
+    """(code, kind) of each cycle after the release, kind being settle, up or down."""
+    out = []
+    for code in CODES:
+        out += [(code, "settle")] * SETTLE + [(code, "up")] * PULSES + [(code, "down")] * PULSES
+    return out
+
+
+def pulse_edges():
+    """Reference and div rising edges, the precharge's first. The leading edge of cycle k is at
+    (k + 0.5) periods, so the step bound's window after it holds the lagging edge."""
+    ref, div = [], []
+    kinds = ["settle"] * PRECHARGE + [kind for _, kind in pulse_plan()]
+    for k, kind in enumerate(kinds):
+        t = (k + 0.5) * TREF
+        ref.append(t + (PULSE_WIDTH if kind == "down" else 0.0))
+        div.append(t + (PULSE_WIDTH if kind == "up" else 0.0))
+    return ref, div
+
+
+def pulse_reads():
+    """Times at which the filter is read, one before each measured cycle and one after the last."""
+    return [(PRECHARGE + k + READ_AT) * TREF for k in range(len(pulse_plan()) + 1)]
+
+
+def trim_pwl(bit, vdd):
+    """One trim bit, switched TRIM_LEAD before the first cycle of each code."""
+    plan  = pulse_plan()
+    level = CODES[0] >> bit & 1
+    points = [(0.0, level)]
+    for k, (code, _) in enumerate(plan):
+        new = code >> bit & 1
+        if new != level:
+            t = (PRECHARGE + k + 0.5) * TREF - TRIM_LEAD
+            points += [(t - TEDGE / 2, level), (t + TEDGE / 2, new)]
+            level = new
+    words = " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in points)
+    return (f"Vl_trim{bit}  l_trim{bit}  0  PWL({words})\n"
+            f"Rl_trim{bit}  l_trim{bit}  trim{bit}  2k\n"
+            f"Cl_trim{bit}  trim{bit}  0  2f\n")
+
+
+def pulse_deck(vdd, tap, guard, steps, hfar):
+    """Deck of the pulse run: each code settles with ref and div together, then takes up and down
+    pulses, and the filter is read once a cycle."""
+    ref, div = pulse_edges()
+    reads    = pulse_reads()
+    tstop    = reads[-1] + 0.1 * TREF
+    tpchg    = PRECHARGE * TREF
+    vstart   = tap_voltage(tap, vdd)
+    lines    = [(ROOT / "bench/pump_sign.sp").read_text()] + guard + [f".include {steps}"]
+
+    # static controls and trim
+    levels = {"en_bias": 1, "en_cp": 1, "en_pfd": 1, "csel1": 0, "csel0": 0}
+    levels.update({f"vsel{b}": tap >> b & 1 for b in range(7)})
+    lines += [static_level(name, level, vdd) for name, level in levels.items()]
+    lines += [trim_pwl(bit, vdd) for bit in (2, 1, 0)]
+
+    # precharge, released inside the step bound's window after the last precharge edge
+    trel = tpchg - TREF / 2 + RELEASE_AFTER
+    lines += [f"Vl_pchg  l_pchg  0  PWL(0 {vdd:.6g} {trel - TEDGE / 2:.6e} {vdd:.6g} "
+              f"{trel + TEDGE / 2:.6e} 0)",
+              "Rl_pchg  l_pchg  pchg  2k", "Cl_pchg  pchg  0  2f"]
+
+    # ref and div through 200 ohm
+    lines += [f"Vref  ref_src  0  {clock_pwl(ref, vdd, tstop)}", "Rref  ref_src  ref  200",
+              f"Vdiv  div_src  0  {clock_pwl(div, vdd, tstop)}", "Rdiv  div_src  div  200",
+              "Cdivin  div  0  1f"]
+
+    lines += [f".ic v(vctrl)={vstart:.6g} v(xcore.xlpf.c1t)={vstart:.6g}",
+              ".control",
+              f"tran {hfar:.3e} {tstop:.6e} 0 {hfar:.3e}",
+              "let tran_end = time[length(time) - 1]",
+              "echo \"tran_end = $&tran_end\""]
+
+    # filter voltages at each read, cleared first since a failed meas keeps its value
+    probes = [("c1", "v(xcore.xlpf.c1t)"), ("c2", "v(vctrl)")]
+    for i, t in enumerate(reads):
+        for short, probe in probes:
+            name = f"{short}_r{i}"
+            lines += [f"let m_{name} = {SENTINEL:g}",
+                      f"meas tran m_{name} find {probe} at={t:.6e}",
+                      f"echo \"{name} = $&m_{name}\""]
+
+    # each cycle's rises in uV
+    for i in range(len(reads) - 1):
+        for short, _ in probes:
+            lines += [f"let m_rise = (m_{short}_r{i + 1} - m_{short}_r{i}) * 1e6",
+                      f"echo \"{short}_p{i}_uv = $&m_rise\""]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines) + "\n", tstop
+
+
+# ================================================================================================
 # Figures
 # ================================================================================================
 def read_value(text, name, low, high):
@@ -174,6 +283,78 @@ def wrong_signs(results):
         if charge * offset <= 0:
             count += 1
     return count
+
+
+def pulse_table(plan, charges):
+    """Each code's last up charge, last down charge (positive when it lowers vctrl), the charge
+    of its last cycle with ref and div together, how far its last two pulses of a kind disagree
+    (% of the last), and its pulses that moved vctrl the wrong way."""
+    if len(plan) != len(charges):
+        raise RunError(f"{len(charges)} pulse charges for {len(plan)} cycles")
+    table = {}
+    for code in dict.fromkeys(code for code, _ in plan):
+        kinds = {kind: [q for (c, k), q in zip(plan, charges) if c == code and k == kind]
+                 for kind in ("settle", "up", "down")}
+        if min(len(v) for v in kinds.values()) < 1 or min(len(kinds["up"]), len(kinds["down"])) < 2:
+            raise RunError(f"code {code} needs a settling cycle and two pulses of each kind")
+        wrong = sum(q <= 0 for q in kinds["up"]) + sum(q >= 0 for q in kinds["down"])
+        up, down = kinds["up"][-1], -kinds["down"][-1]
+        drift = max(abs(v[-1] - v[-2]) / abs(v[-1]) * 100 for v in (kinds["up"], kinds["down"]))
+        table[code] = {"up": up, "down": down, "zero": kinds["settle"][-1],
+                       "mismatch": mismatch_pct(up, down), "drift": drift, "wrong": wrong}
+    return table
+
+
+def mismatch_pct(up, down):
+    """Up over down, as their difference over their mean."""
+    if not up + down:
+        raise RunError("up and down charges cancel, so they have no mismatch")
+    return (up - down) / ((up + down) / 2) * 100
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    if not values:
+        raise RunError("no value to pick a worst from")
+    return max(values, key=abs)
+
+
+def run_pulses(folder, header, netlist, vdd, c1, c2, tmax):
+    tap          = tap_code(PULSE_VCTRL, vdd)
+    cycles       = PRECHARGE + len(pulse_plan())
+    # Each cycle's step window runs from 200 ps before its leading edge to 450 ps after it, which
+    # holds the trim change, the lagging edge and the reset. The detector's dynamic nodes leave
+    # their operating point in the first few hundred ps, so the step stays fine until the first
+    # edge.
+    guard, steps = step_bound(folder, tmax, PULSE_HFAR, edges=cycles + 1, settled=0,
+                              tstart=TREF / 2)
+    body, tstop  = pulse_deck(vdd, tap, guard, steps, PULSE_HFAR)
+    title        = f"kayspreadsynth pump pulse run, trim codes 0 to 7 at vctrl {PULSE_VCTRL} V\n"
+    text, _, cpu = ngspice(folder, "pump_pulses", title + f".include {header}\n.include {netlist}\n"
+                           f".include {folder}/core.sp\n" + body + ".end\n")
+    tend = read_value(text, "tran_end", 0, 1)
+    if tend < tstop - 1e-3 * TREF:
+        raise RunError(f"the pulse run ended at {tend:.4e} s, before {tstop:.4e} s")
+
+    low, high = -0.1, vdd + 0.1
+    for i in range(len(pulse_reads())):
+        for short in ("c1", "c2"):
+            read_value(text, f"{short}_r{i}", low, high)
+    charges = [net_charge(c1, c2, read_value(text, f"c1_p{i}_uv", -1e6, 1e6) * 1e-6,
+                          read_value(text, f"c2_p{i}_uv", -1e6, 1e6) * 1e-6)
+               for i in range(len(pulse_plan()))]
+
+    table = pulse_table(pulse_plan(), charges)
+    for code, row in table.items():
+        figure(f"pulse_up_fc_code{code}", row["up"] * 1e15)
+        figure(f"pulse_down_fc_code{code}", row["down"] * 1e15)
+        figure(f"pulse_zero_fc_code{code}", row["zero"] * 1e15)
+        figure(f"pulse_mismatch_pct_code{code}", row["mismatch"])
+    figure("pulse_wrong_signs", sum(row["wrong"] for row in table.values()))
+    figure("pulse_settle_pct", max(row["drift"] for row in table.values()))
+    figure("pulse_mismatch_signed_pct", worst([row["mismatch"] for row in table.values()]))
+    figure("pulse_mismatch_pct", abs(worst([row["mismatch"] for row in table.values()])))
+    return cpu
 
 
 def label(vctrl, offset):
@@ -240,6 +421,8 @@ def main():
 
     figure("sign_errors", wrong_signs(results))
     figure("signed_comparisons", len(results))
+
+    cpu += run_pulses(folder, header, netlist, vdd, filt["C1"] * cspread, filt["C2"] * cspread, tmax)
     figure("cpu_s", cpu)
 
 

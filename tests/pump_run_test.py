@@ -76,5 +76,54 @@ for vdd in (0.665, 0.7, 0.735):
         check(f"nearest tap to {v} at {vdd}",
               abs(pump_run.tap_voltage(pump_run.tap_code(v, vdd), vdd) - v) <= step / 2 + 1e-12)
 
+# pulse plan and edges
+plan = pump_run.pulse_plan()
+ref, div = pump_run.pulse_edges()
+k0 = pump_run.PRECHARGE
+check("every code in the plan", sorted({c for c, _ in plan}) == list(range(8)))
+check("settling before pulses", all(plan[i][1] == "settle" for i in range(len(plan))
+                                    if i == 0 or plan[i - 1][0] != plan[i][0]))
+lead = [div[k0 + i] - ref[k0 + i] for i in range(len(plan))]
+check("ref leads by the width on up pulses", all(abs(d - pump_run.PULSE_WIDTH) < 1e-15
+                                                 for d, (_, kind) in zip(lead, plan) if kind == "up"))
+check("div leads by the width on down pulses", all(abs(d + pump_run.PULSE_WIDTH) < 1e-15
+                                                   for d, (_, kind) in zip(lead, plan) if kind == "down"))
+check("ref and div together while settling", all(d == 0 for d, (_, kind) in zip(lead, plan) if kind == "settle"))
+reads = pump_run.pulse_reads()
+check("one read more than cycles", len(reads) == len(plan) + 1)
+check("each cycle's edges between its reads", all(
+    reads[i] < min(ref[k0 + i], div[k0 + i]) and max(ref[k0 + i], div[k0 + i]) + 0.5e-9 < reads[i + 1]
+    for i in range(len(plan))))
+trim = pump_run.trim_pwl(2, 0.7)
+check("trim bit 2 rises once", trim.count(" 0.7") == 1 and trim.startswith("Vl_trim2"))
+
+# pulse table, mismatch and worst
+cycles = [(0, "settle"), (0, "up"), (0, "up"), (0, "down"), (0, "down"),
+          (1, "settle"), (1, "up"), (1, "up"), (1, "down"), (1, "down")]
+charges = [0.1e-15, 11e-15, 12e-15, -10e-15, -10e-15,
+           -0.2e-15, 20e-15, 20e-15, -21e-15, -20e-15]
+table = pump_run.pulse_table(cycles, charges)
+check("up charge is the last up pulse", abs(table[0]["up"] - 12e-15) < 1e-21)
+check("down charge is positive", abs(table[0]["down"] - 10e-15) < 1e-21)
+check("zero charge kept", abs(table[1]["zero"] + 0.2e-15) < 1e-21)
+check("mismatch of code 0", abs(table[0]["mismatch"] - 2 / 11 * 100) < 1e-9)
+check("mismatch of code 1", abs(table[1]["mismatch"]) < 1e-9)
+check("drift of code 0", abs(table[0]["drift"] - 1 / 12 * 100) < 1e-9)
+check("drift of code 1", abs(table[1]["drift"] - 1 / 20 * 100) < 1e-9)
+check("mismatch sign", pump_run.mismatch_pct(9, 11) < 0 < pump_run.mismatch_pct(11, 9))
+check("mismatch over the mean", abs(pump_run.mismatch_pct(3, 1) - 100) < 1e-12)
+check("worst keeps its sign", pump_run.worst([1.0, -3.0, 2.0]) == -3.0)
+check("worst in reverse", pump_run.worst([2.0, -3.0, 1.0]) == -3.0)
+check("worst positive", pump_run.worst([-1.0, 3.0]) == 3.0 and pump_run.worst([3.0, -1.0]) == 3.0)
+check("no worst of nothing", raises(pump_run.worst, []))
+check("short charge list refused", raises(pump_run.pulse_table, cycles, charges[:-1]))
+check("no wrong pulse", all(row["wrong"] == 0 for row in table.values()))
+flipped = pump_run.pulse_table(cycles, charges[:1] + [-11e-15] + charges[2:8] + [0.0] + charges[9:])
+check("wrong pulses counted", flipped[0]["wrong"] == 1 and flipped[1]["wrong"] == 1)
+swapped = pump_run.pulse_table(cycles, [-q for q in charges])
+check("every pulse wrong when swapped", all(row["wrong"] == 4 for row in swapped.values()))
+check("cancelling charges refused", raises(pump_run.mismatch_pct, 10e-15, -10e-15))
+check("single pulse refused", raises(pump_run.pulse_table, cycles[:4], charges[:4]))
+
 print(f"pump_run_test failures = {failures}")
 sys.exit(1 if failures else 0)
