@@ -148,15 +148,16 @@ def deck(vdd, tap, tmax):
 # ================================================================================================
 # Pulse charges over trim
 # ================================================================================================
-PULSE_WIDTH   = 300e-12
-PULSE_VCTRL   = 0.35
-SETTLE        = 2                                  # cycles of ref and div together after a trim change
-PULSES        = 3                                  # up pulses, then as many down pulses, at each code
-CODES         = range(8)
-TRIM_LEAD     = 150e-12                            # trim change before the cycle's first edge
-READ_AT       = 0.2                                # filter read this far into each period
-RELEASE_AFTER = 500e-12                            # precharge release after the last precharge edge
-PULSE_HFAR    = 100e-12                            # step bound between the edge windows
+PULSE_WIDTH     = 300e-12
+PULSE_PRECHARGE = 6                                # reference cycles with pchg high before code 0
+PULSE_VCTRL     = 0.35
+SETTLE          = 2                                # cycles of ref and div together after a trim change
+PULSES          = 3                                # up pulses, then as many down pulses, at each code
+CODES           = range(8)
+TRIM_LEAD       = 150e-12                          # trim change before the cycle's first edge
+READ_AT         = 0.2                              # filter read this far into each period
+RELEASE_AFTER   = 500e-12                          # precharge release after the last precharge edge
+PULSE_HFAR      = 100e-12                          # step bound between the edge windows
 
 
 def pulse_plan():
@@ -171,7 +172,7 @@ def pulse_edges():
     """Reference and div rising edges, the precharge's first. The leading edge of cycle k is at
     (k + 0.5) periods, so the step bound's window after it holds the lagging edge."""
     ref, div = [], []
-    kinds = ["settle"] * PRECHARGE + [kind for _, kind in pulse_plan()]
+    kinds = ["settle"] * PULSE_PRECHARGE + [kind for _, kind in pulse_plan()]
     for k, kind in enumerate(kinds):
         t = (k + 0.5) * TREF
         ref.append(t + (PULSE_WIDTH if kind == "down" else 0.0))
@@ -181,7 +182,7 @@ def pulse_edges():
 
 def pulse_reads():
     """Times at which the filter is read, one before each measured cycle and one after the last."""
-    return [(PRECHARGE + k + READ_AT) * TREF for k in range(len(pulse_plan()) + 1)]
+    return [(PULSE_PRECHARGE + k + READ_AT) * TREF for k in range(len(pulse_plan()) + 1)]
 
 
 def trim_pwl(bit, vdd):
@@ -192,7 +193,7 @@ def trim_pwl(bit, vdd):
     for k, (code, _) in enumerate(plan):
         new = code >> bit & 1
         if new != level:
-            t = (PRECHARGE + k + 0.5) * TREF - TRIM_LEAD
+            t = (PULSE_PRECHARGE + k + 0.5) * TREF - TRIM_LEAD
             points += [(t - TEDGE / 2, level), (t + TEDGE / 2, new)]
             level = new
     words = " ".join(f"{t:.6e} {v * vdd:.6g}" for t, v in points)
@@ -207,7 +208,7 @@ def pulse_deck(vdd, tap, guard, steps, hfar):
     ref, div = pulse_edges()
     reads    = pulse_reads()
     tstop    = reads[-1] + 0.1 * TREF
-    tpchg    = PRECHARGE * TREF
+    tpchg    = PULSE_PRECHARGE * TREF
     vstart   = tap_voltage(tap, vdd)
     lines    = [(ROOT / "bench/pump_sign.sp").read_text()] + guard + [f".include {steps}"]
 
@@ -321,7 +322,7 @@ def worst(values):
 
 def run_pulses(folder, header, netlist, vdd, c1, c2, tmax):
     tap          = tap_code(PULSE_VCTRL, vdd)
-    cycles       = PRECHARGE + len(pulse_plan())
+    cycles       = PULSE_PRECHARGE + len(pulse_plan())
     # Each cycle's step window runs from 200 ps before its leading edge to 450 ps after it, which
     # holds the trim change, the lagging edge and the reset. The detector's dynamic nodes leave
     # their operating point in the first few hundred ps, so the step stays fine until the first

@@ -79,7 +79,7 @@ for vdd in (0.665, 0.7, 0.735):
 # pulse plan and edges
 plan = pump_run.pulse_plan()
 ref, div = pump_run.pulse_edges()
-k0 = pump_run.PRECHARGE
+k0 = pump_run.PULSE_PRECHARGE
 check("every code in the plan", sorted({c for c, _ in plan}) == list(range(8)))
 check("settling before pulses", all(plan[i][1] == "settle" for i in range(len(plan))
                                     if i == 0 or plan[i - 1][0] != plan[i][0]))
