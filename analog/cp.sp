@@ -68,21 +68,52 @@ Ndnb    nb      gb      vss     vss     nmos_lvt    nfin=17    l=240n $ 84/75 = 
 Ndnc    nb      gc      vss     vss     nmos_lvt    nfin=2     l=240n $ 94/84 = 1.119 step
 
 * ==========================================================================================
-* Replica amplifier
+* Replica branch and amplifier
 * ==========================================================================================
-* The pair compares idle with vctrl and sets the up source through the diode on vbp, so idle
-* sits within a few mV of vctrl and the up current equals the down current at vctrl. The diode
-* load keeps vbp fast, so the loop starts in a few ns after en rises.
-* Its loop runs through the up source rather than a follower on idle, because the up and down
-* currents then match by Kirchhoff's law at idle, whatever the sources' output resistance.
-Npra    xa      idle    ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
+* The replica copies the up source and the down sink, each through a switch held on as the
+* pulse closes the real one. The amplifier sets vbp so that rep sits at vctrl, where the two
+* copies then carry equal currents. No pulse reaches the replica, so vbp holds still through a
+* pulse. A loop closed through idle instead lifted the up current by up to 15 % within a 300 ps
+* pulse and, over a train of pulses, balanced the charge at idle rather than the currents.
+Nrup    nar     vbp     vdd     vdd     pmos_slvt   nfin=268   l=80n  $ same as the up source, so it carries the pulse current
+Nrsu    nar     vss     rep     vdd     pmos_slvt   nfin=32    $ same as the closed up switch
+Nrsd    rep     vdd     nbr     vss     nmos_slvt   nfin=48    $ same as the closed down switch
+Nrdn0   nbr     ibias   vss     vss     nmos_lvt    nfin=67    l=240n $ same as the down sink
+Nrdna   nbr     ga      vss     vss     nmos_lvt    nfin=8     l=240n $ same as the down sink
+Nrdnb   nbr     gb      vss     vss     nmos_lvt    nfin=17    l=240n $ same as the down sink
+Nrdnc   nbr     gc      vss     vss     nmos_lvt    nfin=2     l=240n $ same as the down sink
+Npra    xa      rep     ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
 Nprb    vbp     vctrl   ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
 Npla    xa      xa      vdd     vdd     pmos_slvt   nfin=32    l=80n  $ matches the vbp diode
-Nplb    vbp     vbp     vdd     vdd     pmos_slvt   nfin=32    l=80n  $ up source is 8.375 of it
+Nplb    vbp     vbp     vdd     vdd     pmos_slvt   nfin=32    l=80n  $ each up source is 8.375 of it
 * The tail follows the down sink's trim segments at a quarter of its size.
 Ntl0    ns      ibias   vss     vss     nmos_lvt    nfin=16    l=240n $ twice the vbp diode current
 Ntla    ns      ga      vss     vss     nmos_lvt    nfin=2     l=240n $ tracks trim bit 0
 Ntlb    ns      gb      vss     vss     nmos_lvt    nfin=4     l=240n $ tracks trim bit 1
+* rep capacitor
+* It is the amplifier loop's dominant pole, the value idle carried before.
+Crep    rep     vss     {2p*cspread}
+
+* ==========================================================================================
+* Idle follower
+* ==========================================================================================
+* A unity-gain amplifier holds idle at vctrl, so the switches move little charge as they
+* steer. It returns the charge that a pulse takes from idle.
+Nfa     fx      vctrl   fs      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom at vctrl 0.2 V
+Nfb     idle    idle    fs      vss     nmos_slvt   nfin=64    $ matches the vctrl input
+Nfla    fx      fx      vdd     vdd     pmos_slvt   nfin=16    l=80n  $ mirror load, saturated up to idle 0.5 V
+Nflb    idle    fx      vdd     vdd     pmos_slvt   nfin=16    l=80n  $ matches the mirror diode
+Nft     fs      ibias   vss     vss     nmos_lvt    nfin=64    l=240n $ about 50 uA, so idle sits within about 10 mV through a pulse train
+Cidle   idle    vss     {2p*cspread}
+
+* ==========================================================================================
+* Disabled state
+* ==========================================================================================
+* While en is low idle and rep are tied to vctrl, so neither has to slew back after the enable.
+Nhin    idle    enb     vctrl   vss     nmos_lvt    nfin=2     $ off leakage small against the follower
+Nhip    idle    en      vctrl   vdd     pmos_lvt    nfin=2     $ off leakage small against the follower
+Nhrn    rep     enb     vctrl   vss     nmos_lvt    nfin=2     $ off leakage small against the replica
+Nhrp    rep     en      vctrl   vdd     pmos_lvt    nfin=2     $ off leakage small against the replica
 
 * ==========================================================================================
 * Up source and steering
@@ -95,9 +126,6 @@ Nsu1    na      upb     vctrl   vdd     pmos_slvt   nfin=32    $ 25 mV drop at v
 Nsu2    na      up      idle    vdd     pmos_slvt   nfin=32    $ matches the vctrl switch
 Nsd1    vctrl   dn      nb      vss     nmos_slvt   nfin=48    $ small drop at vctrl 0.2 V keeps the sink saturated
 Nsd2    idle    dnb     nb      vss     nmos_slvt   nfin=48    $ matches the vctrl switch
-* idle capacitor
-* It is the amplifier loop's dominant pole and holds idle through one-sided pulses.
-Cidle   idle    vss     {2p*cspread}
 
 * wire loads
 Cvbp    vbp     vss     {cwire}
@@ -117,4 +145,9 @@ Cnb     nb      vss     {cwire}
 Cxa     xa      vss     {cwire}
 Cns     ns      vss     {cwire}
 Cidlew  idle    vss     {cwire}
+Crepw   rep     vss     {cwire}
+Cnar    nar     vss     {cwire}
+Cnbr    nbr     vss     {cwire}
+Cfx     fx      vss     {cwire}
+Cfs     fs      vss     {cwire}
 .ends cp
