@@ -31,6 +31,7 @@ IGNORED   = 2                                      # first cycles after each cha
 TRIM      = 4
 TEDGE     = 25e-12
 SENTINEL  = 1e9
+SIGN_HFAR = 100e-12                                # step bound between the edge windows
 
 
 def tap_code(vctrl, vdd):
@@ -95,12 +96,12 @@ def static_level(name, level, vdd):
             f"Cl_{name}  {name}  0  2f\n")
 
 
-def deck(vdd, tap, tmax):
+def deck(vdd, tap, guard, steps, hfar):
     ref, div = edge_times()
     tstop    = (PRECHARGE + len(comparisons()) + 0.5) * TREF
     tpchg    = PRECHARGE * TREF
     vstart   = tap_voltage(tap, vdd)
-    lines    = [(ROOT / "bench/pump_sign.sp").read_text()]
+    lines    = [(ROOT / "bench/pump_sign.sp").read_text()] + guard + [f".include {steps}"]
 
     # static controls
     levels = {"en_bias": 1, "en_cp": 1, "en_pfd": 1, "csel1": 0, "csel0": 0,
@@ -121,7 +122,7 @@ def deck(vdd, tap, tmax):
     # start from the tap and step
     lines += [f".ic v(vctrl)={vstart:.6g} v(xcore.xlpf.c1t)={vstart:.6g}",
               ".control",
-              f"tran {tmax:.3e} {tstop:.6e} 0 {tmax:.3e}",
+              f"tran {hfar:.3e} {tstop:.6e} 0 {hfar:.3e}",
               "let tran_end = time[length(time) - 1]",
               "echo \"tran_end = $&tran_end\""]
 
@@ -365,7 +366,11 @@ def label(vctrl, offset):
 
 def run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl):
     tap          = tap_code(vctrl, vdd)
-    body, tstop  = deck(vdd, tap, tmax)
+    # The step is fine through the precharge and its release, then in a window from 250 ps
+    # before each reference edge to 800 ps after it, which holds div 200 ps either side.
+    guard, steps = step_bound(folder, tmax, SIGN_HFAR, edges=len(edge_times()[0]) + 1,
+                              settled=len(edge_times()[0]) + 1, tstart=PRECHARGE * TREF + 100e-12)
+    body, tstop  = deck(vdd, tap, guard, steps, SIGN_HFAR)
     name         = f"pump_v{round(vctrl * 100):03d}"
     title        = f"kayspreadsynth pump sign run, vctrl {vctrl} V\n"
     text, _, cpu = ngspice(folder, name, title + f".include {header}\n.include {netlist}\n"
