@@ -736,3 +736,75 @@ smallest comparison at ss/−40 °C read 0.367 fC in steps of that size (commit 
 transistors). The rise of each node over its window is now taken in ngspice and printed in µV,
 and the same comparison reads 0.456 fC (`signoff sim ... pump --corner ss --at temp=-40` with the
 bench added to a scratch copy of the configuration, commit d6b73fc, transistors).
+
+## 20. Pump pulse mismatch
+
+**Pulse charges 6 to 17 % apart.** The pump bench's pulse run gives each trim code two reference
+cycles with ref and div together after its trim change, then two 300 ps up pulses and two 300 ps
+down pulses one reference period apart, at vctrl 0.35 V, and reads each pulse's charge from C1 and
+C2. With the pump of commit 04c0de8, up exceeded down at every code and point, by 5.6 to 9.6 % at
+tt, 4.5 to 17.3 % at ss and 6.2 to 12.4 % at ff, and successive pulses of one kind still differed by
+up to 8.9 % (`signoff sim signoff/kayspreadsynth.toml pump --corner C --at temp=T`, commit cfcf063,
+transistors). The DC currents of the same pump differ by only 0.32 to 0.43 % at tt/−40 °C and 0.36
+to 0.86 % at tt/125 °C at vctrl 0.35 V (`signoff sim bench/blocks.toml pump --corner tt`, pump of
+commit 04c0de8, transistors). The model bench's pump deck, whose fit takes each pulse's width, read
+up over down by 3.7 to 8.1 % at tt/25 °C and 9.6 to 18.6 % at ff/−40 °C (`signoff sim ... model`,
+commit cfcf063, transistors).
+
+**Cause.** The replica amplifier set the up source from idle, and a pulse moves idle. During an up
+pulse the up source leaves idle while the down sink keeps drawing from it, so idle falls by I·t/C,
+about 15 mV at code 7 at tt (80 µA for 350 ps on 2 pF). The amplifier loop's time constant is about
+1.5 ns, so it answers within the pulse. In a copy of the pulse deck with a 0 V meter in the up
+source's drain (tt/25 °C, code 7, pump of commit 04c0de8, transistors, not kept), vbp fell by 7 mV
+and the up current rose from 82 to 96 µA by the end of an up pulse. A down pulse lifts idle and
+lowers the up current, but the up source then feeds idle, not vctrl. Over a train of up pulses the
+loop also keeps idle's charge in balance, so the up current settles near I_dn·T/(T − W), 12 % high
+for W = 360 ps. The largest errors came at ff/−40 °C, where the loop is fastest. At ss/−40 °C code 0
+read 17.3 % because the pump had not settled 27 ns after its operating point, which a slow idle loop
+also explains. The deck is not the main cause: with each code given 6.7 ns after its trim change,
+the pulse run reads the same mismatch as the model's deck or more.
+
+**Fix.** The amplifier now holds a replica branch at vctrl instead of idle. The replica is a full
+copy of the up source and the down sink, each through a switch held on, so no pulse reaches it and
+vbp holds still through a pulse. A unity-gain follower of about 50 µA holds idle at vctrl and
+returns the charge that a pulse takes from it. While the pump is disabled both idle and the replica
+are tied to vctrl. The pulse mismatch is now 1.4 to 1.8 % at every point, successive pulses agree
+within 1.0 %, and `sign_errors` stays 0 (table below, transistors). The model bench gives 3.78 MHz
+and 63.2° at tt/25 °C and 4.31 MHz and 59.9° at ff/−40 °C, against 4.16 MHz and 63.3° and 4.56 MHz
+and 60.5° before, because the up current no longer runs high. Cold lock and relock moved by at most
+7 ns (`signoff sim ... model`, commit 3e4811e against cfcf063, model). In DC the currents at vctrl
+0.35 V now differ by 0.05 to 0.23 % at tt/−40 °C, against 0.32 to 0.43 % before, and the loop copy's
+static phase offset falls from −13.7 to 1.4 ps. The detector, pump and filter draw 0.126 mW against
+0.060 mW, within the pump's 0.2 mW budget. The worst DC mismatch over the window stays 3.2 % at
+0.20 V and code 7, as before (`signoff sim bench/blocks.toml pump --corner tt --at temp=-40`, commit
+263c3be against the pump of 04c0de8, transistors). The in-lock run at tt counts no wrong cycle or
+sign and draws 2.81 mW, against 2.73 mW in CI's run of 784329d (`signoff sim ... inlock --corner
+tt`, commit 263c3be, transistors).
+
+The table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim ...
+pump`, commits cfcf063 and 263c3be, transistors).
+
+| point     | before, % (code) | after, % (code) | after, successive pulses, % |
+|-----------|------------------|-----------------|-----------------------------|
+| tt/−40 °C | +9.61 (7)        | +1.68 (7)       | 0.56                        |
+| tt/125 °C | +8.20 (6)        | +1.73 (6)       | 0.62                        |
+| ss/−40 °C | +17.31 (0)       | +1.45 (7)       | 0.86                        |
+| ss/125 °C | +7.53 (6)        | +1.81 (6)       | 1.02                        |
+| ff/−40 °C | +12.37 (7)       | +1.54 (7)       | 1.03                        |
+| ff/125 °C | +8.87 (7)        | +1.43 (2)       | 0.73                        |
+
+**Model deck after the fix.** With the new pump the model's pump deck reads −1.7 to +1.8 % at
+tt/25 °C but +1.9 to +4.5 % at ff/−40 °C, largest at codes 4 and 5, where the pulse run reads at
+most 1.54 % (commit 3e4811e, transistors). The deck gives each code 3.2 ns from its trim change, and
+its first pulse comes 0.8 ns after the change, before the replica has settled from the largest trim
+steps. The deck should give each code at least two reference periods with ref and div together after
+its trim change, and code 0 as long after the pump's enable. Its cycles should last one reference
+period, as in the loop, with each pulse's charge integrated over its whole period and the currents
+fitted from the last of two pulses of each kind. The detector's down pulses there are 7 to 9 ps
+wider than its up pulses, so the fit must keep the measured widths.
+
+**Bench cost.** The pulse run adds 21 to 27 CPU-s a point, and the pump's 16 new devices slowed
+every run by about a tenth. The sign runs now bound the step as the pulse run does, fine from 250 ps
+before each edge to 800 ps after it and 100 ps elsewhere. Their charges moved by at most 0.015 fC at
+the six points, and a point now costs 60 to 74 CPU-s, against 80 to 117 before (commits 263c3be and
+cfcf063, on a machine with other runs beside it).
