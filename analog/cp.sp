@@ -72,8 +72,8 @@ Ndnc    nb      gc      vss     vss     nmos_lvt    nfin=2     l=240n $ 94/84 = 
 * ==========================================================================================
 * The replica copies the up source and the down sink, each through a switch held on as the
 * pulse closes the real one. The amplifier sets vbp so that rep sits at vctrl, where the two
-* copies then carry equal currents. No pulse reaches the replica, so vbp holds still through a
-* pulse. A loop closed through idle instead lifted the up current by up to 15 % within a 300 ps
+* copies then carry equal currents. No pulse reaches the replica, so vbp does not follow idle
+* through a pulse. A loop closed through idle lifted the up current by about 15 % within a 300 ps
 * pulse and, over a train of pulses, balanced the charge at idle rather than the currents.
 Nrup    nar     vbp     vdd     vdd     pmos_slvt   nfin=268   l=80n  $ same as the up source, so it carries the pulse current
 Nrsu    nar     vss     rep     vdd     pmos_slvt   nfin=32    $ same as the closed up switch
@@ -103,7 +103,7 @@ Nfa     fx      vctrl   fs      vss     nmos_slvt   nfin=64    $ low vgs leaves 
 Nfb     idle    idle    fs      vss     nmos_slvt   nfin=64    $ matches the vctrl input
 Nfla    fx      fx      vdd     vdd     pmos_slvt   nfin=16    l=80n  $ mirror load, saturated up to idle 0.5 V
 Nflb    idle    fx      vdd     vdd     pmos_slvt   nfin=16    l=80n  $ matches the mirror diode
-Nft     fs      ibias   vss     vss     nmos_lvt    nfin=64    l=240n $ about 50 uA, so idle sits within about 10 mV through a pulse train
+Nft     fs      ibias   vss     vss     nmos_lvt    nfin=64    l=240n $ about 50 uA, so idle is back within 5 mV by the next pulse
 Cidle   idle    vss     {2p*cspread}
 
 * ==========================================================================================

@@ -766,23 +766,21 @@ the pulse run reads the same mismatch as the model's deck or more.
 
 **Fix.** The amplifier now holds a replica branch at vctrl instead of idle. The replica is a full
 copy of the up source and the down sink, each through a switch held on, so no pulse reaches it and
-vbp holds still through a pulse. A unity-gain follower of about 50 µA holds idle at vctrl and
-returns the charge that a pulse takes from it. While the pump is disabled both idle and the replica
-are tied to vctrl. The pulse mismatch is now 1.4 to 1.8 % at every point, successive pulses agree
-within 1.0 %, and `sign_errors` stays 0 (table below, transistors). The model bench gives 3.78 MHz
-and 63.2° at tt/25 °C and 4.31 MHz and 59.9° at ff/−40 °C, against 4.16 MHz and 63.3° and 4.56 MHz
-and 60.5° before, because the up current no longer runs high. Cold lock and relock moved by at most
-7 ns (`signoff sim ... model`, commit 3e4811e against cfcf063, model). In DC the currents at vctrl
-0.35 V now differ by 0.05 to 0.23 % at tt/−40 °C, against 0.32 to 0.43 % before, and the loop copy's
-static phase offset falls from −13.7 to 1.4 ps. The detector, pump and filter draw 0.126 mW against
-0.060 mW, within the pump's 0.2 mW budget. The worst DC mismatch over the window stays 3.2 % at
-0.20 V and code 7, as before (`signoff sim bench/blocks.toml pump --corner tt --at temp=-40`, commit
-263c3be against the pump of 04c0de8, transistors). The in-lock run at tt counts no wrong cycle or
-sign and draws 2.81 mW, against 2.73 mW in CI's run of 784329d (`signoff sim ... inlock --corner
-tt`, commit 263c3be, transistors).
+vbp no longer follows idle through a pulse. A unity-gain follower of about 50 µA holds idle at vctrl
+and returns the charge that a pulse takes from it. While the pump is disabled both idle and the
+replica are tied to vctrl. The pulse mismatch is now 1.4 to 1.8 % at every point, successive pulses
+agree within 1.0 %, and `sign_errors` stays 0 (first table below, transistors). The model bench's
+figures moved as the second table below gives, because the up current no longer runs high, and every
+model row there is still met. In DC the currents at vctrl 0.35 V now differ by 0.05 to 0.23 % at
+tt/−40 °C, against 0.32 to 0.43 % before, and the loop copy's static phase offset falls from −13.7
+to 1.4 ps. The detector, pump and filter draw 0.126 mW against 0.060 mW, within the pump's 0.2 mW
+budget. The worst DC mismatch over the window stays 3.2 % at 0.20 V and code 7, as before (`signoff
+sim bench/blocks.toml pump --corner tt --at temp=-40`, commit 263c3be against the pump of 04c0de8,
+transistors). The in-lock run at tt counts no wrong cycle or sign and draws 2.81 mW, against 2.73 mW
+in CI's run of 784329d (`signoff sim ... inlock --corner tt`, commit 263c3be, transistors).
 
-The table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim ...
-pump`, commits cfcf063 and 263c3be, transistors).
+The first table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim
+... pump`, commits cfcf063 and 263c3be, transistors).
 
 | point     | before, % (code) | after, % (code) | after, successive pulses, % |
 |-----------|------------------|-----------------|-----------------------------|
@@ -792,6 +790,16 @@ pump`, commits cfcf063 and 263c3be, transistors).
 | ss/125 °C | +7.53 (6)        | +1.81 (6)       | 1.02                        |
 | ff/−40 °C | +12.37 (7)       | +1.54 (7)       | 1.03                        |
 | ff/125 °C | +8.87 (7)        | +1.43 (2)       | 0.73                        |
+
+The second table lists the model bench's figures before and after the fix (`signoff sim ... model`,
+commit cfcf063 before, commit 3e4811e after, and commit a475708 with the same pump and model at
+ss/125 °C, model).
+
+| point      | bandwidth, MHz | phase margin, ° | cold lock, µs  | relock, µs     |
+|------------|----------------|-----------------|----------------|----------------|
+| tt/25 °C   | 4.159 → 3.780  | 63.32 → 63.24   | 1.707 → 1.707  | 0.683 → 0.683  |
+| ss/125 °C  | 4.542 → 4.364  | 62.97 → 63.20   | 1.900 → 1.900  | 0.933 → 0.933  |
+| ff/−40 °C  | 4.560 → 4.307  | 60.49 → 59.93   | 1.590 → 1.597  | 0.574 → 0.581  |
 
 **Model deck after the fix.** With the new pump the model's pump deck reads −1.7 to +1.8 % at
 tt/25 °C but +1.9 to +4.5 % at ff/−40 °C, largest at codes 4 and 5, where the pulse run reads at
