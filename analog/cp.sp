@@ -72,9 +72,10 @@ Ndnc    nb      gc      vss     vss     nmos_lvt    nfin=2     l=240n $ 94/84 = 
 * ==========================================================================================
 * The replica copies the up source and the down sink, each through a switch held on as the
 * pulse closes the real one. The amplifier sets vbp so that rep sits at vctrl, where the two
-* copies then carry equal currents. No pulse reaches the replica, so vbp does not follow idle
-* through a pulse. A loop closed through idle lifted the up current by up to a fifth within a 300 ps
-* pulse and, over a train of pulses, balanced the charge at idle rather than the currents.
+* copies then carry equal currents. No pulse reaches the replica, so vbp does not follow
+* idle through a pulse. A loop closed through idle lifted the up current by up to a fifth
+* within a 300 ps pulse and, over a train of pulses, balanced the charge at idle rather than
+* the currents.
 Nrup    nar     vbp     vdd     vdd     pmos_slvt   nfin=268   l=80n  $ same as the up source, so it carries the pulse current
 Nrsu    nar     vss     rep     vdd     pmos_slvt   nfin=32    $ same as the closed up switch
 Nrsd    rep     vdd     nbr     vss     nmos_slvt   nfin=48    $ same as the closed down switch
