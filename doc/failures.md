@@ -772,15 +772,15 @@ replica are tied to vctrl. The pulse mismatch is now 1.4 to 1.8 % at every point
 agree within 1.0 %, and `sign_errors` stays 0 (first table below, transistors). The model bench's
 figures moved as the second table below gives, because the up current no longer runs high, and every
 model row there is still met. The up current now comes within 5 % of its settled value 3.2 to 6.4 ns
-after the enable at codes 0 and 7, against 6.4 to 44.8 ns before, because the replica starts at
-vctrl and no longer waits for idle (the model bench's recovery decks, pairs 3.2 ns apart, at the
-same three points). In DC the currents at vctrl 0.35 V now differ by 0.05 to 0.23 % at tt/−40 °C,
-against 0.32 to 0.43 % before, and the loop copy's static phase offset falls from −13.7 to 1.4 ps.
-The detector, pump and filter draw 0.126 mW against 0.060 mW, within the pump's 0.2 mW budget. The
-worst DC mismatch over the window stays 3.2 % at 0.20 V and code 7, as before (`signoff sim
-bench/blocks.toml pump --corner tt --at temp=-40`, commit 263c3be against the pump of 04c0de8,
-transistors). The in-lock run at tt counts no wrong cycle or sign and draws 2.81 mW, against 2.73 mW
-in CI's run of 784329d (`signoff sim ... inlock --corner tt`, commit 263c3be, transistors).
+after the enable at codes 0 and 7, against 6.4 to 44.8 ns before, with the replica tied to vctrl
+while the pump is off (the model bench's recovery decks, pairs 3.2 ns apart, at the same three
+points). In DC the currents at vctrl 0.35 V now differ by 0.05 to 0.23 % at tt/−40 °C, against 0.32
+to 0.43 % before, and the loop copy's static phase offset falls from −13.7 to 1.4 ps. The detector,
+pump and filter draw 0.126 mW against 0.060 mW, within the pump's 0.2 mW budget. The worst DC
+mismatch over the window stays 3.2 % at 0.20 V and code 7, as before (`signoff sim bench/blocks.toml
+pump --corner tt --at temp=-40`, commit 263c3be against the pump of 04c0de8, transistors). The
+in-lock run at tt counts no wrong cycle or sign and draws 2.81 mW, against 2.73 mW in CI's run of
+784329d (`signoff sim ... inlock --corner tt`, commit 263c3be, transistors).
 
 The first table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim
 ... pump`, commits cfcf063 and 263c3be, transistors).
