@@ -299,6 +299,8 @@ def pulse_table(plan, charges):
                  for kind in ("settle", "up", "down")}
         if min(len(v) for v in kinds.values()) < 1 or min(len(kinds["up"]), len(kinds["down"])) < 2:
             raise RunError(f"code {code} needs a settling cycle and two pulses of each kind")
+        if kinds["up"][-1] == 0 or kinds["down"][-1] == 0:
+            raise RunError(f"code {code} has a last pulse with no charge")
         wrong = sum(q <= 0 for q in kinds["up"]) + sum(q >= 0 for q in kinds["down"])
         up, down = kinds["up"][-1], -kinds["down"][-1]
         drift = max(abs(v[-1] - v[-2]) / abs(v[-1]) * 100 for v in (kinds["up"], kinds["down"]))

@@ -124,6 +124,7 @@ swapped = pump_run.pulse_table(cycles, [-q for q in charges])
 check("every pulse wrong when swapped", all(row["wrong"] == 4 for row in swapped.values()))
 check("cancelling charges refused", raises(pump_run.mismatch_pct, 10e-15, -10e-15))
 check("single pulse refused", raises(pump_run.pulse_table, cycles[:4], charges[:4]))
+check("empty last pulse refused", raises(pump_run.pulse_table, cycles, charges[:2] + [0.0] + charges[3:]))
 
 print(f"pump_run_test failures = {failures}")
 sys.exit(1 if failures else 0)
