@@ -804,6 +804,18 @@ ss/125 °C, model).
 | ss/125 °C  | 4.542 → 4.364  | 62.97 → 63.20   | 1.900 → 1.900  | 0.933 → 0.933  |
 | ff/−40 °C  | 4.560 → 4.307  | 60.49 → 59.93   | 1.590 → 1.597  | 0.574 → 0.581  |
 
+**Pulse run start-up.** The first pulse run stopped with a time step too small 0.76 ns into the run,
+in the detector's dynamic nodes, with the step already free at 50 ps. The step now stays fine until
+the first reference edge. With three precharge cycles, code 0 of the pump of commit 04c0de8 read
+51 % at ss/−40 °C, because that pump had not settled from its operating point (commit 12d2d86,
+transistors). The run now precharges for six cycles before code 0.
+
+**Low-pass on the amplifier's input.** A pulse steps vctrl by 4 to 7 mV on C2, and the new replica
+loop follows part of that step. A 5 ns low-pass (25 kΩ, 0.2 pF) between vctrl and the amplifier's
+input was tried to stop it, but it raised the mismatch at code 7 from +0.2 to +1.8 % at tt/25 °C,
+likely because the replica then settles at a voltage that lags vctrl through a pulse train (a probe
+run of the pulse deck, not kept). It was dropped.
+
 **Model deck after the fix.** With the new pump the model's pump deck reads −1.7 to +1.8 % at
 tt/25 °C but +1.9 to +4.5 % at ff/−40 °C, largest at codes 4 and 5, where the pulse run reads at
 most 1.54 % (commit 3e4811e, transistors). The deck gives each code 3.2 ns from its trim change, and
