@@ -774,13 +774,12 @@ figures moved as the second table below gives, because the up current no longer 
 model row there is still met. The up current now comes within 5 % of its settled value 3.2 to 6.4 ns
 after the enable at codes 0 and 7, against 6.4 to 44.8 ns before, with the replica tied to vctrl
 while the pump is off (the model bench's recovery decks, pairs 3.2 ns apart, at the same three
-points). In DC the currents at vctrl 0.35 V now differ by 0.05 to 0.23 % at tt/−40 °C, against 0.32
-to 0.43 % before, and the loop copy's static phase offset falls from −13.7 to 1.4 ps. The detector,
-pump and filter draw 0.126 mW against 0.060 mW, within the pump's 0.2 mW budget. The worst DC
-mismatch over the window stays 3.2 % at 0.20 V and code 7, as before (`signoff sim bench/blocks.toml
-pump --corner tt --at temp=-40`, commit 263c3be against the pump of 04c0de8, transistors). The
-in-lock run at tt counts no wrong cycle or sign and draws 2.81 mW, against 2.73 mW in CI's run of
-784329d (`signoff sim ... inlock --corner tt`, commit 263c3be, transistors).
+points). In DC the pump now matches as well as before or better, its static phase offset in the DC
+bench's loop copy falls to about 1.4 ps, and the detector, pump and filter draw up to 0.129 mW,
+within the pump's 0.2 mW budget (third table below). The trim ratio at ss/−40 °C falls from 2.129 to
+2.106, further below the plan's 2.2:1. The in-lock run at tt counts no wrong cycle or sign and draws
+2.81 mW, against 2.73 mW in CI's run of 784329d (`signoff sim ... inlock --corner tt`, commit
+263c3be, transistors).
 
 The first table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim
 ... pump`, commits cfcf063 and 263c3be, transistors).
@@ -803,6 +802,18 @@ ss/125 °C, model).
 | tt/25 °C   | 4.159 → 3.780  | 63.32 → 63.24   | 1.707 → 1.707  | 0.683 → 0.683  |
 | ss/125 °C  | 4.542 → 4.364  | 62.97 → 63.20   | 1.900 → 1.900  | 0.933 → 0.933  |
 | ff/−40 °C  | 4.560 → 4.307  | 60.49 → 59.93   | 1.590 → 1.597  | 0.574 → 0.581  |
+
+The third table lists the DC figures of the pump of commit 04c0de8 and of the pump of commit
+3e4811e, whose devices the later commits keep (`signoff sim bench/blocks.toml pump --corner C --at
+temp=T`, transistors). The mismatch is up over down at vctrl 0.35 V over the eight codes, and the
+window's worst is over 0.20 to 0.50 V. The offset, power and trim ratio are the bench's `spo_ps`,
+`power_mw` (detector, pump and filter at code 4) and `trim_ratio`.
+
+| point     | mismatch at 0.35 V, %        | window's worst, % (code, V) | offset, ps     | power, mW       | trim ratio      |
+|-----------|------------------------------|-----------------------------|----------------|-----------------|-----------------|
+| tt/−40 °C | 0.32 to 0.43 → 0.05 to 0.23  | 3.18 → 3.18 (7, 0.20)       | −13.70 → 1.37  | 0.060 → 0.126   | 2.178 → 2.173   |
+| tt/125 °C | 0.36 to 0.86 → 0.26 to 0.74  | 1.62 → 1.30 (0, 0.20)       | 0.16 → 0.42    | 0.052 → 0.129   | 2.194 → 2.198   |
+| ss/−40 °C | 0.11 to 0.27 → 0.02 to 0.17  | 9.98 → 9.65 (7, 0.20)       | −32.10 → 1.41  | 0.056 → 0.093   | 2.129 → 2.106   |
 
 **Pulse run start-up.** The first pulse run stopped with a time step too small 0.76 ns into the run,
 in the detector's dynamic nodes, with the step already free at 50 ps. The step now stays fine until
