@@ -761,8 +761,8 @@ lowers the up current, but the up source then feeds idle, not vctrl. Over a trai
 loop also keeps idle's charge in balance, so the up current settles near I_dn·T/(T − W), 12 % high
 for W = 360 ps. The largest errors came at ff/−40 °C, where the loop is fastest. At ss/−40 °C code 0
 read 17.3 % because the pump had not settled 27 ns after its operating point, which a slow idle loop
-also explains. The deck is not the main cause: with each code given 6.7 ns after its trim change,
-the pulse run reads the same mismatch as the model's deck or more.
+also explains. The deck is not the main cause, since the pulse run, which gives each code 6.7 ns
+after its trim change, reads as large a mismatch as the model's deck.
 
 **Fix.** The amplifier now holds a replica branch at vctrl instead of idle. The replica is a full
 copy of the up source and the down sink, each through a switch held on, so no pulse reaches it and
@@ -829,13 +829,14 @@ run of the pulse deck, not kept). It was dropped.
 
 **Model deck after the fix.** With the new pump the model's pump deck reads −1.7 to +1.8 % at
 tt/25 °C but +1.9 to +4.5 % at ff/−40 °C, largest at codes 4 and 5, where the pulse run reads at
-most 1.54 % (commit 3e4811e, transistors). The deck gives each code 3.2 ns from its trim change, and
-its first pulse comes 0.8 ns after the change, before the replica has settled from the largest trim
-steps. The deck should give each code at least two reference periods with ref and div together after
-its trim change, and code 0 as long after the pump's enable. Its cycles should last one reference
-period, as in the loop, with each pulse's charge integrated over its whole period and the currents
-fitted from the last of two pulses of each kind. The detector's down pulses there are 7 to 9 ps
-wider than its up pulses, so the fit must keep the measured widths.
+most 1.54 % (`signoff sim ... model --corner ff --at temp=-40`, commit 3e4811e, transistors). The
+deck gives each code 3.2 ns from its trim change, and its first pulse comes 0.8 ns after the change,
+before the replica has settled from the largest trim steps. The deck should give each code at least
+two reference periods with ref and div together after its trim change, and code 0 as long after the
+pump's enable. Its cycles should last one reference period, as in the loop, with each pulse's charge
+integrated over its whole period and the currents fitted from the last of two pulses of each kind.
+The detector's down pulses there are 7 to 9 ps wider than its up pulses, so the fit must keep the
+measured widths.
 
 **Bench cost.** The pulse run adds 21 to 27 CPU-s a point, and the pump's 16 new devices slowed
 every run by about a tenth. The sign runs now bound the step as the pulse run does, fine from 250 ps
