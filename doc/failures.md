@@ -762,7 +762,8 @@ loop also keeps idle's charge in balance, so the up current settles near I_dn·T
 for W = 360 ps. The largest errors came at ff/−40 °C, where the loop is fastest. At ss/−40 °C code 0
 read 17.3 % because the pump had not settled 27 ns after its operating point, which a slow idle loop
 also explains. The deck is not the main cause, since the pulse run, which gives each code 6.7 ns
-after its trim change, reads as large a mismatch as the model's deck.
+after its trim change, reads as large a mismatch as the model's deck. At ff/−40 °C and code 7 the
+pulse run read +12.4 %, the deck's raw pulse charges +13.5 % and its fit of the currents +18.6 %.
 
 **Fix.** The amplifier now holds a replica branch at vctrl instead of idle. The replica is a full
 copy of the up source and the down sink, each through a switch held on, so no pulse reaches it and
