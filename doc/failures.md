@@ -778,9 +778,9 @@ while the pump is off (the model bench's recovery decks, pairs 3.2 ns apart, at 
 points). In DC the pump now matches as well as before or better, its static phase offset in the DC
 bench's loop copy falls to about 1.4 ps, and the detector, pump and filter draw up to 0.129 mW,
 within the pump's 0.2 mW budget (third table below). The trim ratio at ss/−40 °C falls from 2.129 to
-2.106, further below the plan's 2.2:1. The in-lock run at tt counts no wrong cycle or sign and draws
-2.81 mW, against 2.73 mW in CI's run of 784329d (`signoff sim ... inlock --corner tt`, commit
-263c3be, transistors).
+2.106, further below the plan's 2.2:1. The in-lock run at tt counts no wrong cycle or sign, ends
+with a phase error of 31.4° against 30.3°, and draws 2.81 mW against 2.73 mW (`signoff sim ...
+inlock --corner tt`, commits 263c3be and cfcf063, transistors).
 
 The first table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim
 ... pump`, commits cfcf063 and 263c3be, transistors).
