@@ -778,3 +778,111 @@ old fit (`signoff sim signoff/kayspreadsynth.toml inlock --corner tt`, commits 0
 34646de, transistors). Both in-lock rows still met with no error. The settling run's behavioural
 ring is the fitted curve itself, so its start offset stays at −11.03 mV at tt and −10.38 mV at ss
 (`loop` bench, same commits, transistor detector, pump, filter and bias).
+
+## 21. Pump pulse mismatch
+
+**Pulse charges 6 to 17 % apart.** The pump bench's pulse run gives each trim code two reference
+cycles with ref and div together after its trim change, then two 300 ps up pulses and two 300 ps
+down pulses one reference period apart, at vctrl 0.35 V, and reads each pulse's charge from C1 and
+C2. With the pump of commit 04c0de8, up exceeded down at every code and point, by 5.6 to 9.6 % at
+tt, 4.5 to 17.3 % at ss and 6.2 to 12.4 % at ff, and successive pulses of one kind still differed by
+up to 8.9 % (`signoff sim signoff/kayspreadsynth.toml pump --corner C --at temp=T`, commit cfcf063,
+transistors). The DC currents of the same pump differ by only 0.32 to 0.43 % at tt/−40 °C and 0.36
+to 0.86 % at tt/125 °C at vctrl 0.35 V (`signoff sim bench/blocks.toml pump --corner tt`, pump of
+commit 04c0de8, transistors). The model bench's pump deck, whose fit takes each pulse's width, read
+up over down by 3.7 to 8.1 % at tt/25 °C and 9.6 to 18.6 % at ff/−40 °C (`signoff sim ... model`,
+commit cfcf063, transistors).
+
+**Cause.** The replica amplifier set the up source from idle, and a pulse moves idle. During an up
+pulse the up source leaves idle while the down sink keeps drawing from it, so idle falls by I·t/C,
+about 15 mV at code 7 at tt (80 µA for 350 ps on 2 pF). The amplifier loop's time constant is about
+1.5 ns, so it answers within the pulse. In a copy of the pulse deck with a 0 V meter in the up
+source's drain (tt/25 °C, code 7, pump of commit 04c0de8, transistors, not kept), vbp fell by 7 mV
+and the up current rose from 82 to 96 µA by the end of an up pulse. A down pulse lifts idle and
+lowers the up current, but the up source then feeds idle, not vctrl. Over a train of up pulses the
+loop also keeps idle's charge in balance, so the up current settles near I_dn·T/(T − W), 12 % high
+for W = 360 ps. The largest errors came at ff/−40 °C, where the loop is fastest. At ss/−40 °C code 0
+read 17.3 % because the pump had not settled 27 ns after its operating point, which a slow idle loop
+also explains. The deck is not the main cause, since the pulse run, which gives each code 6.7 ns
+after its trim change, reads as large a mismatch as the model's deck. At ff/−40 °C and code 7 the
+pulse run read +12.4 %, the deck's raw pulse charges +13.5 % and its fit of the currents +18.6 %.
+
+**Fix.** The amplifier now holds a replica branch at vctrl instead of idle. The replica is a full
+copy of the up source and the down sink, each through a switch held on, so no pulse reaches it and
+vbp no longer follows idle through a pulse. A unity-gain follower of about 50 µA holds idle at vctrl
+and returns the charge that a pulse takes from it. While the pump is disabled both idle and the
+replica are tied to vctrl. The pulse mismatch is now 1.4 to 1.8 % at every point, successive pulses
+agree within 1.0 %, and `sign_errors` stays 0 (first table below, transistors). The model bench's
+figures moved as the second table below gives, because the up current no longer runs high, and every
+model row there is still met. The up current now comes within 5 % of its settled value 3.2 to 6.4 ns
+after the enable at codes 0 and 7, against 6.4 to 44.8 ns before, with the replica tied to vctrl
+while the pump is off (the model bench's recovery decks, pairs 3.2 ns apart, at the same three
+points). In DC the pump now matches as well as before or better, its static phase offset in the DC
+bench's loop copy falls to about 1.4 ps, and the detector, pump and filter draw up to 0.129 mW,
+within the pump's 0.2 mW budget (third table below). The trim ratio at ss/−40 °C falls from 2.129 to
+2.106, further below the plan's 2.2:1. The in-lock run at tt counts no wrong cycle or sign, ends
+with a phase error of 31.4° against 30.3°, and draws 2.81 mW against 2.73 mW (`signoff sim ...
+inlock --corner tt`, commits 263c3be and cfcf063, transistors).
+
+The first table lists the worst pulse mismatch over the eight trim codes at each point (`signoff sim
+... pump`, commits cfcf063 and 263c3be, transistors).
+
+| point     | before, % (code) | after, % (code) | after, successive pulses, % |
+|-----------|------------------|-----------------|-----------------------------|
+| tt/−40 °C | +9.61 (7)        | +1.68 (7)       | 0.56                        |
+| tt/125 °C | +8.20 (6)        | +1.73 (6)       | 0.62                        |
+| ss/−40 °C | +17.31 (0)       | +1.45 (7)       | 0.86                        |
+| ss/125 °C | +7.53 (6)        | +1.81 (6)       | 1.02                        |
+| ff/−40 °C | +12.37 (7)       | +1.54 (7)       | 1.03                        |
+| ff/125 °C | +8.87 (7)        | +1.43 (2)       | 0.73                        |
+
+The second table lists the model bench's figures before and after the fix (`signoff sim ... model`,
+commit cfcf063 before, commit 3e4811e after, and commit a475708 with the same pump and model at
+ss/125 °C, model).
+
+| point      | bandwidth, MHz | phase margin, ° | cold lock, µs  | relock, µs     |
+|------------|----------------|-----------------|----------------|----------------|
+| tt/25 °C   | 4.159 → 3.780  | 63.32 → 63.24   | 1.707 → 1.707  | 0.683 → 0.683  |
+| ss/125 °C  | 4.542 → 4.364  | 62.97 → 63.20   | 1.900 → 1.900  | 0.933 → 0.933  |
+| ff/−40 °C  | 4.560 → 4.307  | 60.49 → 59.93   | 1.590 → 1.597  | 0.574 → 0.581  |
+
+The third table lists the DC figures of the pump of commit 04c0de8 and of the pump of commit
+3e4811e, whose devices the later commits keep (`signoff sim bench/blocks.toml pump --corner C --at
+temp=T`, transistors). The mismatch is up over down at vctrl 0.35 V over the eight codes, and the
+window's worst is over 0.20 to 0.50 V. The offset, power and trim ratio are the bench's `spo_ps`,
+`power_mw` (detector, pump and filter at code 4) and `trim_ratio`.
+
+| point     | mismatch at 0.35 V, %        | window's worst, % (code, V) | offset, ps     | power, mW       | trim ratio      |
+|-----------|------------------------------|-----------------------------|----------------|-----------------|-----------------|
+| tt/−40 °C | 0.32 to 0.43 → 0.05 to 0.23  | 3.18 → 3.18 (7, 0.20)       | −13.70 → 1.37  | 0.060 → 0.126   | 2.178 → 2.173   |
+| tt/125 °C | 0.36 to 0.86 → 0.26 to 0.74  | 1.62 → 1.30 (0, 0.20)       | 0.16 → 0.42    | 0.052 → 0.129   | 2.194 → 2.198   |
+| ss/−40 °C | 0.11 to 0.27 → 0.02 to 0.17  | 9.98 → 9.65 (7, 0.20)       | −32.10 → 1.41  | 0.056 → 0.093   | 2.129 → 2.106   |
+
+**Pulse run start-up.** The first pulse run stopped with a time step too small 0.76 ns into the run,
+in the detector's dynamic nodes, with the step already free at 50 ps. The step now stays fine until
+the first reference edge. With three precharge cycles, code 0 of the pump of commit 04c0de8 read
+51 % at ss/−40 °C, because that pump had not settled from its operating point (commit 12d2d86,
+transistors). The run now precharges for six cycles before code 0.
+
+**Low-pass on the amplifier's input.** A pulse steps vctrl by 4 to 7 mV on C2, and the new replica
+loop follows part of that step. A 5 ns low-pass (25 kΩ, 0.2 pF) between vctrl and the amplifier's
+input was tried to stop it, but it raised the mismatch at code 7 from +0.2 to +1.8 % at tt/25 °C,
+likely because the replica then settles at a voltage that lags vctrl through a pulse train (a probe
+run of the pulse deck, not kept). It was dropped.
+
+**Model deck after the fix.** With the new pump the model's pump deck reads −1.7 to +1.8 % at
+tt/25 °C but +1.9 to +4.5 % at ff/−40 °C, largest at codes 4 and 5, where the pulse run reads at
+most 1.54 % (`signoff sim ... model --corner ff --at temp=-40`, commit 3e4811e, transistors). The
+deck gives each code 3.2 ns from its trim change, and its first pulse comes 0.8 ns after the change,
+before the replica has settled from the largest trim steps. The deck should give each code at least
+two reference periods with ref and div together after its trim change, and code 0 as long after the
+pump's enable. Its cycles should last one reference period, as in the loop, with each pulse's charge
+integrated over its whole period and the currents fitted from the last of two pulses of each kind.
+The detector's down pulses there are 7 to 9 ps wider than its up pulses, so the fit must keep the
+measured widths.
+
+**Bench cost.** The pulse run adds 21 to 27 CPU-s a point, and the pump's 16 new devices slowed
+every run by about a tenth. The sign runs now bound the step as the pulse run does, fine from 250 ps
+before each edge to 800 ps after it and 100 ps elsewhere. Their charges moved by at most 0.015 fC at
+the six points, and a point now costs 60 to 74 CPU-s, against 80 to 117 before (commits 263c3be and
+cfcf063, on a machine with other runs beside it).
