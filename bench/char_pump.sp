@@ -4,17 +4,28 @@
 * bench/characterise.sh runs this deck after the corner's header and cell netlist.
 
 * The detector drives the pump, fed by the bias block, into the filter, whose precharge at code
-* 64 holds vctrl. The charge and the widths of up and dn in the last three cycles of each code
-* give the code's up and down currents and a fixed charge.
+* 64 holds vctrl. The charge over a whole reference period and the widths of up and dn, in the
+* last period of each kind at each code, give the code's up and down currents and a fixed charge.
 
 * ================================================================================================
 * Solver and supply
 * ================================================================================================
-* The solver needs a step of 5 ps or less at the bias block's enable.
 .options method=trap rshunt=1e10
 .options noopiter gminfactor=2
 Vdd       vdd         0           {vdd}
 .csparam vh={vdd/2}
+.csparam tref=3.333333333e-9
+
+* The detector needs a step of 5 ps or less while it switches, and the bias block one until the
+* first edge. Against a run at 5 ps throughout, a step of 100 ps between the windows moved the
+* fitted up/down mismatch by up to 0.7 percentage points and a step of 50 ps by 0.03 (ff/-40 C).
+* Vstep puts a breakpoint where each fine window opens, 60 ps before an edge.
+Vstep     step        0  PWL(0 0  1.60666667e-09 0  4.94e-09 1  8.27333333e-09 0)  r=1.60666667e-09
+Rstep     step        0           1meg
+Nguard    step        step_bound
+.model step_bound step_guard tref=3.333333333e-9 hfine=5p      hfar=50p
++                            before1=60p         after1=450p   before2=60p   after2=450p
++                            settled=0           tstart=1.66666667e-9
 
 * ================================================================================================
 * Controls
@@ -61,98 +72,44 @@ Cen_cp    en_cp       0           2f
 * Detector inputs and trim code
 * ================================================================================================
 * The detector is held off until 0.5 ns, because its operating point has up and dn both high.
-* Each trim code gets four 0.8 ns cycles from 1 ns + 3.2 ns * code: one to settle with ref and
-* div together, then ref 300 ps ahead, div 300 ps ahead, and both together. The trim code
-* steps at the start of each code's first cycle.
+* Each trim code gets seven reference periods from 23.33 ns * code, each period with its leading
+* edge in the middle: three with ref and div together, two with ref 300 ps ahead and two with
+* div 300 ps ahead. The trim code steps 50 ps before the code's first edge.
+* The pump needs more than two periods to settle after every trim bit changes. Against four
+* periods together, two moved the fitted up/down mismatch at ss/-40 C by up to 0.39 percentage
+* points and three by 0.12.
 Ven_pfd   en_pfd_s    0  PWL(0          0       0.5e-9     0       5.2e-10    {vdd})
 Ren_pfd   en_pfd_s    en_pfd      2k
 Cen_pfd   en_pfd      0           2f
-Vref      ref_s       0  PWL(0          0       1.1e-09    0       1.12e-09   {vdd}   1.55e-09   {vdd}
-+                            1.57e-09   0       1.9e-09    0       1.92e-09   {vdd}   2.35e-09   {vdd}
-+                            2.37e-09   0       3e-09      0       3.02e-09   {vdd}   3.15e-09   {vdd}
-+                            3.17e-09   0       3.5e-09    0       3.52e-09   {vdd}   3.95e-09   {vdd}
-+                            3.97e-09   0       4.3e-09    0       4.32e-09   {vdd}   4.75e-09   {vdd}
-+                            4.77e-09   0       5.1e-09    0       5.12e-09   {vdd}   5.55e-09   {vdd}
-+                            5.57e-09   0       6.2e-09    0       6.22e-09   {vdd}   6.35e-09   {vdd}
-+                            6.37e-09   0       6.7e-09    0       6.72e-09   {vdd}   7.15e-09   {vdd}
-+                            7.17e-09   0       7.5e-09    0       7.52e-09   {vdd}   7.95e-09   {vdd}
-+                            7.97e-09   0       8.3e-09    0       8.32e-09   {vdd}   8.75e-09   {vdd}
-+                            8.77e-09   0       9.4e-09    0       9.42e-09   {vdd}   9.55e-09   {vdd}
-+                            9.57e-09   0       9.9e-09    0       9.92e-09   {vdd}   1.035e-08  {vdd}
-+                            1.037e-08  0       1.07e-08   0       1.072e-08  {vdd}   1.115e-08  {vdd}
-+                            1.117e-08  0       1.15e-08   0       1.152e-08  {vdd}   1.195e-08  {vdd}
-+                            1.197e-08  0       1.26e-08   0       1.262e-08  {vdd}   1.275e-08  {vdd}
-+                            1.277e-08  0       1.31e-08   0       1.312e-08  {vdd}   1.355e-08  {vdd}
-+                            1.357e-08  0       1.39e-08   0       1.392e-08  {vdd}   1.435e-08  {vdd}
-+                            1.437e-08  0       1.47e-08   0       1.472e-08  {vdd}   1.515e-08  {vdd}
-+                            1.517e-08  0       1.58e-08   0       1.582e-08  {vdd}   1.595e-08  {vdd}
-+                            1.597e-08  0       1.63e-08   0       1.632e-08  {vdd}   1.675e-08  {vdd}
-+                            1.677e-08  0       1.71e-08   0       1.712e-08  {vdd}   1.755e-08  {vdd}
-+                            1.757e-08  0       1.79e-08   0       1.792e-08  {vdd}   1.835e-08  {vdd}
-+                            1.837e-08  0       1.9e-08    0       1.902e-08  {vdd}   1.915e-08  {vdd}
-+                            1.917e-08  0       1.95e-08   0       1.952e-08  {vdd}   1.995e-08  {vdd}
-+                            1.997e-08  0       2.03e-08   0       2.032e-08  {vdd}   2.075e-08  {vdd}
-+                            2.077e-08  0       2.11e-08   0       2.112e-08  {vdd}   2.155e-08  {vdd}
-+                            2.157e-08  0       2.22e-08   0       2.222e-08  {vdd}   2.235e-08  {vdd}
-+                            2.237e-08  0       2.27e-08   0       2.272e-08  {vdd}   2.315e-08  {vdd}
-+                            2.317e-08  0       2.35e-08   0       2.352e-08  {vdd}   2.395e-08  {vdd}
-+                            2.397e-08  0       2.43e-08   0       2.432e-08  {vdd}   2.475e-08  {vdd}
-+                            2.477e-08  0       2.54e-08   0       2.542e-08  {vdd}   2.555e-08  {vdd}
-+                            2.557e-08  0       2.59e-08   0       2.592e-08  {vdd}   2.635e-08  {vdd}
-+                            2.637e-08  0)
+Vref      ref_s       0  PWL(0 0
++          1.65666667e-09 0      1.67666667e-09 {vdd}  2.85666667e-09 {vdd}  2.87666667e-09 0
++          4.99e-09       0      5.01e-09       {vdd}  6.19e-09       {vdd}  6.21e-09       0
++          8.32333333e-09 0      8.34333333e-09 {vdd}  9.52333333e-09 {vdd}  9.54333333e-09 0
++          1.16566667e-08 0      1.16766667e-08 {vdd}  1.28566667e-08 {vdd}  1.28766667e-08 0
++          1.499e-08      0      1.501e-08      {vdd}  1.619e-08      {vdd}  1.621e-08      0
++          1.86233333e-08 0      1.86433333e-08 {vdd}  1.98233333e-08 {vdd}  1.98433333e-08 0
++          2.19566667e-08 0      2.19766667e-08 {vdd}  2.31566667e-08 {vdd}  2.31766667e-08 0
++          2.33333333e-08 0)  r=0
 Rref      ref_s       ref         2k
 Cref      ref         0           2f
-Vdiv      div_s       0  PWL(0          0       1.1e-09    0       1.12e-09   {vdd}   1.55e-09   {vdd}
-+                            1.57e-09   0       2.2e-09    0       2.22e-09   {vdd}   2.35e-09   {vdd}
-+                            2.37e-09   0       2.7e-09    0       2.72e-09   {vdd}   3.15e-09   {vdd}
-+                            3.17e-09   0       3.5e-09    0       3.52e-09   {vdd}   3.95e-09   {vdd}
-+                            3.97e-09   0       4.3e-09    0       4.32e-09   {vdd}   4.75e-09   {vdd}
-+                            4.77e-09   0       5.4e-09    0       5.42e-09   {vdd}   5.55e-09   {vdd}
-+                            5.57e-09   0       5.9e-09    0       5.92e-09   {vdd}   6.35e-09   {vdd}
-+                            6.37e-09   0       6.7e-09    0       6.72e-09   {vdd}   7.15e-09   {vdd}
-+                            7.17e-09   0       7.5e-09    0       7.52e-09   {vdd}   7.95e-09   {vdd}
-+                            7.97e-09   0       8.6e-09    0       8.62e-09   {vdd}   8.75e-09   {vdd}
-+                            8.77e-09   0       9.1e-09    0       9.12e-09   {vdd}   9.55e-09   {vdd}
-+                            9.57e-09   0       9.9e-09    0       9.92e-09   {vdd}   1.035e-08  {vdd}
-+                            1.037e-08  0       1.07e-08   0       1.072e-08  {vdd}   1.115e-08  {vdd}
-+                            1.117e-08  0       1.18e-08   0       1.182e-08  {vdd}   1.195e-08  {vdd}
-+                            1.197e-08  0       1.23e-08   0       1.232e-08  {vdd}   1.275e-08  {vdd}
-+                            1.277e-08  0       1.31e-08   0       1.312e-08  {vdd}   1.355e-08  {vdd}
-+                            1.357e-08  0       1.39e-08   0       1.392e-08  {vdd}   1.435e-08  {vdd}
-+                            1.437e-08  0       1.5e-08    0       1.502e-08  {vdd}   1.515e-08  {vdd}
-+                            1.517e-08  0       1.55e-08   0       1.552e-08  {vdd}   1.595e-08  {vdd}
-+                            1.597e-08  0       1.63e-08   0       1.632e-08  {vdd}   1.675e-08  {vdd}
-+                            1.677e-08  0       1.71e-08   0       1.712e-08  {vdd}   1.755e-08  {vdd}
-+                            1.757e-08  0       1.82e-08   0       1.822e-08  {vdd}   1.835e-08  {vdd}
-+                            1.837e-08  0       1.87e-08   0       1.872e-08  {vdd}   1.915e-08  {vdd}
-+                            1.917e-08  0       1.95e-08   0       1.952e-08  {vdd}   1.995e-08  {vdd}
-+                            1.997e-08  0       2.03e-08   0       2.032e-08  {vdd}   2.075e-08  {vdd}
-+                            2.077e-08  0       2.14e-08   0       2.142e-08  {vdd}   2.155e-08  {vdd}
-+                            2.157e-08  0       2.19e-08   0       2.192e-08  {vdd}   2.235e-08  {vdd}
-+                            2.237e-08  0       2.27e-08   0       2.272e-08  {vdd}   2.315e-08  {vdd}
-+                            2.317e-08  0       2.35e-08   0       2.352e-08  {vdd}   2.395e-08  {vdd}
-+                            2.397e-08  0       2.46e-08   0       2.462e-08  {vdd}   2.475e-08  {vdd}
-+                            2.477e-08  0       2.51e-08   0       2.512e-08  {vdd}   2.555e-08  {vdd}
-+                            2.557e-08  0       2.59e-08   0       2.592e-08  {vdd}   2.635e-08  {vdd}
-+                            2.637e-08  0)
+Vdiv      div_s       0  PWL(0 0
++          1.65666667e-09 0      1.67666667e-09 {vdd}  2.85666667e-09 {vdd}  2.87666667e-09 0
++          4.99e-09       0      5.01e-09       {vdd}  6.19e-09       {vdd}  6.21e-09       0
++          8.32333333e-09 0      8.34333333e-09 {vdd}  9.52333333e-09 {vdd}  9.54333333e-09 0
++          1.19566667e-08 0      1.19766667e-08 {vdd}  1.31566667e-08 {vdd}  1.31766667e-08 0
++          1.529e-08      0      1.531e-08      {vdd}  1.649e-08      {vdd}  1.651e-08      0
++          1.83233333e-08 0      1.83433333e-08 {vdd}  1.95233333e-08 {vdd}  1.95433333e-08 0
++          2.16566667e-08 0      2.16766667e-08 {vdd}  2.28566667e-08 {vdd}  2.28766667e-08 0
++          2.33333333e-08 0)  r=0
 Rdiv      div_s       div         2k
 Cdiv      div         0           2f
-Vtrim2    trim2_s     0  PWL(0          0       4.2e-09    0       4.22e-09   0       7.4e-09    0
-+                            7.42e-09   0       1.06e-08   0       1.062e-08  0       1.38e-08   0
-+                            1.382e-08  {vdd}   1.7e-08    {vdd}   1.702e-08  {vdd}   2.02e-08   {vdd}
-+                            2.022e-08  {vdd}   2.34e-08   {vdd}   2.342e-08  {vdd})
+Vtrim2    trim2_s     0  PULSE(0 {vdd} 9.494e-08       20p   20p   1e-06           2e-06)
 Rtrim2    trim2_s     trim2       2k
 Ctrim2    trim2       0           2f
-Vtrim1    trim1_s     0  PWL(0          0       4.2e-09    0       4.22e-09   0       7.4e-09    0
-+                            7.42e-09   {vdd}   1.06e-08   {vdd}   1.062e-08  {vdd}   1.38e-08   {vdd}
-+                            1.382e-08  0       1.7e-08    0       1.702e-08  0       2.02e-08   0
-+                            2.022e-08  {vdd}   2.34e-08   {vdd}   2.342e-08  {vdd})
+Vtrim1    trim1_s     0  PULSE(0 {vdd} 4.82733333e-08  20p   20p   4.66466667e-08  9.33333333e-08)
 Rtrim1    trim1_s     trim1       2k
 Ctrim1    trim1       0           2f
-Vtrim0    trim0_s     0  PWL(0          0       4.2e-09    0       4.22e-09   {vdd}   7.4e-09    {vdd}
-+                            7.42e-09   0       1.06e-08   0       1.062e-08  {vdd}   1.38e-08   {vdd}
-+                            1.382e-08  0       1.7e-08    0       1.702e-08  {vdd}   2.02e-08   {vdd}
-+                            2.022e-08  0       2.34e-08   0       2.342e-08  {vdd})
+Vtrim0    trim0_s     0  PULSE(0 {vdd} 2.494e-08       20p   20p   2.33133333e-08  4.66666667e-08)
 Rtrim0    trim0_s     trim0       2k
 Ctrim0    trim0       0           2f
 
@@ -168,31 +125,29 @@ Xlpf      vctrl vpre pchg vdd 0 lpf
 Cvcal     vcal        0           2f
 
 .control
-tran 1p 26.7e-9 0 5p
-if time[length(time)-1] lt 26.69e-9
+tran 1p 186.666667e-9 0 50p
+if time[length(time)-1] lt 186.66e-9
   echo short_run
 end
 
 * ------------------------------------------------------------------------------------------------
-* Charge and pulse widths, cycles 2 to 4 of each code
+* Charge and pulse widths, last period of each kind
 * ------------------------------------------------------------------------------------------------
 let code = 0
 while code < 8
-  let cycle = 2
-  while cycle < 5
-    let tfrom = 1e-9 + (4*code + cycle - 1)*0.8e-9
-    let tto = tfrom + 0.8e-9
+  foreach period 3 5 7
+    let tfrom = (7*code + $period - 1)*tref
+    let tto = tfrom + tref
     let q = 0
     let wu = -1
     let wd = -1
     meas tran q integ i(vam) from=$&tfrom to=$&tto
     meas tran wu trig v(up) val=vh rise=1 td=$&tfrom targ v(up) val=vh fall=1 td=$&tfrom
     meas tran wd trig v(dn) val=vh rise=1 td=$&tfrom targ v(dn) val=vh fall=1 td=$&tfrom
-    if wu le 0 or wd le 0 or wu gt 0.8e-9 or wd gt 0.8e-9
+    if wu le 0 or wd le 0 or wu gt 0.6e-9 or wd gt 0.6e-9
       echo short_run pulse widths
     end
-    echo "meas: pulse $&code $&cycle $&q $&wu $&wd"
-    let cycle = cycle + 1
+    echo "meas: pulse $&code $period $&q $&wu $&wd"
   end
   let code = code + 1
 end

@@ -19,6 +19,7 @@ vdd=${SIGNOFF_VDD:?SIGNOFF_VDD is not set}
 corner=${SIGNOFF_CORNER:-unknown}
 temp=${SIGNOFF_TEMP:-unknown}
 builder=${MODEL_PARAMS_BIN:-$root/build/model/model_params}
+guard=$root/build/va/step_guard.osdi
 
 fail() {
   echo "characterise.sh: $*" >&2
@@ -33,6 +34,10 @@ esac
 if [ $subset = all ] && [ ! -x "$builder" ]; then
   make -s -C "$root" model-lib > /dev/null || fail "could not build the model (make model-lib)"
 fi
+if [ $subset = all ] && [ ! -f "$guard" ]; then
+  make -s -C "$root" build/va/step_guard.osdi > /dev/null ||
+    fail "could not build the pump deck's step bound (make build/va/step_guard.osdi)"
+fi
 
 mkdir -p "$dir"
 cd "$dir"
@@ -43,6 +48,7 @@ set norefvalue
 set numdgt=10
 osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
 EOF
+if [ $subset = all ]; then echo "osdi $guard" >> .spiceinit; fi
 : > decks_cpu.txt
 
 # ==========================================================================================
