@@ -13,7 +13,7 @@ LOOPMEAS := build/bin/loopmeas
 TESTS    := build/bin/loopmeas_test
 GUARD    := build/va/step_guard.osdi
 
-.PHONY: all loop settle inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
+.PHONY: all loop settle compare inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
@@ -29,9 +29,9 @@ $(COSIM): $(RTL)
 	  ngspice vlnggen -- --top-module pll_ctrl_cosim $(addprefix ../../,$(RTL)) </dev/null && \
 	  mv .so pll_ctrl_cosim.so
 
-$(LOOPMEAS): bench/loopmeas.cpp
+$(LOOPMEAS): model/loopmeas.cpp model/trace_measure.cpp model/trace_measure.hpp
 	@mkdir -p build/bin
-	$(CXX) $(CXXFLAGS) -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/loopmeas.cpp model/trace_measure.cpp
 
 $(GUARD): bench/step_guard.va
 	@mkdir -p build/va
@@ -147,8 +147,9 @@ MODEL_LIB      := $(MODEL_DIR)/libpllmodel.a
 MODEL_BENCH    := $(MODEL_DIR)/model_bench
 MODEL_TEST     := $(MODEL_DIR)/model_test
 MODEL_PARAMS   := $(MODEL_DIR)/model_params
+MODEL_COMPARE  := $(MODEL_DIR)/model_compare
 MODEL_SRC      := model/pll_model.cpp model/block_params.cpp model/loop_measure.cpp \
-                  model/params_builder.cpp
+                  model/params_builder.cpp model/trace_measure.cpp
 MODEL_OBJ      := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SRC))
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
@@ -156,7 +157,7 @@ MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
 
 .PHONY: model model-lib model-test model-r5
 
-model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
+model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_COMPARE) $(MODEL_TEST)
 
 # the model bench at one corner and every temperature
 model: all
@@ -181,6 +182,9 @@ $(MODEL_BENCH): model/model_bench.cpp $(MODEL_LIB)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
 
 $(MODEL_PARAMS): model/model_params.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+$(MODEL_COMPARE): model/model_compare.cpp $(MODEL_LIB)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
 
 $(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)
@@ -238,6 +242,10 @@ loop: all
 # Settling run with the behavioural ring, and ten transistor cycles in lock
 settle: all
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# The settling run with its phase and ratio steps, and the model from the same state
+compare: all
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/compare/$(CORNER)
 
 inlock: all
 	signoff sim $(CONFIG) inlock --corner $(CORNER)

@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------------------------
 * loop.sp : settling run, behavioural ring and dividers around transistor pump
 * ------------------------------------------------------------------------------------------------
-* bench/loop_run.py writes the fit's parameters, pll_core and the logic ahead of this deck.
+* bench/loop_run.py writes the fit's parameters, pll_core and the logic ahead of this deck, with
+* the reference phase step's edge kphase and delay dphase.
 
 * ================================================================================================
 * Supplies
@@ -14,11 +15,16 @@ Vlogic  vdd_logic  0  {vdd}
 * ================================================================================================
 * Reference
 * ================================================================================================
-* 25 ps edges through 200 ohm, the output impedance of a clock buffer
+* 25 ps edges through 200 ohm, the output impedance of a clock buffer. The first source gives
+* edges 0 to kphase - 1 and the second every edge from kphase on, dphase late, which is the
+* reference phase step.
 .param tedge = 25p
 .csparam vhalf = {vdd/2}
-Vref    ref_src    0  PULSE(0 {vdd} {tref/2 - tedge/2} {tedge} {tedge} {tref/2 - tedge} {tref})
-Rref    ref_src    ref  200
+Vref    ref_early  0          PULSE(0 {vdd} {tref/2 - tedge/2} {tedge} {tedge} {tref/2 - tedge} {tref}
++                             {kphase})
+Vlate   ref_src    ref_early  PULSE(0 {vdd} {tref/2 - tedge/2 + kphase*tref + dphase} {tedge} {tedge}
++                             {tref/2 - tedge} {tref})
+Rref    ref_src    ref        200
 
 * ================================================================================================
 * Detector, pump, filter and bias on transistors

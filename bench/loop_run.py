@@ -4,7 +4,9 @@
 # ------------------------------------------------------------------------------------------------
 """Runs one of the closed-loop benches at one corner.
 
-  loop    pfd, cp, lpf and bias on transistors, ring and dividers behavioural (bench/loop.sp)
+  loop    pfd, cp, lpf and bias on transistors, ring and dividers behavioural (bench/loop.sp),
+          settling with the ratio held at the spread's bottom, then a 30 degree reference phase
+          step and a ratio step, and the model from the same state with the same steps
   inlock  every block on transistors, ten reference cycles started in lock (bench/inlock.sp)
   full    every block on transistors, settling from 11 mV off lock (bench/inlock.sp)
 
@@ -29,6 +31,21 @@ TREF   = 1 / FREF
 NFRAC  = 50 / 3
 FTOP   = NFRAC * FREF
 FSEL   = 4.9875e9
+
+# modulator held at the triangle's bottom, and its step to the top
+FRAC_TOP  = 11184811
+FRAC_STEP = 291
+FRAC_HALF = 4800
+NBOTTOM   = 16 + (FRAC_TOP - FRAC_HALF * FRAC_STEP) / 2 ** 24
+NTOP      = 16 + FRAC_TOP / 2 ** 24
+
+# Step responses are averaged over the bottom fraction's 12-cycle pattern, which the top's
+# 3-cycle pattern divides, and each has a 48-cycle baseline. The settling run's frequency
+# window holds 12 such patterns.
+PATTERN   = 12
+BASELINE  = 48
+FERR_SPAN = 144
+PEAK_BAND = 0.02
 
 # The filter drifts up to 0.5 mV towards lock before the release (9.57 mV left of 10 mV at ss),
 # so the run starts 11 mV off to keep at least 10 mV at the release.
@@ -156,8 +173,12 @@ def register_file(path, values, folder, last_edge):
         words = line.split(None, 2)
         if len(words) != 3:
             raise RunError(f"{path}:{lineno}: expected edge, address and value")
-        edge, addr = int(words[0]), int(words[1], 0)
-        data = eval(words[2], {"__builtins__": {}}, dict(values))
+        try:
+            edge = int(eval(words[0], {"__builtins__": {}}, dict(values)))
+            addr = int(words[1], 0)
+            data = eval(words[2], {"__builtins__": {}}, dict(values))
+        except (NameError, SyntaxError, ValueError) as error:
+            raise RunError(f"{path}:{lineno}: {error}")
         if not 0 <= data <= 255 or not 0 <= addr <= 15 or edge in writes or edge < 3:
             raise RunError(f"{path}:{lineno}: bad write")
         writes[edge] = (addr, int(data))
@@ -180,7 +201,7 @@ def register_file(path, values, folder, last_edge):
     return out, writes
 
 
-def step_bound(folder, hfine, hfar, edges=0, settled=0, tstart=0.0, tfine=1.0):
+def step_bound(folder, hfine, hfar, edges=0, settled=0, tstart=0.0, tfine=1.0, moved=None):
     """bench/step_guard.va's bound, with a breakpoint where each fine stretch opens."""
     # The transistor detector fails to converge at steps of 10 ps or more while it switches. In
     # the settling run the step is bound to hfine in a window around each of the first edges
@@ -189,7 +210,10 @@ def step_bound(folder, hfine, hfar, edges=0, settled=0, tstart=0.0, tfine=1.0):
     # before the edge to 800 ps after it. From edge settled on it runs from 200 ps before to
     # 450 ps after, which holds a div edge up to 200 ps early or 220 ps late and its fall a ring
     # cycle later. A loop still outside that range fails with a short time step rather than
-    # passing. Before tstart and from tfine on the step is hfine throughout.
+    # passing. From edge moved on, after the reference phase step, each window runs from 200 ps
+    # before the undelayed edge to 1000 ps after it, which holds the 278 ps later reference and
+    # a div edge up to 500 ps behind it with its fall. Before tstart and from tfine on the step
+    # is hfine throughout.
     guard = ROOT / "build/va/step_guard.osdi"
     if not guard.exists():
         raise RunError(f"{guard} is missing (make all)")
@@ -206,6 +230,8 @@ def step_bound(folder, hfine, hfar, edges=0, settled=0, tstart=0.0, tfine=1.0):
               f".model step_bound step_guard tref={TREF:.12g} hfine={hfine:.6g} hfar={hfar:.6g}",
               f"+ before1={near[0]:.6g} after1={near[1]:.6g} before2={near[2]:.6g} after2={near[3]:.6g}",
               f"+ settled={settled} tstart={tstart:.6e} tfine={tfine:.6e}"]
+    if moved is not None:
+        lines[-1] += f" moved={moved} before3=200e-12 after3=1000e-12"
     path = folder / "steps.sp"
     path.write_text("\n".join(lines) + "\n")
     return [f".control\npre_osdi {guard}\n.endc"], path
@@ -338,6 +364,109 @@ def fit_ring(folder, header, netlist, cells, vdd, tmax):
     return dict(band=band, coef=coef, vlock=vlock, kvco=kvco, trim=trim, fit=fit, cpu=cpu, wall=wall)
 
 
+def characterise(folder, header, netlist, cells, vdd, subset):
+    """fit_ring()'s dict and params, the corner's block parameters for the model."""
+    # Stand-in for the characterisation script: the present ring fit, then every deck of
+    # bench/model.sh in its own folder with the model itself replaced by /bin/true, so that
+    # only params.txt is made. subset names the decks the caller needs and is not used here.
+    rspread = float(os.environ["SIGNOFF_RSPREAD"])
+    fit     = fit_ring(folder, header, netlist, cells, vdd, 3e-12 if rspread < 0.9 else 4e-12)
+    blocks  = folder / "blocks"
+    blocks.mkdir(exist_ok=True)
+    env = dict(os.environ, SIGNOFF_DIR=str(blocks), SIGNOFF_HEADER=str(header),
+               SIGNOFF_NETLIST=str(netlist), SIGNOFF_VDD=str(vdd), MODEL_BENCH_BIN="/bin/true")
+    start  = time.time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(blocks / "model_sh.log", "w") as out:
+        done = subprocess.run(["bash", str(ROOT / "bench/model.sh")], cwd=ROOT, env=env, stdout=out,
+                              stderr=subprocess.STDOUT)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    params = blocks / "params.txt"
+    if done.returncode != 0 or not params.exists():
+        raise RunError(f"the block decks failed, see {blocks}/model_sh.log")
+    fit["cpu"]  += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    fit["wall"] += time.time() - start
+    fit["params"] = params
+    return fit
+
+
+def lock_voltage(fit, freq):
+    """Control voltage at which the fitted ring runs at freq."""
+    lo, hi = 0.20, 0.50
+    if not fit["fit"](lo) < freq < fit["fit"](hi):
+        raise RunError(f"band {fit['band']} does not reach {freq / 1e9:.4f} GHz between 0.2 and 0.5 V")
+    for _ in range(60):
+        mid = (lo + hi) / 2
+        lo, hi = (mid, hi) if fit["fit"](mid) < freq else (lo, mid)
+    return (lo + hi) / 2
+
+
+def read_params(path):
+    """name = value lines of a block parameter file, numbers only."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("#")[0].split("=")
+        if len(words) == 2:
+            try:
+                found[words[0].strip()] = float(words[1])
+            except ValueError:
+                pass
+    return found
+
+
+def step_windows(params, trim, kvco):
+    """Reference cycles that each step's run needs, from the linear loop."""
+    # The linear loop's averaged response, found as loopmeas finds it, gives the cycle at
+    # which it leaves the peak's band. Each run lasts a fifth longer than that, plus the
+    # average's half width, two samples and the handshake's few cycles, so that a loop a
+    # tenth slower than the prediction still shows its peak.
+    try:
+        icp = (params[f"i_up_{trim}"] + params[f"i_dn_{trim}"]) / 2
+        r, c1, c2 = params["r_filter"], params["c1"], params["c2"]
+    except KeyError as error:
+        raise RunError(f"the block parameters lack {error.args[0]}")
+    windows = []
+    for ratio_step in (False, True):
+        dt, x1, x2, out = TREF / 40, 0.0, 0.0, 0.0
+        samples = []
+        for n in range(400 * 40):
+            target = (NTOP - NBOTTOM) * FREF * n * dt if ratio_step else NBOTTOM / 12
+            error  = target - out
+            if n % 40 == 0:
+                samples.append(error if ratio_step else out)
+            current = icp * error / NBOTTOM
+            x2 += (current - (x2 - x1) / r) / c2 * dt
+            x1 += (x2 - x1) / r / c1 * dt
+            out += kvco * x2 * dt
+        mean = [sum(samples[k:k + PATTERN]) / PATTERN for k in range(len(samples) - PATTERN)]
+        peak = max(range(len(mean)), key=lambda k: mean[k])
+        close = next((k for k in range(peak, len(mean)) if mean[k] < (1 - PEAK_BAND) * mean[peak]), None)
+        if close is None:
+            raise RunError("the linear loop's response does not pass its peak in 400 cycles")
+        windows.append(math.ceil(1.2 * (close + PATTERN / 2 + 2)) + 6)
+    return windows
+
+
+def model_compare(folder, params, writes, vstart, kphase, tstop):
+    """Model edges through the same writes and steps, as an edge list."""
+    exe = ROOT / "build/model/model_compare"
+    if not exe.exists():
+        raise RunError(f"{exe} is missing (make all)")
+    regs = folder / "model_writes.txt"
+    regs.write_text("".join(f"{edge} {addr} {data}\n" for edge, (addr, data) in sorted(writes.items())))
+    edges  = folder / "model_edges.txt"
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done   = subprocess.run([str(exe), str(params), str(regs), "--vstart", f"{vstart:.9g}",
+                             "--release-delay", f"{TREF / 12:.9g}", "--phase-edge", str(kphase),
+                             "--phase-delay", f"{TREF / 12:.9g}", "--stop", f"{tstop:.9g}",
+                             "--out", str(edges)], capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    if done.returncode != 0:
+        raise RunError("model_compare: " + done.stderr.strip())
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return edges, done.stdout, cpu
+
+
 def loopmeas(args):
     exe = ROOT / "build/bin/loopmeas"
     if not exe.exists():
@@ -356,6 +485,8 @@ def main():
     parser.add_argument("--release-edge", type=int,
                         help="reference edge after which the sequencer itself releases the prescaler, "
                              "for register files that start it through CTRL rather than TEST_CAL")
+    parser.add_argument("--no-steps", action="store_true",
+                        help="settling runs: no phase or ratio step and no model, for a check of the settling alone")
     parser.add_argument("--show", type=int, default=0,
                         help="in-lock runs: print the phase error, charge and sign of the first N comparisons")
     args = parser.parse_args()
@@ -378,23 +509,52 @@ def main():
     filt    = lpf_values()
 
     # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
-    tmax = 3e-12 if rspread < 0.9 else 4e-12
-    fit  = fit_ring(folder, header, netlist, cells, vdd, tmax)
+    tmax  = 3e-12 if rspread < 0.9 else 4e-12
+    steps = args.mode == "loop" and not args.no_steps
+    if steps:
+        fit = characterise(folder, header, netlist, cells, vdd, None)
+    else:
+        fit = fit_ring(folder, header, netlist, cells, vdd, tmax)
     cpu = fit["cpu"]
 
     # ------------------------------------------------------------------------------------------
     # Register writes, the prescaler released just after edge rel
     # ------------------------------------------------------------------------------------------
-    cycles = args.cycles or {"loop": 390, "inlock": 11, "full": 250}[args.mode]
-    rel    = args.release_edge or (11 if args.mode == "inlock" else 10)
-    vstart = fit["vlock"] - (0 if args.mode == "inlock" else VSTART)
+    # The settling run holds the ratio at the spread's bottom, and its steps follow it: the
+    # reference phase step at edge kphase and the ratio step's write at edge ratio_edge.
+    cycles = args.cycles or {"loop": 300, "inlock": 11, "full": 250}[args.mode]
+    vlock  = fit["vlock"]
+    if args.mode == "loop":
+        vlock = lock_voltage(fit, NBOTTOM * FREF)
+    vstart = vlock - (0 if args.mode == "inlock" else VSTART)
     tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
-    regs_default = "bench/inlock_regs.txt" if args.mode == "inlock" else "bench/loop_regs.txt"
+    regs_default = {"inlock": "bench/inlock_regs.txt", "loop": "bench/loop_regs.txt",
+                    "full": "bench/full_regs.txt"}[args.mode]
     regs_path = ROOT / os.environ.get("LOOP_REGS", regs_default)
-    regs, writes = register_file(regs_path, dict(band=fit["band"], trim=fit["trim"], tap=tap,
-                                                 EN_BIAS=EN_BIAS, EN_VCO=EN_VCO, EN_BUF=EN_BUF,
-                                                 EN_PRESC=EN_PRESC, EN_CP=EN_CP, EN_PFD=EN_PFD,
-                                                 EN_DRV=EN_DRV), folder, rel + cycles)
+    values = dict(band=fit["band"], trim=fit["trim"], tap=tap, EN_BIAS=EN_BIAS, EN_VCO=EN_VCO,
+                  EN_BUF=EN_BUF, EN_PRESC=EN_PRESC, EN_CP=EN_CP, EN_PFD=EN_PFD, EN_DRV=EN_DRV)
+    if args.release_edge:
+        rel = args.release_edge
+    else:
+        _, found = register_file(regs_path, dict(values, ratio_edge=10 ** 6), folder, 10 ** 7)
+        releases = [edge for edge, (addr, data) in found.items() if addr == TEST_CAL and data & 0x81 == 0x80]
+        if not releases:
+            raise RunError(f"{regs_path} does not release the prescaler")
+        rel = min(releases) + 1
+    kphase = rel + cycles
+    last   = rel + cycles
+    if steps:
+        params = read_params(fit["params"])
+        phase_window, ratio_window = step_windows(params, fit["trim"], fit["fit"](vlock + 1e-3) / 2e-3
+                                                  - fit["fit"](vlock - 1e-3) / 2e-3)
+        ratio_edge = kphase + phase_window
+        last       = ratio_edge + ratio_window
+        values["ratio_edge"] = ratio_edge
+        figure("phase_window_cycles", phase_window)
+        figure("ratio_window_cycles", ratio_window)
+    regs, writes = register_file(regs_path, values, folder, last)
+    if steps and writes.get(ratio_edge) != (0x0, 0x00):
+        raise RunError(f"{regs_path} does not step the ratio with a CTRL write at ratio_edge")
     if args.release_edge:
         if any(addr == TEST_CAL for addr, _ in writes.values()) or max(writes) >= rel:
             raise RunError(f"{regs_path} must leave the release after edge {rel} to the sequencer")
@@ -402,9 +562,9 @@ def main():
         raise RunError(f"{regs_path} does not release the prescaler after edge {rel}")
     logic = logic_netlist(folder, regs)
     trel  = (rel + 0.5) * TREF
-    tstop = trel + (cycles + 0.75) * TREF
+    tstop = trel + (last - rel + 0.75) * TREF
 
-    params = dict(tref=TREF, trel=trel, tstop=tstop, tmax=tmax, vstart=vstart, vlock=fit["vlock"],
+    params = dict(tref=TREF, trel=trel, tstop=tstop, tmax=tmax, vstart=vstart, vlock=vlock,
                   band=fit["band"], trim=fit["trim"])
     osdi = []
     if args.mode == "loop":
@@ -414,7 +574,8 @@ def main():
         # Between the step windows only the filter's ripple decays, so the step grows to 200 ps.
         fstart = fit["fit"](vstart)
         params.update(fa0=fit["coef"][0], fa1=fit["coef"][1], fa2=fit["coef"][2], fa3=fit["coef"][3],
-                      cfirst=fstart * (TREF / 12 - 45e-12), kappa=44.0, tmax=200e-12)
+                      cfirst=fstart * (TREF / 12 - 45e-12), kappa=44.0, tmax=200e-12,
+                      kphase=kphase if steps else 10 ** 6, dphase=TREF / 12)
         deck, data = "loop.sp", "loop.dat"
         extra = [f".include {folder}/core.sp"]
         # The step windows expect div within about 30 degrees of ref. A loop that runs open,
@@ -426,8 +587,9 @@ def main():
             # The fast corner's sharper edges take 4 ps, as its run with 10 ps step corners
             # stopped on a time step 285 ps after a reference edge.
             hfine = 4e-12 if rspread < 0.9 else 5e-12
-            osdi, steps = step_bound(folder, hfine, 200e-12, edges=rel + cycles + 2, settled=rel + 100)
-            extra.append(f".include {steps}")
+            osdi, bound = step_bound(folder, hfine, 200e-12, edges=last + 2, settled=rel + 100,
+                                     moved=kphase if steps else None)
+            extra.append(f".include {bound}")
     else:
         deck, data = "inlock.sp", ("inlock.dat" if args.mode == "inlock" else "settle.dat")
         extra = [f".include {ROOT}/analog/pll.sp"]
@@ -435,9 +597,9 @@ def main():
         # the first write reaches the blocks only the logic moves, so the step is free there.
         # Free steps through the enables' edges stopped the run at tt.
         tfine = (min(writes) + 1.5) * TREF - 100e-12
-        osdi, steps = step_bound(folder, tmax, 50e-12, tstart=1.5e-9, tfine=tfine)
+        osdi, bound = step_bound(folder, tmax, 50e-12, tstart=1.5e-9, tfine=tfine)
         params["tmax"] = 50e-12
-        extra.append(f".include {steps}")
+        extra.append(f".include {bound}")
     body = prelude(f"kayspreadsynth {args.mode} run", header, netlist, cells, params)
     body += "".join(line + "\n" for line in osdi)
     # $ROOT names the project in the deck's d_cosim paths
@@ -466,13 +628,30 @@ def main():
             raise RunError(f"no ring frequency before the release, see {folder}/{args.mode}.log")
         figure("fpreset_ppm", (fpre / FTOP - 1) * 1e6)
         figure("fring_ppm", (values(out, "fring_ghz") * 1e9 / FTOP - 1) * 1e6)
+    elif args.mode == "loop":
+        # The frequency window ends at the phase step and holds whole patterns of the held
+        # fraction, so the modulator's quantisation adds nothing to the slope.
+        window = min(FERR_SPAN, cycles // 2 // PATTERN * PATTERN)
+        out = loopmeas(["settle"] + common + ["--phase-scale", 1000, "--hold", "--window", window,
+                                              "--window-end", (kphase + 0.25) * TREF, folder / data])
+        vrel = values(text, "vctrl_release")
+        figure("vstart_off_mv", (vrel - vlock) * 1e3)
+        figure("fstart_ppm", (fit["fit"](vrel) / (NBOTTOM * FREF) - 1) * 1e6)
+        if steps:
+            sys.stdout.write(out)
+            edges, model_out, model_cpu = model_compare(folder, fit["params"], writes, vstart, kphase, tstop)
+            cpu += model_cpu
+            sys.stdout.write(model_out)
+            tphase = (kphase + 0.5) * TREF
+            tratio = (ratio_edge + 0.5) * TREF + TREF / 12
+            out = loopmeas(["steps", "--fref", FREF, "--vdd", vdd, "--phase-scale", 1000,
+                            "--phase-step", tphase, "--phase-until", tratio - TREF / 12 - 0.25 * TREF,
+                            "--ratio", NBOTTOM, "--ratio-step", tratio, "--ratio-until", tstop,
+                            "--before", BASELINE, "--pattern", PATTERN, "--band", PEAK_BAND,
+                            folder / data, edges])
     else:
-        scale = 1000 if args.mode == "loop" else 0
-        # The settling run's window is its last 150 cycles, long enough to average out the
-        # first-order modulator's slow beat against the falling triangle (up to 50 ppm over 90).
-        window = min(150, cycles // 2) if args.mode == "loop" else min(96, cycles // 3)
-        out = loopmeas(["settle"] + common + (["--phase-scale", scale] if scale else []) +
-                       ["--window", window, folder / data])
+        window = min(96, cycles // 3)
+        out = loopmeas(["settle"] + common + ["--window", window, folder / data])
         vrel = values(text, "vctrl_release")
         figure("vstart_off_mv", (vrel - fit["vlock"]) * 1e3)
         figure("fstart_ppm", (fit["fit"](vrel) / FTOP - 1) * 1e6)

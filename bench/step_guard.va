@@ -5,8 +5,9 @@
 // bound holds the step at hfine inside each window around a reference edge and frees it to hfar
 // between windows, without the breakpoints and first-order restarts of a source's corners. The
 // window opens 0.5 ps after its start, so the step that lands on the start's breakpoint is kept.
-// Before tstart and from tfine on the step is hfine throughout, for runs whose ring is on
-// transistors.
+// From edge moved on the windows are before3 and after3, wide enough for a reference that
+// has been stepped late and a div edge that follows it. Before tstart and from tfine on the
+// step is hfine throughout, for runs whose ring is on transistors.
 `include "disciplines.vams"
 
 module step_guard(anchor);
@@ -21,6 +22,9 @@ module step_guard(anchor);
     parameter real    before2 = 200e-12;
     parameter real    after2  = 450e-12;
     parameter integer settled = 110;
+    parameter real    before3 = 200e-12;
+    parameter real    after3  = 1000e-12;
+    parameter integer moved   = 1000000000;
     parameter real    tstart  = 0;
     parameter real    tfine   = 1;
 
@@ -37,9 +41,9 @@ module step_guard(anchor);
             step = hfine;
 
         // edge k at (k + 0.5) tref
-        if (t - last <= ((k < settled) ? after1 : after2))
+        if (t - last <= ((k < settled) ? after1 : ((k < moved) ? after2 : after3)))
             step = hfine;
-        if (next - t < ((k + 1 < settled) ? before1 : before2) - 0.5e-12)
+        if (next - t < ((k + 1 < settled) ? before1 : ((k + 1 < moved) ? before2 : before3)) - 0.5e-12)
             step = hfine;
 
         $bound_step(step);

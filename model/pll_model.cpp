@@ -93,6 +93,7 @@ struct PllModel::Impl {
   double  count_phase = 0;
   double  start_phase = 0;
   double  tap_error   = 0;
+  double  release_delay = 0;
 
   // temperature ramp: parameters from ramp_from to ramp_to over [ramp_t0, ramp_t0 + ramp_len]
   bool        ramp_on  = false;
@@ -110,6 +111,7 @@ struct PllModel::Impl {
   double   t_ref_next = 0;
   bool     ref_level  = false;
   uint64_t ref_edges  = 0;
+  double   ref_delay  = 0;
   bool     up = false, dn = false;
   double   t_pfd_reset = kNever;
 
@@ -136,6 +138,7 @@ struct PllModel::Impl {
   bool     released   = false;
 
   std::function<void(const RefSample &)> hook;
+  std::function<void(double)>            div_hook;
 
   // ----------------------------------------------------------------------------------------
   // filter
@@ -392,6 +395,17 @@ struct PllModel::Impl {
       phase      += start_phase;
       last_edge   = static_cast<int64_t>(std::floor(phase));
       next_div    = first_div_edge(last_edge, clock_edge, p.presc_first);
+      if (release_delay > 0) {
+        // The ring phase moves on by less than a cycle, so that the ring edge that gives the
+        // first div edge comes release_delay less the prescaler's latency from now.
+        double lead = release_delay - p.presc_latency;
+        double f    = freq_at(0);
+        if (!(lead > 0) || !(f > 0)) throw std::runtime_error("release delay shorter than the prescaler's latency");
+        double target = phase + f * lead;
+        next_div      = static_cast<int64_t>(std::ceil(target));
+        phase        += static_cast<double>(next_div) - target;
+        last_edge     = static_cast<int64_t>(std::floor(phase));
+      }
       ideal_next  = static_cast<double>(next_div);
       div_running = true;
       div_cycles  = 0;
@@ -466,7 +480,7 @@ struct PllModel::Impl {
       eval_logic();
       dut->reg_we = 0;
       ++ref_edges;
-      t_ref_next = ref_edges / p.fref + 0.5 / p.fref;
+      t_ref_next = ref_edges / p.fref + 0.5 / p.fref + ref_delay;
       if (hook) {
         RefSample s;
         s.time       = t;
@@ -480,7 +494,7 @@ struct PllModel::Impl {
     } else {
       dut->ref_clk = 0;
       eval_logic();
-      t_ref_next = (ref_edges + 1) / p.fref;
+      t_ref_next = (ref_edges + 1) / p.fref + ref_delay;
     }
   }
 
@@ -523,6 +537,7 @@ struct PllModel::Impl {
       div_level    = true;
       dut->div_clk = 1;
       ++div_cycles;
+      if (div_hook) div_hook(t);
       detector_edge(false, pfd_was);
       eval_logic();
     } else if (kind == kDivFall) {
@@ -700,6 +715,26 @@ void PllModel::set_tap_error(double lsb)
   impl_->tap_error = lsb;
   impl_->apply_outputs();
 }
+
+void PllModel::set_filter(double vctrl, double vc1)
+{
+  impl_->x2 = vctrl;
+  impl_->x1 = vc1;
+  impl_->anchor();
+}
+
+// A falling edge already due keeps its time, so only the rising edges that follow move.
+void PllModel::set_ref_delay(double seconds)
+{
+  Impl &m     = *impl_;
+  m.ref_delay = seconds;
+  if (!m.ref_level) m.t_ref_next = (m.ref_edges + 1) / m.p.fref + seconds;
+  if (m.t_ref_next < m.t) throw std::invalid_argument("reference delay moves an edge into the past");
+}
+
+void PllModel::set_release_delay(double seconds) { impl_->release_delay = seconds; }
+
+void PllModel::set_div_hook(std::function<void(double)> hook) { impl_->div_hook = std::move(hook); }
 
 void PllModel::set_ref_hook(std::function<void(const RefSample &)> hook)
 {

@@ -154,6 +154,12 @@ public:
   void set_start_phase(double ring_cycles);     // ring phase added at each prescaler release
   void set_tap_error(double lsb);               // precharge tap offset in vpre LSBs
 
+  // hooks for the comparison with the settling run
+  void set_filter(double vctrl, double vc1);    // filter's two nodes, before the pump runs
+  void set_ref_delay(double seconds);           // every later reference edge moves this late
+  void set_release_delay(double seconds);       // first div edge this long after the release
+  void set_div_hook(std::function<void(double)> hook);
+
   // From now the block parameters move linearly to `to` over `seconds`, as a temperature
   // ramp between two characterised points: the ring's curves continuously, everything else
   // at each reference edge. They stay at `to` after the ramp, and a model takes one ramp.
