@@ -286,6 +286,34 @@ void settle_cases()
     c.done();
   }
   {
+    // held at the bottom, 16 + 9788011 / 2^24 = 16.5834109; the window of 48 edges ends before
+    // edge 101, where the ring would leave that ratio
+    Case   c{"ratio held at the bottom, window ending inside the run"};
+    Settle s(140, 1);
+    const double nb = 16 + 9788011 / 16777216.0;
+    Vec    r0{&s.ref, {}}, d0{&s.div, {}};
+    Vec    ph{nullptr, [&](double t) {
+      const double x = (t - s.d0) / kTref;
+      return t < s.d0 ? 0 : nb * x + (x > 91 ? 0.5 * (x - 91) : 0);
+    }};
+    const std::string file = write_file("held", {r0, d0, ph}, s.tend, uniform_grid(s.tend, 50e-12));
+    char end[80];
+    std::snprintf(end, sizeof end, " --window 48 --hold --window-end %.17g", 100.75 * kTref);
+    Run r = run("settle " + common(tend) + " --phase-scale 1" + end + " '" + file + "'");
+    c.near(r, "ferr_signed_ppm", 0, 0.2);
+    c.near(r, "nprog", nb, 1e-7);
+    c.near(r, "window_cycles", 48, 0);
+    c.done();
+
+    // the same ring read against the falling triangle instead, 36 to 84 div cycles in
+    Case d{"held ratio read without --hold is far off"};
+    std::snprintf(end, sizeof end, " --window 48 --window-end %.17g", 100.75 * kTref);
+    Run  q = run("settle " + common(tend) + " --phase-scale 1" + end + " '" + file + "'");
+    if (q.status != 0 || !(std::fabs(q.fig["ferr_signed_ppm"]) > 4000))
+      d.fail("ferr_signed_ppm = " + std::to_string(q.fig["ferr_signed_ppm"]));
+    d.done();
+  }
+  {
     // every 17 divided by 16: ratio 16 against 16.6652372, -39917.7 ppm
     Case   c{"divider dividing by 16 instead of 17 fails the limit"};
     Settle s(140, 1);
@@ -606,6 +634,156 @@ void inlock_cases()
   }
 }
 
+// ==========================================================================================
+// Step responses
+// ==========================================================================================
+// A second-order step, 1 - exp(-a x) (cos w x + a / w sin w x), x in reference cycles, peaks at
+// x = pi / w = 60 with 1 + exp(-1.2) = 1.30119. The output phase falls by that times 30
+// degrees from the phase step on edge 200, and the phase error rises from 3 degrees by that
+// times 30 from the ratio step on edge 330. Scale and delay act on the responses alone.
+struct Steps {
+  double nb    = 16 + 9788011 / 16777216.0;
+  double scale = 1, delay = 0;
+  double tphase = 200.5 * kTref, tratio = 330.5 * kTref, tend = 420.75 * kTref;
+
+  static double g(double x)
+  {
+    const double a = 0.02, w = 3.14159265358979323846 / 60;
+    return x <= 0 ? 0 : 1 - std::exp(-a * x) * (std::cos(w * x) + a / w * std::sin(w * x));
+  }
+  double phase(double t) const
+  {
+    return nb * kFref * t - scale * nb / 12 * g((t - tphase) / kTref - delay);
+  }
+  double error_deg(double t) const { return 3 + scale * 30 * g((t - tratio) / kTref - delay); }
+
+  std::string edges(const std::string &name, double end, bool with_end = true) const
+  {
+    const std::string path = g_dir + "/" + name + ".txt";
+    std::FILE        *f    = std::fopen(path.c_str(), "w");
+    std::fprintf(f, "# test edges\n");
+    for (int k = 0; (k + 0.5) * kTref <= end; ++k) {
+      const double t = (k + 0.5) * kTref, d = t + error_deg(t) / 360 * kTref;
+      if (d < t) std::fprintf(f, "div %.17g\n", d);
+      std::fprintf(f, "ref %.17g %.17g\n", t, phase(t));
+      if (d >= t) std::fprintf(f, "div %.17g\n", d);
+    }
+    if (with_end) std::fprintf(f, "end %.17g\n", end);
+    std::fclose(f);
+    return path;
+  }
+
+  // the same edges as a wrdata file of v(ref) v(div) and the phase in thousands of cycles
+  std::string trace(const std::string &name) const
+  {
+    std::vector<double> r, d;
+    for (int k = 0; (k + 0.5) * kTref < tend - kTref / 2; ++k) {
+      const double t = (k + 0.5) * kTref;
+      r.push_back(t);
+      d.push_back(t + error_deg(t) / 360 * kTref);
+    }
+    static Clock ref, div;
+    ref = clock_at(r, 25e-12, 0.3 * kTref);
+    div = clock_at(d, 20e-12, 0.1 * kTref);
+    Vec rv{&ref, {}}, dv{&div, {}};
+    Vec ph{nullptr, [this](double t) { return phase(t) / 1000; }};
+    return write_file(name, {rv, dv, ph}, tend, {});
+  }
+};
+
+std::string step_options(const Steps &s, double until)
+{
+  char text[400];
+  std::snprintf(text, sizeof text,
+                "steps --vdd 0.7 --fref 300e6 --phase-scale 1000 --ratio %.17g --phase-step %.17g "
+                "--phase-until %.17g --ratio-step %.17g --ratio-until %.17g",
+                s.nb, s.tphase, s.tratio - kTref / 2, s.tratio, until);
+  return text;
+}
+
+void step_cases()
+{
+  Steps             ref;
+  const std::string opts  = step_options(ref, ref.tend);
+  const std::string plain = ref.edges("steps", ref.tend);
+
+  // The averaged parabola's vertex lies within a cycle of the analytic peak, 200 ns.
+  {
+    Case c{"identical step responses"};
+    Run  r = run(opts + " '" + plain + "' '" + plain + "'");
+    c.near(r, "phase_peak_deg", -39.0357, 0.3);
+    c.near(r, "phase_peak_ns", 200, 3.4);
+    c.near(r, "ratio_peak_deg", 39.0357, 0.3);
+    c.near(r, "ratio_peak_ns", 200, 3.4);
+    c.near(r, "phase_step_pct", 0, 1e-9);
+    c.near(r, "ratio_step_pct", 0, 1e-9);
+    c.done();
+  }
+  {
+    Case c{"waveform and edge list of the same run"};
+    Run  r = run(opts + " '" + ref.trace("steps_wave") + "' '" + plain + "'");
+    c.near(r, "phase_step_pct", 0, 1e-3);
+    c.near(r, "ratio_step_pct", 0, 1e-3);
+    c.done();
+  }
+
+  Steps big = ref;
+  big.scale = 1.2;
+  const std::string scaled = big.edges("steps_big", ref.tend);
+  {
+    Case c{"model response 1.2 times the transistors'"};
+    Run  r = run(opts + " '" + plain + "' '" + scaled + "'");
+    c.near(r, "phase_step_pct", 20, 1e-4);
+    c.near(r, "ratio_step_pct", 20, 1e-4);
+    c.near(r, "model_phase_peak_ns", r.fig["phase_peak_ns"], 1e-6);
+    c.done();
+  }
+  {
+    Case c{"transistor response 1.2 times the model's"};
+    Run  r = run(opts + " '" + scaled + "' '" + plain + "'");
+    c.near(r, "phase_step_pct", 100 * (1 - 1 / 1.2), 1e-4);
+    c.near(r, "ratio_step_pct", 100 * (1 - 1 / 1.2), 1e-4);
+    c.done();
+  }
+  {
+    Steps late = ref;
+    late.delay = 6;
+    Case c{"model response 6 cycles late"};
+    Run  r = run(opts + " '" + plain + "' '" + late.edges("steps_late", ref.tend) + "'");
+    c.near(r, "model_phase_peak_ns", r.fig["phase_peak_ns"] + 20, 1e-6);
+    c.near(r, "model_ratio_peak_ns", r.fig["ratio_peak_ns"] + 20, 1e-6);
+    c.near(r, "phase_step_pct", 2000 / r.fig["phase_peak_ns"], 1e-6);
+    c.near(r, "ratio_step_pct", 10, 0.2);
+    c.done();
+  }
+  {
+    Steps flip = ref;
+    flip.scale = -1;
+    Case c{"model response of the wrong sign"};
+    Run  r = run(opts + " '" + plain + "' '" + flip.edges("steps_flip", ref.tend) + "'");
+    c.near(r, "phase_step_pct", 200, 1e-4);
+    c.done();
+  }
+
+  check_rejected("model trace with no end line",
+                 opts + " '" + plain + "' '" + ref.edges("steps_cut", ref.tend - 20 * kTref, false) + "'");
+  check_rejected("model trace that ends before the window",
+                 opts + " '" + plain + "' '" + ref.edges("steps_short", ref.tend - 20 * kTref) + "'");
+  check_rejected("missing model trace", opts + " '" + plain + "' '" + g_dir + "/none.txt'");
+  check_rejected("window that ends before the peak has passed",
+                 step_options(ref, ref.tratio + 70 * kTref) + " '" + plain + "' '" + plain + "'");
+  {
+    const std::string bad = g_dir + "/steps_garbled.txt";
+    std::ifstream     in(plain);
+    std::ofstream     out(bad);
+    std::string       line;
+    int               n = 0;
+    while (std::getline(in, line)) out << (++n == 400 ? "ref 1.2e-6 x" : line) << "\n";
+    out.close();
+    check_rejected("garbled model trace", opts + " '" + plain + "' '" + bad + "'");
+  }
+}
+
 }  // namespace
 
 int main(int argc, char **argv)
@@ -627,6 +805,7 @@ int main(int argc, char **argv)
 
   settle_cases();
   inlock_cases();
+  step_cases();
 
   const std::string clean = "rm -rf '" + g_dir + "'";
   if (std::system(clean.c_str()) != 0) std::fprintf(stderr, "could not remove %s\n", g_dir.c_str());
