@@ -527,16 +527,18 @@ def main():
     if args.mode == "loop":
         vlock = lock_voltage(fit, NBOTTOM * FREF)
     vstart = vlock - (0 if args.mode == "inlock" else VSTART)
+    if args.mode == "loop":
+        figure("vlock_bottom_v", vlock)
     tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
     regs_default = {"inlock": "bench/inlock_regs.txt", "loop": "bench/loop_regs.txt",
                     "full": "bench/full_regs.txt"}[args.mode]
     regs_path = ROOT / os.environ.get("LOOP_REGS", regs_default)
-    values = dict(band=fit["band"], trim=fit["trim"], tap=tap, EN_BIAS=EN_BIAS, EN_VCO=EN_VCO,
-                  EN_BUF=EN_BUF, EN_PRESC=EN_PRESC, EN_CP=EN_CP, EN_PFD=EN_PFD, EN_DRV=EN_DRV)
+    names = dict(band=fit["band"], trim=fit["trim"], tap=tap, EN_BIAS=EN_BIAS, EN_VCO=EN_VCO,
+                 EN_BUF=EN_BUF, EN_PRESC=EN_PRESC, EN_CP=EN_CP, EN_PFD=EN_PFD, EN_DRV=EN_DRV)
     if args.release_edge:
         rel = args.release_edge
     else:
-        _, found = register_file(regs_path, dict(values, ratio_edge=10 ** 6), folder, 10 ** 7)
+        _, found = register_file(regs_path, dict(names, ratio_edge=10 ** 6), folder, 10 ** 7)
         releases = [edge for edge, (addr, data) in found.items() if addr == TEST_CAL and data & 0x81 == 0x80]
         if not releases:
             raise RunError(f"{regs_path} does not release the prescaler")
@@ -547,12 +549,22 @@ def main():
         params = read_params(fit["params"])
         phase_window, ratio_window = step_windows(params, fit["trim"], fit["fit"](vlock + 1e-3) / 2e-3
                                                   - fit["fit"](vlock - 1e-3) / 2e-3)
-        ratio_edge = kphase + phase_window
+        # The logic takes the ratio step through a toggle that ref_clk sends on the edge after
+        # the write and div_clk samples. A div edge within a few degrees of that reference
+        # edge lets a static phase offset of 1.5 degrees between model and transistors decide
+        # the cycle it is taken on, and with it the accumulator's phase in the new pattern,
+        # which moved the response's peak by 12 % at tt. Div cycle j ends acc_j ring cycles
+        # early, so the toggle goes on the edge whose div cycle has the smallest acc, where div
+        # is about 12 degrees late.
+        frac   = FRAC_TOP - FRAC_HALF * FRAC_STEP
+        toggle = min(range(kphase + phase_window + 1, kphase + phase_window + 1 + PATTERN),
+                     key=lambda edge: ((edge - rel) * frac) % 2 ** 24)
+        ratio_edge = toggle - 1
         last       = ratio_edge + ratio_window
-        values["ratio_edge"] = ratio_edge
-        figure("phase_window_cycles", phase_window)
+        names["ratio_edge"] = ratio_edge
+        figure("phase_window_cycles", ratio_edge - kphase)
         figure("ratio_window_cycles", ratio_window)
-    regs, writes = register_file(regs_path, values, folder, last)
+    regs, writes = register_file(regs_path, names, folder, last)
     if steps and writes.get(ratio_edge) != (0x0, 0x00):
         raise RunError(f"{regs_path} does not step the ratio with a CTRL write at ratio_edge")
     if args.release_edge:
