@@ -908,6 +908,48 @@ void test_model_recovery()
 
 }  // namespace
 
+// Filter preset, the reference phase step and the first div edge after a release, the hooks
+// that start the model from the settling run's state. The pump stays off, so vctrl holds.
+void test_model_compare_hooks()
+{
+  BlockParams p = BlockParams::parse(params_text(1), "test");
+  PllModel m(p);
+  m.set_filter(0.31, 0.29);
+  expect_near(m.vctrl(), 0.31, 1e-12, "vctrl preset");
+  expect_near(m.vc1(), 0.29, 1e-12, "C1 preset");
+  m.set_filter(0.31, 0.31);
+
+  std::vector<double> refs, divs;
+  m.set_ref_hook([&](const RefSample &s) { refs.push_back(s.time); });
+  m.set_div_hook([&](double t) { divs.push_back(t); });
+  m.set_release_delay(kTref / 12);
+  m.write_reg(0x1, 0x80 | 6);
+  m.write_reg(0x6, 0x80 | 0x01 | 0x02 | 0x04 | 0x08);
+  m.write_reg(0x7, 0x80 | 0x01);
+  m.run_for(8 * kTref);
+  expect(divs.empty(), "no div edge while the prescaler is held");
+  m.write_reg(0x7, 0x80);
+  m.run_for(3 * kTref);
+  expect(!divs.empty(), "div runs after the release");
+  if (divs.empty()) return;
+  double released = 0;
+  for (double t : refs)
+    if (t < divs.front()) released = t;
+  expect_near(divs.front() - released, kTref / 12, 1e-6, "first div edge 30 degrees after the release");
+  expect_near(m.vctrl(), 0.31, 1e-12, "vctrl held with the pump off");
+
+  m.run_for(0.7 * kTref);
+  size_t before = refs.size();
+  m.set_ref_delay(kTref / 12);
+  m.run_for(3 * kTref);
+  expect(refs.size() == before + 3, "three reference edges after the step");
+  if (refs.size() < before + 3) return;
+  expect_near(refs[before] - refs[before - 1], kTref * 13 / 12, 1e-9, "first edge after the step 30 degrees late");
+  expect_near(refs[before + 1] - refs[before], kTref, 1e-9, "edges after the step a period apart");
+  expect_near(refs[before] - std::round(refs[before] / kTref) * kTref, kTref / 12, 1e-9,
+              "edges after the step 30 degrees late");
+}
+
 int main()
 {
   const std::pair<const char *, std::function<void()>> groups[] = {
@@ -923,6 +965,7 @@ int main()
       {"model pump", test_model_pump},
       {"model ring", test_model_ring},     {"model ramp", test_model_ramp},     {"model clamp", test_model_clamp},
       {"model recovery", test_model_recovery},
+      {"model compare hooks", test_model_compare_hooks},
   };
   for (const auto &g : groups) {
     try {
