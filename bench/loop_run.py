@@ -522,7 +522,7 @@ def main():
     # ------------------------------------------------------------------------------------------
     # The settling run holds the ratio at the spread's bottom, and its steps follow it: the
     # reference phase step at edge kphase and the ratio step's write at edge ratio_edge.
-    cycles = args.cycles or {"loop": 300, "inlock": 11, "full": 250}[args.mode]
+    cycles = args.cycles or {"loop": 360, "inlock": 11, "full": 250}[args.mode]
     vlock  = fit["vlock"]
     if args.mode == "loop":
         vlock = lock_voltage(fit, NBOTTOM * FREF)
@@ -575,6 +575,10 @@ def main():
     logic = logic_netlist(folder, regs)
     trel  = (rel + 0.5) * TREF
     tstop = trel + (last - rel + 0.75) * TREF
+    if args.mode == "loop":
+        # The deck's tran takes tstop through a control-section substitution, which keeps six
+        # digits, so the stop is rounded up to 10 ps to end the run exactly there.
+        tstop = math.ceil(tstop / 1e-11) * 1e-11
 
     params = dict(tref=TREF, trel=trel, tstop=tstop, tmax=tmax, vstart=vstart, vlock=vlock,
                   band=fit["band"], trim=fit["trim"])
