@@ -61,17 +61,18 @@ Bph     0          ph I = 1e-12*1e9*({fa0} + {fa1}*(v(vctrl) - 0.35) + {fa2}*(v(
 Brun    run        0  V = 0.5*(1 - tanh(20*(v(presc_rst)/{vdd} - 0.5)))
 
 * div rises when the phase reaches rise, cfirst plus the moduli taken so far (16 for each cycle
-* and 1 for each mc taken high), and falls a cycle later at fall. smp rises six cycles after
-* div, in the middle of the real prescaler's mc window, and the counts then move rise on by the
-* modulus. fall follows 20 ps later, so neither step crosses the phase while div could be high.
+* and 1 for each mc taken high, counted to 1023), and falls a cycle later at fall. smp rises six
+* cycles after div, in the middle of the real prescaler's mc window, and the counts then move rise
+* on by the modulus. fall follows 20 ps later, so neither step crosses the phase while div could
+* be high.
 Brise   rise       0  V = {cfirst} + 16*(v(k0) + 2*v(k1) + 4*v(k2) + 8*v(k3) + 16*v(k4)
-+                         + 32*v(k5) + 64*v(k6) + 128*v(k7) + 256*v(k8)) + v(n0) + 2*v(n1)
-+                         + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6) + 128*v(n7)
-+                         + 256*v(n8)
++                         + 32*v(k5) + 64*v(k6) + 128*v(k7) + 256*v(k8) + 512*v(k9)) + v(n0)
++                         + 2*v(n1) + 4*v(n2) + 8*v(n3) + 16*v(n4) + 32*v(n5) + 64*v(n6)
++                         + 128*v(n7) + 256*v(n8) + 512*v(n9)
 Bfall   fall       0  V = {cfirst} + 1 + 16*(v(kd0) + 2*v(kd1) + 4*v(kd2) + 8*v(kd3)
-+                         + 16*v(kd4) + 32*v(kd5) + 64*v(kd6) + 128*v(kd7) + 256*v(kd8))
-+                         + v(nd0) + 2*v(nd1) + 4*v(nd2) + 8*v(nd3) + 16*v(nd4) + 32*v(nd5)
-+                         + 64*v(nd6) + 128*v(nd7) + 256*v(nd8)
++                         + 16*v(kd4) + 32*v(kd5) + 64*v(kd6) + 128*v(kd7) + 256*v(kd8)
++                         + 512*v(kd9)) + v(nd0) + 2*v(nd1) + 4*v(nd2) + 8*v(nd3) + 16*v(nd4)
++                         + 32*v(nd5) + 64*v(nd6) + 128*v(nd7) + 256*v(nd8) + 512*v(nd9)
 Bdiv    div_src    0  V = {vdd}*0.25*(1 + tanh({kappa}*(1000*v(ph) - v(rise))))
 +                         *(1 + tanh({kappa}*(v(fall) - 1000*v(ph))))
 Bsmp    smp        0  V = 0.5*(1 + tanh({kappa}*(1000*v(ph) - v(rise) - 6)))
@@ -107,6 +108,8 @@ Akt7    [d_kt6 d_k6] d_kt7  carry_and
 Ak7     d_kt7 d_count NULL d_prst d_k7 d_kb7  count_tff
 Akt8    [d_kt7 d_k7] d_kt8  carry_and
 Ak8     d_kt8 d_count NULL d_prst d_k8 d_kb8  count_tff
+Akt9    [d_kt8 d_k8] d_kt9  carry_and
+Ak9     d_kt9 d_count NULL d_prst d_k9 d_kb9  count_tff
 An0     d_one  d_smp17 NULL d_prst d_n0 d_nb0  count17_tff
 An1     d_n0 d_smp17 NULL d_prst d_n1 d_nb1  count17_tff
 Ant2    [d_n0 d_n1] d_nt2  carry_and
@@ -123,14 +126,17 @@ Ant7    [d_nt6 d_n6] d_nt7  carry_and
 An7     d_nt7 d_smp17 NULL d_prst d_n7 d_nb7  count17_tff
 Ant8    [d_nt7 d_n7] d_nt8  carry_and
 An8     d_nt8 d_smp17 NULL d_prst d_n8 d_nb8  count17_tff
+Ant9    [d_nt8 d_n8] d_nt9  carry_and
+An9     d_nt9 d_smp17 NULL d_prst d_n9 d_nb9  count17_tff
 .model carry_and d_and(rise_delay=0.5p fall_delay=0.5p input_load=1f)
 * Bridge ramps that start or end a rounding error apart stop ngspice (timestep too small), so
 * the two counters, the lag and the ramps take delays that never add up to the same time.
 .model count_tff d_tff(clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0)
 .model count17_tff d_tff(clk_delay=1.37p set_delay=1p reset_delay=1p rise_delay=1.37p
 +                        fall_delay=1.37p ic=0)
-Acount  [d_k0 d_k1 d_k2 d_k3 d_k4 d_k5 d_k6 d_k7 d_k8 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7 d_n8]
-+       [k0 k1 k2 k3 k4 k5 k6 k7 k8 n0 n1 n2 n3 n4 n5 n6 n7 n8]  count_dac
+Acount  [d_k0 d_k1 d_k2 d_k3 d_k4 d_k5 d_k6 d_k7 d_k8 d_k9 d_n0 d_n1 d_n2 d_n3 d_n4 d_n5 d_n6 d_n7
++        d_n8 d_n9]
++       [k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 n0 n1 n2 n3 n4 n5 n6 n7 n8 n9]  count_dac
 Alag_k0  d_k0  d_kd0  count_lag
 Alag_k1  d_k1  d_kd1  count_lag
 Alag_k2  d_k2  d_kd2  count_lag
@@ -140,6 +146,7 @@ Alag_k5  d_k5  d_kd5  count_lag
 Alag_k6  d_k6  d_kd6  count_lag
 Alag_k7  d_k7  d_kd7  count_lag
 Alag_k8  d_k8  d_kd8  count_lag
+Alag_k9  d_k9  d_kd9  count_lag
 Alag_n0  d_n0  d_nd0  count_lag
 Alag_n1  d_n1  d_nd1  count_lag
 Alag_n2  d_n2  d_nd2  count_lag
@@ -149,10 +156,11 @@ Alag_n5  d_n5  d_nd5  count_lag
 Alag_n6  d_n6  d_nd6  count_lag
 Alag_n7  d_n7  d_nd7  count_lag
 Alag_n8  d_n8  d_nd8  count_lag
+Alag_n9  d_n9  d_nd9  count_lag
 .model count_lag d_buffer(rise_delay=20.31p fall_delay=20.31p input_load=1f)
-Acountd [d_kd0 d_kd1 d_kd2 d_kd3 d_kd4 d_kd5 d_kd6 d_kd7 d_kd8 d_nd0 d_nd1 d_nd2 d_nd3 d_nd4
-+        d_nd5 d_nd6 d_nd7 d_nd8]
-+       [kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8]  count_dac
+Acountd [d_kd0 d_kd1 d_kd2 d_kd3 d_kd4 d_kd5 d_kd6 d_kd7 d_kd8 d_kd9 d_nd0 d_nd1 d_nd2 d_nd3
++        d_nd4 d_nd5 d_nd6 d_nd7 d_nd8 d_nd9]
++       [kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 kd9 nd0 nd1 nd2 nd3 nd4 nd5 nd6 nd7 nd8 nd9]  count_dac
 .model count_dac dac_bridge(out_low=0 out_high=1 out_undef=0 input_load=1f t_rise=5.11p
 +                          t_fall=5.11p)
 

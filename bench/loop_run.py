@@ -564,6 +564,8 @@ def main():
         names["ratio_edge"] = ratio_edge
         figure("phase_window_cycles", ratio_edge - kphase)
         figure("ratio_window_cycles", ratio_window)
+    if args.mode == "loop" and last - rel > 1000:
+        raise RunError(f"{last - rel} div cycles overrun the behavioural divider's 10-bit counts")
     regs, writes = register_file(regs_path, names, folder, last)
     if steps and writes.get(ratio_edge) != (0x0, 0x00):
         raise RunError(f"{regs_path} does not step the ratio with a CTRL write at ratio_edge")

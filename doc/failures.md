@@ -736,3 +736,37 @@ smallest comparison at ss/−40 °C read 0.367 fC in steps of that size (commit 
 transistors). The rise of each node over its window is now taken in ngspice and printed in µV,
 and the same comparison reads 0.456 fC (`signoff sim ... pump --corner ss --at temp=-40` with the
 bench added to a scratch copy of the configuration, commit d6b73fc, transistors).
+
+## 20. Phase and ratio steps of the settling run
+
+The settling run holds the ratio at the spread's bottom, then takes a 30° reference phase step and
+a ratio step from 16.583 to 16.667, and the model runs from the same state with the same steps
+(`model/model_compare.cpp`). Both traces go through `model/trace_measure.cpp`. The entries below
+are the failures met on the way.
+
+**Ratio step taken a div cycle apart.** The first run at tt gave 11.8 % on the ratio step, with
+the transistor peak at 108.8 ns and the model's at 121.7 ns, while the phase step agreed within
+3.1 % (`signoff sim signoff/kayspreadsynth.toml loop --corner tt`, commit 94238ea, whose traces
+were measured with that commit's `loopmeas` and `model_compare`). Before the step both counted the
+same moduli cycle by cycle, with the model's div 1.5° earlier. The logic takes the step through a
+toggle that ref_clk sends on the edge after the write and div_clk samples, and the div edge there
+lay 0.8° after the reference edge on transistors and 0.8° before it in the model. The model took
+the new ratio one div cycle later, so its accumulator entered the 2/3 pattern at another phase,
+and its mean div phase over the first pattern lay about 8° from the transistors'. The write is now placed so that
+the toggle's div cycle ends with the smallest accumulator residue, where div is about 12° late,
+and the same run gave 0.92 % (commit 545bfbe).
+
+**Stop time cut by the deck.** The ss run of commit 545bfbe failed after its transient, because
+`loopmeas` found the trace ending 3.3 ps before the stop time. The deck's `tran` takes tstop through
+a control-section substitution, which keeps six digits, and a run of 300 settling cycles ended at
+1.63083 µs instead of 1.630833 µs. The stop is now rounded up to 10 ps in `bench/loop_run.py`.
+
+**Settling tail in the frequency window.** With 300 settling cycles the frequency window of 144
+cycles ended at the phase step, 156 to 300 cycles after the release, and read 29.4 ppm at tt and
+84.2 ppm at ss (commit 545bfbe, the ss trace measured by hand over its last complete sample). The
+last 48 cycles of the same tt window read 3.0 ppm, so the loop was still settling. The run now
+settles for 360 cycles before the phase step.
+
+**Run lost to a name clash.** The first tt run stopped after its transient with `TypeError: 'dict'
+object is not callable`, because the register names were held in a variable that hid the script's
+`values()` reader. The names are now held in `names`.
