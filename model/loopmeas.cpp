@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -168,6 +169,14 @@ Figures steps(const Options &opt)
     if (!std::isfinite(value)) throw MeasError(name + " is not finite");
     figs.emplace_back(name, value);
   };
+  // a failure names the step and the trace it came from
+  auto peak = [&](const std::string &what, const std::function<Response()> &response, double t_step) {
+    try {
+      return response_peak(response(), t_step, opt.band);
+    } catch (const MeasError &e) {
+      throw MeasError(what + ": " + e.what());
+    }
+  };
   auto report = [&](const std::string &name, const Peak &t, const Peak &md) {
     add(name + "_peak_deg", t.value);
     add(name + "_peak_ns", t.time * 1e9);
@@ -180,15 +189,17 @@ Figures steps(const Options &opt)
       return output_phase_response(e, opt.phase_step, opt.ratio, m.fref, opt.before, opt.pattern,
                                    opt.phase_until);
     };
-    report("phase", response_peak(response(transistor), opt.phase_step, opt.band),
-           response_peak(response(model), opt.phase_step, opt.band));
+    const Peak t = peak("phase step, transistors", [&] { return response(transistor); }, opt.phase_step);
+    const Peak md = peak("phase step, model", [&] { return response(model); }, opt.phase_step);
+    report("phase", t, md);
   }
   if (!std::isnan(opt.ratio_step)) {
     auto response = [&](const EdgeTrace &e) {
       return phase_error_response(e, opt.ratio_step, m.fref, opt.before, opt.pattern, opt.ratio_until);
     };
-    report("ratio", response_peak(response(transistor), opt.ratio_step, opt.band),
-           response_peak(response(model), opt.ratio_step, opt.band));
+    const Peak t = peak("ratio step, transistors", [&] { return response(transistor); }, opt.ratio_step);
+    const Peak md = peak("ratio step, model", [&] { return response(model); }, opt.ratio_step);
+    report("ratio", t, md);
   }
   return figs;
 }
