@@ -746,15 +746,16 @@ are the failures met on the way.
 
 **Ratio step taken a div cycle apart.** The first run at tt gave 11.8 % on the ratio step, with
 the transistor peak at 108.8 ns and the model's at 121.7 ns, while the phase step agreed within
-3.1 % (`signoff sim signoff/kayspreadsynth.toml loop --corner tt`, commit 94238ea, whose traces
-were measured with that commit's `loopmeas` and `model_compare`). Before the step both counted the
-same moduli cycle by cycle, with the model's div 1.5° earlier. The logic takes the step through a
-toggle that ref_clk sends on the edge after the write and div_clk samples, and the div edge there
-lay 0.8° after the reference edge on transistors and 0.8° before it in the model. The model took
-the new ratio one div cycle later, so its accumulator entered the 2/3 pattern at another phase,
-and its mean div phase over the first pattern lay about 8° from the transistors'. The write is now placed so that
-the toggle's div cycle ends with the smallest accumulator residue, where div is about 12° late,
-and the same run gave 0.92 % (commit 545bfbe).
+3.1 % (`signoff sim signoff/kayspreadsynth.toml loop --corner tt`, commit 94238ea, detector, pump,
+filter and bias on transistors against the model, the traces measured with that commit's
+`loopmeas` and `model_compare`). Before the step both counted the same moduli cycle by cycle, with
+the model's div 1.5° earlier. The logic takes the step through a toggle that ref_clk sends on the
+edge after the write and div_clk samples, and the div edge there lay 0.8° after the reference
+edge on transistors and 0.8° before it in the model. The model took the new ratio one div cycle
+later, so its accumulator entered the 2/3 pattern at another phase, and its mean div phase over
+the first pattern lay about 8° from the transistors'. The write is now placed so that the
+toggle's div cycle ends with the smallest accumulator residue, where div is about 12° late, and
+the same run gave 0.92 % (commit 545bfbe).
 
 **Stop time cut by the deck.** The ss run of commit 545bfbe failed after its transient, because
 `loopmeas` found the trace ending 3.3 ps before the stop time. The deck's `tran` takes tstop through
@@ -763,10 +764,36 @@ a control-section substitution, which keeps six digits, and a run of 300 settlin
 
 **Settling tail in the frequency window.** With 300 settling cycles the frequency window of 144
 cycles ended at the phase step, 156 to 300 cycles after the release, and read 29.4 ppm at tt and
-84.2 ppm at ss (commit 545bfbe, the ss trace measured by hand over its last complete sample). The
+84.2 ppm at ss (commit 545bfbe, transistors, the ss trace measured up to its last sample). The
 last 48 cycles of the same tt window read 3.0 ppm, so the loop was still settling. The run now
 settles for 360 cycles before the phase step.
+
+**Behavioural divider's count overflowed.** With 360 settling cycles the tt run of commit 9facf82
+failed to find the ratio step's peak on transistors. The deck's divider counts its moduli in two
+9-bit counters, and the run needed 535 div cycles: at the 512th the count wrapped, rise fell by
+8,192 ring cycles and div stopped, so the phase error ran off by thousands of degrees. The phase
+step, which ends before that cycle, was unaffected. The counters now have 10 bits, and the script
+refuses a run of more than 1,000 div cycles.
 
 **Run lost to a name clash.** The first tt run stopped after its transient with `TypeError: 'dict'
 object is not callable`, because the register names were held in a variable that hid the script's
 `values()` reader. The names are now held in `names`.
+
+With these repairs every corner met both rows and the lock rows (`signoff sim
+signoff/kayspreadsynth.toml loop --corner C` at commit 918c1d6, detector, pump, filter and bias on
+transistors against the model). The figures are listed below. The CPU time was measured with other
+design runs sharing the machine.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `ferr_ppm`, 144 cycles before the phase step | 3.17 | 37.3 | 6.58 |
+| `vstart_off_mv` | −11.03 | −10.35 | −11.02 |
+| phase step peak, transistors, degrees at ns | −35.04 at 219.7 | −33.63 at 209.4 | −36.12 at 187.8 |
+| phase step peak, model, degrees at ns | −34.89 at 213.0 | −33.64 at 217.7 | −35.95 at 184.2 |
+| `phase_step_pct` | 3.04 | 3.96 | 1.93 |
+| ratio step peak, transistors, degrees at ns | 22.32 at 113.3 | 23.77 at 113.5 | 17.25 at 97.7 |
+| ratio step peak, model, degrees at ns | 22.11 at 113.2 | 25.38 at 122.2 | 16.73 at 95.9 |
+| `ratio_step_pct` | 0.91 | 7.72 | 3.06 |
+| CPU-seconds in all (`cpu_s`) | 548 | 526 | 539 |
+| of which block decks, transient's analysis, ring fit and the rest | 117, 359, 73 | 108, 349, 68 | 103, 355, 82 |
+| transient steps before and from the phase step | 75,930 and 50,692 | 75,983 and 51,429 | 90,673 and 50,012 |
