@@ -21,18 +21,10 @@ void add(Figures &figs, const std::string &name, double value)
   figs.emplace_back(name, value);
 }
 
-// mean of vector k over [t0, t1], by the trapezoid rule on the samples
-double mean_value(const Trace &tr, size_t k, double t0, double t1);
-
-// phase of each div edge against the nearest reference edge, in degrees, div late positive
+// phase of a div edge against the nearest reference edge, in degrees, div late positive
 struct Comparison {
   double ref, div, deg;
 };
-
-std::vector<Comparison> comparisons(const std::vector<double> &ref, const std::vector<double> &div,
-                                    double from, double tref);
-
-double frac_of(const MeasOptions &opt, long k);
 
 }  // namespace
 
@@ -141,6 +133,7 @@ double value_at(const Trace &tr, size_t k, double t)
 
 namespace {
 
+// mean of vector k over [t0, t1], by the trapezoid rule on the samples
 double mean_value(const Trace &tr, size_t k, double t0, double t1)
 {
   double area = 0;
@@ -153,10 +146,9 @@ double mean_value(const Trace &tr, size_t k, double t0, double t1)
   return area / (t1 - t0);
 }
 
-}  // namespace
-
-namespace {
-
+// ==========================================================================================
+// Detector comparisons and the programmed ratio
+// ==========================================================================================
 std::vector<Comparison> comparisons(const std::vector<double> &ref, const std::vector<double> &div,
                                     double from, double tref)
 {
@@ -173,9 +165,6 @@ std::vector<Comparison> comparisons(const std::vector<double> &ref, const std::v
   return out;
 }
 
-// ==========================================================================================
-// Programmed ratio
-// ==========================================================================================
 // frac of div cycle k, the triangle starting at its top and falling first, or held at its
 // bottom
 double frac_of(const MeasOptions &opt, long k)
