@@ -486,7 +486,8 @@ def main():
                         help="reference edge after which the sequencer itself releases the prescaler, "
                              "for register files that start it through CTRL rather than TEST_CAL")
     parser.add_argument("--no-steps", action="store_true",
-                        help="settling runs: no phase or ratio step and no model, for a check of the settling alone")
+                        help="settling runs: no phase or ratio step and no model, for a check of the settling "
+                             "alone with a register file that has no ratio step (LOOP_REGS)")
     parser.add_argument("--show", type=int, default=0,
                         help="in-lock runs: print the phase error, charge and sign of the first N comparisons")
     args = parser.parse_args()
@@ -650,8 +651,9 @@ def main():
         # The frequency window ends at the phase step and holds whole patterns of the held
         # fraction, so the modulator's quantisation adds nothing to the slope.
         window = min(FERR_SPAN, cycles // 2 // PATTERN * PATTERN)
-        out = loopmeas(["settle"] + common + ["--phase-scale", 1000, "--hold", "--window", window,
-                                              "--window-end", (kphase + 0.25) * TREF, folder / data])
+        held   = any(addr == 0x0 and data & 0x20 for edge, (addr, data) in writes.items() if edge < rel)
+        out = loopmeas(["settle"] + common + ["--phase-scale", 1000, "--window", window, "--window-end",
+                                              (kphase + 0.25) * TREF, folder / data] + (["--hold"] if held else []))
         vrel = values(text, "vctrl_release")
         figure("vstart_off_mv", (vrel - vlock) * 1e3)
         figure("fstart_ppm", (fit["fit"](vrel) / (NBOTTOM * FREF) - 1) * 1e6)
