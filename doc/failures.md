@@ -780,9 +780,9 @@ object is not callable`, because the register names were held in a variable that
 `values()` reader. The names are now held in `names`.
 
 With these repairs every corner met both rows and the lock rows (`signoff sim
-signoff/kayspreadsynth.toml loop --corner C` at commit 918c1d6, detector, pump, filter and bias on
-transistors against the model). The figures are listed below. The CPU time was measured with other
-design runs sharing the machine.
+signoff/kayspreadsynth.toml loop --corner C` at commit c6f43f8, detector, pump, filter and bias on
+transistors against the model, which repeated every figure of commit 918c1d6). The figures are
+listed below. The CPU time was measured with other design runs sharing the machine.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
@@ -794,6 +794,6 @@ design runs sharing the machine.
 | ratio step peak, transistors, degrees at ns | 22.32 at 113.3 | 23.77 at 113.5 | 17.25 at 97.7 |
 | ratio step peak, model, degrees at ns | 22.11 at 113.2 | 25.38 at 122.2 | 16.73 at 95.9 |
 | `ratio_step_pct` | 0.91 | 7.72 | 3.06 |
-| CPU-seconds in all (`cpu_s`) | 548 | 526 | 539 |
-| of which block decks, transient's analysis, ring fit and the rest | 117, 359, 73 | 108, 349, 68 | 103, 355, 82 |
+| CPU-seconds in all (`cpu_s`) | 482 | 492 | 546 |
+| of which block decks, transient's analysis, ring fit and the rest | 93, 331, 58 | 100, 336, 56 | 95, 379, 72 |
 | transient steps before and from the phase step | 75,930 and 50,692 | 75,983 and 51,429 | 90,673 and 50,012 |
