@@ -16,7 +16,7 @@ GUARD    := build/va/step_guard.osdi
 # a run of more than a minute, with its progress once a minute: $(call WATCH,label,folder)
 WATCH     = rm -rf $(2) && bench/watch.sh $(1) $(2)
 
-.PHONY: all loop settle inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
+.PHONY: all loop settle compare inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
@@ -32,9 +32,9 @@ $(COSIM): $(RTL)
 	  ngspice vlnggen -- --top-module pll_ctrl_cosim $(addprefix ../../,$(RTL)) </dev/null && \
 	  mv .so pll_ctrl_cosim.so
 
-$(LOOPMEAS): bench/loopmeas.cpp
+$(LOOPMEAS): model/loopmeas.cpp model/trace_measure.cpp model/trace_measure.hpp
 	@mkdir -p build/bin
-	$(CXX) $(CXXFLAGS) -o $@ $<
+	$(CXX) $(CXXFLAGS) -Imodel -o $@ model/loopmeas.cpp model/trace_measure.cpp
 
 $(GUARD): bench/step_guard.va
 	@mkdir -p build/va
@@ -156,8 +156,9 @@ MODEL_LIB      := $(MODEL_DIR)/libpllmodel.a
 MODEL_BENCH    := $(MODEL_DIR)/model_bench
 MODEL_TEST     := $(MODEL_DIR)/model_test
 MODEL_PARAMS   := $(MODEL_DIR)/model_params
+MODEL_COMPARE  := $(MODEL_DIR)/model_compare
 MODEL_SRC      := model/pll_model.cpp model/block_params.cpp model/loop_measure.cpp \
-                  model/params_builder.cpp
+                  model/params_builder.cpp model/trace_measure.cpp
 MODEL_OBJ      := $(patsubst model/%.cpp,$(MODEL_DIR)/%.o,$(MODEL_SRC))
 VERILATOR_ROOT ?= $(shell verilator --getenv VERILATOR_ROOT)
 MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
@@ -165,7 +166,7 @@ MODEL_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -Imodel -I$(MODEL_VOBJ) \
 
 .PHONY: model model-lib model-test model-r5
 
-model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_TEST)
+model-lib: $(MODEL_LIB) $(MODEL_BENCH) $(MODEL_PARAMS) $(MODEL_COMPARE) $(MODEL_TEST)
 
 # the model bench at one corner and every temperature
 model: all
@@ -191,6 +192,9 @@ $(MODEL_BENCH): model/model_bench.cpp $(MODEL_LIB)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
 
 $(MODEL_PARAMS): model/model_params.cpp $(MODEL_LIB)
+	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
+
+$(MODEL_COMPARE): model/model_compare.cpp $(MODEL_LIB)
 	$(CXX) $(MODEL_CXXFLAGS) -o $@ $< $(MODEL_LIB) -lpthread
 
 $(MODEL_TEST): tests/model_test.cpp $(MODEL_LIB)
@@ -251,10 +255,13 @@ loop: all
 	@$(COMMIT_NOW); set -o pipefail; python3 bench/loop_run.py full --corner $(CORNER) --cycles 40 2>&1 | \
 	  tee build/loop_$(CORNER).log; status=$$?; echo "commit $$commit"; exit $$status
 
-# Settling run with the behavioural ring, and ten transistor cycles in lock
-settle: all
-	@$(call WATCH,settle,build/settle/$(CORNER)) signoff sim $(CONFIG) loop --corner $(CORNER) \
-	  --out build/settle/$(CORNER)
+# The settling run with its phase and ratio steps, and the model from the same state (the loop
+# bench); settle is the same run under its older name. Then ten transistor cycles in lock.
+compare: all
+	@$(call WATCH,compare,build/compare/$(CORNER)) signoff sim $(CONFIG) loop --corner $(CORNER) \
+	  --out build/compare/$(CORNER)
+
+settle: compare
 
 inlock: all
 	@$(call WATCH,inlock,build/inlock/$(CORNER)) signoff sim $(CONFIG) inlock --corner $(CORNER) \
