@@ -458,4 +458,8 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - serious
      - Each trim code is measured once the replica has settled, and the pump is mended if its
        pulses, not the deck, are at fault.
-     - The pump bench's pulse mismatch at every corner and temperature: *waiting* (pump bench).
+     - The pump bench's pulse run reads a worst mismatch of 1.43 to 1.81 % at every corner at
+       -40 and 125 C (``signoff sim ... pump``, commit 263c3be, transistors). The model's pump
+       deck, which now settles each code for three reference periods, fits up over down at
+       +0.45 to +1.59 % at tt/25 C, ss/125 C and ff/-40 C (``signoff sim ... model``, commit
+       3feee22, transistors).

@@ -202,7 +202,10 @@ bench's recovery decks, transistors, commit cfd8d6b). The seven-bit precharge ta
 0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
-0cead96), within half a tap LSB. The pump
+0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
+pulses a reference period apart, after three periods with ref and div together, and reads up
+over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The pump
 and bias benches are not in the sign-off yet.
 
 ## 2. Registers

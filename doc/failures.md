@@ -947,3 +947,79 @@ listed below. The CPU time was measured with other design runs sharing the machi
 | CPU-seconds in all (`cpu_s`) | 482 | 492 | 546 |
 | of which block decks, transient's analysis, ring fit and the rest | 93, 331, 58 | 100, 336, 56 | 95, 379, 72 |
 | transient steps before and from the phase step | 75,930 and 50,692 | 75,983 and 51,429 | 90,673 and 50,012 |
+
+## 23. Pump deck of the characterisation after the pump fix
+
+The characterisation's pump deck (`bench/char_pump.sp`) gave each trim code four 0.8 ns cycles
+from its trim change, and its first pulse came 0.8 ns after the change. It now gives each code
+seven reference periods of 3.33 ns, each period with its leading edge in the middle: three with
+ref and div together, two with ref 300 ps ahead and two with div 300 ps ahead. The trim code
+steps 50 ps before the code's first edge, so the fitted together period starts two periods after
+the change, the first pulse three periods after it, and code 0's first pulse 11.2 ns after the
+detector's enable. Each charge is integrated over its whole
+period, and the up and down currents and the fixed charge are fitted from the last period of
+each kind with the measured pulse widths, whose down pulses are 6.6 to 12.9 ps wider than the up
+pulses. The step is held at 5 ps from 60 ps before each edge to 450 ps after it and at 50 ps
+between. The entries below are the failures met on the way, from copies of the deck before
+commit 3feee22, each run alone with the model bench's corner files at one point (transistors,
+not kept).
+
+**Div pattern a fall short.** The first copy read down pulses that grew by 457 ps a code, and it
+stopped with a time step too small at 136 ns. The reference and div patterns are one code long
+and repeated by ngspice's PWL `r=0`, which repeats up to the last point given. The div pattern
+ended at its last fall, 19.54 ns, instead of at the code's end, so div ran 457 ps a code ahead
+of ref. Both patterns now end with a point at the code's length.
+
+**Step between edges.** Against a copy at 5 ps throughout, a step of 200 ps between the fine
+windows moved the fitted up/down mismatch by up to 4.6 percentage points (code 5), a step of
+100 ps by up to 0.7 and a step of 50 ps by 0.03 (ff/−40 °C). The deck uses 50 ps. Opening the
+fine window 60 ps instead of 200 ps before each edge cut the time points by 11 % and moved no
+fitted current by more than 0.002 % at ss/−40 °C. The trim step then moved from 150 ps to 50 ps
+before the edge, inside the fine window, and no fitted current at ff/−40 °C moved by more than
+0.015 %.
+
+**Two periods to settle.** With two periods together after the trim change and the currents
+fitted from the second together period and the second pulse of each kind, the fit at ss/−40 °C
+moved by up to 0.39 percentage points (code 4, where every trim bit changes) against four
+periods. With three periods it moved by at most 0.12 there and 0.03 at ff/−40 °C, so the deck
+takes three. The first up pulse after the together periods carries 1.3 to 1.6 % more charge
+than the second at ff/−40 °C, and the first down pulse 0.4 to 0.5 % more, so each kind gets two
+pulses and the second is fitted.
+
+The first table lists the fitted up/down mismatch, (i_up − i_dn) over their mean from
+`params.txt`, before and after, beside the pulse mismatch of the pump bench's pulse run where
+its temperature matches. The deck's own charge mismatch of its last up and down pulses is the
+quantity that the pulse run reads, and agrees with it within 0.2 percentage points at
+ff/−40 °C and 0.8 at ss/125 °C, where the deck's down pulses are 12.1 to 12.9 ps wider than its
+up pulses. The runs are `signoff sim signoff/kayspreadsynth.toml model --corner C --at temp=T`
+at commit 6fe201e before and 3feee22 after, and `signoff sim signoff/kayspreadsynth.toml pump
+--corner C --at temp=T` at commit 3feee22, all on transistors.
+
+| point     | figure, % by code                | 0     | 1     | 2     | 3     | 4     | 5     | 6     | 7     |
+|-----------|----------------------------------|-------|-------|-------|-------|-------|-------|-------|-------|
+| tt/25 °C  | fit, before                      | +1.34 | +0.57 | −1.67 | −1.28 | −0.29 | +1.77 | −1.66 | −0.55 |
+| tt/25 °C  | fit, after                       | +0.83 | +0.59 | +0.55 | +0.48 | +0.45 | +0.48 | +0.49 | +0.48 |
+| tt/25 °C  | deck's pulse charges, after      | −1.38 | −1.01 | −0.82 | −0.66 | −0.46 | −0.26 | −0.10 | +0.03 |
+| ss/125 °C | fit, before                      | +1.09 | −1.77 | −5.23 | −4.50 | −5.28 | −1.12 | −5.69 | −4.19 |
+| ss/125 °C | fit, after                       | +1.19 | +1.09 | +1.05 | +0.96 | +0.51 | +0.61 | +0.60 | +0.52 |
+| ss/125 °C | deck's pulse charges, after      | +0.65 | +1.11 | +1.04 | +0.97 | +1.01 | +1.04 | +1.02 | +0.94 |
+| ss/125 °C | pump bench's pulse run           | +1.02 | +1.32 | +1.24 | +1.21 | +1.61 | +1.72 | +1.81 | +1.72 |
+| ff/−40 °C | fit, before                      | +2.12 | +3.00 | +1.90 | +2.09 | +3.95 | +4.47 | +2.86 | +3.49 |
+| ff/−40 °C | fit, after                       | +0.85 | +0.83 | +0.85 | +0.87 | +1.08 | +1.26 | +1.43 | +1.59 |
+| ff/−40 °C | deck's pulse charges, after      | −0.42 | −0.16 | +0.07 | +0.28 | +0.62 | +0.94 | +1.24 | +1.50 |
+| ff/−40 °C | pump bench's pulse run           | −0.43 | −0.00 | +0.26 | +0.42 | +0.64 | +0.91 | +1.28 | +1.54 |
+
+The second table lists the model bench's figures from the same runs before and after (model).
+Every model row stays met. The bandwidth at ss/125 °C rises with the top codes' up current,
+which the old deck read about 5 % lower (60.1 against 63.3 µA at code 7).
+
+| point     | bandwidth, MHz | phase margin, ° | cold lock, µs | relock, µs    | spread, %       | wander, ppm |
+|-----------|----------------|-----------------|---------------|---------------|-----------------|-------------|
+| tt/25 °C  | 3.780 → 3.772  | 63.24 → 63.23   | 1.707 → 1.703 | 0.683 → 0.680 | 0.5028 → 0.5028 | 962 → 963   |
+| ss/125 °C | 4.364 → 4.538  | 63.20 → 62.97   | 1.900 → 1.897 | 0.933 → 0.930 | 0.5026 → 0.5025 | 887 → 908   |
+| ff/−40 °C | 4.307 → 4.253  | 59.93 → 59.80   | 1.597 → 1.597 | 0.581 → 0.581 | 0.5034 → 0.5035 | 1134 → 1127 |
+
+**Deck cost.** The deck simulates 186.7 ns instead of 26.7 ns. Run one after the other in one
+folder, on a machine with other runs beside it, the old deck took 11.3 to 14.2 CPU-s and the new
+one 21.9 to 25.3 CPU-s at ff/−40 °C and ss/125 °C, about 10 CPU-s more a point, against 100 to
+160 CPU-s for the whole characterisation. A copy at 5 ps throughout took 43.5 CPU-s.
