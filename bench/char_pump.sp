@@ -1,7 +1,8 @@
 * ------------------------------------------------------------------------------------------------
 * char_pump.sp : detector and pump currents at each trim code
 * ------------------------------------------------------------------------------------------------
-* bench/characterise.sh runs this deck after the corner's header and cell netlist.
+* bench/characterise.sh runs this deck after the corner's header and cell netlist, with the step
+* bound of bench/step_guard.va loaded.
 
 * The detector drives the pump, fed by the bias block, into the filter, whose precharge at code
 * 64 holds vctrl. The charge over a whole reference period and the widths of up and dn, in the
