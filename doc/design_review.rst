@@ -71,7 +71,9 @@ the parameter files in ``tests/cases/``.
      - Ring bench band step and overlap (``overlap_min`` 0.35 to 0.63 meets the row. The band step is 4.2 to 8.9 %, not the plan's 4 %, because the ring's speed spreads 2.1 times over the corners, and stands in ``signoff/pending`` as ``band-step-4pct``). The model runs
        a whole triangle with the target midway between two bands (``spread_pct`` 0.498 to
        0.503 %). A switch to integer 16 and 17 while locked runs in the logic bench
-       (``integer_16_17_locked``). The -40 to 125 C ramp after lock: *waiting* (model case).
+       (``integer_16_17_locked``). ``make model-r5`` runs the -40 to 125 C ramp after lock in
+       the model, which keeps lock and band but drives vctrl out of its window
+       (``drift-after-lock`` in ``signoff/pending``).
    * - R6
      - Standby stopped the prescaler and tripped loss of lock, so relock became a cold lock.
      - serious
@@ -228,8 +230,10 @@ easing a limit.
      - Benches missed their real neighbours and both temperatures.
      - serious
      - Each bench drives and loads its block with its neighbours.
-     - The ring bench loads the ring with the buffer, prescaler and driver. Pump, bias and drv
-       benches in the sign-off at both temperatures: *waiting* (CPU budget, ``pump-bench`` in
+     - The ring bench loads the ring with the buffer, prescaler and driver, and the
+       characterisation's ring decks do the same for the model and loop benches. The pump bench
+       runs in the sign-off at every corner at -40 and 125 C (K2). Bias and drv benches in the
+       sign-off at both temperatures: *waiting* (``bias-settle`` and ``drv-bench`` in
        ``signoff/pending``).
    * - F12
      - The first div cycles after a release used a stale mode, standby exit released the
@@ -432,7 +436,7 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        at about 1 to 1.4 CPU-minutes a point (``signoff sim ... pump``, commit d6b73fc,
        transistors). The fault ``updn_swapped`` now targets ``pump_sign`` and gave 24 wrong
        signs of 24 at every point, 7.2 CPU-minutes against 12.3 on the in-lock run (CI's runs
-       of commits 5283944 and 784329d). The pulse mismatch of K5 is not measured yet.
+       of commits 5283944 and 784329d).
    * - K3
      - A release 19 to 29 ps after a clk rise counts a first div cycle of 14 (15 with mc high).
      - serious
@@ -456,10 +460,15 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
      - The model's pump deck read the up and down pulse currents up to 20 % apart at ff/-40 C
        against 0.8 to 1.4 % in DC.
      - serious
-     - Each trim code is measured once the replica has settled, and the pump is mended if its
-       pulses, not the deck, are at fault.
+     - The pump was at fault. During an up pulse the down sink kept drawing from the replica's
+       idle node, which fell about 15 mV, and the replica amplifier's 1.5 ns loop raised the up
+       current from 82 to 96 uA within the pulse (tt/25 C, code 7). The pump now holds a
+       full-size replica of its source and sink at vctrl, with a follower for the idle node
+       (``doc/failures.md`` section 21). Both pulse readings wait for the pump to settle after
+       each trim change (section 23).
      - The pump bench's pulse run reads a worst mismatch of 1.43 to 1.81 % at every corner at
-       -40 and 125 C (``signoff sim ... pump``, commit 263c3be, transistors). The model's pump
+       -40 and 125 C, where the pump of commit 04c0de8 gave 7.53 to 17.31 % (``signoff sim ...
+       pump``, commits 263c3be and cfcf063, transistors). The model's pump
        deck, which now settles each code for three reference periods, fits up over down at
        +0.45 to +1.59 % at tt/25 C, ss/125 C and ff/-40 C (``signoff sim ... model``, commit
        3feee22, transistors).
