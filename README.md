@@ -322,15 +322,19 @@ listed below.
 | target | what it runs |
 |---|---|
 | `make model CORNER=c` | the loop model bench at one corner, every temperature |
-| `make settle CORNER=c` | the settling run with the behavioural ring (`loop` bench) |
+| `make compare CORNER=c` | the `loop` bench: the characterisation, the settling run with the behavioural ring, its phase and ratio steps and the model from the same state (`make settle` is the same run) |
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
-| `make loop-settle CORNER=c` | the whole loop on transistors settling from 10 mV off lock, about 50 minutes |
+| `make loop-settle CORNER=c` | the whole loop on transistors settling from 11 mV off lock for 250 cycles, about 42 minutes |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
 | `make model-r5 CORNER=c` | the model through mode switches while locked and a 1 ms temperature ramp, from block runs at −40 and 125 °C |
-| `make check` | the own tests of loopmeas, the model's measurements, the ring bench's figures and the in-lock preset figure |
+| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures and the characterisation script |
+
+The targets that run longer than a minute print a progress line once a minute (the simulated time
+of the loop runs, or the ngspice runs started) and end with their figures and the commit they
+started on.
 
 ## 4. Layout of the tree
 
@@ -340,8 +344,8 @@ The folders are listed below.
 |---|---|
 | `analog/` | one hand-written subcircuit a block, and `pll.sp`, which only connects them |
 | `rtl/` | `pll_ctrl` in SystemVerilog, and the wrapper for ngspice's d_cosim |
-| `model/` | the event-driven C++ loop model around the Verilated logic, and its measurements |
-| `bench/` | ngspice decks, their scripts, the loop runner, `loopmeas` and the step bound `step_guard.va` |
+| `model/` | the event-driven C++ loop model around the Verilated logic, and the measurement library that serves the model and the loop runs (`loopmeas`) |
+| `bench/` | ngspice decks, the characterisation script and its decks, the loop and pump runners, the progress wrapper `watch.sh` and the step bound `step_guard.va` |
 | `bench/standin/` | behavioural stand-ins used only to bring the first loop up, never in the IP |
 | `tests/` | own tests, the logic bench and reset test, planted faults (`cases/`, `faults/`) |
 | `signoff/` | sign-off configuration, the locked limits copy and `pending` |
