@@ -80,17 +80,17 @@ run_deck() {
 # ==========================================================================================
 # Ring segments
 # ==========================================================================================
-# PWL through 2 kohm, from "time level" pairs on stdin, 20 ps edges
-logic_pwl() {
+# Complement PWL from "time level" pairs on stdin, 20 ps edges, into an INVx1 of the kit
+logic_cell() {
   local name=$1
   awk -v n="$name" -v vdd="$vdd" '
-    { t[NR] = $1; v[NR] = $2 * vdd }
+    { t[NR] = $1; v[NR] = (1 - $2) * vdd }
     END {
-      line = "V" n " " n "_s 0 PWL(0 " v[1]
+      line = "Vn" n " n" n " 0 PWL(0 " v[1]
       for (i = 2; i <= NR; i++) line = line " " t[i] " " v[i-1] " " t[i] + 20e-12 " " v[i]
       print line ")"
-      print "R" n " " n "_s " n " 2k"
-      print "C" n " " n " 0 2f"
+      print "Xc" n " 0 vdd n" n " " n " INVx1_ASAP7_75t_R"
+      print "C" n " " n " 0 1f"
     }'
 }
 
@@ -105,11 +105,11 @@ ring_segments() {
     echo "* $name: ring segments written by bench/characterise.sh"
     echo "Vvcal vcal_s 0 $vcal"
     echo "Rvcal vcal_s vcal $rvcal"
-    echo "$segs" | awk '{ print t + 0, $1 % 2; t += $4 + $5 }' | logic_pwl band0
-    echo "$segs" | awk '{ print t + 0, int($1 / 2) % 2; t += $4 + $5 }' | logic_pwl band1
-    echo "$segs" | awk '{ print t + 0, int($1 / 4) % 2; t += $4 + $5 }' | logic_pwl band2
-    echo "$segs" | awk '{ print t + 0, int($1 / 8) % 2; t += $4 + $5 }' | logic_pwl band3
-    echo "$segs" | awk '{ print t + 0, $2; t += $4 + $5 }' | logic_pwl cal
+    echo "$segs" | awk '{ print t + 0, $1 % 2; t += $4 + $5 }' | logic_cell band0
+    echo "$segs" | awk '{ print t + 0, int($1 / 2) % 2; t += $4 + $5 }' | logic_cell band1
+    echo "$segs" | awk '{ print t + 0, int($1 / 4) % 2; t += $4 + $5 }' | logic_cell band2
+    echo "$segs" | awk '{ print t + 0, int($1 / 8) % 2; t += $4 + $5 }' | logic_cell band3
+    echo "$segs" | awk '{ print t + 0, $2; t += $4 + $5 }' | logic_cell cal
     echo "$segs" | awk '
       { t[NR] = s; v[NR] = $3; s += $4 + $5 }
       END {
@@ -165,6 +165,10 @@ rings() {
   vcal_mid=$(awk '$1 == "meas:" && $2 == "vcal" && $3 == 1 { print $4 }' bias.log)
   rvcal=$(awk '$1 == "meas:" && $2 == "vcal_res" { print $3 }' bias.log)
   [ -n "$vcal_mid" ] && [ -n "$rvcal" ] || fail "bias deck gave no vcal"
+
+  # the kit's inverter, written as bench/loop_run.py writes it for the loop's logic
+  python3 -c 'import sys, pathlib; sys.path.insert(0, sys.argv[1]); import loop_run
+loop_run.std_cells(pathlib.Path("."))' "$root/bench" || fail "could not write stdcells.sp"
 
   # Each band counts one period from its second rising edge, enough for the search, whose
   # 16-cycle counts resolve 0.75 %, and for the bands outside the curves. Each window holds
