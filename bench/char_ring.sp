@@ -19,7 +19,7 @@
 * Solver and supply
 * ================================================================================================
 * The maximum step is the whole-loop run's, 4 ps and 3 ps at the fast corner. trap's error
-* slows this ring by the square of the step, 0.14 % from 4 to 6 ps at tt, so a curve taken at
+* slows this ring more as the step grows, by 0.14 % from 4 to 6 ps at tt, so a curve taken at
 * another step misplaces the loop's lock voltage. rshunt gives the operating point a path at
 * -40 C, where off devices leak too little, and gmin stepping in halves reached the operating
 * point where the default steps failed.

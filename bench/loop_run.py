@@ -304,8 +304,9 @@ def characterise(folder, header, netlist, cells, vdd, subset):
     """Block decks at the corner, and a cubic f(vctrl) of the band nearest the spread's centre.
 
     subset "all" runs every deck of bench/characterise.sh and returns its params.txt for the
-    model, "ring" only the bias deck and the ring decks. The decks drive their blocks from
-    sources, so the run's cell netlist (cells) is not read.
+    model, "ring" only the bias deck and the ring decks. The ring decks' control cells come
+    from the stdcells.sp that bench/characterise.sh writes in the folder through std_cells(), so
+    cells is not passed on.
     """
     env = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
                SIGNOFF_VDD=f"{vdd:.12g}", PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
