@@ -215,13 +215,14 @@ main() {
       run_deck presc char_presc 2 "prescaler release and latency for the loop model" &&
       run_deck limit_up char_limit_up 0 "pump output limits for the loop model" &&
       run_deck limit_down char_limit_down 0 "pump output limits for the loop model" &&
-      run_deck recovery7 char_recovery 0 "$recovery_title" ".param trim=7"; } &
+      run_deck recovery7 char_recovery 0 "$recovery_title" ".param trim=7" &&
+      run_deck recovery0 char_recovery 0 "$recovery_title" ".param trim=0"; } &
     local p2=$!
     wait $p1 || fail "bias deck failed"
-    { rings && run_deck recovery0 char_recovery 0 "$recovery_title" ".param trim=0"; } &
+    rings &
     local p3=$!
     wait $p2 || fail "pump, precharge, prescaler, pump limit or recovery deck failed"
-    wait $p3 || fail "ring or pump recovery deck failed"
+    wait $p3 || fail "ring deck failed"
     logs="bias pump pchg presc limit_up limit_down recovery0 recovery7 ring_search ring_curve"
   fi
 
