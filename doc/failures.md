@@ -778,3 +778,105 @@ old fit (`signoff sim signoff/kayspreadsynth.toml inlock --corner tt`, commits 0
 34646de, transistors). Both in-lock rows still met with no error. The settling run's behavioural
 ring is the fitted curve itself, so its start offset stays at −11.03 mV at tt and −10.38 mV at ss
 (`loop` bench, same commits, transistor detector, pump, filter and bias).
+
+## 21. Ring decks with the ring's real loads
+
+The characterisation's ring decks (`bench/char_ring.sp`, band search and curves) now load the
+buffer with the running prescaler and the driver with its 20 fF, and every control of the ring,
+buffer, prescaler and driver leaves an INVx1 cell of the kit, as in the loop. vcal still comes
+from the bias deck's mid tap through its measured resistance. The entries below are the failures
+met on the way.
+
+**Curve slower than the loop's ring.** The curve deck ran the ring 0.12 % slower than the whole
+transistor loop at the same vctrl, which put the in-lock run's preset +1,224 ppm off lock at tt
+(section 20). None of the three differences in the ring's surroundings caused it. The deck's
+maximum step did: 6 ps, against the 4 ps of the loop runs, and trap's error slows the ring as
+the step grows. The table below gives the ring's frequency in band 9 at vctrl 0.314024 V, the
+in-lock run's preset, at tt and 25 °C. Each deck row is the mean of five to nine 1 ns counts from
+a copy of the curve deck run alone in ngspice (commit 1583e3c, transistors).
+
+| surroundings | maximum step | frequency, GHz |
+|---|---|---|
+| 3 fF load, controls from sources through 2 kohm, vctrl through 1.9 kohm | 6 ps | 4.99964 |
+| as above, vctrl through 1.9 kohm with 6 pF (C2) | 6 ps | 4.99970 |
+| as above, vctrl from a source alone | 6 ps | 4.99971 |
+| 3 fF load, controls through INVx1 cells | 6 ps | 4.99968 |
+| 3 fF load, controls from sources | 4 ps | 5.00646 |
+| prescaler and driver as load, controls from sources | 4 ps | 5.00639 |
+| 3 fF load, controls through INVx1 cells | 4 ps | 5.00638 |
+| prescaler and driver, INVx1 cells, vctrl from a source alone | 4 ps | 5.00638 |
+| 3 fF load, controls from sources | 3 ps | 5.00870 |
+| 3 fF load, controls from sources | 2 ps | 5.01011 |
+| 3 fF load, controls from sources | 1 ps | 5.01130 |
+| whole loop, 15 periods before the release (in-lock run, commit 34646de) | 4 ps | 5.00612 |
+
+The loads, the control cells and the vctrl path each moved the ring by less than 20 ppm, and the
+step by 1,360 ppm from 4 to 6 ps. The ring decks now take the whole-loop run's step, 4 ps, and
+3 ps at the fast corner. The ring at 4 ps still runs 0.10 % below its 1 ps frequency, and the
+model, the settling run and the in-lock run all share that error.
+
+**Operating point with the real loads.** With the prescaler running and the buffer enabled, the
+deck's operating point failed in gmin and source stepping at some of the nine corner and
+temperature points (tt at 25 °C in the curve deck, for example), each time with singular-matrix
+warnings on the internal nodes of the band bank's gate capacitors. Holding the ring stopped as
+well moved the failures to 125 °C, and `.ic` on the ring's nodes did not mend them. The deck now
+holds clk low and the prescaler reset through the operating point, with the ring's enable high,
+and releases them 20 to 40 ps into the transient. With `rshunt=1e9` and gmin stepping in halves
+(`gminfactor=2`, as the other block decks use), both ring decks reached their operating point
+and ran at tt, ss and ff at −40, 25 and 125 °C (`bench/characterise.sh FOLDER ring` at each
+point, commit bdb1cd2, transistors).
+
+With both repairs the in-lock run's ring starts within 100 ppm of lock before the release at
+every corner, as the table below gives (`signoff sim signoff/kayspreadsynth.toml inlock --corner
+C`, commit bdb1cd2, transistors). The lock voltages at section 20's commit 34646de were 0.31406 V
+(tt) and 0.35345 V (ss), with a preset of +1,224 ppm at tt.
+
+| corner | band | lock voltage, V | fpreset_ppm | count_errors | sign_errors | ring decks' CPU, s |
+|---|---|---|---|---|---|---|
+| tt | 9 | 0.31145 | −40 | 0 | 0 | 81.7 |
+| ss | 12 | 0.35048 | −46 | 0 | 0 | 94.4 |
+| ff | 7 | 0.35350 | −90 | 0 | 0 | 105.8 |
+
+The model bench's figures before and after are given below (`signoff sim
+signoff/kayspreadsynth.toml model --corner C --at temp=T`, commit 1583e3c before, dabb619 after,
+model from transistor decks). Every row stays met. `bench/model_cases.sh` at commit b76c385 gave
+the same figures and parameters, and `make logic` ran its 26 cases on the new parameter files
+with no failure.
+
+| point | figure | before | after |
+|---|---|---|---|
+| tt, 25 °C | bw_mhz, pm_deg | 4.159, 63.32 | 4.181, 63.35 |
+| | cold_lock_us, relock_us | 1.707, 0.683 | 1.683, 0.683 |
+| | spread_pct, wander_ppm | 0.5027, 974 | 0.5027, 979 |
+| ss, 125 °C | bw_mhz, pm_deg | 4.542, 62.97 | 4.602, 62.89 |
+| | cold_lock_us, relock_us | 1.900, 0.933 | 1.906, 0.914 |
+| | spread_pct, wander_ppm | 0.5025, 905 | 0.5025, 916 |
+| ff, −40 °C | bw_mhz, pm_deg | 4.560, 60.49 | 4.589, 60.57 |
+| | cold_lock_us, relock_us | 1.590, 0.574 | 1.588, 0.570 |
+| | spread_pct, wander_ppm | 0.5032, 1,168 | 0.5032, 1,178 |
+
+The curves rose by 0.10 to 0.19 %, so the lock voltage fell by about 2.6 mV (0.3124 to 0.3098 V
+in tt's worst cold lock), where the bowed curve is steeper, and the bandwidth rose by 0.5 to
+1.3 %. The band table moved by −0.05 to +0.25 %, which moves the target midway between two
+bands (ss at 125 °C: 304.89 to 305.30 MHz). There the worst cold lock moved from band 12 at the
+nominal target to band 13 at the midway target, 6 ns longer, and the worst relock from the
+nominal target to the midway one, 19 ns shorter. The spread stayed, and the wander grew with the
+bandwidth, by 0.5 to 1.2 %.
+
+**Cost of the real loads.** The prescaler and driver double the deck's devices, and the ring
+decks' CPU rose about three times. The table below gives the ring decks' CPU, bias deck included,
+run side by side before and after on the same shared machine (`bench/characterise.sh FOLDER
+ring` with the corner's files, commits 1583e3c and bdb1cd2, transistors).
+
+| point | before, s | after, s |
+|---|---|---|
+| tt, 25 °C | 27.2 | 73.9 |
+| ss, 125 °C | 27.1 | 77.1 |
+| ff, −40 °C | 26.5 | 103.2 |
+
+The model bench at ff and −40 °C took 112 CPU-seconds before and 168 after, and 67 s and 112 s
+of wall time, as the ring decks and the pump's recovery deck at code 0 ran after the bias deck
+on one chain. That recovery deck now follows the other pump decks, so the two chains of decks
+take about the same time. Over CI's fifteen ring-deck runs (nine model points, three in-lock and
+three loop corners) the added cost is about 15 CPU-minutes on this machine, which leaves the
+ring decks' cost open.
