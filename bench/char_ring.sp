@@ -41,12 +41,12 @@ Vnen      nen         0           0
 Vnstart   nstart      0           PWL(0 {vdd} 20p {vdd} 40p 0)
 Vnrst     nrst        0           PWL(0 0 20p 0 40p {vdd})
 Vnlow     nlow        0           {vdd}
-Xcen      0 vdd nen   en          INVx1_ASAP7_75t_R
-Xcbuf     0 vdd nstart en_buf      INVx1_ASAP7_75t_R
-Xcpresc   0 vdd nstart en_presc    INVx1_ASAP7_75t_R
-Xcdrv     0 vdd nstart en_drv      INVx1_ASAP7_75t_R
-Xcrst     0 vdd nrst  presc_rst   INVx1_ASAP7_75t_R
-Xcmc      0 vdd nlow  mc          INVx1_ASAP7_75t_R
+Xcen      0 vdd nen     en          INVx1_ASAP7_75t_R
+Xcbuf     0 vdd nstart  en_buf      INVx1_ASAP7_75t_R
+Xcpresc   0 vdd nstart  en_presc    INVx1_ASAP7_75t_R
+Xcdrv     0 vdd nstart  en_drv      INVx1_ASAP7_75t_R
+Xcrst     0 vdd nrst    presc_rst   INVx1_ASAP7_75t_R
+Xcmc      0 vdd nlow    mc          INVx1_ASAP7_75t_R
 Cen       en          0           1f
 Cbuf      en_buf      0           1f
 Cpresc    en_presc    0           1f
