@@ -880,3 +880,8 @@ on one chain. That recovery deck now follows the other pump decks, so the two ch
 take about the same time. Over CI's fifteen ring-deck runs (nine model points, three in-lock and
 three loop corners) the added cost is about 15 CPU-minutes on this machine, which leaves the
 ring decks' cost open.
+
+The settling run at tt, on the cubic fitted to the new curve, still starts 11.03 mV below lock
+and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
+sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
+filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
