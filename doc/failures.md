@@ -787,7 +787,7 @@ buffer, prescaler and driver leaves an INVx1 cell of the kit, as in the loop. vc
 from the bias deck's mid tap through its measured resistance. The entries below are the failures
 met on the way.
 
-**Curve slower than the loop's ring.** The curve deck ran the ring 0.12 % slower than the whole
+**Curve slower than the loop's ring.** The curve deck ran the ring 0.13 % slower than the whole
 transistor loop at the same vctrl, which put the in-lock run's preset +1,224 ppm off lock at tt
 (section 20). None of the three differences in the ring's surroundings caused it. The deck's
 maximum step did: 6 ps, against the 4 ps of the loop runs, and trap's error slows the ring as
@@ -838,8 +838,9 @@ C`, commit bdb1cd2, transistors). The lock voltages at section 20's commit 34646
 | ff | 7 | 0.35350 | −90 | 0 | 0 | 105.8 |
 
 The model bench's figures before and after are given below (`signoff sim
-signoff/kayspreadsynth.toml model --corner C --at temp=T`, commit 1583e3c before, dabb619 after,
-model from transistor decks). Every row stays met. `bench/model_cases.sh` at commit b76c385 gave
+signoff/kayspreadsynth.toml model --corner C --at temp=T`, before at commit b38473d for tt and ss
+and 1583e3c for ff, whose decks differ only in comments, and after at dabb619, model from
+transistor decks). Every row stays met. `bench/model_cases.sh` at commit b76c385 gave
 the same figures and parameters, and `make logic` ran its 26 cases on the new parameter files
 with no failure.
 
