@@ -802,6 +802,7 @@ a copy of the curve deck run alone in ngspice (commit 1583e3c, transistors).
 | as above, vctrl from a source alone | 6 ps | 4.99971 |
 | 3 fF load, controls through INVx1 cells | 6 ps | 4.99968 |
 | 3 fF load, controls from sources | 4 ps | 5.00646 |
+| as above, vcal from a source alone rather than through the tap's 87.6 kohm | 4 ps | 5.00646 |
 | prescaler and driver as load, controls from sources | 4 ps | 5.00639 |
 | 3 fF load, controls through INVx1 cells | 4 ps | 5.00638 |
 | prescaler and driver, INVx1 cells, vctrl from a source alone | 4 ps | 5.00638 |
@@ -810,8 +811,8 @@ a copy of the curve deck run alone in ngspice (commit 1583e3c, transistors).
 | 3 fF load, controls from sources | 1 ps | 5.01130 |
 | whole loop, 15 periods before the release (in-lock run, commit 34646de) | 4 ps | 5.00612 |
 
-The loads, the control cells and the vctrl path each moved the ring by less than 20 ppm, and the
-step by 1,360 ppm from 4 to 6 ps. The ring decks now take the whole-loop run's step, 4 ps, and
+The loads, the control cells, the vcal path and the vctrl path each moved the ring by less than
+20 ppm, and the step by 1,360 ppm from 4 to 6 ps. The ring decks now take the whole-loop run's step, 4 ps, and
 3 ps at the fast corner. The ring at 4 ps still runs 0.10 % below its 1 ps frequency, and the
 model, the settling run and the in-lock run all share that error.
 
