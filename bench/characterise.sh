@@ -186,10 +186,14 @@ loop_run.std_cells(pathlib.Path("."))' "$root/bench" || fail "could not write st
   [ -n "$centre" ] || fail "ring search deck gave no bands"
   lo=$((centre > 0 ? centre - 1 : centre))
   hi=$((centre < 15 ? centre + 1 : centre))
-  # One deck for the three curves saves an operating point and a start of the ring.
-  { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.7e-9
-    [ $centre != $lo ] && curve_segments $centre 0.7e-9; true; } |
-    ring_segments ring_curve curve "$vcal_mid" "$rvcal" ring
+  # One deck for the three curves saves an operating point and a start of the ring. The loop
+  # runs fit the centre band alone, so the ring subset runs only its curve.
+  if [ $subset = ring ]; then
+    curve_segments $centre
+  else
+    { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.7e-9
+      [ $centre != $lo ] && curve_segments $centre 0.7e-9; true; }
+  fi | ring_segments ring_curve curve "$vcal_mid" "$rvcal" ring
   run_ring ring_curve
 }
 
