@@ -58,9 +58,13 @@ pump: all
 	@$(call WATCH,pump,build/pump/$(CORNER)) signoff sim bench/blocks.toml pump --corner $(CORNER) \
 	  --out build/pump/$(CORNER)
 
+# the sign-off's bias bench at both ends of the temperature range
 bias: all
-	@$(call WATCH,bias,build/bias/$(CORNER)) signoff sim bench/blocks.toml bias --corner $(CORNER) \
-	  --out build/bias/$(CORNER)
+	@failed=0; for t in -40 125; do \
+	  rm -rf build/bias/$(CORNER)_$$t; \
+	  bench/watch.sh "bias $(CORNER) $$t C" build/bias/$(CORNER)_$$t signoff sim $(CONFIG) bias \
+	    --corner $(CORNER) --at temp=$$t --out build/bias/$(CORNER)_$$t || failed=1; \
+	done; exit $$failed
 
 # every corner at both ends of the temperature range, each point in its own folder
 ring-detail: all
@@ -116,6 +120,7 @@ check: all lint model-test
 	  { tail -n 20 build/inlock_preset.log; echo "error: the in-lock preset figure's tests failed"; exit 1; }
 	@echo "inlock_preset: 0 failures"
 	python3 tests/pump_run_test.py
+	python3 tests/bias_run_test.py
 	bash tests/characterise_test.sh
 
 signoff: all

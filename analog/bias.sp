@@ -102,16 +102,27 @@ Nia     da      sum     t2      vss     nmos_slvt   nfin=24    l=160n   $ long f
 Nib     x       ref     t2      vss     nmos_slvt   nfin=24    l=160n   $ matched to Nia
 Nla     da      da      vdd     vdd     pmos_lvt    nfin=48    l=160n   $ long for gain, same density as the pull-up
 Nlb     x       da      vdd     vdd     pmos_lvt    nfin=48    l=160n   $ matched to Nla
-* Miller capacitor
+* Miller and feedback capacitors
+* Cf across Rf filters the ladder's glitch on the carry from 63 to 64, which kicked vpre by
+* 4 LSB and C1 by 1 LSB at ff without it.
 Cc      x       vpre    {225f*cspread}
+Cf      vpre    sum     {12f*cspread}
 
 * output stage
 * The pull-up is a scaled copy of the load, so x sits at da when idle and the pair carries no
-* systematic offset. The pull-down is a class A copy of the tail bias, because a pull-down
-* coupled from x kept a charge that moved vpre by millivolts for a microsecond after each step.
+* systematic offset. The pull-down sinks I0 = 32 uA less twice a 1/22 copy of the pull-up
+* current, times 50. Idle, that balances the pull-up at about 300 uA, and it rises to 1.6 mA
+* when a falling step turns the pull-up off. A class A pull-down of 300 uA slewed C1 0.3 V in
+* 150 ns, and a pull-down coupled from x kept a charge that moved vpre by millivolts for a
+* microsecond after each step.
 Nmp     vpre    x       vdd     vdd     pmos_lvt    nfin=528   l=80n    $ 22 times the load current, 300 uA idle
-Nmn     vpre    nbn     vss     vss     nmos_lvt    nfin=165   l=160n   $ 300 uA slews C1 0.3 V in 130 ns
 Nxof    x       en      vdd     vdd     pmos_lvt    nfin=1              $ pull-up off when disabled
+Nq      q       x       vdd     vdd     pmos_lvt    nfin=24    l=80n    $ 1/22 copy of the pull-up, 14 uA idle
+Nqd     q       q       vss     vss     nmos_lvt    nfin=4     l=80n    $ long for a matched copy
+Nqm     w       q       vss     vss     nmos_lvt    nfin=8     l=80n    $ takes twice the copy from I0
+Nw0     w       nb      vdd     vdd     pmos_lvt    nfin=16             $ I0, 16 copies of the 2 uA reference
+Nwd     w       w       vss     vss     nmos_lvt    nfin=2              $ 6 uA idle, 32 uA on a falling step
+Nmn     vpre    w       vss     vss     nmos_lvt    nfin=100            $ 50 times Nwd, 1.6 mA slews C1 0.3 V in 25 ns
 
 * ==========================================================================================
 * Calibration taps
@@ -150,6 +161,8 @@ Cal0    l0      vss     1f
 Calt    lt      vss     1f
 Cat2    t2      vss     1f
 Cada    da      vss     1f
+Caq     q       vss     1f
+Caw     w       vss     1f
 Cac0b   c0b     vss     1f
 Cac1b   c1b     vss     1f
 Cam     m       vss     1f
@@ -189,6 +202,8 @@ Csum    sum     vss     {cwire}
 Ct2     t2      vss     {cwire}
 Cda     da      vss     {cwire}
 Cx      x       vss     {cwire}
+Cq      q       vss     {cwire}
+Cw      w       vss     {cwire}
 Cc0b    c0b     vss     {cwire}
 Cc1b    c1b     vss     {cwire}
 Cm      m       vss     {cwire}

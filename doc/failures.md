@@ -1132,3 +1132,63 @@ The settling run at tt, on the cubic fitted to the new curve, still starts 11.03
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
 filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
+
+## 25. Precharge tap buffer into the real filter
+
+The bias bench of the sign-off (`bench/bias_run.py`) drives the bias block, detector, pump and
+filter as `analog/pll.sp` wires them, with the detector off and the filter precharging, as in
+the sequence's precharge step. The tap steps every 150 ns through 132 codes: 127 to 0 and back
+to 127, then 1, 126, 2, 125 and on to 63, 64 and 63, then 0, 127 and 0 with the pump disabled as
+in standby. The steps so visit every code, take every size from 1 to 127 LSB in both directions
+within one LSB, and end on the carry through every bit both ways. Each step's settling time to
+half an LSB is read on C1's own node and on vpre, against the mean of the hold's last 10 ns,
+and the tap line comes from the same holds. The entries below are the failures met on the way.
+
+**Class A pull-down.** The buffer's pull-down was a 300 µA copy of the tail bias, so a falling
+step slewed C1 at 300 µA. At ss/125 °C every falling step of 36 LSB or more took over 100 ns,
+those of 94 LSB or more did not settle within the 150 ns hold, and vpre at code 0 was still
+40 mV above its tap at the end of it. Rising steps
+took up to 95.3 ns. At ff/−40 °C the falling full-scale step took 101.8 ns and C1 overshot by
+6.0 LSB. The pull-down is now driven by subtraction: a 32 µA source (`Nw0`) less twice a 1/22
+copy of the pull-up current (`Nq`, `Nqd`, `Nqm`) feeds a diode (`Nwd`) whose 50-fold copy
+(`Nmn`) pulls vpre down. Idle, the two sides balance near the old 300 µA, so x still sits at da
+and the input pair carries no systematic offset, and on a falling step the pull-up turns off and
+the pull-down rises to about 1.6 mA. Cutting the source to 24 µA (1.2 mA peak) left a larger
+overshoot after the slew, 1.60 LSB on C1 at ss/−40 °C, so it stays at 32 µA.
+
+**Glitch on the carry.** With the faster output stage the step from 63 to 64 and back kicked
+vpre by 4.3 LSB about 1.5 ns after the code edge and C1 by 1.0 LSB at ff/−40 °C, while the steps
+from 63 to 62 and back moved vpre by 0.12 LSB. The glitch comes from the ladder, whose legs do
+not switch together, and the loop, with a phase margin of 79 to 84° and a crossover of 34 to
+121 MHz (ss/125 °C and ff/−40 °C, code 127), followed it. A 12 fF capacitor across Rf (`Cf`,
+5.2 ns with Rf at tt) filters it. Cf of 5, 10 and 15 fF left C1 overshooting by 0.61, 0.38 and
+0.24 LSB at ff/−40 °C, and 10 fF left 0.52 LSB after the falling full-scale step at ss/−40 °C.
+Each added fF slowed the rising full-scale step at ss/125 °C by about 0.8 ns.
+
+**Switch-limited rise at ss.** The rising full-scale step at ss/125 °C takes 105.1 ns on C1,
+against 100 ns. C1 charges through its precharge switch (`analog/lpf.sp`), whose nfet is nearly
+off at the top of the range, and a source stepped ideally onto vpre takes as long as the table
+below gives on C1 to half an LSB with the real filter and idle pump (ngspice on the filter and
+pump alone, commit d7e278b, transistors). No buffer that holds vpre at its tap can beat that
+column. A wider pfet in the C1 switch would shorten it, but it adds leakage and charge on C1 and
+vctrl and moves the model's precharge, so it is left for the filter.
+
+| point | rising full-scale, ns | falling full-scale, ns |
+|---|---|---|
+| tt, 25 °C | 56.6 | 45.6 |
+| ss, −40 °C | 89.8 | 68.0 |
+| ss, 125 °C | 98.6 | 75.1 |
+| ff, −40 °C | 31.2 | 27.2 |
+| ff, 125 °C, 0.665 V | 39.8 | 33.3 |
+
+**vpre passes its tap while slewing.** vpre leads C1 by the switch's drop, so on a large step it
+passes the new tap by up to 12 LSB at ff/−40 °C and comes back as C1 arrives. That is the drop of
+1.6 mA across about 50 Ω and not ringing, so the overshoot row reads C1, and vpre's is printed
+beside it.
+
+**Tap line from operating points.** The first version of the bench read the tap line from an
+operating point at each code. Every one of them needed gmin stepping, which took 112 CPU-seconds
+at ss/125 °C, and the solver's notes on stderr split the printed lines in the log. The holds'
+last 10 ns now give the tap line. A code visited twice reads within 0.012 LSB of itself, and the
+last 10 ns of a hold lie within 0.044 LSB of the 10 ns before (`revisit_lsb`, `end_drift_lsb`).
+A maximum step of 0.5 ns gives settling times within 0.1 ns of 0.2 ns at a third of the cost.
