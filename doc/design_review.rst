@@ -198,7 +198,8 @@ easing a limit.
      - serious
      - A 7-bit tap (``vsel[6:0]``).
      - Model ``cold_lock`` and ``relock`` with the tap error at +-1/2 LSB. The bias block's tap
-       error is at most 0.56 mV over five corner points (``make bias``).
+       error is at most 0.75 mV (ff/-40 C, half an LSB is 1.24 mV there) over every corner at
+       -40 and 125 C (``bias`` bench).
    * - F7
      - An exit during a standby refresh waited for its counts (1.56 us).
      - serious
@@ -214,9 +215,13 @@ easing a limit.
    * - F9
      - The precharge buffer was never loaded with the real filter.
      - serious
-     - The bias bench steps the tap into the real filter and an idling pump.
-     - ``make bias``: rising steps settle in 27 to 93 ns, falling full-scale steps in 98 to
-       257 ns against the 100 ns target. *waiting* for a faster pull-down (``bias-settle`` in
+     - The bias bench of the sign-off steps the tap through every code into the real filter
+       and pump. The buffer's pull-down is class AB, and a capacitor across Rf filters the
+       ladder's carry glitch.
+     - ``bias`` bench, every corner at -40 and 125 C and ff at 125 C and 0.665 V: C1 settles
+       within 34.3 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
+       step at ss/125 C, 105.1 ns, which the C1 precharge switch bounds at 98.6 ns from an
+       ideal source (``doc/failures.md``, section 25). *waiting* (``bias-settle`` in
        ``signoff/pending``).
    * - F10
      - The prescaler's output stage was not the published fo pair.
@@ -232,8 +237,8 @@ easing a limit.
      - Each bench drives and loads its block with its neighbours.
      - The ring bench loads the ring with the buffer, prescaler and driver, and the
        characterisation's ring decks do the same for the model and loop benches. The pump bench
-       runs in the sign-off at every corner at -40 and 125 C (K2). Bias and drv benches in the
-       sign-off at both temperatures: *waiting* (``bias-settle`` and ``drv-bench`` in
+       runs in the sign-off at every corner at -40 and 125 C (K2), and so does the bias bench
+       (F9). The drv bench in the sign-off at both temperatures: *waiting* (``drv-bench`` in
        ``signoff/pending``).
    * - F12
      - The first div cycles after a release used a stale mode, standby exit released the

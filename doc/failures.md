@@ -1170,8 +1170,11 @@ against 100 ns. C1 charges through its precharge switch (`analog/lpf.sp`), whose
 off at the top of the range, and a source stepped ideally onto vpre takes as long as the table
 below gives on C1 to half an LSB with the real filter and idle pump (ngspice on the filter and
 pump alone, commit d7e278b, transistors). No buffer that holds vpre at its tap can beat that
-column. A wider pfet in the C1 switch would shorten it, but it adds leakage and charge on C1 and
-vctrl and moves the model's precharge, so it is left for the filter.
+column. On a scratch copy of the filter with the C1 switch's pfet at 160 fins rather than 80, a
+short deck of the same blocks (steps 127 to 0, 0 to 127, 127 to 63 and the carries) took the
+rising full-scale step at ss/125 °C in 59.3 ns, against 103.4 ns in the same deck with the
+filter as it is, with 0.48 LSB of overshoot on C1. The wider switch adds leakage and charge on
+C1 and moves the model's precharge, so it is left to the filter, and the step stays unmet.
 
 | point | rising full-scale, ns | falling full-scale, ns |
 |---|---|---|
@@ -1192,3 +1195,25 @@ at ss/125 °C, and the solver's notes on stderr split the printed lines in the l
 last 10 ns now give the tap line. A code visited twice reads within 0.012 LSB of itself, and the
 last 10 ns of a hold lie within 0.044 LSB of the 10 ns before (`revisit_lsb`, `end_drift_lsb`).
 A maximum step of 0.5 ns gives settling times within 0.1 ns of 0.2 ns at a third of the cost.
+
+The table below gives the bench's figures after the repair, on transistors (`signoff sim
+signoff/kayspreadsynth.toml bias --corner C --at temp=T`, and `--at vdd=0.665` for the
+crossing, commit 9043981). Every point's worst step is the rising full-scale step from 0 to 127.
+The CPU time is ngspice's, on a machine shared with other runs.
+
+| point | C1 settles, ns | rising, falling, ns | vpre settles, ns | C1 overshoot, LSB | power, mW | tap error, mV | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 58.7 | 58.7, 44.3 | 47.8 | 0.16 | 0.255 | 0.69 | 72.2 |
+| tt, 125 °C | 63.8 | 63.8, 53.7 | 48.7 | 0.08 | 0.310 | 0.31 | 75.3 |
+| ss, −40 °C | 96.9 | 96.9, 69.2 | 75.0 | 0.32 | 0.180 | 0.61 | 82.3 |
+| ss, 125 °C | 105.1 | 105.1, 81.6 | 76.2 | 0.02 | 0.221 | 0.22 | 74.4 |
+| ff, −40 °C | 34.3 | 34.3, 28.4 | 28.4 | 0.32 | 0.371 | 0.75 | 75.0 |
+| ff, 125 °C | 37.0 | 37.0, 33.8 | 29.8 | 0.23 | 0.443 | 0.44 | 74.3 |
+| ff, 125 °C, 0.665 V | 41.9 | 41.9, 35.3 | 33.5 | 0.18 | 0.342 | 0.19 | 69.3 |
+
+Before the repair the same bench gave, at ss/125 °C, 95.3 ns for the worst rising step and no
+settling within the hold for falling steps of 94 LSB or more, and at ff/−40 °C 101.8 ns for the
+falling full-scale step with 6.0 LSB of overshoot on C1 (`python3 bench/bias_run.py --corner C`
+on a copy of commit d7e278b with the bench added, transistors). The tap error at ff/−40 °C rose
+from 0.51 to 0.75 mV, within half an LSB (1.24 mV there), and the block's power from 0.360 to
+0.371 mW there and from 0.208 to 0.221 mW at ss/125 °C.
