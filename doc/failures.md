@@ -1217,3 +1217,27 @@ falling full-scale step with 6.0 LSB of overshoot on C1 (`python3 bench/bias_run
 on a copy of commit d7e278b with the bench added, transistors). The tap error at ff/−40 °C rose
 from 0.51 to 0.75 mV, within half an LSB (1.24 mV there), and the block's power from 0.360 to
 0.371 mW there and from 0.208 to 0.221 mW at ss/125 °C.
+
+The model bench reads the bias taps and C1's precharge through the characterisation, so it was
+run before and after the repair (`signoff sim signoff/kayspreadsynth.toml model --corner C --at
+temp=T`, before on a copy of commit d7e278b and after at commit 9043981, model from transistor
+decks). The taps moved by up to 0.26 mV and the precharge switches' fitted resistances by
+0.01 %, and every row stays met. `bench/model_cases.sh` at commit 9043981 repeated the after
+column, and `make logic` ran its 26 cases on the new parameter files with no failure.
+
+| point | figure | before | after |
+|---|---|---|---|
+| tt, 25 °C | bw_mhz, pm_deg | 3.808, 63.26 | 3.806, 63.26 |
+| | cold_lock_us, relock_us | 1.683, 0.683 | 1.683, 0.687 |
+| | spread_pct, wander_ppm | 0.5028, 967 | 0.5028, 967 |
+| ss, 125 °C | bw_mhz, pm_deg | 4.598, 62.89 | 4.596, 62.89 |
+| | cold_lock_us, relock_us | 1.903, 0.911 | 1.906, 0.914 |
+| | spread_pct, wander_ppm | 0.5025, 919 | 0.5025, 919 |
+| ff, −40 °C | bw_mhz, pm_deg | 4.280, 59.88 | 4.281, 59.89 |
+| | cold_lock_us, relock_us | 1.595, 0.577 | 1.595, 0.577 |
+| | spread_pct, wander_ppm | 0.5035, 1,136 | 0.5035, 1,137 |
+
+The pump bench at tt/−40 °C (`signoff sim ... pump --corner tt --at temp=-40`, the same two
+commits, transistors) gave `sign_errors = 0` of 24 comparisons both times, a worst pulse
+mismatch of 1.681 % before and after, a pulse settling figure of 0.557 % before and 0.469 %
+after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point.
