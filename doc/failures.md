@@ -1221,8 +1221,10 @@ from 0.51 to 0.75 mV, within half an LSB (1.24 mV there), and the block's power 
 The model bench reads the bias taps and C1's precharge through the characterisation, so it was
 run before and after the repair (`signoff sim signoff/kayspreadsynth.toml model --corner C --at
 temp=T`, before on a copy of commit d7e278b and after at commit 9043981, model from transistor
-decks). The taps moved by up to 0.26 mV and the precharge switches' fitted resistances by
-0.01 %, and every row stays met. `bench/model_cases.sh` at commit 9043981 repeated the after
+decks). The taps moved by up to 0.40 mV and the precharge switches' fitted resistances by up
+to 0.02 %, and every row stays met. In the precharge deck, 73.3 ns after a start 0.1 V below
+tap 64 at ss/125 °C, C1 was 0.71 mV from its tap before and −0.10 mV after, and vctrl 2.39 mV
+before and 1.78 mV after. `bench/model_cases.sh` at commit 9043981 repeated the after
 column, and `make logic` ran its 26 cases on the new parameter files with no failure.
 
 | point | figure | before | after |
