@@ -1128,6 +1128,19 @@ take about the same time. Over CI's fifteen ring-deck runs (nine model points, t
 three loop corners) the added cost is about 15 CPU-minutes on this machine, which leaves the
 ring decks' cost open.
 
+The figures above were taken on the pump before section 21's fix. With both the mended pump and
+the ring decks with real loads, the model bench gives the figures below (`bash
+bench/model_cases.sh`, which runs `signoff sim signoff/kayspreadsynth.toml model` at each point,
+commit d7e278b, model from transistor decks), against section 23's figures on the mended pump
+alone. Every row stays met, and `make logic` ran its 26 cases on the parameter files of that run
+with no failure.
+
+| point     | bandwidth, MHz | phase margin, ° | cold lock, µs | relock, µs    | wander, ppm |
+|-----------|----------------|-----------------|---------------|---------------|-------------|
+| tt/25 °C  | 3.772 → 3.808  | 63.23 → 63.26   | 1.703 → 1.683 | 0.680 → 0.683 | 963 → 967   |
+| ss/125 °C | 4.538 → 4.598  | 62.97 → 62.89   | 1.897 → 1.903 | 0.930 → 0.911 | 908 → 919   |
+| ff/−40 °C | 4.253 → 4.280  | 59.80 → 59.88   | 1.597 → 1.595 | 0.581 → 0.577 | 1127 → 1136 |
+
 The settling run at tt, on the cubic fitted to the new curve, still starts 11.03 mV below lock
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
