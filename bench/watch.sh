@@ -5,7 +5,7 @@
 # usage: bench/watch.sh LABEL FOLDER COMMAND [ARGS...]
 # Runs COMMAND, passing its output through, and once a minute prints on stderr the time so far, the
 # ngspice runs started under FOLDER (their logs) and the newest line of simulated time that a
-# loop run there has printed. Ends with COMMAND's status and the commit it started on.
+# loop run there has printed within the last 90 s. Ends with COMMAND's status and the commit it started on.
 set -u
 label=$1 folder=$2
 shift 2
@@ -22,7 +22,7 @@ while kill -0 $pid 2> /dev/null; do
     logs=0 latest=""
     if [ -d "$folder" ]; then
       logs=$(find "$folder" -name '*.log' ! -name 'command.log' | wc -l)
-      latest=$(find "$folder" -name 'command.log' -exec grep -h -E ' ns simulated in ' {} + 2> /dev/null |
+      latest=$(find "$folder" -name 'command.log' -mmin -1.5 -exec grep -h -E ' ns simulated in ' {} + 2> /dev/null |
         tail -n 1)
     fi
     echo "$label: $((SECONDS - start)) s, $logs ngspice runs started${latest:+, $latest}" >&2
