@@ -8,7 +8,7 @@
           settling with the ratio held at the spread's bottom, then a 30 degree reference phase
           step and a ratio step, and the model from the same state with the same steps
   inlock  every block on transistors, ten reference cycles started in lock (bench/inlock.sp)
-  full    every block on transistors, settling from 11 mV off lock (bench/inlock.sp)
+  full    every block on transistors, settling from at least 12.5 mV below lock (bench/inlock.sp)
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -47,9 +47,10 @@ BASELINE  = 48
 FERR_SPAN = 144
 PEAK_BAND = 0.02
 
-# The filter drifts up to 0.5 mV towards lock before the release (9.57 mV left of 10 mV at ss),
-# so the run starts 11 mV off to keep at least 10 mV at the release.
-VSTART = 0.011
+# The pump raises the filter by up to 2.3 mV before the release (ss, trim code 6, 8.22 mV left of
+# 10 mV with the tap rounded to the nearest), so the settling runs take the tap at or below 12.5 mV
+# under lock to keep at least 10 mV at the release.
+VSTART = 0.0125
 
 # TEST_CAL's address and the enable bits of TEST_EN
 TEST_CAL = 0x7
@@ -538,7 +539,8 @@ def main():
     vstart = vlock - (0 if args.mode == "inlock" else VSTART)
     if args.mode == "loop":
         figure("vlock_bottom_v", vlock)
-    tap    = min(127, max(0, round((vstart / vdd - 2 / 7) / (3 / 7) * 127)))
+    code   = (vstart / vdd - 2 / 7) / (3 / 7) * 127
+    tap    = min(127, max(0, round(code) if args.mode == "inlock" else math.floor(code)))
     regs_default = {"inlock": "bench/inlock_regs.txt", "loop": "bench/loop_regs.txt",
                     "full": "bench/full_regs.txt"}[args.mode]
     regs_path = ROOT / os.environ.get("LOOP_REGS", regs_default)
