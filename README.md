@@ -84,18 +84,18 @@ The retime costs about 4.5 % of the prescaler's power and puts the first div edg
 period (about 400 ps) later, depending on the release's phase.
 
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
-784329d), with the worst case of each row over the target midway
+9dd6fde on a clean clone), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
 period of the prescaler's half-rate clock h (two ring cycles):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 4.16 to 4.38 | 4.25 to 4.54 | 4.56 to 4.62 |
-| phase margin, degrees | at least 55 | 63.3 | 63.0 to 63.3 | 60.4 to 60.6 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.69 to 1.75 | 1.70 to 1.90 | 1.58 to 1.60 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.73 | 0.81 to 0.93 | 0.57 |
-| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.502 to 0.504 | 0.503 to 0.504 |
-| one-cycle wander with the real divider, ppm | | 966 to 980 | 882 to 905 | 1,168 to 1,203 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.79 to 3.81 | 4.21 to 4.60 | 4.28 to 4.46 |
+| phase margin, degrees | at least 55 | 63.2 to 63.3 | 62.9 to 63.4 | 59.9 to 60.1 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.68 to 1.72 | 1.76 to 1.90 | 1.58 to 1.60 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.74 | 0.74 to 0.91 | 0.57 to 0.58 |
+| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.503 to 0.504 | 0.503 to 0.505 |
+| one-cycle wander with the real divider, ppm | | 956 to 976 | 880 to 919 | 1,136 to 1,186 |
 
 The cold-lock and relock rows are taken with a divider that ends each cycle at the programmed
 mean ratio, which gives the loop's settling free of the modulator's quantisation. With the real
