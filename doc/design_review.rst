@@ -308,7 +308,11 @@ easing a limit.
      - serious
      - Each transistor run stops just past its response's peak, and ``.ci/run`` prints a CPU
        table.
-     - The compare bench: *waiting*. ``.ci/run`` prints each bench's CPU-minutes.
+     - The ``loop`` bench sizes each step's run from the linear loop, so that it ends just past
+       the peak with a fifth to spare: 95 to 119 reference cycles after the phase step and 51 to
+       59 after the ratio step. It took 31.3 CPU-minutes over the three corners, characterisation
+       and model included (plan: 36), and ``.ci/run`` prints each bench's CPU-minutes (CI's run of
+       commit 9dd6fde on a clean clone).
 
 4. Review of the logic and model
 ================================

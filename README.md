@@ -83,6 +83,15 @@ high, in a window 10 to 38 ps after a clk rise).
 The retime costs about 4.5 % of the prescaler's power and puts the first div edge up to one h
 period (about 400 ps) later, depending on the release's phase.
 
+The model, loop and in-lock benches each run the characterisation's plain decks
+(`bench/char_*.sp`, through `bench/characterise.sh`) at their own corner, and no bench reads
+another's results. The decks give the ring's band search and band curves, with the ring driving
+the buffer, a running prescaler and the driver and every control leaving a kit INVx1 cell, the
+pump's currents from settled 300 ps pulses at every trim code with its start-up and limits, the
+bias taps, the precharge of C1 and vctrl, and the prescaler's latency and mc window. The model and
+loop benches run every deck. The in-lock bench runs the bias deck and the curve of the band
+nearest lock, from which its preset comes.
+
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
 9dd6fde on a clean clone), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
@@ -157,28 +166,34 @@ tt and ss) and `lock_armed_in_standby` by `logic_bench` (7 failures). `updn_swap
 signs of 12 on `inlock_sign` at each corner there. It now targets the pump bench's `pump_sign`, and
 CI's run of commit 5283944 gave 24 wrong signs of 24 at every corner at −40 and 125 °C.
 
-CI's run of commit 5283944 on a clean clone, alone on the 8-core machine, took 1,021 s of wall
-time, and the test's processes used 92.9 CPU-minutes of user and system time (85.5 in 1,110 s for
-commit 784329d, before the pump bench). `.ci/run`'s table of bench figures is given below. The
-ring and prescaler rows count ngspice's elapsed analysis time, which is close to CPU time on a
-quiet machine. Every figure of the rows above repeated in that run.
+CI's run of commit 9dd6fde on a clean clone, alone on the 8-core machine, took 1,672 s of wall
+time, and the test's processes used 144.4 CPU-minutes of user and system time, against 92.9 in
+1,021 s for commit 5283944. The model bench and its planted fault doubled, because the
+characterisation's ring decks now load the ring with the running prescaler and the driver
+(`doc/failures.md`, section 24), and the loop bench doubled with its characterisation and its two
+steps. That is within the budget of 150 but above the aim of 120 (`ci-cpu` in `signoff/pending`).
+`.ci/run`'s table of bench figures is given below. The ring and prescaler rows count ngspice's
+elapsed analysis time, which grows with the machine's load: the same decks read 8.1 and 9.0
+minutes in the run of 5283944, whose benches ran beside fewer long runs.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| ring | 6 | 8.1 |
-| presc | 6 | 9.0 |
+| ring | 6 | 12.1 |
+| presc | 6 | 12.1 |
 | pump | 6 | 7.3 |
-| model | 9 | 15.7 |
-| loop (settling run) | 3 | 14.7 |
-| inlock | 3 | 13.2 |
-| logic | 1 | 0.1 |
-| planted fault `trim_reversed` (model) | 9 | 15.7 |
-| planted fault `updn_swapped` (pump) | 6 | 7.2 |
-| planted fault `lock_armed_in_standby` (logic) | 1 | 0.4 |
-| total | 50 | 91.4 |
+| model | 9 | 30.2 |
+| loop (characterisation, settling run, steps and model) | 3 | 31.3 |
+| inlock | 3 | 14.2 |
+| logic | 1 | 0.2 |
+| planted fault `trim_reversed` (model) | 9 | 28.7 |
+| planted fault `updn_swapped` (pump) | 6 | 7.4 |
+| planted fault `lock_armed_in_standby` (logic) | 1 | 0.5 |
+| total | 50 | 143.9 |
 
-The 208.5 CPU-minutes of CI's run of commit 63e0ff1 were measured with up to four design runs
-sharing the machine.
+In the same run each planted fault was caught: `trim_reversed` by `bandwidth` (2.20 to 2.76 MHz at
+tt and ss), `updn_swapped` by `pump_sign` (24 wrong signs of 24 at every corner at −40 and 125 °C)
+and `lock_armed_in_standby` by `logic_bench` (7 failures). The 208.5 CPU-minutes of CI's run of
+commit 63e0ff1 were measured with up to four design runs sharing the machine.
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
@@ -188,25 +203,32 @@ cells with 390 flops and no latch (commit 74e8079).
 The pump bench of the sign-off (`bench/pump_run.py`) drives the bias, detector, pump and filter,
 wired as `analog/pll.sp` wires them, with the reference 20 and 200 ps ahead of div and behind it
 at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
-capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons (CI's run of
-commit 5283944), with 0.46 to 2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps
-(`signoff sim ... pump`, commit d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`.
+capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons, with 0.46 to
+2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps (`signoff sim ... pump`, commit
+d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`. A second run
+gives each trim code two reference cycles with ref and div together after its trim change, then
+two 300 ps up pulses and two 300 ps down pulses a reference period apart at vctrl 0.35 V, and
+reads each pulse's charge. The worst up/down mismatch over the codes is +1.68 % (tt), +1.45 % (ss)
+and +1.54 % (ff) at −40 °C and +1.73 %, +1.81 % and +1.43 % at 125 °C, and every sign count is
+0 (CI's run of commit 9dd6fde). Before the pump's repair (`doc/failures.md`, section 21) the same
+run read 7.5 to 17.3 %.
 
 The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
-in steps of 11.4 to 12.4 % (`make pump`, transistors). Its up/down mismatch is at most 0.78 % at
-tt/25 °C and 1.41 % at ss/125 °C over 0.20 to 0.50 V, but at −40 °C and vctrl 0.20 V it reaches
-3.2 % (tt) and 10 % (ss) at code 7, and it is within 2 % from 0.24 V up (`pump-bench` in
+in steps of 11.4 to 12.4 % (`make pump`, transistors, on the pump before its repair). After the
+repair its DC up/down mismatch at vctrl 0.35 V is 0.02 to 0.74 % over the codes at tt/−40 °C,
+tt/125 °C and ss/−40 °C, but at −40 °C and vctrl 0.20 V it still reaches 3.2 % (tt) and 9.7 % (ss)
+at code 7 (`signoff sim bench/blocks.toml pump`, commit 3e4811e, transistors, `pump-bench` in
 `signoff/pending`). After its enable the pump's up current comes within 5 % of its settled value
-in 6.4 to 22.4 ns at code 7 and 16 to 44.8 ns at code 0, the slowest at ss/125 °C (the model
-bench's recovery decks, transistors, commit cfd8d6b). The seven-bit precharge tap lies within
+in 3.2 to 6.4 ns at codes 0 and 7 (the model bench's recovery decks, commit 3e4811e,
+transistors). The seven-bit precharge tap lies within
 0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
 0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
-ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The pump
-and bias benches are not in the sign-off yet.
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The bias bench is not in the
+sign-off yet.
 
 ## 2. Registers
 
@@ -324,7 +346,7 @@ listed below.
 | `make model CORNER=c` | the loop model bench at one corner, every temperature |
 | `make compare CORNER=c` | the `loop` bench: the characterisation, the settling run with the behavioural ring, its phase and ratio steps and the model from the same state (`make settle` is the same run) |
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
-| `make loop-settle CORNER=c` | the whole loop on transistors settling from 11 mV off lock for 250 cycles, about 42 minutes |
+| `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 12.5 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
