@@ -8,7 +8,7 @@
           settling with the ratio held at the spread's bottom, then a 30 degree reference phase
           step and a ratio step, and the model from the same state with the same steps
   inlock  every block on transistors, ten reference cycles started in lock (bench/inlock.sp)
-  full    every block on transistors, settling from at least 12.5 mV below lock (bench/inlock.sp)
+  full    every block on transistors, settling from at least 14 mV below lock (bench/inlock.sp)
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -47,10 +47,10 @@ BASELINE  = 48
 FERR_SPAN = 144
 PEAK_BAND = 0.02
 
-# The pump raises the filter by up to 2.3 mV before the release (ss, trim code 6, 8.22 mV left of
-# 10 mV with the tap rounded to the nearest), so the settling runs take the tap at or below 12.5 mV
-# under lock to keep at least 10 mV at the release.
-VSTART = 0.0125
+# The pump raises the filter by up to 3.0 mV before the release (ss, trim code 6: 9.72 mV left
+# with the tap at 12.76 mV under lock), so the settling runs take the tap at or below 14 mV under
+# lock to keep at least 10 mV at the release.
+VSTART = 0.014
 
 # TEST_CAL's address and the enable bits of TEST_EN
 TEST_CAL = 0x7

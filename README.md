@@ -346,7 +346,7 @@ listed below.
 | `make model CORNER=c` | the loop model bench at one corner, every temperature |
 | `make compare CORNER=c` | the `loop` bench: the characterisation, the settling run with the behavioural ring, its phase and ratio steps and the model from the same state (`make settle` is the same run) |
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
-| `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 12.5 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
+| `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
