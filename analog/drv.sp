@@ -7,10 +7,12 @@
 * ==========================================================================================
 * Gate
 * ==========================================================================================
-* en low forces x high and so holds out low.
-Nna     x       in      mid     vss     nmos_lvt    nfin=5     $ series pair, one fin over the pmos centres the duty
+* en low forces x high and so holds out low. The ring and buffer leave the clock high for more
+* than half its period (up to 54.8 % at vdd/2 in the drv bench), so the gate's pull-up is one fin
+* over the centred 4, which takes about 1 % off.
+Nna     x       in      mid     vss     nmos_lvt    nfin=5     $ series pair, as wide as the input pmos
 Nnb     mid     en      vss     vss     nmos_lvt    nfin=5     $ matches the input device
-Npa     x       in      vdd     vdd     pmos_lvt    nfin=4     $ input load 0.5 fF with the series nmos
+Npa     x       in      vdd     vdd     pmos_lvt    nfin=5     $ one fin over centred, takes 1 % off the duty
 Npb     x       en      vdd     vdd     pmos_lvt    nfin=1     $ holds x only, carries no edge
 
 * ==========================================================================================
