@@ -84,7 +84,7 @@ let low_duty = 100
 let high_duty = 0
 let low_buffer = 100
 let high_buffer = 0
-let low_swing = 100
+let low_swing = 1000
 let bad = 0
 let runs = 0
 
