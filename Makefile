@@ -16,7 +16,7 @@ GUARD    := build/va/step_guard.osdi
 # a run of more than a minute, with its progress once a minute: $(call WATCH,label,folder)
 WATCH     = rm -rf $(2) && bench/watch.sh $(1) $(2)
 
-.PHONY: all loop settle compare inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
+.PHONY: all loop settle compare inlock loop-settle cal pump bias ring-detail ring-source presc-release test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
@@ -72,6 +72,23 @@ ring-detail: all
 	  grep -h -E '^ring_detail|^row' build/ring_detail_$${c}_$$t.log; \
 	done; done; exit $$failed
 
+# The ring's edges, levels, duty and drive at every corner at -40, 25 and 125 C, written into
+# bench/ring_source.inc, the clock source of the drv bench. Each point takes about 2 minutes.
+ring-source:
+	@mkdir -p build/ring_source; failed=0; \
+	for c in tt ss ff; do for t in -40 25 125; do \
+	  rm -rf build/ring_source/$${c}_$$t; \
+	  bench/watch.sh "ring_edges $$c $$t C" build/ring_source/$${c}_$$t sh -c \
+	    "signoff sim bench/blocks.toml ring_edges --corner $$c --at temp=$$t \
+	    --out build/ring_source/$${c}_$$t > build/ring_source/$${c}_$$t.log 2>&1" || failed=1; \
+	  grep -h -E '^ring_edges' build/ring_source/$${c}_$$t.log; \
+	done; done; \
+	[ $$failed = 0 ] || { echo "ring-source: a ring_edges run failed, bench/ring_source.inc is unchanged"; exit 1; }; \
+	commit="$$(git rev-parse --short HEAD)$$(git status --porcelain -- analog bench | grep -q . && echo ' with local changes')"; \
+	python3 bench/ring_source.py build/ring_source "$$commit" > build/ring_source/ring_source.inc && \
+	  mv build/ring_source/ring_source.inc bench/ring_source.inc && \
+	  echo "ring-source: bench/ring_source.inc written from commit $$commit"
+
 # The prescaler's first div cycle over the release's phase at every corner at both ends of the
 # temperature range, one point at a time. A line every 30 s shows the releases measured so far.
 presc-release:
@@ -111,11 +128,16 @@ check: all lint model-test
 	@grep -q '^ring_figures failures = 0$$' build/ring_figures.log || \
 	  { tail -n 20 build/ring_figures.log; echo "error: the ring bench's figure tests failed"; exit 1; }
 	@echo "ring_figures: 0 failures"
+	cd tests/cases && ngspice -b clock_edges.sp > ../../build/clock_edges.log 2>&1
+	@grep -q '^clock_edges failures = 0$$' build/clock_edges.log || \
+	  { tail -n 20 build/clock_edges.log; echo "error: the driver bench's figure tests failed"; exit 1; }
+	@echo "clock_edges: 0 failures"
 	cd tests/cases && ngspice -b inlock_preset.sp > ../../build/inlock_preset.log 2>&1
 	@grep -q '^inlock_preset failures = 0$$' build/inlock_preset.log || \
 	  { tail -n 20 build/inlock_preset.log; echo "error: the in-lock preset figure's tests failed"; exit 1; }
 	@echo "inlock_preset: 0 failures"
 	python3 tests/pump_run_test.py
+	python3 tests/ring_source_test.py
 	bash tests/characterise_test.sh
 
 signoff: all

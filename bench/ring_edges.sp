@@ -1,36 +1,45 @@
-ring_edges : edges, levels and duty of the ring and the driver near 5 GHz
+ring_edges : edges, levels, duty and drive of the ring near 5 GHz
 * ------------------------------------------------------------------------------------------------
-* ring_edges.sp : ring and driver edges near 5 GHz
+* ring_edges.sp : ring edges and drive near 5 GHz
 * ------------------------------------------------------------------------------------------------
-* The drv bench's source copies the ring's edges, levels and duty from this deck, which also
-* gives the driver's own figures behind the real ring as a check on that source.
+* bench/ring_source.inc takes its values from the src_ figures of this deck, at the vctrl of
+* the mid tap (0.35 V), where the calibration aims the lock.
 
 .include $ROOT/bench/ring_dut.inc
 .csparam vddc={vdd}
+
+* The drive is the stage's delay against its load: a second run adds cextra to the ring's node,
+* and the extra delay from n2 to the ring over cextra is its output resistance.
+.param cextra=1e-21
+Cextra  ring    0       {cextra}
 
 .control
 * ------------------------------------------------------------------------------------------------
 * Grid
 * ------------------------------------------------------------------------------------------------
 * At each vctrl the band is stepped towards 5 GHz, by the mean band step, until it stays.
-compose vl values 0.22 0.35 0.48
+compose vl values 0.35 0.22 0.48
 let nv = length(vl)
 let vd = vddc
 let v20 = 0.2*vd
 let v50 = 0.5*vd
 let v80 = 0.8*vd
 let ncyc = 4
+let dcload = 50f
+let tstop = 4.2n
+let tfirst = 3n
 
-let worst_rise = 0
-let worst_fall = 0
-let low_duty = 100
-let high_duty = 0
-let low_top = 200
-let low_bottom = 0
-let out_rise = 0
-let out_fall = 0
-let out_low = 100
-let out_high = 0
+let src = vector(10)
+let src_lo = vector(10)
+let src_hi = vector(10)
+let m = 0
+while m < 10
+  let src[m] = -1
+  let src_lo[m] = 1e12
+  let src_hi[m] = -1e12
+  let m = m + 1
+end
+let res = vector(10)
 let bad = 0
 let band = 8
 
@@ -38,6 +47,7 @@ let i = 0
 while i < nv
   let va = vl[i]
   alterparam va = $&va
+  alterparam cextra = 1e-21
   let pass = 0
   let moved = 1
   while pass < 4 and moved = 1
@@ -54,15 +64,15 @@ while i < nv
     alterparam b0 = $&q0
     rusage time
     reset
-    tran 1p 4.2n 0 2p
+    tran 1p $&tstop 0 2p
     let tend = time[length(time)-1]
     let ta = -1
     let tc = -1
-    meas tran ta when v(ring)=$&v50 rise=1 td=3n
-    meas tran tc when v(ring)=$&v50 rise=2 td=3n
+    meas tran ta when v(ring)=$&v50 rise=1 td=$&tfirst
+    meas tran tc when v(ring)=$&v50 rise=2 td=$&tfirst
     let ok = 0
     let f = 5e9
-    if tend > 4.19n and ta > 0 and tc > ta
+    if tend > 0.998*tstop and ta > 0 and tc > ta
       let ok = 1
       let f = 1/(tc - ta)
     end
@@ -92,81 +102,75 @@ while i < nv
   end
 
   * ----------------------------------------------------------------------------------------------
-  * Ring node and driver output over four cycles
+  * Ring node over four cycles, then the same band with cextra
   * ----------------------------------------------------------------------------------------------
-  * The last run is still the current one unless it failed.
+  * The last run is still the current one unless it failed. Each crossing starts at -1, so a
+  * measure that finds nothing leaves an order that fails.
+  let lap = 2
   if $s_ok = 1
-    setplot $runplot
+    let lap = 0
+  end
+  while lap < 2
+    if lap = 1
+      alterparam cextra = $&dcload
+      rusage time
+      reset
+      tran 1p $&tstop 0 2p
+      let tend = time[length(time)-1]
+      let ta = -1
+      let tc = -1
+      meas tran ta when v(ring)=$&v50 rise=1 td=$&tfirst
+      meas tran tc when v(ring)=$&v50 rise=2 td=$&tfirst
+      let ok = 1
+      if tend < 0.998*tstop or ta < 0 or tc < ta
+        let ok = 0
+      end
+    else
+      setplot $runplot
+      let ok = 1
+    end
     let per = tc - ta
-    let ok = 1
     let rmax = 0
     let fmax = 0
-    let dmin = 100
-    let dmax = 0
-    let omin = 100
-    let omax = 0
-    let orise = 0
-    let ofall = 0
+    let dsum = 0
+    let upsum = 0
+    let dnsum = 0
     let k = 0
     while k < ncyc and ok = 1
       let rk = -1
       let fk = -1
+      let nk = -1
       let r20 = -1
       let r80 = -1
       let f80 = -1
       let f20 = -1
-      let ok1 = -1
-      let of1 = -1
-      let o20 = -1
-      let o80 = -1
-      let p80 = -1
-      let p20 = -1
+      let gf = -1
+      let gr = -1
       let tk = ta + (k - 0.25)*per
       meas tran rk when v(ring)=$&v50 rise=1 td=$&tk
       let tr = rk - 0.3*per
       meas tran r20 when v(ring)=$&v20 rise=1 td=$&tr
       meas tran r80 when v(ring)=$&v80 rise=1 td=$&tr
       meas tran fk when v(ring)=$&v50 fall=1 td=$&rk
+      meas tran nk when v(ring)=$&v50 rise=1 td=$&fk
       let tf = fk - 0.3*per
       meas tran f80 when v(ring)=$&v80 fall=1 td=$&tf
       meas tran f20 when v(ring)=$&v20 fall=1 td=$&tf
-      meas tran ok1 when v(clkout)=$&v50 rise=1 td=$&rk
-      meas tran of1 when v(clkout)=$&v50 fall=1 td=$&ok1
-      let to = ok1 - 0.25*per
-      meas tran o20 when v(clkout)=$&v20 rise=1 td=$&to
-      meas tran o80 when v(clkout)=$&v80 rise=1 td=$&to
-      let tp = of1 - 0.25*per
-      meas tran p80 when v(clkout)=$&v80 fall=1 td=$&tp
-      meas tran p20 when v(clkout)=$&v20 fall=1 td=$&tp
-      let good = (rk gt 0) and (fk gt rk) and (r20 gt tr) and (r80 gt r20) and (f80 gt tf) and (f20 gt f80)
-      let good = good and (ok1 gt rk) and (of1 gt ok1) and (o20 gt to) and (o80 gt o20) and (p80 gt tp) and (p20 gt p80)
+      meas tran gf when v(xvco.n2)=$&v50 fall=1 td=$&tr
+      meas tran gr when v(xvco.n2)=$&v50 rise=1 td=$&tf
+      let good = (rk gt tk) and (fk gt rk) and (nk gt fk) and (r20 gt tr) and (r20 lt rk) and (r80 gt rk)
+      let good = good and (f80 gt tf) and (f80 lt fk) and (f20 gt fk) and (gf gt tr) and (gf lt rk)
+      let good = good and (gr gt tf) and (gr lt fk) and (nk - rk gt 0.9*per) and (nk - rk lt 1.1*per)
       if good = 1
-        let dk = 100*(fk - rk)/per
-        let ek = 100*(of1 - ok1)/per
         if r80 - r20 > rmax
           let rmax = r80 - r20
         end
         if f20 - f80 > fmax
           let fmax = f20 - f80
         end
-        if o80 - o20 > orise
-          let orise = o80 - o20
-        end
-        if p20 - p80 > ofall
-          let ofall = p20 - p80
-        end
-        if dk < dmin
-          let dmin = dk
-        end
-        if dk > dmax
-          let dmax = dk
-        end
-        if ek < omin
-          let omin = ek
-        end
-        if ek > omax
-          let omax = ek
-        end
+        let dsum = dsum + 100*(fk - rk)/(nk - rk)
+        let upsum = upsum + rk - gf
+        let dnsum = dnsum + fk - gr
       else
         let ok = 0
       end
@@ -174,108 +178,126 @@ while i < nv
     end
     let vhi = -1
     let vlo = 1
-    meas tran vhi max v(ring) from=3n to=4.2n
-    meas tran vlo min v(ring) from=3n to=4.2n
-    if vhi < vlo
-      let ok = 0
+    if ok = 1
+      meas tran vhi max v(ring) from=$&tfirst to=$&tstop
+      meas tran vlo min v(ring) from=$&tfirst to=$&tstop
+      if vhi < vlo
+        let ok = 0
+      end
     end
-    let fg = 1/per/1e9
-    let rps = rmax*1e12
-    let fps = fmax*1e12
-    let ors = orise*1e12
-    let ofs = ofall*1e12
+
+    * Values leave the run's plot as strings, since its vectors die with it.
+    let fr = 1/per
+    let dav = dsum/ncyc
     let top = 100*vhi/vd
     let bottom = 100*vlo/vd
-    let bandv = band
-    echo "  vctrl $&va V, band $&bandv, $&fg GHz: run $&ok, ring edges $&rps and $&fps ps, duty $&dmin to $&dmax %, levels $&bottom to $&top % of vdd; driver edges $&ors and $&ofs ps, duty $&omin to $&omax %"
+    let upd = upsum/ncyc
+    let dnd = dnsum/ncyc
     set s_ok = "$&ok"
-    set s_rps = "$&rps"
-    set s_fps = "$&fps"
-    set s_dmin = "$&dmin"
-    set s_dmax = "$&dmax"
+    set s_f = "$&fr"
+    set s_rise = "$&rmax"
+    set s_fall = "$&fmax"
+    set s_duty = "$&dav"
     set s_top = "$&top"
     set s_bottom = "$&bottom"
-    set s_ors = "$&ors"
-    set s_ofs = "$&ofs"
-    set s_omin = "$&omin"
-    set s_omax = "$&omax"
+    set s_up = "$&upd"
+    set s_dn = "$&dnd"
     setplot const
     if $s_ok = 1
-      if $s_rps > worst_rise
-        let worst_rise = $s_rps
-      end
-      if $s_fps > worst_fall
-        let worst_fall = $s_fps
-      end
-      if $s_dmin < low_duty
-        let low_duty = $s_dmin
-      end
-      if $s_dmax > high_duty
-        let high_duty = $s_dmax
-      end
-      if $s_top < low_top
-        let low_top = $s_top
-      end
-      if $s_bottom < low_bottom
-        let low_bottom = $s_bottom
-      end
-      if $s_ors > out_rise
-        let out_rise = $s_ors
-      end
-      if $s_ofs > out_fall
-        let out_fall = $s_ofs
-      end
-      if $s_omin < out_low
-        let out_low = $s_omin
-      end
-      if $s_omax > out_high
-        let out_high = $s_omax
+      if lap = 0
+        let res[0] = $s_f/1e9
+        let res[1] = $s_rise*1e12
+        let res[2] = $s_fall*1e12
+        let res[3] = $s_duty
+        let res[4] = $s_top
+        let res[5] = $s_bottom
+        let res[6] = $s_rise*$s_f
+        let res[7] = $s_fall*$s_f
+        let up0 = $s_up
+        let dn0 = $s_dn
+      else
+        let res[8] = ($s_up - up0)/dcload
+        let res[9] = ($s_dn - dn0)/dcload
+        let r0 = res[0]
+        let r1 = res[1]
+        let r2 = res[2]
+        let r3 = res[3]
+        let r4 = res[4]
+        let r5 = res[5]
+        let r8 = res[8]
+        let r9 = res[9]
+        let bandv = band
+        echo "  vctrl $&va V, band $&bandv, $&r0 GHz: edges $&r1 and $&r2 ps, duty $&r3 %, levels $&r5 to $&r4 % of vdd, drive $&r8 and $&r9 ohm"
+        let m = 0
+        while m < 10
+          if i = 0
+            let src[m] = res[m]
+          end
+          if res[m] < src_lo[m]
+            let src_lo[m] = res[m]
+          end
+          if res[m] > src_hi[m]
+            let src_hi[m] = res[m]
+          end
+          let m = m + 1
+        end
       end
     else
       let bad = bad + 1
+      let lap = 2
     end
+    destroy all
+    let lap = lap + 1
   end
-  destroy all
   let i = i + 1
 end
 
 * ------------------------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------------------------
-let ring_rise_max_ps = -1
-let ring_fall_max_ps = -1
-let ring_duty_min_pct = -1
-let ring_duty_max_pct = -1
-let ring_top_min_pct = -1
-let ring_bottom_min_pct = 1
-let out_rise_max_ps = -1
-let out_fall_max_ps = -1
-let out_duty_min_pct = -1
-let out_duty_max_pct = -1
-if bad = 0
-  let ring_rise_max_ps = worst_rise
-  let ring_fall_max_ps = worst_fall
-  let ring_duty_min_pct = low_duty
-  let ring_duty_max_pct = high_duty
-  let ring_top_min_pct = low_top
-  let ring_bottom_min_pct = low_bottom
-  let out_rise_max_ps = out_rise
-  let out_fall_max_ps = out_fall
-  let out_duty_min_pct = out_low
-  let out_duty_max_pct = out_high
-else
+* src_ figures are those of the mid tap, range_ figures the least and largest over the grid.
+if bad > 0
+  let m = 0
+  while m < 10
+    let src[m] = -1
+    let src_lo[m] = -1
+    let src_hi[m] = -1
+    let m = m + 1
+  end
   echo "ring_edges: $&bad runs failed"
 end
-echo "ring_rise_max_ps = $&ring_rise_max_ps"
-echo "ring_fall_max_ps = $&ring_fall_max_ps"
-echo "ring_duty_min_pct = $&ring_duty_min_pct"
-echo "ring_duty_max_pct = $&ring_duty_max_pct"
-echo "ring_top_min_pct = $&ring_top_min_pct"
-echo "ring_bottom_min_pct = $&ring_bottom_min_pct"
-echo "out_rise_max_ps = $&out_rise_max_ps"
-echo "out_fall_max_ps = $&out_fall_max_ps"
-echo "out_duty_min_pct = $&out_duty_min_pct"
-echo "out_duty_max_pct = $&out_duty_max_pct"
+let src_fghz         = src[0]
+let src_rise_ps      = src[1]
+let src_fall_ps      = src[2]
+let src_duty_pct     = src[3]
+let src_top_pct      = src[4]
+let src_bottom_pct   = src[5]
+let src_rise_period  = src[6]
+let src_fall_period  = src[7]
+let src_rup_ohm      = src[8]
+let src_rdn_ohm      = src[9]
+let range_rise_lo_ps = src_lo[1]
+let range_rise_hi_ps = src_hi[1]
+let range_fall_lo_ps = src_lo[2]
+let range_fall_hi_ps = src_hi[2]
+let range_duty_lo    = src_lo[3]
+let range_duty_hi    = src_hi[3]
+echo "src_fghz = $&src_fghz"
+echo "src_rise_ps = $&src_rise_ps"
+echo "src_fall_ps = $&src_fall_ps"
+echo "src_duty_pct = $&src_duty_pct"
+echo "src_top_pct = $&src_top_pct"
+echo "src_bottom_pct = $&src_bottom_pct"
+echo "src_rise_period = $&src_rise_period"
+echo "src_fall_period = $&src_fall_period"
+echo "src_rup_ohm = $&src_rup_ohm"
+echo "src_rdn_ohm = $&src_rdn_ohm"
+echo "range_rise_lo_ps = $&range_rise_lo_ps"
+echo "range_rise_hi_ps = $&range_rise_hi_ps"
+echo "range_fall_lo_ps = $&range_fall_lo_ps"
+echo "range_fall_hi_ps = $&range_fall_hi_ps"
+echo "range_duty_lo_pct = $&range_duty_lo"
+echo "range_duty_hi_pct = $&range_duty_hi"
 
 * Each reset clears the analysis time, so the log gives one line for each run.
 rusage time
