@@ -9,10 +9,10 @@
 * ==========================================================================================
 * en low forces x high and so holds out low. The buffer leaves the clock high for 48.3 to 53.1 %
 * of its period at vdd/2 over the corners (drv bench), so the gate's pull-up is as wide as each
-* device of the series pair, which takes 1.2 % off the duty and centres it.
+* device of the series pair, which takes about 1.1 % off the duty and centres it.
 Nna     x       in      mid     vss     nmos_lvt    nfin=5     $ series pair, as wide as the input pmos
 Nnb     mid     en      vss     vss     nmos_lvt    nfin=5     $ matches the input device
-Npa     x       in      vdd     vdd     pmos_lvt    nfin=5     $ one fin over 4, takes 1.2 % off the duty
+Npa     x       in      vdd     vdd     pmos_lvt    nfin=5     $ one fin over 4, takes 1.1 % off the duty
 Npb     x       en      vdd     vdd     pmos_lvt    nfin=1     $ holds x only, carries no edge
 
 * ==========================================================================================

@@ -232,9 +232,11 @@ easing a limit.
      - Each bench drives and loads its block with its neighbours.
      - The ring bench loads the ring with the buffer, prescaler and driver, and the
        characterisation's ring decks do the same for the model and loop benches. The pump bench
-       runs in the sign-off at every corner at -40 and 125 C (K2). Bias and drv benches in the
-       sign-off at both temperatures: *waiting* (``bias-settle`` and ``drv-bench`` in
-       ``signoff/pending``).
+       runs in the sign-off at every corner at -40 and 125 C (K2). The drv bench runs there at
+       the same points behind the buffer and the running prescaler, fed by the ring's edges,
+       levels, duty and output resistance at that point (``bench/ring_source.inc``), with the rows
+       ``drv_rise``, ``drv_fall`` and ``drv_power`` (``doc/failures.md`` section 25). Bias bench
+       in the sign-off at both temperatures: *waiting* (``bias-settle`` in ``signoff/pending``).
    * - F12
      - The first div cycles after a release used a stale mode, standby exit released the
        prescaler with the pump on, and enable alone pumped vctrl to the rail.

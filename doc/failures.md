@@ -1132,3 +1132,59 @@ The settling run at tt, on the cubic fitted to the new curve, still starts 11.03
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
 filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
+
+## 25. Driver bench behind a ring-like source
+
+The drv bench (`bench/drv.sp`) drives the buffer from `bench/ring_source.inc`, a trapezoid with
+the ring's own 20 to 80 % edges, levels and duty at vdd/2 at the corner and temperature, through
+the ring's output resistance. The buffer drives the running prescaler and the driver, and the
+driver drives the PHY clock input's 20 fF. The bench measures 16 cycles at 5 GHz after six that
+settle. The source's values come from `bench/ring_edges.sp` at vctrl 0.35 V in the band nearest
+5 GHz, with the ring loaded by the buffer, the running divide-by-2 and the driver, as the ring
+bench loads it. The output resistance is the extra delay from n2 to the ring's node for 50 fF
+more load, over that load. The table below gives the ring's figures (`signoff sim
+bench/blocks.toml ring_edges --corner C --at temp=T`, commit d392163, transistors). Over vctrl
+0.22 to 0.48 V the ring's edges move by up to 4.6 ps and its duty by up to 1.3 percentage points
+at each point.
+
+| point | f, GHz | rise, ps | fall, ps | duty, % | levels, % of vdd | resistance up and down, ohm |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 5.112 | 27.6 | 46.4 | 50.29 | −7.4 to 94.8 | 74.3, 68.5 |
+| tt, 25 °C | 5.095 | 29.4 | 47.9 | 49.03 | −7.0 to 93.8 | 82.3, 71.4 |
+| tt, 125 °C | 5.007 | 32.0 | 50.9 | 47.52 | −5.6 to 92.1 | 89.2, 73.5 |
+| ss, −40 °C | 4.901 | 28.4 | 44.4 | 49.79 | −7.8 to 94.9 | 102.6, 88.2 |
+| ss, 25 °C | 5.086 | 28.7 | 44.6 | 48.02 | −7.6 to 93.9 | 113.8, 92.3 |
+| ss, 125 °C | 5.003 | 31.7 | 48.7 | 46.57 | −6.0 to 92.1 | 122.1, 94.6 |
+| ff, −40 °C | 4.994 | 28.6 | 50.2 | 51.01 | −7.3 to 95.2 | 54.4, 52.9 |
+| ff, 25 °C | 5.032 | 29.7 | 50.9 | 49.83 | −6.8 to 94.0 | 59.6, 55.4 |
+| ff, 125 °C | 4.981 | 31.7 | 53.1 | 48.40 | −5.4 to 92.3 | 64.8, 57.7 |
+
+ngspice does not take `temper` in a `.param` line ("Undefined parameter [temper]"), so the source
+holds one pulse for each temperature and a B source picks one by `temper`. The corner is picked
+from `rspread` as the corners set it, so a crossing that sets `rspread` alone reads the source of
+another corner.
+
+**Duty offset of the buffer.** The buffer leaves the clock high 1.5 to 2.2 percentage points
+longer than the ring does (48.3 to 53.1 % against 46.6 to 51.0 %), and the driver with a 4-fin
+gate pull-up passed that on, from 48.7 to 53.3 %, 51.0 % on average. The gate's pull-up now has
+5 fins, as many as each device of its series pull-down, which takes 0.8 to 1.5 percentage points off
+(1.1 on average) and centres the driver's duty on 49.8 %. The buffer keeps its offset, because it
+also clocks the prescaler, whose figures and the characterisation's ring decks would move with
+it. The table below gives the drv bench's figures before (the 4-fin pull-up of commit e6bca89 in
+the same bench) and after (`signoff sim signoff/kayspreadsynth.toml drv --corner C --at temp=T`,
+commit b351085, transistors). The edges and power barely move. The buffer's own duty is the same
+in both runs within 0.03 percentage points.
+
+| point | duty, %, before | duty, %, after | rise and fall, ps, before | rise and fall, ps, after | power, mW, before | power, mW, after | buffer duty, % |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 52.36 to 52.46 | 51.40 to 51.50 | 13.8, 14.1 | 13.8, 13.9 | 0.0591 | 0.0592 | 52.38 to 52.43 |
+| tt, 125 °C | 49.45 to 49.57 | 48.21 to 48.32 | 17.5, 16.9 | 17.6, 16.4 | 0.0602 | 0.0603 | 49.13 to 49.20 |
+| ss, −40 °C | 51.97 to 52.06 | 50.74 to 50.83 | 17.9, 18.2 | 17.9, 17.8 | 0.0524 | 0.0525 | 51.98 to 52.03 |
+| ss, 125 °C | 48.65 to 48.77 | 47.13 to 47.24 | 22.9, 21.6 | 22.9, 21.0 | 0.0531 | 0.0531 | 48.27 to 48.33 |
+| ff, −40 °C | 53.15 to 53.28 | 52.32 to 52.44 | 10.9, 11.3 | 10.8, 11.1 | 0.0671 | 0.0671 | 53.07 to 53.13 |
+| ff, 125 °C | 50.01 to 50.13 | 48.98 to 49.09 | 13.7, 13.6 | 13.7, 13.1 | 0.0687 | 0.0687 | 49.88 to 49.96 |
+
+The largest distance from 50 % fell from 3.28 (ff, −40 °C) to 2.87 percentage points (ss,
+125 °C). The swing is 101.5 to 102.5 % of vdd at every point, as the output overshoots both
+rails. Each point took 7.0 to 10.3 CPU-seconds, about 0.9 CPU-minutes for the six.
+
