@@ -1188,3 +1188,21 @@ The largest distance from 50 % fell from 3.28 (ff, −40 °C) to 2.87 percentage
 125 °C). The swing is 101.5 to 102.5 % of vdd at every point, as the output overshoots both
 rails. Each point took 7.0 to 10.3 CPU-seconds, about 0.9 CPU-minutes for the six.
 
+The ring bench at tt and −40 °C and the in-lock run at tt moved by no more than their own
+run-to-run scatter with the wider pull-up, as the table below gives. Before is a copy of commit
+185de67 with the 4-fin pull-up, after is commit b351085 (`signoff sim
+signoff/kayspreadsynth.toml ring --corner tt --at temp=-40` and `signoff sim
+signoff/kayspreadsynth.toml inlock --corner tt`, transistors). The ring runs took 105 and 107
+CPU-seconds, the in-lock runs 263 and 292.
+
+| run | figure | before | after |
+|---|---|---|---|
+| ring, tt, −40 °C | fmin_ghz, fmax_ghz | 2.9637, 8.1055 | 2.9641, 8.1074 |
+| | overlap_min | 0.5158 | 0.5147 |
+| | band steps, % | 5.695 to 6.140 | 5.716 to 6.131 |
+| inlock, tt | lock voltage of the ring fit, V | 0.31132 | 0.31134 |
+| | fpreset_ppm | −84 | −76 |
+| | count_errors, sign_errors | 0 of 11, 0 of 12 | 0 of 11, 0 of 12 |
+| | phase error at the first comparison and the end, degrees | 56.16, 31.22 | 56.16, 31.21 |
+| | power_mw | 2.8062 | 2.8064 |
+
