@@ -1188,8 +1188,9 @@ The largest distance from 50 % fell from 3.28 (ff, −40 °C) to 2.87 percentage
 125 °C). The swing is 101.5 to 102.5 % of vdd at every point, as the output overshoots both
 rails. Each point took 7.0 to 10.3 CPU-seconds, about 0.9 CPU-minutes for the six.
 
-The ring bench at tt and −40 °C and the in-lock run at tt moved by no more than their own
-run-to-run scatter with the wider pull-up, as the table below gives. Before is a copy of commit
+With the wider pull-up the ring bench at tt and −40 °C moved its band ends by at most 0.03 %,
+and the in-lock run at tt its ring preset by 8 ppm and its power by 0.01 %, as the table below
+gives. Before is a copy of commit
 185de67 with the 4-fin pull-up, after is commit b351085 (`signoff sim
 signoff/kayspreadsynth.toml ring --corner tt --at temp=-40` and `signoff sim
 signoff/kayspreadsynth.toml inlock --corner tt`, transistors). The ring runs took 105 and 107
