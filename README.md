@@ -65,6 +65,20 @@ old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/fai
 section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
 and 10 GHz for the divide-by-2, and every point divided right.
 
+Driver rows, transistors (`drv` bench at −40 and 125 °C, `signoff sim signoff/kayspreadsynth.toml
+drv`, commit b351085). The buffer is driven by `bench/ring_source.inc`, which carries the ring's
+edges, levels, duty and output resistance at the same corner and temperature (`make ring-source`,
+from `bench/ring_edges.sp` at commit d392163). The buffer drives the running prescaler and the
+driver, and the driver drives 20 fF. Each point takes 7 to 10 CPU-seconds.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| rise, 20 to 80 %, ps | at most 30 | 13.8 to 17.6 | 17.9 to 22.9 | 10.8 to 13.7 |
+| fall, 80 to 20 %, ps | at most 30 | 13.9 to 16.4 | 17.8 to 21.0 | 11.1 to 13.1 |
+| power, mW | at most 1.5 | 0.059 to 0.060 | 0.052 to 0.053 | 0.067 to 0.069 |
+| duty at vdd/2, % | printed | 48.2 to 51.5 | 47.1 to 50.8 | 49.0 to 52.4 |
+| swing, % of vdd | printed | 101.6 to 102.5 | 101.5 to 102.2 | 101.8 to 102.5 |
+
 The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
 16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
 one h period (48 phases for each level of mc, every boundary bisected to 0.5 ps) at every corner
@@ -349,10 +363,11 @@ listed below.
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
 | `make model-r5 CORNER=c` | the model through mode switches while locked and a 1 ms temperature ramp, from block runs at −40 and 125 °C |
-| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures and the characterisation script |
+| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures, the drv bench's clock figures, the ring source's writer and the characterisation script |
 
 The targets that run longer than a minute print a progress line once a minute (the simulated time
 of the loop runs, or the ngspice runs started) and end with their figures and the commit they
