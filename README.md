@@ -138,47 +138,77 @@ ramps kept lock with at most 40 ppm of frequency error and no search, but drove 
 was 3.185 MHz (ss, going up) and 5.144 MHz (ff, going down). That drift is open as
 `drift-after-lock`.
 
-Closed-loop rows in the two-run form. `loop` is the settling run: detector, pump, filter and bias
-on transistors, the ring and the dividers behavioural and fitted to a transistor ring run at the
-same corner, the logic through d_cosim with every output through a kit standard cell, preset 11 mV
-below its lock voltage so that at least 10 mV (about 4,000 ppm) remains at the release, with a 30°
-phase error and spread on, for 390 reference cycles, with the error taken over the last 150.
-`inlock` has every block on transistors for ten reference cycles started in lock. Both runs start
-the blocks through the TEST_EN and TEST_CAL registers, which give the pump 23 ns before the
-release. The product's own sequence gives it 23 reference cycles (77 ns), and that path was run
-on transistors at ss/125 °C through a CTRL write with the code overrides: the first six
-comparisons, 33.5 to 58.7° late, each pumped 21 to 33 fC up, and every comparison past 3° had the
-right sign (`doc/failures.md`, section 12, commit 0b818e5).
+Closed-loop rows in the two-run form. Both runs first run the characterisation's decks at their own
+corner (`bench/characterise.sh`), and neither reuses another bench's results. `loop` is the
+settling run with the model's comparison. The detector, pump, filter and bias are on transistors,
+the ring and the dividers are behavioural, and the logic runs through d_cosim with every output
+through a kit standard cell. The behavioural ring is a cubic through the five points of the
+characterisation's curve deck for the band nearest 4.9875 GHz, in which the ring drives the buffer,
+a running prescaler and the driver, and every control comes from a kit INVx1 cell. The run holds
+the ratio at the spread's bottom (16.583) and starts 11 mV below that ratio's lock voltage, so
+that at least 10 mV (about 4,000 ppm) remains at the release, with a 30° phase error. After 360
+reference cycles it reads `ferr_ppm` over the 144 cycles before a 30° reference phase step. Once
+the phase step's response has passed its peak, the ratio steps to 16.667 with spread off. The
+model runs from the same state through the same register writes and steps
+(`model/model_compare.cpp`). One measurement library in `model/` (`trace_measure.cpp`) reads the
+transistor run's edges and the model's, and finds each step's peak phase deviation and its time from the step, with the deviation
+averaged over the modulator's 12-cycle pattern and the peak set by a least-squares parabola
+through the samples within 2 % of the top. `phase_step_pct` and `ratio_step_pct` are the
+larger of the two errors, peak and time to peak, of each step. Spread with the triangle running is
+left to the in-lock run and the model. `inlock` has every block on transistors for ten reference
+cycles started in lock, its preset taken from the same ring decks. Both runs start the blocks through the TEST_EN and TEST_CAL registers, which give the
+pump 23 ns before the release. The product's own sequence gives it 23 reference cycles (77 ns),
+and that path was run on transistors at ss/125 °C through a CTRL write with the code overrides:
+the first six comparisons, 33.5 to 58.7° late, each pumped 21 to 33 fC up, and every comparison
+past 3° had the right sign (`doc/failures.md`, section 12, commit 0b818e5).
 
-| figure | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 0.42 | 25.8 | 1.12 | `loop` |
-| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.0 | `loop` |
-| phase error at the first comparison, degrees | | 29.8 | 30.1 | 29.1 | `loop` |
-| phase error at the end, degrees | | 2.22 | 2.17 | 2.06 | `loop` |
-| div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 | `inlock` |
-| comparisons corrected with the wrong sign | 0 | 0 of 12 | 0 of 12 | 0 of 12 | `inlock` |
-| ring frequency over the cycle before the release, ppm | | −140 | +16 | −86 | `inlock` |
-| phase error at the first comparison, degrees | | 56.4 | 75.1 | 39.9 | `inlock` |
-| analog power with spread on, mW | at most 20 at tt | 2.73 | 1.92 | 4.24 | `inlock` |
+The settling run's figures are given below (`signoff sim signoff/kayspreadsynth.toml loop --corner
+C`, commit 8688975, detector, pump, filter and bias on transistors against the model). The peak
+deviations are in degrees of the reference, and their times in ns from the step.
 
-Every `loop` and `inlock` figure is from the CI sign-off run of commit 784329d on a clean clone
-(`loop`: 81,317, 81,421 and 97,219 steps and 4.3, 4.4 and 5.1 CPU-minutes at tt, ss and ff;
-`inlock`: 17,132, 16,615 and 22,905 steps and 3.7, 3.4 and 4.9 CPU-minutes). Both runs bound
-their time step with `bench/step_guard.va`, a Verilog-A module that OpenVAF compiles and ngspice
-loads through OSDI. The settling run steps at 5 ps (4 ps at ff) from 250 ps before to 800 ps after
-each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps between. The in-lock run
-steps at up to 50 ps between the logic's reset and its first write, and at 4 ps (3 ps at ff)
-elsewhere. `doc/failures.md`, sections 9 to 11 and 18, give the runs behind both. The in-lock runs
-start at the lock frequency. The retimed prescaler waits for a fall of h, so the release's first
-div edge comes 56, 75 and 40 degrees after the reference edge at tt, ss and ff, and the loop pulls
-that in with the right sign in every cycle. The settling deck with the pump disabled ends at
-3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
-bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. In
-the same CI run each planted fault was caught: `trim_reversed` by `bandwidth` (2.18 to 2.78 MHz at
-tt and ss) and `lock_armed_in_standby` by `logic_bench` (7 failures). `updn_swapped` gave 12 wrong
-signs of 12 on `inlock_sign` at each corner there. It now targets the pump bench's `pump_sign`, and
-CI's run of commit 5283944 gave 24 wrong signs of 24 at every corner at −40 and 125 °C.
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| frequency error against the programmed ratio, ppm | at most 100 | 4.87 | 50.38 | 8.42 |
+| start offset from the lock voltage at release, mV | at least 10 | 13.96 | 11.22 | 14.05 |
+| phase error at the first comparison, degrees |  | 29.8 | 30.1 | 29.1 |
+| mean phase error over the 12 cycles before the phase step, degrees |  | 0.49 | 0.91 | 0.39 |
+| phase step, error of the model (`phase_step_pct`), % | at most 20 | 4.05 | 1.78 | 1.74 |
+| ratio step, error of the model (`ratio_step_pct`), % | at most 20 | 3.02 | 1.35 | 1.67 |
+| phase step peak, transistors | | −35.12 at 225.0 | −33.60 at 218.7 | −36.25 at 193.8 |
+| phase step peak, model | | −35.00 at 215.9 | −33.61 at 214.8 | −36.28 at 190.5 |
+| ratio step peak, transistors | | 23.69 at 121.1 | 25.49 at 124.0 | 18.58 at 104.3 |
+| ratio step peak, model | | 23.00 at 117.4 | 25.39 at 122.3 | 18.27 at 103.2 |
+| CPU-minutes | | 10.5 | 10.8 | 11.7 |
+
+The CPU-minutes above were taken with other design runs sharing the machine. In CI's run of
+commit 9dd6fde, whose settling runs started 8.22 to 11.05 mV off lock (8.22 mV at ss, below the
+10 mV that the run must keep, `doc/failures.md`, section 26), the comparison gave the same
+figures within 0.1 percentage point, and the three corners took 31.3 CPU-minutes in all.
+
+The in-lock run's figures are given below (CI's run of commit 9dd6fde on a clean clone, every
+block on transistors).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 |
+| comparisons corrected with the wrong sign | 0 | 0 of 12 | 0 of 12 | 0 of 12 |
+| ring frequency over the cycle before the release, ppm | | −84 | +306 | −156 |
+| phase error at the first comparison, degrees | | 56.2 | 73.4 | 40.2 |
+| analog power with spread on, mW | at most 20 at tt | 2.81 | 1.98 | 4.34 |
+| transient steps | | 17,125 | 16,615 | 22,913 |
+| CPU-minutes | | 4.4 | 4.1 | 5.6 |
+
+Both runs bound their time step with `bench/step_guard.va`, a Verilog-A module that OpenVAF
+compiles and ngspice loads through OSDI. The settling run steps at 5 ps (4 ps at ff) from 250 ps
+before to 800 ps after each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps
+between. The in-lock run steps at up to 50 ps between the logic's reset and its first write, and at
+4 ps (3 ps at ff) elsewhere. `doc/failures.md`, sections 9 to 11, 18 and 22, give the runs behind
+both. The retimed prescaler waits for a fall of h, so the release's first div edge comes 40 to 73
+degrees after the reference edge, and the loop pulls that in with the right sign in every cycle.
+The settling deck with the pump disabled ended at 3,660 ppm at tt (60 cycles,
+`LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3 bench/loop_run.py loop
+--corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. That check was not
+repeated on the present bench, which needs `--no-steps` for it.
 
 CI's run of commit 9dd6fde on a clean clone, alone on the 8-core machine, took 1,672 s of wall
 time, and the test's processes used 144.4 CPU-minutes of user and system time, against 92.9 in

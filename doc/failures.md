@@ -1220,3 +1220,21 @@ CPU-seconds, the in-lock runs 263 and 292.
 | | phase error at the first comparison and the end, degrees | 56.16, 31.22 | 56.16, 31.21 |
 | | power_mw | 2.8062 | 2.8064 |
 
+
+## 26. Settling run's start offset at ss
+
+**Start 8.22 mV off lock.** In CI's run of commit 9dd6fde the settling run at ss released 8.22 mV
+below its lock voltage, short of the 10 mV that it must keep, while tt and ff kept 10.96 and
+11.05 mV (`loop` bench, detector, pump, filter and bias on transistors). The ring decks with real
+loads had moved the lock voltage of the spread's bottom at ss to 0.33965 V, and the tap nearest
+11 mV below it lay 10.52 mV below. The filter then rose by 2.3 mV before the release, because the
+TEST_EN sequence enables the pump 23 ns ahead of the release while div is held, and at ss the
+chord sets trim code 6. A first repair took the tap at or below 12.5 mV under lock and left
+9.72 mV at ss, with a rise of 3.0 mV from the lower tap (`signoff sim
+signoff/kayspreadsynth.toml loop --corner ss`, commit b17e8ce, transistors).
+
+**Fix.** The settling runs take the tap at or below 14 mV under lock. The start offsets are now
+13.96, 11.22 and 14.05 mV at tt, ss and ff, and `ferr_ppm` reads 4.87, 50.38 and 8.42 ppm
+against 2.20, 36.72 and 7.63 in CI's run of 9dd6fde, the ss tail being longer from the larger
+start. The comparison's figures moved by at most 0.07 percentage point (`signoff sim
+signoff/kayspreadsynth.toml loop --corner C`, commit 8688975, transistors against the model).
