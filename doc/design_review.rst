@@ -429,8 +429,10 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        corner's own temperature, twelve runs instead of nine.
      - minor
      - The locked limits give the row -40, 25 and 125 C, as the other model rows.
-     - CI's run of commit 784329d lists nine model runs (every corner at -40, 25 and 125 C) and
-       nine for the planted fault ``trim_reversed``, 14.9 and 14.2 CPU-minutes.
+     - CI's run of commit 9dd6fde lists nine model runs (every corner at -40, 25 and 125 C) and
+       nine for the planted fault ``trim_reversed``, 30.2 and 28.7 CPU-minutes since the
+       characterisation's ring decks carry the ring's real loads (``ci-cpu`` in
+       ``signoff/pending``).
    * - K2
      - The swapped up/down fault reran the whole in-lock run, 22.5 CPU-minutes.
      - serious
