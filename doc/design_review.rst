@@ -221,7 +221,7 @@ easing a limit.
      - ``bias`` bench, every corner at -40 and 125 C and ff at 125 C and 0.665 V: C1 settles
        within 34.3 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
        step at ss/125 C, 105.1 ns, which the C1 precharge switch bounds at 98.6 ns from an
-       ideal source (``doc/failures.md``, section 25). *waiting* (``bias-settle`` in
+       ideal source (``doc/failures.md``, section 27). *waiting* (``bias-settle`` in
        ``signoff/pending``).
    * - F10
      - The prescaler's output stage was not the published fo pair.
@@ -237,9 +237,11 @@ easing a limit.
      - Each bench drives and loads its block with its neighbours.
      - The ring bench loads the ring with the buffer, prescaler and driver, and the
        characterisation's ring decks do the same for the model and loop benches. The pump bench
-       runs in the sign-off at every corner at -40 and 125 C (K2), and so does the bias bench
-       (F9). The drv bench in the sign-off at both temperatures: *waiting* (``drv-bench`` in
-       ``signoff/pending``).
+       runs in the sign-off at every corner at -40 and 125 C (K2). The drv bench runs there at
+       the same points behind the buffer and the running prescaler, fed by the ring's edges,
+       levels, duty and output resistance at that point (``bench/ring_source.inc``), with the rows
+       ``drv_rise``, ``drv_fall`` and ``drv_power`` (``doc/failures.md`` section 25). The bias
+       bench runs there at the same points (F9).
    * - F12
      - The first div cycles after a release used a stale mode, standby exit released the
        prescaler with the pump on, and enable alone pumped vctrl to the rail.
@@ -313,7 +315,11 @@ easing a limit.
      - serious
      - Each transistor run stops just past its response's peak, and ``.ci/run`` prints a CPU
        table.
-     - The compare bench: *waiting*. ``.ci/run`` prints each bench's CPU-minutes.
+     - The ``loop`` bench sizes each step's run from the linear loop, so that it ends just past
+       the peak with a fifth to spare: 95 to 119 reference cycles after the phase step and 51 to
+       59 after the ratio step. It took 31.3 CPU-minutes over the three corners, characterisation
+       and model included (plan: 36), and ``.ci/run`` prints each bench's CPU-minutes (CI's run of
+       commit 9dd6fde on a clean clone).
 
 4. Review of the logic and model
 ================================
@@ -428,8 +434,10 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        corner's own temperature, twelve runs instead of nine.
      - minor
      - The locked limits give the row -40, 25 and 125 C, as the other model rows.
-     - CI's run of commit 784329d lists nine model runs (every corner at -40, 25 and 125 C) and
-       nine for the planted fault ``trim_reversed``, 14.9 and 14.2 CPU-minutes.
+     - CI's run of commit 9dd6fde lists nine model runs (every corner at -40, 25 and 125 C) and
+       nine for the planted fault ``trim_reversed``, 30.2 and 28.7 CPU-minutes since the
+       characterisation's ring decks carry the ring's real loads (``ci-cpu`` in
+       ``signoff/pending``).
    * - K2
      - The swapped up/down fault reran the whole in-lock run, 22.5 CPU-minutes.
      - serious
