@@ -1300,7 +1300,8 @@ operating point at each code. Every one of them needed gmin stepping, which took
 at ss/125 °C, and the solver's notes on stderr split the printed lines in the log. The holds'
 last 10 ns now give the tap line. A code visited twice reads within 0.012 LSB of itself, and the
 last 10 ns of a hold lie within 0.044 LSB of the 10 ns before (`revisit_lsb`, `end_drift_lsb`).
-A maximum step of 0.5 ns gives settling times within 0.1 ns of 0.2 ns at a third of the cost.
+A maximum step of 0.5 ns gave settling times within 0.1 ns of 0.2 ns at a third of the cost, and
+1 ns within 0.1 ns of 0.5 ns at 15 % less, so the bench steps at up to 1 ns.
 
 The table below gives the bench's figures after the repair, on transistors (`signoff sim
 signoff/kayspreadsynth.toml bias --corner C --at temp=T`, and `--at vdd=0.665` for the
