@@ -113,8 +113,8 @@ Cf      vpre    sum     {12f*cspread}
 * systematic offset. The pull-down sinks I0 = 32 uA less twice a 1/22 copy of the pull-up
 * current, times 50. Idle, that balances the pull-up at about 300 uA, and it rises to 1.6 mA
 * when a falling step turns the pull-up off. A class A pull-down of 300 uA slewed C1 0.3 V in
-* 150 ns, and a pull-down coupled from x kept a charge that moved vpre by millivolts for a
-* microsecond after each step.
+* 120 to 144 ns, and a pull-down coupled from x kept a charge that moved vpre by millivolts
+* for a microsecond after each step.
 Nmp     vpre    x       vdd     vdd     pmos_lvt    nfin=528   l=80n    $ 22 times the load current, 300 uA idle
 Nxof    x       en      vdd     vdd     pmos_lvt    nfin=1              $ pull-up off when disabled
 Nq      q       x       vdd     vdd     pmos_lvt    nfin=24    l=80n    $ 1/22 copy of the pull-up, 14 uA idle

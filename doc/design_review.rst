@@ -219,7 +219,7 @@ easing a limit.
        and pump. The buffer's pull-down is class AB, and a capacitor across Rf filters the
        ladder's carry glitch.
      - ``bias`` bench, every corner at -40 and 125 C and ff at 125 C and 0.665 V: C1 settles
-       within 34.3 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
+       within 34.2 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
        step at ss/125 C, 105.1 ns, which the C1 precharge switch bounds at 98.6 ns from an
        ideal source (``doc/failures.md``, section 27). *waiting* (``bias-settle`` in
        ``signoff/pending``).

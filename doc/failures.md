@@ -1253,8 +1253,7 @@ and the tap line comes from the same holds. The entries below are the failures m
 **Class A pull-down.** The buffer's pull-down was a 300 µA copy of the tail bias, so a falling
 step slewed C1 at 300 µA. At ss/125 °C every falling step of 36 LSB or more took over 100 ns,
 those of 94 LSB or more did not settle within the 150 ns hold, and vpre at code 0 was still
-40 mV above its tap at the end of it. Rising steps
-took up to 95.3 ns. At ff/−40 °C the falling full-scale step took 101.8 ns and C1 overshot by
+40 mV above its tap at the end of it. Rising steps took up to 95.3 ns. At ff/−40 °C the falling full-scale step took 101.8 ns and C1 overshot by
 6.0 LSB. The pull-down is now driven by subtraction: a 32 µA source (`Nw0`) less twice a 1/22
 copy of the pull-up current (`Nq`, `Nqd`, `Nqm`) feeds a diode (`Nwd`) whose 50-fold copy
 (`Nmn`) pulls vpre down. Idle, the two sides balance near the old 300 µA, so x still sits at da
@@ -1305,18 +1304,18 @@ A maximum step of 0.5 ns gave settling times within 0.1 ns of 0.2 ns at a third 
 
 The table below gives the bench's figures after the repair, on transistors (`signoff sim
 signoff/kayspreadsynth.toml bias --corner C --at temp=T`, and `--at vdd=0.665` for the
-crossing, commit 9043981). Every point's worst step is the rising full-scale step from 0 to 127.
+crossing, commit ab5f53e). Every point's worst step is the rising full-scale step from 0 to 127.
 The CPU time is ngspice's, on a machine shared with other runs.
 
 | point | C1 settles, ns | rising, falling, ns | vpre settles, ns | C1 overshoot, LSB | power, mW | tap error, mV | CPU, s |
 |---|---|---|---|---|---|---|---|
-| tt, −40 °C | 58.7 | 58.7, 44.3 | 47.8 | 0.16 | 0.255 | 0.69 | 72.2 |
-| tt, 125 °C | 63.8 | 63.8, 53.7 | 48.7 | 0.08 | 0.310 | 0.31 | 75.3 |
-| ss, −40 °C | 96.9 | 96.9, 69.2 | 75.0 | 0.32 | 0.180 | 0.61 | 82.3 |
-| ss, 125 °C | 105.1 | 105.1, 81.6 | 76.2 | 0.02 | 0.221 | 0.22 | 74.4 |
-| ff, −40 °C | 34.3 | 34.3, 28.4 | 28.4 | 0.32 | 0.371 | 0.75 | 75.0 |
-| ff, 125 °C | 37.0 | 37.0, 33.8 | 29.8 | 0.23 | 0.443 | 0.44 | 74.3 |
-| ff, 125 °C, 0.665 V | 41.9 | 41.9, 35.3 | 33.5 | 0.18 | 0.342 | 0.19 | 69.3 |
+| tt, −40 °C | 58.6 | 58.6, 44.2 | 47.8 | 0.16 | 0.255 | 0.69 | 47.5 |
+| tt, 125 °C | 63.8 | 63.8, 53.6 | 48.8 | 0.08 | 0.310 | 0.31 | 42.9 |
+| ss, −40 °C | 96.9 | 96.9, 69.1 | 75.0 | 0.32 | 0.180 | 0.61 | 51.1 |
+| ss, 125 °C | 105.1 | 105.1, 81.6 | 76.2 | 0.02 | 0.221 | 0.22 | 51.8 |
+| ff, −40 °C | 34.2 | 34.2, 28.3 | 28.5 | 0.32 | 0.371 | 0.75 | 51.5 |
+| ff, 125 °C | 36.9 | 36.9, 33.7 | 29.9 | 0.23 | 0.443 | 0.44 | 52.3 |
+| ff, 125 °C, 0.665 V | 41.8 | 41.8, 35.3 | 33.5 | 0.18 | 0.342 | 0.19 | 38.7 |
 
 Before the repair the same bench gave, at ss/125 °C, 95.3 ns for the worst rising step and no
 settling within the hold for falling steps of 94 LSB or more, and at ff/−40 °C 101.8 ns for the
@@ -1332,7 +1331,10 @@ decks). The taps moved by up to 0.40 mV and the precharge switches' fitted resis
 to 0.02 %, and every row stays met. In the precharge deck, 73.3 ns after a start 0.1 V below
 tap 64 at ss/125 °C, C1 was 0.71 mV from its tap before and −0.10 mV after, and vctrl 2.39 mV
 before and 1.78 mV after. `bench/model_cases.sh` at commit 9043981 repeated the after
-column, and `make logic` ran its 26 cases on the new parameter files with no failure.
+column, and `make logic` ran its 26 cases on the new parameter files with no failure. After
+the driver's repair came in from the main line, `bench/model_cases.sh` at commit b2f2b54 gave
+the same rows but relock 0.680 µs and wander 972 ppm at tt, and cold lock 1.907 µs and relock
+0.923 µs at ss, and `make logic` again ran its 26 cases with no failure.
 
 | point | figure | before | after |
 |---|---|---|---|
