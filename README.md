@@ -210,6 +210,16 @@ The settling deck with the pump disabled ended at 3,660 ppm at tt (60 cycles,
 --corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. That check was not
 repeated on the present bench, which needs `--no-steps` for it.
 
+`make loop-settle CORNER=tt` ran the whole loop on transistors, every block and the logic through
+d_cosim, from 10.97 mV below lock (−5,188 ppm) and a first phase error of 44.0°, for 250 reference
+cycles with spread on (commit 14c6869, which preset the tap 11 mV below lock, 226,136 steps, 3,429
+CPU-seconds and 4,512 s of wall time on a machine shared with other runs). The mean phase error
+over the last 12 cycles was 1.41°, and the frequency error over the last 83 cycles was −118.8 ppm
+against the programmed ratio. Over so short a window with the triangle running, the first-order
+modulator's pattern beats inside the loop's bandwidth (K4 of `doc/design_review.rst`), which the
+run of commit c66c2dd showed as windows of 12 to 72 cycles reading +199 to −200 ppm, so this run
+does not stand for the `lock` row, which the settling run judges with the ratio held.
+
 CI's run of commit 9dd6fde on a clean clone, alone on the 8-core machine, took 1,672 s of wall
 time, and the test's processes used 144.4 CPU-minutes of user and system time, against 92.9 in
 1,021 s for commit 5283944. The model bench and its planted fault doubled, because the
