@@ -12,13 +12,17 @@ $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
 """
 
 import argparse
+import cmath
+import math
 import os
+import random
 import re
+import statistics
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import ROOT, TREF, RunError, figure, lpf_values, ngspice, pll_core, standalone, step_bound  # noqa: E402
+from loop_run import FREF, ROOT, TREF, RunError, figure, lpf_values, ngspice, pll_core, standalone, step_bound  # noqa: E402
 
 # ================================================================================================
 # Sequence
@@ -361,6 +365,463 @@ def run_pulses(folder, header, netlist, vdd, c1, c2, tmax):
     return cpu
 
 
+# ================================================================================================
+# Seeded threshold offsets
+# ================================================================================================
+SIGMA_VT      = 0.020                              # threshold offset sigma of every device
+SEEDS         = range(1, 17)
+OFFSET_BLOCKS = ("cp", "bias")
+OFFSET_VCTRL  = 0.35
+VT_CHECK      = 0.020                              # offset of the single-device check
+
+
+def device_names(netlist_text, block):
+    """Transistor names of one subcircuit of the cell netlist, in netlist order."""
+    m = re.search(rf"(?ims)^\.subckt\s+{re.escape(block)}\s.*?^\.ends", netlist_text)
+    if not m:
+        raise RunError(f"no subcircuit {block} in the cell netlist")
+    names = re.findall(r"(?im)^(N\S+)\s", m.group(0))
+    if not names:
+        raise RunError(f"subcircuit {block} has no transistors")
+    return [n.lower() for n in names]
+
+
+def threshold_offsets(seed, devices):
+    """A Gaussian threshold offset of SIGMA_VT for each device, drawn in the order given."""
+    draw = random.Random(seed)
+    return {device: draw.gauss(0.0, SIGMA_VT) for device in devices}
+
+
+def alter_lines(offsets, prefix):
+    """BSIM-CMG's delvtrand lowers the threshold by its value, so each offset goes in negated."""
+    return [f"alter @n.{prefix}{device}[delvtrand] = {-dvt:.6e}" for device, dvt in offsets.items()]
+
+
+def offset_deck(vdd, devices, seeds):
+    """DC deck of the bias block and the pump at the mid trim code with vctrl held, which reads
+    the up current with up held on and the down current with dn held on at every seed."""
+    lines = [f"Vbias  vdd_bias  0  {vdd:.6g}", f"Vcp    vdd_cp    0  {vdd:.6g}",
+             "Xbias  en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 "
+             "vdd_bias 0  bias",
+             "Xcp    up upb dn dnb trim2 trim1 trim0 ibias vout en_cp vdd_cp 0  cp",
+             f"Vout   vout  0  {OFFSET_VCTRL}",
+             "Vup    up    0  0", f"Vupb   upb   0  {vdd:.6g}",
+             "Vdn    dn    0  0", f"Vdnb   dnb   0  {vdd:.6g}",
+             "Cibias ibias 0  {cwire}"]
+    tap    = tap_code(OFFSET_VCTRL, vdd)
+    levels = {"en_bias": 1, "en_cp": 1, "csel1": 0, "csel0": 0,
+              "trim2": TRIM >> 2 & 1, "trim1": TRIM >> 1 & 1, "trim0": TRIM & 1}
+    levels.update({f"vsel{b}": tap >> b & 1 for b in range(7)})
+    lines += [static_level(name, level, vdd) for name, level in levels.items()]
+
+    # one device of each kind, shifted and nominal, biased as the down sink and the up source
+    lines += [f"Vgn  gn  0  0.30", f"Vgnr gnr 0  0.30", "Vdn1 dn1 0 0.35", "Vdn2 dn2 0 0.35",
+              "Nchk1 dn1 gnr 0 0 nmos_lvt nfin=8 l=240n", "Nchk2 dn2 gn 0 0 nmos_lvt nfin=8 l=240n",
+              f"Vgp  gp  0  {vdd - 0.30:.6g}", f"Vgpr gpr 0  {vdd - 0.30:.6g}",
+              "Vdp1 dp1 0 0.35", "Vdp2 dp2 0 0.35",
+              f"Nchk3 dp1 gpr vdd_cp vdd_cp pmos_slvt nfin=8 l=80n",
+              f"Nchk4 dp2 gp vdd_cp vdd_cp pmos_slvt nfin=8 l=80n"]
+
+    lines += [".options rshunt=1e9", ".control"]
+    # single-device check: the gate shift that gives the nominal device the shifted one's current
+    lines += [f"alter @nchk2[delvtrand] = {-VT_CHECK:.6e}", f"alter @nchk4[delvtrand] = {-VT_CHECK:.6e}",
+              "op", "let i_n = i(vdn2)", "let i_p = i(vdp2)",
+              "dc vgnr 0.27 0.29 5e-4",
+              "let vt_n = 1e9", "let target = op1.i_n",
+              "meas dc vt_n when i(vdn1)=target",
+              "let vt_n_mv = (0.30 - vt_n) * 1000",
+              "echo \"vt_shift_n_mv = $&vt_n_mv\"",
+              f"dc vgpr {vdd - 0.29:.6g} {vdd - 0.27:.6g} 5e-4",
+              "let vt_p = -1e9", "let target = op1.i_p",
+              "meas dc vt_p when i(vdp1)=target",
+              f"let vt_p_mv = (vt_p - {vdd - 0.30:.6g}) * 1000",
+              "echo \"vt_shift_p_mv = $&vt_p_mv\"",
+              "destroy all"]
+
+    # each seed with up held on, then with dn held on
+    zero = {device: 0.0 for device in devices}
+    for seed in [0] + list(seeds):
+        offsets = zero if seed == 0 else threshold_offsets(seed, devices)
+        lines += alter_lines(offsets, "")
+        for kind, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += [f"alter vup dc = {up * vdd:.6g}", f"alter vupb dc = {(1 - up) * vdd:.6g}",
+                      f"alter vdn dc = {dn * vdd:.6g}", f"alter vdnb dc = {(1 - dn) * vdd:.6g}",
+                      "op", "let m_i = i(vout) * 1e6",
+                      f"echo \"i{kind}_s{seed}_ua = $&m_i\"", "destroy all"]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def seed_offsets(iup, idn):
+    """Up/down offset of each seed, % of the mean, from the up current (into vctrl, positive)
+    and the down current (out of vctrl, negative)."""
+    if sorted(iup) != sorted(idn):
+        raise RunError("the up and down currents name different seeds")
+    out = {}
+    for seed in iup:
+        up, down = iup[seed], -idn[seed]
+        if up <= 0 or down <= 0:
+            raise RunError(f"seed {seed}: up {up:g} uA or down {down:g} uA does not flow")
+        out[seed] = mismatch_pct(up, down)
+    return out
+
+
+def run_offsets(folder, header, netlist, vdd):
+    text_cells = Path(netlist).read_text()
+    devices    = [f"xcp.{n}" for n in device_names(text_cells, "cp")] + \
+                 [f"xbias.{n}" for n in device_names(text_cells, "bias")]
+    title = f"kayspreadsynth pump offsets, {len(SEEDS)} seeds at vctrl {OFFSET_VCTRL} V and code {TRIM}\n"
+    text, _, cpu = ngspice(folder, "pump_offsets", title + f".include {header}\n.include {netlist}\n"
+                           + offset_deck(vdd, devices, SEEDS) + ".end\n")
+
+    # the offset applied through the model must be the one drawn
+    for kind in ("n", "p"):
+        shift = read_value(text, f"vt_shift_{kind}_mv", -1e3, 1e3)
+        figure(f"vt_shift_{kind}_mv", shift)
+        if abs(shift - VT_CHECK * 1e3) > 0.01 * VT_CHECK * 1e3:
+            raise RunError(f"a {VT_CHECK * 1e3:g} mV offset moved the {kind} device's gate by {shift:g} mV")
+
+    seeds = [0] + list(SEEDS)
+    iup   = {s: read_value(text, f"iup_s{s}_ua", -1e4, 1e4) for s in seeds}
+    idn   = {s: read_value(text, f"idn_s{s}_ua", -1e4, 1e4) for s in seeds}
+    offsets = seed_offsets(iup, idn)
+    nominal = offsets.pop(0)
+    worst_seed = max(offsets, key=lambda s: abs(offsets[s]))
+    figure("offset_nominal_pct", nominal)
+    figure("offset_pct", abs(offsets[worst_seed]))
+    figure("offset_worst_seed", worst_seed)
+    figure("offset_worst_signed_pct", offsets[worst_seed])
+    figure("offset_mean_pct", statistics.mean(offsets.values()))
+    figure("offset_sigma_pct", statistics.stdev(offsets.values()))
+    figure("offset_seeds", len(offsets))
+    figure("offset_devices", len(devices))
+    return cpu, worst_seed, devices
+
+
+# ================================================================================================
+# Ring gain
+# ================================================================================================
+FINT         = 17 * TREF ** -1                     # integer lock at 17, the steeper of 16 and 17
+SEARCH_BANDS = (4, 11)
+CURVE_VCTRL  = (0.25, 0.35, 0.45)
+RING_START   = 1.5e-9                              # the ring starts within 1.5 ns
+RING_SETTLE  = 0.5e-9                              # after a band or vctrl step
+RING_PERIODS = 2
+
+
+def ring_deck(vdd, rspread, segments):
+    """The ring with its buffer and the prescaler's and driver's inputs, stepped through
+    (band, vctrl, window) segments, each timing RING_PERIODS periods of the ring's output."""
+    starts, t = [], 0.0
+    for k, (_, _, window) in enumerate(segments):
+        t += RING_START if k == 0 else RING_SETTLE
+        starts.append((t, t + window))
+        t += window
+    tstop = t
+
+    def pwl(values):
+        points = [f"0 {values[0]:.6g}"]
+        for k in range(1, len(values)):
+            edge = starts[k - 1][1]
+            points += [f"{edge:.6e} {values[k - 1]:.6g}", f"{edge + 20e-12:.6e} {values[k]:.6g}"]
+        return "PWL(" + " ".join(points) + ")"
+
+    lines = [".options method=trap rshunt=1e10", f"Vdd  vdd  0  {vdd:.6g}",
+             static_level("en", 1, vdd), static_level("cal", 0, vdd),
+             f"Vvcal vcal 0 {vdd / 2:.6g}"]
+    for bit in range(4):
+        lines += [f"Vl_band{bit} l_band{bit} 0 " + pwl([(b >> bit & 1) * vdd for b, _, _ in segments]),
+                  f"Rl_band{bit} l_band{bit} band{bit} 2k", f"Cl_band{bit} band{bit} 0 2f"]
+    lines += ["Vvc  vc_s  0  " + pwl([v for _, v, _ in segments]),
+              f"Rvc  vc_s  vctrl  {1900 * rspread:.6g}",
+              "Xvco vctrl vcal cal band3 band2 band1 band0 en ring vdd 0 vco",
+              "Xbuf ring clk en vdd 0 buf",
+              "Cload clk 0 3f",
+              ".control",
+              f"tran 1p {tstop:.6e} 0 6p",
+              "let tran_end = time[length(time) - 1]",
+              "echo \"tran_end = $&tran_end\""]
+    last = 2 + 2 * RING_PERIODS
+    for k, (ts, te) in enumerate(starts):
+        lines += [f"let m_dt = -1", f"let m_end = -1",
+                  f"meas tran m_end when v(ring)={vdd / 2:.6g} cross={last} td={ts:.6e}",
+                  f"meas tran m_dt trig v(ring) val={vdd / 2:.6g} cross=2 td={ts:.6e} "
+                  f"targ v(ring) val={vdd / 2:.6g} cross={last} td={ts:.6e}",
+                  f"if m_end > {te:.6e}", "let m_dt = -1", "end",
+                  "echo \"ring_dt" + str(k) + " = $&m_dt\""]
+    lines += ["rusage time", ".endc"]
+    return "\n".join(lines) + "\n", tstop
+
+
+def ring_frequencies(folder, header, netlist, vdd, rspread, name, segments):
+    title = f"kayspreadsynth ring gain for the spur, {name}\n"
+    body, tstop = ring_deck(vdd, rspread, segments)
+    text, _, cpu = ngspice(folder, name, title + f".include {header}\n.include {netlist}\n" + body + ".end\n")
+    tend = read_value(text, "tran_end", 0, 1)
+    if tend < tstop * (1 - 1e-4):
+        raise RunError(f"the ring run {name} ended at {tend:.4e} s, before {tstop:.4e} s")
+    freqs = []
+    for k in range(len(segments)):
+        dt = read_value(text, f"ring_dt{k}", 1e-12, 1e-6)
+        freqs.append(RING_PERIODS / dt)
+    return freqs, cpu
+
+
+def nearest_band(bands, freqs, target):
+    """Band nearest the target at one vctrl, from two bands' frequencies and a constant ratio
+    between adjacent bands."""
+    (b0, b1), (f0, f1) = bands, freqs
+    if not (f1 > f0 > 0 and b1 > b0):
+        raise RunError(f"band {b1} at {f1:g} Hz is not above band {b0} at {f0:g} Hz")
+    step = math.log(f1 / f0) / (b1 - b0)
+    return min(15, max(0, round(b0 + math.log(target / f0) / step)))
+
+
+def curve_gain(vctrls, freqs, target):
+    """Lock voltage and local gain (Hz/V) at the target, from a parabola through three points."""
+    if len(vctrls) != 3 or len(freqs) != 3:
+        raise RunError("the ring curve needs three points")
+    (x0, x1, x2), (y0, y1, y2) = vctrls, freqs
+    if not (x0 < x1 < x2):
+        raise RunError("the ring curve's control voltages must rise")
+    if not min(freqs) <= target <= max(freqs):
+        raise RunError(f"the ring curve does not reach {target:g} Hz")
+    d01 = (y1 - y0) / (x1 - x0)
+    d12 = (y2 - y1) / (x2 - x1)
+    a   = (d12 - d01) / (x2 - x0)
+    b   = d01 - a * (x0 + x1)
+    c   = y0 - a * x0 ** 2 - b * x0
+    if a == 0:
+        roots = [(target - c) / b] if b else []
+    else:
+        disc  = b * b - 4 * a * (c - target)
+        roots = [] if disc < 0 else [(-b + sign * math.sqrt(disc)) / (2 * a) for sign in (1, -1)]
+    roots = [r for r in roots if 2 * a * r + b > 0 and x0 <= r <= x2]
+    if not roots:
+        raise RunError(f"the ring curve does not reach {target:g} Hz")
+    v = min(roots, key=lambda r: abs(r - x1))
+    return v, 2 * a * v + b
+
+
+def run_ring_gain(folder, header, netlist, vdd, rspread):
+    """Band nearest the integer lock frequency at 0.35 V, then its local gain at the lock voltage."""
+    window = lambda f: (RING_PERIODS + 1.5) / f
+    search = [(b, 0.35, window(2.2e9 * 1.05 ** b)) for b in SEARCH_BANDS]
+    freqs, cpu = ring_frequencies(folder, header, netlist, vdd, rspread, "ring_search", search)
+    band = nearest_band(SEARCH_BANDS, freqs, FINT)
+    for _ in range(2):
+        curve = [(band, v, window(0.85 * FINT)) for v in CURVE_VCTRL]
+        points, more = ring_frequencies(folder, header, netlist, vdd, rspread, f"ring_band{band}", curve)
+        cpu += more
+        if points[0] <= FINT <= points[-1]:
+            break
+        band = min(15, max(0, band + (1 if points[-1] < FINT else -1)))
+    else:
+        raise RunError(f"no band holds {FINT:g} Hz between {CURVE_VCTRL[0]} and {CURVE_VCTRL[-1]} V")
+    vlock, kvco = curve_gain(CURVE_VCTRL, points, FINT)
+    figure("ring_band", band)
+    figure("ring_vlock_v", vlock)
+    figure("kvco_ghz_per_v", kvco / 1e9)
+    return kvco, cpu
+
+
+# ================================================================================================
+# Reference spur
+# ================================================================================================
+# In integer lock the loop holds div at the static phase offset, where the pump's net charge
+# over a reference period is zero, and what is left on vctrl is a ripple at the reference rate.
+# Its first harmonic V1 modulates the ring by Kvco * V1, so the spur sits at
+# 20 log10(Kvco * V1 / (2 fref)) below the carrier (narrow-band FM). The run aligns ref and div
+# at the zero-charge point of the sign run at 0.35 V, releases the filter and reads the pump's
+# current through a 0 V meter over the last reference period. V1 is that current's first
+# harmonic times the filter's impedance at fref. The current is periodic where vctrl is not yet,
+# because the release leaves a slow step on the filter, so this reads the settled ripple. The
+# small charge left by the alignment is taken off as the loop would take it, by an edge shift,
+# which is a charge at the reference edge.
+SPUR_PRECHARGE = 3
+SPUR_CYCLES    = 3
+
+
+def zero_charge_offset(results):
+    """Div delay after ref at which the net charge crosses zero, interpolated between the mean
+    charges of the smallest lead and the smallest lag."""
+    leads = [o for o, _ in results if o > 0]
+    lags  = [o for o, _ in results if o < 0]
+    if not leads or not lags:
+        raise RunError("the zero-charge point needs a lead and a lag")
+    o_lead, o_lag = min(leads), max(lags)
+    q_lead = statistics.mean(q for o, q in results if o == o_lead)
+    q_lag  = statistics.mean(q for o, q in results if o == o_lag)
+    if not q_lag < 0 < q_lead:
+        raise RunError(f"the charge does not change sign between {o_lag:g} and {o_lead:g} s")
+    return o_lag - q_lag * (o_lead - o_lag) / (q_lead - q_lag)
+
+
+def metered_core(core):
+    """pll_core with a 0 V meter between the pump's output and vctrl."""
+    lines, found = [], 0
+    for line in core.splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xcp":
+            if words.count("vctrl") != 1:
+                raise RunError("the pump's instance does not drive vctrl once")
+            line = " ".join("vcp" if w == "vctrl" else w for w in words)
+            found += 1
+        elif words and words[0].lower() == ".ends":
+            lines.append("Vmeter vcp vctrl 0")
+        lines.append(line)
+    if found != 1:
+        raise RunError(f"pll_core has {found} pump instances")
+    return "\n".join(lines) + "\n"
+
+
+def spur_edges(offset):
+    ref = [(k + 0.5) * TREF for k in range(SPUR_PRECHARGE + SPUR_CYCLES)]
+    return ref, [t + offset for t in ref]
+
+
+def spur_window():
+    """Start and end of the read period, a quarter period before the last reference edge."""
+    start = (SPUR_PRECHARGE + SPUR_CYCLES - 0.5) * TREF - TREF / 4
+    return start, start + TREF
+
+
+def spur_deck(vdd, tap, guard, steps, hfar, offset):
+    ref, div = spur_edges(offset)
+    t0, t1   = spur_window()
+    tstop    = t1 + 0.05 * TREF
+    tpchg    = SPUR_PRECHARGE * TREF
+    vstart   = tap_voltage(tap, vdd)
+    lines    = [(ROOT / "bench/pump_sign.sp").read_text()] + guard + [f".include {steps}"]
+    levels = {"en_bias": 1, "en_cp": 1, "en_pfd": 1, "csel1": 0, "csel0": 0,
+              "trim2": TRIM >> 2 & 1, "trim1": TRIM >> 1 & 1, "trim0": TRIM & 1}
+    levels.update({f"vsel{b}": tap >> b & 1 for b in range(7)})
+    lines += [static_level(name, level, vdd) for name, level in levels.items()]
+    lines += [f"Vl_pchg  l_pchg  0  PWL(0 {vdd:.6g} {tpchg - TEDGE / 2:.6e} {vdd:.6g} "
+              f"{tpchg + TEDGE / 2:.6e} 0)",
+              "Rl_pchg  l_pchg  pchg  2k", "Cl_pchg  pchg  0  2f"]
+    lines += [f"Vref  ref_src  0  {clock_pwl(ref, vdd, tstop)}", "Rref  ref_src  ref  200",
+              f"Vdiv  div_src  0  {clock_pwl(div, vdd, tstop)}", "Rdiv  div_src  div  200",
+              "Cdivin  div  0  1f"]
+    lines += [f".ic v(vctrl)={vstart:.6g} v(xcore.xlpf.c1t)={vstart:.6g}",
+              ".control",
+              f"tran {hfar:.3e} {tstop:.6e} 0 {hfar:.3e}",
+              "let tran_end = time[length(time) - 1]",
+              "echo \"tran_end = $&tran_end\"",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata spur_wave.txt i(v.xcore.vmeter) v(vctrl)",
+              "rusage time", ".endc"]
+    return "\n".join(lines) + "\n", tstop
+
+
+def read_wave(path, columns):
+    """Rows of a wrdata file with a single time scale and the given columns after time."""
+    if not path.exists():
+        raise RunError(f"{path} is missing")
+    rows = path.read_text().split("\n")
+    header = rows[0].split()
+    if header != ["time"] + columns:
+        raise RunError(f"{path} has columns {header}, not time and {columns}")
+    data = []
+    for lineno, row in enumerate(rows[1:], 2):
+        if not row.strip():
+            continue
+        words = row.split()
+        try:
+            values = [float(w) for w in words]
+        except ValueError:
+            raise RunError(f"{path}:{lineno}: not a number")
+        if len(values) != len(columns) + 1 or not all(math.isfinite(v) for v in values):
+            raise RunError(f"{path}:{lineno}: expected {len(columns) + 1} finite values")
+        if data and values[0] < data[-1][0]:
+            raise RunError(f"{path}:{lineno}: time runs backwards")
+        data.append(values)
+    if len(data) < 3:
+        raise RunError(f"{path} holds {len(data)} rows")
+    return data
+
+
+def window_integral(times, values, start, end, weight):
+    """Trapezoidal integral of weight(t) * value over [start, end], interpolating at the ends."""
+    if not times or start < times[0] or end > times[-1] or end <= start:
+        raise RunError(f"the window {start:g} to {end:g} s lies outside the trace")
+    total = 0.0
+    for k in range(len(times) - 1):
+        ta, tb = times[k], times[k + 1]
+        if tb <= start or ta >= end or tb == ta:
+            continue
+        lo, hi = max(ta, start), min(tb, end)
+        at = lambda t: values[k] + (values[k + 1] - values[k]) * (t - ta) / (tb - ta)
+        total += (weight(lo) * at(lo) + weight(hi) * at(hi)) / 2 * (hi - lo)
+    return total
+
+
+def first_harmonic(times, values, start, period):
+    """Complex amplitude of the first harmonic over one period, (2/T) * integral x e^-jwt dt."""
+    w = 2 * math.pi / period
+    return 2 / period * window_integral(times, values, start, start + period, lambda t: cmath.exp(-1j * w * t))
+
+
+def filter_impedance(r1, c1, c2, freq):
+    """Impedance of the filter at vctrl: C2 beside R1 in series with C1."""
+    s = 2j * math.pi * freq
+    return 1 / (s * c2 + 1 / (r1 + 1 / (s * c1)))
+
+
+def settled_ripple(current_harmonic, charge, t_edge, period, impedance):
+    """First harmonic of vctrl once the loop has shifted the edge to take the charge off."""
+    w = 2 * math.pi / period
+    return (current_harmonic - 2 / period * charge * cmath.exp(-1j * w * t_edge)) * impedance
+
+
+def spur_dbc(kvco, v1, fref):
+    if kvco <= 0 or v1 <= 0:
+        raise RunError(f"no spur from a gain of {kvco:g} Hz/V and a ripple of {v1:g} V")
+    return 20 * math.log10(kvco * v1 / (2 * fref))
+
+
+def run_spur(folder, header, netlist, vdd, filt, cspread, rspread, tmax, offset, kvco):
+    tap          = tap_code(0.35, vdd)
+    edges        = SPUR_PRECHARGE + SPUR_CYCLES
+    guard, steps = step_bound(folder, tmax, SIGN_HFAR, edges=edges + 1, settled=edges + 1,
+                              tstart=SPUR_PRECHARGE * TREF + 100e-12)
+    body, tstop  = spur_deck(vdd, tap, guard, steps, SIGN_HFAR, offset)
+    (folder / "core_meter.sp").write_text(metered_core(pll_core()))
+    wave = folder / "spur_wave.txt"
+    wave.unlink(missing_ok=True)
+    title        = f"kayspreadsynth pump ripple in lock, vctrl 0.35 V, div {offset * 1e12:.3f} ps after ref\n"
+    text, _, cpu = ngspice(folder, "pump_spur", title + f".include {header}\n.include {netlist}\n"
+                           f".include {folder}/core_meter.sp\n" + body + ".end\n")
+    tend = read_value(text, "tran_end", 0, 1)
+    if tend < tstop - 1e-3 * TREF:
+        raise RunError(f"the spur run ended at {tend:.4e} s, before {tstop:.4e} s")
+
+    data    = read_wave(wave, ["i(v.xcore.vmeter)", "v(vctrl)"])
+    times   = [row[0] for row in data]
+    current = [row[1] for row in data]
+    vctrl   = [row[2] for row in data]
+    t0, t1  = spur_window()
+    charge  = window_integral(times, current, t0, t1, lambda t: 1.0)
+    i1      = first_harmonic(times, current, t0, TREF)
+    t_edge  = spur_edges(offset)[0][-1]
+    z       = filter_impedance(filt["R1"] * rspread, filt["C1"] * cspread, filt["C2"] * cspread, FREF)
+    v1      = abs(settled_ripple(i1, charge, t_edge, TREF, z))
+
+    # vctrl's own first harmonic over the same period, with its ramp taken off, for comparison
+    v_start = window_integral(times, vctrl, t0, t0 + 1e-15, lambda t: 1.0) / 1e-15
+    v_end   = window_integral(times, vctrl, t1 - 1e-15, t1, lambda t: 1.0) / 1e-15
+    ramp    = [v - v_start - (v_end - v_start) * (t - t0) / TREF for t, v in zip(times, vctrl)]
+    direct  = abs(first_harmonic(times, ramp, t0, TREF))
+
+    figure("spur_offset_ps", offset * 1e12)
+    figure("spur_charge_fc", charge * 1e15)
+    figure("ripple_uv", v1 * 1e6)
+    figure("ripple_direct_uv", direct * 1e6)
+    figure("spur_kvco_ghz_per_v", kvco / 1e9)
+    figure("spur_dbc", spur_dbc(kvco, v1, FREF))
+    return cpu
+
+
 def label(vctrl, offset):
     side = "lead" if offset > 0 else "lag"
     return f"v{round(vctrl * 100):03d}_{side}{round(abs(offset) * 1e12)}"
@@ -420,17 +881,25 @@ def main():
 
     # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
     tmax = 3e-12 if rspread < 0.9 else 4e-12
-    results, cpu = [], 0.0
+    results, cpu, mid = [], 0.0, None
     for vctrl in VCTRL:
         point, point_cpu = run_point(folder, header, netlist, vdd, filt["C1"] * cspread,
                                      filt["C2"] * cspread, tmax, vctrl)
         results += point
         cpu     += point_cpu
+        if vctrl == 0.35:
+            mid = point
 
     figure("sign_errors", wrong_signs(results))
     figure("signed_comparisons", len(results))
 
     cpu += run_pulses(folder, header, netlist, vdd, filt["C1"] * cspread, filt["C2"] * cspread, tmax)
+
+    offsets_cpu, _, _ = run_offsets(folder, header, netlist, vdd)
+    kvco, ring_cpu    = run_ring_gain(folder, header, netlist, vdd, rspread)
+    cpu += offsets_cpu + ring_cpu
+    cpu += run_spur(folder, header, netlist, vdd, filt, cspread, rspread, tmax,
+                    zero_charge_offset(mid), kvco)
     figure("cpu_s", cpu)
 
 

@@ -2,7 +2,10 @@
 # ------------------------------------------------------------------------------------------------
 # pump_run_test.py : known answers for the pump sign bench
 # ------------------------------------------------------------------------------------------------
+import cmath
+import math
 import sys
+import tempfile
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
@@ -125,6 +128,101 @@ check("every pulse wrong when swapped", all(row["wrong"] == 4 for row in swapped
 check("cancelling charges refused", raises(pump_run.mismatch_pct, 10e-15, -10e-15))
 check("single pulse refused", raises(pump_run.pulse_table, cycles[:4], charges[:4]))
 check("empty last pulse refused", raises(pump_run.pulse_table, cycles, charges[:2] + [0.0] + charges[3:]))
+
+# seeded offsets
+cells = (".subckt cp a b\nNup0 a b vdd vdd pmos_slvt nfin=2\nnsd1 a b 0 0 nmos_slvt nfin=1\n.ends cp\n"
+         ".subckt bias x\nRb x 0 1k\n.ends bias\n")
+check("device names", pump_run.device_names(cells, "cp") == ["nup0", "nsd1"])
+check("block with no transistor refused", raises(pump_run.device_names, cells, "bias"))
+check("missing block refused", raises(pump_run.device_names, cells, "pfd"))
+devices = [f"d{k}" for k in range(4000)]
+draw = pump_run.threshold_offsets(3, devices)
+check("offsets repeat with their seed", draw == pump_run.threshold_offsets(3, devices))
+check("seeds differ", draw != pump_run.threshold_offsets(4, devices))
+sigma = (sum(v * v for v in draw.values()) / len(draw)) ** 0.5
+check("offset sigma 20 mV", abs(sigma - 0.020) < 0.001)
+check("offset mean zero", abs(sum(draw.values()) / len(draw)) < 0.001)
+check("offset raises the threshold", pump_run.alter_lines({"xcp.nup0": 0.01}, "xcore.")
+      == ["alter @n.xcore.xcp.nup0[delvtrand] = -1.000000e-02"])
+offsets = pump_run.seed_offsets({1: 110.0, 2: 90.0}, {1: -100.0, 2: -100.0})
+check("offset of a strong up", abs(offsets[1] - 10 / 105 * 100) < 1e-9)
+check("offset of a weak up", abs(offsets[2] + 10 / 95 * 100) < 1e-9)
+offsets = pump_run.seed_offsets({2: 90.0, 1: 110.0}, {2: -100.0, 1: -100.0})
+check("offsets in either order", abs(offsets[1] - 10 / 105 * 100) < 1e-9 and offsets[2] < 0)
+check("seeds must match", raises(pump_run.seed_offsets, {1: 100.0}, {2: -100.0}))
+check("down must flow", raises(pump_run.seed_offsets, {1: 100.0}, {1: 100.0}))
+check("up must flow", raises(pump_run.seed_offsets, {1: 0.0}, {1: -100.0}))
+
+# ring gain
+step = 1.06
+check("nearest band", pump_run.nearest_band((4, 11), (4e9, 4e9 * step ** 7), 4e9 * step ** 3.2) == 7)
+check("nearest band below", pump_run.nearest_band((4, 11), (4e9, 4e9 * step ** 7), 4e9 / step ** 2) == 2)
+check("bands out of order refused", raises(pump_run.nearest_band, (4, 11), (5e9, 4e9), 4.5e9))
+f = lambda v: 4e9 + 2e9 * (v - 0.35) + 1e9 * (v - 0.35) ** 2
+vlock, gain = pump_run.curve_gain((0.25, 0.35, 0.45), [f(v) for v in (0.25, 0.35, 0.45)], f(0.40))
+check("lock voltage on a bowed curve", abs(vlock - 0.40) < 1e-9)
+check("local gain on a bowed curve", abs(gain - 2.1e9) < 1)
+vlock, gain = pump_run.curve_gain((0.25, 0.35, 0.45), [4e9 - 2e8, 4e9, 4e9 + 2e8], 4.1e9)
+check("gain of a line", abs(gain - 2e9) < 1 and abs(vlock - 0.40) < 1e-9)
+check("curve below the target refused", raises(pump_run.curve_gain, (0.25, 0.35, 0.45), [1e9, 1.1e9, 1.2e9], 5e9))
+check("falling curve refused", raises(pump_run.curve_gain, (0.25, 0.35, 0.45), [4.2e9, 4e9, 3.8e9], 4.1e9))
+check("two points refused", raises(pump_run.curve_gain, (0.25, 0.45), [4e9, 4.2e9], 4.1e9))
+
+# zero-charge point
+results = [(200e-12, 11e-15), (20e-12, 1e-15), (-20e-12, -3e-15), (20e-12, 1e-15), (-200e-12, -11e-15)]
+check("zero-charge point", abs(pump_run.zero_charge_offset(results) - 10e-12) < 1e-18)
+check("zero-charge point reversed", abs(pump_run.zero_charge_offset(list(reversed(results))) - 10e-12) < 1e-18)
+check("swapped charges refused", raises(pump_run.zero_charge_offset, [(o, -q) for o, q in results]))
+check("lead alone refused", raises(pump_run.zero_charge_offset, [(20e-12, 1e-15)]))
+
+# first harmonic, filter and spur
+T = pump_run.TREF
+grid = sorted({k * T / 997 * 2.3 % (3 * T) for k in range(4000)} | {0.0, 3 * T})
+wave = [2e-6 * math.cos(2 * math.pi * t / T + 0.7) + 5e-6 for t in grid]
+h = pump_run.first_harmonic(grid, wave, 0.8 * T, T)
+check("harmonic of a cosine", abs(abs(h) - 2e-6) < 2e-9)
+check("phase of a cosine", abs(cmath.phase(h) - 0.7) < 1e-3)
+check("no harmonic of a constant", abs(pump_run.first_harmonic(grid, [1.0] * len(grid), 0.8 * T, T)) < 1e-5)
+# a 20 ps pulse of 50 uA at 1.5 T, 1 fC
+pulse_t = [0.0, 1.5 * T - 1e-15, 1.5 * T, 1.5 * T + 20e-12, 1.5 * T + 20e-12 + 1e-15, 3 * T]
+pulse_i = [0.0, 0.0, 50e-6, 50e-6, 0.0, 0.0]
+check("charge of a pulse", abs(pump_run.window_integral(pulse_t, pulse_i, T, 2 * T, lambda t: 1.0) - 1e-15) < 1e-18)
+h = pump_run.first_harmonic(pulse_t, pulse_i, T, T)
+check("harmonic of a short pulse", abs(abs(h) - 2 * 1e-15 / T) < 0.01 * 2 * 1e-15 / T)
+check("window past the trace refused", raises(pump_run.window_integral, pulse_t, pulse_i, 2.5 * T, 3.5 * T, lambda t: 1.0))
+z = pump_run.filter_impedance(1e3, 1.0, 1 / (2 * math.pi * 1e6 * 1e3), 1e6)
+check("filter of R and C2 at its corner", abs(abs(z) - 1e3 / math.sqrt(2)) < 1e-3 * 1e3)
+z = pump_run.filter_impedance(1.9e3, 120e-12, 6e-12, 300e6)
+check("filter at fref near C2", abs(abs(z) - 1 / (2 * math.pi * 300e6 * 6e-12)) < 0.01 * abs(z))
+ripple = pump_run.settled_ripple(h, 1e-15, 1.5 * T + 10e-12, T, 1.0)
+check("a net charge at the edge leaves no ripple", abs(ripple) < 1e-3 * abs(h))
+check("spur of a known ripple", abs(pump_run.spur_dbc(2e9, 1e-4, 3e8) - 20 * math.log10(1 / 3000)) < 1e-9)
+check("spur rises 6 dB with the ripple", abs(pump_run.spur_dbc(2e9, 2e-4, 3e8) - pump_run.spur_dbc(2e9, 1e-4, 3e8) - 20 * math.log10(2)) < 1e-9)
+check("no spur of no ripple", raises(pump_run.spur_dbc, 2e9, 0.0, 3e8))
+
+# wave file
+folder = Path(tempfile.mkdtemp())
+good = folder / "good.txt"
+good.write_text(" time i(v.xcore.vmeter) v(vctrl)\n 0 1e-6 0.35\n 1e-10 2e-6 0.35\n 2e-10 0 0.351\n")
+rows = pump_run.read_wave(good, ["i(v.xcore.vmeter)", "v(vctrl)"])
+check("wave read", len(rows) == 3 and rows[1] == [1e-10, 2e-6, 0.35])
+bad = folder / "bad.txt"
+bad.write_text(" time i(v.xcore.vmeter) v(vctrl)\n 0 1e-6 0.35\n 1e-10 2e-6\n 2e-10 0 0.351\n")
+check("short row refused", raises(pump_run.read_wave, bad, ["i(v.xcore.vmeter)", "v(vctrl)"]))
+bad.write_text(" time i(v.xcore.vmeter) v(vctrl)\n 0 1e-6 0.35\n 1e-10 x 0.35\n 2e-10 0 0.351\n")
+check("garbled row refused", raises(pump_run.read_wave, bad, ["i(v.xcore.vmeter)", "v(vctrl)"]))
+bad.write_text(" time v(vctrl)\n 0 0.35\n 1e-10 0.35\n 2e-10 0.351\n")
+check("wrong columns refused", raises(pump_run.read_wave, bad, ["i(v.xcore.vmeter)", "v(vctrl)"]))
+bad.write_text(" time i(v.xcore.vmeter) v(vctrl)\n 0 1e-6 0.35\n 2e-10 2e-6 0.35\n 1e-10 0 0.351\n")
+check("backward time refused", raises(pump_run.read_wave, bad, ["i(v.xcore.vmeter)", "v(vctrl)"]))
+check("missing wave refused", raises(pump_run.read_wave, folder / "none.txt", ["v(vctrl)"]))
+
+# metered core
+core = ".subckt pll_core a vctrl\nxpfd a b pfd\nxcp a b vctrl cp\nxlpf vctrl c lpf\n.ends pll_core\n"
+metered = pump_run.metered_core(core)
+check("meter between pump and vctrl", "xcp a b vcp cp" in metered and "Vmeter vcp vctrl 0" in metered
+      and metered.index("Vmeter") < metered.index(".ends"))
+check("core without a pump refused", raises(pump_run.metered_core, core.replace("xcp", "xcq")))
 
 print(f"pump_run_test failures = {failures}")
 sys.exit(1 if failures else 0)
