@@ -487,6 +487,8 @@ def run_offsets(folder, header, netlist, vdd):
     offsets = seed_offsets(iup, idn)
     nominal = offsets.pop(0)
     worst_seed = max(offsets, key=lambda s: abs(offsets[s]))
+    for seed, value in offsets.items():
+        figure(f"offset_seed{seed}_pct", value)
     figure("offset_nominal_pct", nominal)
     figure("offset_pct", abs(offsets[worst_seed]))
     figure("offset_worst_seed", worst_seed)
