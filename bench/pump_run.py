@@ -207,9 +207,9 @@ def trim_pwl(bit, vdd):
             f"Cl_trim{bit}  trim{bit}  0  2f\n")
 
 
-def pulse_deck(vdd, tap, guard, steps, hfar):
+def pulse_deck(vdd, tap, guard, steps, hfar, alters=()):
     """Deck of the pulse run: each code settles with ref and div together, then takes up and down
-    pulses, and the filter is read once a cycle."""
+    pulses, and the filter is read once a cycle. alters go in before the transient."""
     ref, div = pulse_edges()
     reads    = pulse_reads()
     tstop    = reads[-1] + 0.1 * TREF
@@ -235,7 +235,7 @@ def pulse_deck(vdd, tap, guard, steps, hfar):
               "Cdivin  div  0  1f"]
 
     lines += [f".ic v(vctrl)={vstart:.6g} v(xcore.xlpf.c1t)={vstart:.6g}",
-              ".control",
+              ".control", *alters,
               f"tran {hfar:.3e} {tstop:.6e} 0 {hfar:.3e}",
               "let tran_end = time[length(time) - 1]",
               "echo \"tran_end = $&tran_end\""]
@@ -327,7 +327,7 @@ def worst(values):
     return max(values, key=abs)
 
 
-def run_pulses(folder, header, netlist, vdd, c1, c2, tmax):
+def run_pulses(folder, header, netlist, vdd, c1, c2, tmax, alters=()):
     tap          = tap_code(PULSE_VCTRL, vdd)
     cycles       = PULSE_PRECHARGE + len(pulse_plan())
     # Each cycle's step window runs from 200 ps before its leading edge to 450 ps after it, which
@@ -336,7 +336,7 @@ def run_pulses(folder, header, netlist, vdd, c1, c2, tmax):
     # edge.
     guard, steps = step_bound(folder, tmax, PULSE_HFAR, edges=cycles + 1, settled=0,
                               tstart=TREF / 2)
-    body, tstop  = pulse_deck(vdd, tap, guard, steps, PULSE_HFAR)
+    body, tstop  = pulse_deck(vdd, tap, guard, steps, PULSE_HFAR, alters)
     title        = f"kayspreadsynth pump pulse run, trim codes 0 to 7 at vctrl {PULSE_VCTRL} V\n"
     text, _, cpu = ngspice(folder, "pump_pulses", title + f".include {header}\n.include {netlist}\n"
                            f".include {folder}/core.sp\n" + body + ".end\n")
@@ -862,12 +862,19 @@ def run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl):
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    parser.add_argument("--temp", type=float, help="with --corner, this temperature instead of the corner's")
+    parser.add_argument("--pulse-seed", type=int, help="with --corner, only the seeds' DC offsets and "
+                        "the pulse run with this seed's threshold offsets")
     args = parser.parse_args()
 
     if args.corner:
         folder = ROOT / f"build/pump_sign/{args.corner}"
         folder.mkdir(parents=True, exist_ok=True)
         header, netlist = standalone(args.corner, folder)
+        if args.temp is not None:
+            header.write_text(re.sub(r"(?m)^\.temp .*$", f".temp {args.temp:g}", header.read_text()))
+    elif args.temp is not None or args.pulse_seed is not None:
+        raise RunError("--temp and --pulse-seed need --corner")
     else:
         try:
             folder  = Path(os.environ["SIGNOFF_DIR"])
@@ -883,6 +890,14 @@ def main():
 
     # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
     tmax = 3e-12 if rspread < 0.9 else 4e-12
+
+    # one seed's DC offset against its settled pulse charges
+    if args.pulse_seed is not None:
+        _, _, devices = run_offsets(folder, header, netlist, vdd)
+        offsets = threshold_offsets(args.pulse_seed, devices)
+        run_pulses(folder, header, netlist, vdd, filt["C1"] * cspread, filt["C2"] * cspread, tmax,
+                   alter_lines(offsets, "xcore."))
+        return
     results, cpu, mid = [], 0.0, None
     for vctrl in VCTRL:
         point, point_cpu = run_point(folder, header, netlist, vdd, filt["C1"] * cspread,
