@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------------------------
-# pump_run.py : sign and pulse charges of the pump on transistors
+# pump_run.py : pump bench on transistors, sign to reference spur
 # ------------------------------------------------------------------------------------------------
-"""Runs the detector, pump, filter and bias of analog/pll.sp at one corner, with the reference
-leading and lagging div, and counts comparisons whose net charge has the wrong sign. A second
-run takes 300 ps up and down pulses at each trim code, once the pump has settled after the trim
-change, and prints their charges and mismatch.
+"""Runs the detector, pump, filter and bias of analog/pll.sp at one corner and prints the pump
+bench's figures.
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -254,8 +252,34 @@ def pulse_deck(vdd, tap, guard, steps, hfar, alters=()):
         for short, _ in probes:
             lines += [f"let m_rise = (m_{short}_r{i + 1} - m_{short}_r{i}) * 1e6",
                       f"echo \"{short}_p{i}_uv = $&m_rise\""]
+
+    # up and dn edges in each code's last cycle with ref and div together
+    for code, start in overlap_cycles():
+        for net in ("up", "dn"):
+            for edge in ("rise", "fall"):
+                name = f"{net}_{edge}_c{code}"
+                lines += [f"let m_{name} = -1",
+                          f"meas tran m_{name} when v(xcore.{net})={vdd / 2:.6g} {edge}=1 td={start:.6e}",
+                          f"echo \"{name} = $&m_{name}\""]
     lines += ["rusage time", ".endc"]
     return "\n".join(lines) + "\n", tstop
+
+
+def overlap_cycles():
+    """(code, start) of each code's last cycle with ref and div together, start lying a quarter
+    period before its edges."""
+    plan, out = pulse_plan(), {}
+    for k, (code, kind) in enumerate(plan):
+        if kind == "settle":
+            out[code] = (PULSE_PRECHARGE + k + 0.25) * TREF
+    return sorted(out.items())
+
+
+def overlap(up_rise, up_fall, dn_rise, dn_fall):
+    """Time that up and dn are both high, from their edges in one cycle."""
+    if not (up_fall > up_rise and dn_fall > dn_rise):
+        raise RunError("a pulse falls before it rises")
+    return min(up_fall, dn_fall) - max(up_rise, dn_rise)
 
 
 # ================================================================================================
@@ -362,15 +386,24 @@ def run_pulses(folder, header, netlist, vdd, c1, c2, tmax, alters=()):
     figure("pulse_settle_pct", max(row["drift"] for row in table.values()))
     figure("pulse_mismatch_signed_pct", worst([row["mismatch"] for row in table.values()]))
     figure("pulse_mismatch_pct", abs(worst([row["mismatch"] for row in table.values()])))
+
+    # up and dn overlap with ref and div together
+    overlaps = []
+    for code, start in overlap_cycles():
+        edges = [read_value(text, f"{net}_{edge}_c{code}", start, start + TREF / 2)
+                 for net in ("up", "dn") for edge in ("rise", "fall")]
+        overlaps.append(overlap(*edges))
+        figure(f"overlap_ps_code{code}", overlaps[-1] * 1e12)
+    figure("overlap_ps", min(overlaps) * 1e12)
     return cpu
 
 
 # ================================================================================================
-# Seeded threshold offsets
+# DC currents and seeded threshold offsets
 # ================================================================================================
+DC_VCTRL      = [0.20, 0.25, 0.30, 0.35, 0.40, 0.45, 0.50]
 SIGMA_VT      = 0.020                              # threshold offset sigma of every device
 SEEDS         = range(1, 17)
-OFFSET_BLOCKS = ("cp", "bias")
 OFFSET_VCTRL  = 0.35
 VT_CHECK      = 0.020                              # offset of the single-device check
 
@@ -393,13 +426,24 @@ def threshold_offsets(seed, devices):
 
 
 def alter_lines(offsets, prefix):
-    """BSIM-CMG's delvtrand lowers the threshold by its value, so each offset goes in negated."""
+    """BSIM-CMG's delvtrand lowers the threshold magnitude of either device type by its value, so
+    each offset goes in negated."""
     return [f"alter @n.{prefix}{device}[delvtrand] = {-dvt:.6e}" for device, dvt in offsets.items()]
 
 
-def offset_deck(vdd, devices, seeds):
-    """DC deck of the bias block and the pump at the mid trim code with vctrl held, which reads
-    the up current with up held on and the down current with dn held on at every seed."""
+def switch_lines(up, dn, vdd):
+    return [f"alter vup dc = {up * vdd:.6g}", f"alter vupb dc = {(1 - up) * vdd:.6g}",
+            f"alter vdn dc = {dn * vdd:.6g}", f"alter vdnb dc = {(1 - dn) * vdd:.6g}"]
+
+
+def trim_lines(code, vdd):
+    return [f"alter vl_trim{bit} dc = {(code >> bit & 1) * vdd:.6g}" for bit in (2, 1, 0)]
+
+
+def dc_deck(vdd, devices, seeds):
+    """DC deck of the bias block and the pump with vctrl held by a source. It reads the up
+    current with up held on and the down current with dn held on, over vctrl at every code, the
+    pump's supply with both off at every code, and both currents at each seed's offsets."""
     lines = [f"Vbias  vdd_bias  0  {vdd:.6g}", f"Vcp    vdd_cp    0  {vdd:.6g}",
              "Xbias  en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 "
              "vdd_bias 0  bias",
@@ -415,12 +459,12 @@ def offset_deck(vdd, devices, seeds):
     lines += [static_level(name, level, vdd) for name, level in levels.items()]
 
     # one device of each kind, shifted and nominal, biased as the down sink and the up source
-    lines += [f"Vgn  gn  0  0.30", f"Vgnr gnr 0  0.30", "Vdn1 dn1 0 0.35", "Vdn2 dn2 0 0.35",
+    lines += ["Vgn  gn  0  0.30", "Vgnr gnr 0  0.30", "Vdn1 dn1 0 0.35", "Vdn2 dn2 0 0.35",
               "Nchk1 dn1 gnr 0 0 nmos_lvt nfin=8 l=240n", "Nchk2 dn2 gn 0 0 nmos_lvt nfin=8 l=240n",
               f"Vgp  gp  0  {vdd - 0.30:.6g}", f"Vgpr gpr 0  {vdd - 0.30:.6g}",
               "Vdp1 dp1 0 0.35", "Vdp2 dp2 0 0.35",
-              f"Nchk3 dp1 gpr vdd_cp vdd_cp pmos_slvt nfin=8 l=80n",
-              f"Nchk4 dp2 gp vdd_cp vdd_cp pmos_slvt nfin=8 l=80n"]
+              "Nchk3 dp1 gpr vdd_cp vdd_cp pmos_slvt nfin=8 l=80n",
+              "Nchk4 dp2 gp vdd_cp vdd_cp pmos_slvt nfin=8 l=80n"]
 
     lines += [".options rshunt=1e9", ".control"]
     # single-device check: the gate shift that gives the nominal device the shifted one's current
@@ -438,18 +482,74 @@ def offset_deck(vdd, devices, seeds):
               "echo \"vt_shift_p_mv = $&vt_p_mv\"",
               "destroy all"]
 
+    # every code over vctrl, then its supply with both switches off at the mid voltage
+    step = DC_VCTRL[1] - DC_VCTRL[0]
+    for code in range(8):
+        lines += trim_lines(code, vdd)
+        for kind, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
+            lines += switch_lines(up, dn, vdd)
+            lines += [f"dc vout {DC_VCTRL[0]:.6g} {DC_VCTRL[-1] + step / 2:.6g} {step:.6g}",
+                      "let m_i = i(vout) * 1e6",
+                      f"echo \"{kind}_c{code}_ua = $&m_i\"", "destroy all"]
+        lines += switch_lines(0, 0, vdd)
+        lines += [f"alter vout dc = {OFFSET_VCTRL}", "op", f"let m_p = -i(vcp) * {vdd:.6g} * 1e3",
+                  f"echo \"power_c{code}_mw = $&m_p\"", "destroy all"]
+
     # each seed with up held on, then with dn held on
+    lines += trim_lines(TRIM, vdd)
     zero = {device: 0.0 for device in devices}
     for seed in [0] + list(seeds):
         offsets = zero if seed == 0 else threshold_offsets(seed, devices)
         lines += alter_lines(offsets, "")
         for kind, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-            lines += [f"alter vup dc = {up * vdd:.6g}", f"alter vupb dc = {(1 - up) * vdd:.6g}",
-                      f"alter vdn dc = {dn * vdd:.6g}", f"alter vdnb dc = {(1 - dn) * vdd:.6g}",
-                      "op", "let m_i = i(vout) * 1e6",
-                      f"echo \"i{kind}_s{seed}_ua = $&m_i\"", "destroy all"]
+            lines += switch_lines(up, dn, vdd)
+            lines += ["op", "let m_i = i(vout) * 1e6", f"echo \"i{kind}_s{seed}_ua = $&m_i\"",
+                      "destroy all"]
     lines += ["rusage time", ".endc"]
     return "\n".join(lines) + "\n"
+
+
+def read_vector(text, name, count, low, high):
+    """A printed vector, which must appear exactly once with count values within [low, high]."""
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=(.*)$", text)
+    if len(found) != 1:
+        raise RunError(f"{name} printed {len(found)} times")
+    try:
+        values = [float(w) for w in found[0].split()]
+    except ValueError:
+        raise RunError(f"{name} is not a list of numbers: {found[0].strip()}")
+    if len(values) != count:
+        raise RunError(f"{name} holds {len(values)} values, not {count}")
+    if not all(low <= v <= high for v in values):
+        raise RunError(f"{name} has a value outside {low:g} to {high:g}")
+    return values
+
+
+def trim_table(vctrls, iup, idn):
+    """Figures of the trim table. iup and idn map each code to its currents over vctrls, up into
+    vctrl (positive) and down out of it (negative). icp is the mean of the two. The ratio is the
+    top code's icp over code 0's, the steps are between adjacent codes, and the mismatch is
+    up over down at every code and voltage."""
+    codes = sorted(iup)
+    if codes != sorted(idn) or codes != list(range(len(codes))) or len(codes) < 2:
+        raise RunError("the trim table needs up and down currents of codes 0 upwards")
+    rows = {}
+    for code in codes:
+        if len(iup[code]) != len(vctrls) or len(idn[code]) != len(vctrls):
+            raise RunError(f"code {code} has {len(iup[code])} and {len(idn[code])} values for "
+                           f"{len(vctrls)} voltages")
+        for v, up, dn in zip(vctrls, iup[code], idn[code]):
+            if up <= 0 or -dn <= 0:
+                raise RunError(f"code {code} at {v} V: up {up:g} or down {-dn:g} does not flow")
+            rows[code, v] = {"up": up, "down": -dn, "icp": (up - dn) / 2, "mismatch": mismatch_pct(up, -dn)}
+    top = codes[-1]
+    ratios = {v: rows[top, v]["icp"] / rows[0, v]["icp"] for v in vctrls}
+    steps  = [(rows[c + 1, v]["icp"] / rows[c, v]["icp"] - 1) * 100 for v in vctrls for c in codes[:-1]]
+    worst_key = max(rows, key=lambda key: abs(rows[key]["mismatch"]))
+    return {"rows": rows, "ratios": ratios, "ratio": min(ratios.values()),
+            "ratio_vctrl": min(ratios, key=ratios.get), "step_max": max(steps), "step_min": min(steps),
+            "worst": worst_key, "mismatch": rows[worst_key]["mismatch"],
+            "by_vctrl": {v: worst([rows[c, v]["mismatch"] for c in codes]) for v in vctrls}}
 
 
 def seed_offsets(iup, idn):
@@ -466,13 +566,18 @@ def seed_offsets(iup, idn):
     return out
 
 
-def run_offsets(folder, header, netlist, vdd):
-    text_cells = Path(netlist).read_text()
-    devices    = [f"xcp.{n}" for n in device_names(text_cells, "cp")] + \
-                 [f"xbias.{n}" for n in device_names(text_cells, "bias")]
-    title = f"kayspreadsynth pump offsets, {len(SEEDS)} seeds at vctrl {OFFSET_VCTRL} V and code {TRIM}\n"
-    text, _, cpu = ngspice(folder, "pump_offsets", title + f".include {header}\n.include {netlist}\n"
-                           + offset_deck(vdd, devices, SEEDS) + ".end\n")
+def pump_devices(netlist, prefix=""):
+    text = Path(netlist).read_text()
+    return [f"{prefix}xcp.{n}" for n in device_names(text, "cp")] + \
+           [f"{prefix}xbias.{n}" for n in device_names(text, "bias")]
+
+
+def run_dc(folder, header, netlist, vdd):
+    devices = pump_devices(netlist)
+    title = (f"kayspreadsynth pump DC currents over trim and vctrl, and {len(SEEDS)} seeds at "
+             f"vctrl {OFFSET_VCTRL} V and code {TRIM}\n")
+    text, _, cpu = ngspice(folder, "pump_dc", title + f".include {header}\n.include {netlist}\n"
+                           + dc_deck(vdd, devices, SEEDS) + ".end\n")
 
     # the offset applied through the model must be the one drawn
     for kind in ("n", "p"):
@@ -481,10 +586,41 @@ def run_offsets(folder, header, netlist, vdd):
         if abs(shift - VT_CHECK * 1e3) > 0.01 * VT_CHECK * 1e3:
             raise RunError(f"a {VT_CHECK * 1e3:g} mV offset moved the {kind} device's gate by {shift:g} mV")
 
+    # trim table
+    iup = {c: read_vector(text, f"up_c{c}_ua", len(DC_VCTRL), -1e4, 1e4) for c in range(8)}
+    idn = {c: read_vector(text, f"dn_c{c}_ua", len(DC_VCTRL), -1e4, 1e4) for c in range(8)}
+    table = trim_table(DC_VCTRL, iup, idn)
+    mid = DC_VCTRL.index(OFFSET_VCTRL)
+    for c in range(8):
+        figure(f"up_ua_code{c}", iup[c][mid])
+        figure(f"dn_ua_code{c}", -idn[c][mid])
+    for v, value in table["by_vctrl"].items():
+        figure(f"dc_mismatch_pct_v{round(v * 100):03d}", value)
+    code, v = table["worst"]
+    figure("dc_mismatch_pct", abs(table["mismatch"]))
+    figure("dc_mismatch_signed_pct", table["mismatch"])
+    figure("dc_mismatch_code", code)
+    figure("dc_mismatch_vctrl_v", v)
+    for v, value in table["ratios"].items():
+        figure(f"trim_ratio_v{round(v * 100):03d}", value)
+    figure("trim_ratio", table["ratio"])
+    figure("trim_ratio_vctrl_v", table["ratio_vctrl"])
+    figure("trim_step_max_pct", table["step_max"])
+    figure("trim_step_min_pct", table["step_min"])
+
+    # supply of the pump with both switches off
+    power = {c: read_value(text, f"power_c{c}_mw", 0, 10) for c in range(8)}
+    top = max(power, key=power.get)
+    figure("pump_power_mw", power[top])
+    figure("pump_power_code", top)
+
+    # seeds
     seeds = [0] + list(SEEDS)
-    iup   = {s: read_value(text, f"iup_s{s}_ua", -1e4, 1e4) for s in seeds}
-    idn   = {s: read_value(text, f"idn_s{s}_ua", -1e4, 1e4) for s in seeds}
-    offsets = seed_offsets(iup, idn)
+    ups   = {s: read_value(text, f"iup_s{s}_ua", -1e4, 1e4) for s in seeds}
+    downs = {s: read_value(text, f"idn_s{s}_ua", -1e4, 1e4) for s in seeds}
+    if any(ups[s] == ups[0] and downs[s] == downs[0] for s in SEEDS):
+        raise RunError("a seed's offsets left both currents at their nominal values")
+    offsets = seed_offsets(ups, downs)
     nominal = offsets.pop(0)
     worst_seed = max(offsets, key=lambda s: abs(offsets[s]))
     for seed, value in offsets.items():
@@ -497,7 +633,9 @@ def run_offsets(folder, header, netlist, vdd):
     figure("offset_sigma_pct", statistics.stdev(offsets.values()))
     figure("offset_seeds", len(offsets))
     figure("offset_devices", len(devices))
-    return cpu, worst_seed, devices
+    figure("icp_seed_min_ua", min((ups[s] - downs[s]) / 2 for s in SEEDS))
+    figure("icp_seed_max_ua", max((ups[s] - downs[s]) / 2 for s in SEEDS))
+    return cpu
 
 
 # ================================================================================================
@@ -782,7 +920,8 @@ def spur_dbc(kvco, v1, fref):
     return 20 * math.log10(kvco * v1 / (2 * fref))
 
 
-def run_spur(folder, header, netlist, vdd, filt, cspread, rspread, tmax, offset, kvco):
+def run_ripple(folder, header, netlist, vdd, filt, cspread, rspread, tmax, offset):
+    """First harmonic of vctrl in lock (V), and the run's CPU time."""
     tap          = tap_code(0.35, vdd)
     edges        = SPUR_PRECHARGE + SPUR_CYCLES
     guard, steps = step_bound(folder, tmax, SIGN_HFAR, edges=edges + 1, settled=edges + 1,
@@ -819,9 +958,7 @@ def run_spur(folder, header, netlist, vdd, filt, cspread, rspread, tmax, offset,
     figure("spur_charge_fc", charge * 1e15)
     figure("ripple_uv", v1 * 1e6)
     figure("ripple_direct_uv", direct * 1e6)
-    figure("spur_kvco_ghz_per_v", kvco / 1e9)
-    figure("spur_dbc", spur_dbc(kvco, v1, FREF))
-    return cpu
+    return v1, cpu
 
 
 def label(vctrl, offset):
@@ -863,8 +1000,9 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     parser.add_argument("--temp", type=float, help="with --corner, this temperature instead of the corner's")
-    parser.add_argument("--pulse-seed", type=int, help="with --corner, only the seeds' DC offsets and "
-                        "the pulse run with this seed's threshold offsets")
+    parser.add_argument("--dc", action="store_true", help="with --corner, only the DC deck")
+    parser.add_argument("--pulse-seed", type=int, help="with --corner, only the pulse run with this "
+                        "seed's threshold offsets")
     args = parser.parse_args()
 
     if args.corner:
@@ -873,8 +1011,8 @@ def main():
         header, netlist = standalone(args.corner, folder)
         if args.temp is not None:
             header.write_text(re.sub(r"(?m)^\.temp .*$", f".temp {args.temp:g}", header.read_text()))
-    elif args.temp is not None or args.pulse_seed is not None:
-        raise RunError("--temp and --pulse-seed need --corner")
+    elif args.temp is not None or args.pulse_seed is not None or args.dc:
+        raise RunError("--temp, --dc and --pulse-seed need --corner")
     else:
         try:
             folder  = Path(os.environ["SIGNOFF_DIR"])
@@ -886,37 +1024,42 @@ def main():
     cspread = float(os.environ["SIGNOFF_CSPREAD"])
     rspread = float(os.environ["SIGNOFF_RSPREAD"])
     filt    = lpf_values()
+    c1, c2  = filt["C1"] * cspread, filt["C2"] * cspread
     (folder / "core.sp").write_text(pll_core())
 
     # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
     tmax = 3e-12 if rspread < 0.9 else 4e-12
 
-    # one seed's DC offset against its settled pulse charges
-    if args.pulse_seed is not None:
-        _, _, devices = run_offsets(folder, header, netlist, vdd)
-        offsets = threshold_offsets(args.pulse_seed, devices)
-        run_pulses(folder, header, netlist, vdd, filt["C1"] * cspread, filt["C2"] * cspread, tmax,
-                   alter_lines(offsets, "xcore."))
+    if args.dc:
+        figure("cpu_s", run_dc(folder, header, netlist, vdd))
         return
+    if args.pulse_seed is not None:
+        offsets = threshold_offsets(args.pulse_seed, pump_devices(netlist))
+        figure("cpu_s", run_pulses(folder, header, netlist, vdd, c1, c2, tmax, alter_lines(offsets, "xcore.")))
+        return
+
+    # sign runs
     results, cpu, mid = [], 0.0, None
     for vctrl in VCTRL:
-        point, point_cpu = run_point(folder, header, netlist, vdd, filt["C1"] * cspread,
-                                     filt["C2"] * cspread, tmax, vctrl)
+        point, point_cpu = run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl)
         results += point
         cpu     += point_cpu
         if vctrl == 0.35:
             mid = point
-
     figure("sign_errors", wrong_signs(results))
     figure("signed_comparisons", len(results))
 
-    cpu += run_pulses(folder, header, netlist, vdd, filt["C1"] * cspread, filt["C2"] * cspread, tmax)
+    # Ripple in lock. A pump that corrects the wrong way has no lock point, so the bench stops
+    # here with an error once the sign figures are out.
+    v1, more = run_ripple(folder, header, netlist, vdd, filt, cspread, rspread, tmax, zero_charge_offset(mid))
+    cpu += more
 
-    offsets_cpu, _, _ = run_offsets(folder, header, netlist, vdd)
-    kvco, ring_cpu    = run_ring_gain(folder, header, netlist, vdd, rspread)
-    cpu += offsets_cpu + ring_cpu
-    cpu += run_spur(folder, header, netlist, vdd, filt, cspread, rspread, tmax,
-                    zero_charge_offset(mid), kvco)
+    cpu += run_pulses(folder, header, netlist, vdd, c1, c2, tmax)
+    cpu += run_dc(folder, header, netlist, vdd)
+    kvco, more = run_ring_gain(folder, header, netlist, vdd, rspread)
+    cpu += more
+    figure("spur_kvco_ghz_per_v", kvco / 1e9)
+    figure("spur_dbc", spur_dbc(kvco, v1, FREF))
     figure("cpu_s", cpu)
 
 

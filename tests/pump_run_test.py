@@ -153,6 +153,43 @@ check("seeds must match", raises(pump_run.seed_offsets, {1: 100.0}, {2: -100.0})
 check("down must flow", raises(pump_run.seed_offsets, {1: 100.0}, {1: 100.0}))
 check("up must flow", raises(pump_run.seed_offsets, {1: 0.0}, {1: -100.0}))
 
+# vectors and the trim table
+log = "up_c0_ua = 1.5 2.5 3.5\ndn_c0_ua = 1 2\nx = 1 q 3\nz = 1 2 3\nz = 1 2 3\n"
+check("vector read", pump_run.read_vector(log, "up_c0_ua", 3, 0, 10) == [1.5, 2.5, 3.5])
+check("short vector refused", raises(pump_run.read_vector, log, "dn_c0_ua", 3, 0, 10))
+check("garbled vector refused", raises(pump_run.read_vector, log, "x", 3, 0, 10))
+check("repeated vector refused", raises(pump_run.read_vector, log, "z", 3, 0, 10))
+check("vector out of range refused", raises(pump_run.read_vector, log, "up_c0_ua", 3, 0, 3))
+check("missing vector refused", raises(pump_run.read_vector, log, "dn_c1_ua", 3, 0, 10))
+vctrls = [0.2, 0.35, 0.5]
+iup = {0: [40.0, 40.0, 40.0], 1: [45.0, 44.0, 46.0], 2: [90.0, 80.0, 70.0]}
+idn = {0: [-40.0, -40.0, -40.0], 1: [-44.0, -44.0, -44.0], 2: [-80.0, -80.0, -70.0]}
+table = pump_run.trim_table(vctrls, iup, idn)
+check("icp is the mean", abs(table["rows"][1, 0.2]["icp"] - 44.5) < 1e-12)
+check("ratio at each voltage", abs(table["ratios"][0.2] - 85 / 40) < 1e-12 and abs(table["ratios"][0.5] - 70 / 40) < 1e-12)
+check("least ratio and its voltage", abs(table["ratio"] - 70 / 40) < 1e-12 and table["ratio_vctrl"] == 0.5)
+check("largest step", abs(table["step_max"] - (85 / 44.5 - 1) * 100) < 1e-9)
+check("smallest step", abs(table["step_min"] - (44 / 40 - 1) * 100) < 1e-9)
+check("worst mismatch and where", table["worst"] == (2, 0.2) and abs(table["mismatch"] - 10 / 85 * 100) < 1e-9)
+check("worst at each voltage", abs(table["by_vctrl"][0.35]) < 1e-12 and table["by_vctrl"][0.5] > 0)
+low = pump_run.trim_table(vctrls, {c: [-x for x in v] for c, v in idn.items()},
+                          {c: [-x for x in v] for c, v in iup.items()})
+check("worst mismatch of a weak up", low["worst"] == (2, 0.2) and abs(low["mismatch"] + 10 / 85 * 100) < 1e-9)
+check("table without code 0 refused", raises(pump_run.trim_table, vctrls, {1: iup[1], 2: iup[2]}, {1: idn[1], 2: idn[2]}))
+check("table with a short code refused", raises(pump_run.trim_table, vctrls, {**iup, 1: iup[1][:2]}, idn))
+check("table with a dead down refused", raises(pump_run.trim_table, vctrls, iup, {**idn, 1: [-44.0, 0.0, -44.0]}))
+
+# overlap
+check("overlap of equal pulses", abs(pump_run.overlap(1.0, 3.0, 1.5, 3.5) - 1.5) < 1e-12)
+check("overlap either way", abs(pump_run.overlap(1.5, 3.5, 1.0, 3.0) - 1.5) < 1e-12)
+check("overlap of apart pulses is negative", pump_run.overlap(1.0, 2.0, 3.0, 4.0) < 0)
+check("fall before rise refused", raises(pump_run.overlap, 3.0, 1.0, 1.0, 3.0))
+cycles = pump_run.overlap_cycles()
+ref, div = pump_run.pulse_edges()
+check("overlap cycle of every code", [c for c, _ in cycles] == list(range(8)))
+check("overlap windows hold ref and div together", all(
+    any(start < r < start + pump_run.TREF / 2 and r == d for r, d in zip(ref, div)) for _, start in cycles))
+
 # ring gain
 step = 1.06
 check("nearest band", pump_run.nearest_band((4, 11), (4e9, 4e9 * step ** 7), 4e9 * step ** 3.2) == 7)
