@@ -55,12 +55,14 @@ def comparisons():
 
 
 def edge_times():
-    """Reference and div rising edges, the precharge's edges first."""
+    """Reference and div rising edges, the precharge's edges first. The leading edge of cycle k
+    is at (k + 0.5) periods, so the step bound's window after it holds the lagging edge."""
     ref, div = [], []
     plan = [0.0] * PRECHARGE + [offset for offset, _ in comparisons()]
     for k, offset in enumerate(plan):
-        ref.append((k + 0.5) * TREF)
-        div.append((k + 0.5) * TREF + offset)
+        lead = (k + 0.5) * TREF
+        ref.append(lead if offset >= 0 else lead - offset)
+        div.append(lead + offset if offset >= 0 else lead)
     return ref, div
 
 
@@ -161,14 +163,16 @@ TRIM_LEAD       = 150e-12                          # trim change before the cycl
 READ_AT         = 0.2                              # filter read this far into each period
 RELEASE_AFTER   = 500e-12                          # precharge release after the last precharge edge
 PULSE_HFAR      = 100e-12                          # step bound between the edge windows
+LOCK_CYCLES     = 3                                # cycles with ref and div together at the end
 
 
 def pulse_plan():
-    """(code, kind) of each cycle after the release, kind being settle, up or down."""
+    """(code, kind) of each cycle after the release, kind being settle, up, down or lock, the
+    last being the cycles for the reference spur at the end."""
     out = []
     for code in CODES:
         out += [(code, "settle")] * SETTLE + [(code, "up")] * PULSES + [(code, "down")] * PULSES
-    return out
+    return out + [(TRIM, "lock")] * LOCK_CYCLES
 
 
 def pulse_edges():
@@ -236,7 +240,9 @@ def pulse_deck(vdd, tap, guard, steps, hfar, alters=()):
               ".control", *alters,
               f"tran {hfar:.3e} {tstop:.6e} 0 {hfar:.3e}",
               "let tran_end = time[length(time) - 1]",
-              "echo \"tran_end = $&tran_end\""]
+              "echo \"tran_end = $&tran_end\"",
+              "set wr_singlescale", "set wr_vecnames",
+              "wrdata pump_wave.txt i(v.xcore.vmeter) v(vctrl)"]
 
     # filter voltages at each read, cleared first since a failed meas keeps its value
     probes = [("c1", "v(xcore.xlpf.c1t)"), ("c2", "v(vctrl)")]
@@ -361,9 +367,11 @@ def run_pulses(folder, header, netlist, vdd, c1, c2, tmax, alters=()):
     guard, steps = step_bound(folder, tmax, PULSE_HFAR, edges=cycles + 1, settled=0,
                               tstart=TREF / 2)
     body, tstop  = pulse_deck(vdd, tap, guard, steps, PULSE_HFAR, alters)
+    (folder / "core_meter.sp").write_text(metered_core(pll_core()))
+    (folder / "pump_wave.txt").unlink(missing_ok=True)
     title        = f"kayspreadsynth pump pulse run, trim codes 0 to 7 at vctrl {PULSE_VCTRL} V\n"
     text, _, cpu = ngspice(folder, "pump_pulses", title + f".include {header}\n.include {netlist}\n"
-                           f".include {folder}/core.sp\n" + body + ".end\n")
+                           f".include {folder}/core_meter.sp\n" + body + ".end\n")
     tend = read_value(text, "tran_end", 0, 1)
     if tend < tstop - 1e-3 * TREF:
         raise RunError(f"the pulse run ended at {tend:.4e} s, before {tstop:.4e} s")
@@ -466,21 +474,28 @@ def dc_deck(vdd, devices, seeds):
               "Nchk3 dp1 gpr vdd_cp vdd_cp pmos_slvt nfin=8 l=80n",
               "Nchk4 dp2 gp vdd_cp vdd_cp pmos_slvt nfin=8 l=80n"]
 
-    lines += [".options rshunt=1e9", ".control"]
+    # Every value is kept in the const plot and echoed after the last analysis, because
+    # ngspice's notes on stderr can split an echo line that stdout's buffer holds.
+    lines += [".options rshunt=1e9 noopiter", ".control"]
+    names = []
+
+    def keep(name, expression):
+        names.append(name)
+        return ["set pl = $curplot", f"let m_keep = {expression}", "setplot const",
+                f"let {name} = {{$pl}}.m_keep", "destroy $pl"]
+
     # single-device check: the gate shift that gives the nominal device the shifted one's current
     lines += [f"alter @nchk2[delvtrand] = {-VT_CHECK:.6e}", f"alter @nchk4[delvtrand] = {-VT_CHECK:.6e}",
-              "op", "let i_n = i(vdn2)", "let i_p = i(vdp2)",
+              "op", "let i_n = i(vdn2)", "let i_p = i(vdp2)", "set op_plot = $curplot",
               "dc vgnr 0.27 0.29 5e-4",
-              "let vt_n = 1e9", "let target = op1.i_n",
-              "meas dc vt_n when i(vdn1)=target",
-              "let vt_n_mv = (0.30 - vt_n) * 1000",
-              "echo \"vt_shift_n_mv = $&vt_n_mv\"",
-              f"dc vgpr {vdd - 0.29:.6g} {vdd - 0.27:.6g} 5e-4",
-              "let vt_p = -1e9", "let target = op1.i_p",
-              "meas dc vt_p when i(vdp1)=target",
-              f"let vt_p_mv = (vt_p - {vdd - 0.30:.6g}) * 1000",
-              "echo \"vt_shift_p_mv = $&vt_p_mv\"",
-              "destroy all"]
+              "let vt_n = 1e9", "let target = {$op_plot}.i_n",
+              "meas dc vt_n when i(vdn1)=target"]
+    lines += keep("vt_shift_n_mv", "(0.30 - vt_n) * 1000")
+    lines += [f"dc vgpr {vdd - 0.29:.6g} {vdd - 0.27:.6g} 5e-4",
+              "let vt_p = -1e9", "let target = {$op_plot}.i_p",
+              "meas dc vt_p when i(vdp1)=target"]
+    lines += keep("vt_shift_p_mv", f"(vt_p - {vdd - 0.30:.6g}) * 1000")
+    lines += ["destroy {$op_plot}"]
 
     # every code over vctrl, then its supply with both switches off at the mid voltage
     step = DC_VCTRL[1] - DC_VCTRL[0]
@@ -488,12 +503,11 @@ def dc_deck(vdd, devices, seeds):
         lines += trim_lines(code, vdd)
         for kind, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
             lines += switch_lines(up, dn, vdd)
-            lines += [f"dc vout {DC_VCTRL[0]:.6g} {DC_VCTRL[-1] + step / 2:.6g} {step:.6g}",
-                      "let m_i = i(vout) * 1e6",
-                      f"echo \"{kind}_c{code}_ua = $&m_i\"", "destroy all"]
+            lines += [f"dc vout {DC_VCTRL[0]:.6g} {DC_VCTRL[-1] + step / 2:.6g} {step:.6g}"]
+            lines += keep(f"{kind}_c{code}_ua", "i(vout) * 1e6")
         lines += switch_lines(0, 0, vdd)
-        lines += [f"alter vout dc = {OFFSET_VCTRL}", "op", f"let m_p = -i(vcp) * {vdd:.6g} * 1e3",
-                  f"echo \"power_c{code}_mw = $&m_p\"", "destroy all"]
+        lines += [f"alter vout dc = {OFFSET_VCTRL}", "op"]
+        lines += keep(f"power_c{code}_mw", f"-i(vcp) * {vdd:.6g} * 1e3")
 
     # each seed with up held on, then with dn held on
     lines += trim_lines(TRIM, vdd)
@@ -502,16 +516,18 @@ def dc_deck(vdd, devices, seeds):
         offsets = zero if seed == 0 else threshold_offsets(seed, devices)
         lines += alter_lines(offsets, "")
         for kind, (up, dn) in (("up", (1, 0)), ("dn", (0, 1))):
-            lines += switch_lines(up, dn, vdd)
-            lines += ["op", "let m_i = i(vout) * 1e6", f"echo \"i{kind}_s{seed}_ua = $&m_i\"",
-                      "destroy all"]
+            lines += switch_lines(up, dn, vdd) + ["op"]
+            lines += keep(f"i{kind}_s{seed}_ua", "i(vout) * 1e6")
+
+    lines += ["setplot const"] + [f"echo \"{name} = $&{name}\"" for name in names]
     lines += ["rusage time", ".endc"]
     return "\n".join(lines) + "\n"
 
 
 def read_vector(text, name, count, low, high):
-    """A printed vector, which must appear exactly once with count values within [low, high]."""
-    found = re.findall(rf"(?m)^{re.escape(name)}\s*=(.*)$", text)
+    """A printed vector, which must appear exactly once with count values within [low, high].
+    ngspice's echo keeps the quotes around a line that holds a vector."""
+    found = re.findall(rf"(?m)^\"?{re.escape(name)}\s*=([^\"\n]*)\"?\s*$", text)
     if len(found) != 1:
         raise RunError(f"{name} printed {len(found)} times")
     try:
@@ -771,32 +787,11 @@ def run_ring_gain(folder, header, netlist, vdd, rspread):
 # In integer lock the loop holds div at the static phase offset, where the pump's net charge
 # over a reference period is zero, and what is left on vctrl is a ripple at the reference rate.
 # Its first harmonic V1 modulates the ring by Kvco * V1, so the spur sits at
-# 20 log10(Kvco * V1 / (2 fref)) below the carrier (narrow-band FM). The run aligns ref and div
-# at the zero-charge point of the sign run at 0.35 V, releases the filter and reads the pump's
-# current through a 0 V meter over the last reference period. V1 is that current's first
-# harmonic times the filter's impedance at fref. The current is periodic where vctrl is not yet,
-# because the release leaves a slow step on the filter, so this reads the settled ripple. The
-# small charge left by the alignment is taken off as the loop would take it, by an edge shift,
-# which is a charge at the reference edge.
-SPUR_PRECHARGE = 3
-SPUR_CYCLES    = 3
-
-
-def zero_charge_offset(results):
-    """Div delay after ref at which the net charge crosses zero, interpolated between the mean
-    charges of the smallest lead and the smallest lag."""
-    leads = [o for o, _ in results if o > 0]
-    lags  = [o for o, _ in results if o < 0]
-    if not leads or not lags:
-        raise RunError("the zero-charge point needs a lead and a lag")
-    o_lead, o_lag = min(leads), max(lags)
-    q_lead = statistics.mean(q for o, q in results if o == o_lead)
-    q_lag  = statistics.mean(q for o, q in results if o == o_lag)
-    if not q_lag < 0 < q_lead:
-        raise RunError(f"the charge does not change sign between {o_lag:g} and {o_lead:g} s")
-    return o_lag - q_lag * (o_lead - o_lag) / (q_lead - q_lag)
-
-
+# 20 log10(Kvco * V1 / (2 fref)) below the carrier (narrow-band FM). The pulse run ends with
+# LOCK_CYCLES at the mid code with ref and div together and reads the pump's current through a
+# 0 V meter over the last of them. V1 is that current's first harmonic times the filter's
+# impedance at fref. The small charge that ref and div together leave is taken off as the loop
+# would take it, by an edge shift, which is a charge at the reference edge.
 def metered_core(core):
     """pll_core with a 0 V meter between the pump's output and vctrl."""
     lines, found = [], 0
@@ -815,43 +810,10 @@ def metered_core(core):
     return "\n".join(lines) + "\n"
 
 
-def spur_edges(offset):
-    ref = [(k + 0.5) * TREF for k in range(SPUR_PRECHARGE + SPUR_CYCLES)]
-    return ref, [t + offset for t in ref]
-
-
-def spur_window():
-    """Start and end of the read period, a quarter period before the last reference edge."""
-    start = (SPUR_PRECHARGE + SPUR_CYCLES - 0.5) * TREF - TREF / 4
-    return start, start + TREF
-
-
-def spur_deck(vdd, tap, guard, steps, hfar, offset):
-    ref, div = spur_edges(offset)
-    t0, t1   = spur_window()
-    tstop    = t1 + 0.05 * TREF
-    tpchg    = SPUR_PRECHARGE * TREF
-    vstart   = tap_voltage(tap, vdd)
-    lines    = [(ROOT / "bench/pump_sign.sp").read_text()] + guard + [f".include {steps}"]
-    levels = {"en_bias": 1, "en_cp": 1, "en_pfd": 1, "csel1": 0, "csel0": 0,
-              "trim2": TRIM >> 2 & 1, "trim1": TRIM >> 1 & 1, "trim0": TRIM & 1}
-    levels.update({f"vsel{b}": tap >> b & 1 for b in range(7)})
-    lines += [static_level(name, level, vdd) for name, level in levels.items()]
-    lines += [f"Vl_pchg  l_pchg  0  PWL(0 {vdd:.6g} {tpchg - TEDGE / 2:.6e} {vdd:.6g} "
-              f"{tpchg + TEDGE / 2:.6e} 0)",
-              "Rl_pchg  l_pchg  pchg  2k", "Cl_pchg  pchg  0  2f"]
-    lines += [f"Vref  ref_src  0  {clock_pwl(ref, vdd, tstop)}", "Rref  ref_src  ref  200",
-              f"Vdiv  div_src  0  {clock_pwl(div, vdd, tstop)}", "Rdiv  div_src  div  200",
-              "Cdivin  div  0  1f"]
-    lines += [f".ic v(vctrl)={vstart:.6g} v(xcore.xlpf.c1t)={vstart:.6g}",
-              ".control",
-              f"tran {hfar:.3e} {tstop:.6e} 0 {hfar:.3e}",
-              "let tran_end = time[length(time) - 1]",
-              "echo \"tran_end = $&tran_end\"",
-              "set wr_singlescale", "set wr_vecnames",
-              "wrdata spur_wave.txt i(v.xcore.vmeter) v(vctrl)",
-              "rusage time", ".endc"]
-    return "\n".join(lines) + "\n", tstop
+def lock_window():
+    """Start, end and reference edge of the last cycle of the pulse run."""
+    k = PULSE_PRECHARGE + len(pulse_plan()) - 1
+    return (k + 0.25) * TREF, (k + 1.25) * TREF, (k + 0.5) * TREF
 
 
 def read_wave(path, columns):
@@ -920,31 +882,15 @@ def spur_dbc(kvco, v1, fref):
     return 20 * math.log10(kvco * v1 / (2 * fref))
 
 
-def run_ripple(folder, header, netlist, vdd, filt, cspread, rspread, tmax, offset):
-    """First harmonic of vctrl in lock (V), and the run's CPU time."""
-    tap          = tap_code(0.35, vdd)
-    edges        = SPUR_PRECHARGE + SPUR_CYCLES
-    guard, steps = step_bound(folder, tmax, SIGN_HFAR, edges=edges + 1, settled=edges + 1,
-                              tstart=SPUR_PRECHARGE * TREF + 100e-12)
-    body, tstop  = spur_deck(vdd, tap, guard, steps, SIGN_HFAR, offset)
-    (folder / "core_meter.sp").write_text(metered_core(pll_core()))
-    wave = folder / "spur_wave.txt"
-    wave.unlink(missing_ok=True)
-    title        = f"kayspreadsynth pump ripple in lock, vctrl 0.35 V, div {offset * 1e12:.3f} ps after ref\n"
-    text, _, cpu = ngspice(folder, "pump_spur", title + f".include {header}\n.include {netlist}\n"
-                           f".include {folder}/core_meter.sp\n" + body + ".end\n")
-    tend = read_value(text, "tran_end", 0, 1)
-    if tend < tstop - 1e-3 * TREF:
-        raise RunError(f"the spur run ended at {tend:.4e} s, before {tstop:.4e} s")
-
+def ripple(wave, filt, cspread, rspread):
+    """First harmonic of vctrl in lock (V), from the metered pump current of the pulse run."""
     data    = read_wave(wave, ["i(v.xcore.vmeter)", "v(vctrl)"])
     times   = [row[0] for row in data]
     current = [row[1] for row in data]
     vctrl   = [row[2] for row in data]
-    t0, t1  = spur_window()
+    t0, t1, t_edge = lock_window()
     charge  = window_integral(times, current, t0, t1, lambda t: 1.0)
     i1      = first_harmonic(times, current, t0, TREF)
-    t_edge  = spur_edges(offset)[0][-1]
     z       = filter_impedance(filt["R1"] * rspread, filt["C1"] * cspread, filt["C2"] * cspread, FREF)
     v1      = abs(settled_ripple(i1, charge, t_edge, TREF, z))
 
@@ -954,11 +900,10 @@ def run_ripple(folder, header, netlist, vdd, filt, cspread, rspread, tmax, offse
     ramp    = [v - v_start - (v_end - v_start) * (t - t0) / TREF for t, v in zip(times, vctrl)]
     direct  = abs(first_harmonic(times, ramp, t0, TREF))
 
-    figure("spur_offset_ps", offset * 1e12)
     figure("spur_charge_fc", charge * 1e15)
     figure("ripple_uv", v1 * 1e6)
     figure("ripple_direct_uv", direct * 1e6)
-    return v1, cpu
+    return v1
 
 
 def label(vctrl, offset):
@@ -968,10 +913,11 @@ def label(vctrl, offset):
 
 def run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl):
     tap          = tap_code(vctrl, vdd)
-    # The step is fine through the precharge and its release, then in a window from 250 ps
-    # before each reference edge to 800 ps after it, which holds div 200 ps either side.
+    # The step is fine through the precharge and its release, then in a window from 200 ps
+    # before each cycle's leading edge to 450 ps after it, which holds the lagging edge and the
+    # detector's reset.
     guard, steps = step_bound(folder, tmax, SIGN_HFAR, edges=len(edge_times()[0]) + 1,
-                              settled=len(edge_times()[0]) + 1, tstart=PRECHARGE * TREF + 100e-12)
+                              settled=0, tstart=PRECHARGE * TREF + 100e-12)
     body, tstop  = deck(vdd, tap, guard, steps, SIGN_HFAR)
     name         = f"pump_v{round(vctrl * 100):03d}"
     title        = f"kayspreadsynth pump sign run, vctrl {vctrl} V\n"
@@ -1039,22 +985,16 @@ def main():
         return
 
     # sign runs
-    results, cpu, mid = [], 0.0, None
+    results, cpu = [], 0.0
     for vctrl in VCTRL:
         point, point_cpu = run_point(folder, header, netlist, vdd, c1, c2, tmax, vctrl)
         results += point
         cpu     += point_cpu
-        if vctrl == 0.35:
-            mid = point
     figure("sign_errors", wrong_signs(results))
     figure("signed_comparisons", len(results))
 
-    # Ripple in lock. A pump that corrects the wrong way has no lock point, so the bench stops
-    # here with an error once the sign figures are out.
-    v1, more = run_ripple(folder, header, netlist, vdd, filt, cspread, rspread, tmax, zero_charge_offset(mid))
-    cpu += more
-
     cpu += run_pulses(folder, header, netlist, vdd, c1, c2, tmax)
+    v1   = ripple(folder / "pump_wave.txt", filt, cspread, rspread)
     cpu += run_dc(folder, header, netlist, vdd)
     kvco, more = run_ring_gain(folder, header, netlist, vdd, rspread)
     cpu += more

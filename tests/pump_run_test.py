@@ -63,6 +63,8 @@ plan     = pump_run.comparisons()
 k        = pump_run.PRECHARGE
 check("ref leads on a positive offset", plan[0][0] > 0 and div[k] - ref[k] > 0)
 check("ref lags on a negative offset", plan[pump_run.CYCLES][0] < 0 and div[k + pump_run.CYCLES] < ref[k + pump_run.CYCLES])
+check("leading edge on the period", all(abs(min(r, d) - (i + 0.5) * pump_run.TREF) < 1e-15 for i, (r, d) in enumerate(zip(ref, div))))
+check("offsets kept", all(abs(d - r - o) < 1e-15 for r, d, (o, _) in zip(ref[k:], div[k:], plan)))
 spans = pump_run.windows()
 check("measured comparisons", len(spans) == 4 * (pump_run.CYCLES - pump_run.IGNORED))
 check("first cycles ignored", spans[0][1] > ref[k + pump_run.IGNORED - 1] + pump_run.TREF / 2)
@@ -84,8 +86,14 @@ plan = pump_run.pulse_plan()
 ref, div = pump_run.pulse_edges()
 k0 = pump_run.PULSE_PRECHARGE
 check("every code in the plan", sorted({c for c, _ in plan}) == list(range(8)))
-check("settling before pulses", all(plan[i][1] == "settle" for i in range(len(plan))
+check("settling before pulses", all(plan[i][1] in ("settle", "lock") for i in range(len(plan))
                                     if i == 0 or plan[i - 1][0] != plan[i][0]))
+check("lock cycles last, at the mid code", plan[-pump_run.LOCK_CYCLES:] == [(pump_run.TRIM, "lock")] * pump_run.LOCK_CYCLES
+      and all(kind != "lock" for _, kind in plan[:-pump_run.LOCK_CYCLES]))
+check("ref and div together in lock", all(ref[k0 + i] == div[k0 + i] for i, (_, kind) in enumerate(plan) if kind == "lock"))
+t0, t1, edge = pump_run.lock_window()
+check("lock window holds the last edges alone", t0 < ref[-1] == edge < t1 and ref[-2] < t0 and abs(t1 - t0 - pump_run.TREF) < 1e-15)
+check("lock window before the run's end", t1 < pump_run.pulse_reads()[-1] + 0.1 * pump_run.TREF)
 lead = [div[k0 + i] - ref[k0 + i] for i in range(len(plan))]
 check("ref leads by the width on up pulses", all(abs(d - pump_run.PULSE_WIDTH) < 1e-15
                                                  for d, (_, kind) in zip(lead, plan) if kind == "up"))
@@ -156,6 +164,7 @@ check("up must flow", raises(pump_run.seed_offsets, {1: 0.0}, {1: -100.0}))
 # vectors and the trim table
 log = "up_c0_ua = 1.5 2.5 3.5\ndn_c0_ua = 1 2\nx = 1 q 3\nz = 1 2 3\nz = 1 2 3\n"
 check("vector read", pump_run.read_vector(log, "up_c0_ua", 3, 0, 10) == [1.5, 2.5, 3.5])
+check("quoted vector read", pump_run.read_vector('"v = 1 2"\n', "v", 2, 0, 10) == [1.0, 2.0])
 check("short vector refused", raises(pump_run.read_vector, log, "dn_c0_ua", 3, 0, 10))
 check("garbled vector refused", raises(pump_run.read_vector, log, "x", 3, 0, 10))
 check("repeated vector refused", raises(pump_run.read_vector, log, "z", 3, 0, 10))
@@ -204,13 +213,6 @@ check("gain of a line", abs(gain - 2e9) < 1 and abs(vlock - 0.40) < 1e-9)
 check("curve below the target refused", raises(pump_run.curve_gain, (0.25, 0.35, 0.45), [1e9, 1.1e9, 1.2e9], 5e9))
 check("falling curve refused", raises(pump_run.curve_gain, (0.25, 0.35, 0.45), [4.2e9, 4e9, 3.8e9], 4.1e9))
 check("two points refused", raises(pump_run.curve_gain, (0.25, 0.45), [4e9, 4.2e9], 4.1e9))
-
-# zero-charge point
-results = [(200e-12, 11e-15), (20e-12, 1e-15), (-20e-12, -3e-15), (20e-12, 1e-15), (-200e-12, -11e-15)]
-check("zero-charge point", abs(pump_run.zero_charge_offset(results) - 10e-12) < 1e-18)
-check("zero-charge point reversed", abs(pump_run.zero_charge_offset(list(reversed(results))) - 10e-12) < 1e-18)
-check("swapped charges refused", raises(pump_run.zero_charge_offset, [(o, -q) for o, q in results]))
-check("lead alone refused", raises(pump_run.zero_charge_offset, [(20e-12, 1e-15)]))
 
 # first harmonic, filter and spur
 T = pump_run.TREF
