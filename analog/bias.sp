@@ -46,10 +46,10 @@ Nui1    d1      r       t1      vss     nmos_slvt   nfin=16    l=80n    $ low th
 Nui2    vg      kref    t1      vss     nmos_slvt   nfin=16    l=80n    $ matched to Nui1
 Nul1    d1      d1      vdd     vdd     pmos_rvt    nfin=2     l=40n    $ density of Nref
 Nul2    vg      d1      vdd     vdd     pmos_rvt    nfin=2     l=40n    $ matched to Nul1
-Nref    rd      vg      vdd     vdd     pmos_rvt    nfin=8     l=40n    $ 2 uA a fin, moderate inversion
+Nref    rd      vg      vdd     vdd     pmos_rvt    nfin=8     l=80n    $ moderate inversion, 84 mV spare at ss/125 C
 Rd      rd      r       {1.8k*rspread}
 Rb      r       vss     {23.2k*rspread}
-Nout    ibias   vg      vdd     vdd     pmos_rvt    nfin=8     l=40n    $ 1 to 1 copy into the pump
+Nout    ibias   vg      vdd     vdd     pmos_rvt    nfin=8     l=80n    $ 1 to 1 copy into the pump
 Ngof    vg      en      vdd     vdd     pmos_lvt    nfin=1              $ ibias off when disabled
 * dominant pole of the unit loop
 Cvg     vg      vdd     {20f*cspread}

@@ -38,8 +38,9 @@ Nq0p    q0      qb0     vdd     vdd     pmos_lvt    nfin=1     $ static inverter
 * ==========================================================================================
 * The diode is 24 fins with q2 low and 15 with it high. The fin ratio 1.600 sits above the
 * wanted 1.12^4 = 1.574 because ibias rises with the smaller diode, which costs 1.6 % of output
-* current. All mirror devices are 240 nm long, so they run at 0.4 to 1 uA a fin in moderate
-* inversion and still leave the down sink saturated at vctrl 0.2 V.
+* current. The nmos mirror devices are 240 nm long, which puts them in moderate inversion
+* (gm/Id 13 to 22 /V over the corners). A longer sink would fall into triode at vctrl 0.2 V,
+* where its drain already sits at its saturation voltage at code 7 and ss.
 Nbd0    ibias   ibias   vss     vss     nmos_lvt    nfin=15    l=240n $ same length as the sink
 Nbd1    ibias   gd      vss     vss     nmos_lvt    nfin=9     l=240n $ 24/15 with q2 low
 * A pmos pass gated by q2 passes ibias fully, as the gate node draws no current.
@@ -83,14 +84,17 @@ Nrdn0   nbr     ibias   vss     vss     nmos_lvt    nfin=67    l=240n $ same as 
 Nrdna   nbr     ga      vss     vss     nmos_lvt    nfin=8     l=240n $ same as the down sink
 Nrdnb   nbr     gb      vss     vss     nmos_lvt    nfin=17    l=240n $ same as the down sink
 Nrdnc   nbr     gc      vss     vss     nmos_lvt    nfin=2     l=240n $ same as the down sink
-Npra    xa      rep     ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
-Nprb    vbp     vctrl   ns      vss     nmos_slvt   nfin=64    $ low vgs leaves the tail headroom
-Npla    xa      xa      vdd     vdd     pmos_slvt   nfin=32    l=80n  $ matches the vbp diode
-Nplb    vbp     vbp     vdd     vdd     pmos_slvt   nfin=32    l=80n  $ each up source is 8.375 of it
-* The tail follows the down sink's trim segments at a quarter of its size.
-Ntl0    ns      ibias   vss     vss     nmos_lvt    nfin=16    l=240n $ twice the vbp diode current
-Ntla    ns      ga      vss     vss     nmos_lvt    nfin=2     l=240n $ tracks trim bit 0
-Ntlb    ns      gb      vss     vss     nmos_lvt    nfin=4     l=240n $ tracks trim bit 1
+* The pair runs in deep weak inversion at 2 to 5 uA a side, so its sources sit high enough for
+* the tail at vctrl 0.2 V. A 64-fin pair at twice the current left the tail 30 mV at -40 C and
+* let rep fall 95 mV below vctrl, which put the currents 10 % apart at ss.
+Npra    xa      rep     ns      vss     nmos_slvt   nfin=256   $ weak inversion, tail keeps 70 mV at vctrl 0.2 V
+Nprb    vbp     vctrl   ns      vss     nmos_slvt   nfin=256   $ weak inversion, tail keeps 70 mV at vctrl 0.2 V
+Npla    xa      xa      vdd     vdd     pmos_slvt   nfin=16    l=80n  $ matches the vbp diode
+Nplb    vbp     vbp     vdd     vdd     pmos_slvt   nfin=16    l=80n  $ each up source is 16.75 of it
+* The tail follows the down sink's trim segments at an eighth of its size.
+Ntl0    ns      ibias   vss     vss     nmos_lvt    nfin=8     l=240n $ twice the vbp diode current
+Ntla    ns      ga      vss     vss     nmos_lvt    nfin=1     l=240n $ tracks trim bit 0
+Ntlb    ns      gb      vss     vss     nmos_lvt    nfin=2     l=240n $ tracks trim bit 1
 * rep capacitor
 * It is the amplifier loop's dominant pole, the value idle carried before.
 Crep    rep     vss     {2p*cspread}
@@ -122,7 +126,9 @@ Nhrp    rep     en      vctrl   vdd     pmos_lvt    nfin=2     $ off leakage sma
 * The up source and the vbp diode are 80 nm long. At 40 nm the source's drain-induced barrier
 * lowering made it deliver a quarter more than the diode at vctrl 0.2 V, which left idle 12 mV
 * above vctrl and the currents 3 % apart at ss.
-Nup0    na      vbp     vdd     vdd     pmos_slvt   nfin=268   l=80n  $ weak inversion, 0.14 V headroom at ss
+* The source stays in weak to moderate inversion (gm/Id 15 to 36 /V), because at vctrl 0.5 V
+* and ss it keeps only 0.15 V, about its saturation voltage, and a longer device needs more.
+Nup0    na      vbp     vdd     vdd     pmos_slvt   nfin=268   l=80n  $ weak inversion, 0.15 V headroom at ss
 Nsu1    na      upb     vctrl   vdd     pmos_slvt   nfin=32    $ 25 mV drop at vctrl 0.5 V and ss
 Nsu2    na      up      idle    vdd     pmos_slvt   nfin=32    $ matches the vctrl switch
 Nsd1    vctrl   dn      nb      vss     nmos_slvt   nfin=48    $ small drop at vctrl 0.2 V keeps the sink saturated

@@ -451,7 +451,7 @@ def trim_lines(code, vdd):
 def dc_deck(vdd, devices, seeds):
     """DC deck of the bias block and the pump with vctrl held by a source. It reads the up
     current with up held on and the down current with dn held on, over vctrl at every code, the
-    pump's supply with both off at every code, and both currents at each seed's offsets."""
+    pump's supply with both off at the top code, and both currents at each seed's offsets."""
     lines = [f"Vbias  vdd_bias  0  {vdd:.6g}", f"Vcp    vdd_cp    0  {vdd:.6g}",
              "Xbias  en_bias ibias vpre vcal vsel6 vsel5 vsel4 vsel3 vsel2 vsel1 vsel0 csel1 csel0 "
              "vdd_bias 0  bias",
@@ -487,17 +487,17 @@ def dc_deck(vdd, devices, seeds):
     # single-device check: the gate shift that gives the nominal device the shifted one's current
     lines += [f"alter @nchk2[delvtrand] = {-VT_CHECK:.6e}", f"alter @nchk4[delvtrand] = {-VT_CHECK:.6e}",
               "op", "let i_n = i(vdn2)", "let i_p = i(vdp2)", "set op_plot = $curplot",
-              "dc vgnr 0.27 0.29 5e-4",
+              "dc vgnr 0.27 0.29 1e-3",
               "let vt_n = 1e9", "let target = {$op_plot}.i_n",
               "meas dc vt_n when i(vdn1)=target"]
     lines += keep("vt_shift_n_mv", "(0.30 - vt_n) * 1000")
-    lines += [f"dc vgpr {vdd - 0.29:.6g} {vdd - 0.27:.6g} 5e-4",
+    lines += [f"dc vgpr {vdd - 0.29:.6g} {vdd - 0.27:.6g} 1e-3",
               "let vt_p = -1e9", "let target = {$op_plot}.i_p",
               "meas dc vt_p when i(vdp1)=target"]
     lines += keep("vt_shift_p_mv", f"(vt_p - {vdd - 0.30:.6g}) * 1000")
     lines += ["destroy {$op_plot}"]
 
-    # every code over vctrl, then its supply with both switches off at the mid voltage
+    # every code over vctrl
     step = DC_VCTRL[1] - DC_VCTRL[0]
     for code in range(8):
         lines += trim_lines(code, vdd)
@@ -505,9 +505,10 @@ def dc_deck(vdd, devices, seeds):
             lines += switch_lines(up, dn, vdd)
             lines += [f"dc vout {DC_VCTRL[0]:.6g} {DC_VCTRL[-1] + step / 2:.6g} {step:.6g}"]
             lines += keep(f"{kind}_c{code}_ua", "i(vout) * 1e6")
-        lines += switch_lines(0, 0, vdd)
-        lines += [f"alter vout dc = {OFFSET_VCTRL}", "op"]
-        lines += keep(f"power_c{code}_mw", f"-i(vcp) * {vdd:.6g} * 1e3")
+
+    # supply with both switches off at the top code
+    lines += switch_lines(0, 0, vdd) + [f"alter vout dc = {OFFSET_VCTRL}", "op"]
+    lines += keep("power_mw", f"-i(vcp) * {vdd:.6g} * 1e3")
 
     # each seed with up held on, then with dn held on
     lines += trim_lines(TRIM, vdd)
@@ -624,11 +625,7 @@ def run_dc(folder, header, netlist, vdd):
     figure("trim_step_max_pct", table["step_max"])
     figure("trim_step_min_pct", table["step_min"])
 
-    # supply of the pump with both switches off
-    power = {c: read_value(text, f"power_c{c}_mw", 0, 10) for c in range(8)}
-    top = max(power, key=power.get)
-    figure("pump_power_mw", power[top])
-    figure("pump_power_code", top)
+    figure("pump_power_mw", read_value(text, "power_mw", 0, 10))
 
     # seeds
     seeds = [0] + list(SEEDS)
@@ -948,7 +945,7 @@ def main():
     parser.add_argument("--temp", type=float, help="with --corner, this temperature instead of the corner's")
     parser.add_argument("--dc", action="store_true", help="with --corner, only the DC deck")
     parser.add_argument("--pulse-seed", type=int, help="with --corner, only the pulse run with this "
-                        "seed's threshold offsets")
+                        "seed's threshold offsets (0: none)")
     args = parser.parse_args()
 
     if args.corner:
@@ -980,8 +977,10 @@ def main():
         figure("cpu_s", run_dc(folder, header, netlist, vdd))
         return
     if args.pulse_seed is not None:
-        offsets = threshold_offsets(args.pulse_seed, pump_devices(netlist))
-        figure("cpu_s", run_pulses(folder, header, netlist, vdd, c1, c2, tmax, alter_lines(offsets, "xcore.")))
+        offsets = threshold_offsets(args.pulse_seed, pump_devices(netlist)) if args.pulse_seed else {}
+        cpu = run_pulses(folder, header, netlist, vdd, c1, c2, tmax, alter_lines(offsets, "xcore."))
+        ripple(folder / "pump_wave.txt", filt, cspread, rspread)
+        figure("cpu_s", cpu)
         return
 
     # sign runs
