@@ -16,7 +16,7 @@ GUARD    := build/va/step_guard.osdi
 # a run of more than a minute, with its progress once a minute: $(call WATCH,label,folder)
 WATCH     = rm -rf $(2) && bench/watch.sh $(1) $(2)
 
-.PHONY: all loop settle compare inlock loop-settle cal pump bias ring-detail presc-release test check signoff pending clean tool-check
+.PHONY: all loop settle compare inlock loop-settle cal bias ring-detail presc-release test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
@@ -53,10 +53,6 @@ $(TESTS): tests/loopmeas_test.cpp
 cal: all
 	@$(call WATCH,cal,build/cal/$(CORNER)) signoff sim bench/blocks.toml cal --corner $(CORNER) \
 	  --out build/cal/$(CORNER)
-
-pump: all
-	@$(call WATCH,pump,build/pump/$(CORNER)) signoff sim bench/blocks.toml pump --corner $(CORNER) \
-	  --out build/pump/$(CORNER)
 
 bias: all
 	@$(call WATCH,bias,build/bias/$(CORNER)) signoff sim bench/blocks.toml bias --corner $(CORNER) \

@@ -208,9 +208,17 @@ easing a limit.
      - The pump's mirrors ran in weak inversion (0.24 to 0.66 uA a fin), so a 20 mV offset moved
        the current by +57 / -36 %.
      - serious
-     - Mirrors 240 nm long at about 0.5 uA a fin.
-     - Pump currents of every code at tt, ss and ss/-40 C (``make pump``). The seeded 20 mV offset
-       runs: *waiting* (pump bench in the sign-off).
+     - The pump's nmos mirrors are 240 nm long, in moderate inversion (gm/Id 13 to 22 /V), and
+       the bias block's unit-current mirror is 80 nm long (9.7 to 15.8 /V). The 80 nm up source
+       stays in weak to moderate inversion (15 to 36 /V), because at vctrl 0.5 V and ss its
+       0.15 V of headroom is about its saturation voltage. The replica amplifier's pair is
+       256 fins at half the current, so its tail keeps 72 mV at vctrl 0.2 V and -40 C.
+     - The ``pump`` bench at every corner at -40 and 125 C (``signoff sim ... pump``, commit
+       e3bf1bc, transistors): the current of every code over vctrl 0.20 to 0.50 V, DC up/down
+       mismatch at most 0.76 % (10.1 % at ss/-40 C before), trim ratio 2.172 to 2.206, and
+       ``offset_pct`` 88.5 to 120.7 % (sigma 57 to 80 %) over 16 seeds of 20 mV offsets on the
+       106 devices of the pump and bias block, with the code 4 current over the seeds at 18.1 to
+       142.5 uA at ss/-40 C (``doc/failures.md`` section 25). The trim ratio stays open.
    * - F9
      - The precharge buffer was never loaded with the real filter.
      - serious
@@ -259,7 +267,8 @@ easing a limit.
      - The trim range sat about 1.6 times too high.
      - blocking
      - Eight geometric levels of 36 to 80 uA at tt.
-     - Pump currents of every code (``make pump``). Model ``bandwidth`` at every corner and
+     - Pump currents of every code (``pump`` bench: 28.2 to 48.3 uA at code 0 and 62.3 to
+       105.9 uA at code 7 at vctrl 0.35 V, commit e3bf1bc). Model ``bandwidth`` at every corner and
        temperature. The planted fault ``trim_reversed`` moves the model's bandwidth to 2.18 to
        2.78 MHz at tt and ss (CI's run of commit 784329d).
 
@@ -468,7 +477,8 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        each trim change (section 23).
      - The pump bench's pulse run reads a worst mismatch of 1.43 to 1.81 % at every corner at
        -40 and 125 C, where the pump of commit 04c0de8 gave 7.53 to 17.31 % (``signoff sim ...
-       pump``, commits 263c3be and cfcf063, transistors). The model's pump
+       pump``, commits 263c3be and cfcf063, transistors). With the wider replica pair of commit
+       e3bf1bc it reads -1.15 to +1.97 %. The model's pump
        deck, which now settles each code for three reference periods, fits up over down at
        +0.45 to +1.59 % at tt/25 C, ss/125 C and ff/-40 C (``signoff sim ... model``, commit
        3feee22, transistors).

@@ -1132,3 +1132,126 @@ The settling run at tt, on the cubic fitted to the new curve, still starts 11.03
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
 filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
+
+## 25. Pump bench in the sign-off and the pump's mirrors
+
+The sign-off's pump bench (`bench/pump_run.py`) now prints every figure that `make pump` printed
+and the seeded offset and reference spur besides, so `make pump` and `bench/pump.sp` are gone.
+After the three sign runs it takes the pulse run, which ends with three cycles at code 4 with ref
+and div together and reads the pump's current there through a 0 V meter for the spur. One DC deck
+of the bias block and the pump then reads every code over vctrl 0.20 to 0.50 V in 50 mV steps, the
+pump's supply at code 7 and the up/down offset over 16 seeds, and two short ring runs give the
+ring's gain at integer lock by 17. The bench ran at every corner at −40 and 125 °C, ff included.
+The entries below are the failures met on the way.
+
+**Echo lines split by notes.** The first DC deck printed `dn_c7_ua =` on one line and its values
+several lines later, after ngspice's notes on gmin stepping, and the bench stopped with a list
+that was not numbers (commit 1958900, ss/−40 °C). ngspice writes its notes to stderr, likely
+unbuffered, and its echoes to stdout through a buffer, and the run's log holds both. The DC deck now keeps
+every value in the const plot and echoes them all after the last analysis. ngspice also keeps the
+quotes around an echo that holds a vector, which the reader accepts.
+
+**Replica amplifier starved at low vctrl.** The first runs of the whole bench on the pump of commit
+e39d7bf read a DC up/down mismatch of −10.1 % at ss/−40 °C, −3.5 % at tt/−40 °C and −2.4 % at
+ff/−40 °C, each at code 7 and vctrl 0.20 V, and at most 0.8 % from 0.25 V up. The trim ratio fell
+to 2.110 there (first table below). An operating-point run at ss/−40 °C, code 7 and vctrl 0.20 V
+showed the cause: the amplifier's 64-fin input pair needed 0.17 V of gate drive, which left its
+tail 31 mV of drain voltage, so the tail carried 4.6 µA instead of twice the 6.2 µA that the vbp
+diode needed. The pair could not balance, and rep settled at 0.105 V, 95 mV below vctrl, where
+the replica's sink ran in triode (scratch deck of the bias block and the pump, not kept). The
+pair is now 256 fins and runs at half the current, with the vbp diodes at 16 fins (each up source
+is 16.75 of one) and the tail at 8, 1 and 2 fins. At the same point the tail now keeps 72 mV
+and rep comes within 10 mV of vctrl. A pair of 256 fins with the
+old diodes and tail was also run (DC and pulses, not kept). It gave 0.91 % at ss/−40 °C and
+1.49 % pulse mismatch at ss/−40 °C and ff/−40 °C, against 0.52 % and 1.00 to 1.15 % for the
+chosen pump, which was kept.
+
+**Mirrors out of weak inversion.** Operating-point runs of the new pump (tt/25 °C, ss/125 °C,
+ff/−40 °C and ss/−40 °C, codes 0 and 7, vctrl 0.20 and 0.50 V, not kept) put the 240 nm nmos
+mirrors (diode, sinks, replica sinks, tail) at gm/Id 13 to 22 /V, in moderate inversion. At
+vctrl 0.20 V and code 7 the sink's drain already sits at its saturation voltage at ss, so a
+longer sink would lose current there. The 80 nm up sources and vbp diodes run at gm/Id 15 to
+36 /V, weak inversion at −40 °C, and at vctrl 0.50 V and ss they keep 0.15 V, about their
+saturation voltage, so they stay as they were. The bias block's unit-current mirror (`Nref`
+and `Nout`, its lines 49 and 52) was 8 fins at 40 nm and is now 8 fins at 80 nm, at gm/Id 9.7
+to 15.8 /V with 84 mV to spare at ss/125 °C. At 160 nm it ran out of drain voltage at ss/125 °C
+(saturation voltage 0.32 V against 0.33 V), so 80 nm was kept. The code 4 current over the 16
+seeds now spans 18.1 to 142.5 µA at ss/−40 °C, against 14.2 to 163.7 µA before.
+
+**Trim ratio.** The ratio stays below 2.2:1 at 125 °C, at 2.172 to 2.174 (second table below).
+The sink's fins give 94/67 × 24/15 = 2.245, but the bit-2 step, which shrinks the diode, raises
+every mirror's gate voltage, and the steps lose 1.7 to 2.5 % at 0.35 V and up to 3.3 % at 0.20 V
+and 125 °C, where code 7's sink nears triode. Three attempts were made. The amplifier's repair raised
+the ratio at vctrl 0.20 V and −40 °C from 2.110 to 2.202 (ss) and from 2.176 to 2.205 (tt). The
+bias mirror at 80 nm moved the bit-2 step by 0.03 percentage points (DC deck, ss/−40 °C, not
+kept). A 3-fin third sink segment (code 3 of 95 fins) gave 2.196 to 2.213 at tt/125 °C and 2.222
+at ss/−40 °C, with a step of 12.85 % from code 2 to 3 (DC deck, not kept), so it was dropped.
+With steps of at most 12 % the fins can give at most 1.12^7 = 2.21, so the 2.2:1 ratio and the
+12 % steps cannot both hold while the steps lose 1.7 to 3.3 %. The largest step is now 12.08 to
+12.80 %, always the bit-2 step from code 3 to 4.
+
+The first table gives the DC and pulse mismatch before and after, the worst over the eight codes
+and over vctrl 0.20 to 0.50 V (`signoff sim signoff/kayspreadsynth.toml pump --corner C --at
+temp=T`, commit e39d7bf's pump before, from a scratch copy of the tree whose pump and bias files
+were that commit's, and commit e3bf1bc after, transistors). The DC mismatch is the up current less
+the down current over their mean, and the pulse mismatch is that of the 300 ps pulses at 0.35 V.
+
+| point     | DC mismatch before, % (code, V) | DC mismatch after, % (code, V) | pulse mismatch before, % | pulse mismatch after, % |
+|-----------|---------------------------------|--------------------------------|--------------------------|-------------------------|
+| tt/−40 °C | −3.48 (7, 0.20)                 | −0.40 (7, 0.20)                | +1.68                    | −0.58                   |
+| tt/125 °C | +0.54 (1, 0.50)                 | +0.64 (1, 0.50)                | +1.69                    | +1.82                   |
+| ss/−40 °C | −10.11 (7, 0.20)                | −0.52 (7, 0.20)                | +1.45                    | −1.00                   |
+| ss/125 °C | +0.57 (1, 0.50)                 | +0.76 (1, 0.50)                | +1.72                    | +1.97                   |
+| ff/−40 °C | −2.42 (7, 0.20)                 | −0.35 (7, 0.20)                | +1.54                    | −1.15                   |
+| ff/125 °C | +0.45 (1, 0.50)                 | +0.60 (0, 0.20)                | +1.43                    | +1.35                   |
+
+The second table gives the remaining figures of the same runs after the repair. The currents are
+at vctrl 0.35 V, the ratio is code 7's mean current over code 0's at the worst vctrl, the overlap
+is that of up and dn with ref and div together, and the power is the pump's supply at code 7 with
+both switches off. `offset_pct` is the worst |up − down| over their mean at code 4 and 0.35 V
+over 16 seeds of 20 mV threshold offsets on each of the 106 transistors of the pump and bias
+block, drawn from Python's `random.Random(seed)`, seeds 1 to 16.
+
+| point     | code 0 up/dn, µA | code 7 up/dn, µA | trim ratio (V) | steps, %      | overlap, ps | power, mW | offset_pct (seed), sigma, % | spur_dbc |
+|-----------|------------------|------------------|----------------|---------------|-------------|-----------|-----------------------------|----------|
+| tt/−40 °C | 35.98 / 35.99    | 79.56 / 79.62    | 2.205 (0.20)   | 11.76 to 12.72 | 56.7        | 0.165     | 120.4 (7), 79.9             | −103.4   |
+| tt/125 °C | 36.58 / 36.44    | 80.07 / 79.81    | 2.175 (0.20)   | 11.62 to 12.31 | 67.0        | 0.178     | 88.9 (5), 57.1              | −102.9   |
+| ss/−40 °C | 28.23 / 28.24    | 62.30 / 62.36    | 2.200 (0.50)   | 11.72 to 12.60 | 71.0        | 0.123     | 120.7 (7), 79.9             | −107.0   |
+| ss/125 °C | 28.63 / 28.51    | 62.53 / 62.33    | 2.172 (0.20)   | 11.52 to 12.08 | 84.8        | 0.132     | 89.0 (5), 57.1              | −107.5   |
+| ff/−40 °C | 47.52 / 47.52    | 105.17 / 105.24  | 2.206 (0.20)   | 11.78 to 12.80 | 46.9        | 0.228     | 119.7 (7), 79.6             | −99.3    |
+| ff/125 °C | 48.33 / 48.15    | 105.92 / 105.59  | 2.174 (0.20)   | 11.61 to 12.43 | 55.0        | 0.246     | 88.5 (5), 56.8              | −100.4   |
+
+The seeded offset is large because every device takes the full 20 mV, whatever its size, and the
+up source and its replica run in weak inversion (20 mV moves a weak-inversion current by about
+50 %). The spur comes from a vctrl ripple of 1.1 to 2.9 µV at the reference rate, with the ring's
+measured gain of 2.21 to 2.32 GHz/V in the band nearest 5.1 GHz (bands 7 to 12). The ripple
+ignores leakage and mismatch, so the figure bounds only the pump's own switching. The power at
+code 7 exceeds the 0.2 mW budget at ff (0.228 and 0.246 mW), and is 0.165 and 0.178 mW at tt.
+
+The model bench's figures before and after are given below (`signoff sim
+signoff/kayspreadsynth.toml model --corner C --at temp=T`, before from the same scratch copy,
+after from `bench/model_cases.sh` at commit e3bf1bc, model from transistor decks). Every row
+stays met. The bandwidth falls by about 1 %, because the fitted up current is lower at every code.
+
+| point     | bandwidth, MHz | phase margin, ° | cold lock, µs | relock, µs    | spread, %       | wander, ppm |
+|-----------|----------------|-----------------|---------------|---------------|-----------------|-------------|
+| tt/25 °C  | 3.808 → 3.776  | 63.26 → 63.24   | 1.683 → 1.683 | 0.683 → 0.683 | 0.5028 → 0.5028 | 967 → 961   |
+| ss/125 °C | 4.598 → 4.543  | 62.89 → 62.97   | 1.903 → 1.906 | 0.911 → 0.914 | 0.5025 → 0.5025 | 919 → 910   |
+| ff/−40 °C | 4.280 → 4.238  | 59.88 → 59.78   | 1.595 → 1.598 | 0.577 → 0.581 | 0.5035 → 0.5035 | 1136 → 1128 |
+
+**Bench cost.** The sign runs now step from 200 ps before each cycle's leading edge to 450 ps
+after it, as the pulse run does, with the leading edge on the period, instead of from 250 ps
+before the reference edge to 800 ps after it. The spur's own transient (6 cycles, 13 s at
+ss/−40 °C) was folded into the pulse run's last three cycles. The whole bench took 76.6 to 109.4
+CPU-seconds a point on a machine with other design runs beside it (load 9 to 15 on 8 cores): three
+sign runs 11 to 23 s each, the pulse run 24 to 36 s, the DC deck 8 to 19 s and the ring runs 4 to
+11 s (ngspice's analysis times). A quiet machine will read less, but some points may still exceed
+90 CPU-seconds.
+
+With the new pump the in-lock run at tt counts no wrong cycle or sign, starts 110 ppm below lock,
+ends with a phase error of 31.4° and draws 2.80 mW (`signoff sim signoff/kayspreadsynth.toml
+inlock --corner tt`, commit e3bf1bc, transistors, 17,114 steps and 251 CPU-seconds). The parameter
+files in `tests/cases/` come from the model runs above, and `make logic` ran its 26 cases on them
+with no failure and `reset_unknowns = 0`. The planted fault `updn_swapped`, applied to a scratch
+copy of the tree, gave `sign_errors = 24` and missed `pump_sign` at tt/−40 °C, and the bench ran to
+its end with the fault (85 CPU-seconds).
