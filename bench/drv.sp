@@ -1,80 +1,135 @@
-drv bench
-* ------------------------------------------------------------------------------------------
-* drv.sp : driver edges, duty and power at 5 GHz
-* ------------------------------------------------------------------------------------------
-.options method=trap
-.param fclk=5g tclk={1/fclk}
+drv : driver edges, duty, swing and power behind the buffer
+* ------------------------------------------------------------------------------------------------
+* drv.sp : driver behind the buffer into the PHY clock input
+* ------------------------------------------------------------------------------------------------
+* rshunt gives the operating point a path at -40 C, where the off devices leak too little for it
+.options method=trap klu rshunt=1e10
+.csparam vddc={vdd}
+.param fclk=5e9 per={1/fclk}
+.csparam perc={per}
 
+* ================================================================================================
+* Ring source
+* ================================================================================================
+.include $ROOT/bench/ring_source.inc
+Xring   ring    0       ring_source     fclk={fclk}
+Cring   ring    0       {cwire}
+
+* ================================================================================================
+* Buffer, prescaler and driver as the loop wires them
+* ================================================================================================
 * supplies, the driver's own for its power
-Vsup    vdd     0       {vdd}
+Vbuf    vddb    0       {vdd}
+Vpre    vddp    0       {vdd}
 Vdrv    vddd    0       {vdd}
-Ven     en      0       {vdd}
 
-* clock source and two kit inverters standing in for the buffer
-Vclk    src     0       PULSE(0 {vdd} 0 20p 20p {tclk/2-20p} {tclk})
-Rsrc    src     a       100
-Nna1    b       a       0       0       nmos_lvt    nfin=2
-Npa1    b       a       vdd     vdd     pmos_lvt    nfin=3
-Nnb1    in      b       0       0       nmos_lvt    nfin=3
-Npb1    in      b       vdd     vdd     pmos_lvt    nfin=4
-Ca      a       0       {cwire}
-Cb      b       0       {cwire}
+* The prescaler is enabled one cycle in, after the operating point, which its dynamic nodes make
+* hard to find, and released four cycles in. mc stays low, since it clocks only the 4/5 stage.
+Ven     en      0       PWL(0 0 {per} 0 {per+20p} {vdd})
+Vrst    rst     0       PWL(0 {vdd} {4*per} {vdd} {4*per+20p} 0)
+Vmc     mc      0       0
+Cen     en      0       {cwire}
+Crst    rst     0       {cwire}
+Cmc     mc      0       {cwire}
 
-* device under test into the PHY clock input
-Xdrv    in      out     en      vddd    0       drv
+Xbuf    ring    clk     vddb    vddb    0       buf
+Xpresc  clk     mc      en      rst     div     cnt     vddp    0       presc
+Xdrv    clk     out     vddd    vddd    0       drv
+Cclk    clk     0       {cwire}
+Cdiv    div     0       3f
+Ccnt    cnt     0       2f
+
+* PHY clock input
 Cphy    out     0       20f
+Cout    out     0       {cwire}
 
 .control
-tran 0.25p 4n
-let vd   = v(vdd)[0]
+* ------------------------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------------------------
+* Six cycles settle and sixteen are measured, one whole division of the prescaler. The step cap
+* stays 0.3 steps off a whole fraction of the period, where the prescaler bench met a time step
+* too small.
+let vd = vddc
+let per = perc
+let ncyc = 16
+let tfrom = 6*per
+let tstop = 24*per
+let tmax = per/(ceil(per/3.3p) + 0.3)
+let bad = 0
+tran 1p $&tstop 0 $&tmax
 let tend = time[length(time)-1]
-let v20  = 0.2*vd
-let v50  = 0.5*vd
-let v80  = 0.8*vd
-let rise_ps  = -1
-let fall_ps  = -1
-let duty_pct = -1
-let power_mw = -1
+if tend < 0.999*tstop
+  let bad = bad + 1
+  echo "drv: the run stopped at $&tend s"
+end
 
-* measures preset, so that a failed one is seen
-let tr  = 0
-let tf  = 0
-let tr1 = 0
-let tf1 = 0
-let tr2 = 0
-let iav = 1
-meas tran tr  trig v(out) val=$&v20 rise=12 targ v(out) val=$&v80 rise=12
-meas tran tf  trig v(out) val=$&v80 fall=12 targ v(out) val=$&v20 fall=12
-meas tran tr1 when v(out)=$&v50 rise=12
-meas tran tf1 when v(out)=$&v50 fall=12
-meas tran tr2 when v(out)=$&v50 rise=13
-meas tran iav avg i(vdrv) from=2n to=4n
-if tend > 3.99n
-  if tr > 0
-    let rise_ps = tr*1e12
-  end
-  if tf > 0
-    let fall_ps = tf*1e12
-  end
-  if tr1 > 0
-    if tf1 > 0
-      if tr2 > tr1
-        let per = tr2 - tr1
-        let hi  = tf1 - tr1
-        if hi < 0
-          let hi = hi + per
-        end
-        let duty_pct = 100*hi/per
-      end
-    end
-  end
-  if iav < 0
-    let power_mw = -iav*vd*1e3
-  end
+* ------------------------------------------------------------------------------------------------
+* Driver output
+* ------------------------------------------------------------------------------------------------
+set edge_node = "v(out)"
+set edge_supply = "vdrv"
+.endc
+.include $ROOT/bench/clock_edges.inc
+.control
+let out_rise   = edge_rise
+let out_fall   = edge_fall
+let out_dmin   = edge_duty_min
+let out_dmax   = edge_duty_max
+let out_top    = edge_top
+let out_bottom = edge_bottom
+let out_start  = edge_start
+let out_end    = edge_end
+let out_power  = edge_power
+
+* ------------------------------------------------------------------------------------------------
+* Buffer output
+* ------------------------------------------------------------------------------------------------
+set edge_node = "v(clk)"
+set edge_supply = "vbuf"
+.endc
+.include $ROOT/bench/clock_edges.inc
+.control
+let buf_dmin = edge_duty_min
+let buf_dmax = edge_duty_max
+let buf_power = edge_power
+
+* ------------------------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------------------------
+* One error voids every figure.
+let rise_ps             = -1
+let fall_ps             = -1
+let duty_min_pct        = -1
+let duty_max_pct        = -1
+let swing_pct           = -1
+let power_mw            = -1
+let buffer_duty_min_pct = -1
+let buffer_duty_max_pct = -1
+let buffer_power_mw     = -1
+if bad = 0
+  let rise_ps             = out_rise*1e12
+  let fall_ps             = out_fall*1e12
+  let duty_min_pct        = out_dmin
+  let duty_max_pct        = out_dmax
+  let swing_pct           = 100*(out_top - out_bottom)/vd
+  let power_mw            = out_power*1e3
+  let buffer_duty_min_pct = buf_dmin
+  let buffer_duty_max_pct = buf_dmax
+  let buffer_power_mw     = buf_power*1e3
+  let top_pct             = 100*out_top/vd
+  let bottom_pct          = 100*out_bottom/vd
+  echo "drv: output from $&bottom_pct to $&top_pct % of vdd"
 end
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
-echo "duty_pct = $&duty_pct"
+echo "duty_min_pct = $&duty_min_pct"
+echo "duty_max_pct = $&duty_max_pct"
+echo "swing_pct = $&swing_pct"
 echo "power_mw = $&power_mw"
+echo "buffer_duty_min_pct = $&buffer_duty_min_pct"
+echo "buffer_duty_max_pct = $&buffer_duty_max_pct"
+echo "buffer_power_mw = $&buffer_power_mw"
+rusage time
 .endc
 .end

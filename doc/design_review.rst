@@ -218,7 +218,7 @@ easing a limit.
        mismatch at most 0.76 % (10.1 % at ss/-40 C before), trim ratio 2.172 to 2.206, and
        ``offset_pct`` 88.5 to 120.7 % (sigma 57 to 80 %) over 16 seeds of 20 mV offsets on the
        106 devices of the pump and bias block, with the code 4 current over the seeds at 18.1 to
-       142.5 uA at ss/-40 C (``doc/failures.md`` section 25). The trim ratio stays open.
+       142.5 uA at ss/-40 C (``doc/failures.md`` section 26). The trim ratio stays open.
    * - F9
      - The precharge buffer was never loaded with the real filter.
      - serious
@@ -240,9 +240,11 @@ easing a limit.
      - Each bench drives and loads its block with its neighbours.
      - The ring bench loads the ring with the buffer, prescaler and driver, and the
        characterisation's ring decks do the same for the model and loop benches. The pump bench
-       runs in the sign-off at every corner at -40 and 125 C (K2). Bias and drv benches in the
-       sign-off at both temperatures: *waiting* (``bias-settle`` and ``drv-bench`` in
-       ``signoff/pending``).
+       runs in the sign-off at every corner at -40 and 125 C (K2). The drv bench runs there at
+       the same points behind the buffer and the running prescaler, fed by the ring's edges,
+       levels, duty and output resistance at that point (``bench/ring_source.inc``), with the rows
+       ``drv_rise``, ``drv_fall`` and ``drv_power`` (``doc/failures.md`` section 25). Bias bench
+       in the sign-off at both temperatures: *waiting* (``bias-settle`` in ``signoff/pending``).
    * - F12
      - The first div cycles after a release used a stale mode, standby exit released the
        prescaler with the pump on, and enable alone pumped vctrl to the rail.
@@ -317,7 +319,11 @@ easing a limit.
      - serious
      - Each transistor run stops just past its response's peak, and ``.ci/run`` prints a CPU
        table.
-     - The compare bench: *waiting*. ``.ci/run`` prints each bench's CPU-minutes.
+     - The ``loop`` bench sizes each step's run from the linear loop, so that it ends just past
+       the peak with a fifth to spare: 95 to 119 reference cycles after the phase step and 51 to
+       59 after the ratio step. It took 31.3 CPU-minutes over the three corners, characterisation
+       and model included (plan: 36), and ``.ci/run`` prints each bench's CPU-minutes (CI's run of
+       commit 9dd6fde on a clean clone).
 
 4. Review of the logic and model
 ================================

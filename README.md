@@ -65,6 +65,20 @@ old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/fai
 section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
 and 10 GHz for the divide-by-2, and every point divided right.
 
+Driver rows, transistors (`drv` bench at −40 and 125 °C, `signoff sim signoff/kayspreadsynth.toml
+drv`, commit b351085). The buffer is driven by `bench/ring_source.inc`, which carries the ring's
+edges, levels, duty and output resistance at the same corner and temperature (`make ring-source`,
+from `bench/ring_edges.sp` at commit d392163). The buffer drives the running prescaler and the
+driver, and the driver drives 20 fF. Each point takes 7 to 10 CPU-seconds.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| rise, 20 to 80 %, ps | at most 30 | 13.8 to 17.6 | 17.9 to 22.9 | 10.8 to 13.7 |
+| fall, 80 to 20 %, ps | at most 30 | 13.9 to 16.4 | 17.8 to 21.0 | 11.1 to 13.1 |
+| power, mW | at most 1.5 | 0.059 to 0.060 | 0.052 to 0.053 | 0.067 to 0.069 |
+| duty at vdd/2, % | printed | 48.2 to 51.5 | 47.1 to 50.8 | 49.0 to 52.4 |
+| swing, % of vdd | printed | 101.6 to 102.5 | 101.5 to 102.2 | 101.8 to 102.5 |
+
 The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
 16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
 one h period (48 phases for each level of mc, every boundary bisected to 0.5 ps) at every corner
@@ -83,19 +97,28 @@ high, in a window 10 to 38 ps after a clk rise).
 The retime costs about 4.5 % of the prescaler's power and puts the first div edge up to one h
 period (about 400 ps) later, depending on the release's phase.
 
+The model, loop and in-lock benches each run the characterisation's plain decks
+(`bench/char_*.sp`, through `bench/characterise.sh`) at their own corner, and no bench reads
+another's results. The decks give the ring's band search and band curves, with the ring driving
+the buffer, a running prescaler and the driver and every control leaving a kit INVx1 cell, the
+pump's currents from settled 300 ps pulses at every trim code with its start-up and limits, the
+bias taps, the precharge of C1 and vctrl, and the prescaler's latency and mc window. The model and
+loop benches run every deck. The in-lock bench runs the bias deck and the curve of the band
+nearest lock, from which its preset comes.
+
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
-784329d), with the worst case of each row over the target midway
+9dd6fde on a clean clone), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
 period of the prescaler's half-rate clock h (two ring cycles):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 4.16 to 4.38 | 4.25 to 4.54 | 4.56 to 4.62 |
-| phase margin, degrees | at least 55 | 63.3 | 63.0 to 63.3 | 60.4 to 60.6 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.69 to 1.75 | 1.70 to 1.90 | 1.58 to 1.60 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.73 | 0.81 to 0.93 | 0.57 |
-| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.502 to 0.504 | 0.503 to 0.504 |
-| one-cycle wander with the real divider, ppm | | 966 to 980 | 882 to 905 | 1,168 to 1,203 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.79 to 3.81 | 4.21 to 4.60 | 4.28 to 4.46 |
+| phase margin, degrees | at least 55 | 63.2 to 63.3 | 62.9 to 63.4 | 59.9 to 60.1 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.68 to 1.72 | 1.76 to 1.90 | 1.58 to 1.60 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.74 | 0.74 to 0.91 | 0.57 to 0.58 |
+| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.503 to 0.504 | 0.503 to 0.505 |
+| one-cycle wander with the real divider, ppm | | 956 to 976 | 880 to 919 | 1,136 to 1,186 |
 
 The cold-lock and relock rows are taken with a divider that ends each cycle at the programmed
 mean ratio, which gives the loop's settling free of the modulator's quantisation. With the real
@@ -157,28 +180,34 @@ tt and ss) and `lock_armed_in_standby` by `logic_bench` (7 failures). `updn_swap
 signs of 12 on `inlock_sign` at each corner there. It now targets the pump bench's `pump_sign`, and
 CI's run of commit 5283944 gave 24 wrong signs of 24 at every corner at −40 and 125 °C.
 
-CI's run of commit 5283944 on a clean clone, alone on the 8-core machine, took 1,021 s of wall
-time, and the test's processes used 92.9 CPU-minutes of user and system time (85.5 in 1,110 s for
-commit 784329d, before the pump bench). `.ci/run`'s table of bench figures is given below. The
-ring and prescaler rows count ngspice's elapsed analysis time, which is close to CPU time on a
-quiet machine. Every figure of the rows above repeated in that run.
+CI's run of commit 9dd6fde on a clean clone, alone on the 8-core machine, took 1,672 s of wall
+time, and the test's processes used 144.4 CPU-minutes of user and system time, against 92.9 in
+1,021 s for commit 5283944. The model bench and its planted fault doubled, because the
+characterisation's ring decks now load the ring with the running prescaler and the driver
+(`doc/failures.md`, section 24), and the loop bench doubled with its characterisation and its two
+steps. That is within the budget of 150 but above the aim of 120 (`ci-cpu` in `signoff/pending`).
+`.ci/run`'s table of bench figures is given below. The ring and prescaler rows count ngspice's
+elapsed analysis time, which grows with the machine's load: the same decks read 8.1 and 9.0
+minutes in the run of 5283944, whose benches ran beside fewer long runs.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| ring | 6 | 8.1 |
-| presc | 6 | 9.0 |
+| ring | 6 | 12.1 |
+| presc | 6 | 12.1 |
 | pump | 6 | 7.3 |
-| model | 9 | 15.7 |
-| loop (settling run) | 3 | 14.7 |
-| inlock | 3 | 13.2 |
-| logic | 1 | 0.1 |
-| planted fault `trim_reversed` (model) | 9 | 15.7 |
-| planted fault `updn_swapped` (pump) | 6 | 7.2 |
-| planted fault `lock_armed_in_standby` (logic) | 1 | 0.4 |
-| total | 50 | 91.4 |
+| model | 9 | 30.2 |
+| loop (characterisation, settling run, steps and model) | 3 | 31.3 |
+| inlock | 3 | 14.2 |
+| logic | 1 | 0.2 |
+| planted fault `trim_reversed` (model) | 9 | 28.7 |
+| planted fault `updn_swapped` (pump) | 6 | 7.4 |
+| planted fault `lock_armed_in_standby` (logic) | 1 | 0.5 |
+| total | 50 | 143.9 |
 
-The 208.5 CPU-minutes of CI's run of commit 63e0ff1 were measured with up to four design runs
-sharing the machine.
+In the same run each planted fault was caught: `trim_reversed` by `bandwidth` (2.20 to 2.76 MHz at
+tt and ss), `updn_swapped` by `pump_sign` (24 wrong signs of 24 at every corner at −40 and 125 °C)
+and `lock_armed_in_standby` by `logic_bench` (7 failures). The 208.5 CPU-minutes of CI's run of
+commit 63e0ff1 were measured with up to four design runs sharing the machine.
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
@@ -188,25 +217,32 @@ cells with 390 flops and no latch (commit 74e8079).
 The pump bench of the sign-off (`bench/pump_run.py`) drives the bias, detector, pump and filter,
 wired as `analog/pll.sp` wires them, with the reference 20 and 200 ps ahead of div and behind it
 at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
-capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons (CI's run of
-commit 5283944), with 0.46 to 2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps
-(`signoff sim ... pump`, commit d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`.
+capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons, with 0.46 to
+2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps (`signoff sim ... pump`, commit
+d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`. A second run
+gives each trim code two reference cycles with ref and div together after its trim change, then
+two 300 ps up pulses and two 300 ps down pulses a reference period apart at vctrl 0.35 V, and
+reads each pulse's charge. The worst up/down mismatch over the codes is +1.68 % (tt), +1.45 % (ss)
+and +1.54 % (ff) at −40 °C and +1.73 %, +1.81 % and +1.43 % at 125 °C, and every sign count is
+0 (CI's run of commit 9dd6fde). Before the pump's repair (`doc/failures.md`, section 21) the same
+run read 7.5 to 17.3 %.
 
 The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
-in steps of 11.4 to 12.4 % (`make pump`, transistors). Its up/down mismatch is at most 0.78 % at
-tt/25 °C and 1.41 % at ss/125 °C over 0.20 to 0.50 V, but at −40 °C and vctrl 0.20 V it reaches
-3.2 % (tt) and 10 % (ss) at code 7, and it is within 2 % from 0.24 V up (`pump-bench` in
+in steps of 11.4 to 12.4 % (`make pump`, transistors, on the pump before its repair). After the
+repair its DC up/down mismatch at vctrl 0.35 V is 0.02 to 0.74 % over the codes at tt/−40 °C,
+tt/125 °C and ss/−40 °C, but at −40 °C and vctrl 0.20 V it still reaches 3.2 % (tt) and 9.7 % (ss)
+at code 7 (`signoff sim bench/blocks.toml pump`, commit 3e4811e, transistors, `pump-bench` in
 `signoff/pending`). After its enable the pump's up current comes within 5 % of its settled value
-in 6.4 to 22.4 ns at code 7 and 16 to 44.8 ns at code 0, the slowest at ss/125 °C (the model
-bench's recovery decks, transistors, commit cfd8d6b). The seven-bit precharge tap lies within
+in 3.2 to 6.4 ns at codes 0 and 7 (the model bench's recovery decks, commit 3e4811e,
+transistors). The seven-bit precharge tap lies within
 0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
 0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
-ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The pump
-and bias benches are not in the sign-off yet.
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The bias bench is not in the
+sign-off yet.
 
 ## 2. Registers
 
@@ -324,13 +360,14 @@ listed below.
 | `make model CORNER=c` | the loop model bench at one corner, every temperature |
 | `make compare CORNER=c` | the `loop` bench: the characterisation, the settling run with the behavioural ring, its phase and ratio steps and the model from the same state (`make settle` is the same run) |
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
-| `make loop-settle CORNER=c` | the whole loop on transistors settling from 11 mV off lock for 250 cycles, about 42 minutes |
+| `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
 | `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
 | `make model-r5 CORNER=c` | the model through mode switches while locked and a 1 ms temperature ramp, from block runs at −40 and 125 °C |
-| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures and the characterisation script |
+| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures, the drv bench's clock figures, the ring source's writer and the characterisation script |
 
 The targets that run longer than a minute print a progress line once a minute (the simulated time
 of the loop runs, or the ngspice runs started) and end with their figures and the commit they
