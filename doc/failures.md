@@ -1319,6 +1319,10 @@ The model bench's figures before and after are given below (`signoff sim
 signoff/kayspreadsynth.toml model --corner C --at temp=T`, before from the same scratch copy,
 after from `bench/model_cases.sh` at commit e3bf1bc, model from transistor decks). Every row
 stays met. The bandwidth falls by about 1 %, because the fitted up current is lower at every code.
+After the merge with the driver bench and the settling run's deeper start (commit cd135e0),
+`bench/model_cases.sh` gave the same figures but the relock at tt/25 °C (0.680 µs) and the wander
+there (966 ppm), and the parameter files in `tests/cases/` come from that run. `make logic` ran
+its 26 cases on them with no failure.
 
 | point     | bandwidth, MHz | phase margin, ° | cold lock, µs | relock, µs    | spread, %       | wander, ppm |
 |-----------|----------------|-----------------|---------------|---------------|-----------------|-------------|
