@@ -218,7 +218,7 @@ easing a limit.
        mismatch at most 0.76 % (10.1 % at ss/-40 C before), trim ratio 2.172 to 2.206, and
        ``offset_pct`` 88.5 to 120.7 % (sigma 57 to 80 %) over 16 seeds of 20 mV offsets on the
        106 devices of the pump and bias block, with the code 4 current over the seeds at 18.1 to
-       142.5 uA at ss/-40 C (``doc/failures.md`` section 26). The trim ratio stays open.
+       142.5 uA at ss/-40 C (``doc/failures.md`` section 27). The trim ratio stays open.
    * - F9
      - The precharge buffer was never loaded with the real filter.
      - serious
@@ -438,8 +438,10 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        corner's own temperature, twelve runs instead of nine.
      - minor
      - The locked limits give the row -40, 25 and 125 C, as the other model rows.
-     - CI's run of commit 784329d lists nine model runs (every corner at -40, 25 and 125 C) and
-       nine for the planted fault ``trim_reversed``, 14.9 and 14.2 CPU-minutes.
+     - CI's run of commit 9dd6fde lists nine model runs (every corner at -40, 25 and 125 C) and
+       nine for the planted fault ``trim_reversed``, 30.2 and 28.7 CPU-minutes since the
+       characterisation's ring decks carry the ring's real loads (``ci-cpu`` in
+       ``signoff/pending``).
    * - K2
      - The swapped up/down fault reran the whole in-lock run, 22.5 CPU-minutes.
      - serious
