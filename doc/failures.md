@@ -1341,6 +1341,11 @@ After the merge with the driver bench and the settling run's deeper start (commi
 `bench/model_cases.sh` gave the same figures but the relock at tt/25 °C (0.680 µs) and the wander
 there (966 ppm), and the parameter files in `tests/cases/` come from that run. `make logic` ran
 its 26 cases on them with no failure.
+The settling run at ss with the new pump starts 11.29 mV below lock at the release, against
+11.22 mV in section 26, ends at 50.90 ppm against 50.38 ppm, and gives `phase_step_pct` 1.26 and
+`ratio_step_pct` 1.24 (`signoff sim signoff/kayspreadsynth.toml loop --corner ss`, commit 279ae9e,
+detector, pump, filter and bias on transistors against the model, 639 CPU-seconds on a loaded
+machine). The loop bench was not rerun at tt and ff.
 
 | point     | bandwidth, MHz | phase margin, ° | cold lock, µs | relock, µs    | spread, %       | wander, ppm |
 |-----------|----------------|-----------------|---------------|---------------|-----------------|-------------|
