@@ -255,26 +255,36 @@ runs 26 cases with `failures = 0` (`make logic`, CI's run of commit 784329d). Yo
 cells with 390 flops and no latch (commit 74e8079).
 
 The pump bench of the sign-off (`bench/pump_run.py`) drives the bias, detector, pump and filter,
-wired as `analog/pll.sp` wires them, with the reference 20 and 200 ps ahead of div and behind it
-at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
-capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons, with 0.46 to
-2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps (`signoff sim ... pump`, commit
-d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`. A second run
-gives each trim code two reference cycles with ref and div together after its trim change, then
-two 300 ps up pulses and two 300 ps down pulses a reference period apart at vctrl 0.35 V, and
-reads each pulse's charge. The worst up/down mismatch over the codes is +1.68 % (tt), +1.45 % (ss)
-and +1.54 % (ff) at −40 °C and +1.73 %, +1.81 % and +1.43 % at 125 °C, and every sign count is
-0 (CI's run of commit 9dd6fde). Before the pump's repair (`doc/failures.md`, section 21) the same
-run read 7.5 to 17.3 %.
+wired as `analog/pll.sp` wires them. It sets the reference 20 and 200 ps ahead of div and behind
+it at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
+capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24, with 0.80 to 1.67 fC for
+the 20 ps steps and 8.4 to 15.5 fC for the 200 ps steps, and the planted fault `updn_swapped`
+targets that row. Each trim code then takes two 300 ps up pulses and two down pulses at 0.35 V
+once settled. Their worst mismatch is −1.15 to +1.97 %, and up and dn overlap by 46.9 to 84.8 ps.
+One DC deck reads every code over vctrl 0.20 to 0.50 V. The table below gives its figures, the
+offset over 16 seeds of 20 mV threshold offsets (sigma) on every one of the pump's and bias
+block's 106 devices, and the reference spur from the pump's ripple in integer lock with the ring's
+measured gain of 2.21 to 2.32 GHz/V, without leakage or mismatch (`signoff sim ... pump`, commit
+e3bf1bc, transistors, 77 to 109 CPU-seconds a point on a machine shared with other runs).
 
-The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
-in steps of 11.4 to 12.4 % (`make pump`, transistors, on the pump before its repair). After the
-repair its DC up/down mismatch at vctrl 0.35 V is 0.02 to 0.74 % over the codes at tt/−40 °C,
-tt/125 °C and ss/−40 °C, but at −40 °C and vctrl 0.20 V it still reaches 3.2 % (tt) and 9.7 % (ss)
-at code 7 (`signoff sim bench/blocks.toml pump`, commit 3e4811e, transistors, `pump-bench` in
-`signoff/pending`). After its enable the pump's up current comes within 5 % of its settled value
-in 3.2 to 6.4 ns at codes 0 and 7 (the model bench's recovery decks, commit 3e4811e,
-transistors). The seven-bit precharge tap lies within
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| up current at code 0, 0.35 V, µA | | 36.0 to 36.6 | 28.2 to 28.6 | 47.5 to 48.3 |
+| up current at code 7, 0.35 V, µA | | 79.6 to 80.1 | 62.3 to 62.5 | 105.2 to 105.9 |
+| DC up/down mismatch over 0.20 to 0.50 V, % | at most 2 | 0.40 to 0.64 | 0.52 to 0.76 | 0.35 to 0.60 |
+| 300 ps pulse mismatch over the codes, % | at most 2 | −0.58 to +1.82 | −1.00 to +1.97 | −1.15 to +1.35 |
+| trim ratio | at least 2.2 | 2.175 to 2.205 | 2.172 to 2.200 | 2.174 to 2.206 |
+| largest trim step, % | plan: 12 | 12.31 to 12.72 | 12.08 to 12.60 | 12.43 to 12.80 |
+| `offset_pct`, worst seed, % of the mean | printed | 88.9 to 120.4 | 89.0 to 120.7 | 88.5 to 119.7 |
+| `spur_dbc` | at most −35 | −103.4 to −102.9 | −107.5 to −107.0 | −100.4 to −99.3 |
+| detector, pump and filter at code 7, mW | | 0.165 to 0.178 | 0.123 to 0.132 | 0.228 to 0.246 |
+
+The trim ratio misses 2.2:1 at 125 °C, and the up source stays in weak inversion at −40 °C for
+lack of headroom at vctrl 0.50 V, which leaves the seeded offset near 120 % (`pump-trim-ratio` and
+`pump-mirrors` in `signoff/pending`, `doc/failures.md` section 27). Before the replica amplifier's
+repair of section 27 the DC mismatch at vctrl 0.20 V and −40 °C was 10.1 % at ss. After its enable
+the pump's up current comes within 5 % of its settled value in 3.2 to 6.4 ns at codes 0 and 7 (the
+model bench's recovery decks, commit 3e4811e, transistors). The seven-bit precharge tap lies within
 0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
@@ -402,7 +412,7 @@ listed below.
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
-| `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
 | `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
