@@ -1435,18 +1435,20 @@ A maximum step of 0.5 ns gave settling times within 0.1 ns of 0.2 ns at a third 
 
 The table below gives the bench's figures after the repair, on transistors (`signoff sim
 signoff/kayspreadsynth.toml bias --corner C --at temp=T`, and `--at vdd=0.665` for the
-crossing, commit ab5f53e). Every point's worst step is the rising full-scale step from 0 to 127.
-The CPU time is ngspice's, on a machine shared with other runs.
+crossing, commit 9521afc, which holds the pump's repair from the main line). Commit ab5f53e,
+without it, gave the same figures within 0.01 ns, 0.001 LSB and 0.3 µW. Every
+point's worst step is the rising full-scale step from 0 to 127. The CPU time is ngspice's, on a
+machine shared with other runs.
 
 | point | C1 settles, ns | rising, falling, ns | vpre settles, ns | C1 overshoot, LSB | power, mW | tap error, mV | CPU, s |
 |---|---|---|---|---|---|---|---|
-| tt, −40 °C | 58.6 | 58.6, 44.2 | 47.8 | 0.16 | 0.255 | 0.69 | 47.5 |
-| tt, 125 °C | 63.8 | 63.8, 53.6 | 48.8 | 0.08 | 0.310 | 0.31 | 42.9 |
-| ss, −40 °C | 96.9 | 96.9, 69.1 | 75.0 | 0.32 | 0.180 | 0.61 | 51.1 |
-| ss, 125 °C | 105.1 | 105.1, 81.6 | 76.2 | 0.02 | 0.221 | 0.22 | 51.8 |
-| ff, −40 °C | 34.2 | 34.2, 28.3 | 28.5 | 0.32 | 0.371 | 0.75 | 51.5 |
-| ff, 125 °C | 36.9 | 36.9, 33.7 | 29.9 | 0.23 | 0.443 | 0.44 | 52.3 |
-| ff, 125 °C, 0.665 V | 41.8 | 41.8, 35.3 | 33.5 | 0.18 | 0.342 | 0.19 | 38.7 |
+| tt, −40 °C | 58.6 | 58.6, 44.3 | 47.8 | 0.16 | 0.255 | 0.69 | 42.4 |
+| tt, 125 °C | 63.8 | 63.8, 53.6 | 48.8 | 0.08 | 0.309 | 0.31 | 43.4 |
+| ss, −40 °C | 96.9 | 96.9, 69.1 | 75.0 | 0.32 | 0.180 | 0.61 | 48.8 |
+| ss, 125 °C | 105.1 | 105.1, 81.6 | 76.2 | 0.02 | 0.221 | 0.22 | 52.9 |
+| ff, −40 °C | 34.2 | 34.2, 28.3 | 28.5 | 0.32 | 0.371 | 0.75 | 43.5 |
+| ff, 125 °C | 36.9 | 36.9, 33.7 | 29.9 | 0.23 | 0.443 | 0.44 | 43.1 |
+| ff, 125 °C, 0.665 V | 41.8 | 41.8, 35.3 | 33.5 | 0.18 | 0.342 | 0.19 | 40.6 |
 
 Before the repair the same bench gave, at ss/125 °C, 95.3 ns for the worst rising step and no
 settling within the hold for falling steps of 94 LSB or more, and at ff/−40 °C 101.8 ns for the
@@ -1465,7 +1467,11 @@ before and 1.78 mV after. `bench/model_cases.sh` at commit 9043981 repeated the 
 column, and `make logic` ran its 26 cases on the new parameter files with no failure. After
 the driver's repair came in from the main line, `bench/model_cases.sh` at commit b2f2b54 gave
 the same rows but relock 0.680 µs and wander 972 ppm at tt, and cold lock 1.907 µs and relock
-0.923 µs at ss, and `make logic` again ran its 26 cases with no failure.
+0.923 µs at ss, and `make logic` again ran its 26 cases with no failure. With the pump's
+repair from the main line as well (commit 9521afc), it gave bw_mhz 3.774, 4.542 and 4.240,
+pm_deg 63.23, 62.97 and 59.78, cold_lock_us 1.683, 1.910 and 1.598, relock_us 0.683, 0.927 and
+0.581, and wander_ppm 966, 910 and 1,128 at tt/25 °C, ss/125 °C and ff/−40 °C, with the spread
+unchanged, and `make logic` ran its 26 cases with no failure.
 
 | point | figure | before | after |
 |---|---|---|---|
