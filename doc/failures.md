@@ -1488,4 +1488,6 @@ unchanged, and `make logic` ran its 26 cases with no failure.
 The pump bench at tt/−40 °C (`signoff sim ... pump --corner tt --at temp=-40`, the same two
 commits, transistors) gave `sign_errors = 0` of 24 comparisons both times, a worst pulse
 mismatch of 1.681 % before and after, a pulse settling figure of 0.557 % before and 0.469 %
-after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point.
+after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point. The main line's
+pump bench, after the pump's repair, gave `sign_errors = 0`, a pulse mismatch of 0.566 %, an
+offset_pct of 120.4 % and a spur of −103.4 dBc there with the new buffer (commit 062922b).
