@@ -17,11 +17,18 @@
 * ================================================================================================
 * Solver and supply
 * ================================================================================================
-* The solver needs a step of 5 ps or less at the bias block's enable.
+* The solver needs a step of 5 ps or less at the bias block's enable. The step is held at 5 ps
+* up to 1.04 ns and in each cycle from 60 ps before its leading edge to 450 ps after it, and at
+* 50 ps between, as in the pump deck. Vstep puts a breakpoint where each fine window opens.
 .options method=trap rshunt=1e10
 .options noopiter gminfactor=2
 Vdd       vdd         0           {vdd}
 .csparam vh={vdd/2}
+Vstep     step        0  PWL(0 0  1.04e-9 0  1.84e-9 1  2.64e-9 0)  r=1.04e-9
+Rstep     step        0           1meg
+Nguard    step        step_bound
+.model step_bound step_guard tref=0.8e-9  hfine=5p      hfar=50p
++                            before2=160p after2=350p   settled=0   tstart=1.04e-9
 .csparam vddc={vdd}
 
 * ================================================================================================
@@ -181,7 +188,7 @@ Xlpf      vctrl vpre pchg vdd 0 lpf
 Cvcal     vcal        0           2f
 
 .control
-tran 1p 3.06e-08 0 5p
+tran 1p 3.06e-08 0 50p
 if time[length(time)-1] lt 3.06e-08*0.9999
   echo short_run
 end

@@ -15,13 +15,21 @@
 * ================================================================================================
 * Solver and supply
 * ================================================================================================
-* Steps of up to 10 ps gave the currents of 5 ps steps within 1 % at ss/125 C but stopped on a
-* time step too small at tt/25 C, as 20 ps did at ss/125 C.
+* Steps of up to 10 ps throughout gave the currents of 5 ps steps within 1 % at ss/125 C but
+* stopped on a time step too small at tt/25 C, as 20 ps did at ss/125 C. The step is held at
+* 5 ps up to the first edge and in each cycle from 60 ps before its leading edge to 450 ps after
+* it, and at 50 ps between, as in the pump deck. Vstep puts a breakpoint where each fine window
+* opens.
 .options method=trap rshunt=1e10
 .options noopiter gminfactor=2
 Vdd       vdd         0           {vdd}
 .csparam vh={vdd/2}
 .csparam trim={trim}
+Vstep     step        0  PWL(0 0  0.74e-9 0  2.34e-9 1  3.94e-9 0)  r=0.74e-9
+Rstep     step        0           1meg
+Nguard    step        step_bound
+.model step_bound step_guard tref=1.6e-9  hfine=5p      hfar=50p
++                            before2=60p  after2=450p   settled=0   tstart=0.74e-9
 
 * ================================================================================================
 * Controls
@@ -74,105 +82,105 @@ Ctrim0    trim0       0           2f
 * ================================================================================================
 * Pump enable and detector inputs
 * ================================================================================================
-* en_cp rises at 1 ns and the detector is on from 0.5 ns, with ref and div low until the first
+* en_cp rises at 0.7 ns and the detector is on from 0.5 ns, with ref and div low until the first
 * pair. Twenty pairs of 1.6 ns cycles, ref 300 ps ahead and then div 300 ps ahead, are followed
 * by three cycles with ref ahead, div ahead and both together.
-Ven_cp    en_cp_s     0  PWL(0          0       1e-9       0       1.02e-09   {vdd})
+Ven_cp    en_cp_s     0  PWL(0          0       0.7e-9     0       7.2e-10    {vdd})
 Ren_cp    en_cp_s     en_cp       2k
 Cen_cp    en_cp       0           2f
 Ven_pfd   en_pfd_s    0  PWL(0          0       0.5e-9     0       5.2e-10    {vdd})
 Ren_pfd   en_pfd_s    en_pfd      2k
 Cen_pfd   en_pfd      0           2f
-Vref      ref_s       0  PWL(0          0       1.1e-09    0       1.12e-09   {vdd}   1.55e-09   {vdd}
-+                            1.57e-09   0       3e-09      0       3.02e-09   {vdd}   3.15e-09   {vdd}
-+                            3.17e-09   0       4.3e-09    0       4.32e-09   {vdd}   4.75e-09   {vdd}
-+                            4.77e-09   0       6.2e-09    0       6.22e-09   {vdd}   6.35e-09   {vdd}
-+                            6.37e-09   0       7.5e-09    0       7.52e-09   {vdd}   7.95e-09   {vdd}
-+                            7.97e-09   0       9.4e-09    0       9.42e-09   {vdd}   9.55e-09   {vdd}
-+                            9.57e-09   0       1.07e-08   0       1.072e-08  {vdd}   1.115e-08  {vdd}
-+                            1.117e-08  0       1.26e-08   0       1.262e-08  {vdd}   1.275e-08  {vdd}
-+                            1.277e-08  0       1.39e-08   0       1.392e-08  {vdd}   1.435e-08  {vdd}
-+                            1.437e-08  0       1.58e-08   0       1.582e-08  {vdd}   1.595e-08  {vdd}
-+                            1.597e-08  0       1.71e-08   0       1.712e-08  {vdd}   1.755e-08  {vdd}
-+                            1.757e-08  0       1.9e-08    0       1.902e-08  {vdd}   1.915e-08  {vdd}
-+                            1.917e-08  0       2.03e-08   0       2.032e-08  {vdd}   2.075e-08  {vdd}
-+                            2.077e-08  0       2.22e-08   0       2.222e-08  {vdd}   2.235e-08  {vdd}
-+                            2.237e-08  0       2.35e-08   0       2.352e-08  {vdd}   2.395e-08  {vdd}
-+                            2.397e-08  0       2.54e-08   0       2.542e-08  {vdd}   2.555e-08  {vdd}
-+                            2.557e-08  0       2.67e-08   0       2.672e-08  {vdd}   2.715e-08  {vdd}
-+                            2.717e-08  0       2.86e-08   0       2.862e-08  {vdd}   2.875e-08  {vdd}
-+                            2.877e-08  0       2.99e-08   0       2.992e-08  {vdd}   3.035e-08  {vdd}
-+                            3.037e-08  0       3.18e-08   0       3.182e-08  {vdd}   3.195e-08  {vdd}
-+                            3.197e-08  0       3.31e-08   0       3.312e-08  {vdd}   3.355e-08  {vdd}
-+                            3.357e-08  0       3.5e-08    0       3.502e-08  {vdd}   3.515e-08  {vdd}
-+                            3.517e-08  0       3.63e-08   0       3.632e-08  {vdd}   3.675e-08  {vdd}
-+                            3.677e-08  0       3.82e-08   0       3.822e-08  {vdd}   3.835e-08  {vdd}
-+                            3.837e-08  0       3.95e-08   0       3.952e-08  {vdd}   3.995e-08  {vdd}
-+                            3.997e-08  0       4.14e-08   0       4.142e-08  {vdd}   4.155e-08  {vdd}
-+                            4.157e-08  0       4.27e-08   0       4.272e-08  {vdd}   4.315e-08  {vdd}
-+                            4.317e-08  0       4.46e-08   0       4.462e-08  {vdd}   4.475e-08  {vdd}
-+                            4.477e-08  0       4.59e-08   0       4.592e-08  {vdd}   4.635e-08  {vdd}
-+                            4.637e-08  0       4.78e-08   0       4.782e-08  {vdd}   4.795e-08  {vdd}
-+                            4.797e-08  0       4.91e-08   0       4.912e-08  {vdd}   4.955e-08  {vdd}
-+                            4.957e-08  0       5.1e-08    0       5.102e-08  {vdd}   5.115e-08  {vdd}
-+                            5.117e-08  0       5.23e-08   0       5.232e-08  {vdd}   5.275e-08  {vdd}
-+                            5.277e-08  0       5.42e-08   0       5.422e-08  {vdd}   5.435e-08  {vdd}
-+                            5.437e-08  0       5.55e-08   0       5.552e-08  {vdd}   5.595e-08  {vdd}
-+                            5.597e-08  0       5.74e-08   0       5.742e-08  {vdd}   5.755e-08  {vdd}
-+                            5.757e-08  0       5.87e-08   0       5.872e-08  {vdd}   5.915e-08  {vdd}
-+                            5.917e-08  0       6.06e-08   0       6.062e-08  {vdd}   6.075e-08  {vdd}
-+                            6.077e-08  0       6.19e-08   0       6.192e-08  {vdd}   6.235e-08  {vdd}
-+                            6.237e-08  0       6.38e-08   0       6.382e-08  {vdd}   6.395e-08  {vdd}
-+                            6.397e-08  0       6.51e-08   0       6.512e-08  {vdd}   6.555e-08  {vdd}
-+                            6.557e-08  0       6.7e-08    0       6.702e-08  {vdd}   6.715e-08  {vdd}
-+                            6.717e-08  0       6.83e-08   0       6.832e-08  {vdd}   6.875e-08  {vdd}
-+                            6.877e-08  0)
+Vref      ref_s       0  PWL(0          0       8e-10      0       8.2e-10    {vdd}   1.25e-09   {vdd}
++                            1.27e-09   0       2.7e-09    0       2.72e-09   {vdd}   2.85e-09   {vdd}
++                            2.87e-09   0       4e-09      0       4.02e-09   {vdd}   4.45e-09   {vdd}
++                            4.47e-09   0       5.9e-09    0       5.92e-09   {vdd}   6.05e-09   {vdd}
++                            6.07e-09   0       7.2e-09    0       7.22e-09   {vdd}   7.65e-09   {vdd}
++                            7.67e-09   0       9.1e-09    0       9.12e-09   {vdd}   9.25e-09   {vdd}
++                            9.27e-09   0       1.04e-08   0       1.042e-08  {vdd}   1.085e-08  {vdd}
++                            1.087e-08  0       1.23e-08   0       1.232e-08  {vdd}   1.245e-08  {vdd}
++                            1.247e-08  0       1.36e-08   0       1.362e-08  {vdd}   1.405e-08  {vdd}
++                            1.407e-08  0       1.55e-08   0       1.552e-08  {vdd}   1.565e-08  {vdd}
++                            1.567e-08  0       1.68e-08   0       1.682e-08  {vdd}   1.725e-08  {vdd}
++                            1.727e-08  0       1.87e-08   0       1.872e-08  {vdd}   1.885e-08  {vdd}
++                            1.887e-08  0       2e-08      0       2.002e-08  {vdd}   2.045e-08  {vdd}
++                            2.047e-08  0       2.19e-08   0       2.192e-08  {vdd}   2.205e-08  {vdd}
++                            2.207e-08  0       2.32e-08   0       2.322e-08  {vdd}   2.365e-08  {vdd}
++                            2.367e-08  0       2.51e-08   0       2.512e-08  {vdd}   2.525e-08  {vdd}
++                            2.527e-08  0       2.64e-08   0       2.642e-08  {vdd}   2.685e-08  {vdd}
++                            2.687e-08  0       2.83e-08   0       2.832e-08  {vdd}   2.845e-08  {vdd}
++                            2.847e-08  0       2.96e-08   0       2.962e-08  {vdd}   3.005e-08  {vdd}
++                            3.007e-08  0       3.15e-08   0       3.152e-08  {vdd}   3.165e-08  {vdd}
++                            3.167e-08  0       3.28e-08   0       3.282e-08  {vdd}   3.325e-08  {vdd}
++                            3.327e-08  0       3.47e-08   0       3.472e-08  {vdd}   3.485e-08  {vdd}
++                            3.487e-08  0       3.6e-08    0       3.602e-08  {vdd}   3.645e-08  {vdd}
++                            3.647e-08  0       3.79e-08   0       3.792e-08  {vdd}   3.805e-08  {vdd}
++                            3.807e-08  0       3.92e-08   0       3.922e-08  {vdd}   3.965e-08  {vdd}
++                            3.967e-08  0       4.11e-08   0       4.112e-08  {vdd}   4.125e-08  {vdd}
++                            4.127e-08  0       4.24e-08   0       4.242e-08  {vdd}   4.285e-08  {vdd}
++                            4.287e-08  0       4.43e-08   0       4.432e-08  {vdd}   4.445e-08  {vdd}
++                            4.447e-08  0       4.56e-08   0       4.562e-08  {vdd}   4.605e-08  {vdd}
++                            4.607e-08  0       4.75e-08   0       4.752e-08  {vdd}   4.765e-08  {vdd}
++                            4.767e-08  0       4.88e-08   0       4.882e-08  {vdd}   4.925e-08  {vdd}
++                            4.927e-08  0       5.07e-08   0       5.072e-08  {vdd}   5.085e-08  {vdd}
++                            5.087e-08  0       5.2e-08    0       5.202e-08  {vdd}   5.245e-08  {vdd}
++                            5.247e-08  0       5.39e-08   0       5.392e-08  {vdd}   5.405e-08  {vdd}
++                            5.407e-08  0       5.52e-08   0       5.522e-08  {vdd}   5.565e-08  {vdd}
++                            5.567e-08  0       5.71e-08   0       5.712e-08  {vdd}   5.725e-08  {vdd}
++                            5.727e-08  0       5.84e-08   0       5.842e-08  {vdd}   5.885e-08  {vdd}
++                            5.887e-08  0       6.03e-08   0       6.032e-08  {vdd}   6.045e-08  {vdd}
++                            6.047e-08  0       6.16e-08   0       6.162e-08  {vdd}   6.205e-08  {vdd}
++                            6.207e-08  0       6.35e-08   0       6.352e-08  {vdd}   6.365e-08  {vdd}
++                            6.367e-08  0       6.48e-08   0       6.482e-08  {vdd}   6.525e-08  {vdd}
++                            6.527e-08  0       6.67e-08   0       6.672e-08  {vdd}   6.685e-08  {vdd}
++                            6.687e-08  0       6.8e-08    0       6.802e-08  {vdd}   6.845e-08  {vdd}
++                            6.847e-08  0)
 Rref      ref_s       ref         2k
 Cref      ref         0           2f
-Vdiv      div_s       0  PWL(0          0       1.4e-09    0       1.42e-09   {vdd}   1.55e-09   {vdd}
-+                            1.57e-09   0       2.7e-09    0       2.72e-09   {vdd}   3.15e-09   {vdd}
-+                            3.17e-09   0       4.6e-09    0       4.62e-09   {vdd}   4.75e-09   {vdd}
-+                            4.77e-09   0       5.9e-09    0       5.92e-09   {vdd}   6.35e-09   {vdd}
-+                            6.37e-09   0       7.8e-09    0       7.82e-09   {vdd}   7.95e-09   {vdd}
-+                            7.97e-09   0       9.1e-09    0       9.12e-09   {vdd}   9.55e-09   {vdd}
-+                            9.57e-09   0       1.1e-08    0       1.102e-08  {vdd}   1.115e-08  {vdd}
-+                            1.117e-08  0       1.23e-08   0       1.232e-08  {vdd}   1.275e-08  {vdd}
-+                            1.277e-08  0       1.42e-08   0       1.422e-08  {vdd}   1.435e-08  {vdd}
-+                            1.437e-08  0       1.55e-08   0       1.552e-08  {vdd}   1.595e-08  {vdd}
-+                            1.597e-08  0       1.74e-08   0       1.742e-08  {vdd}   1.755e-08  {vdd}
-+                            1.757e-08  0       1.87e-08   0       1.872e-08  {vdd}   1.915e-08  {vdd}
-+                            1.917e-08  0       2.06e-08   0       2.062e-08  {vdd}   2.075e-08  {vdd}
-+                            2.077e-08  0       2.19e-08   0       2.192e-08  {vdd}   2.235e-08  {vdd}
-+                            2.237e-08  0       2.38e-08   0       2.382e-08  {vdd}   2.395e-08  {vdd}
-+                            2.397e-08  0       2.51e-08   0       2.512e-08  {vdd}   2.555e-08  {vdd}
-+                            2.557e-08  0       2.7e-08    0       2.702e-08  {vdd}   2.715e-08  {vdd}
-+                            2.717e-08  0       2.83e-08   0       2.832e-08  {vdd}   2.875e-08  {vdd}
-+                            2.877e-08  0       3.02e-08   0       3.022e-08  {vdd}   3.035e-08  {vdd}
-+                            3.037e-08  0       3.15e-08   0       3.152e-08  {vdd}   3.195e-08  {vdd}
-+                            3.197e-08  0       3.34e-08   0       3.342e-08  {vdd}   3.355e-08  {vdd}
-+                            3.357e-08  0       3.47e-08   0       3.472e-08  {vdd}   3.515e-08  {vdd}
-+                            3.517e-08  0       3.66e-08   0       3.662e-08  {vdd}   3.675e-08  {vdd}
-+                            3.677e-08  0       3.79e-08   0       3.792e-08  {vdd}   3.835e-08  {vdd}
-+                            3.837e-08  0       3.98e-08   0       3.982e-08  {vdd}   3.995e-08  {vdd}
-+                            3.997e-08  0       4.11e-08   0       4.112e-08  {vdd}   4.155e-08  {vdd}
-+                            4.157e-08  0       4.3e-08    0       4.302e-08  {vdd}   4.315e-08  {vdd}
-+                            4.317e-08  0       4.43e-08   0       4.432e-08  {vdd}   4.475e-08  {vdd}
-+                            4.477e-08  0       4.62e-08   0       4.622e-08  {vdd}   4.635e-08  {vdd}
-+                            4.637e-08  0       4.75e-08   0       4.752e-08  {vdd}   4.795e-08  {vdd}
-+                            4.797e-08  0       4.94e-08   0       4.942e-08  {vdd}   4.955e-08  {vdd}
-+                            4.957e-08  0       5.07e-08   0       5.072e-08  {vdd}   5.115e-08  {vdd}
-+                            5.117e-08  0       5.26e-08   0       5.262e-08  {vdd}   5.275e-08  {vdd}
-+                            5.277e-08  0       5.39e-08   0       5.392e-08  {vdd}   5.435e-08  {vdd}
-+                            5.437e-08  0       5.58e-08   0       5.582e-08  {vdd}   5.595e-08  {vdd}
-+                            5.597e-08  0       5.71e-08   0       5.712e-08  {vdd}   5.755e-08  {vdd}
-+                            5.757e-08  0       5.9e-08    0       5.902e-08  {vdd}   5.915e-08  {vdd}
-+                            5.917e-08  0       6.03e-08   0       6.032e-08  {vdd}   6.075e-08  {vdd}
-+                            6.077e-08  0       6.22e-08   0       6.222e-08  {vdd}   6.235e-08  {vdd}
-+                            6.237e-08  0       6.35e-08   0       6.352e-08  {vdd}   6.395e-08  {vdd}
-+                            6.397e-08  0       6.54e-08   0       6.542e-08  {vdd}   6.555e-08  {vdd}
-+                            6.557e-08  0       6.67e-08   0       6.672e-08  {vdd}   6.715e-08  {vdd}
-+                            6.717e-08  0       6.83e-08   0       6.832e-08  {vdd}   6.875e-08  {vdd}
-+                            6.877e-08  0)
+Vdiv      div_s       0  PWL(0          0       1.1e-09    0       1.12e-09   {vdd}   1.25e-09   {vdd}
++                            1.27e-09   0       2.4e-09    0       2.42e-09   {vdd}   2.85e-09   {vdd}
++                            2.87e-09   0       4.3e-09    0       4.32e-09   {vdd}   4.45e-09   {vdd}
++                            4.47e-09   0       5.6e-09    0       5.62e-09   {vdd}   6.05e-09   {vdd}
++                            6.07e-09   0       7.5e-09    0       7.52e-09   {vdd}   7.65e-09   {vdd}
++                            7.67e-09   0       8.8e-09    0       8.82e-09   {vdd}   9.25e-09   {vdd}
++                            9.27e-09   0       1.07e-08   0       1.072e-08  {vdd}   1.085e-08  {vdd}
++                            1.087e-08  0       1.2e-08    0       1.202e-08  {vdd}   1.245e-08  {vdd}
++                            1.247e-08  0       1.39e-08   0       1.392e-08  {vdd}   1.405e-08  {vdd}
++                            1.407e-08  0       1.52e-08   0       1.522e-08  {vdd}   1.565e-08  {vdd}
++                            1.567e-08  0       1.71e-08   0       1.712e-08  {vdd}   1.725e-08  {vdd}
++                            1.727e-08  0       1.84e-08   0       1.842e-08  {vdd}   1.885e-08  {vdd}
++                            1.887e-08  0       2.03e-08   0       2.032e-08  {vdd}   2.045e-08  {vdd}
++                            2.047e-08  0       2.16e-08   0       2.162e-08  {vdd}   2.205e-08  {vdd}
++                            2.207e-08  0       2.35e-08   0       2.352e-08  {vdd}   2.365e-08  {vdd}
++                            2.367e-08  0       2.48e-08   0       2.482e-08  {vdd}   2.525e-08  {vdd}
++                            2.527e-08  0       2.67e-08   0       2.672e-08  {vdd}   2.685e-08  {vdd}
++                            2.687e-08  0       2.8e-08    0       2.802e-08  {vdd}   2.845e-08  {vdd}
++                            2.847e-08  0       2.99e-08   0       2.992e-08  {vdd}   3.005e-08  {vdd}
++                            3.007e-08  0       3.12e-08   0       3.122e-08  {vdd}   3.165e-08  {vdd}
++                            3.167e-08  0       3.31e-08   0       3.312e-08  {vdd}   3.325e-08  {vdd}
++                            3.327e-08  0       3.44e-08   0       3.442e-08  {vdd}   3.485e-08  {vdd}
++                            3.487e-08  0       3.63e-08   0       3.632e-08  {vdd}   3.645e-08  {vdd}
++                            3.647e-08  0       3.76e-08   0       3.762e-08  {vdd}   3.805e-08  {vdd}
++                            3.807e-08  0       3.95e-08   0       3.952e-08  {vdd}   3.965e-08  {vdd}
++                            3.967e-08  0       4.08e-08   0       4.082e-08  {vdd}   4.125e-08  {vdd}
++                            4.127e-08  0       4.27e-08   0       4.272e-08  {vdd}   4.285e-08  {vdd}
++                            4.287e-08  0       4.4e-08    0       4.402e-08  {vdd}   4.445e-08  {vdd}
++                            4.447e-08  0       4.59e-08   0       4.592e-08  {vdd}   4.605e-08  {vdd}
++                            4.607e-08  0       4.72e-08   0       4.722e-08  {vdd}   4.765e-08  {vdd}
++                            4.767e-08  0       4.91e-08   0       4.912e-08  {vdd}   4.925e-08  {vdd}
++                            4.927e-08  0       5.04e-08   0       5.042e-08  {vdd}   5.085e-08  {vdd}
++                            5.087e-08  0       5.23e-08   0       5.232e-08  {vdd}   5.245e-08  {vdd}
++                            5.247e-08  0       5.36e-08   0       5.362e-08  {vdd}   5.405e-08  {vdd}
++                            5.407e-08  0       5.55e-08   0       5.552e-08  {vdd}   5.565e-08  {vdd}
++                            5.567e-08  0       5.68e-08   0       5.682e-08  {vdd}   5.725e-08  {vdd}
++                            5.727e-08  0       5.87e-08   0       5.872e-08  {vdd}   5.885e-08  {vdd}
++                            5.887e-08  0       6e-08      0       6.002e-08  {vdd}   6.045e-08  {vdd}
++                            6.047e-08  0       6.19e-08   0       6.192e-08  {vdd}   6.205e-08  {vdd}
++                            6.207e-08  0       6.32e-08   0       6.322e-08  {vdd}   6.365e-08  {vdd}
++                            6.367e-08  0       6.51e-08   0       6.512e-08  {vdd}   6.525e-08  {vdd}
++                            6.527e-08  0       6.64e-08   0       6.642e-08  {vdd}   6.685e-08  {vdd}
++                            6.687e-08  0       6.8e-08    0       6.802e-08  {vdd}   6.845e-08  {vdd}
++                            6.847e-08  0)
 Rdiv      div_s       div         2k
 Cdiv      div         0           2f
 
@@ -188,8 +196,8 @@ Xlpf      vctrl vpre pchg vdd 0 lpf
 Cvcal     vcal        0           2f
 
 .control
-tran 1p 6.98e-08 0 5p
-if time[length(time)-1] lt 6.98e-08*0.9999
+tran 1p 6.95e-08 0 50p
+if time[length(time)-1] lt 6.95e-08*0.9999
   echo short_run
 end
 
@@ -200,7 +208,7 @@ end
 let code = trim
 let c = 0
 while c < 43
-  let tfrom = 1e-9 + c*1.6e-9
+  let tfrom = 0.7e-9 + c*1.6e-9
   let tto = tfrom + 1.6e-9
   let q = 0
   let wu = -1
@@ -212,7 +220,7 @@ while c < 43
     echo short_run pulse widths
   end
   if c < 40
-    let since = tfrom - 1e-9
+    let since = tfrom - 0.7e-9
     let kind = c - 2*floor(c/2) + 2
     echo "meas: recovery_pair $&code $&since $&kind $&q $&wu $&wd"
   else
