@@ -9,10 +9,11 @@
 * buffer drives the running prescaler and the driver with its load, as in the loop. Every control
 * leaves an INVx1 cell of the kit, as the logic's outputs do. vcal comes from a source at the bias
 * block's measured mid tap through the tap's measured resistance, vctrl from a source through the
-* filter's R. The count runs on the ring's own output, whose slower edges leave about a tenth of
-* the timing error of clk at the same step. It starts at the second crossing in the window,
-* because ngspice can misplace a crossing that falls within a step of the window's start, and a
-* trig and targ measure keeps the seven digits of a measured time for the count's length.
+* filter's R. The count starts at the second rising edge of clk in the window, because ngspice
+* can misplace a crossing that falls within a step of the window's start. With ring_edges = 1 it
+* starts at the second crossing of the ring's own output instead, whose slower edges leave about
+* a tenth of the timing error of clk at the same step, and a trig and targ measure keeps the
+* seven digits of a measured time for the count's length.
 
 * ================================================================================================
 * Solver and supply
@@ -88,15 +89,27 @@ while k < length(seg_band)
   let te = seg_end[k]
   let p = seg_periods[k]
   let calk = seg_cal[k]
-  let last = 2 + 2*p
-  let t2 = -1
-  let dt = -1
-  meas tran t2 when v(ring)=vh cross=$&last td=$&ts
-  meas tran dt trig v(ring) val=vh cross=2 td=$&ts targ v(ring) val=vh cross=$&last td=$&ts
-  if dt le 0 or t2 lt 0 or t2 gt te
-    echo short_run band $&b
+  if ring_edges = 1
+    let last = 2 + 2*p
+    let t2 = -1
+    let dt = -1
+    meas tran t2 when v(ring)=vh cross=$&last td=$&ts
+    meas tran dt trig v(ring) val=vh cross=2 td=$&ts targ v(ring) val=vh cross=$&last td=$&ts
+    if dt le 0 or t2 lt 0 or t2 gt te
+      echo short_run band $&b
+    end
+    let fq = p/dt
+  else
+    let last = 2 + p
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(clk)=vh rise=2 td=$&ts
+    meas tran t2 when v(clk)=vh rise=$&last td=$&ts
+    if t1 lt 0 or t2 gt te or t2 le t1
+      echo short_run band $&b
+    end
+    let fq = p/(t2 - t1)
   end
-  let fq = p/dt
   if calk = 1
     meas tran vg avg v(vcal) from=$&ts to=$&te
   else

@@ -101,9 +101,10 @@ logic_cell() {
 }
 
 # Segments on stdin as "band cal vctrl settle window periods" become the sources and the
-# table of char_ring.sp, in NAME.segments. The figures print under label.
+# table of char_ring.sp, in NAME.segments. The figures print under label, counted on clk
+# or, with "ring" as the last argument, on the ring's own output.
 ring_segments() {
-  local name=$1 label=$2 vcal=$3 rvcal=$4
+  local name=$1 label=$2 vcal=$3 rvcal=$4 node=$5
   local segs
   segs=$(cat)
   {
@@ -124,6 +125,7 @@ ring_segments() {
       }'
     echo ".control"
     echo "set label = $label"
+    echo "let ring_edges = $([ "$node" = ring ] && echo 1 || echo 0)"
     echo "$segs" | awk '
       { b = b " " $1; c = c " " $2; p = p " " $6
         ts = ts " " s + $4; te = te " " s + $4 + $5; s += $4 + $5 }
@@ -174,16 +176,15 @@ rings() {
   python3 -c 'import sys, pathlib; sys.path.insert(0, sys.argv[1]); import loop_run
 loop_run.std_cells(pathlib.Path("."))' "$root/bench" || fail "could not write stdcells.sp"
 
-  # Each band counts one period of the ring's output from its second crossing, enough for the
-  # search, whose 16-cycle counts resolve 0.75 %, and for the bands outside the curves. The
-  # count ends within two periods of the window's start, so each window holds 2.3 periods at
-  # 2.3 GHz in band 0, 5 % more in each band above, 2.8 periods at ss and 125 C. The bank
-  # settles within a period of a band change and the ring starts within 1.5 ns.
+  # Each band counts one period from its second rising edge, enough for the search, whose
+  # 16-cycle counts resolve 0.75 %, and for the bands outside the curves. Each window holds
+  # 3.3 periods at 2.3 GHz in band 0, 5 % more in each band above, 3.9 periods at ss and
+  # 125 C. The bank settles within a period of a band change and the ring starts within 1.5 ns.
   for b in $(seq 0 15); do
     awk -v b=$b -v v="$vcal_mid" 'BEGIN {
-      printf "%d 1 %s %s %.4g 1\n", b, v, b == 0 ? "1.5e-9" : "0.25e-9", 2.3 / (2.3e9 * 1.05 ^ b)
+      printf "%d 1 %s %s %.4g 1\n", b, v, b == 0 ? "1.5e-9" : "0.25e-9", 3.3 / (2.3e9 * 1.05 ^ b)
     }'
-  done | ring_segments ring_search ring "$vcal_mid" "$rvcal"
+  done | ring_segments ring_search ring "$vcal_mid" "$rvcal" clk
   run_ring ring_search
 
   local centre lo hi
@@ -198,7 +199,7 @@ loop_run.std_cells(pathlib.Path("."))' "$root/bench" || fail "could not write st
   else
     { curve_segments $lo; [ $hi != $centre ] && curve_segments $hi 0.7e-9
       [ $centre != $lo ] && curve_segments $centre 0.7e-9; true; }
-  fi | ring_segments ring_curve curve "$vcal_mid" "$rvcal"
+  fi | ring_segments ring_curve curve "$vcal_mid" "$rvcal" ring
   run_ring ring_curve
 }
 
