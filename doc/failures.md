@@ -1145,3 +1145,96 @@ The settling run at tt, on the cubic fitted to the new curve, still starts 11.03
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
 filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
+
+## 25. Cost of the characterisation
+
+CI's clean-clone run of commit 9dd6fde spent 30.2 CPU-minutes in the model bench over its nine
+points and 28.7 in the reversed-trim fault, which reruns it, against 26 for both in the
+architecture's budget. The characterisation's decks take nearly all of a point's CPU, so each was
+measured and the decks that wait between pump edges at the fine step were changed. Every CPU
+figure below was taken on the shared 8-core machine with other design runs beside it (load
+average 9 to 15), where one deck run twice with the same iteration count took 47.8 and 67.9
+CPU-s. The iteration counts (ngspice's `rusage all` on copies of the decks) do not depend on the
+load and are the better measure.
+
+**Where the CPU goes.** The table below lists each deck's CPU in the model bench before and after
+(`signoff sim signoff/kayspreadsynth.toml model --corner C --at temp=T`, before at commit a63f0ba,
+after at b8101ce through `bash bench/model_cases.sh`, transistors) and its Newton iterations at
+ff and −40 °C (copies of the same decks with `rusage all`, before and after run one after the
+other, commit b8101ce for the ring decks and 973ec55 for the others, which have the same pump
+decks).
+
+| deck        | ff/−40 °C CPU, s | ss/125 °C CPU, s | iterations, ff/−40 °C | transient time points, ff/−40 °C |
+|-------------|------------------|------------------|-----------------------|----------------------------------|
+| bias        | 2.5 → 2.8        | 2.9 → 1.8        | 1,765                 | none                             |
+| pump        | 22.7 → 27.7      | 25.4 → 22.3      | 31,211                | 10,934                           |
+| pchg        | 2.3 → 1.8        | 1.9 → 1.5        | 2,638                 | 1,030                            |
+| presc       | 8.1 → 7.3        | 8.9 → 8.4        | 9,966                 | 2,978                            |
+| limit_up    | 19.0 → 10.2      | 18.9 → 11.8      | 18,039 → 14,365       | 6,706 → 4,919                    |
+| limit_down  | 21.9 → 9.5       | 14.1 → 11.2      | 18,528 → 14,590       | 6,727 → 4,952                    |
+| recovery7   | 33.5 → 18.3      | 34.0 → 15.3      | 34,983 → 18,716       | 14,750 → 6,380                   |
+| recovery0   | 28.3 → 14.7      | 34.9 → 15.6      | 35,134 → 18,842       | 14,750 → 6,380                   |
+| ring_search | 64.3 → 49.9      | 59.8 → 32.8      | 29,648 → 28,087       | 7,302                            |
+| ring_curve  | 62.9 → 43.9      | 58.2 → 37.4      | 28,445 → 27,198       | 7,171                            |
+| total       | 265.5 → 186.0    | 259.0 → 158.2    | 210,357 → 167,378     |                                  |
+
+In the ring decks 86 % of the transient's time is device evaluation, 8 % factoring and 2 %
+solving (ring_curve at ff and −40 °C, sparse solver). An iteration of the ring decks costs about
+twice one of the pump decks, so they hold about half of the characterisation's CPU after the
+changes.
+
+**Pump limit and recovery decks.** Both limit decks and both recovery decks ran at a 5 ps step
+throughout, although the detector needs it only while it switches. They now take the pump deck's
+step bound (`bench/step_guard.va`): 5 ps up to the first edge and from 60 ps before each cycle's
+leading edge to 450 ps after it, and 50 ps between, with a breakpoint where each fine window
+opens. The bound's windows sit at (k + ½) times its period, so the recovery deck's stimulus moved
+0.3 ns earlier (en_cp at 0.7 ns, the first edge at 0.8 ns) and its times since the enable stay
+the same. The recovery decks' time points fell from 14,750 to 6,380 and their iterations by 46 %,
+the limit decks' by 21 %, as a 0.8 ns cycle leaves only 290 ps at the coarse step. Against the
+5 ps runs at ff and −40 °C, no recovery charge moved by more than 0.11 % and no pulse width by
+more than 0.03 %.
+
+**KLU in the ring decks.** With `.options klu` the curve deck's operating point took 228 Newton
+iterations instead of 1,474 and the search deck's 479 instead of 2,044, with the same transient
+iterations, and the curve's factoring and solving took 2.6 s instead of 4.5 s (ff/−40 °C). The
+curve's counts moved by at most 2 ppm and the search's one-period counts by at most 82 ppm. The
+pump decks gained nothing from it (their operating points took more iterations) and keep the
+sparse solver.
+
+**Tried and left out.** The entries below were measured and not kept.
+
+- Counting the search on the ring's own output from its second crossing, one period in a window
+  of 2.3 periods at 2.3 GHz · 1.05^b instead of 3.3, cut the search's time points by 23 %. It also
+  starts the count about half a period earlier after each band change, and band 3 then read
+  0.27 % (ff/−40 °C) and 0.62 % (ss/125 °C) slower than with the clk count, while a copy with a
+  0.5 ns wait read within 60 ppm of it. The bank has not settled in band 3 by then, so the
+  search keeps its clk count and windows.
+- Holding the prescaler in reset behind its running divide-by-2 left the search's iterations the
+  same (21,137 against 21,285), so the ring keeps its whole running load.
+- `abstol=1e-10` or `vntol=1e-5` saved 1 % of the curve's iterations.
+
+**Parameters and figures.** `params.txt` moved as follows at the three points of
+`bench/model_cases.sh`: vctrl_min and vctrl_max by at most 16 µV, the recovery shares by at most
+8.4 × 10⁻⁴ (the second pair at code 0 at ff and −40 °C, still 1 % from settled) and mostly by
+about 10⁻⁴, and the search's band frequencies by at most 82 ppm (KLU), with the curves within
+2 ppm. The model bench's figures before (a63f0ba, the signoff runs above, and at tt the model
+alone on that commit's `tests/cases/params_tt.txt`) and after (b8101ce) are listed below (model
+from transistor decks).
+
+| point     | bw_mhz         | pm_deg        | cold_lock_us  | relock_us     | spread_pct      | wander_ppm |
+|-----------|----------------|---------------|---------------|---------------|-----------------|------------|
+| tt/25 °C  | 3.808 → 3.808  | 63.26 → 63.26 | 1.683 → 1.683 | 0.683 → 0.683 | 0.5028 → 0.5028 | 967 → 967  |
+| ss/125 °C | 4.598 → 4.598  | 62.89 → 62.89 | 1.903 → 1.906 | 0.911 → 0.911 | 0.5025 → 0.5025 | 919 → 919  |
+| ff/−40 °C | 4.280 → 4.280  | 59.88 → 59.88 | 1.595 → 1.595 | 0.577 → 0.577 | 0.5035 → 0.5035 | 1136 → 1136 |
+
+The cold lock at ss and 125 °C moved with the band table alone (the new table in the old
+parameters gives 1.906 µs, the new limits or recovery shares alone 1.903 µs). Bands 14 and 15
+moved by 55 and 58 ppm, and the worst case's start phase moved from 1.6875 to 1.625 ring cycles
+at the same midway target of 305.3022 MHz. The six other points (each corner at its two other
+temperatures) ran at b8101ce with every model row met and each figure inside the README's
+ranges from CI's run of 9dd6fde at their rounding, in 153 to 192 CPU-s of decks a point.
+
+**What remains.** From the iteration counts and the before run's CPU shares, the changes save
+about 19 % of a model bench point, about 11 CPU-minutes of CI's model bench and its fault
+together, which leaves them near 48 CPU-minutes against the budget's 26. The ring decks' step
+and their real loads and controls, and the pump deck's step bound, set most of the rest.
