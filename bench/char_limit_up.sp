@@ -24,12 +24,12 @@
 .options noopiter gminfactor=2
 Vdd       vdd         0           {vdd}
 .csparam vh={vdd/2}
+.csparam vddc={vdd}
 Vstep     step        0  PWL(0 0  1.04e-9 0  1.84e-9 1  2.64e-9 0)  r=1.04e-9
 Rstep     step        0           1meg
 Nguard    step        step_bound
 .model step_bound step_guard tref=0.8e-9  hfine=5p      hfar=50p
 +                            before2=160p after2=350p   settled=0   tstart=1.04e-9
-.csparam vddc={vdd}
 
 * ================================================================================================
 * Controls
