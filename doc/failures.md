@@ -1458,6 +1458,20 @@ at the same midway target of 305.3022 MHz. The six other points (each corner at 
 temperatures) ran at b8101ce with every model row met and each figure inside the README's
 ranges from CI's run of 9dd6fde at their rounding, in 153 to 192 CPU-s of decks a point.
 
+On the pump with its repaired replica amplifier (section 27), the same three points gave the
+figures below, before from the parameter files that the old decks measured on that pump (model
+alone on `tests/cases/params_C.txt` of commit 7047781) and after from `bash bench/model_cases.sh`
+at commit a6b5c2d, which merges it (model from transistor decks). No figure moved. The limits
+moved by at most 15 µV, the recovery shares by at most 7.5 × 10⁻⁴, the search by at most 82 ppm
+and the curves by at most 2 ppm, and `make logic` ran its 26 cases on the new files with no
+failure.
+
+| point     | bw_mhz | pm_deg | cold_lock_us | relock_us | spread_pct | wander_ppm | decks' CPU, s |
+|-----------|--------|--------|--------------|-----------|------------|------------|---------------|
+| tt/25 °C  | 3.776  | 63.24  | 1.683        | 0.680     | 0.5028     | 966        | 178.5         |
+| ss/125 °C | 4.543  | 62.97  | 1.906        | 0.914     | 0.5025     | 910        | 143.2         |
+| ff/−40 °C | 4.238  | 59.78  | 1.598        | 0.581     | 0.5035     | 1128       | 187.5         |
+
 **What remains.** From the iteration counts and the before run's CPU shares, the changes save
 about 19 % of a model bench point, about 11 CPU-minutes of CI's model bench and its fault
 together, which leaves them near 48 CPU-minutes against the budget's 26. The ring decks' step
