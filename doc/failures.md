@@ -1578,7 +1578,9 @@ the same rows but relock 0.680 µs and wander 972 ppm at tt, and cold lock 1.907
 repair from the main line as well (commit 9521afc), it gave bw_mhz 3.774, 4.542 and 4.240,
 pm_deg 63.23, 62.97 and 59.78, cold_lock_us 1.683, 1.910 and 1.598, relock_us 0.683, 0.927 and
 0.581, and wander_ppm 966, 910 and 1,128 at tt/25 °C, ss/125 °C and ff/−40 °C, with the spread
-unchanged, and `make logic` ran its 26 cases with no failure.
+unchanged, and `make logic` ran its 26 cases with no failure. After the cheaper characterisation
+came in from the main line, `bench/model_cases.sh` at commit 49e1164 gave the same figures but
+4.541 MHz at ss, and `make logic` ran its 26 cases with no failure.
 
 | point | figure | before | after |
 |---|---|---|---|
