@@ -70,9 +70,6 @@ Nhbn    hb      t2q     vss     vss     nmos_lvt    nfin=2     $ light load on t
 Nhbp    hb      t2q     vdd     vdd     pmos_lvt    nfin=2     $ light load on the dynamic t2q
 Nhn     h       hb      vss     vss     nmos_lvt    nfin=4     $ drives eighteen clock gates of the 4/5 stage
 Nhp     h       hb      vdd     vdd     pmos_lvt    nfin=4     $ drives eighteen clock gates of the 4/5 stage
-* hbb lags h by one inverter, so o falls five stages after clk in both loops of the 4/5 stage
-Nhbbn   hbb     h       vss     vss     nmos_lvt    nfin=2     $ drives five fins of BLO1 and BLO2
-Nhbbp   hbb     h       vdd     vdd     pmos_lvt    nfin=2     $ drives five fins of BLO1 and BLO2
 Ncntn   cnt     h       vss     vss     nmos_lvt    nfin=2     $ 2 fF counter load
 Ncntp   cnt     h       vdd     vdd     pmos_lvt    nfin=2     $ 2 fF counter load
 
@@ -133,25 +130,35 @@ Nqcn2   qcm     yc      vss     vss     nmos_lvt    nfin=1     $ four gate loads
 * ================================================================================================
 * Shared output, A while h is high and B while h is low
 * ================================================================================================
-* A single-clock fo latch turns on before its dynamic input has evaluated and glitches o, so
-* both blocks are clocked inverters fed from nodes that hold through their phase.
-* BLO1, A captured from xa while h is low, then driven while h is high
+* Each fo latch takes its data from a node that holds through its own phase (la, bb), at the
+* output end of every stack, and turns off in the other phase through a device at the rail.
+* The n latch's pull-up is gated by ya and the p latch's pull-down by zb, which leave their off
+* level one stage after the edge of h and only for data that drives o. A latch fed from its
+* dynamic node alone would pull o the wrong way until that node had evaluated.
+* A fall of h comes one stage sooner after clk than a rise, so o falls five stages after clk in
+* both loops of the 4/5 stage, one stage after a rise of h or through zb after a fall.
+* la, p latch of xa: not(A) held while h is high, as xa can only fall then
 Nlap1   lam1    xa      vdd     vdd     pmos_lvt    nfin=1     $ minimum, a whole half period
-Nlap2   la      h       lam1    vdd     pmos_lvt    nfin=1     $ minimum, a whole half period
-Nlan1   la      hbb     lam2    vss     nmos_lvt    nfin=1     $ minimum, a whole half period
-Nlan2   lam2    xa      vss     vss     nmos_lvt    nfin=1     $ minimum, a whole half period
-Nlapr   la      rb      vdd     vdd     pmos_lvt    nfin=1     $ holds o low in reset, no edge
-Nop1    om1     la      vdd     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-Nop2    o       hbb     om1     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-Non1    o       h       om2     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-Non2    om2     la      vss     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-* BLO2, B driven while h is low
+Nlap2   la      h       lam1    vdd     pmos_lvt    nfin=1     $ minimum, clock at la so lam1 never shares
+Nlan    la      xa      vss     vss     nmos_lvt    nfin=1     $ minimum, a whole half period
+Nlapr   la      rb      vdd     vdd     pmos_lvt    nfin=1     $ holds o low while h is high in reset
+* n fo latch, A while h is high
+Nop1    o       la      om1     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Nop2    om1     ya      vdd     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Non1    o       la      om2     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Non2    om2     h       vss     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+* bb and zb, not(B) held while h is low and NOR(h, B)
 Nbbn    bb      b       vss     vss     nmos_lvt    nfin=1     $ minimum, a whole half period
 Nbbp    bb      b       vdd     vdd     pmos_lvt    nfin=1     $ minimum, a whole half period
-Nop3    om3     bb      vdd     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-Nop4    o       h       om3     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-Non3    o       hbb     om4     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
-Non4    om4     bb      vss     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Nzbp1   zbm     h       vdd     vdd     pmos_lvt    nfin=2     $ two-stack rise sets the p latch's fall
+Nzbp2   zb      b       zbm     vdd     pmos_lvt    nfin=2     $ two-stack rise sets the p latch's fall
+Nzbn1   zb      h       vss     vss     nmos_lvt    nfin=1     $ clears zb as the n latch takes o
+Nzbn2   zb      b       vss     vss     nmos_lvt    nfin=1     $ static, holds zb low for B = 1
+* p fo latch, B while h is low
+Nop3    o       bb      om3     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Nop4    om3     h       vdd     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Non3    o       bb      om4     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
+Non4    om4     zb      vss     vss     nmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4
 
 * ================================================================================================
 * Divide-by-5 request, db = not(mc.q2.(not q1))
@@ -222,7 +229,6 @@ Ct2x    t2x     vss     {cwire}
 Ct2y    t2y     vss     {cwire}
 Ct2q    t2q     vss     {cwire}
 Chb     hb      vss     {cwire}
-Chbb    hbb     vss     {cwire}
 Ch      h       vss     {cwire}
 Cxam1   xam1    vss     {cwire}
 Cxam2   xam2    vss     {cwire}
@@ -249,10 +255,11 @@ Cc      c       vss     {cwire}
 Co      o       vss     {cwire}
 Clam1   lam1    vss     {cwire}
 Cla     la      vss     {cwire}
-Clam2   lam2    vss     {cwire}
 Com1    om1     vss     {cwire}
 Com2    om2     vss     {cwire}
 Cbb     bb      vss     {cwire}
+Czbm    zbm     vss     {cwire}
+Czb     zb      vss     {cwire}
 Com3    om3     vss     {cwire}
 Com4    om4     vss     {cwire}
 Ce      e       vss     {cwire}
