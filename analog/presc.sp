@@ -152,7 +152,7 @@ Nbbn    bb      b       vss     vss     nmos_lvt    nfin=1     $ minimum, a whol
 Nbbp    bb      b       vdd     vdd     pmos_lvt    nfin=1     $ minimum, a whole half period
 Nzbp1   zbm     h       vdd     vdd     pmos_lvt    nfin=2     $ two-stack rise sets the p latch's fall
 Nzbp2   zb      b       zbm     vdd     pmos_lvt    nfin=2     $ two-stack rise sets the p latch's fall
-Nzbn1   zb      h       vss     vss     nmos_lvt    nfin=2     $ clears zb before ya falls, against a fight on o
+Nzbn1   zb      h       vss     vss     nmos_lvt    nfin=2     $ clears zb soon after h rises, against a fight on o
 Nzbn2   zb      b       vss     vss     nmos_lvt    nfin=1     $ static, holds zb low for B = 1
 * p fo latch, B while h is low
 Nop3    o       bb      om3     vdd     pmos_lvt    nfin=2     $ output edge near 10 ps into the divide-by-4

@@ -1132,3 +1132,47 @@ The settling run at tt, on the cubic fitted to the new curve, still starts 11.03
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
 filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
+
+## 25. Single-clock fo latches in the prescaler's output stage
+
+The prescaler's output stage is now the published pair of single-clock fo latches on h
+(«A 4 GHz Dual Modulus Divider-by 32/33 Prescaler in 0.35 µm CMOS Technology», sections 2 and 3)
+in place of the two clocked inverters on h and hbb, and the hbb inverter is gone. The n latch
+drives A onto o while h is high and the p latch drives B while h is low. A single-input latch
+is off in its holding phase only if its input then sits at its off level, so that input must be
+a dynamic node, and at the edge of h the latch pulls o the wrong way until the node has
+evaluated, which was the glitch of section 2. Each latch's gates are therefore split. The data
+gate comes from a node that holds through the latch's own phase (la, a single-clock p latch of
+xa, and bb), next to o. The phase gate sits at the rail: h, and ya (BLA's dynamic node) for the n
+latch's pull-up or zb = NOR(h, b) for the p latch's pull-down, which leave their off level one
+stage after the edge of h. A fall of o thus comes one stage after a rise of h or two after a fall
+of h, five stages after clk in both loops of the 4/5 stage, as before. The entries below are the
+failures met on the way.
+
+**Time step too small at −40 °C.** The first version (commit 8b9eb25, Nzbn1 one fin) divided
+right at every point that ran, but the presc bench's low-frequency runs at −40 °C stopped on
+"Timestep too small" with ngspice naming node "in", the buffer's input (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=-40`, schematic). The deck's retry with a
+smaller step passed at tt and ss, but the sign-off voids a run for any abort. At ff all three
+tries at 3.5 GHz stopped, so the bench printed fmin_ghz = 5 and failed presc_low. The step at
+the stop was 1e-23 s, so the Newton iteration failed there rather than the truncation error.
+Each corner stopped at the same delay after the clock source's edge at 3.5 and 2.5 GHz (62.3 ps
+at tt, 75.8 ps at ss, 52.7 ps at ff), at a rise of h where o rises from B = 0 to A = 1, with zb
+and ya falling together and om4 charging with o through Non3. A copy of the bench's deck with
+only the 3.5 and 2.5 GHz points, no retry, and the step bound divided by 1, 1.13, 0.83 and 0.71
+counted the stops given below (eight runs a corner, −40 °C, schematic).
+
+| stage | tt | ss | ff |
+|---|---|---|---|
+| two clocked inverters on h and hbb (commit d7e278b) | 1 | 0 | 0 |
+| fo latches, Nzbn1 one fin (commit 8b9eb25) | 7 | 3 | 4 |
+| as above, the gates of the data-gated stacks swapped | 5 | 6 | 7 |
+| as above, an idle inverter on h as the old hbb load | 0 | not run | not run |
+| fo latches, Nzbn1 two fins (commit 1d2b17a) | 0 | 0 | 0 |
+
+An idle inverter on h, which only moves the stage's timing by its load, removed the stops at tt,
+so the stops follow the timing of that edge, not a fault of the circuit. Nzbn1 now has two fins,
+which clears zb sooner after a rise of h so that the p latch's pull-down and the n latch's
+pull-up overlap less. With four other step bounds (divided by 0.93, 1.05, 0.77 and 1.25) the
+same deck stopped once in eight runs at tt, at 3.5 GHz, as the two-phase stage did in the first
+set. The cause inside ngspice was not found.
