@@ -1176,3 +1176,29 @@ which clears zb sooner after a rise of h so that the p latch's pull-down and the
 pull-up overlap less. With four other step bounds (divided by 0.93, 1.05, 0.77 and 1.25) the
 same deck stopped once in eight runs at tt, at 3.5 GHz, as the two-phase stage did in the first
 set. The cause inside ngspice was not found.
+
+The table below gives the presc bench's figures for the stage of commit 1d2b17a at every corner
+at −40 and 125 °C (`signoff sim signoff/kayspreadsynth.toml presc --corner C --at temp=T`,
+schematic), with no stop in any run. Every point divided right by 16 and by 17 from 2.5 to 9 GHz
+and by 2 at 10 GHz. The power is the prescaler's own at 5 GHz. The two-phase stage read 0.0133 to
+0.0142 mW at tt, 0.0112 to 0.0119 mW at ss and 0.0160 to 0.0171 mW at ff in the same bench
+(commit c72b8dd), so the power is unchanged to within the last digit.
+
+| corner, temperature | fmax_ghz | fmin_ghz | div2_fmax_ghz | power_mw | mc window, cycles | analysis, s |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 9 | 2.5 | 10 | 0.01330 | 5.763 to 7.750 | 123.1 |
+| tt, 125 °C | 9 | 2.5 | 10 | 0.01425 | 5.719 to 7.706 | 114.5 |
+| ss, −40 °C | 9 | 2.5 | 10 | 0.01117 | 5.695 to 7.679 | 103.9 |
+| ss, 125 °C | 9 | 2.5 | 10 | 0.01194 | 5.637 to 7.622 | 105.1 |
+| ff, −40 °C | 9 | 2.5 | 10 | 0.01600 | 5.809 to 7.798 | 124.8 |
+| ff, 125 °C | 9 | 2.5 | 10 | 0.01721 | 5.775 to 7.764 | 127.8 |
+
+The release bench at tt (`signoff sim bench/blocks.toml presc_release --corner tt --at
+temp=T`, as `make presc-release` runs it, commit 1d2b17a, schematic) gave no wrong phase with
+mc low or high, no unmeasured phase and no short run. The first div edge came 279.3 to 671.1 ps
+after the release at −40 °C and 295.6 to 687.4 ps at 125 °C, and the internal release stayed at
+least 178.1 and 176.0 ps from the nearer rise of h. Each point took about 490 s of wall time
+with one other run beside it. The ring bench at tt and −40 °C, where the prescaler loads the
+buffer, gave 2.964 to 8.115 GHz over the bands, a least overlap of 0.510 and band steps of 5.76
+to 6.15 % (`signoff sim signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit
+1d2b17a, schematic), and every ring row was met.
