@@ -130,13 +130,11 @@ Nqcn2   qcm     yc      vss     vss     nmos_lvt    nfin=1     $ four gate loads
 * ================================================================================================
 * Shared output, A while h is high and B while h is low
 * ================================================================================================
-* Each fo latch takes its data from a node that holds through its own phase (la, bb), at the
-* output end of every stack, and turns off in the other phase through a device at the rail.
-* The n latch's pull-up is gated by ya and the p latch's pull-down by zb, which leave their off
-* level one stage after the edge of h and only for data that drives o. A latch fed from its
-* dynamic node alone would pull o the wrong way until that node had evaluated.
+* Each fo latch takes its data from a node that holds through its own phase (la, bb) and is
+* turned off in the other phase by a gate at the rail (h, ya, zb). A latch fed from a dynamic
+* node alone pulls o the wrong way until that node has evaluated.
 * A fall of h comes one stage sooner after clk than a rise, so o falls five stages after clk in
-* both loops of the 4/5 stage, one stage after a rise of h or through zb after a fall.
+* both loops of the 4/5 stage.
 * la, p latch of xa: not(A) held while h is high, as xa can only fall then
 Nlap1   lam1    xa      vdd     vdd     pmos_lvt    nfin=1     $ minimum, a whole half period
 Nlap2   la      h       lam1    vdd     pmos_lvt    nfin=1     $ minimum, clock at la so lam1 never shares
