@@ -227,7 +227,8 @@ easing a limit.
        la and bb, and the hbb inverter is gone (``doc/failures.md`` section 25). ``signoff sim
        ... presc`` at every corner at -40 and 125 C divides by 16 and 17 from 2.5 to 9 GHz and by
        2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, unchanged from the two-phase stage (commit
-       1d2b17a, schematic). The release bench at tt gives no wrong phase. The short first div
+       1d2b17a, schematic). The release bench gives no wrong phase at every corner at -40 and
+       125 C. The short first div
        cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after
        a clk rise, ``doc/failures.md`` section 10) is mended by the retimed release of K3.
    * - F11

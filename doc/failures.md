@@ -1193,12 +1193,19 @@ and by 2 at 10 GHz. The power is the prescaler's own at 5 GHz. The two-phase sta
 | ff, −40 °C | 9 | 2.5 | 10 | 0.01600 | 5.809 to 7.798 | 124.8 |
 | ff, 125 °C | 9 | 2.5 | 10 | 0.01721 | 5.775 to 7.764 | 127.8 |
 
-The release bench at tt (`signoff sim bench/blocks.toml presc_release --corner tt --at
-temp=T`, as `make presc-release` runs it, commit 1d2b17a, schematic) gave no wrong phase with
-mc low or high, no unmeasured phase and no short run. The first div edge came 279.3 to 671.1 ps
-after the release at −40 °C and 295.6 to 687.4 ps at 125 °C, and the internal release stayed at
-least 178.1 and 176.0 ps from the nearer rise of h. Each point took about 490 s of wall time
-with one other run beside it. The ring bench at tt and −40 °C, where the prescaler loads the
-buffer, gave 2.964 to 8.115 GHz over the bands, a least overlap of 0.510 and band steps of 5.76
-to 6.15 % (`signoff sim signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit
-1d2b17a, schematic), and every ring row was met.
+The release bench gave no wrong phase with mc low or high, no unmeasured phase and no short run
+at every corner at −40 and 125 °C (`signoff sim bench/blocks.toml presc_release --corner C --at
+temp=T`, as `make presc-release` runs it, commit 1d2b17a, schematic). The table below gives its
+times, with those of the two-phase stage from section 1 of the README (commit c0dda8f). Each
+point took 489 to 547 s of wall time with one other run beside it.
+
+| corner | release to the first div edge, ps | least time from the internal release to a rise of h, ps | two-phase stage, ps |
+|---|---|---|---|
+| tt | 279.3 to 671.1 (−40 °C), 295.6 to 687.4 (125 °C) | 178.1, 176.0 | 274.8 to 682.0, 176.0 |
+| ss | 295.8 to 687.5 (−40 °C), 316.7 to 708.5 (125 °C) | 166.5, 165.8 | 290.0 to 701.8, 165.8 |
+| ff | 262.1 to 653.7 (−40 °C), 275.1 to 666.8 (125 °C) | 176.5, 178.9 | 258.5 to 662.4, 176.8 |
+
+The ring bench at tt and −40 °C, where the prescaler loads the buffer, gave 2.964 to 8.115 GHz
+over the bands, a least overlap of 0.510 and band steps of 5.76 to 6.15 % (`signoff sim
+signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit 1d2b17a, schematic), and
+every ring row was met.
