@@ -226,11 +226,13 @@ easing a limit.
      - The output stage is a pair of single-clock fo latches on h whose data gates come from
        la and bb, and the hbb inverter is gone (``doc/failures.md`` section 25). ``signoff sim
        ... presc`` at every corner at -40 and 125 C divides by 16 and 17 from 2.5 to 9 GHz and by
-       2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, unchanged from the two-phase stage (commit
+       2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, the two-phase stage's power (commit
        1d2b17a, schematic). The release bench gives no wrong phase at every corner at -40 and
-       125 C. The short first div
-       cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after
-       a clk rise, ``doc/failures.md`` section 10) is mended by the retimed release of K3.
+       125 C. The presc bench's case with the latches' phase gates (ya, zb) slowed, which takes
+       the place of the slowed hbb: *waiting* (``presc-fo-latches`` in ``signoff/pending``). The
+       short first div cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst
+       fell 36 ps after a clk rise, ``doc/failures.md`` section 10) is mended by the retimed
+       release of K3.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious
