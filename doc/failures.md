@@ -1172,8 +1172,8 @@ counted the stops given below (eight runs a corner, −40 °C, schematic).
 
 An idle inverter on h, which only moves the stage's timing by its load, removed the stops at tt,
 so the stops follow the timing of that edge, not a fault of the circuit. Nzbn1 now has two fins,
-which clears zb sooner after a rise of h so that the p latch's pull-down and the n latch's
-pull-up overlap less. With four other step bounds (divided by 0.93, 1.05, 0.77 and 1.25) the
+which clears zb sooner after a rise of h, to shorten the time in which the p latch's pull-down
+and the n latch's pull-up can both conduct (that overlap was not measured). With four other step bounds (divided by 0.93, 1.05, 0.77 and 1.25) the
 same deck stopped once in eight runs at tt, at 3.5 GHz, as the two-phase stage did in the first
 set. The cause inside ngspice was not found.
 
