@@ -65,6 +65,20 @@ old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/fai
 section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
 and 10 GHz for the divide-by-2, and every point divided right.
 
+Driver rows, transistors (`drv` bench at −40 and 125 °C, `signoff sim signoff/kayspreadsynth.toml
+drv`, commit b351085). The buffer is driven by `bench/ring_source.inc`, which carries the ring's
+edges, levels, duty and output resistance at the same corner and temperature (`make ring-source`,
+from `bench/ring_edges.sp` at commit d392163). The buffer drives the running prescaler and the
+driver, and the driver drives 20 fF. Each point takes 7 to 10 CPU-seconds.
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| rise, 20 to 80 %, ps | at most 30 | 13.8 to 17.6 | 17.9 to 22.9 | 10.8 to 13.7 |
+| fall, 80 to 20 %, ps | at most 30 | 13.9 to 16.4 | 17.8 to 21.0 | 11.1 to 13.1 |
+| power, mW | at most 1.5 | 0.059 to 0.060 | 0.052 to 0.053 | 0.067 to 0.069 |
+| duty at vdd/2, % | printed | 48.2 to 51.5 | 47.1 to 50.8 | 49.0 to 52.4 |
+| swing, % of vdd | printed | 101.6 to 102.5 | 101.5 to 102.2 | 101.8 to 102.5 |
+
 The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
 16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
 one h period (48 phases for each level of mc, every boundary bisected to 0.5 ps) at every corner
@@ -83,19 +97,28 @@ high, in a window 10 to 38 ps after a clk rise).
 The retime costs about 4.5 % of the prescaler's power and puts the first div edge up to one h
 period (about 400 ps) later, depending on the release's phase.
 
+The model, loop and in-lock benches each run the characterisation's plain decks
+(`bench/char_*.sp`, through `bench/characterise.sh`) at their own corner, and no bench reads
+another's results. The decks give the ring's band search and band curves, with the ring driving
+the buffer, a running prescaler and the driver and every control leaving a kit INVx1 cell, the
+pump's currents from settled 300 ps pulses at every trim code with its start-up and limits, the
+bias taps, the precharge of C1 and vctrl, and the prescaler's latency and mc window. The model and
+loop benches run every deck. The in-lock bench runs the bias deck and the curve of the band
+nearest lock, from which its preset comes.
+
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
-784329d), with the worst case of each row over the target midway
+9dd6fde on a clean clone), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
 period of the prescaler's half-rate clock h (two ring cycles):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 4.16 to 4.38 | 4.25 to 4.54 | 4.56 to 4.62 |
-| phase margin, degrees | at least 55 | 63.3 | 63.0 to 63.3 | 60.4 to 60.6 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.69 to 1.75 | 1.70 to 1.90 | 1.58 to 1.60 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.73 | 0.81 to 0.93 | 0.57 |
-| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.502 to 0.504 | 0.503 to 0.504 |
-| one-cycle wander with the real divider, ppm | | 966 to 980 | 882 to 905 | 1,168 to 1,203 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.79 to 3.81 | 4.21 to 4.60 | 4.28 to 4.46 |
+| phase margin, degrees | at least 55 | 63.2 to 63.3 | 62.9 to 63.4 | 59.9 to 60.1 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.68 to 1.72 | 1.76 to 1.90 | 1.58 to 1.60 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.74 | 0.74 to 0.91 | 0.57 to 0.58 |
+| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.503 to 0.504 | 0.503 to 0.505 |
+| one-cycle wander with the real divider, ppm | | 956 to 976 | 880 to 919 | 1,136 to 1,186 |
 
 The cold-lock and relock rows are taken with a divider that ends each cycle at the programmed
 mean ratio, which gives the loop's settling free of the modulator's quantisation. With the real
@@ -115,70 +138,116 @@ ramps kept lock with at most 40 ppm of frequency error and no search, but drove 
 was 3.185 MHz (ss, going up) and 5.144 MHz (ff, going down). That drift is open as
 `drift-after-lock`.
 
-Closed-loop rows in the two-run form. `loop` is the settling run: detector, pump, filter and bias
-on transistors, the ring and the dividers behavioural and fitted to a transistor ring run at the
-same corner, the logic through d_cosim with every output through a kit standard cell, preset 11 mV
-below its lock voltage so that at least 10 mV (about 4,000 ppm) remains at the release, with a 30°
-phase error and spread on, for 390 reference cycles, with the error taken over the last 150.
-`inlock` has every block on transistors for ten reference cycles started in lock. Both runs start
-the blocks through the TEST_EN and TEST_CAL registers, which give the pump 23 ns before the
-release. The product's own sequence gives it 23 reference cycles (77 ns), and that path was run
-on transistors at ss/125 °C through a CTRL write with the code overrides: the first six
-comparisons, 33.5 to 58.7° late, each pumped 21 to 33 fC up, and every comparison past 3° had the
-right sign (`doc/failures.md`, section 12, commit 0b818e5).
+Closed-loop rows in the two-run form. Both runs first run the characterisation's decks at their own
+corner (`bench/characterise.sh`), and neither reuses another bench's results. `loop` is the
+settling run with the model's comparison. The detector, pump, filter and bias are on transistors,
+the ring and the dividers are behavioural, and the logic runs through d_cosim with every output
+through a kit standard cell. The behavioural ring is a cubic through the five points of the
+characterisation's curve deck for the band nearest 4.9875 GHz, in which the ring drives the buffer,
+a running prescaler and the driver, and every control comes from a kit INVx1 cell. The run holds
+the ratio at the spread's bottom (16.583) and starts 11 mV below that ratio's lock voltage, so
+that at least 10 mV (about 4,000 ppm) remains at the release, with a 30° phase error. After 360
+reference cycles it reads `ferr_ppm` over the 144 cycles before a 30° reference phase step. Once
+the phase step's response has passed its peak, the ratio steps to 16.667 with spread off. The
+model runs from the same state through the same register writes and steps
+(`model/model_compare.cpp`). One measurement library in `model/` (`trace_measure.cpp`) reads the
+transistor run's edges and the model's, and finds each step's peak phase deviation and its time from the step, with the deviation
+averaged over the modulator's 12-cycle pattern and the peak set by a least-squares parabola
+through the samples within 2 % of the top. `phase_step_pct` and `ratio_step_pct` are the
+larger of the two errors, peak and time to peak, of each step. Spread with the triangle running is
+left to the in-lock run and the model. `inlock` has every block on transistors for ten reference
+cycles started in lock, its preset taken from the same ring decks. Both runs start the blocks through the TEST_EN and TEST_CAL registers, which give the
+pump 23 ns before the release. The product's own sequence gives it 23 reference cycles (77 ns),
+and that path was run on transistors at ss/125 °C through a CTRL write with the code overrides:
+the first six comparisons, 33.5 to 58.7° late, each pumped 21 to 33 fC up, and every comparison
+past 3° had the right sign (`doc/failures.md`, section 12, commit 0b818e5).
 
-| figure | limit | tt | ss | ff | run |
-|---|---|---|---|---|---|
-| frequency error against the programmed ratio, ppm | at most 100 | 0.42 | 25.8 | 1.12 | `loop` |
-| start offset from the lock voltage at release, mV | at least 10 | 11.0 | 10.4 | 11.0 | `loop` |
-| phase error at the first comparison, degrees | | 29.8 | 30.1 | 29.1 | `loop` |
-| phase error at the end, degrees | | 2.22 | 2.17 | 2.06 | `loop` |
-| div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 | `inlock` |
-| comparisons corrected with the wrong sign | 0 | 0 of 12 | 0 of 12 | 0 of 12 | `inlock` |
-| ring frequency over the cycle before the release, ppm | | −140 | +16 | −86 | `inlock` |
-| phase error at the first comparison, degrees | | 56.4 | 75.1 | 39.9 | `inlock` |
-| analog power with spread on, mW | at most 20 at tt | 2.73 | 1.92 | 4.24 | `inlock` |
+The settling run's figures are given below (`signoff sim signoff/kayspreadsynth.toml loop --corner
+C`, commit 8688975, detector, pump, filter and bias on transistors against the model). The peak
+deviations are in degrees of the reference, and their times in ns from the step.
 
-Every `loop` and `inlock` figure is from the CI sign-off run of commit 784329d on a clean clone
-(`loop`: 81,317, 81,421 and 97,219 steps and 4.3, 4.4 and 5.1 CPU-minutes at tt, ss and ff;
-`inlock`: 17,132, 16,615 and 22,905 steps and 3.7, 3.4 and 4.9 CPU-minutes). Both runs bound
-their time step with `bench/step_guard.va`, a Verilog-A module that OpenVAF compiles and ngspice
-loads through OSDI. The settling run steps at 5 ps (4 ps at ff) from 250 ps before to 800 ps after
-each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps between. The in-lock run
-steps at up to 50 ps between the logic's reset and its first write, and at 4 ps (3 ps at ff)
-elsewhere. `doc/failures.md`, sections 9 to 11 and 18, give the runs behind both. The in-lock runs
-start at the lock frequency. The retimed prescaler waits for a fall of h, so the release's first
-div edge comes 56, 75 and 40 degrees after the reference edge at tt, ss and ff, and the loop pulls
-that in with the right sign in every cycle. The settling deck with the pump disabled ends at
-3,660 ppm at tt (60 cycles, `LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3
-bench/loop_run.py loop --corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. In
-the same CI run each planted fault was caught: `trim_reversed` by `bandwidth` (2.18 to 2.78 MHz at
-tt and ss) and `lock_armed_in_standby` by `logic_bench` (7 failures). `updn_swapped` gave 12 wrong
-signs of 12 on `inlock_sign` at each corner there. It now targets the pump bench's `pump_sign`, and
-CI's run of commit 5283944 gave 24 wrong signs of 24 at every corner at −40 and 125 °C.
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| frequency error against the programmed ratio, ppm | at most 100 | 4.87 | 50.38 | 8.42 |
+| start offset from the lock voltage at release, mV | at least 10 | 13.96 | 11.22 | 14.05 |
+| phase error at the first comparison, degrees |  | 29.8 | 30.1 | 29.1 |
+| mean phase error over the 12 cycles before the phase step, degrees |  | 0.49 | 0.91 | 0.39 |
+| phase step, error of the model (`phase_step_pct`), % | at most 20 | 4.05 | 1.78 | 1.74 |
+| ratio step, error of the model (`ratio_step_pct`), % | at most 20 | 3.02 | 1.35 | 1.67 |
+| phase step peak, transistors | | −35.12 at 225.0 | −33.60 at 218.7 | −36.25 at 193.8 |
+| phase step peak, model | | −35.00 at 215.9 | −33.61 at 214.8 | −36.28 at 190.5 |
+| ratio step peak, transistors | | 23.69 at 121.1 | 25.49 at 124.0 | 18.58 at 104.3 |
+| ratio step peak, model | | 23.00 at 117.4 | 25.39 at 122.3 | 18.27 at 103.2 |
+| CPU-minutes | | 10.5 | 10.8 | 11.7 |
 
-CI's run of commit 5283944 on a clean clone, alone on the 8-core machine, took 1,021 s of wall
-time, and the test's processes used 92.9 CPU-minutes of user and system time (85.5 in 1,110 s for
-commit 784329d, before the pump bench). `.ci/run`'s table of bench figures is given below. The
-ring and prescaler rows count ngspice's elapsed analysis time, which is close to CPU time on a
-quiet machine. Every figure of the rows above repeated in that run.
+The CPU-minutes above were taken with other design runs sharing the machine. In CI's run of
+commit 9dd6fde, whose settling runs started 8.22 to 11.05 mV off lock (8.22 mV at ss, below the
+10 mV that the run must keep, `doc/failures.md`, section 26), the comparison gave the same
+figures within 0.1 percentage point, and the three corners took 31.3 CPU-minutes in all.
+
+The in-lock run's figures are given below (CI's run of commit 9dd6fde on a clean clone, every
+block on transistors).
+
+| figure | limit | tt | ss | ff |
+|---|---|---|---|---|
+| div cycles with a wrong VCO count | 0 | 0 of 11 | 0 of 11 | 0 of 11 |
+| comparisons corrected with the wrong sign | 0 | 0 of 12 | 0 of 12 | 0 of 12 |
+| ring frequency over the cycle before the release, ppm | | −84 | +306 | −156 |
+| phase error at the first comparison, degrees | | 56.2 | 73.4 | 40.2 |
+| analog power with spread on, mW | at most 20 at tt | 2.81 | 1.98 | 4.34 |
+| transient steps | | 17,125 | 16,615 | 22,913 |
+| CPU-minutes | | 4.4 | 4.1 | 5.6 |
+
+Both runs bound their time step with `bench/step_guard.va`, a Verilog-A module that OpenVAF
+compiles and ngspice loads through OSDI. The settling run steps at 5 ps (4 ps at ff) from 250 ps
+before to 800 ps after each reference edge (200 and 450 ps after 100 cycles) and at up to 200 ps
+between. The in-lock run steps at up to 50 ps between the logic's reset and its first write, and at
+4 ps (3 ps at ff) elsewhere. `doc/failures.md`, sections 9 to 11, 18 and 22, give the runs behind
+both. The retimed prescaler waits for a fall of h, so the release's first div edge comes 40 to 73
+degrees after the reference edge, and the loop pulls that in with the right sign in every cycle.
+The settling deck with the pump disabled ended at 3,660 ppm at tt (60 cycles,
+`LOOP_REGS=tests/cases/loop_regs_pump_off.txt LOOP_STEP=4e-12 python3 bench/loop_run.py loop
+--corner tt --cycles 60`, commit 4ec7fd3), so an open loop fails the row. That check was not
+repeated on the present bench, which needs `--no-steps` for it.
+
+`make loop-settle CORNER=tt` ran the whole loop on transistors, every block and the logic through
+d_cosim, from 10.97 mV below lock (−5,188 ppm) and a first phase error of 44.0°, for 250 reference
+cycles with spread on (commit 14c6869, which preset the tap 11 mV below lock, 226,136 steps, 3,429
+CPU-seconds and 4,512 s of wall time on a machine shared with other runs). The mean phase error
+over the last 12 cycles was 1.41°, and the frequency error over the last 83 cycles was −118.8 ppm
+against the programmed ratio. Over so short a window with the triangle running, the first-order
+modulator's pattern beats inside the loop's bandwidth (K4 of `doc/design_review.rst`), which the
+run of commit c66c2dd showed as windows of 12 to 72 cycles reading +199 to −200 ppm, so this run
+does not stand for the `lock` row, which the settling run judges with the ratio held.
+
+CI's run of commit 9dd6fde on a clean clone, alone on the 8-core machine, took 1,672 s of wall
+time, and the test's processes used 144.4 CPU-minutes of user and system time, against 92.9 in
+1,021 s for commit 5283944. The model bench and its planted fault doubled, because the
+characterisation's ring decks now load the ring with the running prescaler and the driver
+(`doc/failures.md`, section 24), and the loop bench doubled with its characterisation and its two
+steps. That is within the budget of 150 but above the aim of 120 (`ci-cpu` in `signoff/pending`).
+`.ci/run`'s table of bench figures is given below. The ring and prescaler rows count ngspice's
+elapsed analysis time, which grows with the machine's load: the same decks read 8.1 and 9.0
+minutes in the run of 5283944, whose benches ran beside fewer long runs.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| ring | 6 | 8.1 |
-| presc | 6 | 9.0 |
+| ring | 6 | 12.1 |
+| presc | 6 | 12.1 |
 | pump | 6 | 7.3 |
-| model | 9 | 15.7 |
-| loop (settling run) | 3 | 14.7 |
-| inlock | 3 | 13.2 |
-| logic | 1 | 0.1 |
-| planted fault `trim_reversed` (model) | 9 | 15.7 |
-| planted fault `updn_swapped` (pump) | 6 | 7.2 |
-| planted fault `lock_armed_in_standby` (logic) | 1 | 0.4 |
-| total | 50 | 91.4 |
+| model | 9 | 30.2 |
+| loop (characterisation, settling run, steps and model) | 3 | 31.3 |
+| inlock | 3 | 14.2 |
+| logic | 1 | 0.2 |
+| planted fault `trim_reversed` (model) | 9 | 28.7 |
+| planted fault `updn_swapped` (pump) | 6 | 7.4 |
+| planted fault `lock_armed_in_standby` (logic) | 1 | 0.5 |
+| total | 50 | 143.9 |
 
-The 208.5 CPU-minutes of CI's run of commit 63e0ff1 were measured with up to four design runs
-sharing the machine.
+In the same run each planted fault was caught: `trim_reversed` by `bandwidth` (2.20 to 2.76 MHz at
+tt and ss), `updn_swapped` by `pump_sign` (24 wrong signs of 24 at every corner at −40 and 125 °C)
+and `lock_armed_in_standby` by `logic_bench` (7 failures). The 208.5 CPU-minutes of CI's run of
+commit 63e0ff1 were measured with up to four design runs sharing the machine.
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
@@ -186,27 +255,44 @@ runs 26 cases with `failures = 0` (`make logic`, CI's run of commit 784329d). Yo
 cells with 390 flops and no latch (commit 74e8079).
 
 The pump bench of the sign-off (`bench/pump_run.py`) drives the bias, detector, pump and filter,
-wired as `analog/pll.sp` wires them, with the reference 20 and 200 ps ahead of div and behind it
-at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
-capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24 comparisons (CI's run of
-commit 5283944), with 0.46 to 2.0 fC for the 20 ps steps and 8.8 to 17.4 fC for the 200 ps steps
-(`signoff sim ... pump`, commit d6b73fc, transistors). The planted fault `updn_swapped` targets its row `pump_sign`.
+wired as `analog/pll.sp` wires them. It sets the reference 20 and 200 ps ahead of div and behind
+it at vctrl 0.22, 0.35 and 0.48 V, and reads each comparison's net charge from the filter's two
+capacitors. Every corner at −40 and 125 °C gives `sign_errors = 0` of 24, with 0.80 to 1.67 fC for
+the 20 ps steps and 8.4 to 15.5 fC for the 200 ps steps, and the planted fault `updn_swapped`
+targets that row. Each trim code then takes two 300 ps up pulses and two down pulses at 0.35 V
+once settled. Their worst mismatch is −1.15 to +1.97 %, and up and dn overlap by 46.9 to 84.8 ps.
+One DC deck reads every code over vctrl 0.20 to 0.50 V. The table below gives its figures, the
+offset over 16 seeds of 20 mV threshold offsets (sigma) on every one of the pump's and bias
+block's 106 devices, and the reference spur from the pump's ripple in integer lock with the ring's
+measured gain of 2.21 to 2.32 GHz/V, without leakage or mismatch (`signoff sim ... pump`, commit
+e3bf1bc, transistors, 77 to 109 CPU-seconds a point on a machine shared with other runs).
 
-The pump's trim runs from 36.3 to 80.1 µA at tt and 28.2 to 62.5 µA at ss/125 °C at vctrl 0.35 V,
-in steps of 11.4 to 12.4 % (`make pump`, transistors). Its up/down mismatch is at most 0.78 % at
-tt/25 °C and 1.41 % at ss/125 °C over 0.20 to 0.50 V, but at −40 °C and vctrl 0.20 V it reaches
-3.2 % (tt) and 10 % (ss) at code 7, and it is within 2 % from 0.24 V up (`pump-bench` in
-`signoff/pending`). After its enable the pump's up current comes within 5 % of its settled value
-in 6.4 to 22.4 ns at code 7 and 16 to 44.8 ns at code 0, the slowest at ss/125 °C (the model
-bench's recovery decks, transistors, commit cfd8d6b). The seven-bit precharge tap lies within
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| up current at code 0, 0.35 V, µA | | 36.0 to 36.6 | 28.2 to 28.6 | 47.5 to 48.3 |
+| up current at code 7, 0.35 V, µA | | 79.6 to 80.1 | 62.3 to 62.5 | 105.2 to 105.9 |
+| DC up/down mismatch over 0.20 to 0.50 V, % | at most 2 | 0.40 to 0.64 | 0.52 to 0.76 | 0.35 to 0.60 |
+| 300 ps pulse mismatch over the codes, % | at most 2 | −0.58 to +1.82 | −1.00 to +1.97 | −1.15 to +1.35 |
+| trim ratio | at least 2.2 | 2.175 to 2.205 | 2.172 to 2.200 | 2.174 to 2.206 |
+| largest trim step, % | plan: 12 | 12.31 to 12.72 | 12.08 to 12.60 | 12.43 to 12.80 |
+| `offset_pct`, worst seed, % of the mean | printed | 88.9 to 120.4 | 89.0 to 120.7 | 88.5 to 119.7 |
+| `spur_dbc` | at most −35 | −103.4 to −102.9 | −107.5 to −107.0 | −100.4 to −99.3 |
+| detector, pump and filter at code 7, mW | | 0.165 to 0.178 | 0.123 to 0.132 | 0.228 to 0.246 |
+
+The trim ratio misses 2.2:1 at 125 °C, and the up source stays in weak inversion at −40 °C for
+lack of headroom at vctrl 0.50 V, which leaves the seeded offset near 120 % (`pump-trim-ratio` and
+`pump-mirrors` in `signoff/pending`, `doc/failures.md` section 27). Before the replica amplifier's
+repair of section 27 the DC mismatch at vctrl 0.20 V and −40 °C was 10.1 % at ss. After its enable
+the pump's up current comes within 5 % of its settled value in 3.2 to 6.4 ns at codes 0 and 7 (the
+model bench's recovery decks, commit 3e4811e, transistors). The seven-bit precharge tap lies within
 0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
 0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
-ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The pump
-and bias benches are not in the sign-off yet.
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The bias bench is not in the
+sign-off yet.
 
 ## 2. Registers
 
@@ -324,13 +410,14 @@ listed below.
 | `make model CORNER=c` | the loop model bench at one corner, every temperature |
 | `make compare CORNER=c` | the `loop` bench: the characterisation, the settling run with the behavioural ring, its phase and ratio steps and the model from the same state (`make settle` is the same run) |
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
-| `make loop-settle CORNER=c` | the whole loop on transistors settling from 11 mV off lock for 250 cycles, about 42 minutes |
+| `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
-| `make pump`, `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
 | `make model-r5 CORNER=c` | the model through mode switches while locked and a 1 ms temperature ramp, from block runs at −40 and 125 °C |
-| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures and the characterisation script |
+| `make check` | the own tests of the loop measurements (`loopmeas`), the model, the ring bench's figures, the in-lock preset figure, the pump bench's figures, the drv bench's clock figures, the ring source's writer and the characterisation script |
 
 The targets that run longer than a minute print a progress line once a minute (the simulated time
 of the loop runs, or the ngspice runs started) and end with their figures and the commit they
