@@ -1549,7 +1549,8 @@ point took 489 to 547 s of wall time with one other run beside it.
 | ss | 295.8 to 687.5 (−40 °C), 316.7 to 708.5 (125 °C) | 166.5, 165.8 | 290.0 to 701.8, 165.8 |
 | ff | 262.1 to 653.7 (−40 °C), 275.1 to 666.8 (125 °C) | 176.5, 178.9 | 258.5 to 662.4, 176.8 |
 
-The ring bench at tt and −40 °C, where the prescaler loads the buffer, gave 2.964 to 8.115 GHz
-over the bands, a least overlap of 0.510 and band steps of 5.76 to 6.15 % (`signoff sim
-signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit 1d2b17a, schematic), and
-every ring row was met.
+The ring bench at tt and −40 °C, where the prescaler loads the buffer, gave 2.964 to 8.107 GHz
+over the bands, a least overlap of 0.515 and band steps of 5.71 to 6.14 %, and every ring row was
+met (`signoff sim signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit 148ad60,
+which differs from 1d2b17a in the driver and pump and in comments, schematic). The driver bench,
+whose buffer drives the running prescaler, met its rows at the same point with 13.8 ps edges.
