@@ -12,7 +12,7 @@ a first-order accumulator. It is a pre-layout design on the kit's predictive mod
 Its feedback divider carries the Extended True Single Phase Clock (E-TSPC) dual-modulus prescaler
 of «A 4 GHz Dual Modulus Divider-by 32/33 Prescaler in 0.35 µm CMOS Technology» (sections 2 and 3),
 brought to this process as a 16/17 divider at 0.7 V. A TSPC divide-by-2 clocks a half-rate 4/5
-state machine whose n and p fo-data chains drive one shared output, followed by an asynchronous
+state machine whose single-clock n and p fo latches on h drive one shared output, followed by an asynchronous
 TSPC divide-by-4.
 
 ```
@@ -78,6 +78,16 @@ driver, and the driver drives 20 fF. Each point takes 7 to 10 CPU-seconds.
 | power, mW | at most 1.5 | 0.059 to 0.060 | 0.052 to 0.053 | 0.067 to 0.069 |
 | duty at vdd/2, % | printed | 48.2 to 51.5 | 47.1 to 50.8 | 49.0 to 52.4 |
 | swing, % of vdd | printed | 101.6 to 102.5 | 101.5 to 102.2 | 101.8 to 102.5 |
+
+The 4/5 stage drives its shared output through a pair of single-clock fo latches on h, in place
+of the earlier two-phase clocked inverters on h and its complement. Each latch takes its data from
+a node that holds through its own phase (la or bb) and is turned off in the other phase by h and by
+ya or zb at the rail. Every corner at −40 and 125 °C divides by 16 and 17 from 2.5 to 9 GHz and by 2
+at 10 GHz, and the prescaler draws the same power at 5 GHz as before to the last digit, 0.0133 to
+0.0143 mW at tt, 0.0112 to 0.0119 mW at ss and 0.0160 to 0.0172 mW at ff (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 1d2b17a, transistors). A steady
+output moves by at most 27 to 34 mV at 5 GHz, against 86 to 106 mV with the two-phase stage
+(`doc/failures.md`, section 29).
 
 The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
 16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
