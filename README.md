@@ -92,17 +92,18 @@ output moves by at most 27 to 34 mV at 5 GHz, against 86 to 106 mV with the two-
 The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
 16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
 one h period (48 phases for each level of mc, every boundary bisected to 0.5 ps) at every corner
-at −40 and 125 °C. The table below gives its figures on transistors, after the retime (commit
-c0dda8f) and before it (the prescaler of commit 42da832, whose first cycle counted 14, or 15 with mc
+at −40 and 125 °C. The table below gives its figures on transistors, after the retime with the
+single-clock fo latches (commit 1d2b17a, `signoff sim bench/blocks.toml presc_release` at each
+point) and before the retime (the prescaler of commit 42da832, whose first cycle counted 14, or 15 with mc
 high, in a window 10 to 38 ps after a clk rise).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | phases whose first div cycle counts wrong, retimed | 0 | 0 | 0 |
 | phases whose first div cycle counts wrong, before the retime | 2 | 2 to 3 | 1 |
-| release to the first div edge, retimed, ps | 274.8 to 682.0 | 290.0 to 701.8 | 258.5 to 662.4 |
-| least time from the internal release to the nearer rise of h, retimed, ps | 176.0 | 165.8 | 176.8 |
-| prescaler power at 5 GHz, retimed, mW | 0.0133 to 0.0142 | 0.0112 to 0.0119 | 0.0160 to 0.0171 |
+| release to the first div edge, retimed, ps | 279.3 to 687.4 | 295.8 to 708.5 | 262.1 to 666.8 |
+| least time from the internal release to the nearer rise of h, retimed, ps | 176.0 | 165.8 | 176.5 |
+| prescaler power at 5 GHz, retimed, mW | 0.0133 to 0.0143 | 0.0112 to 0.0119 | 0.0160 to 0.0172 |
 
 The retime costs about 4.5 % of the prescaler's power and puts the first div edge up to one h
 period (about 400 ps) later, depending on the release's phase.
