@@ -229,16 +229,23 @@ easing a limit.
      - ``bias`` bench, every corner at -40 and 125 C and ff at 125 C and 0.665 V: C1 settles
        within 34.2 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
        step at ss/125 C, 105.1 ns, which the C1 precharge switch bounds at 98.6 ns from an
-       ideal source (``doc/failures.md``, section 29). *waiting* (``bias-settle`` in
+       ideal source (``doc/failures.md``, section 30). *waiting* (``bias-settle`` in
        ``signoff/pending``).
    * - F10
      - The prescaler's output stage was not the published fo pair.
      - serious
      - Single-clock fo latches fed from nodes that hold through their phase, or the two-phase
        stage kept with its failing bench recorded.
-     - *waiting* (``presc-fo-latches`` in ``signoff/pending``). The short first div cycle that
-       a trial in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after a clk
-       rise, ``doc/failures.md`` section 10) is mended by the retimed release of K3.
+     - The output stage is a pair of single-clock fo latches on h whose data gates come from
+       la and bb, and the hbb inverter is gone (``doc/failures.md`` section 29). ``signoff sim
+       ... presc`` at every corner at -40 and 125 C divides by 16 and 17 from 2.5 to 9 GHz and by
+       2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, the two-phase stage's power (commit
+       1d2b17a, schematic). The release bench gives no wrong phase at every corner at -40 and
+       125 C. The presc bench's case with the latches' phase gates (ya, zb) slowed, which takes
+       the place of the slowed hbb: *waiting* (``presc-fo-latches`` in ``signoff/pending``). The
+       short first div cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst
+       fell 36 ps after a clk rise, ``doc/failures.md`` section 10) is mended by the retimed
+       release of K3.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious

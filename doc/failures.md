@@ -1477,7 +1477,85 @@ about 19 % of a model bench point, about 11 CPU-minutes of CI's model bench and 
 together, which leaves them near 48 CPU-minutes against the budget's 26. The ring decks' step
 and their real loads and controls, and the pump deck's step bound, set most of the rest.
 
-## 29. Precharge tap buffer into the real filter
+## 29. Single-clock fo latches in the prescaler's output stage
+
+The prescaler's output stage is now the published pair of single-clock fo latches on h
+(«A 4 GHz Dual Modulus Divider-by 32/33 Prescaler in 0.35 µm CMOS Technology», sections 2 and 3)
+in place of the two clocked inverters on h and hbb, and the hbb inverter is gone. The n latch
+drives A onto o while h is high and the p latch drives B while h is low. A single-input latch
+is off in its holding phase only if its input then sits at its off level, so that input must be
+a dynamic node, and at the edge of h the latch pulls o the wrong way until the node has
+evaluated, which was the glitch of section 2. Each latch's gates are therefore split. The data
+gate comes from a node that holds through the latch's own phase (la, a single-clock p latch of
+xa, and bb), next to o. The phase gate sits at the rail: h, and ya (BLA's dynamic node) for the n
+latch's pull-up or zb = NOR(h, b) for the p latch's pull-down, which leave their off level one
+stage after the edge of h. A fall of o thus comes one stage after a rise of h or two after a fall
+of h, five stages after clk in both loops of the 4/5 stage, as before. The entries below are the
+failures met on the way.
+
+**Time step too small at −40 °C.** The first version (commit 8b9eb25, Nzbn1 one fin) divided
+right at every point that ran, but the presc bench's low-frequency runs at −40 °C stopped on
+"Timestep too small" with ngspice naming node "in", the buffer's input (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=-40`, schematic). The deck's retry with a
+smaller step passed at tt and ss, but the sign-off voids a run for any abort. At ff all three
+tries at 3.5 GHz stopped, so the bench printed fmin_ghz = 5 and failed presc_low. The step at
+the stop was 1e-23 s, so the Newton iteration failed there rather than the truncation error.
+Each corner stopped at the same delay after the clock source's edge at 3.5 and 2.5 GHz (62.3 ps
+at tt, 75.8 ps at ss, 52.7 ps at ff), at a rise of h where o rises from B = 0 to A = 1, with zb
+and ya falling together and om4 charging with o through Non3. A copy of the bench's deck with
+only the 3.5 and 2.5 GHz points, no retry, and the step bound divided by 1, 1.13, 0.83 and 0.71
+counted the stops given below (eight runs a corner, −40 °C, schematic).
+
+| stage | tt | ss | ff |
+|---|---|---|---|
+| two clocked inverters on h and hbb (commit d7e278b) | 1 | 0 | 0 |
+| fo latches, Nzbn1 one fin (commit 8b9eb25) | 7 | 3 | 4 |
+| as above, the gates of the data-gated stacks swapped | 5 | 6 | 7 |
+| as above, an idle inverter on h as the old hbb load | 0 | not run | not run |
+| fo latches, Nzbn1 two fins (commit 1d2b17a) | 0 | 0 | 0 |
+
+An idle inverter on h, which only moves the stage's timing by its load, removed the stops at tt,
+so the stops follow the timing of that edge, not a fault of the circuit. Nzbn1 now has two fins,
+which clears zb sooner after a rise of h, to shorten the time in which the p latch's pull-down
+and the n latch's pull-up can both conduct (that overlap was not measured). With four other step bounds (divided by 0.93, 1.05, 0.77 and 1.25) the
+same deck stopped once in eight runs at tt, at 3.5 GHz, as the two-phase stage did in the first
+set. The cause inside ngspice was not found.
+
+The table below gives the presc bench's figures for the stage of commit 1d2b17a at every corner
+at −40 and 125 °C (`signoff sim signoff/kayspreadsynth.toml presc --corner C --at temp=T`,
+schematic), with no stop in any run. Every point divided right by 16 and by 17 from 2.5 to 9 GHz
+and by 2 at 10 GHz. The power is the prescaler's own at 5 GHz. The two-phase stage read 0.0133 to
+0.0142 mW at tt, 0.0112 to 0.0119 mW at ss and 0.0160 to 0.0171 mW at ff in the same bench
+(commit c72b8dd), so the power is unchanged to within the last digit.
+
+| corner, temperature | fmax_ghz | fmin_ghz | div2_fmax_ghz | power_mw | mc window, cycles | analysis, s |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 9 | 2.5 | 10 | 0.01330 | 5.763 to 7.750 | 123.1 |
+| tt, 125 °C | 9 | 2.5 | 10 | 0.01425 | 5.719 to 7.706 | 114.5 |
+| ss, −40 °C | 9 | 2.5 | 10 | 0.01117 | 5.695 to 7.679 | 103.9 |
+| ss, 125 °C | 9 | 2.5 | 10 | 0.01194 | 5.637 to 7.622 | 105.1 |
+| ff, −40 °C | 9 | 2.5 | 10 | 0.01600 | 5.809 to 7.798 | 124.8 |
+| ff, 125 °C | 9 | 2.5 | 10 | 0.01721 | 5.775 to 7.764 | 127.8 |
+
+The release bench gave no wrong phase with mc low or high, no unmeasured phase and no short run
+at every corner at −40 and 125 °C (`signoff sim bench/blocks.toml presc_release --corner C --at
+temp=T`, as `make presc-release` runs it, commit 1d2b17a, schematic). The table below gives its
+times, with those of the two-phase stage from section 1 of the README (commit c0dda8f). Each
+point took 489 to 547 s of wall time with one other run beside it.
+
+| corner | release to the first div edge, ps | least time from the internal release to a rise of h, ps | two-phase stage, ps |
+|---|---|---|---|
+| tt | 279.3 to 671.1 (−40 °C), 295.6 to 687.4 (125 °C) | 178.1, 176.0 | 274.8 to 682.0, 176.0 |
+| ss | 295.8 to 687.5 (−40 °C), 316.7 to 708.5 (125 °C) | 166.5, 165.8 | 290.0 to 701.8, 165.8 |
+| ff | 262.1 to 653.7 (−40 °C), 275.1 to 666.8 (125 °C) | 176.5, 178.9 | 258.5 to 662.4, 176.8 |
+
+The ring bench at tt and −40 °C, where the prescaler loads the buffer, gave 2.964 to 8.107 GHz
+over the bands, a least overlap of 0.515 and band steps of 5.71 to 6.14 %, and every ring row was
+met (`signoff sim signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit 148ad60,
+which differs from 1d2b17a in the driver and pump and in comments, schematic). The driver bench,
+whose buffer drives the running prescaler, met its rows at the same point with 13.8 ps edges.
+
+## 30. Precharge tap buffer into the real filter
 
 The bias bench of the sign-off (`bench/bias_run.py`) drives the bias block, detector, pump and
 filter as `analog/pll.sp` wires them, with the detector off and the filter precharging, as in
