@@ -1658,7 +1658,11 @@ pm_deg 63.23, 62.97 and 59.78, cold_lock_us 1.683, 1.910 and 1.598, relock_us 0.
 0.581, and wander_ppm 966, 910 and 1,128 at tt/25 °C, ss/125 °C and ff/−40 °C, with the spread
 unchanged, and `make logic` ran its 26 cases with no failure. After the cheaper characterisation
 came in from the main line, `bench/model_cases.sh` at commit 49e1164 gave the same figures but
-4.541 MHz at ss, and `make logic` ran its 26 cases with no failure.
+4.541 MHz at ss, and `make logic` ran its 26 cases with no failure. With the prescaler's fo
+latches as well (commit b2d6034) it gave bw_mhz 3.774, 4.541 and 4.235, pm_deg 63.23, 62.97
+and 59.78, cold_lock_us 1.680, 1.910 and 1.598, relock_us 0.689, 0.930 and 0.581, and
+wander_ppm 966, 910 and 1,127 at tt/25 °C, ss/125 °C and ff/−40 °C, and `make logic` ran its
+26 cases with no failure.
 
 | point | figure | before | after |
 |---|---|---|---|
