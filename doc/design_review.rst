@@ -224,13 +224,14 @@ easing a limit.
      - The precharge buffer was never loaded with the real filter.
      - serious
      - The bias bench of the sign-off steps the tap through every code into the real filter
-       and pump. The buffer's pull-down is class AB, and a capacitor across Rf filters the
-       ladder's carry glitch.
-     - ``bias`` bench, every corner at -40 and 125 C and ff at 125 C and 0.665 V: C1 settles
-       within 34.2 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
-       step at ss/125 C, 105.1 ns, which the C1 precharge switch bounds at 98.6 ns from an
-       ideal source (``doc/failures.md``, section 30). *waiting* (``bias-settle`` in
-       ``signoff/pending``).
+       and pump. The buffer's pull-down is class AB, a capacitor across Rf filters the
+       ladder's carry glitch, and the C1 precharge gate's pfet is 120 fins.
+     - ``bias`` bench, every corner at -40 and 125 C (``signoff sim ... bias``, commit
+       02945f3, transistors): C1 settles within 27.1 to 76.4 ns and overshoots by at most
+       0.42 LSB (ff/-40 C, the carry), against 105.1 ns at ss/125 C with the 80-fin pfet. Off
+       in lock, the gate leaks 4.0 nA into C1 at 10 mV from its tap (ss/125 C, 2.7 nA
+       before), a phase offset of 0.05 degrees and a spur of -113 dBc, and injects at most
+       18 uV onto C1 at pchg's fall (``doc/failures.md``, sections 30 and 31).
    * - F10
      - The prescaler's output stage was not the published fo pair.
      - serious

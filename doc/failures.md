@@ -1682,3 +1682,97 @@ mismatch of 1.681 % before and after, a pulse settling figure of 0.557 % before 
 after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point. The main line's
 pump bench, after the pump's repair, gave `sign_errors = 0`, a pulse mismatch of 0.566 %, an
 offset_pct of 120.4 % and a spur of −103.4 dBc there with the new buffer (commit 062922b).
+
+## 31. C1 precharge switch against the tap's settling
+
+The rising full-scale tap step at ss/125 °C settled on C1 in 105.1 ns (section 30), because
+C1 charges through its precharge gate (`Nc1n`, `Nc1p` in `analog/lpf.sp`), whose nfet is nearly
+off at the top of the tap range. The gate's pfet is now 120 fins instead of 80, and the nfet
+stays at 80 fins. The pchgb inverter was kept, since pchgb still rises within 49 ps (10 to 90 %)
+at ss/125 °C onto its 132 fins of pfet gate, against 42 ps before.
+
+**Overshoot with the wider gate.** A lower switch resistance lets C1 follow more of vpre's
+excursion past its tap while the buffer slews, and more of the ladder's carry glitch. Three
+scratch copies of the tree were run through the bias bench (`python3 bench/bias_run.py --corner C`,
+transistors, not kept). With both devices at 160 fins the full-scale steps at ss/125 °C settled
+within 78.6 ns, but C1 overshot by 1.61 LSB after the falling one. With the pfet alone at 160
+fins the steps settled within 71.0 ns, with 0.49 LSB of overshoot at ss/125 °C and 0.50 LSB at
+ff/−40 °C, on the limit. With the pfet at 120 fins they settled within 76.4 ns at ss/125 °C with
+0.05 LSB, so 120 fins was kept.
+
+The table below gives the bias bench's figures before (section 30, commit 9521afc, whose pfd,
+cp, lpf, bias and bias bench files are those of commit 3293af4) and after (commit 02945f3), on
+transistors (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`). The CPU time
+is ngspice's, on a machine shared with other runs.
+
+| point | C1 settles, ns | rising, falling, ns | vpre settles, ns | C1 overshoot, LSB | power, mW | tap error, mV | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 58.6 → 43.0 | 58.6, 44.3 → 41.7, 43.0 | 47.8 → 47.2 | 0.16 → 0.22 | 0.255 → 0.255 | 0.69 → 0.69 | 43.6 |
+| tt, 125 °C | 63.8 → 49.7 | 63.8, 53.6 → 46.0, 49.7 | 48.8 → 48.0 | 0.08 → 0.13 | 0.309 → 0.309 | 0.31 → 0.31 | 49.6 |
+| ss, −40 °C | 96.9 → 67.5 | 96.9, 69.1 → 67.5, 65.4 | 75.0 → 74.1 | 0.32 → 0.38 | 0.180 → 0.180 | 0.61 → 0.60 | 47.3 |
+| ss, 125 °C | 105.1 → 76.4 | 105.1, 81.6 → 76.4, 75.6 | 76.2 → 75.0 | 0.02 → 0.05 | 0.221 → 0.221 | 0.22 → 0.21 | 44.5 |
+| ff, −40 °C | 34.2 → 27.1 | 34.2, 28.3 → 24.7, 27.1 | 28.5 → 28.1 | 0.32 → 0.42 | 0.371 → 0.371 | 0.75 → 0.75 | 47.0 |
+| ff, 125 °C | 36.9 → 31.0 | 36.9, 33.7 → 26.3, 31.0 | 29.9 → 29.3 | 0.23 → 0.31 | 0.443 → 0.443 | 0.44 → 0.44 | 42.5 |
+
+Every point now meets the 100 ns and 0.5 LSB rows. The worst overshoot, 0.42 LSB at ff/−40 °C,
+is the carry from 64 to 63 and back, which C1 now follows more closely. At ss the worst step is
+the rising full-scale step, and elsewhere a falling step.
+
+**Leakage in lock.** In lock the gate is off and vpre is held at the precharge tap, so the gate
+leaks between vpre and C1 by their difference. A DC deck of the filter alone (`build/` scratch
+deck, ngspice, transistors, not kept) held vpre at taps 0, 64 and 127 and C1 and vctrl at the
+tap plus an offset, with pchg low. The table below gives the worst current into C1 over the
+three taps. An offset of 10 mV covers the start error of the release (±0.3 % at the steepest
+gain is about 4 mV), and 100 mV stands for the drift after lock (`drift-after-lock` in
+`signoff/pending`). The C2 gate (12 fins, unchanged) adds 0.40 nA at 10 mV and 19 nA at 100 mV.
+
+| point | offset 0, nA | −10 mV, +10 mV, nA | −100 mV, +100 mV, nA |
+|---|---|---|---|
+| ss, 125 °C, before | −0.084 | +1.88, −2.70 | +50.5, −126.3 |
+| ss, 125 °C, after | −0.082 | +2.86, −4.00 | +50.5, −189.4 |
+| ff, 125 °C, before | −0.228 | +1.44, −2.44 | +64.1, −108.5 |
+| ff, 125 °C, after | −0.225 | +2.27, −3.54 | +64.1, −162.6 |
+
+The pump must return this current once a reference period, so the loop holds a static phase
+offset of 360° times the leakage over the pump's current. Against the pump bench's code 0 down
+current at ss/125 °C (28.51 µA, `signoff sim signoff/kayspreadsynth.toml pump --corner ss --at
+temp=125`, commit 02945f3, transistors), 4.00 nA costs 0.050° (0.47 ps), against 0.034° (0.32
+ps) before, and 189.4 nA costs 2.39° (22.1 ps), against 1.60° (14.8 ps). The returned charge
+is a short pulse, whose first harmonic, 2 I times the filter's 73.6 Ω at 300 MHz, is a ripple of
+0.59 µV at 10 mV (0.40 µV before) and 27.9 µV at 100 mV (18.6 µV before). With the bench's ring
+gain of 2.207 GHz/V this is a spur of −113.3 dBc (−116.7 before) and −79.8 dBc (−83.3 before),
+beside the pump's own −107.6 dBc from a 1.14 µV ripple. At ff/125 °C, with 48.15 µA (section 27)
+and 2.3 GHz/V, the figures are 0.026° and −110.5 dBc at 10 mV and 1.22° and −77.2 dBc at 100 mV.
+Every one of them is far inside the −35 dBc limit, so the wider gate was kept.
+
+**Charge injection.** At pchg's fall the gate's channel and overlap charge splits between vpre,
+which the buffer holds, and C1. A transient of the bias block, pump and filter (pump on,
+detector off, pchg falling through a cell's 2 kΩ at 200 ns, ngspice, transistors, scratch deck,
+not kept) gave the step on C1 from the 19 ns before the fall to 2 to 4 ns after it, listed below.
+It moved by less than 1 µV over the following 100 ns, so the charge stays on C1. The largest
+step, 18.1 µV (1.7 fC on 96 pF) at tap 127 and ff/125 °C, is 0.7 % of a tap LSB and moves the
+ring by about 8 ppm, against the release's ±0.3 % start error.
+
+| point | tap 0, µV | tap 64, µV | tap 127, µV |
+|---|---|---|---|
+| ss, 125 °C, before | −4.2 | −1.0 | +2.4 |
+| ss, 125 °C, after | −2.2 | +2.0 | +7.5 |
+| ff, 125 °C, before | −11.2 | −2.5 | +8.3 |
+| ff, 125 °C, after | −7.2 | +4.9 | +18.1 |
+
+**Other benches.** The pump bench at ss/125 °C gave nearly the same figures before and after:
+`sign_errors = 0` of 24, pulse settling 0.982 and 0.859 %, pulse mismatch 1.970 and 1.972 %, DC mismatch 0.761 %, trim ratio 2.172, `offset_pct` 88.95 %,
+ripple 1.140 µV and spur −107.55 dBc (before on a scratch copy of commit 3293af4, after at
+commit 02945f3, transistors, 90.7 and 101.8 CPU-seconds). `bench/model_cases.sh` at commit
+02945f3 gave the precharge switches' fitted resistance r_pchg1 as 58.1 Ω at tt/25 °C, 85.7 Ω
+at ss/125 °C and 39.4 Ω at ff/−40 °C, against 69.2, 101.7 and 46.8 Ω, and C1 0.22 mV and vctrl
+1.90 mV from their tap at the end of the precharge deck at ss/125 °C. Its rows are listed below
+against the run of commit b2d6034 (section 30), model from transistor decks. The decks took 183,
+152 and 208 CPU-seconds. `make logic` ran its 26 cases on the new parameter files with no
+failure and `reset_unknowns = 0`.
+
+| point | bw_mhz | pm_deg | cold_lock_us | relock_us | spread_pct | wander_ppm |
+|---|---|---|---|---|---|---|
+| tt, 25 °C | 3.774 → 3.774 | 63.23 → 63.23 | 1.680 → 1.680 | 0.689 → 0.689 | 0.5028 → 0.5028 | 966 → 966 |
+| ss, 125 °C | 4.541 → 4.541 | 62.97 → 62.97 | 1.910 → 1.910 | 0.930 → 0.913 | 0.5025 → 0.5025 | 910 → 910 |
+| ff, −40 °C | 4.235 → 4.235 | 59.78 → 59.78 | 1.598 → 1.598 | 0.581 → 0.581 | 0.5035 → 0.5035 | 1,127 → 1,127 |
