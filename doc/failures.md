@@ -1702,8 +1702,8 @@ ff/−40 °C, on the limit. With the pfet at 120 fins they settled within 76.4 n
 
 The table below gives the bias bench's figures before (section 30, commit 9521afc, whose pfd,
 cp, lpf, bias and bias bench files are those of commit 3293af4) and after (commit 02945f3), on
-transistors (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`). The CPU time
-is ngspice's, on a machine shared with other runs.
+transistors (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`, and `--at
+vdd=0.665` for the crossing). The CPU time is ngspice's, on a machine shared with other runs.
 
 | point | C1 settles, ns | rising, falling, ns | vpre settles, ns | C1 overshoot, LSB | power, mW | tap error, mV | CPU, s |
 |---|---|---|---|---|---|---|---|
@@ -1713,6 +1713,7 @@ is ngspice's, on a machine shared with other runs.
 | ss, 125 °C | 105.1 → 76.4 | 105.1, 81.6 → 76.4, 75.6 | 76.2 → 75.0 | 0.02 → 0.05 | 0.221 → 0.221 | 0.22 → 0.21 | 44.5 |
 | ff, −40 °C | 34.2 → 27.1 | 34.2, 28.3 → 24.7, 27.1 | 28.5 → 28.1 | 0.32 → 0.42 | 0.371 → 0.371 | 0.75 → 0.75 | 47.0 |
 | ff, 125 °C | 36.9 → 31.0 | 36.9, 33.7 → 26.3, 31.0 | 29.9 → 29.3 | 0.23 → 0.31 | 0.443 → 0.443 | 0.44 → 0.44 | 42.5 |
+| ff, 125 °C, 0.665 V | 41.8 → 32.3 | 41.8, 35.3 → 29.1, 32.3 | 33.5 → 32.9 | 0.18 → 0.25 | 0.342 → 0.342 | 0.19 → 0.19 | 50.3 |
 
 Every point now meets the 100 ns and 0.5 LSB rows. The worst overshoot, 0.42 LSB at ff/−40 °C,
 is the carry from 64 to 63 and back, which C1 now follows more closely. At ss the worst step is
