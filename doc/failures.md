@@ -1720,8 +1720,8 @@ is the carry from 64 to 63 and back, which C1 now follows more closely. At ss th
 the rising full-scale step, and elsewhere a falling step.
 
 **Leakage in lock.** In lock the gate is off and vpre is held at the precharge tap, so the gate
-leaks between vpre and C1 by their difference. A DC deck of the filter alone (`build/` scratch
-deck, ngspice, transistors, not kept) held vpre at taps 0, 64 and 127 and C1 and vctrl at the
+leaks between vpre and C1 by their difference. A scratch DC deck of the filter alone (ngspice,
+transistors, not kept) held vpre at taps 0, 64 and 127 and C1 and vctrl at the
 tap plus an offset, with pchg low. The table below gives the worst current into C1 over the
 three taps. An offset of 10 mV covers the start error of the release (±0.3 % at the steepest
 gain is about 4 mV), and 100 mV stands for the drift after lock (`drift-after-lock` in
