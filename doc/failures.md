@@ -1762,15 +1762,24 @@ ring by about 8 ppm, against the release's ±0.3 % start error.
 | ff, 125 °C, after | −7.2 | +4.9 | +18.1 |
 
 **Other benches.** The pump bench at ss/125 °C gave nearly the same figures before and after:
-`sign_errors = 0` of 24, pulse settling 0.982 and 0.859 %, pulse mismatch 1.970 and 1.972 %, DC mismatch 0.761 %, trim ratio 2.172, `offset_pct` 88.95 %,
-ripple 1.140 µV and spur −107.55 dBc (before on a scratch copy of commit 3293af4, after at
-commit 02945f3, transistors, 90.7 and 101.8 CPU-seconds). `bench/model_cases.sh` at commit
-02945f3 gave the precharge switches' fitted resistance r_pchg1 as 58.1 Ω at tt/25 °C, 85.7 Ω
-at ss/125 °C and 39.4 Ω at ff/−40 °C, against 69.2, 101.7 and 46.8 Ω, and C1 0.22 mV and vctrl
-1.90 mV from their tap at the end of the precharge deck at ss/125 °C. Its rows are listed below
-against the run of commit b2d6034 (section 30), model from transistor decks. The decks took 183,
-152 and 208 CPU-seconds. `make logic` ran its 26 cases on the new parameter files with no
-failure and `reset_unknowns = 0`.
+`sign_errors = 0` of 24, pulse settling 0.982 and 0.859 %, pulse mismatch 1.970 and 1.972 %, DC
+mismatch 0.761 %, trim ratio 2.172, `offset_pct` 88.95 %, ripple 1.140 µV and spur −107.55 dBc
+(before on a scratch copy of commit 3293af4, after at commit 02945f3, transistors, 90.7 and
+101.8 CPU-seconds).
+
+The in-lock run at tt counted no wrong cycle of 11 and no wrong sign of 12 before and after,
+with the preset 64 ppm below lock, a phase error of 56.75° at the first comparison and 31.71° at
+the end, and 2.822 mW (`signoff sim signoff/kayspreadsynth.toml inlock --corner tt`, the same two
+trees, transistors). It took 17,133 and 17,132 steps and 386 and 347 CPU-seconds for its
+transient.
+
+`bench/model_cases.sh` at commit 02945f3 gave the precharge switches' fitted resistance r_pchg1
+as 58.1 Ω at tt/25 °C, 85.7 Ω at ss/125 °C and 39.4 Ω at ff/−40 °C, against 69.2, 101.7 and
+46.8 Ω, and C1 0.22 mV and vctrl 1.90 mV from their tap at the end of the precharge deck at
+ss/125 °C. Its decks took 183, 152 and 208 CPU-seconds. The table below gives its rows against
+the run of commit b2d6034 (section 30), model from transistor decks. Only the relock at ss/125 °C
+moved. `make logic` ran its 26 cases on the new parameter files with no failure and
+`reset_unknowns = 0`.
 
 | point | bw_mhz | pm_deg | cold_lock_us | relock_us | spread_pct | wander_ppm |
 |---|---|---|---|---|---|---|
