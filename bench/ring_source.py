@@ -16,6 +16,7 @@ from pathlib import Path
 
 CORNERS = ["tt", "ss", "ff"]
 TEMPS   = [-40, 25, 125]
+LABELS  = ["cold", "room", "hot"]
 FIGURES = ["src_fghz", "src_rise_period", "src_fall_period", "src_duty_pct", "src_top_pct",
            "src_bottom_pct", "src_rup_ohm", "src_rdn_ohm"]
 
@@ -65,10 +66,18 @@ def read_points(folder):
     return points
 
 
-def pick(values, fmt):
-    """One expression over the corners, keyed on rspread as the corners set it."""
-    tt, ss, ff = (fmt.format(values[c]) for c in CORNERS)
-    return f"{{rspread < 0.9 ? {ff} : (rspread > 1.1 ? {ss} : {tt})}}"
+# Process sense
+# One nmos_lvt fin at 0.7 V draws 31.9 to 35.7 uA at ss, 40.3 to 45.3 uA at tt and 51.2 to 58.1 uA
+# at ff from -40 to 125 C (bench/process_sense.sp). Only the model file moves it, so a crossing of
+# supply, temperature or passives keeps the corner's own waveform.
+SENSE_SS_TT = 38e-6
+SENSE_TT_FF = 48e-6
+CORNER_CODE = {"ff": 0, "tt": 1, "ss": 2}
+
+
+def pick(choices):
+    """One expression over the sensed corner, from the expressions of ff, tt and ss."""
+    return f"(v(corner) < 0.5 ? {choices['ff']} : (v(corner) > 1.5 ? {choices['ss']} : {choices['tt']}))"
 
 
 def include(points, commit):
@@ -83,10 +92,10 @@ def include(points, commit):
         "* A trapezoid with the ring's 20 to 80 % edges, its levels and its duty at vdd/2, taken at",
         "* vctrl 0.35 V in the band nearest 5 GHz, drives out through the ring's output resistance,",
         "* the mean of its pull-up and pull-down. Edges are kept as shares of the period, so that they",
-        "* scale with fclk as the band bank scales them. The corner is read from rspread as the corners",
-        "* set it (ff 0.8, tt 1.0, ss 1.2), and the temperature is the nearest of -40, 25 and 125 C.",
-        "* The values below, one a point, are rise and fall as shares of the period, duty and levels",
-        "* in percent of vdd, and the resistance in ohms.",
+        "* scale with fclk as the band bank scales them. The corner is told from the current of a",
+        "* sensing fin, which only the model file sets, and the temperature is the nearest of -40, 25",
+        "* and 125 C. The values below, one a point, are rise and fall as shares of the period, duty",
+        "* and levels in percent of vdd, and the resistance in ohms.",
         "*",
         "* point        f, GHz   rise    fall    duty    top     bottom  R",
     ]
@@ -99,36 +108,47 @@ def include(points, commit):
                          f"{p['src_duty_pct']:6.2f}  {p['src_top_pct']:6.2f}  "
                          f"{p['src_bottom_pct']:6.2f}  {r:5.1f}")
     lines += ["", ".subckt ring_source out vss fclk=5e9", ".param per={1/fclk}"]
-    for temp, label in zip(TEMPS, ["cold", "room", "hot"]):
-        values = {c: points[(c, temp)] for c in CORNERS}
-        lines += [
-            "",
-            "* " + "="*96,
-            f"* {temp} C",
-            "* " + "="*96,
-            f".param {label}_rise   = " + pick({c: v["src_rise_period"] for c, v in values.items()}, "{:.4f}"),
-            f".param {label}_fall   = " + pick({c: v["src_fall_period"] for c, v in values.items()}, "{:.4f}"),
-            f".param {label}_duty   = " + pick({c: v["src_duty_pct"]/100 for c, v in values.items()}, "{:.4f}"),
-            f".param {label}_top    = " + pick({c: v["src_top_pct"]/100 for c, v in values.items()}, "{:.4f}"),
-            f".param {label}_bottom = " + pick({c: v["src_bottom_pct"]/100 for c, v in values.items()}, "{:.4f}"),
-            f".param {label}_r      = " + pick({c: 0.5*(v["src_rup_ohm"] + v["src_rdn_ohm"])
-                                                 for c, v in values.items()}, "{:.1f}"),
-            f".param {label}_tr     = {{{label}_rise*per*({label}_top - {label}_bottom)/0.6}}",
-            f".param {label}_tf     = {{{label}_fall*per*({label}_top - {label}_bottom)/0.6}}",
-            f".param {label}_share  = {{({label}_top - 0.5)/({label}_top - {label}_bottom)}}",
-            f".param {label}_pw     = {{{label}_duty*per - {label}_share*({label}_tr + {label}_tf)}}",
-            f"V{label:5s} {label:5s} vss  PULSE({{{label}_bottom*vdd}} {{{label}_top*vdd}} 0 {{{label}_tr}} "
-            f"{{{label}_tf}} {{{label}_pw}} {{per}})",
-        ]
+    for temp, label in zip(TEMPS, LABELS):
+        lines += ["", "* " + "="*96, f"* {temp} C", "* " + "="*96]
+        for corner in CORNERS:
+            p, name = points[(corner, temp)], f"{label}_{corner}"
+            lines += [
+                f".param {name}_rise   = {p['src_rise_period']:.4f}",
+                f".param {name}_fall   = {p['src_fall_period']:.4f}",
+                f".param {name}_duty   = {p['src_duty_pct']/100:.4f}",
+                f".param {name}_top    = {p['src_top_pct']/100:.4f}",
+                f".param {name}_bottom = {p['src_bottom_pct']/100:.4f}",
+                f".param {name}_r      = {0.5*(p['src_rup_ohm'] + p['src_rdn_ohm']):.1f}",
+                f".param {name}_tr     = {{{name}_rise*per*({name}_top - {name}_bottom)/0.6}}",
+                f".param {name}_tf     = {{{name}_fall*per*({name}_top - {name}_bottom)/0.6}}",
+                f".param {name}_share  = {{({name}_top - 0.5)/({name}_top - {name}_bottom)}}",
+                f".param {name}_pw     = {{{name}_duty*per - {name}_share*({name}_tr + {name}_tf)}}",
+                f"V{name:8s} {name:8s} vss  PULSE({{{name}_bottom*vdd}} {{{name}_top*vdd}} 0 {{{name}_tr}} "
+                f"{{{name}_tf}} {{{name}_pw}} {{per}})",
+            ]
+    waves = {label: pick({c: f"v({label}_{c})" for c in CORNERS}) for label in LABELS}
+    resistances = {label: pick({c: f"{{{label}_{c}_r}}" for c in CORNERS}) for label in LABELS}
     lines += [
+        "",
+        "* " + "="*96,
+        "* Corner",
+        "* " + "="*96,
+        f"* The sensing fin reads ss below {SENSE_SS_TT*1e6:g} uA and ff above {SENSE_TT_FF*1e6:g} uA. The corner is not",
+        "* read from rspread, which a crossing of the passives moves.",
+        "Vsense  sense   vss     0.7",
+        "Nsense  sense   sense   vss     vss     nmos_lvt        nfin=1",
+        f"Bcorner corner  vss     V = abs(i(Vsense)) < {SENSE_SS_TT:g} ? {CORNER_CODE['ss']} : "
+        f"(abs(i(Vsense)) > {SENSE_TT_FF:g} ? {CORNER_CODE['ff']} : {CORNER_CODE['tt']})",
         "",
         "* " + "="*96,
         "* Output",
         "* " + "="*96,
-        "* The temperature picks a waveform and a resistance. temper is constant through a run, so",
-        "* neither choice switches during it.",
-        "Bpick   pick    vss  V = temper < -7.5 ? v(cold) : (temper < 75 ? v(room) : v(hot))",
-        "Bout    pick    out  I = v(pick, out)/(temper < -7.5 ? {cold_r} : (temper < 75 ? {room_r} : {hot_r}))",
+        "* The temperature and corner pick a waveform and a resistance. Both are constant through a",
+        "* run, so neither choice switches during it.",
+        f"Bpick   pick    vss     V = temper < -7.5 ? {waves['cold']} :",
+        f"+ (temper < 75 ? {waves['room']} : {waves['hot']})",
+        "Bout    pick    out     I = v(pick, out)/(temper < -7.5 ? " + resistances["cold"] + " :",
+        f"+ (temper < 75 ? {resistances['room']} : {resistances['hot']}))",
         ".ends ring_source",
     ]
     return "\n".join(lines) + "\n"

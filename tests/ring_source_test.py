@@ -56,13 +56,21 @@ with tempfile.TemporaryDirectory() as folder:
             (run / "run.log").write_text(log(rise=0.10 + 0.01*i + 0.001*j, rup=60.0 + 10*i + j,
                                              rdn=62.0 + 10*i + j))
     text = ring_source.include(ring_source.read_points(folder), "0000000")
-    check("cold rise by corner", ".param cold_rise   = {rspread < 0.9 ? 0.1200 : "
-          "(rspread > 1.1 ? 0.1100 : 0.1000)}" in text)
-    check("hot rise by corner", ".param hot_rise   = {rspread < 0.9 ? 0.1220 : "
-          "(rspread > 1.1 ? 0.1120 : 0.1020)}" in text)
-    check("room resistance is the mean of both", ".param room_r      = {rspread < 0.9 ? 82.0 : "
-          "(rspread > 1.1 ? 72.0 : 62.0)}" in text)
-    check("three waveforms", len(re.findall(r"(?m)^V(cold|room|hot)\s", text)) == 3)
+    check("cold rise of each corner", all(f".param cold_{c}_rise   = {v}" in text for c, v in
+                                          (("tt", "0.1000"), ("ss", "0.1100"), ("ff", "0.1200"))))
+    check("hot rise of each corner", all(f".param hot_{c}_rise   = {v}" in text for c, v in
+                                         (("tt", "0.1020"), ("ss", "0.1120"), ("ff", "0.1220"))))
+    check("room resistance is the mean of both", all(f".param room_{c}_r      = {v}" in text for c, v in
+                                                     (("tt", "62.0"), ("ss", "72.0"), ("ff", "82.0"))))
+    check("corner not read from rspread",
+          not any("rspread" in line for line in text.splitlines() if not line.startswith("*")))
+    check("corner from the sensing fin", "Nsense  sense   sense   vss     vss     nmos_lvt        nfin=1" in text
+          and "V = abs(i(Vsense)) < 3.8e-05 ? 2 : (abs(i(Vsense)) > 4.8e-05 ? 0 : 1)" in text)
+    check("sensed corner picks ff, ss and tt in that order",
+          "(v(corner) < 0.5 ? v(cold_ff) : (v(corner) > 1.5 ? v(cold_ss) : v(cold_tt)))" in text)
+    check("resistance picked the same way",
+          "(v(corner) < 0.5 ? {hot_ff_r} : (v(corner) > 1.5 ? {hot_ss_r} : {hot_tt_r}))" in text)
+    check("nine waveforms", len(re.findall(r"(?m)^V(cold|room|hot)_(tt|ss|ff)\s", text)) == 9)
     check("subcircuit closed", text.rstrip().endswith(".ends ring_source"))
     Path(folder, "ss_25", "spec", "ring_edges", "point", "run.log").unlink()
     check("missing point refused", raises(ring_source.read_points, folder))
