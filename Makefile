@@ -7,6 +7,7 @@ CORNER   ?= tt
 CONFIG   := signoff/kayspreadsynth.toml
 CXX      ?= g++
 CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+JOBS     ?= 8
 
 RTL      := $(wildcard rtl/*.sv)
 COSIM    := build/rtl/pll_ctrl_cosim.so
@@ -16,7 +17,8 @@ GUARD    := build/va/step_guard.osdi
 # a run of more than a minute, with its progress once a minute: $(call WATCH,label,folder)
 WATCH     = rm -rf $(2) && bench/watch.sh $(1) $(2)
 
-.PHONY: all loop settle compare inlock loop-settle cal bias ring-detail ring-source presc-release test check signoff pending clean tool-check
+.PHONY: all loop settle compare inlock loop-settle cal bias ring-detail ring-source presc-release crossings wires2x \
+        test check signoff pending clean tool-check
 
 all: $(COSIM) $(LOOPMEAS) $(TESTS) $(GUARD) model-lib
 
@@ -118,6 +120,16 @@ presc-release:
 	  | grep -q . && echo ' with local changes')"; \
 	exit $$failed
 
+# Each block's shortest bench at the four corner crossings, JOBS points at once, in
+# build/crossings. BENCHES narrows the list, with spaces between the names.
+crossings: all
+	@bench/crossings.sh -j $(JOBS) $(BENCHES)
+
+# Every bench with cwire doubled, beside the same run at 0.15 fF or the figures of a sign-off
+# run's folder given as NORMAL, in build/wires2x. The table is recorded and gates nothing.
+wires2x: all
+	@bench/wires2x.sh -j $(JOBS) $(if $(NORMAL),--normal $(NORMAL)) $(BENCHES)
+
 check: all lint model-test
 	$(TESTS) $(LOOPMEAS)
 	cd tests/cases && ngspice -b ring_figures.sp > ../../build/ring_figures.log 2>&1
@@ -134,6 +146,7 @@ check: all lint model-test
 	@echo "inlock_preset: 0 failures"
 	python3 tests/pump_run_test.py
 	python3 tests/ring_source_test.py
+	python3 tests/sweep_table_test.py
 	bash tests/characterise_test.sh
 
 signoff: all
