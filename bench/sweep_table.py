@@ -115,6 +115,8 @@ def read_point(log_text, status_text, where):
             results[name] = (status, value, unit or "", limit, at, "")
         elif line.startswith("row "):
             raise TableError(f"{where}: unparsed row line: {line}")
+        elif line.startswith("SIGNOFF ERROR: "):
+            faults.insert(0, "signoff refused the point: " + line.removeprefix("SIGNOFF ERROR: "))
         else:
             # A group's line holds its figures as name=value, or the first failed run's fault.
             group = GROUP_LINE.match(line)

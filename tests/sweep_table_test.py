@@ -62,6 +62,10 @@ check("absent row is a miss with the run's fault",
 check("failed run beside met rows is a miss", find(lines, "drv", "hot", "(run)") is not None)
 check("point never run is a miss", find(lines, "drv", "cold", "drv_rise")[6].startswith("miss: the point did not run"))
 check("miss count", misses == 8)
+refused, misses = sweep_table.crossing_lines(CONFIG, CASES / "crossings", ["drv"], ["refused"])
+check("refused point is a miss with signoff's reason", misses == 3 and find(refused, "drv", "refused", "drv_rise")[6]
+      == "miss: no figure (signoff refused the point: the deck of bench drv never uses {cspread}, which this row "
+         "or its corners set)")
 check("bench without rows refused", raises(sweep_table.crossing_lines, CONFIG, CASES / "crossings", ["ring"], ["slow"]))
 
 with tempfile.TemporaryDirectory() as folder:
