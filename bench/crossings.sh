@@ -42,7 +42,7 @@ list=$out/points.txt
 : > $list
 for bench in "${benches[@]}"; do
   for name in "${order[@]}"; do
-    rm -rf "$out/${bench}_$name" "$out/${bench}_$name".{log,status,cpu}
+    rm -rf "$out/${bench}_$name" "$out/${bench}_$name".{out,status,cpu}
     echo "$bench $name ${crossing[$name]}" >> $list
   done
 done
@@ -53,7 +53,7 @@ run_point() {
   shift 2
   folder=build/crossings/${bench}_$name
   TIMEFORMAT='%U %S'
-  { time signoff sim signoff/kayspreadsynth.toml "$bench" "$@" -j 1 --out "$folder" > "$folder.log" 2>&1
+  { time signoff sim signoff/kayspreadsynth.toml "$bench" "$@" -j 1 --out "$folder" > "$folder.out" 2>&1
     echo $? > "$folder.status"; } 2> "$folder.cpu"
   echo "crossings: $bench $name ended with status $(cat "$folder.status")" >&2
 }

@@ -10,7 +10,7 @@ usage: sweep_table.py benches CONFIG
 BENCHES and CROSSINGS are lists with commas. Paths are taken from the project's root.
 
 benches prints the configuration's benches that run at corners, one a line.
-crossings reads FOLDER/BENCH_CROSSING.log (signoff sim's output) and FOLDER/BENCH_CROSSING.status
+crossings reads FOLDER/BENCH_CROSSING.out (signoff sim's output) and FOLDER/BENCH_CROSSING.status
 (its exit status) for every point. wires2x reads spec/values.csv in NORMAL and DOUBLED and in
 their subfolders, which may be one signoff sim folder a bench or a sign-off run's folder. Any point or row that gave
 no figure is a miss with its reason, and the exit status is 1 when one is found.
@@ -141,7 +141,7 @@ def crossing_lines(config, folder, benches, crossings):
             point = Path(folder, f"{bench}_{crossing}")
             where = point.name
             try:
-                log_text = Path(f"{point}.log").read_text(errors="replace")
+                log_text = Path(f"{point}.out").read_text(errors="replace")
                 status_text = Path(f"{point}.status").read_text()
             except OSError as error:
                 for row in expected:

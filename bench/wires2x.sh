@@ -42,10 +42,10 @@ runs() {
       at=()
       [ $load = doubled ] && at=(--at cwire=0.3e-15)
       folder=$out/$load/$bench
-      rm -rf "$folder" "$folder".{log,cpu}
+      rm -rf "$folder" "$folder".{out,cpu}
       mkdir -p $out/$load
       TIMEFORMAT='%U %S'
-      { time signoff sim $config "$bench" "${at[@]}" -j "$cores" --out "$folder" > "$folder.log" 2>&1
+      { time signoff sim $config "$bench" "${at[@]}" -j "$cores" --out "$folder" > "$folder.out" 2>&1
         status=$?; } 2> "$folder.cpu"
       echo "wires2x: $bench at the $load load ended with status $status" >&2
       [ $status -le 1 ] || failed=1

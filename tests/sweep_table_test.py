@@ -69,16 +69,16 @@ check("refused point is a miss with signoff's reason", misses == 3 and find(refu
 check("bench without rows refused", raises(sweep_table.crossing_lines, CONFIG, CASES / "crossings", ["ring"], ["slow"]))
 
 with tempfile.TemporaryDirectory() as folder:
-    shutil.copy(CASES / "crossings/drv_slow.log", Path(folder, "drv_slow.log"))
+    shutil.copy(CASES / "crossings/drv_slow.out", Path(folder, "drv_slow.out"))
     Path(folder, "drv_slow.status").write_text("1\n")
     good, _ = sweep_table.crossing_lines(CONFIG, folder, ["drv"], ["slow"])
     check("copied point reads the same", good[2:] == lines[2:5])
-    text = Path(folder, "drv_slow.log").read_text()
-    Path(folder, "drv_slow.log").write_text(text.replace("31.2 ps", "3l.2 ps"))
+    text = Path(folder, "drv_slow.out").read_text()
+    Path(folder, "drv_slow.out").write_text(text.replace("31.2 ps", "3l.2 ps"))
     check("garbled figure refused", raises(sweep_table.crossing_lines, CONFIG, folder, ["drv"], ["slow"]))
-    Path(folder, "drv_slow.log").write_text(text.replace("(at most 30) at", "at"))
+    Path(folder, "drv_slow.out").write_text(text.replace("(at most 30) at", "at"))
     check("row line without its limit refused", raises(sweep_table.crossing_lines, CONFIG, folder, ["drv"], ["slow"]))
-    Path(folder, "drv_slow.log").write_text(text)
+    Path(folder, "drv_slow.out").write_text(text)
     Path(folder, "drv_slow.status").write_text("")
     check("empty status refused", raises(sweep_table.crossing_lines, CONFIG, folder, ["drv"], ["slow"]))
 

@@ -1369,3 +1369,49 @@ files in `tests/cases/` come from the model runs above, and `make logic` ran its
 with no failure and `reset_unknowns = 0`. The planted fault `updn_swapped`, applied to a scratch
 copy of the tree, gave `sign_errors = 24` and missed `pump_sign` at tt/−40 °C, and the bench ran to
 its end with the fault (85 CPU-seconds).
+
+## 28. Ring source's corner under the corner crossings
+
+**Corner read from rspread.** `bench/ring_source.inc` picked its corner's waveform and output
+resistance from `rspread` as the corners set it (0.8 ff, 1.0 tt, 1.2 ss). The crossings of the
+passives run the ss transistors with R and C at 0.8 and the ff transistors with R and C at 1.2,
+so the drv bench would have driven the ss buffer with the ff ring (53.6 Ω at −40 °C against
+95.4 Ω) and the reverse.
+
+**Fix.** The source tells its corner from the current of one nmos_lvt fin held at 0.7 V by a source
+of its own inside the subcircuit. Only the model file and the temperature move that current, which
+supply, passives and wire loads leave alone. `bench/process_sense.sp` reads it (`signoff sim
+bench/blocks.toml process_sense --corner C --at temp=-40,25,125`, commit 6878714, one corner a run),
+and the table below gives its figures. The source takes ss below 38 µA and ff above 48 µA, which
+leaves at least 2.28 µA (6 %) to each corner's nearest reading from −40 to 125 °C. Each temperature
+now holds one pulse for each corner, and the B sources pick one by `temper` and by the sensed
+corner. A deck with the source alone at 125 °C and 0.665 V picked tt, ss and ff from the three model
+files with `rspread` at 0.8 and at 1.2 alike.
+
+| model file | −40 °C, µA | 25 °C, µA | 125 °C, µA |
+|---|---|---|---|
+| ss | 35.72 | 33.75 | 31.91 |
+| tt | 45.31 | 42.84 | 40.33 |
+| ff | 58.10 | 54.79 | 51.19 |
+
+`make ring-source`'s nine ring_edges runs were made again at commit 7047781 (81 to 132 CPU-seconds a
+point, transistors), and the writer gave the same values to the four digits that the include keeps.
+Against section 25's figures of commit b351085, the drv bench behind the new source moved its edges
+by at most 0.15 ps (the fall at ff and −40 °C, 11.1 to 10.95 ps), its duty by at most 0.13
+percentage point and its power by less than 0.2 % (`signoff sim signoff/kayspreadsynth.toml drv`,
+every corner at −40 and 125 °C, commit 447f823, transistors). The waveforms are the same, so the
+moves most likely come from the time steps that the added nodes change.
+
+**Passive crossings refused by signoff.** `signoff sim` refuses `--at rspread=` and
+`--at cspread=` on the ring, presc and drv benches ("the deck of bench ring never uses
+{cspread}, which this row or its corners set"), because it looks for the parameter in the bench
+deck only. For presc and drv that is right, because the buffer, prescaler and driver hold no
+resistor or capacitor, so their crossing of the passives is the corner itself. The ring's
+`analog/vco.sp` scales its 5 kΩ tail resistor and its two 5 fF enable capacitors with them,
+so the ring's own crossing of the passives cannot be run through `signoff sim`. The in-lock run,
+a command bench, takes both parameters and has the ring on transistors.
+
+**Limits of the source at a crossing.** At the crossing of fast and hot at low supply the source
+gives the edges and duty that the ff ring has at 0.735 V, with its levels scaled to 0.665 V.
+With `cwire` doubled the source keeps the ring's edges at 0.15 fF, although the net of the
+ring's output carries the doubled load in the bench.
