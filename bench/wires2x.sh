@@ -21,7 +21,7 @@ while [ $# -gt 0 ]; do
     *)        break ;;
   esac
 done
-if [ -n "$normal" ] && ! ls "$normal"/spec/values.csv "$normal"/*/spec/values.csv > /dev/null 2>&1; then
+if [ -n "$normal" ] && [ -z "$(find "$normal" -maxdepth 3 -path '*/spec/values.csv' -print -quit 2> /dev/null)" ]; then
   echo "wires2x: $normal holds no spec/values.csv of a sign-off run" >&2
   exit 1
 fi
