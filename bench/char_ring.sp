@@ -18,7 +18,7 @@
 * ================================================================================================
 * Solver and supply
 * ================================================================================================
-* The maximum step is the whole-loop run's, 4 ps and 3 ps at the fast corner. trap's error
+* The maximum step is the whole-loop run's, 4 ps and 3 ps with the ff model file. trap's error
 * slows this ring more as the step grows, by 0.14 % from 4 to 6 ps at tt, so a curve taken at
 * another step misplaces the loop's lock voltage. rshunt gives the operating point a path at
 * -40 C, where off devices leak too little, and gmin stepping in halves reached the operating
@@ -27,7 +27,7 @@
 .options noopiter gminfactor=2
 Vdd       vdd         0           {vdd}
 .csparam vh={vdd/2}
-.csparam tmax={rspread < 0.9 ? 3e-12 : 4e-12}
+.csparam tmax={fast_process > 0.5 ? 3e-12 : 4e-12}
 
 * ================================================================================================
 * Controls

@@ -26,6 +26,16 @@ fail() {
   exit 1
 }
 
+# The ff model file's sharper edges take a finer step (bench/char_ring.sp). It is read from the
+# header's model file, since the crossings of supply and passives keep the corner's transistors.
+case $(grep -ciE '^\.include[[:space:]]+[^[:space:]]*7nm_FF\.pm[[:space:]]*$' "$header") in
+  1) fast_process=1 ;;
+  0) grep -qiE '^\.include[[:space:]]+[^[:space:]]*7nm_(TT|SS)\.pm[[:space:]]*$' "$header" ||
+       fail "$header loads no model file of the kit"
+     fast_process=0 ;;
+  *) fail "$header loads more than one ff model file" ;;
+esac
+
 case $subset in
   all | ring) ;;
   *) fail "unknown subset $subset (all or ring)" ;;
@@ -65,6 +75,7 @@ run_deck() {
   {
     echo "$title"
     echo ".include $header"
+    echo ".param fast_process=$fast_process"
     echo ".include $netlist"
     for line in "$@"; do echo "$line"; done
     echo ".include $root/bench/$deck.sp"

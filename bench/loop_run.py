@@ -102,6 +102,15 @@ def standalone(corner_name, folder):
     return folder / "header.spice", folder / "cells.spice"
 
 
+def fast_process(header):
+    """True when the header loads the ff model file. The step caps follow the transistors, which
+    the crossings of supply and passives leave at their corner, so rspread cannot tell them."""
+    found = re.findall(r"(?im)^\.include\s+\S*7nm_(TT|SS|FF)\.pm\s*$", Path(header).read_text())
+    if len(found) != 1:
+        raise RunError(f"{header}: no single model file of the kit")
+    return found[0].upper() == "FF"
+
+
 def std_cells(folder):
     """The kit's inverter with N device names and no W, which the OSDI model rejects."""
     pdk  = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -521,8 +530,9 @@ def main():
     cells   = std_cells(folder)
     filt    = lpf_values()
 
-    # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
-    tmax  = 3e-12 if rspread < 0.9 else 4e-12
+    # The fast process steps at 3 ps, because its sharper edges stop trap at 4 ps.
+    fast  = fast_process(header)
+    tmax  = 3e-12 if fast else 4e-12
     steps = args.mode == "loop" and not args.no_steps
     fit   = characterise(folder, header, netlist, cells, vdd, "all" if steps else "ring")
     cpu = fit["cpu"]
@@ -618,7 +628,7 @@ def main():
         else:
             # The fast corner's sharper edges take 4 ps, as its run with 10 ps step corners
             # stopped on a time step 285 ps after a reference edge.
-            hfine = 4e-12 if rspread < 0.9 else 5e-12
+            hfine = 4e-12 if fast else 5e-12
             osdi, bound = step_bound(folder, hfine, 200e-12, edges=last + 2, settled=rel + 100,
                                      moved=kphase if steps else None)
             extra.append(f".include {bound}")

@@ -20,7 +20,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import FREF, ROOT, TREF, RunError, figure, lpf_values, ngspice, pll_core, standalone, step_bound  # noqa: E402
+from loop_run import (FREF, ROOT, TREF, RunError, fast_process, figure, lpf_values, ngspice, pll_core,  # noqa: E402
+                      standalone, step_bound)
 
 # ================================================================================================
 # Sequence
@@ -970,8 +971,8 @@ def main():
     c1, c2  = filt["C1"] * cspread, filt["C2"] * cspread
     (folder / "core.sp").write_text(pll_core())
 
-    # The fast corner steps at 3 ps, because its sharper edges stop trap at 4 ps.
-    tmax = 3e-12 if rspread < 0.9 else 4e-12
+    # The fast process steps at 3 ps, because its sharper edges stop trap at 4 ps.
+    tmax = 3e-12 if fast_process(header) else 4e-12
 
     if args.dc:
         figure("cpu_s", run_dc(folder, header, netlist, vdd))

@@ -27,7 +27,9 @@ expect_failure() {
 }
 
 # corner files for a deck that stops at once
-printf '* empty corner\n.param vdd=0.7 rspread=1 cspread=1 cwire=0.15f\n' > "$work/header.spice"
+printf '* empty corner\n.include %s/asap7/models/ngspice/7nm_TT.pm\n.param vdd=0.7 rspread=1 cspread=1 cwire=0.15f\n' \
+  "${PDK_ROOT:-/opt/pdk}" > "$work/header.spice"
+printf '* corner without a model file\n.param vdd=0.7 rspread=1 cspread=1 cwire=0.15f\n' > "$work/no_model.spice"
 printf '* no cells\n' > "$work/cells.spice"
 corner=(env SIGNOFF_HEADER="$work/header.spice" SIGNOFF_NETLIST="$work/cells.spice" SIGNOFF_VDD=0.7)
 
@@ -38,6 +40,8 @@ expect_failure no_header  env -u SIGNOFF_HEADER SIGNOFF_NETLIST="$work/cells.spi
 expect_failure no_netlist "${corner[@]}" SIGNOFF_NETLIST="$work/missing.spice" \
   bench/characterise.sh "$work/no_netlist" ring
 expect_failure no_cells   "${corner[@]}" bench/characterise.sh "$work/no_cells" ring
+expect_failure no_model   "${corner[@]}" SIGNOFF_HEADER="$work/no_model.spice" \
+  bench/characterise.sh "$work/no_model" ring
 
 echo "characterise_test: $passed passed, $failed failed"
 [ $failed = 0 ]
