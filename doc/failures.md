@@ -1415,3 +1415,21 @@ a command bench, takes both parameters and has the ring on transistors.
 gives the edges and duty that the ff ring has at 0.735 V, with its levels scaled to 0.665 V.
 With `cwire` doubled the source keeps the ring's edges at 0.15 fF, although the net of the
 ring's output carries the doubled load in the bench.
+
+## 29. Step caps at the crossing of fast transistors and slow passives
+
+**Failure.** The in-lock run at ff and −40 °C with R and C at 1.2 stopped in its characterisation:
+the ring search deck (`bench/char_ring.sp`) aborted with "Timestep too small" at 3.93 ns on a
+node of the buffer (`signoff sim signoff/kayspreadsynth.toml inlock --corner ff --at temp=-40 --at
+rspread=1.2 --at cspread=1.2`, commit 4505014, transistors, 18 CPU-seconds). The deck, the pump
+bench and the settling and in-lock runs picked their step cap from `rspread` (3 ps below 0.9,
+else 4 ps, and 4 ps against 5 ps near the reference edges of the loop runs), so the ff transistors
+stepped at the 4 ps that their sharper edges cannot take.
+
+**Fix.** The step caps follow the model file that the header loads. `bench/loop_run.py` and
+`bench/pump_run.py` read it from the header, and `bench/characterise.sh` passes it to its decks as
+`fast_process`, failing on a header with no model file of the kit. Every corner keeps its own cap,
+so the sign-off's points are unchanged. The same crossing then ran to its end with 0 of 11 wrong
+counts, 0 of 12 wrong signs and 3.91 mW, the ring preset 130 ppm below the programmed ratio and
+22,749 steps (same command, commit e555601, transistors, 434 CPU-seconds). The crossing of ss
+with R and C at 0.8 now steps at 4 ps, where it stepped at 3 ps before.
