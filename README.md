@@ -295,15 +295,37 @@ lack of headroom at vctrl 0.50 V, which leaves the seeded offset near 120 % (`pu
 `pump-mirrors` in `signoff/pending`, `doc/failures.md` section 27). Before the replica amplifier's
 repair of section 27 the DC mismatch at vctrl 0.20 V and −40 °C was 10.1 % at ss. After its enable
 the pump's up current comes within 5 % of its settled value in 3.2 to 6.4 ns at codes 0 and 7 (the
-model bench's recovery decks, commit 3e4811e, transistors). The seven-bit precharge tap lies within
-0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
+model bench's recovery decks, commit 3e4811e, transistors). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
 0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
-ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The bias bench is not in the
-sign-off yet.
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors).
+
+The bias bench of the sign-off (`bench/bias_run.py`) steps the seven-bit precharge tap through
+every code into the filter and pump, wired as `analog/pll.sp` wires them, at every corner at −40
+and 125 °C. Its 132 steps of 150 ns visit every code, every step size from 1 to 127 codes in both
+directions within one code, both full-scale steps and the carry through every bit. The table below
+gives its figures (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`, commit
+9521afc, transistors, 41 to 53 CPU-seconds a point on a machine shared with other runs). The rows
+`bias_settle`, `bias_overshoot` and `bias_power` are the project's own, from the architecture's
+budgets.
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| worst settling of C1 to ½ LSB, ns | at most 100 | 58.6 to 63.8 | 96.9 to 105.1 | 34.2 to 36.9 |
+| worst settling of vpre to ½ LSB, ns | | 47.8 to 48.8 | 75.0 to 76.2 | 28.5 to 29.9 |
+| overshoot of C1, LSB | at most 0.5 | 0.08 to 0.16 | 0.02 to 0.32 | 0.23 to 0.32 |
+| tap error from its line, mV | | 0.31 to 0.69 | 0.22 to 0.61 | 0.44 to 0.75 |
+| bias block's power, mW | at most 0.5 | 0.255 to 0.309 | 0.180 to 0.221 | 0.371 to 0.443 |
+
+The worst step is always the rising full-scale step, and at ss/125 °C it misses by 5.1 ns
+(`bias-settle` in `signoff/pending`): the C1 precharge switch alone needs 98.6 ns there from an
+ideal source (`doc/failures.md`, section 30). The crossing of F9, ff at 125 °C and 0.665 V, settles
+in 41.8 ns with 0.18 LSB of overshoot. Before the buffer's class-AB output stage, falling steps of
+94 codes or more never settled within 150 ns at ss/125 °C, and C1 overshot by 6.0 LSB at
+ff/−40 °C.
 
 ## 2. Registers
 
@@ -423,7 +445,8 @@ listed below.
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
-| `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make bias CORNER=c` | the sign-off's bias bench at one corner at −40 and 125 °C |
+| `make cal` | design bench outside the sign-off (`bench/blocks.toml`) |
 | `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
