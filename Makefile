@@ -116,6 +116,7 @@ check: all lint model-test
 	  { tail -n 20 build/inlock_preset.log; echo "error: the in-lock preset figure's tests failed"; exit 1; }
 	@echo "inlock_preset: 0 failures"
 	python3 tests/pump_run_test.py
+	python3 tests/presc_run_test.py
 	bash tests/characterise_test.sh
 
 signoff: all

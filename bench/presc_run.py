@@ -1,0 +1,290 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------------------------
+# presc_run.py : prescaler sweep, then seeded threshold-offset runs
+# ------------------------------------------------------------------------------------------------
+"""Runs bench/presc.sp at one corner and prints its figures unchanged, then runs the same circuit
+with a seeded Gaussian threshold offset on every transistor of the prescaler and of the buffer
+that drives it, at 3.5 and 6.5 GHz, and counts the div cycles that divide wrong.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
+$SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
+"""
+
+import argparse
+import math
+import os
+import random
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loop_run import ROOT, RunError, figure, ngspice, standalone  # noqa: E402
+
+# ================================================================================================
+# Seeded runs
+# ================================================================================================
+DECK      = "bench/presc.sp"
+SWEEP     = ["fmax_ghz", "fmin_ghz", "div2_fmax_ghz", "power_mw", "mc_window_lo_cycles",
+             "mc_window_hi_cycles"]
+SEEDS     = range(1, 7)
+SIGMA     = 0.020                        # threshold offset, V
+CELLS     = ("buf", "presc")
+FREQS     = [3.5e9, 6.5e9]
+EXPECTED  = [17, 16, 17, 16]             # div periods in clk cycles, as the deck drives mc
+TOLERANCE = 0.2                          # cycles
+CYCLES    = 75                           # clk cycles a run, as the deck's sweep
+
+
+def sweep_figures(text):
+    """The present deck's figures, each printed exactly once as a number, as printed."""
+    out = {}
+    for name in SWEEP:
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
+        if len(found) != 1:
+            raise RunError(f"{name} printed {len(found)} times")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise RunError(f"{name} is not a number: {found[0]}")
+        if not math.isfinite(value):
+            raise RunError(f"{name} is not finite: {found[0]}")
+        out[name] = found[0]
+    return out
+
+
+def offsets(seed, devices):
+    """A threshold offset for each device, in the devices' order, from the seed alone."""
+    draw = random.Random(seed)
+    return {name: draw.gauss(0.0, SIGMA) for name in devices}
+
+
+def join_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        if raw.startswith("+"):
+            if not lines:
+                raise RunError("the netlist starts with a continuation line")
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw)
+    return lines
+
+
+def devices(netlist, cells=CELLS):
+    """Transistor names of the given subcircuits, in netlist order, as subcircuit.device."""
+    names, cell = [], None
+    for line in join_lines(netlist):
+        words = line.split()
+        if not words:
+            continue
+        key = words[0].lower()
+        if key == ".subckt":
+            cell = words[1].lower()
+        elif key == ".ends":
+            cell = None
+        elif cell in cells and key.startswith("n"):
+            names.append(f"{cell}.{words[0].lower()}")
+    missing = [c for c in cells if not any(n.startswith(c + ".") for n in names)]
+    if missing:
+        raise RunError(f"no transistors found in {', '.join(missing)}")
+    return names
+
+
+def seeded_netlist(netlist, shifts):
+    """The netlist with each listed transistor's threshold raised by its offset. BSIM-CMG's
+    DELVTRAND lowers the threshold magnitude of both types by its value, so it takes the
+    offset's negative."""
+    out, cell, done = [], None, set()
+    for line in join_lines(netlist):
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt":
+            cell = words[1].lower()
+        elif key == ".ends":
+            cell = None
+        elif cell and key.startswith("n") and f"{cell}.{key}" in shifts:
+            if re.search(r"(?i)\bdelvtrand\s*=", line):
+                raise RunError(f"{cell}.{key} already sets delvtrand")
+            line = f"{line} delvtrand={-shifts[f'{cell}.{key}']:.6e}"
+            done.add(f"{cell}.{key}")
+        out.append(line)
+    if done != set(shifts):
+        raise RunError(f"offsets not placed on {sorted(set(shifts) - done)[:3]}")
+    return "\n".join(out) + "\n"
+
+
+def circuit(deck_text):
+    """The deck's title and circuit, without its control block and .end."""
+    kept, inside = [], False
+    for line in deck_text.splitlines()[1:]:
+        key = line.strip().lower()
+        if key == ".control":
+            inside = True
+        elif key == ".endc":
+            inside = False
+        elif key != ".end" and not inside:
+            kept.append(line)
+    if inside:
+        raise RunError(f"{DECK} has a control block without .endc")
+    return "\n".join(kept) + "\n"
+
+
+def step_options(freq):
+    """Maximum step and charge tolerance, as the deck's sweep sets them at this frequency."""
+    per = 1 / freq
+    if freq < 4.9e9:
+        return per / 20.3, 1e-16
+    return per / (math.ceil(per / 3.27e-12 - 0.3) + 0.3), 1e-14
+
+
+def seeded_control(freq):
+    per        = 1 / freq
+    tstop      = CYCLES * per
+    tmax, chg  = step_options(freq)
+    lines = [".control",
+             "let vh = 0.5*vddc",
+             f"alterparam fclk = {freq:.6e}",
+             "reset",
+             f"option chgtol={chg:g}",
+             f"tran 1p {tstop:.6e} 0 {tmax:.6e}",
+             "let tran_end = time[length(time)-1]",
+             "echo \"tran_end = $&tran_end\""]
+
+    # div rises, cleared first since a failed meas keeps its value
+    for k in range(1, len(EXPECTED) + 2):
+        lines += [f"let m_rise{k} = -1",
+                  f"meas tran m_rise{k} when v(div)=$&vh rise={k}",
+                  f"let m_rise_ps = m_rise{k}*1e12",
+                  f"echo \"div_rise{k}_ps = $&m_rise_ps\""]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n", tstop
+
+
+# ================================================================================================
+# Division check
+# ================================================================================================
+def printed(text, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise RunError(f"{name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise RunError(f"{name} is not a number: {found[0]}")
+    if not math.isfinite(value):
+        raise RunError(f"{name} is not finite: {found[0]}")
+    return value
+
+
+def divisions(text, freq, tstop, expected=EXPECTED):
+    """Wrong div cycles of one run and the largest period error in clk cycles. A div edge that
+    never came makes each cycle it bounds wrong, but a run that stopped short fails."""
+    tend = printed(text, "tran_end")
+    if tend < 0.999 * tstop:
+        raise RunError(f"the run ended at {tend:.4e} s, before {tstop:.4e} s")
+    rises = [printed(text, f"div_rise{k}_ps") * 1e-12 for k in range(1, len(expected) + 2)]
+    for k, t in enumerate(rises):
+        if t > tend * (1 + 1e-6):
+            raise RunError(f"div_rise{k + 1}_ps = {t * 1e12:g} lies after the run's end")
+    wrong, error = 0, 0.0
+    for k, n in enumerate(expected):
+        a, b = rises[k], rises[k + 1]
+        if a <= 0 or b <= 0:
+            wrong += 1
+            error  = max(error, n)
+            continue
+        deviation = abs((b - a) * freq - n)
+        error     = max(error, deviation)
+        if deviation > TOLERANCE:
+            wrong += 1
+    return wrong, error
+
+
+def worst(results):
+    """The seed with most wrong divisions, then the largest period error."""
+    if not results:
+        raise RunError("no seeded run to pick a worst from")
+    return max(results, key=lambda r: (r["wrong"], r["error"]))
+
+
+# ================================================================================================
+# Runs
+# ================================================================================================
+def run_sweep(folder, header, netlist):
+    text = (ROOT / DECK).read_text()
+    title, body = text.splitlines()[0], "\n".join(text.splitlines()[1:])
+    log, _, cpu = ngspice(folder, "presc_sweep", f"{title}\n.include {header}\n.include {netlist}\n"
+                          f"{body}\n")
+    for name, value in sweep_figures(log).items():
+        print(f"{name} = {value}", flush=True)
+    return cpu
+
+
+def run_seeds(folder, header, netlist):
+    base  = netlist.read_text()
+    names = devices(base)
+    body  = circuit((ROOT / DECK).read_text())
+    results, cpu = [], 0.0
+    for seed in SEEDS:
+        shifts = offsets(seed, names)
+        cells  = folder / f"cells_seed{seed}.spice"
+        cells.write_text(seeded_netlist(base, shifts))
+        (folder / f"offsets_seed{seed}.txt").write_text(
+            "".join(f"{name:16s} {value * 1e3:8.3f} mV\n" for name, value in shifts.items()))
+        for freq in FREQS:
+            control, tstop = seeded_control(freq)
+            name = f"presc_seed{seed}_{freq / 1e9:.1f}ghz".replace(".", "p")
+            log, _, run_cpu = ngspice(folder, name, f"presc seeded run, seed {seed}, "
+                                      f"{freq / 1e9:.1f} GHz\n.include {header}\n.include {cells}\n"
+                                      + body + control)
+            cpu += run_cpu
+            wrong, error = divisions(log, freq, tstop)
+            print(f"seed {seed} at {freq / 1e9:.1f} GHz: {wrong} wrong of {len(EXPECTED)} div cycles, "
+                  f"largest period error {error:.4f} cycles", flush=True)
+            results.append({"seed": seed, "freq": freq, "wrong": wrong, "error": error,
+                            "offset": max(abs(v) for v in shifts.values())})
+
+    bad = worst(results)
+    figure("mm_errors", sum(r["wrong"] for r in results))
+    figure("mm_runs", len(results))
+    figure("mm_cycles", len(results) * len(EXPECTED))
+    figure("mm_devices", len(names))
+    figure("mm_worst_seed", bad["seed"])
+    figure("mm_worst_ghz", bad["freq"] / 1e9)
+    figure("mm_worst_errors", bad["wrong"])
+    figure("mm_worst_period_error_cycles", bad["error"])
+    figure("mm_worst_offset_mv", bad["offset"] * 1e3)
+    return cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
+    args = parser.parse_args()
+
+    if args.corner:
+        folder = ROOT / f"build/presc/{args.corner}"
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = standalone(args.corner, folder)
+    else:
+        try:
+            folder  = Path(os.environ["SIGNOFF_DIR"])
+            header  = Path(os.environ["SIGNOFF_HEADER"])
+            netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        except KeyError as error:
+            raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
+
+    sweep_cpu = run_sweep(folder, header, netlist)
+    seed_cpu  = run_seeds(folder, header, netlist)
+    figure("cpu_s_sweep", sweep_cpu)
+    figure("cpu_s_seeds", seed_cpu)
+    figure("cpu_s", sweep_cpu + seed_cpu)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RunError as error:
+        print(f"presc_run: {error}", file=sys.stderr)
+        sys.exit(1)
