@@ -139,6 +139,9 @@ def step_options(freq):
 
 
 def seeded_control(freq):
+    """Control block of one seeded run. With some seeds at -40 C the operating point failed with
+    KLU, and plain trap rang on the buffer's input until the step collapsed, so the operating
+    point falls back to a 1 ns supply ramp and trap is damped slightly (xmu 0.49)."""
     per        = 1 / freq
     tstop      = CYCLES * per
     tmax, chg  = step_options(freq)
@@ -147,6 +150,8 @@ def seeded_control(freq):
              f"alterparam fclk = {freq:.6e}",
              "reset",
              f"option chgtol={chg:g}",
+             "optran 1 1 1 1p 1n 0",
+             "option xmu=0.49",
              f"tran 1p {tstop:.6e} 0 {tmax:.6e}",
              "let tran_end = time[length(time)-1]",
              "echo \"tran_end = $&tran_end\""]
