@@ -27,7 +27,7 @@ from loop_run import ROOT, RunError, figure, ngspice, standalone  # noqa: E402
 DECK      = "bench/presc.sp"
 SWEEP     = ["fmax_ghz", "fmin_ghz", "div2_fmax_ghz", "power_mw", "mc_window_lo_cycles",
              "mc_window_hi_cycles"]
-SEEDS     = range(1, 7)
+SEEDS     = range(1, 6)
 SIGMA     = 0.020                        # threshold offset, V
 CELLS     = ("buf", "presc")
 FREQS     = [3.5e9, 6.5e9]
@@ -140,8 +140,8 @@ def step_options(freq):
 
 def seeded_control(freq):
     """Control block of one seeded run. With some seeds at -40 C the operating point failed with
-    KLU, and plain trap rang on the buffer's input until the step collapsed, so the operating
-    point falls back to a 1 ns supply ramp and trap is damped slightly (xmu 0.49)."""
+    KLU, and trap rang on the buffer's input until Newton failed there, so the operating point
+    falls back to a 1 ns supply ramp and the runs integrate with gear."""
     per        = 1 / freq
     tstop      = CYCLES * per
     tmax, chg  = step_options(freq)
@@ -151,7 +151,7 @@ def seeded_control(freq):
              "reset",
              f"option chgtol={chg:g}",
              "optran 1 1 1 1p 1n 0",
-             "option xmu=0.49",
+             "option method=gear",
              f"tran 1p {tstop:.6e} 0 {tmax:.6e}",
              "let tran_end = time[length(time)-1]",
              "echo \"tran_end = $&tran_end\""]

@@ -90,9 +90,9 @@ tmax, chg = presc_run.step_options(6.5e9)
 check("6.5 GHz step under 3.27 ps", 3.0e-12 < tmax < 3.27e-12 and chg == 1e-14)
 control, tstop = presc_run.seeded_control(6.5e9)
 check("75 clk cycles a run", abs(tstop - 75 / 6.5e9) < 1e-18)
-check("operating point fallback and damped trap before the run",
+check("operating point fallback and gear before the run",
       control.index("optran 1 1 1 1p 1n 0") < control.index("tran 1p")
-      and control.index("option xmu=0.49") < control.index("tran 1p"))
+      and control.index("option method=gear") < control.index("tran 1p"))
 check("every div rise cleared before its meas",
       all(control.index(f"let m_rise{k} = -1") < control.index(f"meas tran m_rise{k} ")
           for k in range(1, 6)))
