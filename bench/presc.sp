@@ -13,12 +13,18 @@ presc bench
 Vsup    vdd     0       {vdd}
 Vpre    vddp    0       {vdd}
 
-* ring tap stand-in into the buffer, the driver's input as its other load
-Vclk    src     0       PULSE(0 {vdd} 0 15p 15p {per/2-15p} {per})
-Rsrc    src     in      100
-Cin     in      0       {cwire}
-Xbuf    in      clk     vdd     vdd     0       buf
-Cdrv    clk     0       1f
+* ring-like source into the buffer, the prescaler and the driver as the loop wires them
+* bench/presc_run.py sets ring_rise, ring_fall (shares of the period), ring_bottom, ring_top
+* (shares of vdd) and ring_duty from the ring-driven run at the same corner and temperature. The
+* edges keep their share of the period over the sweep, since the band bank's load sets both edges
+* of the ring and its starved current sets the fall.
+.param trise={ring_rise*per} tfall={ring_fall*per}
+.param low={ring_bottom*vdd} high={ring_top*vdd} duty={ring_duty}
+.include $ROOT/bench/ring_source.inc
+Xbuf    ring    clk     vdd     vdd     0       buf
+Xdrv    clk     out     vdd     vdd     0       drv
+Cclk    clk     0       {cwire}
+Cphy    out     0       20f
 
 * enable, reset release, and mc changed by the logic two to three cycles after each div edge
 Ven     en      0       PWL(0 0 {per} 0 {per+20p} {vdd})
@@ -43,18 +49,19 @@ Ccnt    cnt     0       2f
 * stopped on a time step too small at 2.5 GHz, ff/-40 C. The faster runs keep the default, as
 * 0.1 fC costs them more steps than the 3.27 ps cap.
 let vh = 0.5*vddc
-* The grid holds the rows' own points (3.5 and 6.5 GHz) and the divide-by-2's 10 GHz, and no
-* more, for CI time.
-compose fl values 5.0 6.5 7.5 9.0 10.0 3.5 2.5
+* The grid holds the rows' own points (3.5 and 6.5 GHz), the sweep's ends (3.0 and 7.0 GHz) and
+* the divide-by-2's 10 GHz, above the ring's top band, and no more, for CI time.
+compose fl values 5.0 6.5 7.0 10.0 3.5 3.0
 let nf = length(fl)
 let fmax_ghz = -1
 let fmin_ghz = -1
 let div2_fmax_ghz = -1
 let power_mw = -1
+let hbb_delay_ps = -1
 let up45 = 1
 let up2 = 1
 let down45 = 1
-let top45 = 9.0
+let top45 = 7.0
 let d1_5 = -1
 let d2_5 = -1
 let s1 = -1
@@ -137,6 +144,18 @@ while i < nf
           if iav < 0
             let pw = -iav*vddc*1e3
           end
+          let hf = -1
+          let hr = -1
+          let bf = -1
+          let br = -1
+          meas tran hf when v(xdut.h)=$&vh fall=1 td=$&d1
+          meas tran br when v(xdut.hbb)=$&vh rise=1 td=$&hf
+          meas tran hr when v(xdut.h)=$&vh rise=1 td=$&br
+          meas tran bf when v(xdut.hbb)=$&vh fall=1 td=$&hr
+          let hd = -1
+          if hf > 0 and br > hf and hr > br and bf > hr
+            let hd = 0.5*(br - hf + bf - hr)*1e12
+          end
         end
       end
     end
@@ -155,6 +174,7 @@ while i < nf
     set s2 = "$&ok2"
     set spw = "$&pw"
     if fg = 5.0 and ok45 = 1
+      set shd = "$&hd"
       set sd1 = "$&d1"
       set sd2 = "$&d2"
       set ssa = "$&sa"
@@ -171,6 +191,7 @@ while i < nf
         if fg = 5.0
           let fmin_ghz = fg
           let power_mw = $spw
+          let hbb_delay_ps = $shd
           let d1_5 = $sd1
           let d2_5 = $sd2
           let s1 = $ssa
@@ -329,6 +350,7 @@ echo "fmax_ghz = $&fmax_ghz"
 echo "fmin_ghz = $&fmin_ghz"
 echo "div2_fmax_ghz = $&div2_fmax_ghz"
 echo "power_mw = $&power_mw"
+echo "hbb_delay_ps = $&hbb_delay_ps"
 echo "mc_window_lo_cycles = $&mc_window_lo_cycles"
 echo "mc_window_hi_cycles = $&mc_window_hi_cycles"
 

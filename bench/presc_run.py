@@ -2,9 +2,12 @@
 # ------------------------------------------------------------------------------------------------
 # presc_run.py : prescaler sweep, then seeded threshold-offset runs
 # ------------------------------------------------------------------------------------------------
-"""Runs bench/presc.sp at one corner and prints its figures unchanged, then runs the same circuit
-with a seeded Gaussian threshold offset on every transistor of the prescaler and of the buffer
-that drives it, at 3.5 and 6.5 GHz, and counts the div cycles that divide wrong.
+"""Runs the prescaler behind the ring itself (bench/presc_ring.sp), which also measures the ring's
+edges, levels and duty, then bench/presc.sp with a source of those edges, levels and duty, and
+prints its figures unchanged. The same circuit then runs at 3.5 and 6.5 GHz with a seeded Gaussian
+threshold offset on every transistor of the prescaler and of the buffer that drives it, and once
+more with the hbb inverter of the prescaler's two-phase output stage at half its fins. Each of
+these counts the div cycles that divide wrong.
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -19,21 +22,25 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import ROOT, RunError, figure, ngspice, standalone  # noqa: E402
+from loop_run import ROOT, RunError, figure, ngspice, standalone, std_cells  # noqa: E402
 
 # ================================================================================================
-# Seeded runs
+# Settings
 # ================================================================================================
 DECK      = "bench/presc.sp"
-SWEEP     = ["fmax_ghz", "fmin_ghz", "div2_fmax_ghz", "power_mw", "mc_window_lo_cycles",
-             "mc_window_hi_cycles"]
+RING_DECK = "bench/presc_ring.sp"
+SWEEP     = ["fmax_ghz", "fmin_ghz", "div2_fmax_ghz", "power_mw", "hbb_delay_ps",
+             "mc_window_lo_cycles", "mc_window_hi_cycles"]
+RING      = ["ring_period_ps", "ring_rise_ps", "ring_fall_ps", "ring_duty_pct", "ring_top_pct",
+             "ring_bottom_pct"]
 SEEDS     = range(1, 6)
 SIGMA     = 0.020                        # threshold offset, V
 CELLS     = ("buf", "presc")
 FREQS     = [3.5e9, 6.5e9]
-EXPECTED  = [17, 16, 17, 16]             # div periods in clk cycles, as the deck drives mc
+EXPECTED  = [17, 16, 17, 16]             # div periods in clk cycles, as the decks drive mc
 TOLERANCE = 0.2                          # cycles
 CYCLES    = 75                           # clk cycles a run, as the deck's sweep
+HBB       = ("nhbbn", "nhbbp")           # the hbb inverter of the prescaler's output stage
 
 
 def sweep_figures(text):
@@ -138,10 +145,10 @@ def step_options(freq):
     return per / (math.ceil(per / 3.27e-12 - 0.3) + 0.3), 1e-14
 
 
-def seeded_control(freq):
-    """Control block of one seeded run. With some seeds at -40 C the operating point failed with
-    KLU, and trap rang on the buffer's input until Newton failed there, so the operating point
-    falls back to a 1 ns supply ramp and the runs integrate with gear."""
+def seeded_control(freq, hbb=False):
+    """Control block of one seeded or slowed-hbb run. With some seeds at -40 C the operating point
+    failed with KLU, and trap rang on the buffer's input until Newton failed there, so the
+    operating point falls back to a 1 ns supply ramp and the runs integrate with gear."""
     per        = 1 / freq
     tstop      = CYCLES * per
     tmax, chg  = step_options(freq)
@@ -162,8 +169,70 @@ def seeded_control(freq):
                   f"meas tran m_rise{k} when v(div)=$&vh rise={k}",
                   f"let m_rise_ps = m_rise{k}*1e12",
                   f"echo \"div_rise{k}_ps = $&m_rise_ps\""]
+
+    # h to hbb delay after the first div rise, as bench/presc.sp takes it
+    if hbb:
+        lines += ["let m_hf = -1", "let m_br = -1", "let m_hr = -1", "let m_bf = -1",
+                  "let m_hbb_ps = -1",
+                  "if m_rise1 > 0",
+                  "  meas tran m_hf when v(xdut.h)=$&vh fall=1 td=$&m_rise1",
+                  "  meas tran m_br when v(xdut.hbb)=$&vh rise=1 td=$&m_hf",
+                  "  meas tran m_hr when v(xdut.h)=$&vh rise=1 td=$&m_br",
+                  "  meas tran m_bf when v(xdut.hbb)=$&vh fall=1 td=$&m_hr",
+                  "  if m_hf > 0 and m_br > m_hf and m_hr > m_br and m_bf > m_hr",
+                  "    let m_hbb_ps = 0.5*(m_br - m_hf + m_bf - m_hr)*1e12",
+                  "  end",
+                  "end",
+                  "echo \"hbb_delay_ps = $&m_hbb_ps\""]
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n", tstop
+
+
+def slowed_netlist(netlist):
+    """The netlist with the prescaler's hbb inverter at half its fins, about twice as slow."""
+    out, cell, done = [], None, set()
+    for line in join_lines(netlist):
+        words = line.split()
+        key = words[0].lower() if words else ""
+        if key == ".subckt":
+            cell = words[1].lower()
+        elif key == ".ends":
+            cell = None
+        elif cell == "presc" and key in HBB:
+            fins = re.findall(r"(?i)\bnfin\s*=\s*(\d+)\b", line)
+            if len(fins) != 1 or int(fins[0]) < 2 or int(fins[0]) % 2:
+                raise RunError(f"presc.{key} has no even fin count to halve")
+            line = re.sub(r"(?i)\bnfin\s*=\s*\d+\b", f"nfin={int(fins[0]) // 2}", line)
+            done.add(key)
+        out.append(line)
+    if done != set(HBB):
+        raise RunError(f"no {' or '.join(sorted(set(HBB) - done))} in the prescaler")
+    return "\n".join(out) + "\n"
+
+
+# ================================================================================================
+# Ring-like source
+# ================================================================================================
+def ring_source(text):
+    """Shares of the ring's period and of vdd for bench/ring_source.inc, from the ring-driven
+    run's printed edges, levels and duty."""
+    ring = {name: printed(text, name) for name in RING}
+    period = ring["ring_period_ps"]
+    if period <= 0:
+        raise RunError("the ring-driven run gave no ring period")
+    for name in ("ring_rise_ps", "ring_fall_ps"):
+        if not 0 < ring[name] < 0.5 * period:
+            raise RunError(f"{name} = {ring[name]:g} does not fit a {period:g} ps period")
+    if not 10 < ring["ring_duty_pct"] < 90:
+        raise RunError(f"ring_duty_pct = {ring['ring_duty_pct']:g} is no clock's duty")
+    if not (ring["ring_bottom_pct"] < 20 and ring["ring_top_pct"] > 80):
+        raise RunError(f"ring levels {ring['ring_bottom_pct']:g} to {ring['ring_top_pct']:g} % "
+                       "of vdd do not span 20 to 80 %")
+    return {"ring_rise":   ring["ring_rise_ps"] / period,
+            "ring_fall":   ring["ring_fall_ps"] / period,
+            "ring_duty":   ring["ring_duty_pct"] / 100,
+            "ring_bottom": ring["ring_bottom_pct"] / 100,
+            "ring_top":    ring["ring_top_pct"] / 100}
 
 
 # ================================================================================================
@@ -216,20 +285,56 @@ def worst(results):
 # ================================================================================================
 # Runs
 # ================================================================================================
-def run_sweep(folder, header, netlist):
-    text = (ROOT / DECK).read_text()
+def prelude(title, header, netlist, source):
+    lines = [title, f".include {header}", f".include {netlist}"]
+    lines += [f".param {name}={value:.6g}" for name, value in source.items()]
+    return "\n".join(lines) + "\n"
+
+
+def deck_text(path):
+    return (ROOT / path).read_text().replace("$ROOT", str(ROOT))
+
+
+def run_ring(folder, header, netlist):
+    """The prescaler behind the ring, and the source's shares from the same run."""
+    std_cells(folder)
+    text = deck_text(RING_DECK)
     title, body = text.splitlines()[0], "\n".join(text.splitlines()[1:])
-    log, _, cpu = ngspice(folder, "presc_sweep", f"{title}\n.include {header}\n.include {netlist}\n"
-                          f"{body}\n")
-    for name, value in sweep_figures(log).items():
+    log, _, cpu = ngspice(folder, "presc_ring", prelude(title, header, netlist, {}) + body + "\n")
+    source = ring_source(log)
+    period = printed(log, "ring_period_ps") * 1e-12
+    wrong, error = divisions(log, 1 / period, printed(log, "tran_stop"))
+    print(f"ring-driven run: {wrong} wrong of {len(EXPECTED)} div cycles, largest period error "
+          f"{error:.4f} cycles", flush=True)
+    figure("ring_ghz", 1e-9 / period)
+    figure("ring_band", printed(log, "band"))
+    figure("ring_errors", wrong)
+    for name in RING[1:]:
+        figure(name, printed(log, name))
+    return source, cpu
+
+
+def run_sweep(folder, header, netlist, source):
+    text = deck_text(DECK)
+    title, body = text.splitlines()[0], "\n".join(text.splitlines()[1:])
+    log, _, cpu = ngspice(folder, "presc_sweep", prelude(title, header, netlist, source) + body + "\n")
+    found = sweep_figures(log)
+    for name, value in found.items():
         print(f"{name} = {value}", flush=True)
-    return cpu
+    return float(found["hbb_delay_ps"]), cpu
 
 
-def run_seeds(folder, header, netlist):
+def divided(folder, name, title, header, cells, source, freq, hbb=False):
+    control, tstop = seeded_control(freq, hbb)
+    body = circuit(deck_text(DECK))
+    log, _, cpu = ngspice(folder, name, prelude(title, header, cells, source) + body + control)
+    wrong, error = divisions(log, freq, tstop)
+    return log, wrong, error, cpu
+
+
+def run_seeds(folder, header, netlist, source):
     base  = netlist.read_text()
     names = devices(base)
-    body  = circuit((ROOT / DECK).read_text())
     results, cpu = [], 0.0
     for seed in SEEDS:
         shifts = offsets(seed, names)
@@ -238,15 +343,12 @@ def run_seeds(folder, header, netlist):
         (folder / f"offsets_seed{seed}.txt").write_text(
             "".join(f"{name:16s} {value * 1e3:8.3f} mV\n" for name, value in shifts.items()))
         for freq in FREQS:
-            control, tstop = seeded_control(freq)
             name = f"presc_seed{seed}_{freq / 1e9:.1f}ghz".replace(".", "p")
-            log, _, run_cpu = ngspice(folder, name, f"presc seeded run, seed {seed}, "
-                                      f"{freq / 1e9:.1f} GHz\n.include {header}\n.include {cells}\n"
-                                      + body + control)
+            title = f"presc seeded run, seed {seed}, {freq / 1e9:.1f} GHz"
+            _, wrong, error, run_cpu = divided(folder, name, title, header, cells, source, freq)
             cpu += run_cpu
-            wrong, error = divisions(log, freq, tstop)
             print(f"seed {seed} at {freq / 1e9:.1f} GHz: {wrong} wrong of {len(EXPECTED)} div cycles, "
-                  f"largest period error {error:.4f} cycles", flush=True)
+                  f"largest period error {error:.4f} cycles, {run_cpu:.1f} CPU-s", flush=True)
             results.append({"seed": seed, "freq": freq, "wrong": wrong, "error": error,
                             "offset": max(abs(v) for v in shifts.values())})
 
@@ -260,6 +362,32 @@ def run_seeds(folder, header, netlist):
     figure("mm_worst_errors", bad["wrong"])
     figure("mm_worst_period_error_cycles", bad["error"])
     figure("mm_worst_offset_mv", bad["offset"] * 1e3)
+    return cpu
+
+
+def run_hbb(folder, header, netlist, source, nominal_ps):
+    """The two-phase output stage with its hbb inverter slowed, at both ends of the range."""
+    cells = folder / "cells_hbb_slow.spice"
+    cells.write_text(slowed_netlist(netlist.read_text()))
+    errors, delays, cpu = 0, [], 0.0
+    for freq in FREQS:
+        name = f"presc_hbb_slow_{freq / 1e9:.1f}ghz".replace(".", "p")
+        title = f"presc slowed hbb run, {freq / 1e9:.1f} GHz"
+        log, wrong, error, run_cpu = divided(folder, name, title, header, cells, source, freq, hbb=True)
+        delay = printed(log, "hbb_delay_ps")
+        if delay <= 0:
+            raise RunError(f"{name} gave no h to hbb delay")
+        cpu += run_cpu
+        errors += wrong
+        delays.append(delay)
+        print(f"slowed hbb at {freq / 1e9:.1f} GHz: {wrong} wrong of {len(EXPECTED)} div cycles, "
+              f"largest period error {error:.4f} cycles, hbb delay {delay:.2f} ps, {run_cpu:.1f} CPU-s",
+              flush=True)
+    if nominal_ps <= 0:
+        raise RunError("the sweep gave no h to hbb delay at 5 GHz")
+    figure("hbb_slow_errors", errors)
+    figure("hbb_slow_delay_ps", min(delays))
+    figure("hbb_slow_ratio", min(delays) / nominal_ps)
     return cpu
 
 
@@ -280,11 +408,15 @@ def main():
         except KeyError as error:
             raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
 
-    sweep_cpu = run_sweep(folder, header, netlist)
-    seed_cpu  = run_seeds(folder, header, netlist)
+    source, ring_cpu   = run_ring(folder, header, netlist)
+    nominal, sweep_cpu = run_sweep(folder, header, netlist, source)
+    seed_cpu           = run_seeds(folder, header, netlist, source)
+    hbb_cpu            = run_hbb(folder, header, netlist, source, nominal)
+    figure("cpu_s_ring", ring_cpu)
     figure("cpu_s_sweep", sweep_cpu)
     figure("cpu_s_seeds", seed_cpu)
-    figure("cpu_s", sweep_cpu + seed_cpu)
+    figure("cpu_s_hbb", hbb_cpu)
+    figure("cpu_s", ring_cpu + sweep_cpu + seed_cpu + hbb_cpu)
 
 
 if __name__ == "__main__":
