@@ -38,16 +38,16 @@ Cdiv    div     0       3f
 Ccnt    cnt     0       2f
 
 .control
-* Every figure lives in the const plot, a run's own vectors die with its plot. From 5 GHz up the
-* maximum step is the largest under 3.27 ps that is kept 0.3 steps off a whole fraction of the
-* clock period, where ngspice met a time step too small. The buffer's edges are the same at
-* every frequency, so the step is not scaled with the period. A run that still stops short is
-* repeated with a smaller step, although the sign-off then voids the run for the abort.
-* Below 5 GHz chgtol drops from its default 10 fC to 0.1 fC, near one wire load's charge, so
-* that the truncation error sets the step on the small dynamic nodes, and the cap of 20.3 steps
-* a period only bounds the long flat halves of the clock. With the default chgtol a 6.5 ps cap
-* stopped on a time step too small at 2.5 GHz, ff/-40 C. The faster runs keep the default, as
-* 0.1 fC costs them more steps than the 3.27 ps cap.
+* Every figure lives in the const plot, a run's own vectors die with its plot. The maximum step
+* is the largest under 3.27 ps that is kept 0.3 steps off a whole fraction of the clock period,
+* where ngspice met a time step too small. The buffer's output edges hardly change with
+* frequency, so the step is not scaled with the period. A run that still stops short is repeated
+* with a smaller step, although the sign-off then voids the run for the abort.
+* Below 5 GHz the ring-like source's slow edges stopped every run at 3.5 GHz, tt/-40 C, on a
+* time step too small at node ring, with a cap of 20.3 steps a period and chgtol at 0.1 fC or at
+* its default, with 40.3 steps a period, with gear, without KLU and without the 5 fF. A 5 ps cap
+* stopped twice before its retries finished, and 4 ps passed, so the 3.27 ps cap now holds at
+* every frequency.
 let vh = 0.5*vddc
 * The grid holds the rows' own points (3.5 and 6.5 GHz), the sweep's ends (3.0 and 7.0 GHz) and
 * the divide-by-2's 10 GHz, above the ring's top band, and no more, for CI time.
@@ -92,15 +92,9 @@ while i < nf
       let tstop = 31*per
     end
     let tmax = per/(ceil(per/3.27p - 0.3) + 0.3)
-    set chg = 1e-14
-    if fg < 4.9
-      let tmax = per/20.3
-      set chg = 1e-16
-    end
     alterparam fclk = $&f
     rusage time
     reset
-    option chgtol=$chg
     let tend = 0
     let tries = 0
     while tend < 0.999*tstop and tries < 3

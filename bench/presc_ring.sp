@@ -97,11 +97,11 @@ let rel = trel
 * One short run in band 8 and one step by the mean band step, since the corners put the ring's
 * 5 GHz anywhere from band 6 to band 13.
 let band = 8
-tran 1p 3n 0 $&tmax
+tran 1p 3.5n 0 $&tmax
 let ta = -1
 let tb = -1
 meas tran ta when v(ring)=$&vh rise=1 td=2n
-meas tran tb when v(ring)=$&vh rise=5 td=2n
+meas tran tb when v(ring)=$&vh rise=4 td=2n
 set s_ta = "$&ta"
 set s_tb = "$&tb"
 setplot const
@@ -111,7 +111,7 @@ if $s_ta < 0 or $s_tb le $s_ta
   let f0 = -1
   let band = -1
 else
-  let f0 = 4/($s_tb - $s_ta)
+  let f0 = 3/($s_tb - $s_ta)
   let band = 8 + floor(0.5 + ln(5e9/f0)/ln(1.058))
   if band > 15
     let band = 15

@@ -41,6 +41,7 @@ EXPECTED  = [17, 16, 17, 16]             # div periods in clk cycles, as the dec
 TOLERANCE = 0.2                          # cycles
 CYCLES    = 75                           # clk cycles a run, as the deck's sweep
 HBB       = ("nhbbn", "nhbbp")           # the hbb inverter of the prescaler's output stage
+HBB_LOAD  = "0.25f"                      # added to hbb with half the fins, for twice the delay
 
 
 def sweep_figures(text):
@@ -140,8 +141,6 @@ def circuit(deck_text):
 def step_options(freq):
     """Maximum step and charge tolerance, as the deck's sweep sets them at this frequency."""
     per = 1 / freq
-    if freq < 4.9e9:
-        return per / 20.3, 1e-16
     return per / (math.ceil(per / 3.27e-12 - 0.3) + 0.3), 1e-14
 
 
@@ -189,7 +188,8 @@ def seeded_control(freq, hbb=False):
 
 
 def slowed_netlist(netlist):
-    """The netlist with the prescaler's hbb inverter at half its fins, about twice as slow."""
+    """The netlist with the prescaler's hbb inverter at half its fins and HBB_LOAD more on hbb.
+    Half the fins alone gave 1.45 to 1.64 times the delay at ss/125 C and tt/-40 C."""
     out, cell, done = [], None, set()
     for line in join_lines(netlist):
         words = line.split()
@@ -204,6 +204,8 @@ def slowed_netlist(netlist):
                 raise RunError(f"presc.{key} has no even fin count to halve")
             line = re.sub(r"(?i)\bnfin\s*=\s*\d+\b", f"nfin={int(fins[0]) // 2}", line)
             done.add(key)
+            if done == set(HBB):
+                line += f"\nChbbslow hbb vss {HBB_LOAD}"
         out.append(line)
     if done != set(HBB):
         raise RunError(f"no {' or '.join(sorted(set(HBB) - done))} in the prescaler")
@@ -301,6 +303,8 @@ def run_ring(folder, header, netlist):
     text = deck_text(RING_DECK)
     title, body = text.splitlines()[0], "\n".join(text.splitlines()[1:])
     log, _, cpu = ngspice(folder, "presc_ring", prelude(title, header, netlist, {}) + body + "\n")
+    if printed(log, "band") < 0:
+        raise RunError("the ring did not run in band 8 before the ring-driven run")
     source = ring_source(log)
     period = printed(log, "ring_period_ps") * 1e-12
     wrong, error = divisions(log, 1 / period, printed(log, "tran_stop"))
@@ -385,6 +389,9 @@ def run_hbb(folder, header, netlist, source, nominal_ps):
               flush=True)
     if nominal_ps <= 0:
         raise RunError("the sweep gave no h to hbb delay at 5 GHz")
+    if min(delays) < 2 * nominal_ps:
+        raise RunError(f"the slowed copy's hbb delay, {min(delays):.2f} ps, is under twice the "
+                       f"{nominal_ps:.2f} ps of the sweep")
     figure("hbb_slow_errors", errors)
     figure("hbb_slow_delay_ps", min(delays))
     figure("hbb_slow_ratio", min(delays) / nominal_ps)

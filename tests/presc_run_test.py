@@ -92,6 +92,9 @@ Nhbbn x in 0 0 nmos_lvt nfin=4
 slowed = presc_run.slowed_netlist(PRESC).splitlines()
 check("hbb nmos at half its fins", "Nhbbn hbb h vss vss nmos_lvt nfin=1 $ drives five fins" in slowed)
 check("hbb pmos at half its fins, continuation joined", "Nhbbp hbb h vdd vdd pmos_lvt nfin=1" in slowed)
+check("one added load on hbb, inside the prescaler",
+      slowed.count(f"Chbbslow hbb vss {presc_run.HBB_LOAD}") == 1
+      and slowed.index(f"Chbbslow hbb vss {presc_run.HBB_LOAD}") < slowed.index(".ends presc"))
 check("h driver and other cells untouched",
       "Nhn h hb vss vss nmos_lvt nfin=4" in slowed and "Nhbbn x in 0 0 nmos_lvt nfin=4" in slowed)
 check("a missing hbb device refused",
@@ -131,7 +134,8 @@ check("circuit kept without title, control or end", body == "Vsup vdd 0 {vdd}\nC
 check("unclosed control refused", raises(presc_run.circuit, "t\n.control\ntran 1p 1n\n.end\n"))
 
 tmax, chg = presc_run.step_options(3.5e9)
-check("3.5 GHz step and charge tolerance", abs(tmax - 1 / 3.5e9 / 20.3) < 1e-18 and chg == 1e-16)
+check("3.5 GHz step under 3.27 ps, 0.3 steps off a whole fraction",
+      3.0e-12 < tmax < 3.27e-12 and abs((1 / 3.5e9 / tmax) % 1 - 0.3) < 1e-6 and chg == 1e-14)
 tmax, chg = presc_run.step_options(6.5e9)
 check("6.5 GHz step under 3.27 ps", 3.0e-12 < tmax < 3.27e-12 and chg == 1e-14)
 control, tstop = presc_run.seeded_control(6.5e9)
