@@ -13,14 +13,11 @@ presc bench
 Vsup    vdd     0       {vdd}
 Vpre    vddp    0       {vdd}
 
-* ring-like source into the buffer, the prescaler and the driver as the loop wires them
-* bench/presc_run.py sets ring_rise, ring_fall (shares of the period), ring_bottom, ring_top
-* (shares of vdd) and ring_duty from the ring-driven run at the same corner and temperature. The
-* edges keep their share of the period over the sweep, since the band bank's load sets both edges
-* of the ring and its starved current sets the fall.
-.param trise={ring_rise*per} tfall={ring_fall*per}
-.param low={ring_bottom*vdd} high={ring_top*vdd} duty={ring_duty}
+* the ring's edges, levels, duty and output resistance at the corner and temperature, into the
+* buffer, which drives the prescaler and the driver as the loop wires them
 .include $ROOT/bench/ring_source.inc
+Xring   ring    0       ring_source     fclk={fclk}
+Cring   ring    0       {cwire}
 Xbuf    ring    clk     vdd     vdd     0       buf
 Xdrv    clk     out     vdd     vdd     0       drv
 Cclk    clk     0       {cwire}
@@ -45,9 +42,8 @@ Ccnt    cnt     0       2f
 * with a smaller step, although the sign-off then voids the run for the abort.
 * Below 5 GHz the ring-like source's slow edges stopped every run at 3.5 GHz, tt/-40 C, on a
 * time step too small at node ring, with a cap of 20.3 steps a period and chgtol at 0.1 fC or at
-* its default, with 40.3 steps a period, with gear, without KLU and without the 5 fF. A 5 ps cap
-* stopped twice before its retries finished, and 4 ps passed, so the 3.27 ps cap now holds at
-* every frequency.
+* its default, with 40.3 steps a period, with gear and without KLU. A 5 ps cap stopped twice
+* before its retries finished, and 4 ps passed, so the 3.27 ps cap now holds at every frequency.
 let vh = 0.5*vddc
 * The grid holds the rows' own points (3.5 and 6.5 GHz), the sweep's ends (3.0 and 7.0 GHz) and
 * the divide-by-2's 10 GHz, above the ring's top band, and no more, for CI time.

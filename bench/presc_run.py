@@ -2,9 +2,10 @@
 # ------------------------------------------------------------------------------------------------
 # presc_run.py : prescaler sweep, then seeded threshold-offset runs
 # ------------------------------------------------------------------------------------------------
-"""Runs the prescaler behind the ring itself (bench/presc_ring.sp), which also measures the ring's
-edges, levels and duty, then bench/presc.sp with a source of those edges, levels and duty, and
-prints its figures unchanged. The same circuit then runs at 3.5 and 6.5 GHz with a seeded Gaussian
+"""Runs the prescaler behind the ring itself (bench/presc_ring.sp), which also prints the ring's
+edges, levels and duty there, then bench/presc.sp, whose buffer is driven by the ring's tabulated
+edges, levels, duty and output resistance (bench/ring_source.inc), and prints its figures
+unchanged. The same circuit then runs at 3.5 and 6.5 GHz with a seeded Gaussian
 threshold offset on every transistor of the prescaler and of the buffer that drives it, and once
 more with the hbb inverter of the prescaler's two-phase output stage at half its fins. Each of
 these counts the div cycles that divide wrong.
@@ -213,11 +214,11 @@ def slowed_netlist(netlist):
 
 
 # ================================================================================================
-# Ring-like source
+# Ring edges
 # ================================================================================================
 def ring_source(text):
-    """Shares of the ring's period and of vdd for bench/ring_source.inc, from the ring-driven
-    run's printed edges, levels and duty."""
+    """The ring-driven run's edges as shares of its period, and its duty and levels as shares of
+    vdd, as bench/ring_source.inc tabulates them."""
     ring = {name: printed(text, name) for name in RING}
     period = ring["ring_period_ps"]
     if period <= 0:
@@ -287,10 +288,8 @@ def worst(results):
 # ================================================================================================
 # Runs
 # ================================================================================================
-def prelude(title, header, netlist, source):
-    lines = [title, f".include {header}", f".include {netlist}"]
-    lines += [f".param {name}={value:.6g}" for name, value in source.items()]
-    return "\n".join(lines) + "\n"
+def prelude(title, header, netlist):
+    return f"{title}\n.include {header}\n.include {netlist}\n"
 
 
 def deck_text(path):
@@ -298,14 +297,14 @@ def deck_text(path):
 
 
 def run_ring(folder, header, netlist):
-    """The prescaler behind the ring, and the source's shares from the same run."""
+    """The prescaler behind the ring, and the ring's edges, levels and duty in the same run."""
     std_cells(folder)
     text = deck_text(RING_DECK)
     title, body = text.splitlines()[0], "\n".join(text.splitlines()[1:])
-    log, _, cpu = ngspice(folder, "presc_ring", prelude(title, header, netlist, {}) + body + "\n")
+    log, _, cpu = ngspice(folder, "presc_ring", prelude(title, header, netlist) + body + "\n")
     if printed(log, "band") < 0:
         raise RunError("the ring did not run in band 8 before the ring-driven run")
-    source = ring_source(log)
+    shares = ring_source(log)
     period = printed(log, "ring_period_ps") * 1e-12
     wrong, error = divisions(log, 1 / period, printed(log, "tran_stop"))
     print(f"ring-driven run: {wrong} wrong of {len(EXPECTED)} div cycles, largest period error "
@@ -315,28 +314,30 @@ def run_ring(folder, header, netlist):
     figure("ring_errors", wrong)
     for name in RING[1:]:
         figure(name, printed(log, name))
-    return source, cpu
+    figure("ring_rise_share", shares["ring_rise"])
+    figure("ring_fall_share", shares["ring_fall"])
+    return cpu
 
 
-def run_sweep(folder, header, netlist, source):
+def run_sweep(folder, header, netlist):
     text = deck_text(DECK)
     title, body = text.splitlines()[0], "\n".join(text.splitlines()[1:])
-    log, _, cpu = ngspice(folder, "presc_sweep", prelude(title, header, netlist, source) + body + "\n")
+    log, _, cpu = ngspice(folder, "presc_sweep", prelude(title, header, netlist) + body + "\n")
     found = sweep_figures(log)
     for name, value in found.items():
         print(f"{name} = {value}", flush=True)
     return float(found["hbb_delay_ps"]), cpu
 
 
-def divided(folder, name, title, header, cells, source, freq, hbb=False):
+def divided(folder, name, title, header, cells, freq, hbb=False):
     control, tstop = seeded_control(freq, hbb)
     body = circuit(deck_text(DECK))
-    log, _, cpu = ngspice(folder, name, prelude(title, header, cells, source) + body + control)
+    log, _, cpu = ngspice(folder, name, prelude(title, header, cells) + body + control)
     wrong, error = divisions(log, freq, tstop)
     return log, wrong, error, cpu
 
 
-def run_seeds(folder, header, netlist, source):
+def run_seeds(folder, header, netlist):
     base  = netlist.read_text()
     names = devices(base)
     results, cpu = [], 0.0
@@ -349,7 +350,7 @@ def run_seeds(folder, header, netlist, source):
         for freq in FREQS:
             name = f"presc_seed{seed}_{freq / 1e9:.1f}ghz".replace(".", "p")
             title = f"presc seeded run, seed {seed}, {freq / 1e9:.1f} GHz"
-            _, wrong, error, run_cpu = divided(folder, name, title, header, cells, source, freq)
+            _, wrong, error, run_cpu = divided(folder, name, title, header, cells, freq)
             cpu += run_cpu
             print(f"seed {seed} at {freq / 1e9:.1f} GHz: {wrong} wrong of {len(EXPECTED)} div cycles, "
                   f"largest period error {error:.4f} cycles, {run_cpu:.1f} CPU-s", flush=True)
@@ -369,7 +370,7 @@ def run_seeds(folder, header, netlist, source):
     return cpu
 
 
-def run_hbb(folder, header, netlist, source, nominal_ps):
+def run_hbb(folder, header, netlist, nominal_ps):
     """The two-phase output stage with its hbb inverter slowed, at both ends of the range."""
     cells = folder / "cells_hbb_slow.spice"
     cells.write_text(slowed_netlist(netlist.read_text()))
@@ -377,7 +378,7 @@ def run_hbb(folder, header, netlist, source, nominal_ps):
     for freq in FREQS:
         name = f"presc_hbb_slow_{freq / 1e9:.1f}ghz".replace(".", "p")
         title = f"presc slowed hbb run, {freq / 1e9:.1f} GHz"
-        log, wrong, error, run_cpu = divided(folder, name, title, header, cells, source, freq, hbb=True)
+        log, wrong, error, run_cpu = divided(folder, name, title, header, cells, freq, hbb=True)
         delay = printed(log, "hbb_delay_ps")
         if delay <= 0:
             raise RunError(f"{name} gave no h to hbb delay")
@@ -415,10 +416,10 @@ def main():
         except KeyError as error:
             raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
 
-    source, ring_cpu   = run_ring(folder, header, netlist)
-    nominal, sweep_cpu = run_sweep(folder, header, netlist, source)
-    seed_cpu           = run_seeds(folder, header, netlist, source)
-    hbb_cpu            = run_hbb(folder, header, netlist, source, nominal)
+    ring_cpu           = run_ring(folder, header, netlist)
+    nominal, sweep_cpu = run_sweep(folder, header, netlist)
+    seed_cpu           = run_seeds(folder, header, netlist)
+    hbb_cpu            = run_hbb(folder, header, netlist, nominal)
     figure("cpu_s_ring", ring_cpu)
     figure("cpu_s_sweep", sweep_cpu)
     figure("cpu_s_seeds", seed_cpu)
