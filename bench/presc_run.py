@@ -19,6 +19,7 @@ import math
 import os
 import random
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -41,6 +42,7 @@ FREQS     = [3.5e9, 6.5e9]
 EXPECTED  = [17, 16, 17, 16]             # div periods in clk cycles, as the decks drive mc
 TOLERANCE = 0.2                          # cycles
 CYCLES    = 75                           # clk cycles a run, as the deck's sweep
+SHRINK    = 0.83                         # maximum step of a repeated run
 HBB       = ("nhbbn", "nhbbp")           # the hbb inverter of the prescaler's output stage
 HBB_LOAD  = "0.25f"                      # added to hbb with half the fins, for twice the delay
 
@@ -145,13 +147,14 @@ def step_options(freq):
     return per / (math.ceil(per / 3.27e-12 - 0.3) + 0.3), 1e-14
 
 
-def seeded_control(freq, hbb=False):
+def seeded_control(freq, hbb=False, shrink=1.0):
     """Control block of one seeded or slowed-hbb run. With some seeds at -40 C the operating point
     failed with KLU, and trap rang on the buffer's input until Newton failed there, so the
     operating point falls back to a 1 ns supply ramp and the runs integrate with gear."""
     per        = 1 / freq
     tstop      = CYCLES * per
     tmax, chg  = step_options(freq)
+    tmax      *= shrink
     lines = [".control",
              "let vh = 0.5*vddc",
              f"alterparam fclk = {freq:.6e}",
@@ -330,11 +333,28 @@ def run_sweep(folder, header, netlist):
 
 
 def divided(folder, name, title, header, cells, freq, hbb=False):
-    control, tstop = seeded_control(freq, hbb)
+    """One run, repeated with a 17 % smaller maximum step after a time step too small, as the
+    sweep repeats its runs. The node ring, where the source's resistance meets the buffer's gate,
+    stopped gear at 6.5 GHz, ff/-40 C, seed 1, and the smaller step finished it."""
     body = circuit(deck_text(DECK))
-    log, _, cpu = ngspice(folder, name, prelude(title, header, cells) + body + control)
-    wrong, error = divisions(log, freq, tstop)
-    return log, wrong, error, cpu
+    cpu = 0.0
+    for attempt in range(3):
+        control, tstop = seeded_control(freq, hbb, SHRINK ** attempt)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        try:
+            log, _, run_cpu = ngspice(folder, name if attempt == 0 else f"{name}_try{attempt + 1}",
+                                      prelude(title, header, cells) + body + control)
+        except RunError as error:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            cpu += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+            if "Timestep too small" not in str(error) or attempt == 2:
+                raise
+            print(f"{name}: time step too small, repeated at {SHRINK ** (attempt + 1):.3f} of the "
+                  "maximum step", flush=True)
+            continue
+        cpu += run_cpu
+        wrong, error = divisions(log, freq, tstop)
+        return log, wrong, error, cpu
 
 
 def run_seeds(folder, header, netlist):

@@ -139,6 +139,9 @@ check("3.5 GHz step under 3.27 ps, 0.3 steps off a whole fraction",
 tmax, chg = presc_run.step_options(6.5e9)
 check("6.5 GHz step under 3.27 ps", 3.0e-12 < tmax < 3.27e-12 and chg == 1e-14)
 control, tstop = presc_run.seeded_control(6.5e9)
+smaller, _ = presc_run.seeded_control(6.5e9, shrink=0.83)
+check("a repeated run's maximum step shrinks",
+      f"tran 1p {tstop:.6e} 0 {0.83 * tmax:.6e}" in smaller and f"tran 1p {tstop:.6e} 0 {tmax:.6e}" in control)
 check("75 clk cycles a run", abs(tstop - 75 / 6.5e9) < 1e-18)
 check("operating point fallback and gear before the run",
       control.index("optran 1 1 1 1p 1n 0") < control.index("tran 1p")
