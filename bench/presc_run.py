@@ -44,7 +44,7 @@ TOLERANCE = 0.2                          # cycles
 CYCLES    = 75                           # clk cycles a run, as the deck's sweep
 SHRINK    = 0.83                         # maximum step of a repeated run
 HBB       = ("nhbbn", "nhbbp")           # the hbb inverter of the prescaler's output stage
-HBB_LOAD  = "0.25f"                      # added to hbb with half the fins, for twice the delay
+HBB_LOAD  = "0.3f"                       # added to hbb with half the fins, for twice the delay
 
 
 def sweep_figures(text):
@@ -192,8 +192,9 @@ def seeded_control(freq, hbb=False, shrink=1.0):
 
 
 def slowed_netlist(netlist):
-    """The netlist with the prescaler's hbb inverter at half its fins and HBB_LOAD more on hbb.
-    Half the fins alone gave 1.45 to 1.64 times the delay at ss/125 C and tt/-40 C."""
+    """The netlist with the prescaler's hbb inverter at half its fins and HBB_LOAD more on hbb,
+    which gave 2.10 to 2.22 times the delay at every corner at -40 and 125 C in runs with a
+    0.1 ps step. The bench's own step is longer than that delay."""
     out, cell, done = [], None, set()
     for line in join_lines(netlist):
         words = line.split()
