@@ -223,9 +223,12 @@ easing a limit.
      - serious
      - Single-clock fo latches fed from nodes that hold through their phase, or the two-phase
        stage kept with its failing bench recorded.
-     - *waiting* (``presc-fo-latches`` in ``signoff/pending``). The short first div cycle that
-       a trial in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after a clk
-       rise, ``doc/failures.md`` section 10) is mended by the retimed release of K3.
+     - ``presc`` runs the two-phase stage with its hbb inverter at half its fins and 0.3 fF
+       more on hbb (2.10 to 2.22 times its delay) at 3.5 and 6.5 GHz, every corner at -40 and
+       125 C: ``hbb_slow_errors`` 0. Single-clock fo latches: *waiting*
+       (``presc-fo-latches`` in ``signoff/pending``). The short first div cycle that a trial
+       in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after a clk rise,
+       ``doc/failures.md`` section 10) is mended by the retimed release of K3.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious
@@ -296,8 +299,12 @@ easing a limit.
      - serious
      - The buffer is driven from a source with the ring's output impedance, swept 3.0 to
        7.0 GHz, with one point from the ring.
-     - ``presc`` drives the buffer through 100 Ohm with 15 ps edges over 2 to 9 GHz. The
-       ring-driven point: *waiting* (prescaler work).
+     - ``presc`` runs the prescaler behind the ring itself, with the buffer and driver, in the
+       band nearest 5 GHz (4.77 to 5.11 GHz), and drives the buffer from the ring's tabulated
+       edges, levels, duty and output resistance (``bench/ring_source.inc``) from 3.0 to
+       7.0 GHz, every corner at -40 and 125 C. Every point divides right: ``ring_errors`` 0,
+       ``fmax_ghz`` 7 and ``fmin_ghz`` 3 (the sweep's ends), and ``mm_errors`` 0 over five
+       seeds of 20 mV threshold offsets at 3.5 and 6.5 GHz (``doc/failures.md``, section 25).
    * - G4
      - Power was printed by the settling run, whose ring is behavioural.
      - serious

@@ -1132,3 +1132,104 @@ The settling run at tt, on the cubic fitted to the new curve, still starts 11.03
 and ends 0.42 ppm from it, against 0.46 ppm before, with a final phase error of 2.2° (`signoff
 sim signoff/kayspreadsynth.toml loop --corner tt`, commit b35217b, transistor detector, pump,
 filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
+
+## 25. Prescaler bench behind the ring's edges, with seeds and a slowed hbb
+
+The prescaler bench (`bench/presc_run.py`) is a command with four parts at each corner and
+temperature. It first runs the prescaler behind the ring itself (`bench/presc_ring.sp`): the ring
+at vctrl 0.35 V in the band nearest 5 GHz, found from one 3.5 ns run in band 8, the buffer, the
+prescaler with mc toggled 400 ps after each div rise and the driver into 20 fF, every control
+from a kit INVx1 cell. That run checks four div cycles (17, 16, 17, 16) and prints the ring's
+edges, levels and duty. The sweep of `bench/presc.sp` then drives the buffer from the shared ring
+source (`bench/ring_source.inc`, the ring's tabulated edges, levels, duty and output resistance
+at the corner and temperature) from 3.0 to 7.0 GHz, with the real driver as the buffer's other
+load. The same circuit then runs five times at 3.5 and 6.5 GHz, each time with a threshold offset
+from a seeded Gaussian of 20 mV sigma on every transistor of the prescaler and the buffer, and
+last with a copy of the netlist whose hbb inverter has half its fins and 0.3 fF more on hbb, at
+3.5 and 6.5 GHz. The entries below are the failures met on the way (transistors, `signoff sim
+signoff/kayspreadsynth.toml presc`). The first four were met with the bench's earlier source, an
+ideal pulse through 100 Ω with 15 ps edges, and are kept as they were recorded then.
+
+**Offset of the wrong sign.** BSIM-CMG's instance parameter DELVTRAND lowers the threshold
+magnitude of both device types by its value. A DC sweep of one nmos_lvt and one pmos_lvt (one
+fin, 50 mV drain, tt/25 °C) put DELVTRAND = +20 mV exactly 20.0 mV lower in gate voltage at 0.1,
+0.3 and 1 µA. The script writes the negative of each threshold offset, and its test drives each
+shifted device 20 mV harder and requires the current of its unshifted twin.
+
+**Figures printed twice.** The first seeded run stopped with `div_rise1 printed 2 times`, the
+failure of section 19 again. The measures now go into `m_rise` vectors and only the echo carries
+the printed name.
+
+**Operating point with KLU.** At tt/−40 °C, seed 6 at 3.5 GHz failed its operating point: gmin
+stepping, source stepping and the transient operating point all failed with KLU, while the sparse
+solver found it. Raising the iteration limits did not help. The seeded runs now set `optran 1 1 1
+1p 1n 0`, which keeps both stepping methods first and then ramps the supplies over 1 ns in 1 ps
+steps. That run's operating point then took 1.2 CPU-s with KLU.
+
+**Trap ringing on the buffer's input.** The same run then stopped at 11.22 ns with a time step too
+small (1.8e-23 s, an eighth of the minimum step) at node `in`. After each clk edge `in`
+alternated by ±0.1 mV about the rail at each step, the trapezoidal rule ringing on the 100 Ω
+source into the buffer's gate, and Newton then failed at that node. A 17 % smaller maximum step
+stopped at 18.9 ns instead, and the sparse solver at 21.2 ns. Damped trap moved the failure
+around without removing it: `option xmu=0.49` finished this run but stopped ss/−40 °C, seed 6 at
+3.5 GHz, at 8.12 ns, where `in` still rang by ±13 µV, xmu = 0.45 stopped that run at 6.96 ns,
+and xmu = 0.4 finished it but stopped the tt/−40 °C run at 8.10 ns. Plain trap also stopped
+ff/−40 °C, seed 6 at 3.5 GHz, at 6.97 ns. Gear finished both seed-6 runs at −40 °C. The seeded
+runs now integrate with gear, which takes 28 to 31 % more time points at 3.5 GHz and the same
+number at 6.5 GHz, where the maximum step sets them, and moved seed 2's div edges at tt/−40 °C by
+at most 1.3 ps. The bench runs five seeds instead of six to stay within its CPU budget. The sweep
+of `bench/presc.sp` keeps trap. With the step cap below, the maximum step now also sets the seeded
+runs' steps at 3.5 GHz, and gear's cost there was not measured again.
+
+**Time step too small with the ring's edges.** With the ring's slower edges the sweep stopped at
+3.5 GHz, tt/−40 °C, on a time step too small at node `ring` in all three tries (at 47 to 52 ps
+into the run, the step 1.2e-23 to 1.8e-23 s), the runs from 5 to 10 GHz finishing. The old rule
+below 5 GHz, a cap of 20.3 steps a period with chgtol at 0.1 fC, also stopped with chgtol at its
+default, with 40.3 steps a period, with gear, without KLU, without the source's 5 fF and with the
+source's low level at 0 V. The same run with 5 % edges finished, so the slow input edge into the
+buffer was the trigger. The fast runs' cap, the largest step under 3.27 ps kept 0.3 steps off a
+whole fraction of the period, finished 3.5 and 3.0 GHz in 21.0 and 21.6 CPU-s. A 4 ps cap
+finished them in 19.9 and 28.3 s, and a 5 ps cap stopped twice before its retries finished. The
+deck now takes the 3.27 ps cap at every frequency. These trials ran copies of the sweep deck at
+commit 066386d, whose own ring-like source (100 Ω, 5 fF) was later replaced by the shared one.
+
+**mc never alternated behind the ring.** The first ring-driven run at tt/25 °C counted 17 ring
+cycles in every div cycle and printed `ring_errors = 2`. XSPICE's d_tff adds its rise and fall
+delays (1 ns by default) to clk_delay, so mc changed 1.42 ns, 7.3 ring cycles, after each div
+rise, past the point where the 4/5 stage samples it for that cycle. With both delays at 1 ps mc
+follows 400 ps after div, two ring cycles, and every point counts 17, 16, 17, 16.
+
+**No ring period in band 8 at ss/125 °C.** The band-8 run measured four ring periods from 2 ns
+in a 3 ns run. At ss/125 °C band 8 runs near 4 GHz, so the fourth rise fell past the end and the
+bench stopped. The run is now 3.5 ns long and measures three periods. The bench stops with a
+message naming the band-8 run when it still finds none.
+
+**hbb delay below the step.** The two-phase stage's hbb inverter at half its fins gave 1.45 to
+1.64 times the nominal delay in the bench at ss/125 °C and tt/−40 °C, so a capacitor is added
+on hbb as well. The bench's 3.27 ps step cannot resolve a delay of 2 to 6 ps, however: the
+sweep's reading at 5 GHz moved from 3.57 to 2.35 ps at tt/−40 °C between the bench's first
+source and the shared one, built from the same ring figures, and at 6.5 GHz it placed hbb's rise
+0.75 ps before the fall of h. The bench therefore prints its ratio (`hbb_slow_ratio`) without
+holding it. The delay was taken instead from 1.6 ns runs of the sweep's circuit at 5 GHz with a
+0.1 ps maximum step, the mean of the rising and falling delays from h to hbb at vdd/2 after 1 ns
+(a script outside the tree, on the netlists of commit 791572b with the copy that
+`slowed_netlist` writes). With 0.25 fF the ratio was 1.99 at tt/−40 °C, so the added load is
+now 0.3 fF, which gives the delays below.
+
+| point | nominal, ps | slowed, ps | ratio |
+|---|---|---|---|
+| tt, −40 °C | 3.42 | 7.25 | 2.12 |
+| tt, 125 °C | 3.88 | 8.51 | 2.19 |
+| ss, −40 °C | 4.41 | 9.37 | 2.12 |
+| ss, 125 °C | 4.98 | 11.03 | 2.22 |
+| ff, −40 °C | 2.72 | 5.71 | 2.10 |
+| ff, 125 °C | 3.10 | 6.67 | 2.16 |
+
+**Gear stopped at node ring at ff/−40 °C.** With the shared source, whose output resistance of
+53.6 Ω meets the buffer's gate and one wire load at node ring, three of the ten seeded runs at
+ff/−40 °C (seed 1 and seed 3 at 6.5 GHz, seed 5 at 3.5 GHz) stopped on a time step too small
+there, the first 185 ps into the run. The first of them finished with trap at the same step and
+with gear at 0.83 of it. A seeded or slowed-hbb run that stops so is now repeated at 0.83 of the
+maximum step, up to three tries, as the sweep repeats its own runs, and the log names every
+repeat. The CPU time of the stopped tries is counted in the bench's figures.
+
