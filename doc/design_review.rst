@@ -300,7 +300,7 @@ easing a limit.
      - The buffer is driven from a source with the ring's output impedance, swept 3.0 to
        7.0 GHz, with one point from the ring.
      - ``presc`` runs the prescaler behind the ring itself, with the buffer and driver, in the
-       band nearest 5 GHz (4.77 to 5.11 GHz), and drives the buffer from the ring's tabulated
+       band the run picks near 5 GHz (4.77 to 5.11 GHz), and drives the buffer from the ring's tabulated
        edges, levels, duty and output resistance (``bench/ring_source.inc``) from 3.0 to
        7.0 GHz, every corner at -40 and 125 C. Every point divides right: ``ring_errors`` 0,
        ``fmax_ghz`` 7 and ``fmin_ghz`` 3 (the sweep's ends), and ``mm_errors`` 0 over five

@@ -1150,6 +1150,30 @@ last with a copy of the netlist whose hbb inverter has half its fins and 0.3 fF 
 signoff/kayspreadsynth.toml presc`). The first four were met with the bench's earlier source, an
 ideal pulse through 100 Ω with 15 ps edges, and are kept as they were recorded then.
 
+Every point met the three prescaler rows, as the table below gives (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 2ca2c70, transistors). The ring
+ran at vctrl 0.35 V in a band near 5 GHz, and its edges there lay within 0.005 of a period of
+`bench/ring_source.inc`'s at every point. Every sweep point from 3.0 to 7.0 GHz divided right, so
+fmax_ghz and fmin_ghz are the sweep's ends, and the divide-by-2 also ran at 10 GHz.
+
+| point | ring, GHz (band) | ring_errors | fmax_ghz | fmin_ghz | mm_errors (worst seed) | hbb_slow_errors | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 5.107 (8) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 398.3 |
+| tt, 125 °C | 5.003 (10) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 383.9 |
+| ss, −40 °C | 4.897 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 398.1 |
+| ss, 125 °C | 4.766 (11) | 0 | 7 | 3 | 0 (3, 6.5 GHz) | 0 | 353.2 |
+| ff, −40 °C | 4.992 (7) | 0 | 7 | 3 | 0 (3, 6.5 GHz) | 0 | 456.5 |
+| ff, 125 °C | 4.980 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 420.5 |
+
+The worst seeded period error was 0.037 clk cycles (ss/125 °C), against the 0.2 cycles that
+count as wrong. The mc window ran from 5.67 to 5.82 cycles after div to 7.66 to 7.82 cycles, and
+the prescaler drew 0.0112 to 0.0171 mW at 5 GHz. The CPU column is the bench's own count of its
+ngspice runs, taken two points at a time on a machine with six to eight other simulations
+beside them (load 7 to 10 on 8 cores). Of the 2,410 CPU-s in all (40.2 CPU-minutes, against the
+24 of the plan), the ring-driven runs took 309 s, the sweeps 720 s, the seeded runs 1,152 s
+and the slowed-hbb runs 229 s. At ff/−40 °C three seeded runs were repeated at a smaller step
+(below).
+
 **Offset of the wrong sign.** BSIM-CMG's instance parameter DELVTRAND lowers the threshold
 magnitude of both device types by its value. A DC sweep of one nmos_lvt and one pmos_lvt (one
 fin, 50 mV drain, tt/25 °C) put DELVTRAND = +20 mV exactly 20.0 mV lower in gate voltage at 0.1,
