@@ -1137,7 +1137,7 @@ filter and bias). It took 418 CPU-seconds, against 329 s for commit 34646de.
 
 The prescaler bench (`bench/presc_run.py`) is a command with four parts at each corner and
 temperature. It first runs the prescaler behind the ring itself (`bench/presc_ring.sp`): the ring
-at vctrl 0.35 V in the band nearest 5 GHz, found from one 3.5 ns run in band 8, the buffer, the
+at vctrl 0.35 V in the band that one 3.5 ns run in band 8 puts nearest 5 GHz, the buffer, the
 prescaler with mc toggled 400 ps after each div rise and the driver into 20 fF, every control
 from a kit INVx1 cell. That run checks four div cycles (17, 16, 17, 16) and prints the ring's
 edges, levels and duty. The sweep of `bench/presc.sp` then drives the buffer from the shared ring
