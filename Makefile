@@ -139,6 +139,7 @@ check: all lint model-test
 	python3 tests/pump_run_test.py
 	python3 tests/bias_run_test.py
 	python3 tests/ring_source_test.py
+	python3 tests/presc_run_test.py
 	bash tests/characterise_test.sh
 
 signoff: all

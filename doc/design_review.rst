@@ -241,8 +241,7 @@ easing a limit.
        ... presc`` at every corner at -40 and 125 C divides by 16 and 17 from 2.5 to 9 GHz and by
        2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, the two-phase stage's power (commit
        1d2b17a, schematic). The release bench gives no wrong phase at every corner at -40 and
-       125 C. The presc bench's case with the latches' phase gates (ya, zb) slowed, which takes
-       the place of the slowed hbb: *waiting* (``presc-fo-latches`` in ``signoff/pending``). The
+       125 C. The
        short first div cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst
        fell 36 ps after a clk rise, ``doc/failures.md`` section 10) is mended by the retimed
        release of K3.
@@ -319,8 +318,12 @@ easing a limit.
      - serious
      - The buffer is driven from a source with the ring's output impedance, swept 3.0 to
        7.0 GHz, with one point from the ring.
-     - ``presc`` drives the buffer through 100 Ohm with 15 ps edges over 2 to 9 GHz. The
-       ring-driven point: *waiting* (prescaler work).
+     - ``presc`` runs the prescaler behind the ring itself, with the buffer and driver, in the
+       band the run picks near 5 GHz (4.77 to 5.11 GHz), and drives the buffer from the ring's tabulated
+       edges, levels, duty and output resistance (``bench/ring_source.inc``) from 3.0 to
+       7.0 GHz, every corner at -40 and 125 C. Every point divides right: ``ring_errors`` 0,
+       ``fmax_ghz`` 7 and ``fmin_ghz`` 3 (the sweep's ends), and ``mm_errors`` 0 over five
+       seeds of 20 mV threshold offsets at 3.5 and 6.5 GHz (``doc/failures.md``, section 31).
    * - G4
      - Power was printed by the settling run, whose ring is behavioural.
      - serious
