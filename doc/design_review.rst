@@ -198,7 +198,8 @@ easing a limit.
      - serious
      - A 7-bit tap (``vsel[6:0]``).
      - Model ``cold_lock`` and ``relock`` with the tap error at +-1/2 LSB. The bias block's tap
-       error is at most 0.56 mV over five corner points (``make bias``).
+       error is at most 0.75 mV (ff/-40 C, half an LSB is 1.24 mV there) over every corner at
+       -40 and 125 C (``bias`` bench).
    * - F7
      - An exit during a standby refresh waited for its counts (1.56 us).
      - serious
@@ -222,18 +223,28 @@ easing a limit.
    * - F9
      - The precharge buffer was never loaded with the real filter.
      - serious
-     - The bias bench steps the tap into the real filter and an idling pump.
-     - ``make bias``: rising steps settle in 27 to 93 ns, falling full-scale steps in 98 to
-       257 ns against the 100 ns target. *waiting* for a faster pull-down (``bias-settle`` in
+     - The bias bench of the sign-off steps the tap through every code into the real filter
+       and pump. The buffer's pull-down is class AB, and a capacitor across Rf filters the
+       ladder's carry glitch.
+     - ``bias`` bench, every corner at -40 and 125 C and ff at 125 C and 0.665 V: C1 settles
+       within 34.2 to 96.9 ns and overshoots by at most 0.32 LSB, except the rising full-scale
+       step at ss/125 C, 105.1 ns, which the C1 precharge switch bounds at 98.6 ns from an
+       ideal source (``doc/failures.md``, section 30). *waiting* (``bias-settle`` in
        ``signoff/pending``).
    * - F10
      - The prescaler's output stage was not the published fo pair.
      - serious
      - Single-clock fo latches fed from nodes that hold through their phase, or the two-phase
        stage kept with its failing bench recorded.
-     - *waiting* (``presc-fo-latches`` in ``signoff/pending``). The short first div cycle that
-       a trial in-lock run found at ss (14 ring cycles when presc_rst fell 36 ps after a clk
-       rise, ``doc/failures.md`` section 10) is mended by the retimed release of K3.
+     - The output stage is a pair of single-clock fo latches on h whose data gates come from
+       la and bb, and the hbb inverter is gone (``doc/failures.md`` section 29). ``signoff sim
+       ... presc`` at every corner at -40 and 125 C divides by 16 and 17 from 2.5 to 9 GHz and by
+       2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, the two-phase stage's power (commit
+       1d2b17a, schematic). The release bench gives no wrong phase at every corner at -40 and
+       125 C. The
+       short first div cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst
+       fell 36 ps after a clk rise, ``doc/failures.md`` section 10) is mended by the retimed
+       release of K3.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious
@@ -243,8 +254,8 @@ easing a limit.
        runs in the sign-off at every corner at -40 and 125 C (K2). The drv bench runs there at
        the same points behind the buffer and the running prescaler, fed by the ring's edges,
        levels, duty and output resistance at that point (``bench/ring_source.inc``), with the rows
-       ``drv_rise``, ``drv_fall`` and ``drv_power`` (``doc/failures.md`` section 25). Bias bench
-       in the sign-off at both temperatures: *waiting* (``bias-settle`` in ``signoff/pending``).
+       ``drv_rise``, ``drv_fall`` and ``drv_power`` (``doc/failures.md`` section 25). The bias
+       bench runs there at the same points (F9).
    * - F12
      - The first div cycles after a release used a stale mode, standby exit released the
        prescaler with the pump on, and enable alone pumped vctrl to the rail.
@@ -307,8 +318,12 @@ easing a limit.
      - serious
      - The buffer is driven from a source with the ring's output impedance, swept 3.0 to
        7.0 GHz, with one point from the ring.
-     - ``presc`` drives the buffer through 100 Ohm with 15 ps edges over 2 to 9 GHz. The
-       ring-driven point: *waiting* (prescaler work).
+     - ``presc`` runs the prescaler behind the ring itself, with the buffer and driver, in the
+       band the run picks near 5 GHz (4.77 to 5.11 GHz), and drives the buffer from the ring's tabulated
+       edges, levels, duty and output resistance (``bench/ring_source.inc``) from 3.0 to
+       7.0 GHz, every corner at -40 and 125 C. Every point divides right: ``ring_errors`` 0,
+       ``fmax_ghz`` 7 and ``fmin_ghz`` 3 (the sweep's ends), and ``mm_errors`` 0 over five
+       seeds of 20 mV threshold offsets at 3.5 and 6.5 GHz (``doc/failures.md``, section 31).
    * - G4
      - Power was printed by the settling run, whose ring is behavioural.
      - serious

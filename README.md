@@ -12,7 +12,7 @@ a first-order accumulator. It is a pre-layout design on the kit's predictive mod
 Its feedback divider carries the Extended True Single Phase Clock (E-TSPC) dual-modulus prescaler
 of «A 4 GHz Dual Modulus Divider-by 32/33 Prescaler in 0.35 µm CMOS Technology» (sections 2 and 3),
 brought to this process as a 16/17 divider at 0.7 V. A TSPC divide-by-2 clocks a half-rate 4/5
-state machine whose n and p fo-data chains drive one shared output, followed by an asynchronous
+state machine whose single-clock n and p fo latches on h drive one shared output, followed by an asynchronous
 TSPC divide-by-4.
 
 ```
@@ -79,20 +79,31 @@ driver, and the driver drives 20 fF. Each point takes 7 to 10 CPU-seconds.
 | duty at vdd/2, % | printed | 48.2 to 51.5 | 47.1 to 50.8 | 49.0 to 52.4 |
 | swing, % of vdd | printed | 101.6 to 102.5 | 101.5 to 102.2 | 101.8 to 102.5 |
 
+The 4/5 stage drives its shared output through a pair of single-clock fo latches on h, in place
+of the earlier two-phase clocked inverters on h and its complement. Each latch takes its data from
+a node that holds through its own phase (la or bb) and is turned off in the other phase by h and by
+ya or zb at the rail. Every corner at −40 and 125 °C divides by 16 and 17 from 2.5 to 9 GHz and by 2
+at 10 GHz, and the prescaler draws the same power at 5 GHz as before to the last digit, 0.0133 to
+0.0143 mW at tt, 0.0112 to 0.0119 mW at ss and 0.0160 to 0.0172 mW at ff (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 1d2b17a, transistors). A steady
+output moves by at most 27 to 34 mV at 5 GHz, against 86 to 106 mV with the two-phase stage
+(`doc/failures.md`, section 29).
+
 The prescaler retimes its release to a fall of h inside the block, so the first div cycle counts
 16 (17 with mc high) at every phase of the release. `make presc-release` sweeps the release over
 one h period (48 phases for each level of mc, every boundary bisected to 0.5 ps) at every corner
-at −40 and 125 °C. The table below gives its figures on transistors, after the retime (commit
-c0dda8f) and before it (the prescaler of commit 42da832, whose first cycle counted 14, or 15 with mc
+at −40 and 125 °C. The table below gives its figures on transistors, after the retime with the
+single-clock fo latches (commit 1d2b17a, `signoff sim bench/blocks.toml presc_release` at each
+point) and before the retime (the prescaler of commit 42da832, whose first cycle counted 14, or 15 with mc
 high, in a window 10 to 38 ps after a clk rise).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | phases whose first div cycle counts wrong, retimed | 0 | 0 | 0 |
 | phases whose first div cycle counts wrong, before the retime | 2 | 2 to 3 | 1 |
-| release to the first div edge, retimed, ps | 274.8 to 682.0 | 290.0 to 701.8 | 258.5 to 662.4 |
-| least time from the internal release to the nearer rise of h, retimed, ps | 176.0 | 165.8 | 176.8 |
-| prescaler power at 5 GHz, retimed, mW | 0.0133 to 0.0142 | 0.0112 to 0.0119 | 0.0160 to 0.0171 |
+| release to the first div edge, retimed, ps | 279.3 to 687.4 | 295.8 to 708.5 | 262.1 to 666.8 |
+| least time from the internal release to the nearer rise of h, retimed, ps | 176.0 | 165.8 | 176.5 |
+| prescaler power at 5 GHz, retimed, mW | 0.0133 to 0.0143 | 0.0112 to 0.0119 | 0.0160 to 0.0172 |
 
 The retime costs about 4.5 % of the prescaler's power and puts the first div edge up to one h
 period (about 400 ps) later, depending on the release's phase.
@@ -284,15 +295,37 @@ lack of headroom at vctrl 0.50 V, which leaves the seeded offset near 120 % (`pu
 `pump-mirrors` in `signoff/pending`, `doc/failures.md` section 27). Before the replica amplifier's
 repair of section 27 the DC mismatch at vctrl 0.20 V and −40 °C was 10.1 % at ss. After its enable
 the pump's up current comes within 5 % of its settled value in 3.2 to 6.4 ns at codes 0 and 7 (the
-model bench's recovery decks, commit 3e4811e, transistors). The seven-bit precharge tap lies within
-0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
+model bench's recovery decks, commit 3e4811e, transistors). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
 0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
-ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The bias bench is not in the
-sign-off yet.
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors).
+
+The bias bench of the sign-off (`bench/bias_run.py`) steps the seven-bit precharge tap through
+every code into the filter and pump, wired as `analog/pll.sp` wires them, at every corner at −40
+and 125 °C. Its 132 steps of 150 ns visit every code, every step size from 1 to 127 codes in both
+directions within one code, both full-scale steps and the carry through every bit. The table below
+gives its figures (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`, commit
+9521afc, transistors, 41 to 53 CPU-seconds a point on a machine shared with other runs). The rows
+`bias_settle`, `bias_overshoot` and `bias_power` are the project's own, from the architecture's
+budgets.
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| worst settling of C1 to ½ LSB, ns | at most 100 | 58.6 to 63.8 | 96.9 to 105.1 | 34.2 to 36.9 |
+| worst settling of vpre to ½ LSB, ns | | 47.8 to 48.8 | 75.0 to 76.2 | 28.5 to 29.9 |
+| overshoot of C1, LSB | at most 0.5 | 0.08 to 0.16 | 0.02 to 0.32 | 0.23 to 0.32 |
+| tap error from its line, mV | | 0.31 to 0.69 | 0.22 to 0.61 | 0.44 to 0.75 |
+| bias block's power, mW | at most 0.5 | 0.255 to 0.309 | 0.180 to 0.221 | 0.371 to 0.443 |
+
+The worst step is always the rising full-scale step, and at ss/125 °C it misses by 5.1 ns
+(`bias-settle` in `signoff/pending`): the C1 precharge switch alone needs 98.6 ns there from an
+ideal source (`doc/failures.md`, section 30). The crossing of F9, ff at 125 °C and 0.665 V, settles
+in 41.8 ns with 0.18 LSB of overshoot. Before the buffer's class-AB output stage, falling steps of
+94 codes or more never settled within 150 ns at ss/125 °C, and C1 overshot by 6.0 LSB at
+ff/−40 °C.
 
 ## 2. Registers
 
@@ -412,7 +445,8 @@ listed below.
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
-| `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make bias CORNER=c` | the sign-off's bias bench at one corner at −40 and 125 °C |
+| `make cal` | design bench outside the sign-off (`bench/blocks.toml`) |
 | `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |

@@ -1370,7 +1370,443 @@ with no failure and `reset_unknowns = 0`. The planted fault `updn_swapped`, appl
 copy of the tree, gave `sign_errors = 24` and missed `pump_sign` at tt/−40 °C, and the bench ran to
 its end with the fault (85 CPU-seconds).
 
-## 28. Ring source's corner under the corner crossings
+## 28. Cost of the characterisation
+
+CI's clean-clone run of commit 9dd6fde spent 30.2 CPU-minutes in the model bench over its nine
+points and 28.7 in the reversed-trim fault, which reruns it, against 26 for both in the
+architecture's budget. The characterisation's decks take nearly all of a point's CPU, so each was
+measured and the decks that wait between pump edges at the fine step were changed. Every CPU
+figure below was taken on the shared 8-core machine with other design runs beside it (load
+average 9 to 15), where one deck run twice with the same iteration count took 47.8 and 67.9
+CPU-s. The iteration counts (ngspice's `rusage all` on copies of the decks) do not depend on the
+load and are the better measure.
+
+**Where the CPU goes.** The table below lists each deck's CPU in the model bench before and after
+(`signoff sim signoff/kayspreadsynth.toml model --corner C --at temp=T`, before at commit a63f0ba,
+after at b8101ce through `bash bench/model_cases.sh`, transistors) and its Newton iterations at
+ff and −40 °C (copies of the same decks with `rusage all`, before and after run one after the
+other, commit b8101ce for the ring decks and 973ec55 for the others, which have the same pump
+decks).
+
+| deck        | ff/−40 °C CPU, s | ss/125 °C CPU, s | iterations, ff/−40 °C | transient time points, ff/−40 °C |
+|-------------|------------------|------------------|-----------------------|----------------------------------|
+| bias        | 2.5 → 2.8        | 2.9 → 1.8        | 1,765                 | none                             |
+| pump        | 22.7 → 27.7      | 25.4 → 22.3      | 31,211                | 10,934                           |
+| pchg        | 2.3 → 1.8        | 1.9 → 1.5        | 2,638                 | 1,030                            |
+| presc       | 8.1 → 7.3        | 8.9 → 8.4        | 9,966                 | 2,978                            |
+| limit_up    | 19.0 → 10.2      | 18.9 → 11.8      | 18,039 → 14,365       | 6,706 → 4,919                    |
+| limit_down  | 21.9 → 9.5       | 14.1 → 11.2      | 18,528 → 14,590       | 6,727 → 4,952                    |
+| recovery7   | 33.5 → 18.3      | 34.0 → 15.3      | 34,983 → 18,716       | 14,750 → 6,380                   |
+| recovery0   | 28.3 → 14.7      | 34.9 → 15.6      | 35,134 → 18,842       | 14,750 → 6,380                   |
+| ring_search | 64.3 → 49.9      | 59.8 → 32.8      | 29,648 → 28,087       | 7,302                            |
+| ring_curve  | 62.9 → 43.9      | 58.2 → 37.4      | 28,445 → 27,198       | 7,171                            |
+| total       | 265.5 → 186.0    | 259.0 → 158.2    | 210,357 → 167,378     |                                  |
+
+In the ring decks 86 % of the transient's time is device evaluation, 8 % factoring and 2 %
+solving (ring_curve at ff and −40 °C, sparse solver). An iteration of the ring decks costs about
+twice one of the pump decks, so they hold about half of the characterisation's CPU after the
+changes.
+
+**Pump limit and recovery decks.** Both limit decks and both recovery decks ran at a 5 ps step
+throughout, although the detector needs it only while it switches. They now take the pump deck's
+step bound (`bench/step_guard.va`): 5 ps up to the first edge and from 60 ps before each cycle's
+leading edge to 450 ps after it, and 50 ps between, with a breakpoint where each fine window
+opens. The bound's windows sit at (k + ½) times its period, so the recovery deck's stimulus moved
+0.3 ns earlier (en_cp at 0.7 ns, the first edge at 0.8 ns) and its times since the enable stay
+the same. The recovery decks' time points fell from 14,750 to 6,380 and their iterations by 46 %,
+the limit decks' by 21 %, as a 0.8 ns cycle leaves only 290 ps at the coarse step. Against the
+5 ps runs at ff and −40 °C, no recovery charge moved by more than 0.11 % and no pulse width by
+more than 0.03 %.
+
+**KLU in the ring decks.** With `.options klu` the curve deck's operating point took 228 Newton
+iterations instead of 1,474 and the search deck's 479 instead of 2,044, with the same transient
+iterations, and the curve's factoring and solving took 2.6 s instead of 4.5 s (ff/−40 °C). The
+curve's counts moved by at most 2 ppm and the search's one-period counts by at most 82 ppm. The
+pump decks gained nothing from it (their operating points took more iterations) and keep the
+sparse solver.
+
+**Tried and left out.** The entries below were measured and not kept.
+
+- Counting the search on the ring's own output from its second crossing, one period in a window
+  of 2.3 periods at 2.3 GHz · 1.05^b instead of 3.3, cut the search's time points by 23 %. It also
+  starts the count about half a period earlier after each band change, and band 3 then read
+  0.27 % (ff/−40 °C) and 0.62 % (ss/125 °C) slower than with the clk count, while a copy with a
+  0.5 ns wait read within 60 ppm of it. The bank has not settled in band 3 by then, so the
+  search keeps its clk count and windows.
+- Holding the prescaler in reset behind its running divide-by-2 left the search's iterations the
+  same (21,137 against 21,285), so the ring keeps its whole running load.
+- `abstol=1e-10` or `vntol=1e-5` saved 1 % of the curve's iterations.
+
+**Parameters and figures.** `params.txt` moved as follows at the three points of
+`bench/model_cases.sh`: vctrl_min and vctrl_max by at most 16 µV, the recovery shares by at most
+8.4 × 10⁻⁴ (the second pair at code 0 at ff and −40 °C, still 1 % from settled) and mostly by
+about 10⁻⁴, and the search's band frequencies by at most 82 ppm (KLU), with the curves within
+2 ppm. The model bench's figures before (a63f0ba, the signoff runs above, and at tt the model
+alone on that commit's `tests/cases/params_tt.txt`) and after (b8101ce) are listed below (model
+from transistor decks).
+
+| point     | bw_mhz         | pm_deg        | cold_lock_us  | relock_us     | spread_pct      | wander_ppm |
+|-----------|----------------|---------------|---------------|---------------|-----------------|------------|
+| tt/25 °C  | 3.808 → 3.808  | 63.26 → 63.26 | 1.683 → 1.683 | 0.683 → 0.683 | 0.5028 → 0.5028 | 967 → 967  |
+| ss/125 °C | 4.598 → 4.598  | 62.89 → 62.89 | 1.903 → 1.906 | 0.911 → 0.911 | 0.5025 → 0.5025 | 919 → 919  |
+| ff/−40 °C | 4.280 → 4.280  | 59.88 → 59.88 | 1.595 → 1.595 | 0.577 → 0.577 | 0.5035 → 0.5035 | 1136 → 1136 |
+
+The cold lock at ss and 125 °C moved with the band table alone (the new table in the old
+parameters gives 1.906 µs, the new limits or recovery shares alone 1.903 µs). Bands 14 and 15
+moved by 55 and 58 ppm, and the worst case's start phase moved from 1.6875 to 1.625 ring cycles
+at the same midway target of 305.3022 MHz. The six other points (each corner at its two other
+temperatures) ran at b8101ce with every model row met and each figure inside the README's
+ranges from CI's run of 9dd6fde at their rounding, in 153 to 192 CPU-s of decks a point.
+
+On the pump with its repaired replica amplifier (section 27), the same three points gave the
+figures below, before from the parameter files that the old decks measured on that pump (model
+alone on `tests/cases/params_C.txt` of commit 7047781) and after from `bash bench/model_cases.sh`
+at commit a6b5c2d, which merges it (model from transistor decks). No figure moved. The limits
+moved by at most 15 µV, the recovery shares by at most 7.5 × 10⁻⁴, the search by at most 82 ppm
+and the curves by at most 2 ppm, and `make logic` ran its 26 cases on the new files with no
+failure.
+
+| point     | bw_mhz | pm_deg | cold_lock_us | relock_us | spread_pct | wander_ppm | decks' CPU, s |
+|-----------|--------|--------|--------------|-----------|------------|------------|---------------|
+| tt/25 °C  | 3.776  | 63.24  | 1.683        | 0.680     | 0.5028     | 966        | 178.5         |
+| ss/125 °C | 4.543  | 62.97  | 1.906        | 0.914     | 0.5025     | 910        | 143.2         |
+| ff/−40 °C | 4.238  | 59.78  | 1.598        | 0.581     | 0.5035     | 1128       | 187.5         |
+
+**What remains.** From the iteration counts and the before run's CPU shares, the changes save
+about 19 % of a model bench point, about 11 CPU-minutes of CI's model bench and its fault
+together, which leaves them near 48 CPU-minutes against the budget's 26. The ring decks' step
+and their real loads and controls, and the pump deck's step bound, set most of the rest.
+
+## 29. Single-clock fo latches in the prescaler's output stage
+
+The prescaler's output stage is now the published pair of single-clock fo latches on h
+(«A 4 GHz Dual Modulus Divider-by 32/33 Prescaler in 0.35 µm CMOS Technology», sections 2 and 3)
+in place of the two clocked inverters on h and hbb, and the hbb inverter is gone. The n latch
+drives A onto o while h is high and the p latch drives B while h is low. A single-input latch
+is off in its holding phase only if its input then sits at its off level, so that input must be
+a dynamic node, and at the edge of h the latch pulls o the wrong way until the node has
+evaluated, which was the glitch of section 2. Each latch's gates are therefore split. The data
+gate comes from a node that holds through the latch's own phase (la, a single-clock p latch of
+xa, and bb), next to o. The phase gate sits at the rail: h, and ya (BLA's dynamic node) for the n
+latch's pull-up or zb = NOR(h, b) for the p latch's pull-down, which leave their off level one
+stage after the edge of h. A fall of o thus comes one stage after a rise of h or two after a fall
+of h, five stages after clk in both loops of the 4/5 stage, as before. The entries below are the
+failures met on the way.
+
+**Time step too small at −40 °C.** The first version (commit 8b9eb25, Nzbn1 one fin) divided
+right at every point that ran, but the presc bench's low-frequency runs at −40 °C stopped on
+"Timestep too small" with ngspice naming node "in", the buffer's input (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=-40`, schematic). The deck's retry with a
+smaller step passed at tt and ss, but the sign-off voids a run for any abort. At ff all three
+tries at 3.5 GHz stopped, so the bench printed fmin_ghz = 5 and failed presc_low. The step at
+the stop was 1e-23 s, so the Newton iteration failed there rather than the truncation error.
+Each corner stopped at the same delay after the clock source's edge at 3.5 and 2.5 GHz (62.3 ps
+at tt, 75.8 ps at ss, 52.7 ps at ff), at a rise of h where o rises from B = 0 to A = 1, with zb
+and ya falling together and om4 charging with o through Non3. A copy of the bench's deck with
+only the 3.5 and 2.5 GHz points, no retry, and the step bound divided by 1, 1.13, 0.83 and 0.71
+counted the stops given below (eight runs a corner, −40 °C, schematic).
+
+| stage | tt | ss | ff |
+|---|---|---|---|
+| two clocked inverters on h and hbb (commit d7e278b) | 1 | 0 | 0 |
+| fo latches, Nzbn1 one fin (commit 8b9eb25) | 7 | 3 | 4 |
+| as above, the gates of the data-gated stacks swapped | 5 | 6 | 7 |
+| as above, an idle inverter on h as the old hbb load | 0 | not run | not run |
+| fo latches, Nzbn1 two fins (commit 1d2b17a) | 0 | 0 | 0 |
+
+An idle inverter on h, which only moves the stage's timing by its load, removed the stops at tt,
+so the stops follow the timing of that edge, not a fault of the circuit. Nzbn1 now has two fins,
+which clears zb sooner after a rise of h, to shorten the time in which the p latch's pull-down
+and the n latch's pull-up can both conduct (that overlap was not measured). With four other step bounds (divided by 0.93, 1.05, 0.77 and 1.25) the
+same deck stopped once in eight runs at tt, at 3.5 GHz, as the two-phase stage did in the first
+set. The cause inside ngspice was not found.
+
+The table below gives the presc bench's figures for the stage of commit 1d2b17a at every corner
+at −40 and 125 °C (`signoff sim signoff/kayspreadsynth.toml presc --corner C --at temp=T`,
+schematic), with no stop in any run. Every point divided right by 16 and by 17 from 2.5 to 9 GHz
+and by 2 at 10 GHz. The power is the prescaler's own at 5 GHz. The two-phase stage read 0.0133 to
+0.0142 mW at tt, 0.0112 to 0.0119 mW at ss and 0.0160 to 0.0171 mW at ff in the same bench
+(commit c72b8dd), so the power is unchanged to within the last digit.
+
+| corner, temperature | fmax_ghz | fmin_ghz | div2_fmax_ghz | power_mw | mc window, cycles | analysis, s |
+|---|---|---|---|---|---|---|
+| tt, −40 °C | 9 | 2.5 | 10 | 0.01330 | 5.763 to 7.750 | 123.1 |
+| tt, 125 °C | 9 | 2.5 | 10 | 0.01425 | 5.719 to 7.706 | 114.5 |
+| ss, −40 °C | 9 | 2.5 | 10 | 0.01117 | 5.695 to 7.679 | 103.9 |
+| ss, 125 °C | 9 | 2.5 | 10 | 0.01194 | 5.637 to 7.622 | 105.1 |
+| ff, −40 °C | 9 | 2.5 | 10 | 0.01600 | 5.809 to 7.798 | 124.8 |
+| ff, 125 °C | 9 | 2.5 | 10 | 0.01721 | 5.775 to 7.764 | 127.8 |
+
+The release bench gave no wrong phase with mc low or high, no unmeasured phase and no short run
+at every corner at −40 and 125 °C (`signoff sim bench/blocks.toml presc_release --corner C --at
+temp=T`, as `make presc-release` runs it, commit 1d2b17a, schematic). The table below gives its
+times, with those of the two-phase stage from section 1 of the README (commit c0dda8f). Each
+point took 489 to 547 s of wall time with one other run beside it.
+
+| corner | release to the first div edge, ps | least time from the internal release to a rise of h, ps | two-phase stage, ps |
+|---|---|---|---|
+| tt | 279.3 to 671.1 (−40 °C), 295.6 to 687.4 (125 °C) | 178.1, 176.0 | 274.8 to 682.0, 176.0 |
+| ss | 295.8 to 687.5 (−40 °C), 316.7 to 708.5 (125 °C) | 166.5, 165.8 | 290.0 to 701.8, 165.8 |
+| ff | 262.1 to 653.7 (−40 °C), 275.1 to 666.8 (125 °C) | 176.5, 178.9 | 258.5 to 662.4, 176.8 |
+
+The ring bench at tt and −40 °C, where the prescaler loads the buffer, gave 2.964 to 8.107 GHz
+over the bands, a least overlap of 0.515 and band steps of 5.71 to 6.14 %, and every ring row was
+met (`signoff sim signoff/kayspreadsynth.toml ring --corner tt --at temp=-40`, commit 148ad60,
+which differs from 1d2b17a in the driver and pump and in comments, schematic). The driver bench,
+whose buffer drives the running prescaler, met its rows at the same point with 13.8 ps edges.
+
+## 30. Precharge tap buffer into the real filter
+
+The bias bench of the sign-off (`bench/bias_run.py`) drives the bias block, detector, pump and
+filter as `analog/pll.sp` wires them, with the detector off and the filter precharging, as in
+the sequence's precharge step. The tap steps every 150 ns through 132 codes: 127 to 0 and back
+to 127, then 1, 126, 2, 125 and on to 63, 64 and 63, then 0, 127 and 0 with the pump disabled as
+in standby. The steps so visit every code, take every size from 1 to 127 LSB in both directions
+within one LSB, and end on the carry through every bit both ways. Each step's settling time to
+half an LSB is read on C1's own node and on vpre, against the mean of the hold's last 10 ns,
+and the tap line comes from the same holds. The entries below are the failures met on the way.
+
+**Class A pull-down.** The buffer's pull-down was a 300 µA copy of the tail bias, so a falling
+step slewed C1 at 300 µA. At ss/125 °C every falling step of 36 LSB or more took over 100 ns,
+those of 94 LSB or more did not settle within the 150 ns hold, and vpre at code 0 was still
+40 mV above its tap at the end of it. Rising steps took up to 95.3 ns. At ff/−40 °C the falling full-scale step took 101.8 ns and C1 overshot by
+6.0 LSB. The pull-down is now driven by subtraction: a 32 µA source (`Nw0`) less twice a 1/22
+copy of the pull-up current (`Nq`, `Nqd`, `Nqm`) feeds a diode (`Nwd`) whose 50-fold copy
+(`Nmn`) pulls vpre down. Idle, the two sides balance near the old 300 µA, so x still sits at da
+and the input pair carries no systematic offset, and on a falling step the pull-up turns off and
+the pull-down rises to about 1.6 mA. Cutting the source to 24 µA (1.2 mA peak) left a larger
+overshoot after the slew, 1.60 LSB on C1 at ss/−40 °C, so it stays at 32 µA.
+
+**Glitch on the carry.** With the faster output stage the step from 63 to 64 and back kicked
+vpre by 4.3 LSB about 1.5 ns after the code edge and C1 by 1.0 LSB at ff/−40 °C, while the steps
+from 63 to 62 and back moved vpre by 0.12 LSB. The glitch comes from the ladder, whose legs do
+not switch together, and the loop, with a phase margin of 79 to 84° and a crossover of 34 to
+121 MHz (ss/125 °C and ff/−40 °C, code 127), followed it. A 12 fF capacitor across Rf (`Cf`,
+5.2 ns with Rf at tt) filters it. Cf of 5, 10 and 15 fF left C1 overshooting by 0.61, 0.38 and
+0.24 LSB at ff/−40 °C, and 10 fF left 0.52 LSB after the falling full-scale step at ss/−40 °C.
+Each added fF slowed the rising full-scale step at ss/125 °C by about 0.8 ns.
+
+**Switch-limited rise at ss.** The rising full-scale step at ss/125 °C takes 105.1 ns on C1,
+against 100 ns. C1 charges through its precharge switch (`analog/lpf.sp`), whose nfet is nearly
+off at the top of the range, and a source stepped ideally onto vpre takes as long as the table
+below gives on C1 to half an LSB with the real filter and idle pump (ngspice on the filter and
+pump alone, commit d7e278b, transistors). No buffer that holds vpre at its tap can beat that
+column. On a scratch copy of the filter with the C1 switch's pfet at 160 fins rather than 80, a
+short deck of the same blocks (steps 127 to 0, 0 to 127, 127 to 63 and the carries) took the
+rising full-scale step at ss/125 °C in 59.3 ns, against 103.4 ns in the same deck with the
+filter as it is, with 0.48 LSB of overshoot on C1. The wider switch adds leakage and charge on
+C1 and moves the model's precharge, so it is left to the filter, and the step stays unmet.
+
+| point | rising full-scale, ns | falling full-scale, ns |
+|---|---|---|
+| tt, 25 °C | 56.6 | 45.6 |
+| ss, −40 °C | 89.8 | 68.0 |
+| ss, 125 °C | 98.6 | 75.1 |
+| ff, −40 °C | 31.2 | 27.2 |
+| ff, 125 °C, 0.665 V | 39.8 | 33.3 |
+
+**vpre passes its tap while slewing.** vpre leads C1 by the switch's drop, so on a large step it
+passes the new tap by up to 12 LSB at ff/−40 °C and comes back as C1 arrives. That is the drop of
+1.6 mA across about 50 Ω and not ringing, so the overshoot row reads C1, and vpre's is printed
+beside it.
+
+**Tap line from operating points.** The first version of the bench read the tap line from an
+operating point at each code. Every one of them needed gmin stepping, which took 112 CPU-seconds
+at ss/125 °C, and the solver's notes on stderr split the printed lines in the log. The holds'
+last 10 ns now give the tap line. A code visited twice reads within 0.012 LSB of itself, and the
+last 10 ns of a hold lie within 0.044 LSB of the 10 ns before (`revisit_lsb`, `end_drift_lsb`).
+A maximum step of 0.5 ns gave settling times within 0.1 ns of 0.2 ns at a third of the cost, and
+1 ns within 0.1 ns of 0.5 ns at 15 % less, so the bench steps at up to 1 ns.
+
+The table below gives the bench's figures after the repair, on transistors (`signoff sim
+signoff/kayspreadsynth.toml bias --corner C --at temp=T`, and `--at vdd=0.665` for the
+crossing, commit 9521afc, which holds the pump's repair from the main line). Commit ab5f53e,
+without it, gave the same figures within 0.01 ns, 0.001 LSB and 0.3 µW. Every
+point's worst step is the rising full-scale step from 0 to 127. The CPU time is ngspice's, on a
+machine shared with other runs.
+
+| point | C1 settles, ns | rising, falling, ns | vpre settles, ns | C1 overshoot, LSB | power, mW | tap error, mV | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 58.6 | 58.6, 44.3 | 47.8 | 0.16 | 0.255 | 0.69 | 42.4 |
+| tt, 125 °C | 63.8 | 63.8, 53.6 | 48.8 | 0.08 | 0.309 | 0.31 | 43.4 |
+| ss, −40 °C | 96.9 | 96.9, 69.1 | 75.0 | 0.32 | 0.180 | 0.61 | 48.8 |
+| ss, 125 °C | 105.1 | 105.1, 81.6 | 76.2 | 0.02 | 0.221 | 0.22 | 52.9 |
+| ff, −40 °C | 34.2 | 34.2, 28.3 | 28.5 | 0.32 | 0.371 | 0.75 | 43.5 |
+| ff, 125 °C | 36.9 | 36.9, 33.7 | 29.9 | 0.23 | 0.443 | 0.44 | 43.1 |
+| ff, 125 °C, 0.665 V | 41.8 | 41.8, 35.3 | 33.5 | 0.18 | 0.342 | 0.19 | 40.6 |
+
+Before the repair the same bench gave, at ss/125 °C, 95.3 ns for the worst rising step and no
+settling within the hold for falling steps of 94 LSB or more, and at ff/−40 °C 101.8 ns for the
+falling full-scale step with 6.0 LSB of overshoot on C1 (`python3 bench/bias_run.py --corner C`
+on a copy of commit d7e278b with the bench added, transistors). The tap error at ff/−40 °C rose
+from 0.51 to 0.75 mV, within half an LSB (1.24 mV there), and the block's power from 0.360 to
+0.371 mW there and from 0.208 to 0.221 mW at ss/125 °C.
+
+The model bench reads the bias taps and C1's precharge through the characterisation, so it was
+run before and after the repair (`signoff sim signoff/kayspreadsynth.toml model --corner C --at
+temp=T`, before on a copy of commit d7e278b and after at commit 9043981, model from transistor
+decks). The taps moved by up to 0.40 mV and the precharge switches' fitted resistances by up
+to 0.02 %, and every row stays met. In the precharge deck, 73.3 ns after a start 0.1 V below
+tap 64 at ss/125 °C, C1 was 0.71 mV from its tap before and −0.10 mV after, and vctrl 2.39 mV
+before and 1.78 mV after. `bench/model_cases.sh` at commit 9043981 repeated the after
+column, and `make logic` ran its 26 cases on the new parameter files with no failure. After
+the driver's repair came in from the main line, `bench/model_cases.sh` at commit b2f2b54 gave
+the same rows but relock 0.680 µs and wander 972 ppm at tt, and cold lock 1.907 µs and relock
+0.923 µs at ss, and `make logic` again ran its 26 cases with no failure. With the pump's
+repair from the main line as well (commit 9521afc), it gave bw_mhz 3.774, 4.542 and 4.240,
+pm_deg 63.23, 62.97 and 59.78, cold_lock_us 1.683, 1.910 and 1.598, relock_us 0.683, 0.927 and
+0.581, and wander_ppm 966, 910 and 1,128 at tt/25 °C, ss/125 °C and ff/−40 °C, with the spread
+unchanged, and `make logic` ran its 26 cases with no failure. After the cheaper characterisation
+came in from the main line, `bench/model_cases.sh` at commit 49e1164 gave the same figures but
+4.541 MHz at ss, and `make logic` ran its 26 cases with no failure. With the prescaler's fo
+latches as well (commit b2d6034) it gave bw_mhz 3.774, 4.541 and 4.235, pm_deg 63.23, 62.97
+and 59.78, cold_lock_us 1.680, 1.910 and 1.598, relock_us 0.689, 0.930 and 0.581, and
+wander_ppm 966, 910 and 1,127 at tt/25 °C, ss/125 °C and ff/−40 °C, and `make logic` ran its
+26 cases with no failure.
+
+| point | figure | before | after |
+|---|---|---|---|
+| tt, 25 °C | bw_mhz, pm_deg | 3.808, 63.26 | 3.806, 63.26 |
+| | cold_lock_us, relock_us | 1.683, 0.683 | 1.683, 0.687 |
+| | spread_pct, wander_ppm | 0.5028, 967 | 0.5028, 967 |
+| ss, 125 °C | bw_mhz, pm_deg | 4.598, 62.89 | 4.596, 62.89 |
+| | cold_lock_us, relock_us | 1.903, 0.911 | 1.906, 0.914 |
+| | spread_pct, wander_ppm | 0.5025, 919 | 0.5025, 919 |
+| ff, −40 °C | bw_mhz, pm_deg | 4.280, 59.88 | 4.281, 59.89 |
+| | cold_lock_us, relock_us | 1.595, 0.577 | 1.595, 0.577 |
+| | spread_pct, wander_ppm | 0.5035, 1,136 | 0.5035, 1,137 |
+
+The pump bench at tt/−40 °C (`signoff sim ... pump --corner tt --at temp=-40`, the same two
+commits, transistors) gave `sign_errors = 0` of 24 comparisons both times, a worst pulse
+mismatch of 1.681 % before and after, a pulse settling figure of 0.557 % before and 0.469 %
+after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point. The main line's
+pump bench, after the pump's repair, gave `sign_errors = 0`, a pulse mismatch of 0.566 %, an
+offset_pct of 120.4 % and a spur of −103.4 dBc there with the new buffer (commit 062922b).
+## 31. Prescaler bench behind the ring's edges, with seeds and a slowed hbb
+
+The prescaler bench (`bench/presc_run.py`) is a command with four parts at each corner and
+temperature. It first runs the prescaler behind the ring itself (`bench/presc_ring.sp`): the ring
+at vctrl 0.35 V in the band that one 3.5 ns run in band 8 puts nearest 5 GHz, the buffer, the
+prescaler with mc toggled 400 ps after each div rise and the driver into 20 fF, every control
+from a kit INVx1 cell. That run checks four div cycles (17, 16, 17, 16) and prints the ring's
+edges, levels and duty. The sweep of `bench/presc.sp` then drives the buffer from the shared ring
+source (`bench/ring_source.inc`, the ring's tabulated edges, levels, duty and output resistance
+at the corner and temperature) from 3.0 to 7.0 GHz, with the real driver as the buffer's other
+load. The same circuit then runs five times at 3.5 and 6.5 GHz, each time with a threshold offset
+from a seeded Gaussian of 20 mV sigma on every transistor of the prescaler and the buffer, and
+last with a copy of the netlist whose hbb inverter has half its fins and 0.3 fF more on hbb, at
+3.5 and 6.5 GHz. The entries below are the failures met on the way (transistors, `signoff sim
+signoff/kayspreadsynth.toml presc`). The first four were met with the bench's earlier source, an
+ideal pulse through 100 Ω with 15 ps edges, and are kept as they were recorded then.
+
+Every point met the three prescaler rows, as the table below gives (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 2ca2c70, transistors). The ring
+ran at vctrl 0.35 V in a band near 5 GHz, and its edges there lay within 0.005 of a period of
+`bench/ring_source.inc`'s at every point. Every sweep point from 3.0 to 7.0 GHz divided right, so
+fmax_ghz and fmin_ghz are the sweep's ends, and the divide-by-2 also ran at 10 GHz.
+
+| point | ring, GHz (band) | ring_errors | fmax_ghz | fmin_ghz | mm_errors (worst seed) | hbb_slow_errors | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 5.107 (8) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 398.3 |
+| tt, 125 °C | 5.003 (10) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 383.9 |
+| ss, −40 °C | 4.897 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 398.1 |
+| ss, 125 °C | 4.766 (11) | 0 | 7 | 3 | 0 (3, 6.5 GHz) | 0 | 353.2 |
+| ff, −40 °C | 4.992 (7) | 0 | 7 | 3 | 0 (3, 6.5 GHz) | 0 | 456.5 |
+| ff, 125 °C | 4.980 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 420.5 |
+
+The worst seeded period error was 0.037 clk cycles (ss/125 °C), against the 0.2 cycles that
+count as wrong. The mc window ran from 5.67 to 5.82 cycles after div to 7.66 to 7.82 cycles, and
+the prescaler drew 0.0112 to 0.0171 mW at 5 GHz. The CPU column is the bench's own count of its
+ngspice runs, taken two points at a time on a machine with six to eight other simulations
+beside them (load 7 to 10 on 8 cores). Of the 2,410 CPU-s in all (40.2 CPU-minutes, against the
+24 of the plan), the ring-driven runs took 309 s, the sweeps 720 s, the seeded runs 1,152 s
+and the slowed-hbb runs 229 s. At ff/−40 °C three seeded runs were repeated at a smaller step
+(below).
+
+**Offset of the wrong sign.** BSIM-CMG's instance parameter DELVTRAND lowers the threshold
+magnitude of both device types by its value. A DC sweep of one nmos_lvt and one pmos_lvt (one
+fin, 50 mV drain, tt/25 °C) put DELVTRAND = +20 mV exactly 20.0 mV lower in gate voltage at 0.1,
+0.3 and 1 µA. The script writes the negative of each threshold offset, and its test drives each
+shifted device 20 mV harder and requires the current of its unshifted twin.
+
+**Figures printed twice.** The first seeded run stopped with `div_rise1 printed 2 times`, the
+failure of section 19 again. The measures now go into `m_rise` vectors and only the echo carries
+the printed name.
+
+**Operating point with KLU.** At tt/−40 °C, seed 6 at 3.5 GHz failed its operating point: gmin
+stepping, source stepping and the transient operating point all failed with KLU, while the sparse
+solver found it. Raising the iteration limits did not help. The seeded runs now set `optran 1 1 1
+1p 1n 0`, which keeps both stepping methods first and then ramps the supplies over 1 ns in 1 ps
+steps. That run's operating point then took 1.2 CPU-s with KLU.
+
+**Trap ringing on the buffer's input.** The same run then stopped at 11.22 ns with a time step too
+small (1.8e-23 s, an eighth of the minimum step) at node `in`. After each clk edge `in`
+alternated by ±0.1 mV about the rail at each step, the trapezoidal rule ringing on the 100 Ω
+source into the buffer's gate, and Newton then failed at that node. A 17 % smaller maximum step
+stopped at 18.9 ns instead, and the sparse solver at 21.2 ns. Damped trap moved the failure
+around without removing it: `option xmu=0.49` finished this run but stopped ss/−40 °C, seed 6 at
+3.5 GHz, at 8.12 ns, where `in` still rang by ±13 µV, xmu = 0.45 stopped that run at 6.96 ns,
+and xmu = 0.4 finished it but stopped the tt/−40 °C run at 8.10 ns. Plain trap also stopped
+ff/−40 °C, seed 6 at 3.5 GHz, at 6.97 ns. Gear finished both seed-6 runs at −40 °C. The seeded
+runs now integrate with gear, which takes 28 to 31 % more time points at 3.5 GHz and the same
+number at 6.5 GHz, where the maximum step sets them, and moved seed 2's div edges at tt/−40 °C by
+at most 1.3 ps. The bench runs five seeds instead of six to stay within its CPU budget. The sweep
+of `bench/presc.sp` keeps trap. With the step cap below, the maximum step now also sets the seeded
+runs' steps at 3.5 GHz, and gear's cost there was not measured again.
+
+**Time step too small with the ring's edges.** With the ring's slower edges the sweep stopped at
+3.5 GHz, tt/−40 °C, on a time step too small at node `ring` in all three tries (at 47 to 52 ps
+into the run, the step 1.2e-23 to 1.8e-23 s), the runs from 5 to 10 GHz finishing. The old rule
+below 5 GHz, a cap of 20.3 steps a period with chgtol at 0.1 fC, also stopped with chgtol at its
+default, with 40.3 steps a period, with gear, without KLU, without the source's 5 fF and with the
+source's low level at 0 V. The same run with 5 % edges finished, so the slow input edge into the
+buffer was the trigger. The fast runs' cap, the largest step under 3.27 ps kept 0.3 steps off a
+whole fraction of the period, finished 3.5 and 3.0 GHz in 21.0 and 21.6 CPU-s. A 4 ps cap
+finished them in 19.9 and 28.3 s, and a 5 ps cap stopped twice before its retries finished. The
+deck now takes the 3.27 ps cap at every frequency. These trials ran copies of the sweep deck at
+commit 066386d, whose own ring-like source (100 Ω, 5 fF) was later replaced by the shared one.
+
+**mc never alternated behind the ring.** The first ring-driven run at tt/25 °C counted 17 ring
+cycles in every div cycle and printed `ring_errors = 2`. XSPICE's d_tff adds its rise and fall
+delays (1 ns by default) to clk_delay, so mc changed 1.42 ns, 7.3 ring cycles, after each div
+rise, past the point where the 4/5 stage samples it for that cycle. With both delays at 1 ps mc
+follows 400 ps after div, two ring cycles, and every point counts 17, 16, 17, 16.
+
+**No ring period in band 8 at ss/125 °C.** The band-8 run measured four ring periods from 2 ns
+in a 3 ns run. At ss/125 °C band 8 runs near 4 GHz, so the fourth rise fell past the end and the
+bench stopped. The run is now 3.5 ns long and measures three periods. The bench stops with a
+message naming the band-8 run when it still finds none.
+
+**hbb delay below the step.** The two-phase stage's hbb inverter at half its fins gave 1.45 to
+1.64 times the nominal delay in the bench at ss/125 °C and tt/−40 °C, so a capacitor is added
+on hbb as well. The bench's 3.27 ps step cannot resolve a delay of 2 to 6 ps, however: the
+sweep's reading at 5 GHz moved from 3.57 to 2.35 ps at tt/−40 °C between the bench's first
+source and the shared one, built from the same ring figures, and at 6.5 GHz it placed hbb's rise
+0.75 ps before the fall of h. The bench therefore prints its ratio (`hbb_slow_ratio`) without
+holding it. The delay was taken instead from 1.6 ns runs of the sweep's circuit at 5 GHz with a
+0.1 ps maximum step, the mean of the rising and falling delays from h to hbb at vdd/2 after 1 ns
+(a script outside the tree, on the netlists of commit 791572b with the copy that
+`slowed_netlist` writes). With 0.25 fF the ratio was 1.99 at tt/−40 °C, so the added load is
+now 0.3 fF, which gives the delays below.
+
+| point | nominal, ps | slowed, ps | ratio |
+|---|---|---|---|
+| tt, −40 °C | 3.42 | 7.25 | 2.12 |
+| tt, 125 °C | 3.88 | 8.51 | 2.19 |
+| ss, −40 °C | 4.41 | 9.37 | 2.12 |
+| ss, 125 °C | 4.98 | 11.03 | 2.22 |
+| ff, −40 °C | 2.72 | 5.71 | 2.10 |
+| ff, 125 °C | 3.10 | 6.67 | 2.16 |
+
+**Gear stopped at node ring at ff/−40 °C.** With the shared source, whose output resistance of
+53.6 Ω meets the buffer's gate and one wire load at node ring, three of the ten seeded runs at
+ff/−40 °C (seed 1 and seed 3 at 6.5 GHz, seed 5 at 3.5 GHz) stopped on a time step too small
+there, the first 185 ps into the run. The first of them finished with trap at the same step and
+with gear at 0.83 of it. A seeded or slowed-hbb run that stops so is now repeated at 0.83 of the
+maximum step, up to three tries, as the sweep repeats its own runs, and the log names every
+repeat. The CPU time of the stopped tries is counted in the bench's figures.
+
+## 32. Ring source's corner under the corner crossings
 
 **Corner read from rspread.** `bench/ring_source.inc` picked its corner's waveform and output
 resistance from `rspread` as the corners set it (0.8 ff, 1.0 tt, 1.2 ss). The crossings of the
@@ -1416,7 +1852,7 @@ gives the edges and duty that the ff ring has at 0.735 V, with its levels scaled
 With `cwire` doubled the source keeps the ring's edges at 0.15 fF, although the net of the
 ring's output carries the doubled load in the bench.
 
-## 29. Step caps at the crossing of fast transistors and slow passives
+## 33. Step caps at the crossing of fast transistors and slow passives
 
 **Failure.** The in-lock run at ff and −40 °C with R and C at 1.2 stopped in its characterisation:
 the ring search deck (`bench/char_ring.sp`) aborted with "Timestep too small" at 3.93 ns on a
