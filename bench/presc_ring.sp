@@ -8,14 +8,14 @@ presc ring bench
 * ================================================================================================
 * Solver and supply
 * ================================================================================================
-* The maximum step is the ring decks' and the whole-loop run's, 4 ps and 3 ps at the fast corner.
+* The maximum step is the ring decks' and the whole-loop run's, 4 ps, or 3 ps with the ff models.
 * rshunt gives the operating point a path at -40 C, where off devices leak too little, and gmin
 * stepping in halves reached the operating point where the default steps failed.
 .options method=trap rshunt=1e9
 .options noopiter gminfactor=2
 Vdd       vdd         0           {vdd}
 .csparam vddc={vdd}
-.csparam tmax={rspread < 0.9 ? 3e-12 : 4e-12}
+.csparam tmax={fast_process > 0.5 ? 3e-12 : 4e-12}
 .param b3=1 b2=0 b1=0 b0=0 trel=2n
 .csparam trel={trel}
 

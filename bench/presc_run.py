@@ -24,7 +24,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import ROOT, RunError, figure, ngspice, standalone, std_cells  # noqa: E402
+from loop_run import ROOT, RunError, fast_process, figure, ngspice, standalone, std_cells  # noqa: E402
 
 # ================================================================================================
 # Settings
@@ -293,7 +293,8 @@ def worst(results):
 # Runs
 # ================================================================================================
 def prelude(title, header, netlist):
-    return f"{title}\n.include {header}\n.include {netlist}\n"
+    return (f"{title}\n.include {header}\n.param fast_process={int(fast_process(header))}\n"
+            f".include {netlist}\n")
 
 
 def deck_text(path):
