@@ -1838,14 +1838,14 @@ percentage point and its power by less than 0.2 % (`signoff sim signoff/kaysprea
 every corner at −40 and 125 °C, commit 447f823, transistors). The waveforms are the same, so the
 moves most likely come from the time steps that the added nodes change.
 
-**Passive crossings refused by signoff.** `signoff sim` refuses `--at rspread=` and
-`--at cspread=` on the ring, presc and drv benches ("the deck of bench ring never uses
-{cspread}, which this row or its corners set"), because it looks for the parameter in the bench
-deck only. For presc and drv that is right, because the buffer, prescaler and driver hold no
-resistor or capacitor, so their crossing of the passives is the corner itself. The ring's
-`analog/vco.sp` scales its 5 kΩ tail resistor and its two 5 fF enable capacitors with them,
-so the ring's own crossing of the passives cannot be run through `signoff sim`. The in-lock run,
-a command bench, takes both parameters and has the ring on transistors.
+**Passive crossings refused by signoff.** `signoff sim` refuses `--at rspread=` and `--at cspread=`
+on the ring and drv benches ("the deck of bench ring never uses {cspread}, which this row or its
+corners set"), because it looks for the parameter in the bench deck only. For drv that is right,
+because the buffer, prescaler and driver hold no resistor or capacitor, so its crossing of the
+passives is the corner itself. The ring's `analog/vco.sp` scales its 5 kΩ tail resistor and its two
+5 fF enable capacitors with them, so the ring's own crossing of the passives cannot be run through
+`signoff sim`. The in-lock run and the prescaler bench, both command benches, take both parameters
+and run the ring on transistors.
 
 **Limits of the source at a crossing.** At the crossing of fast and hot at low supply the source
 gives the edges and duty that the ff ring has at 0.735 V, with its levels scaled to 0.665 V.
@@ -1863,9 +1863,10 @@ else 4 ps, and 4 ps against 5 ps near the reference edges of the loop runs), so 
 stepped at the 4 ps that their sharper edges cannot take.
 
 **Fix.** The step caps follow the model file that the header loads. `bench/loop_run.py` and
-`bench/pump_run.py` read it from the header, and `bench/characterise.sh` passes it to its decks as
-`fast_process`, failing on a header with no model file of the kit. Every corner keeps its own cap,
-so the sign-off's points are unchanged. The same crossing then ran to its end with 0 of 11 wrong
-counts, 0 of 12 wrong signs and 3.91 mW, the ring preset 130 ppm below the programmed ratio and
-22,749 steps (same command, commit e555601, transistors, 434 CPU-seconds). The crossing of ss
+`bench/pump_run.py` read it from the header, and `bench/characterise.sh` and `bench/presc_run.py`
+pass it to their decks as `fast_process` (the prescaler bench's ring deck `bench/presc_ring.sp` had
+the same cap), each failing on a header with no model file of the kit. Every corner keeps its own
+cap, so the sign-off's points are unchanged. The same crossing then ran to its end with 0 of 11
+wrong counts, 0 of 12 wrong signs and 3.91 mW, the ring preset 130 ppm below the programmed ratio
+and 22,749 steps (same command, commit e555601, transistors, 434 CPU-seconds). The crossing of ss
 with R and C at 0.8 now steps at 4 ps, where it stepped at 3 ps before.
