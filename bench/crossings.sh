@@ -17,9 +17,9 @@ if [ "${1:-}" = "-j" ]; then
 fi
 
 # Blocks and their benches
-# pfd, cp, lpf and bias are covered by pump, which runs them as analog/pll.sp wires them. vco is
-# covered by ring, buf and presc by presc, drv by drv, and the loop by inlock, the shorter of the
-# two loop runs. A bias bench in the sign-off is taken as well once there is one.
+# pfd, cp and lpf are covered by pump, which runs them with the bias as analog/pll.sp wires them.
+# vco is covered by ring, buf and presc by presc, drv by drv, bias by bias while the sign-off has
+# that bench, and the loop by inlock, the shorter of the two loop runs.
 benches=("$@")
 if [ ${#benches[@]} = 0 ]; then
   benches=(pump ring presc drv inlock)
