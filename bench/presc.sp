@@ -53,7 +53,6 @@ let fmax_ghz = -1
 let fmin_ghz = -1
 let div2_fmax_ghz = -1
 let power_mw = -1
-let hbb_delay_ps = -1
 let up45 = 1
 let up2 = 1
 let down45 = 1
@@ -134,18 +133,6 @@ while i < nf
           if iav < 0
             let pw = -iav*vddc*1e3
           end
-          let hf = -1
-          let hr = -1
-          let bf = -1
-          let br = -1
-          meas tran hf when v(xdut.h)=$&vh fall=1 td=$&d1
-          meas tran br when v(xdut.hbb)=$&vh rise=1 td=$&hf
-          meas tran hr when v(xdut.h)=$&vh rise=1 td=$&br
-          meas tran bf when v(xdut.hbb)=$&vh fall=1 td=$&hr
-          let hd = -1
-          if hf > 0 and br > hf and hr > br and bf > hr
-            let hd = 0.5*(br - hf + bf - hr)*1e12
-          end
         end
       end
     end
@@ -164,7 +151,6 @@ while i < nf
     set s2 = "$&ok2"
     set spw = "$&pw"
     if fg = 5.0 and ok45 = 1
-      set shd = "$&hd"
       set sd1 = "$&d1"
       set sd2 = "$&d2"
       set ssa = "$&sa"
@@ -181,7 +167,6 @@ while i < nf
         if fg = 5.0
           let fmin_ghz = fg
           let power_mw = $spw
-          let hbb_delay_ps = $shd
           let d1_5 = $sd1
           let d2_5 = $sd2
           let s1 = $ssa
@@ -340,7 +325,6 @@ echo "fmax_ghz = $&fmax_ghz"
 echo "fmin_ghz = $&fmin_ghz"
 echo "div2_fmax_ghz = $&div2_fmax_ghz"
 echo "power_mw = $&power_mw"
-echo "hbb_delay_ps = $&hbb_delay_ps"
 echo "mc_window_lo_cycles = $&mc_window_lo_cycles"
 echo "mc_window_hi_cycles = $&mc_window_hi_cycles"
 

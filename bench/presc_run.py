@@ -6,9 +6,8 @@
 edges, levels and duty there, then bench/presc.sp, whose buffer is driven by the ring's tabulated
 edges, levels, duty and output resistance (bench/ring_source.inc), and prints its figures
 unchanged. The same circuit then runs at 3.5 and 6.5 GHz with a seeded Gaussian
-threshold offset on every transistor of the prescaler and of the buffer that drives it, and once
-more with the hbb inverter of the prescaler's two-phase output stage at half its fins. Each of
-these counts the div cycles that divide wrong.
+threshold offset on every transistor of the prescaler and of the buffer that drives it. Each of
+these runs counts the div cycles that divide wrong.
 
 Under signoff the corner comes from $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and the run folder is
 $SIGNOFF_DIR. Outside it, --corner NAME reads the corner from the limits file.
@@ -31,8 +30,8 @@ from loop_run import ROOT, RunError, figure, ngspice, standalone, std_cells  # n
 # ================================================================================================
 DECK      = "bench/presc.sp"
 RING_DECK = "bench/presc_ring.sp"
-SWEEP     = ["fmax_ghz", "fmin_ghz", "div2_fmax_ghz", "power_mw", "hbb_delay_ps",
-             "mc_window_lo_cycles", "mc_window_hi_cycles"]
+SWEEP     = ["fmax_ghz", "fmin_ghz", "div2_fmax_ghz", "power_mw", "mc_window_lo_cycles",
+             "mc_window_hi_cycles"]
 RING      = ["ring_period_ps", "ring_rise_ps", "ring_fall_ps", "ring_duty_pct", "ring_top_pct",
              "ring_bottom_pct"]
 SEEDS     = range(1, 6)
@@ -43,8 +42,6 @@ EXPECTED  = [17, 16, 17, 16]             # div periods in clk cycles, as the dec
 TOLERANCE = 0.2                          # cycles
 CYCLES    = 75                           # clk cycles a run, as the deck's sweep
 SHRINK    = 0.83                         # maximum step of a repeated run
-HBB       = ("nhbbn", "nhbbp")           # the hbb inverter of the prescaler's output stage
-HBB_LOAD  = "0.3f"                       # added to hbb with half the fins, for twice the delay
 
 
 def sweep_figures(text):
@@ -147,8 +144,8 @@ def step_options(freq):
     return per / (math.ceil(per / 3.27e-12 - 0.3) + 0.3), 1e-14
 
 
-def seeded_control(freq, hbb=False, shrink=1.0):
-    """Control block of one seeded or slowed-hbb run. With some seeds at -40 C the operating point
+def seeded_control(freq, shrink=1.0):
+    """Control block of one seeded run. With some seeds at -40 C the operating point
     failed with KLU, and trap rang on the buffer's input until Newton failed there, so the
     operating point falls back to a 1 ns supply ramp and the runs integrate with gear."""
     per        = 1 / freq
@@ -173,48 +170,8 @@ def seeded_control(freq, hbb=False, shrink=1.0):
                   f"let m_rise_ps = m_rise{k}*1e12",
                   f"echo \"div_rise{k}_ps = $&m_rise_ps\""]
 
-    # h to hbb delay after the first div rise, as bench/presc.sp takes it
-    if hbb:
-        lines += ["let m_hf = -1", "let m_br = -1", "let m_hr = -1", "let m_bf = -1",
-                  "let m_hbb_ps = -1",
-                  "if m_rise1 > 0",
-                  "  meas tran m_hf when v(xdut.h)=$&vh fall=1 td=$&m_rise1",
-                  "  meas tran m_br when v(xdut.hbb)=$&vh rise=1 td=$&m_hf",
-                  "  meas tran m_hr when v(xdut.h)=$&vh rise=1 td=$&m_br",
-                  "  meas tran m_bf when v(xdut.hbb)=$&vh fall=1 td=$&m_hr",
-                  "  if m_hf > 0 and m_br > m_hf and m_hr > m_br and m_bf > m_hr",
-                  "    let m_hbb_ps = 0.5*(m_br - m_hf + m_bf - m_hr)*1e12",
-                  "  end",
-                  "end",
-                  "echo \"hbb_delay_ps = $&m_hbb_ps\""]
     lines += ["rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n", tstop
-
-
-def slowed_netlist(netlist):
-    """The netlist with the prescaler's hbb inverter at half its fins and HBB_LOAD more on hbb,
-    which gave 2.10 to 2.22 times the delay at every corner at -40 and 125 C in runs with a
-    0.1 ps step. The bench's own step is longer than that delay."""
-    out, cell, done = [], None, set()
-    for line in join_lines(netlist):
-        words = line.split()
-        key = words[0].lower() if words else ""
-        if key == ".subckt":
-            cell = words[1].lower()
-        elif key == ".ends":
-            cell = None
-        elif cell == "presc" and key in HBB:
-            fins = re.findall(r"(?i)\bnfin\s*=\s*(\d+)\b", line)
-            if len(fins) != 1 or int(fins[0]) < 2 or int(fins[0]) % 2:
-                raise RunError(f"presc.{key} has no even fin count to halve")
-            line = re.sub(r"(?i)\bnfin\s*=\s*\d+\b", f"nfin={int(fins[0]) // 2}", line)
-            done.add(key)
-            if done == set(HBB):
-                line += f"\nChbbslow hbb vss {HBB_LOAD}"
-        out.append(line)
-    if done != set(HBB):
-        raise RunError(f"no {' or '.join(sorted(set(HBB) - done))} in the prescaler")
-    return "\n".join(out) + "\n"
 
 
 # ================================================================================================
@@ -330,17 +287,17 @@ def run_sweep(folder, header, netlist):
     found = sweep_figures(log)
     for name, value in found.items():
         print(f"{name} = {value}", flush=True)
-    return float(found["hbb_delay_ps"]), cpu
+    return cpu
 
 
-def divided(folder, name, title, header, cells, freq, hbb=False):
+def divided(folder, name, title, header, cells, freq):
     """One run, repeated with a 17 % smaller maximum step after a time step too small, as the
     sweep repeats its runs. The node ring, where the source's resistance meets the buffer's gate,
     stopped gear at 6.5 GHz, ff/-40 C, seed 1, and the smaller step finished it."""
     body = circuit(deck_text(DECK))
     cpu = 0.0
     for attempt in range(3):
-        control, tstop = seeded_control(freq, hbb, SHRINK ** attempt)
+        control, tstop = seeded_control(freq, SHRINK ** attempt)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             log, _, run_cpu = ngspice(folder, name if attempt == 0 else f"{name}_try{attempt + 1}",
@@ -355,7 +312,7 @@ def divided(folder, name, title, header, cells, freq, hbb=False):
             continue
         cpu += run_cpu
         wrong, error = divisions(log, freq, tstop)
-        return log, wrong, error, cpu
+        return wrong, error, cpu
 
 
 def run_seeds(folder, header, netlist):
@@ -371,7 +328,7 @@ def run_seeds(folder, header, netlist):
         for freq in FREQS:
             name = f"presc_seed{seed}_{freq / 1e9:.1f}ghz".replace(".", "p")
             title = f"presc seeded run, seed {seed}, {freq / 1e9:.1f} GHz"
-            _, wrong, error, run_cpu = divided(folder, name, title, header, cells, freq)
+            wrong, error, run_cpu = divided(folder, name, title, header, cells, freq)
             cpu += run_cpu
             print(f"seed {seed} at {freq / 1e9:.1f} GHz: {wrong} wrong of {len(EXPECTED)} div cycles, "
                   f"largest period error {error:.4f} cycles, {run_cpu:.1f} CPU-s", flush=True)
@@ -388,32 +345,6 @@ def run_seeds(folder, header, netlist):
     figure("mm_worst_errors", bad["wrong"])
     figure("mm_worst_period_error_cycles", bad["error"])
     figure("mm_worst_offset_mv", bad["offset"] * 1e3)
-    return cpu
-
-
-def run_hbb(folder, header, netlist, nominal_ps):
-    """The two-phase output stage with its hbb inverter slowed, at both ends of the range."""
-    cells = folder / "cells_hbb_slow.spice"
-    cells.write_text(slowed_netlist(netlist.read_text()))
-    errors, delays, cpu = 0, [], 0.0
-    for freq in FREQS:
-        name = f"presc_hbb_slow_{freq / 1e9:.1f}ghz".replace(".", "p")
-        title = f"presc slowed hbb run, {freq / 1e9:.1f} GHz"
-        log, wrong, error, run_cpu = divided(folder, name, title, header, cells, freq, hbb=True)
-        delay = printed(log, "hbb_delay_ps")
-        if delay <= 0:
-            raise RunError(f"{name} gave no h to hbb delay")
-        cpu += run_cpu
-        errors += wrong
-        delays.append(delay)
-        print(f"slowed hbb at {freq / 1e9:.1f} GHz: {wrong} wrong of {len(EXPECTED)} div cycles, "
-              f"largest period error {error:.4f} cycles, hbb delay {delay:.2f} ps, {run_cpu:.1f} CPU-s",
-              flush=True)
-    if nominal_ps <= 0:
-        raise RunError("the sweep gave no h to hbb delay at 5 GHz")
-    figure("hbb_slow_errors", errors)
-    figure("hbb_slow_delay_ps", min(delays))
-    figure("hbb_slow_ratio", min(delays) / nominal_ps)
     return cpu
 
 
@@ -434,15 +365,13 @@ def main():
         except KeyError as error:
             raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
 
-    ring_cpu           = run_ring(folder, header, netlist)
-    nominal, sweep_cpu = run_sweep(folder, header, netlist)
-    seed_cpu           = run_seeds(folder, header, netlist)
-    hbb_cpu            = run_hbb(folder, header, netlist, nominal)
+    ring_cpu  = run_ring(folder, header, netlist)
+    sweep_cpu = run_sweep(folder, header, netlist)
+    seed_cpu  = run_seeds(folder, header, netlist)
     figure("cpu_s_ring", ring_cpu)
     figure("cpu_s_sweep", sweep_cpu)
     figure("cpu_s_seeds", seed_cpu)
-    figure("cpu_s_hbb", hbb_cpu)
-    figure("cpu_s", ring_cpu + sweep_cpu + seed_cpu + hbb_cpu)
+    figure("cpu_s", ring_cpu + sweep_cpu + seed_cpu)
 
 
 if __name__ == "__main__":

@@ -77,33 +77,6 @@ check("sigma of 20 mV", abs(statistics.pstdev(many) - 0.020) < 0.0005)
 check("mean of zero", abs(statistics.fmean(many)) < 0.0005)
 
 # ================================================================================================
-# Slowed hbb inverter
-# ================================================================================================
-PRESC = """.subckt presc clk h vdd vss
-Nhbbn hbb h vss vss nmos_lvt nfin=2 $ drives five fins
-Nhbbp hbb h vdd vdd pmos_lvt
-+ nfin=2
-Nhn h hb vss vss nmos_lvt nfin=4
-.ends presc
-.subckt drv in out
-Nhbbn x in 0 0 nmos_lvt nfin=4
-.ends drv
-"""
-slowed = presc_run.slowed_netlist(PRESC).splitlines()
-check("hbb nmos at half its fins", "Nhbbn hbb h vss vss nmos_lvt nfin=1 $ drives five fins" in slowed)
-check("hbb pmos at half its fins, continuation joined", "Nhbbp hbb h vdd vdd pmos_lvt nfin=1" in slowed)
-check("one added load on hbb, inside the prescaler",
-      slowed.count(f"Chbbslow hbb vss {presc_run.HBB_LOAD}") == 1
-      and slowed.index(f"Chbbslow hbb vss {presc_run.HBB_LOAD}") < slowed.index(".ends presc"))
-check("h driver and other cells untouched",
-      "Nhn h hb vss vss nmos_lvt nfin=4" in slowed and "Nhbbn x in 0 0 nmos_lvt nfin=4" in slowed)
-check("a missing hbb device refused",
-      raises(presc_run.slowed_netlist, PRESC.replace("Nhbbp hbb", "Nhbbq hbb")))
-check("an odd fin count refused", raises(presc_run.slowed_netlist, PRESC.replace("nfin=2 $", "nfin=3 $")))
-check("hbb only in another cell refused",
-      raises(presc_run.slowed_netlist, PRESC.replace(".subckt presc", ".subckt other")))
-
-# ================================================================================================
 # Ring-like source
 # ================================================================================================
 RING = ("ring_period_ps = 200\nring_rise_ps = 30\nring_fall_ps = 50\nring_duty_pct = 46\n"
@@ -146,12 +119,6 @@ check("75 clk cycles a run", abs(tstop - 75 / 6.5e9) < 1e-18)
 check("operating point fallback and gear before the run",
       control.index("optran 1 1 1 1p 1n 0") < control.index("tran 1p")
       and control.index("option method=gear") < control.index("tran 1p"))
-control_hbb, _ = presc_run.seeded_control(3.5e9, hbb=True)
-check("hbb delay only in the slowed runs",
-      "hbb_delay_ps" not in control and "echo \"hbb_delay_ps = $&m_hbb_ps\"" in control_hbb)
-check("hbb delay cleared and taken after the first div rise",
-      control_hbb.index("let m_hbb_ps = -1") < control_hbb.index("meas tran m_hf ")
-      and "td=$&m_rise1" in control_hbb)
 check("every div rise cleared before its meas",
       all(control.index(f"let m_rise{k} = -1") < control.index(f"meas tran m_rise{k} ")
           for k in range(1, 6)))
@@ -218,11 +185,10 @@ check("larger error among none wrong", presc_run.worst([a, c])["seed"] == 3)
 check("larger error among none wrong, reversed", presc_run.worst([c, a])["seed"] == 3)
 check("no run refused", raises(presc_run.worst, []))
 
-sweep = "".join(f"{n} = {v}\n" for n, v in zip(presc_run.SWEEP, ["7", "3", "10", "0.0133", "4.1", "5.77",
-                                                                    "7.77"]))
+sweep = "".join(f"{n} = {v}\n" for n, v in zip(presc_run.SWEEP, ["7", "3", "10", "0.0133", "5.77", "7.77"]))
 found = presc_run.sweep_figures("f = 5 GHz: 16 and 17 1\n" + sweep)
 check("sweep figures as printed", found["fmin_ghz"] == "3" and found["mc_window_hi_cycles"] == "7.77"
-      and found["hbb_delay_ps"] == "4.1")
+      and found["power_mw"] == "0.0133")
 check("a missing sweep figure refused", raises(presc_run.sweep_figures, sweep.replace("power_mw", "power")))
 check("a garbled sweep figure refused", raises(presc_run.sweep_figures, sweep.replace("= 7\n", "= 7x\n")))
 check("a repeated sweep figure refused", raises(presc_run.sweep_figures, sweep + "fmax_ghz = 9\n"))
