@@ -1806,3 +1806,29 @@ with gear at 0.83 of it. A seeded or slowed-hbb run that stops so is now repeate
 maximum step, up to three tries, as the sweep repeats its own runs, and the log names every
 repeat. The CPU time of the stopped tries is counted in the bench's figures.
 
+
+**Slowed hbb removed with the fo latches.** The slowed-hbb case was kept only while the two-phase
+output stage remained. The single-clock fo latches of section 29 have no hbb inverter, so the case,
+its figures (`hbb_slow_errors`, `hbb_slow_delay_ps`, `hbb_slow_ratio`, `cpu_s_hbb`) and the
+sweep's h-to-hbb delay (`hbb_delay_ps`) were removed, and the bench now has three parts. The table
+below gives its figures on the fo latches at every corner at −40 and 125 °C (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 3aa0e91, transistors). Every
+point met the three prescaler rows, every sweep point from 3.0 to 7.0 GHz divided right and the
+divide-by-2 ran at 10 GHz. The CPU column gives the ring-driven run, the sweep and the seeded runs,
+three points at a time with load 2 to 5 on 8 cores.
+
+| point | ring, GHz (band) | ring_errors | fmax_ghz | fmin_ghz | mm_errors (worst seed) | mc window, cycles | power_mw | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 5.107 (8) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.763 to 7.750 | 0.01328 | 62.3 / 125.6 / 202.7 |
+| tt, 125 °C | 5.003 (10) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.718 to 7.705 | 0.01422 | 34.6 / 125.3 / 193.8 |
+| ss, −40 °C | 4.897 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.695 to 7.680 | 0.01119 | 49.5 / 130.2 / 215.6 |
+| ss, 125 °C | 4.766 (11) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.637 to 7.622 | 0.01192 | 44.1 / 123.1 / 213.1 |
+| ff, −40 °C | 4.992 (7) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.809 to 7.799 | 0.01598 | 79.6 / 184.8 / 229.3 |
+| ff, 125 °C | 4.980 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.776 to 7.764 | 0.01718 | 52.9 / 127.3 / 199.1 |
+
+The worst seeded period error was 0.034 clk cycles (ss), and the bench took 2,393 CPU-s in all
+(39.9 CPU-minutes): 323 s in the ring-driven runs, 816 s in the sweeps and 1,254 s in the seeded
+runs. No sweep or ring-driven run stopped, so the stops of section 29 at −40 °C did not recur. At
+ff/−40 °C two seeded runs (seed 3 at 6.5 GHz, seed 5 at 3.5 GHz) stopped on a time step too small
+at node ring, 185 and 340 ps into the run and before the prescaler's release, and finished when
+repeated at 0.83 of the maximum step, as the entry above describes for the two-phase stage.
