@@ -51,8 +51,9 @@ runs it, at commit d1b6ec4):
 | curve off its chord at the lock points, mV | plan: 1.5 | 1.5 to 7.4 | 1.0 to 12.7 | 0.61 to 5.4 | `ring_detail` |
 | frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.42 to 2.56 | 0.42 to 0.82 | 0.83 to 1.66 | `ring_detail` |
 | vco power, mW | plan: 3 | 2.34 to 2.48 | 1.57 to 1.66 | 3.47 to 3.68 | `ring_detail` |
-| prescaler highest input for 16 and 17, GHz | at least 6.5 | 9 (grid top) | 9 (grid top) | 9 (grid top) | `presc` |
-| prescaler lowest input for 16 and 17, GHz | at most 3.5 | 2.5 (grid end) | 2.5 (grid end) | 2.5 (grid end) | `presc` |
+| prescaler highest input for 16 and 17, GHz | at least 6.5 | 7 (grid top) | 7 (grid top) | 7 (grid top) | `presc` |
+| prescaler lowest input for 16 and 17, GHz | at most 3.5 | 3 (grid end) | 3 (grid end) | 3 (grid end) | `presc` |
+| wrong div cycles over five seeds of 20 mV threshold offsets | 0 | 0 | 0 | 0 | `presc` |
 | divide-by-2 highest input, GHz | the ring's top band | 10 (grid top) | 10 (grid top) | 10 (grid top) | `presc` |
 
 The ring meets its rows with margin, but some of the plan's budgets are missed: the local slope
@@ -62,8 +63,20 @@ even within a corner). The enable ripple now reads 0.4 to 2.6 ppm, near the read
 of about 3 ppm (1 ps steps). The earlier 45 to 78 ppm at ff and ss/−40 °C came from 3 ns timing
 windows. The ring bench times its bands stepping down with 0.7 ns after each band change, and the
 old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/failures.md`,
-section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
-and 10 GHz for the divide-by-2, and every point divided right.
+section 9).
+
+The prescaler rows come from the `presc` bench at commit 3aa0e91 (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, transistors), which replaced the earlier
+deck driven by an ideal pulse through 100 Ω. It first runs the prescaler behind the ring itself,
+with the buffer and the driver, in the band nearest 5 GHz (4.77 to 5.11 GHz), and every point
+divides 17, 16, 17, 16. It then drives the buffer from the ring's edges, levels, duty and output
+resistance at the same corner and temperature (`bench/ring_source.inc`) at 3.0, 3.5, 5.0, 6.5 and
+7.0 GHz for both moduli, and the divide-by-2 alone at 10 GHz, and every point divides right. Five
+fixed seeds of 20 mV threshold offsets (sigma) on every device of the buffer and prescaler, at 3.5
+and 6.5 GHz and both moduli, give no wrong div cycle, with a worst period error of 0.034 clk cycles
+against the 0.2 that counts as wrong. The mc window runs from 5.64 to 5.81 cycles after div to 7.62
+to 7.80 cycles. A point takes 354 to 494 CPU-seconds on a machine shared with other runs, 40
+CPU-minutes over the six points, of which the seeded runs take half.
 
 Driver rows, transistors (`drv` bench at −40 and 125 °C, `signoff sim signoff/kayspreadsynth.toml
 drv`, commit b351085). The buffer is driven by `bench/ring_source.inc`, which carries the ring's

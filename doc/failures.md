@@ -1682,7 +1682,7 @@ mismatch of 1.681 % before and after, a pulse settling figure of 0.557 % before 
 after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point. The main line's
 pump bench, after the pump's repair, gave `sign_errors = 0`, a pulse mismatch of 0.566 %, an
 offset_pct of 120.4 % and a spur of −103.4 dBc there with the new buffer (commit 062922b).
-## 31. Prescaler bench behind the ring's edges, with seeds and a slowed hbb
+## 31. Prescaler bench behind the ring's edges, with seeds
 
 The prescaler bench (`bench/presc_run.py`) is a command with four parts at each corner and
 temperature. It first runs the prescaler behind the ring itself (`bench/presc_ring.sp`): the ring
