@@ -244,7 +244,9 @@ easing a limit.
        125 C. The
        short first div cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst
        fell 36 ps after a clk rise, ``doc/failures.md`` section 10) is mended by the retimed
-       release of K3.
+       release of K3. The ``presc`` bench with its seeds and its ring-driven point runs on the
+       fo latches with no wrong div cycle at every corner at -40 and 125 C (commit 3aa0e91,
+       ``doc/failures.md`` section 31), and the slowed-hbb fallback went with the hbb inverter.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious
@@ -323,7 +325,8 @@ easing a limit.
        edges, levels, duty and output resistance (``bench/ring_source.inc``) from 3.0 to
        7.0 GHz, every corner at -40 and 125 C. Every point divides right: ``ring_errors`` 0,
        ``fmax_ghz`` 7 and ``fmin_ghz`` 3 (the sweep's ends), and ``mm_errors`` 0 over five
-       seeds of 20 mV threshold offsets at 3.5 and 6.5 GHz (``doc/failures.md``, section 31).
+       seeds of 20 mV threshold offsets at 3.5 and 6.5 GHz, on the fo latches of F10 (commit
+       3aa0e91, transistors, ``doc/failures.md``, section 31).
    * - G4
      - Power was printed by the settling run, whose ring is behavioural.
      - serious
