@@ -273,6 +273,36 @@ tt and ss), `updn_swapped` by `pump_sign` (24 wrong signs of 24 at every corner 
 and `lock_armed_in_standby` by `logic_bench` (7 failures). The 208.5 CPU-minutes of CI's run of
 commit 63e0ff1 were measured with up to four design runs sharing the machine.
 
+Corner crossings. `make crossings` runs each block's shortest bench at four crossings: ss at
+−40 °C, ff at 125 °C and 0.665 V, ss at 125 °C with R and C at 0.8, and ff at −40 °C with R and C at
+1.2. The pump bench covers the detector, pump and filter, the ring bench the vco, the presc bench
+the buffer and prescaler, the drv and bias benches their blocks, and the in-lock run the loop. The
+points run so far, on transistors, met every row they printed, as the table below gives. The whole
+run is still to be recorded (`crossings-run` in `signoff/pending`), and signoff refuses the
+passive crossings of the ring and drv decks (`crossings-passives`).
+
+| bench | crossing | figures | run |
+|---|---|---|---|
+| pump | ss, −40 °C | spur −107.0 dBc, 0 wrong signs, offset 120.7 % | `make crossings JOBS=2 BENCHES=pump`, commit 450a086 |
+| pump | ff, 125 °C, 0.665 V | spur −102.6 dBc, 0 wrong signs, offset 90.1 % | same |
+| pump | ss, 125 °C, R and C 0.8 | spur −105.6 dBc, 0 wrong signs, offset 82.7 % | same |
+| pump | ff, −40 °C, R and C 1.2 | spur −104.7 dBc, 0 wrong signs, offset 127.3 % | same |
+| drv | ss, −40 °C | rise 17.9 ps, fall 17.8 ps, 0.052 mW | `make crossings JOBS=2 BENCHES=drv`, commit 21f256f |
+| drv | ff, 125 °C, 0.665 V | rise 14.9 ps, fall 13.9 ps, 0.056 mW | same |
+| ring | ss, −40 °C | 2.85 to 6.92 GHz, least overlap 0.626 | `signoff sim ... ring --corner ss --at temp=-40`, commit 4505014 |
+| presc (deck before its seeds) | ff, 125 °C, 0.665 V | 2.5 to 9 GHz for 16 and 17 | `signoff sim ... presc`, commit 4505014 |
+| inlock | ff, −40 °C, R and C 1.2 | 0 of 11 wrong counts, 0 of 12 wrong signs, 3.91 mW | `signoff sim ... inlock`, commit e555601 |
+
+The in-lock run at ff with R and C at 1.2 first stopped in its band search with a time step too
+small, because the runs chose their fast-corner step cap from rspread. They now take it from the
+header's model file (`doc/failures.md`, section 33), and the ring-like source of the drv and presc
+benches picks its corner from the current of one sensing fin for the same reason (section 32).
+
+Doubled wire loads. `make wires2x` reruns every bench with cwire at 0.3 fF beside the normal load
+or CI's figures. It has run on the drv bench only (commit 447f823, transistors), where doubling
+cwire took 0.27 to 0.36 ps of margin from the rise and 0.12 to 0.25 ps from the fall and left the
+power within 0.001 mW (`wires2x` in `signoff/pending`).
+
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
 runs 26 cases with `failures = 0` (`make logic`, CI's run of commit 784329d). Yosys maps `pll_ctrl` to 2,948
@@ -460,6 +490,8 @@ listed below.
 | `make logic` | the reset test and the logic bench |
 | `make bias CORNER=c` | the sign-off's bias bench at one corner at −40 and 125 °C |
 | `make cal` | design bench outside the sign-off (`bench/blocks.toml`) |
+| `make crossings` | each block's shortest bench at the four corner crossings (`JOBS=`, `BENCHES=`) |
+| `make wires2x` | every bench with cwire doubled beside the normal load or CI's figures (`NORMAL=`) |
 | `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |
