@@ -231,7 +231,7 @@ easing a limit.
        0.42 LSB (ff/-40 C, the carry), against 105.1 ns at ss/125 C with the 80-fin pfet. Off
        in lock, the gate leaks 4.0 nA into C1 at 10 mV from its tap (ss/125 C, 2.7 nA
        before), a phase offset of 0.05 degrees and a spur of -113 dBc, and injects at most
-       18 uV onto C1 at pchg's fall (``doc/failures.md``, sections 30 and 31).
+       18 uV onto C1 at pchg's fall (``doc/failures.md``, sections 30 and 34).
    * - F10
      - The prescaler's output stage was not the published fo pair.
      - serious
@@ -242,11 +242,12 @@ easing a limit.
        ... presc`` at every corner at -40 and 125 C divides by 16 and 17 from 2.5 to 9 GHz and by
        2 at 10 GHz, at 0.0112 to 0.0172 mW at 5 GHz, the two-phase stage's power (commit
        1d2b17a, schematic). The release bench gives no wrong phase at every corner at -40 and
-       125 C. The presc bench's case with the latches' phase gates (ya, zb) slowed, which takes
-       the place of the slowed hbb: *waiting* (``presc-fo-latches`` in ``signoff/pending``). The
+       125 C. The
        short first div cycle that a trial in-lock run found at ss (14 ring cycles when presc_rst
        fell 36 ps after a clk rise, ``doc/failures.md`` section 10) is mended by the retimed
-       release of K3.
+       release of K3. The ``presc`` bench with its seeds and its ring-driven point runs on the
+       fo latches with no wrong div cycle at every corner at -40 and 125 C (commit 3aa0e91,
+       ``doc/failures.md`` section 31), and the slowed-hbb fallback went with the hbb inverter.
    * - F11
      - Benches missed their real neighbours and both temperatures.
      - serious
@@ -320,8 +321,13 @@ easing a limit.
      - serious
      - The buffer is driven from a source with the ring's output impedance, swept 3.0 to
        7.0 GHz, with one point from the ring.
-     - ``presc`` drives the buffer through 100 Ohm with 15 ps edges over 2 to 9 GHz. The
-       ring-driven point: *waiting* (prescaler work).
+     - ``presc`` runs the prescaler behind the ring itself, with the buffer and driver, in the
+       band the run picks near 5 GHz (4.77 to 5.11 GHz), and drives the buffer from the ring's tabulated
+       edges, levels, duty and output resistance (``bench/ring_source.inc``) from 3.0 to
+       7.0 GHz, every corner at -40 and 125 C. Every point divides right: ``ring_errors`` 0,
+       ``fmax_ghz`` 7 and ``fmin_ghz`` 3 (the sweep's ends), and ``mm_errors`` 0 over five
+       seeds of 20 mV threshold offsets at 3.5 and 6.5 GHz, on the fo latches of F10 (commit
+       3aa0e91, transistors, ``doc/failures.md``, section 31).
    * - G4
      - Power was printed by the settling run, whose ring is behavioural.
      - serious

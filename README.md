@@ -51,8 +51,9 @@ runs it, at commit d1b6ec4):
 | curve off its chord at the lock points, mV | plan: 1.5 | 1.5 to 7.4 | 1.0 to 12.7 | 0.61 to 5.4 | `ring_detail` |
 | frequency moved by en ripple through 2 kΩ, ppm | plan: 10 | 0.42 to 2.56 | 0.42 to 0.82 | 0.83 to 1.66 | `ring_detail` |
 | vco power, mW | plan: 3 | 2.34 to 2.48 | 1.57 to 1.66 | 3.47 to 3.68 | `ring_detail` |
-| prescaler highest input for 16 and 17, GHz | at least 6.5 | 9 (grid top) | 9 (grid top) | 9 (grid top) | `presc` |
-| prescaler lowest input for 16 and 17, GHz | at most 3.5 | 2.5 (grid end) | 2.5 (grid end) | 2.5 (grid end) | `presc` |
+| prescaler highest input for 16 and 17, GHz | at least 6.5 | 7 (grid top) | 7 (grid top) | 7 (grid top) | `presc` |
+| prescaler lowest input for 16 and 17, GHz | at most 3.5 | 3 (grid end) | 3 (grid end) | 3 (grid end) | `presc` |
+| wrong div cycles over five seeds of 20 mV threshold offsets | 0 | 0 | 0 | 0 | `presc` |
 | divide-by-2 highest input, GHz | the ring's top band | 10 (grid top) | 10 (grid top) | 10 (grid top) | `presc` |
 
 The ring meets its rows with margin, but some of the plan's budgets are missed: the local slope
@@ -62,8 +63,20 @@ even within a corner). The enable ripple now reads 0.4 to 2.6 ppm, near the read
 of about 3 ppm (1 ps steps). The earlier 45 to 78 ppm at ff and ss/−40 °C came from 3 ns timing
 windows. The ring bench times its bands stepping down with 0.7 ns after each band change, and the
 old sweep's 4.7 to 7.1 % band steps at tt were partly a settling error (`doc/failures.md`,
-section 9). The prescaler bench's grid holds 2.5, 3.5, 5.0, 6.5, 7.5 and 9.0 GHz for both moduli
-and 10 GHz for the divide-by-2, and every point divided right.
+section 9).
+
+The prescaler rows come from the `presc` bench at commit 3aa0e91 (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, transistors), which replaced the earlier
+deck driven by an ideal pulse through 100 Ω. It first runs the prescaler behind the ring itself,
+with the buffer and the driver, in the band nearest 5 GHz (4.77 to 5.11 GHz), and every point
+divides 17, 16, 17, 16. It then drives the buffer from the ring's edges, levels, duty and output
+resistance at the same corner and temperature (`bench/ring_source.inc`) at 3.0, 3.5, 5.0, 6.5 and
+7.0 GHz for both moduli, and the divide-by-2 alone at 10 GHz, and every point divides right. Five
+fixed seeds of 20 mV threshold offsets (sigma) on every device of the buffer and prescaler, at 3.5
+and 6.5 GHz and both moduli, give no wrong div cycle, with a worst period error of 0.034 clk cycles
+against the 0.2 that counts as wrong. The mc window runs from 5.64 to 5.81 cycles after div to 7.62
+to 7.80 cycles. A point takes 354 to 494 CPU-seconds on a machine shared with other runs, 40
+CPU-minutes over the six points, of which the seeded runs take half.
 
 Driver rows, transistors (`drv` bench at −40 and 125 °C, `signoff sim signoff/kayspreadsynth.toml
 drv`, commit b351085). The buffer is driven by `bench/ring_source.inc`, which carries the ring's
@@ -260,6 +273,36 @@ tt and ss), `updn_swapped` by `pump_sign` (24 wrong signs of 24 at every corner 
 and `lock_armed_in_standby` by `logic_bench` (7 failures). The 208.5 CPU-minutes of CI's run of
 commit 63e0ff1 were measured with up to four design runs sharing the machine.
 
+Corner crossings. `make crossings` runs each block's shortest bench at four crossings: ss at
+−40 °C, ff at 125 °C and 0.665 V, ss at 125 °C with R and C at 0.8, and ff at −40 °C with R and C at
+1.2. The pump bench covers the detector, pump and filter, the ring bench the vco, the presc bench
+the buffer and prescaler, the drv and bias benches their blocks, and the in-lock run the loop. The
+points run so far, on transistors, met every row they printed, as the table below gives. The whole
+run is still to be recorded (`crossings-run` in `signoff/pending`), and signoff refuses the
+passive crossings of the ring and drv decks (`crossings-passives`).
+
+| bench | crossing | figures | run |
+|---|---|---|---|
+| pump | ss, −40 °C | spur −107.0 dBc, 0 wrong signs, offset 120.7 % | `make crossings JOBS=2 BENCHES=pump`, commit 450a086 |
+| pump | ff, 125 °C, 0.665 V | spur −102.6 dBc, 0 wrong signs, offset 90.1 % | same |
+| pump | ss, 125 °C, R and C 0.8 | spur −105.6 dBc, 0 wrong signs, offset 82.7 % | same |
+| pump | ff, −40 °C, R and C 1.2 | spur −104.7 dBc, 0 wrong signs, offset 127.3 % | same |
+| drv | ss, −40 °C | rise 17.9 ps, fall 17.8 ps, 0.052 mW | `make crossings JOBS=2 BENCHES=drv`, commit 21f256f |
+| drv | ff, 125 °C, 0.665 V | rise 14.9 ps, fall 13.9 ps, 0.056 mW | same |
+| ring | ss, −40 °C | 2.85 to 6.92 GHz, least overlap 0.626 | `signoff sim ... ring --corner ss --at temp=-40`, commit 4505014 |
+| presc (deck before its seeds) | ff, 125 °C, 0.665 V | 2.5 to 9 GHz for 16 and 17 | `signoff sim ... presc`, commit 4505014 |
+| inlock | ff, −40 °C, R and C 1.2 | 0 of 11 wrong counts, 0 of 12 wrong signs, 3.91 mW | `signoff sim ... inlock`, commit e555601 |
+
+The in-lock run at ff with R and C at 1.2 first stopped in its band search with a time step too
+small, because the runs chose their fast-corner step cap from rspread. They now take it from the
+header's model file (`doc/failures.md`, section 33), and the ring-like source of the drv and presc
+benches picks its corner from the current of one sensing fin for the same reason (section 32).
+
+Doubled wire loads. `make wires2x` reruns every bench with cwire at 0.3 fF beside the normal load
+or CI's figures. It has run on the drv bench only (commit 447f823, transistors), where doubling
+cwire took 0.27 to 0.36 ps of margin from the rise and 0.12 to 0.25 ps from the fall and left the
+power within 0.001 mW (`wires2x` in `signoff/pending`).
+
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,
 runs 26 cases with `failures = 0` (`make logic`, CI's run of commit 784329d). Yosys maps `pll_ctrl` to 2,948
@@ -295,15 +338,37 @@ lack of headroom at vctrl 0.50 V, which leaves the seeded offset near 120 % (`pu
 `pump-mirrors` in `signoff/pending`, `doc/failures.md` section 27). Before the replica amplifier's
 repair of section 27 the DC mismatch at vctrl 0.20 V and −40 °C was 10.1 % at ss. After its enable
 the pump's up current comes within 5 % of its settled value in 3.2 to 6.4 ns at codes 0 and 7 (the
-model bench's recovery decks, commit 3e4811e, transistors). The seven-bit precharge tap lies within
-0.56 mV of its line at five corner points (`make bias`). The model bench's precharge deck gives
+model bench's recovery decks, commit 3e4811e, transistors). The model bench's precharge deck gives
 C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
 from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
 0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
-ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors). The bias bench is not in the
-sign-off yet.
+ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors).
+
+The bias bench of the sign-off (`bench/bias_run.py`) steps the seven-bit precharge tap through
+every code into the filter and pump, wired as `analog/pll.sp` wires them, at every corner at −40
+and 125 °C. Its 132 steps of 150 ns visit every code, every step size from 1 to 127 codes in both
+directions within one code, both full-scale steps and the carry through every bit. The table below
+gives its figures (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`, commit
+9521afc, transistors, 41 to 53 CPU-seconds a point on a machine shared with other runs). The rows
+`bias_settle`, `bias_overshoot` and `bias_power` are the project's own, from the architecture's
+budgets.
+
+| figure | target | tt | ss | ff |
+|---|---|---|---|---|
+| worst settling of C1 to ½ LSB, ns | at most 100 | 58.6 to 63.8 | 96.9 to 105.1 | 34.2 to 36.9 |
+| worst settling of vpre to ½ LSB, ns | | 47.8 to 48.8 | 75.0 to 76.2 | 28.5 to 29.9 |
+| overshoot of C1, LSB | at most 0.5 | 0.08 to 0.16 | 0.02 to 0.32 | 0.23 to 0.32 |
+| tap error from its line, mV | | 0.31 to 0.69 | 0.22 to 0.61 | 0.44 to 0.75 |
+| bias block's power, mW | at most 0.5 | 0.255 to 0.309 | 0.180 to 0.221 | 0.371 to 0.443 |
+
+The worst step is always the rising full-scale step, and at ss/125 °C it misses by 5.1 ns
+(`bias-settle` in `signoff/pending`): the C1 precharge switch alone needs 98.6 ns there from an
+ideal source (`doc/failures.md`, section 30). The crossing of F9, ff at 125 °C and 0.665 V, settles
+in 41.8 ns with 0.18 LSB of overshoot. Before the buffer's class-AB output stage, falling steps of
+94 codes or more never settled within 150 ns at ss/125 °C, and C1 overshot by 6.0 LSB at
+ff/−40 °C.
 
 ## 2. Registers
 
@@ -423,7 +488,10 @@ listed below.
 | `make inlock CORNER=c` | ten reference cycles on transistors started in lock |
 | `make loop-settle CORNER=c` | the whole loop on transistors settling from at least 14 mV below lock for 250 cycles, about 42 minutes on a quiet machine |
 | `make logic` | the reset test and the logic bench |
-| `make bias`, `make cal` | design benches outside the sign-off (`bench/blocks.toml`) |
+| `make bias CORNER=c` | the sign-off's bias bench at one corner at −40 and 125 °C |
+| `make cal` | design bench outside the sign-off (`bench/blocks.toml`) |
+| `make crossings` | each block's shortest bench at the four corner crossings (`JOBS=`, `BENCHES=`) |
+| `make wires2x` | every bench with cwire doubled beside the normal load or CI's figures (`NORMAL=`) |
 | `make ring-source` | the ring's edges, levels, duty and drive at every corner at −40, 25 and 125 °C, written into `bench/ring_source.inc`, about 20 minutes |
 | `make ring-detail` | the ring's curve, gain, pushing, power and enable ripple at every corner, −40 and 125 °C |
 | `make presc-release` | the prescaler's first div cycle over one period of the release's phase, at every corner, −40 and 125 °C, about 40 minutes |

@@ -1682,8 +1682,222 @@ mismatch of 1.681 % before and after, a pulse settling figure of 0.557 % before 
 after, and vctrl 0.3515 and 0.3516 V at the release of its 0.35 V point. The main line's
 pump bench, after the pump's repair, gave `sign_errors = 0`, a pulse mismatch of 0.566 %, an
 offset_pct of 120.4 % and a spur of −103.4 dBc there with the new buffer (commit 062922b).
+## 31. Prescaler bench behind the ring's edges, with seeds
 
-## 31. C1 precharge switch against the tap's settling
+The prescaler bench (`bench/presc_run.py`) is a command with four parts at each corner and
+temperature. It first runs the prescaler behind the ring itself (`bench/presc_ring.sp`): the ring
+at vctrl 0.35 V in the band that one 3.5 ns run in band 8 puts nearest 5 GHz, the buffer, the
+prescaler with mc toggled 400 ps after each div rise and the driver into 20 fF, every control
+from a kit INVx1 cell. That run checks four div cycles (17, 16, 17, 16) and prints the ring's
+edges, levels and duty. The sweep of `bench/presc.sp` then drives the buffer from the shared ring
+source (`bench/ring_source.inc`, the ring's tabulated edges, levels, duty and output resistance
+at the corner and temperature) from 3.0 to 7.0 GHz, with the real driver as the buffer's other
+load. The same circuit then runs five times at 3.5 and 6.5 GHz, each time with a threshold offset
+from a seeded Gaussian of 20 mV sigma on every transistor of the prescaler and the buffer, and
+last with a copy of the netlist whose hbb inverter has half its fins and 0.3 fF more on hbb, at
+3.5 and 6.5 GHz. The entries below are the failures met on the way (transistors, `signoff sim
+signoff/kayspreadsynth.toml presc`). The first four were met with the bench's earlier source, an
+ideal pulse through 100 Ω with 15 ps edges, and are kept as they were recorded then.
+
+Every point met the three prescaler rows, as the table below gives (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 2ca2c70, transistors). The ring
+ran at vctrl 0.35 V in a band near 5 GHz, and its edges there lay within 0.005 of a period of
+`bench/ring_source.inc`'s at every point. Every sweep point from 3.0 to 7.0 GHz divided right, so
+fmax_ghz and fmin_ghz are the sweep's ends, and the divide-by-2 also ran at 10 GHz.
+
+| point | ring, GHz (band) | ring_errors | fmax_ghz | fmin_ghz | mm_errors (worst seed) | hbb_slow_errors | CPU, s |
+|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 5.107 (8) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 398.3 |
+| tt, 125 °C | 5.003 (10) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 383.9 |
+| ss, −40 °C | 4.897 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 398.1 |
+| ss, 125 °C | 4.766 (11) | 0 | 7 | 3 | 0 (3, 6.5 GHz) | 0 | 353.2 |
+| ff, −40 °C | 4.992 (7) | 0 | 7 | 3 | 0 (3, 6.5 GHz) | 0 | 456.5 |
+| ff, 125 °C | 4.980 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 0 | 420.5 |
+
+The worst seeded period error was 0.037 clk cycles (ss/125 °C), against the 0.2 cycles that
+count as wrong. The mc window ran from 5.67 to 5.82 cycles after div to 7.66 to 7.82 cycles, and
+the prescaler drew 0.0112 to 0.0171 mW at 5 GHz. The CPU column is the bench's own count of its
+ngspice runs, taken two points at a time on a machine with six to eight other simulations
+beside them (load 7 to 10 on 8 cores). Of the 2,410 CPU-s in all (40.2 CPU-minutes, against the
+24 of the plan), the ring-driven runs took 309 s, the sweeps 720 s, the seeded runs 1,152 s
+and the slowed-hbb runs 229 s. At ff/−40 °C three seeded runs were repeated at a smaller step
+(below).
+
+**Offset of the wrong sign.** BSIM-CMG's instance parameter DELVTRAND lowers the threshold
+magnitude of both device types by its value. A DC sweep of one nmos_lvt and one pmos_lvt (one
+fin, 50 mV drain, tt/25 °C) put DELVTRAND = +20 mV exactly 20.0 mV lower in gate voltage at 0.1,
+0.3 and 1 µA. The script writes the negative of each threshold offset, and its test drives each
+shifted device 20 mV harder and requires the current of its unshifted twin.
+
+**Figures printed twice.** The first seeded run stopped with `div_rise1 printed 2 times`, the
+failure of section 19 again. The measures now go into `m_rise` vectors and only the echo carries
+the printed name.
+
+**Operating point with KLU.** At tt/−40 °C, seed 6 at 3.5 GHz failed its operating point: gmin
+stepping, source stepping and the transient operating point all failed with KLU, while the sparse
+solver found it. Raising the iteration limits did not help. The seeded runs now set `optran 1 1 1
+1p 1n 0`, which keeps both stepping methods first and then ramps the supplies over 1 ns in 1 ps
+steps. That run's operating point then took 1.2 CPU-s with KLU.
+
+**Trap ringing on the buffer's input.** The same run then stopped at 11.22 ns with a time step too
+small (1.8e-23 s, an eighth of the minimum step) at node `in`. After each clk edge `in`
+alternated by ±0.1 mV about the rail at each step, the trapezoidal rule ringing on the 100 Ω
+source into the buffer's gate, and Newton then failed at that node. A 17 % smaller maximum step
+stopped at 18.9 ns instead, and the sparse solver at 21.2 ns. Damped trap moved the failure
+around without removing it: `option xmu=0.49` finished this run but stopped ss/−40 °C, seed 6 at
+3.5 GHz, at 8.12 ns, where `in` still rang by ±13 µV, xmu = 0.45 stopped that run at 6.96 ns,
+and xmu = 0.4 finished it but stopped the tt/−40 °C run at 8.10 ns. Plain trap also stopped
+ff/−40 °C, seed 6 at 3.5 GHz, at 6.97 ns. Gear finished both seed-6 runs at −40 °C. The seeded
+runs now integrate with gear, which takes 28 to 31 % more time points at 3.5 GHz and the same
+number at 6.5 GHz, where the maximum step sets them, and moved seed 2's div edges at tt/−40 °C by
+at most 1.3 ps. The bench runs five seeds instead of six to stay within its CPU budget. The sweep
+of `bench/presc.sp` keeps trap. With the step cap below, the maximum step now also sets the seeded
+runs' steps at 3.5 GHz, and gear's cost there was not measured again.
+
+**Time step too small with the ring's edges.** With the ring's slower edges the sweep stopped at
+3.5 GHz, tt/−40 °C, on a time step too small at node `ring` in all three tries (at 47 to 52 ps
+into the run, the step 1.2e-23 to 1.8e-23 s), the runs from 5 to 10 GHz finishing. The old rule
+below 5 GHz, a cap of 20.3 steps a period with chgtol at 0.1 fC, also stopped with chgtol at its
+default, with 40.3 steps a period, with gear, without KLU, without the source's 5 fF and with the
+source's low level at 0 V. The same run with 5 % edges finished, so the slow input edge into the
+buffer was the trigger. The fast runs' cap, the largest step under 3.27 ps kept 0.3 steps off a
+whole fraction of the period, finished 3.5 and 3.0 GHz in 21.0 and 21.6 CPU-s. A 4 ps cap
+finished them in 19.9 and 28.3 s, and a 5 ps cap stopped twice before its retries finished. The
+deck now takes the 3.27 ps cap at every frequency. These trials ran copies of the sweep deck at
+commit 066386d, whose own ring-like source (100 Ω, 5 fF) was later replaced by the shared one.
+
+**mc never alternated behind the ring.** The first ring-driven run at tt/25 °C counted 17 ring
+cycles in every div cycle and printed `ring_errors = 2`. XSPICE's d_tff adds its rise and fall
+delays (1 ns by default) to clk_delay, so mc changed 1.42 ns, 7.3 ring cycles, after each div
+rise, past the point where the 4/5 stage samples it for that cycle. With both delays at 1 ps mc
+follows 400 ps after div, two ring cycles, and every point counts 17, 16, 17, 16.
+
+**No ring period in band 8 at ss/125 °C.** The band-8 run measured four ring periods from 2 ns
+in a 3 ns run. At ss/125 °C band 8 runs near 4 GHz, so the fourth rise fell past the end and the
+bench stopped. The run is now 3.5 ns long and measures three periods. The bench stops with a
+message naming the band-8 run when it still finds none.
+
+**hbb delay below the step.** The two-phase stage's hbb inverter at half its fins gave 1.45 to
+1.64 times the nominal delay in the bench at ss/125 °C and tt/−40 °C, so a capacitor is added
+on hbb as well. The bench's 3.27 ps step cannot resolve a delay of 2 to 6 ps, however: the
+sweep's reading at 5 GHz moved from 3.57 to 2.35 ps at tt/−40 °C between the bench's first
+source and the shared one, built from the same ring figures, and at 6.5 GHz it placed hbb's rise
+0.75 ps before the fall of h. The bench therefore prints its ratio (`hbb_slow_ratio`) without
+holding it. The delay was taken instead from 1.6 ns runs of the sweep's circuit at 5 GHz with a
+0.1 ps maximum step, the mean of the rising and falling delays from h to hbb at vdd/2 after 1 ns
+(a script outside the tree, on the netlists of commit 791572b with the copy that
+`slowed_netlist` writes). With 0.25 fF the ratio was 1.99 at tt/−40 °C, so the added load is
+now 0.3 fF, which gives the delays below.
+
+| point | nominal, ps | slowed, ps | ratio |
+|---|---|---|---|
+| tt, −40 °C | 3.42 | 7.25 | 2.12 |
+| tt, 125 °C | 3.88 | 8.51 | 2.19 |
+| ss, −40 °C | 4.41 | 9.37 | 2.12 |
+| ss, 125 °C | 4.98 | 11.03 | 2.22 |
+| ff, −40 °C | 2.72 | 5.71 | 2.10 |
+| ff, 125 °C | 3.10 | 6.67 | 2.16 |
+
+**Gear stopped at node ring at ff/−40 °C.** With the shared source, whose output resistance of
+53.6 Ω meets the buffer's gate and one wire load at node ring, three of the ten seeded runs at
+ff/−40 °C (seed 1 and seed 3 at 6.5 GHz, seed 5 at 3.5 GHz) stopped on a time step too small
+there, the first 185 ps into the run. The first of them finished with trap at the same step and
+with gear at 0.83 of it. A seeded or slowed-hbb run that stops so is now repeated at 0.83 of the
+maximum step, up to three tries, as the sweep repeats its own runs, and the log names every
+repeat. The CPU time of the stopped tries is counted in the bench's figures.
+
+**Slowed hbb removed with the fo latches.** The slowed-hbb case was kept only while the two-phase
+output stage remained. The single-clock fo latches of section 29 have no hbb inverter, so the case,
+its figures (`hbb_slow_errors`, `hbb_slow_delay_ps`, `hbb_slow_ratio`, `cpu_s_hbb`) and the
+sweep's h-to-hbb delay (`hbb_delay_ps`) were removed, and the bench now has three parts. The table
+below gives its figures on the fo latches at every corner at −40 and 125 °C (`signoff sim
+signoff/kayspreadsynth.toml presc --corner C --at temp=T`, commit 3aa0e91, transistors). Every
+point met the three prescaler rows, every sweep point from 3.0 to 7.0 GHz divided right and the
+divide-by-2 ran at 10 GHz. The CPU column gives the ring-driven run, the sweep and the seeded runs,
+three points at a time with load 2 to 5 on 8 cores.
+
+| point | ring, GHz (band) | ring_errors | fmax_ghz | fmin_ghz | mm_errors (worst seed) | mc window, cycles | power_mw | CPU, s |
+|---|---|---|---|---|---|---|---|---|
+| tt, −40 °C | 5.107 (8) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.763 to 7.750 | 0.01328 | 62.3 / 125.6 / 202.7 |
+| tt, 125 °C | 5.003 (10) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.718 to 7.705 | 0.01422 | 34.6 / 125.3 / 193.8 |
+| ss, −40 °C | 4.897 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.695 to 7.680 | 0.01119 | 49.5 / 130.2 / 215.6 |
+| ss, 125 °C | 4.766 (11) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.637 to 7.622 | 0.01192 | 44.1 / 123.1 / 213.1 |
+| ff, −40 °C | 4.992 (7) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.809 to 7.799 | 0.01598 | 79.6 / 184.8 / 229.3 |
+| ff, 125 °C | 4.980 (9) | 0 | 7 | 3 | 0 (5, 6.5 GHz) | 5.776 to 7.764 | 0.01718 | 52.9 / 127.3 / 199.1 |
+
+The worst seeded period error was 0.034 clk cycles (ss), and the bench took 2,393 CPU-s in all
+(39.9 CPU-minutes): 323 s in the ring-driven runs, 816 s in the sweeps and 1,254 s in the seeded
+runs. No sweep or ring-driven run stopped, so the stops of section 29 at −40 °C did not recur. At
+ff/−40 °C two seeded runs (seed 3 at 6.5 GHz, seed 5 at 3.5 GHz) stopped on a time step too small
+at node ring, 185 and 340 ps into the run and before the prescaler's release, and finished when
+repeated at 0.83 of the maximum step, as the entry above describes for the two-phase stage.
+
+## 32. Ring source's corner under the corner crossings
+
+**Corner read from rspread.** `bench/ring_source.inc` picked its corner's waveform and output
+resistance from `rspread` as the corners set it (0.8 ff, 1.0 tt, 1.2 ss). The crossings of the
+passives run the ss transistors with R and C at 0.8 and the ff transistors with R and C at 1.2,
+so the drv bench would have driven the ss buffer with the ff ring (53.6 Ω at −40 °C against
+95.4 Ω) and the reverse.
+
+**Fix.** The source tells its corner from the current of one nmos_lvt fin held at 0.7 V by a source
+of its own inside the subcircuit. Only the model file and the temperature move that current, which
+supply, passives and wire loads leave alone. `bench/process_sense.sp` reads it (`signoff sim
+bench/blocks.toml process_sense --corner C --at temp=-40,25,125`, commit 6878714, one corner a run),
+and the table below gives its figures. The source takes ss below 38 µA and ff above 48 µA, which
+leaves at least 2.28 µA (6 %) to each corner's nearest reading from −40 to 125 °C. Each temperature
+now holds one pulse for each corner, and the B sources pick one by `temper` and by the sensed
+corner. A deck with the source alone at 125 °C and 0.665 V picked tt, ss and ff from the three model
+files with `rspread` at 0.8 and at 1.2 alike.
+
+| model file | −40 °C, µA | 25 °C, µA | 125 °C, µA |
+|---|---|---|---|
+| ss | 35.72 | 33.75 | 31.91 |
+| tt | 45.31 | 42.84 | 40.33 |
+| ff | 58.10 | 54.79 | 51.19 |
+
+`make ring-source`'s nine ring_edges runs were made again at commit 7047781 (81 to 132 CPU-seconds a
+point, transistors), and the writer gave the same values to the four digits that the include keeps.
+Against section 25's figures of commit b351085, the drv bench behind the new source moved its edges
+by at most 0.15 ps (the fall at ff and −40 °C, 11.1 to 10.95 ps), its duty by at most 0.13
+percentage point and its power by less than 0.2 % (`signoff sim signoff/kayspreadsynth.toml drv`,
+every corner at −40 and 125 °C, commit 447f823, transistors). The waveforms are the same, so the
+moves most likely come from the time steps that the added nodes change.
+
+**Passive crossings refused by signoff.** `signoff sim` refuses `--at rspread=` and `--at cspread=`
+on the ring and drv benches ("the deck of bench ring never uses {cspread}, which this row or its
+corners set"), because it looks for the parameter in the bench deck only. For drv that is right,
+because the buffer, prescaler and driver hold no resistor or capacitor, so its crossing of the
+passives is the corner itself. The ring's `analog/vco.sp` scales its 5 kΩ tail resistor and its two
+5 fF enable capacitors with them, so the ring's own crossing of the passives cannot be run through
+`signoff sim`. The in-lock run and the prescaler bench, both command benches, take both parameters
+and run the ring on transistors.
+
+**Limits of the source at a crossing.** At the crossing of fast and hot at low supply the source
+gives the edges and duty that the ff ring has at 0.735 V, with its levels scaled to 0.665 V.
+With `cwire` doubled the source keeps the ring's edges at 0.15 fF, although the net of the
+ring's output carries the doubled load in the bench.
+
+## 33. Step caps at the crossing of fast transistors and slow passives
+
+**Failure.** The in-lock run at ff and −40 °C with R and C at 1.2 stopped in its characterisation:
+the ring search deck (`bench/char_ring.sp`) aborted with "Timestep too small" at 3.93 ns on a
+node of the buffer (`signoff sim signoff/kayspreadsynth.toml inlock --corner ff --at temp=-40 --at
+rspread=1.2 --at cspread=1.2`, commit 4505014, transistors, 18 CPU-seconds). The deck, the pump
+bench and the settling and in-lock runs picked their step cap from `rspread` (3 ps below 0.9,
+else 4 ps, and 4 ps against 5 ps near the reference edges of the loop runs), so the ff transistors
+stepped at the 4 ps that their sharper edges cannot take.
+
+**Fix.** The step caps follow the model file that the header loads. `bench/loop_run.py` and
+`bench/pump_run.py` read it from the header, and `bench/characterise.sh` and `bench/presc_run.py`
+pass it to their decks as `fast_process` (the prescaler bench's ring deck `bench/presc_ring.sp` had
+the same cap), each failing on a header with no model file of the kit. Every corner keeps its own
+cap, so the sign-off's points are unchanged. The same crossing then ran to its end with 0 of 11
+wrong counts, 0 of 12 wrong signs and 3.91 mW, the ring preset 130 ppm below the programmed ratio
+and 22,749 steps (same command, commit e555601, transistors, 434 CPU-seconds). The crossing of ss
+with R and C at 0.8 now steps at 4 ps, where it stepped at 3 ps before.
+
+## 34. C1 precharge switch against the tap's settling
 
 The rising full-scale tap step at ss/125 °C settled on C1 in 105.1 ns (section 30), because
 C1 charges through its precharge gate (`Nc1n`, `Nc1p` in `analog/lpf.sp`), whose nfet is nearly
