@@ -338,10 +338,10 @@ lack of headroom at vctrl 0.50 V, which leaves the seeded offset near 120 % (`pu
 `pump-mirrors` in `signoff/pending`, `doc/failures.md` section 27). Before the replica amplifier's
 repair of section 27 the DC mismatch at vctrl 0.20 V and −40 °C was 10.1 % at ss. After its enable
 the pump's up current comes within 5 % of its settled value in 3.2 to 6.4 ns at codes 0 and 7 (the
-model bench's recovery decks, commit 3e4811e, transistors). The model bench's precharge deck gives
-C1's slow time constant as 4.4 ns (ff/−40 °C) to 14.2 ns (ss/125 °C), so the 22-cycle precharge
-from within 0.1 V of its tap leaves C1 0.66 mV and vctrl 0.94 mV off at ss/125 °C (commit
-0cead96), within half a tap LSB. The model bench's pump deck fits each code's currents from
+model bench's recovery decks, commit 3e4811e, transistors). The model bench's precharge deck, with the
+wider C1 gate, leaves C1 0.22 mV and vctrl 1.90 mV off after the 22-cycle precharge at ss/125 °C
+(commit 02945f3, transistors). The vctrl residual is more than half a tap LSB (1.12 mV at ss), and
+the model runs with the fitted precharge. The model bench's pump deck fits each code's currents from
 pulses a reference period apart, after three periods with ref and div together, and reads up
 over down by +0.45 to +0.83 % at tt/25 °C, +0.51 to +1.19 % at ss/125 °C and +0.83 to +1.59 % at
 ff/−40 °C (`signoff sim ... model`, commit 3feee22, transistors).
@@ -351,24 +351,26 @@ every code into the filter and pump, wired as `analog/pll.sp` wires them, at eve
 and 125 °C. Its 132 steps of 150 ns visit every code, every step size from 1 to 127 codes in both
 directions within one code, both full-scale steps and the carry through every bit. The table below
 gives its figures (`signoff sim signoff/kayspreadsynth.toml bias --corner C --at temp=T`, commit
-9521afc, transistors, 41 to 53 CPU-seconds a point on a machine shared with other runs). The rows
+02945f3, transistors, 42 to 50 CPU-seconds a point on a machine shared with other runs). The rows
 `bias_settle`, `bias_overshoot` and `bias_power` are the project's own, from the architecture's
 budgets.
 
 | figure | target | tt | ss | ff |
 |---|---|---|---|---|
-| worst settling of C1 to ½ LSB, ns | at most 100 | 58.6 to 63.8 | 96.9 to 105.1 | 34.2 to 36.9 |
-| worst settling of vpre to ½ LSB, ns | | 47.8 to 48.8 | 75.0 to 76.2 | 28.5 to 29.9 |
-| overshoot of C1, LSB | at most 0.5 | 0.08 to 0.16 | 0.02 to 0.32 | 0.23 to 0.32 |
-| tap error from its line, mV | | 0.31 to 0.69 | 0.22 to 0.61 | 0.44 to 0.75 |
+| worst settling of C1 to ½ LSB, ns | at most 100 | 43.0 to 49.7 | 67.5 to 76.4 | 27.1 to 31.0 |
+| worst settling of vpre to ½ LSB, ns | | 47.2 to 48.0 | 74.1 to 75.0 | 28.1 to 29.3 |
+| overshoot of C1, LSB | at most 0.5 | 0.13 to 0.22 | 0.05 to 0.38 | 0.31 to 0.42 |
+| tap error from its line, mV | | 0.31 to 0.69 | 0.21 to 0.60 | 0.44 to 0.75 |
 | bias block's power, mW | at most 0.5 | 0.255 to 0.309 | 0.180 to 0.221 | 0.371 to 0.443 |
 
-The worst step is always the rising full-scale step, and at ss/125 °C it misses by 5.1 ns
-(`bias-settle` in `signoff/pending`): the C1 precharge switch alone needs 98.6 ns there from an
-ideal source (`doc/failures.md`, section 30). The crossing of F9, ff at 125 °C and 0.665 V, settles
-in 41.8 ns with 0.18 LSB of overshoot. Before the buffer's class-AB output stage, falling steps of
-94 codes or more never settled within 150 ns at ss/125 °C, and C1 overshot by 6.0 LSB at
-ff/−40 °C.
+The worst step is always the rising full-scale step. The C1 precharge gate's pfet is 120 fins, so
+that step settles in 76.4 ns at ss/125 °C, against 105.1 ns with 80 fins, where the switch alone
+needed 98.6 ns from an ideal source. The worst overshoot, 0.42 LSB at ff/−40 °C, is the carry from
+64 to 63. The crossing of F9, ff at 125 °C and 0.665 V, settles in 32.3 ns with 0.25 LSB of
+overshoot. Off in lock, the gate leaks at most 4.0 nA into C1 at 10 mV from its tap (ss/125 °C),
+which costs 0.05° of phase and a −113 dBc spur (`doc/failures.md`, sections 30 and 34). Before the
+buffer's class-AB output stage, falling steps of 94 codes or more never settled within 150 ns at
+ss/125 °C, and C1 overshot by 6.0 LSB at ff/−40 °C.
 
 ## 2. Registers
 
