@@ -131,18 +131,18 @@ loop benches run every deck. The in-lock bench runs the bias deck and the curve 
 nearest lock, from which its preset comes.
 
 Loop rows from the model (`model` bench, every corner at −40, 25 and 125 °C, from CI's run of
-9dd6fde on a clean clone), with the worst case of each row over the target midway
+8b4d7c8 on a clean clone), with the worst case of each row over the target midway
 between two bands, the count gate's phase, the tap error at ±½ LSB and 32 start phases over a whole
 period of the prescaler's half-rate clock h (two ring cycles):
 
 | figure | limit | tt | ss | ff |
 |---|---|---|---|---|
-| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.79 to 3.81 | 4.21 to 4.60 | 4.28 to 4.46 |
-| phase margin, degrees | at least 55 | 63.2 to 63.3 | 62.9 to 63.4 | 59.9 to 60.1 |
-| cold lock from enable to 100 ppm, µs | at most 2 | 1.68 to 1.72 | 1.76 to 1.90 | 1.58 to 1.60 |
-| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.74 | 0.74 to 0.91 | 0.57 to 0.58 |
-| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.503 to 0.504 | 0.503 to 0.505 |
-| one-cycle wander with the real divider, ppm | | 956 to 976 | 880 to 919 | 1,136 to 1,186 |
+| closed-loop bandwidth after trim, MHz | 3.0 to 5.0 | 3.75 to 3.77 | 4.17 to 4.54 | 4.24 to 4.41 |
+| phase margin, degrees | at least 55 | 63.2 | 63.0 to 63.4 | 59.8 to 60.0 |
+| cold lock from enable to 100 ppm, µs | at most 2 | 1.68 to 1.73 | 1.76 to 1.91 | 1.58 to 1.60 |
+| relock from standby to 100 ppm, µs | at most 1 | 0.68 to 0.74 | 0.75 to 0.91 | 0.57 to 0.58 |
+| peak down-spread, % | 0.45 to 0.55 | 0.503 | 0.503 to 0.504 | 0.503 to 0.504 |
+| one-cycle wander with the real divider, ppm | | 951 to 966 | 867 to 910 | 1,127 to 1,173 |
 
 The cold-lock and relock rows are taken with a divider that ends each cycle at the programmed
 mean ratio, which gives the loop's settling free of the modulator's quantisation. With the real
@@ -244,34 +244,35 @@ modulator's pattern beats inside the loop's bandwidth (K4 of `doc/design_review.
 run of commit c66c2dd showed as windows of 12 to 72 cycles reading +199 to −200 ppm, so this run
 does not stand for the `lock` row, which the settling run judges with the ratio held.
 
-CI's run of commit 9dd6fde on a clean clone, alone on the 8-core machine, took 1,672 s of wall
-time, and the test's processes used 144.4 CPU-minutes of user and system time, against 92.9 in
-1,021 s for commit 5283944. The model bench and its planted fault doubled, because the
-characterisation's ring decks now load the ring with the running prescaler and the driver
-(`doc/failures.md`, section 24), and the loop bench doubled with its characterisation and its two
-steps. That is within the budget of 150 but above the aim of 120 (`ci-cpu` in `signoff/pending`).
-`.ci/run`'s table of bench figures is given below. The ring and prescaler rows count ngspice's
-elapsed analysis time, which grows with the machine's load: the same decks read 8.1 and 9.0
-minutes in the run of 5283944, whose benches ran beside fewer long runs.
+CI's run of commit 8b4d7c8 on a clean clone, alone on the 8-core machine, took 1,909 s of wall
+time, and the test's processes used 193.9 CPU-minutes of user and system time, against 144.4 in
+1,672 s for commit 9dd6fde and 92.9 for commit 5283944. That is below the ceiling of 200 but above
+the aim of 150 and the 30 minutes of wall time (`ci-cpu` in `signoff/pending`). The prescaler bench
+with its ring-driven point and seeds took 55.9 CPU-minutes against the plan's 24. Every row met in
+the run of 9dd6fde stayed met, and `presc_mismatch`, `spur` and the own rows of the bias and drv
+benches were met as well. `.ci/run`'s table of bench figures is given below. The ring, drv and
+logic rows count ngspice's elapsed analysis time, which grows with the machine's load.
 
 | bench | runs | CPU-minutes |
 |---|---|---|
-| ring | 6 | 12.1 |
-| presc | 6 | 12.1 |
-| pump | 6 | 7.3 |
-| model | 9 | 30.2 |
-| loop (characterisation, settling run, steps and model) | 3 | 31.3 |
-| inlock | 3 | 14.2 |
+| ring | 6 | 10.9 |
+| presc | 6 | 55.9 |
+| pump | 6 | 8.3 |
+| bias | 6 | 5.7 |
+| drv | 6 | 1.3 |
+| model | 9 | 24.8 |
+| loop (characterisation, settling run, steps and model) | 3 | 32.7 |
+| inlock | 3 | 17.0 |
 | logic | 1 | 0.2 |
-| planted fault `trim_reversed` (model) | 9 | 28.7 |
-| planted fault `updn_swapped` (pump) | 6 | 7.4 |
+| planted fault `trim_reversed` (model) | 9 | 24.2 |
+| planted fault `updn_swapped` (pump) | 6 | 9.3 |
 | planted fault `lock_armed_in_standby` (logic) | 1 | 0.5 |
-| total | 50 | 143.9 |
+| total | 62 | 190.7 |
 
-In the same run each planted fault was caught: `trim_reversed` by `bandwidth` (2.20 to 2.76 MHz at
+In the same run each planted fault was caught: `trim_reversed` by `bandwidth` (2.19 to 2.74 MHz at
 tt and ss), `updn_swapped` by `pump_sign` (24 wrong signs of 24 at every corner at −40 and 125 °C)
-and `lock_armed_in_standby` by `logic_bench` (7 failures). The 208.5 CPU-minutes of CI's run of
-commit 63e0ff1 were measured with up to four design runs sharing the machine.
+and `lock_armed_in_standby` by `logic_bench`. The 208.5 CPU-minutes of CI's run of commit 63e0ff1
+were measured with up to four design runs sharing the machine.
 
 Corner crossings. `make crossings` runs each block's shortest bench at four crossings: ss at
 −40 °C, ff at 125 °C and 0.665 V, ss at 125 °C with R and C at 0.8, and ff at −40 °C with R and C at
