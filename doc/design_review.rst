@@ -457,8 +457,8 @@ and the figures marked *before* from the same tree with the logic of commit fc6e
        corner's own temperature, twelve runs instead of nine.
      - minor
      - The locked limits give the row -40, 25 and 125 C, as the other model rows.
-     - CI's run of commit 9dd6fde lists nine model runs (every corner at -40, 25 and 125 C) and
-       nine for the planted fault ``trim_reversed``, 30.2 and 28.7 CPU-minutes since the
+     - CI's run of commit 8b4d7c8 lists nine model runs (every corner at -40, 25 and 125 C) and
+       nine for the planted fault ``trim_reversed``, 24.8 and 24.2 CPU-minutes, since the
        characterisation's ring decks carry the ring's real loads (``ci-cpu`` in
        ``signoff/pending``).
    * - K2
