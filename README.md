@@ -277,27 +277,28 @@ were measured with up to four design runs sharing the machine.
 Corner crossings. `make crossings` runs each block's shortest bench at four crossings: ss at
 −40 °C, ff at 125 °C and 0.665 V, ss at 125 °C with R and C at 0.8, and ff at −40 °C with R and C at
 1.2. The pump bench covers the detector, pump and filter, the ring bench the vco, the presc bench
-the buffer and prescaler, the drv and bias benches their blocks, and the in-lock run the loop. The
-points run so far, on transistors, met every row they printed, as the table below gives. The whole
-run is still to be recorded (`crossings-run` in `signoff/pending`), and signoff refuses the
-passive crossings of the ring and drv decks (`crossings-passives`).
+the buffer and prescaler, the drv and bias benches their blocks, and the in-lock run the loop.
+`make crossings JOBS=4` at commit 37e634c (transistors, blocks as in CI's run of 8b4d7c8) met every
+row that each point printed, as the table below gives. signoff refused the two passive crossings
+of the ring and drv decks, which count as 18 misses of the run, because it looks for `{rspread}`
+and `{cspread}` in the bench deck alone (`crossings-passives` in `signoff/pending`). The presc and
+in-lock benches, which run the ring on transistors, met their rows at those crossings.
 
-| bench | crossing | figures | run |
-|---|---|---|---|
-| pump | ss, −40 °C | spur −107.0 dBc, 0 wrong signs, offset 120.7 % | `make crossings JOBS=2 BENCHES=pump`, commit 450a086 |
-| pump | ff, 125 °C, 0.665 V | spur −102.6 dBc, 0 wrong signs, offset 90.1 % | same |
-| pump | ss, 125 °C, R and C 0.8 | spur −105.6 dBc, 0 wrong signs, offset 82.7 % | same |
-| pump | ff, −40 °C, R and C 1.2 | spur −104.7 dBc, 0 wrong signs, offset 127.3 % | same |
-| drv | ss, −40 °C | rise 17.9 ps, fall 17.8 ps, 0.052 mW | `make crossings JOBS=2 BENCHES=drv`, commit 21f256f |
-| drv | ff, 125 °C, 0.665 V | rise 14.9 ps, fall 13.9 ps, 0.056 mW | same |
-| ring | ss, −40 °C | 2.85 to 6.92 GHz, least overlap 0.626 | `signoff sim ... ring --corner ss --at temp=-40`, commit 4505014 |
-| presc (deck before its seeds) | ff, 125 °C, 0.665 V | 2.5 to 9 GHz for 16 and 17 | `signoff sim ... presc`, commit 4505014 |
-| inlock | ff, −40 °C, R and C 1.2 | 0 of 11 wrong counts, 0 of 12 wrong signs, 3.91 mW | `signoff sim ... inlock`, commit e555601 |
+| bench | ss, −40 °C | ff, 125 °C, 0.665 V | ss, 125 °C, R and C 0.8 | ff, −40 °C, R and C 1.2 |
+|---|---|---|---|---|
+| pump: spur, dBc, and wrong signs | −107.1, 0 | −102.6, 0 | −106.7, 0 | −106.2, 0 |
+| pump: `offset_pct` (printed), % | 120.7 | 90.1 | 82.7 | 127.3 |
+| ring: lowest and highest frequency, GHz, least overlap | 2.85, 6.92, 0.630 | 2.58, 7.57, 0.521 | refused | refused |
+| presc: highest and lowest input, GHz, wrong seeded cycles | 7, 3, 0 | 7, 3, 0 | 7, 3, 0 | 7, 3, 0 |
+| drv: rise and fall, ps, power, mW | 17.9, 17.8, 0.052 | 14.9, 13.9, 0.056 | refused | refused |
+| inlock: wrong counts and signs, power, mW | 0, 0, 1.96 | 0, 0, 3.23 | 0, 0, 2.20 | 0, 0, 3.93 |
+| bias: C1 settling, ns, overshoot, LSB, power, mW | 67.5, 0.38, 0.180 | 32.3, 0.25, 0.342 | 51.5, 0.08, 0.304 | 49.2, 0.23, 0.264 |
 
-The in-lock run at ff with R and C at 1.2 first stopped in its band search with a time step too
-small, because the runs chose their fast-corner step cap from rspread. They now take it from the
-header's model file (`doc/failures.md`, section 33), and the ring-like source of the drv and presc
-benches picks its corner from the current of one sensing fin for the same reason (section 32).
+The points took 0.8 to 522 CPU-seconds each, the presc bench about 500 a point. Before the run, the
+in-lock run at ff with R and C at 1.2 stopped in its band search with a time step too small,
+because the runs chose their fast-corner step cap from rspread. They now take it from the header's
+model file (`doc/failures.md`, section 33), and the ring-like source of the drv and presc benches
+picks its corner from the current of one sensing fin for the same reason (section 32).
 
 Doubled wire loads. `make wires2x` reruns every bench with cwire at 0.3 fF beside the normal load
 or CI's figures. It has run on the drv bench only (commit 447f823, transistors), where doubling
