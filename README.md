@@ -300,10 +300,31 @@ because the runs chose their fast-corner step cap from rspread. They now take it
 model file (`doc/failures.md`, section 33), and the ring-like source of the drv and presc benches
 picks its corner from the current of one sensing fin for the same reason (section 32).
 
-Doubled wire loads. `make wires2x` reruns every bench with cwire at 0.3 fF beside the normal load
-or CI's figures. It has run on the drv bench only (commit 447f823, transistors), where doubling
-cwire took 0.27 to 0.36 ps of margin from the rise and 0.12 to 0.25 ps from the fall and left the
-power within 0.001 mW (`wires2x` in `signoff/pending`).
+Doubled wire loads. `make wires2x JOBS=4 NORMAL=...` reran every bench with cwire at 0.3 fF
+and set each row beside CI's figure of commit 8b4d7c8 at 0.15 fF (commit 4e233db, transistors,
+the blocks of 8b4d7c8). The table below gives the rows that printed at both loads, as the worst
+corner's margin at each load. The run is recorded and gates nothing.
+
+| row | limit | margin at 0.15 fF | margin at 0.3 fF |
+|---|---|---|---|
+| `drv_rise`, ps | at most 30 | +7.08 (ss) | +6.72 (ss) |
+| `drv_fall`, ps | at most 30 | +8.99 (ss) | +8.75 (ss) |
+| `drv_power`, mW | at most 1.5 | +1.431 (ff) | +1.430 (ff) |
+| `bias_settle`, ns | at most 100 | +23.58 (ss) | +23.54 (ss) |
+| `bias_overshoot`, LSB | at most 0.5 | +0.085 (ff) | −0.868 (ff) |
+| `bias_power`, mW | at most 0.5 | +0.057 (ff) | +0.057 (ff) |
+| `ring_low`, GHz | at most 4.6 | +1.636 (tt) | +1.637 (tt) |
+| `ring_high`, GHz | at least 5.4 | +0.689 (ss) | +0.685 (ss) |
+| `ring_overlap` | at least 0.25 | +0.112 (ff) | +0.114 (ff) |
+| `presc_high`, `presc_low`, `presc_mismatch` | | +0.5 GHz, +0.5 GHz, 0 | +0.5 GHz, +0.5 GHz, 0 |
+| `inlock_count`, `inlock_sign` | 0 | 0, 0 | 0, 0 |
+| `power`, mW | at most 20 at tt | +17.18 | +17.17 |
+
+Doubled wires take the bias bench's C1 overshoot past its half LSB at tt (0.87 LSB) and ff
+(1.37 LSB), on the carry steps of the tap's ladder, and leave ss at 0.516 LSB. The pump bench's
+pulse run at ss/−40 °C and the characterisation's pump deck at tt and ss stopped with a time step
+too small, so the pump, model and loop rows gave no figure at 0.3 fF (`wires2x-bias` and
+`wires2x-pump-decks` in `signoff/pending`, `doc/failures.md` section 35).
 
 Logic rows (RTL, no corner): the Icarus reset test gives `reset_unknowns = 0` over eight register
 states, and the logic bench, closed around the model with the parameter files in `tests/cases/`,

@@ -2000,3 +2000,23 @@ moved. `make logic` ran its 26 cases on the new parameter files with no failure 
 | tt, 25 °C | 3.774 → 3.774 | 63.23 → 63.23 | 1.680 → 1.680 | 0.689 → 0.689 | 0.5028 → 0.5028 | 966 → 966 |
 | ss, 125 °C | 4.541 → 4.541 | 62.97 → 62.97 | 1.910 → 1.910 | 0.930 → 0.913 | 0.5025 → 0.5025 | 910 → 910 |
 | ff, −40 °C | 4.235 → 4.235 | 59.78 → 59.78 | 1.598 → 1.598 | 0.581 → 0.581 | 0.5035 → 0.5035 | 1,127 → 1,127 |
+
+## 35. Doubled wire loads
+
+`make wires2x JOBS=4 NORMAL=...` reran every bench with cwire at 0.3 fF against CI's figures of
+commit 8b4d7c8 (commit 4e233db, transistors, the blocks of 8b4d7c8). Three failures are open.
+
+**Bias overshoot.** The bias bench's C1 overshoot rose from 0.22 to 0.87 LSB at tt, 0.38 to 0.52
+LSB at ss and 0.42 to 1.37 LSB at ff, worst at ff/−40 °C, while the settling time moved by less
+than 0.04 ns. The overshoot comes on the carry steps, where the ladder's legs switch at different
+times (section 30), and the wire load on the legs' internal nodes widens that glitch. The Miller
+capacitor of section 30 filters it at 0.15 fF only. Not mended yet.
+
+**Pump decks at ss/−40 °C and tt.** The pump bench's pulse run at ss/−40 °C, and the
+characterisation's pump deck in the loop bench at tt and ss, stopped with a time step too small.
+In the deck at tt the stop came 6.22 ns into the run, at node en_bias, before any pulse. So the
+pump rows lost one point, and the model and loop rows had no figure at 0.3 fF. Not mended yet.
+
+**Rows that moved little.** The driver's rise lost 0.27 to 0.36 ps of margin and its fall 0.12 to
+0.25 ps, the ring's top band fell by 4.3 to 4.7 MHz, the in-lock power rose by 0.009 mW at tt, and
+the prescaler and in-lock rows did not move.
