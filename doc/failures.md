@@ -2009,8 +2009,9 @@ commit 8b4d7c8 (commit 4e233db, transistors, the blocks of 8b4d7c8). Three failu
 **Bias overshoot.** The bias bench's C1 overshoot rose from 0.22 to 0.87 LSB at tt, 0.38 to 0.52
 LSB at ss and 0.42 to 1.37 LSB at ff, worst at ff/−40 °C, while the settling time moved by less
 than 0.04 ns. The overshoot comes on the carry steps, where the ladder's legs switch at different
-times (section 30), and the wire load on the legs' internal nodes widens that glitch. The Miller
-capacitor of section 30 filters it at 0.15 fF only. Not mended yet.
+times (section 30). A wider glitch from the wire load on the legs' internal nodes is the likely
+cause, which no run here has checked, and the Miller capacitor of section 30 was sized at
+0.15 fF. Not mended yet.
 
 **Pump decks at ss/−40 °C and tt.** The pump bench's pulse run at ss/−40 °C, and the
 characterisation's pump deck in the loop bench at tt and ss, stopped with a time step too small.
