@@ -169,8 +169,9 @@ the ring and the dividers are behavioural, and the logic runs through d_cosim wi
 through a kit standard cell. The behavioural ring is a cubic through the five points of the
 characterisation's curve deck for the band nearest 4.9875 GHz, in which the ring drives the buffer,
 a running prescaler and the driver, and every control comes from a kit INVx1 cell. The run holds
-the ratio at the spread's bottom (16.583) and starts 11 mV below that ratio's lock voltage, so
-that at least 10 mV (about 4,000 ppm) remains at the release, with a 30° phase error. After 360
+the ratio at the spread's bottom (16.583) and presets the tap at or below 14 mV under that ratio's
+lock voltage, so that at least 10 mV (about 4,000 ppm) remains at the release after the pump's
+lift before it, with a 30° phase error. After 360
 reference cycles it reads `ferr_ppm` over the 144 cycles before a 30° reference phase step. Once
 the phase step's response has passed its peak, the ratio steps to 16.667 with spread off. The
 model runs from the same state through the same register writes and steps
