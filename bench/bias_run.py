@@ -20,7 +20,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import ROOT, RunError, figure, ngspice, pll_core, standalone  # noqa: E402
+from loop_run import ROOT, RunError, figure, ngspice, pll_core, run_place  # noqa: E402
 from pump_run import read_value, static_level, tap_voltage                   # noqa: E402
 
 # ================================================================================================
@@ -352,17 +352,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     args = parser.parse_args()
 
-    if args.corner:
-        folder = ROOT / f"build/bias_run/{args.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = standalone(args.corner, folder)
-    else:
-        try:
-            folder  = Path(os.environ["SIGNOFF_DIR"])
-            header  = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        except KeyError as error:
-            raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
+    folder, header, netlist = run_place(args.corner, f"bias_run/{args.corner}")
     vdd     = float(os.environ["SIGNOFF_VDD"])
     rspread = float(os.environ["SIGNOFF_RSPREAD"])
     (folder / "core.sp").write_text(pll_core())

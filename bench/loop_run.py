@@ -77,6 +77,20 @@ def figure(name, value):
 # ================================================================================================
 # Corner, header and cells
 # ================================================================================================
+def run_place(corner_name, sub):
+    """Run folder, header and netlist: signoff's own, or a corner's under build/SUB with --corner."""
+    if corner_name:
+        folder = ROOT / "build" / sub
+        folder.mkdir(parents=True, exist_ok=True)
+        header, netlist = standalone(corner_name, folder)
+        return folder, header, netlist
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]),
+                Path(os.environ["SIGNOFF_NETLIST"]))
+    except KeyError as error:
+        raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
+
+
 def standalone(corner_name, folder):
     """Header, netlist and start-up file of a corner, for runs outside signoff."""
     limits = tomllib.loads((ROOT / "signoff/kayspreadsynth.limits.toml").read_text())
@@ -513,17 +527,7 @@ def main():
                         help="in-lock runs: print the phase error, charge and sign of the first N comparisons")
     args = parser.parse_args()
 
-    if args.corner:
-        folder = ROOT / f"build/{args.mode}/{args.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = standalone(args.corner, folder)
-    else:
-        try:
-            folder  = Path(os.environ["SIGNOFF_DIR"])
-            header  = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        except KeyError as error:
-            raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
+    folder, header, netlist = run_place(args.corner, f"{args.mode}/{args.corner}")
     vdd     = float(os.environ["SIGNOFF_VDD"])
     cspread = float(os.environ["SIGNOFF_CSPREAD"])
     rspread = float(os.environ["SIGNOFF_RSPREAD"])

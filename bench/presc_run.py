@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from loop_run import ROOT, RunError, fast_process, figure, ngspice, standalone, std_cells  # noqa: E402
+from loop_run import ROOT, RunError, fast_process, figure, ngspice, run_place, std_cells  # noqa: E402
 
 # ================================================================================================
 # Settings
@@ -354,17 +354,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner of the limits file")
     args = parser.parse_args()
 
-    if args.corner:
-        folder = ROOT / f"build/presc/{args.corner}"
-        folder.mkdir(parents=True, exist_ok=True)
-        header, netlist = standalone(args.corner, folder)
-    else:
-        try:
-            folder  = Path(os.environ["SIGNOFF_DIR"])
-            header  = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        except KeyError as error:
-            raise RunError(f"{error.args[0]} is not set: run under signoff or give --corner")
+    folder, header, netlist = run_place(args.corner, f"presc/{args.corner}")
 
     ring_cpu  = run_ring(folder, header, netlist)
     sweep_cpu = run_sweep(folder, header, netlist)
