@@ -106,7 +106,7 @@ Nlb     x       da      vdd     vdd     pmos_lvt    nfin=48    l=160n   $ matche
 * Cf across Rf filters the ladder's glitch on the carry from 63 to 64, which kicked vpre by
 * 4 LSB and C1 by 1 LSB at ff without it.
 Cc      x       vpre    {225f*cspread}
-Cf      vpre    sum     {12f*cspread}
+Cf      vpre    sum     {12f*cspread}   $ least that holds C1 within 0.5 LSB on the carry at every corner
 
 * output stage
 * The pull-up is a scaled copy of the load, so x sits at da when idle and the pair carries no
