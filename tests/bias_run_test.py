@@ -11,22 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import bias_run  # noqa: E402
 from bias_run import RunError  # noqa: E402
 
-failures = 0
-
-
-def check(name, ok):
-    global failures
-    if not ok:
-        failures += 1
-        print(f"FAIL {name}")
-
-
-def raises(function, *args):
-    try:
-        function(*args)
-    except RunError:
-        return True
-    return False
+from checks import check, raises, finish  # noqa: E402
 
 
 # ================================================================================================
@@ -138,5 +123,4 @@ with tempfile.TemporaryDirectory() as folder:
     check("no rows refused", raises(bias_run.read_table, bad, 3))
     check("missing file refused", raises(bias_run.read_table, Path(folder, "none.dat"), 3))
 
-print(f"bias_run_test failures = {failures}")
-sys.exit(1 if failures else 0)
+finish("bias_run_test")

@@ -13,22 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import presc_run  # noqa: E402
 from presc_run import RunError  # noqa: E402
 
-failures = 0
-
-
-def check(name, ok):
-    global failures
-    if not ok:
-        failures += 1
-        print(f"FAIL {name}")
-
-
-def raises(function, *args):
-    try:
-        function(*args)
-    except RunError:
-        return True
-    return False
+from checks import check, raises, finish  # noqa: E402
 
 
 # ================================================================================================
@@ -242,5 +227,4 @@ with tempfile.TemporaryDirectory() as folder:
         check("nmos offset is 20 mV of gate drive", n_twin < 0.005 and n_bare > 0.05)
         check("pmos offset is 20 mV of gate drive", p_twin < 0.005 and p_bare > 0.05)
 
-print(f"presc_run_test failures = {failures}")
-sys.exit(1 if failures else 0)
+finish("presc_run_test")

@@ -12,22 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "bench"))
 import pump_run  # noqa: E402
 from pump_run import RunError  # noqa: E402
 
-failures = 0
-
-
-def check(name, ok):
-    global failures
-    if not ok:
-        failures += 1
-        print(f"FAIL {name}")
-
-
-def raises(function, *args):
-    try:
-        function(*args)
-    except RunError:
-        return True
-    return False
+from checks import check, raises, finish  # noqa: E402
 
 
 # net charge, each capacitor with its own node
@@ -263,5 +248,4 @@ check("meter between pump and vctrl", "xcp a b vcp cp" in metered and "Vmeter vc
       and metered.index("Vmeter") < metered.index(".ends"))
 check("core without a pump refused", raises(pump_run.metered_core, core.replace("xcp", "xcq")))
 
-print(f"pump_run_test failures = {failures}")
-sys.exit(1 if failures else 0)
+finish("pump_run_test")
